@@ -1,0 +1,46 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all loop test pytest signoff tables behavioural plots lock clean
+
+all: test
+
+STAMP := build/requirements.stamp
+
+$(STAMP): requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	mkdir -p build && touch $@
+
+# closed loop on transistors at the typical corner, with its lock-transient plot
+loop: $(STAMP)
+	signoff sim signoff/hatchring.toml loop --corner tt
+	$(PYTHON) tools/plot_lock.py build/signoff/hatchring.sim.loop/spec/tt/loop.txt doc/plots/lock_transient.png
+
+test: pytest signoff
+
+pytest: $(STAMP)
+	$(PYTHON) -m pytest -q tests
+
+signoff: lock
+	@for config in $(SIGNOFF_CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit $$?; \
+	done
+
+lock:
+	signoff lock
+
+tables: $(STAMP)
+	$(PYTHON) tools/sizing_tables.py
+
+behavioural: $(STAMP)
+	mkdir -p build/behavioural
+	cd build/behavioural && ngspice -b ../../benches/loop_behavioural.sp > loop.log
+	$(PYTHON) tools/plot_behavioural.py build/behavioural/loop.txt
+
+plots: $(STAMP)
+	$(PYTHON) tools/plot_tuning.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+* hatchring top level, the analog blocks wired as in the plan
+.subckt pll vdd vbg ref clk_out reg_en pump_en cal calb band0 band1 n0 n1 n2 n3 rstb pgood vss
+
+* regulated supply and bias
+xregulator vdd vbg reg_en vreg pgood vss regulator
+xcp_bias vreg pump_en nbias pbias vss cp_bias
+
+* phase detector, pump and filter
+xpfd vdd ref div up upb dn dnb vss pfd
+xcharge_pump vreg up upb dn dnb pump_en band0 band1 nbias pbias vctrl vss charge_pump
+xloop_filter vreg vctrl vcal cal calb vss loop_filter
+
+* oscillator
+xreplica_bias vreg vctrl band0 band1 nbias vbn vss replica_bias
+xring vreg vctrl vbn band0 band1 p0 n0r p1 n1r p2 n2r p3 n3r vss ring
+
+* output and feedback
+xd2s_buffer vdd p3 n3r clk_out vss d2s_buffer
+xtspc_divider vdd clk_out n0 n1 n2 n3 rstb div vss tspc_divider
+
+* estimated wire loads between blocks
+cwire_up up vss 10f
+cwire_upb upb vss 10f
+cwire_dn dn vss 10f
+cwire_dnb dnb vss 10f
+cwire_vctrl vctrl vss 20f
+cwire_vbn vbn vss 20f
+cwire_nbias nbias vss 15f
+cwire_pbias pbias vreg 15f
+cwire_div div vss 10f
+cwire_clk_out clk_out vss 10f
+.ends pll

@@ -1,0 +1,114 @@
+.subckt regulator_string5 top bottom vss
+xr1 top n1 vss sky130_fd_pr__res_high_po_0p35 l=4 $ divider unit, about 4.9 kohm
+xr2 n1 n2 vss sky130_fd_pr__res_high_po_0p35 l=4 $ divider unit
+xr3 n2 n3 vss sky130_fd_pr__res_high_po_0p35 l=4 $ divider unit
+xr4 n3 n4 vss sky130_fd_pr__res_high_po_0p35 l=4 $ divider unit
+xr5 n4 bottom vss sky130_fd_pr__res_high_po_0p35 l=4 $ divider unit
+.ends regulator_string5
+
+.subckt regulator vdd vbg en vreg pgood vss
+
+* reference current
+xmref nsw vbg nref vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbg - vgs across rref gives about 7 uA at tt
+xrref nref vss vss sky130_fd_pr__res_high_po_0p35 l=64 $ 64 kohm sets the reference current
+xmsw pbias en nsw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable switch, small drop at 10 uA
+xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode of the vdd mirror, L 1 for matching
+xmpn nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference current into the nmos mirror
+xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the nmos mirror
+cwire_nsw nsw vss 1f $ estimated wire load
+cwire_nref nref vss 1f $ estimated wire load
+cwire_pbias pbias vss 2f $ estimated wire load
+cwire_nbias nbias vss 5f $ estimated wire load
+
+* cascode gate bias
+xmpc vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference current into the cascode bias string
+xrcas vcas ncas vss sky130_fd_pr__res_high_po_0p35 l=140 $ 7 uA x 140 kohm puts the pair drains near 0.75 V
+xmnc ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ current density of the cascodes
+cwire_vcas vcas vss 2f $ estimated wire load
+cwire_ncas ncas vss 1f $ estimated wire load
+
+* error amplifier
+xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 14 uA tail
+xm1 x1 fb tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 7 uA, L 0.5 for offset
+xm2 x2 vbg tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xm1
+xmx1 x1 nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 40 uA extra raises the cascode gm
+xmx2 x2 nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xmx1
+xmc1 y1 vcas x1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode at about 50 uA
+xmc2 pg vcas x2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ current buffer for the miller capacitor
+xml1 y1 y1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ load diode, output referenced to vdd
+xml2 pg y1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ load, L 1 for gain
+cwire_tail tail vss 1f $ estimated wire load
+cwire_fb fb vss 5f $ estimated wire load
+cwire_x1 x1 vss 1f $ estimated wire load
+cwire_x2 x2 vss 2f $ estimated wire load
+cwire_y1 y1 vss 1f $ estimated wire load
+cwire_pg pg vss 10f $ estimated wire load
+
+* compensation
+xcc vreg x2 sky130_fd_pr__cap_mim_m3_1 w=40 l=100 $ 8 pF
+xcff vdd x2 sky130_fd_pr__cap_mim_m3_1 w=30 l=100 $ 6 pF supply feedforward, best worst case over corners
+
+* pass device
+xmpass vreg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8000 l=0.5 nf=400 ad=2320 as=2320 pd=16000.58 ps=16000.58 $ 6 mA in saturation at 0.26 V drop, ss
+xmoff pg en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the pass gate at vdd while disabled
+xmbleed vreg nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ about 100 uA minimum load keeps the pass gm up
+
+* decoupling
+xcdec vss vreg vss vss sky130_fd_pr__nfet_01v8 w=5120 l=10 nf=256 ad=1484.8 as=1484.8 pd=10240.58 ps=10240.58 $ mos capacitor, about 400 pF at 7.8 fF/um2
+
+* divider, 140 units with taps at 132, 130 and 120
+xra1 vreg ra1 vss sky130_fd_pr__res_high_po_0p35 l=4 $ divider unit
+xra2 ra1 ra2 vss sky130_fd_pr__res_high_po_0p35 l=4 $ divider unit
+xra3 ra2 ra3 vss sky130_fd_pr__res_high_po_0p35 l=4 $ divider unit
+xra4 ra3 taphigh vss sky130_fd_pr__res_high_po_0p35 l=4 $ divider unit
+xrab taphigh taplow vss sky130_fd_pr__res_high_po_0p35 l=4 $ divider unit, sets the hysteresis
+xrb taplow fb vss regulator_string5 $ five units
+xrc1 fb rc1 vss regulator_string5 $ five units
+xrc2 rc1 rc2 vss regulator_string5 $ five units
+xrc3 rc2 rc3 vss regulator_string5 $ five units
+xrc4 rc3 rc4 vss regulator_string5 $ five units
+xrc5 rc4 rc5 vss regulator_string5 $ five units
+xrc6 rc5 rc6 vss regulator_string5 $ five units
+xrc7 rc6 rc7 vss regulator_string5 $ five units
+xrc8 rc7 rc8 vss regulator_string5 $ five units
+xrc9 rc8 rc9 vss regulator_string5 $ five units
+xrc10 rc9 rc10 vss regulator_string5 $ five units
+xrc11 rc10 rc11 vss regulator_string5 $ five units
+xrc12 rc11 vss vss regulator_string5 $ five units
+cwire_taphigh taphigh vss 2f $ estimated wire load
+cwire_taplow taplow vss 2f $ estimated wire load
+
+* power-good comparator
+xmgt gtail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 3.5 uA tail
+xmga ga sense gtail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, L 0.5 for offset
+xmgb gout vbg gtail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmga
+xmgl1 ga ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror diode
+xmgl2 gout ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror output
+cwire_gtail gtail vss 1f $ estimated wire load
+cwire_ga ga vss 1f $ estimated wire load
+cwire_gout gout vss 1f $ estimated wire load
+cwire_sense sense vss 2f $ estimated wire load
+
+* tap select for hysteresis
+xmsh1 taphigh pgood sense vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum gate, no dc current
+xmsh2 taphigh goodb sense vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum gate, no dc current
+xmsl1 taplow goodb sense vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum gate, no dc current
+xmsl2 taplow pgood sense vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum gate, no dc current
+
+* output logic
+xmi1n goutb gout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long nmos raises the threshold
+xmi1p goutb gout vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first inverter
+xmi2n gbuf goutb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xmi2p gbuf goutb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xmnd1 goodb gbuf nd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ nand with en, stacked nmos doubled
+xmnd2 nd en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ nand with en, stacked nmos doubled
+xmnd3 goodb gbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand pull-up
+xmnd4 goodb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand pull-up
+xmo1n pgood goodb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output driver
+xmo1p pgood goodb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output driver
+cwire_goutb goutb vss 1f $ estimated wire load
+cwire_gbuf gbuf vss 1f $ estimated wire load
+cwire_nd nd vss 1f $ estimated wire load
+cwire_goodb goodb vss 2f $ estimated wire load
+
+.ends regulator
