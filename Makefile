@@ -15,7 +15,7 @@ $(STAMP): requirements.txt
 # closed loop on transistors at the typical corner, with its lock-transient plot
 loop: $(STAMP)
 	signoff sim signoff/hatchring.toml loop --corner tt
-	$(PYTHON) tools/plot_lock.py build/signoff/hatchring.sim.loop/spec/tt/loop.txt doc/plots/lock_transient.png
+	$(PYTHON) tools/plot_lock.py build/signoff/hatchring.sim.loop/spec/loop/tt/loop.txt doc/plots/lock_transient.png
 
 test: pytest signoff
 

@@ -24,6 +24,9 @@ T_REF = 1 / F_REF
 DIVIDE = 12
 WINDOW_CYCLES = 30
 
+# the divider is held in reset while the ring starts from its kick
+RELEASE = 10e-9
+
 DECK = """hatchring closed loop at {corner}
 .include "{header}"
 .include "{netlist}"
@@ -54,7 +57,7 @@ vrstb rstb 0 pwl(0 0 {release} 0 {release_end} {vdd})
 xpll vdd vbg ref clk_out reg_en pump_en cal calb band0 band1 n0 n1 n2 n3 rstb pgood 0 pll
 cadc clk_out 0 150f
 
-.ic v(xpll.vctrl)={vctrl} {ring_kick}
+.ic v(xpll.vctrl)={vctrl} v(xpll.p0)=1.3 v(xpll.n0r)=0.7
 .save v(ref) v(xpll.div) v(xpll.vctrl) v(clk_out) i(vsupply)
 .control
 tran 20p {stop} 0 {step}
@@ -70,7 +73,7 @@ wrdata loop.txt v(ref) v(xpll.div) v(xpll.vctrl) v(clk_out) i(vsupply)
 def write_deck(folder, corner, vdd, vbg, stop, step, phase_error):
     preset = PRESETS[corner]
     code = [(DIVIDE >> bit) & 1 for bit in range(4)]
-    release = 2e-9
+    release = RELEASE
     ref_delay = first_div_edge(corner, release) + phase_error
     text = DECK.format(
         corner=corner, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
@@ -78,7 +81,7 @@ def write_deck(folder, corner, vdd, vbg, stop, step, phase_error):
         band0=vdd * (preset["band"] & 1), band1=vdd * (preset["band"] >> 1),
         **{f"n{bit}": vdd * value for bit, value in enumerate(code)},
         release=f"{release:.4e}", release_end=f"{release + 100e-12:.4e}",
-        vctrl=preset["vctrl"], ring_kick=preset.get("kick", ""), stop=f"{stop:.4e}", step=f"{step:.4e}")
+        vctrl=preset["vctrl"], stop=f"{stop:.4e}", step=f"{step:.4e}")
     deck = folder / "loop.sp"
     deck.write_text(text)
     return deck

@@ -36,7 +36,7 @@ cwire_pbias pbias vss 5f $ estimated wire load
 
 * ota, pmos input with mirrored output
 xmp_tail tail pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua tail from pbias
-xmp_inl left tap tail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion at 5 ua for low offset
+xmp_inl left tap tail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tables/gmid_pfet_01v8_lvt_l0p5.csv, gm/id 10.5 at 1.25 ua/um
 xmp_inr right force tail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmp_inl
 xmn_left left left vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 ua diode, l 1 for matching
 xmn_right right right vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmn_left

@@ -7,8 +7,8 @@ xc1_m4 zero vreg sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=40 $ 72.7 pf, stacked ov
 cwire_zero zero vss 5f $ estimated wire load
 
 * c2
-* 4.0 pf here, the ring loads and the replica add about 0.8 pf of gate on vctrl
-xc2 vctrl vreg sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 m=2 $ 4.0 pf
+* 4.3 pf here, the ring loads and the replica add about 0.5 pf of gate on vctrl
+xc2 vctrl vreg sky130_fd_pr__cap_mim_m3_1 w=32.6 l=32.6 m=2 $ 4.3 pf
 
 * calibration divider, 5/14 of vreg, on only while cal is asserted
 xr_top1 vreg top1 vss sky130_fd_pr__res_high_po_0p69 l=10 $ 5.24 k unit, 16.8 k thevenin

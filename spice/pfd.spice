@@ -19,7 +19,7 @@ cwire_qdn qdn vss 2f $ estimated wire load
 
 * reset path
 xboth qup qdn vss vss vdd vdd bothb sky130_fd_sc_hd__nand2_1 $ low when both outputs are high
-xdelay bothb vss vss vdd vdd resetb sky130_fd_sc_hd__clkdlybuf4s15_1 $ sets the reset pulse above the pump switch turn-on
+xdelay bothb vss vss vdd vdd resetb sky130_fd_sc_hd__dlymetal6s2s_1 $ keeps the reset pulse within 250 to 500 ps from ff to ss
 cwire_bothb bothb vss 1f $ estimated wire load
 cwire_resetb resetb vss 3f $ estimated wire load
 

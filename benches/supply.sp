@@ -1,0 +1,47 @@
+hatchring supply-induced jitter of the ring
+.include ../spice/ring.spice
+.include presets.spice
+
+* 50 mV square wave at 5 MHz with 1 ns edges, from vdd down to vdd - 50 mV
+vsupply vdd 0 pulse({vdd} {vdd-0.05} 60n 1n 1n 99n 200n)
+vbandgap vbg_pin 0 {vbg}
+rbandgap vbg_pin vbg 1k
+ven en 0 {vdd}
+vcal cal 0 0
+vcalb calb 0 {vdd}
+vband0 band0 0 {preset_band0*vdd}
+vband1 band1 0 {preset_band1*vdd}
+vn0 n0 0 0
+vn1 n1 0 0
+vn2 n2 0 {vdd}
+vn3 n3 0 {vdd}
+vrstb rstb 0 {vdd}
+
+* regulated supply and bias
+xregulator vdd vbg en vreg pgood 0 regulator
+xcp_bias vreg en nbias pbias 0 cp_bias
+
+* filter holding vctrl, pump idle
+xloop_filter vreg vctrl vcal cal calb 0 loop_filter
+
+* oscillator with its output buffer and divider as load
+xreplica_bias vreg vctrl band0 band1 nbias vbn 0 replica_bias
+xring vreg vctrl vbn band0 band1 p0 n0r p1 n1r p2 n2r p3 n3r 0 ring
+xd2s_buffer vdd p3 n3r clk_out 0 d2s_buffer
+xtspc_divider vdd clk_out n0 n1 n2 n3 rstb div 0 tspc_divider
+cadc clk_out 0 150f
+
+.ic v(vctrl)={preset_vctrl} v(p0)=1.4 v(n0r)=0.5
+.save v(p3) v(n3r) v(clk_out) v(vreg) v(vctrl)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+tran 5p 480n 0 5p
+wrdata supply.txt v(p3) v(n3r) v(clk_out) v(vreg) v(vctrl)
+meas tran vreg_ripple_v pp v(vreg) from=80n to=480n
+let vreg_ripple_mv = vreg_ripple_v*1e3
+print vreg_ripple_mv
+.endc
+.end

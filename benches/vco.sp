@@ -1,0 +1,235 @@
+vco bench: tuning over the control window and the divider at the ring's fastest
+.include ../spice/ring.spice
+
+.param vc=0.5 b0=0 b1=0
+
+* supplies and bias
+vsupply vdd 0 {vdd}
+vbandgap vbg 0 {vbg}
+vrstb rstb 0 pwl(0 0 3n 0 3.3n {vdd})
+xregulator vdd vbg vdd vreg pgood 0 regulator
+xbias vreg vdd nbias pbias 0 cp_bias
+
+* control voltage starts at vreg, then steps into the window
+vctrl vctrl 0 pwl(0 1.4 2n 1.4 5n {vc})
+vband0 band0 0 {b0*vdd}
+vband1 band1 0 {b1*vdd}
+
+* oscillator
+xreplica vreg vctrl band0 band1 nbias vbn 0 replica_bias
+xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
+* the balanced operating point is metastable in a noiseless run, so a short
+* kick after vctrl enters the window starts every point at the same time
+ikick 0 p0 pulse(0 50u 6n 50p 50p 200p 1)
+
+* buffer, output load and divider at N = 10
+xbuffer vdd p3 n3 clk 0 d2s_buffer
+cout clk 0 150f
+cwire_clk clk 0 10f $ estimated wire load
+vn0 nb0 0 0
+vn1 nb1 0 {vdd}
+vn2 nb2 0 0
+vn3 nb3 0 {vdd}
+xdivider vdd clk nb0 nb1 nb2 nb3 rstb div 0 tspc_divider
+cdiv div 0 10f
+
+.control
+set num_threads=1
+option method=trap
+
+* tuning, one run per band and control voltage, plots tran1 to tran12
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam vc = 0.35
+reset
+tran 10p 44n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=20n
+meas tran tb when v(p3)=v(n3) rise=5 td=20n
+let f = 4/(tb-ta)/1e6
+
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam vc = 0.5
+reset
+tran 10p 44n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=20n
+meas tran tb when v(p3)=v(n3) rise=5 td=20n
+let f = 4/(tb-ta)/1e6
+
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam vc = 0.65
+reset
+tran 10p 44n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=20n
+meas tran tb when v(p3)=v(n3) rise=5 td=20n
+let f = 4/(tb-ta)/1e6
+
+alterparam b0 = 1
+alterparam b1 = 0
+alterparam vc = 0.35
+reset
+tran 10p 44n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=20n
+meas tran tb when v(p3)=v(n3) rise=5 td=20n
+let f = 4/(tb-ta)/1e6
+
+alterparam b0 = 1
+alterparam b1 = 0
+alterparam vc = 0.5
+reset
+tran 10p 44n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=20n
+meas tran tb when v(p3)=v(n3) rise=5 td=20n
+let f = 4/(tb-ta)/1e6
+
+alterparam b0 = 1
+alterparam b1 = 0
+alterparam vc = 0.65
+reset
+tran 10p 44n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=20n
+meas tran tb when v(p3)=v(n3) rise=5 td=20n
+let f = 4/(tb-ta)/1e6
+
+alterparam b0 = 0
+alterparam b1 = 1
+alterparam vc = 0.35
+reset
+tran 10p 44n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=20n
+meas tran tb when v(p3)=v(n3) rise=5 td=20n
+let f = 4/(tb-ta)/1e6
+
+alterparam b0 = 0
+alterparam b1 = 1
+alterparam vc = 0.5
+reset
+tran 10p 44n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=20n
+meas tran tb when v(p3)=v(n3) rise=5 td=20n
+let f = 4/(tb-ta)/1e6
+
+alterparam b0 = 0
+alterparam b1 = 1
+alterparam vc = 0.65
+reset
+tran 10p 44n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=20n
+meas tran tb when v(p3)=v(n3) rise=5 td=20n
+let f = 4/(tb-ta)/1e6
+
+alterparam b0 = 1
+alterparam b1 = 1
+alterparam vc = 0.35
+reset
+tran 10p 44n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=20n
+meas tran tb when v(p3)=v(n3) rise=5 td=20n
+let f = 4/(tb-ta)/1e6
+
+alterparam b0 = 1
+alterparam b1 = 1
+alterparam vc = 0.5
+reset
+tran 10p 44n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=20n
+meas tran tb when v(p3)=v(n3) rise=5 td=20n
+let f = 4/(tb-ta)/1e6
+
+alterparam b0 = 1
+alterparam b1 = 1
+alterparam vc = 0.65
+reset
+tran 10p 44n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=20n
+meas tran tb when v(p3)=v(n3) rise=5 td=20n
+let f = 4/(tb-ta)/1e6
+
+* divider at the fastest point, top band with vctrl at 0 V, plot tran13
+alterparam b0 = 1
+alterparam b1 = 1
+alterparam vc = 0
+reset
+tran 8p 130n 0 8p
+meas tran tr0 when v(p3)=v(n3) rise=1 td=20n
+meas tran tr1 when v(p3)=v(n3) rise=101 td=20n
+let tring = (tr1-tr0)/100
+let errors = 0
+meas tran td1 when v(div)=0.9 rise=1 td=20n
+meas tran td2 when v(div)=0.9 rise=2 td=20n
+meas tran td3 when v(div)=0.9 rise=3 td=20n
+meas tran td4 when v(div)=0.9 rise=4 td=20n
+meas tran td5 when v(div)=0.9 rise=5 td=20n
+meas tran td6 when v(div)=0.9 rise=6 td=20n
+meas tran td7 when v(div)=0.9 rise=7 td=20n
+meas tran td8 when v(div)=0.9 rise=8 td=20n
+meas tran td9 when v(div)=0.9 rise=9 td=20n
+meas tran td10 when v(div)=0.9 rise=10 td=20n
+meas tran td11 when v(div)=0.9 rise=11 td=20n
+meas tran td12 when v(div)=0.9 rise=12 td=20n
+meas tran td13 when v(div)=0.9 rise=13 td=20n
+* ten periods after the first two, each should hold ten ring periods
+if abs((td4-td3)/tring - 10) > 0.5
+  let errors = errors + 1
+end
+if abs((td5-td4)/tring - 10) > 0.5
+  let errors = errors + 1
+end
+if abs((td6-td5)/tring - 10) > 0.5
+  let errors = errors + 1
+end
+if abs((td7-td6)/tring - 10) > 0.5
+  let errors = errors + 1
+end
+if abs((td8-td7)/tring - 10) > 0.5
+  let errors = errors + 1
+end
+if abs((td9-td8)/tring - 10) > 0.5
+  let errors = errors + 1
+end
+if abs((td10-td9)/tring - 10) > 0.5
+  let errors = errors + 1
+end
+if abs((td11-td10)/tring - 10) > 0.5
+  let errors = errors + 1
+end
+if abs((td12-td11)/tring - 10) > 0.5
+  let errors = errors + 1
+end
+if abs((td13-td12)/tring - 10) > 0.5
+  let errors = errors + 1
+end
+
+setplot const
+let f_b0_v035_mhz = tran1.f
+let f_b0_v050_mhz = tran2.f
+let f_b0_v065_mhz = tran3.f
+let f_b1_v035_mhz = tran4.f
+let f_b1_v050_mhz = tran5.f
+let f_b1_v065_mhz = tran6.f
+let f_b2_v035_mhz = tran7.f
+let f_b2_v050_mhz = tran8.f
+let f_b2_v065_mhz = tran9.f
+let f_b3_v035_mhz = tran10.f
+let f_b3_v050_mhz = tran11.f
+let f_b3_v065_mhz = tran12.f
+let fmax_mhz = f_b3_v035_mhz
+let fmin_mhz = f_b0_v065_mhz
+* band k's fastest point against band k+1's slowest
+let ov01 = 100*(f_b0_v035_mhz/f_b1_v065_mhz - 1)
+let ov12 = 100*(f_b1_v035_mhz/f_b2_v065_mhz - 1)
+let ov23 = 100*(f_b2_v035_mhz/f_b3_v065_mhz - 1)
+let overlap_pct = ov01
+if ov12 < overlap_pct
+  let overlap_pct = ov12
+end
+if ov23 < overlap_pct
+  let overlap_pct = ov23
+end
+let divider_errors = tran13.errors
+let f_fastest_mhz = 1e-6/tran13.tring
+print fmin_mhz fmax_mhz overlap_pct divider_errors f_fastest_mhz
+print f_b0_v035_mhz f_b0_v050_mhz f_b0_v065_mhz f_b1_v035_mhz f_b1_v050_mhz f_b1_v065_mhz f_b2_v035_mhz f_b2_v050_mhz f_b2_v065_mhz f_b3_v035_mhz f_b3_v050_mhz f_b3_v065_mhz
+.endc
+.end

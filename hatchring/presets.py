@@ -1,0 +1,33 @@
+"""Band and vctrl near lock at 600 MHz for each corner, from the vco bench's tuning curves."""
+
+CORNERS = {"tt": 1.80, "ss": 1.71, "ff": 1.89}
+
+PRESETS = {
+    "tt": {"band": 1, "vctrl": 0.544},
+    "ss": {"band": 2, "vctrl": 0.503},
+    "ff": {"band": 0, "vctrl": 0.486},
+}
+
+# delay from the release of rstb to the first rising edge of div, which the
+# divider gives on release whatever the phase of its clock
+FIRST_DIV_EDGE = {"tt": 0.15e-9, "ss": 0.15e-9, "ff": 0.15e-9}
+
+
+def first_div_edge(corner, release):
+    return release + FIRST_DIV_EDGE[corner]
+
+
+def spice_params():
+    """.param lines that pick a corner's preset by its supply, since a deck sees the corner only through vdd."""
+
+    def pick(values):
+        tt, ss, ff = (values[name] for name in ("tt", "ss", "ff"))
+        return f"{{vdd < 1.755 ? {ss} : (vdd > 1.845 ? {ff} : {tt})}}"
+
+    bands = {name: preset["band"] for name, preset in PRESETS.items()}
+    return [
+        f".param preset_band0 = {pick({name: band & 1 for name, band in bands.items()})}",
+        f".param preset_band1 = {pick({name: band >> 1 for name, band in bands.items()})}",
+        f".param preset_vctrl = {pick({name: preset['vctrl'] for name, preset in PRESETS.items()})}",
+        f".param first_div = {pick({name: f'{first_div_edge(name, 10e-9):.4e}' for name in PRESETS})}",
+    ]
