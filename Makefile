@@ -40,6 +40,7 @@ behavioural: $(STAMP)
 	$(PYTHON) tools/plot_behavioural.py build/behavioural/loop.txt
 
 plots: $(STAMP)
+	signoff sim signoff/hatchring.toml vco --corner tt,ss,ff
 	$(PYTHON) tools/plot_tuning.py
 
 clean:

@@ -1,26 +1,27 @@
 vco bench: tuning over the control window and the divider at the ring's fastest
 .include ../spice/ring.spice
 
-.param vc=0.5 b0=0 b1=0
+.param vc=0.5 vstart=0.5 kick=50u b0=0 b1=0
 
 * supplies and bias
 vsupply vdd 0 {vdd}
-vbandgap vbg 0 {vbg}
+vbandgap vbg_pin 0 {vbg}
+rbandgap vbg_pin vbg 1k
 vrstb rstb 0 pwl(0 0 3n 0 3.3n {vdd})
 xregulator vdd vbg vdd vreg pgood 0 regulator
 xbias vreg vdd nbias pbias 0 cp_bias
 
-* control voltage starts at vreg, then steps into the window
-vctrl vctrl 0 pwl(0 1.4 2n 1.4 5n {vc})
+* control voltage, held at vc or stepped down from vstart
+vctrl vctrl 0 pwl(0 {vstart} 2n {vstart} 5n {vc})
 vband0 band0 0 {b0*vdd}
 vband1 band1 0 {b1*vdd}
 
 * oscillator
 xreplica vreg vctrl band0 band1 nbias vbn 0 replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
-* the balanced operating point is metastable in a noiseless run, so a short
-* kick after vctrl enters the window starts every point at the same time
-ikick 0 p0 pulse(0 50u 6n 50p 50p 200p 1)
+* the balanced operating point is metastable in a noiseless run, so a short kick
+* starts each tuning point at a known time; the start-up run goes without it
+ikick 0 p0 pulse(0 {kick} 1n 50p 50p 200p 1)
 
 * buffer, output load and divider at N = 10
 xbuffer vdd p3 n3 clk 0 d2s_buffer
@@ -37,139 +38,153 @@ cdiv div 0 10f
 set num_threads=1
 option method=trap
 
-* tuning, one run per band and control voltage, plots tran1 to tran12
+* tuning from each point's operating point, plots tran1 to tran12
+* vreg then sits at its loaded level, which a step from vreg would take a microsecond to reach
 alterparam b0 = 0
 alterparam b1 = 0
 alterparam vc = 0.35
+alterparam vstart = 0.35
 reset
-tran 10p 44n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=20n
-meas tran tb when v(p3)=v(n3) rise=5 td=20n
+tran 10p 32n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=10n
+meas tran tb when v(p3)=v(n3) rise=5 td=10n
 let f = 4/(tb-ta)/1e6
 
 alterparam b0 = 0
 alterparam b1 = 0
 alterparam vc = 0.5
+alterparam vstart = 0.5
 reset
-tran 10p 44n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=20n
-meas tran tb when v(p3)=v(n3) rise=5 td=20n
+tran 10p 32n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=10n
+meas tran tb when v(p3)=v(n3) rise=5 td=10n
 let f = 4/(tb-ta)/1e6
 
 alterparam b0 = 0
 alterparam b1 = 0
 alterparam vc = 0.65
+alterparam vstart = 0.65
 reset
-tran 10p 44n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=20n
-meas tran tb when v(p3)=v(n3) rise=5 td=20n
+tran 10p 32n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=10n
+meas tran tb when v(p3)=v(n3) rise=5 td=10n
 let f = 4/(tb-ta)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 0
 alterparam vc = 0.35
+alterparam vstart = 0.35
 reset
-tran 10p 44n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=20n
-meas tran tb when v(p3)=v(n3) rise=5 td=20n
+tran 10p 32n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=10n
+meas tran tb when v(p3)=v(n3) rise=5 td=10n
 let f = 4/(tb-ta)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 0
 alterparam vc = 0.5
+alterparam vstart = 0.5
 reset
-tran 10p 44n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=20n
-meas tran tb when v(p3)=v(n3) rise=5 td=20n
+tran 10p 32n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=10n
+meas tran tb when v(p3)=v(n3) rise=5 td=10n
 let f = 4/(tb-ta)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 0
 alterparam vc = 0.65
+alterparam vstart = 0.65
 reset
-tran 10p 44n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=20n
-meas tran tb when v(p3)=v(n3) rise=5 td=20n
+tran 10p 32n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=10n
+meas tran tb when v(p3)=v(n3) rise=5 td=10n
 let f = 4/(tb-ta)/1e6
 
 alterparam b0 = 0
 alterparam b1 = 1
 alterparam vc = 0.35
+alterparam vstart = 0.35
 reset
-tran 10p 44n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=20n
-meas tran tb when v(p3)=v(n3) rise=5 td=20n
+tran 10p 32n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=10n
+meas tran tb when v(p3)=v(n3) rise=5 td=10n
 let f = 4/(tb-ta)/1e6
 
 alterparam b0 = 0
 alterparam b1 = 1
 alterparam vc = 0.5
+alterparam vstart = 0.5
 reset
-tran 10p 44n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=20n
-meas tran tb when v(p3)=v(n3) rise=5 td=20n
+tran 10p 32n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=10n
+meas tran tb when v(p3)=v(n3) rise=5 td=10n
 let f = 4/(tb-ta)/1e6
 
 alterparam b0 = 0
 alterparam b1 = 1
 alterparam vc = 0.65
+alterparam vstart = 0.65
 reset
-tran 10p 44n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=20n
-meas tran tb when v(p3)=v(n3) rise=5 td=20n
+tran 10p 32n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=10n
+meas tran tb when v(p3)=v(n3) rise=5 td=10n
 let f = 4/(tb-ta)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam vc = 0.35
+alterparam vstart = 0.35
 reset
-tran 10p 44n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=20n
-meas tran tb when v(p3)=v(n3) rise=5 td=20n
+tran 10p 32n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=10n
+meas tran tb when v(p3)=v(n3) rise=5 td=10n
 let f = 4/(tb-ta)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam vc = 0.5
+alterparam vstart = 0.5
 reset
-tran 10p 44n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=20n
-meas tran tb when v(p3)=v(n3) rise=5 td=20n
+tran 10p 32n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=10n
+meas tran tb when v(p3)=v(n3) rise=5 td=10n
 let f = 4/(tb-ta)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam vc = 0.65
+alterparam vstart = 0.65
 reset
-tran 10p 44n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=20n
-meas tran tb when v(p3)=v(n3) rise=5 td=20n
+tran 10p 32n 0 10p
+meas tran ta when v(p3)=v(n3) rise=1 td=10n
+meas tran tb when v(p3)=v(n3) rise=5 td=10n
 let f = 4/(tb-ta)/1e6
 
 * divider at the fastest point, top band with vctrl at 0 V, plot tran13
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam vc = 0
+alterparam vstart = 0
 reset
-tran 8p 130n 0 8p
-meas tran tr0 when v(p3)=v(n3) rise=1 td=20n
-meas tran tr1 when v(p3)=v(n3) rise=101 td=20n
+tran 8p 100n 0 8p
+meas tran tr0 when v(p3)=v(n3) rise=1 td=10n
+meas tran tr1 when v(p3)=v(n3) rise=101 td=10n
 let tring = (tr1-tr0)/100
 let errors = 0
-meas tran td1 when v(div)=0.9 rise=1 td=20n
-meas tran td2 when v(div)=0.9 rise=2 td=20n
-meas tran td3 when v(div)=0.9 rise=3 td=20n
-meas tran td4 when v(div)=0.9 rise=4 td=20n
-meas tran td5 when v(div)=0.9 rise=5 td=20n
-meas tran td6 when v(div)=0.9 rise=6 td=20n
-meas tran td7 when v(div)=0.9 rise=7 td=20n
-meas tran td8 when v(div)=0.9 rise=8 td=20n
-meas tran td9 when v(div)=0.9 rise=9 td=20n
-meas tran td10 when v(div)=0.9 rise=10 td=20n
-meas tran td11 when v(div)=0.9 rise=11 td=20n
-meas tran td12 when v(div)=0.9 rise=12 td=20n
-meas tran td13 when v(div)=0.9 rise=13 td=20n
-* ten periods after the first two, each should hold ten ring periods
+meas tran td1 when v(div)=0.9 rise=1 td=10n
+meas tran td2 when v(div)=0.9 rise=2 td=10n
+meas tran td3 when v(div)=0.9 rise=3 td=10n
+meas tran td4 when v(div)=0.9 rise=4 td=10n
+meas tran td5 when v(div)=0.9 rise=5 td=10n
+meas tran td6 when v(div)=0.9 rise=6 td=10n
+meas tran td7 when v(div)=0.9 rise=7 td=10n
+meas tran td8 when v(div)=0.9 rise=8 td=10n
+meas tran td9 when v(div)=0.9 rise=9 td=10n
+meas tran td10 when v(div)=0.9 rise=10 td=10n
+meas tran td11 when v(div)=0.9 rise=11 td=10n
+meas tran td12 when v(div)=0.9 rise=12 td=10n
+meas tran td13 when v(div)=0.9 rise=13 td=10n
+* ten divider periods after the first two, each should hold ten ring periods
 if abs((td4-td3)/tring - 10) > 0.5
   let errors = errors + 1
 end
@@ -201,6 +216,17 @@ if abs((td13-td12)/tring - 10) > 0.5
   let errors = errors + 1
 end
 
+* start-up with vctrl stepped down from vreg, slowest band and point, no kick, plot tran14
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam vc = 0.65
+alterparam vstart = 1.4
+alterparam kick = 0
+reset
+tran 10p 150n 0 10p
+let swing = v(p3)-v(n3)
+meas tran tstart when swing=0.3 rise=1 td=5n
+
 setplot const
 let f_b0_v035_mhz = tran1.f
 let f_b0_v050_mhz = tran2.f
@@ -229,7 +255,8 @@ if ov23 < overlap_pct
 end
 let divider_errors = tran13.errors
 let f_fastest_mhz = 1e-6/tran13.tring
-print fmin_mhz fmax_mhz overlap_pct divider_errors f_fastest_mhz
+let start_ns = (tran14.tstart - 5n)*1e9
+print fmin_mhz fmax_mhz overlap_pct divider_errors f_fastest_mhz start_ns
 print f_b0_v035_mhz f_b0_v050_mhz f_b0_v065_mhz f_b1_v035_mhz f_b1_v050_mhz f_b1_v065_mhz f_b2_v035_mhz f_b2_v050_mhz f_b2_v065_mhz f_b3_v035_mhz f_b3_v050_mhz f_b3_v065_mhz
 .endc
 .end

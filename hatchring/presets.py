@@ -4,7 +4,7 @@ CORNERS = {"tt": 1.80, "ss": 1.71, "ff": 1.89}
 
 PRESETS = {
     "tt": {"band": 1, "vctrl": 0.544},
-    "ss": {"band": 2, "vctrl": 0.503},
+    "ss": {"band": 2, "vctrl": 0.529},
     "ff": {"band": 0, "vctrl": 0.486},
 }
 

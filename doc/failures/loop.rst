@@ -1,0 +1,36 @@
+Loop and bench failures
+=======================
+
+Oscillator gain below the plan
+------------------------------
+
+The ring's gain at the 600 MHz lock point came out at 1.35 to 1.57 GHz/V (tuning runs of the ring at
+tt, ss and ff with a 1.40 V bench supply) against the 2 GHz/V the loop values were planned for. With
+25 uA the crossover would have been about 1.5 MHz at tt, below the 1.8 to 2.2 MHz of the
+specification's bandwidth. The pump's unit fingers were scaled by 4/3 (base 19, segments 4 and 8),
+which gives 33 uA in band 1 at tt, and the band weights were kept because Icp times Kvco then stays
+within about 7% across the bands at tt.
+
+Preset far from the lock point
+------------------------------
+
+The first closed-loop run at tt started from the lock voltage of the ring's own bench (vctrl 0.518 V).
+In the loop the ring ran at 655 MHz there, because the regulator holds vreg at 1.409 V and not at the
+bench's 1.40 V, and the phase error swung out to -4.6 ns before the loop pulled in. The presets are
+now the vctrl that each corner's own closed-loop run settles to.
+
+Tuning points taken during the regulator's recovery
+---------------------------------------------------
+
+The first vco bench stepped vctrl from vreg into the window in every run. The replica amplifier then
+needs about 30 ns to slew vbn, and the ring's 1.2 mA load step pulls vreg down by 50 mV, which the
+regulator recovers only over about a microsecond. Frequencies read at 20 to 44 ns were wrong by up to a
+factor of two. Each tuning point now starts from its own operating point with a short kick, and one
+separate run starts the slowest band from vctrl at vreg with no kick to show that the ring starts.
+
+Results lost between plots
+--------------------------
+
+ngspice keeps a vector made by `let` in the plot of the analysis that was current, so the values of
+earlier runs were not found after the next `tran`. The vco bench reads each run's result from its own
+plot (tran1 to tran14) once all runs are done.
