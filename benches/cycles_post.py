@@ -14,9 +14,9 @@ DIVIDE = 12
 
 SAMPLE = 222e-9
 
-# the expected step is about 3 mV (2 ns of pump current over ten cycles into C1 + C2),
-# so a step under 0.5 mV is taken as no correction
-LEAST_STEP = 0.5e-3
+# steps of 0.9 to 2.8 mV were seen at the corners (2 ns of pump current over ten cycles
+# into C1 + C2, less what the loop corrects meanwhile), so a step under 0.2 mV counts as none
+LEAST_STEP = 0.2e-3
 
 
 def count_error(table, vdd):

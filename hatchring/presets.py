@@ -5,7 +5,7 @@ CORNERS = {"tt": 1.80, "ss": 1.71, "ff": 1.89}
 PRESETS = {
     "tt": {"band": 1, "vctrl": 0.544},
     "ss": {"band": 2, "vctrl": 0.529},
-    "ff": {"band": 0, "vctrl": 0.486},
+    "ff": {"band": 0, "vctrl": 0.520},
 }
 
 # delay from the release of rstb to the first rising edge of div, which the

@@ -13,11 +13,11 @@ cwire_band1b band1b vss 2f $ estimated wire load
 
 * local sink gate, cut by en
 * the sink mirrors use 0.42 um fingers that nbias cannot drive at 1.25 ua each, so nbias is turned through a pmos pair into a local diode of the same fingers
-xmn_ncopy nturn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua, copy of the nbias diode
+xmn_ncopy nturn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua, copy of the nbias diode, gm/id 9.5 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmn_nsw pturn en nturn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain-side enable, no degeneration
-xmp_pturn pturn pturn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua diode, pbias size
-xmp_nfeed ngate pturn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 11 ua, 10% over to offset the low drain voltage of the sinks
-xmn_ngate ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=1 nf=8 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 8 unit fingers of 0.42 um, 1.25 ua each
+xmp_pturn pturn pturn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua diode, pbias size, gm/id 6.6 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
+xmp_nfeed ngate pturn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 10.3 ua, 7% over to offset the low drain voltage of the sinks, gm/id 6.6 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
+xmn_ngate ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=1 nf=8 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 8 unit fingers of 0.42 um, 1.3 ua each, gm/id 11.6 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmn_noff ngate enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sinks off while disabled
 xmn_ndec vss ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 0.4 pf on ngate against switch kicks
 cwire_nturn nturn vss 1f $ estimated wire load
@@ -26,20 +26,20 @@ cwire_ngate ngate vss 5f $ estimated wire load
 
 * sink, base 0.70 and segments 0.15 and 0.30 of 33 ua
 * every sink and source device is built from one unit finger, so the weights are finger counts
-xmn_base nsum ngate vss vss sky130_fd_pr__nfet_01v8 w=7.98 l=1 nf=19 ad=2.314 as=2.314 pd=16.56 ps=16.56 $ 19 units, 23.8 ua
+xmn_base nsum ngate vss vss sky130_fd_pr__nfet_01v8 w=7.98 l=1 nf=19 ad=2.314 as=2.314 pd=16.56 ps=16.56 $ 19 units, 23.8 ua, gm/id 11.6 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmn_seg0 nseg0 ngate vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 nf=4 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 4 units, 5 ua, on for band0 low
 xmn_sel0 nseg0 band0b nsum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in the drain so it adds no degeneration
-xmn_seg1 nseg1 ngate vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=1 nf=8 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 8 units, 10 ua, on for band1 low
+xmn_seg1 nseg1 ngate vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=1 nf=8 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 8 units, 10 ua, on for band1 low, gm/id 11.6 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmn_sel1 nseg1 band1b nsum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in the drain so it adds no degeneration
 cwire_nsum nsum vss 3f $ estimated wire load
 cwire_nseg0 nseg0 vss 1f $ estimated wire load
 cwire_nseg1 nseg1 vss 1f $ estimated wire load
 
 * source, same weights
-xmp_base psum pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 nf=19 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ 19 units of 0.5 um, 23.8 ua
+xmp_base psum pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 nf=19 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ 19 units of 0.5 um, 23.8 ua, gm/id 6.2 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
 xmp_seg0 pseg0 pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 units, 5 ua, on for band0 low
 xmp_sel0 pseg0 band0 psum vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch, on with band0 at 0 v
-xmp_seg1 pseg1 pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 units, 10 ua, on for band1 low
+xmp_seg1 pseg1 pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 units, 10 ua, on for band1 low, gm/id 6.3 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
 xmp_sel1 pseg1 band1 psum vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch, on with band1 at 0 v
 cwire_psum psum vss 3f $ estimated wire load
 cwire_pseg0 pseg0 vss 1f $ estimated wire load
@@ -48,7 +48,7 @@ cwire_pseg1 pseg1 vss 1f $ estimated wire load
 * steering switches and dummies
 * off-going current goes to vrep, held at vctrl, so nsum and psum never leave the vctrl level
 * both directions use the same nmos switch, so they turn on at the same gate level and their injection cancels in lock
-xmn_up vctrl up nsum vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ about 0.8 k on, 25 mv at 33 ua
+xmn_up vctrl up nsum vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ about 0.85 k on, 29 mv at 34 ua
 xmn_upoff vrep upb nsum vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ matched to xmn_up
 xmn_updummy vctrl upb vctrl vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ half of xmn_up, cancels its channel charge
 xmn_dn vctrl dn psum vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ same as xmn_up
@@ -56,22 +56,22 @@ xmn_dnoff vrep dnb psum vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.4
 xmn_dndummy vctrl dnb vctrl vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ half of xmn_dn, cancels its channel charge
 
 * replica branch for source and sink matching
-xmp_rep prep pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 nf=7 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 7 units, half of the base source
+xmp_rep prep pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 nf=7 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 7 units, half of the base source, gm/id 6.2 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
 xmn_repsource match en prep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ xmn_dn scaled to 8.75 of 33 ua, same gate drive
 xmn_repsink match en nrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ xmn_up scaled to 8.75 of 33 ua, same gate drive
-xmn_rep nrep ngate vss vss sky130_fd_pr__nfet_01v8 w=2.94 l=1 nf=7 ad=0.853 as=0.853 pd=6.46 ps=6.46 $ 7 units, half of the base sink
+xmn_rep nrep ngate vss vss sky130_fd_pr__nfet_01v8 w=2.94 l=1 nf=7 ad=0.853 as=0.853 pd=6.46 ps=6.46 $ 7 units, half of the base sink, gm/id 11.6 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmp_mdec vreg match vreg vreg sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pf, dominant pole of the matching loop
 cwire_prep prep vss 1f $ estimated wire load
 cwire_nrep nrep vss 1f $ estimated wire load
 cwire_match match vss 2f $ estimated wire load
 
 * matching amplifier, moves pgate until the replica node equals vctrl
-xmp_atail atail pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua tail from pbias
-xmp_ainp aleft match atail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tables/gmid_pfet_01v8_lvt_l0p5.csv, gm/id 10.5, lvt for the 0.35 to 0.65 v window
-xmp_ainn aright vctrl atail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmp_ainp
-xmn_aleft aleft aleft vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 ua diode
-xmn_aright aright aright vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 ua diode, balances the pair
-xmn_acopy pgate aleft vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 ua into the pgate diode
+xmp_atail atail pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8.7 ua tail from pbias, gm/id 6.2 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
+xmp_ainp aleft match atail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tables/gmid_pfet_01v8_lvt_l0p5.csv, gm/id 10.4 at 4.9 ua, lvt for the 0.35 to 0.65 v window
+xmp_ainn aright vctrl atail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmp_ainp, tables/gmid_pfet_01v8_lvt_l0p5.csv gm/id 11.2 at 3.8 ua
+xmn_aleft aleft aleft vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4.9 ua diode, gm/id 12.6 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
+xmn_aright aright aright vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.8 ua diode, balances the pair, gm/id 13.8 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
+xmn_acopy pgate aleft vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4.9 ua into the pgate diode, gm/id 12.6 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmp_adiode pgate pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 units, 5 ua gives 8.75 ua in xmp_rep at balance
 xmp_poff pgate en vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sources off while disabled
 cwire_atail atail vss 1f $ estimated wire load
@@ -80,11 +80,11 @@ cwire_aright aright vss 1f $ estimated wire load
 cwire_pgate pgate vss 5f $ estimated wire load
 
 * vrep follower
-xmp_btail btail pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 ua tail, covers the full unbalanced pump current
-xmp_binp bleft vctrl btail vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tables/gmid_pfet_01v8_lvt_l0p5.csv, gm/id 8.3, lvt for the 0.35 to 0.65 v window
-xmp_binn vrep vrep btail vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xmp_binp
-xmn_bleft bleft bleft vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 ua mirror diode
-xmn_bout vrep bleft vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 ua mirror output
+xmp_btail btail pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 ua design tail, 31 ua in lock with 0.23 v across it, covers the full unbalanced pump current
+xmp_binp bleft vctrl btail vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tables/gmid_pfet_01v8_lvt_l0p5.csv, gm/id 8.9 at 15 ua, lvt for the 0.35 to 0.65 v window
+xmp_binn vrep vrep btail vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xmp_binp, tables/gmid_pfet_01v8_lvt_l0p5.csv gm/id 8.9 at 16 ua
+xmn_bleft bleft bleft vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 ua mirror diode, gm/id 10.7 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
+xmn_bout vrep bleft vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 ua mirror output, gm/id 10.7 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmp_rdec vreg vrep vreg vreg sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pf, holds vrep through short pulses
 cwire_btail btail vss 1f $ estimated wire load
 cwire_bleft bleft vss 1f $ estimated wire load

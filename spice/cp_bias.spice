@@ -25,8 +25,8 @@ cwire_tap tap vss 2f $ estimated wire load
 cwire_foot foot vss 1f $ estimated wire load
 
 * forcing device and rb
-xmp_ref pbias pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pbias diode, 10 ua, interface size
-xmn_force pbias drive force vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt and wide so the gate stays near 1.1 v, within the ota swing
+xmp_ref pbias pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pbias diode, 10 ua, interface size, gm/id 6.5 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
+xmn_force pbias drive force vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ tables/gmid_nfet_01v8_lvt_l0p5.csv, gm/id 21.5 at 10 ua, lvt and wide so the gate stays near 1.1 v, within the ota swing
 xr_b1 force rb1 vss sky130_fd_pr__res_high_po_1p41 l=53 $ rb 4 x 12.5 k, filter width, 0.5 v gives 10 ua
 xr_b2 rb1 rb2 vss sky130_fd_pr__res_high_po_1p41 l=53 $ rb unit
 xr_b3 rb2 rb3 vss sky130_fd_pr__res_high_po_1p41 l=53 $ rb unit
@@ -35,15 +35,15 @@ cwire_force force vss 2f $ estimated wire load
 cwire_pbias pbias vss 5f $ estimated wire load
 
 * ota, pmos input with mirrored output
-xmp_tail tail pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua tail from pbias
-xmp_inl left tap tail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tables/gmid_pfet_01v8_lvt_l0p5.csv, gm/id 10.5 at 1.25 ua/um
-xmp_inr right force tail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmp_inl
-xmn_left left left vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 ua diode, l 1 for matching
-xmn_right right right vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmn_left
-xmn_turn turn right vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy of the right branch
-xmp_turn turn turn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 ua diode
-xmp_out drive turn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sources the right branch current
-xmn_out drive left vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks the left branch current
+xmp_tail tail pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8.9 ua tail from pbias, gm/id 6.2 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
+xmp_inl left tap tail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tables/gmid_pfet_01v8_lvt_l0p5.csv, gm/id 10.9 at 4.1 ua, 1.0 ua/um
+xmp_inr right force tail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmp_inl, tables/gmid_pfet_01v8_lvt_l0p5.csv gm/id 10.5 at 4.7 ua
+xmn_left left left vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4.1 ua diode, l 1 for matching, gm/id 13.4 simulated, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
+xmn_right right right vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmn_left, 4.7 ua, gm/id 12.8 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
+xmn_turn turn right vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 copy of the right branch, gm/id 12.8 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
+xmp_turn turn turn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4.7 ua diode, gm/id 6.5 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
+xmp_out drive turn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sources the right branch current, gm/id 6.3 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
+xmn_out drive left vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks the left branch current, gm/id 13.3 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmn_comp vss drive vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pf mos cap, dominant pole on drive
 cwire_tail tail vss 1f $ estimated wire load
 cwire_left left vss 1f $ estimated wire load
@@ -52,8 +52,8 @@ cwire_turn turn vss 1f $ estimated wire load
 cwire_drive drive vss 2f $ estimated wire load
 
 * nbias diode
-xmp_copy nbias pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua copy of pbias
-xmn_ref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nbias diode, 10 ua, interface size
+xmp_copy nbias pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua copy of pbias, gm/id 6.5 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
+xmn_ref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nbias diode, 10 ua, interface size, gm/id 9.5 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 cwire_nbias nbias vss 5f $ estimated wire load
 
 * bias decoupling

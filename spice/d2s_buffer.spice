@@ -1,8 +1,8 @@
 .subckt d2s_buffer vdd inp inn out vss
 
 * input pair with mirror load
-xmin1 mir inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short and narrow, estimated 5 fF per input against the 20 fF allowed
-xmin2 amp inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short and narrow, estimated 5 fF per input against the 20 fF allowed
+xmin1 mir inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tables/gmid_nfet_01v8_l0p15.csv, gm/id 16 at 16 ua, short and narrow, estimated 5 fF per input against the 20 fF allowed
+xmin2 amp inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tables/gmid_nfet_01v8_l0p15.csv, gm/id 16 at 16 ua, short and narrow, estimated 5 fF per input against the 20 fF allowed
 xmld1 mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode, short for a fast mirror pole
 xmld2 amp mir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror output
 xrtail tail vss vss sky130_fd_pr__res_high_po_0p35 l=4 $ about 3.7 kohm tail, because the block has no bias input
@@ -24,8 +24,8 @@ xm2p s2 acout vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=
 xm2n s2 acout vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ fanout three
 xm3p s3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ fanout three
 xm3n s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ fanout three, widened to center the duty cycle with the ring as source
-xm4p out s3 vdd vdd sky130_fd_pr__pfet_01v8 w=23 l=0.15 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ drives 150 fF, widened to center the duty cycle with the ring as source
-xm4n out s3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drives 150 fF and the divider clock
+xm4p out s3 vdd vdd sky130_fd_pr__pfet_01v8 w=23 l=0.15 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ drives 150 fF, widened to center the duty cycle with the ring as source, the wn 4 row of tables/inverter_delay.csv rises in 120 ps
+xm4n out s3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drives 150 fF and the divider clock, the wn 4 row of tables/inverter_delay.csv falls in 89 ps
 cwire_s2 s2 vss 1f $ estimated wire load
 cwire_s3 s3 vss 2f $ estimated wire load
 

@@ -30,10 +30,10 @@ xmu3 ub ua vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xmu4 ub ua vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ inverter matched to the pass gate delay
 xmu5 ua vdd ut vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always-on pass gate, sized to equal one inverter
 xmu6 ua vss ut vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on pass gate, sized to equal one inverter
-xmu7 upb ub vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 15 fF of pump switch and wire
-xmu8 upb ub vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 15 fF of pump switch and wire
-xmu9 up ut vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 15 fF of pump switch and wire
-xmu10 up ut vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 15 fF of pump switch and wire
+xmu7 upb ub vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 15 fF of pump switch and wire, tables/inverter_delay.csv gives 59 and 76 ps at wn 1 into 20 fF
+xmu8 upb ub vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 15 fF of pump switch and wire, tables/inverter_delay.csv gives 59 and 76 ps at wn 1 into 20 fF
+xmu9 up ut vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 15 fF of pump switch and wire, tables/inverter_delay.csv gives 59 and 76 ps at wn 1 into 20 fF
+xmu10 up ut vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 15 fF of pump switch and wire, tables/inverter_delay.csv gives 59 and 76 ps at wn 1 into 20 fF
 cwire_ua ua vss 1f $ estimated wire load
 cwire_ub ub vss 1f $ estimated wire load
 cwire_ut ut vss 1f $ estimated wire load
@@ -45,10 +45,10 @@ xmd3 db da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xmd4 db da vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ inverter matched to the pass gate delay
 xmd5 da vdd dt vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always-on pass gate, sized to equal one inverter
 xmd6 da vss dt vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on pass gate, sized to equal one inverter
-xmd7 dnb db vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 15 fF of pump switch and wire
-xmd8 dnb db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 15 fF of pump switch and wire
-xmd9 dn dt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 15 fF of pump switch and wire
-xmd10 dn dt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 15 fF of pump switch and wire
+xmd7 dnb db vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 15 fF of pump switch and wire, tables/inverter_delay.csv gives 59 and 76 ps at wn 1 into 20 fF
+xmd8 dnb db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 15 fF of pump switch and wire, tables/inverter_delay.csv gives 59 and 76 ps at wn 1 into 20 fF
+xmd9 dn dt vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 15 fF of pump switch and wire, tables/inverter_delay.csv gives 59 and 76 ps at wn 1 into 20 fF
+xmd10 dn dt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 15 fF of pump switch and wire, tables/inverter_delay.csv gives 59 and 76 ps at wn 1 into 20 fF
 cwire_da da vss 1f $ estimated wire load
 cwire_db db vss 1f $ estimated wire load
 cwire_dt dt vss 1f $ estimated wire load

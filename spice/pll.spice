@@ -19,14 +19,14 @@ xd2s_buffer vdd p3 n3r clk_out vss d2s_buffer
 xtspc_divider vdd clk_out n0 n1 n2 n3 rstb div vss tspc_divider
 
 * estimated wire loads between blocks
-cwire_up up vss 10f
-cwire_upb upb vss 10f
-cwire_dn dn vss 10f
-cwire_dnb dnb vss 10f
-cwire_vctrl vctrl vss 20f
-cwire_vbn vbn vss 20f
-cwire_nbias nbias vss 15f
-cwire_pbias pbias vreg 15f
-cwire_div div vss 10f
-cwire_clk_out clk_out vss 10f
+cwire_up up vss 10f $ estimated wire load
+cwire_upb upb vss 10f $ estimated wire load
+cwire_dn dn vss 10f $ estimated wire load
+cwire_dnb dnb vss 10f $ estimated wire load
+cwire_vctrl vctrl vss 20f $ estimated wire load
+cwire_vbn vbn vss 20f $ estimated wire load
+cwire_nbias nbias vss 15f $ estimated wire load
+cwire_pbias pbias vreg 15f $ estimated wire load
+cwire_div div vss 10f $ estimated wire load
+cwire_clk_out clk_out vss 10f $ estimated wire load
 .ends pll

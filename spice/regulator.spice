@@ -12,31 +12,31 @@ xr5 n4 bottom vss sky130_fd_pr__res_high_po_0p35 l=4 $ divider unit
 xmref nsw vbg nref vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbg - vgs across rref gives about 7 uA at tt
 xrref nref vss vss sky130_fd_pr__res_high_po_0p35 l=64 $ 64 kohm sets the reference current
 xmsw pbias en nsw vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable switch, small drop at 10 uA
-xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode of the vdd mirror, L 1 for matching
-xmpn nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference current into the nmos mirror
-xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the nmos mirror
+xmpb pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode of the vdd mirror at 6.6 ua, l 1 for matching, gm/id 10.1 simulated, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
+xmpn nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 7 ua reference into the nmos mirror, gm/id 9.9 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
+xmnb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the nmos mirror at 7 ua, gm/id 14.4 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 cwire_nsw nsw vss 1f $ estimated wire load
 cwire_nref nref vss 1f $ estimated wire load
 cwire_pbias pbias vss 2f $ estimated wire load
 cwire_nbias nbias vss 5f $ estimated wire load
 
 * cascode gate bias
-xmpc vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference current into the cascode bias string
+xmpc vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 6 ua reference into the cascode bias string, gm/id 10.1 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
 xrcas vcas ncas vss sky130_fd_pr__res_high_po_0p35 l=140 $ 7 uA x 140 kohm puts the pair drains near 0.75 V
-xmnc ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ current density of the cascodes
+xmnc ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ tables/gmid_nfet_01v8_l0p5.csv, gm/id 17 at 1.8 ua/um, a third of the cascodes' density
 cwire_vcas vcas vss 2f $ estimated wire load
 cwire_ncas ncas vss 1f $ estimated wire load
 
 * error amplifier
-xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 14 uA tail
-xm1 x1 fb tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion at 7 uA, L 0.5 for offset
-xm2 x2 vbg tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xm1
-xmx1 x1 nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 40 uA extra raises the cascode gm
+xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 14.5 ua tail, gm/id 14.5 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
+xm1 x1 fb tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tables/gmid_nfet_01v8_l0p5.csv, gm/id 19.5 at 8.2 ua, moderate inversion, l 0.5 for offset
+xm2 x2 vbg tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xm1, tables/gmid_nfet_01v8_l0p5.csv gm/id 20 at 6.3 ua
+xmx1 x1 nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 45 ua extra raises the cascode gm, gm/id 14.4 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmx2 x2 nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xmx1
-xmc1 y1 vcas x1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode at about 50 uA
-xmc2 pg vcas x2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ current buffer for the miller capacitor
-xml1 y1 y1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ load diode, output referenced to vdd
-xml2 pg y1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ load, L 1 for gain
+xmc1 y1 vcas x1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tables/gmid_nfet_01v8_l0p5.csv, gm/id 12 at 53 ua, cascode
+xmc2 pg vcas x2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tables/gmid_nfet_01v8_l0p5.csv, gm/id 12.5 at 51 ua, current buffer for the miller capacitor
+xml1 y1 y1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ load diode at 53 ua, output referenced to vdd, gm/id 11.4 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
+xml2 pg y1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ load at 51 ua, l 1 for gain, gm/id 11.5 simulated, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
 cwire_tail tail vss 1f $ estimated wire load
 cwire_fb fb vss 5f $ estimated wire load
 cwire_x1 x1 vss 1f $ estimated wire load
@@ -49,9 +49,9 @@ xcc vreg x2 sky130_fd_pr__cap_mim_m3_1 w=40 l=100 $ 8 pF
 xcff vdd x2 sky130_fd_pr__cap_mim_m3_1 w=30 l=100 $ 6 pF supply feedforward, best worst case over corners
 
 * pass device
-xmpass vreg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8000 l=0.5 nf=400 ad=2320 as=2320 pd=16000.58 ps=16000.58 $ 6 mA in saturation at 0.26 V drop, ss
+xmpass vreg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8000 l=0.5 nf=400 ad=2320 as=2320 pd=16000.58 ps=16000.58 $ tables/gmid_pfet_01v8_lvt_l0p5.csv, gm/id 15.5 at 1.37 ma (tt), 6 mA in saturation at 0.26 V drop, ss
 xmoff pg en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the pass gate at vdd while disabled
-xmbleed vreg nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ about 100 uA minimum load keeps the pass gm up
+xmbleed vreg nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ about 120 ua minimum load keeps the pass gm up, gm/id 14.2 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 
 * decoupling
 xcdec vss vreg vss vss sky130_fd_pr__nfet_01v8 w=5120 l=10 nf=256 ad=1484.8 as=1484.8 pd=10240.58 ps=10240.58 $ mos capacitor, about 400 pF at 7.8 fF/um2

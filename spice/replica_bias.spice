@@ -2,12 +2,12 @@
 
 * half-cell replica at half scale, input held on
 xin rep vreg rtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of one input device
-xtail rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.5 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ half of the base tail
-xld rep rep vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ half of one base diode load
-xlc rep vctrl vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ half of one base vctrl load
+xtail rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.5 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ tables/gmid_nfet_01v8_l0p5.csv, gm/id 10.4 at 82 ua, half of the base tail
+xld rep rep vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ tables/gmid_pfet_01v8_lvt_l0p5.csv, gm/id 4.3 at 41 ua, half of one base diode load
+xlc rep vctrl vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ tables/gmid_pfet_01v8_lvt_l0p5.csv, gm/id 4.1 at 44 ua, half of one base vctrl load
 
 * replica segment of weight 1
-xst1 rtail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ half of the cell's segment tail
+xst1 rtail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ tables/gmid_nfet_01v8_l0p5.csv, gm/id 10.7 at 39 ua, half of the cell's segment tail
 xss1 rtail band0 rtail1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of the cell's tail switch
 xsl1 rep band0 rep1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of the cell's load switch
 xld1 rep1 rep1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ half of the cell's segment diode
@@ -21,22 +21,22 @@ xld2 rep2 rep2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.0
 xlc2 rep2 vctrl vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ half of the cell's segment vctrl load
 
 * amplifier bias from nbias
-xbn pb nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the 10 uA nbias diode
-xbp pb pb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode for the pmos tails
-xat atail pb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA tail, runs with vctrl at vreg so the loop starts
+xbn pb nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the 10 uA nbias diode, gm/id 9.5 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
+xbp pb pb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode for the pmos tails, gm/id 6.6 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
+xat atail pb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 ua design tail, 14 ua in lock with 0.19 v across it, runs with vctrl at vreg so the loop starts
 
 * lvt pmos input amplifier, vbn rises when rep sits above vctrl
-xa1 vbn vctrl atail vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion at 10 uA, input range down to 0 V
-xa2 amir rep atail vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xa1
-xm1 vbn amir vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 1 mirror for low offset
+xa1 vbn vctrl atail vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 7.4 ua, gm/id 10.0 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv, input range down to 0 V
+xa2 amir rep atail vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xa1, 6.4 ua
+xm1 vbn amir vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 1 mirror for low offset, gm/id 11.4 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xm2 amir amir vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xm1
 
 * vbn cap
 * The pair pulls vbn down once it passes vmax, the gate voltage at which a tail unit
 * carries about 1.4 times its current at vctrl 0.35 V (tt), to bound the ring current.
-xrp vmax pb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ 16 uA reference
-xrd vmax vmax vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ tail device density at the cap
+xrp vmax pb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ 14 ua reference, gm/id 7.0 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
+xrd vmax vmax vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ tables/gmid_nfet_01v8_l0p5.csv, gm/id 5.9 at 14 ua, tail device density at the cap
 xc1 vbn vbn csrc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for a sharp knee
 xc2 vreg vmax csrc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xc1
-xct csrc nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 uA, twice the amplifier tail so the cap wins
+xct csrc nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 uA, above the amplifier tail so the cap wins, gm/id 9.1 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 .ends replica_bias
