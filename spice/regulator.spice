@@ -33,8 +33,8 @@ xm1 x1 fb tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=
 xm2 x2 vbg tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xm1, tables/gmid_nfet_01v8_l0p5.csv gm/id 20 at 6.3 ua
 xmx1 x1 nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 45 ua extra raises the cascode gm, gm/id 14.4 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmx2 x2 nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xmx1
-xmc1 y1 vcas x1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tables/gmid_nfet_01v8_l0p5.csv, gm/id 12 at 53 ua, cascode
-xmc2 pg vcas x2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tables/gmid_nfet_01v8_l0p5.csv, gm/id 12.5 at 51 ua, current buffer for the miller capacitor
+xmc1 y1 vcas x1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches xmc2, tables/gmid_nfet_01v8_l0p5.csv gm/id 20 at 0.66 ua/um
+xmc2 pg vcas x2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ current buffer for the miller capacitor, tables/gmid_nfet_01v8_l0p5.csv gm/id 20 at 0.64 ua/um, wide for a fast inner loop at ss
 xml1 y1 y1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ load diode at 53 ua, output referenced to vdd, gm/id 11.4 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
 xml2 pg y1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ load at 51 ua, l 1 for gain, gm/id 11.5 simulated, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
 cwire_tail tail vss 1f $ estimated wire load

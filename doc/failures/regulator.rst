@@ -21,6 +21,11 @@ Supply feedforward depends on the corner
 
 A capacitor from vdd to the current-buffer node makes the pass gate move slightly more than vdd and cancels part of the current that the pass device's output conductance lets through. At 12 pF it brought the ss ripple to 16 mV but raised it to 44 mV at tt and 79 mV at ff, because the intrinsic gain of the pass device at 0.26 to 0.5 V drop differs by corner. It was set to 6 pF, the value with the lowest worst case of the three corners tried (0, 6, 12 and 15 pF), and the ripple target is still missed.
 
+Slow current buffer at ss
+-------------------------
+
+With 10 um wide cascodes (gm/id about 12) the current buffer's input node, loaded by the 8 pF Miller and 6 pF feedforward capacitors, settled in about 20 ns. After each supply edge the pass gate then lagged the output by most of the half period, and the vreg ripple for the 50 mV, 5 MHz square wave was 15.1 mV pp at ss. Larger decoupling (800 pF) and larger Miller capacitors did not help, because the ripple is set by the inner loop and not by the output capacitance, and 800 pF cut the phase margin at 0.5 mA and ff to 45 degrees. The cascodes were widened to 80 um (gm/id about 20 at the same current), which brought the ss ripple to 7.9 mV pp without more current or capacitor area.
+
 Power-good comparator at low supply
 -----------------------------------
 
@@ -29,4 +34,4 @@ With standard PMOS mirror loads in the comparator and in the bias, the comparato
 Open
 ----
 
-The ripple on vreg (11 to 26 mV pp against 5 mV) is set mainly by the output conductance of the pass device at 0.26 to 0.31 V drop (intrinsic gain about 15 at ss) and by a loop mode near 5 MHz that each supply edge excites. Larger decoupling, a longer pass device or a faster inner loop are the remaining options. No-load regulation (up to +3.1% at ss) and no-load phase margin (42.6 degrees at ff) also miss their targets, and a larger internal bleed current is the simplest candidate fix.
+The ripple on vreg (8 to 23 mV pp against 5 mV, worst at ff) is set mainly by the output conductance of the pass device at 0.26 to 0.5 V drop, whose intrinsic gain differs by corner, so the fixed supply feedforward cancels it at one corner only. A longer pass device is the remaining option. No-load regulation (up to +3.1% at ss) and no-load phase margin (42.8 degrees at ff) also miss their targets, and a larger internal bleed current is the simplest candidate fix.
