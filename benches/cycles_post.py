@@ -12,11 +12,12 @@ from hatchring import measure, waveform  # noqa: E402
 
 DIVIDE = 12
 
-SAMPLE = 222e-9
+START, STOP = 10e-9, 222e-9
 
-# steps of 0.9 to 2.8 mV were seen at the corners (2 ns of pump current over ten cycles
-# into C1 + C2, less what the loop corrects meanwhile), so a step under 0.2 mV counts as none
-LEAST_STEP = 0.2e-3
+# after a phase step a type-II loop brings vctrl back to its lock value, so the
+# difference is averaged over the ten cycles rather than read at their end.
+# the averages seen at the corners were 4.0 to 4.5 mV, so under 1 mV counts as none
+LEAST_STEP = 1e-3
 
 
 def count_error(table, vdd):
@@ -38,7 +39,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     early = waveform.read(folder / "early.txt")
     late = waveform.read(folder / "late.txt")
-    step = np.interp(SAMPLE, late.time, late["v(xpll.vctrl)"]) - np.interp(SAMPLE, early.time, early["v(xpll.vctrl)"])
+    grid = np.linspace(START, STOP, 20001)
+    step = np.mean(np.interp(grid, late.time, late["v(xpll.vctrl)"]) - np.interp(grid, early.time, early["v(xpll.vctrl)"]))
     print(f"count_error = {max(count_error(early, vdd), count_error(late, vdd))}")
     print(f"vctrl_step_mv = {step * 1e3:.4f}")
     print(f"correct_sign = {int(step > LEAST_STEP)}")

@@ -166,7 +166,7 @@ alterparam b1 = 1
 alterparam vc = 0
 alterparam vstart = 0
 reset
-tran 8p 100n 0 8p
+tran 8p 124n 0 8p
 meas tran tr0 when v(p3)=v(n3) rise=1 td=10n
 meas tran tr1 when v(p3)=v(n3) rise=101 td=10n
 let tring = (tr1-tr0)/100

@@ -34,3 +34,12 @@ Results lost between plots
 ngspice keeps a vector made by `let` in the plot of the analysis that was current, so the values of
 earlier runs were not found after the next `tran`. The vco bench reads each run's result from its own
 plot (tran1 to tran14) once all runs are done.
+
+Correction read after the loop had corrected
+--------------------------------------------
+
+The cycles bench first compared vctrl of the early and late runs at the end of the ten cycles. After a
+phase step a type-II loop returns vctrl to its lock value, so at ff, where the loop is fastest, the
+difference had fallen from 9.5 mV in the second cycle to 0.11 mV at the end, and correct_sign read 0 for a
+sound design (clean copy of the fault check, signoff run at commit 5feabef). The difference is
+now averaged over the ten cycles, which gave 4.0 to 4.5 mV at tt, ss and ff on the same waveforms.

@@ -32,7 +32,26 @@ The loop has a crossover near 2 MHz at 600 MHz: Icp is 33 uA in band 1 at tt and
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic, in the signoff run of the fault check at commit 5feabef (its clean copy runs every bench at its corners), except where another run is named. The regulator's cascodes were widened after that run, which moved only the supply bench's figures, given from its own run.
+
+| Specification row | Limit | Result (worst corner) | tt | ss | ff | Run |
+|---|---|---|---|---|---|---|
+| lowest frequency, lowest band | at most 500 MHz | 393 MHz (ff) | 328 | 295 | 393 | vco bench |
+| highest frequency, highest band | at least 700 MHz | 902 MHz (ss) | 1148 | 902 | 1441 | vco bench |
+| overlap of adjacent bands | at least 5% | 63% (tt) | 63 | 66 | 65 | vco bench |
+| divider errors at the ring's fastest | 0 | 0 | 0 | 0 | 0 | vco bench (fastest 1703, 1262, 2315 MHz; ss from its rerun) |
+| lock at tt, and at every corner | locked | locked | 1 | 1 | 1 | loop bench, 3 us |
+| divide count error, ten cycles from lock | 0 | 0 | 0 | 0 | 0 | cycles bench |
+| correction sign, early against late | 1 | 1 | 4.1 mV | 4.5 mV | 4.0 mV | cycles bench, mean vctrl difference |
+| reference spur at 600 MHz | at most -35 dBc | -67.4 dBc (tt) | -67.4 | -88.2 | -68.6 | loop bench |
+| static phase error | at most 150 ps | 41.9 ps (ss) | 30.2 | 41.9 | 12.0 | loop bench |
+| total power, regulator included | at most 15 mW | 3.62 mW (tt) | 3.62 | 3.57 | 3.87 | loop bench (the limit is at tt) |
+| supply-induced period jitter at the ring | at most 5 ps pp | 3.19 ps (ss) | | 3.19 | | supply bench at ss after the cascode change (4.73 ps before it) |
+| duty cycle into 150 fF, 16 mismatch samples | 50 ± 3% | 48.45 to 51.28% | | 48.45 to 51.28 | | buffer bench |
+| period jitter at clk_out (stretch) | at most 5 ps pp | 43.5 ps (ss), missed | | 43.5 | | supply bench before the cascode change |
+| regulator PSRR at 1 MHz (stretch) | at most -40 dB | -21.1 dB (ff), missed | -24.9 | -25.7 | -21.1 | regulator bench |
+
+The vco bench at ss in that run stopped at its divider measurement, whose window was too short for the slow corner's divider period, and it was rerun with a longer window. The loop bench's settling time from the 2 ns phase error to within 100 ps of the final error was 240 ns at tt, 1100 ns at ss and 720 ns at ff. Its CPU time is in doc/cpu_time.rst.
 
 Every figure above comes from a simulation of the schematic (no layout is drawn yet). Random jitter, lock time from the model, phase margin and bandwidth need the phase-domain model, which is not built yet. signoff/pending lists every row and part that is not met or not built, with its reason.
 
