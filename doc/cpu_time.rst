@@ -14,16 +14,20 @@ ceiling, saving only the nodes it measures. Its CPU time is printed by the bench
      - Run
    * - loop
      - tt
-     - 2296 s
-     - signoff run of the fault check at commit 5feabef, 8 cores shared by up to 9 runs
+     - 1856 s
+     - CI run of commit ee21604, 8 cores shared by up to 8 runs
    * - loop
      - ss
-     - 2215 s
+     - 1813 s
      - same run
    * - loop
      - ff
-     - 2757 s
+     - 2291 s
      - same run
+   * - loop
+     - tt, ss, ff
+     - 2296 s, 2215 s, 2757 s
+     - signoff run of the fault check at commit 5feabef, with one more simulation beside it
    * - loop
      - tt
      - 1602 s
@@ -45,7 +49,7 @@ ceiling, saving only the nodes it measures. Its CPU time is printed by the bench
      - 2.2 to 2.6 minutes a sample
      - development runs of the buffer bench
 
-The loop bench takes 27 to 46 minutes a corner, over the plan's budget of 20 minutes and, on a loaded
+The loop bench takes 27 to 46 minutes a corner (30 to 38 in CI), over the plan's budget of 20 minutes and, on a loaded
 machine, over the 30 minutes beyond which the specification allows a behavioural settling run beside the
 cycles bench instead. The whole transistor loop is kept at every corner for now, and the bench is given
 90 minutes before signoff stops it, because in CI the three corners run in parallel with the other benches.

@@ -28,30 +28,30 @@ Each leaf block is one hand-written SPICE subcircuit in spice/, on the kit's dev
 | tspc_divider | vdd | vdd clk n0 n1 n2 n3 rstb div vss | 4-bit programmable down counter of TSPC flip-flops |
 | pfd | vdd | vdd ref div up upb dn dnb vss | identical receivers, kit reset flip-flops, NAND2 and kit delay in the reset path |
 
-The loop has a crossover near 2 MHz at 600 MHz: Icp is 33 uA in band 1 at tt and the ring's gain at the lock point is 1.35 to 1.57 GHz/V. The pump's band segments keep Icp times Kvco within about 7% across the bands at tt.
+The loop crossover at 600 MHz, computed as Icp R Kvco / (2 pi N), is 2.0 MHz at tt with Icp 33 uA in band 1 and the ring's gain of 1.50 GHz/V at its lock point (1.35 to 1.57 GHz/V over the corners). The model that will measure it is not built yet. The pump's band segments keep Icp times Kvco within about 7% across the bands at tt.
 
 ## Results
 
-The figures below come from the schematic, in the signoff run of the fault check at commit 5feabef (its clean copy runs every bench at its corners), except where another run is named. The regulator's cascodes were widened after that run, which moved only the supply bench's figures, given from its own run.
+The figures below come from the schematic, in the CI run of commit ee21604 (`bash .ci/run` on a clean clone, which runs `signoff run signoff/hatchring.toml`).
 
-| Specification row | Limit | Result (worst corner) | tt | ss | ff | Run |
+| Specification row | Limit | Worst | tt | ss | ff | Bench |
 |---|---|---|---|---|---|---|
-| lowest frequency, lowest band | at most 500 MHz | 393 MHz (ff) | 328 | 295 | 393 | vco bench |
-| highest frequency, highest band | at least 700 MHz | 902 MHz (ss) | 1148 | 902 | 1441 | vco bench |
-| overlap of adjacent bands | at least 5% | 63% (tt) | 63 | 66 | 65 | vco bench |
-| divider errors at the ring's fastest | 0 | 0 | 0 | 0 | 0 | vco bench (fastest 1703, 1262, 2315 MHz; ss from its rerun) |
-| lock at tt, and at every corner | locked | locked | 1 | 1 | 1 | loop bench, 3 us |
-| divide count error, ten cycles from lock | 0 | 0 | 0 | 0 | 0 | cycles bench |
-| correction sign, early against late | 1 | 1 | 4.1 mV | 4.5 mV | 4.0 mV | cycles bench, mean vctrl difference |
-| reference spur at 600 MHz | at most -35 dBc | -67.4 dBc (tt) | -67.4 | -88.2 | -68.6 | loop bench |
-| static phase error | at most 150 ps | 41.9 ps (ss) | 30.2 | 41.9 | 12.0 | loop bench |
-| total power, regulator included | at most 15 mW | 3.62 mW (tt) | 3.62 | 3.57 | 3.87 | loop bench (the limit is at tt) |
-| supply-induced period jitter at the ring | at most 5 ps pp | 3.19 ps (ss) | | 3.19 | | supply bench at ss after the cascode change (4.73 ps before it) |
-| duty cycle into 150 fF, 16 mismatch samples | 50 ± 3% | 48.45 to 51.28% | | 48.45 to 51.28 | | buffer bench |
-| period jitter at clk_out (stretch) | at most 5 ps pp | 43.5 ps (ss), missed | | 43.5 | | supply bench before the cascode change |
-| regulator PSRR at 1 MHz (stretch) | at most -40 dB | -21.1 dB (ff), missed | -24.9 | -25.7 | -21.1 | regulator bench |
+| lowest frequency, lowest band | at most 500 MHz | 393 MHz | 328 | 295 | 393 | vco |
+| highest frequency, highest band | at least 700 MHz | 901 MHz | 1148 | 901 | 1441 | vco |
+| overlap of adjacent bands | at least 5% | 63% | 63 | 66 | 65 | vco |
+| divider errors at the ring's fastest | 0 | 0 | 0 | 0 | 0 | vco (fastest 1703, 1262 and 2315 MHz) |
+| lock, at tt and at every corner | locked | locked | locked | locked | locked | loop, 3 us |
+| divide count error, ten cycles from lock | 0 | 0 | 0 | 0 | 0 | cycles |
+| correction sign, early against late | 1 | 1 | 4.1 mV | 4.5 mV | 4.0 mV | cycles (mean vctrl difference) |
+| reference spur at 600 MHz | at most -35 dBc | -67.2 dBc | -67.2 | -89.1 | -72.9 | loop |
+| static phase error | at most 150 ps | 42.2 ps | 30.3 | 42.2 | 12.2 | loop |
+| total power, regulator included | at most 15 mW at tt | 3.62 mW | 3.62 | 3.57 | 3.87 | loop |
+| supply-induced period jitter at the ring | at most 5 ps pp at ss | 3.19 ps | | 3.19 | | supply (vreg ripple 8.7 mV pp) |
+| duty cycle into 150 fF, 16 mismatch samples | 50 ± 3% at ss | 48.45 to 51.28% | | 48.45 to 51.28 | | buffer |
+| period jitter at clk_out (stretch) | at most 5 ps pp | 41.6 ps, missed | | 41.6 | | supply |
+| regulator PSRR at 1 MHz (stretch) | at most -40 dB | -21.2 dB, missed | -25.2 | -25.2 | -21.2 | regulator |
 
-The vco bench at ss in that run stopped at its divider measurement, whose window was too short for the slow corner's divider period, and it was rerun with a longer window. The loop bench's settling time from the 2 ns phase error to within 100 ps of the final error was 240 ns at tt, 1100 ns at ss and 720 ns at ff. Its CPU time is in doc/cpu_time.rst.
+The loop bench starts from the corner's preset band and vctrl with a 2 ns reference phase error. The phase error at the PFD settled to within 100 ps of its final value in 240 ns at tt, 1120 ns at ss and 700 ns at ff, and doc/plots/lock_transient.png shows the transient at tt. The regulator bench also gives the pgood thresholds (1.290 V rising and 1.270 V falling at every corner) and the dropout with 6 mA at the ripple's low phase (255 mV at ss). The CPU time of each bench is in doc/cpu_time.rst, and the tuning curves of the same run are in doc/plots/tuning.png (tools/plot_tuning.py).
 
 Every figure above comes from a simulation of the schematic (no layout is drawn yet). Random jitter, lock time from the model, phase margin and bandwidth need the phase-domain model, which is not built yet. signoff/pending lists every row and part that is not met or not built, with its reason.
 
