@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors at one corner, run by signoff as the loop bench.
-
-Reads the corner's model header and the leaf cells from $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, writes the deck into $SIGNOFF_DIR, runs ngspice and prints
-the figures as `name = value` lines.
-"""
+"""Closed loop on transistors at one corner, the loop bench of signoff/hatchring.toml."""
 
 import argparse
 import os
