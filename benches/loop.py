@@ -12,15 +12,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from hatchring import measure, waveform  # noqa: E402
-from hatchring.presets import PRESETS, first_div_edge  # noqa: E402
+from hatchring.presets import PRESETS, RELEASE, first_div_edge  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
 DIVIDE = 12
 WINDOW_CYCLES = 30
-
-# the divider is held in reset while the ring starts from its kick
-RELEASE = 10e-9
 
 DECK = """hatchring closed loop at {corner}
 .include "{header}"

@@ -1,4 +1,4 @@
-"""Band and vctrl near lock at 600 MHz for each corner, from the vco bench's tuning curves."""
+"""Band and vctrl near lock at 600 MHz for each corner, from each corner's closed-loop run."""
 
 CORNERS = {"tt": 1.80, "ss": 1.71, "ff": 1.89}
 
@@ -8,26 +8,32 @@ PRESETS = {
     "ff": {"band": 0, "vctrl": 0.520},
 }
 
+# the divider is held in reset while the ring starts from its kick
+RELEASE = 10e-9
+
 # delay from the release of rstb to the first rising edge of div, which the
 # divider gives on release whatever the phase of its clock
 FIRST_DIV_EDGE = {"tt": 0.15e-9, "ss": 0.15e-9, "ff": 0.15e-9}
 
 
-def first_div_edge(corner, release):
+def first_div_edge(corner, release=RELEASE):
     return release + FIRST_DIV_EDGE[corner]
 
 
 def spice_params():
     """.param lines that pick a corner's preset by its supply, since a deck sees the corner only through vdd."""
 
+    low = (CORNERS["ss"] + CORNERS["tt"]) / 2
+    high = (CORNERS["tt"] + CORNERS["ff"]) / 2
+
     def pick(values):
         tt, ss, ff = (values[name] for name in ("tt", "ss", "ff"))
-        return f"{{vdd < 1.755 ? {ss} : (vdd > 1.845 ? {ff} : {tt})}}"
+        return f"{{vdd < {low:g} ? {ss} : (vdd > {high:g} ? {ff} : {tt})}}"
 
     bands = {name: preset["band"] for name, preset in PRESETS.items()}
     return [
         f".param preset_band0 = {pick({name: band & 1 for name, band in bands.items()})}",
         f".param preset_band1 = {pick({name: band >> 1 for name, band in bands.items()})}",
         f".param preset_vctrl = {pick({name: preset['vctrl'] for name, preset in PRESETS.items()})}",
-        f".param first_div = {pick({name: f'{first_div_edge(name, 10e-9):.4e}' for name in PRESETS})}",
+        f".param first_div = {pick({name: f'{first_div_edge(name):.4e}' for name in PRESETS})}",
     ]
