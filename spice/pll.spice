@@ -3,7 +3,7 @@
 
 * regulated supply and bias
 xregulator vdd vbg reg_en vreg pgood vss regulator
-xcp_bias vreg pump_en nbias pbias vss cp_bias
+xcp_bias vreg reg_en nbias pbias vss cp_bias
 
 * phase detector, pump and filter
 xpfd vdd ref div up upb dn dnb vss pfd
