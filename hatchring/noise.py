@@ -18,11 +18,10 @@ from hatchring import measure, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 
-BOLTZMANN = 1.380649e-23
 LOW_HZ = 10e3
 HIGH_HZ = 25e6
 
-# reference crystal oscillator, as planned
+# reference crystal oscillator, assumed
 REFERENCE_DBC_AT_10K = -145.0
 REFERENCE_FLOOR_DBC = -155.0
 REFERENCE_FLOOR_HZ = 100e3
@@ -46,13 +45,12 @@ VBN_STEP_V = 5e-3
 BIAS_POINTS = 8
 HARMONICS = 6
 
-# the kicked node and the stages counted in the ring
+# two outputs in each of the four stages
 RING_NODES = 8
 
 # stages that add noise to a div edge: the flip-flop's clocked output, the nand and the output inverter
 DIVIDER_STAGES = 3
 
-SOURCES = ("ring", "replica", "pump", "resistor", "regulator", "bandgap", "reference", "divider_pfd")
 TRANSFER_OF = {
     "ring": "vco",
     "replica": "vco",
@@ -234,7 +232,9 @@ def isf_dc(coefficients):
 
 
 def oscillator_density(frequencies, sensitivity, white, flicker, nodes=RING_NODES):
-    """Free-running phase density (rad^2/Hz) of a ring from its device noise, after Hajimiri and Lee.
+    """Free-running phase density (rad^2/Hz) of a ring from its device noise.
+
+    After Hajimiri and Lee, A general theory of phase noise in electrical oscillators, IEEE JSSC 33(2), 1998.
 
     sensitivity is the phase step per charge (rad/C) at each bias point across the cycle, white the
     white part of the noise current density (A^2/Hz) at each point, and flicker a callable giving the

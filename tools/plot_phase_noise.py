@@ -30,7 +30,7 @@ def main(source, target="doc/plots/phase_noise.png", title="tt"):
     band = (frequencies >= noise.LOW_HZ) & (frequencies <= noise.HIGH_HZ)
     if np.count_nonzero(band) < 10:
         raise SystemExit(f"{source}: fewer than ten points between 10 kHz and 25 MHz")
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=90)
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=80)
     for name, curve in curves.items():
         if name == "total":
             continue

@@ -1,0 +1,134 @@
+Noise budget
+============
+
+The random jitter of hatchring is an estimate. ngspice has no periodic noise analysis, and its devices are silent in a transient, so the jitter cannot be read from a simulated waveform. It is built instead from the ring's impulse sensitivity function (ISF), measured with small charge kicks in a transient, and from the device noise of every block, taken with .noise at fixed bias points. Each source is carried to the output phase through its closed-loop transfer from the phase-domain model, and the sources add in power. The specification's limit is 12 ps rms from 10 kHz to 25 MHz at typical (stretch 9 ps), judged on this model estimate.
+
+``jitter_budget`` in hatchring/noise.py does the whole estimate at one corner. The model bench calls it at tt with the header and netlist that signoff gives, the lock point of the band in use and the model's transfers. Every deck runs with the default sparse solver on one thread, because KLU breaks .noise.
+
+Method
+------
+
+Impulse sensitivity
+~~~~~~~~~~~~~~~~~~~
+
+The ring runs at its lock point with its output buffer and 150 fF as load. vreg, vctrl and vbn come from bench sources, with vbn at the value that the replica bias gives at that vctrl. The transient uses trapezoidal integration with 200 steps a cycle. Thirty-two kicks of 0.2 fC, about 0.3% of the node's swing charge, are injected into p0. Kick k falls at phase (k + 0.5)/32 of a cycle, five periods after the one before, and the phase step it leaves is the mean shift of the p0 − n0 crossings from two periods after it until the next kick. The reference is a run with the same source breakpoints and no charge. A Fourier series of six harmonics is fitted to the steps, and Γ is normalized to the swing charge q_max = C·V, where C is the kick charge over the voltage step it leaves on p0 and V is the peak-to-peak swing of p0. In two more kicked runs of the ring in the run below, with 0.1 and 0.4 fC, the rms of the fitted sensitivity moved by under 0.2%. Its mean is about 1% of the rms and is known only to within a factor of 2.
+
+Sources
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Analysis
+     - Enters the loop as
+     - Transfer
+   * - ring devices
+     - .noise of one delay_cell at eight points of the cycle, every terminal held at its value in the unkicked run, noise current into outp
+     - free-running phase noise after Hajimiri and Lee (A general theory of phase noise in electrical oscillators, IEEE Journal of Solid-State Circuits 33(2), 1998): the white part weighted by the rms of the sensitivity and the flicker part by its mean, eight outputs added in power
+     - vco
+   * - replica amplifier
+     - .noise on vbn of replica_bias and cp_bias with the ring as load
+     - frequency modulation through the ring's gain from vbn, measured with a 5 mV step of vbn
+     - vco
+   * - pump and cp_bias
+     - .noise current into vctrl held at the lock point, both directions on
+     - that current times the fraction of the reference period in which the pump conducts (reset width times 50 MHz)
+     - pump
+   * - filter resistor
+     - .noise of the filter resistor of loop_filter alone (4kTR)
+     - voltage in series with R
+     - resistor
+   * - regulator
+     - .noise on vreg, loaded with the ring, bias and pump currents
+     - voltage on vreg
+     - vreg
+   * - bandgap pin
+     - assumed density, times the vbg to vreg gain from .ac of the regulator
+     - voltage on vreg
+     - vreg
+   * - reference
+     - assumed phase noise
+     - reference phase
+     - reference
+   * - divider and PFD
+     - .noise at the switching point of the PFD receiver and of the divider's output stage, divided by the slew of that node in a transient of the divider and PFD
+     - edge timing sampled at 50 MHz, the slow part as it is and the wideband part folded below 25 MHz
+     - divider
+
+Assumptions
+~~~~~~~~~~~
+
+- The bandgap pin carries 100 nV/√Hz of white noise with a 1/f corner at 10 kHz. No bandgap is simulated, and the bandgap row scales with this figure. The 2 ps that the budget gives the regulator would allow about 40 nV/√Hz on vbg.
+- The reference is a crystal oscillator with −145 dBc/Hz at 10 kHz, falling at 10 dB a decade to a −155 dBc/Hz floor from 100 kHz.
+- The noise currents into the two outputs of a delay cell are taken as uncorrelated. Current that reaches both outputs (tail noise) would add up to twice as much in power, and current that reaches them in opposite senses would add less.
+- The bias points are quasi-static: each one is an operating point at the terminal voltages of that instant, so capacitive currents do not shape the device noise.
+- The TSPC stages have no static switching point, so the divider's edge noise is that of its output inverter, counted three times for the clocked stage, the NAND and the inverter between clk and div.
+- The pump adds noise only while both directions conduct for the reset width in each reference period.
+
+Results at tt
+-------------
+
+The figures below come from the schematic at tt, in a stand-alone run of commit 081ce77 (``python3 -m hatchring.noise``, band 1, vctrl 0.544 V, vreg 1.409 V), with a header of the kit's tt includes in the form that signoff writes. The model's transfers were not yet available, so that run used the closed-form type-II loop in hatchring/noise.py with the planned values (Icp 33 µA, R 3 kΩ, C1 145 pF, C2 4.8 pF with gates, Kvco 1.50 GHz/V, N 12, a vreg sensitivity of 1.2e8 Hz/V, half a reference period of sampling delay), which crosses over at 1.9 MHz with 63° of phase margin. The model bench run will replace these figures. All of them are estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Estimate (ps rms)
+     - Budget (ps rms)
+   * - ring devices
+     - 4.8
+     - 3
+   * - replica amplifier
+     - 8.1
+     - 1
+   * - pump and cp_bias
+     - 2.8
+     - 1
+   * - filter resistor
+     - 2.7
+     - 3.5
+   * - regulator devices
+     - 5.8
+     - 2 (with the bandgap)
+   * - bandgap pin (assumed)
+     - 5.2
+     -
+   * - reference (assumed)
+     - 0.17
+     - 0.5
+   * - divider and PFD
+     - 0.32
+     - 1
+   * - total, added in power
+     - 12.8
+     - 5.5
+
+The estimate is above the specification's 12 ps limit. The replica amplifier and the regulator give most of it, as described in Noise budget failures (Random jitter estimate over the limit). Further figures of the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ring frequency at the lock point (vbn from the replica, 0.784 V)
+     - 596.2 MHz
+   * - ISF of p0, rms and mean
+     - 0.44 and 0.006
+   * - node capacitance and swing of p0
+     - 85 fF and 0.795 V
+   * - ring gain from vbn
+     - 1.41 GHz/V
+   * - free-running phase noise of the ring devices at 1 MHz
+     - −98.3 dBc/Hz
+   * - output phase noise at 10 kHz, 100 kHz, 1 MHz, 10 MHz
+     - −95.0, −98.9, −94.7, −110.9 dBc/Hz
+   * - jitter-power figure of merit, 10 log10((σ/1 s)²(P/1 mW))
+     - −212.3 dB with 3.62 mW (loop bench, CI run of commit ee21604)
+   * - CPU time of the run, all decks
+     - 139 s (ring runs 95 s, divider and PFD edges 41 s)
+
+.. figure:: plots/phase_noise.png
+
+   Output phase noise by source at tt, from the run above. tools/plot_phase_noise.py draws it from the noise_budget.json that ``jitter_budget`` writes into its run folder.
