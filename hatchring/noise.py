@@ -43,10 +43,11 @@ KICK_WIDTH_S = 6e-12
 KICK_EDGE_S = 2e-12
 VBN_STEP_V = 5e-3
 BIAS_POINTS = 8
+CHANNELS = ("p", "n", "sum")
+START_EDGES = 20
 HARMONICS = 6
 
-# two outputs in each of the four stages
-RING_NODES = 8
+RING_STAGES = 4
 
 # stages that add noise to a div edge: the flip-flop's clocked output, the nand and the output inverter
 DIVIDER_STAGES = 3
@@ -60,6 +61,7 @@ TRANSFER_OF = {
     "bandgap": "vreg",
     "reference": "reference",
     "divider_pfd": "divider",
+    "buffer": "vco",
 }
 
 RESULT_FILE = "noise_budget.json"
@@ -231,25 +233,36 @@ def isf_dc(coefficients):
     return float(coefficients[0])
 
 
-def oscillator_density(frequencies, sensitivity, white, flicker, nodes=RING_NODES):
-    """Free-running phase density (rad^2/Hz) of a ring from its device noise.
+def oscillator_density(frequencies, gamma_p, gamma_n, white, flicker, cells=RING_STAGES):
+    """Free-running phase density (rad^2/Hz) of a differential ring from its device noise.
 
     After Hajimiri and Lee, A general theory of phase noise in electrical oscillators, IEEE JSSC 33(2), 1998.
 
-    sensitivity is the phase step per charge (rad/C) at each bias point across the cycle, white the
-    white part of the noise current density (A^2/Hz) at each point, and flicker a callable giving the
-    flicker part (A^2/Hz) at each point for one offset frequency. White noise adds in power across the
-    cycle (the rms of the sensitivity); flicker noise is slow and adds in amplitude (its dc part).
+    gamma_p and gamma_n are the phase steps per charge (rad/C) on a cell's two outputs at each bias point
+    across the cycle. white holds the white noise current densities (A^2/Hz) into outp, into outn and
+    into both together at each point, and flicker(frequency) gives the same three for the flicker part.
+    White noise adds in power across the cycle. Flicker noise is slow, so it adds in amplitude across
+    the cycle, and the part of outn's that moves with outp's adds to it.
     """
     frequencies = np.asarray(frequencies, dtype=float)
-    sensitivity = np.asarray(sensitivity, dtype=float)
-    white = np.asarray(white, dtype=float)
-    thermal = np.mean(sensitivity ** 2 * white)
+    gamma_p = np.asarray(gamma_p, dtype=float)
+    gamma_n = np.asarray(gamma_n, dtype=float)
+    white_p, white_n, white_sum = (np.asarray(values, dtype=float) for values in white)
+    cross = (white_sum - white_p - white_n) / 2
+    thermal = np.mean(gamma_p ** 2 * white_p + gamma_n ** 2 * white_n + 2 * gamma_p * gamma_n * cross)
     density = []
     for frequency in frequencies:
-        slow = np.sqrt(np.maximum(flicker(frequency), 0))
-        density.append(thermal + np.mean(sensitivity * slow) ** 2)
-    return nodes * np.array(density) / (2 * math.pi * frequencies) ** 2
+        flicker_p, flicker_n, flicker_sum = (np.maximum(np.asarray(values, dtype=float), 0)
+                                             for values in flicker(frequency))
+        amplitude_p = np.sqrt(flicker_p)
+        amplitude_n = np.sqrt(flicker_n)
+        product = amplitude_p * amplitude_n
+        safe = np.where(product > 0, product, 1.0)
+        correlation = np.where(product > 0, np.clip((flicker_sum - flicker_p - flicker_n) / (2 * safe), -1, 1), 0.0)
+        together = np.mean(gamma_p * amplitude_p + correlation * gamma_n * amplitude_n)
+        apart = np.mean(gamma_n * amplitude_n * np.sqrt(1 - correlation ** 2))
+        density.append(thermal + together ** 2 + apart ** 2)
+    return cells * np.array(density) / (2 * math.pi * frequencies) ** 2
 
 
 def fm_density(frequencies, gain_hz_per_v, voltage_density):
@@ -420,7 +433,7 @@ def ring_deck(header, netlist, settings, kicks=None, output="ring.txt", probe=Fa
         step = settings["period"] / STEPS_PER_CYCLE
         lines += [
             f"tran {step:.4e} {settings['stop']:.9e} 0 {step:.4e}",
-            f"wrdata {output} v(p0) v(n0) v(p3) v(n3)",
+            f"wrdata {output} v(p0) v(n0) v(p3) v(n3) v(xbuffer.acout)",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -529,8 +542,33 @@ wrdata regulator_bandgap.txt bandgap_gain
 """
 
 
+def buffer_deck(header, netlist, settings):
+    """Output buffer with both inputs at the ring's common mode, noise at the self-biased inverter."""
+    return PREAMBLE.format(title="hatchring output buffer noise", header=header, netlist=netlist, root=ROOT) + f"""
+vsupply vdd 0 {settings['vdd']}
+vinp inp 0 dc {settings['common_mode']:.6f} ac 1
+vinn inn 0 {settings['common_mode']:.6f}
+xbuffer vdd inp inn clk 0 d2s_buffer
+cload clk 0 150f
+.control
+set num_threads=1
+op
+let threshold = v(xbuffer.acout)
+print threshold
+noise v(xbuffer.acout) vinp {NOISE_SWEEP}
+setplot noise1
+{WRITE}wrdata buffer_noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+
 def cell_deck(header, netlist, settings, points):
-    """One delay cell per bias point, every terminal held at its value at that point of the cycle."""
+    """One delay cell per bias point, every terminal held at its value at that point of the cycle.
+
+    Current-controlled sources read the noise currents into outp, into outn and into both as voltages,
+    1 V per A, and add no noise of their own.
+    """
     band0, band1 = _levels(settings["band"], settings["vdd"])
     lines = [PREAMBLE.format(title="hatchring delay cell noise across the cycle", header=header, netlist=netlist,
                              root=ROOT)]
@@ -545,19 +583,26 @@ def cell_deck(header, netlist, settings, points):
         lines += [
             f"vinp{index} inp{index} 0 dc {inp:.6f} ac 1",
             f"vinn{index} inn{index} 0 {inn:.6f}",
-            f"vhold{index} hold{index} 0 {outp:.6f}",
-            f"vsense{index} outp{index} hold{index} 0",
-            f"hsense{index} sense{index} 0 vsense{index} 1",
-            f"voutn{index} outn{index} 0 {outn:.6f}",
+            f"vholdp{index} holdp{index} 0 {outp:.6f}",
+            f"vholdn{index} holdn{index} 0 {outn:.6f}",
+            f"vsensep{index} outp{index} holdp{index} 0",
+            f"vsensen{index} outn{index} holdn{index} 0",
+            f"hsensep{index} sensep{index} 0 vsensep{index} 1",
+            f"hsensen{index} sensen{index} 0 vsensen{index} 1",
+            f"hsump{index} sum{index} half{index} vsensep{index} 1",
+            f"hsumn{index} half{index} 0 vsensen{index} 1",
             f"xcell{index} vreg inp{index} inn{index} outp{index} outn{index} vctrl vbn band0 band1 0 delay_cell",
         ]
     lines += [".control", "set num_threads=1", WRITE]
+    plot = 1
     for index in range(len(points)):
-        lines += [
-            f"noise v(sense{index}) vinp{index} {NOISE_SWEEP}",
-            f"setplot noise{2 * index + 1}",
-            f"wrdata cell_noise_{index}.txt onoise_spectrum",
-        ]
+        for channel, node in (("p", f"sensep{index}"), ("n", f"sensen{index}"), ("sum", f"sum{index}")):
+            lines += [
+                f"noise v({node}) vinp{index} {NOISE_SWEEP}",
+                f"setplot noise{plot}",
+                f"wrdata cell_{channel}_{index}.txt onoise_spectrum",
+            ]
+            plot += 2
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -822,7 +867,7 @@ def jitter_budget(folder, header, netlist, band, vctrl_v, transfers, frequencies
         ("ring_unkicked", ring_deck(header, netlist, settings, kicks=silent, output="unkicked.txt")),
         ("ring_kicked", ring_deck(header, netlist, settings, kicks=points, output="kicked.txt")),
     ])
-    vectors = ["v(p0)", "v(n0)", "v(p3)", "v(n3)"]
+    vectors = ["v(p0)", "v(n0)", "v(p3)", "v(n3)", "v(xbuffer.acout)"]
     unkicked = read_table(folder / "unkicked.txt", vectors)
     kicked = read_table(folder / "kicked.txt", vectors)
     reference_rising, reference_edges = differential_edges(unkicked, "v(p0)", "v(n0)")
@@ -841,26 +886,33 @@ def jitter_budget(folder, header, netlist, band, vctrl_v, transfers, frequencies
     # delay cell noise across the cycle, and the regulator at the measured load
     bias_phases, bias = bias_points(unkicked, first_edge, period)
     settings["load_a"] = ring_current + bias_current
-    in_parallel([
+    steady = unkicked.time > START_S / 2
+    settings["common_mode"] = float(np.mean(unkicked["v(p3)"][steady] + unkicked["v(n3)"][steady]) / 2)
+    logs = in_parallel([
+        ("buffer", buffer_deck(header, netlist, settings)),
         ("cell", cell_deck(header, netlist, settings, bias)),
         ("regulator", regulator_deck(header, netlist, settings)),
     ])
-    whites, flickers = [], []
-    for index in range(len(bias)):
-        cell_frequencies, density = read_spectrum(folder / f"cell_noise_{index}.txt")
-        white, flicker = white_and_flicker(cell_frequencies, density)
-        whites.append(white)
-        flickers.append(flicker)
-    flickers = np.array(flickers)
+    whites = {channel: [] for channel in CHANNELS}
+    flickers = {channel: [] for channel in CHANNELS}
+    for channel in CHANNELS:
+        for index in range(len(bias)):
+            cell_frequencies, density = read_spectrum(folder / f"cell_{channel}_{index}.txt")
+            white, flicker = white_and_flicker(cell_frequencies, density)
+            whites[channel].append(white)
+            flickers[channel].append(np.maximum(flicker, 1e-40))
 
     def flicker_at(frequency):
-        return np.array([loglog(cell_frequencies, np.maximum(row, 1e-40), [frequency])[0] for row in flickers])
+        return [np.array([loglog(cell_frequencies, row, [frequency])[0] for row in flickers[channel]])
+                for channel in CHANNELS]
 
-    bias_sensitivity = evaluate_isf(coefficients, bias_phases)
+    gamma_p = evaluate_isf(coefficients, bias_phases)
+    gamma_n = evaluate_isf(coefficients, bias_phases + 0.5)
+    white_parts = [whites[channel] for channel in CHANNELS]
 
     # sources as densities at frequencies_hz
     densities = {}
-    densities["ring"] = oscillator_density(frequencies, bias_sensitivity, whites, flicker_at)
+    densities["ring"] = oscillator_density(frequencies, gamma_p, gamma_n, white_parts, flicker_at)
     replica_frequencies, replica_density = read_spectrum(folder / "replica_noise.txt")
     densities["replica"] = fm_density(frequencies, vbn_gain, loglog(replica_frequencies, replica_density, frequencies))
     pump_frequencies, pump_density = read_spectrum(folder / "pump_noise.txt")
@@ -885,8 +937,15 @@ def jitter_budget(folder, header, netlist, band, vctrl_v, transfers, frequencies
                                               f_ref_hz))
     densities["divider_pfd"] = (2 * math.pi * f_ref_hz) ** 2 * timing
 
+    # output buffer, every rising edge of clk_out follows a falling edge of acout
+    threshold = printed(logs["buffer"], "threshold")
+    slews["v(xbuffer.acout)"] = edge_slew(unkicked, "v(xbuffer.acout)", threshold, "fall", count=START_EDGES)
+    buffer_frequencies, buffer_density = read_spectrum(folder / "buffer_noise.txt")
+    densities["buffer"] = (2 * math.pi * f_out) ** 2 * edge_density(
+        frequencies, buffer_frequencies, buffer_density, slews["v(xbuffer.acout)"], f_out)
+
     result = budget(frequencies, densities, transfers, f_out, power_w)
-    free_running = oscillator_density([1e6], bias_sensitivity, whites, flicker_at)[0]
+    free_running = oscillator_density([1e6], gamma_p, gamma_n, white_parts, flicker_at)[0]
     result.update({
         "estimate": True,
         "frequencies_hz": frequencies,

@@ -175,15 +175,43 @@ def test_too_few_edges_fail():
         noise.fit_isf(np.linspace(0, 1, 8), np.ones(8))
 
 
-def test_oscillator_density_against_hajimiri_thermal_and_flicker():
+def test_uncorrelated_outputs_against_hajimiri_thermal_and_flicker():
     frequencies = np.array([1e4, 1e6])
-    sensitivity = np.array([2e12, -1e12, 2e12, -1e12])
-    white = np.full(4, 1e-23)
-    density = noise.oscillator_density(frequencies, sensitivity, white, lambda f: np.full(4, 1e-23 * 1e5 / f), nodes=8)
-    rms2 = np.mean(sensitivity ** 2)
-    dc = np.mean(sensitivity)
+    gamma_p = np.array([2e12, -1e12, 2e12, -1e12])
+    gamma_n = np.roll(gamma_p, 2)
+    white = [np.full(4, 1e-23), np.full(4, 1e-23), np.full(4, 2e-23)]
+
+    def flicker(frequency):
+        level = np.full(4, 1e-23 * 1e5 / frequency)
+        return [level, level, 2 * level]
+
+    density = noise.oscillator_density(frequencies, gamma_p, gamma_n, white, flicker, cells=4)
+    rms2 = np.mean(gamma_p ** 2)
+    dc = np.mean(gamma_p)
     expected = 8 * (rms2 * 1e-23 + dc ** 2 * 1e-23 * 1e5 / frequencies) / (2 * math.pi * frequencies) ** 2
     np.testing.assert_allclose(density, expected, rtol=1e-12)
+
+
+def test_correlated_outputs_add_in_amplitude():
+    frequencies = np.array([1e6])
+    gamma_p = np.array([3e12, 1e12, -2e12, 0.5e12])
+    gamma_n = np.array([1e12, -1e12, 2e12, 1.5e12])
+    level = np.full(4, 1e-23)
+
+    def silent(frequency):
+        return [np.zeros(4), np.zeros(4), np.zeros(4)]
+
+    together = noise.oscillator_density(frequencies, gamma_p, gamma_n, [level, level, 4 * level], silent, cells=1)
+    opposed = noise.oscillator_density(frequencies, gamma_p, gamma_n, [level, level, 0 * level], silent, cells=1)
+    scale = (2 * math.pi * 1e6) ** 2
+    assert together[0] * scale == pytest.approx(np.mean((gamma_p + gamma_n) ** 2) * 1e-23, rel=1e-12)
+    assert opposed[0] * scale == pytest.approx(np.mean((gamma_p - gamma_n) ** 2) * 1e-23, rel=1e-12)
+
+    def correlated(frequency):
+        return [level, level, 4 * level]
+
+    slow = noise.oscillator_density(frequencies, gamma_p, gamma_n, [0 * level] * 3, correlated, cells=1)
+    assert slow[0] * scale == pytest.approx(np.mean(gamma_p + gamma_n) ** 2 * 1e-23, rel=1e-12)
 
 
 def test_edge_density_of_slow_and_folded_noise():
