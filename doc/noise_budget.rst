@@ -11,7 +11,7 @@ Method
 Impulse sensitivity
 ~~~~~~~~~~~~~~~~~~~
 
-The ring runs at its lock point with its output buffer and 150 fF as load. vreg, vctrl and vbn come from bench sources, with vbn at the value that the replica bias gives at that vctrl. The transient uses trapezoidal integration with 200 steps a cycle. Thirty-two kicks of 0.2 fC, about 0.3% of the node's swing charge, are injected into p0. Kick k falls at phase (k + 0.5)/32 of a cycle, five periods after the one before, and the phase step it leaves is the mean shift of the p0 − n0 crossings from two periods after it until the next kick. The reference is a run with the same source breakpoints and no charge. A Fourier series of six harmonics is fitted to the steps, and Γ is normalized to the swing charge q_max = C·V, where C is the kick charge over the voltage step it leaves on p0 and V is the peak-to-peak swing of p0. In two more kicked runs of the ring in the run below, with 0.1 and 0.4 fC, the rms of the fitted sensitivity moved by under 0.2%. Its mean is about 1% of the rms and is known only to within a factor of 2.
+The ring runs at its lock point with its output buffer and 150 fF as load. vreg, vctrl and vbn come from bench sources, with vbn at the value that the replica bias gives at that vctrl. The transient uses trapezoidal integration with 200 steps a cycle. Thirty-two kicks of 0.2 fC, about 0.3% of the node's swing charge, are injected into p0. Kick k falls at phase (k + 0.5)/32 of a cycle after a rising crossing of p0 − n0, five periods after the one before, and the phase step it leaves is the mean shift of the p0 − n0 crossings from two periods after it until the next kick. The reference is a run with the same source breakpoints and no charge. A Fourier series of six harmonics is fitted to the steps, and Γ is normalized to the swing charge q_max = C·V, where C is the kick charge over the voltage step it leaves on p0 and V is the peak-to-peak swing of p0. Two more kicked runs of the same ring at commit 081ce77, with 0.1 and 0.4 fC against the unkicked run of that commit, moved the rms of the fitted sensitivity by under 0.2%. Its mean is about 1% of the rms and is known only to within a factor of 2.
 
 Sources
 ~~~~~~~
@@ -24,8 +24,8 @@ Sources
      - Enters the loop as
      - Transfer
    * - ring devices
-     - .noise of one delay_cell at eight points of the cycle, every terminal held at its value in the unkicked run, noise current into outp
-     - free-running phase noise after Hajimiri and Lee (A general theory of phase noise in electrical oscillators, IEEE Journal of Solid-State Circuits 33(2), 1998): the white part weighted by the rms of the sensitivity and the flicker part by its mean, eight outputs added in power
+     - .noise of one delay_cell at eight points of the cycle, every terminal held at its value in the unkicked run, noise current into outp, into outn and into both
+     - free-running phase noise after Hajimiri and Lee (A general theory of phase noise in electrical oscillators, IEEE Journal of Solid-State Circuits 33(2), 1998): the white part in power across the cycle and the flicker part in amplitude, with the correlation of the two outputs, four cells added in power
      - vco
    * - replica amplifier
      - .noise on vbn of replica_bias and cp_bias with the ring as load
@@ -55,21 +55,26 @@ Sources
      - .noise at the switching point of the PFD receiver and of the divider's output stage, divided by the slew of that node in a transient of the divider and PFD
      - edge timing sampled at 50 MHz, the slow part as it is and the wideband part folded below 25 MHz
      - divider
+   * - output buffer
+     - .noise at the self-biased inverter of d2s_buffer, both inputs at the ring's common mode, divided by the slew of that node in the unkicked run
+     - edge timing at 600 MHz, folded as for the divider
+     - vco
 
 Assumptions
 ~~~~~~~~~~~
 
-- The bandgap pin carries 100 nV/√Hz of white noise with a 1/f corner at 10 kHz. No bandgap is simulated, and the bandgap row scales with this figure. The 2 ps that the budget gives the regulator would allow about 40 nV/√Hz on vbg.
+- The bandgap pin carries 100 nV/√Hz of white noise with a 1/f corner at 10 kHz. No bandgap is simulated, and the bandgap row scales with this figure. For the bandgap alone to stay within the 2 ps that the budget gives the regulator, vbg would need about 40 nV/√Hz.
 - The reference is a crystal oscillator with −145 dBc/Hz at 10 kHz, falling at 10 dB a decade to a −155 dBc/Hz floor from 100 kHz.
-- The noise currents into the two outputs of a delay cell are taken as uncorrelated. Current that reaches both outputs (tail noise) would add up to twice as much in power, and current that reaches them in opposite senses would add less.
+- The sensitivity of outn is that of p0 half a cycle later, by the symmetry of the cell.
 - The bias points are quasi-static: each one is an operating point at the terminal voltages of that instant, so capacitive currents do not shape the device noise.
 - The TSPC stages have no static switching point, so the divider's edge noise is that of its output inverter, counted three times for the clocked stage, the NAND and the inverter between clk and div.
 - The pump adds noise only while both directions conduct for the reset width in each reference period.
+- The output buffer's edge noise is taken at its self-biased inverter, which follows the input pair. The inverters after it are faster and are not counted.
 
 Results at tt
 -------------
 
-The figures below come from the schematic at tt, in a stand-alone run of commit 081ce77 (``python3 -m hatchring.noise``, band 1, vctrl 0.544 V, vreg 1.409 V), with a header of the kit's tt includes in the form that signoff writes. The model's transfers were not yet available, so that run used the closed-form type-II loop in hatchring/noise.py with the planned values (Icp 33 µA, R 3 kΩ, C1 145 pF, C2 4.8 pF with gates, Kvco 1.50 GHz/V, N 12, a vreg sensitivity of 1.2e8 Hz/V, half a reference period of sampling delay), which crosses over at 1.9 MHz with 63° of phase margin. The model bench run will replace these figures. All of them are estimates.
+The figures below come from the schematic at tt, in a stand-alone run of commit 1306b6a (``python3 -m hatchring.noise``, band 1, vctrl 0.544 V, vreg 1.409 V), with a header of the kit's tt includes in the form that signoff writes. The model's transfers were not yet available, so that run used the closed-form type-II loop in hatchring/noise.py with the planned values (Icp 33 µA, R 3 kΩ, C1 145 pF, C2 4.8 pF with gates, Kvco 1.50 GHz/V, N 12, a vreg sensitivity of 1.2e8 Hz/V, half a reference period of sampling delay), which crosses over at 1.9 MHz with 63° of phase margin. The model bench run will replace these figures. All of them are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -101,6 +106,9 @@ The figures below come from the schematic at tt, in a stand-alone run of commit 
    * - divider and PFD
      - 0.32
      - 1
+   * - output buffer
+     - 0.23
+     -
    * - total, added in power
      - 12.8
      - 5.5
@@ -121,13 +129,13 @@ The estimate is above the specification's 12 ps limit. The replica amplifier and
    * - ring gain from vbn
      - 1.41 GHz/V
    * - free-running phase noise of the ring devices at 1 MHz
-     - −98.3 dBc/Hz
+     - −98.1 dBc/Hz
    * - output phase noise at 10 kHz, 100 kHz, 1 MHz, 10 MHz
-     - −95.0, −98.9, −94.7, −110.9 dBc/Hz
+     - −95.0, −98.9, −94.6, −110.9 dBc/Hz
    * - jitter-power figure of merit, 10 log10((σ/1 s)²(P/1 mW))
      - −212.3 dB with 3.62 mW (loop bench, CI run of commit ee21604)
    * - CPU time of the run, all decks
-     - 139 s (ring runs 95 s, divider and PFD edges 41 s)
+     - 144 s (ring runs 99 s, divider and PFD edges 41 s)
 
 .. figure:: plots/phase_noise.png
 
