@@ -107,10 +107,7 @@ def loglog(frequencies, density, at):
 def integrate(frequencies, density, low=LOW_HZ, high=HIGH_HZ):
     """Integral of a one-sided density from low to high, exact for a power law between points."""
     frequencies, density = _spectrum(frequencies, density, "density")
-    if frequencies[0] > low * (1 + 1e-9) or frequencies[-1] < high * (1 - 1e-9):
-        raise NoiseError(
-            f"the spectrum spans {frequencies[0]:.3g} to {frequencies[-1]:.3g} Hz, "
-            f"not the {low:.3g} to {high:.3g} Hz that is integrated")
+    check_band(frequencies, low, high)
     inside = (frequencies > low) & (frequencies < high)
     grid = np.concatenate(([low], frequencies[inside], [high]))
     values = loglog(frequencies, density, grid)
@@ -125,6 +122,16 @@ def integrate(frequencies, density, low=LOW_HZ, high=HIGH_HZ):
         else:
             total += s1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
     return total
+
+
+def check_band(frequencies, low=LOW_HZ, high=HIGH_HZ):
+    """The frequencies as an array, if they span the integration band (to a part in 1e9)."""
+    frequencies, _ = _spectrum(frequencies, np.ones_like(np.asarray(frequencies, dtype=float)), "frequencies")
+    if frequencies[0] > low * (1 + 1e-9) or frequencies[-1] < high * (1 - 1e-9):
+        raise NoiseError(
+            f"the spectrum spans {frequencies[0]:.3g} to {frequencies[-1]:.3g} Hz, "
+            f"not the {low:.3g} to {high:.3g} Hz that is integrated")
+    return frequencies
 
 
 def jitter_s(frequencies, phase_density, carrier_hz, low=LOW_HZ, high=HIGH_HZ):
@@ -806,10 +813,7 @@ def jitter_budget(folder, header, netlist, band, vctrl_v, transfers, frequencies
         raise NoiseError(f"{netlist}: cannot be read ({error})") from None
     if not Path(header).is_file():
         raise NoiseError(f"{header}: no such header")
-    frequencies = np.asarray(frequencies_hz, dtype=float)
-    _spectrum(frequencies, np.ones_like(frequencies), "frequencies_hz")
-    if frequencies[0] > LOW_HZ or frequencies[-1] < HIGH_HZ:
-        raise NoiseError(f"frequencies_hz must span {LOW_HZ:g} to {HIGH_HZ:g} Hz")
+    frequencies = check_band(frequencies_hz)
     for key in set(TRANSFER_OF.values()):
         if key not in transfers:
             raise NoiseError(f"no transfer {key!r}")

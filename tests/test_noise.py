@@ -58,6 +58,15 @@ def test_band_not_covered_fails():
         noise.integrate(frequencies, np.ones_like(frequencies))
 
 
+def test_band_edges_within_rounding_pass():
+    frequencies = np.logspace(4, math.log10(25e6), 400)
+    assert noise.check_band(frequencies)[-1] == frequencies[-1]
+    with pytest.raises(NoiseError):
+        noise.check_band(np.logspace(4, math.log10(24e6), 400))
+    with pytest.raises(NoiseError):
+        noise.check_band(np.logspace(4.01, math.log10(25e6), 400))
+
+
 def test_negative_or_nan_density_fails():
     frequencies = np.logspace(3, 9, 61)
     density = np.ones_like(frequencies)
