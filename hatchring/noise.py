@@ -967,6 +967,8 @@ def jitter_budget(folder, header, netlist, band, vctrl_v, transfers, frequencies
         "cpu_s": cpu,
         "isf_phases": phases,
         "isf": sensitivity * charge_max,
+        "isf_rms_rad_per_c": isf_rms(coefficients),
+        "ring_settings": {name: settings[name] for name in ("band", "vdd", "vreg", "vctrl", "vbn", "period", "stop")},
     })
     write_result(folder / RESULT_FILE, result)
     return result
@@ -1067,6 +1069,37 @@ PLANNED_LOOP = {"icp_a": 33e-6, "r_ohm": 3e3, "c1_f": 145e-12, "c2_f": 4.8e-12, 
                 "divide": 12, "f_ref_hz": 50e6, "vreg_sensitivity_hz_per_v": 1.2e8}
 
 
+def injection_check(folder, header, netlist, result, density_a2_hz=6e-22, seed=1):
+    """Phase diffusion of the ring under a seeded white noise current into p0, against the fitted ISF.
+
+    Returns the measured and predicted variance (rad^2) of the phase step over one period and the
+    number of periods. The unkicked run of jitter_budget in the same folder is the reference.
+    """
+    folder = Path(folder)
+    header = str(Path(header).resolve())
+    netlist = str(Path(netlist).resolve())
+    settings = result["ring_settings"]
+    period = settings["period"]
+    step = period / 100
+    times = np.arange(0.0, settings["stop"], step)
+    currents = np.random.default_rng(seed).normal(0.0, math.sqrt(density_a2_hz / (2 * step)), len(times))
+    currents[times < START_S] = 0.0
+    run_deck(folder, "ring_injected", ring_deck(header, netlist, settings, kicks=list(zip(times, currents)),
+                                                output="injected.txt"))
+    vectors = ["v(p0)", "v(n0)"]
+    unkicked, _ = differential_edges(read_table(folder / "unkicked.txt", vectors), "v(p0)", "v(n0)")
+    injected, _ = differential_edges(read_table(folder / "injected.txt", vectors), "v(p0)", "v(n0)")
+    unkicked = unkicked[unkicked > START_S + 2 * period]
+    index = np.clip(np.searchsorted(injected, unkicked), 1, len(injected) - 1)
+    nearer = np.where(np.abs(injected[index - 1] - unkicked) < np.abs(injected[index] - unkicked), index - 1, index)
+    delay = injected[nearer] - unkicked
+    if len(delay) < 50 or np.any(np.abs(delay) > period / 4):
+        raise NoiseError("the injected run cannot be matched edge for edge with the unkicked run")
+    steps = np.diff(-2 * math.pi * delay / period)
+    predicted = density_a2_hz / 2 * result["isf_rms_rad_per_c"] ** 2 * period
+    return float(np.var(steps)), predicted, len(steps)
+
+
 def main():
     import argparse
 
@@ -1078,6 +1111,7 @@ def main():
     parser.add_argument("--vctrl", type=float, default=0.544)
     parser.add_argument("--vreg", type=float, default=1.409)
     parser.add_argument("--power", type=float, default=3.62e-3)
+    parser.add_argument("--check", action="store_true", help="also inject seeded white noise into p0")
     options = parser.parse_args()
     frequencies = np.logspace(3, 9, 241)
     transfers = type_ii_transfers(frequencies, **PLANNED_LOOP)
@@ -1087,6 +1121,10 @@ def main():
         print(line)
     for name, seconds in result["cpu_s"].items():
         print(f"cpu {name}: {seconds:.1f} s")
+    if options.check:
+        measured, predicted, count = injection_check(options.folder, options.header, options.netlist, result)
+        print(f"phase step variance over one period with injected noise, {count} periods: "
+              f"{measured:.3g} rad^2 measured, {predicted:.3g} rad^2 from the ISF")
 
 
 if __name__ == "__main__":
