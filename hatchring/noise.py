@@ -429,7 +429,8 @@ def ring_deck(header, netlist, settings, kicks=None, output="ring.txt", probe=Fa
     lines += [".control", "set num_threads=1", "option method=trap", WRITE]
     if probe:
         step = PROBE_PERIOD_S / STEPS_PER_CYCLE
-        for name, vbn in (("nominal", settings["vbn"]), ("raised", settings["vbn"] + VBN_STEP_V)):
+        for name, vbn in (("nominal", settings["vbn"]), ("raised", settings["vbn"] + VBN_STEP_V),
+                          ("lowered", settings["vbn"] - VBN_STEP_V)):
             lines += [
                 f"alterparam vbn_bias={vbn:.6f}",
                 "reset",
@@ -854,10 +855,12 @@ def jitter_budget(folder, header, netlist, band, vctrl_v, transfers, frequencies
     run("ring_probe", ring_deck(header, netlist, settings, probe=True))
     nominal = read_table(folder / "probe_nominal.txt", ["v(p0)", "v(n0)", "i(vreg)"])
     raised = read_table(folder / "probe_raised.txt", ["v(p0)", "v(n0)"])
+    lowered = read_table(folder / "probe_lowered.txt", ["v(p0)", "v(n0)"])
     rising, _ = differential_edges(nominal, "v(p0)", "v(n0)")
     period = ring_period(rising, START_S / 2)
     period_raised = ring_period(differential_edges(raised, "v(p0)", "v(n0)")[0], START_S / 2)
-    vbn_gain = (1 / period_raised - 1 / period) / VBN_STEP_V
+    period_lowered = ring_period(differential_edges(lowered, "v(p0)", "v(n0)")[0], START_S / 2)
+    vbn_gain = (1 / period_raised - 1 / period_lowered) / (2 * VBN_STEP_V)
     steady = nominal.time > START_S / 2
     ring_current = float(-np.mean(nominal["i(vreg)"][steady]))
 
