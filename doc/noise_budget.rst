@@ -13,7 +13,7 @@ Impulse sensitivity
 
 The ring runs at its lock point with its output buffer and 150 fF as load. vreg, vctrl and vbn come from bench sources, with vbn at the value that the replica bias gives at that vctrl. The transient uses trapezoidal integration with 200 steps a cycle. Thirty-two kicks of 0.2 fC, about 0.3% of the node's swing charge, are injected into p0. Kick k falls at phase (k + 0.5)/32 of a cycle after a rising crossing of p0 − n0, five periods after the one before, and the phase step it leaves is the mean shift of the p0 − n0 crossings from two periods after it until the next kick. The reference is a run with the same source breakpoints and no charge. A Fourier series of six harmonics is fitted to the steps, and Γ is normalized to the swing charge q_max = C·V, where C is the kick charge over the voltage step it leaves on p0 and V is the peak-to-peak swing of p0. Two more kicked runs of the same ring at commit 081ce77, with 0.1 and 0.4 fC against the unkicked run of that commit, moved the rms of the fitted sensitivity by under 0.2%. Its mean is about 1% of the rms and is known only to within a factor of 2.
 
-The fitted sensitivity was checked against the phase diffusion that a known noise leaves on the ring. ``injection_check`` in hatchring/noise.py drives p0 with a seeded white noise current of 6e-22 A²/Hz (a piecewise-linear source with 100 points a period) and compares the variance of the phase step over one period with the fitted ISF's prediction, (S/2)·rms²·T. On the run folder of commit 1306b6a it measured 1.98e-5 and 2.08e-5 rad² over 159 periods with seeds 1 and 2, against 2.11e-5 rad² predicted. The statistical uncertainty of 159 periods is about 11%. Each check run took about 130 s of CPU and is not part of the budget run.
+The fitted sensitivity was checked against the phase diffusion that a known noise leaves on the ring. ``injection_check`` in hatchring/noise.py drives p0 with a seeded white noise current of 6e-22 A²/Hz (a piecewise-linear source with 100 points a period) and compares the variance of the phase step over one period with the fitted ISF's prediction, (S/2)·rms²·T. On the run folder of commit 1306b6a, whose ring runs are those of the run below, it measured 1.98e-5 and 2.08e-5 rad² over 159 periods with seeds 1 and 2, against 2.11e-5 rad² predicted. The statistical uncertainty of 159 periods is about 11%. Each check run took about 130 s of CPU and is not part of the budget run.
 
 Sources
 ~~~~~~~
@@ -31,7 +31,7 @@ Sources
      - vco
    * - replica amplifier
      - .noise on vbn of replica_bias and cp_bias with the ring as load
-     - frequency modulation through the ring's gain from vbn, measured with a 5 mV step of vbn
+     - frequency modulation through the ring's gain from vbn, measured by steps of 5 mV either side of vbn
      - vco
    * - pump and cp_bias
      - .noise current into vctrl held at the lock point, both directions on
@@ -76,7 +76,7 @@ Assumptions
 Results at tt
 -------------
 
-The figures below come from the schematic at tt, in a stand-alone run of commit 1306b6a (``python3 -m hatchring.noise``, band 1, vctrl 0.544 V, vreg 1.409 V), with a header of the kit's tt includes in the form that signoff writes. The model's transfers were not yet available, so that run used the closed-form type-II loop in hatchring/noise.py with the planned values (Icp 33 µA, R 3 kΩ, C1 145 pF, C2 4.8 pF with gates, Kvco 1.50 GHz/V, N 12, a vreg sensitivity of 1.2e8 Hz/V, half a reference period of sampling delay), which crosses over at 1.9 MHz with 63° of phase margin. The model bench run will replace these figures. All of them are estimates.
+The figures below come from the schematic at tt, in a stand-alone run of commit 2ce4808 (``python3 -m hatchring.noise``, band 1, vctrl 0.544 V, vreg 1.409 V), with a header of the kit's tt includes in the form that signoff writes. The model's transfers were not yet available, so that run used the closed-form type-II loop in hatchring/noise.py with the planned values (Icp 33 µA, R 3 kΩ, C1 145 pF, C2 4.8 pF with gates, Kvco 1.50 GHz/V, N 12, a vreg sensitivity of 1.2e8 Hz/V, half a reference period of sampling delay), which crosses over at 1.9 MHz with 63° of phase margin. The model bench run will replace these figures. All of them are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,7 @@ The figures below come from the schematic at tt, in a stand-alone run of commit 
      - 4.8
      - 3
    * - replica amplifier
-     - 8.1
+     - 8.5
      - 1
    * - pump and cp_bias
      - 2.8
@@ -112,7 +112,7 @@ The figures below come from the schematic at tt, in a stand-alone run of commit 
      - 0.23
      -
    * - total, added in power
-     - 12.8
+     - 13.1
      - 5.5
 
 The estimate is above the specification's 12 ps limit. The replica amplifier and the regulator give most of it, as described in Noise budget failures (Random jitter estimate over the limit). Further figures of the same run:
@@ -129,15 +129,15 @@ The estimate is above the specification's 12 ps limit. The replica amplifier and
    * - node capacitance and swing of p0
      - 85 fF and 0.795 V
    * - ring gain from vbn
-     - 1.41 GHz/V
+     - 1.48 GHz/V
    * - free-running phase noise of the ring devices at 1 MHz
      - −98.1 dBc/Hz
    * - output phase noise at 10 kHz, 100 kHz, 1 MHz, 10 MHz
-     - −95.0, −98.9, −94.6, −110.9 dBc/Hz
+     - −95.0, −98.7, −94.4, −110.7 dBc/Hz
    * - jitter-power figure of merit, 10 log10((σ/1 s)²(P/1 mW))
-     - −212.3 dB with 3.62 mW (loop bench, CI run of commit ee21604)
+     - −212.1 dB with 3.62 mW (loop bench, CI run of commit ee21604)
    * - CPU time of the run, all decks
-     - 144 s (ring runs 99 s, divider and PFD edges 41 s)
+     - 139 s (ring runs 99 s, divider and PFD edges 36 s)
 
 .. figure:: plots/phase_noise.png
 
