@@ -22,6 +22,7 @@ LABELS = {
     "bandgap": "bandgap pin (assumed)",
     "reference": "reference (assumed)",
     "divider_pfd": "divider and PFD",
+    "buffer": "output buffer",
 }
 
 
