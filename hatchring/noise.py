@@ -624,7 +624,7 @@ def divider_stage(netlist_text):
         raise NoiseError(f"tspc_divider: expected an inverter driving div, found {devices}")
     gate = gates.pop()
     lines = [f".subckt divider_output vdd {gate} div vss"] + [line.split("$")[0].strip() for line in devices]
-    return "\n".join(lines + [".ends divider_output"]), gate
+    return "\n".join(lines + [".ends divider_output"])
 
 
 def resistor_line(netlist_text, name="xr_zero"):
@@ -780,7 +780,7 @@ def node_capacitance(unkicked, kicked, centres, charge):
 
 
 def bias_points(table, first_edge, period, count=BIAS_POINTS):
-    """Terminal voltages of stage 0 (inputs n3 and p3, outputs p0 and n0) at phases across the cycle before the kicks."""
+    """Terminal voltages of stage 0 (inputs n3 and p3, outputs p0 and n0) across the cycle before the kicks."""
     phases = np.arange(count) / count
     times = first_edge - period + phases * period
     names = ("v(n3)", "v(p3)", "v(p0)", "v(n0)")
@@ -823,7 +823,7 @@ def jitter_budget(folder, header, netlist, band, vctrl_v, transfers, frequencies
     if vdd_v is None:
         vdd_v = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     f_out = f_ref_hz * divide
-    stage, _ = divider_stage(netlist_text)
+    stage = divider_stage(netlist_text)
     settings = {
         "band": band, "vdd": vdd_v, "vreg": vreg_v, "vctrl": vctrl_v, "vbg": vbg_v, "divide": divide,
         "f_out": f_out, "f_ref": f_ref_hz, "stage": stage, "resistor_line": resistor_line(netlist_text),

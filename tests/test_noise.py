@@ -287,3 +287,16 @@ def test_result_file_round_trip(tmp_path):
     (tmp_path / "cut.json").write_text((tmp_path / noise.RESULT_FILE).read_text()[:200])
     with pytest.raises(NoiseError):
         noise.read_result(tmp_path / "cut.json")
+
+
+def test_divider_stage_and_filter_resistor_from_the_netlist():
+    spice = Path(__file__).parent.parent / "spice"
+    text = (spice / "tspc_divider.spice").read_text() + (spice / "loop_filter.spice").read_text()
+    stage = noise.divider_stage(text).splitlines()
+    assert stage[0] == ".subckt divider_output vdd divb div vss"
+    assert len(stage) == 4 and all(line.split()[1] == "div" for line in stage[1:3])
+    assert noise.resistor_line(text) == "xfilter_r top 0 0 sky130_fd_pr__res_high_po_1p41 l=11.82"
+    with pytest.raises(NoiseError):
+        noise.divider_stage((spice / "loop_filter.spice").read_text())
+    with pytest.raises(NoiseError):
+        noise.resistor_line((spice / "tspc_divider.spice").read_text())

@@ -48,7 +48,8 @@ def main(source, target="doc/plots/phase_noise.png", title="tt"):
     axis.legend(fontsize=6, loc="lower left")
     figure.tight_layout()
     Path(target).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target, metadata={"Software": "tools/plot_phase_noise.py", "Description": f"generated from {source}"})
+    metadata = {"Software": "tools/plot_phase_noise.py", "Description": f"generated from {source}"}
+    figure.savefig(target, metadata=metadata)
 
 
 if __name__ == "__main__":
