@@ -24,4 +24,4 @@ The first complete estimate at tt is above the specification's 12 ps rms (Noise 
 - The replica amplifier sets vbn inside a loop that compares the replica's low level with vctrl, so within that loop's bandwidth vbn carries the gate-referred noise of the replica's own tail and mirror devices (xtail, xm1, xm2, xst1 in replica_bias). All four ring tails follow vbn, and the ring's frequency moves by about 1.5 GHz per volt of vbn, so this noise modulates the ring's frequency directly.
 - The regulator's output noise at 1 MHz is set mainly by the extra current sources into the cascode nodes (xmx1, xmx2) and the vdd bias mirror (xmpb, xmpc), then by the feedback divider and rref. The assumed bandgap noise adds a similar amount through the regulator's gain of 1.17.
 
-These blocks are not part of the noise work, so nothing was changed in them. The likely remedies are an RC filter on vbn between the replica and the ring's tails (outside the replica loop), larger or longer replica tail and mirror devices, lower-noise current sources in the regulator's cascode stage, and a filter on the bandgap pin.
+Without the replica amplifier's share, the same run would give 9.9 ps, and without the bandgap's share as well, 8.5 ps. These blocks are not part of the noise work, so nothing was changed in them. The likely remedies are an RC filter on vbn between the replica and the ring's tails (outside the replica loop), larger or longer replica tail and mirror devices, lower-noise current sources in the regulator's cascode stage, and a filter on the bandgap pin.
