@@ -22,3 +22,16 @@ Model bins
 ----------
 
 pfet_01v8_lvt has no bin below L = 0.35 um. The first cp_bias used L = 0.15 um for its enable inverter and failed with "could not find a valid modelname". Every pfet_01v8_lvt now has L of at least 0.35 um.
+
+Mismatch near the row's limit
+-----------------------------
+
+With mismatch, the pump bench gives a worst |Iup - Idn| over the mean of 9.98% at tt, 9.35% at ss and
+10.53% at ff, each in band 2 of sample 8 (signoff sim of the pump bench at tt, ss and ff, 16 samples a
+corner, schematic). The specification's limit is 10%, so the row is met at tt by 0.02 points and
+missed at ff. Without
+mismatch the same bench gives 1.2 to 1.7%. The spread comes from the random mismatch of the unit fingers
+(0.42 um by 1 um for the sink, 0.5 um by 1 um for the source). The replica loop does not remove it,
+because it matches the replica source to the replica sink and not the main devices to each other. In
+sample 8, band 2 (the base with the 4-unit segment) is the worst at every corner. A larger unit area is
+the candidate fix and has not been tried, so this stays open. CI runs the samples at tt only.
