@@ -35,3 +35,52 @@ mismatch the same bench gives 1.2 to 1.7%. The spread comes from the random mism
 because it matches the replica source to the replica sink and not the main devices to each other. In
 sample 8, band 2 (the base with the 4-unit segment) is the worst at every corner. A larger unit area is
 the candidate fix and has not been tried, so this stays open. CI runs the samples at tt only.
+
+Cycle-to-cycle wander of the locked loop at ff
+----------------------------------------------
+
+In the CI loop run at ff, the phase error at the PFD jumped between 4 and 21 ps from one reference
+cycle to the next over the last 30 cycles, and the period of clk_out spanned 12.2 ps pp against under
+2 ps at tt, while vctrl at the reference edges moved by only 0.04 mV. The suspects were the 33 ps step
+ceiling on the faster edges of ff, the regulator at 43 degrees of phase margin, and the pump's matching
+loop.
+
+The closed loop was run at ff from its preset (band 0, vctrl 0.520 V) with no phase step for 400 ns, on
+the schematic, with the loop bench's deck and three step ceilings. vreg and the nodes of the matching
+loop were saved as well. The figures below are read after 290 ns, while the loop is still pulling in
+with a phase error of 160 to 220 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step ceiling
+     - Change of the phase error from cycle to cycle, cycles 14 to 19
+     - clk_out period after 300 ns, pp
+     - rms change from one period to the next
+     - CPU time
+   * - 8.33 ps (200 steps a period)
+     - -3.9, -6.8, -8.8, -9.8, -10.3, -10.3 ps
+     - 6.2 ps
+     - 1.3 ps
+     - 688 s
+   * - 16.7 ps
+     - -4.2, -6.8, -9.4, -10.8, -10.7, -11.9 ps
+     - 6.6 ps
+     - 1.4 ps
+     - 449 s
+   * - 33 ps
+     - -3.2, -17.1, -12.7, -5.7, -13.2, -12.4 ps
+     - 15.5 ps
+     - 4.9 ps
+     - 318 s
+
+At 8.33 ps and 16.7 ps the periods in every reference cycle form the same smooth ramp from 1662.6 to
+1668.8 ps, which is vctrl recovering after each pump pulse. At 33 ps the periods scatter by about 6 ps
+either side of that ramp, and the phase error after 19 cycles is 200 ps against 164 ps at 8.33 ps. In
+all three runs vreg moves by 0.05 mV pp within a reference cycle, the replica node of the matching
+loop by 0.25 mV pp and pgate by 0.8 mV pp, and each repeats from cycle to cycle. Neither the regulator
+nor the matching loop wanders, so the cause is the time step alone. At ff the 10 to 90% edges are 89 ps
+on clk_out and 78 ps on div, and a 33 ps ceiling puts only two or three steps on each.
+
+No block was changed. Figures read cycle by cycle at ff need a step ceiling of at most 16.7 ps (100
+steps a clk_out period), which costs about 1.4 times the CPU time of 33 ps.
