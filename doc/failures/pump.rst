@@ -48,7 +48,7 @@ loop.
 The closed loop was run at ff from its preset (band 0, vctrl 0.520 V) with no phase step for 400 ns, on
 the schematic, with the loop bench's deck and three step ceilings. vreg and the nodes of the matching
 loop were saved as well. The figures below are read after 290 ns, while the loop is still pulling in
-with a phase error of 160 to 220 ps.
+with a phase error of 160 to 260 ps.
 
 .. list-table::
    :header-rows: 1
