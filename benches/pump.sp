@@ -49,6 +49,7 @@ set summary = $curplot
 let worst = vector(4)
 let sink = vector(4)
 let source = vector(4)
+let points = vector(4)
 
 * up held sinks from vctrl, dn held sources into it
 foreach band 0 1 2 3
@@ -76,18 +77,24 @@ foreach band 0 1 2 3
   let {$summary}.worst[$band] = vecmax(spread)
   let {$summary}.sink[$band] = {$upplot}.iup[3]
   let {$summary}.source[$band] = idn[3]
+  let {$summary}.points[$band] = length({$upplot}.iup) + length(idn)
 end
 
 * figures, band currents at vctrl 0.5 V (sweep point 3)
+* a sweep cut short prints no figure, so the row fails instead of judging part of the window
 setplot {$summary}
-let mismatch_pct = vecmax(worst)
-print mismatch_pct
-foreach band 0 1 2 3
-  let iup_band{$band}_ua = sink[$band]*1e6
-  let idn_band{$band}_ua = source[$band]*1e6
-  let ratio_band{$band} = (sink[$band] + source[$band])/(sink[1] + source[1])
-  let mismatch_band{$band}_pct = worst[$band]
-  print iup_band{$band}_ua idn_band{$band}_ua ratio_band{$band} mismatch_band{$band}_pct
+if vecmin(points) = 14
+  let mismatch_pct = vecmax(worst)
+  print mismatch_pct
+  foreach band 0 1 2 3
+    let iup_band{$band}_ua = sink[$band]*1e6
+    let idn_band{$band}_ua = source[$band]*1e6
+    let ratio_band{$band} = (sink[$band] + source[$band])/(sink[1] + source[1])
+    let mismatch_band{$band}_pct = worst[$band]
+    print iup_band{$band}_ua idn_band{$band}_ua ratio_band{$band} mismatch_band{$band}_pct
+  end
+else
+  echo pump bench: a sweep holds fewer than 7 points so no figure is printed
 end
 .endc
 .end
