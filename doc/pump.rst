@@ -41,11 +41,11 @@ Current steering
    takes up the channel charge of each switch.
 
 Replica matching loop
-   A replica branch of 7 source units and 7 sink units, joined through switches scaled from the main
-   ones, carries the sink's current through the replica source. An amplifier moves the source gate
-   (pgate) until the replica's middle node equals vctrl, so the source matches the sink at the present
-   vctrl and not at a fixed bias point. A 0.8 pF MOS capacitor on that node sets the loop's dominant
-   pole.
+   A replica branch puts 7 source units in series with 7 sink units, through switches scaled from the
+   main ones. An amplifier moves the source gate (pgate) until the middle node of that branch equals
+   vctrl. The replica source then carries the replica sink's current at the drain voltage of the main
+   devices, so the source matches the sink at the present vctrl and not at a fixed bias point. A 0.8 pF
+   MOS capacitor on the middle node sets the loop's dominant pole.
 
 Band segments
    Every sink and source device is built from one unit finger (0.42 um for nfet_01v8, 0.5 um for
