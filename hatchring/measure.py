@@ -23,15 +23,15 @@ def _vector(values, name, minimum=1):
     return array
 
 
-def _increasing(values, name, minimum=1):
+def increasing(values, name, minimum=1):
     array = _vector(values, name, minimum)
     if np.any(np.diff(array) <= 0):
         raise MeasureError(f"{name} must increase strictly")
     return array
 
 
-def _trace(time, value, name="value"):
-    time = _increasing(time, "time", 2)
+def trace(time, value, name="value"):
+    time = increasing(time, "time", 2)
     value = _vector(value, name, 2)
     if len(value) != len(time):
         raise MeasureError(f"{name} has {len(value)} samples against {len(time)} times")
@@ -40,7 +40,7 @@ def _trace(time, value, name="value"):
 
 def crossings(time, value, level, direction):
     """Times where value crosses level in the given direction ("rise" or "fall"), interpolated linearly."""
-    time, value = _trace(time, value)
+    time, value = trace(time, value)
     try:
         direction = _DIRECTIONS[direction]
     except KeyError:
@@ -60,24 +60,42 @@ def crossings(time, value, level, direction):
 
 
 def periods(edges):
-    edges = _increasing(edges, "edges", 2)
+    edges = increasing(edges, "edges", 2)
     return np.diff(edges)
 
 
 def period_jitter_pp(edges):
     """Peak-to-peak spread of the periods between successive edges."""
-    edges = _increasing(edges, "edges", 3)
+    edges = increasing(edges, "edges", 3)
     spans = np.diff(edges)
     return float(spans.max() - spans.min())
 
 
-def duty_cycle(time, value, level):
+def regular_periods(edges, tolerance=0.25):
+    """Periods of a clock, refusing any that lies more than tolerance from the median period.
+
+    A lost or an extra pulse shows as one period near double or half the
+    others, and every figure taken from such edges would be wrong.
+    """
+    spans = periods(edges)
+    median = float(np.median(spans))
+    off = np.abs(spans - median) > tolerance * median
+    if np.any(off):
+        index = int(np.argmax(off))
+        raise MeasureError(
+            f"period of {spans[index]:.4g} s after the edge at {edges[index]:.6g} s is more than "
+            f"{tolerance:.0%} from the median {median:.4g} s (lost or extra edge)")
+    return spans
+
+
+def duty_cycle(time, value, level, least_periods=1):
     """High time over whole periods (rising edge to rising edge), in percent."""
-    time, value = _trace(time, value)
+    time, value = trace(time, value)
     rising = crossings(time, value, level, "rise")
     falling = crossings(time, value, level, "fall")
-    if len(rising) < 2:
-        raise MeasureError(f"{len(rising)} rising crossings of {level:g}, at least 2 are needed")
+    if len(rising) < least_periods + 1:
+        raise MeasureError(
+            f"{len(rising)} rising crossings of {level:g}, at least {least_periods + 1} are needed")
 
     # crossings of one level alternate, so a falling edge lies between every two rising edges
     following = falling[np.searchsorted(falling, rising[:-1])]
@@ -92,8 +110,8 @@ def pair_edges(ref_edges, div_edges):
     no ref edge between the first and the last pair may be left unpaired.
     Ref edges beyond either end of the div edges are dropped.
     """
-    ref = _increasing(ref_edges, "ref_edges", 2)
-    div = _increasing(div_edges, "div_edges", 1)
+    ref = increasing(ref_edges, "ref_edges", 2)
+    div = increasing(div_edges, "div_edges", 1)
 
     upper = np.clip(np.searchsorted(ref, div), 1, len(ref) - 1)
     lower = upper - 1
@@ -133,9 +151,11 @@ def spur_dbc(edges, f_ref):
     together by least squares, so that a window holding a fractional number of
     reference periods does not leak the tone into the line. The peak time error
     tau of the tone gives beta = 2 pi f_clock tau and a sideband of beta / 2.
-    Returns -inf for edges with no tone at all.
+    Returns -inf for edges with no tone at all. A period more than 25% from
+    the median (a lost or extra pulse) is refused.
     """
-    edges = _increasing(edges, "edges", 2)
+    edges = increasing(edges, "edges", 2)
+    regular_periods(edges)
     if not (math.isfinite(f_ref) and f_ref > 0):
         raise MeasureError(f"f_ref must be positive, not {f_ref!r}")
     span = edges[-1] - edges[0]
@@ -173,7 +193,7 @@ def locked(phase_errors, tolerance):
 
 def settling_time(times, phase_errors, tolerance):
     """First time from which |error| stays within tolerance to the end of the record."""
-    times = _increasing(times, "times", 1)
+    times = increasing(times, "times", 1)
     errors = _vector(phase_errors, "phase_errors", 1)
     if len(errors) != len(times):
         raise MeasureError(f"{len(errors)} phase errors against {len(times)} times")
@@ -190,10 +210,20 @@ def settling_time(times, phase_errors, tolerance):
     return float(times[last + 1])
 
 
+def require_record(time, stop, step):
+    """Refuse a record whose last sample comes before stop less one step."""
+    time = increasing(time, "time", 2)
+    if not (math.isfinite(stop) and math.isfinite(step) and step > 0):
+        raise MeasureError(f"stop {stop!r} and step {step!r} must be finite, the step positive")
+    if time[-1] < stop - step:
+        raise MeasureError(f"record ends at {time[-1]:.6g} s, before the stop time {stop:.6g} s")
+    return time
+
+
 def average_power(time, current, voltage):
     """Time average of voltage times current over the window (trapezoidal)."""
-    time, current = _trace(time, current, "current")
+    time, current = trace(time, current, "current")
     if np.ndim(voltage) == 0:
         voltage = np.full_like(current, float(voltage))
-    time, voltage = _trace(time, voltage, "voltage")
+    time, voltage = trace(time, voltage, "voltage")
     return float(np.trapezoid(voltage * current, time) / (time[-1] - time[0]))

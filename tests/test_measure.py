@@ -85,6 +85,31 @@ def test_jitter_of_one_short_period(position):
     assert measure.period_jitter_pp(edges) == pytest.approx(2e-12, rel=1e-6)
 
 
+def step_modulated(first, second, period=1.6667e-9, count=60):
+    spans = np.concatenate([np.full(count, period + first), np.full(count, period + second)])
+    return np.concatenate([[0.0], np.cumsum(spans)])
+
+
+@pytest.mark.parametrize("first, second", [(1e-12, -1e-12), (-1e-12, 1e-12)])
+def test_jitter_of_step_modulation(first, second):
+    assert measure.period_jitter_pp(step_modulated(first, second)) == pytest.approx(2e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(3e-12, -0.5e-12), (-0.5e-12, 3e-12)])
+def test_jitter_of_unequal_steps_in_both_orders(first, second):
+    assert measure.period_jitter_pp(step_modulated(first, second)) == pytest.approx(3.5e-12, rel=1e-6)
+
+
+def test_jitter_with_extremes_far_apart():
+    # the long and the short period lie 100 periods apart, so the first two periods show nothing
+    spans = np.full(120, 1.6667e-9)
+    spans[7] += 2.5e-12
+    spans[107] -= 1.5e-12
+    edges = np.concatenate([[0.0], np.cumsum(spans)])
+    assert measure.period_jitter_pp(edges) == pytest.approx(4e-12, rel=1e-6)
+    assert measure.period_jitter_pp(edges[:3]) == 0
+
+
 def test_jitter_needs_two_periods():
     with pytest.raises(MeasureError):
         measure.period_jitter_pp([0.0, 1e-9])
@@ -115,6 +140,13 @@ def test_duty_cycle_ignores_partial_periods():
     time, value = square_wave(10e-9, 3e-9, 8.5e-9, 31e-9)
     assert value[0] > 0.9 and value[-1] > 0.9
     assert measure.duty_cycle(time, value, 0.9) == pytest.approx(30.0, abs=0.01)
+
+
+def test_duty_cycle_needs_the_periods_asked_for():
+    time, value = square_wave(10e-9, 4e-9, 1.2e-9, 57e-9)
+    assert measure.duty_cycle(time, value, 0.9, least_periods=5) == pytest.approx(40.0, abs=0.01)
+    with pytest.raises(MeasureError, match="at least 7"):
+        measure.duty_cycle(time, value, 0.9, least_periods=6)
 
 
 def test_duty_cycle_needs_a_whole_period():
@@ -222,6 +254,30 @@ def test_spur_needs_three_reference_periods():
     assert measure.spur_dbc(modulated_edges(1e-12, count=40), 50e6) == pytest.approx(-54.49, abs=0.5)
 
 
+@pytest.mark.parametrize("position", [5, 300, 590])
+def test_spur_refuses_a_lost_edge(position):
+    edges = np.delete(modulated_edges(1e-12), position)
+    with pytest.raises(MeasureError, match="lost or extra"):
+        measure.spur_dbc(edges, 50e6)
+
+
+@pytest.mark.parametrize("position", [5, 300, 590])
+def test_spur_refuses_an_extra_edge(position):
+    edges = modulated_edges(1e-12)
+    edges = np.insert(edges, position, (edges[position - 1] + edges[position]) / 2)
+    with pytest.raises(MeasureError, match="lost or extra"):
+        measure.spur_dbc(edges, 50e6)
+
+
+def test_regular_periods_limit():
+    spans = np.full(20, 1e-9)
+    spans[10] = 1.24e-9
+    measure.regular_periods(np.concatenate([[0.0], np.cumsum(spans)]))
+    spans[10] = 0.74e-9
+    with pytest.raises(MeasureError, match="25%"):
+        measure.regular_periods(np.concatenate([[0.0], np.cumsum(spans)]))
+
+
 def test_spur_rejects_slow_clock():
     with pytest.raises(MeasureError, match="too slow"):
         measure.spur_dbc(np.arange(20) / 80e6, 50e6)
@@ -268,6 +324,22 @@ def test_settling_raises_when_never_settled():
         measure.settling_time(times, [0, 0, 0, 0, -2e-10], 100e-12)
     with pytest.raises(MeasureError):
         measure.settling_time(times, [0, 0, 0, 0], 100e-12)
+
+
+# record length
+
+def test_record_reaching_stop():
+    time = np.arange(0, 100e-9 + 1e-15, 5e-12)
+    measure.require_record(time, 100e-9, 5e-12)
+    measure.require_record(time[:-1], 100e-9, 5e-12)
+
+
+def test_record_ending_early_raises():
+    time = np.arange(0, 100e-9 + 1e-15, 5e-12)
+    with pytest.raises(MeasureError, match="before the stop time"):
+        measure.require_record(time[:-2], 100e-9, 5e-12)
+    with pytest.raises(MeasureError):
+        measure.require_record(time, 100e-9, 0)
 
 
 # power
