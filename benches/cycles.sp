@@ -6,28 +6,33 @@ hatchring ten reference cycles on transistors from lock
 * the reference leads (shift -1 ns) or lags (+1 ns) the lock phase
 .param shift=-1n
 
+* the ring runs at its period from the first nanosecond and clk_out has every pulse from 2.4 ns,
+* so the divider is released at 2 ns. first_div in presets.spice is for a 10 ns release, so only
+* its delay after the release is used here, and cycles_post.py holds the same release time.
+.param release=2n
+.param div_delay={first_div-10n}
+
 vsupply vdd 0 {vdd}
 vbandgap vbg_pin 0 {vbg}
 rbandgap vbg_pin vbg 1k
 
 * reference, 300 ps 10-90% edges through 50 ohm
-vreference ref_source 0 pulse(0 {vdd} {first_div+shift} 375p 375p 9.625n 20n)
+vreference ref_source 0 pulse(0 {vdd} {release+div_delay+shift} 375p 375p 9.625n 20n)
 rreference ref_source ref 50
 
-* static logic levels while the sequencer is not in the loop
-vreg_en reg_en 0 {vdd}
-vpump_en pump_en 0 {vdd}
-vcal cal 0 0
-vcalb calb 0 {vdd}
-vband0 band0 0 {preset_band0*vdd}
-vband1 band1 0 {preset_band1*vdd}
-vn0 n0 0 0
-vn1 n1 0 0
-vn2 n2 0 {vdd}
-vn3 n3 0 {vdd}
-vrstb rstb 0 pwl(0 0 10n 0 10.1n {vdd})
+* static logic lines from kit buffers on vdd
+xtie_high vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_1 $ smallest kit buffer, drives gates only
+xtie_low 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_1 $ smallest kit buffer, drives gates only
+vband0_level band0_level 0 {preset_band0*vdd}
+xband0 band0_level 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_1 $ smallest kit buffer, drives gates only
+vband1_level band1_level 0 {preset_band1*vdd}
+xband1 band1_level 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_1 $ smallest kit buffer, drives gates only
 
-xpll vdd vbg ref clk_out reg_en pump_en cal calb band0 band1 n0 n1 n2 n3 rstb pgood 0 pll
+* divider reset
+vrstb rstb 0 pwl(0 0 {release} 0 {release+100p} {vdd})
+
+* reg_en, pump_en and calb high, cal low, n = 12
+xpll vdd vbg ref clk_out high high low high band0 band1 low low high high rstb pgood 0 pll
 cadc clk_out 0 150f
 
 .ic v(xpll.vctrl)={preset_vctrl} v(xpll.p0)=1.3 v(xpll.n0r)=0.7
@@ -39,11 +44,9 @@ set wr_vecnames
 set numdgt=15
 tran 20p 225n 0 20p
 wrdata early.txt v(ref) v(xpll.div) v(clk_out) v(xpll.vctrl)
-meas tran vctrl_early_v find v(xpll.vctrl) at=222n
 alterparam shift=1n
 reset
 tran 20p 225n 0 20p
 wrdata late.txt v(ref) v(xpll.div) v(clk_out) v(xpll.vctrl)
-meas tran vctrl_late_v find v(xpll.vctrl) at=222n
 .endc
 .end

@@ -12,7 +12,13 @@ from hatchring import measure, waveform  # noqa: E402
 
 DIVIDE = 12
 
-START, STOP = 10e-9, 222e-9
+# must match the deck's release and tran line
+RELEASE = 2e-9
+STOP = 225e-9
+STEP = 20e-12
+
+# the first divider cycle follows the reset release, so ten counted cycles take twelve edges
+LEAST_DIV_EDGES = 12
 
 # after a phase step a type-II loop brings vctrl back to its lock value, so the
 # difference is averaged over the ten cycles rather than read at their end.
@@ -20,18 +26,44 @@ START, STOP = 10e-9, 222e-9
 LEAST_STEP = 1e-3
 
 
-def count_error(table, vdd):
-    div = measure.crossings(table.time, table["v(xpll.div)"], vdd / 2, "rise")
-    clock = measure.crossings(table.time, table["v(clk_out)"], vdd / 2, "rise")
-    if len(div) < 4:
-        raise measure.MeasureError(f"{len(div)} divider edges in {table.source}, at least 4 are needed")
+def count_error(div_edges, clock_edges, divide=DIVIDE):
+    """Largest difference from divide of the clock edges in each divider cycle after the first."""
+    div = measure.increasing(div_edges, "div_edges", 1)
+    clock = measure.increasing(clock_edges, "clock_edges", 1)
+    if len(div) < LEAST_DIV_EDGES:
+        raise measure.MeasureError(f"{len(div)} divider edges, at least {LEAST_DIV_EDGES} are needed")
+    counts = np.searchsorted(clock, div[2:]) - np.searchsorted(clock, div[1:-1])
+    return int(np.max(np.abs(counts - divide)))
 
-    # the first divider cycle follows the reset release and is not counted
+
+def vctrl_step(early_time, early_vctrl, late_time, late_vctrl, start, stop):
+    """Mean of late minus early vctrl from start to stop."""
+    grid = np.linspace(start, stop, 20001)
+    traces = []
+    for name, time, value in (("early", early_time, early_vctrl), ("late", late_time, late_vctrl)):
+        time, value = measure.trace(time, value, f"{name} vctrl")
+        # np.interp holds the last value, which would hide a record that stopped early
+        if time[0] > start or time[-1] < stop:
+            raise measure.MeasureError(
+                f"{name} record spans {time[0]:.4g} to {time[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
+        traces.append(np.interp(grid, time, value))
+    return float(np.mean(traces[1] - traces[0]))
+
+
+def correct_sign(step):
+    return int(step > LEAST_STEP)
+
+
+def figures(early, late, vdd):
     worst = 0
-    for start, stop in zip(div[1:-1], div[2:]):
-        counted = int(((clock >= start) & (clock < stop)).sum())
-        worst = max(worst, abs(counted - DIVIDE))
-    return worst
+    for table in (early, late):
+        time = measure.require_record(table.time, STOP, STEP)
+        div = measure.crossings(time, table["v(xpll.div)"], vdd / 2, "rise")
+        clock = measure.crossings(time, table["v(clk_out)"], vdd / 2, "rise")
+        worst = max(worst, count_error(div, clock))
+    step = vctrl_step(early.time, early["v(xpll.vctrl)"], late.time, late["v(xpll.vctrl)"],
+                      RELEASE, STOP - 2e-9)
+    return {"count_error": worst, "vctrl_step_mv": step * 1e3, "correct_sign": correct_sign(step)}
 
 
 def main():
@@ -39,11 +71,10 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     early = waveform.read(folder / "early.txt")
     late = waveform.read(folder / "late.txt")
-    grid = np.linspace(START, STOP, 20001)
-    step = np.mean(np.interp(grid, late.time, late["v(xpll.vctrl)"]) - np.interp(grid, early.time, early["v(xpll.vctrl)"]))
-    print(f"count_error = {max(count_error(early, vdd), count_error(late, vdd))}")
-    print(f"vctrl_step_mv = {step * 1e3:.4f}")
-    print(f"correct_sign = {int(step > LEAST_STEP)}")
+    result = figures(early, late, vdd)
+    print(f"count_error = {result['count_error']}")
+    print(f"vctrl_step_mv = {result['vctrl_step_mv']:.4f}")
+    print(f"correct_sign = {result['correct_sign']}")
 
 
 if __name__ == "__main__":
