@@ -1,4 +1,9 @@
+import importlib.util
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -369,3 +374,75 @@ def test_average_power_rejects_bad_input():
         measure.average_power([0.0, 1.0], [1.0, 2.0, 3.0], 1.8)
     with pytest.raises(MeasureError):
         measure.average_power([0.0, 1.0, 2.0], [1.0, 2.0, 3.0], [1.8, 1.8])
+
+
+# buffer bench duty
+
+BUFFER = Path(__file__).resolve().parent.parent / "benches" / "buffer_post.py"
+buffer_spec = importlib.util.spec_from_file_location("buffer_post", BUFFER)
+buffer_post = importlib.util.module_from_spec(buffer_spec)
+buffer_spec.loader.exec_module(buffer_post)
+
+
+def settling_clock(stop, settled_high=0.85e-9, period=1.6667e-9, edge=50e-12, step=2e-12):
+    """Clock whose high time grows by 200 ps until 30 ns, then holds settled_high."""
+    time = np.arange(0.0, stop + step / 2, step)
+    start = np.arange(0.2e-9, stop, period)
+    high = settled_high - 200e-12 * np.clip(1 - start / 30e-9, 0, 1)
+    value = np.zeros_like(time)
+    for rise, width in zip(start, high):
+        value += np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - rise - width) / edge + 0.5, 0, 1)
+    return time, 1.71 * value
+
+
+def test_buffer_duty_after_settling():
+    time, clock = settling_clock(70e-9)
+    duty_pct, freq_mhz = buffer_post.duty(time, clock, 1.71)
+    assert duty_pct == pytest.approx(100 * 0.85 / 1.6667, abs=0.01)
+    assert freq_mhz == pytest.approx(600, abs=0.05)
+
+
+def test_buffer_duty_would_read_low_before_settling():
+    time, clock = settling_clock(70e-9)
+    early = buffer_post.duty(time, clock, 1.71, settle=5e-9)[0]
+    assert early < 100 * 0.85 / 1.6667 - 0.5
+
+
+def test_buffer_duty_needs_its_periods():
+    time, clock = settling_clock(55e-9)
+    with pytest.raises(MeasureError, match="at least 13"):
+        buffer_post.duty(time, clock, 1.71)
+
+
+def run_buffer_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.71")
+    return subprocess.run([sys.executable, str(BUFFER)], env=environment, capture_output=True, text=True)
+
+
+def write_clock(path, time, clock):
+    rows = "\n".join(f"{t:.15e} {v:.15e}" for t, v in zip(time, clock))
+    path.write_text("time v(clk_out)\n" + rows + "\n")
+
+
+def test_buffer_post_prints_duty(tmp_path):
+    write_clock(tmp_path / "buffer.txt", *settling_clock(buffer_post.STOP))
+    done = run_buffer_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["duty_pct"]) == pytest.approx(100 * 0.85 / 1.6667, abs=0.01)
+
+
+def test_buffer_post_fails_on_short_record(tmp_path):
+    time, clock = settling_clock(buffer_post.STOP)
+    short = time < buffer_post.STOP - 1e-9
+    write_clock(tmp_path / "buffer.txt", time[short], clock[short])
+    done = run_buffer_post(tmp_path)
+    assert done.returncode != 0
+    assert "before the stop time" in done.stderr
+    assert "duty_pct" not in done.stdout
+
+
+def test_buffer_post_fails_on_missing_record(tmp_path):
+    done = run_buffer_post(tmp_path)
+    assert done.returncode != 0
+    assert "buffer.txt" in done.stderr
