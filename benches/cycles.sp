@@ -7,8 +7,8 @@ hatchring ten reference cycles on transistors from lock
 .param shift=-1n
 
 * the ring runs at its period from the first nanosecond and clk_out has every pulse from 2.4 ns,
-* so the divider is released at 2 ns. first_div in presets.spice is for a 10 ns release, so only
-* its delay after the release is used here, and cycles_post.py holds the same release time.
+* so the divider is released at 2 ns. first_div in presets.spice assumes a 10 ns release, so only
+* its delay after the release is used. cycles_post.py holds the same release and stop times.
 .param release=2n
 .param div_delay={first_div-10n}
 
@@ -38,15 +38,16 @@ cadc clk_out 0 150f
 .ic v(xpll.vctrl)={preset_vctrl} v(xpll.p0)=1.3 v(xpll.n0r)=0.7
 .save v(ref) v(xpll.div) v(clk_out) v(xpll.vctrl)
 
+* the twelfth divider edge came as late as 223.8 ns (ff, late run)
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 20p 225n 0 20p
+tran 20p 228n 0 20p
 wrdata early.txt v(ref) v(xpll.div) v(clk_out) v(xpll.vctrl)
 alterparam shift=1n
 reset
-tran 20p 225n 0 20p
+tran 20p 228n 0 20p
 wrdata late.txt v(ref) v(xpll.div) v(clk_out) v(xpll.vctrl)
 .endc
 .end

@@ -14,7 +14,7 @@ DIVIDE = 12
 
 # must match the deck's release and tran line
 RELEASE = 2e-9
-STOP = 225e-9
+STOP = 228e-9
 STEP = 20e-12
 
 # the first divider cycle follows the reset release, so ten counted cycles take twelve edges

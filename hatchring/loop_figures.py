@@ -56,8 +56,8 @@ def loop_figures(ref_edges, div_edges, clock_edges, stop_s, divide=12, f_ref_hz=
     Lock needs every ref edge of the window paired (no slip), the phase
     error settled within SETTLE_TOLERANCE of its window mean before the
     window opens, a drift of at most DRIFT_LIMIT per reference cycle, and
-    exactly divide clock edges in every window cycle taken together, with no
-    clock period more than 25% from the median. Figures that cannot be
+    exactly divide * window_cycles clock edges in the window, with no clock
+    period more than 25% from the median. Figures that cannot be
     measured are None, and lock_failures says why lock was refused.
     """
     clock = measure.increasing(clock_edges, "clock_edges", 2)

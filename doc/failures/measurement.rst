@@ -1,0 +1,72 @@
+Measurement failures
+====================
+
+Each case below is a measurement that accepted a record it should have refused, or that gave a
+figure from the wrong part of a record. The findings F5 to F8 are those of the design review of the
+first loop on transistors.
+
+Short record in the cycles bench
+--------------------------------
+
+A late record that stopped after three of ten cycles gave count_error = 0 and correct_sign = 1 (F5).
+The count needed only four divider edges, and the vctrl difference was averaged over a fixed window
+with linear interpolation, which holds the last sample beyond the end of a record. Both records must
+now reach the deck's stop time less one step and hold twelve divider edges, so that ten divider
+cycles are counted after the first, and the averaging refuses a record that does not span its window.
+
+Drifting loop called locked
+---------------------------
+
+The loop bench judged lock by a spread of under 200 ps in the last 30 reference cycles and a clock
+count within one of N times the cycles (F6). Div edges ramping by 180 ps over the window passed, and
+a settling measurement that failed became nan with lock still given. Lock now needs the phase error
+settled within 100 ps of its window mean before the window opens, a drift (the slope of a straight
+line through the window's phase errors) of at most 2 ps per reference cycle, every window ref edge
+paired with exactly one div edge, and the exact clock count. The figures are computed in
+hatchring/loop_figures.py.
+
+Lost clock pulse accepted
+-------------------------
+
+With one clk_out pulse missing in the window the count was off by one and accepted, and the spur fit
+gave -43.4 to -23.6 dBc depending on where the pulse was lost (F7). The fit takes a missing edge as a
+large phase step. spur_dbc now refuses any period more than 25% from the median period, so a lost
+pulse (a period near double) and an extra one (two periods near half) both fail. Because a lost and an
+extra pulse in one window keep the count exact, lock also needs that spur measurement to succeed.
+
+Cycle slips stopped the loop figures
+------------------------------------
+
+The pairing of div edges with ref edges raised an error at the first ref edge without a div edge, so
+a pull-in that slipped a cycle gave no figures at all. Each ref edge now owns the div edges within
+half a reference period of it. An empty period or one with two div edges counts as a slip, and the
+pairing goes on at the next edge. Lock is judged in the window after the slips.
+
+Duty cycle from an unchecked ngspice loop
+-----------------------------------------
+
+The buffer bench computed duty_pct in a while loop of meas statements in the deck (F8). A meas that
+fails in ngspice keeps its previous value, so a lost edge would have been averaged in silently. The
+deck now writes clk_out with wrdata, and benches/buffer_post.py computes the duty cycle with
+measure.duty_cycle over whole periods, failing when too few periods follow the settling time.
+
+Duty cycle read while the coupling settled
+------------------------------------------
+
+The buffer bench read the duty cycle over 20 periods from 40 ns, but the d2s buffer's coupling
+capacitor, which starts from the operating point with the amplifier output at the rail, settles with
+a time constant near 20 ns. In the bench's nominal ss deck at commit 6a46d78, run with the coupling
+nodes saved (schematic, 85 ns), the duty cycle of each three periods rose from 48.96% at 40 ns to
+50.92% at 80 ns and was heading for about 51.2%, while the bench printed 50.06%. The deck now starts
+the coupling capacitor charged near its settled value (both plates set with .ic), measures from 45 ns
+and ends at 68 ns. The nominal ss run then prints 51.27%, and in the two mismatch samples of
+`signoff sim signoff/hatchring.toml buffer --corner ss --samples 2` the duty cycle still moved by
+under 0.03% over the measured periods.
+
+Jitter tests that a two-period measurement passes
+-------------------------------------------------
+
+The period jitter tests changed one period in ten, so a measurement over two neighbouring periods
+found most of them (F8). The tests now include a step modulation (60 periods 1 ps long, then 60
+periods 1 ps short, 2 ps peak to peak) in both orders, unequal steps in both orders, and a long and
+a short period 100 periods apart, which the first two periods do not show.
