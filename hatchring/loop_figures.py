@@ -110,7 +110,12 @@ def loop_figures(ref_edges, div_edges, clock_edges, stop_s, divide=12, f_ref_hz=
         failures.append(f"phase error settles {settle:.4g} s after the first ref edge, inside the window")
 
     # clock count and regularity over the window
-    window_clock = clock[(clock >= window_ref[0]) & (clock < window_ref[-1])]
+    # the count runs from div edge to div edge, because a clock edge that lies within a few ps of
+    # a ref edge would be counted or not by chance
+    ends = window_ref[[0, -1]] + window_errors[[0, -1]]
+    if np.isnan(ends).any():
+        ends = window_ref[[0, -1]]
+    window_clock = clock[(clock >= ends[0]) & (clock < ends[1])]
     expected = divide * window_cycles
     if len(window_clock) != expected:
         failures.append(f"{len(window_clock)} clock edges in the window, {expected} expected")
@@ -129,7 +134,7 @@ def loop_figures(ref_edges, div_edges, clock_edges, stop_s, divide=12, f_ref_hz=
         "settle_ns": None if settle is None else settle * 1e9,
         "slips": int(slips.sum()),
         "spur_dbc": spur,
-        "clock_mhz": len(window_clock) / (window_ref[-1] - window_ref[0]) / 1e6,
+        "clock_mhz": float(len(window_clock) / (ends[1] - ends[0]) / 1e6),
         "window_spread_ps": None if spread is None else spread * 1e12,
         "initial_error_ps": float(paired_all[0]) * 1e12 if len(paired_all) else None,
         "window_start_s": float(window_ref[0]),

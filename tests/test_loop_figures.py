@@ -43,7 +43,7 @@ def test_settled_loop(final):
     assert figures["settle_ns"] == pytest.approx(560)
     assert figures["initial_error_ps"] == pytest.approx(-1500 + final * 1e12)
     assert figures["slips"] == 0
-    assert figures["clock_mhz"] == pytest.approx(600, abs=1e-6)
+    assert figures["clock_mhz"] == pytest.approx(600, abs=1e-3)
     assert figures["window_spread_ps"] < 0.02
     assert figures["spur_dbc"] < -100
     assert figures["window_start_s"] == pytest.approx(REF[118])
@@ -99,6 +99,17 @@ def test_never_settles():
 
 # lost and extra clock edges
 
+def test_clock_edge_next_to_a_ref_edge_is_counted_once():
+    # the clock edge that triggers each div edge comes 100 ps before it, which puts it 2 ps before
+    # the ref edge that opens the window and 2 ps after the one that closes it
+    k = np.arange(len(REF))
+    ref, div, _ = record(np.where(k < 133, 98e-12, 102e-12))
+    clock = clock_from(div) - 100e-12
+    figures = loop_figures(ref, div, clock, STOP)
+    assert figures["locked"] == 1, figures["lock_failures"]
+    assert figures["phase_error_signed_ps"] == pytest.approx(100, abs=0.2)
+
+
 def test_clock_edge_removed():
     ref, div, clock = record(settled())
     clock = np.delete(clock, 130 * 12 + 5)
@@ -124,7 +135,7 @@ def test_clock_edge_removed_and_inserted():
     clock = np.insert(clock, index, (clock[index - 1] + clock[index]) / 2)
     clock = np.delete(clock, 125 * 12 + 7)
     figures = loop_figures(ref, div, clock, STOP)
-    assert figures["clock_mhz"] == pytest.approx(600, abs=1e-6)
+    assert figures["clock_mhz"] == pytest.approx(600, abs=1e-3)
     assert figures["spur_dbc"] is None
     assert figures["locked"] == 0
 

@@ -34,6 +34,15 @@ large phase step. spur_dbc now refuses any period more than 25% from the median 
 pulse (a period near double) and an extra one (two periods near half) both fail. Because a lost and an
 extra pulse in one window keep the count exact, lock also needs that spur measurement to succeed.
 
+Clock count between ref edges
+-----------------------------
+
+Counting clk_out edges between the window's first and last ref edges is exact only while no clock
+edge lies within a few ps of either ref edge. In a locked loop the clock edge that triggers a div
+edge comes one divider delay before it, so with a phase error close to that delay the count came
+out one short by chance. The count now runs from the window's first div edge to its last, which the
+divider itself places, and a test covers a clock edge 2 ps either side of the ref edges.
+
 Cycle slips stopped the loop figures
 ------------------------------------
 
