@@ -65,17 +65,17 @@ Duty cycle read while the coupling settled
 The buffer bench read the duty cycle over 20 periods from 40 ns, but the d2s buffer's coupling
 capacitor, which starts from the operating point with the amplifier output at the rail, settles with
 a time constant near 20 ns. In the bench's nominal ss deck at commit 6a46d78, run with the coupling
-nodes saved (schematic, 85 ns), the duty cycle of each three periods rose from 48.96% at 40 ns to
-50.92% at 80 ns and was heading for about 51.2%, while the bench printed 50.06%. The deck now starts
-the coupling capacitor charged near its settled value (both plates set with .ic), measures from 45 ns
-and ends at 68 ns. The nominal ss run then prints 51.27%, and in the two mismatch samples of
-`signoff sim signoff/hatchring.toml buffer --corner ss --samples 2` the duty cycle still moved by
-under 0.03% over the measured periods.
+nodes saved (schematic, 85 ns), the duty cycle of single periods rose from 48.96% at 40.6 ns to
+50.92% at 80.6 ns and was heading for about 51.2%, while the bench printed 50.06%. The deck now
+starts the coupling capacitor charged near its settled value (both plates set with .ic), measures
+from 45 ns and ends at 68 ns. The nominal ss run (`signoff sim signoff/hatchring.toml buffer --corner
+ss --samples 0`, schematic) then prints 51.26%, and in the two mismatch samples of the same command
+with `--samples 2` the duty cycle still moved by under 0.03% over the measured periods.
 
 Jitter tests that a two-period measurement passes
 -------------------------------------------------
 
-The period jitter tests changed one period in ten, so a measurement over two neighbouring periods
-found most of them (F8). The tests now include a step modulation (60 periods 1 ps long, then 60
+The period jitter tests changed a single period among equal ones, which a measurement of the
+difference between neighbouring periods passes as well (F8). The tests now include a step modulation (60 periods 1 ps long, then 60
 periods 1 ps short, 2 ps peak to peak) in both orders, unequal steps in both orders, and a long and
 a short period 100 periods apart, which the first two periods do not show.
