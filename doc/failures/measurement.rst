@@ -69,8 +69,9 @@ nodes saved (schematic, 85 ns), the duty cycle of single periods rose from 48.96
 50.92% at 80.6 ns and was heading for about 51.2%, while the bench printed 50.06%. The deck now
 starts the coupling capacitor charged near its settled value (both plates set with .ic), measures
 from 45 ns and ends at 68 ns. The nominal ss run (`signoff sim signoff/hatchring.toml buffer --corner
-ss --samples 0`, schematic) then prints 51.26%, and in the two mismatch samples of the same command
-with `--samples 2` the duty cycle still moved by under 0.03% over the measured periods.
+ss --samples 0`, schematic) then prints 51.26%. The row's 16 mismatch samples (the same command
+without `--samples`) give 49.38 to 52.14%, where the old deck had read 48.45 to 51.28% in CI. Across
+the measured periods the duty cycle of a sample still moved by at most 0.09% (sample 5, falling).
 
 Jitter tests that a two-period measurement passes
 -------------------------------------------------
