@@ -1,4 +1,9 @@
+import importlib.util
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -85,6 +90,31 @@ def test_jitter_of_one_short_period(position):
     assert measure.period_jitter_pp(edges) == pytest.approx(2e-12, rel=1e-6)
 
 
+def step_modulated(first, second, period=1.6667e-9, count=60):
+    spans = np.concatenate([np.full(count, period + first), np.full(count, period + second)])
+    return np.concatenate([[0.0], np.cumsum(spans)])
+
+
+@pytest.mark.parametrize("first, second", [(1e-12, -1e-12), (-1e-12, 1e-12)])
+def test_jitter_of_step_modulation(first, second):
+    assert measure.period_jitter_pp(step_modulated(first, second)) == pytest.approx(2e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(3e-12, -0.5e-12), (-0.5e-12, 3e-12)])
+def test_jitter_of_unequal_steps_in_both_orders(first, second):
+    assert measure.period_jitter_pp(step_modulated(first, second)) == pytest.approx(3.5e-12, rel=1e-6)
+
+
+def test_jitter_with_extremes_far_apart():
+    # the long and the short period lie 100 periods apart, so the first two periods show nothing
+    spans = np.full(120, 1.6667e-9)
+    spans[7] += 2.5e-12
+    spans[107] -= 1.5e-12
+    edges = np.concatenate([[0.0], np.cumsum(spans)])
+    assert measure.period_jitter_pp(edges) == pytest.approx(4e-12, rel=1e-6)
+    assert measure.period_jitter_pp(edges[:3]) == 0
+
+
 def test_jitter_needs_two_periods():
     with pytest.raises(MeasureError):
         measure.period_jitter_pp([0.0, 1e-9])
@@ -115,6 +145,13 @@ def test_duty_cycle_ignores_partial_periods():
     time, value = square_wave(10e-9, 3e-9, 8.5e-9, 31e-9)
     assert value[0] > 0.9 and value[-1] > 0.9
     assert measure.duty_cycle(time, value, 0.9) == pytest.approx(30.0, abs=0.01)
+
+
+def test_duty_cycle_needs_the_periods_asked_for():
+    time, value = square_wave(10e-9, 4e-9, 1.2e-9, 57e-9)
+    assert measure.duty_cycle(time, value, 0.9, least_periods=5) == pytest.approx(40.0, abs=0.01)
+    with pytest.raises(MeasureError, match="at least 7"):
+        measure.duty_cycle(time, value, 0.9, least_periods=6)
 
 
 def test_duty_cycle_needs_a_whole_period():
@@ -222,6 +259,30 @@ def test_spur_needs_three_reference_periods():
     assert measure.spur_dbc(modulated_edges(1e-12, count=40), 50e6) == pytest.approx(-54.49, abs=0.5)
 
 
+@pytest.mark.parametrize("position", [5, 300, 590])
+def test_spur_refuses_a_lost_edge(position):
+    edges = np.delete(modulated_edges(1e-12), position)
+    with pytest.raises(MeasureError, match="lost or extra"):
+        measure.spur_dbc(edges, 50e6)
+
+
+@pytest.mark.parametrize("position", [5, 300, 590])
+def test_spur_refuses_an_extra_edge(position):
+    edges = modulated_edges(1e-12)
+    edges = np.insert(edges, position, (edges[position - 1] + edges[position]) / 2)
+    with pytest.raises(MeasureError, match="lost or extra"):
+        measure.spur_dbc(edges, 50e6)
+
+
+def test_regular_periods_limit():
+    spans = np.full(20, 1e-9)
+    spans[10] = 1.24e-9
+    measure.regular_periods(np.concatenate([[0.0], np.cumsum(spans)]))
+    spans[10] = 0.74e-9
+    with pytest.raises(MeasureError, match="25%"):
+        measure.regular_periods(np.concatenate([[0.0], np.cumsum(spans)]))
+
+
 def test_spur_rejects_slow_clock():
     with pytest.raises(MeasureError, match="too slow"):
         measure.spur_dbc(np.arange(20) / 80e6, 50e6)
@@ -270,6 +331,22 @@ def test_settling_raises_when_never_settled():
         measure.settling_time(times, [0, 0, 0, 0], 100e-12)
 
 
+# record length
+
+def test_record_reaching_stop():
+    time = np.arange(0, 100e-9 + 1e-15, 5e-12)
+    measure.require_record(time, 100e-9, 5e-12)
+    measure.require_record(time[:-1], 100e-9, 5e-12)
+
+
+def test_record_ending_early_raises():
+    time = np.arange(0, 100e-9 + 1e-15, 5e-12)
+    with pytest.raises(MeasureError, match="before the stop time"):
+        measure.require_record(time[:-2], 100e-9, 5e-12)
+    with pytest.raises(MeasureError):
+        measure.require_record(time, 100e-9, 0)
+
+
 # power
 
 def test_average_power_constant():
@@ -297,3 +374,75 @@ def test_average_power_rejects_bad_input():
         measure.average_power([0.0, 1.0], [1.0, 2.0, 3.0], 1.8)
     with pytest.raises(MeasureError):
         measure.average_power([0.0, 1.0, 2.0], [1.0, 2.0, 3.0], [1.8, 1.8])
+
+
+# buffer bench duty
+
+BUFFER = Path(__file__).resolve().parent.parent / "benches" / "buffer_post.py"
+buffer_spec = importlib.util.spec_from_file_location("buffer_post", BUFFER)
+buffer_post = importlib.util.module_from_spec(buffer_spec)
+buffer_spec.loader.exec_module(buffer_post)
+
+
+def settling_clock(stop, settled_high=0.85e-9, period=1.6667e-9, edge=50e-12, step=2e-12):
+    """Clock whose high time grows by 200 ps until 30 ns, then holds settled_high."""
+    time = np.arange(0.0, stop + step / 2, step)
+    start = np.arange(0.2e-9, stop, period)
+    high = settled_high - 200e-12 * np.clip(1 - start / 30e-9, 0, 1)
+    value = np.zeros_like(time)
+    for rise, width in zip(start, high):
+        value += np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - rise - width) / edge + 0.5, 0, 1)
+    return time, 1.71 * value
+
+
+def test_buffer_duty_after_settling():
+    time, clock = settling_clock(70e-9)
+    duty_pct, freq_mhz = buffer_post.duty(time, clock, 1.71)
+    assert duty_pct == pytest.approx(100 * 0.85 / 1.6667, abs=0.01)
+    assert freq_mhz == pytest.approx(600, abs=0.05)
+
+
+def test_buffer_duty_would_read_low_before_settling():
+    time, clock = settling_clock(70e-9)
+    early = buffer_post.duty(time, clock, 1.71, settle=5e-9)[0]
+    assert early < 100 * 0.85 / 1.6667 - 0.5
+
+
+def test_buffer_duty_needs_its_periods():
+    time, clock = settling_clock(55e-9)
+    with pytest.raises(MeasureError, match="at least 13"):
+        buffer_post.duty(time, clock, 1.71)
+
+
+def run_buffer_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.71")
+    return subprocess.run([sys.executable, str(BUFFER)], env=environment, capture_output=True, text=True)
+
+
+def write_clock(path, time, clock):
+    rows = "\n".join(f"{t:.15e} {v:.15e}" for t, v in zip(time, clock))
+    path.write_text("time v(clk_out)\n" + rows + "\n")
+
+
+def test_buffer_post_prints_duty(tmp_path):
+    write_clock(tmp_path / "buffer.txt", *settling_clock(buffer_post.STOP))
+    done = run_buffer_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["duty_pct"]) == pytest.approx(100 * 0.85 / 1.6667, abs=0.01)
+
+
+def test_buffer_post_fails_on_short_record(tmp_path):
+    time, clock = settling_clock(buffer_post.STOP)
+    short = time < buffer_post.STOP - 1e-9
+    write_clock(tmp_path / "buffer.txt", time[short], clock[short])
+    done = run_buffer_post(tmp_path)
+    assert done.returncode != 0
+    assert "before the stop time" in done.stderr
+    assert "duty_pct" not in done.stdout
+
+
+def test_buffer_post_fails_on_missing_record(tmp_path):
+    done = run_buffer_post(tmp_path)
+    assert done.returncode != 0
+    assert "buffer.txt" in done.stderr
