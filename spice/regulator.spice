@@ -25,7 +25,7 @@ xmpc vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=1
 xrcas vcas ncas vss sky130_fd_pr__res_high_po_0p35 l=140 $ 7 uA x 140 kohm puts the pair drains near 0.75 V
 xmnc ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ tables/gmid_nfet_01v8_l0p5.csv, gm/id 17 at 1.8 ua/um, a third of the cascodes' density
 xmpx xbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ T
-xmxd xbias xbias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ T
+xmxd xbias xbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ T
 cwire_xbias xbias vss 2f $ estimated wire load
 cwire_vcas vcas vss 2f $ estimated wire load
 xccas vdd vcas sky130_fd_pr__cap_mim_m3_1 w=25 l=100 $ 5 pF, vcas follows a third of the supply as before so the feedforward stays tuned
@@ -39,10 +39,10 @@ cwire_vbgf vbgf vss 2f $ estimated wire load
 
 * error amplifier
 xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 14.5 ua tail, gm/id 14.5 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
-xm1 x1 fb tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tables/gmid_nfet_01v8_l0p5.csv, gm/id 19.5 at 8.2 ua, moderate inversion, l 0.5 for offset
-xm2 x2 vbgf tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xm1, tables/gmid_nfet_01v8_l0p5.csv gm/id 20 at 6.3 ua
-xmx1 x1 xbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ T
-xmx2 x2 xbias vss vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ T
+xm1 x1 fb tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ tables/gmid_nfet_01v8_l0p5.csv, gm/id 19.5 at 8.2 ua, moderate inversion, l 0.5 for offset
+xm2 x2 vbgf tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xm1, tables/gmid_nfet_01v8_l0p5.csv gm/id 20 at 6.3 ua
+xmx1 x1 xbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=8 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ T
+xmx2 x2 xbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=8 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ T
 xmc1 y1 vcas x1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches xmc2, tables/gmid_nfet_01v8_l0p5.csv gm/id 20 at 0.66 ua/um
 xmc2 pg vcas x2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ current buffer for the miller capacitor, tables/gmid_nfet_01v8_l0p5.csv gm/id 20 at 0.64 ua/um, wide for a fast inner loop at ss
 xml1 y1 y1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ load diode at 53 ua, output referenced to vdd, gm/id 11.4 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
@@ -55,7 +55,7 @@ cwire_y1 y1 vss 1f $ estimated wire load
 cwire_pg pg vss 10f $ estimated wire load
 
 * compensation
-xcc vreg x2 sky130_fd_pr__cap_mim_m3_1 w=40 l=100 $ 8 pF
+xcc vreg x2 sky130_fd_pr__cap_mim_m3_1 w=44 l=100 $ 8 pF
 xcff vdd x2 sky130_fd_pr__cap_mim_m3_1 w=30 l=100 $ 6 pF supply feedforward, best worst case over corners
 
 * pass device
