@@ -24,25 +24,27 @@ cwire_nbias nbias vss 5f $ estimated wire load
 xmpc vcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 6 ua reference into the cascode bias string, gm/id 10.1 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
 xrcas vcas ncas vss sky130_fd_pr__res_high_po_0p35 l=140 $ 7 uA x 140 kohm puts the pair drains near 0.75 V
 xmnc ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.5 ad=0.96 as=0.96 pd=7.18 ps=7.18 $ tables/gmid_nfet_01v8_l0p5.csv, gm/id 17 at 1.8 ua/um, a third of the cascodes' density
-xmpx xbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ T
-xmxd xbias xbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ T
-cwire_xbias xbias vss 2f $ estimated wire load
 cwire_vcas vcas vss 2f $ estimated wire load
-xccas vdd vcas sky130_fd_pr__cap_mim_m3_1 w=25 l=100 $ 5 pF, vcas follows a third of the supply as before so the feedforward stays tuned
-xccasn vss vcas vss vss sky130_fd_pr__nfet_01v8 w=128 l=10 nf=8 ad=37.12 as=37.12 pd=258.32 ps=258.32 $ mos capacitor, 10 pF, with xccas a 70 khz pole on the bias string noise
+xccas vdd vcas sky130_fd_pr__cap_mim_m3_1 w=25 l=50 $ 2.5 pF, a third of the vcas capacitance to vdd keeps the supply feedforward tuned
+xccasn vss vcas vss vss sky130_fd_pr__nfet_01v8 w=64 l=10 nf=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ mos capacitor, 5 pF, with xccas a 130 khz pole on the bias noise, small enough for vcas to settle within 1 us of en
 cwire_ncas ncas vss 1f $ estimated wire load
 
+* cascode current source bias
+xmpx xbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 7 ua into the diode of the cascode current sources, same as xmpn
+xmxd xbias xbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ diode for xmx1 and xmx2, same l 8, a sixth of their width
+cwire_xbias xbias vss 2f $ estimated wire load
+
 * bandgap filter
-xrf vbg vbgf vss sky130_fd_pr__res_high_po_0p35 l=100 $ about 100 kohm, 1.5 us with xcf keeps pgood within 3 us of en
-xcf vss vbgf vss vss sky130_fd_pr__nfet_01v8 w=192 l=10 nf=12 ad=55.68 as=55.68 pd=387.48 ps=387.48 $ mos capacitor, 15 pF, 100 khz pole on the bandgap pin noise
+xrf vbg vbgf vss sky130_fd_pr__res_high_po_0p35 l=100 $ about 100 kohm, low so that its own 4kTR stays below the pin noise
+xcf vss vbgf vss vss sky130_fd_pr__nfet_01v8 w=192 l=10 nf=12 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ mos capacitor, 15 pF, 100 khz pole, 1.5 us time constant keeps pgood within 3 us of en
 cwire_vbgf vbgf vss 2f $ estimated wire load
 
 * error amplifier
 xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 14.5 ua tail, gm/id 14.5 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
-xm1 x1 fb tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ tables/gmid_nfet_01v8_l0p5.csv, gm/id 19.5 at 8.2 ua, moderate inversion, l 0.5 for offset
-xm2 x2 vbgf tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xm1, tables/gmid_nfet_01v8_l0p5.csv gm/id 20 at 6.3 ua
-xmx1 x1 xbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=8 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ T
-xmx2 x2 xbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=8 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ T
+xm1 x1 fb tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 21 at 8.2 ua simulated, weak inversion, area for low flicker noise, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
+xm2 x2 vbgf tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xm1
+xmx1 x1 xbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=8 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 44 ua extra raises the cascode gm, gm/id 4.7 simulated so its noise current stays low, vdsat 0.39 v at ss under 0.75 v
+xmx2 x2 xbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=8 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matches xmx1
 xmc1 y1 vcas x1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches xmc2, tables/gmid_nfet_01v8_l0p5.csv gm/id 20 at 0.66 ua/um
 xmc2 pg vcas x2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ current buffer for the miller capacitor, tables/gmid_nfet_01v8_l0p5.csv gm/id 20 at 0.64 ua/um, wide for a fast inner loop at ss
 xml1 y1 y1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ load diode at 53 ua, output referenced to vdd, gm/id 11.4 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
@@ -55,7 +57,7 @@ cwire_y1 y1 vss 1f $ estimated wire load
 cwire_pg pg vss 10f $ estimated wire load
 
 * compensation
-xcc vreg x2 sky130_fd_pr__cap_mim_m3_1 w=44 l=100 $ 8 pF
+xcc vreg x2 sky130_fd_pr__cap_mim_m3_1 w=44 l=100 $ 8.8 pF, keeps the no-load phase margin with the larger input pair
 xcff vdd x2 sky130_fd_pr__cap_mim_m3_1 w=30 l=100 $ 6 pF supply feedforward, best worst case over corners
 
 * pass device
@@ -116,6 +118,10 @@ xmnd3 goodb gbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xmnd4 goodb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand pull-up
 xmo1n pgood goodb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output driver
 xmo1p pgood goodb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output driver
+xmeni enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+xmenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xmgoff gout enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum gate, holds gout low while disabled
+cwire_enb enb vss 1f $ estimated wire load
 cwire_goutb goutb vss 1f $ estimated wire load
 cwire_gbuf gbuf vss 1f $ estimated wire load
 cwire_nd nd vss 1f $ estimated wire load
