@@ -43,7 +43,7 @@ cwire_vbgf vbgf vss 2f $ estimated wire load
 xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 14.5 ua tail, gm/id 14.5 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xm1 x1 fb tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 21 at 8.2 ua simulated, weak inversion, area for low flicker noise, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xm2 x2 vbgf tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xm1
-xmx1 x1 xbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=8 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 44 ua extra raises the cascode gm, gm/id 4.7 simulated so its noise current stays low, vdsat 0.39 v at ss under 0.75 v
+xmx1 x1 xbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=8 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 44 ua extra raises the cascode gm, gm/id 4.7 simulated for a low noise current, vdsat 0.39 v at ss against 0.75 v of drain
 xmx2 x2 xbias vss vss sky130_fd_pr__nfet_01v8 w=18 l=8 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matches xmx1
 xmc1 y1 vcas x1 vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches xmc2, tables/gmid_nfet_01v8_l0p5.csv gm/id 20 at 0.66 ua/um
 xmc2 pg vcas x2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ current buffer for the miller capacitor, tables/gmid_nfet_01v8_l0p5.csv gm/id 20 at 0.64 ua/um, wide for a fast inner loop at ss
@@ -68,7 +68,7 @@ xmbleed vreg nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=1
 * decoupling
 xcdec vss vreg vss vss sky130_fd_pr__nfet_01v8 w=5120 l=10 nf=256 ad=1484.8 as=1484.8 pd=10240.58 ps=10240.58 $ mos capacitor, about 400 pF at 7.8 fF/um2
 
-* divider, 140 units with taps at 132, 130 and 120
+* divider, 70 units with taps 66, 65 and 60 units above vss
 xra1 vreg ra1 vss sky130_fd_pr__res_high_po_0p35 l=4 $ divider unit
 xra2 ra1 ra2 vss sky130_fd_pr__res_high_po_0p35 l=4 $ divider unit
 xra3 ra2 ra3 vss sky130_fd_pr__res_high_po_0p35 l=4 $ divider unit
