@@ -116,6 +116,8 @@ The regulator bench and the loop's phase margin moved as below (before and after
 
 vreg_low_v is 0.4 mV lower at every corner because the amplifier's systematic offset is smaller, and dropout_mv follows it. pgood_fall_v is 0.7 to 1.0 mV lower, which is the resolution of the bench's 10 ns step. The same supply dip at tt with a 1 ns step gives 1.2693 V at both commits.
 
+The supply bench at ss (``signoff sim signoff/hatchring.toml supply --corner ss``, schematic, commit e966354) gives jitter_pp_ps 2.57 ps against the specification's 5 ps, vreg ripple 7.4 mV pp and out_jitter_pp_ps 40.1 ps.
+
 vcas capacitor against one rail only
 ------------------------------------
 
@@ -136,4 +138,4 @@ While en is low the comparator has no tail current, and its PMOS mirror pulls go
 Open
 ----
 
-The ripple on vreg (8 to 23 mV pp against 5 mV, worst at ff) is set mainly by the output conductance of the pass device at 0.26 to 0.5 V drop, whose intrinsic gain differs by corner, so the fixed supply feedforward cancels it at one corner only. A longer pass device is the remaining option. No-load regulation (+2.8% at ss) and no-load phase margin (45.0 degrees at ff, Regulator, Stability) also miss their targets, and a larger internal bleed current is the simplest candidate fix.
+The ripple on vreg (7.4 mV pp at ss after the noise work, up to 23 mV pp at ff before it, against 5 mV) is set mainly by the output conductance of the pass device at 0.26 to 0.5 V drop, whose intrinsic gain differs by corner, so the fixed supply feedforward cancels it at one corner only. A longer pass device is the remaining option. No-load regulation (+2.8% at ss) and no-load phase margin (45.0 degrees at ff, Regulator, Stability) also miss their targets, and a larger internal bleed current is the simplest candidate fix.
