@@ -114,6 +114,8 @@ The regulator bench and the loop's phase margin moved as below (before and after
      - 87.7°, 88.4°
      - 84.0°, 84.4°
 
+A load step from none to 1.5 mA in 10 ns and back (ngspice transient of the regulator alone, same commits) dips vreg to 1.290 and 1.298 V at ss and to 1.309 and 1.315 V at ff, and the release peaks at 1.531 and 1.523 V at ss and 1.505 and 1.498 V at ff, before and after.
+
 vreg_low_v is 0.4 mV lower at every corner because the amplifier's systematic offset is smaller, and dropout_mv follows it. pgood_fall_v is 0.7 to 1.0 mV lower, which is the resolution of the bench's 10 ns step. The same supply dip at tt with a 1 ns step gives 1.2693 V at both commits.
 
 The supply bench at ss (``signoff sim signoff/hatchring.toml supply --corner ss``, schematic, commit e966354) gives jitter_pp_ps 2.57 ps against the specification's 5 ps, vreg ripple 7.4 mV pp and out_jitter_pp_ps 40.1 ps.
