@@ -123,14 +123,14 @@ The supply bench at ss (``signoff sim signoff/hatchring.toml supply --corner ss`
 vcas capacitor against one rail only
 ------------------------------------
 
-A 3 pF MOS capacitor from vcas to vss alone cut the noise as intended but raised the regulator bench's psrr_1mhz_db from −25.2 to −13.7 dB at tt (−12.1 at ss, −16.0 at ff). At 1 MHz vcas had followed the supply by a factor of 0.33 through the gate capacitances of the bias devices, and the 6 pF feedforward capacitor had been chosen with that in place. A capacitor to vdd alone made it −10.4 dB at tt. The capacitor is therefore split in the ratio that gives the old factor (0.34 now).
+A 3 pF MOS capacitor from vcas to vss alone cut the noise as intended, but in regulator bench runs of that intermediate schematic it raised psrr_1mhz_db from −25.2 to −13.7 dB at tt (−12.1 at ss, −16.0 at ff). At 1 MHz vcas had followed the supply by a factor of 0.33 through the gate capacitances of the bias devices, and the 6 pF feedforward capacitor had been chosen with that in place. A capacitor to vdd alone made it −10.4 dB at tt. The capacitor is therefore split in the ratio that gives the old factor (0.34 now).
 
 Bandgap filter bypass and the operating point
 ---------------------------------------------
 
 A first bandgap filter had 1 Mohm and 20 pF with a PMOS switch across the resistor, closed while pgood was low, so that vreg could start without waiting for the filter. The switch closes a loop from vreg through the comparator back to the reference, and the operating point of the noise deck then converged only after gmin stepping. The noise budget runner treats the "Dynamic gmin stepping failed" warning as a failed simulation. The switch was dropped and the filter sized so that start-up needs no bypass (100 kohm, 15 pF, 1.5 us).
 
-The vcas capacitors also slow the start, because xmpc charges them with 6 uA. With 15 pF on vcas, pgood rose 1.3 to 2.0 us after en over the corners. At 7.5 pF it rises within 1.4 us (Regulator, Start-up), at a cost of 0.04 ps on the regulator row.
+The vcas capacitors also slow the start, because xmpc charges them with 6 uA. With 15 pF on vcas (commit c78a85f with the gout hold described below), pgood rose 1.3 to 2.0 us after en over the corners, with vbg settled before en. At 7.5 pF it rises within 1.4 us (Regulator, Start-up), at a cost of 0.04 ps on the regulator row.
 
 pgood pulse at enable
 ---------------------
@@ -140,4 +140,4 @@ While en is low the comparator has no tail current, and its PMOS mirror pulls go
 Open
 ----
 
-The ripple on vreg (7.4 mV pp at ss after the noise work, up to 23 mV pp at ff before it, against 5 mV) is set mainly by the output conductance of the pass device at 0.26 to 0.5 V drop, whose intrinsic gain differs by corner, so the fixed supply feedforward cancels it at one corner only. A longer pass device is the remaining option. No-load regulation (+2.8% at ss) and no-load phase margin (45.0 degrees at ff, Regulator, Stability) also miss their targets, and a larger internal bleed current is the simplest candidate fix.
+The ripple on vreg (7.4 mV pp at ss after the noise work, up to 23 mV pp at ff before it, against 5 mV) is set mainly by the output conductance of the pass device at 0.26 to 0.5 V drop, whose intrinsic gain differs by corner, so the fixed supply feedforward cancels it at one corner only. A longer pass device is the remaining option. No-load regulation (+2.8% at ss) and no-load phase margin (45.0 degrees at ff), both from the loop-gain run of Regulator (Stability), also miss their targets, and a larger internal bleed current is the simplest candidate fix.
