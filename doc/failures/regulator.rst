@@ -123,7 +123,7 @@ The supply bench at ss (``signoff sim signoff/hatchring.toml supply --corner ss`
 vcas capacitor against one rail only
 ------------------------------------
 
-A 3 pF MOS capacitor from vcas to vss alone cut the noise as intended, but in regulator bench runs of that intermediate schematic it raised psrr_1mhz_db from −25.2 to −13.7 dB at tt (−12.1 at ss, −16.0 at ff). At 1 MHz vcas had followed the supply by a factor of 0.33 through the gate capacitances of the bias devices, and the 6 pF feedforward capacitor had been chosen with that in place. A capacitor to vdd alone made it −10.4 dB at tt. The capacitor is therefore split in the ratio that gives the old factor (0.34 now).
+A 3 pF MOS capacitor from vcas to vss alone cut the noise as intended, but in regulator bench runs of that intermediate schematic it raised psrr_1mhz_db from −25.2 to −13.7 dB at tt (−12.1 at ss, −16.0 at ff). In an .ac run of the regulator bench's circuit, vcas had followed the supply by a factor of 0.33 at 1 MHz, and the 6 pF feedforward capacitor had been chosen with that in place. A capacitor to vdd alone made it −10.4 dB at tt. The capacitor is therefore split in the ratio that gives the old factor (0.34 now).
 
 Bandgap filter bypass and the operating point
 ---------------------------------------------
