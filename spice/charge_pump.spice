@@ -57,8 +57,8 @@ xmn_dndummy vctrl dnb vctrl vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as
 
 * replica branch for source and sink matching
 xmp_rep prep pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=7 l=2 nf=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 7 units, half of the base source, gm/id 6.2 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
-xmn_repsource match en prep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ xmn_dn scaled to 8.75 of 33 ua, same gate drive
-xmn_repsink match en nrep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ xmn_up scaled to 8.75 of 33 ua, same gate drive
+xmn_repsource match en prep vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ xmn_dn scaled to 8.75 of 33 ua, same gate drive
+xmn_repsink match en nrep vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ xmn_up scaled to 8.75 of 33 ua, same gate drive
 xmn_rep nrep ngate vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=2 nf=7 ad=1.705 as=1.705 pd=12.34 ps=12.34 $ 7 units, half of the base sink, gm/id 11.6 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmp_mdec vreg match vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 0.8 pf, dominant pole of the matching loop
 cwire_prep prep vss 1f $ estimated wire load
@@ -72,7 +72,7 @@ xmp_ainn aright vctrl atail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 a
 xmn_aleft aleft aleft vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4.9 ua diode, gm/id 12.6 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmn_aright aright aright vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.8 ua diode, balances the pair, gm/id 13.8 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmn_acopy pgate aleft vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4.9 ua into the pgate diode, gm/id 12.6 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
-xmp_adiode pgate pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=7 l=2 nf=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 4 units, 5 ua gives 8.75 ua in xmp_rep at balance
+xmp_adiode pgate pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 units, 5 ua gives 8.75 ua in xmp_rep at balance
 xmp_poff pgate en vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sources off while disabled
 cwire_atail atail vss 1f $ estimated wire load
 cwire_aleft aleft vss 1f $ estimated wire load
