@@ -12,12 +12,12 @@ cwire_band0b band0b vss 2f $ estimated wire load
 cwire_band1b band1b vss 2f $ estimated wire load
 
 * local sink gate, cut by en
-* the sink mirrors use 0.42 um fingers that nbias cannot drive at 1.25 ua each, so nbias is turned through a pmos pair into a local diode of the same fingers
+* the sink units run below the gate voltage of the nbias diode, so nbias is turned through a pmos pair into a local diode of the same units
 xmn_ncopy nturn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua, copy of the nbias diode, gm/id 9.5 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmn_nsw pturn en nturn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain-side enable, no degeneration
 xmp_pturn pturn pturn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua diode, pbias size, gm/id 6.6 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
-xmp_nfeed ngate pturn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4.32 l=1 ad=1.253 as=1.253 pd=9.22 ps=9.22 $ 10.3 ua, 7% over to offset the low drain voltage of the sinks, gm/id 6.6 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
-xmn_ngate ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=2 nf=8 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ 8 unit fingers of 0.42 um, 1.3 ua each, gm/id 11.6 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
+xmp_nfeed ngate pturn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4.32 l=1 ad=1.253 as=1.253 pd=9.22 ps=9.22 $ 10.1 ua into ngate, 8% wider than xmp_pturn to offset the low drain voltage of the sinks, gm/id 6.6 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
+xmn_ngate ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=2 nf=8 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ 8 unit fingers of 0.84 um at l 2, 1.27 ua each, gm/id 11.4 simulated, l 2 for matching
 xmn_noff ngate enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sinks off while disabled
 xmn_ndec vss ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 0.4 pf on ngate against switch kicks
 cwire_nturn nturn vss 1f $ estimated wire load
@@ -26,20 +26,20 @@ cwire_ngate ngate vss 5f $ estimated wire load
 
 * sink, base 0.70 and segments 0.15 and 0.30 of 33 ua
 * every sink and source device is built from one unit finger, so the weights are finger counts
-xmn_base nsum ngate vss vss sky130_fd_pr__nfet_01v8 w=15.96 l=2 nf=19 ad=4.628 as=4.628 pd=32.5 ps=32.5 $ 19 units, 23.8 ua, gm/id 11.6 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
+xmn_base nsum ngate vss vss sky130_fd_pr__nfet_01v8 w=15.96 l=2 nf=19 ad=4.628 as=4.628 pd=32.5 ps=32.5 $ 19 units, 23.6 ua, gm/id 11.5 simulated, l 2 for matching
 xmn_seg0 nseg0 ngate vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=2 nf=4 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 4 units, 5 ua, on for band0 low
 xmn_sel0 nseg0 band0b nsum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in the drain so it adds no degeneration
-xmn_seg1 nseg1 ngate vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=2 nf=8 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ 8 units, 10 ua, on for band1 low, gm/id 11.6 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
+xmn_seg1 nseg1 ngate vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=2 nf=8 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ 8 units, 10 ua, on for band1 low
 xmn_sel1 nseg1 band1b nsum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in the drain so it adds no degeneration
 cwire_nsum nsum vss 3f $ estimated wire load
 cwire_nseg0 nseg0 vss 1f $ estimated wire load
 cwire_nseg1 nseg1 vss 1f $ estimated wire load
 
 * source, same weights
-xmp_base psum pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=19 l=2 nf=19 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ 19 units of 0.5 um, 23.8 ua, gm/id 6.2 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
+xmp_base psum pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=19 l=2 nf=19 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ 19 units of 1 um at l 2, 23.6 ua, gm/id 6.1 simulated, 2 um2 units because pfet_01v8_lvt has about 3x the vth spread of nfet_01v8
 xmp_seg0 pseg0 pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 units, 5 ua, on for band0 low
 xmp_sel0 pseg0 band0 psum vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch, on with band0 at 0 v
-xmp_seg1 pseg1 pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 units, 10 ua, on for band1 low, gm/id 6.3 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
+xmp_seg1 pseg1 pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 units, 10 ua, on for band1 low
 xmp_sel1 pseg1 band1 psum vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch, on with band1 at 0 v
 cwire_psum psum vss 3f $ estimated wire load
 cwire_pseg0 pseg0 vss 1f $ estimated wire load
@@ -56,11 +56,11 @@ xmn_dnoff vrep dnb psum vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.4
 xmn_dndummy vctrl dnb vctrl vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ half of xmn_dn, cancels its channel charge
 
 * replica branch for source and sink matching
-xmp_rep prep pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=7 l=2 nf=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 7 units, half of the base source, gm/id 6.2 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
-xmn_repsource match en prep vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ xmn_dn scaled to 8.75 of 33 ua, same gate drive
-xmn_repsink match en nrep vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ xmn_up scaled to 8.75 of 33 ua, same gate drive
-xmn_rep nrep ngate vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=2 nf=7 ad=1.705 as=1.705 pd=12.34 ps=12.34 $ 7 units, half of the base sink, gm/id 11.6 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
-xmp_mdec vreg match vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 0.8 pf, dominant pole of the matching loop
+xmp_rep prep pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=7 l=2 nf=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 7 units, 8.7 ua, half of the base source, gm/id 6.1 simulated, l 2 for matching
+xmn_repsource match en prep vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice xmn_dn scaled to 8.75 of 33 ua, so the replica node still reaches vctrl at 0.65 v at ss
+xmn_repsink match en nrep vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matched to xmn_repsource
+xmn_rep nrep ngate vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=2 nf=7 ad=1.705 as=1.705 pd=12.34 ps=12.34 $ 7 units, 8.7 ua, half of the base sink, gm/id 11.5 simulated, l 2 for matching
+xmp_mdec vreg match vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 1.6 pf, dominant pole of the matching loop, no overshoot with the gate load on pgate
 cwire_prep prep vss 1f $ estimated wire load
 cwire_nrep nrep vss 1f $ estimated wire load
 cwire_match match vss 2f $ estimated wire load
@@ -71,8 +71,8 @@ xmp_ainp aleft match atail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as
 xmp_ainn aright vctrl atail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmp_ainp, tables/gmid_pfet_01v8_lvt_l0p5.csv gm/id 11.2 at 3.8 ua
 xmn_aleft aleft aleft vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4.9 ua diode, gm/id 12.6 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmn_aright aright aright vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.8 ua diode, balances the pair, gm/id 13.8 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
-xmn_acopy pgate aleft vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4.9 ua into the pgate diode, gm/id 12.6 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
-xmp_adiode pgate pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 units, 5 ua gives 8.75 ua in xmp_rep at balance
+xmn_acopy pgate aleft vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 9.8 ua into the pgate diode, twice xmn_aleft, gm/id 12.8 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
+xmp_adiode pgate pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 units, 9.8 ua, gm/id 6.1 simulated, puts the pgate pole above the loop crossover
 xmp_poff pgate en vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sources off while disabled
 cwire_atail atail vss 1f $ estimated wire load
 cwire_aleft aleft vss 1f $ estimated wire load
