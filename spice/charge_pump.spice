@@ -60,7 +60,7 @@ xmp_rep prep pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=7 l=2 nf=7 ad=2.03 as
 xmn_repsource match en prep vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice xmn_dn scaled to 8.75 of 33 ua, so the replica node still reaches vctrl at 0.65 v at ss
 xmn_repsink match en nrep vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matched to xmn_repsource
 xmn_rep nrep ngate vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=2 nf=7 ad=1.705 as=1.705 pd=12.34 ps=12.34 $ 7 units, 8.7 ua, half of the base sink, gm/id 11.5 simulated, l 2 for matching
-xmp_mdec vreg match vreg vreg sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 1.6 pf, dominant pole of the matching loop, no overshoot with the gate load on pgate
+xmp_mdec vreg match vreg vreg sky130_fd_pr__pfet_01v8_lvt w=15 l=10 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ about 1.2 pf, dominant pole of the matching loop, under 1% overshoot with the gate load on pgate
 cwire_prep prep vss 1f $ estimated wire load
 cwire_nrep nrep vss 1f $ estimated wire load
 cwire_match match vss 2f $ estimated wire load
