@@ -41,18 +41,26 @@ Current steering
    takes up the channel charge of each switch.
 
 Replica matching loop
-   A replica branch puts 7 source units in series with 7 sink units, through switches scaled from the
-   main ones. An amplifier moves the source gate (pgate) until the middle node of that branch equals
-   vctrl. The replica source then carries the replica sink's current at the drain voltage of the main
-   devices, so the source matches the sink at the present vctrl and not at a fixed bias point. A 0.8 pF
-   MOS capacitor on the middle node sets the loop's dominant pole.
+   A replica branch puts 7 source units in series with 7 sink units, through two switches. An
+   amplifier moves the source gate (pgate) until the middle node of that branch (match) equals vctrl.
+   The replica source then carries the replica sink's current at the drain voltage of the main
+   devices, so the source matches the sink at the present vctrl and not at a fixed bias point. The
+   amplifier's left branch is mirrored at twice its current into a pgate diode of 8 units, which keeps
+   the pole on pgate above the loop's crossover against the gate load of 42 source units. A 1.2 pF MOS
+   capacitor on match sets the dominant pole.
+
+   The replica switches are twice the width that the replica current alone would give (0.84 um
+   against 0.42 um). At 0.42 um the source switch runs out of gate drive at vctrl 0.65 V at ss in
+   some mismatch samples, and match then stays up to 50 mV below vctrl. With the wider switches the
+   replica source sees a drain voltage about 100 mV lower than the main source at that point, and the
+   nominal mismatch over the window stays under 0.9% at ss.
 
 Band segments
-   Every sink and source device is built from one unit finger (0.42 um for nfet_01v8, 0.5 um for
-   pfet_01v8_lvt, both at L 1 um), and the weights are finger counts. The base has 19 units, and
-   segments of 4 and 8 units are switched in their drains. A segment is on while its band bit is low,
-   so the current falls as the band code rises, which holds Icp times Kvco near constant across the
-   bands at the lock point.
+   Every sink and source device is built from one unit finger (0.84 um by 2 um for nfet_01v8, 1 um by
+   2 um for pfet_01v8_lvt), and the weights are finger counts. The base has 19 units, and segments of
+   4 and 8 units are switched in their drains. A segment is on while its band bit is low, so the
+   current falls as the band code rises, which holds Icp times Kvco near constant across the bands at
+   the lock point.
 
 .. list-table::
    :header-rows: 1
@@ -73,6 +81,14 @@ Band segments
      - 19
      - 0.704
 
+Unit size
+   The kit draws one threshold offset for each instance, with a spread of 3.4 mV um for nfet_01v8 and
+   10.9 mV um for pfet_01v8_lvt over the square root of W times L. The source devices at gm/id 6.1
+   therefore set most of the random mismatch, and the 7-unit replicas and the 4-unit segments are the
+   smallest instances that carry it. Each unit has 2 um2 (pfet) or 1.7 um2 (nfet) of gate, four times
+   the area of a unit at L 1 um with the same W/L. Every spread is therefore half of what such units
+   give, while the current per unit and the overdrive stay the same.
+
 Testbench
 ---------
 
@@ -87,13 +103,17 @@ the window, which the specification's pump_mismatch row holds to 10% over 16 mis
 prints Iup and Idn at vctrl 0.5 V in each band (iup_bandN_ua, idn_bandN_ua), the ratio of each band's
 mean current to band 1's (ratio_bandN), and the worst mismatch in each band (mismatch_bandN_pct).
 
+signoff runs the samples of the locked pump_mismatch row at tt only. The project's own row,
+pump_mismatch_corners in signoff/pump.toml, holds the same figure to the same limit with 16 samples at
+each of tt, ss and ff.
+
 Results
 -------
 
-All figures come from the schematic of the charge pump and cp_bias.
-The mismatch row comes from `signoff sim signoff/pump.toml pump --corner tt,ss,ff` (16 samples a
-corner) and the nominal figures from the same command with `--samples 0`, both at commit ea314c8.
-CI runs the samples at tt only.
+All figures come from the schematic of the charge pump and cp_bias at commit 61a04fc. The mismatch
+rows come from `signoff run -j 2 signoff/pump.toml --only spec`, which runs the 16 samples of
+pump_mismatch at tt and those of pump_mismatch_corners at tt, ss and ff. The nominal figures come from
+`signoff sim -j 2 signoff/pump.toml pump --corner tt,ss,ff --samples 0`.
 
 .. list-table::
    :header-rows: 1
@@ -103,13 +123,17 @@ CI runs the samples at tt only.
      - ss
      - ff
    * - mismatch_pct, worst of 16 samples
-     - 9.98% (sample 8)
-     - 9.35% (sample 8)
-     - 10.53% (sample 8), missed
+     - 4.84% (sample 8)
+     - 4.58% (sample 8)
+     - 5.09% (sample 8)
+   * - mismatch_pct, second worst
+     - 2.92% (sample 11)
+     - 3.04% (sample 11)
+     - 2.78% (sample 12)
    * - mismatch_pct, no mismatch
-     - 1.56%
-     - 1.71%
-     - 1.22%
+     - 0.64%
+     - 0.87%
+     - 0.50%
 
 Band currents at vctrl 0.5 V, with no mismatch:
 
@@ -124,34 +148,102 @@ Band currents at vctrl 0.5 V, with no mismatch:
      - ff Iup, Idn
      - ff ratio
    * - 0
-     - 38.31, 37.78 uA
+     - 38.38, 38.17 uA
      - 1.147
-     - 33.48, 32.97 uA
-     - 1.144
-     - 44.82, 44.33 uA
-     - 1.150
+     - 33.54, 33.34 uA
+     - 1.146
+     - 44.92, 44.73 uA
+     - 1.149
    * - 1
-     - 33.39, 32.97 uA
+     - 33.44, 33.28 uA
      - 1
-     - 29.28, 28.83 uA
+     - 29.27, 29.09 uA
      - 1
-     - 38.94, 38.61 uA
+     - 39.09, 38.96 uA
      - 1
    * - 2
-     - 28.51, 28.27 uA
-     - 0.856
-     - 24.97, 24.70 uA
-     - 0.855
-     - 33.29, 33.13 uA
-     - 0.856
+     - 28.53, 28.44 uA
+     - 0.854
+     - 24.95, 24.85 uA
+     - 0.853
+     - 33.36, 33.30 uA
+     - 0.854
    * - 3
-     - 23.58, 23.45 uA
-     - 0.709
-     - 20.75, 20.56 uA
-     - 0.711
-     - 27.40, 27.40 uA
+     - 23.59, 23.54 uA
+     - 0.706
+     - 20.67, 20.60 uA
      - 0.707
+     - 27.52, 27.53 uA
+     - 0.705
 
 The ratios follow the finger counts within 1% at every corner. Whether they hold Icp times Kvco within
 10% across the bands depends on each band's Kvco at its own lock point, which the vco bench gives.
-A sample takes about 3.5 s of CPU (eight DC sweeps of seven points).
+A sample takes about 4.4 s of CPU (eight DC sweeps of seven points).
+
+Note that the samples also move the absolute current. Iup in band 0 spans 34.1 to 41.9 uA over the 16
+samples at tt, with a standard deviation of 2.5 uA (`signoff sim -j 2 signoff/pump.toml pump --corner
+tt,ss,ff`, which gives the same worst samples as the run above). It follows the current into ngate, which cp_bias, the
+nbias copy and the pturn and nfeed devices set, and it does not enter mismatch_pct.
+
+Headroom
+   The margins below are drain-source voltage less the saturation voltage of the base devices, at the
+   edges of the window, in band 1 with no mismatch. They come from DC operating points of the pump
+   bench's circuit with up or dn held on, in a deck that is not part of the project.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device, vctrl
+        - ss
+        - ff
+      * - sink (xmn_base), 0.35 V
+        - 142 mV
+        - 187 mV
+      * - source (xmp_base), 0.65 V
+        - 360 mV
+        - 435 mV
+      * - replica source (xmp_rep), 0.65 V
+        - 464 mV
+        - 501 mV
+
+Matching loop and switch transients
+   These figures come from transient runs of the pump bench's circuit in band 2, in a deck that is
+   not part of the project. Up and dn are both on for 500 ps every 20 ns for 200 ns, as in lock, with
+   vctrl held at 0.5 V by a source. vctrl then steps by 10 mV in 2 ns, and the settling time is the
+   time until match less vctrl stays within 0.2 mV of its final value.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - settling after a 10 mV step
+        - 57 ns
+        - 67 ns
+        - 48 ns
+      * - overshoot of match
+        - 0.8%
+        - 0.7%
+        - 0.9%
+      * - pgate ripple from the pulses, pp
+        - 0.058 mV
+        - 0.088 mV
+        - 0.054 mV
+      * - ngate ripple from the pulses, pp
+        - 0.49 mV
+        - 0.58 mV
+        - 0.54 mV
+      * - net charge into vctrl per cycle
+        - 0.49 fC
+        - 0.51 fC
+        - 0.41 fC
+
+   A 50 mV step settles to within 1 mV in 58 ns at tt and 67 ns at ss. The net charge per cycle moves
+   the lock point by about 17 ps at the PFD in band 2. It was 0.19 fC at tt with units at L 1 um,
+   which points to the switch transients on nsum and psum, whose junction and overlap capacitances
+   grew with the units.
+
+The cycles bench (`signoff sim signoff/hatchring.toml cycles --corner tt`, schematic, commit 61a04fc)
+gives count_error 0 and correct_sign 1 with this pump, and vctrl_step_mv 4.14.

@@ -23,18 +23,57 @@ Model bins
 
 pfet_01v8_lvt has no bin below L = 0.35 um. The first cp_bias used L = 0.15 um for its enable inverter and failed with "could not find a valid modelname". Every pfet_01v8_lvt now has L of at least 0.35 um.
 
-Mismatch near the row's limit
------------------------------
+Mismatch over the row's limit at ff
+-----------------------------------
 
-With mismatch, the pump bench gives a worst |Iup - Idn| over the mean of 9.98% at tt, 9.35% at ss and
-10.53% at ff, each in band 2 of sample 8 (signoff sim of the pump bench at tt, ss and ff, 16 samples a
-corner, schematic). The specification's limit is 10%, so the row is met at tt by 0.02 points and
-missed at ff. Without
-mismatch the same bench gives 1.2 to 1.7%. The spread comes from the random mismatch of the unit fingers
-(0.42 um by 1 um for the sink, 0.5 um by 1 um for the source). The replica loop does not remove it,
-because it matches the replica source to the replica sink and not the main devices to each other. In
-sample 8, band 2 (the base with the 4-unit segment) is the worst at every corner. A larger unit area is
-the candidate fix and has not been tried, so this stays open. CI runs the samples at tt only.
+With units of 0.42 um by 1 um (nfet_01v8) and 0.5 um by 1 um (pfet_01v8_lvt), the pump bench gave a
+worst |Iup - Idn| over the mean of 9.98% at tt, 9.35% at ss and 10.53% at ff, each in band 2 of sample
+8 (`signoff sim -j 2 signoff/pump.toml pump --corner tt,ss,ff`, 16 samples a corner, schematic, commit
+ea314c8). The specification's limit is 10%, so the row was missed at ff. Without mismatch the same
+bench gave 1.2 to 1.7%.
+
+The replica loop matches the replica source to the replica sink, so what remains is the random
+mismatch of the main sink and source instances against their replicas. The kit draws one threshold
+offset for each instance, and pfet_01v8_lvt has about 3.2 times the spread of nfet_01v8 for the same
+area. At L 1 um the 7-unit source replica (3.5 um2) alone had an estimated spread of 5.8 mV, or 3.6%
+of its current at gm/id 6.2 (one standard deviation), and the 4-unit segments of band 2 were the other
+small instances.
+
+Every unit now has twice the width and twice the length (0.84 um by 2 um and 1 um by 2 um). The
+current per unit and the overdrive stay the same, so the compliance over the window is kept, and
+every spread is halved. xmp_nfeed was narrowed from 4.4 to 4.32 um to bring Icp in band 1 back to
+33.4 uA at tt. The worst sample is now 4.84% at tt, 4.58% at ss and 5.09% at ff, still sample 8 in
+band 2, and 0.5 to 0.9% without mismatch (pump results at commit 61a04fc).
+
+The four-fold gate area on pgate moved the pole there below the matching loop's crossover. A 10 mV step
+of vctrl then overshot by 14% at tt and took 96 ns to settle to 0.2 mV, against no overshoot and 46 ns
+before. The pgate diode now takes twice the amplifier's left-branch current through 8 units, and the
+capacitor on match went from 0.8 to 1.2 pF. The step now settles in 57 ns at tt with 0.8% overshoot.
+These figures come from transient runs of the pump bench's circuit, in a deck that is not part of the
+project.
+
+Note that the net charge into vctrl in lock (up and dn both on for 500 ps every 20 ns, band 2, tt)
+rose from 0.19 to 0.49 fC a cycle. The likely cause is the junction and overlap capacitance on nsum
+and psum, which grew with the units. This moves the lock point by about 17 ps at the PFD. The static
+phase error budget at ss (hatchring architecture, section Budgets) sums to 126 ps against the
+specification's 150 ps, and the 24 ps in hand cover it. The loop bench has not been run with this
+pump.
+
+Replica switch out of gate drive at ss
+--------------------------------------
+
+A first version of the loop fix used a 7-unit pgate diode, which balanced the amplifier's input pair
+and moved its offset from -22 mV to +9 mV. Sample 2 at ss then gave 18.1% (`signoff sim -j 2
+signoff/pump.toml pump --corner tt,ss,ff`, schematic). At vctrl 0.6 to 0.65 V, match stayed up to
+50 mV below vctrl and pgate was driven low, so the main source ran 18% over the sink. The replica
+source switch (0.42 um by 0.15 um, gate on en at 1.71 V) could not lift match higher. Its source sits
+on match, so body effect raises its threshold, and it ran into saturation while the main switch, at
+the same current per width and 1.6 um wide, did not. With the 8-unit pgate diode, whose offset is
+about -15 mV, the same sample still gave 7.05%. The offset of about -20 mV in the first amplifier had
+kept match clear of this limit.
+
+The replica switches are now 0.84 um wide. In the same sample match follows vctrl to 0.615 V at
+0.65 V, and Iup and Idn agree within 1% over the window.
 
 Cycle-to-cycle wander of the locked loop at ff
 ----------------------------------------------
