@@ -1,0 +1,540 @@
+"""Phase-domain model of the hatchring loop, stepped from one reference edge to the next."""
+
+import cmath
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from hatchring import measure
+
+BANDS = ("0", "1", "2", "3")
+LOCK_TOLERANCE = 100e-12
+
+# integration step of the oscillator phase between events
+PHASE_STEP = 25e-12
+
+
+class ModelError(ValueError):
+    """Parameters or controls that the model cannot use."""
+
+
+# parameters
+
+def _number(data, key, positive=True):
+    if key not in data:
+        raise ModelError(f"parameter {key} is missing")
+    value = data[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ModelError(f"parameter {key} is not a number ({value!r})")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ModelError(f"parameter {key} is not finite")
+    if positive and value <= 0:
+        raise ModelError(f"parameter {key} must be positive, not {value!r}")
+    return value
+
+
+def _curve(data, key, minimum_points):
+    if key not in data:
+        raise ModelError(f"parameter {key} is missing")
+    table = data[key]
+    if not isinstance(table, dict) or sorted(table) != list(BANDS):
+        raise ModelError(f"parameter {key} must hold bands {', '.join(BANDS)}")
+    curves = {}
+    for band in BANDS:
+        try:
+            points = np.asarray(table[band], dtype=float)
+        except (TypeError, ValueError):
+            raise ModelError(f"{key} band {band} is not a table of numbers") from None
+        if points.ndim != 2 or points.shape[1] != 2 or len(points) < minimum_points:
+            raise ModelError(f"{key} band {band} needs at least {minimum_points} [vctrl, value] pairs")
+        if not np.all(np.isfinite(points)):
+            raise ModelError(f"{key} band {band} holds a value that is not finite")
+        if np.any(np.diff(points[:, 0]) <= 0):
+            raise ModelError(f"{key} band {band} must have vctrl ascending")
+        if np.any(points[:, 1] <= 0):
+            raise ModelError(f"{key} band {band} holds a value that is not positive")
+        curves[int(band)] = (points[:, 0].copy(), points[:, 1].copy())
+    return curves
+
+
+@dataclass
+class Parameters:
+    f_ref_hz: float
+    vreg_v: float
+    vcal_v: float
+    cal_resistance_ohm: float
+    tuning: dict
+    pump_up_a: dict
+    pump_down_a: dict
+    r_ohm: float
+    c1_f: float
+    c2_f: float
+    reset_s: float
+    vreg_sensitivity_hz_per_v: float
+    ripple_transfer: np.ndarray = field(repr=False)
+
+    @classmethod
+    def from_dict(cls, data):
+        if not isinstance(data, dict):
+            raise ModelError("parameters must be a mapping")
+        ripple = data.get("ripple_transfer")
+        if ripple is None:
+            raise ModelError("parameter ripple_transfer is missing")
+        try:
+            ripple = np.asarray(ripple, dtype=float)
+        except (TypeError, ValueError):
+            raise ModelError("ripple_transfer is not a table of numbers") from None
+        if ripple.ndim != 2 or ripple.shape[1] != 3 or len(ripple) < 2 or not np.all(np.isfinite(ripple)):
+            raise ModelError("ripple_transfer needs [f_hz, magnitude, phase_deg] rows")
+        if np.any(np.diff(ripple[:, 0]) <= 0) or ripple[0, 0] <= 0:
+            raise ModelError("ripple_transfer must have positive frequencies ascending")
+        parameters = cls(
+            f_ref_hz=_number(data, "f_ref_hz"),
+            vreg_v=_number(data, "vreg_v"),
+            vcal_v=_number(data, "vcal_v"),
+            cal_resistance_ohm=_number(data, "cal_resistance_ohm"),
+            tuning=_curve(data, "tuning", 2),
+            pump_up_a=_curve(data, "pump_up_a", 1),
+            pump_down_a=_curve(data, "pump_down_a", 1),
+            r_ohm=_number(data, "r_ohm"),
+            c1_f=_number(data, "c1_f"),
+            c2_f=_number(data, "c2_f"),
+            reset_s=_number(data, "reset_s"),
+            vreg_sensitivity_hz_per_v=_number(data, "vreg_sensitivity_hz_per_v", positive=False),
+            ripple_transfer=ripple,
+        )
+        if parameters.vcal_v >= parameters.vreg_v:
+            raise ModelError(f"vcal_v {parameters.vcal_v} must lie below vreg_v {parameters.vreg_v}")
+        if parameters.reset_s >= 0.5 / parameters.f_ref_hz:
+            raise ModelError(f"reset_s {parameters.reset_s} is not short against the reference period")
+        return parameters
+
+    def to_dict(self):
+        def table(curves):
+            return {str(band): [[float(v), float(y)] for v, y in zip(*curves[band])] for band in range(4)}
+
+        return {
+            "f_ref_hz": self.f_ref_hz, "vreg_v": self.vreg_v, "vcal_v": self.vcal_v,
+            "cal_resistance_ohm": self.cal_resistance_ohm,
+            "tuning": table(self.tuning), "pump_up_a": table(self.pump_up_a), "pump_down_a": table(self.pump_down_a),
+            "r_ohm": self.r_ohm, "c1_f": self.c1_f, "c2_f": self.c2_f, "reset_s": self.reset_s,
+            "vreg_sensitivity_hz_per_v": self.vreg_sensitivity_hz_per_v,
+            "ripple_transfer": [[float(value) for value in row] for row in self.ripple_transfer],
+        }
+
+
+def load_parameters(path, corner):
+    path = Path(path)
+    try:
+        document = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ModelError(f"{path}: no such parameter file") from None
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: not JSON ({error})") from None
+    try:
+        corner_data = document["corners"][corner]
+    except (KeyError, TypeError):
+        raise ModelError(f"{path}: no corner {corner!r}") from None
+    return Parameters.from_dict(corner_data)
+
+
+def _band(band):
+    if band not in (0, 1, 2, 3):
+        raise ModelError(f"band must be 0 to 3, not {band!r}")
+    return band
+
+
+def _divide(divide):
+    if divide not in range(10, 15):
+        raise ModelError(f"divide must be 10 to 14, not {divide!r}")
+    return divide
+
+
+# oscillator and pump curves
+
+def _interpolate(curve, vctrl):
+    """Piecewise linear through the measured points, continued along the end segments."""
+    volts, values = curve
+    vctrl = np.asarray(vctrl, dtype=float)
+    if len(volts) == 1:
+        return np.full_like(vctrl, values[0])
+    inside = np.interp(vctrl, volts, values)
+    low_slope = (values[1] - values[0]) / (volts[1] - volts[0])
+    high_slope = (values[-1] - values[-2]) / (volts[-1] - volts[-2])
+    below = values[0] + low_slope * (vctrl - volts[0])
+    above = values[-1] + high_slope * (vctrl - volts[-1])
+    return np.where(vctrl < volts[0], below, np.where(vctrl > volts[-1], above, inside))
+
+
+def frequency(p, band, vctrl):
+    """Ring frequency in Hz of the band at vctrl, clamped to [0, vreg]."""
+    clamped = np.clip(vctrl, 0.0, p.vreg_v)
+    result = np.maximum(_interpolate(p.tuning[_band(band)], clamped), 0.0)
+    return float(result) if np.ndim(result) == 0 else result
+
+
+def pump_currents(p, band, vctrl):
+    """Magnitudes of the current with up asserted (discharging vctrl) and with dn asserted (charging it)."""
+    clamped = float(np.clip(vctrl, 0.0, p.vreg_v))
+    band = _band(band)
+    up = float(_interpolate(p.pump_up_a[band], clamped))
+    down = float(_interpolate(p.pump_down_a[band], clamped))
+    return max(up, 0.0), max(down, 0.0)
+
+
+def lock_voltage(p, band, target_hz):
+    """vctrl at which the band runs at target_hz, found on the curve clamped to [0, vreg]."""
+    low, high = 0.0, p.vreg_v
+    f_low, f_high = frequency(p, band, low), frequency(p, band, high)
+    if not f_high < target_hz < f_low:
+        raise ModelError(
+            f"band {band} spans {f_high / 1e6:.1f} to {f_low / 1e6:.1f} MHz and cannot reach {target_hz / 1e6:.1f} MHz")
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if frequency(p, band, middle) > target_hz:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def _slope(p, band, vctrl):
+    """Local df/dvctrl from a parabola through the three measured points nearest vctrl."""
+    volts, values = p.tuning[band]
+    if len(volts) < 3:
+        return float((values[-1] - values[0]) / (volts[-1] - volts[0]))
+    nearest = np.sort(np.argsort(np.abs(volts - vctrl))[:3])
+    coefficients = np.polyfit(volts[nearest], values[nearest], 2)
+    return float(np.polyval(np.polyder(coefficients), vctrl))
+
+
+# linear loop
+
+@dataclass
+class Linear:
+    vctrl_lock_v: float
+    kvco_hz_per_v: float
+    icp_a: float
+    r_ohm: float
+    c1_f: float
+    c2_f: float
+    divide: int
+    f_ref_hz: float
+    fc_hz: float = float("nan")
+    phase_margin_deg: float = float("nan")
+    bandwidth_hz: float = float("nan")
+    vreg_sensitivity_hz_per_v: float = 0.0
+
+    @property
+    def zero_s(self):
+        return self.r_ohm * self.c1_f
+
+    @property
+    def pole_s(self):
+        return self.r_ohm * self.c1_f * self.c2_f / (self.c1_f + self.c2_f)
+
+    @property
+    def delay_s(self):
+        return 0.5 / self.f_ref_hz
+
+
+def _filter_impedance(lin, s):
+    return (1 + s * lin.zero_s) / (s * (lin.c1_f + lin.c2_f) * (1 + s * lin.pole_s))
+
+
+def open_loop(lin, f):
+    """G(j 2 pi f) of the phase loop at the PFD, with the PFD's sampling delay of half a reference period."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    return lin.icp_a * lin.kvco_hz_per_v * _filter_impedance(lin, s) / (lin.divide * s) * np.exp(-s * lin.delay_s)
+
+
+def _phase_margin(lin, fc):
+    omega = 2 * math.pi * fc
+    lead = math.atan(omega * lin.zero_s) - math.atan(omega * lin.pole_s)
+    return math.degrees(lead - omega * lin.delay_s)
+
+
+def _crossover(lin):
+    low, high = 1.0, lin.f_ref_hz
+    if abs(open_loop(lin, high)) > 1:
+        raise ModelError("open-loop gain stays above 1 up to the reference frequency")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if abs(open_loop(lin, middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def linear_loop(icp_a, kvco_hz_per_v, r_ohm, c1_f, c2_f, divide, f_ref_hz, vctrl_lock_v=float("nan"),
+                vreg_sensitivity_hz_per_v=0.0):
+    lin = Linear(vctrl_lock_v=vctrl_lock_v, kvco_hz_per_v=abs(kvco_hz_per_v), icp_a=icp_a, r_ohm=r_ohm,
+                 c1_f=c1_f, c2_f=c2_f, divide=divide, f_ref_hz=f_ref_hz,
+                 vreg_sensitivity_hz_per_v=vreg_sensitivity_hz_per_v)
+    lin.fc_hz = _crossover(lin)
+    lin.bandwidth_hz = lin.fc_hz
+    lin.phase_margin_deg = _phase_margin(lin, lin.fc_hz)
+    return lin
+
+
+def linearise(p, band, divide=12):
+    band, divide = _band(band), _divide(divide)
+    vctrl = lock_voltage(p, band, p.f_ref_hz * divide)
+    up, down = pump_currents(p, band, vctrl)
+    return linear_loop(0.5 * (up + down), _slope(p, band, vctrl), p.r_ohm, p.c1_f, p.c2_f, divide, p.f_ref_hz,
+                       vctrl, p.vreg_sensitivity_hz_per_v)
+
+
+def transfers(lin, f):
+    """Closed-loop transfer of each noise source to the output phase in rad."""
+    f = np.asarray(f, dtype=float)
+    s = 2j * np.pi * f
+    loop = open_loop(lin, f)
+    error = 1 / (1 + loop)
+    vco_gain = 2 * np.pi * lin.kvco_hz_per_v / s
+    impedance = _filter_impedance(lin, s)
+    divider = (lin.c1_f / (lin.c1_f + lin.c2_f)) / (1 + s * lin.pole_s)
+    return {
+        "reference": lin.divide * loop * error,
+        "divider": lin.divide * loop * error,
+        "pump": impedance * vco_gain * error,
+        "resistor": divider * vco_gain * error,
+        "vctrl": vco_gain * error,
+        "vco": error,
+        "vreg": 2 * np.pi * lin.vreg_sensitivity_hz_per_v / s * error,
+    }
+
+
+# filter between events
+
+def _filter_matrix(p, current, cal):
+    """State [vctrl, vzero] obeys d/dt x = a x + b with the pump current into vctrl and the cal gate."""
+    conductance = 1 / p.r_ohm
+    a = np.array([[-conductance / p.c2_f, conductance / p.c2_f],
+                  [conductance / p.c1_f, -conductance / p.c1_f]])
+    b = np.array([current / p.c2_f, 0.0])
+    if cal:
+        a[0, 0] -= 1 / (p.cal_resistance_ohm * p.c2_f)
+        b[0] += p.vcal_v / (p.cal_resistance_ohm * p.c2_f)
+    return a, b
+
+
+def _relax(p, state, current, cal, durations):
+    """Exact solution x(t) = x0 + t phi(a t) (a x0 + b) at each duration, phi(z) = (e^z - 1) / z."""
+    a, b = _filter_matrix(p, current, cal)
+    eigenvalues, vectors = np.linalg.eig(a)
+    inverse = np.linalg.inv(vectors)
+    durations = np.atleast_1d(np.asarray(durations, dtype=float))
+    z = np.outer(durations, eigenvalues.real)
+    phi = np.where(np.abs(z) < 1e-12, 1.0, np.expm1(z) / np.where(z == 0, 1.0, z)) * durations[:, None]
+    drive = inverse @ (a @ state + b)
+    return state + (phi * drive) @ vectors.real.T
+
+
+class Loop:
+    """The loop from one reference edge to the next: PFD, pump, filter, oscillator and divider."""
+
+    def __init__(self, p, band, divide, vctrl, pump_enabled=True, cal=False, phase_error_s=0.0, ripple=()):
+        self.p = p
+        self.band = _band(band)
+        self.divide = _divide(divide)
+        self.pump_enabled = bool(pump_enabled)
+        self.cal = bool(cal)
+        self.period = 1 / p.f_ref_hz
+        if not abs(phase_error_s) < self.period / 2:
+            raise ModelError(f"phase error {phase_error_s} must lie within half a reference period")
+        self._ripple = [(float(f), float(a), float(phase)) for f, a, phase in ripple]
+        self._ripple_vreg = [self._through_regulator(*tone) for tone in self._ripple]
+
+        level = float(np.clip(vctrl, 0.0, p.vreg_v))
+        self._state = np.array([level, level])
+        self._up = self._down = False
+        self._reset_end = None
+        self._next_count = self.divide
+        self.div_edges = []
+
+        # start before the first pair, so an early div edge charges vctrl before the ref edge
+        self.time = 0.0
+        self._now = min(0.0, phase_error_s)
+        self._cycles_left = frequency(p, self.band, level) * max(phase_error_s, 0.0)
+        if phase_error_s <= 0:
+            self._cycles_left = 0.0
+            self._div_edge(self._now)
+        self._run(0.0)
+        self._ref_edge(0.0)
+        self.phase_error_s = float(phase_error_s)
+
+    @property
+    def vctrl(self):
+        return float(self._state[0])
+
+    def _through_regulator(self, f, amplitude, phase_deg):
+        table = self.p.ripple_transfer
+        if not table[0, 0] <= f <= table[-1, 0]:
+            raise ModelError(f"ripple at {f:g} Hz lies outside the regulator's measured transfer")
+        magnitude = float(np.interp(math.log(f), np.log(table[:, 0]), table[:, 1]))
+        shift = float(np.interp(math.log(f), np.log(table[:, 0]), np.unwrap(np.radians(table[:, 2]))))
+        return f, amplitude * magnitude, math.radians(phase_deg) + shift
+
+    def _vreg_ripple(self, times):
+        total = np.zeros_like(times)
+        for f, amplitude, phase in self._ripple_vreg:
+            total += amplitude * np.sin(2 * np.pi * f * times + phase)
+        return total
+
+    def set_controls(self, band=None, divide=None, pump_enabled=None, cal=None):
+        if band is not None:
+            self.band = _band(band)
+        if divide is not None:
+            # the counter loads the new modulus at its next div edge
+            self.divide = _divide(divide)
+        if pump_enabled is not None:
+            self.pump_enabled = bool(pump_enabled)
+        if cal is not None:
+            self.cal = bool(cal)
+
+    # pfd and pump
+
+    def _current(self):
+        if self.cal or not self.pump_enabled or not (self._up or self._down):
+            return 0.0
+        up, down = pump_currents(self.p, self.band, self._state[0])
+        return (down if self._down else 0.0) - (up if self._up else 0.0)
+
+    def _set(self, name, time):
+        # an edge that arrives while the flip-flops are held in reset is lost
+        if self._reset_end is not None:
+            return
+        setattr(self, name, True)
+        if self._up and self._down:
+            self._reset_end = time + self.p.reset_s
+
+    def _ref_edge(self, time):
+        self._set("_up", time)
+
+    def _div_edge(self, time):
+        self.div_edges.append(time)
+        self._cycles_left = float(self._next_count)
+        self._next_count = self.divide
+        self._set("_down", time)
+
+    # oscillator, divider and filter
+
+    def _segment(self, end):
+        """Advance to end or to the next div edge, whichever comes first; returns the time reached."""
+        duration = end - self._now
+        if duration <= 0:
+            return end
+        current, cal = self._current(), self.cal
+        steps = max(8, int(math.ceil(duration / PHASE_STEP)))
+        offsets = np.linspace(0.0, duration, steps + 1)
+        states = _relax(self.p, self._state, current, cal, offsets)
+        vctrl = np.clip(states[:, 0], 0.0, self.p.vreg_v)
+        rate = frequency(self.p, self.band, vctrl)
+        if self._ripple_vreg:
+            rate = rate + self.p.vreg_sensitivity_hz_per_v * self._vreg_ripple(self._now + offsets)
+        rate = np.maximum(rate, 0.0)
+        cycles = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(offsets))])
+
+        if cycles[-1] < self._cycles_left:
+            self._cycles_left -= cycles[-1]
+            reached = end
+            self._state = states[-1]
+        else:
+            index = int(np.searchsorted(cycles, self._cycles_left))
+            index = min(max(index, 1), steps)
+            fraction = (self._cycles_left - cycles[index - 1]) / (cycles[index] - cycles[index - 1])
+            offset = offsets[index - 1] + fraction * (offsets[index] - offsets[index - 1])
+            reached = self._now + offset
+            self._state = _relax(self.p, self._state, current, cal, offset)[0]
+            self._cycles_left = 0.0
+        self._state = np.clip(self._state, 0.0, self.p.vreg_v)
+        self._now = reached
+        if self._cycles_left == 0.0:
+            self._div_edge(reached)
+        return reached
+
+    def _run(self, end):
+        while self._now < end:
+            stop = end
+            if self._reset_end is not None and self._reset_end < stop:
+                stop = self._reset_end
+            self._segment(stop)
+            if self._reset_end is not None and self._now >= self._reset_end:
+                self._up = self._down = False
+                self._reset_end = None
+
+    def advance(self):
+        """Simulate one reference period and return the div rising edges in it."""
+        start, end = self.time, self.time + self.period
+        count = len(self.div_edges)
+        self._run(end)
+        self._ref_edge(end)
+        self.time = end
+        new = self.div_edges[count:]
+        if new:
+            last = new[-1]
+            nearest = start if last - start < end - last else end
+            self.phase_error_s = last - nearest
+        return list(new)
+
+
+# runs
+
+def _pair(ref_edges, div_edges):
+    div = np.asarray(div_edges)
+    if len(div) == 0:
+        raise ModelError("the model gave no div edge")
+    index = np.clip(np.searchsorted(div, ref_edges), 1, len(div) - 1)
+    before, after = div[index - 1], div[index]
+    nearest = np.where(np.abs(before - ref_edges) <= np.abs(after - ref_edges), before, after)
+    return nearest - ref_edges
+
+
+def simulate(p, band, divide, vctrl, phase_error_s, stop_s, ripple=()):
+    """Phase error (div minus ref) and vctrl at every reference edge from 0 to stop_s."""
+    loop = Loop(p, band, divide, vctrl, phase_error_s=phase_error_s, ripple=ripple)
+    count = int(math.floor(stop_s * p.f_ref_hz + 1e-9))
+    if count < 1:
+        raise ModelError(f"stop time {stop_s} holds no reference period")
+    times, levels = [0.0], [loop.vctrl]
+    for _ in range(count):
+        loop.advance()
+        times.append(loop.time)
+        levels.append(loop.vctrl)
+
+    # one more period finds the div edge of the last ref edge when it lags
+    loop.advance()
+    times = np.array(times)
+    errors = _pair(times, loop.div_edges)
+    errors[0] = phase_error_s
+    return times, errors, np.array(levels)
+
+
+def settling_time(times, errors, tolerance_s=LOCK_TOLERANCE):
+    """Time after the first edge from which |error| stays within tolerance; raises if it never does."""
+    try:
+        settled = measure.settling_time(times, errors, tolerance_s)
+    except measure.MeasureError as error:
+        raise ModelError(f"record never settles: {error}") from None
+    return settled - float(times[0])
+
+
+def lock_time(p, band, divide=12, stop_s=40e-6):
+    """Time from loop enable, preset band and vctrl at vcal, until |phase error| stays within 100 ps."""
+    times, errors, _ = simulate(p, band, divide, p.vcal_v, 0.0, stop_s)
+    # a record that settles in its last microsecond has not shown that it stays
+    if times[-1] - (settling_time(times, errors) + times[0]) < 1e-6:
+        raise ModelError(f"band {band} does not lock within {stop_s * 1e6:g} us")
+    return settling_time(times, errors)
+
+
+def preset_band(p, target_hz=None):
+    """Band whose frequency at vcal is nearest the target, as calibration picks it."""
+    target = p.f_ref_hz * 12 if target_hz is None else target_hz
+    return min(range(4), key=lambda band: abs(frequency(p, band, p.vcal_v) - target))

@@ -1,0 +1,294 @@
+import copy
+import json
+import math
+
+import numpy as np
+import pytest
+
+from hatchring import model
+from hatchring.model import ModelError
+
+ICP = 33e-6
+KVCO = 1.5e9
+R = 3e3
+C1 = 145e-12
+C2 = 4.8e-12
+N = 12
+F_REF = 50e6
+VLOCK = 0.52
+
+
+def corner(icp=ICP, kvco=KVCO, mismatch=0.0, reset=300e-12):
+    """A corner with straight tuning lines through 600 MHz at VLOCK in every band."""
+    volts = [0.30, 0.40, 0.50, 0.60, 0.70]
+    tuning, up, down = {}, {}, {}
+    for band in range(4):
+        offset = (band - 1) * 0.08
+        tuning[str(band)] = [[v, 600e6 - kvco * (v - VLOCK - offset)] for v in volts]
+        up[str(band)] = [[v, icp] for v in volts]
+        down[str(band)] = [[v, icp * (1 + mismatch)] for v in volts]
+    return {
+        "f_ref_hz": F_REF, "vreg_v": 1.409, "vcal_v": 0.50, "cal_resistance_ohm": 17000.0,
+        "tuning": tuning, "pump_up_a": up, "pump_down_a": down,
+        "r_ohm": R, "c1_f": C1, "c2_f": C2, "reset_s": reset,
+        "vreg_sensitivity_hz_per_v": 1.2e8,
+        "ripple_transfer": [[1e3, 0.01, -10.0], [1e6, 0.05, -60.0], [1e8, 0.2, -120.0]],
+    }
+
+
+def closed_form(icp, kvco, r, c1, c2, divide, f_ref):
+    """Crossover of K (1 + s tz) / (s^2 (1 + s tp)) from its cubic in omega squared, and its phase margin."""
+    gain = icp * kvco / (divide * (c1 + c2))
+    zero = r * c1
+    pole = r * c1 * c2 / (c1 + c2)
+    roots = np.roots([pole ** 2, 1.0, -(gain * zero) ** 2, -gain ** 2])
+    square = max(root.real for root in roots if abs(root.imag) < 1e-6 * abs(root) and root.real > 0)
+    omega = math.sqrt(square)
+    margin = math.atan(omega * zero) - math.atan(omega * pole) - omega / (2 * f_ref)
+    return omega / (2 * math.pi), math.degrees(margin)
+
+
+def step_response(lin, times):
+    """Phase error after a unit phase step, 1 / (s (1 + G)), with a first-order Pade delay."""
+    gain = lin.icp_a * lin.kvco_hz_per_v / (lin.divide * (lin.c1_f + lin.c2_f))
+    quarter = lin.delay_s / 2
+    plant = np.polymul([lin.pole_s, 1.0, 0.0, 0.0], [quarter, 1.0])
+    feedback = gain * np.polymul([lin.zero_s, 1.0], [-quarter, 1.0])
+    denominator = np.polyadd(plant, feedback)
+    numerator = np.polymul([lin.pole_s, 1.0, 0.0], [quarter, 1.0])
+    poles = np.roots(denominator)
+    derivative = np.polyder(denominator)
+    residues = np.polyval(numerator, poles) / np.polyval(derivative, poles)
+    return np.real(sum(res * np.exp(pole * times) for res, pole in zip(residues, poles)))
+
+
+# linear loop
+
+def test_crossover_and_margin_match_closed_form():
+    p = model.Parameters.from_dict(corner())
+    lin = model.linearise(p, 1)
+    fc, margin = closed_form(ICP, KVCO, R, C1, C2, N, F_REF)
+    assert lin.vctrl_lock_v == pytest.approx(VLOCK, abs=1e-6)
+    assert lin.kvco_hz_per_v == pytest.approx(KVCO, rel=1e-6)
+    assert lin.icp_a == pytest.approx(ICP, rel=1e-9)
+    assert lin.fc_hz == pytest.approx(fc, rel=1e-4)
+    assert lin.bandwidth_hz == lin.fc_hz
+    assert lin.phase_margin_deg == pytest.approx(margin, abs=0.01)
+    assert abs(model.open_loop(lin, lin.fc_hz)) == pytest.approx(1.0, rel=1e-6)
+    assert 1.9e6 < lin.fc_hz < 2.1e6
+    assert 60 < lin.phase_margin_deg < 64
+
+
+def test_sampling_delay_costs_phase_in_proportion_to_crossover():
+    lin = model.linear_loop(ICP, KVCO, R, C1, C2, N, F_REF)
+    undelayed = math.degrees(math.atan(2 * math.pi * lin.fc_hz * lin.zero_s)
+                             - math.atan(2 * math.pi * lin.fc_hz * lin.pole_s))
+    assert undelayed - lin.phase_margin_deg == pytest.approx(180 * lin.fc_hz / F_REF, rel=1e-9)
+    angle = math.degrees(np.angle(model.open_loop(lin, lin.fc_hz)))
+    assert 180 + angle == pytest.approx(lin.phase_margin_deg, abs=1e-6)
+
+
+def test_doubled_pump_current_moves_bandwidth_as_closed_form():
+    single = model.linear_loop(ICP, KVCO, R, C1, C2, N, F_REF)
+    double = model.linear_loop(2 * ICP, KVCO, R, C1, C2, N, F_REF)
+    expected = closed_form(2 * ICP, KVCO, R, C1, C2, N, F_REF)[0] / closed_form(ICP, KVCO, R, C1, C2, N, F_REF)[0]
+    assert double.fc_hz / single.fc_hz == pytest.approx(expected, rel=1e-4)
+    assert 1.8 < double.fc_hz / single.fc_hz < 2.1
+    half = model.linear_loop(ICP / 2, KVCO, R, C1, C2, N, F_REF)
+    assert half.fc_hz < 1.1e6
+
+
+def test_kvco_is_read_from_the_band_in_use():
+    data = corner()
+    data["tuning"]["2"] = [[v, 600e6 - 2 * KVCO * (v - VLOCK)] for v in (0.3, 0.5, 0.7)]
+    p = model.Parameters.from_dict(data)
+    assert model.linearise(p, 2).kvco_hz_per_v == pytest.approx(2 * KVCO, rel=1e-6)
+    assert model.linearise(p, 1).kvco_hz_per_v == pytest.approx(KVCO, rel=1e-6)
+
+
+def test_transfers_at_low_and_high_offsets():
+    lin = model.linear_loop(ICP, KVCO, R, C1, C2, N, F_REF, vreg_sensitivity_hz_per_v=1.2e8)
+    f = np.array([1e3, 1e8])
+    h = model.transfers(lin, f)
+    assert set(h) == {"reference", "divider", "pump", "resistor", "vctrl", "vco", "vreg"}
+    assert abs(h["reference"][0]) == pytest.approx(N, rel=1e-3)
+    assert abs(h["reference"][1]) < 0.1
+    assert abs(h["vco"][0]) < 1e-3
+    assert abs(h["vco"][1]) == pytest.approx(1.0, rel=1e-2)
+    # inside the band the pump current maps to phase through N 2 pi / Icp
+    assert abs(h["pump"][0]) == pytest.approx(N * 2 * math.pi / ICP, rel=1e-3)
+    ratio = abs(h["vreg"][1] / h["vctrl"][1])
+    assert ratio == pytest.approx(1.2e8 / KVCO, rel=1e-9)
+
+
+# stepped loop
+
+def test_phase_step_settles_as_the_linear_loop():
+    p = model.Parameters.from_dict(corner())
+    lin = model.linearise(p, 1)
+    step = 2e-9
+    times, errors, levels = model.simulate(p, 1, N, VLOCK, step, 4e-6)
+    predicted = step * step_response(lin, times)
+
+    # the pulses act at once where the continuous loop waits half a period, so the first cycles differ most
+    assert np.max(np.abs(errors - predicted)) < 0.2 * step
+    assert np.max(np.abs(errors - predicted)[times >= 200e-9]) < 0.03 * step
+    settled = model.settling_time(times, errors)
+    expected = model.settling_time(times, predicted)
+    assert settled == pytest.approx(expected, rel=0.1)
+    assert levels[-1] == pytest.approx(VLOCK, abs=1e-3)
+
+
+def test_late_and_early_steps_are_corrected_in_opposite_directions():
+    p = model.Parameters.from_dict(corner())
+    _, _, late = model.simulate(p, 1, N, VLOCK, 1e-9, 100e-9)
+    _, _, early = model.simulate(p, 1, N, VLOCK, -1e-9, 100e-9)
+    # a late div edge means the reference leads, so up discharges vctrl and the ring speeds up
+    assert late[2] < VLOCK < early[2]
+
+
+def test_pump_mismatch_gives_static_offset_through_reset():
+    reset = 400e-12
+    p = model.Parameters.from_dict(corner(mismatch=0.1, reset=reset))
+    times, errors, _ = model.simulate(p, 1, N, VLOCK, 0.0, 8e-6)
+    assert np.mean(errors[-50:]) == pytest.approx(0.1 * reset, rel=0.05)
+    q = model.Parameters.from_dict(corner(mismatch=-0.1, reset=reset))
+    _, errors, _ = model.simulate(q, 1, N, VLOCK, 0.0, 8e-6)
+    assert np.mean(errors[-50:]) == pytest.approx(-0.1 * reset / 0.9, rel=0.05)
+
+
+def test_advance_returns_div_edges_and_keeps_time():
+    p = model.Parameters.from_dict(corner())
+    loop = model.Loop(p, 1, N, VLOCK, phase_error_s=0.5e-9)
+    edges = loop.advance()
+    assert loop.time == pytest.approx(20e-9)
+    assert len(edges) == 1 and edges[0] == pytest.approx(0.5e-9, abs=5e-12)
+    assert loop.phase_error_s == pytest.approx(edges[0])
+
+
+def test_divide_change_moves_lock_frequency():
+    p = model.Parameters.from_dict(corner())
+    loop = model.Loop(p, 1, N, VLOCK)
+    loop.set_controls(divide=13)
+    for _ in range(400):
+        loop.advance()
+    assert model.frequency(p, 1, loop.vctrl) == pytest.approx(650e6, rel=1e-3)
+    assert abs(loop.phase_error_s) < 20e-12
+
+
+def test_pump_off_holds_vctrl():
+    p = model.Parameters.from_dict(corner())
+    loop = model.Loop(p, 1, N, 0.45, pump_enabled=False, phase_error_s=3e-9)
+    for _ in range(20):
+        loop.advance()
+    assert loop.vctrl == pytest.approx(0.45, abs=1e-12)
+
+
+def test_calibration_relaxes_with_its_two_time_constants():
+    data = corner()
+    p = model.Parameters.from_dict(data)
+    start = p.vreg_v
+    loop = model.Loop(p, 1, N, start, pump_enabled=False, cal=True)
+    conductance, gate = 1 / R, 1 / data["cal_resistance_ohm"]
+    b = (conductance + gate) / C2 + conductance / C1
+    c = conductance * gate / (C1 * C2)
+    slow = (-b + math.sqrt(b * b - 4 * c)) / 2
+    fast = (-b - math.sqrt(b * b - 4 * c)) / 2
+    drop = start - p.vcal_v
+    slope = -gate * drop / C2
+    a_slow = (slope - fast * drop) / (slow - fast)
+    a_fast = drop - a_slow
+    for _ in range(100):
+        loop.advance()
+        expected = p.vcal_v + a_slow * math.exp(slow * loop.time) + a_fast * math.exp(fast * loop.time)
+        assert loop.vctrl == pytest.approx(expected, abs=1e-4 * drop)
+    # the slow time constant is the tap, gate and R into C1 + C2
+    assert -1 / slow == pytest.approx((data["cal_resistance_ohm"] + R) * (C1 + C2), rel=0.02)
+
+
+def test_vctrl_is_clamped_to_the_rails():
+    p = model.Parameters.from_dict(corner())
+    assert model.frequency(p, 1, -1.0) == model.frequency(p, 1, 0.0)
+    assert model.frequency(p, 1, 5.0) == model.frequency(p, 1, p.vreg_v)
+    loop = model.Loop(p, 1, N, 3.0, pump_enabled=False)
+    assert loop.vctrl == p.vreg_v
+
+
+def test_lock_time_from_vcal():
+    p = model.Parameters.from_dict(corner())
+    assert model.preset_band(p) == 1
+    time = model.lock_time(p, 1)
+    assert 0.3e-6 < time < 10e-6
+    with pytest.raises(ModelError):
+        model.lock_time(p, 1, divide=9)
+
+
+def test_settling_time_refuses_a_record_that_never_settles():
+    times = np.arange(10) * 20e-9
+    with pytest.raises(ModelError):
+        model.settling_time(times, np.full(10, 150e-12))
+    assert model.settling_time(times, [2e-9] + [0.0] * 9) == pytest.approx(20e-9)
+
+
+# parameters
+
+@pytest.mark.parametrize("key", ["r_ohm", "c1_f", "c2_f", "tuning", "pump_up_a", "reset_s", "ripple_transfer",
+                                 "vreg_sensitivity_hz_per_v", "cal_resistance_ohm"])
+def test_missing_parameter_fails(key):
+    data = corner()
+    del data[key]
+    with pytest.raises(ModelError):
+        model.Parameters.from_dict(data)
+
+
+@pytest.mark.parametrize("key, value", [("r_ohm", -3e3), ("c1_f", 0.0), ("c2_f", "4.8p"), ("reset_s", float("nan")),
+                                        ("vcal_v", 2.0), ("reset_s", 15e-9), ("f_ref_hz", True)])
+def test_wrong_parameter_fails(key, value):
+    data = corner()
+    data[key] = value
+    with pytest.raises(ModelError):
+        model.Parameters.from_dict(data)
+
+
+def test_wrong_tables_fail():
+    data = corner()
+    del data["tuning"]["2"]
+    with pytest.raises(ModelError):
+        model.Parameters.from_dict(data)
+    data = corner()
+    data["tuning"]["1"] = list(reversed(data["tuning"]["1"]))
+    with pytest.raises(ModelError):
+        model.Parameters.from_dict(data)
+    data = corner()
+    data["pump_down_a"]["0"] = [[0.5, -33e-6]]
+    with pytest.raises(ModelError):
+        model.Parameters.from_dict(data)
+    data = corner()
+    data["ripple_transfer"] = [[1e6, 0.1]]
+    with pytest.raises(ModelError):
+        model.Parameters.from_dict(data)
+
+
+def test_band_out_of_reach_fails():
+    data = corner()
+    data["tuning"]["3"] = [[0.3, 900e6], [0.7, 800e6]]
+    p = model.Parameters.from_dict(data)
+    with pytest.raises(ModelError):
+        model.linearise(p, 3)
+    with pytest.raises(ModelError):
+        model.linearise(p, 4)
+
+
+def test_load_parameters(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps({"generated": "test", "corners": {"tt": corner()}}))
+    p = model.load_parameters(path, "tt")
+    assert p.c1_f == C1
+    assert model.Parameters.from_dict(copy.deepcopy(p.to_dict())).to_dict() == p.to_dict()
+    with pytest.raises(ModelError):
+        model.load_parameters(path, "ss")
+    with pytest.raises(ModelError):
+        model.load_parameters(tmp_path / "missing.json", "tt")
+    path.write_text("{not json")
+    with pytest.raises(ModelError):
+        model.load_parameters(path, "tt")
