@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all loop test pytest signoff tables behavioural plots lock clean
+.PHONY: all loop test pytest signoff tables behavioural plots lock model-params clean
 
 all: test
 
@@ -42,6 +42,10 @@ behavioural: $(STAMP)
 plots: $(STAMP)
 	signoff sim signoff/hatchring.toml vco --corner tt,ss,ff
 	$(PYTHON) tools/plot_tuning.py
+
+# model parameters of tt, ss and ff from the model bench's block measurements
+model-params: $(STAMP)
+	$(PYTHON) tools/write_model_params.py
 
 clean:
 	rm -rf build

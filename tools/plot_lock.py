@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock transient of the closed loop: vctrl and the phase error at the PFD inputs."""
+"""Lock transient of the loop bench: vctrl and the phase error at the PFD, transistors against the model."""
 
 import sys
 from pathlib import Path
@@ -8,13 +8,28 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hatchring import measure, waveform  # noqa: E402
 
 
-def main(source, target, title="closed loop on transistors, tt (schematic)"):
-    table = waveform.read(source)
+def read_model(path):
+    rows = path.read_text().split("\n")
+    if not rows or rows[0].split() != ["time", "phase_error", "vctrl"]:
+        raise SystemExit(f"{path}: not a model record")
+    data = np.array([[float(value) for value in row.split()] for row in rows[1:] if row.strip()])
+    if data.ndim != 2 or data.shape[1] != 3 or len(data) < 10:
+        raise SystemExit(f"{path}: model record too short or garbled")
+    return data
+
+
+def main(source, target, corner="tt"):
+    folder = Path(source)
+    if folder.is_file():
+        folder = folder.parent
+    table = waveform.read(folder / "loop.txt", ["v(ref)", "v(xpll.div)", "v(xpll.vctrl)"])
+    record = read_model(folder / "model_lock.txt")
     time = table.time
     vdd = max(table["v(ref)"])
     ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
@@ -22,12 +37,17 @@ def main(source, target, title="closed loop on transistors, tt (schematic)"):
     pairs = measure.pair_edges(ref, div)
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
-    upper.plot(time * 1e6, table["v(xpll.vctrl)"], linewidth=0.8)
+    upper.plot(time * 1e6, table["v(xpll.vctrl)"], linewidth=0.8, label="transistors")
+    upper.plot(record[:, 0] * 1e6, record[:, 2], linewidth=0.8, label="model")
     upper.set_ylabel("vctrl (V)")
-    upper.set_title(title, fontsize=10)
-    lower.plot([r * 1e6 for r, _ in pairs], [(d - r) * 1e12 for r, d in pairs], ".-", markersize=3, linewidth=0.8)
+    upper.set_title(f"loop bench at {corner}: 2 ns phase step, schematic against model", fontsize=10)
+    upper.legend(fontsize=8)
+    lower.plot([r * 1e6 for r, _ in pairs], [(d - r) * 1e12 for r, d in pairs], ".-", markersize=3,
+               linewidth=0.8, label="transistors")
+    lower.plot(record[:, 0] * 1e6, record[:, 1] * 1e12, "-", linewidth=0.8, label="model")
     lower.set_ylabel("div - ref (ps)")
     lower.set_xlabel("time (us)")
+    lower.legend(fontsize=8)
     for axis in (upper, lower):
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()
@@ -36,4 +56,6 @@ def main(source, target, title="closed loop on transistors, tt (schematic)"):
 
 
 if __name__ == "__main__":
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plot_lock.py RUN_FOLDER TARGET.png [CORNER]")
     main(*sys.argv[1:])

@@ -1,0 +1,482 @@
+"""Block measurements that fit the loop model at one corner: tuning, pump, filter, PFD reset and regulator."""
+
+import math
+import os
+import resource
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from hatchring import measure, waveform
+
+ROOT = Path(__file__).resolve().parent.parent
+
+WINDOW = (0.35, 0.65)
+TUNING_POINTS = (0.35, 0.425, 0.50, 0.575, 0.65)
+PUMP_SWEEP = (0.30, 0.70, 0.025)
+
+# tuning runs: the ring is kicked at 1 ns and counted from 8 ns, once vbn and vreg have settled
+TUNING_STOP = 28e-9
+TUNING_START = 8e-9
+TUNING_STEP = 20e-12
+
+# vbg is moved by this much either way to move vreg through the regulator
+VBG_STEP = 0.03
+
+# planned values of the filter, checked against what the AC run gives
+PLANNED_FILTER = {"r_ohm": 3e3, "c1_f": 145e-12, "c2_f": 4.8e-12}
+FILTER_TOLERANCE = 0.35
+
+
+class BlockError(RuntimeError):
+    """A block simulation failed or gave a result the model cannot use."""
+
+
+@dataclass
+class Setting:
+    corner: str
+    vdd: float
+    vbg: float
+    header: str
+    netlist: str
+    folder: Path
+
+
+def setting_from_environment():
+    try:
+        return Setting(
+            corner=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
+            vbg=float(os.environ.get("SIGNOFF_VBG", "1.2")), header=os.environ["SIGNOFF_HEADER"],
+            netlist=os.environ["SIGNOFF_NETLIST"], folder=Path(os.environ["SIGNOFF_DIR"]))
+    except KeyError as missing:
+        raise BlockError(f"{missing} is not set; run the bench through signoff") from None
+
+
+class Runner:
+    """Runs decks one after another in the run folder and keeps their CPU time."""
+
+    def __init__(self, setting):
+        self.setting = setting
+        self.cpu_s = {}
+
+    def run(self, name, text):
+        folder = self.setting.folder
+        deck = folder / f"{name}.sp"
+        deck.write_text(text)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / f"{name}.log").write_text(log)
+        self.cpu_s[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        bad = [line for line in log.splitlines()
+               if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line
+               or "singular matrix" in line.lower()]
+        if done.returncode or bad:
+            raise BlockError(f"ngspice failed on {deck}: {bad[:3] or done.returncode}")
+        return log
+
+
+def _preamble(setting, title):
+    return (f"hatchring {title} at {setting.corner}\n"
+            f".include \"{setting.header}\"\n"
+            f".include \"{setting.netlist}\"\n"
+            f".include \"{ROOT}/spice/ring.spice\"\n")
+
+
+_WRITE = "set wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
+
+
+def _bits(band, vdd):
+    return vdd * (band & 1), vdd * (band >> 1)
+
+
+# tuning and vreg sensitivity
+
+_OSCILLATOR = """
+.param vc=0.5 offset=0.9 b0=0 b1=0 vbgp={vbg}
+vsupply vdd 0 {vdd}
+vbandgap vbg_pin 0 {{vbgp}}
+rbandgap vbg_pin vbg 1k
+xregulator vdd vbg vdd vreg pgood 0 regulator
+xbias vreg vdd nbias pbias 0 cp_bias
+{control_source}
+vband0 band0 0 {{b0}}
+vband1 band1 0 {{b1}}
+xreplica vreg vctrl band0 band1 nbias vbn 0 replica_bias
+xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
+* the balanced operating point is metastable in a noiseless run, so a short kick starts the ring
+ikick 0 p0 pulse(0 50u 1n 50p 50p 200p 1)
+xbuffer vdd p3 n3 clk 0 d2s_buffer
+cout clk 0 150f
+cwire_clk clk 0 10f $ estimated wire load
+.save v(p3) v(n3) v(vreg) v(vctrl) i(vsupply)
+"""
+
+
+def _oscillator_deck(setting, title, runs, riding):
+    """One ngspice process; each run restarts from its own operating point and writes its own table."""
+    source = "vctrl vreg vctrl {offset}" if riding else "vctrl vctrl 0 {vc}"
+    lines = [_preamble(setting, title),
+             _OSCILLATOR.format(vdd=setting.vdd, vbg=setting.vbg, control_source=source),
+             ".control", "set num_threads=1", "option method=trap", _WRITE]
+    for name, values in runs:
+        for key, value in values.items():
+            lines.append(f"alterparam {key} = {value:.6g}")
+        lines += ["reset", f"tran {TUNING_STEP:.3g} {TUNING_STOP:.3g} 0 {TUNING_STEP:.3g}",
+                  f"wrdata {name}.txt v(p3) v(n3) v(vreg) v(vctrl) i(vsupply)", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _ring_run(folder, name, vdd):
+    table = waveform.read(folder / f"{name}.txt", ["v(p3)", "v(n3)", "v(vreg)", "v(vctrl)", "i(vsupply)"])
+    time = table.time
+    if time[-1] < 0.99 * TUNING_STOP:
+        raise BlockError(f"{name}: run stopped at {time[-1]:.4g} s")
+    rising = measure.crossings(time, table["v(p3)"] - table["v(n3)"], 0.0, "rise")
+    rising = rising[rising >= TUNING_START]
+    if len(rising) < 5:
+        raise BlockError(f"{name}: {len(rising) - 1} ring periods after {TUNING_START * 1e9:g} ns, at least 4 are needed")
+    spans = np.diff(rising)
+    if spans.max() > 1.02 * spans.min():
+        raise BlockError(f"{name}: ring period still moving ({spans.min():.4g} to {spans.max():.4g} s)")
+    inside = time >= TUNING_START
+    return {
+        "f_hz": (len(rising) - 1) / (rising[-1] - rising[0]),
+        "vreg_v": float(np.mean(table["v(vreg)"][inside])),
+        "vctrl_v": float(np.mean(table["v(vctrl)"][inside])),
+        "power_w": measure.average_power(time[inside], -table["i(vsupply)"][inside], vdd),
+    }
+
+
+def tuning(runner, bands=(0, 1, 2, 3), points=TUNING_POINTS):
+    """Ring frequency of each band at each vctrl, vctrl forced from ground."""
+    setting = runner.setting
+    runs = []
+    for band in bands:
+        b0, b1 = _bits(band, setting.vdd)
+        for index, vctrl in enumerate(points):
+            runs.append((f"tuning_b{band}_{index}", {"vc": vctrl, "b0": b0, "b1": b1}))
+    runner.run("tuning", _oscillator_deck(setting, "ring tuning", runs, riding=False))
+    curves, vreg = {}, []
+    for band in bands:
+        curve = []
+        for index, vctrl in enumerate(points):
+            result = _ring_run(setting.folder, f"tuning_b{band}_{index}", setting.vdd)
+            curve.append([float(vctrl), result["f_hz"]])
+            vreg.append(result["vreg_v"])
+        if any(later[1] >= earlier[1] for earlier, later in zip(curve, curve[1:])):
+            raise BlockError(f"band {band}: frequency does not fall as vctrl rises: {curve}")
+        curves[band] = curve
+    return curves, float(np.mean(vreg))
+
+
+def vreg_sensitivity(runner, band, vctrl, vreg):
+    """Ring frequency against vreg, moved through vbg, with vctrl riding on vreg at the lock point."""
+    setting = runner.setting
+    b0, b1 = _bits(band, setting.vdd)
+    offset = vreg - vctrl
+    steps = (-VBG_STEP, 0.0, VBG_STEP)
+    runs = [(f"sensitivity_{index}", {"vbgp": setting.vbg + step, "offset": offset, "b0": b0, "b1": b1})
+            for index, step in enumerate(steps)]
+    runner.run("sensitivity", _oscillator_deck(setting, "ring against vreg", runs, riding=True))
+    results = [_ring_run(setting.folder, name, setting.vdd) for name, _ in runs]
+    levels = np.array([result["vreg_v"] for result in results])
+    rates = np.array([result["f_hz"] for result in results])
+    if np.ptp(levels) < 0.5 * VBG_STEP:
+        raise BlockError(f"vreg moved only {np.ptp(levels) * 1e3:.2f} mV for {2 * VBG_STEP * 1e3:g} mV of vbg")
+    slope = float(np.polyfit(levels, rates, 1)[0])
+    return slope, results[1]
+
+
+# pump, calibration path and filter
+
+_PUMP = """
+.param u=0 d=0 en=1 c=0 b0=0 b1=0
+vsupply vdd 0 {vdd}
+vbandgap vbg_pin 0 {vbg}
+rbandgap vbg_pin vbg 1k
+xregulator vdd vbg vdd vreg pgood 0 regulator
+xbias vreg vdd nbias pbias 0 cp_bias
+vup up 0 {{u*{vdd}}}
+vupb upb 0 {{(1-u)*{vdd}}}
+vdn dn 0 {{d*{vdd}}}
+vdnb dnb 0 {{(1-d)*{vdd}}}
+ven pump_en 0 {{en*{vdd}}}
+vcal cal 0 {{c*{vdd}}}
+vcalb calb 0 {{(1-c)*{vdd}}}
+vband0 band0 0 {{b0}}
+vband1 band1 0 {{b1}}
+xpump vreg up upb dn dnb pump_en band0 band1 nbias pbias vctrl 0 charge_pump
+xfilter vreg vctrl vcal cal calb 0 loop_filter
+xreplica vreg vctrl band0 band1 nbias vbn 0 replica_bias
+xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
+vctrl vctrl 0 dc 0.5 ac 1
+"""
+
+
+def pump_and_filter(runner, bands=(0, 1, 2, 3), calibration=True):
+    """Pump currents with up or dn held on over the window, the cal path, and the filter seen from vctrl."""
+    setting = runner.setting
+    start, stop, step = PUMP_SWEEP
+    lines = [_preamble(setting, "pump, calibration path and filter"),
+             _PUMP.format(vdd=setting.vdd, vbg=setting.vbg), ".control", "set num_threads=1", _WRITE]
+    for band in bands:
+        b0, b1 = _bits(band, setting.vdd)
+        for direction, (u, d) in (("up", (1, 0)), ("dn", (0, 1))):
+            lines += [f"alterparam b0 = {b0}", f"alterparam b1 = {b1}", f"alterparam u = {u}", f"alterparam d = {d}",
+                      "reset", f"dc vctrl {start} {stop + step / 2:.4g} {step}",
+                      f"wrdata pump_b{band}_{direction}.txt i(vctrl)", "destroy all"]
+    lines += ["alterparam u = 0", "alterparam d = 0", "alterparam b0 = 0", "alterparam b1 = 0", "reset"]
+    lines += _ADMITTANCE.format(name="loaded_ac").splitlines()
+    if calibration:
+        lines += ["alterparam en = 0", "alterparam c = 1", "reset", f"dc vctrl {start} {stop + step / 2:.4g} {step}",
+                  "wrdata calibration.txt i(vctrl)", "destroy all"]
+    lines += [".endc", ".end", ""]
+    runner.run("pump", "\n".join(lines))
+
+    # the filter alone, since the ring's balanced operating point is not a fit for an AC model
+    bare = [_preamble(setting, "loop filter"), _FILTER.format(vdd=setting.vdd, vbg=setting.vbg), ".control",
+            "set num_threads=1", _WRITE] + _ADMITTANCE.format(name="filter_ac").splitlines() + [".endc", ".end", ""]
+    runner.run("filter", "\n".join(bare))
+
+    folder = setting.folder
+    up, down = {}, {}
+    for band in bands:
+        for direction, store in (("up", up), ("dn", down)):
+            table = waveform.read(folder / f"pump_b{band}_{direction}.txt", ["i(vctrl)"])
+            volts, current = table.scale, table["i(vctrl)"]
+            _check_sweep(volts, f"pump band {band} {direction}")
+            # the bench source sees up pulling current out of vctrl and dn pushing it in
+            sign = -1.0 if direction == "up" else 1.0
+            magnitude = sign * current
+            if np.any(magnitude <= 0):
+                raise BlockError(f"pump band {band}: {direction} moves vctrl the wrong way or not at all")
+            store[band] = [[round(float(v), 6), float(i)] for v, i in zip(volts, magnitude)]
+    result = {"pump_up_a": up, "pump_down_a": down}
+    result.update(_filter_fit(folder / "filter_ac.txt", folder / "loaded_ac.txt"))
+    if calibration:
+        result.update(_calibration_fit(folder / "calibration.txt"))
+    return result
+
+
+_ADMITTANCE = """ac dec 10 1k 1g
+let admittance_re = real(-i(vctrl))
+let admittance_im = imag(-i(vctrl))
+wrdata {name}.txt admittance_re admittance_im
+destroy all"""
+
+_FILTER = """
+vsupply vdd 0 {vdd}
+vbandgap vbg_pin 0 {vbg}
+rbandgap vbg_pin vbg 1k
+xregulator vdd vbg vdd vreg pgood 0 regulator
+xbias vreg vdd nbias pbias 0 cp_bias
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vcal cal 0 0
+vcalb calb 0 {vdd}
+xpump vreg up upb dn dnb vdd 0 0 nbias pbias vctrl 0 charge_pump
+xfilter vreg vctrl vcal cal calb 0 loop_filter
+vctrl vctrl 0 dc 0.5 ac 1
+"""
+
+
+def _admittance(path):
+    table = waveform.read(path, ["admittance_re", "admittance_im"])
+    f = table.scale
+    if len(f) < 50 or f[0] > 1.01e3 or f[-1] < 0.99e9:
+        raise BlockError(f"{path}: AC sweep holds {len(f)} points from {f[0]:g} to {f[-1]:g} Hz")
+    return f, table["admittance_re"] + 1j * table["admittance_im"]
+
+
+def _check_sweep(volts, name):
+    start, stop, step = PUMP_SWEEP
+    count = int(round((stop - start) / step)) + 1
+    if len(volts) != count or abs(volts[0] - start) > 1e-6 or abs(volts[-1] - stop) > 1e-6:
+        raise BlockError(f"{name}: sweep holds {len(volts)} points from {volts[0]:g} to {volts[-1]:g} V")
+
+
+def _filter_fit(path, loaded_path):
+    """R, C1 and C2 from the admittance into vctrl, Y = jwC2 + jwC1 / (1 + jwRC1), and the gate load."""
+    f, admittance = _admittance(path)
+    loaded_f, loaded = _admittance(loaded_path)
+    if len(loaded_f) != len(f) or np.any(np.abs(loaded_f / f - 1) > 1e-9):
+        raise BlockError(f"{path} and {loaded_path} hold different frequencies")
+    omega = 2 * np.pi * f
+    total = float(admittance.imag[0] / omega[0])
+    high = (f >= 50e6) & (f <= 200e6)
+    c2 = float(np.median(admittance.imag[high] / omega[high]))
+    for _ in range(20):
+        branch = 1 / (admittance - 1j * omega * c2)
+        middle = (f >= 1e6) & (f <= 20e6)
+        r = float(np.median(branch.real[middle]))
+        c1 = total - c2
+        fitted = 1j * omega * c1 / (1 + 1j * omega * r * c1)
+        c2 = float(np.median((admittance - fitted).imag[high] / omega[high]))
+    fitted = 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
+    band = f <= 200e6
+    worst = float(np.max(np.abs(fitted[band] - admittance[band]) / np.abs(admittance[band])))
+    if worst > 0.05:
+        raise BlockError(f"{path}: R, C1, C2 fit misses the admittance by {worst * 100:.1f}%")
+
+    # gate load of the ring and replica on vctrl, read well above the loop
+    top = (f >= 200e6) & (f <= 1e9)
+    gates = float(np.median((loaded - admittance).imag[top] / omega[top]))
+    if not 0 < gates < 2e-12:
+        raise BlockError(f"gate load on vctrl of {gates:.3g} F is out of range")
+    values = {"r_ohm": r, "c1_f": c1, "c2_f": c2 + gates}
+    for key, value in values.items():
+        planned = PLANNED_FILTER[key]
+        if not abs(value / planned - 1) <= FILTER_TOLERANCE:
+            raise BlockError(f"filter {key} = {value:.4g} lies over {FILTER_TOLERANCE:.0%} from {planned:.4g}")
+    values["filter_fit_error"] = worst
+    values["gate_load_f"] = gates
+    return values
+
+
+def _calibration_fit(path):
+    """vcal where the gate carries no current, and the resistance of tap and gate there."""
+    table = waveform.read(path, ["i(vctrl)"])
+    volts, current = table.scale, -table["i(vctrl)"]
+    _check_sweep(volts, "calibration path")
+
+    # current leaves the bench source into the tap while vctrl lies above vcal
+    crossing = measure.crossings(volts, current, 0.0, "rise")
+    if len(crossing) != 1:
+        raise BlockError(f"{path}: calibration current crosses zero {len(crossing)} times")
+    vcal = float(crossing[0])
+    slope = np.gradient(current, volts)
+    conductance = float(np.interp(vcal, volts, slope))
+    if not conductance > 0:
+        raise BlockError(f"{path}: calibration path has no positive conductance at vcal")
+    return {"vcal_v": vcal, "cal_resistance_ohm": 1 / conductance}
+
+
+# pfd reset
+
+_PFD = """
+vsupply vdd 0 {vdd}
+vbandgap vbg_pin 0 {vbg}
+rbandgap vbg_pin vbg 1k
+xregulator vdd vbg vdd vreg pgood 0 regulator
+xbias vreg vdd nbias pbias 0 cp_bias
+vband0 band0 0 0
+vband1 band1 0 {vdd}
+vctrl vctrl 0 0.5
+* together at 3 ns, ref 1 ns ahead at 13 ns, div 1 ns ahead at 24 ns, 300 ps 10-90% edges through 50 ohm
+vreference ref_source 0 pwl(0 0 3n 0 3.375n {vdd} 6n {vdd} 6.375n 0 13n 0 13.375n {vdd} 17n {vdd} 17.375n 0 25n 0 25.375n {vdd} 29n {vdd} 29.375n 0)
+rreference ref_source ref 50
+vdivider div_source 0 pwl(0 0 3n 0 3.375n {vdd} 6n {vdd} 6.375n 0 14n 0 14.375n {vdd} 18n {vdd} 18.375n 0 24n 0 24.375n {vdd} 28n {vdd} 28.375n 0)
+rdivider div_source div 50
+xpfd vdd ref div up upb dn dnb 0 pfd
+xpump vreg up upb dn dnb vdd band0 band1 nbias pbias vctrl 0 charge_pump
+cwire_up up 0 10f $ estimated wire load
+cwire_upb upb 0 10f $ estimated wire load
+cwire_dn dn 0 10f $ estimated wire load
+cwire_dnb dnb 0 10f $ estimated wire load
+.save v(up) v(dn) v(ref) v(div)
+.control
+set num_threads=1
+option method=trap
+{write}
+tran 5p 34n 0 5p
+wrdata pfd.txt v(up) v(dn) v(ref) v(div)
+.endc
+.end
+"""
+
+
+def _widths(time, value, level, start, stop):
+    rising = measure.crossings(time, value, level, "rise")
+    falling = measure.crossings(time, value, level, "fall")
+    rising = rising[(rising >= start) & (rising < stop)]
+    falling = falling[(falling >= start) & (falling < stop)]
+    if len(rising) != 1 or len(falling) != 1 or falling[0] <= rising[0]:
+        raise BlockError(f"PFD output between {start * 1e9:g} and {stop * 1e9:g} ns is not one pulse")
+    return float(falling[0] - rising[0])
+
+
+def reset_width(runner):
+    """Width of the pulse on up and dn when both inputs arrive together, checked against 1 ns leads."""
+    setting = runner.setting
+    runner.run("pfd", _preamble(setting, "PFD reset") + _PFD.format(vdd=setting.vdd, vbg=setting.vbg, write=_WRITE))
+    table = waveform.read(setting.folder / "pfd.txt", ["v(up)", "v(dn)"])
+    time, level = table.time, setting.vdd / 2
+    widths = {}
+    for name, (start, stop) in (("together", (2e-9, 12e-9)), ("ref_first", (12e-9, 23e-9)),
+                                ("div_first", (23e-9, 34e-9))):
+        widths[name] = (_widths(time, table["v(up)"], level, start, stop),
+                        _widths(time, table["v(dn)"], level, start, stop))
+    reset = 0.5 * sum(widths["together"])
+    lead_up = widths["ref_first"][0] - widths["ref_first"][1]
+    lead_dn = widths["div_first"][1] - widths["div_first"][0]
+    for name, lead in (("ref", lead_up), ("div", lead_dn)):
+        if abs(lead - 1e-9) > 0.15e-9:
+            raise BlockError(f"a 1 ns lead of {name} gives {lead * 1e9:.3f} ns more on its pump line")
+    return {"reset_s": reset, "reset_up_s": widths["together"][0], "reset_dn_s": widths["together"][1]}
+
+
+# regulator supply transfer
+
+_RIPPLE = """
+vsupply vdd 0 dc {vdd} ac 1
+vbandgap vbg_pin 0 {vbg}
+rbandgap vbg_pin vbg 1k
+xregulator vdd vbg vdd vreg pgood 0 regulator
+xbias vreg vdd nbias pbias 0 cp_bias
+vband0 band0 0 {b0}
+vband1 band1 0 {b1}
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vcal cal 0 0
+vcalb calb 0 {vdd}
+xpump vreg up upb dn dnb vdd band0 band1 nbias pbias vctrl 0 charge_pump
+xfilter vreg vctrl vcal cal calb 0 loop_filter
+xreplica vreg vctrl band0 band1 nbias vbn 0 replica_bias
+xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
+* vctrl is set for the operating point only, and floats on the filter at every AC frequency
+vhold hold 0 {vctrl}
+lhold hold vctrl 1e6
+.control
+set num_threads=1
+{write}
+ac dec 10 1k 100meg
+let magnitude = mag(v(vreg))
+let phase = 180/pi*cph(v(vreg))
+wrdata ripple.txt magnitude phase
+.endc
+.end
+"""
+
+
+def ripple_transfer(runner, band, vctrl):
+    """vdd to vreg, with the loop's own load on vreg and vctrl riding on the filter."""
+    setting = runner.setting
+    b0, b1 = _bits(band, setting.vdd)
+    runner.run("ripple", _preamble(setting, "regulator supply transfer")
+               + _RIPPLE.format(vdd=setting.vdd, vbg=setting.vbg, b0=b0, b1=b1, vctrl=f"{vctrl:.4f}", write=_WRITE))
+    table = waveform.read(setting.folder / "ripple.txt", ["magnitude", "phase"])
+    f = table.scale
+    if len(f) < 40 or f[0] > 1.01e3 or f[-1] < 0.99e8:
+        raise BlockError(f"ripple.txt holds {len(f)} points from {f[0]:g} to {f[-1]:g} Hz")
+    magnitude = table["magnitude"]
+    if np.any(magnitude <= 0) or np.any(magnitude > 2):
+        raise BlockError("regulator transfer out of range")
+    return [[float(x), float(m), float(ph)] for x, m, ph in zip(f, magnitude, table["phase"])]
+
+
+def isfinite_tree(value):
+    if isinstance(value, dict):
+        return all(isfinite_tree(item) for item in value.values())
+    if isinstance(value, (list, tuple)):
+        return all(isfinite_tree(item) for item in value)
+    if isinstance(value, float):
+        return math.isfinite(value)
+    return True
