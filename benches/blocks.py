@@ -130,7 +130,7 @@ def _oscillator_deck(setting, title, runs, riding):
     return "\n".join(lines)
 
 
-def _ring_run(folder, name, vdd):
+def ring_run(folder, name, vdd):
     table = waveform.read(folder / f"{name}.txt", ["v(p3)", "v(n3)", "v(vreg)", "v(vctrl)", "i(vsupply)"])
     time = table.time
     if time[-1] < 0.99 * TUNING_STOP:
@@ -164,7 +164,7 @@ def tuning(runner, bands=(0, 1, 2, 3), points=TUNING_POINTS):
     for band in bands:
         curve = []
         for index, vctrl in enumerate(points):
-            result = _ring_run(setting.folder, f"tuning_b{band}_{index}", setting.vdd)
+            result = ring_run(setting.folder, f"tuning_b{band}_{index}", setting.vdd)
             curve.append([float(vctrl), result["f_hz"]])
             vreg.append(result["vreg_v"])
         if any(later[1] >= earlier[1] for earlier, later in zip(curve, curve[1:])):
@@ -182,7 +182,7 @@ def vreg_sensitivity(runner, band, vctrl, vreg):
     runs = [(f"sensitivity_{index}", {"vbgp": setting.vbg + step, "offset": offset, "b0": b0, "b1": b1})
             for index, step in enumerate(steps)]
     runner.run("sensitivity", _oscillator_deck(setting, "ring against vreg", runs, riding=True))
-    results = [_ring_run(setting.folder, name, setting.vdd) for name, _ in runs]
+    results = [ring_run(setting.folder, name, setting.vdd) for name, _ in runs]
     levels = np.array([result["vreg_v"] for result in results])
     rates = np.array([result["f_hz"] for result in results])
     if np.ptp(levels) < 0.5 * VBG_STEP:
@@ -246,19 +246,11 @@ def pump_and_filter(runner, bands=(0, 1, 2, 3), calibration=True):
     up, down = {}, {}
     for band in bands:
         for direction, store in (("up", up), ("dn", down)):
-            table = waveform.read(folder / f"pump_b{band}_{direction}.txt", ["i(vctrl)"])
-            volts, current = table.scale, table["i(vctrl)"]
-            _check_sweep(volts, f"pump band {band} {direction}")
-            # the bench source sees up pulling current out of vctrl and dn pushing it in
-            sign = -1.0 if direction == "up" else 1.0
-            magnitude = sign * current
-            if np.any(magnitude <= 0):
-                raise BlockError(f"pump band {band}: {direction} moves vctrl the wrong way or not at all")
-            store[band] = [[round(float(v), 6), float(i)] for v, i in zip(volts, magnitude)]
+            store[band] = pump_curve(folder / f"pump_b{band}_{direction}.txt", direction)
     result = {"pump_up_a": up, "pump_down_a": down}
-    result.update(_filter_fit(folder / "filter_ac.txt", folder / "loaded_ac.txt"))
+    result.update(filter_fit(folder / "filter_ac.txt", folder / "loaded_ac.txt"))
     if calibration:
-        result.update(_calibration_fit(folder / "calibration.txt"))
+        result.update(calibration_fit(folder / "calibration.txt"))
     return result
 
 
@@ -294,6 +286,20 @@ def _admittance(path):
     return f, table["admittance_re"] + 1j * table["admittance_im"]
 
 
+def pump_curve(path, direction):
+    """Magnitude of the pump current over the sweep, refused if it moves vctrl the wrong way."""
+    table = waveform.read(path, ["i(vctrl)"])
+    volts, current = table.scale, table["i(vctrl)"]
+    _check_sweep(volts, str(path))
+
+    # the bench source sees up pulling current out of vctrl and dn pushing it in
+    sign = -1.0 if direction == "up" else 1.0
+    magnitude = sign * current
+    if np.any(magnitude <= 0):
+        raise BlockError(f"{path}: {direction} moves vctrl the wrong way or not at all")
+    return [[round(float(v), 6), float(i)] for v, i in zip(volts, magnitude)]
+
+
 def _check_sweep(volts, name):
     start, stop, step = PUMP_SWEEP
     count = int(round((stop - start) / step)) + 1
@@ -301,7 +307,7 @@ def _check_sweep(volts, name):
         raise BlockError(f"{name}: sweep holds {len(volts)} points from {volts[0]:g} to {volts[-1]:g} V")
 
 
-def _filter_fit(path, loaded_path):
+def filter_fit(path, loaded_path):
     """R, C1 and C2 from the admittance into vctrl, Y = jwC2 + jwC1 / (1 + jwRC1), and the gate load."""
     f, admittance = _admittance(path)
     loaded_f, loaded = _admittance(loaded_path)
@@ -339,7 +345,7 @@ def _filter_fit(path, loaded_path):
     return values
 
 
-def _calibration_fit(path):
+def calibration_fit(path):
     """vcal where the gate carries no current, and the resistance of tap and gate there."""
     table = waveform.read(path, ["i(vctrl)"])
     volts, current = table.scale, -table["i(vctrl)"]
@@ -391,7 +397,7 @@ wrdata pfd.txt v(up) v(dn) v(ref) v(div)
 """
 
 
-def _widths(time, value, level, start, stop):
+def pulse_width(time, value, level, start, stop):
     rising = measure.crossings(time, value, level, "rise")
     falling = measure.crossings(time, value, level, "fall")
     rising = rising[(rising >= start) & (rising < stop)]
@@ -410,8 +416,8 @@ def reset_width(runner):
     widths = {}
     for name, (start, stop) in (("together", (2e-9, 12e-9)), ("ref_first", (12e-9, 23e-9)),
                                 ("div_first", (23e-9, 34e-9))):
-        widths[name] = (_widths(time, table["v(up)"], level, start, stop),
-                        _widths(time, table["v(dn)"], level, start, stop))
+        widths[name] = (pulse_width(time, table["v(up)"], level, start, stop),
+                        pulse_width(time, table["v(dn)"], level, start, stop))
     reset = 0.5 * sum(widths["together"])
     lead_up = widths["ref_first"][0] - widths["ref_first"][1]
     lead_dn = widths["div_first"][1] - widths["div_first"][0]

@@ -1,12 +1,18 @@
 import copy
 import json
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from hatchring import model
 from hatchring.model import ModelError
+from hatchring.waveform import WaveformError
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import blocks  # noqa: E402
 
 ICP = 33e-6
 KVCO = 1.5e9
@@ -292,3 +298,114 @@ def test_load_parameters(tmp_path):
     path.write_text("{not json")
     with pytest.raises(ModelError):
         model.load_parameters(path, "tt")
+
+
+# block measurements of the model bench
+
+def write_table(path, names, columns):
+    rows = "\n".join(" ".join(f"{value:.15e}" for value in row) for row in zip(*columns))
+    path.write_text(" ".join(names) + "\n" + rows + "\n")
+    return path
+
+
+def ring_table(path, frequency_hz, stop=blocks.TUNING_STOP):
+    time = np.arange(0.0, stop, 10e-12)
+    swing = 0.3 * np.sin(2 * np.pi * frequency_hz * time)
+    return write_table(path, ["time", "v(p3)", "v(n3)", "v(vreg)", "v(vctrl)", "i(vsupply)"],
+                       [time, 0.9 + swing, 0.9 - swing, np.full_like(time, 1.41), np.full_like(time, 0.5),
+                        np.full_like(time, -2e-3)])
+
+
+def test_ring_frequency_from_crossings(tmp_path):
+    ring_table(tmp_path / "fast.txt", 612.5e6)
+    ring_table(tmp_path / "slow.txt", 306.25e6)
+    fast = blocks.ring_run(tmp_path, "fast", 1.8)
+    assert fast["f_hz"] == pytest.approx(612.5e6, rel=1e-5)
+    assert fast["vreg_v"] == pytest.approx(1.41)
+    assert fast["power_w"] == pytest.approx(3.6e-3, rel=1e-9)
+    assert blocks.ring_run(tmp_path, "slow", 1.8)["f_hz"] == pytest.approx(306.25e6, rel=1e-5)
+
+
+def test_ring_record_that_stops_early_or_barely_runs_fails(tmp_path):
+    ring_table(tmp_path / "short.txt", 600e6, stop=20e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.ring_run(tmp_path, "short", 1.8)
+    ring_table(tmp_path / "stalled.txt", 150e6)
+    with pytest.raises(blocks.BlockError):
+        blocks.ring_run(tmp_path, "stalled", 1.8)
+    (tmp_path / "garbled.txt").write_text("time v(p3)\n0 0.9 1\n")
+    with pytest.raises(WaveformError):
+        blocks.ring_run(tmp_path, "garbled", 1.8)
+
+
+def admittance_table(path, r, c1, c2, gates=0.0):
+    f = np.logspace(3, 9, 61)
+    omega = 2 * np.pi * f
+    y = 1j * omega * (c2 + gates) + 1j * omega * c1 / (1 + 1j * omega * r * c1)
+    return write_table(path, ["frequency", "admittance_re", "admittance_im"], [f, y.real, y.imag])
+
+
+def test_filter_values_from_admittance(tmp_path):
+    bare = admittance_table(tmp_path / "bare.txt", 3.1e3, 145e-12, 4.3e-12)
+    loaded = admittance_table(tmp_path / "loaded.txt", 3.1e3, 145e-12, 4.3e-12, gates=0.5e-12)
+    values = blocks.filter_fit(bare, loaded)
+    assert values["r_ohm"] == pytest.approx(3.1e3, rel=1e-3)
+    assert values["c1_f"] == pytest.approx(145e-12, rel=1e-3)
+    assert values["c2_f"] == pytest.approx(4.8e-12, rel=1e-3)
+    assert values["gate_load_f"] == pytest.approx(0.5e-12, rel=1e-3)
+
+
+def test_filter_far_from_its_netlist_values_fails(tmp_path):
+    loaded = admittance_table(tmp_path / "loaded.txt", 3e3, 145e-12, 4.3e-12, gates=0.5e-12)
+    for name, values in (("double_r", (6e3, 145e-12, 4.3e-12)), ("half_c1", (3e3, 72e-12, 4.3e-12))):
+        bare = admittance_table(tmp_path / f"{name}.txt", *values)
+        if name == "half_c1":
+            loaded = admittance_table(tmp_path / "loaded_half.txt", *values, gates=0.5e-12)
+        with pytest.raises(blocks.BlockError):
+            blocks.filter_fit(bare, loaded)
+    write_table(tmp_path / "short.txt", ["frequency", "admittance_re", "admittance_im"],
+                [np.logspace(3, 6, 10), np.ones(10), np.ones(10)])
+    with pytest.raises(blocks.BlockError):
+        blocks.filter_fit(tmp_path / "short.txt", loaded)
+
+
+def sweep(path, current):
+    start, stop, step = blocks.PUMP_SWEEP
+    volts = np.arange(start, stop + step / 2, step)
+    return write_table(path, ["v-sweep", "i(vctrl)"], [volts, current(volts)])
+
+
+def test_calibration_tap_and_resistance(tmp_path):
+    # the bench source's current is negative while it drives current into the tap
+    path = sweep(tmp_path / "cal.txt", lambda v: -(v - 0.508) / 18e3)
+    values = blocks.calibration_fit(path)
+    assert values["vcal_v"] == pytest.approx(0.508, abs=1e-9)
+    assert values["cal_resistance_ohm"] == pytest.approx(18e3, rel=1e-6)
+    backwards = sweep(tmp_path / "backwards.txt", lambda v: (v - 0.508) / 18e3)
+    with pytest.raises(blocks.BlockError):
+        blocks.calibration_fit(backwards)
+
+
+def test_pump_direction_and_magnitude(tmp_path):
+    up = sweep(tmp_path / "up.txt", lambda v: -33e-6 - 1e-6 * v)
+    down = sweep(tmp_path / "dn.txt", lambda v: 32e-6 + 0 * v)
+    assert blocks.pump_curve(up, "up")[0] == [0.3, pytest.approx(33.3e-6)]
+    assert blocks.pump_curve(down, "dn")[-1] == [0.7, pytest.approx(32e-6)]
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_curve(up, "dn")
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_curve(down, "up")
+    write_table(tmp_path / "cut.txt", ["v-sweep", "i(vctrl)"], [np.array([0.3, 0.325]), np.array([-1e-5, -1e-5])])
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_curve(tmp_path / "cut.txt", "up")
+
+
+def test_pulse_width_needs_exactly_one_pulse():
+    time = np.arange(0, 10e-9, 5e-12)
+    value = np.where((time >= 2e-9) & (time < 2.34e-9), 1.8, 0.0)
+    assert blocks.pulse_width(time, value, 0.9, 1e-9, 5e-9) == pytest.approx(0.34e-9, abs=6e-12)
+    twice = value + np.where((time >= 3e-9) & (time < 3.5e-9), 1.8, 0.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.pulse_width(time, twice, 0.9, 1e-9, 5e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.pulse_width(time, np.zeros_like(time), 0.9, 1e-9, 5e-9)
