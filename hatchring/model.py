@@ -14,7 +14,7 @@ BANDS = ("0", "1", "2", "3")
 LOCK_TOLERANCE = 100e-12
 
 # integration step of the oscillator phase between events
-PHASE_STEP = 25e-12
+PHASE_STEP = 50e-12
 
 
 class ModelError(ValueError):
@@ -324,16 +324,28 @@ def _filter_matrix(p, current, cal):
     return a, b
 
 
+_EIGEN = {}
+
+
+def _eigen(p, a, cal):
+    key = (id(p), p.r_ohm, p.c1_f, p.c2_f, p.cal_resistance_ohm, cal)
+    if key not in _EIGEN:
+        eigenvalues, vectors = np.linalg.eig(a)
+        if len(_EIGEN) > 64:
+            _EIGEN.clear()
+        _EIGEN[key] = (eigenvalues.real, vectors.real, np.linalg.inv(vectors.real))
+    return _EIGEN[key]
+
+
 def _relax(p, state, current, cal, durations):
     """Exact solution x(t) = x0 + t phi(a t) (a x0 + b) at each duration, phi(z) = (e^z - 1) / z."""
     a, b = _filter_matrix(p, current, cal)
-    eigenvalues, vectors = np.linalg.eig(a)
-    inverse = np.linalg.inv(vectors)
+    eigenvalues, vectors, inverse = _eigen(p, a, cal)
     durations = np.atleast_1d(np.asarray(durations, dtype=float))
-    z = np.outer(durations, eigenvalues.real)
+    z = np.outer(durations, eigenvalues)
     phi = np.where(np.abs(z) < 1e-12, 1.0, np.expm1(z) / np.where(z == 0, 1.0, z)) * durations[:, None]
     drive = inverse @ (a @ state + b)
-    return state + (phi * drive) @ vectors.real.T
+    return state + (phi * drive) @ vectors.T
 
 
 class Loop:

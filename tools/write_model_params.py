@@ -14,21 +14,22 @@ sys.path.insert(0, str(ROOT))
 from hatchring import model  # noqa: E402
 
 CONFIG = "signoff/hatchring.toml"
-RUNS = ROOT / "build/signoff/hatchring.sim.model/spec/model"
+RUNS = ROOT / "build/model_params"
 GENERATED = "tools/write_model_params.py (make model-params), do not edit"
 
 
 def measure_corner(corner):
     started = time.time()
-    source = RUNS / corner / "model_params.json"
+    out = RUNS / corner
     # signoff sim exits non-zero while any row of the bench is pending, so the bench's own output decides
-    done = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner], cwd=ROOT,
+    done = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(out)], cwd=ROOT,
                           capture_output=True, text=True)
     sys.stdout.write(done.stdout)
-    if not source.exists() or source.stat().st_mtime < started:
+    sources = [path for path in out.glob(f"**/{corner}/model_params.json") if path.stat().st_mtime >= started]
+    if len(sources) != 1:
         sys.stderr.write(done.stderr)
         raise SystemExit(f"the model bench wrote no parameters at {corner} (signoff sim exit {done.returncode})")
-    data = json.loads(source.read_text())
+    data = json.loads(sources[0].read_text())
     model.Parameters.from_dict(data)
     return data
 
