@@ -17,9 +17,10 @@ WINDOW = (0.35, 0.65)
 TUNING_POINTS = (0.35, 0.425, 0.50, 0.575, 0.65)
 PUMP_SWEEP = (0.30, 0.70, 0.025)
 
-# tuning runs: the ring is kicked at 1 ns and counted from 8 ns, once vbn and vreg have settled
-TUNING_STOP = 28e-9
-TUNING_START = 8e-9
+# tuning runs: the ring is kicked at 1 ns, and its period still creeps up for tens of ns while vbn and
+# vreg settle, so it is read from the last half of the periods after 12 ns
+TUNING_STOP = 32e-9
+TUNING_START = 12e-9
 TUNING_STEP = 20e-12
 
 # vbg is moved by this much either way to move vreg through the regulator
@@ -142,9 +143,10 @@ def ring_run(folder, name, vdd):
     spans = np.diff(rising)
     if spans.max() > 1.02 * spans.min():
         raise BlockError(f"{name}: ring period still moving ({spans.min():.4g} to {spans.max():.4g} s)")
+    last = rising[len(rising) // 2 - 1:] if len(rising) >= 6 else rising
     inside = time >= TUNING_START
     return {
-        "f_hz": (len(rising) - 1) / (rising[-1] - rising[0]),
+        "f_hz": (len(last) - 1) / (last[-1] - last[0]),
         "vreg_v": float(np.mean(table["v(vreg)"][inside])),
         "vctrl_v": float(np.mean(table["v(vctrl)"][inside])),
         "power_w": measure.average_power(time[inside], -table["i(vsupply)"][inside], vdd),

@@ -30,8 +30,8 @@ PHASE_STEP = 2e-9
 # the loop mode measures the preset band at three points around the expected lock point
 LOOP_TUNING_POINTS = (0.40, 0.50, 0.60)
 
-# the transistor run stops once the model's window drifts by well under the lock test's 2 ps a cycle
-STOP_DRIFT = 0.5e-12
+# the transistor run stops once the model's window drifts by half the lock test's 2 ps a cycle
+STOP_DRIFT = 1.0e-12
 STOP_LIMITS = (1.2e-6, 3e-6)
 
 DECK = """hatchring closed loop at {corner}
@@ -309,26 +309,29 @@ def loop_mode(setting, options):
     table = waveform.read(setting.folder / "loop.txt")
     result = figures(table, setting.vdd, stop)
 
+    print(f"preset_band = {band}")
+    print(f"preset_vctrl_v = {vctrl:.6g}")
+    print(f"stop_us = {stop * 1e6:.6g}")
+    for name, value in result.items():
+        if value is not None:
+            print(f"{name} = {value:.6g}")
+    print(f"cpu_loop_s = {cpu:.1f}")
+
     # model from the same vctrl and the same first phase error
     start_error = result["initial_error_ps"] * 1e-12
     first_ref = first_div_edge(setting.corner, RELEASE) + options.phase_error
     times, errors, levels = model.simulate(p, band, DIVIDE, vctrl, start_error, stop - first_ref)
     write_record(setting.folder / "model_lock.txt", times + first_ref, errors, levels)
     model_settle = model_settling(times, errors)
-    transistor_settle = result["settle_ns"] * 1e-9
-    if not math.isfinite(transistor_settle):
+    settle = result.get("settle_ns")
+    if settle is None or not math.isfinite(settle):
         sys.exit("the transistor loop did not settle, so no settling comparison can be made")
+    transistor_settle = settle * 1e-9
 
-    print(f"preset_band = {band}")
-    print(f"preset_vctrl_v = {vctrl:.6g}")
-    print(f"stop_us = {stop * 1e6:.6g}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
     print(f"settle_transistor_ns = {transistor_settle * 1e9:.6g}")
     print(f"settle_model_ns = {model_settle * 1e9:.6g}")
     print(f"settle_error_pct = {100 * abs(model_settle - transistor_settle) / transistor_settle:.6g}")
     print(f"cpu_blocks_s = {sum(runner.cpu_s.values()):.1f}")
-    print(f"cpu_loop_s = {cpu:.1f}")
     print(f"cpu_s = {cpu + sum(runner.cpu_s.values()):.1f}")
 
 

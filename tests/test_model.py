@@ -327,10 +327,10 @@ def test_ring_frequency_from_crossings(tmp_path):
 
 
 def test_ring_record_that_stops_early_or_barely_runs_fails(tmp_path):
-    ring_table(tmp_path / "short.txt", 600e6, stop=20e-9)
+    ring_table(tmp_path / "short.txt", 600e6, stop=25e-9)
     with pytest.raises(blocks.BlockError):
         blocks.ring_run(tmp_path, "short", 1.8)
-    ring_table(tmp_path / "stalled.txt", 150e6)
+    ring_table(tmp_path / "stalled.txt", 180e6)
     with pytest.raises(blocks.BlockError):
         blocks.ring_run(tmp_path, "stalled", 1.8)
     (tmp_path / "garbled.txt").write_text("time v(p3)\n0 0.9 1\n")
