@@ -24,3 +24,13 @@ Slowest tuning point with too few periods
 
 Band 0 at 0.65 V runs near 330 MHz, and a 24 ns tuning run left only four periods after the 8 ns
 settling time, which the measurement refused. The tuning runs now last 28 ns.
+
+Ring period still creeping during the tuning runs
+-------------------------------------------------
+
+At ss the model bench stopped on band 3 at 0.65 V, whose period rose from 2050 ps to 2124 ps over the
+ten periods after 8 ns (parameter writer run at ss, schematic). Each tuning point starts from the
+ring's balanced operating point, and once the ring oscillates vreg sags by about 3 mV over tens of ns
+while the replica amplifier moves vbn, so the period creeps up long after the kick. At tt the same
+creep was 0.9% over 25 ns. The runs now last 32 ns, and the frequency is read from the last half of
+the periods after 12 ns, where they agree within 2%.

@@ -1,0 +1,262 @@
+Loop model
+==========
+
+The loop model (hatchring.model) is a phase-domain model of the hatchring PLL. It is stepped from one
+reference edge to the next, and every parameter comes from block simulations of the schematic at
+the same corner (model bench, `python3 benches/loop.py --mode model`). Linearised at the lock point,
+it gives the crossover, the phase margin and the closed-loop transfer of each noise source.
+
+Stepped loop
+------------
+
+The PFD sets UP on a rising reference edge and DN on a rising div edge. Once both are set, both are
+cleared after the reset width t\ :sub:`r`. An edge that arrives while the flip-flops are held in reset
+is lost, as in the kit flip-flops. UP discharges vctrl and DN charges it, so the current into vctrl is
+
+.. math::
+
+   i = I_{dn}(b, v_{ctrl})\,DN - I_{up}(b, v_{ctrl})\,UP
+
+with the measured currents of band b. Both currents flow during the reset pulse, so a mismatch leaves a
+static phase error of t\ :sub:`r` (I\ :sub:`dn` − I\ :sub:`up`) / I\ :sub:`up` (div lagging when
+positive).
+
+The filter is R in series with C1, and C2 across, both returned to vreg. With the state
+x = (v\ :sub:`ctrl`, v\ :sub:`zero`), the pump current i and, during calibration, the tap conductance
+g\ :sub:`cal` to v\ :sub:`cal`:
+
+.. math::
+
+   C_2 \dot v_{ctrl} = i - (v_{ctrl} - v_{zero})/R - g_{cal}(v_{ctrl} - v_{cal}), \qquad
+   C_1 \dot v_{zero} = (v_{ctrl} - v_{zero})/R
+
+Between events the current is constant and the solution is exact,
+x(t) = x\ :sub:`0` + t φ(At)(Ax\ :sub:`0` + b) with φ(z) = (e\ :sup:`z` − 1)/z, so the charge of each
+pulse and the relaxation of the two capacitor voltages need no time step. vctrl is clamped to
+[0, vreg].
+
+The oscillator runs at the tuning curve of the band in use, interpolated linearly between the measured
+points and continued along the end segments outside them. When a supply ripple is given as tones on
+vdd, each tone passes through the regulator's measured transfer to vreg and adds
+S\ :sub:`vreg` δv\ :sub:`reg`\ (t) to the frequency. The divider gives a rising div edge every N ring
+cycles, found from the frequency integrated with the trapezoidal rule on a 25 ps grid between events.
+A new modulus is loaded at the next div edge.
+
+In calibration the pump is off and vctrl relaxes to v\ :sub:`cal` through the tap and gate
+resistance, with the zero node following through R. The slow time constant is close to
+(R\ :sub:`cal` + R)(C1 + C2), 2.8 us at tt. With the pump off and cal low, vctrl holds.
+
+Lock time is the time from loop enable, in the band calibration picks (the band whose frequency at
+v\ :sub:`cal` is nearest 600 MHz) with vctrl at v\ :sub:`cal`, until the phase error at the PFD stays
+within ±100 ps. The record must stay settled for at least 1 us before its end.
+
+Linear loop
+-----------
+
+At the lock point of a band, the open-loop gain of the phase loop is
+
+.. math::
+
+   G(s) = \frac{I_{cp} K_{vco}}{N s} \cdot \frac{1 + sRC_1}{s(C_1 + C_2)(1 + sRC_1C_2/(C_1 + C_2))}
+          \cdot e^{-sT_{ref}/2}
+
+where I\ :sub:`cp` is the mean of the up and down currents at the lock point, K\ :sub:`vco` the
+magnitude of the tuning slope there (from a parabola through the three nearest points), and the last
+factor the sample-and-hold delay of the PFD. The bandwidth is the crossover f\ :sub:`c` where
+\|G\| = 1, and the phase margin is 180° + arg G(j2πf\ :sub:`c`).
+
+.. list-table:: Closed-loop transfers to the output phase
+   :header-rows: 1
+
+   * - Source
+     - Input
+     - Transfer
+   * - reference, divider
+     - phase at the PFD (rad)
+     - N G/(1 + G)
+   * - pump
+     - noise current (A)
+     - Z(s) 2πK\ :sub:`vco`/s /(1 + G)
+   * - resistor
+     - voltage in series with R (V)
+     - C1/(C1 + C2) /(1 + sRC1C2/(C1 + C2)) · 2πK\ :sub:`vco`/s /(1 + G)
+   * - vctrl
+     - voltage on vctrl (V)
+     - 2πK\ :sub:`vco`/s /(1 + G)
+   * - vco
+     - free-running phase (rad)
+     - 1/(1 + G)
+   * - vreg
+     - voltage on vreg (V)
+     - 2πS\ :sub:`vreg`/s /(1 + G)
+
+The continuous loop acts half a period late on every pulse, while the stepped loop acts at once. On a
+2 ns phase step the two differ by up to 18% of the step in the first cycles and by under 3% after
+200 ns, and their settling times to 100 ps agree (tests of the model).
+
+Parameters
+----------
+
+Each corner's parameters are plain data (hatchring/model_params.json, written by
+`make model-params`). The model bench measures them from the schematic through the netlist that
+signoff gives, one ngspice run after another.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Unit
+     - Measurement
+   * - tuning
+     - V, Hz
+     - ring frequency of each band at 0.35, 0.425, 0.50, 0.575 and 0.65 V, with regulator, cp_bias,
+       replica bias and buffer load, vctrl forced, each point from its own operating point with a kick,
+       read from the last half of the periods between 12 and 32 ns
+   * - vreg_v
+     - V
+     - mean regulated rail in the tuning runs
+   * - pump_up_a, pump_down_a
+     - V, A
+     - DC sweep of vctrl from 0.30 to 0.70 V per band, with up (sinking, discharges vctrl) or dn
+       (sourcing, charges vctrl) held on
+   * - r_ohm, c1_f, c2_f
+     - ohm, F
+     - AC admittance of pump and loop_filter seen from vctrl, fitted to
+       Y = jωC2 + jωC1/(1 + jωRC1) and held within 35% of 3 kohm, 145 pF and 4.8 pF; c2_f adds the
+       gate load of the ring and replica bias, read between 200 MHz and 1 GHz
+   * - vcal_v, cal_resistance_ohm
+     - V, ohm
+     - DC sweep of vctrl with cal asserted and the pump off: the zero-current voltage and the inverse
+       slope there
+   * - reset_s
+     - s
+     - width of up and dn at vdd/2 for simultaneous ref and div edges, PFD loaded by the pump; a 1 ns
+       lead of either input must lengthen its own line by 1 ns
+   * - vreg_sensitivity_hz_per_v
+     - Hz/V
+     - ring frequency at the lock point of the preset band against vreg, moved by ±30 mV of vbg, with
+       vctrl riding on vreg
+   * - ripple_transfer
+     - Hz, 1, degrees
+     - AC transfer from vdd to vreg with the loop's load on vreg and vctrl floating on the filter
+
+Results
+-------
+
+Every figure below comes from the model, fitted to block simulations of the schematic. The runs are
+`make model-params` at commit f01dd78, which runs the model bench through
+`signoff sim signoff/hatchring.toml model --corner X` at tt, ss and ff, one after another. The
+bandwidth row of the specification applies at tt.
+
+.. list-table:: Preset band at 600 MHz
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - vctrl
+     - K\ :sub:`vco`
+     - I\ :sub:`cp`
+     - f\ :sub:`c`
+     - Phase margin
+     - Lock time
+     - CPU
+   * - tt
+     - 1
+     - 0.545 V
+     - 1527 MHz/V
+     - 33.6 µA
+     - 2.03 MHz
+     - 62.4°
+     - 1.72 µs
+     - 231 s
+   * - ss
+     - 2
+     - 0.523 V
+     - 1322 MHz/V
+     - 25.1 µA
+     - 1.54 MHz
+     - 64.3°
+     - 1.88 µs
+     - 255 s
+   * - ff
+     - 0
+     - 0.519 V
+     - 1610 MHz/V
+     - 45.0 µA
+     - 2.42 MHz
+     - 60.7°
+     - 0.94 µs
+     - 255 s
+
+.. list-table:: Crossover and phase margin of every band at 600 MHz
+   :header-rows: 1
+
+   * - Band
+     - tt
+     - ss
+     - ff
+   * - 0
+     - 1.92 MHz, 62.8°
+     - 1.44 MHz, 64.7° (0.350 V)
+     - 2.42 MHz, 60.7°
+   * - 1
+     - 2.03 MHz, 62.4°
+     - 1.42 MHz, 64.7°
+     - 2.58 MHz, 60.2°
+   * - 2
+     - 2.15 MHz, 61.9°
+     - 1.54 MHz, 64.3°
+     - 2.67 MHz, 59.9° (0.658 V)
+   * - 3
+     - 2.04 MHz, 62.3°
+     - 1.47 MHz, 64.5°
+     - 2.48 MHz, 60.5° (0.691 V)
+
+A lock point outside the control window of 0.35 to 0.65 V is given in parentheses. The tuning curve is
+continued linearly beyond the measured window there.
+
+.. list-table:: Other parameters
+   :header-rows: 1
+
+   * - Corner
+     - Reset width
+     - R
+     - C1
+     - C2
+     - v\ :sub:`cal`
+     - R\ :sub:`cal`
+     - Down against up current
+     - S\ :sub:`vreg`
+   * - tt
+     - 340 ps
+     - 3.09 kohm
+     - 145.4 pF
+     - 4.82 pF
+     - 0.508 V
+     - 18.5 kohm
+     - −1.3%
+     - 43 MHz/V
+   * - ss
+     - 467 ps
+     - 3.61 kohm
+     - 163.1 pF
+     - 5.31 pF
+     - 0.509 V
+     - 22.1 kohm
+     - −1.1%
+     - −107 MHz/V
+   * - ff
+     - 259 ps
+     - 2.60 kohm
+     - 128.6 pF
+     - 4.35 pF
+     - 0.507 V
+     - 15.4 kohm
+     - −1.1%
+     - 134 MHz/V
+
+Note that I\ :sub:`cp`\ ·R is 117 mV at ff, 104 mV at tt and 91 mV at ss, so the pump current does
+not fully track the filter resistor over the resistor corners.
+
+Random jitter is estimated by the noise budget from these transfers. It is not a result of this model
+alone.
