@@ -30,10 +30,6 @@ PHASE_STEP = 2e-9
 # the loop mode measures the preset band at three points around the expected lock point
 LOOP_TUNING_POINTS = (0.40, 0.50, 0.60)
 
-# the ring starts from its kick as the divider is released, and its period creeps for tens of ns, so the
-# model starts from the transistors' state at the first reference edge this long after the first one
-MODEL_START = 40e-9
-
 # the transistor run stops once the model's window drifts by half the lock test's 2 ps a cycle
 STOP_DRIFT = 1.0e-12
 STOP_LIMITS = (1.2e-6, 3e-6)
@@ -70,14 +66,14 @@ xpll vdd vbg ref clk_out reg_en pump_en cal calb band0 band1 n0 n1 n2 n3 rstb pg
 cadc clk_out 0 150f
 
 .ic v(xpll.vctrl)={vctrl} v(xpll.p0)=1.3 v(xpll.n0r)=0.7
-.save v(ref) v(xpll.div) v(xpll.vctrl) v(xpll.xloop_filter.zero) v(clk_out) i(vsupply)
+.save v(ref) v(xpll.div) v(xpll.vctrl) v(clk_out) i(vsupply)
 .control
 set num_threads=1
 tran 20p {stop} 0 {step}
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata loop.txt v(ref) v(xpll.div) v(xpll.vctrl) v(xpll.xloop_filter.zero) v(clk_out) i(vsupply)
+wrdata loop.txt v(ref) v(xpll.div) v(xpll.vctrl) v(clk_out) i(vsupply)
 .endc
 .end
 """
@@ -178,26 +174,6 @@ def stop_time(p, band, vctrl, phase_error):
         if settled + 0.2e-6 <= window_start and abs(window_drift(errors[inside])) <= STOP_DRIFT:
             return float(round(stop, 9))
     return high
-
-
-def model_start(table, vdd):
-    """First ref edge, the ref edge MODEL_START later, and the state there: phase error, vctrl and vzero."""
-    time = table["time"]
-    ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
-    div = measure.crossings(time, table["v(xpll.div)"], vdd / 2, "rise")
-    pairs = measure.pair_edges(ref, div)
-    first = pairs[0][0]
-    later = [(r, d) for r, d in pairs if r >= first + MODEL_START - 1e-9]
-    if not later:
-        raise measure.MeasureError("no reference edge after the model's start")
-    ref_edge, div_edge = later[0]
-
-    # the filter state just before the earlier edge of the pair starts its pulse
-    before = min(ref_edge, div_edge) - 50e-12
-    state = {name: float(np.interp(before, time, table[f"v(xpll.{node})"]))
-             for name, node in (("vctrl", "vctrl"), ("vzero", "xloop_filter.zero"))}
-    state["phase_error"] = div_edge - ref_edge
-    return first, ref_edge, state
 
 
 def write_record(path, times, errors, levels):
@@ -341,21 +317,16 @@ def loop_mode(setting, options):
             print(f"{name} = {value:.6g}")
     print(f"cpu_loop_s = {cpu:.1f}")
 
-    # model from the transistors' phase error and filter voltages at one reference edge
-    first_ref, start_ref, start = model_start(table, setting.vdd)
-    times, errors, levels = model.simulate(p, band, DIVIDE, start["vctrl"], start["phase_error"],
-                                           stop - start_ref, vzero=start["vzero"])
-    write_record(setting.folder / "model_lock.txt", times + start_ref, errors, levels)
+    # model from the same vctrl and the same first phase error
+    start_error = result["initial_error_ps"] * 1e-12
+    first_ref = first_div_edge(setting.corner, RELEASE) + options.phase_error
+    times, errors, levels = model.simulate(p, band, DIVIDE, vctrl, start_error, stop - first_ref)
+    write_record(setting.folder / "model_lock.txt", times + first_ref, errors, levels)
     model_settle = model_settling(times, errors)
     settle = result.get("settle_ns")
     if settle is None or not math.isfinite(settle):
         sys.exit("the transistor loop did not settle, so no settling comparison can be made")
-    transistor_settle = settle * 1e-9 - (start_ref - first_ref)
-    if transistor_settle <= 0:
-        sys.exit("the transistor loop settled before the model's start, so no settling comparison can be made")
-
-    print(f"model_start_ns = {(start_ref - first_ref) * 1e9:.6g}")
-    print(f"model_start_error_ps = {start['phase_error'] * 1e12:.6g}")
+    transistor_settle = settle * 1e-9
 
     print(f"settle_transistor_ns = {transistor_settle * 1e9:.6g}")
     print(f"settle_model_ns = {model_settle * 1e9:.6g}")

@@ -351,8 +351,7 @@ def _relax(p, state, current, cal, durations):
 class Loop:
     """The loop from one reference edge to the next: PFD, pump, filter, oscillator and divider."""
 
-    def __init__(self, p, band, divide, vctrl, pump_enabled=True, cal=False, phase_error_s=0.0, ripple=(),
-                 vzero=None):
+    def __init__(self, p, band, divide, vctrl, pump_enabled=True, cal=False, phase_error_s=0.0, ripple=()):
         self.p = p
         self.band = _band(band)
         self.divide = _divide(divide)
@@ -365,8 +364,7 @@ class Loop:
         self._ripple_vreg = [self._through_regulator(*tone) for tone in self._ripple]
 
         level = float(np.clip(vctrl, 0.0, p.vreg_v))
-        zero = level if vzero is None else float(np.clip(vzero, 0.0, p.vreg_v))
-        self._state = np.array([level, zero])
+        self._state = np.array([level, level])
         self._up = self._down = False
         self._reset_end = None
         self._next_count = self.divide
@@ -510,9 +508,9 @@ def _pair(ref_edges, div_edges):
     return nearest - ref_edges
 
 
-def simulate(p, band, divide, vctrl, phase_error_s, stop_s, ripple=(), vzero=None):
+def simulate(p, band, divide, vctrl, phase_error_s, stop_s, ripple=()):
     """Phase error (div minus ref) and vctrl at every reference edge from 0 to stop_s."""
-    loop = Loop(p, band, divide, vctrl, phase_error_s=phase_error_s, ripple=ripple, vzero=vzero)
+    loop = Loop(p, band, divide, vctrl, phase_error_s=phase_error_s, ripple=ripple)
     count = int(math.floor(stop_s * p.f_ref_hz + 1e-9))
     if count < 1:
         raise ModelError(f"stop time {stop_s} holds no reference period")
