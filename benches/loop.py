@@ -317,7 +317,8 @@ def loop_mode(setting, options):
             print(f"{name} = {value:.6g}")
     print(f"cpu_loop_s = {cpu:.1f}")
 
-    # model from the same vctrl and the same first phase error
+    # model from the same vctrl and the same first phase error; the transistor ring also starts from its kick
+    # here, and its period creeps for tens of ns, which the model does not hold
     start_error = result["initial_error_ps"] * 1e-12
     first_ref = first_div_edge(setting.corner, RELEASE) + options.phase_error
     times, errors, levels = model.simulate(p, band, DIVIDE, vctrl, start_error, stop - first_ref)
