@@ -258,5 +258,50 @@ continued linearly beyond the measured window there.
 Note that I\ :sub:`cp`\ ·R is 117 mV at ff, 104 mV at tt and 91 mV at ss, so the pump current does
 not fully track the filter resistor over the resistor corners.
 
+Model against transistors
+-------------------------
+
+The loop bench (`python3 benches/loop.py --mode loop`) measures the preset band's tuning at 0.40, 0.50
+and 0.60 V, its pump currents, the filter and the reset width, and starts the transistor loop at the
+lock voltage of that tuning with a 2 ns reference phase error. The run stops at the shortest length,
+from 1.2 µs in steps of 0.1 µs, at which the model's last 30 cycles are settled at least 0.2 µs and
+drift by at most 1 ps a cycle. The model then runs from the same vctrl and the same first phase error,
+and both settling times are read as the time until the phase error stays within 100 ps of its mean
+over the last 30 cycles.
+
+.. list-table:: Settling after the 2 ns phase step, loop bench runs of
+   `signoff sim signoff/hatchring.toml loop --corner X` (tt at commit f01dd78, ss and ff at 39990b3)
+   :header-rows: 1
+
+   * - Corner
+     - Run length
+     - Transistors (schematic)
+     - Model
+     - Difference
+     - CPU (blocks and loop)
+   * - tt
+     - 1.7 µs
+     - 520 ns
+     - 660 ns
+     - 26.9%
+     - 58 s and 855 s
+   * - ss
+     - 1.9 µs
+     - 900 ns
+     - 820 ns
+     - 8.9%
+     - 66 s and 688 s
+   * - ff
+     - 1.5 µs
+     - 660 ns
+     - 560 ns
+     - 15.2%
+     - 72 s and 708 s
+
+The settling times agree within 20% at ss and ff but not at tt. The transistor ring starts from its kick as the divider
+is released, the ring in the loop locks about 2 mV higher on vctrl than the tuning runs give, and its
+overshoot decays more slowly than the model's, so the 100 ps crossing falls on a shallow tail. The
+failure notes of the model bench give the records.
+
 Random jitter is estimated by the noise budget from these transfers. It is not a result of this model
 alone.

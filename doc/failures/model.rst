@@ -34,3 +34,22 @@ ring's balanced operating point, and once the ring oscillates vreg sags by about
 while the replica amplifier moves vbn, so the period creeps up long after the kick. At tt the same
 creep was 0.9% over 25 ns. The runs now last 32 ns, and the frequency is read from the last half of
 the periods after 12 ns, where they agree within 2%.
+
+Settling times of model and transistors apart by more than 20%
+--------------------------------------------------------------
+
+After the 2 ns phase step at tt the transistors settled within 100 ps in 520 ns and the model in
+660 ns, 26.9% apart (loop bench at tt, commit f01dd78, 1.7 us run). Three causes were seen in the
+records. The transistor ring starts from its kick as the divider is released, and its first div
+period is 19.08 ns instead of 20 ns, so the phase error grows from -2192 ps to -3110 ps at the second
+edge while the model's falls to -1769 ps. The ring in the loop settles 2 mV higher on vctrl than the
+model's lock point from the tuning runs (0.5469 V against 0.5451 V on the zero node). The transistors'
+overshoot decays more slowly, from 169 ps at 320 ns to 77 ps at 1.1 us, which puts the 100 ps crossing
+on a shallow tail where a few ps of difference move the settling time by 100 ns or more.
+
+Starting the model from the transistors' phase error and filter voltages 40 ns after the first edge
+made it worse (91.7% at tt, 32.6% at ss), because the 2 mV offset then enters the model as a frequency
+step, so the model keeps the common start. The ring's frequency follows vctrl through the replica
+amplifier and vreg, whose settling shows as the period creep in the tuning runs, and the model has no
+such lag. The fix is a measured first-order lag between vctrl and the ring frequency, with the tuning
+read at steady state, and it is not yet in the model.
