@@ -36,19 +36,19 @@ pulse and the relaxation of the two capacitor voltages need no time step. vctrl 
 [0, vreg].
 
 The oscillator runs at the tuning curve of the band in use, interpolated linearly between the measured
-points and continued along the end segments outside them. When a supply ripple is given as tones on
-vdd, each tone passes through the regulator's measured transfer to vreg and adds
+points and continued along the end segments outside them, never below 0 Hz. When a supply ripple is
+given as tones on vdd, each tone passes through the regulator's measured transfer to vreg and adds
 S\ :sub:`vreg` δv\ :sub:`reg`\ (t) to the frequency. The divider gives a rising div edge every N ring
-cycles, found from the frequency integrated with the trapezoidal rule on a 25 ps grid between events.
+cycles, found from the frequency integrated with the trapezoidal rule on a 50 ps grid between events.
 A new modulus is loaded at the next div edge.
 
 In calibration the pump is off and vctrl relaxes to v\ :sub:`cal` through the tap and gate
 resistance, with the zero node following through R. The slow time constant is close to
-(R\ :sub:`cal` + R)(C1 + C2), 2.8 us at tt. With the pump off and cal low, vctrl holds.
+(R\ :sub:`cal` + R)(C1 + C2), 3.2 µs at tt. With the pump off and cal low, vctrl holds.
 
 Lock time is the time from loop enable, in the band calibration picks (the band whose frequency at
 v\ :sub:`cal` is nearest 600 MHz) with vctrl at v\ :sub:`cal`, until the phase error at the PFD stays
-within ±100 ps. The record must stay settled for at least 1 us before its end.
+within ±100 ps. The record must stay settled for at least 1 µs before its end.
 
 Linear loop
 -----------
