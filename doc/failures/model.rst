@@ -49,7 +49,8 @@ on a shallow tail where a few ps of difference move the settling time by 100 ns 
 
 Starting the model from the transistors' phase error and filter voltages 40 ns after the first edge
 made it worse (91.7% at tt, 32.6% at ss), because the 2 mV offset then enters the model as a frequency
-step, so the model keeps the common start. The ring's frequency follows vctrl through the replica
-amplifier and vreg, whose settling shows as the period creep in the tuning runs, and the model has no
-such lag. The fix is a measured first-order lag between vctrl and the ring frequency, with the tuning
-read at steady state, and it is not yet in the model.
+step, so the model keeps the common start. Relative to its final value the transistors' overshoot is
+smaller than the model's (131 ps against 241 ps) but decays with about 640 ns against 290 ns. The ring
+follows vctrl through the replica amplifier and vreg, whose settling shows as the period creep in the
+tuning runs, and the model has no such path. Which of these sets the difference at tt is not yet
+known, and the row stays missed at tt while it met at ss (8.9%) and ff (15.2%).
