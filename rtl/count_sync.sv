@@ -1,0 +1,30 @@
+module count_sync #(
+    parameter int WIDTH = 10
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic [WIDTH-1:0] gray,
+    output logic [WIDTH-1:0] binary
+);
+
+    logic [WIDTH-1:0] sampled;
+    logic [WIDTH-1:0] synced;
+
+    // first stage on the falling edge of ref, half a period away from the
+    // div edges of a locked loop
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) sampled <= '0;
+        else        sampled <= gray;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) synced <= '0;
+        else        synced <= sampled;
+    end
+
+    always_comb begin
+        binary[WIDTH-1] = synced[WIDTH-1];
+        for (int i = WIDTH - 2; i >= 0; i--) binary[i] = binary[i+1] ^ synced[i];
+    end
+
+endmodule
