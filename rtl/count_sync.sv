@@ -22,9 +22,8 @@ module count_sync #(
         else        synced <= sampled;
     end
 
-    always_comb begin
-        binary[WIDTH-1] = synced[WIDTH-1];
-        for (int i = WIDTH - 2; i >= 0; i--) binary[i] = binary[i+1] ^ synced[i];
+    for (genvar i = 0; i < WIDTH; i++) begin : gray_to_binary
+        assign binary[i] = ^synced[WIDTH-1:i];
     end
 
 endmodule

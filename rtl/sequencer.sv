@@ -30,19 +30,17 @@ module sequencer #(
     output logic             reg_fail
 );
 
-    typedef enum logic [2:0] {
-        IDLE,
-        WAIT_PGOOD,
-        REG_FAIL,
-        SETTLE,
-        BAND_SETTLE,
-        COUNT,
-        RELEASE,
-        TRACK
-    } state_t;
+    localparam logic [2:0] IDLE        = 3'd0;
+    localparam logic [2:0] WAIT_PGOOD  = 3'd1;
+    localparam logic [2:0] REG_FAIL    = 3'd2;
+    localparam logic [2:0] SETTLE      = 3'd3;
+    localparam logic [2:0] BAND_SETTLE = 3'd4;
+    localparam logic [2:0] COUNT       = 3'd5;
+    localparam logic [2:0] RELEASE     = 3'd6;
+    localparam logic [2:0] TRACK       = 3'd7;
 
-    state_t           state;
-    state_t           state_next;
+    logic [2:0]       state;
+    logic [2:0]       state_next;
     logic [11:0]      timer;
     logic [11:0]      timer_next;
     logic [1:0]       search_band;
@@ -100,7 +98,8 @@ module sequencer #(
                 if (timer == 12'(SETTLE_CYCLES - 1)) begin
                     timer_next       = '0;
                     search_band_next = 2'd0;
-                    state_next       = force_band ? RELEASE : BAND_SETTLE;
+                    if (force_band) state_next = RELEASE;
+                    else            state_next = BAND_SETTLE;
                 end
             end
             BAND_SETTLE: begin

@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Logic bench: the Icarus reset test and the cocotb cases around the loop model.
+
+Prints failures, cases and unknown_outputs, then one line per case. Exits non-zero when a
+simulation cannot run; failed checks are figures, not errors.
+"""
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+TESTS = ROOT / "tests" / "logic"
+TOP = "hatchring_logic"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def reset_test(build):
+    image = build / "reset.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_test",
+                               *map(str, RTL), str(TESTS / "reset_test.sv")], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"reset test does not compile:\n{compiled.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=build)
+    (build / "reset.log").write_text(run.stdout + run.stderr)
+    found = re.findall(r"(?m)^unknown_outputs = (\d+)$", run.stdout)
+    trials = re.findall(r"(?m)^trials = (\d+)$", run.stdout)
+    if run.returncode != 0 or len(found) != 1 or len(trials) != 1 or int(trials[0]) < 2:
+        raise BenchError(f"reset test did not finish (exit {run.returncode}):\n{run.stdout[-2000:]}{run.stderr}")
+    return int(found[0])
+
+
+def declared_cases():
+    """Names of the cocotb tests in the case module, read from its source."""
+    source = (TESTS / "logic_cases.py").read_text()
+    names = re.findall(r"(?m)^@cocotb\.test\(\)\nasync def (\w+)", source)
+    loops = re.search(r'for _corner in \(([^)]*)\):\n\s+for _divide in \(([^)]*)\):', source)
+    if loops is None:
+        raise BenchError("the cold-start loop of the case module is not where the bench expects it")
+    corners = re.findall(r'"(\w+)"', loops.group(1))
+    divides = re.findall(r"\d+", loops.group(2))
+    return [f"cold_{corner}_n{divide}" for corner in corners for divide in divides] + names
+
+
+def cocotb_cases(build, parameters):
+    from cocotb_tools.runner import get_runner
+
+    records = build / "cases.jsonl"
+    records.unlink(missing_ok=True)
+    results = build / "results.xml"
+    results.unlink(missing_ok=True)
+    # the runner hands its own sys.path to the simulator as PYTHONPATH
+    sys.path[:0] = [str(ROOT), str(TESTS)]
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=RTL, hdl_toplevel=TOP, build_dir=build / "sim", timescale=("1ps", "1ps"),
+                     build_args=["-g2012"], always=True, log_file=build / "build.log")
+    except (subprocess.CalledProcessError, SystemExit) as error:
+        raise BenchError(f"the RTL does not build for cocotb ({error}); see {build / 'build.log'}") from None
+    try:
+        runner.test(hdl_toplevel=TOP, test_module="logic_cases", build_dir=build / "sim", test_dir=build,
+                    results_xml=str(results), seed=1, log_file=build / "cases.log",
+                    extra_env={"LOGIC_RESULTS": str(records), "LOGIC_MODEL_PARAMS": str(parameters)})
+    except (subprocess.CalledProcessError, SystemExit) as error:
+        raise BenchError(f"the cocotb run stopped ({error}); see {build / 'cases.log'}") from None
+    if not results.is_file():
+        raise BenchError(f"cocotb wrote no results; see {build / 'cases.log'}")
+
+    outcome = {}
+    for case in ElementTree.parse(results).getroot().iter("testcase"):
+        failed = case.find("failure") is not None or case.find("error") is not None
+        outcome[case.get("name")] = failed
+    checks = {}
+    if records.is_file():
+        for line in records.read_text().splitlines():
+            record = json.loads(line)
+            checks[record["case"]] = record
+
+    expected = declared_cases()
+    missing = [name for name in expected if name not in outcome]
+    if missing:
+        raise BenchError(f"cases that did not run: {', '.join(missing)}; see {build / 'cases.log'}")
+    return [(name, outcome[name], checks.get(name)) for name in expected]
+
+
+def main():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not installed")
+    parameters = Path(os.environ.get("LOGIC_MODEL_PARAMS", ROOT / "hatchring" / "model_params.json"))
+    if not parameters.is_file():
+        raise BenchError(f"no model parameters at {parameters}")
+    build = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    build.mkdir(parents=True, exist_ok=True)
+
+    unknown = reset_test(build)
+    cases = cocotb_cases(build, parameters)
+
+    failures = 0
+    lines = []
+    for name, failed, record in cases:
+        if record is None:
+            # the case stopped before it counted its checks
+            failures += 1
+            lines.append(f"{name}: miss, stopped before its checks were counted")
+            continue
+        count = record["failures"]
+        if failed and count == 0:
+            count = 1
+        failures += count
+        figures = ", ".join(f"{key} {value}" for key, value in record["figures"].items())
+        if count:
+            first = record["messages"][0] if record["messages"] else "the case raised"
+            lines.append(f"{name}: miss, {count} of {record['checks']} checks failed ({first}); {figures}")
+        else:
+            lines.append(f"{name}: pass, {record['checks']} checks, {record['cycles']} cycles; {figures}")
+
+    print(f"failures = {failures}")
+    print(f"cases = {len(cases)}")
+    print(f"unknown_outputs = {unknown}")
+    for line in lines:
+        print(line)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,317 @@
+"""Cases of the logic bench, each a cocotb test on Icarus around the loop model."""
+
+import cocotb
+
+from analog import (BAND, CONTROL, DIVIDE, STATUS, TOLERANCE, WINDOW, Bench, band_counts, capped, load,
+                    nearest_band, reaches, scaled)
+from hatchring import model
+
+ENABLE, AUTO_RELOCK, FORCE_BAND, RELOCK = 1, 2, 4, 8
+
+# settle 2048, four bands of 16 + 64, then up to 1500 cycles to acquire and show four windows
+START_CYCLES = 4000
+HOLD_CYCLES = 300
+PGOOD_TIMEOUT = 256
+
+# phase error at the PFD that a locked model loop must be within at the end of a hold
+LOCKED_PHASE_S = 200e-12
+
+
+def expect_band(bench, divide):
+    """Kept band and cal_fail against the model's band table at vcal."""
+    counts = band_counts(bench.p, divide)
+    best = nearest_band(bench.p, divide)
+    kept = bench.outputs["band"]
+    best_distance = abs(counts[best] - WINDOW)
+    kept_distance = abs(counts[kept] - WINDOW)
+    bench.figures[f"counts_n{divide}"] = [round(count, 1) for count in counts]
+    bench.figures["kept_band"] = kept
+    # two bands within a count of each other can go either way on the edge count
+    bench.check(kept == best or kept_distance - best_distance <= 1.0,
+                f"kept band {kept} ({counts[kept]:.1f} counts), model's nearest is {best} ({counts[best]:.1f})")
+    if abs(best_distance - TOLERANCE) > 1.0:
+        expected = int(best_distance > TOLERANCE)
+        bench.check(bench.status["cal_fail"] == expected,
+                    f"cal_fail is {bench.status['cal_fail']}, nearest band is {best_distance:.1f} counts off")
+    return best_distance
+
+
+async def hold_lock(bench, cycles=HOLD_CYCLES):
+    """Locked stays set and no loss is flagged for cycles, and the model is locked at the end."""
+    lost = await bench.run(cycles, lambda: not bench.status["locked"] or bench.status["lost_lock"])
+    bench.check(lost is None, f"locked dropped or lost_lock set {lost} cycles into the hold")
+    error = bench.loop.phase_error_s
+    bench.figures["phase_error_ps"] = round(error * 1e12, 1)
+    bench.check(abs(error) <= LOCKED_PHASE_S, f"model phase error {error * 1e12:.0f} ps after the hold")
+
+
+async def lock_from_start(bench, divide, writes=(), control=ENABLE):
+    """Reset, program, enable and wait for locked."""
+    await bench.reset()
+    if divide != 12:
+        bench.write(DIVIDE, divide)
+    for address, data in writes:
+        bench.write(address, data)
+    bench.write(CONTROL, control)
+    cycles = await bench.wait_for("locked", START_CYCLES)
+    bench.figures["cycles_to_locked"] = cycles
+    if not bench.check(cycles is not None, f"not locked within {START_CYCLES} cycles"):
+        return False
+    return True
+
+
+async def recalibrates(bench, limit=4):
+    """cal is asserted again and locked cleared within limit cycles."""
+    seen = await bench.run(limit, lambda: bench.outputs["cal"] == 1 and not bench.status["locked"])
+    return bench.check(seen is not None, f"no recalibration within {limit} cycles")
+
+
+async def relock(bench, divide):
+    cycles = await bench.wait_for("locked", START_CYCLES)
+    bench.figures["cycles_to_relock"] = cycles
+    if bench.check(cycles is not None, f"not locked again within {START_CYCLES} cycles"):
+        expect_band(bench, divide)
+        await hold_lock(bench)
+
+
+# cold start at every corner and divide
+
+async def cold_start(dut, corner, divide):
+    p = load(corner)
+    bench = Bench(dut, f"cold_{corner}_n{divide}", p)
+    distance = abs(band_counts(p, divide)[nearest_band(p, divide)] - WINDOW)
+    bench.check(distance <= TOLERANCE, f"the model has no band within 15% at N = {divide} ({distance:.1f} counts)")
+    if await lock_from_start(bench, divide):
+        expect_band(bench, divide)
+        bench.check(bench.status["cal_fail"] == 0, "cal_fail set")
+        await hold_lock(bench)
+    bench.finish()
+
+
+def cold_case(corner, divide):
+    async def case(dut):
+        await cold_start(dut, corner, divide)
+
+    case.__name__ = case.__qualname__ = f"cold_{corner}_n{divide}"
+    return cocotb.test(case)
+
+
+for _corner in ("tt", "ss", "ff"):
+    for _divide in (10, 12, 14):
+        globals()[f"cold_{_corner}_n{_divide}"] = cold_case(_corner, _divide)
+
+
+@cocotb.test()
+async def cal_impossible(dut):
+    """Every band scaled so that even the top band at vctrl 0 runs 20% below 600 MHz."""
+    base = load("tt")
+    target = 12 * base.f_ref_hz
+    p = scaled(base, 0.8 * target / model.frequency(base, 3, 0.0))
+    bench = Bench(dut, "cal_impossible", p)
+    await bench.reset()
+    bench.write(CONTROL, ENABLE)
+    released = await bench.wait_for("cal_done", START_CYCLES)
+    if bench.check(released is not None, "calibration never ended"):
+        bench.check(bench.status["cal_fail"] == 1, "cal_fail not set")
+        expect_band(bench, 12)
+        locked = await bench.run(1500, lambda: bench.status["locked"])
+        bench.check(locked is None, f"locked set {locked} cycles after release")
+    bench.finish()
+
+
+@cocotb.test()
+async def bandgap_late(dut):
+    p = load("tt")
+    bench = Bench(dut, "bandgap_late", p, bandgap_ready=False)
+    await bench.reset()
+    bench.write(CONTROL, ENABLE)
+    early = await bench.run(500, lambda: bench.outputs["reg_en"])
+    bench.check(early is None, "reg_en set while bandgap_ready is low")
+    bench.bandgap_ready = True
+    started = await bench.run(6, lambda: bench.outputs["reg_en"])
+    bench.check(started is not None and started >= 2, f"reg_en {started} cycles after bandgap_ready")
+    cycles = await bench.wait_for("locked", START_CYCLES)
+    if bench.check(cycles is not None, "not locked"):
+        expect_band(bench, 12)
+        await hold_lock(bench)
+    bench.finish()
+
+
+@cocotb.test()
+async def band_short_n14(dut):
+    """N = 14 with the nearest band capped at 693 MHz: a steady 1% error."""
+    base = load("tt")
+    band = nearest_band(base, 14)
+    top = 693e6
+    p = capped(base, band, top)
+    bench = Bench(dut, "band_short_n14", p)
+    bench.figures["capped_band"] = band
+    bench.check(nearest_band(p, 14) == band, "capping moved the nearest band")
+    await bench.reset()
+    bench.write(DIVIDE, 14)
+    bench.write(CONTROL, ENABLE)
+    released = await bench.wait_for("cal_done", START_CYCLES)
+    if bench.check(released is not None, "calibration never ended"):
+        bench.check(bench.outputs["band"] == band, f"band {bench.outputs['band']} kept, not {band}")
+        steady = await bench.run(2000, lambda: model.frequency(p, band, bench.loop.vctrl) >= top * (1 - 1e-6))
+        if bench.check(steady is not None, "the loop never reached the top of the band"):
+            lost = await bench.wait_for("lost_lock", 400)
+            bench.figures["cycles_to_lost_lock"] = lost
+            bench.check(lost is not None and lost <= 200, f"lost_lock {lost} cycles after the error became steady")
+        bench.check(not bench.status["locked"], "locked with a 1% frequency error")
+
+        # relock at N = 12 from vctrl at its bottom rail
+        bench.figures["vctrl_before_relock"] = round(bench.loop.vctrl, 3)
+        bench.write(DIVIDE, 12)
+        if await recalibrates(bench):
+            await relock(bench, 12)
+    bench.finish()
+
+
+@cocotb.test()
+async def relock_auto(dut):
+    p = load("tt")
+    bench = Bench(dut, "relock_auto", p)
+    if await lock_from_start(bench, 12):
+        bench.write(CONTROL, ENABLE | AUTO_RELOCK)
+        await bench.run(4)
+        bench.check(bench.status["locked"], "writing auto_relock cleared locked")
+        bench.drop_div_edges(3)
+        lost = await bench.wait_for("lost_lock", 10)
+        bench.check(lost is not None, "three missing div edges not flagged")
+        if await recalibrates(bench):
+            await relock(bench, 12)
+            bench.check(bench.status["lost_lock"] == 1, "lost_lock not sticky")
+            bench.write(STATUS, 0)
+            await bench.run(3)
+            bench.check(bench.status["lost_lock"] == 0, "a write to status did not clear lost_lock")
+    bench.finish()
+
+
+@cocotb.test()
+async def write_n_locked(dut):
+    p = load("tt")
+    bench = Bench(dut, "write_n_locked", p)
+    if await lock_from_start(bench, 12):
+        bench.write(DIVIDE, 10)
+        if await recalibrates(bench):
+            await bench.run(4)
+            bench.check(bench.outputs["n"] == 10, f"n is {bench.outputs['n']} during recalibration")
+            await relock(bench, 10)
+    bench.finish()
+
+
+@cocotb.test()
+async def force_band_locked(dut):
+    p = load("tt")
+    bench = Bench(dut, "force_band_locked", p)
+    target = 12 * p.f_ref_hz
+    if await lock_from_start(bench, 12):
+        kept = bench.outputs["band"]
+        others = [band for band in range(4) if band != kept]
+        forced = next((band for band in others if reaches(p, band, target)), others[0])
+        bench.figures["forced_band"] = forced
+
+        # storing a code is a band write, which recalibrates the searched band
+        bench.write(BAND, forced)
+        if await recalibrates(bench):
+            await relock(bench, 12)
+
+        bench.write(CONTROL, ENABLE | FORCE_BAND)
+        if await recalibrates(bench):
+            cycles = await bench.wait_for("cal_done", START_CYCLES)
+            bench.check(cycles is not None and bench.outputs["band"] == forced,
+                        f"band {bench.outputs['band']} in use, {forced} forced")
+            if reaches(p, forced, target):
+                cycles = await bench.wait_for("locked", START_CYCLES)
+                if bench.check(cycles is not None, "not locked in the forced band"):
+                    await hold_lock(bench)
+
+        bench.write(CONTROL, ENABLE)
+        if await recalibrates(bench):
+            await relock(bench, 12)
+    bench.finish()
+
+
+@cocotb.test()
+async def slow_start(dut):
+    """Forced band and divide whose start at vcal is nearest 30% slow, among those that can lock."""
+    p = load("tt")
+    choices = []
+    for divide in range(10, 15):
+        target = divide * p.f_ref_hz
+        for band in range(4):
+            if reaches(p, band, target / 0.95):
+                ratio = model.frequency(p, band, p.vcal_v) / target
+                choices.append((abs(ratio - 0.7), ratio, band, divide))
+    bench = Bench(dut, "slow_start", p)
+    if bench.check(choices, "no band can start slow and still lock"):
+        _, ratio, band, divide = min(choices)
+        bench.figures.update(start_ratio=round(ratio, 3), forced_band=band, divide=divide)
+        if await lock_from_start(bench, divide, writes=[(BAND, band)], control=ENABLE | FORCE_BAND):
+            bench.check(bench.outputs["band"] == band, "forced band not in use")
+            await hold_lock(bench, 2 * HOLD_CYCLES)
+    bench.finish()
+
+
+@cocotb.test()
+async def bad_n_write(dut):
+    p = load("tt")
+    bench = Bench(dut, "bad_n_write", p)
+    if await lock_from_start(bench, 12):
+        for value in (9, 15, 0):
+            bench.write(DIVIDE, value)
+        bench.read(DIVIDE)
+        await bench.run(8)
+        bench.check(bench.read_values.get(DIVIDE) == 12, f"divide reads {bench.read_values.get(DIVIDE)}")
+        bench.check(bench.outputs["n"] == 12, f"n is {bench.outputs['n']}")
+        bench.check(bench.status["bad_n"] == 1, "bad_n not set")
+        bench.check(bench.outputs["cal"] == 0 and bench.status["locked"], "an ignored write recalibrated")
+        bench.write(STATUS, 0)
+        await bench.run(3)
+        bench.check(bench.status["bad_n"] == 0, "a write to status did not clear bad_n")
+        await hold_lock(bench)
+    bench.finish()
+
+
+@cocotb.test()
+async def regulator_never_good(dut):
+    p = load("tt")
+    bench = Bench(dut, "regulator_never_good", p, pgood_held_low=True)
+    await bench.reset()
+    bench.write(CONTROL, ENABLE)
+    started = await bench.run(10, lambda: bench.outputs["reg_en"])
+    if bench.check(started is not None, "reg_en never set"):
+        counted = []
+        failed = await bench.run(PGOOD_TIMEOUT + 20, lambda: counted.append(bench.outputs["rstb"])
+                                 or bench.status["reg_fail"])
+        bench.figures["cycles_to_reg_fail"] = failed
+        bench.check(failed is not None and PGOOD_TIMEOUT <= failed <= PGOOD_TIMEOUT + 6,
+                    f"reg_fail {failed} cycles after reg_en")
+        await bench.run(200, lambda: counted.append(bench.outputs["rstb"]) and False)
+        bench.check(not any(counted), "the divider ran, so calibration started")
+        bench.check(bench.outputs["pump_en"] == 0 and bench.outputs["cal"] == 1, "pump enabled or cal released")
+        bench.check(bench.status["cal_done"] == 0 and bench.status["locked"] == 0, "cal_done or locked set")
+    bench.finish()
+
+
+@cocotb.test()
+async def reset_mid_cal(dut):
+    p = load("tt")
+    bench = Bench(dut, "reset_mid_cal", p)
+    await bench.reset()
+    bench.write(CONTROL, ENABLE)
+    searching = await bench.run(START_CYCLES, lambda: bench.outputs["rstb"] and bench.outputs["cal"]
+                                and bench.outputs["band"] == 1)
+    if bench.check(searching is not None, "band search never reached band 1"):
+        await bench.run(20)
+        await bench.reset_between_edges(3)
+        idle = await bench.run(50, lambda: bench.outputs["reg_en"])
+        bench.check(idle is None, "the sequencer restarted without enable")
+        bench.check(bench.status["cal_fail"] == 0 and bench.status["cal_done"] == 0, "status not cleared")
+        bench.write(CONTROL, ENABLE)
+        cycles = await bench.wait_for("locked", START_CYCLES)
+        if bench.check(cycles is not None, "not locked after the reset"):
+            expect_band(bench, 12)
+            await hold_lock(bench)
+    bench.finish()
