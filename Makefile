@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all loop test pytest signoff tables behavioural plots lock clean
+.PHONY: all loop test pytest signoff tables behavioural plots lock logic lint clean
 
 all: test
 
@@ -42,6 +42,16 @@ behavioural: $(STAMP)
 plots: $(STAMP)
 	signoff sim signoff/hatchring.toml vco --corner tt,ss,ff
 	$(PYTHON) tools/plot_tuning.py
+
+# logic: Icarus reset test and the cocotb cases around the loop model
+logic: $(STAMP)
+	$(PYTHON) benches/logic.py
+
+lint:
+	verilator --lint-only -Wall --top-module hatchring_logic rtl/*.sv
+	yosys -q -e '.*' -p 'read_slang -Wextra -Wconversion -Werror rtl/*.sv --top hatchring_logic' \
+		-p 'hierarchy -check -top hatchring_logic; proc; check -assert' \
+		-p 'select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr'
 
 clean:
 	rm -rf build

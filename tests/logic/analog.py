@@ -194,14 +194,14 @@ class Bench:
                 if self.dropped_edges:
                     self.dropped_edges -= 1
                     continue
-                fall = rise + max(1, round(half * 1e12))
                 events.append((rise, 1))
-                if fall < PERIOD_PS:
-                    events.append((fall, 0))
-                else:
-                    self.pending_falls.append((fall - PERIOD_PS, 0))
+                events.append((rise + max(1, round(half * 1e12)), 0))
         else:
             events.append((1, 0))
+
+        # a fall beyond this period waits for the next one
+        self.pending_falls = [(offset - PERIOD_PS, value) for offset, value in events if offset >= PERIOD_PS]
+        events = [event for event in events if event[0] < PERIOD_PS]
         events.append((PERIOD_PS // 2, "ref_low"))
         events.sort(key=lambda event: (event[0], event[1] == "ref_low"))
 

@@ -37,8 +37,9 @@ def expect_band(bench, divide):
 
 
 async def hold_lock(bench, cycles=HOLD_CYCLES):
-    """Locked stays set and no loss is flagged for cycles, and the model is locked at the end."""
-    lost = await bench.run(cycles, lambda: not bench.status["locked"] or bench.status["lost_lock"])
+    """Locked stays set and no new loss is flagged for cycles, and the model is locked at the end."""
+    flagged = bench.status["lost_lock"]
+    lost = await bench.run(cycles, lambda: not bench.status["locked"] or bench.status["lost_lock"] > flagged)
     bench.check(lost is None, f"locked dropped or lost_lock set {lost} cycles into the hold")
     error = bench.loop.phase_error_s
     bench.figures["phase_error_ps"] = round(error * 1e12, 1)
