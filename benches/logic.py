@@ -24,6 +24,15 @@ class BenchError(RuntimeError):
     pass
 
 
+def parse_reset(text):
+    """unknown_outputs from the reset test's log, which must also report at least two trials."""
+    found = re.findall(r"(?m)^unknown_outputs = (\d+)$", text)
+    trials = re.findall(r"(?m)^trials = (\d+)$", text)
+    if len(found) != 1 or len(trials) != 1 or int(trials[0]) < 2:
+        raise BenchError(f"reset test did not finish:\n{text[-2000:]}")
+    return int(found[0])
+
+
 def reset_test(build):
     image = build / "reset.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_test",
@@ -32,11 +41,9 @@ def reset_test(build):
         raise BenchError(f"reset test does not compile:\n{compiled.stderr}")
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=build)
     (build / "reset.log").write_text(run.stdout + run.stderr)
-    found = re.findall(r"(?m)^unknown_outputs = (\d+)$", run.stdout)
-    trials = re.findall(r"(?m)^trials = (\d+)$", run.stdout)
-    if run.returncode != 0 or len(found) != 1 or len(trials) != 1 or int(trials[0]) < 2:
-        raise BenchError(f"reset test did not finish (exit {run.returncode}):\n{run.stdout[-2000:]}{run.stderr}")
-    return int(found[0])
+    if run.returncode != 0:
+        raise BenchError(f"reset test stopped (exit {run.returncode}):\n{run.stderr[-2000:]}")
+    return parse_reset(run.stdout)
 
 
 def declared_cases():
@@ -75,21 +82,65 @@ def cocotb_cases(build, parameters):
     if not results.is_file():
         raise BenchError(f"cocotb wrote no results; see {build / 'cases.log'}")
 
-    outcome = {}
-    for case in ElementTree.parse(results).getroot().iter("testcase"):
-        failed = case.find("failure") is not None or case.find("error") is not None
-        outcome[case.get("name")] = failed
-    checks = {}
-    if records.is_file():
-        for line in records.read_text().splitlines():
-            record = json.loads(line)
-            checks[record["case"]] = record
+    return summarise(declared_cases(), read_outcomes(results), read_records(records))
 
-    expected = declared_cases()
-    missing = [name for name in expected if name not in outcome]
+
+def read_outcomes(path):
+    """Failed or passed for each case in cocotb's results file."""
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (ElementTree.ParseError, OSError) as error:
+        raise BenchError(f"{path}: cocotb results unreadable ({error})") from None
+    outcome = {}
+    for case in root.iter("testcase"):
+        if not case.get("name"):
+            raise BenchError(f"{path}: a test case without a name")
+        outcome[case.get("name")] = case.find("failure") is not None or case.find("error") is not None
+    return outcome
+
+
+def read_records(path):
+    """Each case's own count of checks and failures, one JSON record a line."""
+    records = {}
+    if not Path(path).is_file():
+        return records
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        try:
+            record = json.loads(line)
+            checks, failures = int(record["checks"]), int(record["failures"])
+            name = record["case"]
+        except (ValueError, KeyError, TypeError):
+            raise BenchError(f"{path}:{number}: not a case record") from None
+        if failures < 0 or failures > checks:
+            raise BenchError(f"{path}:{number}: {failures} failures of {checks} checks")
+        records[name] = record
+    return records
+
+
+def summarise(expected, outcomes, records):
+    """Total failed checks and one line per case; a case that raised counts at least one."""
+    missing = [name for name in expected if name not in outcomes]
     if missing:
-        raise BenchError(f"cases that did not run: {', '.join(missing)}; see {build / 'cases.log'}")
-    return [(name, outcome[name], checks.get(name)) for name in expected]
+        raise BenchError(f"cases that did not run: {', '.join(missing)}")
+    failures = 0
+    lines = []
+    for name in expected:
+        record = records.get(name)
+        if record is None:
+            failures += 1
+            lines.append(f"{name}: miss, stopped before its checks were counted")
+            continue
+        count = record["failures"]
+        if outcomes[name] and count == 0:
+            count = 1
+        failures += count
+        figures = ", ".join(f"{key} {value}" for key, value in record.get("figures", {}).items())
+        if count:
+            first = record["messages"][0] if record.get("messages") else "the case raised"
+            lines.append(f"{name}: miss, {count} of {record['checks']} checks failed ({first}); {figures}")
+        else:
+            lines.append(f"{name}: pass, {record['checks']} checks, {record['cycles']} cycles; {figures}")
+    return failures, lines
 
 
 def main():
@@ -103,29 +154,10 @@ def main():
     build.mkdir(parents=True, exist_ok=True)
 
     unknown = reset_test(build)
-    cases = cocotb_cases(build, parameters)
-
-    failures = 0
-    lines = []
-    for name, failed, record in cases:
-        if record is None:
-            # the case stopped before it counted its checks
-            failures += 1
-            lines.append(f"{name}: miss, stopped before its checks were counted")
-            continue
-        count = record["failures"]
-        if failed and count == 0:
-            count = 1
-        failures += count
-        figures = ", ".join(f"{key} {value}" for key, value in record["figures"].items())
-        if count:
-            first = record["messages"][0] if record["messages"] else "the case raised"
-            lines.append(f"{name}: miss, {count} of {record['checks']} checks failed ({first}); {figures}")
-        else:
-            lines.append(f"{name}: pass, {record['checks']} checks, {record['cycles']} cycles; {figures}")
+    failures, lines = cocotb_cases(build, parameters)
 
     print(f"failures = {failures}")
-    print(f"cases = {len(cases)}")
+    print(f"cases = {len(lines)}")
     print(f"unknown_outputs = {unknown}")
     for line in lines:
         print(line)

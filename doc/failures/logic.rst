@@ -1,0 +1,31 @@
+Logic and logic bench failures
+==============================
+
+Register writes lost after reset
+--------------------------------
+
+The first bench wrote enable on the ref edge after rst_n rose. The reset synchroniser releases the
+logic two edges later, so the write was taken while the register block was still in reset and the
+sequencer never left idle. The bench now waits three ref edges after rst_n rises before it uses the
+bus. Software on the chip must wait the same two edges.
+
+Icarus rejected the state enumeration
+-------------------------------------
+
+Icarus 13 refused a conditional expression between two members of the sequencer's state enumeration
+without a cast, and the reset test could not load random bits into an enumerated state register. The
+state is now a plain three-bit vector with named constants, which every tool reads the same way.
+
+Bench stopped on a slow divider
+-------------------------------
+
+In the case where every band is scaled below 600 MHz, the divider's half period became longer than the
+reference period. The falling edge of div then fell beyond the next reference edge, and the adapter
+asked cocotb for a negative wait. Edges beyond the current period are now carried into the next one.
+
+Sticky lost_lock failed the hold after a planned loss
+-----------------------------------------------------
+
+The hold check after a relock stopped at once in the auto-relock case and the 693 MHz case, because
+lost_lock is sticky and was already set by the loss the case provoked. The hold now fails only when
+locked drops or lost_lock rises during the hold.
