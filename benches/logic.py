@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: the Icarus reset test and the cocotb cases around the loop model.
-
-Prints failures, cases and unknown_outputs, then one line per case. Exits non-zero when a
-simulation cannot run; failed checks are figures, not errors.
-"""
+"""Logic bench: the Icarus reset test and the cocotb cases around the loop model."""
 
 import json
 import os
@@ -144,6 +140,7 @@ def summarise(expected, outcomes, records):
 
 
 def main():
+    # failed checks are figures; only a simulation that cannot run is an error
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
