@@ -6,7 +6,6 @@ import os
 from pathlib import Path
 
 from cocotb.triggers import ReadOnly, Timer
-from cocotb.utils import get_sim_time
 
 from hatchring import model
 
@@ -77,7 +76,6 @@ class Bench:
         self.checks = 0
         self.failures = []
         self.figures = {}
-        self.history = []
         self.status = dict.fromkeys(STATUS_BITS, 0)
         self.outputs = {}
         self.writes = []
@@ -157,7 +155,6 @@ class Bench:
     async def step(self):
         dut = self.dut
         previous = self.outputs
-        t0 = get_sim_time("ps")
         dut.ref_clk.value = 1
         await ReadOnly()
         outputs = self.read_outputs()
@@ -177,7 +174,6 @@ class Bench:
             # the filter capacitors return to vreg, so vctrl starts at the rail
             self.loop = model.Loop(self.p, outputs["band"], divide, self.p.vreg_v,
                                    pump_enabled=bool(outputs["pump_en"]), cal=bool(outputs["cal"]))
-            self.model_zero_ps = t0
         else:
             self.loop.set_controls(band=outputs["band"], divide=divide,
                                    pump_enabled=bool(outputs["pump_en"]), cal=bool(outputs["cal"]))
@@ -227,9 +223,6 @@ class Bench:
             with open(TRACE, "a") as handle:
                 handle.write(f"{self.name} {self.cycle} {outputs} {self.status} vctrl {self.loop.vctrl:.4f} "
                              f"error {self.loop.phase_error_s * 1e12:.0f} ps edges {len(edges)}\n")
-        self.history.append((self.cycle, outputs, dict(self.status), self.loop.vctrl))
-        if len(self.history) > 8:
-            self.history.pop(0)
 
     def drive_bus(self, pgood):
         dut = self.dut
