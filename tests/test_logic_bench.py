@@ -74,5 +74,10 @@ def test_band_count_and_nearest_band():
 def test_capped_and_scaled_curves():
     p = parameters([400e6, 560e6, 640e6, 900e6])
     assert model.frequency(analog.capped(p, 3, 693e6), 3, 0.5) == pytest.approx(693e6)
+    sloped = model.Parameters.from_dict({**p.to_dict(), "tuning": {
+        str(band): [[0.35, 750e6], [0.65, 450e6]] for band in range(4)}})
+    assert model.frequency(sloped, 3, 0.0) == pytest.approx(1100e6)
+    assert model.frequency(analog.capped(sloped, 3, 693e6), 3, 0.0) == pytest.approx(693e6)
+    assert model.frequency(analog.capped(sloped, 3, 693e6), 3, 0.5) == pytest.approx(600e6)
     assert model.frequency(analog.capped(p, 3, 693e6), 2, 0.5) == pytest.approx(640e6)
     assert model.frequency(analog.scaled(p, 0.5), 1, 0.5) == pytest.approx(280e6)

@@ -47,10 +47,12 @@ def reaches(p, band, target_hz):
     return model.frequency(p, band, p.vreg_v) < target_hz < model.frequency(p, band, 0.0)
 
 
-def capped(p, band, top_hz):
-    """Parameters whose band never runs faster than top_hz."""
+def capped(p, band, top_hz, points=57):
+    """Parameters whose band never runs faster than top_hz anywhere in [0, vreg]."""
     data = p.to_dict()
-    data["tuning"][str(band)] = [[v, min(f, top_hz)] for v, f in data["tuning"][str(band)]]
+    # resampled over the whole range, because the model continues a curve along its end segments
+    volts = [p.vreg_v * index / (points - 1) for index in range(points)]
+    data["tuning"][str(band)] = [[v, max(min(model.frequency(p, band, v), top_hz), 1.0)] for v in volts]
     return model.Parameters.from_dict(data)
 
 
