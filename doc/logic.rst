@@ -365,9 +365,11 @@ model's phase error at the end must be within 200 ps.
      - bandgap_ready held low for 500 cycles after enable: reg_en stays low, rises two to six cycles after
        bandgap_ready, and the cold start completes
    * - band_short_n14
-     - N = 14 with the nearest band capped at 693 MHz: that band kept, lost_lock within 200 cycles of the
-       error becoming steady, never locked; then N = 12 is written, which recalibrates from vctrl at its
-       bottom rail and locks
+     - N = 14 with the nearest band capped at 693 MHz: that band kept, never locked, lost_lock within 202
+       cycles of the detector's last realignment (200 cycles of drift and the status read) and within 264
+       cycles of the band reaching its top, because the last realignment can follow that by up to a window
+       while the phase catches up; then N = 12 is written, which recalibrates from vctrl at its bottom rail
+       and locks
    * - relock_auto
      - locked with auto_relock, three div edges dropped: lost_lock set, recalibration, relock, lost_lock
        still set, cleared by a status write
