@@ -10,6 +10,7 @@ ENABLE, AUTO_RELOCK, FORCE_BAND, RELOCK = 1, 2, 4, 8
 
 # settle 2048, four bands of 16 + 64, then up to 1500 cycles to acquire and show four windows
 START_CYCLES = 4000
+SETTLE_CYCLES = 2048
 HOLD_CYCLES = 300
 PGOOD_TIMEOUT = 256
 
@@ -87,6 +88,10 @@ async def cold_start(dut, corner, divide):
     bench = Bench(dut, f"cold_{corner}_n{divide}", p)
     distance = abs(band_counts(p, divide)[nearest_band(p, divide)] - WINDOW)
     bench.check(distance <= TOLERANCE, f"the model has no band within 15% at N = {divide} ({distance:.1f} counts)")
+    tau = (p.cal_resistance_ohm + p.r_ohm) * (p.c1_f + p.c2_f)
+    constants = SETTLE_CYCLES / p.f_ref_hz / tau
+    bench.figures["settle_time_constants"] = round(constants, 1)
+    bench.check(constants >= 5, f"the settling wait is {constants:.1f} time constants")
     if await lock_from_start(bench, divide):
         expect_band(bench, divide)
         bench.check(bench.status["cal_fail"] == 0, "cal_fail set")
