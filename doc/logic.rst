@@ -184,7 +184,7 @@ Registers
      - 4
      - reg_fail
      - 0
-     - pgood did not rise within 256 cycles of reg_en
+     - pgood did not rise within 256 cycles of reg_en, or fell later
    * -
      -
      - 5
@@ -313,7 +313,8 @@ keeps a pull-in from a band that starts far from lock from being called a loss. 
 clears locked and, with auto_relock, restarts calibration from SETTLE. Without auto_relock the detector
 realigns and can set locked again, while lost_lock stays set.
 
-Note that pgood is watched only while the sequencer waits for it. A later drop of pgood is not flagged.
+If pgood falls in any state from SETTLE on, reg_fail is set and the sequencer goes to REG_FAIL, which
+turns the regulator off. A relock write or clearing enable is needed to start again.
 
 Verification
 ------------
@@ -387,6 +388,9 @@ model's phase error at the end must be within 200 ps.
    * - regulator_never_good
      - pgood held low: reg_fail 256 to 262 cycles after reg_en, the divider never released, the pump never
        enabled
+   * - pgood_lost
+     - pgood dropped while locked: reg_fail, regulator off, cal asserted, locked cleared, no restart for
+       100 cycles, then a relock write restarts the sequence, which locks again
    * - reset_mid_cal
      - rst_n asserted during the count of band 1: reset outputs at once, no restart without enable, then
        a full cold start

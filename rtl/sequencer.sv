@@ -52,9 +52,12 @@ module sequencer #(
     logic             out_of_range;
     logic [1:0]       band_in_use;
     logic             band_open;
+    logic             running;
     logic             divide_open;
 
     assign count       = div_count - window_start;
+    assign running     = state == SETTLE || state == BAND_SETTLE || state == COUNT || state == RELEASE
+                         || state == TRACK;
     assign band_in_use = force_band ? band_forced : best_band;
 
     band_search #(
@@ -130,8 +133,9 @@ module sequencer #(
             default: state_next = IDLE;
         endcase
 
-        if (restart && (state == SETTLE || state == BAND_SETTLE || state == COUNT
-                        || state == RELEASE || state == TRACK)) begin
+        if (running && !pgood) begin
+            state_next = REG_FAIL;
+        end else if (restart && running) begin
             state_next = SETTLE;
             timer_next = '0;
         end

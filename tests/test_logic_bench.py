@@ -49,7 +49,7 @@ def test_reset_log():
 
 def test_every_declared_case_is_named():
     names = logic.declared_cases()
-    assert len(names) == len(set(names)) == 19
+    assert len(names) == len(set(names)) == 20
     assert names[:2] == ["cold_tt_n10", "cold_tt_n12"] and "cal_impossible" in names
 
 

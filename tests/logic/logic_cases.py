@@ -323,6 +323,28 @@ async def regulator_never_good(dut):
 
 
 @cocotb.test()
+async def pgood_lost(dut):
+    p = load("tt")
+    bench = Bench(dut, "pgood_lost", p)
+    if await lock_from_start(bench, 12):
+        bench.pgood_held_low = True
+        failed = await bench.wait_for("reg_fail", 8)
+        bench.check(failed is not None, "pgood loss while locked not flagged")
+        bench.check(bench.outputs["pump_en"] == 0 and bench.outputs["cal"] == 1 and bench.outputs["reg_en"] == 0,
+                    "pump, cal or regulator not returned to the reset state")
+        bench.check(not bench.status["locked"], "locked still set")
+        bench.pgood_held_low = False
+        restarted = await bench.run(100, lambda: bench.outputs["reg_en"])
+        bench.check(restarted is None, "the regulator restarted without a relock write")
+        bench.write(CONTROL, ENABLE | RELOCK)
+        if await bench.run(8, lambda: bench.outputs["reg_en"]) is not None:
+            await relock(bench, 12)
+        else:
+            bench.check(False, "relock did not restart the regulator")
+    bench.finish()
+
+
+@cocotb.test()
 async def reset_mid_cal(dut):
     p = load("tt")
     bench = Bench(dut, "reset_mid_cal", p)
