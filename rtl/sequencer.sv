@@ -130,7 +130,6 @@ module sequencer #(
                 timer_next = '0;
                 if (loss && auto_relock) state_next = SETTLE;
             end
-            default: state_next = IDLE;
         endcase
 
         if (running && !pgood) begin
