@@ -282,6 +282,9 @@ about 150 pF, the time constant is 3.0 us. The wait of 2048 cycles (40.96 us) co
 up to 8.2 us, 2.7 times the typical value, which leaves room for the resistor and capacitor corners. The
 bench checks the residue directly at the start of every count (see below).
 
+If pgood falls in any state from SETTLE on, reg_fail is set and the sequencer goes to REG_FAIL, which
+turns the regulator off. A relock write or clearing enable is needed to start again.
+
 Calibration
 -----------
 
@@ -312,9 +315,6 @@ Until the counts have stayed in step for one whole window, a difference of two o
 keeps a pull-in from a band that starts far from lock from being called a loss. A loss sets lost_lock,
 clears locked and, with auto_relock, restarts calibration from SETTLE. Without auto_relock the detector
 realigns and can set locked again, while lost_lock stays set.
-
-If pgood falls in any state from SETTLE on, reg_fail is set and the sequencer goes to REG_FAIL, which
-turns the regulator off. A relock write or clearing enable is needed to start again.
 
 Verification
 ------------
