@@ -300,11 +300,11 @@ enables the pump, because the divider gives its first edge on release and so sta
 Lock detection
 --------------
 
-The div count and a free-running reference count reach the comparison with the same latency. The Gray
-div count is sampled on the falling edge of ref, where a locked div edge is half a period away, and then
-on the rising edge. The reference count goes through the same falling-edge and rising-edge flops. Note
-that without the matching stages the counts differ by two or three in lock and every lock is reported
-lost.
+The div count and a free-running reference count reach the comparison with the same latency, so their
+difference is constant in lock. The Gray div count is sampled on the falling edge of ref and then on the
+rising edge. In lock the div edges sit within a few hundred picoseconds of the rising edge, so the
+falling-edge sample never races them. The reference count goes through the same falling-edge and
+rising-edge flops.
 
 The counts are aligned once when the pump is enabled and are never restarted at window boundaries.
 locked is set after four consecutive 64-cycle windows in which the difference stays within one count.
