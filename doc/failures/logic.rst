@@ -29,3 +29,12 @@ Sticky lost_lock failed the hold after a planned loss
 The hold check after a relock stopped at once in the auto-relock case and the 693 MHz case, because
 lost_lock is sticky and was already set by the loss the case provoked. The hold now fails only when
 locked drops or lost_lock rises during the hold.
+
+No band within 15% at ff for N = 10
+-----------------------------------
+
+With the model parameters of ff, band 0 at vcal counts 79.3 div edges in a 64-cycle window at N = 10,
+24% above 500 MHz, and the other bands are faster still. Calibration keeps band 0 and sets cal_fail, and
+the loop locks by moving vctrl, so the logic behaves as specified but the cold start at ff and N = 10
+reports cal_fail. The cause is the placement of the oscillator's bands at ff, not the logic. It is not
+fixed here, and the case stays in the bench as a miss until the bands or the calibration window change.
