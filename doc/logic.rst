@@ -334,7 +334,8 @@ The cases are cocotb tests on Icarus around the loop model. At every rising edge
 reference period and drives div's rising edges at the returned times, with a falling edge half a div
 period later. div is held low while rstb is low or the regulator is off. pgood rises 20 cycles after
 reg_en unless a case holds it low. Every limit is a count of reference cycles. The parameters are those
-of hatchring/model_params.json at each named corner.
+of hatchring/model_params.json at each named corner, or of the file named by LOGIC_MODEL_PARAMS. When
+LOGIC_TRACE names a file, the outputs, status and model state of every cycle are appended to it.
 
 These rules are checked at every cycle of every case:
 
