@@ -358,8 +358,9 @@ model's phase error at the end must be within 200 ps.
    * - Case
      - Checks
    * - cold_tt_n10 to cold_ff_n14
-     - cold start at tt, ss and ff with N = 10, 12 and 14: the model has a band within 15%, the kept
-       band is its nearest, cal_fail is clear, locked within 4000 cycles, then the hold
+     - cold start at tt, ss and ff with N = 10, 12 and 14: the settling wait is at least five time
+       constants of the corner, the model has a band within 15%, the kept band is its nearest, cal_fail is
+       clear, locked within 4000 cycles, then the hold
    * - cal_impossible
      - every tuning curve scaled so that band 3 at vctrl 0 runs 20% below 600 MHz: cal_fail set, the
        nearest band kept, locked never set in 1500 cycles
