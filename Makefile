@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all loop test pytest signoff tables behavioural plots lock model-params clean
+.PHONY: all loop test pytest signoff tables behavioural plots lock model-params logic lint crossings clean
 
 all: test
 
@@ -17,7 +17,7 @@ loop: $(STAMP)
 	signoff sim signoff/hatchring.toml loop --corner tt
 	$(PYTHON) tools/plot_lock.py build/signoff/hatchring.sim.loop/spec/loop/tt/loop.txt doc/plots/lock_transient.png
 
-test: pytest signoff
+test: pytest lint signoff
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
@@ -46,6 +46,16 @@ plots: $(STAMP)
 # model parameters of tt, ss and ff from the model bench's block measurements
 model-params: $(STAMP)
 	$(PYTHON) tools/write_model_params.py
+
+# logic: Icarus reset test and the cocotb cases around the loop model
+logic: $(STAMP)
+	$(PYTHON) benches/logic.py
+
+lint:
+	verilator --lint-only -Wall --top-module hatchring_logic rtl/*.sv
+	yosys -q -e '.*' -p 'read_slang -Wextra -Wconversion -Werror rtl/*.sv --top hatchring_logic' \
+		-p 'hierarchy -check -top hatchring_logic; proc; check -assert' \
+		-p 'select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr'
 
 clean:
 	rm -rf build

@@ -1,0 +1,40 @@
+Logic and logic bench failures
+==============================
+
+Register writes lost after reset
+--------------------------------
+
+The first bench wrote enable on the ref edge after rst_n rose. The reset synchroniser releases the
+logic two edges later, so the write was taken while the register block was still in reset and the
+sequencer never left idle. The bench now waits three ref edges after rst_n rises before it uses the
+bus. Software on the chip must wait the same two edges.
+
+Icarus rejected the state enumeration
+-------------------------------------
+
+Icarus 13 refused a conditional expression between two members of the sequencer's state enumeration
+without a cast, and the reset test could not load random bits into an enumerated state register. The
+state is now a plain three-bit vector with named constants, which every tool reads the same way.
+
+Bench stopped on a slow divider
+-------------------------------
+
+In the case where every band is scaled below 600 MHz, the divider's half period became longer than the
+reference period. The falling edge of div then fell beyond the next reference edge, and the adapter
+asked cocotb for a negative wait. Edges beyond the current period are now carried into the next one.
+
+Sticky lost_lock failed the hold after a planned loss
+-----------------------------------------------------
+
+The hold check after a relock stopped at once in the auto-relock case and the 693 MHz case, because
+lost_lock is sticky and was already set by the loss the case provoked. The hold now fails only when
+locked drops or lost_lock rises during the hold.
+
+No band within 15% at ff for N = 10
+-----------------------------------
+
+With the model parameters of ff, band 0 at vcal counts 79.3 div edges in a 64-cycle window at N = 10,
+24% above 500 MHz, and the other bands are faster still. Calibration keeps band 0 and sets cal_fail, and
+the loop locks by moving vctrl, so the logic behaves as specified but the cold start at ff and N = 10
+reports cal_fail. The cause is the placement of the oscillator's bands at ff, not the logic. It is not
+fixed here, and the case stays in the bench as a miss until the bands or the calibration window change.
