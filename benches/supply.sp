@@ -6,16 +6,20 @@ hatchring supply-induced jitter of the ring
 vsupply vdd 0 pulse({vdd} {vdd-0.05} 60n 1n 1n 99n 200n)
 vbandgap vbg_pin 0 {vbg}
 rbandgap vbg_pin vbg 1k
-ven en 0 {vdd}
-vcal cal 0 0
-vcalb calb 0 {vdd}
-vband0 band0 0 {preset_band0*vdd}
-vband1 band1 0 {preset_band1*vdd}
-vn0 n0 0 0
-vn1 n1 0 0
-vn2 n2 0 {vdd}
-vn3 n3 0 {vdd}
-vrstb rstb 0 {vdd}
+
+* logic lines, each through its own kit buffer on the rippled vdd
+vband0_in band0_in 0 {preset_band0*vdd}
+vband1_in band1_in 0 {preset_band1*vdd}
+xbuf_en vdd 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xbuf_cal 0 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
+xbuf_calb vdd 0 0 vdd vdd calb sky130_fd_sc_hd__buf_2
+xbuf_band0 band0_in 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2
+xbuf_band1 band1_in 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
+xbuf_n0 0 0 0 vdd vdd n0 sky130_fd_sc_hd__buf_2
+xbuf_n1 0 0 0 vdd vdd n1 sky130_fd_sc_hd__buf_2
+xbuf_n2 vdd 0 0 vdd vdd n2 sky130_fd_sc_hd__buf_2
+xbuf_n3 vdd 0 0 vdd vdd n3 sky130_fd_sc_hd__buf_2
+xbuf_rstb vdd 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_2
 
 * regulated supply and bias
 xregulator vdd vbg en vreg pgood 0 regulator
