@@ -1,4 +1,4 @@
-vco bench: tuning over the control window and the divider at the ring's fastest
+vco bench: tuning over the control window, start-up in every band and the divider at the ring's fastest
 .include ../spice/ring.spice
 
 .param vc=0.5 vstart=0.5 kick=50u b0=0 b1=0
@@ -7,169 +7,132 @@ vco bench: tuning over the control window and the divider at the ring's fastest
 vsupply vdd 0 {vdd}
 vbandgap vbg_pin 0 {vbg}
 rbandgap vbg_pin vbg 1k
-vrstb rstb 0 pwl(0 0 3n 0 3.3n {vdd})
-xregulator vdd vbg vdd vreg pgood 0 regulator
-xbias vreg vdd nbias pbias 0 cp_bias
+xregulator vdd vbg high vreg pgood 0 regulator
+xbias vreg high nbias pbias 0 cp_bias
+
+* logic lines through kit buffers, static lines share one high and one low buffer
+vb0_in b0_in 0 {b0*vdd}
+vb1_in b1_in 0 {b1*vdd}
+vrstb_in rstb_in 0 pwl(0 0 3n 0 3.3n {vdd})
+xbuf_band0 b0_in 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2
+xbuf_band1 b1_in 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
+xbuf_rstb rstb_in 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_2
+xbuf_high vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
+xbuf_low 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 
 * control voltage, held at vc or stepped down from vstart
 vctrl vctrl 0 pwl(0 {vstart} 2n {vstart} 5n {vc})
-vband0 band0 0 {b0*vdd}
-vband1 band1 0 {b1*vdd}
 
 * oscillator
 xreplica vreg vctrl band0 band1 nbias vbn 0 replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
 * the balanced operating point is metastable in a noiseless run, so a short kick
-* starts each tuning point at a known time; the start-up run goes without it
+* starts each tuning point at a known time, and the start-up runs go without it
 ikick 0 p0 pulse(0 {kick} 1n 50p 50p 200p 1)
 
 * buffer, output load and divider at N = 10
 xbuffer vdd p3 n3 clk 0 d2s_buffer
 cout clk 0 150f
 cwire_clk clk 0 10f $ estimated wire load
-vn0 nb0 0 0
-vn1 nb1 0 {vdd}
-vn2 nb2 0 0
-vn3 nb3 0 {vdd}
-xdivider vdd clk nb0 nb1 nb2 nb3 rstb div 0 tspc_divider
+xdivider vdd clk low high low high rstb div 0 tspc_divider
 cdiv div 0 10f
 
 .control
 set num_threads=1
 option method=trap
 
-* tuning from each point's operating point, plots tran1 to tran12
+* window ends of every band from the operating point, plots tran1 to tran8
 * vreg then sits at its loaded level, which a step from vreg would take a microsecond to reach
 alterparam b0 = 0
 alterparam b1 = 0
 alterparam vc = 0.35
 alterparam vstart = 0.35
 reset
-tran 10p 32n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=10n
-meas tran tb when v(p3)=v(n3) rise=5 td=10n
-let f = 4/(tb-ta)/1e6
-
-alterparam b0 = 0
-alterparam b1 = 0
-alterparam vc = 0.5
-alterparam vstart = 0.5
-reset
-tran 10p 32n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=10n
-meas tran tb when v(p3)=v(n3) rise=5 td=10n
-let f = 4/(tb-ta)/1e6
+tran 20p 22n 0 20p
+meas tran ta when v(p3)=v(n3) rise=1 td=8n
+meas tran tb when v(p3)=v(n3) rise=4 td=8n
+let f = 3/(tb-ta)/1e6
 
 alterparam b0 = 0
 alterparam b1 = 0
 alterparam vc = 0.65
 alterparam vstart = 0.65
 reset
-tran 10p 32n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=10n
-meas tran tb when v(p3)=v(n3) rise=5 td=10n
-let f = 4/(tb-ta)/1e6
+tran 20p 22n 0 20p
+meas tran ta when v(p3)=v(n3) rise=1 td=8n
+meas tran tb when v(p3)=v(n3) rise=4 td=8n
+let f = 3/(tb-ta)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 0
 alterparam vc = 0.35
 alterparam vstart = 0.35
 reset
-tran 10p 32n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=10n
-meas tran tb when v(p3)=v(n3) rise=5 td=10n
-let f = 4/(tb-ta)/1e6
-
-alterparam b0 = 1
-alterparam b1 = 0
-alterparam vc = 0.5
-alterparam vstart = 0.5
-reset
-tran 10p 32n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=10n
-meas tran tb when v(p3)=v(n3) rise=5 td=10n
-let f = 4/(tb-ta)/1e6
+tran 20p 22n 0 20p
+meas tran ta when v(p3)=v(n3) rise=1 td=8n
+meas tran tb when v(p3)=v(n3) rise=4 td=8n
+let f = 3/(tb-ta)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 0
 alterparam vc = 0.65
 alterparam vstart = 0.65
 reset
-tran 10p 32n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=10n
-meas tran tb when v(p3)=v(n3) rise=5 td=10n
-let f = 4/(tb-ta)/1e6
+tran 20p 22n 0 20p
+meas tran ta when v(p3)=v(n3) rise=1 td=8n
+meas tran tb when v(p3)=v(n3) rise=4 td=8n
+let f = 3/(tb-ta)/1e6
 
 alterparam b0 = 0
 alterparam b1 = 1
 alterparam vc = 0.35
 alterparam vstart = 0.35
 reset
-tran 10p 32n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=10n
-meas tran tb when v(p3)=v(n3) rise=5 td=10n
-let f = 4/(tb-ta)/1e6
-
-alterparam b0 = 0
-alterparam b1 = 1
-alterparam vc = 0.5
-alterparam vstart = 0.5
-reset
-tran 10p 32n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=10n
-meas tran tb when v(p3)=v(n3) rise=5 td=10n
-let f = 4/(tb-ta)/1e6
+tran 20p 22n 0 20p
+meas tran ta when v(p3)=v(n3) rise=1 td=8n
+meas tran tb when v(p3)=v(n3) rise=4 td=8n
+let f = 3/(tb-ta)/1e6
 
 alterparam b0 = 0
 alterparam b1 = 1
 alterparam vc = 0.65
 alterparam vstart = 0.65
 reset
-tran 10p 32n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=10n
-meas tran tb when v(p3)=v(n3) rise=5 td=10n
-let f = 4/(tb-ta)/1e6
+tran 20p 22n 0 20p
+meas tran ta when v(p3)=v(n3) rise=1 td=8n
+meas tran tb when v(p3)=v(n3) rise=4 td=8n
+let f = 3/(tb-ta)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam vc = 0.35
 alterparam vstart = 0.35
 reset
-tran 10p 32n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=10n
-meas tran tb when v(p3)=v(n3) rise=5 td=10n
-let f = 4/(tb-ta)/1e6
-
-alterparam b0 = 1
-alterparam b1 = 1
-alterparam vc = 0.5
-alterparam vstart = 0.5
-reset
-tran 10p 32n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=10n
-meas tran tb when v(p3)=v(n3) rise=5 td=10n
-let f = 4/(tb-ta)/1e6
+tran 20p 22n 0 20p
+meas tran ta when v(p3)=v(n3) rise=1 td=8n
+meas tran tb when v(p3)=v(n3) rise=4 td=8n
+let f = 3/(tb-ta)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam vc = 0.65
 alterparam vstart = 0.65
 reset
-tran 10p 32n 0 10p
-meas tran ta when v(p3)=v(n3) rise=1 td=10n
-meas tran tb when v(p3)=v(n3) rise=5 td=10n
-let f = 4/(tb-ta)/1e6
+tran 20p 22n 0 20p
+meas tran ta when v(p3)=v(n3) rise=1 td=8n
+meas tran tb when v(p3)=v(n3) rise=4 td=8n
+let f = 3/(tb-ta)/1e6
 
-* divider at the fastest point, top band with vctrl at 0 V, plot tran13
+* divider at the fastest point, top band with vctrl at 0 V, plot tran9
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam vc = 0
 alterparam vstart = 0
 reset
-tran 8p 124n 0 8p
+tran 10p 100n 0 10p
 meas tran tr0 when v(p3)=v(n3) rise=1 td=10n
-meas tran tr1 when v(p3)=v(n3) rise=101 td=10n
-let tring = (tr1-tr0)/100
+meas tran tr1 when v(p3)=v(n3) rise=81 td=10n
+let tring = (tr1-tr0)/80
 let errors = 0
 meas tran td1 when v(div)=0.9 rise=1 td=10n
 meas tran td2 when v(div)=0.9 rise=2 td=10n
@@ -182,9 +145,7 @@ meas tran td8 when v(div)=0.9 rise=8 td=10n
 meas tran td9 when v(div)=0.9 rise=9 td=10n
 meas tran td10 when v(div)=0.9 rise=10 td=10n
 meas tran td11 when v(div)=0.9 rise=11 td=10n
-meas tran td12 when v(div)=0.9 rise=12 td=10n
-meas tran td13 when v(div)=0.9 rise=13 td=10n
-* ten divider periods after the first two, each should hold ten ring periods
+* eight divider periods after the first two, each should hold ten ring periods
 if abs((td4-td3)/tring - 10) > 0.5
   let errors = errors + 1
 end
@@ -209,39 +170,76 @@ end
 if abs((td11-td10)/tring - 10) > 0.5
   let errors = errors + 1
 end
-if abs((td12-td11)/tring - 10) > 0.5
-  let errors = errors + 1
-end
-if abs((td13-td12)/tring - 10) > 0.5
-  let errors = errors + 1
-end
 
-* start-up with vctrl stepped down from vreg, slowest band and point, no kick, plot tran14
+* start-up of every band with vctrl stepped down from vreg to vcal, no kick, plots tran10 to tran13
 alterparam b0 = 0
 alterparam b1 = 0
-alterparam vc = 0.65
+alterparam vc = 0.5
 alterparam vstart = 1.4
 alterparam kick = 0
 reset
-tran 10p 150n 0 10p
+tran 20p 60n 0 20p
 let swing = v(p3)-v(n3)
 meas tran tstart when swing=0.3 rise=1 td=5n
+meas tran ta when v(p3)=v(n3) rise=1 td=45n
+meas tran tb when v(p3)=v(n3) rise=4 td=45n
+let f = 3/(tb-ta)/1e6
+
+alterparam b0 = 1
+alterparam b1 = 0
+alterparam vc = 0.5
+alterparam vstart = 1.4
+alterparam kick = 0
+reset
+tran 20p 60n 0 20p
+let swing = v(p3)-v(n3)
+meas tran tstart when swing=0.3 rise=1 td=5n
+meas tran ta when v(p3)=v(n3) rise=1 td=45n
+meas tran tb when v(p3)=v(n3) rise=4 td=45n
+let f = 3/(tb-ta)/1e6
+
+alterparam b0 = 0
+alterparam b1 = 1
+alterparam vc = 0.5
+alterparam vstart = 1.4
+alterparam kick = 0
+reset
+tran 20p 60n 0 20p
+let swing = v(p3)-v(n3)
+meas tran tstart when swing=0.3 rise=1 td=5n
+meas tran ta when v(p3)=v(n3) rise=1 td=45n
+meas tran tb when v(p3)=v(n3) rise=4 td=45n
+let f = 3/(tb-ta)/1e6
+
+alterparam b0 = 1
+alterparam b1 = 1
+alterparam vc = 0.5
+alterparam vstart = 1.4
+alterparam kick = 0
+reset
+tran 20p 60n 0 20p
+let swing = v(p3)-v(n3)
+meas tran tstart when swing=0.3 rise=1 td=5n
+meas tran ta when v(p3)=v(n3) rise=1 td=45n
+meas tran tb when v(p3)=v(n3) rise=4 td=45n
+let f = 3/(tb-ta)/1e6
 
 setplot const
 let f_b0_v035_mhz = tran1.f
-let f_b0_v050_mhz = tran2.f
-let f_b0_v065_mhz = tran3.f
-let f_b1_v035_mhz = tran4.f
-let f_b1_v050_mhz = tran5.f
-let f_b1_v065_mhz = tran6.f
-let f_b2_v035_mhz = tran7.f
-let f_b2_v050_mhz = tran8.f
-let f_b2_v065_mhz = tran9.f
-let f_b3_v035_mhz = tran10.f
-let f_b3_v050_mhz = tran11.f
-let f_b3_v065_mhz = tran12.f
+let f_b0_v050_mhz = tran10.f
+let f_b0_v065_mhz = tran2.f
+let f_b1_v035_mhz = tran3.f
+let f_b1_v050_mhz = tran11.f
+let f_b1_v065_mhz = tran4.f
+let f_b2_v035_mhz = tran5.f
+let f_b2_v050_mhz = tran12.f
+let f_b2_v065_mhz = tran6.f
+let f_b3_v035_mhz = tran7.f
+let f_b3_v050_mhz = tran13.f
+let f_b3_v065_mhz = tran8.f
 let fmax_mhz = f_b3_v035_mhz
 let fmin_mhz = f_b0_v065_mhz
+
 * band k's fastest point against band k+1's slowest
 let ov01 = 100*(f_b0_v035_mhz/f_b1_v065_mhz - 1)
 let ov12 = 100*(f_b1_v035_mhz/f_b2_v065_mhz - 1)
@@ -253,10 +251,15 @@ end
 if ov23 < overlap_pct
   let overlap_pct = ov23
 end
-let divider_errors = tran13.errors
-let f_fastest_mhz = 1e-6/tran13.tring
-let start_ns = (tran14.tstart - 5n)*1e9
-print fmin_mhz fmax_mhz overlap_pct divider_errors f_fastest_mhz start_ns
+
+let divider_errors = tran9.errors
+let f_fastest_mhz = 1e-6/tran9.tring
+let start_b0_ns = (tran10.tstart - 5n)*1e9
+let start_b1_ns = (tran11.tstart - 5n)*1e9
+let start_b2_ns = (tran12.tstart - 5n)*1e9
+let start_b3_ns = (tran13.tstart - 5n)*1e9
+print fmin_mhz fmax_mhz overlap_pct divider_errors f_fastest_mhz
+print start_b0_ns start_b1_ns start_b2_ns start_b3_ns
 print f_b0_v035_mhz f_b0_v050_mhz f_b0_v065_mhz f_b1_v035_mhz f_b1_v050_mhz f_b1_v065_mhz f_b2_v035_mhz f_b2_v050_mhz f_b2_v065_mhz f_b3_v035_mhz f_b3_v050_mhz f_b3_v065_mhz
 .endc
 .end

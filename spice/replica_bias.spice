@@ -6,19 +6,41 @@ xtail rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.5 ad=3.045 as=3.045 p
 xld rep rep vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ tables/gmid_pfet_01v8_lvt_l0p5.csv, gm/id 4.3 at 41 ua, half of one base diode load
 xlc rep vctrl vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ tables/gmid_pfet_01v8_lvt_l0p5.csv, gm/id 4.1 at 44 ua, half of one base vctrl load
 
+* band lines to vreg levels
+xbi0p band0b band0 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, as in the delay cell
+xbi0n band0b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+xbt0p band0t band0b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xbt0n band0t band0b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+xbi1p band1b band1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xbi1n band1b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+xbt1p band1t band1b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xbt1n band1t band1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+cwire_band0b band0b vss 2f $ estimated wire load
+cwire_band0t band0t vss 2f $ estimated wire load
+cwire_band1b band1b vss 2f $ estimated wire load
+cwire_band1t band1t vss 2f $ estimated wire load
+
 * replica segment of weight 1
-xst1 rtail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ tables/gmid_nfet_01v8_l0p5.csv, gm/id 10.7 at 39 ua, half of the cell's segment tail
-xss1 rtail band0 rtail1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half of the cell's tail switch
-xsl1 rep band0 rep1 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of the cell's load switch
-xld1 rep1 rep1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ half of the cell's segment diode
-xlc1 rep1 vctrl vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ half of the cell's segment vctrl load
+xsw1 rsrc1 band0b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half of the cell's load switch, same drop at half the current
+xld1 rep rep rsrc1 vreg sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ half of the cell's segment diode
+xlc1 rep vctrl rsrc1 vreg sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.5 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ half of the cell's segment vctrl load
+xst1 rtail rgate1 vss vss sky130_fd_pr__nfet_01v8 w=5.25 l=0.5 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ tables/gmid_nfet_01v8_l0p5.csv, gm/id 10.7 at 39 ua, half of the cell's segment tail
+xgn1 rgate1 band0t vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the cell's gate switch
+xgp1 rgate1 band0b vbn vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the cell's gate switch
+xgo1 rgate1 band0b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the idle tail off
+cwire_rsrc1 rsrc1 vss 2f $ estimated wire load
+cwire_rgate1 rgate1 vss 2f $ estimated wire load
 
 * replica segment of weight 2
-xst2 rtail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.5 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ half of the cell's segment tail
-xss2 rtail band1 rtail2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half of the cell's tail switch
-xsl2 rep band1 rep2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of the cell's load switch
-xld2 rep2 rep2 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ half of the cell's segment diode
-xlc2 rep2 vctrl vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ half of the cell's segment vctrl load
+xsw2 rsrc2 band1b vreg vreg sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ half of the cell's load switch
+xld2 rep rep rsrc2 vreg sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ half of the cell's segment diode
+xlc2 rep vctrl rsrc2 vreg sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ half of the cell's segment vctrl load
+xst2 rtail rgate2 vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.5 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ half of the cell's segment tail
+xgn2 rgate2 band1t vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the cell's gate switch
+xgp2 rgate2 band1b vbn vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the cell's gate switch
+xgo2 rgate2 band1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the idle tail off
+cwire_rsrc2 rsrc2 vss 2f $ estimated wire load
+cwire_rgate2 rgate2 vss 2f $ estimated wire load
 
 * amplifier bias from nbias
 xbn pb nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the 10 uA nbias diode, gm/id 9.5 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
