@@ -1,0 +1,125 @@
+hatchring band frequencies at the calibration tap against vctrl forced to 0.50 V
+.include ../spice/ring.spice
+.include ../spice/pll.spice
+
+.param b0=0 b1=0
+
+vsupply vdd 0 {vdd}
+vbandgap vbg_pin 0 {vbg}
+rbandgap vbg_pin vbg 1k
+
+* logic lines through kit buffers, static lines share one high and one low buffer
+vb0_in b0_in 0 {b0*vdd}
+vb1_in b1_in 0 {b1*vdd}
+vrstb_in rstb_in 0 pwl(0 0 3n 0 3.3n {vdd})
+xbuf_band0 b0_in 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2
+xbuf_band1 b1_in 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
+xbuf_rstb rstb_in 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_2
+xbuf_high vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
+xbuf_low 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
+
+* pll in calibration, cal asserted and the pump off, divider at N = 12
+xpll vdd vbg low clk_out high low high low band0 band1 low low high high rstb pgood 0 pll
+cadc clk_out 0 150f
+
+* vco bench arrangement with vctrl forced to vcal
+xregulator vdd vbg high vreg pgood_vco 0 regulator
+xbias vreg high nbias pbias 0 cp_bias
+vforce vctrl 0 0.5
+xreplica vreg vctrl band0 band1 nbias vbn 0 replica_bias
+xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
+xbuffer vdd p3 n3 clk 0 d2s_buffer
+cout clk 0 150f
+cwire_clk clk 0 10f $ estimated wire load
+xdivider vdd clk low high low high rstb div 0 tspc_divider
+cdiv div 0 10f
+
+* the tap settles in microseconds, so vctrl and the filter's zero node start at vcal
+* both rings start from an unbalanced first stage
+.ic v(xpll.vctrl)=0.5 v(xpll.xloop_filter.zero)=0.5 v(xpll.p0)=1.3 v(xpll.n0r)=0.7 v(p0)=1.3 v(n0)=0.7
+.save v(xpll.p3) v(xpll.n3r) v(p3) v(n3) v(xpll.vctrl)
+
+.control
+set num_threads=1
+option method=trap
+
+alterparam b0 = 0
+alterparam b1 = 0
+reset
+tran 20p 30n 0 20p
+meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=15n
+meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=6 td=15n
+meas tran tc when v(p3)=v(n3) rise=1 td=15n
+meas tran td when v(p3)=v(n3) rise=6 td=15n
+meas tran vctrl_end find v(xpll.vctrl) at=30n
+let f_cal = 5/(tb-ta)/1e6
+let f_vco = 5/(td-tc)/1e6
+
+alterparam b0 = 1
+alterparam b1 = 0
+reset
+tran 20p 30n 0 20p
+meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=15n
+meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=6 td=15n
+meas tran tc when v(p3)=v(n3) rise=1 td=15n
+meas tran td when v(p3)=v(n3) rise=6 td=15n
+meas tran vctrl_end find v(xpll.vctrl) at=30n
+let f_cal = 5/(tb-ta)/1e6
+let f_vco = 5/(td-tc)/1e6
+
+alterparam b0 = 0
+alterparam b1 = 1
+reset
+tran 20p 30n 0 20p
+meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=15n
+meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=6 td=15n
+meas tran tc when v(p3)=v(n3) rise=1 td=15n
+meas tran td when v(p3)=v(n3) rise=6 td=15n
+meas tran vctrl_end find v(xpll.vctrl) at=30n
+let f_cal = 5/(tb-ta)/1e6
+let f_vco = 5/(td-tc)/1e6
+
+alterparam b0 = 1
+alterparam b1 = 1
+reset
+tran 20p 30n 0 20p
+meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=15n
+meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=6 td=15n
+meas tran tc when v(p3)=v(n3) rise=1 td=15n
+meas tran td when v(p3)=v(n3) rise=6 td=15n
+meas tran vctrl_end find v(xpll.vctrl) at=30n
+let f_cal = 5/(tb-ta)/1e6
+let f_vco = 5/(td-tc)/1e6
+
+setplot const
+let f_cal_b0_mhz = tran1.f_cal
+let f_cal_b1_mhz = tran2.f_cal
+let f_cal_b2_mhz = tran3.f_cal
+let f_cal_b3_mhz = tran4.f_cal
+let f_vco_b0_mhz = tran1.f_vco
+let f_vco_b1_mhz = tran2.f_vco
+let f_vco_b2_mhz = tran3.f_vco
+let f_vco_b3_mhz = tran4.f_vco
+let vctrl_b0_v = tran1.vctrl_end
+let vctrl_b1_v = tran2.vctrl_end
+let vctrl_b2_v = tran3.vctrl_end
+let vctrl_b3_v = tran4.vctrl_end
+let error_b0 = 100*abs(f_cal_b0_mhz/f_vco_b0_mhz - 1)
+let error_b1 = 100*abs(f_cal_b1_mhz/f_vco_b1_mhz - 1)
+let error_b2 = 100*abs(f_cal_b2_mhz/f_vco_b2_mhz - 1)
+let error_b3 = 100*abs(f_cal_b3_mhz/f_vco_b3_mhz - 1)
+let band_error_pct = error_b0
+if error_b1 > band_error_pct
+  let band_error_pct = error_b1
+end
+if error_b2 > band_error_pct
+  let band_error_pct = error_b2
+end
+if error_b3 > band_error_pct
+  let band_error_pct = error_b3
+end
+print band_error_pct
+print f_cal_b0_mhz f_vco_b0_mhz f_cal_b1_mhz f_vco_b1_mhz f_cal_b2_mhz f_vco_b2_mhz f_cal_b3_mhz f_vco_b3_mhz
+print vctrl_b0_v vctrl_b1_v vctrl_b2_v vctrl_b3_v
+.endc
+.end
