@@ -1,10 +1,10 @@
-"""Band and vctrl near lock at 600 MHz for each corner, from each corner's closed-loop run."""
+"""Band and vctrl near lock at 600 MHz for each corner, from vco bench runs with the regulator loaded by the ring."""
 
 CORNERS = {"tt": 1.80, "ss": 1.71, "ff": 1.89}
 
 PRESETS = {
-    "tt": {"band": 1, "vctrl": 0.544},
-    "ss": {"band": 2, "vctrl": 0.529},
+    "tt": {"band": 2, "vctrl": 0.501},
+    "ss": {"band": 3, "vctrl": 0.531},
     "ff": {"band": 0, "vctrl": 0.520},
 }
 
