@@ -1,7 +1,8 @@
 regulator with its load
 vsup vdd 0 dc {vdd} ac 1 pwl(0 {vdd} 2u {vdd} 22u 1.25 42u {vdd})
 vref vbg 0 {vbg}
-ven en 0 {vdd}
+* enable through a kit buffer on the same supply
+xbuf_en vdd 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xdut vdd vbg en vreg pgood 0 regulator
 rload vreg 0 400
 iextra vreg 0 0

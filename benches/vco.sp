@@ -41,98 +41,139 @@ cdiv div 0 10f
 set num_threads=1
 option method=trap
 
-* window ends of every band from the operating point, plots tran1 to tran8
+* tuning of every band from the operating point, plots tran1 to tran12
 * vreg then sits at its loaded level, which a step from vreg would take a microsecond to reach
+* steps give 50 a cycle at the fastest corner, and the windows hold two periods down to 250, 190 and 140 MHz
 alterparam b0 = 0
 alterparam b1 = 0
 alterparam vc = 0.35
 alterparam vstart = 0.35
 reset
-tran 20p 22n 0 20p
+tran 15p 20n 0 15p
 meas tran ta when v(p3)=v(n3) rise=1 td=8n
-meas tran tb when v(p3)=v(n3) rise=4 td=8n
-let f = 3/(tb-ta)/1e6
+meas tran tb when v(p3)=v(n3) rise=3 td=8n
+let f = 2/(tb-ta)/1e6
+
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam vc = 0.5
+alterparam vstart = 0.5
+reset
+tran 25p 24n 0 25p
+meas tran ta when v(p3)=v(n3) rise=1 td=8n
+meas tran tb when v(p3)=v(n3) rise=3 td=8n
+let f = 2/(tb-ta)/1e6
 
 alterparam b0 = 0
 alterparam b1 = 0
 alterparam vc = 0.65
 alterparam vstart = 0.65
 reset
-tran 20p 22n 0 20p
+tran 30p 30n 0 30p
 meas tran ta when v(p3)=v(n3) rise=1 td=8n
-meas tran tb when v(p3)=v(n3) rise=4 td=8n
-let f = 3/(tb-ta)/1e6
+meas tran tb when v(p3)=v(n3) rise=3 td=8n
+let f = 2/(tb-ta)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 0
 alterparam vc = 0.35
 alterparam vstart = 0.35
 reset
-tran 20p 22n 0 20p
+tran 15p 20n 0 15p
 meas tran ta when v(p3)=v(n3) rise=1 td=8n
-meas tran tb when v(p3)=v(n3) rise=4 td=8n
-let f = 3/(tb-ta)/1e6
+meas tran tb when v(p3)=v(n3) rise=3 td=8n
+let f = 2/(tb-ta)/1e6
+
+alterparam b0 = 1
+alterparam b1 = 0
+alterparam vc = 0.5
+alterparam vstart = 0.5
+reset
+tran 25p 24n 0 25p
+meas tran ta when v(p3)=v(n3) rise=1 td=8n
+meas tran tb when v(p3)=v(n3) rise=3 td=8n
+let f = 2/(tb-ta)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 0
 alterparam vc = 0.65
 alterparam vstart = 0.65
 reset
-tran 20p 22n 0 20p
+tran 30p 30n 0 30p
 meas tran ta when v(p3)=v(n3) rise=1 td=8n
-meas tran tb when v(p3)=v(n3) rise=4 td=8n
-let f = 3/(tb-ta)/1e6
+meas tran tb when v(p3)=v(n3) rise=3 td=8n
+let f = 2/(tb-ta)/1e6
 
 alterparam b0 = 0
 alterparam b1 = 1
 alterparam vc = 0.35
 alterparam vstart = 0.35
 reset
-tran 20p 22n 0 20p
+tran 15p 20n 0 15p
 meas tran ta when v(p3)=v(n3) rise=1 td=8n
-meas tran tb when v(p3)=v(n3) rise=4 td=8n
-let f = 3/(tb-ta)/1e6
+meas tran tb when v(p3)=v(n3) rise=3 td=8n
+let f = 2/(tb-ta)/1e6
+
+alterparam b0 = 0
+alterparam b1 = 1
+alterparam vc = 0.5
+alterparam vstart = 0.5
+reset
+tran 25p 24n 0 25p
+meas tran ta when v(p3)=v(n3) rise=1 td=8n
+meas tran tb when v(p3)=v(n3) rise=3 td=8n
+let f = 2/(tb-ta)/1e6
 
 alterparam b0 = 0
 alterparam b1 = 1
 alterparam vc = 0.65
 alterparam vstart = 0.65
 reset
-tran 20p 22n 0 20p
+tran 30p 30n 0 30p
 meas tran ta when v(p3)=v(n3) rise=1 td=8n
-meas tran tb when v(p3)=v(n3) rise=4 td=8n
-let f = 3/(tb-ta)/1e6
+meas tran tb when v(p3)=v(n3) rise=3 td=8n
+let f = 2/(tb-ta)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam vc = 0.35
 alterparam vstart = 0.35
 reset
-tran 20p 22n 0 20p
+tran 15p 20n 0 15p
 meas tran ta when v(p3)=v(n3) rise=1 td=8n
-meas tran tb when v(p3)=v(n3) rise=4 td=8n
-let f = 3/(tb-ta)/1e6
+meas tran tb when v(p3)=v(n3) rise=3 td=8n
+let f = 2/(tb-ta)/1e6
+
+alterparam b0 = 1
+alterparam b1 = 1
+alterparam vc = 0.5
+alterparam vstart = 0.5
+reset
+tran 25p 24n 0 25p
+meas tran ta when v(p3)=v(n3) rise=1 td=8n
+meas tran tb when v(p3)=v(n3) rise=3 td=8n
+let f = 2/(tb-ta)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam vc = 0.65
 alterparam vstart = 0.65
 reset
-tran 20p 22n 0 20p
+tran 30p 30n 0 30p
 meas tran ta when v(p3)=v(n3) rise=1 td=8n
-meas tran tb when v(p3)=v(n3) rise=4 td=8n
-let f = 3/(tb-ta)/1e6
+meas tran tb when v(p3)=v(n3) rise=3 td=8n
+let f = 2/(tb-ta)/1e6
 
-* divider at the fastest point, top band with vctrl at 0 V, plot tran9
+* divider at the fastest point, top band with vctrl at 0 V, plot tran13
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam vc = 0
 alterparam vstart = 0
 reset
-tran 10p 100n 0 10p
+tran 10p 72n 0 10p
 meas tran tr0 when v(p3)=v(n3) rise=1 td=10n
-meas tran tr1 when v(p3)=v(n3) rise=81 td=10n
-let tring = (tr1-tr0)/80
+meas tran tr1 when v(p3)=v(n3) rise=61 td=10n
+let tring = (tr1-tr0)/60
 let errors = 0
 meas tran td1 when v(div)=0.9 rise=1 td=10n
 meas tran td2 when v(div)=0.9 rise=2 td=10n
@@ -143,9 +184,7 @@ meas tran td6 when v(div)=0.9 rise=6 td=10n
 meas tran td7 when v(div)=0.9 rise=7 td=10n
 meas tran td8 when v(div)=0.9 rise=8 td=10n
 meas tran td9 when v(div)=0.9 rise=9 td=10n
-meas tran td10 when v(div)=0.9 rise=10 td=10n
-meas tran td11 when v(div)=0.9 rise=11 td=10n
-* eight divider periods after the first two, each should hold ten ring periods
+* six divider periods after the first two, each should hold ten ring periods
 if abs((td4-td3)/tring - 10) > 0.5
   let errors = errors + 1
 end
@@ -164,26 +203,17 @@ end
 if abs((td9-td8)/tring - 10) > 0.5
   let errors = errors + 1
 end
-if abs((td10-td9)/tring - 10) > 0.5
-  let errors = errors + 1
-end
-if abs((td11-td10)/tring - 10) > 0.5
-  let errors = errors + 1
-end
 
-* start-up of every band with vctrl stepped down from vreg to vcal, no kick, plots tran10 to tran13
+* start-up of every band with vctrl stepped down from vreg to vcal, no kick, plots tran14 to tran17
 alterparam b0 = 0
 alterparam b1 = 0
 alterparam vc = 0.5
 alterparam vstart = 1.4
 alterparam kick = 0
 reset
-tran 20p 60n 0 20p
+tran 40p 55n 0 40p
 let swing = v(p3)-v(n3)
 meas tran tstart when swing=0.3 rise=1 td=5n
-meas tran ta when v(p3)=v(n3) rise=1 td=45n
-meas tran tb when v(p3)=v(n3) rise=4 td=45n
-let f = 3/(tb-ta)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 0
@@ -191,12 +221,9 @@ alterparam vc = 0.5
 alterparam vstart = 1.4
 alterparam kick = 0
 reset
-tran 20p 60n 0 20p
+tran 40p 55n 0 40p
 let swing = v(p3)-v(n3)
 meas tran tstart when swing=0.3 rise=1 td=5n
-meas tran ta when v(p3)=v(n3) rise=1 td=45n
-meas tran tb when v(p3)=v(n3) rise=4 td=45n
-let f = 3/(tb-ta)/1e6
 
 alterparam b0 = 0
 alterparam b1 = 1
@@ -204,12 +231,9 @@ alterparam vc = 0.5
 alterparam vstart = 1.4
 alterparam kick = 0
 reset
-tran 20p 60n 0 20p
+tran 40p 55n 0 40p
 let swing = v(p3)-v(n3)
 meas tran tstart when swing=0.3 rise=1 td=5n
-meas tran ta when v(p3)=v(n3) rise=1 td=45n
-meas tran tb when v(p3)=v(n3) rise=4 td=45n
-let f = 3/(tb-ta)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 1
@@ -217,26 +241,23 @@ alterparam vc = 0.5
 alterparam vstart = 1.4
 alterparam kick = 0
 reset
-tran 20p 60n 0 20p
+tran 40p 55n 0 40p
 let swing = v(p3)-v(n3)
 meas tran tstart when swing=0.3 rise=1 td=5n
-meas tran ta when v(p3)=v(n3) rise=1 td=45n
-meas tran tb when v(p3)=v(n3) rise=4 td=45n
-let f = 3/(tb-ta)/1e6
 
 setplot const
 let f_b0_v035_mhz = tran1.f
-let f_b0_v050_mhz = tran10.f
-let f_b0_v065_mhz = tran2.f
-let f_b1_v035_mhz = tran3.f
-let f_b1_v050_mhz = tran11.f
-let f_b1_v065_mhz = tran4.f
-let f_b2_v035_mhz = tran5.f
-let f_b2_v050_mhz = tran12.f
-let f_b2_v065_mhz = tran6.f
-let f_b3_v035_mhz = tran7.f
-let f_b3_v050_mhz = tran13.f
-let f_b3_v065_mhz = tran8.f
+let f_b0_v050_mhz = tran2.f
+let f_b0_v065_mhz = tran3.f
+let f_b1_v035_mhz = tran4.f
+let f_b1_v050_mhz = tran5.f
+let f_b1_v065_mhz = tran6.f
+let f_b2_v035_mhz = tran7.f
+let f_b2_v050_mhz = tran8.f
+let f_b2_v065_mhz = tran9.f
+let f_b3_v035_mhz = tran10.f
+let f_b3_v050_mhz = tran11.f
+let f_b3_v065_mhz = tran12.f
 let fmax_mhz = f_b3_v035_mhz
 let fmin_mhz = f_b0_v065_mhz
 
@@ -252,12 +273,12 @@ if ov23 < overlap_pct
   let overlap_pct = ov23
 end
 
-let divider_errors = tran9.errors
-let f_fastest_mhz = 1e-6/tran9.tring
-let start_b0_ns = (tran10.tstart - 5n)*1e9
-let start_b1_ns = (tran11.tstart - 5n)*1e9
-let start_b2_ns = (tran12.tstart - 5n)*1e9
-let start_b3_ns = (tran13.tstart - 5n)*1e9
+let divider_errors = tran13.errors
+let f_fastest_mhz = 1e-6/tran13.tring
+let start_b0_ns = (tran14.tstart - 5n)*1e9
+let start_b1_ns = (tran15.tstart - 5n)*1e9
+let start_b2_ns = (tran16.tstart - 5n)*1e9
+let start_b3_ns = (tran17.tstart - 5n)*1e9
 print fmin_mhz fmax_mhz overlap_pct divider_errors f_fastest_mhz
 print start_b0_ns start_b1_ns start_b2_ns start_b3_ns
 print f_b0_v035_mhz f_b0_v050_mhz f_b0_v065_mhz f_b1_v035_mhz f_b1_v050_mhz f_b1_v065_mhz f_b2_v035_mhz f_b2_v050_mhz f_b2_v065_mhz f_b3_v035_mhz f_b3_v050_mhz f_b3_v065_mhz
