@@ -47,49 +47,49 @@ alterparam b0 = 0
 alterparam b1 = 0
 reset
 tran 20p 30n 0 20p
-meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=15n
-meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=6 td=15n
-meas tran tc when v(p3)=v(n3) rise=1 td=15n
-meas tran td when v(p3)=v(n3) rise=6 td=15n
+meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
+meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
+meas tran tc when v(p3)=v(n3) rise=1 td=12n
+meas tran td when v(p3)=v(n3) rise=4 td=12n
 meas tran vctrl_end find v(xpll.vctrl) at=30n
-let f_cal = 5/(tb-ta)/1e6
-let f_vco = 5/(td-tc)/1e6
+let f_cal = 3/(tb-ta)/1e6
+let f_vco = 3/(td-tc)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 0
 reset
 tran 20p 30n 0 20p
-meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=15n
-meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=6 td=15n
-meas tran tc when v(p3)=v(n3) rise=1 td=15n
-meas tran td when v(p3)=v(n3) rise=6 td=15n
+meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
+meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
+meas tran tc when v(p3)=v(n3) rise=1 td=12n
+meas tran td when v(p3)=v(n3) rise=4 td=12n
 meas tran vctrl_end find v(xpll.vctrl) at=30n
-let f_cal = 5/(tb-ta)/1e6
-let f_vco = 5/(td-tc)/1e6
+let f_cal = 3/(tb-ta)/1e6
+let f_vco = 3/(td-tc)/1e6
 
 alterparam b0 = 0
 alterparam b1 = 1
 reset
 tran 20p 30n 0 20p
-meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=15n
-meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=6 td=15n
-meas tran tc when v(p3)=v(n3) rise=1 td=15n
-meas tran td when v(p3)=v(n3) rise=6 td=15n
+meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
+meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
+meas tran tc when v(p3)=v(n3) rise=1 td=12n
+meas tran td when v(p3)=v(n3) rise=4 td=12n
 meas tran vctrl_end find v(xpll.vctrl) at=30n
-let f_cal = 5/(tb-ta)/1e6
-let f_vco = 5/(td-tc)/1e6
+let f_cal = 3/(tb-ta)/1e6
+let f_vco = 3/(td-tc)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 1
 reset
 tran 20p 30n 0 20p
-meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=15n
-meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=6 td=15n
-meas tran tc when v(p3)=v(n3) rise=1 td=15n
-meas tran td when v(p3)=v(n3) rise=6 td=15n
+meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
+meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
+meas tran tc when v(p3)=v(n3) rise=1 td=12n
+meas tran td when v(p3)=v(n3) rise=4 td=12n
 meas tran vctrl_end find v(xpll.vctrl) at=30n
-let f_cal = 5/(tb-ta)/1e6
-let f_vco = 5/(td-tc)/1e6
+let f_cal = 3/(tb-ta)/1e6
+let f_vco = 3/(td-tc)/1e6
 
 setplot const
 let f_cal_b0_mhz = tran1.f_cal

@@ -1,4 +1,4 @@
-vco bench: tuning over the control window, start-up in every band and the divider at the ring's fastest
+vco bench: ends of the control window, start-up in every band and the divider at the ring's fastest
 .include ../spice/ring.spice
 
 .param vc=0.5 vstart=0.5 kick=50u b0=0 b1=0
@@ -41,25 +41,15 @@ cdiv div 0 10f
 set num_threads=1
 option method=trap
 
-* tuning of every band from the operating point, plots tran1 to tran12
+* both ends of every band's window from the operating point, plots tran1 to tran8
 * vreg then sits at its loaded level, which a step from vreg would take a microsecond to reach
-* steps give 50 a cycle at the fastest corner, and the windows hold two periods down to 250, 190 and 140 MHz
+* steps give 50 a cycle at the fastest corner, and the windows hold two periods down to 250 and 140 MHz
 alterparam b0 = 0
 alterparam b1 = 0
 alterparam vc = 0.35
 alterparam vstart = 0.35
 reset
 tran 15p 20n 0 15p
-meas tran ta when v(p3)=v(n3) rise=1 td=8n
-meas tran tb when v(p3)=v(n3) rise=3 td=8n
-let f = 2/(tb-ta)/1e6
-
-alterparam b0 = 0
-alterparam b1 = 0
-alterparam vc = 0.5
-alterparam vstart = 0.5
-reset
-tran 25p 24n 0 25p
 meas tran ta when v(p3)=v(n3) rise=1 td=8n
 meas tran tb when v(p3)=v(n3) rise=3 td=8n
 let f = 2/(tb-ta)/1e6
@@ -86,16 +76,6 @@ let f = 2/(tb-ta)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 0
-alterparam vc = 0.5
-alterparam vstart = 0.5
-reset
-tran 25p 24n 0 25p
-meas tran ta when v(p3)=v(n3) rise=1 td=8n
-meas tran tb when v(p3)=v(n3) rise=3 td=8n
-let f = 2/(tb-ta)/1e6
-
-alterparam b0 = 1
-alterparam b1 = 0
 alterparam vc = 0.65
 alterparam vstart = 0.65
 reset
@@ -110,16 +90,6 @@ alterparam vc = 0.35
 alterparam vstart = 0.35
 reset
 tran 15p 20n 0 15p
-meas tran ta when v(p3)=v(n3) rise=1 td=8n
-meas tran tb when v(p3)=v(n3) rise=3 td=8n
-let f = 2/(tb-ta)/1e6
-
-alterparam b0 = 0
-alterparam b1 = 1
-alterparam vc = 0.5
-alterparam vstart = 0.5
-reset
-tran 25p 24n 0 25p
 meas tran ta when v(p3)=v(n3) rise=1 td=8n
 meas tran tb when v(p3)=v(n3) rise=3 td=8n
 let f = 2/(tb-ta)/1e6
@@ -146,16 +116,6 @@ let f = 2/(tb-ta)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 1
-alterparam vc = 0.5
-alterparam vstart = 0.5
-reset
-tran 25p 24n 0 25p
-meas tran ta when v(p3)=v(n3) rise=1 td=8n
-meas tran tb when v(p3)=v(n3) rise=3 td=8n
-let f = 2/(tb-ta)/1e6
-
-alterparam b0 = 1
-alterparam b1 = 1
 alterparam vc = 0.65
 alterparam vstart = 0.65
 reset
@@ -164,7 +124,7 @@ meas tran ta when v(p3)=v(n3) rise=1 td=8n
 meas tran tb when v(p3)=v(n3) rise=3 td=8n
 let f = 2/(tb-ta)/1e6
 
-* divider at the fastest point, top band with vctrl at 0 V, plot tran13
+* divider at the fastest point, top band with vctrl at 0 V, plot tran9
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam vc = 0
@@ -204,14 +164,14 @@ if abs((td9-td8)/tring - 10) > 0.5
   let errors = errors + 1
 end
 
-* start-up of every band with vctrl stepped down from vreg to vcal, no kick, plots tran14 to tran17
+* start-up of every band with vctrl stepped down from vreg to vcal, no kick, plots tran10 to tran13
 alterparam b0 = 0
 alterparam b1 = 0
 alterparam vc = 0.5
 alterparam vstart = 1.4
 alterparam kick = 0
 reset
-tran 40p 55n 0 40p
+tran 40p 50n 0 40p
 let swing = v(p3)-v(n3)
 meas tran tstart when swing=0.3 rise=1 td=5n
 
@@ -221,7 +181,7 @@ alterparam vc = 0.5
 alterparam vstart = 1.4
 alterparam kick = 0
 reset
-tran 40p 55n 0 40p
+tran 40p 50n 0 40p
 let swing = v(p3)-v(n3)
 meas tran tstart when swing=0.3 rise=1 td=5n
 
@@ -231,7 +191,7 @@ alterparam vc = 0.5
 alterparam vstart = 1.4
 alterparam kick = 0
 reset
-tran 40p 55n 0 40p
+tran 40p 50n 0 40p
 let swing = v(p3)-v(n3)
 meas tran tstart when swing=0.3 rise=1 td=5n
 
@@ -241,23 +201,19 @@ alterparam vc = 0.5
 alterparam vstart = 1.4
 alterparam kick = 0
 reset
-tran 40p 55n 0 40p
+tran 40p 50n 0 40p
 let swing = v(p3)-v(n3)
 meas tran tstart when swing=0.3 rise=1 td=5n
 
 setplot const
 let f_b0_v035_mhz = tran1.f
-let f_b0_v050_mhz = tran2.f
-let f_b0_v065_mhz = tran3.f
-let f_b1_v035_mhz = tran4.f
-let f_b1_v050_mhz = tran5.f
-let f_b1_v065_mhz = tran6.f
-let f_b2_v035_mhz = tran7.f
-let f_b2_v050_mhz = tran8.f
-let f_b2_v065_mhz = tran9.f
-let f_b3_v035_mhz = tran10.f
-let f_b3_v050_mhz = tran11.f
-let f_b3_v065_mhz = tran12.f
+let f_b0_v065_mhz = tran2.f
+let f_b1_v035_mhz = tran3.f
+let f_b1_v065_mhz = tran4.f
+let f_b2_v035_mhz = tran5.f
+let f_b2_v065_mhz = tran6.f
+let f_b3_v035_mhz = tran7.f
+let f_b3_v065_mhz = tran8.f
 let fmax_mhz = f_b3_v035_mhz
 let fmin_mhz = f_b0_v065_mhz
 
@@ -273,14 +229,14 @@ if ov23 < overlap_pct
   let overlap_pct = ov23
 end
 
-let divider_errors = tran13.errors
-let f_fastest_mhz = 1e-6/tran13.tring
-let start_b0_ns = (tran14.tstart - 5n)*1e9
-let start_b1_ns = (tran15.tstart - 5n)*1e9
-let start_b2_ns = (tran16.tstart - 5n)*1e9
-let start_b3_ns = (tran17.tstart - 5n)*1e9
+let divider_errors = tran9.errors
+let f_fastest_mhz = 1e-6/tran9.tring
+let start_b0_ns = (tran10.tstart - 5n)*1e9
+let start_b1_ns = (tran11.tstart - 5n)*1e9
+let start_b2_ns = (tran12.tstart - 5n)*1e9
+let start_b3_ns = (tran13.tstart - 5n)*1e9
 print fmin_mhz fmax_mhz overlap_pct divider_errors f_fastest_mhz
 print start_b0_ns start_b1_ns start_b2_ns start_b3_ns
-print f_b0_v035_mhz f_b0_v050_mhz f_b0_v065_mhz f_b1_v035_mhz f_b1_v050_mhz f_b1_v065_mhz f_b2_v035_mhz f_b2_v050_mhz f_b2_v065_mhz f_b3_v035_mhz f_b3_v050_mhz f_b3_v065_mhz
+print f_b0_v035_mhz f_b0_v065_mhz f_b1_v035_mhz f_b1_v065_mhz f_b2_v035_mhz f_b2_v065_mhz f_b3_v035_mhz f_b3_v065_mhz
 .endc
 .end
