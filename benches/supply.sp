@@ -42,7 +42,7 @@ cadc clk_out 0 150f
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 5p 480n 0 5p
+tran 8p 480n 0 8p
 wrdata supply.txt v(p3) v(n3r) v(clk_out) v(vreg) v(vctrl)
 meas tran vreg_ripple_v pp v(vreg) from=80n to=480n
 let vreg_ripple_mv = vreg_ripple_v*1e3

@@ -1,11 +1,11 @@
-"""Band and vctrl near lock at 600 MHz for each corner, from vco bench runs with the regulator loaded by the ring."""
+"""Band and vctrl near lock at 600 MHz for each corner, from the vco and calibration benches."""
 
 CORNERS = {"tt": 1.80, "ss": 1.71, "ff": 1.89}
 
 PRESETS = {
-    "tt": {"band": 2, "vctrl": 0.501},
-    "ss": {"band": 3, "vctrl": 0.531},
-    "ff": {"band": 0, "vctrl": 0.520},
+    "tt": {"band": 1, "vctrl": 0.524},
+    "ss": {"band": 2, "vctrl": 0.519},
+    "ff": {"band": 0, "vctrl": 0.523},
 }
 
 # the divider is held in reset while the ring starts from its kick
@@ -21,7 +21,11 @@ def first_div_edge(corner, release=RELEASE):
 
 
 def spice_params():
-    """.param lines that pick a corner's preset by its supply, since a deck sees the corner only through vdd."""
+    """.param lines that pick a corner's preset by its supply.
+
+    A deck sees the corner only through vdd and the temperature, and ngspice 45 does not let a .param
+    line read the temperature, so the supply alone picks the preset.
+    """
 
     low = (CORNERS["ss"] + CORNERS["tt"]) / 2
     high = (CORNERS["tt"] + CORNERS["ff"]) / 2

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tuning curves from the vco bench's logs, one panel per corner."""
+"""Tuning curves from the vco and calibration benches' logs, one panel per corner."""
 
 import re
 import sys
@@ -10,29 +10,43 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-POINTS = {"035": 0.35, "050": 0.50, "065": 0.65}
+CORNERS = ("ss", "tt", "ff")
 
 
-def read(log):
+def read_ends(log):
     found = {}
-    for band, point, value in re.findall(r"(?m)^f_b(\d)_v(\d{3})_mhz\s*=\s*(\S+)", log.read_text()):
-        found.setdefault(int(band), {})[POINTS[point]] = float(value)
-    if len(found) != 4 or any(len(curve) != 3 for curve in found.values()):
-        raise SystemExit(f"{log}: the twelve tuning points are not all there")
+    for band, point, value in re.findall(r"(?m)^f_b(\d)_v(035|065)_mhz\s*=\s*(\S+)", log.read_text()):
+        found.setdefault(int(band), {})[int(point) / 100] = float(value)
+    if sorted(found) != [0, 1, 2, 3] or any(len(ends) != 2 for ends in found.values()):
+        raise SystemExit(f"{log}: the eight window ends are not all there")
     return found
 
 
-def main(folder="build/signoff/hatchring.sim.vco/spec/vco", target="doc/plots/tuning.png"):
-    logs = {corner: Path(folder, corner, "run.log") for corner in ("ss", "tt", "ff")}
-    missing = [str(log) for log in logs.values() if not log.is_file()]
+def read_middle(log):
+    found = {int(band): float(value) for band, value in re.findall(r"(?m)^f_vco_b(\d)_mhz\s*=\s*(\S+)", log.read_text())}
+    if sorted(found) != [0, 1, 2, 3]:
+        raise SystemExit(f"{log}: the four frequencies at vcal are not all there")
+    return found
+
+
+def curves(vco_log, calibration_log):
+    ends, middle = read_ends(vco_log), read_middle(calibration_log)
+    return {band: {0.35: ends[band][0.35], 0.50: middle[band], 0.65: ends[band][0.65]} for band in range(4)}
+
+
+def main(vco="build/signoff/hatchring.sim.vco/spec/vco",
+         calibration="build/signoff/hatchring.sim.calibration/spec/calibration",
+         target="doc/plots/tuning.png"):
+    logs = {corner: (Path(vco, corner, "run.log"), Path(calibration, corner, "run.log")) for corner in CORNERS}
+    missing = [str(log) for pair in logs.values() for log in pair if not log.is_file()]
     if missing:
-        raise SystemExit(f"no vco bench log at {', '.join(missing)}")
+        raise SystemExit(f"no bench log at {', '.join(missing)}")
     figure, axes = plt.subplots(1, 3, sharey=True, figsize=(9, 3.2), dpi=100)
-    for axis, (corner, log) in zip(axes, logs.items()):
-        for band, curve in sorted(read(log).items()):
+    for axis, (corner, pair) in zip(axes, logs.items()):
+        for band, curve in sorted(curves(*pair).items()):
             axis.plot(list(curve), list(curve.values()), "o-", markersize=3, label=f"band {band}")
         axis.axhspan(500, 700, color="0.9")
-        axis.set_title(f"{corner} (schematic, vco bench)", fontsize=9)
+        axis.set_title(f"{corner} (schematic, vco and calibration benches)", fontsize=8)
         axis.set_xlabel("vctrl (V)")
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("frequency (MHz)")
