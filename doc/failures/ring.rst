@@ -32,27 +32,53 @@ The band lines are now re-driven inside every delay cell and inside the replica 
    :header-rows: 1
 
    * - Cells
+     - Band, vctrl
      - jitter_pp_ps
      - out_jitter_pp_ps
      - vreg ripple
      - Ring
      - Run
    * - NMOS band switches
+     - 2, 0.529 V
      - 61.5 ps
      - 61.9 ps
      - 8.06 mV
-     - 590.2 MHz (band 2, vctrl 0.529 V)
-     - commit 1cb706e, ``signoff sim signoff/hatchring.toml supply --corner ss``, schematic, 5 ps steps
-   * - Switching on vreg
+     - 590.2 MHz
+     - commit 1cb706e, 5 ps steps
+   * - switching on vreg
+     - 2, 0.519 V
+     - 3.70 ps
+     - 29.7 ps
+     - 9.26 mV
+     - 600.2 MHz
+     - commit 75a5935, 8 ps steps
+   * - switching on vreg
+     - 3, 0.531 V
      - 3.99 ps
      - 36.6 ps
      - 9.06 mV
-     - 648.3 MHz (band 3, vctrl 0.531 V)
-     - commit ddffe1c, same command, schematic, 5 ps steps
+     - 648.3 MHz
+     - commit ddffe1c, 5 ps steps
+   * - switching on vreg
+     - 3, 0.531 V
+     - 4.00 ps
+     - 36.3 ps
+     - 9.06 mV
+     - 648.3 MHz
+     - commit 75a5935 with the band and vctrl written into the deck, 8 ps steps
 
-The change costs speed in the upper bands and adds load to the outputs in the lower ones. An idle segment now leaves its drains and its diode gate on the outputs, and the supply switch drops about 20 mV, so the bands at vctrl 0.50 V moved closer together. The top band's fastest point (vctrl 0 V) rose, because nothing is left in series with its tails.
+Every row is from the schematic, run with ``signoff sim signoff/hatchring.toml supply --corner ss``. The last two rows show that 8 ps steps (200 a cycle) change the figures by under 0.4 ps, so the bench now runs at 8 ps.
+
+The change costs speed in the upper bands. An idle segment now leaves its drains and its diode gates on the outputs, and the supply switch of an active segment drops 20 mV at vctrl 0.50 V and 30 mV at 0.35 V (tt, band 3, scratch run of commit 75a5935 from the schematic). Against the CI run of commit ee21604, the top band at vctrl 0.35 V fell from 1148 to 1056 MHz at tt, from 901 to 886 MHz at ss and from 1441 to 1297 MHz at ff, and the bottom band at 0.65 V fell by about 3% (vco bench at commit ef56ff9, schematic). The ring's fastest point (top band, vctrl 0 V) went from 1262 to 1371 MHz at ss and from 2315 to 2124 MHz at ff, and stayed near 1.7 GHz at tt (1703 and 1692 MHz).
 
 Frequencies at vcal read before vbn settled
 -------------------------------------------
 
 The first version of the shortened vco bench took each band's frequency at vcal from its start-up run, 40 to 50 ns after vctrl was stepped down from vreg. The replica amplifier was still slewing vbn up at that time, so the figures read 14 to 17% low. At tt, band 1 gave 533.6 MHz there (commit a552674, ``signoff sim signoff/hatchring.toml vco --corner tt``) against 638.2 MHz with vctrl held at 0.50 V (commit ef56ff9, ``signoff sim signoff/hatchring.toml calibration --corner tt``), both from the schematic. The first presets of the new cells came from those figures and were wrong. A held run at ss in band 3 with vctrl at 0.531 V gave 644.7 MHz at 10 ns and 647.2 MHz at 190 ns, so a held ring settles within a few nanoseconds of its kick. The frequency at vcal now comes from the held runs of the calibration bench, and the start-up runs give only the start time.
+
+Divider margin at the cold slow crossing
+----------------------------------------
+
+At ss, -20 °C and 1.66 V (the ripple's low supply) the ring's fastest point is 1463.2 MHz with the new cells, and the divider counted it at N = 10 with no wrong period (commit 9de802c, ``signoff sim signoff/hatchring.toml vco --corner ss --at temp=-20 --at vdd=1.66``, schematic). The margin is small. With the output buffer driven by a 0.3 V sine at 1.0 V common mode, the buffer and divider at N = 10 counted correctly at 1.45 and 1.50 GHz and gave periods of 14 clock cycles at 1.55 GHz, and the divider driven straight from a kit buffer gave no output at 1.6 GHz (scratch runs at the same crossing, schematic). The fastest point therefore sits within about 3% of the divider's limit, against the 20% the plan asks for.
+
+The vbn clamp does not help in the expected direction. Widening the clamp's reference diode (xrd) from 0.6 to 1.2 µm lowered vbn at the fastest point from 0.951 to 0.864 V and raised the ring to 1716.6 MHz, because a smaller swing on loads that are fully on is faster. Loosening it (xrd at 0.42 µm, vbn 0.999 V, and the same with twice the reference current, vbn 1.082 V) gave 1443.7 MHz in both cases, only 1.3% slower. The clamp cannot open the margin, and the fix must come from a faster divider or from a floor on vctrl in the filter (scratch runs of the fastest point at the same crossing, schematic).
