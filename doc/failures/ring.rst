@@ -79,7 +79,7 @@ The first version of the shortened vco bench took each band's frequency at vcal 
 Divider margin at the cold slow crossing
 ----------------------------------------
 
-At ss, -20 °C and 1.66 V (the ripple's low supply) the ring's fastest point is 1463.2 MHz with the new cells, and the divider counted it at N = 10 with no wrong period (commits 9de802c and 8e71766, ``signoff sim signoff/hatchring.toml vco --corner ss --at temp=-20 --at vdd=1.66``, schematic). The margin is small. With the output buffer driven by a 0.3 V sine at 1.0 V common mode, the buffer and divider at N = 10 counted correctly at 1.45 and 1.50 GHz and gave periods of 14 clock cycles at 1.55 GHz, and the divider driven straight from a kit buffer gave no output at 1.6 GHz (scratch runs at the same crossing, schematic). The fastest point therefore sits within about 3% of the divider's limit, against the 20% that the hatchring architecture (section Blocks, replica_bias) sets for the vbn cap.
+At ss, -20 °C and 1.66 V (the ripple's low supply) the ring's fastest point is 1463.2 MHz with the new cells, and the divider counted it at N = 10 with no wrong period (commits 9de802c and 31af805, ``signoff sim signoff/hatchring.toml vco --corner ss --at temp=-20 --at vdd=1.66``, schematic). The margin is small. With the output buffer driven by a 0.3 V sine at 1.0 V common mode, the buffer and divider at N = 10 counted correctly at 1.45 and 1.50 GHz and gave periods of 14 clock cycles at 1.55 GHz, and the divider driven straight from a kit buffer gave no output at 1.6 GHz (scratch runs at the same crossing, schematic). The fastest point therefore sits within about 3% of the divider's limit, against the 20% that the hatchring architecture (section Blocks, replica_bias) sets for the vbn cap.
 
 The vbn clamp does not help in the expected direction. Widening the clamp's reference diode (xrd) from 0.6 to 1.2 µm lowered vbn at the fastest point from 0.951 to 0.864 V and raised the ring to 1716.6 MHz, because a smaller swing on loads that are fully on is faster. Loosening it (xrd at 0.42 µm, vbn 0.999 V, and the same with twice the reference current, vbn 1.082 V) gave 1443.7 MHz in both cases, only 1.3% slower. The clamp cannot open the margin, and the fix must come from a faster divider or from a floor on vctrl in the filter (scratch runs of the fastest point at the same crossing, schematic).
 
