@@ -19,7 +19,7 @@ now, or says that its bench is not built yet. A second reading of the plan added
        gave a crossover of 5.8 to 7.7 MHz and a phase margin of 26 to 38 degrees.
      - blocker
      - Icp 25 uA, R 3 kOhm, C1 145 pF and C2 4.8 pF including the gate load on vctrl.
-     - loop bench settling; model bench (phase_margin, bandwidth) not built yet
+     - model bench (phase_margin, bandwidth) and the loop bench's settling comparison
    * - O2
      - A control window up to 0.85 V left the loads without overdrive, and band 3 at the low end ran
        near 2 GHz, beyond the divider.
@@ -42,19 +42,19 @@ now, or says that its bench is not built yet. A second reading of the plan added
      - A replica amplifier biased from vbn never starts while vctrl sits at vreg.
      - minor
      - The amplifier's tail is mirrored from nbias.
-     - vco bench, each band started from vctrl at vreg
+     - vco bench, every band started from vctrl at vreg with its start time printed
    * - L1
      - Calibration compared a count of divider edges with 32 N, so no band passed and the top band was
        kept.
      - blocker
      - Count divider edges over 64 reference cycles against 64, with a window of 9.6 counts.
-     - logic bench, not built yet
+     - logic bench, cold starts at N = 10, 12 and 14 with the tuning of tt, ss and ff
    * - L2
      - Bands were counted before vctrl had settled from vreg to vcal through the tap.
      - serious
      - cal is asserted from reset before the regulator starts, and the sequencer waits five time
        constants at ss before the first count and after each band switch.
-     - logic bench, not built yet
+     - logic bench (settling wait and vctrl at each count in every cold start)
    * - L3
      - pgood compared the regulation tap with vbg, which are equal in regulation.
      - serious
@@ -72,7 +72,7 @@ now, or says that its bench is not built yet. A second reading of the plan added
        planted logic fault is never caught.
      - serious
      - Plant an inverted distance comparison, which keeps the farthest band.
-     - logic fault, not built yet
+     - fault band_search_farthest on the logic bench
    * - B1
      - The buffer runs on the rippled 1.8 V, so clk_out carries 20 to 50 ps of supply jitter, and
        100 pF on vreg leaves 10 to 15 mV of ripple.
@@ -97,7 +97,7 @@ now, or says that its bench is not built yet. A second reading of the plan added
        1.8 to 2.2 MHz between bands.
      - serious
      - Pump segments switched by the band code hold Icp times Kvco within 10% across bands.
-     - pump segment currents in the loop bench; model bench per-band table not built yet
+     - pump bench (segment currents of each band) and the model bench's crossover and phase margin of every band
    * - R1
      - pgood and vreg both follow vbg. If enable is written while the bandgap is still at 0.9 V,
        vreg regulates to 1.05 V, pgood is high, calibration keeps the top band, and no new
@@ -105,11 +105,147 @@ now, or says that its bench is not built yet. A second reading of the plan added
      - serious
      - The sequencer gets a bandgap-ready input and waits for it before enabling the regulator. The
        logic bench gets a case where it arrives late.
-     - logic bench, not built yet
+     - logic bench, case bandgap_late
    * - R2
      - With N = 14 and a band that tops out at 693 MHz, each 64-cycle window counts 63 or 64 edges,
        so the detector reports lock with a 1% frequency error and never flags lost lock.
      - serious
      - The lock detector keeps a running count across windows and flags loss of lock when it differs
        from the reference count by 2 or more.
-     - logic bench, not built yet
+     - logic bench, case band_short_n14
+
+Review of the first loop
+------------------------
+
+The first closed loop on transistors was read as a design review: every block netlist and bench, the
+measurement library and its tests, and a CI run on a clean clone. The changed plan that followed (bias
+enabled with the regulator, band switching in the ring's domain, bandgap_ready, running lock counts,
+buffered logic lines) was read once more by arithmetic. The rows below give each finding, its fix and
+what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - cp_bias was enabled by pump_en and grounded nbias when off, so the replica amplifier and the vbn
+       clamp lost their bias and every band count of the calibration was wrong.
+     - fatal
+     - cp_bias is enabled with the regulator (reg_en).
+     - calibration bench: the pll with cal high and pump_en low against vctrl forced to 0.50 V in every
+       band, held to 2% by a goal
+   * - F2
+     - The band segments' NMOS switches were gated by the 1.8 V band lines and conducted only partly
+       over the swing, so ripple on the lines moved the ring period.
+     - fatal
+     - The band lines are re-driven by inverters on vreg in every cell and in the replica. Load
+       segments take their supply through LVT PMOS switches, and tail segments are switched at their
+       gates. Every bench drives its logic lines through kit buffers on its own vdd.
+     - supply bench with every line buffered on the rippled vdd (ring jitter at ss from 61.5 ps before
+       the fix to 3.70 ps after)
+   * - F3
+     - clk_out carries 30 to 40 ps pp of supply jitter through the buffer on the raw 1.8 V.
+     - serious, stretch row
+     - Not fixed here. It belongs with the supply sweep and a filtered feed for the 1.8 V blocks.
+     - supply bench, out_jitter_pp_ps (stretch row, open)
+   * - F4
+     - At ss, -20 C and 1.66 V the ring's fastest point lies within a few percent of the divider's
+       counting limit.
+     - serious
+     - Open. A tighter vbn clamp speeds the ring up (smaller swing on fully-on loads), so the margin
+       needs a faster divider.
+     - vco bench at that crossing (divider_errors 0 at 1463 MHz, margin about 3%)
+   * - F5
+     - The cycles bench accepted a record that stopped after three of ten cycles.
+     - serious, verification
+     - Records that end early or hold too few divider edges are refused.
+     - tests/test_cycles.py
+   * - F6
+     - The loop bench called a drifting loop locked and turned a failed settling time into nan.
+     - serious, verification
+     - Lock needs a finite settling time, the exact clock count, a bounded drift and no slip in the
+       window. Slips during pull-in are counted and the run is still measured.
+     - tests/test_loop_figures.py
+   * - F7
+     - A lost clock pulse passed both lock and the spur row.
+     - serious, verification
+     - spur_dbc refuses a period more than 25% from the median, and lock needs the exact count.
+     - tests/test_measure.py, tests/test_loop_figures.py
+   * - F8
+     - The duty row came from an ngspice loop that keeps a failed measurement's old value.
+     - moderate, verification
+     - The buffer bench writes clk_out and its post script measures the duty cycle with the tested
+       function. Step-modulated jitter cases were added.
+     - tests/test_measure.py and the buffer bench
+   * - F9
+     - Review rows claimed pump segment currents and starts in every band that no bench ran.
+     - moderate
+     - The pump bench prints the segment currents of every band, and the vco bench starts every band.
+     - pump bench, vco bench
+   * - F10
+     - The locked loop at ff scattered by several ps from cycle to cycle in a noiseless run, and the
+       ss window was still drifting.
+     - moderate
+     - Runs at 8.3, 16.7 and 33 ps steps showed the scatter comes from the 33 ps step on ff's 78 to
+       89 ps edges, not from a loop inside the blocks. The step ceiling follows the corner's edge rate,
+       and the static phase error is read only from a window whose drift is bounded.
+     - loop bench (drift and lock figures at every corner)
+   * - F11
+     - The README's main command exited with an error on a fresh clone and wrote no plot.
+     - serious, for users
+     - make loop runs the bench, prints its figures and draws the plot whatever the state of other rows.
+     - make loop on a clean clone
+   * - F12
+     - Supply ripple reaches clk_out through the 1.8 V blocks in closed loop.
+     - serious, for the ADC
+     - Not fixed here. It belongs with the supply sweep.
+     - supply sweep, not built yet
+   * - A1
+     - The running lock count reached the comparison two edges late and declared a locked loop lost.
+     - serious
+     - The reference count is delayed through the same two stages as the Gray-coded div count, and the
+       div count is sampled on the falling edge of ref.
+     - logic bench, cold starts and case slow_start
+   * - A2
+     - The plan's bench table left cp_bias out of the oscillator benches.
+     - minor
+     - The benches hold cp_bias.
+     - vco, supply, buffer and calibration benches
+   * - A3
+     - The pump row's reason did not count the receivers.
+     - minor
+     - The pump row's reason counts them.
+     - pump bench
+   * - A4
+     - Setting force_band while locked switched the band with the pump running.
+     - minor
+     - Any change of the band in use restarts calibration.
+     - logic bench, case force_band_locked
+   * - A5
+     - Buffered logic lines add devices to the long runs.
+     - minor
+     - Where vdd is clean and the lines static, one high and one low kit buffer feed them all.
+     - loop and cycles benches
+   * - N1
+     - The first noise budget estimated 13.1 ps rms at tt, over the 12 ps limit, with the regulator's
+       cascode current sources and the bandgap pin giving 11 ps between them.
+     - serious
+     - The cascode current sources run at L 4 with low gm from their own diode, the input pair is
+       larger, and an RC filter of 1.5 us on the bandgap input removes most of the pin's noise above about 100 kHz.
+     - model bench, jitter_rms_ps at tt (noise budget)
+   * - P1
+     - The pump's worst mismatch sample reached 10.5% at ff.
+     - serious
+     - Every pump unit has four times the gate area at the same W/L, and the replica switches are wider.
+     - pump bench, 16 samples at tt, ss and ff
+   * - C1
+     - At ff the slowest band at vcal runs at 642 MHz, so a cold start at N = 10 finds no band within
+       15% and sets cal_fail, although the loop still locks by moving vctrl.
+     - serious
+     - Open. The bands at vcal spread by 1.4 between ss and ff, more than the band code spans.
+     - logic bench, case cold_ff_n10 (a listed miss)
