@@ -13,9 +13,11 @@ $(STAMP): requirements.txt
 	mkdir -p build && touch $@
 
 # closed loop on transistors at the typical corner, with its lock-transient plot
+# signoff sim exits non-zero while any row of the bench is unmet, which must not stop the plot;
+# a bench that produced nothing still fails in the plot step
 loop: $(STAMP)
-	signoff sim signoff/hatchring.toml loop --corner tt
-	$(PYTHON) tools/plot_lock.py build/signoff/hatchring.sim.loop/spec/loop/tt/loop.txt doc/plots/lock_transient.png
+	signoff sim signoff/hatchring.toml loop --corner tt --out build/loop || echo "signoff sim exited $$?: a row of the loop bench is open, see above"
+	$(PYTHON) tools/plot_lock.py build/loop/spec/loop/tt doc/plots/lock_transient.png
 
 test: pytest lint signoff
 
