@@ -12,6 +12,16 @@ hatchring ten reference cycles on transistors from lock
 .param release=2n
 .param div_delay={first_div-10n}
 
+* divide ratio, set by --at divide=N. the ring starts at its 600 MHz preset whatever N is, so above
+* N = 12 the run is stretched by N/12 to still hold twelve divider edges. cycles_post.py does the same.
+.param divide=12
+.param stop_time={228n*max(divide, 12)/12}
+.csparam stop_time={stop_time}
+.param bit0={divide-2*floor(divide/2)}
+.param bit1={floor(divide/2)-2*floor(divide/4)}
+.param bit2={floor(divide/4)-2*floor(divide/8)}
+.param bit3={floor(divide/8)-2*floor(divide/16)}
+
 vsupply vdd 0 {vdd}
 vbandgap vbg_pin 0 {vbg}
 rbandgap vbg_pin vbg 1k
@@ -27,27 +37,35 @@ vband0_level band0_level 0 {preset_band0*vdd}
 xband0 band0_level 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_1 $ smallest kit buffer, drives gates only
 vband1_level band1_level 0 {preset_band1*vdd}
 xband1 band1_level 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_1 $ smallest kit buffer, drives gates only
+vn0_level n0_level 0 {bit0*vdd}
+xn0 n0_level 0 0 vdd vdd n0 sky130_fd_sc_hd__buf_1 $ smallest kit buffer, drives gates only
+vn1_level n1_level 0 {bit1*vdd}
+xn1 n1_level 0 0 vdd vdd n1 sky130_fd_sc_hd__buf_1 $ smallest kit buffer, drives gates only
+vn2_level n2_level 0 {bit2*vdd}
+xn2 n2_level 0 0 vdd vdd n2 sky130_fd_sc_hd__buf_1 $ smallest kit buffer, drives gates only
+vn3_level n3_level 0 {bit3*vdd}
+xn3 n3_level 0 0 vdd vdd n3 sky130_fd_sc_hd__buf_1 $ smallest kit buffer, drives gates only
 
 * divider reset
 vrstb rstb 0 pwl(0 0 {release} 0 {release+100p} {vdd})
 
-* reg_en, pump_en and calb high, cal low, n = 12
-xpll vdd vbg ref clk_out high high low high band0 band1 low low high high rstb pgood 0 pll
+* reg_en, pump_en and calb high, cal low
+xpll vdd vbg ref clk_out high high low high band0 band1 n0 n1 n2 n3 rstb pgood 0 pll
 cadc clk_out 0 150f
 
 .ic v(xpll.vctrl)={preset_vctrl} v(xpll.p0)=1.3 v(xpll.n0r)=0.7
 .save v(ref) v(xpll.div) v(clk_out) v(xpll.vctrl)
 
-* the twelfth divider edge came as late as 223.8 ns (ff, late run)
+* the twelfth divider edge came as late as 223.8 ns at N = 12 (ff, late run)
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 20p 228n 0 20p
+tran 20p $&stop_time 0 20p
 wrdata early.txt v(ref) v(xpll.div) v(clk_out) v(xpll.vctrl)
 alterparam shift=1n
 reset
-tran 20p 228n 0 20p
+tran 20p $&stop_time 0 20p
 wrdata late.txt v(ref) v(xpll.div) v(clk_out) v(xpll.vctrl)
 .endc
 .end

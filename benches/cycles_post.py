@@ -12,7 +12,7 @@ from hatchring import measure, waveform  # noqa: E402
 
 DIVIDE = 12
 
-# must match the deck's release and tran line
+# must match the deck's release, stop_time and tran line
 RELEASE = 2e-9
 STOP = 228e-9
 STEP = 20e-12
@@ -50,28 +50,48 @@ def vctrl_step(early_time, early_vctrl, late_time, late_vctrl, start, stop):
     return float(np.mean(traces[1] - traces[0]))
 
 
+def divide_ratio(environment):
+    """N from SIGNOFF_DIVIDE, which signoff sets for --at divide=N, else 12."""
+    text = environment.get("SIGNOFF_DIVIDE", "").strip()
+    if not text:
+        return DIVIDE
+    try:
+        value = float(text)
+    except ValueError:
+        raise measure.MeasureError(f"SIGNOFF_DIVIDE is {text!r}, not a number") from None
+    if value != int(value) or not 10 <= value <= 14:
+        raise measure.MeasureError(f"SIGNOFF_DIVIDE is {text}, not an integer from 10 to 14")
+    return int(value)
+
+
+def stop_time(divide):
+    return STOP * max(divide, DIVIDE) / DIVIDE
+
+
 def correct_sign(step):
     return int(step > LEAST_STEP)
 
 
-def figures(early, late, vdd):
+def figures(early, late, vdd, divide=DIVIDE):
+    stop = stop_time(divide)
     worst = 0
     for table in (early, late):
-        time = measure.require_record(table.time, STOP, STEP)
+        time = measure.require_record(table.time, stop, STEP)
         div = measure.crossings(time, table["v(xpll.div)"], vdd / 2, "rise")
         clock = measure.crossings(time, table["v(clk_out)"], vdd / 2, "rise")
-        worst = max(worst, count_error(div, clock))
+        worst = max(worst, count_error(div, clock, divide))
     step = vctrl_step(early.time, early["v(xpll.vctrl)"], late.time, late["v(xpll.vctrl)"],
-                      RELEASE, STOP - 2e-9)
+                      RELEASE, stop - 2e-9)
     return {"count_error": worst, "vctrl_step_mv": step * 1e3, "correct_sign": correct_sign(step)}
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    divide = divide_ratio(os.environ)
     early = waveform.read(folder / "early.txt")
     late = waveform.read(folder / "late.txt")
-    result = figures(early, late, vdd)
+    result = figures(early, late, vdd, divide)
     print(f"count_error = {result['count_error']}")
     print(f"vctrl_step_mv = {result['vctrl_step_mv']:.4f}")
     print(f"correct_sign = {result['correct_sign']}")

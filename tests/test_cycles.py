@@ -39,6 +39,17 @@ def test_count_error_ignores_the_first_divider_cycle():
     assert cycles_post.count_error(div, clock) == 0
 
 
+def test_count_error_zero_at_ten():
+    div, clock = edges(divide=10)
+    assert cycles_post.count_error(div, clock, 10) == 0
+    assert cycles_post.count_error(div, clock, 12) == 2
+
+
+def test_divide_by_12_where_10_is_expected():
+    div, clock = edges()
+    assert cycles_post.count_error(div, clock, 10) == 2
+
+
 def test_divide_by_24_where_12_is_expected():
     div, clock = edges(divide=24)
     assert cycles_post.count_error(div, clock) == 12
@@ -64,6 +75,26 @@ def test_short_record_is_refused():
     div, clock = edges(cycles=10)
     with pytest.raises(MeasureError, match="at least 12"):
         cycles_post.count_error(div, clock)
+
+
+# divide ratio
+
+def test_divide_ratio_defaults_to_twelve():
+    assert cycles_post.divide_ratio({}) == 12
+    assert cycles_post.divide_ratio({"SIGNOFF_DIVIDE": "10"}) == 10
+    assert cycles_post.divide_ratio({"SIGNOFF_DIVIDE": "14.0"}) == 14
+
+
+@pytest.mark.parametrize("text", ["ten", "12.5", "9", "15"])
+def test_garbled_divide_ratio_is_refused(text):
+    with pytest.raises(MeasureError, match="SIGNOFF_DIVIDE"):
+        cycles_post.divide_ratio({"SIGNOFF_DIVIDE": text})
+
+
+def test_stop_time_stretches_above_twelve_only():
+    assert cycles_post.stop_time(10) == cycles_post.STOP
+    assert cycles_post.stop_time(12) == cycles_post.STOP
+    assert cycles_post.stop_time(14) == pytest.approx(266e-9)
 
 
 # correction sign
@@ -114,8 +145,8 @@ def clock_column(time, edges, vdd):
     return vdd * value
 
 
-def write_record(path, stop, vctrl, vdd=1.8):
-    div, clock = edges()
+def write_record(path, stop, vctrl, vdd=1.8, divide=12):
+    div, clock = edges(divide=divide)
     time = np.unique(np.concatenate([np.arange(0, stop, 50e-12), [stop],
                                      clock - 15e-12, clock + 15e-12, div - 15e-12, div + 15e-12]))
     time = time[(time >= 0) & (time <= stop)]
@@ -124,8 +155,11 @@ def write_record(path, stop, vctrl, vdd=1.8):
     path.write_text("time v(xpll.div) v(clk_out) v(xpll.vctrl)\n" + rows + "\n")
 
 
-def run_script(folder):
+def run_script(folder, divide=None):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8")
+    environment.pop("SIGNOFF_DIVIDE", None)
+    if divide is not None:
+        environment["SIGNOFF_DIVIDE"] = divide
     return subprocess.run([sys.executable, str(BENCH)], env=environment, capture_output=True, text=True)
 
 
@@ -153,3 +187,33 @@ def test_script_fails_on_missing_record(tmp_path):
     done = run_script(tmp_path)
     assert done.returncode != 0
     assert "late.txt" in done.stderr
+
+
+def test_script_at_ten(tmp_path):
+    write_record(tmp_path / "early.txt", cycles_post.STOP, 0.540, divide=10)
+    write_record(tmp_path / "late.txt", cycles_post.STOP, 0.536, divide=10)
+    done = run_script(tmp_path, "10")
+    assert done.returncode == 0, done.stderr
+    assert "count_error = 0" in done.stdout
+    assert "vctrl_step_mv = -4.0000" in done.stdout
+    assert "correct_sign = 0" in done.stdout
+    done = run_script(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "count_error = 2" in done.stdout
+
+
+def test_script_at_fourteen_needs_the_longer_record(tmp_path):
+    write_record(tmp_path / "early.txt", cycles_post.STOP, 0.540, divide=14)
+    write_record(tmp_path / "late.txt", cycles_post.STOP, 0.545, divide=14)
+    done = run_script(tmp_path, "14")
+    assert done.returncode != 0
+    assert "before the stop time" in done.stderr
+
+
+def test_script_fails_on_garbled_divide_ratio(tmp_path):
+    write_record(tmp_path / "early.txt", cycles_post.STOP, 0.540)
+    write_record(tmp_path / "late.txt", cycles_post.STOP, 0.545)
+    done = run_script(tmp_path, "twelve")
+    assert done.returncode != 0
+    assert "SIGNOFF_DIVIDE" in done.stderr
+    assert "count_error" not in done.stdout
