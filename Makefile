@@ -47,6 +47,32 @@ plots: $(STAMP)
 model-params: $(STAMP)
 	$(PYTHON) tools/write_model_params.py
 
+# each block's shortest bench once at every crossing, one simulation at a time, outside CI
+CROSSINGS := ss_cold ff_hot_low tt_passives_high tt_passives_low
+CROSSING_BENCHES := regulator vco calibration cycles buffer
+SUPPLY_CROSSINGS := ss_cold ff_hot_low
+CROSSING_SIM := signoff sim -j 1 --samples 0
+
+crossings: $(STAMP)
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			$(CROSSING_SIM) crossings/hatchring_crossings.toml $$bench --corner $$corner \
+				--out build/crossings/$${bench}_$$corner || status=1; \
+		done; \
+		$(CROSSING_SIM) crossings/pump_crossings.toml pump --corner $$corner \
+			--out build/crossings/pump_$$corner || status=1; \
+	done; \
+	for divide in 10 14; do \
+		$(CROSSING_SIM) crossings/hatchring_crossings.toml cycles --corner tt --at divide=$$divide \
+			--out build/crossings/cycles_tt_divide$$divide || status=1; \
+	done; \
+	for corner in $(SUPPLY_CROSSINGS); do \
+		$(CROSSING_SIM) crossings/hatchring_crossings.toml supply --corner $$corner \
+			--out build/crossings/supply_$$corner || status=1; \
+	done; \
+	exit $$status
+
 # logic: Icarus reset test and the cocotb cases around the loop model
 logic: $(STAMP)
 	$(PYTHON) benches/logic.py
