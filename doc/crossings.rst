@@ -1,0 +1,360 @@
+Crossings
+=========
+
+The three corners of CI pair the slow process with the hot end and the low supply, and the fast
+process with the cold end and the high supply. The specification's ranges (1.8 V ±5%, -20 to 85 °C)
+and the kit's passive corners also allow the crossings below, at which each block's shortest bench
+is run once, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - vdd
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - -20 °C
+     - high
+   * - ff_hot_low
+     - ff
+     - 1.71 V
+     - 85 °C
+     - low
+   * - tt_passives_high
+     - tt
+     - 1.80 V
+     - 27 °C
+     - high
+   * - tt_passives_low
+     - tt
+     - 1.80 V
+     - 27 °C
+     - low
+
+crossings/hatchring_crossings.toml adds these corners to signoff/hatchring.toml, and
+crossings/pump_crossings.toml adds them to signoff/pump.toml. ``make crossings`` runs every bench
+below at every crossing, one simulation at a time, each into its own folder under build/crossings.
+A bench at one crossing is run as
+
+.. code-block:: sh
+
+   signoff sim crossings/hatchring_crossings.toml BENCH --corner CROSSING -j 1 --out build/crossings/BENCH_CROSSING
+
+with ``--samples 0`` for the buffer and pump benches, so the rows that ask for mismatch samples are
+judged on the nominal run alone. The cycles bench is also run at tt with ``--at divide=10`` and
+``--at divide=14``.
+
+Presets at the crossings
+------------------------
+
+The buffer, cycles and supply decks take their band and vctrl preset from benches/presets.spice,
+which picks it by the supply alone. Both 1.71 V crossings would therefore get the preset of ss
+(band 2, vctrl 0.519 V), which runs the ring near 250 MHz at ss_cold and near 980 MHz at ff_hot_low.
+The crossing file overrides the preset at those two crossings with a band and vctrl taken from the
+vco and calibration runs below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Band
+     - vctrl
+     - Reason
+   * - ss_cold
+     - 3
+     - 0.432 V
+     - band 3 runs at 761, 470 and 201 MHz at 0.35, 0.50 and 0.65 V, and a quadratic through them gives 600 MHz at 0.432 V
+   * - ff_hot_low
+     - 0
+     - 0.65 V
+     - band 0 runs at 619 MHz at the top of the window, so 600 MHz is out of reach
+   * - tt_passives_high, tt_passives_low
+     - 1
+     - 0.524 V
+     - the preset of tt, picked by the supply
+
+Results
+-------
+
+Every figure below comes from the schematic (no layout is drawn yet). CPU time is the user and
+system time of the ``signoff sim`` process and its ngspice child, on one ngspice thread, with up to
+seven other simulations on the same 8 cores. The commit is the one checked out when the run started.
+Only the crossing files, the Makefile, the cycles bench and this page changed between commits
+db6050d and 618ef37, so the regulator, pump, vco and calibration benches are the same at all of them.
+
+Regulator
+~~~~~~~~~
+
+The regulator bench has one row, the specification's stretch goal of at most -40 dB of supply
+rejection at 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - PSRR at 1 MHz
+     - Stretch row
+     - vreg at the low phase
+     - Dropout
+     - pgood rise, fall
+     - CPU time
+     - Commit
+   * - ss_cold
+     - -29.7 dB
+     - missed
+     - 1.403 V
+     - 257 mV
+     - 1.294 V, 1.272 V
+     - 5.1 s
+     - db6050d
+   * - ff_hot_low
+     - -24.4 dB
+     - missed
+     - 1.411 V
+     - 249 mV
+     - 1.288 V, 1.266 V
+     - 5.6 s
+     - 501ea42
+   * - tt_passives_high
+     - -29.2 dB
+     - missed
+     - 1.405 V
+     - 345 mV
+     - 1.290 V, 1.268 V
+     - 3.3 s
+     - 501ea42
+   * - tt_passives_low
+     - -27.9 dB
+     - missed
+     - 1.406 V
+     - 344 mV
+     - 1.291 V, 1.270 V
+     - 4.1 s
+     - 618ef37
+
+The stretch row is missed at every crossing, as it is at the three corners of CI.
+
+Charge pump
+~~~~~~~~~~~
+
+The pump row allows at most 10% of |Iup - Idn| over their mean, for vctrl from 0.35 to 0.65 V in
+every band. The figures are of the nominal run only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Worst mismatch
+     - Row
+     - Iup, Idn in band 1
+     - CPU time
+     - Commit
+   * - ss_cold
+     - 1.52% (band 1)
+     - met
+     - 28.59 uA, 28.30 uA
+     - 26.5 s
+     - db6050d
+   * - ff_hot_low
+     - 0.57% (band 0)
+     - met
+     - 39.64 uA, 39.54 uA
+     - 5.7 s
+     - 501ea42
+   * - tt_passives_high
+     - 0.55% (band 1)
+     - met
+     - 29.75 uA, 29.61 uA
+     - 6.5 s
+     - 501ea42
+   * - tt_passives_low
+     - 0.80% (band 0)
+     - met
+     - 38.57 uA, 38.36 uA
+     - 6.5 s
+     - 618ef37
+
+The pump current follows the resistor corner (29.8 uA in band 1 with high passives, 38.6 uA with low
+ones), because cp_bias forces a fixed tap of vreg across a poly resistor of the filter's type.
+
+Oscillator
+~~~~~~~~~~
+
+The vco bench is judged on four rows: the lowest band's slowest point at most 500 MHz, the highest
+band's fastest point at least 700 MHz, at least 5% overlap of adjacent bands, and no wrong divider
+period with the ring at its fastest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Lowest frequency
+     - Highest frequency
+     - Overlap
+     - Divider errors
+     - Fastest point
+     - Rows
+     - CPU time
+     - Commit
+   * - ss_cold
+     - 101.6 MHz
+     - 761.5 MHz
+     - 241%
+     - 0
+     - 1463.5 MHz
+     - met
+     - 216 s
+     - ac1bd45
+   * - ff_hot_low
+     - 619.4 MHz
+     - 1271.5 MHz
+     - 37%
+     - 0
+     - 1767.7 MHz
+     - range_low missed
+     - 212 s
+     - 501ea42
+   * - tt_passives_high
+     - 314.9 MHz
+     - 1056.1 MHz
+     - 87%
+     - 0
+     - 1709.5 MHz
+     - met
+     - 229 s
+     - 501ea42
+   * - tt_passives_low
+     - 316.3 MHz
+     - 1053.7 MHz
+     - 84%
+     - 0
+     - 1676.9 MHz
+     - met
+     - 238 s
+     - 618ef37
+
+Calibration
+~~~~~~~~~~~
+
+The calibration bench compares each band's frequency at the calibration tap with the vco bench's
+frequency at vctrl 0.50 V. The goal allows 2% between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Band 0
+     - Band 1
+     - Band 2
+     - Band 3
+     - Largest difference
+     - Goal
+     - CPU time
+     - Commit
+   * - ss_cold
+     - 271.4 MHz
+     - 349.1 MHz
+     - 408.7 MHz
+     - 470.1 MHz
+     - 0.15%
+     - met
+     - 189 s
+     - db6050d
+   * - ff_hot_low
+     - 795.6 MHz
+     - 909.2 MHz
+     - 1002.2 MHz
+     - 1080.8 MHz
+     - 0.63%
+     - met
+     - 228 s
+     - 501ea42
+   * - tt_passives_high
+     - 526.7 MHz
+     - 636.4 MHz
+     - 724.2 MHz
+     - 802.6 MHz
+     - 0.09%
+     - met
+     - 226 s
+     - 501ea42
+   * - tt_passives_low
+     - 526.2 MHz
+     - 637.6 MHz
+     - 726.8 MHz
+     - 806.3 MHz
+     - 0.15%
+     - met
+     - 235 s
+     - 618ef37
+
+The band frequencies are the ones at the calibration tap.
+
+Output buffer
+~~~~~~~~~~~~~
+
+The buffer row allows a duty cycle of 47 to 53% at clk_out into 150 fF. The figures are of the
+nominal run only. The first runs at the two 1.71 V crossings used the preset of ss, so they are
+listed apart from the runs with the crossing's own preset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Preset
+     - Duty cycle
+     - Frequency
+     - Row
+     - CPU time
+     - Commit
+   * - ss_cold
+     - band 3, 0.432 V
+     - BUFFER_SS_COLD
+     -
+     -
+     -
+     -
+   * - ff_hot_low
+     - band 0, 0.65 V
+     - 51.62%
+     - 615.6 MHz
+     - met
+     - 61.9 s
+     - 618ef37
+   * - tt_passives_high
+     - band 1, 0.524 V
+     - 51.31%
+     - 598.1 MHz
+     - met
+     - 69.4 s
+     - 501ea42
+   * - tt_passives_low
+     - band 1, 0.524 V
+     - 51.18%
+     - 600.7 MHz
+     - met
+     - 67.0 s
+     - 618ef37
+   * - ss_cold
+     - band 2, 0.519 V (ss)
+     - no figure
+     - 254 MHz
+     - failed
+     - 1687 s
+     - db6050d
+   * - ff_hot_low
+     - band 2, 0.519 V (ss)
+     - 52.59%
+     - 979.9 MHz
+     - met, away from 600 MHz
+     - 92.0 s
+     - 501ea42
+
+At ss_cold with the preset of ss, the operating point converged neither by gmin stepping nor by
+source stepping, and ngspice's transient fallback took most of the 28 minutes of the run. clk_out
+then ran at 254 MHz, so the 23 ns after the buffer's settling time held 6 rising edges against the
+13 that the duty-cycle measurement needs, and the post script failed.
