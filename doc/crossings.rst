@@ -313,11 +313,11 @@ listed apart from the runs with the crossing's own preset.
      - Commit
    * - ss_cold
      - band 3, 0.432 V
-     - BUFFER_SS_COLD
-     -
-     -
-     -
-     -
+     - 50.72%
+     - 607.9 MHz
+     - met
+     - 114.9 s
+     - 76e062d
    * - ff_hot_low
      - band 0, 0.65 V
      - 51.62%
@@ -355,6 +355,70 @@ listed apart from the runs with the crossing's own preset.
      - 501ea42
 
 At ss_cold with the preset of ss, the operating point converged neither by gmin stepping nor by
-source stepping, and ngspice's transient fallback took most of the 28 minutes of the run. clk_out
+source stepping, and ngspice's transient fallback took most of the 28 minutes of the run. With the
+crossing's own preset it converged by true gmin stepping. clk_out
 then ran at 254 MHz, so the 23 ns after the buffer's settling time held 6 rising edges against the
 13 that the duty-cycle measurement needs, and the post script failed.
+
+Ten reference cycles
+~~~~~~~~~~~~~~~~~~~~
+
+The cycles bench runs ten reference cycles on transistors from the preset, once with the reference
+1 ns early and once 1 ns late. Its rows ask for no divider cycle after the first to differ from N,
+and for a mean vctrl difference, late less early, of more than 1 mV. The divide ratio is the deck
+parameter divide (12 unless ``--at divide=N`` sets it). Above N = 12 the run is stretched by N/12,
+because the ring starts at its 600 MHz preset and the divider cycle is longer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - N
+     - Count error
+     - vctrl difference
+     - Rows
+     - CPU time
+     - Commit
+   * - ss_cold
+     - 12
+     - 0
+     - 3.04 mV
+     - met
+     - 366 s
+     - 618ef37
+   * - ff_hot_low
+     - 12
+     - 0
+     - 5.23 mV
+     - met
+     - 387 s
+     - 618ef37
+   * - tt_passives_high
+     - 12
+     - 0
+     - 3.82 mV
+     - met
+     - 381 s
+     - 76e062d
+   * - tt_passives_low
+     - 12
+     - 0
+     - 3.92 mV
+     - met
+     - 404 s
+     - 76e062d
+   * - tt
+     - 10
+     - 0
+     - 3.11 mV
+     - met
+     - 465 s
+     - 76e062d
+   * - tt
+     - 14
+     - CYCLES_14
+
+At ff_hot_low the ring starts at 607 MHz with vctrl at 0.65 V, and the loop drives vctrl out of the
+control window (up to 0.689 V in the late run, 0.666 V at its end) to bring the ring to 596 MHz. At
+ss_cold the ring starts at 633 MHz and ends near 607 MHz with vctrl at 0.435 V. In every run the
+twelfth divider edge comes at least 5.4 ns before the end of the record.
