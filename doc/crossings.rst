@@ -416,9 +416,45 @@ because the ring starts at its 600 MHz preset and the divider cycle is longer.
      - 76e062d
    * - tt
      - 14
-     - CYCLES_14
+     - 0
+     - 3.77 mV
+     - met
+     - 573 s
+     - 76e062d
 
 At ff_hot_low the ring starts at 607 MHz with vctrl at 0.65 V, and the loop drives vctrl out of the
 control window (up to 0.689 V in the late run, 0.666 V at its end) to bring the ring to 596 MHz. At
-ss_cold the ring starts at 633 MHz and ends near 607 MHz with vctrl at 0.435 V. In every run the
-twelfth divider edge comes at least 5.4 ns before the end of the record.
+ss_cold the ring starts at 633 MHz and ends near 607 MHz with vctrl at 0.435 V. In the four runs at
+N = 12 the twelfth divider edge comes at least 5.4 ns before the end of the record.
+
+The ring starts at its 600 MHz preset at N = 10 and 14 as well, so the loop pulls it towards the new
+lock point during the run. At N = 10 it falls from 593 to 498 MHz while vctrl rises from 0.524 to
+0.59 V, and at N = 14 it rises from 627 to 706 MHz while vctrl falls to 0.45 V. At N = 14 the twelfth
+divider edge came at 231.7 ns (early) and 233.9 ns (late), past the 228 ns of the N = 12 run, which
+is why the run is stretched above N = 12.
+
+Misses
+------
+
+Oscillator range at ff_hot_low
+   At ff, 85 °C and 1.71 V, band 0 runs at 619.4 MHz with vctrl at the top of the control window
+   (0.65 V), so range_low is missed and no band reaches 500 to 619 MHz. N = 10 and 11 cannot lock
+   there, and N = 12 only with vctrl above the window, as the cycles run shows. At the top of the
+   window the LVT loads have only vreg - vctrl (about 0.75 V) of gate drive, close to their
+   threshold, so their current rises as the threshold falls with temperature and the slow end of
+   each band moves up when hot. At ss the slowest point was 295 MHz at 85 °C (CI run of commit
+   ee21604, before the band switching change, which lowered it by about 3%) against 101.6 MHz at
+   -20 °C here. The crossing is within the specification's ranges, so the ring must be mended for
+   it (a slower band 0 when hot, or a window that reaches higher), and the case kept as a row.
+
+Calibration at both 1.71 V crossings
+   The band search counts divider edges over 64 reference cycles and flags a failed calibration when
+   the nearest band is more than 9 counts from 64. The band frequencies at the tap give 50 counts for
+   band 3 at ss_cold (470.1 MHz) and 85 counts for band 0 at ff_hot_low (795.6 MHz), so cal_fail
+   would be asserted at both. At ss_cold the band kept (3) still reaches 600 MHz at vctrl near
+   0.43 V. At ff_hot_low the band kept (0) reaches it only outside the window. These counts are
+   worked out from the calibration bench's frequencies, not simulated in the logic bench.
+
+Regulator supply rejection
+   The stretch row of -40 dB at 1 MHz is missed at every crossing, worst at ff_hot_low (-24.4 dB), as
+   it is at the three corners of CI.
