@@ -53,7 +53,8 @@ Presets at the crossings
 
 The buffer, cycles and supply decks take their band and vctrl preset from benches/presets.spice,
 which picks it by the supply alone. Both 1.71 V crossings would therefore get the preset of ss
-(band 2, vctrl 0.519 V), which runs the ring near 250 MHz at ss_cold and near 980 MHz at ff_hot_low.
+(band 2, vctrl 0.519 V), which is below 410 MHz at ss_cold (band 2 gives 408.7 MHz at 0.50 V)
+and near 980 MHz at ff_hot_low.
 The crossing file overrides the preset at those two crossings with a band and vctrl taken from the
 vco and calibration runs below.
 
@@ -90,7 +91,8 @@ Regulator
 ~~~~~~~~~
 
 The regulator bench has one row, the specification's stretch goal of at most -40 dB of supply
-rejection at 1 MHz.
+rejection at 1 MHz. Its other figures are the regulated rail and the dropout with the supply 50 mV
+low and 6 mA of load, and the power-good thresholds.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +100,7 @@ rejection at 1 MHz.
    * - Crossing
      - PSRR at 1 MHz
      - Stretch row
-     - vreg at the low phase
+     - vreg, supply 50 mV low, 6 mA
      - Dropout
      - pgood rise, fall
      - CPU time
