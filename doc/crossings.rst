@@ -82,10 +82,11 @@ Results
 -------
 
 Every figure below comes from the schematic (no layout is drawn yet). CPU time is the user and
-system time of the ``signoff sim`` process and its ngspice child, on one ngspice thread, with up to
-seven other simulations on the same 8 cores. The commit is the one checked out when the run started.
-Only the crossing files, the Makefile, the cycles bench and this page changed between commits
-db6050d and 618ef37, so the regulator, pump, vco and calibration benches are the same at all of them.
+system time of the ``signoff sim`` process and its ngspice child, on one ngspice thread, on 8 cores
+shared with other simulations. The commit is the one checked out when the run started. From commit
+db6050d on, only the crossing files, the Makefile, the cycles bench with its test and this page
+changed, so every other bench is the same at all the commits named here, and the cycles bench is
+the same from commit ac1bd45 on.
 
 Regulator
 ~~~~~~~~~
@@ -143,7 +144,7 @@ The stretch row is missed at every crossing, as it is at the three corners of CI
 Charge pump
 ~~~~~~~~~~~
 
-The pump row allows at most 10% of |Iup - Idn| over their mean, for vctrl from 0.35 to 0.65 V in
+The pump row allows at most 10% of the magnitude of Iup - Idn over their mean, for vctrl from 0.35 to 0.65 V in
 every band. The figures are of the nominal run only.
 
 .. list-table::
@@ -435,6 +436,47 @@ lock point during the run. At N = 10 it falls from 593 to 498 MHz while vctrl ri
 divider edge came at 231.7 ns (early) and 233.9 ns (late), past the 228 ns of the N = 12 run, which
 is why the run is stretched above N = 12.
 
+Supply ripple
+~~~~~~~~~~~~~
+
+The supply bench puts the specification's ripple (a 50 mV, 5 MHz square wave with 1 ns edges) on
+the 1.8 V input and measures the period jitter of the ring and of clk_out. Its row allows 5 ps peak
+to peak at the ring, and the stretch row the same at clk_out. The bench takes about 13 minutes, so
+it is run at the two 1.71 V crossings only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Ring
+     - Ring jitter
+     - Row
+     - clk_out jitter
+     - Stretch row
+     - vreg ripple
+     - CPU time
+     - Commit
+   * - ss_cold
+     - 607.9 MHz
+     - 4.84 ps
+     - met
+     - 51.9 ps
+     - missed
+     - 7.3 mV pp
+     - 764 s
+     - 76e062d
+   * - ff_hot_low
+     - 615.3 MHz
+     - 0.91 ps
+     - met
+     - 28.2 ps
+     - missed
+     - 6.5 mV pp
+     - 769 s
+     - fbf5089
+
+At ss_cold the ring's jitter is within 0.16 ps of the limit.
+
 Misses
 ------
 
@@ -460,3 +502,12 @@ Calibration at both 1.71 V crossings
 Regulator supply rejection
    The stretch row of -40 dB at 1 MHz is missed at every crossing, worst at ff_hot_low (-24.4 dB), as
    it is at the three corners of CI.
+
+Output jitter with supply ripple
+   The stretch row at clk_out is missed at both 1.71 V crossings (51.9 ps at ss_cold and 28.2 ps at
+   ff_hot_low), because the buffer runs on the rippled 1.8 V, as at ss in CI.
+
+Buffer bench with the preset of ss at ss_cold
+   With band 2 at 0.519 V the operating point did not converge and the run gave no duty cycle (see
+   Output buffer). With the crossing's own preset it converged and met the row. Because the decks
+   pick their preset by the supply alone, every crossing at 1.71 V needs a preset of its own.
