@@ -144,8 +144,9 @@ The stretch row is missed at every crossing, as it is at the three corners of CI
 Charge pump
 ~~~~~~~~~~~
 
-The pump row allows at most 10% of the magnitude of Iup - Idn over their mean, for vctrl from 0.35 to 0.65 V in
-every band. The figures are of the nominal run only.
+The pump row allows at most 10% of the magnitude of Iup - Idn over their mean, for vctrl from 0.35
+to 0.65 V in every band. The figures are of the nominal run of the schematic, while the row itself
+is held to 16 mismatch samples of the extracted pump.
 
 .. list-table::
    :header-rows: 1
