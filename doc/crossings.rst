@@ -1,0 +1,514 @@
+Crossings
+=========
+
+The three corners of CI pair the slow process with the hot end and the low supply, and the fast
+process with the cold end and the high supply. The specification's ranges (1.8 V ±5%, -20 to 85 °C)
+and the kit's passive corners also allow the crossings below, at which each block's shortest bench
+is run once, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - vdd
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - -20 °C
+     - high
+   * - ff_hot_low
+     - ff
+     - 1.71 V
+     - 85 °C
+     - low
+   * - tt_passives_high
+     - tt
+     - 1.80 V
+     - 27 °C
+     - high
+   * - tt_passives_low
+     - tt
+     - 1.80 V
+     - 27 °C
+     - low
+
+crossings/hatchring_crossings.toml adds these corners to signoff/hatchring.toml, and
+crossings/pump_crossings.toml adds them to signoff/pump.toml. ``make crossings`` runs every bench
+below at every crossing, one simulation at a time, each into its own folder under build/crossings.
+A bench at one crossing is run as
+
+.. code-block:: sh
+
+   signoff sim crossings/hatchring_crossings.toml BENCH --corner CROSSING -j 1 --out build/crossings/BENCH_CROSSING
+
+with ``--samples 0`` for the buffer and pump benches, so the rows that ask for mismatch samples are
+judged on the nominal run alone. The cycles bench is also run at tt with ``--at divide=10`` and
+``--at divide=14``.
+
+Presets at the crossings
+------------------------
+
+The buffer, cycles and supply decks take their band and vctrl preset from benches/presets.spice,
+which picks it by the supply alone. Both 1.71 V crossings would therefore get the preset of ss
+(band 2, vctrl 0.519 V), which is below 410 MHz at ss_cold (band 2 gives 408.7 MHz at 0.50 V)
+and near 980 MHz at ff_hot_low.
+The crossing file overrides the preset at those two crossings with a band and vctrl taken from the
+vco and calibration runs below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Band
+     - vctrl
+     - Reason
+   * - ss_cold
+     - 3
+     - 0.432 V
+     - band 3 runs at 761, 470 and 201 MHz at 0.35, 0.50 and 0.65 V, and a quadratic through them gives 600 MHz at 0.432 V
+   * - ff_hot_low
+     - 0
+     - 0.65 V
+     - band 0 runs at 619 MHz at the top of the window, so 600 MHz is out of reach
+   * - tt_passives_high, tt_passives_low
+     - 1
+     - 0.524 V
+     - the preset of tt, picked by the supply
+
+Results
+-------
+
+Every figure below comes from the schematic (no layout is drawn yet). CPU time is the user and
+system time of the ``signoff sim`` process and its ngspice child, on one ngspice thread, on 8 cores
+shared with other simulations. The commit is the one checked out when the run started. From commit
+db6050d on, only the crossing files, the Makefile, the cycles bench with its test and this page
+changed, so every other bench is the same at all the commits named here, and the cycles bench is
+the same from commit ac1bd45 on.
+
+Regulator
+~~~~~~~~~
+
+The regulator bench has one row, the specification's stretch goal of at most -40 dB of supply
+rejection at 1 MHz. Its other figures are the regulated rail and the dropout with the supply 50 mV
+low and 6 mA of load, and the power-good thresholds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - PSRR at 1 MHz
+     - Stretch row
+     - vreg, supply 50 mV low, 6 mA
+     - Dropout
+     - pgood rise, fall
+     - CPU time
+     - Commit
+   * - ss_cold
+     - -29.7 dB
+     - missed
+     - 1.403 V
+     - 257 mV
+     - 1.294 V, 1.272 V
+     - 5.1 s
+     - db6050d
+   * - ff_hot_low
+     - -24.4 dB
+     - missed
+     - 1.411 V
+     - 249 mV
+     - 1.288 V, 1.266 V
+     - 5.6 s
+     - 501ea42
+   * - tt_passives_high
+     - -29.2 dB
+     - missed
+     - 1.405 V
+     - 345 mV
+     - 1.290 V, 1.268 V
+     - 3.3 s
+     - 501ea42
+   * - tt_passives_low
+     - -27.9 dB
+     - missed
+     - 1.406 V
+     - 344 mV
+     - 1.291 V, 1.270 V
+     - 4.1 s
+     - 618ef37
+
+The stretch row is missed at every crossing, as it is at the three corners of CI.
+
+Charge pump
+~~~~~~~~~~~
+
+The pump row allows at most 10% of the magnitude of Iup - Idn over their mean, for vctrl from 0.35
+to 0.65 V in every band. The figures are of the nominal run of the schematic, while the row itself
+is held to 16 mismatch samples of the extracted pump.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Worst mismatch
+     - Row
+     - Iup, Idn in band 1
+     - CPU time
+     - Commit
+   * - ss_cold
+     - 1.52% (band 1)
+     - met
+     - 28.59 uA, 28.30 uA
+     - 26.5 s
+     - db6050d
+   * - ff_hot_low
+     - 0.57% (band 0)
+     - met
+     - 39.64 uA, 39.54 uA
+     - 5.7 s
+     - 501ea42
+   * - tt_passives_high
+     - 0.55% (band 1)
+     - met
+     - 29.75 uA, 29.61 uA
+     - 6.5 s
+     - 501ea42
+   * - tt_passives_low
+     - 0.80% (band 0)
+     - met
+     - 38.57 uA, 38.36 uA
+     - 6.5 s
+     - 618ef37
+
+The pump current follows the resistor corner (29.8 uA in band 1 with high passives, 38.6 uA with low
+ones), because cp_bias forces a fixed tap of vreg across a poly resistor of the filter's type.
+
+Oscillator
+~~~~~~~~~~
+
+The vco bench is judged on four rows: the lowest band's slowest point at most 500 MHz, the highest
+band's fastest point at least 700 MHz, at least 5% overlap of adjacent bands, and no wrong divider
+period with the ring at its fastest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Lowest frequency
+     - Highest frequency
+     - Overlap
+     - Divider errors
+     - Fastest point
+     - Rows
+     - CPU time
+     - Commit
+   * - ss_cold
+     - 101.6 MHz
+     - 761.5 MHz
+     - 241%
+     - 0
+     - 1463.5 MHz
+     - met
+     - 216 s
+     - ac1bd45
+   * - ff_hot_low
+     - 619.4 MHz
+     - 1271.5 MHz
+     - 37%
+     - 0
+     - 1767.7 MHz
+     - range_low missed
+     - 212 s
+     - 501ea42
+   * - tt_passives_high
+     - 314.9 MHz
+     - 1056.1 MHz
+     - 87%
+     - 0
+     - 1709.5 MHz
+     - met
+     - 229 s
+     - 501ea42
+   * - tt_passives_low
+     - 316.3 MHz
+     - 1053.7 MHz
+     - 84%
+     - 0
+     - 1676.9 MHz
+     - met
+     - 238 s
+     - 618ef37
+
+Calibration
+~~~~~~~~~~~
+
+The calibration bench compares each band's frequency at the calibration tap with the vco bench's
+frequency at vctrl 0.50 V. The goal allows 2% between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Band 0
+     - Band 1
+     - Band 2
+     - Band 3
+     - Largest difference
+     - Goal
+     - CPU time
+     - Commit
+   * - ss_cold
+     - 271.4 MHz
+     - 349.1 MHz
+     - 408.7 MHz
+     - 470.1 MHz
+     - 0.15%
+     - met
+     - 189 s
+     - db6050d
+   * - ff_hot_low
+     - 795.6 MHz
+     - 909.2 MHz
+     - 1002.2 MHz
+     - 1080.8 MHz
+     - 0.63%
+     - met
+     - 228 s
+     - 501ea42
+   * - tt_passives_high
+     - 526.7 MHz
+     - 636.4 MHz
+     - 724.2 MHz
+     - 802.6 MHz
+     - 0.09%
+     - met
+     - 226 s
+     - 501ea42
+   * - tt_passives_low
+     - 526.2 MHz
+     - 637.6 MHz
+     - 726.8 MHz
+     - 806.3 MHz
+     - 0.15%
+     - met
+     - 235 s
+     - 618ef37
+
+The band frequencies are the ones at the calibration tap.
+
+Output buffer
+~~~~~~~~~~~~~
+
+The buffer row allows a duty cycle of 47 to 53% at clk_out into 150 fF. The figures are of the
+nominal run only. The first runs at the two 1.71 V crossings used the preset of ss, so they are
+listed apart from the runs with the crossing's own preset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Preset
+     - Duty cycle
+     - Frequency
+     - Row
+     - CPU time
+     - Commit
+   * - ss_cold
+     - band 3, 0.432 V
+     - 50.72%
+     - 607.9 MHz
+     - met
+     - 114.9 s
+     - 76e062d
+   * - ff_hot_low
+     - band 0, 0.65 V
+     - 51.62%
+     - 615.6 MHz
+     - met
+     - 61.9 s
+     - 618ef37
+   * - tt_passives_high
+     - band 1, 0.524 V
+     - 51.31%
+     - 598.1 MHz
+     - met
+     - 69.4 s
+     - 501ea42
+   * - tt_passives_low
+     - band 1, 0.524 V
+     - 51.18%
+     - 600.7 MHz
+     - met
+     - 67.0 s
+     - 618ef37
+   * - ss_cold
+     - band 2, 0.519 V (ss)
+     - no figure
+     - 254 MHz
+     - failed
+     - 1687 s
+     - db6050d
+   * - ff_hot_low
+     - band 2, 0.519 V (ss)
+     - 52.59%
+     - 979.9 MHz
+     - met, away from 600 MHz
+     - 92.0 s
+     - 501ea42
+
+At ss_cold with the preset of ss, the operating point converged neither by gmin stepping nor by
+source stepping, and ngspice's transient fallback took most of the 28 minutes of the run. With the
+crossing's own preset it converged by true gmin stepping. clk_out
+then ran at 254 MHz, so the 23 ns after the buffer's settling time held 6 rising edges against the
+13 that the duty-cycle measurement needs, and the post script failed.
+
+Ten reference cycles
+~~~~~~~~~~~~~~~~~~~~
+
+The cycles bench runs ten reference cycles on transistors from the preset, once with the reference
+1 ns early and once 1 ns late. Its rows ask for no divider cycle after the first to differ from N,
+and for a mean vctrl difference, late less early, of more than 1 mV. The divide ratio is the deck
+parameter divide (12 unless ``--at divide=N`` sets it). Above N = 12 the run is stretched by N/12,
+because the ring starts at its 600 MHz preset and the divider cycle is longer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - N
+     - Count error
+     - vctrl difference
+     - Rows
+     - CPU time
+     - Commit
+   * - ss_cold
+     - 12
+     - 0
+     - 3.04 mV
+     - met
+     - 366 s
+     - 618ef37
+   * - ff_hot_low
+     - 12
+     - 0
+     - 5.23 mV
+     - met
+     - 387 s
+     - 618ef37
+   * - tt_passives_high
+     - 12
+     - 0
+     - 3.82 mV
+     - met
+     - 381 s
+     - 76e062d
+   * - tt_passives_low
+     - 12
+     - 0
+     - 3.92 mV
+     - met
+     - 404 s
+     - 76e062d
+   * - tt
+     - 10
+     - 0
+     - 3.11 mV
+     - met
+     - 465 s
+     - 76e062d
+   * - tt
+     - 14
+     - 0
+     - 3.77 mV
+     - met
+     - 573 s
+     - 76e062d
+
+At ff_hot_low the ring starts at 607 MHz with vctrl at 0.65 V, and the loop drives vctrl out of the
+control window (up to 0.689 V in the late run, 0.666 V at its end) to bring the ring to 596 MHz. At
+ss_cold the ring starts at 633 MHz and ends near 607 MHz with vctrl at 0.435 V. In the four runs at
+N = 12 the twelfth divider edge comes at least 5.4 ns before the end of the record.
+
+The ring starts at its 600 MHz preset at N = 10 and 14 as well, so the loop pulls it towards the new
+lock point during the run. At N = 10 it falls from 593 to 498 MHz while vctrl rises from 0.524 to
+0.59 V, and at N = 14 it rises from 627 to 706 MHz while vctrl falls to 0.45 V. At N = 14 the twelfth
+divider edge came at 231.7 ns (early) and 233.9 ns (late), past the 228 ns of the N = 12 run, which
+is why the run is stretched above N = 12.
+
+Supply ripple
+~~~~~~~~~~~~~
+
+The supply bench puts the specification's ripple (a 50 mV, 5 MHz square wave with 1 ns edges) on
+the 1.8 V input and measures the period jitter of the ring and of clk_out. Its row allows 5 ps peak
+to peak at the ring, and the stretch row the same at clk_out. The bench takes about 13 minutes, so
+it is run at the two 1.71 V crossings only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Ring
+     - Ring jitter
+     - Row
+     - clk_out jitter
+     - Stretch row
+     - vreg ripple
+     - CPU time
+     - Commit
+   * - ss_cold
+     - 607.9 MHz
+     - 4.84 ps
+     - met
+     - 51.9 ps
+     - missed
+     - 7.3 mV pp
+     - 764 s
+     - 76e062d
+   * - ff_hot_low
+     - 615.3 MHz
+     - 0.91 ps
+     - met
+     - 28.2 ps
+     - missed
+     - 6.5 mV pp
+     - 769 s
+     - fbf5089
+
+At ss_cold the ring's jitter is within 0.16 ps of the limit.
+
+Misses
+------
+
+Oscillator range at ff_hot_low
+   At ff, 85 °C and 1.71 V, band 0 runs at 619.4 MHz with vctrl at the top of the control window
+   (0.65 V), so range_low is missed and no band reaches 500 to 619 MHz. N = 10 and 11 cannot lock
+   there, and N = 12 only with vctrl above the window, as the cycles run shows. At the top of the
+   window the LVT loads have only vreg - vctrl (about 0.75 V) of gate drive, close to their
+   threshold, so their current rises as the threshold falls with temperature and the slow end of
+   each band moves up when hot. At ss the slowest point was 295 MHz at 85 °C (CI run of commit
+   ee21604, before the band switching change, which lowered it by about 3%) against 101.6 MHz at
+   -20 °C here. The crossing is within the specification's ranges, so the ring must be mended for
+   it (a slower band 0 when hot, or a window that reaches higher), and the case kept as a row.
+
+Calibration at both 1.71 V crossings
+   The band search counts divider edges over 64 reference cycles and flags a failed calibration when
+   the nearest band is more than 9 counts from 64. The band frequencies at the tap give 50 counts for
+   band 3 at ss_cold (470.1 MHz) and 85 counts for band 0 at ff_hot_low (795.6 MHz), so cal_fail
+   would be asserted at both. At ss_cold the band kept (3) still reaches 600 MHz at vctrl near
+   0.43 V. At ff_hot_low the band kept (0) reaches it only outside the window. These counts are
+   worked out from the calibration bench's frequencies, not simulated in the logic bench.
+
+Regulator supply rejection
+   The stretch row of -40 dB at 1 MHz is missed at every crossing, worst at ff_hot_low (-24.4 dB), as
+   it is at the three corners of CI.
+
+Output jitter with supply ripple
+   The stretch row at clk_out is missed at both 1.71 V crossings (51.9 ps at ss_cold and 28.2 ps at
+   ff_hot_low), because the buffer runs on the rippled 1.8 V, as at ss in CI.
+
+Buffer bench with the preset of ss at ss_cold
+   With band 2 at 0.519 V the operating point did not converge and the run gave no duty cycle (see
+   Output buffer). With the crossing's own preset it converged and met the row. Because the decks
+   pick their preset by the supply alone, every crossing at 1.71 V needs a preset of its own.
