@@ -22,7 +22,7 @@ xbuf_low 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 xpll vdd vbg low clk_out high low high low band0 band1 low low high high rstb pgood 0 pll
 cadc clk_out 0 150f
 
-* vco bench arrangement with vctrl forced to vcal
+* vco bench arrangement with vctrl forced to vcal, its divider at N = 10 as in the vco bench
 xregulator vdd vbg high vreg pgood_vco 0 regulator
 xbias vreg high nbias pbias 0 cp_bias
 vforce vctrl 0 0.5
