@@ -23,6 +23,16 @@ TUNING_STOP = 32e-9
 TUNING_START = 12e-9
 TUNING_STEP = 20e-12
 
+# vbn lag: vctrl steps at 40 ns and a held run is subtracted, since the held ring still creeps for
+# hundreds of ns after its kick; the held run is longer and also gives the start-up drift of the loop
+LAG_STEP_TIME = 40e-9
+LAG_STOP = 160e-9
+DRIFT_STOP = 300e-9
+DRIFT_SPACING = 5e-9
+LAG_STEP_V = 0.02
+LAG_GRID = np.geomspace(1e-9, 100e-9, 40)
+MAX_SHARE = 10
+
 # vbg is moved by this much either way to move vreg through the regulator
 VBG_STEP = 0.03
 
@@ -96,7 +106,7 @@ def _bits(band, vdd):
 # tuning and vreg sensitivity
 
 _OSCILLATOR = """
-.param vc=0.5 offset=0.9 b0=0 b1=0 vbgp={vbg}
+.param vc=0.5 vstep=0 offset=0.9 b0=0 b1=0 vbgp={vbg}
 vsupply vdd 0 {vdd}
 vbandgap vbg_pin 0 {{vbgp}}
 rbandgap vbg_pin vbg 1k
@@ -116,16 +126,18 @@ cwire_clk clk 0 10f $ estimated wire load
 """
 
 
-def _oscillator_deck(setting, title, runs, riding):
+def _oscillator_deck(setting, title, runs, riding, source=None, stop=TUNING_STOP):
     """One ngspice process; each run restarts from its own operating point and writes its own table."""
-    source = "vctrl vreg vctrl {offset}" if riding else "vctrl vctrl 0 {vc}"
+    if source is None:
+        source = "vctrl vreg vctrl {offset}" if riding else "vctrl vctrl 0 {vc}"
     lines = [_preamble(setting, title),
              _OSCILLATOR.format(vdd=setting.vdd, vbg=setting.vbg, control_source=source),
              ".control", "set num_threads=1", "option method=trap", _WRITE]
-    for name, values in runs:
+    for name, values, *length in runs:
         for key, value in values.items():
             lines.append(f"alterparam {key} = {value:.6g}")
-        lines += ["reset", f"tran {TUNING_STEP:.3g} {TUNING_STOP:.3g} 0 {TUNING_STEP:.3g}",
+        run_stop = length[0] if length else stop
+        lines += ["reset", f"tran {TUNING_STEP:.3g} {run_stop:.3g} 0 {TUNING_STEP:.3g}",
                   f"wrdata {name}.txt v(p3) v(n3) v(vreg) v(vctrl) i(vsupply)", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -191,6 +203,78 @@ def vreg_sensitivity(runner, band, vctrl, vreg):
         raise BlockError(f"vreg moved only {np.ptp(levels) * 1e3:.2f} mV for {2 * VBG_STEP * 1e3:g} mV of vbg")
     slope = float(np.polyfit(levels, rates, 1)[0])
     return slope, results[1]
+
+
+def vbn_lag(runner, band, vctrl):
+    """Share of the ring's frequency step that lags a vctrl step, and its time constant."""
+    setting = runner.setting
+    b0, b1 = _bits(band, setting.vdd)
+    source = (f"vctrl vctrl 0 pwl(0 {{vc}} {LAG_STEP_TIME:.4g} {{vc}} {LAG_STEP_TIME + 100e-12:.4g} "
+              f"{{vc+vstep}})")
+    runs = [("lag_held", {"vc": vctrl, "vstep": 0.0, "b0": b0, "b1": b1}, DRIFT_STOP),
+            ("lag_step", {"vc": vctrl - LAG_STEP_V / 2, "vstep": LAG_STEP_V, "b0": b0, "b1": b1}, LAG_STOP)]
+    runner.run("lag", _oscillator_deck(setting, "ring after a vctrl step", runs, riding=False, source=source))
+    folder = setting.folder
+    held = ring_frequencies(folder / "lag_held.txt", DRIFT_STOP)
+    stepped = ring_frequencies(folder / "lag_step.txt", LAG_STOP)
+    result = lag_fit(held, stepped, LAG_STEP_TIME)
+    result["drift"] = startup_drift(held)
+    return result
+
+
+def startup_drift(held):
+    """Held ring's frequency against time from its kick, less what a tuning run reads at the same vctrl."""
+    times, rates = held
+    rising = np.concatenate([[times[0] - 0.5 / rates[0]], times + 0.5 / rates])
+    inside = rising[(rising >= TUNING_START) & (rising <= TUNING_STOP)]
+    last = inside[len(inside) // 2 - 1:]
+    read = (len(last) - 1) / (last[-1] - last[0])
+    grid = np.arange(TUNING_START, times[-1], DRIFT_SPACING)
+    averaged = [float(np.mean(rates[(times >= start) & (times < start + DRIFT_SPACING)]) - read)
+                for start in grid]
+    return [[float(start + DRIFT_SPACING / 2), value] for start, value in zip(grid, averaged)]
+
+
+def ring_frequencies(path, stop):
+    """Frequency of each ring period, placed at the middle of the period."""
+    table = waveform.read(path, ["v(p3)", "v(n3)"])
+    time = table.time
+    if time[-1] < 0.99 * stop:
+        raise BlockError(f"{path.name}: run stopped at {time[-1]:.4g} s")
+    rising = measure.crossings(time, table["v(p3)"] - table["v(n3)"], 0.0, "rise")
+    if len(rising) < 20:
+        raise BlockError(f"{path.name}: {len(rising)} ring edges, at least 20 are needed")
+    return 0.5 * (rising[1:] + rising[:-1]), 1 / np.diff(rising)
+
+
+def lag_fit(held, stepped, step_time):
+    """Fit f_step - f_held = d (1 - share (exp(-t / lag) - exp(-t / rise))) to the periods after the step."""
+    held_times, held_rates = held
+    times, rates = stepped
+    after = (times > step_time + 1e-9) & (times <= held_times[-1])
+    if np.count_nonzero(after) < 20:
+        raise BlockError(f"{np.count_nonzero(after)} ring periods after the vctrl step, at least 20 are needed")
+    elapsed = times[after] - step_time
+    difference = rates[after] - np.interp(times[after], held_times, held_rates)
+    best = None
+    for lag in LAG_GRID:
+        for rise in np.concatenate([[0.0], LAG_GRID[LAG_GRID < lag]]):
+            shape = np.exp(-elapsed / lag) - (np.exp(-elapsed / rise) if rise > 0 else 0.0)
+            basis = np.column_stack([np.ones_like(elapsed), -shape])
+            coefficients, *_ = np.linalg.lstsq(basis, difference, rcond=None)
+            residual = float(np.sum((basis @ coefficients - difference) ** 2))
+            if best is None or residual < best[0]:
+                best = (residual, lag, rise, coefficients)
+    residual, lag, rise, (final, lagging) = best
+    if final == 0 or not math.isfinite(final):
+        raise BlockError("the ring's frequency did not move with the vctrl step")
+    share = lagging / final
+    if not 0 <= share <= MAX_SHARE:
+        raise BlockError(f"vbn share of {share:.3g} from the vctrl step lies outside [0, {MAX_SHARE}]")
+    if lag >= 0.5 * elapsed[-1]:
+        raise BlockError(f"lag of {lag * 1e9:.3g} ns is too long for the {elapsed[-1] * 1e9:.3g} ns after the step")
+    return {"vbn_share": float(share), "vbn_lag_s": float(lag), "vbn_rise_s": float(rise), "lag_step_hz": float(final),
+            "lag_fit_rms_hz": math.sqrt(residual / len(elapsed))}
 
 
 # pump, calibration path and filter

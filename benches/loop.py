@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
-from hatchring import measure, model, waveform  # noqa: E402
+from hatchring import loop_figures, measure, model, waveform  # noqa: E402
 from hatchring.presets import PRESETS, RELEASE, first_div_edge  # noqa: E402
 
 F_REF = 50e6
@@ -34,11 +34,22 @@ LOOP_TUNING_POINTS = (0.40, 0.50, 0.60)
 STOP_DRIFT = 1.0e-12
 STOP_LIMITS = (1.2e-6, 3e-6)
 
+# ff's div and clk_out edges take 78 to 89 ps, which 33 ps covers with only two or three steps, so
+# the periods scatter by about 6 ps from cycle to cycle; 16.7 ps gives the same periods as 8.3 ps
+STEP_CEILING = {"tt": 33e-12, "ss": 33e-12, "ff": 16.7e-12}
+
+# figures that a row of the specification reads, besides locked
+REQUIRED = ("phase_error_ps", "spur_dbc", "settle_ns")
+
+# power assumed by the figure of merit, the loop bench's total at tt
+LOOP_POWER_W = 3.62e-3
+
 DECK = """hatchring closed loop at {corner}
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/ring.spice"
 .include "{root}/spice/pll.spice"
+{kit_cells}
 .options klu
 
 vsupply vdd 0 {vdd}
@@ -49,20 +60,12 @@ rbandgap vbg_pin vbg 1k
 vreference ref_source 0 pulse(0 {vdd} {ref_delay} 375p 375p {ref_high} {t_ref})
 rreference ref_source ref 50
 
-* static logic levels while the sequencer is not in the loop
-vreg_en reg_en 0 {vdd}
-vpump_en pump_en 0 {vdd}
-vcal cal 0 0
-vcalb calb 0 {vdd}
-vband0 band0 0 {band0}
-vband1 band1 0 {band1}
-vn0 n0 0 {n0}
-vn1 n1 0 {n1}
-vn2 n2 0 {n2}
-vn3 n3 0 {n3}
+* static logic lines from kit buffers on vdd
+xtie_high vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_2 $ kit buffer as the logic drives the lines
+xtie_low 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2 $ kit buffer as the logic drives the lines
 vrstb rstb 0 pwl(0 0 {release} 0 {release_end} {vdd})
 
-xpll vdd vbg ref clk_out reg_en pump_en cal calb band0 band1 n0 n1 n2 n3 rstb pgood 0 pll
+xpll vdd vbg ref clk_out high high low high {band0} {band1} {n0} {n1} {n2} {n3} rstb pgood 0 pll
 cadc clk_out 0 150f
 
 .ic v(xpll.vctrl)={vctrl} v(xpll.p0)=1.3 v(xpll.n0r)=0.7
@@ -79,15 +82,30 @@ wrdata loop.txt v(ref) v(xpll.div) v(xpll.vctrl) v(clk_out) i(vsupply)
 """
 
 
+def kit_cell(name, netlist):
+    """Subcircuit text of a kit cell that the netlist does not already hold."""
+    if f".subckt {name} " in Path(netlist).read_text():
+        return ""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    lines = library.read_text().splitlines()
+    try:
+        first = lines.index(next(line for line in lines if line.startswith(f".subckt {name} ")))
+    except StopIteration:
+        raise blocks.BlockError(f"{library} holds no {name}") from None
+    last = next(index for index in range(first, len(lines)) if lines[index].startswith(".ends"))
+    return "\n".join(lines[first:last + 1])
+
+
 def write_deck(setting, band, vctrl, stop, step, phase_error):
     code = [(DIVIDE >> bit) & 1 for bit in range(4)]
     vdd = setting.vdd
     ref_delay = first_div_edge(setting.corner, RELEASE) + phase_error
+    line = ("low", "high")
     text = DECK.format(
         corner=setting.corner, header=setting.header, netlist=setting.netlist, root=ROOT,
-        vdd=vdd, vbg=setting.vbg, ref_delay=f"{ref_delay:.4e}", ref_high=f"{T_REF / 2 - 375e-12:.4e}",
-        t_ref=f"{T_REF:.4e}", band0=vdd * (band & 1), band1=vdd * (band >> 1),
-        **{f"n{bit}": vdd * value for bit, value in enumerate(code)},
+        kit_cells=kit_cell("sky130_fd_sc_hd__buf_2", setting.netlist), vdd=vdd, vbg=setting.vbg, ref_delay=f"{ref_delay:.4e}", ref_high=f"{T_REF / 2 - 375e-12:.4e}",
+        t_ref=f"{T_REF:.4e}", band0=line[band & 1], band1=line[band >> 1],
+        **{f"n{bit}": line[value] for bit, value in enumerate(code)},
         release=f"{RELEASE:.4e}", release_end=f"{RELEASE + 100e-12:.4e}",
         vctrl=f"{vctrl:.4f}", stop=f"{stop:.4e}", step=f"{step:.4e}")
     deck = setting.folder / "loop.sp"
@@ -108,70 +126,42 @@ def run(deck):
     return cpu
 
 
-def figures(table, vdd, stop):
-    time = table["time"]
-    ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
-    div = measure.crossings(time, table["v(xpll.div)"], vdd / 2, "rise")
-    clock = measure.crossings(time, table["v(clk_out)"], vdd / 2, "rise")
-    start = stop - WINDOW_CYCLES * T_REF
-    pairs = measure.pair_edges(ref, div)
-    errors = [(r, d - r) for r, d in pairs]
-    last = [(r, d) for r, d in pairs if r >= start]
-    window = [d - r for r, d in last]
-    window_ref = [r for r, _ in last]
-    window_clock = clock[(clock >= window_ref[0]) & (clock < window_ref[-1])]
-    cycles = len(window_ref) - 1
-    phase_error = measure.static_phase_error(window_ref, [d for _, d in last])
-    spread = max(window) - min(window)
-    counted = len(window_clock)
-    locked = int(len(window) >= WINDOW_CYCLES - 1 and abs(counted - DIVIDE * cycles) <= 1 and spread < 200e-12)
-    times = [r for r, _ in errors]
-    deviation = [error - phase_error for _, error in errors]
-    try:
-        settle = measure.settling_time(times, deviation, 100e-12) - times[0]
-    except measure.MeasureError:
-        settle = float("nan")
-    supply = table["i(vsupply)"]
-    inside = time >= start
-    power = measure.average_power(time[inside], -supply[inside], vdd)
-    return {
-        "locked": locked,
-        "phase_error_ps": abs(phase_error) * 1e12,
-        "phase_error_signed_ps": phase_error * 1e12,
-        "initial_error_ps": errors[0][1] * 1e12,
-        "settle_ns": settle * 1e9,
-        "spur_dbc": measure.spur_dbc(window_clock, F_REF),
-        "power_mw": power * 1e3,
-        "window_spread_ps": spread * 1e12,
-        "clock_mhz": (counted / (cycles * T_REF)) / 1e6,
-    }
+def transistor_figures(table, vdd, stop, step):
+    """Loop figures of the transistor run, with the supply power over the lock window."""
+    ref, div, clock = loop_figures.table_edges(table, vdd, stop, step)
+    result = loop_figures.loop_figures(ref, div, clock, stop, divide=DIVIDE, f_ref_hz=F_REF,
+                                       window_cycles=WINDOW_CYCLES)
+    time = table.time
+    inside = (time >= result["window_start_s"]) & (time <= result["window_stop_s"])
+    result["power_mw"] = measure.average_power(time[inside], -table["i(vsupply)"][inside], vdd) * 1e3
+    return result
 
 
-# model side
-
-def model_settling(times, errors):
-    """Settling of the model's record measured as the loop's figures measure the transistors'."""
-    window = errors[-WINDOW_CYCLES:]
-    return model.settling_time(times, errors - np.mean(window))
-
-
-def window_drift(errors):
-    window = errors[-WINDOW_CYCLES:]
-    return float(np.polyfit(np.arange(len(window)), window, 1)[0])
+def model_figures(times, errors, first_ref, stop):
+    """The model's record through the same loop figures, with the clock spread evenly between div edges."""
+    ref = first_ref + np.asarray(times)
+    div = ref + np.asarray(errors)
+    fractions = np.arange(DIVIDE) / DIVIDE
+    clock = (div[:-1, None] + np.diff(div)[:, None] * fractions[None, :]).ravel()
+    return loop_figures.loop_figures(ref, div, clock, stop, divide=DIVIDE, f_ref_hz=F_REF,
+                                     window_cycles=WINDOW_CYCLES)
 
 
-def stop_time(p, band, vctrl, phase_error):
+def stop_time(p, band, vctrl, phase_error, first_ref, drift):
     """Shortest run whose last 30 cycles the model shows settled and drifting by under STOP_DRIFT a cycle."""
     low, high = STOP_LIMITS
-    times, errors, _ = model.simulate(p, band, DIVIDE, vctrl, phase_error, high)
+    times, errors, _ = model.simulate(p, band, DIVIDE, vctrl, phase_error, high, drift=drift)
     for stop in np.arange(low, high + 1e-9, 0.1e-6):
-        inside = times <= stop - RELEASE
-        window_start = stop - RELEASE - WINDOW_CYCLES * T_REF
+        inside = times <= stop - first_ref
         try:
-            settled = model_settling(times[inside], errors[inside])
-        except model.ModelError:
+            result = model_figures(times[inside], errors[inside], first_ref, stop)
+        except measure.MeasureError:
             continue
-        if settled + 0.2e-6 <= window_start and abs(window_drift(errors[inside])) <= STOP_DRIFT:
+        settle, drift_rate = result["settle_ns"], result["drift_ps_per_cycle"]
+        if settle is None or drift_rate is None:
+            continue
+        settled_at = first_ref + settle * 1e-9
+        if settled_at + 0.2e-6 <= result["window_start_s"] and abs(drift_rate) * 1e-12 <= STOP_DRIFT:
             return float(round(stop, 9))
     return high
 
@@ -217,6 +207,8 @@ def measure_blocks(runner):
     sensitivity, nominal = blocks.vreg_sensitivity(runner, band, vctrl, vreg)
     data["vreg_sensitivity_hz_per_v"] = sensitivity
     data["ripple_transfer"] = blocks.ripple_transfer(runner, band, vctrl)
+    lag = blocks.vbn_lag(runner, band, vctrl)
+    data.update({key: lag[key] for key in ("vbn_share", "vbn_lag_s", "vbn_rise_s")})
     if not blocks.isfinite_tree(data):
         raise blocks.BlockError("a block measurement is not finite")
     extra = {"gate_load_f": pump["gate_load_f"], "filter_fit_error": pump["filter_fit_error"],
@@ -224,19 +216,22 @@ def measure_blocks(runner):
     return data, extra
 
 
-def jitter_estimate(setting, band, lin, power_w):
-    """Random jitter from the noise budget, at tt only; prints nothing where the budget is absent."""
+def jitter_estimate(setting, p, band, lin):
+    """Random jitter from the noise budget, at tt only."""
     if setting.corner != "tt":
         return
-    try:
-        from hatchring import noise
-    except ImportError:
-        print("jitter_rms_ps is not estimated: the noise budget (hatchring.noise) is not in this tree",
-              file=sys.stderr)
-        return
+    from hatchring import noise
+
+    # the model bench runs no whole loop, so the figure of merit takes the loop bench's power at tt
     frequencies = np.logspace(4, math.log10(25e6), 400)
     budget = noise.jitter_budget(setting.folder, setting.header, setting.netlist, band, lin.vctrl_lock_v,
-                                 model.transfers(lin, frequencies), frequencies, power_w)
+                                 model.transfers(lin, frequencies), frequencies, LOOP_POWER_W,
+                                 vreg_v=p.vreg_v, reset_s=p.reset_s)
+    for line in noise.summary(budget):
+        print(line)
+    print(f"figure of merit power: {LOOP_POWER_W * 1e3:.3g} mW, the whole loop from the 1.8 V supply "
+          "(loop bench at tt, transistors)")
+    print(f"noise budget written to {setting.folder / noise.RESULT_FILE}")
     print(f"jitter_rms_ps = {budget['jitter_rms_ps']:.6g}")
 
 
@@ -267,6 +262,9 @@ def model_mode(setting):
     print(f"cal_resistance_kohm = {p.cal_resistance_ohm / 1e3:.6g}")
     print(f"vreg_v = {p.vreg_v:.6g}")
     print(f"vreg_sensitivity_mhz_per_v = {p.vreg_sensitivity_hz_per_v / 1e6:.6g}")
+    print(f"vbn_share = {p.vbn_share:.6g}")
+    print(f"vbn_lag_ns = {p.vbn_lag_s * 1e9:.6g}")
+    print(f"vbn_rise_ns = {p.vbn_rise_s * 1e9:.6g}")
 
     # every band at 600 MHz, as calibration could pick any of them
     for other in range(4):
@@ -279,7 +277,7 @@ def model_mode(setting):
         print(f"phase_margin_band{other}_deg = {each.phase_margin_deg:.6g}")
         print(f"vctrl_band{other}_v = {each.vctrl_lock_v:.6g}")
 
-    jitter_estimate(setting, band, lin, extra["ring_power_w"])
+    jitter_estimate(setting, p, band, lin)
     for name, seconds in runner.cpu_s.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_s = {sum(runner.cpu_s.values()):.1f}")
@@ -302,35 +300,66 @@ def loop_mode(setting, options):
     vctrl = model.lock_voltage(p, band, TARGET_HZ)
     if not blocks.WINDOW[0] <= vctrl <= blocks.WINDOW[1]:
         raise blocks.BlockError(f"band {band} locks at {vctrl:.3f} V, outside the control window")
-    stop = options.stop or stop_time(p, band, vctrl, -options.phase_error)
+    lag = blocks.vbn_lag(runner, band, vctrl)
+    p.vbn_share, p.vbn_lag_s, p.vbn_rise_s = lag["vbn_share"], lag["vbn_lag_s"], lag["vbn_rise_s"]
 
-    deck = write_deck(setting, band, vctrl, stop, options.step, options.phase_error)
+    # the model sees the held ring's start-up drift on the deck's own time axis
+    first_ref = first_div_edge(setting.corner, RELEASE) + options.phase_error
+    drift_times, drift_hz = np.array(lag["drift"]).T
+    drift = (drift_times - first_ref, drift_hz)
+    step = options.step or STEP_CEILING[setting.corner]
+    stop = options.stop or stop_time(p, band, vctrl, -options.phase_error, first_ref, drift)
+
+    deck = write_deck(setting, band, vctrl, stop, step, options.phase_error)
     cpu = run(deck)
     table = waveform.read(setting.folder / "loop.txt")
-    result = figures(table, setting.vdd, stop)
+    result = transistor_figures(table, setting.vdd, stop, step)
 
+    print("figures below come from the transistor loop (schematic) unless named model")
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl:.6g}")
+    print(f"step_ceiling_ps = {step * 1e12:.3g}")
     print(f"stop_us = {stop * 1e6:.6g}")
+    print(f"vbn_share = {p.vbn_share:.6g}")
+    print(f"vbn_lag_ns = {p.vbn_lag_s * 1e9:.6g}")
+    print(f"vbn_rise_ns = {p.vbn_rise_s * 1e9:.6g}")
+    print(f"drift_end_mhz = {drift_hz[-1] / 1e6:.6g}")
+
+    # a window that still drifts gives no static phase error
+    drifting = result["drift_ps_per_cycle"] is None or abs(result["drift_ps_per_cycle"]) > loop_figures.DRIFT_LIMIT * 1e12
+    if drifting:
+        result["phase_error_ps"] = result["phase_error_signed_ps"] = None
     for name, value in result.items():
-        if value is not None:
+        if name == "lock_failures":
+            continue
+        if value is None:
+            print(f"{name} is not measured")
+        elif isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
             print(f"{name} = {value:.6g}")
+    for failure in result["lock_failures"]:
+        print(f"lock failure: {failure}")
     print(f"cpu_loop_s = {cpu:.1f}")
 
-    # model from the same vctrl and the same first phase error; the transistor ring also starts from its kick
-    # here, and its period creeps for tens of ns, which the model does not hold
-    start_error = result["initial_error_ps"] * 1e-12
-    first_ref = first_div_edge(setting.corner, RELEASE) + options.phase_error
-    times, errors, levels = model.simulate(p, band, DIVIDE, vctrl, start_error, stop - first_ref)
+    # model from the same vctrl and the same first phase error, read by the same figures
+    start_error = result["initial_error_ps"]
+    if start_error is None:
+        sys.exit("no div edge pairs with a ref edge, so the model has no start")
+    times, errors, levels = model.simulate(p, band, DIVIDE, vctrl, start_error * 1e-12, stop - first_ref, drift=drift)
     write_record(setting.folder / "model_lock.txt", times + first_ref, errors, levels)
-    model_settle = model_settling(times, errors)
-    settle = result.get("settle_ns")
-    if settle is None or not math.isfinite(settle):
-        sys.exit("the transistor loop did not settle, so no settling comparison can be made")
-    transistor_settle = settle * 1e-9
+    modelled = model_figures(times, errors, first_ref, stop)
+    missing = [name for name in REQUIRED if result[name] is None]
+    if modelled["settle_ns"] is None:
+        missing.append("model settle_ns")
+    if missing:
+        print(f"cpu_blocks_s = {sum(runner.cpu_s.values()):.1f}")
+        sys.exit(f"loop bench at {setting.corner}: {', '.join(missing)} cannot be measured "
+                 f"({'; '.join(result['lock_failures']) or 'the window drifts'})")
 
-    print(f"settle_transistor_ns = {transistor_settle * 1e9:.6g}")
-    print(f"settle_model_ns = {model_settle * 1e9:.6g}")
+    transistor_settle, model_settle = result["settle_ns"], modelled["settle_ns"]
+    print(f"settle_transistor_ns = {transistor_settle:.6g}")
+    print(f"settle_model_ns = {model_settle:.6g}")
     print(f"settle_error_pct = {100 * abs(model_settle - transistor_settle) / transistor_settle:.6g}")
     print(f"cpu_blocks_s = {sum(runner.cpu_s.values()):.1f}")
     print(f"cpu_s = {cpu + sum(runner.cpu_s.values()):.1f}")
@@ -340,7 +369,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--mode", choices=("model", "loop"), default="loop")
     parser.add_argument("--stop", type=float, default=None, help="transistor run length; chosen from the model if absent")
-    parser.add_argument("--step", type=float, default=33e-12)
+    parser.add_argument("--step", type=float, default=None, help="step ceiling; set by the corner if absent")
     parser.add_argument("--phase-error", type=float, default=PHASE_STEP)
     options = parser.parse_args()
     setting = blocks.setting_from_environment()

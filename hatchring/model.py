@@ -76,6 +76,9 @@ class Parameters:
     reset_s: float
     vreg_sensitivity_hz_per_v: float
     ripple_transfer: np.ndarray = field(repr=False)
+    vbn_share: float = 0.0
+    vbn_lag_s: float = 0.0
+    vbn_rise_s: float = 0.0
 
     @classmethod
     def from_dict(cls, data):
@@ -107,6 +110,18 @@ class Parameters:
             vreg_sensitivity_hz_per_v=_number(data, "vreg_sensitivity_hz_per_v", positive=False),
             ripple_transfer=ripple,
         )
+
+        # the vbn lag is optional, and a loop without it follows vctrl at once
+        keys = ("vbn_share", "vbn_lag_s", "vbn_rise_s")
+        if any(key in data for key in keys):
+            for key in keys:
+                setattr(parameters, key, _number(data, key, positive=False))
+            if parameters.vbn_share < 0:
+                raise ModelError(f"vbn_share must not be negative, not {parameters.vbn_share!r}")
+            longest = 50 / parameters.f_ref_hz
+            if not 0 <= parameters.vbn_rise_s <= parameters.vbn_lag_s < longest:
+                raise ModelError(f"vbn_rise_s {parameters.vbn_rise_s!r} and vbn_lag_s {parameters.vbn_lag_s!r} "
+                                 f"must be ordered and within {longest:g} s")
         if parameters.vcal_v >= parameters.vreg_v:
             raise ModelError(f"vcal_v {parameters.vcal_v} must lie below vreg_v {parameters.vreg_v}")
         if parameters.reset_s >= 0.5 / parameters.f_ref_hz:
@@ -124,6 +139,7 @@ class Parameters:
             "r_ohm": self.r_ohm, "c1_f": self.c1_f, "c2_f": self.c2_f, "reset_s": self.reset_s,
             "vreg_sensitivity_hz_per_v": self.vreg_sensitivity_hz_per_v,
             "ripple_transfer": [[float(value) for value in row] for row in self.ripple_transfer],
+            "vbn_share": self.vbn_share, "vbn_lag_s": self.vbn_lag_s, "vbn_rise_s": self.vbn_rise_s,
         }
 
 
@@ -228,6 +244,9 @@ class Linear:
     phase_margin_deg: float = float("nan")
     bandwidth_hz: float = float("nan")
     vreg_sensitivity_hz_per_v: float = 0.0
+    vbn_share: float = 0.0
+    vbn_lag_s: float = 0.0
+    vbn_rise_s: float = 0.0
 
     @property
     def zero_s(self):
@@ -246,16 +265,23 @@ def _filter_impedance(lin, s):
     return (1 + s * lin.zero_s) / (s * (lin.c1_f + lin.c2_f) * (1 + s * lin.pole_s))
 
 
+def _tuning_lag(lin, s):
+    """Tuning gain relative to its DC value, with the vbn share lost between the rise and the lag."""
+    return 1 - lin.vbn_share * (1 / (1 + s * lin.vbn_rise_s) - 1 / (1 + s * lin.vbn_lag_s))
+
+
 def open_loop(lin, f):
     """G(j 2 pi f) of the phase loop at the PFD, with the PFD's sampling delay of half a reference period."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
-    return lin.icp_a * lin.kvco_hz_per_v * _filter_impedance(lin, s) / (lin.divide * s) * np.exp(-s * lin.delay_s)
+    return (lin.icp_a * lin.kvco_hz_per_v * _filter_impedance(lin, s) * _tuning_lag(lin, s) / (lin.divide * s)
+            * np.exp(-s * lin.delay_s))
 
 
 def _phase_margin(lin, fc):
     omega = 2 * math.pi * fc
     lead = math.atan(omega * lin.zero_s) - math.atan(omega * lin.pole_s)
-    return math.degrees(lead - omega * lin.delay_s)
+    lag = cmath.phase(_tuning_lag(lin, 1j * omega))
+    return math.degrees(lead + lag - omega * lin.delay_s)
 
 
 def _crossover(lin):
@@ -272,10 +298,11 @@ def _crossover(lin):
 
 
 def linear_loop(icp_a, kvco_hz_per_v, r_ohm, c1_f, c2_f, divide, f_ref_hz, vctrl_lock_v=float("nan"),
-                vreg_sensitivity_hz_per_v=0.0):
+                vreg_sensitivity_hz_per_v=0.0, vbn_share=0.0, vbn_lag_s=0.0, vbn_rise_s=0.0):
     lin = Linear(vctrl_lock_v=vctrl_lock_v, kvco_hz_per_v=abs(kvco_hz_per_v), icp_a=icp_a, r_ohm=r_ohm,
                  c1_f=c1_f, c2_f=c2_f, divide=divide, f_ref_hz=f_ref_hz,
-                 vreg_sensitivity_hz_per_v=vreg_sensitivity_hz_per_v)
+                 vreg_sensitivity_hz_per_v=vreg_sensitivity_hz_per_v, vbn_share=vbn_share, vbn_lag_s=vbn_lag_s,
+                 vbn_rise_s=vbn_rise_s)
     lin.fc_hz = _crossover(lin)
     lin.bandwidth_hz = lin.fc_hz
     lin.phase_margin_deg = _phase_margin(lin, lin.fc_hz)
@@ -287,7 +314,7 @@ def linearise(p, band, divide=12):
     vctrl = lock_voltage(p, band, p.f_ref_hz * divide)
     up, down = pump_currents(p, band, vctrl)
     return linear_loop(0.5 * (up + down), _slope(p, band, vctrl), p.r_ohm, p.c1_f, p.c2_f, divide, p.f_ref_hz,
-                       vctrl, p.vreg_sensitivity_hz_per_v)
+                       vctrl, p.vreg_sensitivity_hz_per_v, p.vbn_share, p.vbn_lag_s, p.vbn_rise_s)
 
 
 def transfers(lin, f):
@@ -296,7 +323,7 @@ def transfers(lin, f):
     s = 2j * np.pi * f
     loop = open_loop(lin, f)
     error = 1 / (1 + loop)
-    vco_gain = 2 * np.pi * lin.kvco_hz_per_v / s
+    vco_gain = 2 * np.pi * lin.kvco_hz_per_v * _tuning_lag(lin, s) / s
     impedance = _filter_impedance(lin, s)
     divider = (lin.c1_f / (lin.c1_f + lin.c2_f)) / (1 + s * lin.pole_s)
     return {
@@ -351,7 +378,8 @@ def _relax(p, state, current, cal, durations):
 class Loop:
     """The loop from one reference edge to the next: PFD, pump, filter, oscillator and divider."""
 
-    def __init__(self, p, band, divide, vctrl, pump_enabled=True, cal=False, phase_error_s=0.0, ripple=()):
+    def __init__(self, p, band, divide, vctrl, pump_enabled=True, cal=False, phase_error_s=0.0, ripple=(),
+                 drift=None):
         self.p = p
         self.band = _band(band)
         self.divide = _divide(divide)
@@ -362,9 +390,17 @@ class Loop:
             raise ModelError(f"phase error {phase_error_s} must lie within half a reference period")
         self._ripple = [(float(f), float(a), float(phase)) for f, a, phase in ripple]
         self._ripple_vreg = [self._through_regulator(*tone) for tone in self._ripple]
+        self._drift = None
+        if drift is not None:
+            drift_times, drift_hz = (np.asarray(column, dtype=float) for column in drift)
+            if drift_times.ndim != 1 or drift_times.shape != drift_hz.shape or len(drift_times) < 2 \
+                    or np.any(np.diff(drift_times) <= 0) or not np.all(np.isfinite(drift_hz)):
+                raise ModelError("drift needs ascending times and finite frequencies of equal length")
+            self._drift = (drift_times, drift_hz)
 
         level = float(np.clip(vctrl, 0.0, p.vreg_v))
         self._state = np.array([level, level])
+        self._rising = self._lagging = level
         self._up = self._down = False
         self._reset_end = None
         self._next_count = self.divide
@@ -447,7 +483,12 @@ class Loop:
         offsets = np.linspace(0.0, duration, steps + 1)
         states = _relax(self.p, self._state, current, cal, offsets)
         vctrl = np.clip(states[:, 0], 0.0, self.p.vreg_v)
-        rate = frequency(self.p, self.band, vctrl)
+        rising = self._follow(vctrl, offsets, self._rising, self.p.vbn_rise_s)
+        lagging = self._follow(vctrl, offsets, self._lagging, self.p.vbn_lag_s)
+        effective = vctrl - self.p.vbn_share * (rising - lagging)
+        rate = frequency(self.p, self.band, effective)
+        if self._drift is not None:
+            rate = rate + np.interp(self._now + offsets, *self._drift)
         if self._ripple_vreg:
             rate = rate + self.p.vreg_sensitivity_hz_per_v * self._vreg_ripple(self._now + offsets)
         rate = np.maximum(rate, 0.0)
@@ -457,12 +498,15 @@ class Loop:
             self._cycles_left -= cycles[-1]
             reached = end
             self._state = states[-1]
+            self._rising, self._lagging = float(rising[-1]), float(lagging[-1])
         else:
             index = int(np.searchsorted(cycles, self._cycles_left))
             index = min(max(index, 1), steps)
             fraction = (self._cycles_left - cycles[index - 1]) / (cycles[index] - cycles[index - 1])
             offset = offsets[index - 1] + fraction * (offsets[index] - offsets[index - 1])
             reached = self._now + offset
+            self._rising = float(np.interp(offset, offsets, rising))
+            self._lagging = float(np.interp(offset, offsets, lagging))
             self._state = _relax(self.p, self._state, current, cal, offset)[0]
             self._cycles_left = 0.0
         self._state = np.clip(self._state, 0.0, self.p.vreg_v)
@@ -470,6 +514,19 @@ class Loop:
         if self._cycles_left == 0.0:
             self._div_edge(reached)
         return reached
+
+    def _follow(self, vctrl, offsets, start, lag):
+        """vctrl through a first-order lag, stepped on the segment's grid."""
+        lagging = np.empty_like(vctrl)
+        lagging[0] = start
+        if self.p.vbn_share == 0 or lag == 0:
+            lagging[:] = vctrl
+            return lagging
+        decay = np.exp(-np.diff(offsets) / lag)
+        middle = 0.5 * (vctrl[1:] + vctrl[:-1])
+        for index in range(len(decay)):
+            lagging[index + 1] = decay[index] * lagging[index] + (1 - decay[index]) * middle[index]
+        return lagging
 
     def _run(self, end):
         while self._now < end:
@@ -508,9 +565,12 @@ def _pair(ref_edges, div_edges):
     return nearest - ref_edges
 
 
-def simulate(p, band, divide, vctrl, phase_error_s, stop_s, ripple=()):
-    """Phase error (div minus ref) and vctrl at every reference edge from 0 to stop_s."""
-    loop = Loop(p, band, divide, vctrl, phase_error_s=phase_error_s, ripple=ripple)
+def simulate(p, band, divide, vctrl, phase_error_s, stop_s, ripple=(), drift=None):
+    """Phase error (div minus ref) and vctrl at every reference edge from 0 to stop_s.
+
+    drift is an optional (times, hz) table added to the ring's frequency, held at its ends.
+    """
+    loop = Loop(p, band, divide, vctrl, phase_error_s=phase_error_s, ripple=ripple, drift=drift)
     count = int(math.floor(stop_s * p.f_ref_hz + 1e-9))
     if count < 1:
         raise ModelError(f"stop time {stop_s} holds no reference period")
