@@ -212,6 +212,52 @@ def test_calibration_relaxes_with_its_two_time_constants():
     assert -1 / slow == pytest.approx((data["cal_resistance_ohm"] + R) * (C1 + C2), rel=0.02)
 
 
+def dip_response(kvco, share, rise, lag, step, duration):
+    """Cycles lost over duration after a vctrl step of step volts, from the closed-form dip."""
+    return kvco * share * step * (lag * (1 - math.exp(-duration / lag)) - rise * (1 - math.exp(-duration / rise)))
+
+
+def test_vbn_dip_slows_the_ring_after_a_vctrl_step():
+    data = corner()
+    data.update({"vbn_share": 2.0, "vbn_rise_s": 10e-9, "vbn_lag_s": 40e-9})
+    p = model.Parameters.from_dict(data)
+    step = 0.02
+    plain = model.Loop(p, 1, N, VLOCK, pump_enabled=False)
+    stepped = model.Loop(p, 1, N, VLOCK, pump_enabled=False)
+    stepped._rising = stepped._lagging = VLOCK - step
+    for _ in range(10):
+        plain.advance()
+        stepped.advance()
+
+    # the effective vctrl lies below vctrl while the dip lasts, so the ring runs fast and div comes early
+    gained = dip_response(KVCO, 2.0, 10e-9, 40e-9, step, 200e-9)
+    shift = stepped.div_edges[-1] - plain.div_edges[-1]
+    assert shift == pytest.approx(-gained / 600e6, rel=0.02)
+    assert -3.2e-9 < shift < -2.7e-9
+
+
+def test_vbn_dip_costs_phase_margin_at_crossover():
+    plain = model.linear_loop(ICP, KVCO, R, C1, C2, N, F_REF)
+    dipped = model.linear_loop(ICP, KVCO, R, C1, C2, N, F_REF, vbn_share=2.0, vbn_lag_s=40e-9, vbn_rise_s=10e-9)
+    omega = 2 * math.pi * dipped.fc_hz
+    factor = 1 - 2.0 * (1 / (1 + 1j * omega * 10e-9) - 1 / (1 + 1j * omega * 40e-9))
+    assert abs(model.open_loop(dipped, dipped.fc_hz)) == pytest.approx(1.0, rel=1e-6)
+    assert 180 + math.degrees(np.angle(model.open_loop(dipped, dipped.fc_hz))) == pytest.approx(
+        dipped.phase_margin_deg, abs=1e-6)
+    undipped_here = model._phase_margin(plain, dipped.fc_hz)
+    assert dipped.phase_margin_deg - undipped_here == pytest.approx(math.degrees(np.angle(factor)), abs=1e-6)
+    assert dipped.phase_margin_deg < plain.phase_margin_deg - 5
+
+
+def test_drift_table_adds_to_the_ring_frequency():
+    p = model.Parameters.from_dict(corner())
+    loop = model.Loop(p, 1, N, VLOCK, pump_enabled=False, drift=([-1.0, 1.0], [6e6, 6e6]))
+    edges = loop.advance()
+    assert edges[-1] == pytest.approx(N / 606e6, abs=2e-12)
+    with pytest.raises(ModelError):
+        model.Loop(p, 1, N, VLOCK, drift=([1.0, 0.0], [0.0, 0.0]))
+
+
 def test_vctrl_is_clamped_to_the_rails():
     p = model.Parameters.from_dict(corner())
     assert model.frequency(p, 1, -1.0) == model.frequency(p, 1, 0.0)
@@ -271,6 +317,17 @@ def test_wrong_tables_fail():
         model.Parameters.from_dict(data)
     data = corner()
     data["ripple_transfer"] = [[1e6, 0.1]]
+    with pytest.raises(ModelError):
+        model.Parameters.from_dict(data)
+
+
+@pytest.mark.parametrize("values", [{"vbn_share": -0.1, "vbn_lag_s": 40e-9, "vbn_rise_s": 0.0},
+                                    {"vbn_share": 1.0, "vbn_lag_s": 10e-9, "vbn_rise_s": 40e-9},
+                                    {"vbn_share": 1.0, "vbn_lag_s": 2e-6, "vbn_rise_s": 0.0},
+                                    {"vbn_share": 1.0}])
+def test_wrong_vbn_lag_fails(values):
+    data = corner()
+    data.update(values)
     with pytest.raises(ModelError):
         model.Parameters.from_dict(data)
 
@@ -409,3 +466,50 @@ def test_pulse_width_needs_exactly_one_pulse():
         blocks.pulse_width(time, twice, 0.9, 1e-9, 5e-9)
     with pytest.raises(blocks.BlockError):
         blocks.pulse_width(time, np.zeros_like(time), 0.9, 1e-9, 5e-9)
+
+
+def stepped_ring(share, rise, lag, final=-30e6, step_time=40e-9, stop=160e-9):
+    period = 1 / 600e6
+    times = np.arange(2e-9, stop, period)
+    held = 600e6 + 3e6 * (1 - np.exp(-times / 100e-9))
+    elapsed = np.maximum(times - step_time, 0.0)
+    dip = np.exp(-elapsed / lag) - (np.exp(-elapsed / rise) if rise > 0 else 0.0)
+    stepped = held + np.where(times > step_time, final * (1 - share * dip), -final)
+    return (times, held), (times, stepped)
+
+
+@pytest.mark.parametrize("share, rise_index, lag_index", [(2.0, 15, 25), (0.4, None, 20)])
+def test_lag_fit_recovers_the_dip(share, rise_index, lag_index):
+    lag = blocks.LAG_GRID[lag_index]
+    rise = 0.0 if rise_index is None else blocks.LAG_GRID[rise_index]
+    held, stepped = stepped_ring(share, rise, lag)
+    result = blocks.lag_fit(held, stepped, 40e-9)
+    assert result["vbn_share"] == pytest.approx(share, rel=1e-6)
+    assert result["vbn_lag_s"] == pytest.approx(lag, rel=1e-9)
+    assert result["vbn_rise_s"] == pytest.approx(rise, rel=1e-9)
+    assert result["lag_step_hz"] == pytest.approx(-30e6, rel=1e-6)
+
+
+def test_lag_fit_refuses_a_ring_that_does_not_move_or_too_few_periods():
+    held, stepped = stepped_ring(0.5, 0.0, 20e-9, final=0.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.lag_fit(held, stepped, 40e-9)
+    held, stepped = stepped_ring(0.5, 0.0, 20e-9, stop=50e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.lag_fit(held, stepped, 40e-9)
+
+
+def test_startup_drift_is_read_against_the_tuning_window():
+    edges = [2e-9]
+    while edges[-1] < 300e-9:
+        edges.append(edges[-1] + 1 / (600e6 + 3e6 * (1 - math.exp(-edges[-1] / 100e-9))))
+    edges = np.array(edges)
+    middles, rates = 0.5 * (edges[1:] + edges[:-1]), 1 / np.diff(edges)
+    drift = np.array(blocks.startup_drift((middles, rates)))
+
+    # the tuning runs read the last half of the periods between 12 and 32 ns, about 27 ns after the kick
+    read = 600e6 + 3e6 * (1 - math.exp(-27e-9 / 100e-9))
+    expected = 600e6 + 3e6 * (1 - np.exp(-drift[:, 0] / 100e-9)) - read
+    assert np.max(np.abs(drift[:, 1] - expected)) < 0.05e6
+    assert drift[-1, 1] > 2e6
+    assert drift[0, 0] == pytest.approx(blocks.TUNING_START + blocks.DRIFT_SPACING / 2)
