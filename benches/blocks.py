@@ -24,10 +24,9 @@ TUNING_START = 12e-9
 TUNING_STEP = 20e-12
 
 # vbn lag: vctrl steps at 40 ns and a held run is subtracted, since the held ring still creeps for
-# hundreds of ns after its kick; the held run is longer and also gives the start-up drift of the loop
+# hundreds of ns after its kick; the held run also gives the start-up drift of the loop
 LAG_STEP_TIME = 40e-9
-LAG_STOP = 160e-9
-DRIFT_STOP = 300e-9
+LAG_STOP = 300e-9
 DRIFT_SPACING = 5e-9
 LAG_STEP_V = 0.02
 LAG_GRID = np.geomspace(1e-9, 100e-9, 40)
@@ -133,11 +132,10 @@ def _oscillator_deck(setting, title, runs, riding, source=None, stop=TUNING_STOP
     lines = [_preamble(setting, title),
              _OSCILLATOR.format(vdd=setting.vdd, vbg=setting.vbg, control_source=source),
              ".control", "set num_threads=1", "option method=trap", _WRITE]
-    for name, values, *length in runs:
+    for name, values in runs:
         for key, value in values.items():
             lines.append(f"alterparam {key} = {value:.6g}")
-        run_stop = length[0] if length else stop
-        lines += ["reset", f"tran {TUNING_STEP:.3g} {run_stop:.3g} 0 {TUNING_STEP:.3g}",
+        lines += ["reset", f"tran {TUNING_STEP:.3g} {stop:.3g} 0 {TUNING_STEP:.3g}",
                   f"wrdata {name}.txt v(p3) v(n3) v(vreg) v(vctrl) i(vsupply)", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -211,11 +209,12 @@ def vbn_lag(runner, band, vctrl):
     b0, b1 = _bits(band, setting.vdd)
     source = (f"vctrl vctrl 0 pwl(0 {{vc}} {LAG_STEP_TIME:.4g} {{vc}} {LAG_STEP_TIME + 100e-12:.4g} "
               f"{{vc+vstep}})")
-    runs = [("lag_held", {"vc": vctrl, "vstep": 0.0, "b0": b0, "b1": b1}, DRIFT_STOP),
-            ("lag_step", {"vc": vctrl - LAG_STEP_V / 2, "vstep": LAG_STEP_V, "b0": b0, "b1": b1}, LAG_STOP)]
-    runner.run("lag", _oscillator_deck(setting, "ring after a vctrl step", runs, riding=False, source=source))
+    runs = [("lag_held", {"vc": vctrl, "vstep": 0.0, "b0": b0, "b1": b1}),
+            ("lag_step", {"vc": vctrl - LAG_STEP_V / 2, "vstep": LAG_STEP_V, "b0": b0, "b1": b1})]
+    runner.run("lag", _oscillator_deck(setting, "ring after a vctrl step", runs, riding=False, source=source,
+                                       stop=LAG_STOP))
     folder = setting.folder
-    held = ring_frequencies(folder / "lag_held.txt", DRIFT_STOP)
+    held = ring_frequencies(folder / "lag_held.txt", LAG_STOP)
     stepped = ring_frequencies(folder / "lag_step.txt", LAG_STOP)
     result = lag_fit(held, stepped, LAG_STEP_TIME)
     result["drift"] = startup_drift(held)
