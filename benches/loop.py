@@ -30,9 +30,11 @@ PHASE_STEP = 2e-9
 # the loop mode measures the preset band at three points around the expected lock point
 LOOP_TUNING_POINTS = (0.40, 0.50, 0.60)
 
-# the transistor run stops once the model's window drifts by half the lock test's 2 ps a cycle
+# the transistor run stops once the model's window drifts by half the lock test's 2 ps a cycle, plus
+# 0.4 us, because the transistors' phase error keeps a tail of about 600 ns that the model does not hold
 STOP_DRIFT = 1.0e-12
 STOP_LIMITS = (1.2e-6, 3e-6)
+STOP_MARGIN = 0.4e-6
 
 # ff's div and clk_out edges take 78 to 89 ps, which 33 ps covers with only two or three steps, so
 # the periods scatter by about 6 ps from cycle to cycle; 16.7 ps gives the same periods as 8.3 ps
@@ -147,10 +149,33 @@ def model_figures(times, errors, first_ref, stop):
                                      window_cycles=WINDOW_CYCLES)
 
 
+def first_count(div, clock):
+    """Ring cycles from the first div edge to the second, from the clock edges around them.
+
+    The first div edge follows the release of rstb at any phase of the clock, so it need not lie a
+    whole count after a clock edge. It is placed against the second interval's clock edges.
+    """
+    div = measure.increasing(div, "div_edges", 3)
+    clock = measure.increasing(clock, "clock_edges", 3)
+    spans = []
+    for start, stop in ((div[0], div[1]), (div[1], div[2])):
+        inside = clock[(clock >= start) & (clock < stop)]
+        if len(inside) < 2:
+            raise measure.MeasureError(f"{len(inside)} clock edges between div edges at {start:.6g} s")
+        spans.append((inside[0] - start, stop - inside[-1], inside[1] - inside[0], len(inside)))
+    (lead, _, period, count), (normal_lead, _, normal_period, normal_count) = spans
+    if count != normal_count:
+        raise measure.MeasureError(f"{count} clock edges in the first div period against {normal_count}")
+    return count - (normal_lead / normal_period - lead / period)
+
+
 def stop_time(p, band, vctrl, phase_error, first_ref, drift):
     """Shortest run whose last 30 cycles the model shows settled and drifting by under STOP_DRIFT a cycle."""
     low, high = STOP_LIMITS
-    times, errors, _ = model.simulate(p, band, DIVIDE, vctrl, phase_error, high, drift=drift)
+
+    # the first count is only known after the run, so the stop assumes half a cycle short, the mean
+    times, errors, _ = model.simulate(p, band, DIVIDE, vctrl, phase_error, high, drift=drift,
+                                      first_count=DIVIDE - 0.5)
     for stop in np.arange(low, high + 1e-9, 0.1e-6):
         inside = times <= stop - first_ref
         try:
@@ -308,7 +333,7 @@ def loop_mode(setting, options):
     drift_times, drift_hz = np.array(lag["drift"]).T
     drift = (drift_times - first_ref, drift_hz)
     step = options.step or STEP_CEILING[setting.corner]
-    stop = options.stop or stop_time(p, band, vctrl, -options.phase_error, first_ref, drift)
+    stop = options.stop or stop_time(p, band, vctrl, -options.phase_error, first_ref, drift) + STOP_MARGIN
 
     deck = write_deck(setting, band, vctrl, stop, step, options.phase_error)
     cpu = run(deck)
@@ -346,7 +371,11 @@ def loop_mode(setting, options):
     start_error = result["initial_error_ps"]
     if start_error is None:
         sys.exit("no div edge pairs with a ref edge, so the model has no start")
-    times, errors, levels = model.simulate(p, band, DIVIDE, vctrl, start_error * 1e-12, stop - first_ref, drift=drift)
+    ref_edges, div_edges, clock_edges = loop_figures.table_edges(table, setting.vdd, stop, step)
+    count = first_count(div_edges, clock_edges)
+    print(f"first_count = {count:.4g}")
+    times, errors, levels = model.simulate(p, band, DIVIDE, vctrl, start_error * 1e-12, stop - first_ref, drift=drift,
+                                           first_count=count)
     write_record(setting.folder / "model_lock.txt", times + first_ref, errors, levels)
     modelled = model_figures(times, errors, first_ref, stop)
     missing = [name for name in REQUIRED if result[name] is None]

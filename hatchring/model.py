@@ -379,7 +379,7 @@ class Loop:
     """The loop from one reference edge to the next: PFD, pump, filter, oscillator and divider."""
 
     def __init__(self, p, band, divide, vctrl, pump_enabled=True, cal=False, phase_error_s=0.0, ripple=(),
-                 drift=None):
+                 drift=None, first_count=None):
         self.p = p
         self.band = _band(band)
         self.divide = _divide(divide)
@@ -404,6 +404,10 @@ class Loop:
         self._up = self._down = False
         self._reset_end = None
         self._next_count = self.divide
+        if first_count is not None:
+            if not self.divide - 1 <= first_count <= self.divide + 1:
+                raise ModelError(f"first_count {first_count!r} must lie within one cycle of the modulus")
+            self._next_count = float(first_count)
         self.div_edges = []
 
         # start before the first pair, so an early div edge charges vctrl before the ref edge
@@ -565,12 +569,14 @@ def _pair(ref_edges, div_edges):
     return nearest - ref_edges
 
 
-def simulate(p, band, divide, vctrl, phase_error_s, stop_s, ripple=(), drift=None):
+def simulate(p, band, divide, vctrl, phase_error_s, stop_s, ripple=(), drift=None, first_count=None):
     """Phase error (div minus ref) and vctrl at every reference edge from 0 to stop_s.
 
-    drift is an optional (times, hz) table added to the ring's frequency, held at its ends.
+    drift is an optional (times, hz) table added to the ring's frequency, held at its ends, and
+    first_count the ring cycles from the first div edge to the second, the modulus if absent.
     """
-    loop = Loop(p, band, divide, vctrl, phase_error_s=phase_error_s, ripple=ripple, drift=drift)
+    loop = Loop(p, band, divide, vctrl, phase_error_s=phase_error_s, ripple=ripple, drift=drift,
+                first_count=first_count)
     count = int(math.floor(stop_s * p.f_ref_hz + 1e-9))
     if count < 1:
         raise ModelError(f"stop time {stop_s} holds no reference period")

@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from hatchring import measure, waveform  # noqa: E402
+from hatchring import loop_figures, measure, waveform  # noqa: E402
 
 
 def read_model(path):
@@ -24,7 +24,7 @@ def read_model(path):
     return data
 
 
-def main(source, target, corner="tt"):
+def main(source, target, corner="tt", run=""):
     folder = Path(source)
     if folder.is_file():
         folder = folder.parent
@@ -34,16 +34,16 @@ def main(source, target, corner="tt"):
     vdd = max(table["v(ref)"])
     ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
     div = measure.crossings(time, table["v(xpll.div)"], vdd / 2, "rise")
-    pairs = measure.pair_edges(ref, div)
+    paired, errors, _ = loop_figures.pair_with_slips(ref, div, 50e6)
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
     upper.plot(time * 1e6, table["v(xpll.vctrl)"], linewidth=0.8, label="transistors")
     upper.plot(record[:, 0] * 1e6, record[:, 2], linewidth=0.8, label="model")
     upper.set_ylabel("vctrl (V)")
-    upper.set_title(f"loop bench at {corner}: 2 ns phase step, schematic against model", fontsize=10)
+    title = f"loop bench at {corner}, 2 ns phase step, schematic against model"
+    upper.set_title(f"{title}\n{run}" if run else title, fontsize=9)
     upper.legend(fontsize=8)
-    lower.plot([r * 1e6 for r, _ in pairs], [(d - r) * 1e12 for r, d in pairs], ".-", markersize=3,
-               linewidth=0.8, label="transistors")
+    lower.plot(paired * 1e6, errors * 1e12, ".-", markersize=3, linewidth=0.8, label="transistors")
     lower.plot(record[:, 0] * 1e6, record[:, 1] * 1e12, "-", linewidth=0.8, label="model")
     lower.set_ylabel("div - ref (ps)")
     lower.set_xlabel("time (us)")
@@ -52,10 +52,10 @@ def main(source, target, corner="tt"):
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     Path(target).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target)
+    figure.savefig(target, metadata={"Software": "tools/plot_lock.py", "Description": f"generated from {folder}"})
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (3, 4):
-        raise SystemExit("usage: plot_lock.py RUN_FOLDER TARGET.png [CORNER]")
+    if len(sys.argv) not in (3, 4, 5):
+        raise SystemExit("usage: plot_lock.py RUN_FOLDER TARGET.png [CORNER] [RUN]")
     main(*sys.argv[1:])
