@@ -513,3 +513,28 @@ def test_startup_drift_is_read_against_the_tuning_window():
     assert np.max(np.abs(drift[:, 1] - expected)) < 0.05e6
     assert drift[-1, 1] > 2e6
     assert drift[0, 0] == pytest.approx(blocks.TUNING_START + blocks.DRIFT_SPACING / 2)
+
+
+def divider_edges(lead_fraction, period=1 / 600e6, delay=250e-12):
+    """Clock edges every period from 2 ns; div edges a delay after every twelfth, and a first one at release."""
+    import loop
+
+    clock = 2e-9 + period * np.arange(60)
+    counted = clock[11::12] + delay
+    release = clock[0] + delay - lead_fraction * period
+    return loop, np.concatenate([[release], counted]), clock
+
+
+@pytest.mark.parametrize("lead_fraction", [0.3, 0.7])
+def test_first_count_places_the_release_edge(lead_fraction):
+    # the release edge lies (1 - lead_fraction) periods after where a counted edge would be
+    loop, div, clock = divider_edges(lead_fraction)
+    assert loop.first_count(div, clock) == pytest.approx(11 + lead_fraction, abs=1e-9)
+
+
+def test_first_count_refuses_short_or_uneven_records():
+    loop, div, clock = divider_edges(0.3)
+    with pytest.raises(blocks.measure.MeasureError):
+        loop.first_count(div[:2], clock)
+    with pytest.raises(blocks.measure.MeasureError):
+        loop.first_count(div, np.delete(clock, 5))
