@@ -247,14 +247,23 @@ def ring_frequencies(path, stop):
 
 
 def lag_fit(held, stepped, step_time):
-    """Fit f_step - f_held = d (1 - share (exp(-t / lag) - exp(-t / rise))) to the periods after the step."""
+    """Share and time constants of the dip after a vctrl step, less the held run.
+
+    The difference from the held run, before the step at its mean and after it, is fitted to
+    final - share (final - before) (exp(-t / lag) - exp(-t / rise)).
+    """
     held_times, held_rates = held
     times, rates = stepped
+    difference = rates - np.interp(times, held_times, held_rates)
+    ahead = (times >= TUNING_START) & (times < step_time - 1e-9)
+    if np.count_nonzero(ahead) < 5:
+        raise BlockError(f"{np.count_nonzero(ahead)} ring periods before the vctrl step, at least 5 are needed")
+    before = float(np.mean(difference[ahead]))
     after = (times > step_time + 1e-9) & (times <= held_times[-1])
     if np.count_nonzero(after) < 20:
         raise BlockError(f"{np.count_nonzero(after)} ring periods after the vctrl step, at least 20 are needed")
     elapsed = times[after] - step_time
-    difference = rates[after] - np.interp(times[after], held_times, held_rates)
+    difference = difference[after]
     best = None
     for lag in LAG_GRID:
         for rise in np.concatenate([[0.0], LAG_GRID[LAG_GRID < lag]]):
@@ -265,14 +274,15 @@ def lag_fit(held, stepped, step_time):
             if best is None or residual < best[0]:
                 best = (residual, lag, rise, coefficients)
     residual, lag, rise, (final, lagging) = best
-    if final == 0 or not math.isfinite(final):
+    step = final - before
+    if not abs(step) > 0.1e6:
         raise BlockError("the ring's frequency did not move with the vctrl step")
-    share = lagging / final
+    share = lagging / step
     if not 0 <= share <= MAX_SHARE:
         raise BlockError(f"vbn share of {share:.3g} from the vctrl step lies outside [0, {MAX_SHARE}]")
     if lag >= 0.5 * elapsed[-1]:
         raise BlockError(f"lag of {lag * 1e9:.3g} ns is too long for the {elapsed[-1] * 1e9:.3g} ns after the step")
-    return {"vbn_share": float(share), "vbn_lag_s": float(lag), "vbn_rise_s": float(rise), "lag_step_hz": float(final),
+    return {"vbn_share": float(share), "vbn_lag_s": float(lag), "vbn_rise_s": float(rise), "lag_step_hz": float(step),
             "lag_fit_rms_hz": math.sqrt(residual / len(elapsed))}
 
 

@@ -474,7 +474,7 @@ def stepped_ring(share, rise, lag, final=-30e6, step_time=40e-9, stop=160e-9):
     held = 600e6 + 3e6 * (1 - np.exp(-times / 100e-9))
     elapsed = np.maximum(times - step_time, 0.0)
     dip = np.exp(-elapsed / lag) - (np.exp(-elapsed / rise) if rise > 0 else 0.0)
-    stepped = held + np.where(times > step_time, final * (1 - share * dip), -final)
+    stepped = held + np.where(times > step_time, final - share * 2 * final * dip, -final)
     return (times, held), (times, stepped)
 
 
@@ -487,7 +487,7 @@ def test_lag_fit_recovers_the_dip(share, rise_index, lag_index):
     assert result["vbn_share"] == pytest.approx(share, rel=1e-6)
     assert result["vbn_lag_s"] == pytest.approx(lag, rel=1e-9)
     assert result["vbn_rise_s"] == pytest.approx(rise, rel=1e-9)
-    assert result["lag_step_hz"] == pytest.approx(-30e6, rel=1e-6)
+    assert result["lag_step_hz"] == pytest.approx(-60e6, rel=1e-6)
 
 
 def test_lag_fit_refuses_a_ring_that_does_not_move_or_too_few_periods():
