@@ -42,6 +42,25 @@ S\ :sub:`vreg` δv\ :sub:`reg`\ (t) to the frequency. The divider gives a rising
 cycles, found from the frequency integrated with the trapezoidal rule on a 50 ps grid between events.
 A new modulus is loaded at the next div edge.
 
+The ring does not follow vctrl with a fixed gain. After a step of vctrl its frequency moves at once
+by the full static amount, then gives part of it back and recovers over about 100 ns, as the replica
+amplifier moves vbn and the regulator answers the ring's change of current. The model holds this dip
+by running the ring at the tuning curve of an effective control voltage
+
+.. math::
+
+   v_{eff} = v_{ctrl} - a\,(v_r - v_l)
+
+where v\ :sub:`r` and v\ :sub:`l` follow vctrl through first-order lags of τ\ :sub:`r` and
+τ\ :sub:`l` (τ\ :sub:`r` ≤ τ\ :sub:`l`). A step of vctrl then moves the frequency by
+K\ :sub:`vco` Δv (1 − a(e\ :sup:`−t/τl` − e\ :sup:`−t/τr`)). With a = 0 the ring follows vctrl at
+once.
+
+The loop bench also adds the ring's start-up drift to the model's frequency, on the deck's time axis.
+The transistor ring starts from its kick, and its frequency at a held vctrl still rises by about
+3 MHz over the first 300 ns, while the tuning runs read it between 12 and 32 ns. The drift is held
+at its last value after 300 ns.
+
 In calibration the pump is off and vctrl relaxes to v\ :sub:`cal` through the tap and gate
 resistance, with the zero node following through R. The slow time constant is close to
 (R\ :sub:`cal` + R)(C1 + C2), 3.2 µs at tt. With the pump off and cal low, vctrl holds.
@@ -57,12 +76,14 @@ At the lock point of a band, the open-loop gain of the phase loop is
 
 .. math::
 
-   G(s) = \frac{I_{cp} K_{vco}}{N s} \cdot \frac{1 + sRC_1}{s(C_1 + C_2)(1 + sRC_1C_2/(C_1 + C_2))}
-          \cdot e^{-sT_{ref}/2}
+   G(s) = \frac{I_{cp} K_{vco} D(s)}{N s} \cdot \frac{1 + sRC_1}{s(C_1 + C_2)(1 + sRC_1C_2/(C_1 + C_2))}
+          \cdot e^{-sT_{ref}/2}, \qquad
+   D(s) = 1 - a\left(\frac{1}{1 + s\tau_r} - \frac{1}{1 + s\tau_l}\right)
 
 where I\ :sub:`cp` is the mean of the up and down currents at the lock point, K\ :sub:`vco` the
-magnitude of the tuning slope there (from a parabola through the three nearest points), and the last
-factor the sample-and-hold delay of the PFD. The bandwidth is the crossover f\ :sub:`c` where
+magnitude of the tuning slope there (from a parabola through the three nearest points), D(s) the dip
+of the ring's response, and the last factor the sample-and-hold delay of the PFD. K\ :sub:`vco` D(s)
+takes the place of K\ :sub:`vco` in the transfers below, except in that of vreg. The bandwidth is the crossover f\ :sub:`c` where
 \|G\| = 1, and the phase margin is 180° + arg G(j2πf\ :sub:`c`).
 
 .. list-table:: Closed-loop transfers to the output phase
@@ -139,6 +160,13 @@ signoff gives, one ngspice run after another.
    * - ripple_transfer
      - Hz, 1, degrees
      - AC transfer from vdd to vreg with the loop's load on vreg and vctrl floating on the filter
+   * - vbn_share, vbn_rise_s, vbn_lag_s
+     - 1, s, s
+     - a, τ\ :sub:`r` and τ\ :sub:`l` of the dip. The preset band's ring runs at its lock point with
+       vctrl forced, and vctrl steps by 20 mV at 40 ns. The held run's frequency is subtracted period
+       by period, and the difference over the 260 ns after the step is fitted by least squares, with
+       both time constants searched on a grid from 1 to 100 ns. The held run also gives the
+       start-up drift
 
 Results
 -------
@@ -262,46 +290,104 @@ Model against transistors
 -------------------------
 
 The loop bench (`python3 benches/loop.py --mode loop`) measures the preset band's tuning at 0.40, 0.50
-and 0.60 V, its pump currents, the filter and the reset width, and starts the transistor loop at the
-lock voltage of that tuning with a 2 ns reference phase error. The run stops at the shortest length,
-from 1.2 µs in steps of 0.1 µs, at which the model's last 30 cycles are settled at least 0.2 µs and
-drift by at most 1 ps a cycle. The model then runs from the same vctrl and the same first phase error,
-and both settling times are read as the time until the phase error stays within 100 ps of its mean
-over the last 30 cycles.
+and 0.60 V, its pump currents, the filter, the reset width and the ring's response to a vctrl step,
+and starts the transistor loop at the lock voltage of that tuning with a 2 ns reference phase error.
+The static logic lines (reg_en, pump_en, cal, calb, band0, band1 and n0 to n3) are driven by one kit
+buffer (sky130_fd_sc_hd__buf_2) held high and one held low, both on vdd. rstb stays a bench source.
+The step ceiling is 33 ps at tt and ss and 16.7 ps at ff, whose div and clk_out edges take 78 to
+89 ps.
 
-.. list-table:: Settling after the 2 ns phase step, loop bench runs of
-   `signoff sim signoff/hatchring.toml loop --corner X` (tt at commit f01dd78, ss and ff at 39990b3)
+The model chooses the run length before the transistor run. The run ends 0.4 µs after the shortest
+length, from 1.2 µs in steps of 0.1 µs, at which the model's last 30 cycles are settled at least
+0.2 µs and drift by at most 1 ps a cycle. The margin is needed because the transistors' phase error
+keeps a longer tail than the model's.
+
+The figures of the transistor run come from hatchring.loop_figures on the rising edges of ref, div and
+clk_out. Lock is judged over the last 30 reference cycles, and the power is averaged over the same
+window. The static phase error is given only when the window drifts by at most 2 ps a cycle. The bench
+fails when a figure that a row of the specification reads cannot be measured, and an unlocked loop
+prints locked = 0.
+
+The model then runs from the same vctrl and the same first phase error, with the start-up drift of
+the held ring and with the divider's first count read from the transistor run. The first div edge
+follows the release of rstb at any phase of the clock, so the first div period holds between 11 and 12
+ring cycles (11.31 at tt). The model's edges pass through the same loop figures, with twelve clock
+edges spread evenly over each div period. Both settling times are therefore the time from the first
+ref edge until the phase error stays within 100 ps of its mean over the last 30 cycles.
+
+.. list-table:: Loop bench, transistors on the schematic, runs of
+   `signoff sim signoff/hatchring.toml loop --corner X`
    :header-rows: 1
 
    * - Corner
+     - Commit
      - Run length
+     - Locked
+     - Static phase error
+     - Drift
+     - Reference spur
+     - Power
+     - CPU (blocks and loop)
+   * - tt
+     - 46d8742
+     - 1.6 µs
+     - 1
+     - 61.3 ps
+     - −1.32 ps/cycle
+     - −62.1 dBc
+     - 3.93 mW
+     - 216 s and 806 s
+   * - ss
+     - 46d8742
+     - 1.6 µs
+     - 1
+     - 71.4 ps
+     - −1.00 ps/cycle
+     - −64.7 dBc
+     - 3.93 mW
+     - 224 s and 948 s
+   * - ff
+     - 46d8742
+     - 1.8 µs
+     - 1
+     - 25.5 ps
+     - −0.36 ps/cycle
+     - −72.8 dBc
+     - 3.87 mW
+     - 219 s and 1633 s
+
+.. list-table:: Settling after the 2 ns phase step, same runs
+   :header-rows: 1
+
+   * - Corner
      - Transistors (schematic)
      - Model
      - Difference
-     - CPU (blocks and loop)
    * - tt
-     - 1.7 µs
-     - 520 ns
-     - 660 ns
-     - 26.9%
-     - 58 s and 855 s
+     - 640 ns
+     - 420 ns
+     - 34.4%
    * - ss
-     - 1.9 µs
-     - 900 ns
-     - 820 ns
-     - 8.9%
-     - 66 s and 688 s
+     - 280 ns
+     - 260 ns
+     - 7.1%
    * - ff
-     - 1.5 µs
      - 660 ns
-     - 560 ns
-     - 15.2%
-     - 72 s and 708 s
+     - 520 ns
+     - 21.2%
 
-The settling times agree within 20% at ss and ff but not at tt. The transistor ring starts from its kick as the divider
-is released, the ring in the loop locks about 2 mV higher on vctrl than the tuning runs give, and its
-overshoot decays more slowly than the model's, so the 100 ps crossing falls on a shallow tail. The
-failure notes of the model bench give the records.
+The row holds at ss but not at tt or ff. At tt and ff the transistors' phase error
+overshoots further than the model's and returns more slowly. At tt it peaks at 296 ps, 320 ns after
+the first ref edge, against the model's 200 ps, and 890 ns after that edge it is still 100 ps against
+the model's 21 ps. The transistors' tail ends at a static phase error of 61 ps at tt and 26 ps at ff,
+against 6 ps and 2 ps in the model. The failure notes of the model bench list every attempt with its
+figures.
+
+.. figure:: plots/lock_transient.png
+
+   vctrl and the phase error at the PFD after the 2 ns phase step at tt, transistors (schematic)
+   against the model, from the loop bench run of commit 46d8742 (tools/plot_lock.py on its run
+   folder).
 
 Random jitter is estimated by the noise budget from these transfers. It is not a result of this model
 alone.

@@ -35,22 +35,81 @@ while the replica amplifier moves vbn, so the period creeps up long after the ki
 creep was 0.9% over 25 ns. The runs now last 32 ns, and the frequency is read from the last half of
 the periods after 12 ns, where they agree within 2%.
 
+vctrl step run too short for the dip
+------------------------------------
+
+The first vctrl step runs lasted 160 ns, 120 ns after the step. On the merged ring cells the fit
+put the dip's slow time constant at 79 ns at tt and 70 ns at ss, and the measurement refused a time
+constant over half the record (loop bench at tt and ss, commit 5cfda3f). The step and held runs now
+last 300 ns.
+
+Dip share read twice too high
+-----------------------------
+
+The first fit of the dip took the share relative to the final difference from the held run. The
+held run sits at the middle of the 20 mV step, so that difference is half the step, and the share
+read 7.13 instead of 3.55 at tt (loop bench at tt, commit 0197613). With the doubled share, the
+linear loop on the tt parameters of the model bench at commit f01dd78 gave 49° of phase margin and a
+1.75 MHz crossover instead of 56° and 1.86 MHz. The
+share is now taken relative to the whole step, from the difference's mean before the step to its
+final value, and the fit's test builds a step of known share around a held ring.
+
 Settling times of model and transistors apart by more than 20%
 --------------------------------------------------------------
 
 After the 2 ns phase step at tt the transistors settled within 100 ps in 520 ns and the model in
-660 ns, 26.9% apart (loop bench at tt, commit f01dd78, 1.7 us run). Three causes were seen in the
-records. The transistor ring starts from its kick as the divider is released, and its first div
-period is 19.08 ns instead of 20 ns, so the phase error grows from -2192 ps to -3110 ps at the second
-edge while the model's falls to -1769 ps. The ring in the loop settles 2 mV higher on vctrl than the
-model's lock point from the tuning runs (0.5469 V against 0.5451 V on the zero node). The transistors'
-overshoot decays more slowly, from 169 ps at 320 ns to 77 ps at 1.1 us, which puts the 100 ps crossing
-on a shallow tail where a few ps of difference move the settling time by 100 ns or more.
+660 ns, 26.9% apart (loop bench at tt, commit f01dd78, 1.7 us run). The transistor ring starts from
+its kick as the divider is released, and its first div period is 19.08 ns instead of 20 ns, so the
+phase error grows from -2192 ps to -3110 ps at the second edge while the model's falls to -1769 ps.
+The ring in the loop settles 2 mV higher on vctrl than the model's lock point from the tuning runs
+(0.5469 V against 0.5451 V on the zero node). Relative to its final value the transistors' overshoot
+is smaller than the model's (131 ps against 241 ps) but decays with about 640 ns against 290 ns,
+which puts the 100 ps crossing on a shallow tail where a few ps of difference move the settling
+time by 100 ns or more.
 
-Starting the model from the transistors' phase error and filter voltages 40 ns after the first edge
-made it worse (91.7% at tt, 32.6% at ss), because the 2 mV offset then enters the model as a frequency
-step, so the model keeps the common start. Relative to its final value the transistors' overshoot is
-smaller than the model's (131 ps against 241 ps) but decays with about 640 ns against 290 ns. The ring
-follows vctrl through the replica amplifier and vreg, whose settling shows as the period creep in the
-tuning runs, and the model has no such path. Which of these sets the difference at tt is not yet
-known, and the row stays missed at tt while it met at ss (8.9%) and ff (15.2%).
+A run of the ring alone at the preset band, with vctrl forced at its lock point and stepped by 20 mV
+at 40 ns, showed two effects that the model did not hold. The frequency moves at once by the full
+static amount, then gives back about 11% of it within 30 ns and recovers over about 150 ns (tt, on
+the merged ring cells). The held run's frequency also still rises by about 3 MHz from 30 ns to
+300 ns after the kick, and the tuning runs read it between 12 and 32 ns. This is the 2 mV offset on
+vctrl, and in the loop it acts as a slow frequency step after the phase step. The model now holds the
+dip as a band-pass share of the tuning gain with two time constants, and the loop bench adds the held
+run's drift to the model's ring frequency.
+
+.. list-table:: Attempts at the settling comparison (loop bench, transistors on the schematic against the model)
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - tt
+     - ss
+     - ff
+   * - Model from the common start, no dip or drift
+     - commit f01dd78 (tt), 39990b3 (ss, ff)
+     - 520 ns against 660 ns, 26.9%
+     - 900 ns against 820 ns, 8.9%
+     - 660 ns against 560 ns, 15.2%
+   * - Model restarted from the transistors' phase error and filter voltages 40 ns after the first
+       edge
+     - commit 7e46715, reverted in ab699ac
+     - 91.7%
+     - 32.6%
+     - not run
+   * - Dip with its share read twice too high, start-up drift, run length from the model alone
+     - commit 0197613, merged ring cells
+     - not compared, the 1.3 µs run still drifted by −3.07 ps a cycle (560 ns on the transistors)
+     - 280 ns against 260 ns, 7.1%
+     - not run
+   * - Dip, start-up drift and the divider's first count, run 0.4 µs past the model's length
+     - commit 46d8742, merged ring cells
+     - 640 ns against 420 ns, 34.4%
+     - 280 ns against 260 ns, 7.1%
+     - 660 ns against 520 ns, 21.2%
+
+The model was also run alone on the records of these runs with parts of it left out (not a bench
+run). On the tt records of commit 46d8742 it settles in 640 ns with none of the three, 600 ns with the
+dip alone, 180 ns with the dip and the drift and 420 ns with all three. On the ss records of commit
+0197613 it settles in 760 ns with none of them and 260 ns with all three. The drift is what brings ss
+into agreement and what moves tt out of it. At tt the transistors' phase error peaks at 296 ps and
+decays toward a static error of 61 ps with about 600 ns, while the model with all three peaks at
+200 ps and ends at 6 ps. What sets that tail is not yet known, and the row stays missed at tt and ff.
