@@ -171,10 +171,12 @@ signoff gives, one ngspice run after another.
 Results
 -------
 
-Every figure below comes from the model, fitted to block simulations of the schematic. The runs are
-`make model-params` at commit f01dd78, which runs the model bench through
-`signoff sim signoff/hatchring.toml model --corner X` at tt, ss and ff, one after another. The
-bandwidth row of the specification applies at tt.
+Every figure below comes from the model, fitted to block simulations of the schematic. The tt row
+of the first table comes from `signoff sim signoff/hatchring.toml model --corner tt` at commit
+60f7ab2, on the merged ring cells and with the vbn dip (a = 3.55, τ\ :sub:`r` = 30.7 ns,
+τ\ :sub:`l` = 34.6 ns). The ss and ff rows and the other tables come from `make model-params` at
+commit f01dd78, on the ring cells before band switching moved into the vreg domain and without the
+dip. The bandwidth row of the specification applies at tt.
 
 .. list-table:: Preset band at 600 MHz
    :header-rows: 1
@@ -190,13 +192,13 @@ bandwidth row of the specification applies at tt.
      - CPU
    * - tt
      - 1
-     - 0.545 V
-     - 1527 MHz/V
+     - 0.521 V
+     - 1573 MHz/V
      - 33.6 µA
-     - 2.03 MHz
-     - 62.4°
-     - 1.72 µs
-     - 231 s
+     - 1.91 MHz
+     - 56.6°
+     - 1.34 µs
+     - 465 s
    * - ss
      - 2
      - 0.523 V
@@ -390,4 +392,9 @@ figures.
    folder).
 
 Random jitter is estimated by the noise budget from these transfers. It is not a result of this model
-alone.
+alone. The model bench at tt (commit 60f7ab2) passes the model's transfers, vreg and the reset width
+to the budget and prints its estimate of 7.0 ps rms from 10 kHz to 25 MHz, led by the ring devices
+(4.9 ps) and the replica amplifier (3.1 ps). Its jitter-power figure of merit of −217.1 dB takes the
+whole loop's 3.93 mW from the 1.8 V supply, measured by the loop bench at tt (commit 46d8742), since
+the model bench runs no whole loop. The budget's noise_budget.json is written into the run folder,
+where tools/plot_phase_noise.py reads it.
