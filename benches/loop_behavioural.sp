@@ -1,9 +1,9 @@
 hatchring loop on behavioural blocks
-* development bench: same loop values as the transistor loop, ideal oscillator,
+* development bench: the model bench's loop values at tt, ideal oscillator,
 * divider, pfd and pump. run with `make behavioural`.
 
-.param f0=600e6 kvco=2e9 vlock=0.5 n=12 icp=25u r=3k c1=145p c2=4.8p
-.param tref=20n phase_error=2n vpreset=0.5
+.param f0=600e6 kvco=1.573e9 vlock=0.521 n=12 icp=33.6u r=3.08k c1=145.4p c2=4.63p
+.param tref=20n phase_error=2n vpreset=0.521
 
 * reference, 300 ps edges through 50 ohm
 vref refsrc 0 pulse(0 1.8 {10n+phase_error} 300p 300p {tref/2-300p} {tref})
