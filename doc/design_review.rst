@@ -245,7 +245,11 @@ what covers it now.
      - pump bench, 16 samples at tt, ss and ff
    * - C1
      - At ff the slowest band at vcal runs at 642 MHz, so a cold start at N = 10 finds no band within
-       15% and sets cal_fail, although the loop still locks by moving vctrl.
+       15% and sets cal_fail, although the loop still locks by moving vctrl. At ff, 85 C and 1.71 V the
+       slowest band runs at 619 MHz even at 0.65 V, so 500 to 619 MHz cannot be reached there, and at
+       ss, -20 C the bands at vcal run at 272 to 470 MHz.
      - serious
-     - Open. The bands at vcal spread by 1.4 between ss and ff, more than the band code spans.
-     - logic bench, case cold_ff_n10 (a listed miss)
+     - Open. The bands at vcal spread by 1.4 between ss and ff and by 2.4 between the two crossings,
+       more than the 2-bit band code spans. A vcal that tracks the loads' threshold, or a wider band
+       span, is the next step.
+     - logic bench, case cold_ff_n10 (a listed miss); vco and calibration benches at the crossings
