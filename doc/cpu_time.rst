@@ -1,9 +1,13 @@
 CPU time of the benches
 =======================
 
-Every bench runs ngspice on one thread. The closed-loop bench simulates 3 us of the whole transistor
-PLL (about 410 transistors of the project's own and the kit cells of the PFD) with a 33 ps step
-ceiling, saving only the nodes it measures. Its CPU time is printed by the bench as cpu_s.
+Every bench runs ngspice on one thread. The loop bench measures the preset band's tuning, pump currents,
+filter, reset width and the ring's response to a vctrl step, then simulates the whole transistor PLL
+from its measured lock point with KLU, saving only the nodes it measures. Its run length is the
+shortest at which the model's last 30 reference cycles are settled, plus 0.4 us. The step ceiling is
+33 ps at tt and ss and 16.7 ps at ff, where the edges of div and clk_out are 78 to 89 ps long. The
+command benches print their CPU time as cpu_s. The deck benches' times come from the development runs
+named in the table.
 
 .. list-table::
    :header-rows: 1
@@ -12,44 +16,65 @@ ceiling, saving only the nodes it measures. Its CPU time is printed by the bench
      - Corner
      - CPU time
      - Run
-   * - loop
+   * - loop (blocks and transistor loop, 1.6 us)
      - tt
-     - 1856 s
-     - CI run of commit ee21604, 8 cores shared by up to 8 runs
-   * - loop
+     - 1301 s (287 s and 1014 s)
+     - CI run of commit 6859ef7, 8 cores shared
+   * - loop (1.6 us)
      - ss
-     - 1813 s
+     - 1272 s
      - same run
-   * - loop
+   * - loop (1.8 us at 16.7 ps)
      - ff
-     - 2291 s
+     - FF_LOOP_CPU
      - same run
-   * - loop
-     - tt, ss, ff
-     - 2296 s, 2215 s, 2757 s
-     - signoff run of the fault check at commit 5feabef, with one more simulation beside it
-   * - loop
+   * - loop, tt
      - tt
-     - 1602 s
-     - development run with a stand-in output buffer, fewer runs beside it
-   * - cycles (two runs of 225 ns)
+     - 1305 s of user time for the whole of `make loop`
+     - make loop on a clean clone of commit dda74e5, empty HOME
+   * - model (block measurements and model)
      - tt, ss, ff
-     - 250 s, 330 s, 420 s (wall)
-     - signoff sim of one bench at one corner
-   * - vco (14 runs)
+     - 577 s, 564 s, 610 s
+     - CI run of commit 6859ef7
+   * - noise budget, inside the model bench at tt
      - tt
-     - about 9 minutes (wall)
-     - signoff sim of one bench at one corner
-   * - supply (480 ns)
+     - about 180 s
+     - development runs of the regulator change, python3 -m hatchring.noise
+   * - vco (window ends, fastest point, four start-up runs)
+     - tt, ss, ff
+     - 234 s, 264 s, 254 s
+     - signoff sim of one bench at one corner, development runs
+   * - calibration (eight held runs)
+     - tt, ss, ff
+     - 213 s, 237 s, 251 s
+     - signoff sim of one bench at one corner, development runs
+   * - cycles (two runs of 228 ns)
+     - tt, ss, ff
+     - 1080 s for the three
+     - signoff sim -j 2, development run
+   * - supply (480 ns at 8 ps steps)
      - ss
-     - about 12 minutes (wall)
-     - signoff sim of one bench at one corner
-   * - buffer (85 ns, 16 samples)
+     - 651 s
+     - signoff sim of one bench at one corner, development run
+   * - buffer (68 ns, 16 samples)
      - ss
-     - 2.2 to 2.6 minutes a sample
-     - development runs of the buffer bench
+     - about 67 s a sample, 1071 s in all
+     - signoff sim -j 2, development run
+   * - pump (DC sweeps, 16 samples at three corners)
+     - tt, ss, ff
+     - 179 s for the 48 samples
+     - signoff sim -j 2, development run
+   * - logic (reset test and 20 cases)
+     - none
+     - 135 s
+     - python3 benches/logic.py, development run
+   * - regulator
+     - tt, ss, ff
+     - about 5 s each
+     - signoff sim of one bench at one corner, development runs
 
-The loop bench takes 27 to 46 minutes a corner (30 to 38 in CI), over the plan's budget of 20 minutes and, on a loaded
-machine, over the 30 minutes beyond which the specification allows a behavioural settling run beside the
-cycles bench instead. The whole transistor loop is kept at every corner for now, and the bench is given
-90 minutes before signoff stops it, because in CI the three corners run in parallel with the other benches.
+The whole of CI, every bench, fault and configuration with pytest and the lint, took CI_CPU of CPU in
+the CI run of commit 6859ef7, as .ci/run prints at its end. That is over the plan's 150 CPU-minutes, so
+CI may not finish in 120 minutes on a 2-core machine. The loop bench is over its 15 minutes at every
+corner, because the vctrl-step runs add about 140 s to the block measurements and ff needs the finer
+step. Both are on the pending list.

@@ -76,7 +76,7 @@ Assumptions
 Results at tt
 -------------
 
-The figures below come from the schematic at tt, in a stand-alone run of commit 2ce4808 (``python3 -m hatchring.noise``, band 1, vctrl 0.544 V, vreg 1.409 V), with a header of the kit's tt includes in the form that signoff writes. The model's transfers were not yet available, so that run used the closed-form type-II loop in hatchring/noise.py with the planned values (Icp 33 µA, R 3 kΩ, C1 145 pF, C2 4.8 pF with gates, Kvco 1.50 GHz/V, N 12, a vreg sensitivity of 1.2e8 Hz/V, half a reference period of sampling delay), which crosses over at 1.9 MHz with 63° of phase margin. The model bench run will replace these figures. All of them are estimates.
+The figures below are estimates from the model bench at tt in the CI run of commit 6859ef7, on the schematic with the model's own transfers (band 1, vctrl 0.521 V, crossover 1.91 MHz, 56.6° of phase margin with the ring's vbn dip). The first budget, made before the regulator's noise was lowered and with a closed-form loop in place of the model, gave 13.1 ps, over the limit (Noise budget failures).
 
 .. list-table::
    :header-rows: 1
@@ -84,38 +84,49 @@ The figures below come from the schematic at tt, in a stand-alone run of commit 
    * - Source
      - Estimate (ps rms)
      - Budget (ps rms)
+     - First budget (ps rms)
    * - ring devices
-     - 4.8
+     - 4.87
      - 3
+     - 4.8
    * - replica amplifier
+     - 3.13
+     - 1
      - 8.5
-     - 1
    * - pump and cp_bias
-     - 2.8
+     - 2.34
      - 1
+     - 2.8
    * - filter resistor
-     - 2.7
+     - 2.61
      - 3.5
+     - 2.7
    * - regulator devices
-     - 5.8
+     - 1.67
      - 2 (with the bandgap)
+     - 5.8
    * - bandgap pin (assumed)
-     - 5.2
+     - 0.51
      -
+     - 5.2
    * - reference (assumed)
      - 0.17
      - 0.5
+     - 0.17
    * - divider and PFD
      - 0.32
      - 1
+     - 0.32
    * - output buffer
-     - 0.23
+     - 0.22
      -
+     - 0.23
    * - total, added in power
-     - 13.1
+     - 7.0
      - 5.5
+     - 13.1
 
-The estimate is above the specification's 12 ps limit. The replica amplifier and the regulator give most of it, as described in Noise budget failures (Random jitter estimate over the limit). Further figures of the same run:
+The estimate meets the specification's 12 ps limit and the 9 ps stretch. The replica amplifier's share fell with the model's transfers, which hold the vbn dip of the ring's gain. The jitter-power figure of merit is -217.1 dB with the loop bench's 3.93 mW at tt, the impulse sensitivity has an rms of 0.336 and a mean of 0.069, and the ring's free-running phase noise is -98.4 dBc/Hz at 1 MHz, all from the same run. The first budget, a stand-alone run of commit 2ce4808 (python3 -m hatchring.noise with a closed-form loop), also gave these figures:
 
 .. list-table::
    :header-rows: 1
@@ -141,4 +152,4 @@ The estimate is above the specification's 12 ps limit. The replica amplifier and
 
 .. figure:: plots/phase_noise.png
 
-   Output phase noise by source at tt, from the run above. tools/plot_phase_noise.py draws it from the noise_budget.json that ``jitter_budget`` writes into its run folder.
+   Output phase noise by source at tt, estimated in the model bench of the CI run of commit 6859ef7. tools/plot_phase_noise.py draws it from the noise_budget.json that ``jitter_budget`` writes into its run folder.

@@ -1,59 +1,69 @@
 # hatchring
 
-hatchring is a 600 MHz clock-multiplier PLL for a SKY130 mixed-signal chip, designed at transistor level. It multiplies a 50 MHz crystal reference by N = 10 to 14 (500 to 700 MHz) and clocks an 8-bit 150 MS/s pipelined ADC. The oscillator is a four-stage ring of differential delay cells with symmetric loads, whose tail current is set by a replica-bias amplifier so that the swing tracks the control voltage. The ring, the replica bias and the charge pump run from the block's own regulator, referenced to the chip's 1.2 V bandgap, and the loop-filter capacitors return to that regulated rail, so supply noise reaches the clock edge only through the regulator's rejection and the ring's residual sensitivity. The PFD, divider and output buffer run from the 1.8 V supply.
+hatchring is a 600 MHz clock-multiplier PLL for a SKY130 mixed-signal chip, designed at transistor level. It multiplies a 50 MHz crystal reference by N = 10 to 14 (500 to 700 MHz) and clocks an 8-bit 150 MS/s pipelined ADC. The oscillator is a four-stage ring of differential delay cells with symmetric loads, whose tail current is set by a replica-bias amplifier so that the swing tracks the control voltage. The ring, the replica bias and the charge pump run from the block's own regulator, referenced to the chip's 1.2 V bandgap, and the loop-filter capacitors return to that regulated rail, so supply noise reaches the clock edge only through the regulator's rejection and the ring's residual sensitivity. The PFD, divider, output buffer and logic run from the 1.8 V supply. The logic starts the regulator, calibrates the band code with vctrl held at a tap, and watches lock.
 
 ```
  vbg 1.2 V -> regulator -> vreg 1.40 V -+-> cp_bias -> charge_pump <- up/dn <- pfd <- ref 50 MHz
                   | pgood               |                 | vctrl            ^
                   v                     |     loop_filter (R, C1, C2 to vreg) | div
-                                        |                 | vctrl            |
-                                        +-> replica_bias -+ vbn              |
+ logic <- ref: sequencer, band search,  |                 | vctrl            |
+        lock detection, registers       +-> replica_bias -+ vbn              |
    band[1:0], n[3:0], cal, en --------> +-> ring: 4 x delay_cell -> d2s_buffer -> clk_out (150 fF)
                                                                        +-> tspc_divider
 ```
 
 ## Blocks
 
-Each leaf block is one hand-written SPICE subcircuit in spice/, on the kit's devices, resistors and MIM capacitors, with junction areas and estimated wire loads. spice/ring.spice and spice/pll.spice are the levels above, which the benches include.
+Each leaf block is one hand-written SPICE subcircuit in spice/, on the kit's devices, resistors and MIM capacitors, with junction areas and estimated wire loads. spice/ring.spice and spice/pll.spice are the levels above, which the benches include. The logic is synthesisable SystemVerilog in rtl/ (doc/logic.rst).
 
 | Block | Supply | Ports | Devices |
 |---|---|---|---|
-| regulator | vdd | vdd vbg en vreg pgood vss | two-stage error amplifier with current-buffer Miller compensation, LVT PMOS pass device, 400 pF MOS decoupling, pgood comparator with hysteresis on its own tap |
-| cp_bias | vreg | vreg en nbias pbias vss | PMOS-input OTA forcing a 0.5 V tap of vreg across a poly resistor |
-| charge_pump | vreg | vreg up upb dn dnb en band0 band1 nbias pbias vctrl vss | current steering with half-size dummies, source matched to sink by a replica loop, band-switched segments |
+| regulator | vdd | vdd vbg en vreg pgood vss | two-stage error amplifier with current-buffer Miller compensation, low-noise cascode current sources, RC filter on the bandgap input, LVT PMOS pass device, 400 pF MOS decoupling, pgood comparator with hysteresis on its own tap (doc/regulator.rst) |
+| cp_bias | vreg | vreg en nbias pbias vss | PMOS-input OTA forcing a 0.5 V tap of vreg across a poly resistor, enabled with the regulator |
+| charge_pump | vreg | vreg up upb dn dnb en band0 band1 nbias pbias vctrl vss | current steering with half-size dummies, source matched to sink by a replica loop, band-switched segments of large unit devices (doc/pump.rst) |
 | loop_filter | vreg | vreg vctrl vcal cal calb vss | R 3 kOhm, C1 145 pF and C2 4.3 pF of MIM to vreg, calibration gate to a 0.5 V tap |
-| replica_bias | vreg | vreg vctrl band0 band1 nbias vbn vss | half-cell replica, LVT-PMOS-input amplifier with its tail from nbias, clamp on vbn |
-| delay_cell | vreg | vreg inp inn outp outn vctrl vbn band0 band1 vss | LVT NMOS pair, symmetric LVT PMOS loads, band segments of weight 1 and 2 |
+| replica_bias | vreg | vreg vctrl band0 band1 nbias vbn vss | half-cell replica, LVT-PMOS-input amplifier with its tail from nbias, clamp on vbn, band lines re-driven on vreg |
+| delay_cell | vreg | vreg inp inn outp outn vctrl vbn band0 band1 vss | LVT NMOS pair, symmetric LVT PMOS loads, band segments of weight 1 and 2 switched in the vreg domain (supply switches on the loads, gate switches on the tails) |
 | d2s_buffer | vdd | vdd inp inn out vss | NMOS pair with mirror load, AC coupling into a self-biased inverter, inverter chain |
 | tspc_divider | vdd | vdd clk n0 n1 n2 n3 rstb div vss | 4-bit programmable down counter of TSPC flip-flops |
 | pfd | vdd | vdd ref div up upb dn dnb vss | identical receivers, kit reset flip-flops, NAND2 and kit delay in the reset path |
 
-The loop crossover at 600 MHz, computed as Icp R Kvco / (2 pi N), is 2.0 MHz at tt with Icp 33 uA in band 1 and the ring's gain of 1.50 GHz/V at its lock point (1.35 to 1.57 GHz/V over the corners). The model that will measure it is not built yet. The pump's band segments keep Icp times Kvco within about 7% across the bands at tt.
+The loop is type II with a crossover of about 2 MHz at 600 MHz. The phase-domain model (hatchring/model.py, doc/model.rst) is fitted at each corner to block simulations of the schematic and gives the crossover, phase margin, lock time and the closed-loop transfer of every noise source. The noise budget (hatchring/noise.py, doc/noise_budget.rst) estimates the random jitter from the ring's impulse sensitivity and from .noise of every block.
 
 ## Results
 
-The figures below come from the schematic, in the CI run of commit ee21604 (`bash .ci/run` on a clean clone, which runs `signoff run signoff/hatchring.toml`).
+The figures below come from the schematic, with the model's rows from the model fitted to block simulations of the schematic, in the CI run of commit 6859ef7 (`bash .ci/run` on a clean clone, which runs `signoff run` on signoff/hatchring.toml and signoff/pump.toml). No layout is drawn yet.
 
-| Specification row | Limit | Worst | tt | ss | ff | Bench |
-|---|---|---|---|---|---|---|
-| lowest frequency, lowest band | at most 500 MHz | 393 MHz | 328 | 295 | 393 | vco |
-| highest frequency, highest band | at least 700 MHz | 901 MHz | 1148 | 901 | 1441 | vco |
-| overlap of adjacent bands | at least 5% | 63% | 63 | 66 | 65 | vco |
-| divider errors at the ring's fastest | 0 | 0 | 0 | 0 | 0 | vco (fastest 1703, 1262 and 2315 MHz) |
-| lock, at tt and at every corner | locked | locked | locked | locked | locked | loop, 3 us |
-| divide count error, ten cycles from lock | 0 | 0 | 0 | 0 | 0 | cycles |
-| correction sign, early against late | 1 | 1 | 4.1 mV | 4.5 mV | 4.0 mV | cycles (mean vctrl difference) |
-| reference spur at 600 MHz | at most -35 dBc | -67.2 dBc | -67.2 | -89.1 | -72.9 | loop |
-| static phase error | at most 150 ps | 42.2 ps | 30.3 | 42.2 | 12.2 | loop |
-| total power, regulator included | at most 15 mW at tt | 3.62 mW | 3.62 | 3.57 | 3.87 | loop |
-| supply-induced period jitter at the ring | at most 5 ps pp at ss | 3.19 ps | | 3.19 | | supply (vreg ripple 8.7 mV pp) |
-| duty cycle into 150 fF, 16 mismatch samples | 50 ± 3% at ss | 48.45 to 51.28% | | 48.45 to 51.28 | | buffer |
-| period jitter at clk_out (stretch) | at most 5 ps pp | 41.6 ps, missed | | 41.6 | | supply |
-| regulator PSRR at 1 MHz (stretch) | at most -40 dB | -21.2 dB, missed | -25.2 | -25.2 | -21.2 | regulator |
+| Specification row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| lowest frequency, lowest band | at most 500 MHz | 316 | 285 | 378 | vco |
+| highest frequency, highest band | at least 700 MHz | 1055 | 885 | 1296 | vco |
+| overlap of adjacent bands | at least 5% | 85 | 74 | 91 | vco |
+| divider errors at the ring's fastest | 0 | 0 | 0 | 0 | vco (fastest 1691, 1371 and 2124 MHz) |
+| lock, at tt and at every corner | locked | locked | locked | locked | loop (1.6, 1.6 and 1.8 us) |
+| divide count error, ten cycles from lock | 0 | 0 | 0 | 0 | cycles |
+| correction sign, early against late | 1 | 1 (3.85 mV) | 1 (4.38 mV) | 1 (3.25 mV) | cycles (mean vctrl difference) |
+| reference spur at 600 MHz | at most -35 dBc | -62.1 | -64.7 | -72.8 | loop |
+| static phase error | at most 150 ps | 61.3 | 71.4 | 25.6 | loop (window drift -1.3, -1.0 and -0.4 ps a cycle) |
+| total power, regulator included | at most 15 mW at tt | 3.93 | 3.93 | 3.87 | loop |
+| settling, model against transistors | at most 20% | 34.4, missed (420 against 640 ns) | 7.1 (260 against 280 ns) | 21.2, missed (520 against 660 ns) | loop |
+| phase margin with the PFD's sampling delay | at least 55 deg | 56.6 | 58.3 | 55.3 | model |
+| bandwidth (crossover) at 600 MHz | 1.8 to 2.2 MHz at tt | 1.91 | 1.47 | 2.45 | model |
+| lock time from a preset band | at most 20 us | 1.34 | 1.46 | 0.98 | model |
+| integrated random jitter, 10 kHz to 25 MHz | at most 12 ps at tt (stretch 9) | 7.0, an estimate | | | model (noise budget) |
+| supply-induced period jitter at the ring | at most 5 ps pp at ss | | 2.86 (vreg ripple 6.9 mV pp) | | supply |
+| duty cycle into 150 fF, 16 mismatch samples | 50 ± 3% at ss | | 49.92 to 52.22 | | buffer |
+| period jitter at clk_out (stretch) | at most 5 ps pp at ss | | 40.8, missed | | supply |
+| regulator PSRR at 1 MHz (stretch) | at most -40 dB | -28.1, missed | -30.2, missed | -27.5, missed | regulator |
+| logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 2 failures (cold start at ff, N = 10), 20 cases, 0 unknown | | | logic |
+| pump mismatch over 16 samples | at most 10% | 4.84 | 4.58 | 5.09 | pump (schematic, development run of commit 61a04fc; the row is held on the drawn pump) |
+| calibration against the vco arrangement | at most 2% (the project's own row) | 0.07 | 0.06 | 0.08 | calibration (development runs) |
 
-The loop bench starts from the corner's preset band and vctrl with a 2 ns reference phase error. The phase error at the PFD settled to within 100 ps of its final value in 240 ns at tt, 1120 ns at ss and 700 ns at ff, and doc/plots/lock_transient.png shows the transient at tt. The regulator bench also gives the pgood thresholds (1.290 V rising and 1.270 V falling at every corner) and the dropout with 6 mA at the ripple's low phase (255 mV at ss). The CPU time of each bench is in doc/cpu_time.rst, and the tuning curves of the same run are in doc/plots/tuning.png (tools/plot_tuning.py).
+The jitter-power figure of merit at tt is -217.1 dB with the loop bench's 3.93 mW (model bench).
 
-Every figure above comes from a simulation of the schematic (no layout is drawn yet). Random jitter, lock time from the model, phase margin and bandwidth need the phase-domain model, which is not built yet. signoff/pending lists every row and part that is not met or not built, with its reason.
+The loop bench starts each corner from its own measured lock point in the band that calibration picks, with a 2 ns reference phase error, and compares the settling of the transistors with the model's from the same start. doc/plots/lock_transient.png shows both at tt, doc/plots/tuning.png the tuning curves and doc/plots/phase_noise.png the phase noise by source. The logic bench runs the RTL around the model in 20 cases, and the charge pump's matching is held in its own configuration, signoff/pump.toml. The crossings beyond the three corners are in doc/crossings.rst, the review findings and what covers them in doc/design_review.rst, and the CPU time of each bench in doc/cpu_time.rst.
+
+No layout is drawn yet, so no figure comes from an extracted layout. signoff/pending lists every row and part that is not met or not built, with its reason. The main open items are the settling comparison at tt and ff, the band placement that leaves calibration without a band within 15% at ff for N = 10 (the logic bench's two failed checks), the divider's margin at the cold slow crossing, the logic's OpenROAD flow, the drawn pump, the supply sweep and the datasheet.
 
 ## Tools
 
@@ -61,7 +71,8 @@ The project needs these on the machine:
 
 - `signoff`, the sign-off command, which runs every bench at each corner and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. While parts of the specification are still open the run ends in SIGNOFF OPEN.
 - ngspice 45, and the SKY130 kit (sky130A) under PDK_ROOT.
-- Python 3.11. The packages in requirements.txt are installed by the make targets themselves.
+- Icarus Verilog, Verilator and Yosys with read_slang, for the logic bench and its lint.
+- Python 3.11. The packages in requirements.txt (numpy, pytest, matplotlib, cocotb) are installed by the make targets themselves.
 
 ## Commands
 
@@ -69,21 +80,23 @@ Run the closed loop at the typical corner, print its figures and write the lock-
 
     make loop
 
-Run the tests: pytest on the measurement library, then `signoff run` on every configuration in signoff/:
+Run the tests: pytest, the logic lint, then `signoff run` on every configuration in signoff/:
 
     make test
 
-Other targets: `make tables` regenerates the sizing tables, `make behavioural` runs the behavioural loop, and `make plots` runs the vco bench at the three corners and draws the tuning curves.
+Other targets: `make logic` runs the logic bench alone, `make lint` lints the RTL, `make model-params` regenerates hatchring/model_params.json (the model parameters of tt, ss and ff that the logic bench uses) from the model bench's block measurements, `make crossings` runs each block's shortest bench at the four crossings outside CI, `make tables` regenerates the sizing tables, `make behavioural` runs the behavioural loop, and `make plots` runs the vco bench at the three corners and draws the tuning curves (run the calibration bench at the same corners first, since the plot takes its 0.50 V points from it).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | spice/ | block netlists and the ring and pll levels |
-| benches/ | ngspice decks and the scripts that measure their waveforms |
-| hatchring/ | measurement library and the corner presets |
-| tools/ | sizing-table generator, preset writer and plot scripts |
+| rtl/ | sequencer, band search, lock detection and register block in SystemVerilog |
+| benches/ | ngspice decks, the model and loop bench, the logic bench and the scripts that measure their waveforms |
+| hatchring/ | measurement library, loop figures, phase-domain model, noise budget, corner presets and the generated model parameters |
+| tools/ | sizing-table generator, model-parameter and preset writers, plot scripts |
 | tables/ | generated gm/ID and delay tables |
-| signoff/ | signoff configuration, the locked limits and the pending list |
-| tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design review, design failures, plots and CPU times |
+| signoff/ | signoff configurations, the locked limits and the pending list |
+| crossings/ | configurations of the crossing corners, for runs outside CI |
+| tests/ | pytest tests, the logic testbenches in tests/logic/, inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | design review, reference pages of the blocks, the model, the noise budget, the logic and the crossings, design failures, plots and CPU times |
