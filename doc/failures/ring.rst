@@ -87,3 +87,12 @@ Slow bands at the cold slow crossing
 ------------------------------------
 
 At the same crossing the loads have little overdrive at the top of the window. With vctrl held at 0.50 V the bands run at 272, 350, 409 and 470 MHz (calibration bench, commit 75a5935, ``signoff sim signoff/hatchring.toml calibration --corner ss --at temp=-20 --at vdd=1.66``, schematic), and band 0 gives 102 MHz at 0.65 V. Calibration then keeps band 3, and 600 MHz needs vctrl near 0.43 V, which is still inside the window. The crossing is not one of the corners that the range rows are judged at.
+
+Calibration bench left out of the sign-off run
+----------------------------------------------
+
+The calibration bench was first held by a [[goal]] on calibration.band_error_pct. signoff runs only the
+benches that a specification row uses, so the CI run of commit 6859ef7 never ran the bench and the
+goals check stopped with an error for a figure it had not measured. The bench is now held by a row of
+the project's own (calibration_band_error, at most 2% at every corner), which makes signoff run it at
+tt, ss and ff.
