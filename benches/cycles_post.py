@@ -73,16 +73,26 @@ def correct_sign(step):
 
 
 def figures(early, late, vdd, divide=DIVIDE):
+    """Figures of two whole records. A whole record whose loop lost lock holds too few divider
+    edges to count, so count_error is None with its reason, while the vctrl step is still read."""
     stop = stop_time(divide)
-    worst = 0
     for table in (early, late):
-        time = measure.require_record(table.time, stop, STEP)
-        div = measure.crossings(time, table["v(xpll.div)"], vdd / 2, "rise")
-        clock = measure.crossings(time, table["v(clk_out)"], vdd / 2, "rise")
-        worst = max(worst, count_error(div, clock, divide))
+        measure.require_record(table.time, stop, STEP)
     step = vctrl_step(early.time, early["v(xpll.vctrl)"], late.time, late["v(xpll.vctrl)"],
                       RELEASE, stop - 2e-9)
-    return {"count_error": worst, "vctrl_step_mv": step * 1e3, "correct_sign": correct_sign(step)}
+    result = {"count_error": None, "count_problem": None, "vctrl_step_mv": step * 1e3,
+              "correct_sign": correct_sign(step)}
+    worst = 0
+    for table in (early, late):
+        div = measure.crossings(table.time, table["v(xpll.div)"], vdd / 2, "rise")
+        clock = measure.crossings(table.time, table["v(clk_out)"], vdd / 2, "rise")
+        try:
+            worst = max(worst, count_error(div, clock, divide))
+        except measure.MeasureError as error:
+            result["count_problem"] = f"{table.source}: {error}"
+            return result
+    result["count_error"] = worst
+    return result
 
 
 def main():
@@ -92,7 +102,12 @@ def main():
     early = waveform.read(folder / "early.txt")
     late = waveform.read(folder / "late.txt")
     result = figures(early, late, vdd, divide)
-    print(f"count_error = {result['count_error']}")
+
+    # the divide_count row then reads no figure and fails as unmeasured
+    if result["count_error"] is None:
+        print(f"count_error is not measured: {result['count_problem']}")
+    else:
+        print(f"count_error = {result['count_error']}")
     print(f"vctrl_step_mv = {result['vctrl_step_mv']:.4f}")
     print(f"correct_sign = {result['correct_sign']}")
 

@@ -26,7 +26,7 @@ named in the table.
      - same run
    * - loop (1.8 us at 16.7 ps)
      - ff
-     - FF_LOOP_CPU
+     - 2116 s
      - same run
    * - loop, tt
      - tt
@@ -73,7 +73,7 @@ named in the table.
      - about 5 s each
      - signoff sim of one bench at one corner, development runs
 
-The whole of CI, every bench, fault and configuration with pytest and the lint, took CI_CPU of CPU in
+The whole of CI, every bench, fault and configuration with pytest and the lint, took 237.9 minutes of CPU (53 minutes on 8 cores) in
 the CI run of commit 6859ef7, as .ci/run prints at its end. That is over the plan's 150 CPU-minutes, so
 CI may not finish in 120 minutes on a 2-core machine. The loop bench is over its 15 minutes at every
 corner, because the vctrl-step runs add about 140 s to the block measurements and ff needs the finer

@@ -217,3 +217,22 @@ def test_script_fails_on_garbled_divide_ratio(tmp_path):
     assert done.returncode != 0
     assert "SIGNOFF_DIVIDE" in done.stderr
     assert "count_error" not in done.stdout
+
+
+def test_script_counts_nothing_when_a_whole_record_lost_lock(tmp_path):
+    write_record(tmp_path / "early.txt", cycles_post.STOP, 0.545)
+    write_record(tmp_path / "late.txt", cycles_post.STOP, 0.540)
+    text = (tmp_path / "late.txt").read_text().splitlines()
+    # the late record's divider stops after its fifth edge, as a loop that ran away would leave it
+    header, rows = text[0], [row.split() for row in text[1:]]
+    div, _ = edges()
+    for row in rows:
+        if float(row[0]) > div[5] + 1e-9:
+            row[1] = "0.000000000000000e+00"
+    (tmp_path / "late.txt").write_text(header + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    done = run_script(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "count_error is not measured" in done.stdout
+    assert "count_error =" not in done.stdout
+    assert "vctrl_step_mv = -5.0000" in done.stdout
+    assert "correct_sign = 0" in done.stdout

@@ -80,3 +80,14 @@ The period jitter tests changed a single period among equal ones, which a measur
 difference between neighbouring periods passes as well (F8). The tests now include a step modulation (60 periods 1 ps long, then 60
 periods 1 ps short, 2 ps peak to peak) in both orders, unequal steps in both orders, and a long and
 a short period 100 periods apart, which the first two periods do not show.
+
+Crossed-pump fault turned into a crash
+--------------------------------------
+
+Once the cycles bench refused records with fewer than twelve divider edges, the planted fault that
+crosses UP and DN no longer failed the correction-sign row. The loop runs away within the ten cycles,
+a whole record then holds only ten divider edges, and the post script stopped with an error, which
+voided both figures (CI run of commit 6859ef7). A record that ends early is still refused whole. A
+whole record with too few divider edges now gives the vctrl step and the sign, and leaves count_error
+unmeasured with its reason printed, so the divide_count row fails as unmeasured while the sign row
+shows the fault.
