@@ -56,14 +56,14 @@ The figures below come from the schematic, with the model's rows from the model 
 | period jitter at clk_out (stretch) | at most 5 ps pp at ss | | 40.8, missed | | supply |
 | regulator PSRR at 1 MHz (stretch) | at most -40 dB | -28.1, missed | -30.2, missed | -27.5, missed | regulator |
 | logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 2 failures (cold start at ff, N = 10), 20 cases, 0 unknown | | | logic |
-| pump mismatch over 16 samples | at most 10% | 4.84 | 4.58 | 5.09 | pump (schematic, development run of commit 61a04fc; the row is held on the drawn pump) |
+| pump mismatch over 16 samples | at most 10% | 4.84 | 4.58 | 5.09 | pump (schematic, signoff run of signoff/pump.toml at commit 7ded6f8; the row itself waits for the drawn pump) |
 | calibration against the vco arrangement | at most 2% (the project's own row) | 0.07 | 0.06 | 0.08 | calibration (development runs) |
 
-The jitter-power figure of merit at tt is -217.1 dB with the loop bench's 3.93 mW (model bench).
+The jitter-power figure of merit at tt is -217.1 dB with the loop bench's 3.93 mW (model bench). The whole CI run took 237.9 CPU-minutes, 53 minutes on 8 cores, over the plan's budget of 150 (doc/cpu_time.rst). It ended with spec open and two failures that later commits mend: the calibration bench was held by a goal, which signoff does not run a bench for, and the crossed-UP/DN fault made the cycles bench's post script stop instead of failing the sign row.
 
 The loop bench starts each corner from its own measured lock point in the band that calibration picks, with a 2 ns reference phase error, and compares the settling of the transistors with the model's from the same start. doc/plots/lock_transient.png shows both at tt, doc/plots/tuning.png the tuning curves and doc/plots/phase_noise.png the phase noise by source. The logic bench runs the RTL around the model in 20 cases, and the charge pump's matching is held in its own configuration, signoff/pump.toml. The crossings beyond the three corners are in doc/crossings.rst, the review findings and what covers them in doc/design_review.rst, and the CPU time of each bench in doc/cpu_time.rst.
 
-No layout is drawn yet, so no figure comes from an extracted layout. signoff/pending lists every row and part that is not met or not built, with its reason. The main open items are the settling comparison at tt and ff, the band placement that leaves calibration without a band within 15% at ff for N = 10 (the logic bench's two failed checks), the divider's margin at the cold slow crossing, the logic's OpenROAD flow, the drawn pump, the supply sweep and the datasheet.
+No layout is drawn yet, so no figure comes from an extracted layout. signoff/pending lists every row and part that is not met or not built, with its reason. The main open items are the settling comparison at tt and ff, the band placement that leaves calibration without a band within 15% at ff for N = 10 (the logic bench's two failed checks, which also leave the planted farthest-band fault nothing to turn from pass to fail), the divider's margin at the cold slow crossing, the logic's OpenROAD flow, the drawn pump, the supply sweep and the datasheet.
 
 ## Tools
 
