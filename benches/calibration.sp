@@ -1,4 +1,4 @@
-hatchring band frequencies at the calibration tap against vctrl forced to 0.50 V
+hatchring band frequencies at the calibration tap against vctrl forced to the tap's 0.544 V
 .include ../spice/ring.spice
 .include ../spice/pll.spice
 
@@ -25,7 +25,7 @@ cadc clk_out 0 150f
 * vco bench arrangement with vctrl forced to vcal, its divider at N = 10 as in the vco bench
 xregulator vdd vbg high vreg pgood_vco 0 regulator
 xbias vreg high nbias pbias 0 cp_bias
-vforce vctrl 0 0.5
+vforce vctrl 0 0.544
 xreplica vreg vctrl band0 band1 nbias vbn 0 replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
 xbuffer vdd p3 n3 clk 0 d2s_buffer
@@ -36,7 +36,7 @@ cdiv div 0 10f
 
 * the tap settles in microseconds, so vctrl and the filter's zero node start at vcal
 * both rings start from an unbalanced first stage
-.ic v(xpll.vctrl)=0.5 v(xpll.xloop_filter.zero)=0.5 v(xpll.p0)=1.3 v(xpll.n0r)=0.7 v(p0)=1.3 v(n0)=0.7
+.ic v(xpll.vctrl)=0.544 v(xpll.xloop_filter.zero)=0.544 v(xpll.p0)=1.3 v(xpll.n0r)=0.7 v(p0)=1.3 v(n0)=0.7
 .save v(xpll.p3) v(xpll.n3r) v(p3) v(n3) v(xpll.vctrl)
 
 .control

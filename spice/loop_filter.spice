@@ -10,16 +10,15 @@ cwire_zero zero vss 5f $ estimated wire load
 * 4.3 pf here, the ring loads and the replica add about 0.5 pf of gate on vctrl
 xc2 vctrl vreg sky130_fd_pr__cap_mim_m3_1 w=32.6 l=32.6 m=2 $ 4.3 pf
 
-* calibration divider, 5/14 of vreg, on only while cal is asserted
-xr_top1 vreg top1 vss sky130_fd_pr__res_high_po_0p69 l=10 $ 5.24 k unit, 16.8 k thevenin
+* calibration divider, 5/13 of vreg (0.544 v), on only while cal is asserted
+xr_top1 vreg top1 vss sky130_fd_pr__res_high_po_0p69 l=10 $ 5.24 k unit, 16.1 k thevenin
 xr_top2 top1 top2 vss sky130_fd_pr__res_high_po_0p69 l=10 $ divider unit
 xr_top3 top2 top3 vss sky130_fd_pr__res_high_po_0p69 l=10 $ divider unit
 xr_top4 top3 top4 vss sky130_fd_pr__res_high_po_0p69 l=10 $ divider unit
 xr_top5 top4 top5 vss sky130_fd_pr__res_high_po_0p69 l=10 $ divider unit
 xr_top6 top5 top6 vss sky130_fd_pr__res_high_po_0p69 l=10 $ divider unit
 xr_top7 top6 top7 vss sky130_fd_pr__res_high_po_0p69 l=10 $ divider unit
-xr_top8 top7 top8 vss sky130_fd_pr__res_high_po_0p69 l=10 $ divider unit
-xr_top9 top8 vcal vss sky130_fd_pr__res_high_po_0p69 l=10 $ divider unit
+xr_top8 top7 vcal vss sky130_fd_pr__res_high_po_0p69 l=10 $ divider unit
 xr_bot1 vcal bot1 vss sky130_fd_pr__res_high_po_0p69 l=10 $ divider unit
 xr_bot2 bot1 bot2 vss sky130_fd_pr__res_high_po_0p69 l=10 $ divider unit
 xr_bot3 bot2 bot3 vss sky130_fd_pr__res_high_po_0p69 l=10 $ divider unit
