@@ -249,7 +249,10 @@ what covers it now.
        slowest band runs at 619 MHz even at 0.65 V, so 500 to 619 MHz cannot be reached there, and at
        ss, -20 C the bands at vcal run at 272 to 470 MHz.
      - serious
-     - Open. The bands at vcal spread by 1.4 between ss and ff and by 2.4 between the two crossings,
-       more than the 2-bit band code spans. A vcal that tracks the loads' threshold, or a wider band
-       span, is the next step.
-     - logic bench, case cold_ff_n10 (a listed miss); vco and calibration benches at the crossings
+     - Partly fixed. The calibration tap moved from 5/14 to 5/13 of vreg (0.508 to 0.544 V at tt), so
+       that at tt, ss and ff a band lies within 12.2% of every target from 500 to 700 MHz (band 0 at
+       the tap runs at 560 MHz at ff, calibration bench). The crossings stay open, because the bands at
+       the tap spread by 2.4 between them, more than the 2-bit band code spans. A tap that tracks the
+       loads' threshold, or a wider band span, is the next step.
+     - logic bench at tt, ss and ff (cold_ff_n10, cold_ss_n14); calibration bench at tt and ff; vco
+       and calibration benches at the crossings (open)

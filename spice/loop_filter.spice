@@ -29,7 +29,7 @@ cwire_vcal vcal vss 2f $ estimated wire load
 cwire_foot foot vss 1f $ estimated wire load
 
 * calibration gate
-xmn_gate vctrl cal vcal vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the gate near 0.5 v, small to keep release charge low
+xmn_gate vctrl cal vcal vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries the gate near 0.54 v, small to keep release charge low
 xmp_gate vctrl calb vcal vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ helps while vctrl starts near vreg
 
 .ends loop_filter

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tuning curves from the vco and calibration benches' logs, one panel per corner."""
+"""Tuning curves from the vco bench's window ends and the calibration bench's bands at the tap, one panel per corner."""
 
 import re
 import sys
@@ -23,15 +23,18 @@ def read_ends(log):
 
 
 def read_middle(log):
-    found = {int(band): float(value) for band, value in re.findall(r"(?m)^f_vco_b(\d)_mhz\s*=\s*(\S+)", log.read_text())}
-    if sorted(found) != [0, 1, 2, 3]:
+    text = log.read_text()
+    rates = {int(band): float(value) for band, value in re.findall(r"(?m)^f_cal_b(\d)_mhz\s*=\s*(\S+)", text)}
+    levels = {int(band): float(value) for band, value in re.findall(r"(?m)^vctrl_b(\d)_v\s*=\s*(\S+)", text)}
+    if sorted(rates) != [0, 1, 2, 3] or sorted(levels) != [0, 1, 2, 3]:
         raise SystemExit(f"{log}: the four frequencies at vcal are not all there")
-    return found
+    return {band: (levels[band], rates[band]) for band in rates}
 
 
 def curves(vco_log, calibration_log):
     ends, middle = read_ends(vco_log), read_middle(calibration_log)
-    return {band: {0.35: ends[band][0.35], 0.50: middle[band], 0.65: ends[band][0.65]} for band in range(4)}
+    return {band: {0.35: ends[band][0.35], middle[band][0]: middle[band][1], 0.65: ends[band][0.65]}
+            for band in range(4)}
 
 
 def main(vco="build/signoff/hatchring.sim.vco/spec/vco",

@@ -21,7 +21,7 @@ Each leaf block is one hand-written SPICE subcircuit in spice/, on the kit's dev
 | regulator | vdd | vdd vbg en vreg pgood vss | two-stage error amplifier with current-buffer Miller compensation, low-noise cascode current sources, RC filter on the bandgap input, LVT PMOS pass device, 400 pF MOS decoupling, pgood comparator with hysteresis on its own tap (doc/regulator.rst) |
 | cp_bias | vreg | vreg en nbias pbias vss | PMOS-input OTA forcing a 0.5 V tap of vreg across a poly resistor, enabled with the regulator |
 | charge_pump | vreg | vreg up upb dn dnb en band0 band1 nbias pbias vctrl vss | current steering with half-size dummies, source matched to sink by a replica loop, band-switched segments of large unit devices (doc/pump.rst) |
-| loop_filter | vreg | vreg vctrl vcal cal calb vss | R 3 kOhm, C1 145 pF and C2 4.3 pF of MIM to vreg, calibration gate to a 0.5 V tap |
+| loop_filter | vreg | vreg vctrl vcal cal calb vss | R 3 kOhm, C1 145 pF and C2 4.3 pF of MIM to vreg, calibration gate to a tap at 5/13 of vreg (0.544 V) |
 | replica_bias | vreg | vreg vctrl band0 band1 nbias vbn vss | half-cell replica, LVT-PMOS-input amplifier with its tail from nbias, clamp on vbn, band lines re-driven on vreg |
 | delay_cell | vreg | vreg inp inn outp outn vctrl vbn band0 band1 vss | LVT NMOS pair, symmetric LVT PMOS loads, band segments of weight 1 and 2 switched in the vreg domain (supply switches on the loads, gate switches on the tails) |
 | d2s_buffer | vdd | vdd inp inn out vss | NMOS pair with mirror load, AC coupling into a self-biased inverter, inverter chain |
@@ -84,7 +84,7 @@ Run the tests: pytest, the logic lint, then `signoff run` on every configuration
 
     make test
 
-Other targets: `make logic` runs the logic bench alone, `make lint` lints the RTL, `make model-params` regenerates hatchring/model_params.json (the model parameters of tt, ss and ff that the logic bench uses) from the model bench's block measurements, `make crossings` runs each block's shortest bench at the four crossings outside CI, `make tables` regenerates the sizing tables, `make behavioural` runs the behavioural loop, and `make plots` runs the vco bench at the three corners and draws the tuning curves (run the calibration bench at the same corners first, since the plot takes its 0.50 V points from it).
+Other targets: `make logic` runs the logic bench alone, `make lint` lints the RTL, `make model-params` regenerates hatchring/model_params.json (the model parameters of tt, ss and ff that the logic bench uses) from the model bench's block measurements, `make crossings` runs each block's shortest bench at the four crossings outside CI, `make tables` regenerates the sizing tables, `make behavioural` runs the behavioural loop, and `make plots` runs the vco bench at the three corners and draws the tuning curves (run the calibration bench at the same corners first, since the plot takes the bands at the calibration tap from it).
 
 ## Layout of the repository
 
