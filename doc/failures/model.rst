@@ -113,3 +113,15 @@ dip alone, 180 ns with the dip and the drift and 420 ns with all three. On the s
 into agreement and what moves tt out of it. At tt the transistors' phase error peaks at 296 ps and
 decays toward a static error of 61 ps with about 600 ns, while the model with all three peaks at
 200 ps and ends at 6 ps. What sets that tail is not yet known, and the row stays missed at tt and ff.
+
+The regulator was ruled out as the source of the tail. A held ring at tt (band 1, vctrl 0.5213 V,
+300 ns, schematic) shows its pass gate settling 2.3 mV below the operating point and vreg dipping
+2.1 mV at 30 ns before it recovers over about 300 ns, because the running ring draws more current
+than the balanced one of the operating point. The ring's frequency rises by 3.2 MHz over the same
+time, since vctrl is held against ground while the swing follows vreg. In the loop, C1 and C2 return
+to vreg, so the ring sees only the riding sensitivity of 118 MHz/V, about 0.2 MHz. The tt loop deck
+of the CI run of commit 6859ef7 was rerun with the pass gate and vreg preset to their running values
+(development run, schematic, 880 s of CPU). The overshoot fell from 295 to 250 ps, and the tail was
+unchanged: 105 and 99 ps at 852 ns, 61 and 57 ps at 1212 ns. The tail decays with about 450 ns,
+close to the 435 ns of R times C1, and the model's drift term, which is read from a held run with
+vctrl against ground, overstates the loop's creep by more than ten times.
