@@ -55,17 +55,19 @@ cadc clk_out 0 150f
 
 .ic v(xpll.vctrl)={preset_vctrl} v(xpll.p0)=1.3 v(xpll.n0r)=0.7
 .save v(ref) v(xpll.div) v(clk_out) v(xpll.vctrl)
+.options klu
 
 * the twelfth divider edge came as late as 223.8 ns at N = 12 (ff, late run)
+* 33 ps is 50 steps a cycle at 600 MHz, enough for a count and the sign of the vctrl step
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 20p $&stop_time 0 20p
+tran 33p $&stop_time 0 33p
 wrdata early.txt v(ref) v(xpll.div) v(clk_out) v(xpll.vctrl)
 alterparam shift=1n
 reset
-tran 20p $&stop_time 0 20p
+tran 33p $&stop_time 0 33p
 wrdata late.txt v(ref) v(xpll.div) v(clk_out) v(xpll.vctrl)
 .endc
 .end

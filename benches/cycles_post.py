@@ -15,7 +15,7 @@ DIVIDE = 12
 # must match the deck's release, stop_time and tran line
 RELEASE = 2e-9
 STOP = 228e-9
-STEP = 20e-12
+STEP = 33e-12
 
 # the first divider cycle follows the reset release, so ten counted cycles take twelve edges
 LEAST_DIV_EDGES = 12
