@@ -37,14 +37,17 @@ cadc clk_out 0 150f
 
 .ic v(vctrl)={preset_vctrl} v(p0)=1.4 v(n0r)=0.5
 .save v(p3) v(n3r) v(clk_out) v(vreg) v(vctrl)
+.options klu
 
+* 200 steps a cycle at 600 MHz, and the run ends 10 ns after the last ripple edge, when the
+* ring's period has settled. supply_post.py holds the same stop time.
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-tran 8p 480n 0 8p
+tran 8p 470n 0 8p
 wrdata supply.txt v(p3) v(n3r) v(clk_out) v(vreg) v(vctrl)
-meas tran vreg_ripple_v pp v(vreg) from=80n to=480n
+meas tran vreg_ripple_v pp v(vreg) from=80n to=470n
 let vreg_ripple_mv = vreg_ripple_v*1e3
 print vreg_ripple_mv
 .endc

@@ -11,12 +11,16 @@ from hatchring import measure, waveform  # noqa: E402
 # two whole ripple periods after the regulator and ring have settled
 START = 80e-9
 
+# must match the deck's tran line
+STOP = 470e-9
+STEP = 8e-12
+
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     table = waveform.read(folder / "supply.txt")
-    time = table.time
+    time = measure.require_record(table.time, STOP, STEP)
     ring = measure.crossings(time, table["v(p3)"] - table["v(n3r)"], 0.0, "rise")
     clock = measure.crossings(time, table["v(clk_out)"], vdd / 2, "rise")
     ring, clock = ring[ring >= START], clock[clock >= START]
