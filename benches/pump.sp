@@ -35,6 +35,8 @@ cwire_vctrl vctrl 0 20f $ estimated wire load
 * vctrl held by the sweep source
 vcontrol vctrl 0 0.5
 
+.options klu
+
 .control
 set num_threads=1
 option noopiter

@@ -8,6 +8,8 @@ rload vreg 0 400
 iextra vreg 0 0
 ibrown vreg 0 pwl(0 0 1u 0 1.1u 2.5m)
 
+.options klu
+
 .control
 set num_threads=1
 
