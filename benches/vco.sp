@@ -37,19 +37,20 @@ cwire_clk clk 0 10f $ estimated wire load
 xdivider vdd clk low high low high rstb div 0 tspc_divider
 cdiv div 0 10f
 
+.options klu
 .control
 set num_threads=1
 option method=trap
 
 * both ends of every band's window from the operating point, plots tran1 to tran8
 * vreg then sits at its loaded level, which a step from vreg would take a microsecond to reach
-* steps give 50 a cycle at the fastest corner, and the windows hold two periods down to 250 and 140 MHz
+* steps give 50 a cycle at the fastest corner, and the windows hold two periods down to 333 and 140 MHz
 alterparam b0 = 0
 alterparam b1 = 0
 alterparam vc = 0.35
 alterparam vstart = 0.35
 reset
-tran 15p 20n 0 15p
+tran 15p 17n 0 15p
 meas tran ta when v(p3)=v(n3) rise=1 td=8n
 meas tran tb when v(p3)=v(n3) rise=3 td=8n
 let f = 2/(tb-ta)/1e6
@@ -69,7 +70,7 @@ alterparam b1 = 0
 alterparam vc = 0.35
 alterparam vstart = 0.35
 reset
-tran 15p 20n 0 15p
+tran 15p 17n 0 15p
 meas tran ta when v(p3)=v(n3) rise=1 td=8n
 meas tran tb when v(p3)=v(n3) rise=3 td=8n
 let f = 2/(tb-ta)/1e6
@@ -89,7 +90,7 @@ alterparam b1 = 1
 alterparam vc = 0.35
 alterparam vstart = 0.35
 reset
-tran 15p 20n 0 15p
+tran 15p 17n 0 15p
 meas tran ta when v(p3)=v(n3) rise=1 td=8n
 meas tran tb when v(p3)=v(n3) rise=3 td=8n
 let f = 2/(tb-ta)/1e6
@@ -109,7 +110,7 @@ alterparam b1 = 1
 alterparam vc = 0.35
 alterparam vstart = 0.35
 reset
-tran 15p 20n 0 15p
+tran 15p 17n 0 15p
 meas tran ta when v(p3)=v(n3) rise=1 td=8n
 meas tran tb when v(p3)=v(n3) rise=3 td=8n
 let f = 2/(tb-ta)/1e6
