@@ -38,15 +38,19 @@ cdiv div 0 10f
 * both rings start from an unbalanced first stage
 .ic v(xpll.vctrl)=0.544 v(xpll.xloop_filter.zero)=0.544 v(xpll.p0)=1.3 v(xpll.n0r)=0.7 v(p0)=1.3 v(n0)=0.7
 .save v(xpll.p3) v(xpll.n3r) v(p3) v(n3) v(xpll.vctrl)
+.options klu
 
 .control
 set num_threads=1
 option method=trap
 
+* each band's step ceiling gives 50 steps a cycle at its frequency at ff, and its stop time holds
+* four rising edges after 12 ns down to 230, 290, 350 and 400 MHz, which covers ss at -20 C
+
 alterparam b0 = 0
 alterparam b1 = 0
 reset
-tran 20p 30n 0 20p
+tran 28p 30n 0 28p
 meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
 meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
 meas tran tc when v(p3)=v(n3) rise=1 td=12n
@@ -58,36 +62,36 @@ let f_vco = 3/(td-tc)/1e6
 alterparam b0 = 1
 alterparam b1 = 0
 reset
-tran 20p 30n 0 20p
+tran 24p 28n 0 24p
 meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
 meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
 meas tran tc when v(p3)=v(n3) rise=1 td=12n
 meas tran td when v(p3)=v(n3) rise=4 td=12n
-meas tran vctrl_end find v(xpll.vctrl) at=30n
+meas tran vctrl_end find v(xpll.vctrl) at=28n
 let f_cal = 3/(tb-ta)/1e6
 let f_vco = 3/(td-tc)/1e6
 
 alterparam b0 = 0
 alterparam b1 = 1
 reset
-tran 20p 30n 0 20p
+tran 22p 26n 0 22p
 meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
 meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
 meas tran tc when v(p3)=v(n3) rise=1 td=12n
 meas tran td when v(p3)=v(n3) rise=4 td=12n
-meas tran vctrl_end find v(xpll.vctrl) at=30n
+meas tran vctrl_end find v(xpll.vctrl) at=26n
 let f_cal = 3/(tb-ta)/1e6
 let f_vco = 3/(td-tc)/1e6
 
 alterparam b0 = 1
 alterparam b1 = 1
 reset
-tran 20p 30n 0 20p
+tran 20p 24n 0 20p
 meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
 meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
 meas tran tc when v(p3)=v(n3) rise=1 td=12n
 meas tran td when v(p3)=v(n3) rise=4 td=12n
-meas tran vctrl_end find v(xpll.vctrl) at=30n
+meas tran vctrl_end find v(xpll.vctrl) at=24n
 let f_cal = 3/(tb-ta)/1e6
 let f_vco = 3/(td-tc)/1e6
 
