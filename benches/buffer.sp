@@ -38,6 +38,7 @@ cwire_div div 0 10f $ estimated wire load
 * ring's start-up adds about 34 mV, which lands near the 0 to 28 mV it holds when settled at ss.
 .ic v(xd2s_buffer.amp)={vdd/2-0.012} v(xd2s_buffer.acin)={vdd/2+0.012}
 .save v(clk_out) v(xd2s_buffer.amp) v(xd2s_buffer.acin)
+.options klu
 
 .control
 set num_threads=1
@@ -46,8 +47,8 @@ set wr_vecnames
 set numdgt=15
 option method=trap
 
-* 10 ps steps give the duty cycle within 0.01% of 5 ps steps at half the CPU time
-tran 2p 68n 0 10p
+* 20 ps is 83 steps a cycle, and the duty cycle is read from interpolated crossings
+tran 2p 68n 0 20p
 wrdata buffer.txt v(clk_out) v(xd2s_buffer.amp) v(xd2s_buffer.acin)
 .endc
 .end

@@ -10,7 +10,7 @@ from hatchring import measure, waveform  # noqa: E402
 
 # must match the deck's tran line
 STOP = 68e-9
-STEP = 10e-12
+STEP = 20e-12
 
 # from the deck's initial charge the ac coupling is within about 0.1% of its settled duty by then
 SETTLE = 45e-9
