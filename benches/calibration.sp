@@ -44,13 +44,13 @@ cdiv div 0 10f
 set num_threads=1
 option method=trap
 
-* each band's step ceiling gives 50 steps a cycle at its frequency at ff, and its stop time holds
-* four rising edges after 12 ns down to 230, 290, 350 and 400 MHz, which covers ss at -20 C
+* each band's step ceiling gives 50 steps a cycle at its frequency at ff (560, 687, 785 and 877 MHz),
+* and its stop time holds four rising edges after 12 ns down to 222, 250, 286 and 333 MHz
 
 alterparam b0 = 0
 alterparam b1 = 0
 reset
-tran 28p 30n 0 28p
+tran 35p 30n 0 35p
 meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
 meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
 meas tran tc when v(p3)=v(n3) rise=1 td=12n
@@ -62,7 +62,7 @@ let f_vco = 3/(td-tc)/1e6
 alterparam b0 = 1
 alterparam b1 = 0
 reset
-tran 24p 28n 0 24p
+tran 29p 28n 0 29p
 meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
 meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
 meas tran tc when v(p3)=v(n3) rise=1 td=12n
@@ -74,7 +74,7 @@ let f_vco = 3/(td-tc)/1e6
 alterparam b0 = 0
 alterparam b1 = 1
 reset
-tran 22p 26n 0 22p
+tran 25p 26n 0 25p
 meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
 meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
 meas tran tc when v(p3)=v(n3) rise=1 td=12n
@@ -86,7 +86,7 @@ let f_vco = 3/(td-tc)/1e6
 alterparam b0 = 1
 alterparam b1 = 1
 reset
-tran 20p 24n 0 20p
+tran 22p 24n 0 22p
 meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
 meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
 meas tran tc when v(p3)=v(n3) rise=1 td=12n
