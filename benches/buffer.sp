@@ -47,7 +47,8 @@ set wr_vecnames
 set numdgt=15
 option method=trap
 
-* 20 ps is 83 steps a cycle, and the duty cycle is read from interpolated crossings
+* 20 ps steps read the duty cycle 0.02 to 0.03% lower than 10 ps steps, which is less than its
+* spread from cycle to cycle
 tran 2p 68n 0 20p
 wrdata buffer.txt v(clk_out) v(xd2s_buffer.amp) v(xd2s_buffer.acin)
 .endc

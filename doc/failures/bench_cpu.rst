@@ -1,0 +1,35 @@
+Bench CPU failures
+==================
+
+Each case below is a cut in a deck bench's run length or step ceiling that moved one of its
+figures, and what was kept instead.
+
+Supply bench cut to one ripple period
+-------------------------------------
+
+The supply bench runs two 200 ns ripple periods after its 80 ns settling time. Reading the record of
+the full run (ss, schematic, ``signoff sim signoff/hatchring.toml supply --corner ss`` at commit
+0aea4aa) only up to 280 ns, which still holds one falling and one rising supply edge, left the ring's
+jitter_pp_ps at 2.81 ps against 2.86 ps, but dropped out_jitter_pp_ps from 40.8 ps to 29.7 ps. At
+clk_out the buffer and divider run on the rippled 1.8 V, so the period that straddles a supply edge
+is off by 12.2, 17.6, 19.7 and 21.1 ps at the four edges, depending on where each edge falls within
+the clock period. The figure is the spread between the worst rising-edge and falling-edge periods,
+so it needs all four edges. The bench keeps both ripple periods and stops at 470 ns, 10 ns after the
+last edge, where both figures are unchanged in every printed digit.
+
+Buffer bench sample 9 without an operating point
+------------------------------------------------
+
+At ss, mismatch sample 9 of the buffer bench gave no duty cycle, so the duty_cycle row was not
+measured (``signoff sim signoff/hatchring.toml buffer --corner ss``, schematic, at commit 0aea4aa with
+the sparse solver and at commit 6c0f499 with KLU alike). The operating point converged neither by
+gmin stepping nor by source stepping, and ngspice's transient fallback then found an operating point
+without the .ic constraints. It left vctrl at 1.23 V, where the ring does not run, and clk_out stayed
+low, so the post script refused the record with no rising crossing. The other 15 samples were not
+affected. Without the .ic on the buffer's amp and acin nodes the operating point of this sample
+converges, and without the ring's .ic it still fails. Raising itl1, gminsteps and srcsteps, raising
+gmin to 1e-10, or adding node sets for the ring and buffer taken from sample 8 did not help. Every
+sample passed in the CI run of commit 6859ef7, and the only circuit change since then removed one
+resistor from the calibration divider, so the mismatch draw of sample 9 has probably moved with the
+device count. No fix is taken yet, because the .ic on amp and acin is what lets the coupling settle
+within the bench's 45 ns.
