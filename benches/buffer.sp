@@ -34,9 +34,11 @@ cwire_clk_out clk_out 0 10f $ estimated wire load
 xtspc_divider vdd clk_out low low high high high div 0 tspc_divider
 cwire_div div 0 10f $ estimated wire load
 
-* the coupling capacitor settles with a 20 ns time constant, so it starts charged to -24 mV. The
-* ring's start-up adds about 34 mV, which lands near the 0 to 28 mV it holds when settled at ss.
-.ic v(xd2s_buffer.amp)={vdd/2-0.012} v(xd2s_buffer.acin)={vdd/2+0.012}
+* the coupling capacitor settles with a 20 ns time constant, so amp starts 12 mV below mid-supply and
+* the capacitor about 16 mV charged against acin's own threshold at ss. The ring's start-up adds about
+* 34 mV, which lands inside the 0 to 28 mV it holds when settled. acin is not forced too, because with
+* both nodes forced one ss mismatch sample found no operating point.
+.ic v(xd2s_buffer.amp)={vdd/2-0.012}
 .save v(clk_out) v(xd2s_buffer.amp) v(xd2s_buffer.acin)
 .options klu
 

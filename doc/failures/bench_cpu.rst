@@ -33,3 +33,9 @@ sample passed in the CI run of commit 6859ef7, and the only circuit change since
 resistor from the calibration divider, so the mismatch draw of sample 9 has probably moved with the
 device count. No fix is taken yet, because the .ic on amp and acin is what lets the coupling settle
 within the bench's 45 ns.
+
+The fix forces only amp. With acin left to settle at the self-biased inverter's own threshold
+(0.859 V in sample 9, against the 0.867 V that had been forced), sample 9 found its operating point
+and gave 51.48%, and sample 10 gave 51.577% against 51.573% with both nodes forced (development runs
+of the sample decks of ``signoff sim signoff/hatchring.toml buffer --corner ss`` at commit 6c0f499,
+schematic).
