@@ -24,9 +24,11 @@ TUNING_START = 12e-9
 TUNING_STEP = 20e-12
 
 # vbn lag: vctrl steps at 40 ns and a held run is subtracted, since the held ring still creeps for
-# hundreds of ns after its kick; the held run also gives the start-up drift of the loop
+# hundreds of ns after its kick; the held run also gives the start-up drift of the loop. Both runs lie
+# at the lock point near 600 MHz, so they take the loop's 50 steps a cycle rather than the tuning step.
 LAG_STEP_TIME = 40e-9
 LAG_STOP = 300e-9
+LAG_STEP = 33e-12
 DRIFT_SPACING = 5e-9
 LAG_STEP_V = 0.02
 LAG_GRID = np.geomspace(1e-9, 100e-9, 40)
@@ -75,11 +77,12 @@ class Runner:
         folder = self.setting.folder
         deck = folder / f"{name}.sp"
         deck.write_text(text)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (folder / f"{name}.log").write_text(log)
-        self.cpu_s[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_s[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         bad = [line for line in log.splitlines()
                if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line
                or "singular matrix" in line.lower()]
@@ -96,6 +99,9 @@ def _preamble(setting, title):
 
 
 _WRITE = "set wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
+
+# transient and DC decks only, since KLU breaks .noise
+_KLU = ".options klu\n"
 
 
 def _bits(band, vdd):
@@ -125,17 +131,17 @@ cwire_clk clk 0 10f $ estimated wire load
 """
 
 
-def _oscillator_deck(setting, title, runs, riding, source=None, stop=TUNING_STOP):
+def _oscillator_deck(setting, title, runs, riding, source=None, stop=TUNING_STOP, step=TUNING_STEP):
     """One ngspice process; each run restarts from its own operating point and writes its own table."""
     if source is None:
         source = "vctrl vreg vctrl {offset}" if riding else "vctrl vctrl 0 {vc}"
-    lines = [_preamble(setting, title),
+    lines = [_preamble(setting, title) + _KLU,
              _OSCILLATOR.format(vdd=setting.vdd, vbg=setting.vbg, control_source=source),
              ".control", "set num_threads=1", "option method=trap", _WRITE]
     for name, values in runs:
         for key, value in values.items():
             lines.append(f"alterparam {key} = {value:.6g}")
-        lines += ["reset", f"tran {TUNING_STEP:.3g} {stop:.3g} 0 {TUNING_STEP:.3g}",
+        lines += ["reset", f"tran {step:.3g} {stop:.3g} 0 {step:.3g}",
                   f"wrdata {name}.txt v(p3) v(n3) v(vreg) v(vctrl) i(vsupply)", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -212,7 +218,7 @@ def vbn_lag(runner, band, vctrl):
     runs = [("lag_held", {"vc": vctrl, "vstep": 0.0, "b0": b0, "b1": b1}),
             ("lag_step", {"vc": vctrl - LAG_STEP_V / 2, "vstep": LAG_STEP_V, "b0": b0, "b1": b1})]
     runner.run("lag", _oscillator_deck(setting, "ring after a vctrl step", runs, riding=False, source=source,
-                                       stop=LAG_STOP))
+                                       stop=LAG_STOP, step=LAG_STEP))
     folder = setting.folder
     held = ring_frequencies(folder / "lag_held.txt", LAG_STOP)
     stepped = ring_frequencies(folder / "lag_step.txt", LAG_STOP)
@@ -316,7 +322,7 @@ def pump_and_filter(runner, bands=(0, 1, 2, 3), calibration=True):
     """Pump currents with up or dn held on over the window, the cal path, and the filter seen from vctrl."""
     setting = runner.setting
     start, stop, step = PUMP_SWEEP
-    lines = [_preamble(setting, "pump, calibration path and filter"),
+    lines = [_preamble(setting, "pump, calibration path and filter") + _KLU,
              _PUMP.format(vdd=setting.vdd, vbg=setting.vbg), ".control", "set num_threads=1", _WRITE]
     for band in bands:
         b0, b1 = _bits(band, setting.vdd)
@@ -505,7 +511,7 @@ def pulse_width(time, value, level, start, stop):
 def reset_width(runner):
     """Width of the pulse on up and dn when both inputs arrive together, checked against 1 ns leads."""
     setting = runner.setting
-    runner.run("pfd", _preamble(setting, "PFD reset") + _PFD.format(vdd=setting.vdd, vbg=setting.vbg, write=_WRITE))
+    runner.run("pfd", _preamble(setting, "PFD reset") + _KLU + _PFD.format(vdd=setting.vdd, vbg=setting.vbg, write=_WRITE))
     table = waveform.read(setting.folder / "pfd.txt", ["v(up)", "v(dn)"])
     time, level = table.time, setting.vdd / 2
     widths = {}

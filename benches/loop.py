@@ -30,11 +30,11 @@ PHASE_STEP = 2e-9
 # the loop mode measures the preset band at three points around the expected lock point
 LOOP_TUNING_POINTS = (0.40, 0.50, 0.60)
 
-# the transistor run stops once the model's window drifts by half the lock test's 2 ps a cycle, plus
-# 0.4 us, because the transistors' phase error keeps a tail of about 600 ns that the model does not hold
-STOP_DRIFT = 1.0e-12
-STOP_LIMITS = (1.2e-6, 3e-6)
-STOP_MARGIN = 0.4e-6
+# the transistor run is checked every 0.1 us from the model's settling time plus the window, and stops at
+# the first check that passes every lock test with the phase error settled 0.1 us ahead of the window
+CHECK_SPACING = 0.1e-6
+SETTLE_LEAD = 0.1e-6
+STOP_LIMIT = 3e-6
 
 # ff's div and clk_out edges take 78 to 89 ps, which 33 ps covers with only two or three steps, so
 # the periods scatter by about 6 ps from cycle to cycle; 16.7 ps gives the same periods as 8.3 ps
@@ -72,16 +72,12 @@ cadc clk_out 0 150f
 
 .ic v(xpll.vctrl)={vctrl} v(xpll.p0)=1.3 v(xpll.n0r)=0.7
 .save v(ref) v(xpll.div) v(xpll.vctrl) v(clk_out) i(vsupply)
-.control
-set num_threads=1
-tran 20p {stop} 0 {step}
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-wrdata loop.txt v(ref) v(xpll.div) v(xpll.vctrl) v(clk_out) i(vsupply)
-.endc
 .end
 """
+
+# the run is driven through ngspice's pipe mode, paused at each check and resumed while it drifts
+RECORD = "wrdata loop.txt v(ref) v(xpll.div) v(xpll.vctrl) v(clk_out) i(vsupply)"
+SETUP = ("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15")
 
 
 def kit_cell(name, netlist):
@@ -98,7 +94,7 @@ def kit_cell(name, netlist):
     return "\n".join(lines[first:last + 1])
 
 
-def write_deck(setting, band, vctrl, stop, step, phase_error):
+def write_deck(setting, band, vctrl, phase_error):
     code = [(DIVIDE >> bit) & 1 for bit in range(4)]
     vdd = setting.vdd
     ref_delay = first_div_edge(setting.corner, RELEASE) + phase_error
@@ -109,23 +105,112 @@ def write_deck(setting, band, vctrl, stop, step, phase_error):
         t_ref=f"{T_REF:.4e}", band0=line[band & 1], band1=line[band >> 1],
         **{f"n{bit}": line[value] for bit, value in enumerate(code)},
         release=f"{RELEASE:.4e}", release_end=f"{RELEASE + 100e-12:.4e}",
-        vctrl=f"{vctrl:.4f}", stop=f"{stop:.4e}", step=f"{step:.4e}")
+        vctrl=f"{vctrl:.4f}")
     deck = setting.folder / "loop.sp"
     deck.write_text(text)
     return deck
 
 
-def run(deck):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (deck.parent / "loop.log").write_text(log)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    bad = [line for line in log.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
-    if done.returncode or bad:
-        sys.exit(f"ngspice failed on {deck}: {bad[:3] or done.returncode}")
-    return cpu
+class SpiceError(RuntimeError):
+    """ngspice reported an error, stopped or left a command unanswered."""
+
+
+class Session:
+    """One ngspice process in pipe mode, answering one batch of commands at a time."""
+
+    def __init__(self, deck, log):
+        self.log = open(log, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", Path(deck).name], cwd=Path(deck).parent, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.batches = 0
+
+    def command(self, *lines):
+        self.batches += 1
+        marker = f"@batch {self.batches} done"
+        self.process.stdin.write("".join(f"{line}\n" for line in lines) + f"echo {marker}\n")
+        self.process.stdin.flush()
+        answer = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            answer.append(line)
+        else:
+            self.log.flush()
+            raise SpiceError(f"ngspice ended before answering {lines[-1]!r} (exit {self.process.wait()})")
+        bad = [line.strip() for line in answer
+               if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
+        if bad:
+            raise SpiceError(f"ngspice failed on {lines[-1]!r}: {bad[:3]}")
+        return answer
+
+    def close(self):
+        """Quit, and return the process's CPU seconds."""
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        self.log.write(self.process.stdout.read())
+        self.log.close()
+        self.process.wait()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def check_times(first, limit=STOP_LIMIT, spacing=CHECK_SPACING):
+    """Check times from first at spacing, ending with the limit."""
+    count = max(0, int(math.floor((limit - first) / spacing + 1e-6)) + 1) if first < limit else 0
+    times = [round(first + index * spacing, 12) for index in range(count)]
+    if not times or times[-1] < limit - 1e-12:
+        times.append(limit)
+    return [time for time in times if time <= limit + 1e-12]
+
+
+def settled_edges(ref, div, clock, check_s):
+    """Loop figures at a check, and whether every lock test passes with settling SETTLE_LEAD ahead of the window."""
+    result = loop_figures.loop_figures(ref, div, clock, check_s, divide=DIVIDE, f_ref_hz=F_REF,
+                                       window_cycles=WINDOW_CYCLES)
+    if not result["locked"]:
+        return False, result
+    kept, _, _ = loop_figures.pair_with_slips(ref, div, F_REF)
+    settled_at = kept[0] + result["settle_ns"] * 1e-9
+    return settled_at <= result["window_start_s"] - SETTLE_LEAD + 1e-12, result
+
+
+def settled_record(table, vdd, check_s, step):
+    ref, div, clock = loop_figures.table_edges(table, vdd, check_s, step)
+    return settled_edges(ref, div, clock, check_s)
+
+
+def run_until_settled(advance, checks, vdd, step):
+    """Advance the run to each check in turn; return the stop, its record and whether it settled there."""
+    for check in checks:
+        table = advance(check)
+        settled, _ = settled_record(table, vdd, check, step)
+        if settled:
+            return check, table, True
+    return checks[-1], table, False
+
+
+def transistor_run(deck, checks, vdd, step):
+    """Run the deck in pipe mode up to the first settled check; returns stop, record, settled and CPU seconds."""
+    session = Session(deck, deck.parent / "loop.log")
+    started = []
+
+    def advance(check):
+        lines = list(SETUP) if not started else ["delete all"]
+        if check < checks[-1]:
+            lines.append(f"stop when time > {check:.6e}")
+        lines.append(f"tran 20p {checks[-1]:.6e} 0 {step:.4e}" if not started else "resume")
+        started.append(check)
+        session.command(*lines, RECORD)
+        return waveform.read(deck.parent / "loop.txt")
+
+    try:
+        stop, table, settled = run_until_settled(advance, checks, vdd, step)
+    finally:
+        cpu = session.close()
+    return stop, table, settled, cpu
 
 
 def transistor_figures(table, vdd, stop, step):
@@ -169,26 +254,15 @@ def first_count(div, clock):
     return count - (normal_lead / normal_period - lead / period)
 
 
-def stop_time(p, band, vctrl, phase_error, first_ref, drift):
-    """Shortest run whose last 30 cycles the model shows settled and drifting by under STOP_DRIFT a cycle."""
-    low, high = STOP_LIMITS
+def first_check(p, band, vctrl, phase_error, first_ref, drift):
+    """The model's settling time plus the window, the earliest check at which the transistors may stop."""
 
-    # the first count is only known after the run, so the stop assumes half a cycle short, the mean
-    times, errors, _ = model.simulate(p, band, DIVIDE, vctrl, phase_error, high, drift=drift,
+    # the first count is only known after the run, so the model assumes half a cycle short, the mean
+    times, errors, _ = model.simulate(p, band, DIVIDE, vctrl, phase_error, STOP_LIMIT - first_ref, drift=drift,
                                       first_count=DIVIDE - 0.5)
-    for stop in np.arange(low, high + 1e-9, 0.1e-6):
-        inside = times <= stop - first_ref
-        try:
-            result = model_figures(times[inside], errors[inside], first_ref, stop)
-        except measure.MeasureError:
-            continue
-        settle, drift_rate = result["settle_ns"], result["drift_ps_per_cycle"]
-        if settle is None or drift_rate is None:
-            continue
-        settled_at = first_ref + settle * 1e-9
-        if settled_at + 0.2e-6 <= result["window_start_s"] and abs(drift_rate) * 1e-12 <= STOP_DRIFT:
-            return float(round(stop, 9))
-    return high
+    result = model_figures(times, errors, first_ref, STOP_LIMIT)
+    settle = 0.0 if result["settle_ns"] is None else result["settle_ns"] * 1e-9
+    return round(first_ref + settle + WINDOW_CYCLES * T_REF, 9)
 
 
 def write_record(path, times, errors, levels):
@@ -333,17 +407,24 @@ def loop_mode(setting, options):
     drift_times, drift_hz = np.array(lag["drift"]).T
     drift = (drift_times - first_ref, drift_hz)
     step = options.step or STEP_CEILING[setting.corner]
-    stop = options.stop or stop_time(p, band, vctrl, -options.phase_error, first_ref, drift) + STOP_MARGIN
+    if options.stop:
+        checks = [options.stop]
+    else:
+        checks = check_times(first_check(p, band, vctrl, -options.phase_error, first_ref, drift))
 
-    deck = write_deck(setting, band, vctrl, stop, step, options.phase_error)
-    cpu = run(deck)
-    table = waveform.read(setting.folder / "loop.txt")
+    deck = write_deck(setting, band, vctrl, options.phase_error)
+    stop, table, settled, cpu = transistor_run(deck, checks, setting.vdd, step)
     result = transistor_figures(table, setting.vdd, stop, step)
+    if not settled and result["locked"]:
+        result["locked"] = 0
+        result["lock_failures"].append(f"phase error not settled {SETTLE_LEAD * 1e6:g} us ahead of the window "
+                                       f"by {stop * 1e6:g} us")
 
     print("figures below come from the transistor loop (schematic) unless named model")
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl:.6g}")
     print(f"step_ceiling_ps = {step * 1e12:.3g}")
+    print(f"first_check_us = {checks[0] * 1e6:.6g}")
     print(f"stop_us = {stop * 1e6:.6g}")
     print(f"vbn_share = {p.vbn_share:.6g}")
     print(f"vbn_lag_ns = {p.vbn_lag_s * 1e9:.6g}")
@@ -390,6 +471,8 @@ def loop_mode(setting, options):
     print(f"settle_transistor_ns = {transistor_settle:.6g}")
     print(f"settle_model_ns = {model_settle:.6g}")
     print(f"settle_error_pct = {100 * abs(model_settle - transistor_settle) / transistor_settle:.6g}")
+    for name, seconds in runner.cpu_s.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_blocks_s = {sum(runner.cpu_s.values()):.1f}")
     print(f"cpu_s = {cpu + sum(runner.cpu_s.values()):.1f}")
 
@@ -397,7 +480,7 @@ def loop_mode(setting, options):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--mode", choices=("model", "loop"), default="loop")
-    parser.add_argument("--stop", type=float, default=None, help="transistor run length; chosen from the model if absent")
+    parser.add_argument("--stop", type=float, default=None, help="fixed transistor run length, checked once")
     parser.add_argument("--step", type=float, default=None, help="step ceiling; set by the corner if absent")
     parser.add_argument("--phase-error", type=float, default=PHASE_STEP)
     options = parser.parse_args()
@@ -407,7 +490,7 @@ def main():
             model_mode(setting)
         else:
             loop_mode(setting, options)
-    except (blocks.BlockError, model.ModelError, measure.MeasureError, waveform.WaveformError) as error:
+    except (blocks.BlockError, model.ModelError, measure.MeasureError, waveform.WaveformError, SpiceError) as error:
         sys.exit(f"{options.mode} bench failed at {setting.corner}: {error}")
 
 
