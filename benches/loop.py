@@ -182,11 +182,13 @@ def settled_record(table, vdd, check_s, step):
     return settled_edges(ref, div, clock, check_s)
 
 
-def run_until_settled(advance, checks, vdd, step):
+def run_until_settled(advance, checks, vdd, step, report=print):
     """Advance the run to each check in turn; return the stop, its record and whether it settled there."""
     for check in checks:
         table = advance(check)
-        settled, _ = settled_record(table, vdd, check, step)
+        settled, result = settled_record(table, vdd, check, step)
+        reasons = result["lock_failures"] or ([] if settled else [f"settles under {SETTLE_LEAD * 1e6:g} us ahead of the window"])
+        report(f"check at {check * 1e6:.4g} us: {'; '.join(reasons) or 'settled'}")
         if settled:
             return check, table, True
     return checks[-1], table, False
