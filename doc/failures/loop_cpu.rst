@@ -17,3 +17,48 @@ A `stop when time > T` breakpoint stays set after it fires, so the first `resume
 stopped again one time point later. The loop bench now sends `delete all` before it sets the next
 check's breakpoint. A test on an RC deck checks that a paused and resumed run gives the same time
 points and values as one run to the end.
+
+A 25 ps step at ff
+------------------
+
+The ff loop runs on a 16.7 ps step ceiling because 33 ps scattered the phase error. One run at 25 ps
+with the settled-check stop (loop bench at ff, commit 53b4c0c, schematic) stopped at 1.472 us and cost
+1100 s of CPU in the transistor run. Its record was compared with the 16.7 ps record of the CI run of
+commit 6859ef7, read over the same 30-cycle window ending at 1.472 us.
+
+.. list-table:: Same window at ff, 25 ps against 16.7 ps
+   :header-rows: 1
+
+   * - Figure
+     - 25 ps
+     - 16.7 ps
+   * - phase error
+     - 37.3 ps
+     - 38.9 ps
+   * - window spread
+     - 42.8 ps
+     - 42.5 ps
+   * - drift
+     - -1.29 ps a cycle
+     - -1.35 ps a cycle
+   * - spur
+     - -58.2 dBc
+     - -59.6 dBc
+   * - clock period standard deviation
+     - 1.36 ps
+     - 0.36 ps
+
+Over nine windows ending every 20 ns from 1.302 to 1.462 us, the 25 ps run read the phase error 1.6 to
+1.8 ps lower and the spur 0.8 to 1.2 dB higher every time, while the drifts agreed within 0.15 ps a
+cycle. These offsets are steady rather than noise, and the clock periods still scatter four times as
+much, so ff keeps 16.7 ps.
+
+Transistor tail sets the run length at tt
+-----------------------------------------
+
+At tt the model settles in 420 ns, so the first check fell at 0.952 us, but the transistors' phase error
+was still drifting there by -7.2 ps a cycle. The drift fell to -2.04 ps a cycle at 1.452 us and
+-1.54 ps a cycle at 1.552 us, the first check to pass (loop bench at tt, commit eaec20f, schematic). The
+run therefore stopped only 48 ns short of the CI run's 1.6 us, and the bench took 1000 s of CPU, over
+its 15 minutes. The slow tail is the one described for the settling comparison in the model's failure
+notes, and the run cannot stop sooner without easing the drift test.
