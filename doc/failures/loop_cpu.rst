@@ -60,5 +60,5 @@ At tt the model settles in 420 ns, so the first check fell at 0.952 us, but the 
 was still drifting there by -7.2 ps a cycle. The drift fell to -2.04 ps a cycle at 1.452 us and
 -1.54 ps a cycle at 1.552 us, the first check to pass (loop bench at tt, commit eaec20f, schematic). The
 run therefore stopped only 48 ns short of the CI run's 1.6 us, and the bench took 1000 s of CPU, over
-its 15 minutes. The slow tail is the one described for the settling comparison in the model's failure
-notes, and the run cannot stop sooner without easing the drift test.
+its 15 minutes. The slow tail is the one described in Model bench failures (Settling times of model
+and transistors apart by more than 20%), and the run cannot stop sooner without easing the drift test.
