@@ -511,7 +511,8 @@ def pulse_width(time, value, level, start, stop):
 def reset_width(runner):
     """Width of the pulse on up and dn when both inputs arrive together, checked against 1 ns leads."""
     setting = runner.setting
-    runner.run("pfd", _preamble(setting, "PFD reset") + _KLU + _PFD.format(vdd=setting.vdd, vbg=setting.vbg, write=_WRITE))
+    runner.run("pfd", _preamble(setting, "PFD reset") + _KLU
+               + _PFD.format(vdd=setting.vdd, vbg=setting.vbg, write=_WRITE))
     table = waveform.read(setting.folder / "pfd.txt", ["v(up)", "v(dn)"])
     time, level = table.time, setting.vdd / 2
     widths = {}

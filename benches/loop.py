@@ -159,11 +159,11 @@ class Session:
 
 def check_times(first, limit=STOP_LIMIT, spacing=CHECK_SPACING):
     """Check times from first at spacing, ending with the limit."""
-    count = max(0, int(math.floor((limit - first) / spacing + 1e-6)) + 1) if first < limit else 0
+    count = int(math.floor((limit - first) / spacing + 1e-6)) + 1 if first < limit else 0
     times = [round(first + index * spacing, 12) for index in range(count)]
     if not times or times[-1] < limit - 1e-12:
         times.append(limit)
-    return [time for time in times if time <= limit + 1e-12]
+    return times
 
 
 def settled_edges(ref, div, clock, check_s):
@@ -187,7 +187,9 @@ def run_until_settled(advance, checks, vdd, step, report=print):
     for check in checks:
         table = advance(check)
         settled, result = settled_record(table, vdd, check, step)
-        reasons = result["lock_failures"] or ([] if settled else [f"settles under {SETTLE_LEAD * 1e6:g} us ahead of the window"])
+        reasons = result["lock_failures"]
+        if not settled and not reasons:
+            reasons = [f"settles under {SETTLE_LEAD * 1e6:g} us ahead of the window"]
         report(f"check at {check * 1e6:.4g} us: {'; '.join(reasons) or 'settled'}")
         if settled:
             return check, table, True
