@@ -62,3 +62,49 @@ was still drifting there by -7.2 ps a cycle. The drift fell to -2.04 ps a cycle 
 run therefore stopped only 48 ns short of the CI run's 1.6 us, and the bench took 1000 s of CPU, over
 its 15 minutes. The slow tail is the one described in Model bench failures (Settling times of model
 and transistors apart by more than 20%), and the run cannot stop sooner without easing the drift test.
+
+Figures read on an earlier window
+---------------------------------
+
+The settled-check stop ends the run at the first check whose window drifts by at most 2 ps a cycle, so
+the window now closes while the phase error is still falling. Every figure below is from the
+schematic. The earlier runs are the CI run of commit 6859ef7, and the later ones the loop bench at tt
+(commit eaec20f), ss (commit 93d8e70) and ff (commit c9a5f7d).
+
+.. list-table:: Loop bench figures before and after the settled-check stop
+   :header-rows: 1
+
+   * - Corner
+     - Stop
+     - Phase error
+     - Window spread
+     - Drift a cycle
+     - Spur
+     - Settling, transistors and model
+   * - tt
+     - 1.6 us, 1.552 us
+     - 61.3 ps, 64.8 ps
+     - 44.9 ps, 48.0 ps
+     - -1.32 ps, -1.54 ps
+     - -62.1 dBc, -60.8 dBc
+     - 640 and 420 ns, both runs
+   * - ss
+     - 1.6 us, 1.292 us
+     - 71.4 ps, 92.4 ps
+     - 30.5 ps, 54.9 ps
+     - -1.00 ps, -1.83 ps
+     - -64.7 dBc, -59.4 dBc
+     - 280 and 260 ns, then 300 and 260 ns
+   * - ff
+     - 1.8 us, 1.372 us
+     - 25.5 ps, 47.8 ps
+     - 13.0 ps, 65.6 ps
+     - -0.36 ps, -2.00 ps
+     - -72.8 dBc, -55.9 dBc
+     - 660 and 520 ns, then 620 and 500 ns
+
+The ff run stopped with a drift of -1.999 ps a cycle, just inside the lock test. Its settling times
+now differ by 19.4% instead of 21.2%, which meets the specification's 20% only because the shorter
+record moves both settling times, not because the model improved. The 16.7 ps record of the CI run
+read over the same window gives the same figures within 0.12 ps and 0.01 dB, although the time points
+differ from 1 ns on, since the run's end time is now the 3 us limit.
