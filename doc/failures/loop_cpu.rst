@@ -1,0 +1,110 @@
+Loop bench CPU failures
+=======================
+
+Pump sweeps without the ring
+----------------------------
+
+The pump's DC sweeps carry the ring and replica on vctrl, and each sweep costs about 13 s at tt. With
+the ring left out, the up and dn currents of every band moved by 0.76% to 0.96% over the control
+window (0.35 to 0.65 V) and vcal from 0.5470 V to 0.5492 V, against the 0.1% that would have allowed
+the cut. These came from the pump deck of the model bench run alone at tt on the schematic, compared
+with the model bench at tt of commit 0aea4aa. The ring was put back in the sweeps.
+
+Pipe-mode stop repeated after resume
+------------------------------------
+
+A `stop when time > T` breakpoint stays set after it fires, so the first `resume` in a trial deck
+stopped again one time point later. The loop bench now sends `delete all` before it sets the next
+check's breakpoint. A test on an RC deck checks that a paused and resumed run gives the same time
+points and values as one run to the end.
+
+A 25 ps step at ff
+------------------
+
+The ff loop runs on a 16.7 ps step ceiling because 33 ps scattered the phase error. One run at 25 ps
+with the settled-check stop (loop bench at ff, commit 53b4c0c, schematic) stopped at 1.472 us and cost
+1100 s of CPU in the transistor run. Its record was compared with the 16.7 ps record of the CI run of
+commit 6859ef7, read over the same 30-cycle window ending at 1.472 us.
+
+.. list-table:: Same window at ff, 25 ps against 16.7 ps
+   :header-rows: 1
+
+   * - Figure
+     - 25 ps
+     - 16.7 ps
+   * - phase error
+     - 37.3 ps
+     - 38.9 ps
+   * - window spread
+     - 42.8 ps
+     - 42.5 ps
+   * - drift
+     - -1.29 ps a cycle
+     - -1.35 ps a cycle
+   * - spur
+     - -58.2 dBc
+     - -59.6 dBc
+   * - clock period standard deviation
+     - 1.36 ps
+     - 0.36 ps
+
+Over nine windows ending every 20 ns from 1.302 to 1.462 us, the 25 ps run read the phase error 1.6 to
+1.8 ps lower and the spur 0.8 to 1.2 dB higher every time, while the drifts agreed within 0.15 ps a
+cycle. These offsets are steady rather than noise, and the clock periods still scatter four times as
+much, so ff keeps 16.7 ps.
+
+Transistor tail sets the run length at tt
+-----------------------------------------
+
+At tt the model settles in 420 ns, so the first check fell at 0.952 us, but the transistors' phase error
+was still drifting there by -7.2 ps a cycle. The drift fell to -2.04 ps a cycle at 1.452 us and
+-1.54 ps a cycle at 1.552 us, the first check to pass (loop bench at tt, commit eaec20f, schematic). The
+run therefore stopped only 48 ns short of the CI run's 1.6 us, and the bench took 1000 s of CPU, over
+its 15 minutes. The slow tail is the one described in Model bench failures (Settling times of model
+and transistors apart by more than 20%), and the run cannot stop sooner without easing the drift test.
+
+Figures read on an earlier window
+---------------------------------
+
+The settled-check stop ends the run at the first check whose window drifts by at most 2 ps a cycle, so
+the window now closes while the phase error is still falling. Every figure below is from the
+schematic. The earlier runs are the CI run of commit 6859ef7, and the later ones the loop bench at tt
+(commit eaec20f), ss (commit 93d8e70) and ff (commit c9a5f7d).
+
+.. list-table:: Loop bench figures before and after the settled-check stop
+   :header-rows: 1
+
+   * - Corner
+     - Stop
+     - Phase error
+     - Window spread
+     - Drift a cycle
+     - Spur
+     - Settling, transistors and model
+   * - tt
+     - 1.6 us, 1.552 us
+     - 61.3 ps, 64.8 ps
+     - 44.9 ps, 48.0 ps
+     - -1.32 ps, -1.54 ps
+     - -62.1 dBc, -60.8 dBc
+     - 640 and 420 ns, both runs
+   * - ss
+     - 1.6 us, 1.292 us
+     - 71.4 ps, 92.4 ps
+     - 30.5 ps, 54.9 ps
+     - -1.00 ps, -1.83 ps
+     - -64.7 dBc, -59.4 dBc
+     - 280 and 260 ns, then 300 and 260 ns
+   * - ff
+     - 1.8 us, 1.372 us
+     - 25.5 ps, 47.8 ps
+     - 13.0 ps, 65.6 ps
+     - -0.36 ps, -2.00 ps
+     - -72.8 dBc, -55.9 dBc
+     - 660 and 520 ns, then 620 and 500 ns
+
+The ff run stopped with a drift of -1.999 ps a cycle, just inside the lock test. Its settling times
+now differ by 19.4% instead of 21.2%, which meets the specification's 20% only because the shorter
+record moves both settling times, not because the model improved. The 16.7 ps record of the CI run
+read over the same window gives the same figures within 0.12 ps and 0.01 dB, although the time points
+differ from 1 ns on, since the run's end time is now the 3 us limit.
