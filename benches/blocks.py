@@ -15,7 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 WINDOW = (0.35, 0.65)
 TUNING_POINTS = (0.35, 0.425, 0.50, 0.575, 0.65)
-PUMP_SWEEP = (0.30, 0.70, 0.025)
+# each point of a sweep costs about 1 s, since the ring's balanced point needs gmin stepping; the
+# currents are linear enough that 50 mV spacing moves the interpolated values by under 0.02%
+PUMP_SWEEP = (0.30, 0.70, 0.05)
 
 # tuning runs: the ring is kicked at 1 ns, and its period still creeps up for tens of ns while vbn and
 # vreg settle, so it is read from the last half of the periods after 12 ns
