@@ -11,7 +11,7 @@ Method
 Impulse sensitivity
 ~~~~~~~~~~~~~~~~~~~
 
-The ring runs at its lock point with its output buffer and 150 fF as load. vreg, vctrl and vbn come from bench sources, with vbn at the value that the replica bias gives at that vctrl. The transient uses trapezoidal integration with 200 steps a cycle. Thirty-two kicks of 0.2 fC, about 0.3% of the node's swing charge, are injected into p0. Kick k falls at phase (k + 0.5)/32 of a cycle after a rising crossing of p0 − n0, five periods after the one before, and the phase step it leaves is the mean shift of the p0 − n0 crossings from two periods after it until the next kick. The reference is a run with the same source breakpoints and no charge. A Fourier series of six harmonics is fitted to the steps, and Γ is normalized to the swing charge q_max = C·V, where C is the kick charge over the voltage step it leaves on p0 and V is the peak-to-peak swing of p0. Two more kicked runs of the same ring at commit 081ce77, with 0.1 and 0.4 fC against the unkicked run of that commit, moved the rms of the fitted sensitivity by under 0.2%. Its mean is about 1% of the rms and is known only to within a factor of 2.
+The ring runs at its lock point with its output buffer and 150 fF as load. vreg, vctrl and vbn come from bench sources, with vbn at the value that the replica bias gives at that vctrl. The transient uses trapezoidal integration with 200 steps a cycle. Twenty kicks of 0.2 fC, about 0.3% of the node's swing charge, are injected into p0. Kick k falls at phase (k + 0.5)/20 of a cycle after a rising crossing of p0 − n0, five periods after the one before, and the phase step it leaves is the mean shift of the p0 − n0 crossings from two periods after it until the next kick. The reference is a run with the same source breakpoints and no charge. A Fourier series of six harmonics is fitted to the steps, and Γ is normalized to the swing charge q_max = C·V, where C is the kick charge over the voltage step it leaves on p0 and V is the peak-to-peak swing of p0. Two more kicked runs of the same ring at commit 081ce77, with 0.1 and 0.4 fC against the unkicked run of that commit, moved the rms of the fitted sensitivity by under 0.2%. Its mean is about 1% of the rms and is known only to within a factor of 2.
 
 The fitted sensitivity was checked against the phase diffusion that a known noise leaves on the ring. ``injection_check`` in hatchring/noise.py drives p0 with a seeded white noise current of 6e-22 A²/Hz (a piecewise-linear source with 100 points a period) and compares the variance of the phase step over one period with the fitted ISF's prediction, (S/2)·rms²·T. On the run folder of commit 1306b6a, whose ring runs are those of the run below, it measured 1.98e-5 and 2.08e-5 rad² over 159 periods with seeds 1 and 2, against 2.11e-5 rad² predicted. The statistical uncertainty of 159 periods is about 11%. Each check run took about 130 s of CPU and is not part of the budget run.
 
