@@ -24,22 +24,22 @@ cwire_nturn nturn vss 1f $ estimated wire load
 cwire_pturn pturn vss 2f $ estimated wire load
 cwire_ngate ngate vss 5f $ estimated wire load
 
-* sink, base 0.70 and segments 0.15 and 0.30 of 33 ua
+* sink, base of 23 units and segments of 2 and 5, so that icp times kvco at 600 mhz is within 4% across the bands
 * every sink and source device is built from one unit finger, so the weights are finger counts
-xmn_base nsum ngate vss vss sky130_fd_pr__nfet_01v8 w=15.96 l=2 nf=19 ad=4.628 as=4.628 pd=32.5 ps=32.5 $ 19 units, 23.6 ua, gm/id 11.5 simulated, l 2 for matching
-xmn_seg0 nseg0 ngate vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=2 nf=4 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ 4 units, 5 ua, on for band0 low
+xmn_base nsum ngate vss vss sky130_fd_pr__nfet_01v8 w=19.32 l=2 nf=23 ad=5.603 as=5.603 pd=39.22 ps=39.22 $ 23 units, 28.6 ua, gm/id 11.5 simulated, l 2 for matching
+xmn_seg0 nseg0 ngate vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=2 nf=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2 units, 2.5 ua, on for band0 low
 xmn_sel0 nseg0 band0b nsum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in the drain so it adds no degeneration
-xmn_seg1 nseg1 ngate vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=2 nf=8 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ 8 units, 10 ua, on for band1 low
+xmn_seg1 nseg1 ngate vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=2 nf=5 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 5 units, 6.2 ua, on for band1 low
 xmn_sel1 nseg1 band1b nsum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in the drain so it adds no degeneration
 cwire_nsum nsum vss 3f $ estimated wire load
 cwire_nseg0 nseg0 vss 1f $ estimated wire load
 cwire_nseg1 nseg1 vss 1f $ estimated wire load
 
 * source, same weights
-xmp_base psum pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=19 l=2 nf=19 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ 19 units of 1 um at l 2, 23.6 ua, gm/id 6.1 simulated, 2 um2 units because pfet_01v8_lvt has about 3x the vth spread of nfet_01v8
-xmp_seg0 pseg0 pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 units, 5 ua, on for band0 low
+xmp_base psum pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=23 l=2 nf=23 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ 23 units of 1 um at l 2, 28.6 ua, gm/id 6.1 simulated, 2 um2 units because pfet_01v8_lvt has about 3x the vth spread of nfet_01v8
+xmp_seg0 pseg0 pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 units, 2.5 ua, on for band0 low
 xmp_sel0 pseg0 band0 psum vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch, on with band0 at 0 v
-xmp_seg1 pseg1 pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 units, 10 ua, on for band1 low
+xmp_seg1 pseg1 pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 units, 6.2 ua, on for band1 low
 xmp_sel1 pseg1 band1 psum vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch, on with band1 at 0 v
 cwire_psum psum vss 3f $ estimated wire load
 cwire_pseg0 pseg0 vss 1f $ estimated wire load
@@ -56,10 +56,10 @@ xmn_dnoff vrep dnb psum vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.4
 xmn_dndummy vctrl dnb vctrl vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ half of xmn_dn, cancels its channel charge
 
 * replica branch for source and sink matching
-xmp_rep prep pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=7 l=2 nf=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 7 units, 8.7 ua, half of the base source, gm/id 6.1 simulated, l 2 for matching
+xmp_rep prep pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=7 l=2 nf=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 7 units, 8.7 ua, about a third of the base source, gm/id 6.1 simulated, l 2 for matching
 xmn_repsource match en prep vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice xmn_dn scaled to 8.75 of 33 ua, so the replica node still reaches vctrl at 0.65 v at ss
 xmn_repsink match en nrep vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matched to xmn_repsource
-xmn_rep nrep ngate vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=2 nf=7 ad=1.705 as=1.705 pd=12.34 ps=12.34 $ 7 units, 8.7 ua, half of the base sink, gm/id 11.5 simulated, l 2 for matching
+xmn_rep nrep ngate vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=2 nf=7 ad=1.705 as=1.705 pd=12.34 ps=12.34 $ 7 units, 8.7 ua, about a third of the base sink, gm/id 11.5 simulated, l 2 for matching
 xmp_mdec vreg match vreg vreg sky130_fd_pr__pfet_01v8_lvt w=15 l=10 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ about 1.2 pf, dominant pole of the matching loop, under 1% overshoot with the gate load on pgate
 cwire_prep prep vss 1f $ estimated wire load
 cwire_nrep nrep vss 1f $ estimated wire load
