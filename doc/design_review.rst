@@ -96,7 +96,8 @@ now, or says that its bench is not built yet. A second reading of the plan added
      - At a fixed output frequency Kvco grows with the band's strength, so the crossover moves out of
        1.8 to 2.2 MHz between bands.
      - serious
-     - Pump segments switched by the band code hold Icp times Kvco within 10% across bands.
+     - Pump segments switched by the band code hold Icp times Kvco within 10% across bands. With
+       30, 28, 25 and 23 units in bands 0 to 3 the crossover at 600 MHz is 1.92 to 1.99 MHz at tt.
      - pump bench (segment currents of each band) and the model bench's crossover and phase margin of every band
    * - R1
      - pgood and vreg both follow vbg. If enable is written while the bandgap is still at 0.9 V,

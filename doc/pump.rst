@@ -46,7 +46,8 @@ Replica matching loop
    The replica source then carries the replica sink's current at the drain voltage of the main
    devices, so the source matches the sink at the present vctrl and not at a fixed bias point. The
    amplifier's left branch is mirrored at twice its current into a pgate diode of 8 units, which keeps
-   the pole on pgate above the loop's crossover against the gate load of 42 source units. A 1.2 pF MOS
+   the pole on pgate above the loop's crossover against the gate load of 37 source units (base, segments
+   and replica). A 1.2 pF MOS
    capacitor on match sets the dominant pole.
 
    The replica switches are twice the width that the replica current alone would give (0.84 um
@@ -57,10 +58,10 @@ Replica matching loop
 
 Band segments
    Every sink and source device is built from one unit finger (0.84 um by 2 um for nfet_01v8, 1 um by
-   2 um for pfet_01v8_lvt), and the weights are finger counts. The base has 19 units, and segments of
-   4 and 8 units are switched in their drains. A segment is on while its band bit is low, so the
-   current falls as the band code rises, which holds Icp times Kvco near constant across the bands at
-   the lock point.
+   2 um for pfet_01v8_lvt), and the weights are finger counts. The base has 23 units, and segments of
+   2 and 5 units are switched in their drains. A segment is on while its band bit is low, so the
+   current falls as the band code rises. The weights were chosen from the model bench's crossover of
+   each band at 600 MHz, so that Icp times Kvco lies within 4% across the bands at the lock point.
 
 .. list-table::
    :header-rows: 1
@@ -69,22 +70,22 @@ Band segments
      - Units
      - Design ratio to band 1
    * - 0
-     - 31
-     - 1.148
+     - 30
+     - 1.071
    * - 1
-     - 27
+     - 28
      - 1
    * - 2
-     - 23
-     - 0.852
+     - 25
+     - 0.893
    * - 3
-     - 19
-     - 0.704
+     - 23
+     - 0.821
 
 Unit size
    The kit draws one threshold offset for each instance, with a spread of 3.4 mV um for nfet_01v8 and
    10.9 mV um for pfet_01v8_lvt over the square root of W times L. The source devices at gm/id 6.1
-   therefore set most of the random mismatch, and the 7-unit replicas and the 4-unit segments are the
+   therefore set most of the random mismatch, and the 7-unit replicas and the 2-unit segment are the
    smallest instances that carry it. Each unit has 2 um2 (pfet) or 1.7 um2 (nfet) of gate, four times
    the area of a unit at L 1 um with the same W/L. Every spread is therefore half of what such units
    give, while the current per unit and the overdrive stay the same.
@@ -110,10 +111,10 @@ each of tt, ss and ff.
 Results
 -------
 
-All figures come from the schematic of the charge pump and cp_bias at commit 61a04fc. The mismatch
-rows come from `signoff run -j 2 signoff/pump.toml --only spec`, which runs the 16 samples of
-pump_mismatch at tt and those of pump_mismatch_corners at tt, ss and ff. The nominal figures come from
-`signoff sim -j 2 signoff/pump.toml pump --corner tt,ss,ff --samples 0`.
+All figures come from the schematic of the charge pump and cp_bias at commit 0e5fc30. The mismatch
+rows come from `signoff sim -j 1 signoff/pump.toml pump --corner C`, which runs the 16 samples at
+each of tt, ss and ff. The nominal figures come from `signoff sim -j 2 signoff/pump.toml pump --corner
+tt,ss,ff --samples 0`.
 
 .. list-table::
    :header-rows: 1
@@ -123,17 +124,13 @@ pump_mismatch at tt and those of pump_mismatch_corners at tt, ss and ff. The nom
      - ss
      - ff
    * - mismatch_pct, worst of 16 samples
-     - 4.84% (sample 8)
-     - 4.58% (sample 8)
-     - 5.09% (sample 8)
-   * - mismatch_pct, second worst
-     - 2.92% (sample 11)
-     - 3.04% (sample 11)
-     - 2.78% (sample 12)
+     - 4.62% (sample 8)
+     - 4.36% (sample 8)
+     - 4.87% (sample 8)
    * - mismatch_pct, no mismatch
-     - 0.64%
-     - 0.87%
-     - 0.50%
+     - 0.58%
+     - 0.79%
+     - 0.46%
 
 Band currents at vctrl 0.5 V, with no mismatch:
 
@@ -148,41 +145,42 @@ Band currents at vctrl 0.5 V, with no mismatch:
      - ff Iup, Idn
      - ff ratio
    * - 0
-     - 38.38, 38.17 uA
-     - 1.147
-     - 33.54, 33.34 uA
-     - 1.146
-     - 44.92, 44.73 uA
-     - 1.149
+     - 37.18, 37.06 uA
+     - 1.071
+     - 32.49, 32.37 uA
+     - 1.070
+     - 43.52, 43.42 uA
+     - 1.073
    * - 1
-     - 33.44, 33.28 uA
+     - 34.71, 34.60 uA
      - 1
-     - 29.27, 29.09 uA
+     - 30.38, 30.25 uA
      - 1
-     - 39.09, 38.96 uA
+     - 40.56, 40.50 uA
      - 1
    * - 2
-     - 28.53, 28.44 uA
-     - 0.854
-     - 24.95, 24.85 uA
-     - 0.853
-     - 33.36, 33.30 uA
-     - 0.854
+     - 31.01, 30.95 uA
+     - 0.894
+     - 27.13, 27.05 uA
+     - 0.894
+     - 36.25, 36.23 uA
+     - 0.894
    * - 3
-     - 23.59, 23.54 uA
-     - 0.706
-     - 20.67, 20.60 uA
-     - 0.707
-     - 27.52, 27.53 uA
-     - 0.705
+     - 28.54, 28.49 uA
+     - 0.823
+     - 25.02, 24.93 uA
+     - 0.824
+     - 33.29, 33.31 uA
+     - 0.822
 
-The ratios follow the finger counts within 1% at every corner. Whether they hold Icp times Kvco within
-10% across the bands depends on each band's Kvco at its own lock point, which the vco bench gives.
+The ratios follow the finger counts within 0.2% at every corner. With them the model bench gives a
+crossover at 600 MHz of 1.99, 1.95, 1.94 and 1.92 MHz in bands 0 to 3 at tt, 1.65 to 1.55 MHz at ss
+and 2.39 to 2.36 MHz at ff (`signoff sim signoff/hatchring.toml model --corner C` at the same commit,
+model), against 2.04 to 1.64 MHz at tt with the weights 31, 27, 23 and 19 before.
 A sample takes about 4.4 s of CPU (eight DC sweeps of seven points).
 
-Note that the samples also move the absolute current. Iup in band 0 spans 34.1 to 41.9 uA over the 16
-samples at tt, with a standard deviation of 2.5 uA (`signoff sim -j 2 signoff/pump.toml pump --corner
-tt,ss,ff`, which gives the same worst samples as the run above). It follows the current into ngate, which cp_bias, the
+Note that the samples also move the absolute current. Iup in band 0 spans 33.0 to 40.6 uA over the 16
+samples at tt, with a standard deviation of 2.4 uA (the tt run above). It follows the current into ngate, which cp_bias, the
 nbias copy and the pturn and nfeed devices set, and it does not enter mismatch_pct.
 
 Headroom
