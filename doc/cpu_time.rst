@@ -1,13 +1,21 @@
 CPU time of the benches
 =======================
 
-Every bench runs ngspice on one thread. The loop bench measures the preset band's tuning, pump currents,
-filter, reset width and the ring's response to a vctrl step, then simulates the whole transistor PLL
-from its measured lock point with KLU, saving only the nodes it measures. Its run length is the
-shortest at which the model's last 30 reference cycles are settled, plus 0.4 us. The step ceiling is
-33 ps at tt and ss and 16.7 ps at ff, where the edges of div and clk_out are 78 to 89 ps long. The
-command benches print their CPU time as cpu_s. The deck benches' times come from the development runs
-named in the table.
+Every bench runs ngspice on one thread. In these decks the evaluation of the SKY130 devices takes
+about three quarters of the time, so the number of time steps sets the cost, and the step ceiling and
+the stop time of each transient are chosen from what its figures need: 50 steps a cycle of the ring
+for frequency and counts, 200 for jitter, and a stop at the last edge that a figure reads. KLU
+(`.options klu`) is set in every transient and DC deck, never where .noise runs. It pays on the
+closed loop (1.26 times faster on 150 ns of the tt loop) and gains little on the smaller decks.
+
+The loop bench measures the preset band's tuning, pump currents, filter, reset width and the ring's
+response to a vctrl step, then runs the whole transistor PLL from its measured lock point with a 2 ns
+phase error. ngspice runs in pipe mode, and the record is checked with the lock tests every 0.1 us
+from the model's settling time plus the 30-cycle window. The run stops at the first check at which
+every lock test passes on the last 30 reference cycles and the settling time lies at least 0.1 us
+before the window, or at 3 us. The step ceiling is 33 ps at tt and ss and 16.7 ps at ff, where the
+edges of div and clk_out are 78 to 89 ps long (a 25 ps run at ff read the phase error 1.6 to 1.8 ps
+low and the spur 1 dB high in every window, loop bench failure notes).
 
 .. list-table::
    :header-rows: 1
@@ -16,65 +24,64 @@ named in the table.
      - Corner
      - CPU time
      - Run
-   * - loop (blocks and transistor loop, 1.6 us)
+   * - loop (blocks, then the transistor loop to its settled check)
      - tt
-     - 1301 s (287 s and 1014 s)
-     - CI run of commit 6859ef7, 8 cores shared
-   * - loop (1.6 us)
+     - 1009 s (blocks 128 s, loop 872 s, stopped at 1.552 us)
+     - signoff sim of the loop bench at commit eaec20f
+   * - loop
      - ss
-     - 1272 s
-     - same run
-   * - loop (1.8 us at 16.7 ps)
+     - 995 s (blocks 206 s, loop 782 s, stopped at 1.292 us)
+     - same, commit 93d8e70
+   * - loop
      - ff
-     - 2116 s
-     - same run
-   * - loop, tt
+     - 1529 s (blocks 211 s, loop 1307 s, stopped at 1.372 us)
+     - same, commit c9a5f7d
+   * - model (block measurements, model and, at tt, the noise budget)
      - tt
-     - 1305 s of user time for the whole of `make loop`
-     - make loop on a clean clone of commit dda74e5, empty HOME
-   * - model (block measurements and model)
+     - 644 s (blocks 447 s)
+     - signoff sim of the model bench at commit db232b4
+   * - model
+     - ss, ff
+     - 407 s, 459 s
+     - signoff sim of the model bench at commit 0e5fc30
+   * - cycles (two runs of 228 ns at 33 ps)
      - tt, ss, ff
-     - 577 s, 564 s, 610 s
-     - CI run of commit 6859ef7
-   * - noise budget, inside the model bench at tt
-     - tt
-     - about 180 s
-     - development runs of the regulator change, python3 -m hatchring.noise
+     - 198 s, 234 s, 391 s
+     - signoff sim of the cycles bench at commits d36dee5 and 6c0f499
    * - vco (window ends, fastest point, four start-up runs)
+     - tt
+     - 245 s
+     - signoff sim of the vco bench at commit 4c5f2c7
+   * - calibration (four bands, both arrangements)
      - tt, ss, ff
-     - 234 s, 264 s, 254 s
-     - signoff sim of one bench at one corner, development runs
-   * - calibration (eight held runs)
-     - tt, ss, ff
-     - 213 s, 237 s, 251 s
-     - signoff sim of one bench at one corner, development runs
-   * - cycles (two runs of 228 ns)
-     - tt, ss, ff
-     - 1080 s for the three
-     - signoff sim -j 2, development run
-   * - supply (480 ns at 8 ps steps)
+     - 140 s, 167 s, 191 s
+     - signoff sim of the calibration bench at commits 4c5f2c7 and 66dcb61
+   * - supply (470 ns at 8 ps steps)
      - ss
-     - 651 s
-     - signoff sim of one bench at one corner, development run
-   * - buffer (68 ns, 16 samples)
+     - 664 s
+     - signoff sim of the supply bench at commit 6c0f499
+   * - buffer (68 ns at 20 ps, 16 samples)
      - ss
-     - about 67 s a sample, 1071 s in all
-     - signoff sim -j 2, development run
-   * - pump (DC sweeps, 16 samples at three corners)
-     - tt, ss, ff
-     - 179 s for the 48 samples
-     - signoff sim -j 2, development run
+     - 727 s in all
+     - signoff sim -j 2 of the buffer bench at commit 6c0f499
+   * - pump (DC sweeps, 16 samples)
+     - tt
+     - 72 s
+     - signoff sim -j 1 of the pump bench at commit 6c0f499
    * - logic (reset test and 20 cases)
      - none
-     - 135 s
+     - about 147 s
      - python3 benches/logic.py, development run
    * - regulator
-     - tt, ss, ff
-     - about 5 s each
-     - signoff sim of one bench at one corner, development runs
+     - tt
+     - 6 s
+     - signoff sim of the regulator bench at commit 6c0f499
 
-The whole of CI, every bench, fault and configuration with pytest and the lint, took 237.9 minutes of CPU (53 minutes on 8 cores) in
-the CI run of commit 6859ef7, as .ci/run prints at its end. That is over the plan's 150 CPU-minutes, so
-CI may not finish in 120 minutes on a 2-core machine. The loop bench is over its 15 minutes at every
-corner, because the vctrl-step runs add about 140 s to the block measurements and ff needs the finer
-step. Both are on the pending list.
+The faults rerun their rows. The crossed UP/DN fault is judged by correction_sign_typical, a row of
+the project's own at tt, so it costs one cycles run (227 s at tt with the fault, commit d36dee5)
+instead of three. The halved pump mirror reruns the model bench at tt, and the farthest-band search
+reruns the logic bench.
+
+The time step of the cycles bench at ff is set by the solver's error control on the fast edges, so
+the 33 ps ceiling saved only about 17% there. The supply bench keeps both ripple periods, because its
+clk_out figure is the spread over four supply edges and one period read 29.7 ps against 40.8 ps.

@@ -404,14 +404,14 @@ Results
 -------
 
 The figures below come from the model, not the schematic. They were printed by
-``signoff sim signoff/hatchring.toml logic`` on commit 12f43f4 of the logic, with the loop model and the
-parameters that ``make model-params`` wrote from the model bench's block measurements at tt, ss and ff
-(commit 06c4dac of the model work, not yet merged with the logic). The run printed failures = 2,
-cases = 20 and unknown_outputs = 0, in 127 s of CPU time.
+``python3 benches/logic.py`` on commit d82c1bb, with the loop model and the parameters that
+``make model-params`` wrote from the model bench's block measurements at tt, ss and ff of the same
+commit (calibration tap at 5/13 of vreg, pump weights 30, 28, 25 and 23 units). The run printed
+failures = 0, cases = 20 and unknown_outputs = 0.
 
 Cycles to locked count from the enable write, so they hold the 2048-cycle settling wait, the four
-band counts and at least the four lock windows. The settling wait was 12.6 time constants of the
-calibration path at tt, 9.4 at ss and 17.1 at ff, and vctrl was never more than 0.051 mV from vcal at
+band counts and at least the four lock windows. The settling wait was 13.0 time constants of the
+calibration path at tt, 9.7 at ss and 17.7 at ff, and vctrl was never more than 0.039 mV from vcal at
 the start of a count.
 
 .. list-table:: Results of the logic bench (model, parameters of tt, ss and ff)
@@ -427,99 +427,99 @@ the start of a count.
    * - cold_tt_n10
      - pass
      - 0
-     - 65.3, 84.0, 99.3, 111.7
+     - 58.5, 71.6, 81.8, 91.2
      - 2654
-     - phase error -4.7 ps after the hold
+     - phase error -1.2 ps after the hold
    * - cold_tt_n12
      - pass
      - 1
-     - 54.4, 70.0, 82.8, 93.1
+     - 48.8, 59.7, 68.2, 76.0
      - 2653
-     - phase error -4.5 ps after the hold
+     - phase error -1.2 ps after the hold
    * - cold_tt_n14
      - pass
-     - 1
-     - 46.7, 60.0, 70.9, 79.8
+     - 3
+     - 41.8, 51.2, 58.4, 65.1
      - 2654
-     - phase error -4.3 ps after the hold
+     - phase error -1.0 ps after the hold
    * - cold_ss_n10
      - pass
      - 1
-     - 56.5, 68.1, 79.2, 87.8
+     - 51.1, 62.2, 70.9, 78.8
      - 2654
-     - phase error -7.3 ps after the hold
+     - phase error -2.3 ps after the hold
    * - cold_ss_n12
      - pass
-     - 2
-     - 47.1, 56.8, 66.0, 73.2
+     - 3
+     - 42.6, 51.8, 59.1, 65.7
      - 2653
-     - phase error -5.1 ps after the hold
+     - phase error -2.3 ps after the hold
    * - cold_ss_n14
      - pass
      - 3
-     - 40.3, 48.6, 56.6, 62.7
+     - 36.5, 44.4, 50.7, 56.3
      - 2654
-     - phase error -4.3 ps after the hold
+     - phase error -1.6 ps after the hold
    * - cold_ff_n10
-     - miss (2)
+     - pass
      - 0
-     - 79.3, 103.7, 122.2, 136.9
+     - 71.1, 87.0, 99.3, 110.7
      - 2654
-     - the model's nearest band is 15.3 counts (24%) fast, so cal_fail is set as designed, and the loop still locks
+     - phase error -0.9 ps after the hold
    * - cold_ff_n12
      - pass
      - 0
-     - 66.1, 86.4, 101.8, 114.1
+     - 59.3, 72.5, 82.7, 92.3
      - 2653
-     - phase error -2.9 ps after the hold
+     - phase error -0.7 ps after the hold
    * - cold_ff_n14
      - pass
-     - 0
-     - 56.6, 74.1, 87.3, 97.8
+     - 1
+     - 50.8, 62.2, 70.9, 79.1
      - 2654
-     - phase error -2.9 ps after the hold
+     - phase error -0.5 ps after the hold
    * - cal_impossible
      - pass
      - 3
-     - 15.3, 19.6, 23.2, 26.1
+     - 14.4, 17.6, 20.1, 22.4
      - 
      - cal_fail set, never locked in 1500 cycles
    * - bandgap_late
      - pass
-     - 1
-     - 54.4, 70.0, 82.8, 93.1
+     - 2
+     - 48.8, 59.7, 68.2, 76.0
      - 
      - reg_en followed bandgap_ready
    * - band_short_n14
      - pass
      - 1
-     - 54.4, 70.0, 82.8, 93.1
+     - 48.8, 59.7, 68.2, 73.9
      - 
-     - lost_lock 219 cycles after the band reached its top, 201 after the last realignment, never locked; relocked at N = 12 from vctrl at 0.024 V
+     - lost_lock 77 cycles after the band reached its top, 77 after the last realignment, never locked; relocked at N = 12 from vctrl at 0.383 V
    * - relock_auto
      - pass
      - 1
-     - 54.4, 70.0, 82.8, 93.1
+     - 48.8, 59.7, 68.2, 76.0
      - 2653
      - relocked 2626 cycles after the loss
    * - write_n_locked
      - pass
      - 0
-     - 65.3, 84.0, 99.3, 111.7
+     - 58.5, 71.6, 81.8, 91.2
      - 2653
      - relocked at N = 10, 2622 cycles after the write
    * - force_band_locked
      - pass
      - 1
-     - 54.4, 70.0, 82.8, 93.1
+     - 48.8, 59.7, 68.2, 76.0
      - 2653
      - forced band 0 locked, then band 1 again
    * - slow_start
      - pass
      - 0
      - 
-     - 2345
-     - band 0 forced at N = 14, starting at 0.729 of the target, no loss in 600 cycles
+     - 2344
+     - band 0 forced at N = 13, starting at 0.704 of the target, no loss in 600 cycles
    * - bad_n_write
      - pass
      - 
@@ -535,21 +535,16 @@ the start of a count.
    * - pgood_lost
      - pass
      - 1
-     - 54.4, 70.0, 82.8, 93.1
+     - 48.8, 59.7, 68.2, 76.0
      - 2653
      - relocked 2650 cycles after the relock write
    * - reset_mid_cal
      - pass
      - 1
-     - 54.4, 70.0, 82.8, 93.1
+     - 48.8, 59.7, 68.2, 76.0
      - 
      - locked after the reset and a new enable
 
-The one miss is a finding about the oscillator, not the logic. At ff no band lies within 15% of 64 at
-N = 10, because band 0 at vcal runs 24% above 500 MHz. Calibration keeps band 0 and sets cal_fail as
-specified, and the loop locks by moving vctrl. The two failed checks are the model's band table itself
-and the cal_fail flag.
-
-The fault run applied tests/faults/band_search_farthest.patch to a copy of the same commit and ran
-benches/logic.py with the same model files. It printed failures = 48, with 17 of the 20 cases missed,
-in 126 s of CPU time.
+The fault run applied tests/faults/band_search_farthest.patch to a clone of the same commit and ran
+benches/logic.py with the same model files. It printed failures = 50, with the farthest band kept in
+the cold starts (cold_tt_n10 kept band 3 at 91.2 counts against band 0 at 58.5).
