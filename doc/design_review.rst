@@ -90,8 +90,10 @@ now, or says that its bench is not built yet. A second reading of the plan added
      - The closed-loop run on about 450 transistors was estimated at 13 to 55 minutes a corner and
        6 GB of waveforms.
      - serious
-     - 3 us runs saving only the measured nodes, and the CPU time recorded per corner.
-     - loop bench cpu_s
+     - Runs that save only the measured nodes, on KLU, and stop at the first check (every 0.1 us,
+       at most 3 us) where the last 30 reference cycles pass every lock test. The CPU time is
+       recorded per corner. The loop bench is still over its 15 minutes at every corner (pending).
+     - loop bench cpu_s, tests/test_loop_stop.py
    * - B4
      - At a fixed output frequency Kvco grows with the band's strength, so the crossover moves out of
        1.8 to 2.2 MHz between bands.
@@ -194,7 +196,9 @@ what covers it now.
      - moderate
      - Runs at 8.3, 16.7 and 33 ps steps showed the scatter comes from the 33 ps step on ff's 78 to
        89 ps edges, not from a loop inside the blocks. The step ceiling follows the corner's edge rate,
-       and the static phase error is read only from a window whose drift is bounded.
+       and the static phase error is read only from a window whose drift is bounded. A 25 ps ceiling
+       at ff read the phase error 1.6 to 1.8 ps low and the spur about 1 dB high in every window, so
+       ff keeps 16.7 ps.
      - loop bench (drift and lock figures at every corner)
    * - F11
      - The README's main command exited with an error on a fresh clone and wrote no plot.
