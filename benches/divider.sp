@@ -3,7 +3,7 @@ divider bench: every modulus from 10 to 14 at 600 MHz and over a rising clock sw
 * the sweep starts at fstart and steps up by fstep until every modulus fails or fstop is passed.
 * a modulus passes a clock when 21 div periods after the first each hold exactly n clk periods.
 .param fstart=1.5g fstep=1.04 fstop=4g fclk=600meg check600=1
-.param release=2n
+.param release=40n
 .csparam fstart={fstart}
 .csparam fstep={fstep}
 .csparam fstop={fstop}
@@ -16,6 +16,8 @@ vsupply vdd 0 {vdd}
 .options klu
 .save v(rstb) v(div10) v(div11) v(div12) v(div13) v(div14) i(vsupply12)
 
+* the output buffer's self-bias takes about 30 ns to bring clk to full swing at ss -20 C, so the
+* dividers are released at 40 ns
 * logic lines through kit buffers
 vrstb_in rstb_in 0 pwl(0 0 {release} 0 {release+100p} {vdd})
 xbuf_rstb rstb_in 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_4
