@@ -39,7 +39,7 @@ rstb. z is the NOR of b and mcb, so it is high in the second state when the coun
 division by 3. The inverter on clk is sized with its trip point raised towards the middle of the
 clock swing, because at ss and -20 C the output buffer's clock is shallow and its low phase is the
 shorter one near 2 GHz. Sampling on the falling edge of clk gives the flip-flops' input stages the
-longer phase. The inverter also keeps the prescaler's 5.5 um of clock gates off clk.
+longer phase. clk now carries the inverter's 5.5 um of gate instead of the prescaler's 11.5 um of clock gates.
 
 .. list-table::
    :header-rows: 1
@@ -110,14 +110,14 @@ Reset and first edge
 --------------------
 
 While rstb is low, both prescaler input stages are held high, so the prescaler sits in its first
-state from the first falling clock edge on, and ck stays high. u and w are
-then set and v cleared through their dynamic nodes, which puts the counter in state 101, and div is
-held low by the NAND3. The clock must run during reset for these states to load.
+state from the first falling clock edge on, and ck stays high. u and w are then set and v cleared
+through their dynamic nodes, which puts the counter in state 101, and div is held low by the NAND3. The clock must run during reset for these states to load.
 
-div rises as rstb rises, 146 ps after rstb crosses half the supply at tt (the old counter took
-107 ps in the same run). The next rising edge follows the n-th falling clock edge after the release,
-so the first period holds n clock edges as it did with the old counter, and every later period is
-exactly n cycles.
+div rises as rstb rises, 146 ps after rstb crosses half the supply at tt (divider bench at tt, the
+old counter took 107 ps in the same bench). The next rising edge follows the n-th falling clock edge
+after the release, so the first period holds n clock edges as it did with the old counter, and every
+later period is exactly n cycles. A one-divider probe at tt, 2.9 GHz and n = 13 counted 13 falling
+clock edges in the first period as in the next two.
 
 Sizes
 -----
@@ -289,7 +289,7 @@ commit c015c46).
 The runs were ``signoff sim signoff/hatchring.toml vco --corner CORNER`` for tt, ss and ff, and
 ``signoff sim crossings/hatchring_crossings.toml vco --corner ss_cold --at vdd=1.66`` for the last.
 The old counter's vco runs took 234, 264 and 254 s at tt, ss and ff on the same shared machine
-(CPU time page), so the smaller divider saves little there.
+(CPU time of the benches), so the smaller divider saves little there.
 
 Running the bench
 -----------------
