@@ -291,6 +291,19 @@ The runs were ``signoff sim signoff/hatchring.toml vco --corner CORNER`` for tt,
 The old counter's vco runs took 234, 264 and 254 s at tt, ss and ff on the same shared machine
 (CPU time of the benches), so the smaller divider saves little there.
 
+In the loop
+-----------
+
+The cycles bench at tt with the new divider gave no count error and a mean vctrl difference of
+3.87 mV, late against early (``signoff sim signoff/hatchring.toml cycles --corner tt``, schematic,
+commit 24cdf6a, 386 s of CPU). The output buffer bench, which loads clk_out with a divider, gave a
+duty cycle of 51.25% at tt and 51.23% at ss in its nominal runs (``--samples 0``, 63 s and 60 s).
+
+The path from clk to div now has six stages (local inverter, prescaler flip-flop, two clock
+inverters, counter flip-flop, NAND3 and output inverter) against three in the old counter, and every
+stage runs on the 1.8 V supply, so the div edge may move more with supply ripple. The supply bench
+has not been run with the new divider.
+
 Running the bench
 -----------------
 
