@@ -296,7 +296,7 @@ In the loop
 
 The cycles bench at tt with the new divider gave no count error and a mean vctrl difference of
 3.87 mV, late against early (``signoff sim signoff/hatchring.toml cycles --corner tt``, schematic,
-commit 24cdf6a, 386 s of CPU). The output buffer bench, which loads clk_out with a divider, gave a
+the divider of commit c015c46, 386 s of CPU). The output buffer bench, which loads clk_out with a divider, gave a
 duty cycle of 51.25% at tt and 51.23% at ss in its nominal runs (``--samples 0``, 63 s and 60 s).
 
 The path from clk to div now has six stages (local inverter, prescaler flip-flop, two clock
