@@ -294,9 +294,10 @@ The old counter's vco runs took 234, 264 and 254 s at tt, ss and ff on the same 
 In the loop
 -----------
 
-The cycles bench at tt with the new divider gave no count error and a mean vctrl difference of
-3.87 mV, late against early (``signoff sim signoff/hatchring.toml cycles --corner tt``, schematic,
-the divider of commit c015c46, 386 s of CPU). The output buffer bench, which loads clk_out with a divider, gave a
+The cycles bench with the new divider gave no count error and a mean vctrl difference, late against
+early, of 3.87 mV at tt and 3.04 mV at ss_cold (``signoff sim signoff/hatchring.toml cycles --corner
+tt`` and the crossing configuration at ss_cold, schematic, the divider of commit c015c46, 386 s and
+395 s of CPU). The old counter gave 3.04 mV at ss_cold on the crossings page. The output buffer bench, which loads clk_out with a divider, gave a
 duty cycle of 51.25% at tt and 51.23% at ss in its nominal runs (``--samples 0``, 63 s and 60 s).
 
 The path from clk to div now has six stages (local inverter, prescaler flip-flop, two clock
