@@ -303,7 +303,10 @@ duty cycle of 51.25% at tt and 51.23% at ss in its nominal runs (``--samples 0``
 The path from clk to div now has six stages (local inverter, prescaler flip-flop, two clock
 inverters, counter flip-flop, NAND3 and output inverter) against three in the old counter, and every
 stage runs on the 1.8 V supply, so the div edge may move more with supply ripple. The supply bench
-has not been run with the new divider.
+measures the ring and clk_out, not div. With the new divider as load it gave 2.86 ps pp at the ring
+and 40.0 ps pp at clk_out at ss (``signoff sim signoff/hatchring.toml supply --corner ss``,
+schematic, 689 s of CPU), against 2.86 and 40.8 ps in the CI run of commit 6859ef7. The time error
+of div under ripple in closed loop is not measured here.
 
 Running the bench
 -----------------
