@@ -297,8 +297,9 @@ In the loop
 The cycles bench with the new divider gave no count error and a mean vctrl difference, late against
 early, of 3.87 mV at tt and 3.04 mV at ss_cold (``signoff sim signoff/hatchring.toml cycles --corner
 tt`` and the crossing configuration at ss_cold, schematic, the divider of commit c015c46, 386 s and
-395 s of CPU). The old counter gave 3.04 mV at ss_cold on the crossings page. The output buffer bench, which loads clk_out with a divider, gave a
-duty cycle of 51.25% at tt and 51.23% at ss in its nominal runs (``--samples 0``, 63 s and 60 s).
+395 s of CPU). The old counter gave 3.04 mV at ss_cold on the crossings page. The output buffer
+bench, which loads clk_out with a divider, gave a duty cycle of 51.25% at tt and 51.23% at ss in its
+nominal runs (``--samples 0``, 63 s and 60 s).
 
 The path from clk to div now has six stages (local inverter, prescaler flip-flop, two clock
 inverters, counter flip-flop, NAND3 and output inverter) against three in the old counter, and every
