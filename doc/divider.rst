@@ -5,8 +5,8 @@ The divider counts n cycles of the output buffer's clock for every rising edge o
 to 14. A divide-by-2/3 prescaler runs at the clock rate, and a five-state counter runs at the
 prescaler's output rate. The prescaler divides by 3 in s of the five counter states and by 2 in the
 others, so n = 2 x 5 + s with s from 0 to 4. Only the two prescaler flip-flops and a local clock
-inverter switch at the clock rate. The block has 92 transistors, against 144 in the synchronous
-down counter it replaces, and runs on the 1.8 V supply.
+inverter switch at the clock rate. The block has 92 transistors, against 144 in the synchronous down
+counter it replaces, and runs on the 1.8 V supply.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +39,8 @@ rstb. z is the NOR of b and mcb, so it is high in the second state when the coun
 division by 3. The inverter on clk is sized with its trip point raised towards the middle of the
 clock swing, because at ss and -20 C the output buffer's clock is shallow and its low phase is the
 shorter one near 2 GHz. Sampling on the falling edge of clk gives the flip-flops' input stages the
-longer phase. clk now carries the inverter's 5.5 um of gate instead of the prescaler's 11.5 um of clock gates.
+longer phase. clk now carries the inverter's 5.5 um of gate instead of the prescaler's 11.5 um of
+clock gates.
 
 .. list-table::
    :header-rows: 1
@@ -72,9 +73,9 @@ Counter
 
 The counter is clocked by ck, a buffered by two inverters, so it steps when the prescaler enters its
 first state. The mode for the next decision, two clock cycles later, is then decoded from the new
-counter state. Its three flip-flops hold u, v and w with u+ = NOR(v, not w), v+ = not w and
-w+ = not u. mcb is a single complex gate, not(n0.u.w + n2.(v + n1.u)), whose static n inputs sit at
-the supply side of each stack. div is the NAND3 of u, w and rstb, followed by an inverter.
+counter state. Its three flip-flops hold u, v and w with u+ = NOR(v, not w), v+ = not w and w+ = not
+u. mcb is a single complex gate, not(n0.u.w + n2.(v + n1.u)), whose static n inputs sit at the
+supply side of each stack. div is the NAND3 of u, w and rstb, followed by an inverter.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +112,8 @@ Reset and first edge
 
 While rstb is low, both prescaler input stages are held high, so the prescaler sits in its first
 state from the first falling clock edge on, and ck stays high. u and w are then set and v cleared
-through their dynamic nodes, which puts the counter in state 101, and div is held low by the NAND3. The clock must run during reset for these states to load.
+through their dynamic nodes, which puts the counter in state 101, and div is held low by the NAND3.
+The clock must run during reset for these states to load.
 
 div rises as rstb rises, 146 ps after rstb crosses half the supply at tt (divider bench at tt, the
 old counter took 107 ps in the same bench). The next rising edge follows the n-th falling clock edge
@@ -163,11 +165,13 @@ Speed
 -----
 
 The ring's fastest point (top band, vctrl at 0 V) must lie at least 20% below what the divider can
-count, because a divider that stops leaves div low and the loop at the rail. The divider bench drives each of five dividers (n = 10 to 14) from its own output
-buffer, loaded with 150 fF and the PFD's inv_1 receiver. The buffers take a differential sine at
-1.0 V common mode and 0.25 V amplitude. A modulus passes a clock frequency when 21 div periods after
-the first each hold exactly n clock periods. The sweep starts near 1.2 times the ring's fastest point
-as it was known before these runs, and steps up until every modulus fails. Every figure below is from the schematic, at commit c015c46.
+count, because a divider that stops leaves div low and the loop at the rail. The divider bench
+drives each of five dividers (n = 10 to 14) from its own output buffer, loaded with 150 fF and the
+PFD's inv_1 receiver. The buffers take a differential sine at 1.0 V common mode and 0.25 V
+amplitude. A modulus passes a clock frequency when 21 div periods after the first each hold exactly
+n clock periods. The sweep starts near 1.2 times the ring's fastest point as it was known before
+these runs, and steps up until every modulus fails. Every figure below is from the schematic, at
+commit c015c46.
 
 .. list-table::
    :header-rows: 1
@@ -229,12 +233,12 @@ as it was known before these runs, and steps up until every modulus fails. Every
      - 1.83
      - 1079 s
 
-The margin is the highest passing clock over the ring's fastest point. The sweep steps by 15% at
-tt, ff and ff_hot_low and by 10% at ss and ss_cold. At ss, moduli 10 and 12 also passed 2651 MHz.
-The ring's fastest points come from the vco bench (runs below), except at ss_cold at 1.71 V and at
-ff_hot_low, which are from the crossings page. CPU time is the user and system time of the
-``signoff sim`` process and its ngspice child on one thread, on 8 cores shared with other
-simulations, except for ss_cold at 1.66 V, whose ngspice child was sampled every 5 s.
+The margin is the highest passing clock over the ring's fastest point. The sweep steps by 15% at tt,
+ff and ff_hot_low and by 10% at ss and ss_cold. At ss, moduli 10 and 12 also passed 2651 MHz. The
+ring's fastest points come from the vco bench (runs below), except at ss_cold at 1.71 V and at
+ff_hot_low, which are from the crossings page. CPU time is the user and system time of the ``signoff
+sim`` process and its ngspice child on one thread, on 8 cores shared with other simulations, except
+for ss_cold at 1.66 V, whose ngspice child was sampled every 5 s.
 
 At every first failing point except that of ss, every modulus failed at once. At tt a one-divider
 probe at 3549 MHz (n = 10) found clk from the output buffer swinging only from 0.58 to 1.83 V with
@@ -245,16 +249,16 @@ Power
 -----
 
 At 600 MHz with n = 12 at tt, the divider draws 125.6 uW from its own supply, against 154.1 uW for
-the old counter in the same bench with the dividers released at 2 ns (divider bench at tt, schematic,
-the old counter taken from commit 0aea4aa). In the same runs every modulus from 10 to 14 divided exactly over 21 periods at 600 MHz.
-The first version, without the local clock inverter and with narrower input stages and decode
-(commit 3c6b7c2), drew 84.1 uW in the same bench.
+the old counter in the same bench with the dividers released at 2 ns (divider bench at tt,
+schematic, the old counter taken from commit 0aea4aa). In the same runs every modulus from 10 to 14
+divided exactly over 21 periods at 600 MHz. The first version, without the local clock inverter and
+with narrower input stages and decode (commit 3c6b7c2), drew 84.1 uW in the same bench.
 
 Oscillator bench
 ----------------
 
-The vco bench runs the divider at n = 10 behind the ring at its fastest point (top band, vctrl at
-0 V) and counts wrong divider periods. With the new divider it gave the figures below (schematic,
+The vco bench runs the divider at n = 10 behind the ring at its fastest point (top band, vctrl at 0
+V) and counts wrong divider periods. With the new divider it gave the figures below (schematic,
 commit c015c46).
 
 .. list-table::
@@ -288,8 +292,8 @@ commit c015c46).
 
 The runs were ``signoff sim signoff/hatchring.toml vco --corner CORNER`` for tt, ss and ff, and
 ``signoff sim crossings/hatchring_crossings.toml vco --corner ss_cold --at vdd=1.66`` for the last.
-The old counter's vco runs took 234, 264 and 254 s at tt, ss and ff on the same shared machine
-(CPU time of the benches), so the smaller divider saves little there.
+The old counter's vco runs took 234, 264 and 254 s at tt, ss and ff on the same shared machine (CPU
+time of the benches), so the smaller divider saves little there.
 
 In the loop
 -----------
@@ -320,7 +324,7 @@ configuration that includes crossings/hatchring_crossings.toml, for example
 
    signoff sim CONFIG divider --corner ss_cold --at vdd=1.66 --at fstart=1.757e9 --at fstep=1.1 --at check600=0 -j 1
 
-The parameters are fstart, fstep and fstop for the sweep and check600 for the 600 MHz run. The
-600 MHz run prints errors_600, first_delay_ps and power_600_uw, and the sweep prints fmax10_mhz to
-fmax14_mhz and their lowest, fmax_mhz. A measurement that finds no edge leaves its period at -1, which
-counts as a wrong period.
+The parameters are fstart, fstep and fstop for the sweep and check600 for the 600 MHz run. The 600
+MHz run prints errors_600, first_delay_ps and power_600_uw, and the sweep prints fmax10_mhz to
+fmax14_mhz and their lowest, fmax_mhz. A measurement that finds no edge leaves its period at -1,
+which counts as a wrong period.

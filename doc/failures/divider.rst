@@ -4,10 +4,10 @@ Divider: design failures
 No five-state counter from three inverting flip-flops
 -----------------------------------------------------
 
-Every flip-flop of the divider is a TSPC stage whose output is the inverting gate in its input stage,
-so each next-state function is negative unate in the state bits. A search over all such gates of
-three bits found no cycle of five states. An inverter on w, feeding the gate of u, gives the cycle
-101, 100, 010, 011, 001 (uvw) at the cost of two devices.
+Every flip-flop of the divider is a TSPC stage whose output is the inverting gate in its input
+stage, so each next-state function is negative unate in the state bits. A search over all such gates
+of three bits found no cycle of five states. An inverter on w, feeding the gate of u, gives the
+cycle 101, 100, 010, 011, 001 (uvw) at the cost of two devices.
 
 Modulus 13 divided by 14 at 2.6 GHz (tt)
 ----------------------------------------
@@ -26,19 +26,20 @@ went from 1 to 1.5 um and the pull-downs of z from 0.5 to 1 um.
 Prescaler input stages starved by a shallow clock at ss -20 C, 1.66 V
 ----------------------------------------------------------------------
 
-With the mode decode mended but the prescaler still clocked directly by clk, the divider bench at
-ss -20 C and 1.66 V passed every modulus at 1757 MHz except 14, which had one wrong period in 21, and
+With the mode decode mended but the prescaler still clocked directly by clk, the divider bench at ss
+-20 C and 1.66 V passed every modulus at 1757 MHz except 14, which had one wrong period in 21, and
 moduli 12, 13 and 14 had wrong periods at 1933 MHz. At 1.95 GHz clk from the output buffer rose to
 1.70 V but fell only to 0.38 V, and its low phase was the shorter one. The input stages of the two
 prescaler flip-flops charge their output node through pmos stacks gated by clk, so they could not
 finish within it, and b came 340 ps after the clk edge. Widening the three-high stack of the first
-flip-flop from 2 to 3 um did not mend it in a one-modulus probe at 1.95 GHz. The 11.5 um of clock gates on clk also
-slowed the output buffer.
+flip-flop from 2 to 3 um did not mend it in a one-modulus probe at 1.95 GHz. The 11.5 um of clock
+gates on clk also slowed the output buffer.
 
 The prescaler now takes its clock from a local inverter whose trip point is raised towards the
-middle of a shallow clk (pmos 4 um, nmos 1.5 um). It samples on the falling edge of clk, so the input
-stages get the longer phase, and clk carries 5.5 um of gate instead of 11.5 um. A one-modulus probe
-then divided by 14 without error at 1.95 GHz at that corner, with clk swinging from rail to rail.
+middle of a shallow clk (pmos 4 um, nmos 1.5 um). It samples on the falling edge of clk, so the
+input stages get the longer phase, and clk carries 5.5 um of gate instead of 11.5 um. A one-modulus
+probe then divided by 14 without error at 1.95 GHz at that corner, with clk swinging from rail to
+rail.
 
 Sweep bookkeeping lost after the first transient
 ------------------------------------------------
