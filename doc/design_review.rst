@@ -160,9 +160,14 @@ what covers it now.
      - At ss, -20 C and 1.66 V the ring's fastest point lies within a few percent of the divider's
        counting limit.
      - serious
-     - Open. A tighter vbn clamp speeds the ring up (smaller swing on fully-on loads), so the margin
-       needs a faster divider.
-     - vco bench at that crossing (divider_errors 0 at 1463 MHz, margin about 3%)
+     - Fixed with a new divider (an architecture change). A tighter vbn clamp speeds the ring up
+       (smaller swing on fully-on loads), so the margin had to come from the divider. A divide-by-2/3
+       TSPC prescaler on a local inverted clock runs at the clock rate, and a five-state counter at
+       half of it, with N = 2 x 5 + s for s from 0 to 4 (92 transistors against 144). Every
+       modulus counts to 1933 MHz at ss, -20 C and 1.66 V, 1.32 times the ring's fastest point
+       there, and 1.45 to 1.83 times it at tt, ss, ff and ss or ff at 1.71 V (divider page).
+     - vco bench at tt, ss, ff and at that crossing (divider_errors 0); development bench
+       benches/divider.sp at the corners and crossings
    * - F5
      - The cycles bench accepted a record that stopped after three of ten cycles.
      - serious, verification

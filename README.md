@@ -25,7 +25,7 @@ Each leaf block is one hand-written SPICE subcircuit in spice/, on the kit's dev
 | replica_bias | vreg | vreg vctrl band0 band1 nbias vbn vss | half-cell replica, LVT-PMOS-input amplifier with its tail from nbias, clamp on vbn, band lines re-driven on vreg |
 | delay_cell | vreg | vreg inp inn outp outn vctrl vbn band0 band1 vss | LVT NMOS pair, symmetric LVT PMOS loads, band segments of weight 1 and 2 switched in the vreg domain (supply switches on the loads, gate switches on the tails) |
 | d2s_buffer | vdd | vdd inp inn out vss | NMOS pair with mirror load, AC coupling into a self-biased inverter, inverter chain |
-| tspc_divider | vdd | vdd clk n0 n1 n2 n3 rstb div vss | 4-bit programmable down counter of TSPC flip-flops |
+| tspc_divider | vdd | vdd clk n0 n1 n2 n3 rstb div vss | divide-by-2/3 TSPC prescaler and a five-state counter, N = 10 to 14 (doc/divider.rst) |
 | pfd | vdd | vdd ref div up upb dn dnb vss | identical receivers, kit reset flip-flops, NAND2 and kit delay in the reset path |
 
 The loop is type II with a crossover of about 2 MHz at 600 MHz. The phase-domain model (hatchring/model.py, doc/model.rst) is fitted at each corner to block simulations of the schematic and gives the crossover, phase margin, lock time and the closed-loop transfer of every noise source. The noise budget (hatchring/noise.py, doc/noise_budget.rst) estimates the random jitter from the ring's impulse sensitivity and from .noise of every block.
