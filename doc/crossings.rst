@@ -500,6 +500,12 @@ Calibration at both 1.71 V crossings
    0.43 V. At ff_hot_low the band kept (0) reaches it only outside the window. These counts are
    worked out from the calibration bench's frequencies, not simulated in the logic bench.
 
+   After the tap moved from 5/14 to 5/13 of vreg, which mended calibration at ff for N = 10, the
+   bands at the tap run at 215.0, 281.9, 329.8 and 383.5 MHz at ss_cold and at 741.4, 853.7, 944.3
+   and 1022.6 MHz at ff_hot_low (calibration bench at commit 0aea4aa, band_error_pct 0.14 and 0.69%,
+   schematic). cal_fail would still be asserted at both crossings. The spread follows the loads'
+   threshold, and a tap that tracks it is listed as open.
+
 Regulator supply rejection
    The stretch row of -40 dB at 1 MHz is missed at every crossing, worst at ff_hot_low (-24.4 dB), as
    it is at the three corners of CI.
@@ -512,3 +518,10 @@ Buffer bench with the preset of ss at ss_cold
    With band 2 at 0.519 V the operating point did not converge and the run gave no duty cycle (see
    Output buffer). With the crossing's own preset it converged and met the row. Because the decks
    pick their preset by the supply alone, every crossing at 1.71 V needs a preset of its own.
+
+Divider at the crossings
+   The divider was replaced by a divide-by-2/3 prescaler and a five-state counter (divider page).
+   With it the vco bench at ss -20 °C and 1.66 V counted the ring's fastest point (1462.8 MHz) with
+   no error, and every modulus counted to 1933 MHz there in the divider's development bench, 1.32
+   times the fastest point. At ss_cold (1.71 V) the ratio is 1.45 and at ff_hot_low 1.83 (commit
+   c015c46, schematic).
