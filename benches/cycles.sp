@@ -54,6 +54,9 @@ xpll vdd vbg ref clk_out high high low high band0 band1 n0 n1 n2 n3 rstb pgood 0
 cadc clk_out 0 150f
 
 .ic v(xpll.vctrl)={preset_vctrl} v(xpll.p0)=1.3 v(xpll.n0r)=0.7
+* the operating point leaves the PFD's flip-flops in whatever state their latches fall into, and a
+* dn left set there swallows the early run's first ref edge, so both slave latches start cleared
+.ic v(xpll.xpfd.xffup.a_1108_47#)=0 v(xpll.xpfd.xffdn.a_1108_47#)=0
 .save v(ref) v(xpll.div) v(clk_out) v(xpll.vctrl)
 .options klu
 

@@ -71,6 +71,8 @@ xpll vdd vbg ref clk_out high high low high {band0} {band1} {n0} {n1} {n2} {n3} 
 cadc clk_out 0 150f
 
 .ic v(xpll.vctrl)={vctrl} v(xpll.p0)=1.3 v(xpll.n0r)=0.7
+* the PFD's slave latches start cleared, since the operating point can leave either flip-flop set
+.ic v(xpll.xpfd.xffup.a_1108_47#)=0 v(xpll.xpfd.xffdn.a_1108_47#)=0
 .save v(ref) v(xpll.div) v(xpll.vctrl) v(clk_out) i(vsupply)
 .end
 """
