@@ -43,3 +43,17 @@ phase step a type-II loop returns vctrl to its lock value, so at ff, where the l
 difference had fallen from 9.5 mV in the second cycle to 0.11 mV at the end, and correct_sign read 0 for a
 sound design (clean copy of the fault check, signoff run at commit 5feabef). The difference is
 now averaged over the ten cycles, which gave 4.0 to 4.5 mV at tt, ss and ff on the same waveforms.
+
+PFD left set by the operating point
+-----------------------------------
+
+With the new divider merged, the cycles bench at ss gave count_error unmeasured and correct_sign 0
+(vctrl_step_mv -39.4, CI run of commit 42f340b on a clean clone, schematic). The early record held
+11 divider edges because vctrl rose by 76 mV in the first 22 ns and the ring slowed from 1621 to
+2090 ps a period. The operating point had left the dn flip-flop of the PFD set (qdn at 1.71 V, qup
+low), so the early run's first ref edge only cleared that state, and the first div edge then held dn
+on for a whole reference period. The flip-flops' state at the operating point is whatever their
+latches settle into, and any change elsewhere in the netlist can move it. The cycles and loop decks
+now start both slave latches of the PFD cleared with an initial condition. The cycles bench at ss
+then gave count_error 0 and vctrl_step_mv 4.44 (correct_sign 1), in a development run of
+`signoff sim signoff/hatchring.toml cycles --corner ss`.
