@@ -40,7 +40,9 @@ cwire_div div 0 10f $ estimated wire load
 * both nodes forced one ss mismatch sample found no operating point.
 .ic v(xd2s_buffer.amp)={vdd/2-0.012}
 .save v(clk_out) v(xd2s_buffer.amp) v(xd2s_buffer.acin)
-.options klu
+* the divider's dynamic nodes float in DC, and with some mismatch draws the operating point found no
+* solution, so every node gets 1 Gohm to ground, which moved the duty cycle by about 0.02%
+.options klu rshunt=1e9
 
 .control
 set num_threads=1

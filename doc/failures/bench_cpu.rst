@@ -39,3 +39,11 @@ The fix forces only amp. With acin left to settle at the self-biased inverter's 
 and gave 51.48%, and sample 10 gave 51.577% against 51.573% with both nodes forced (development runs
 of the sample decks of ``signoff sim signoff/hatchring.toml buffer --corner ss`` at commit 6c0f499,
 schematic).
+
+With the new divider merged, sample 1 lost its operating point in the same way (CI run of commit
+42f340b on a clean clone, "Transient op failed, timestep too small"). Without any initial condition
+on amp the operating point of that sample still failed, so the cause was not the forced node. With
+`rshunt=1e9`, which puts 1 Gohm from every node to ground, the operating point converged by dynamic
+gmin stepping, and samples 11 and 16 gave 52.313% and 50.471% against 52.296% and 50.451% without it
+(development runs of the sample decks of that CI run, schematic). The divider's dynamic nodes, which
+float in DC, are the likely cause, and the buffer bench now sets rshunt.
