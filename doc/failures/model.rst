@@ -105,6 +105,12 @@ run's drift to the model's ring frequency.
      - 640 ns against 420 ns, 34.4%
      - 280 ns against 260 ns, 7.1%
      - 660 ns against 520 ns, 21.2%
+   * - The same model after the new pump weights and the new divider, run stopped at the first
+       settled check
+     - CI run of commit 42f340b
+     - 180 ns against 180 ns, 0%
+     - 300 ns against 240 ns, 20.0%
+     - 540 ns against 400 ns, 25.9%
 
 The model was also run alone on the records of these runs with parts of it left out (not a bench
 run). On the tt records of commit 46d8742 it settles in 640 ns with none of the three, 600 ns with the
@@ -125,3 +131,9 @@ of the CI run of commit 6859ef7 was rerun with the pass gate and vreg preset to 
 unchanged: 105 and 99 ps at 852 ns, 61 and 57 ps at 1212 ns. The tail decays with about 450 ns,
 close to the 435 ns of R times C1, and the model's drift term, which is read from a held run with
 vctrl against ground, overstates the loop's creep by more than ten times.
+
+In the CI run of commit 42f340b, after the pump's band weights changed to 30, 28, 25 and 23 units and
+the divider was replaced, the slow tail at tt was gone: the transistors settled in 180 ns, the same as
+the model, and the run stopped at its first check (1.152 us). At ff the transistors still settle
+later than the model (540 against 400 ns), and the row stays missed there.
+
