@@ -26,24 +26,24 @@ low and the spur 1 dB high in every window, loop bench failure notes).
      - Run
    * - loop (blocks, then the transistor loop to its settled check)
      - tt
-     - 1009 s (blocks 128 s, loop 872 s, stopped at 1.552 us)
-     - signoff sim of the loop bench at commit eaec20f
+     - 881 s (blocks 199 s, loop 682 s, stopped at 1.152 us)
+     - CI run of commit 23bb81a
    * - loop
      - ss
-     - 995 s (blocks 206 s, loop 782 s, stopped at 1.292 us)
-     - same, commit 93d8e70
+     - 760 s (blocks 188 s, loop 572 s, stopped at 1.052 us)
+     - same run
    * - loop
      - ff
-     - 1529 s (blocks 211 s, loop 1307 s, stopped at 1.372 us)
-     - same, commit c9a5f7d
-   * - model (block measurements, model and, at tt, the noise budget)
+     - 1516 s (blocks 200 s, loop 1316 s, stopped at 1.372 us)
+     - same run
+   * - model (block measurements and model)
+     - tt, ss, ff
+     - 425 s, 422 s, 473 s
+     - same run
+   * - noise budget, inside the model bench at tt
      - tt
-     - 644 s (blocks 447 s)
-     - signoff sim of the model bench at commit db232b4
-   * - model
-     - ss, ff
-     - 407 s, 459 s
-     - signoff sim of the model bench at commit 0e5fc30
+     - 194 s
+     - same run
    * - cycles (two runs of 228 ns at 33 ps)
      - tt, ss, ff
      - 198 s, 234 s, 391 s
@@ -85,3 +85,12 @@ reruns the logic bench.
 The time step of the cycles bench at ff is set by the solver's error control on the fast edges, so
 the 33 ps ceiling saved only about 17% there. The supply bench keeps both ripple periods, because its
 clk_out figure is the spread over four supply edges and one period read 29.7 ps against 40.8 ps.
+
+The whole of CI, every bench, fault and configuration with pytest and the lint, took 164.9 minutes of
+CPU (38 minutes on 8 cores) in the CI run of commit 23bb81a, as .ci/run prints at its end, against
+237.9 minutes in the CI run of commit 6859ef7. That is still over the plan's 150 CPU-minutes. The
+loop bench is over its 15 minutes at ff, where the 16.7 ps step ceiling doubles the step count, and
+the model bench runs four times, once at each corner and once more under the halved-mirror fault.
+Both are on the pending list. The deck benches' times in the table come from development runs on a
+machine shared with other simulations, where the same deck varied by up to 60% in CPU time, so they
+are approximate.

@@ -176,7 +176,8 @@ of the first table comes from `signoff sim signoff/hatchring.toml model --corner
 60f7ab2, on the merged ring cells and with the vbn dip (a = 3.55, τ\ :sub:`r` = 30.7 ns,
 τ\ :sub:`l` = 34.6 ns). The ss and ff rows and the other tables come from `make model-params` at
 commit f01dd78, on the ring cells before band switching moved into the vreg domain and without the
-dip. The bandwidth row of the specification applies at tt.
+dip. The bandwidth row of the specification applies at tt. The figures of the latest CI run, with the
+new pump weights and the calibration tap at 5/13 of vreg, are in the table of hatchring (Results).
 
 .. list-table:: Preset band at 600 MHz
    :header-rows: 1
@@ -388,13 +389,14 @@ figures.
 .. figure:: plots/lock_transient.png
 
    vctrl and the phase error at the PFD after the 2 ns phase step at tt, transistors (schematic)
-   against the model, from the loop bench run of commit 46d8742 (tools/plot_lock.py on its run
-   folder).
+   against the model, from the loop bench in the CI run of commit 23bb81a (band 1, tools/plot_lock.py
+   on its run folder).
 
 Random jitter is estimated by the noise budget from these transfers. It is not a result of this model
-alone. The model bench at tt (commit 60f7ab2) passes the model's transfers, vreg and the reset width
-to the budget and prints its estimate of 7.0 ps rms from 10 kHz to 25 MHz, led by the ring devices
-(4.9 ps) and the replica amplifier (3.1 ps). Its jitter-power figure of merit of −217.1 dB takes the
-whole loop's 3.93 mW from the 1.8 V supply, measured by the loop bench at tt (commit 46d8742), since
-the model bench runs no whole loop. The budget's noise_budget.json is written into the run folder,
+alone. The model bench at tt passes the model's transfers, vreg and the reset width to the budget. In
+the CI run of commit 23bb81a it printed an estimate of 9.24 ps rms from 10 kHz to 25 MHz in band 2, led
+by the replica amplifier (6.5 ps) and the ring devices (5.2 ps), against 7.0 ps in band 1 at commit
+60f7ab2. Its jitter-power figure of merit of -214.7 dB takes the whole loop's 3.93 mW from the 1.8 V
+supply, measured by the loop bench at tt (commit 46d8742), since the model bench runs no whole loop.
+The budget's noise_budget.json is written into the run folder,
 where tools/plot_phase_noise.py reads it.

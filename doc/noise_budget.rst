@@ -26,19 +26,19 @@ Sources
      - Enters the loop as
      - Transfer
    * - ring devices
-     - .noise of one delay_cell at eight points of the cycle, every terminal held at its value in the unkicked run, noise current into outp, into outn and into both
+     - 5.19
      - free-running phase noise after Hajimiri and Lee (A general theory of phase noise in electrical oscillators, IEEE Journal of Solid-State Circuits 33(2), 1998): the white part in power across the cycle and the flicker part in amplitude, with the correlation of the two outputs, four cells added in power
      - vco
    * - replica amplifier
-     - .noise on vbn of replica_bias and cp_bias with the ring as load
+     - 6.48
      - frequency modulation through the ring's gain from vbn, measured by steps of 5 mV either side of vbn
      - vco
    * - pump and cp_bias
-     - .noise current into vctrl held at the lock point, both directions on
+     - 2.37
      - that current times the fraction of the reference period in which the pump conducts (reset width times 50 MHz)
      - pump
    * - filter resistor
-     - .noise of the filter resistor of loop_filter alone (4kTR)
+     - 2.84
      - voltage in series with R
      - resistor
    * - regulator
@@ -54,11 +54,11 @@ Sources
      - reference phase
      - reference
    * - divider and PFD
-     - .noise at the switching point of the PFD receiver and of the divider's output stage, divided by the slew of that node in a transient of the divider and PFD
+     - 0.33
      - edge timing sampled at 50 MHz, the slow part as it is and the wideband part folded below 25 MHz
      - divider
    * - output buffer
-     - .noise at the self-biased inverter of d2s_buffer, both inputs at the ring's common mode, divided by the slew of that node in the unkicked run
+     - 0.22
      - edge timing at 600 MHz, folded as for the divider
      - vco
 
@@ -76,7 +76,7 @@ Assumptions
 Results at tt
 -------------
 
-The figures below are estimates from the model bench at tt in the CI run of commit 6859ef7, on the schematic with the model's own transfers (band 1, vctrl 0.521 V, crossover 1.91 MHz, 56.6° of phase margin with the ring's vbn dip). The first budget, made before the regulator's noise was lowered and with a closed-form loop in place of the model, gave 13.1 ps, over the limit (Noise budget failures).
+The figures below are estimates from the model bench at tt in the CI run of commit 23bb81a, on the schematic with the model's own transfers (band 2, which calibration keeps at tt with the tap at 5/13 of vreg, vctrl 0.569 V, crossover 1.94 MHz, 55.6° of phase margin with the ring's vbn dip). The first budget, made before the regulator's noise was lowered and with a closed-form loop in place of the model, gave 13.1 ps, over the limit (Noise budget failures).
 
 .. list-table::
    :header-rows: 1
@@ -86,27 +86,27 @@ The figures below are estimates from the model bench at tt in the CI run of comm
      - Budget (ps rms)
      - First budget (ps rms)
    * - ring devices
-     - 4.87
+     - 5.19
      - 3
      - 4.8
    * - replica amplifier
-     - 3.13
+     - 6.48
      - 1
      - 8.5
    * - pump and cp_bias
-     - 2.34
+     - 2.37
      - 1
      - 2.8
    * - filter resistor
-     - 2.61
+     - 2.84
      - 3.5
      - 2.7
    * - regulator devices
-     - 1.67
+     - 1.52
      - 2 (with the bandgap)
      - 5.8
    * - bandgap pin (assumed)
-     - 0.51
+     - 0.46
      -
      - 5.2
    * - reference (assumed)
@@ -114,7 +114,7 @@ The figures below are estimates from the model bench at tt in the CI run of comm
      - 0.5
      - 0.17
    * - divider and PFD
-     - 0.32
+     - 0.33
      - 1
      - 0.32
    * - output buffer
@@ -122,11 +122,11 @@ The figures below are estimates from the model bench at tt in the CI run of comm
      -
      - 0.23
    * - total, added in power
-     - 7.0
+     - 9.24
      - 5.5
      - 13.1
 
-The estimate meets the specification's 12 ps limit and the 9 ps stretch. The replica amplifier's share fell with the model's transfers, which hold the vbn dip of the ring's gain. The jitter-power figure of merit is -217.1 dB with the loop bench's 3.93 mW at tt, the impulse sensitivity has an rms of 0.336 and a mean of 0.069, and the ring's free-running phase noise is -98.4 dBc/Hz at 1 MHz, all from the same run. The first budget, a stand-alone run of commit 2ce4808 (python3 -m hatchring.noise with a closed-form loop), also gave these figures:
+The estimate meets the specification's 12 ps limit and misses the 9 ps stretch. In band 1, at vctrl 0.521 V, the same budget gave 7.0 ps (CI run of commit 6859ef7), with 3.13 ps from the replica amplifier against 6.48 ps here, because the ring's gain through vbn is larger in band 2 at its lock point. The jitter-power figure of merit is -214.7 dB with 3.93 mW, the whole loop's power from an earlier loop bench run at tt (commit 46d8742), as the model bench prints it. The impulse sensitivity has an rms of 0.363 and a mean of 0.053, and the ring's free-running phase noise is -97.7 dBc/Hz at 1 MHz, all from the same run. The first budget, a stand-alone run of commit 2ce4808 (python3 -m hatchring.noise with a closed-form loop), also gave these figures:
 
 .. list-table::
    :header-rows: 1
@@ -152,4 +152,4 @@ The estimate meets the specification's 12 ps limit and the 9 ps stretch. The rep
 
 .. figure:: plots/phase_noise.png
 
-   Output phase noise by source at tt, estimated in the model bench of the CI run of commit 6859ef7. tools/plot_phase_noise.py draws it from the noise_budget.json that ``jitter_budget`` writes into its run folder.
+   Output phase noise by source at tt, estimated in the model bench of the CI run of commit 23bb81a. tools/plot_phase_noise.py draws it from the noise_budget.json that ``jitter_budget`` writes into its run folder.

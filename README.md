@@ -32,7 +32,7 @@ The loop is type II with a crossover of about 2 MHz at 600 MHz. The phase-domain
 
 ## Results
 
-The figures below come from the schematic, with the model's rows from the model fitted to block simulations of the schematic, in the CI run of commit 6859ef7 (`bash .ci/run` on a clean clone, which runs `signoff run` on signoff/hatchring.toml and signoff/pump.toml). No layout is drawn yet.
+The figures below come from the schematic, with the model's rows from the model fitted to block simulations of the schematic, in the CI run of commit 23bb81a (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/hatchring.toml and signoff/pump.toml). No layout is drawn yet.
 
 | Specification row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -40,30 +40,30 @@ The figures below come from the schematic, with the model's rows from the model 
 | highest frequency, highest band | at least 700 MHz | 1055 | 885 | 1296 | vco |
 | overlap of adjacent bands | at least 5% | 85 | 74 | 91 | vco |
 | divider errors at the ring's fastest | 0 | 0 | 0 | 0 | vco (fastest 1691, 1371 and 2124 MHz) |
-| lock, at tt and at every corner | locked | locked | locked | locked | loop (1.6, 1.6 and 1.8 us) |
+| lock, at tt and at every corner | locked | locked | locked | locked | loop (band 1, 2 and 0; stopped at 1.152, 1.052 and 1.372 us) |
 | divide count error, ten cycles from lock | 0 | 0 | 0 | 0 | cycles |
-| correction sign, early against late | 1 | 1 (3.85 mV) | 1 (4.38 mV) | 1 (3.25 mV) | cycles (mean vctrl difference) |
-| reference spur at 600 MHz | at most -35 dBc | -62.1 | -64.7 | -72.8 | loop |
-| static phase error | at most 150 ps | 61.3 | 71.4 | 25.6 | loop (window drift -1.3, -1.0 and -0.4 ps a cycle) |
-| total power, regulator included | at most 15 mW at tt | 3.93 | 3.93 | 3.87 | loop |
-| settling, model against transistors | at most 20% | 34.4, missed (420 against 640 ns) | 7.1 (260 against 280 ns) | 21.2, missed (520 against 660 ns) | loop |
-| phase margin with the PFD's sampling delay | at least 55 deg | 56.6 | 58.3 | 55.3 | model |
-| bandwidth (crossover) at 600 MHz | 1.8 to 2.2 MHz at tt | 1.91 | 1.47 | 2.45 | model |
-| lock time from a preset band | at most 20 us | 1.34 | 1.46 | 0.98 | model |
-| integrated random jitter, 10 kHz to 25 MHz | at most 12 ps at tt (stretch 9) | 7.0, an estimate | | | model (noise budget) |
-| supply-induced period jitter at the ring | at most 5 ps pp at ss | | 2.86 (vreg ripple 6.9 mV pp) | | supply |
-| duty cycle into 150 fF, 16 mismatch samples | 50 ± 3% at ss | | 49.92 to 52.22 | | buffer |
-| period jitter at clk_out (stretch) | at most 5 ps pp at ss | | 40.8, missed | | supply |
+| correction sign, early against late | 1 | 1 (3.89 mV) | 1 (4.44 mV) | 1 (3.35 mV) | cycles (mean vctrl difference) |
+| reference spur at 600 MHz | at most -35 dBc | -59.5 | -63.2 | -59.2 | loop |
+| static phase error | at most 150 ps | 75.6 | 32.9 | 40.7 | loop (window drift -1.55, 0.83 and -1.37 ps a cycle) |
+| total power, regulator included | at most 15 mW at tt | 3.87 | 3.88 | 3.80 | loop |
+| settling, model against transistors | at most 20% | 0 (180 against 180 ns) | 20.0 (240 against 300 ns) | 25.9, missed (400 against 540 ns) | loop |
+| phase margin with the PFD's sampling delay | at least 55 deg | 55.6 | 57.4 | 55.4 | model (band 2, 3 and 0) |
+| bandwidth (crossover) at 600 MHz | 1.8 to 2.2 MHz at tt | 1.94 | 1.55 | 2.39 | model |
+| lock time from a preset band | at most 20 us | 1.56 | 1.74 | 1.12 | model |
+| integrated random jitter, 10 kHz to 25 MHz | at most 12 ps at tt (stretch 9) | 9.24, an estimate (stretch missed) | | | model (noise budget) |
+| supply-induced period jitter at the ring | at most 5 ps pp at ss | | 2.86 | | supply |
+| duty cycle into 150 fF, 16 mismatch samples | 50 ± 3% at ss | | 50.30 to 52.31 | | buffer |
+| period jitter at clk_out (stretch) | at most 5 ps pp at ss | | 40.0, missed | | supply |
 | regulator PSRR at 1 MHz (stretch) | at most -40 dB | -28.1, missed | -30.2, missed | -27.5, missed | regulator |
-| logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 2 failures (cold start at ff, N = 10), 20 cases, 0 unknown | | | logic |
-| pump mismatch over 16 samples | at most 10% | 4.84 | 4.58 | 5.09 | pump (schematic, signoff run of signoff/pump.toml at commit 7ded6f8; the row itself waits for the drawn pump) |
-| calibration against the vco arrangement | at most 2% (the project's own row) | 0.07 | 0.06 | 0.08 | calibration (development runs) |
+| logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0 failures, 20 cases, 0 unknown | | | logic |
+| pump mismatch over 16 samples | at most 10% | 4.62 | 4.36 | 4.87 | pump (schematic; the row itself waits for the drawn pump) |
+| calibration against the vco arrangement | at most 2% (the project's own row) | 0.064 | 0.053 | 0.073 | calibration |
 
-The jitter-power figure of merit at tt is -217.1 dB with the loop bench's 3.93 mW (model bench). The whole CI run took 237.9 CPU-minutes, 53 minutes on 8 cores, over the plan's budget of 150 (doc/cpu_time.rst). It ended with spec open and two failures that later commits mend: the calibration bench was held by a goal, which signoff does not run a bench for, and the crossed-UP/DN fault made the cycles bench's post script stop instead of failing the sign row.
+The jitter-power figure of merit at tt is -214.7 dB with 3.93 mW, the whole loop's power from an earlier loop bench run at tt, as the model bench prints it. The three faults were caught: crossed UP/DN turned correction_sign_typical to 0, the halved pump mirror moved the bandwidth out of its window, and the farthest-band search failed the logic bench. The whole CI run took 164.9 CPU-minutes, 38 minutes on 8 cores, still over the plan's budget of 150 (doc/cpu_time.rst).
 
-The loop bench starts each corner from its own measured lock point in the band that calibration picks, with a 2 ns reference phase error, and compares the settling of the transistors with the model's from the same start. doc/plots/lock_transient.png shows both at tt, doc/plots/tuning.png the tuning curves and doc/plots/phase_noise.png the phase noise by source. The logic bench runs the RTL around the model in 20 cases, and the charge pump's matching is held in its own configuration, signoff/pump.toml. The crossings beyond the three corners are in doc/crossings.rst, the review findings and what covers them in doc/design_review.rst, and the CPU time of each bench in doc/cpu_time.rst.
+The loop bench starts each corner from its preset band (hatchring/presets.py: band 1 at tt, 2 at ss, 0 at ff) at that band's measured lock point, with a 2 ns reference phase error, and compares the settling of the transistors with the model's from the same start. With the calibration tap at 5/13 of vreg, calibration keeps band 2 at tt and band 3 at ss for 600 MHz, which the model bench's rows use. Both bands reach 600 MHz inside the control window. doc/plots/lock_transient.png shows the loop at tt against the model, doc/plots/tuning.png the tuning curves and doc/plots/phase_noise.png the phase noise by source. The logic bench runs the RTL around the model in 20 cases, and the charge pump's matching is held in its own configuration, signoff/pump.toml. The divider is described in doc/divider.rst, the crossings beyond the three corners in doc/crossings.rst, the review findings and what covers them in doc/design_review.rst, and the CPU time of each bench in doc/cpu_time.rst.
 
-No layout is drawn yet, so no figure comes from an extracted layout. signoff/pending lists every row and part that is not met or not built, with its reason. The main open items are the settling comparison at tt and ff, the band placement that leaves calibration without a band within 15% at ff for N = 10 (the logic bench's two failed checks, which also leave the planted farthest-band fault nothing to turn from pass to fail), the divider's margin at the cold slow crossing, the logic's OpenROAD flow, the drawn pump, the supply sweep and the datasheet.
+No layout is drawn yet, so no figure comes from an extracted layout. signoff/pending lists every row and part that is not met or not built, with its reason. The main open items are the settling comparison at ff, the band placement at the two 1.71 V crossings, CI's CPU time, the logic's OpenROAD flow, the drawn pump, the supply sweep and the datasheet.
 
 ## Tools
 
