@@ -140,8 +140,10 @@ what covers it now.
        clamp lost their bias and every band count of the calibration was wrong.
      - fatal
      - cp_bias is enabled with the regulator (reg_en).
-     - calibration bench: the pll with cal high and pump_en low against vctrl forced to 0.50 V in every
-       band, held to 2% by a goal
+     - calibration bench: the pll with cal high and pump_en low against vctrl forced to the tap's
+       voltage (0.544 V since the tap moved to 5/13 of vreg) in every band, held to 2% by the project's
+       row calibration_band_error at tt, ss and ff (0.064, 0.053 and 0.073% in the CI run of commit
+       23bb81a)
    * - F2
      - The band segments' NMOS switches were gated by the 1.8 V band lines and conducted only partly
        over the swing, so ripple on the lines moved the ring period.
