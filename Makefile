@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all loop test pytest signoff tables behavioural plots lock model-params logic lint crossings clean
+.PHONY: all loop test pytest signoff tables behavioural plots lock model-params logic lint crossings divider clean
 
 all: test
 
@@ -73,6 +73,20 @@ crossings: $(STAMP)
 		$(CROSSING_SIM) crossings/hatchring_crossings.toml supply --corner $$corner \
 			--out build/crossings/supply_$$corner || status=1; \
 	done; \
+	exit $$status
+
+# the divider's development bench: every modulus against a swept clock at the corners and crossings,
+# outside CI, one simulation at a time
+DIVIDER_CORNERS := tt ss ff ss_cold ff_hot_low
+
+divider: $(STAMP)
+	@status=0; \
+	for corner in $(DIVIDER_CORNERS); do \
+		$(CROSSING_SIM) crossings/hatchring_crossings.toml divider --corner $$corner \
+			--out build/divider/$$corner || status=1; \
+	done; \
+	$(CROSSING_SIM) crossings/hatchring_crossings.toml divider --corner ss_cold --at vdd=1.66 \
+		--out build/divider/ss_cold_1v66 || status=1; \
 	exit $$status
 
 # logic: Icarus reset test and the cocotb cases around the loop model

@@ -316,13 +316,14 @@ of div under ripple in closed loop is not measured here.
 Running the bench
 -----------------
 
-benches/divider.sp is not part of the sign-off configuration. It is run through ``signoff sim`` with
-a bench entry named divider (deck benches/divider.sp, may_fail = ["period", "first"]) added to a
-configuration that includes crossings/hatchring_crossings.toml, for example
+benches/divider.sp is not part of the sign-off configuration. crossings/hatchring_crossings.toml
+holds a bench entry named divider for it, and ``make divider`` runs it with its default sweep at tt,
+ss, ff, ss_cold, ff_hot_low and ss_cold at 1.66 V, each into its own folder under build/divider. A
+single run with other sweep settings is, for example
 
 .. code-block:: sh
 
-   signoff sim CONFIG divider --corner ss_cold --at vdd=1.66 --at fstart=1.757e9 --at fstep=1.1 --at check600=0 -j 1
+   signoff sim crossings/hatchring_crossings.toml divider --corner ss_cold --at vdd=1.66 --at fstart=1.757e9 --at fstep=1.1 --at check600=0 -j 1
 
 The parameters are fstart, fstep and fstop for the sweep and check600 for the 600 MHz run. The 600
 MHz run prints errors_600, first_delay_ps and power_600_uw, and the sweep prints fmax10_mhz to

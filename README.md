@@ -84,7 +84,7 @@ Run the tests: pytest, the logic lint, then `signoff run` on every configuration
 
     make test
 
-Other targets: `make logic` runs the logic bench alone, `make lint` lints the RTL, `make model-params` regenerates hatchring/model_params.json (the model parameters of tt, ss and ff that the logic bench uses) from the model bench's block measurements, `make crossings` runs each block's shortest bench at the four crossings outside CI, `make tables` regenerates the sizing tables, `make behavioural` runs the behavioural loop, and `make plots` runs the vco bench at the three corners and draws the tuning curves (run the calibration bench at the same corners first, since the plot takes the bands at the calibration tap from it).
+Other targets: `make logic` runs the logic bench alone, `make lint` lints the RTL, `make model-params` regenerates hatchring/model_params.json (the model parameters of tt, ss and ff that the logic bench uses) from the model bench's block measurements, `make crossings` runs each block's shortest bench at the four crossings outside CI, `make divider` sweeps the divider's clock at the corners and crossings, `make tables` regenerates the sizing tables, `make behavioural` runs the behavioural loop, and `make plots` runs the vco bench at the three corners and draws the tuning curves (run the calibration bench at the same corners first, since the plot takes the bands at the calibration tap from it).
 
 ## Layout of the repository
 
