@@ -68,6 +68,13 @@ def setting_from_environment():
         raise BlockError(f"{missing} is not set; run the bench through signoff") from None
 
 
+def spice_errors(lines):
+    """Lines of an ngspice log that void its run."""
+    return [line.strip() for line in lines
+            if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line
+            or "singular matrix" in line.lower()]
+
+
 class Runner:
     """Runs decks one after another in the run folder and keeps their CPU time."""
 
@@ -85,9 +92,7 @@ class Runner:
         (folder / f"{name}.log").write_text(log)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu_s[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        bad = [line for line in log.splitlines()
-               if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line
-               or "singular matrix" in line.lower()]
+        bad = spice_errors(log.splitlines())
         if done.returncode or bad:
             raise BlockError(f"ngspice failed on {deck}: {bad[:3] or done.returncode}")
         return log

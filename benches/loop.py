@@ -140,8 +140,7 @@ class Session:
         else:
             self.log.flush()
             raise SpiceError(f"ngspice ended before answering {lines[-1]!r} (exit {self.process.wait()})")
-        bad = [line.strip() for line in answer
-               if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line]
+        bad = blocks.spice_errors(answer)
         if bad:
             raise SpiceError(f"ngspice failed on {lines[-1]!r}: {bad[:3]}")
         return answer
