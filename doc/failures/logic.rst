@@ -36,5 +36,12 @@ No band within 15% at ff for N = 10
 With the model parameters of ff, band 0 at vcal counts 79.3 div edges in a 64-cycle window at N = 10,
 24% above 500 MHz, and the other bands are faster still. Calibration keeps band 0 and sets cal_fail, and
 the loop locks by moving vctrl, so the logic behaves as specified but the cold start at ff and N = 10
-reports cal_fail. The cause is the placement of the oscillator's bands at ff, not the logic. It is not
-fixed here, and the case stays in the bench as a miss until the bands or the calibration window change.
+reports cal_fail. The cause is the placement of the oscillator's bands at ff, not the logic.
+
+The fix moved the calibration tap from 5/14 to 5/13 of vreg (0.508 to 0.547 V at tt in the model
+bench), so that band 0 at ff runs slower at the tap. A scan of the tuning curves of tt, ss and ff
+put the worst distance to the nearest band at 12.2% over N = 10 to 14 with the tap near 0.544 V,
+against 28% at 0.50 V. With the parameters that ``make model-params`` wrote at commit d82c1bb, band 0
+at ff counts 71.1 edges at N = 10 (11% fast), and the bench gave failures = 0. The cost is at tt,
+where 600 MHz now falls halfway between bands 1 and 2 at the tap and calibration keeps band 2. The
+tap does not help at the 1.71 V crossings, which stay open (band placement).

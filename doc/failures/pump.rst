@@ -123,3 +123,14 @@ on clk_out and 78 ps on div, and a 33 ps ceiling puts only two or three steps on
 
 No block was changed. Figures read cycle by cycle at ff need a step ceiling of at most 16.7 ps (100
 steps a clk_out period), which costs about 1.4 times the CPU time of 33 ps.
+
+Crossover spread across the bands
+---------------------------------
+
+With the weights 31, 27, 23 and 19 units the model bench gave a crossover at 600 MHz of 2.04, 1.89,
+1.82 and 1.64 MHz in bands 0 to 3 at tt (commit 0aea4aa, model), a spread of 24%. Kvco at 600 MHz
+grows faster with the band than the segments took the current down, and with the new calibration
+tap tt runs in band 2, 0.9% above the bandwidth row's 1.8 MHz. The weights are now 30, 28, 25 and 23
+units, chosen from those crossovers, which gave 1.99, 1.95, 1.94 and 1.92 MHz at tt and a worst
+pump mismatch of 4.62, 4.36 and 4.87% over 16 samples at tt, ss and ff (commit 0e5fc30, model and
+pump bench).
