@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all loop test pytest signoff tables behavioural plots lock model-params logic lint crossings divider clean
+.PHONY: all loop test pytest signoff gds tables behavioural plots lock model-params logic lint crossings divider clean
 
 all: test
 
@@ -24,7 +24,7 @@ test: pytest lint signoff
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: lock
+signoff: lock gds
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit $$?; \
@@ -32,6 +32,15 @@ signoff: lock
 
 lock:
 	signoff lock
+
+# drawn blocks, one gdstk script each
+GDS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.py $(STAMP)
+	mkdir -p build/gds
+	$(PYTHON) $< $@
 
 tables: $(STAMP)
 	$(PYTHON) tools/sizing_tables.py
