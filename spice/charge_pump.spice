@@ -7,9 +7,6 @@ xmp_b0b band0b band0 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as
 xmn_b0b band0b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 xmp_b1b band1b band1 vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xmn_b1b band1b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
-cwire_enb enb vss 2f $ estimated wire load
-cwire_band0b band0b vss 2f $ estimated wire load
-cwire_band1b band1b vss 2f $ estimated wire load
 
 * local sink gate, cut by en
 * the sink units run below the gate voltage of the nbias diode, so nbias is turned through a pmos pair into a local diode of the same units
@@ -20,9 +17,6 @@ xmp_nfeed ngate pturn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4.32 l=1 ad=1.253 
 xmn_ngate ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=2 nf=8 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ 8 unit fingers of 0.84 um at l 2, 1.27 ua each, gm/id 11.4 simulated, l 2 for matching
 xmn_noff ngate enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sinks off while disabled
 xmn_ndec vss ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 0.4 pf on ngate against switch kicks
-cwire_nturn nturn vss 1f $ estimated wire load
-cwire_pturn pturn vss 2f $ estimated wire load
-cwire_ngate ngate vss 5f $ estimated wire load
 
 * sink, base of 23 units and segments of 2 and 5, so that icp times kvco at 600 mhz is within 4% across the bands
 * every sink and source device is built from one unit finger, so the weights are finger counts
@@ -31,9 +25,6 @@ xmn_seg0 nseg0 ngate vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=2 nf=2 ad=0.4872 a
 xmn_sel0 nseg0 band0b nsum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in the drain so it adds no degeneration
 xmn_seg1 nseg1 ngate vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=2 nf=5 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 5 units, 6.2 ua, on for band1 low
 xmn_sel1 nseg1 band1b nsum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in the drain so it adds no degeneration
-cwire_nsum nsum vss 3f $ estimated wire load
-cwire_nseg0 nseg0 vss 1f $ estimated wire load
-cwire_nseg1 nseg1 vss 1f $ estimated wire load
 
 * source, same weights
 xmp_base psum pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=23 l=2 nf=23 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ 23 units of 1 um at l 2, 28.6 ua, gm/id 6.1 simulated, 2 um2 units because pfet_01v8_lvt has about 3x the vth spread of nfet_01v8
@@ -41,9 +32,6 @@ xmp_seg0 pseg0 pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=2 ad=0.58 
 xmp_sel0 pseg0 band0 psum vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch, on with band0 at 0 v
 xmp_seg1 pseg1 pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=2 nf=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 units, 6.2 ua, on for band1 low
 xmp_sel1 pseg1 band1 psum vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch, on with band1 at 0 v
-cwire_psum psum vss 3f $ estimated wire load
-cwire_pseg0 pseg0 vss 1f $ estimated wire load
-cwire_pseg1 pseg1 vss 1f $ estimated wire load
 
 * steering switches and dummies
 * off-going current goes to vrep, held at vctrl, so nsum and psum never leave the vctrl level
@@ -61,9 +49,6 @@ xmn_repsource match en prep vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 a
 xmn_repsink match en nrep vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matched to xmn_repsource
 xmn_rep nrep ngate vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=2 nf=7 ad=1.705 as=1.705 pd=12.34 ps=12.34 $ 7 units, 8.7 ua, about a third of the base sink, gm/id 11.5 simulated, l 2 for matching
 xmp_mdec vreg match vreg vreg sky130_fd_pr__pfet_01v8_lvt w=15 l=10 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ about 1.2 pf, dominant pole of the matching loop, under 1% overshoot with the gate load on pgate
-cwire_prep prep vss 1f $ estimated wire load
-cwire_nrep nrep vss 1f $ estimated wire load
-cwire_match match vss 2f $ estimated wire load
 
 * matching amplifier, moves pgate until the replica node equals vctrl
 xmp_atail atail pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8.7 ua tail from pbias, gm/id 6.2 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
@@ -74,10 +59,6 @@ xmn_aright aright aright vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58
 xmn_acopy pgate aleft vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 9.8 ua into the pgate diode, twice xmn_aleft, gm/id 12.8 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmp_adiode pgate pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 units, 9.8 ua, gm/id 6.1 simulated, puts the pgate pole above the loop crossover
 xmp_poff pgate en vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sources off while disabled
-cwire_atail atail vss 1f $ estimated wire load
-cwire_aleft aleft vss 1f $ estimated wire load
-cwire_aright aright vss 1f $ estimated wire load
-cwire_pgate pgate vss 5f $ estimated wire load
 
 * vrep follower
 xmp_btail btail pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 ua design tail, 31 ua in lock with 0.23 v across it, covers the full unbalanced pump current
@@ -86,8 +67,5 @@ xmp_binn vrep vrep btail vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2
 xmn_bleft bleft bleft vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 ua mirror diode, gm/id 10.7 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmn_bout vrep bleft vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 15 ua mirror output, gm/id 10.7 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmp_rdec vreg vrep vreg vreg sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pf, holds vrep through short pulses
-cwire_btail btail vss 1f $ estimated wire load
-cwire_bleft bleft vss 1f $ estimated wire load
-cwire_vrep vrep vss 3f $ estimated wire load
 
 .ends charge_pump
