@@ -42,7 +42,9 @@ TRACK_PITCH = 0.45  # m2.2 0.14
 CHANNEL_EDGE = 0.55  # ring edge to the first track centre
 TRUNK = 0.4  # met3, m3.4 0.065 and via2.5 0.085
 TRUNK_PITCH = 0.75  # m3.2 0.3
-ROW_GAP = 1.8  # nwell.2a 1.27 between the pmos rows' wells
+ROW_GAP = 0.8  # ring to ring, implants apart
+GROUP_GAP = 0.8
+UPPER_START = 0.3
 
 
 def snap(value):
@@ -91,21 +93,40 @@ def draw_segment(block, row, x0, segment):
         mcon_y = contact_column(li_low, li_high, 0.36)
         for y in mcon_y:
             block.square("mcon", xc, y, CONTACT)
-        block.terminals.append((row, "sd", net, xc, min(mcon_y) - CONTACT / 2 - 0.06))
+        block.terminals.append([row, "upper", net, xc, min(mcon_y) - 0.145, max(mcon_y) + 0.145])
 
-    # gates with a contact pad below the diffusion
+    # gate contacts: long gates take theirs above the diffusion, where the stub clears the
+    # source and drain stubs, short gates below it
     for index, net in enumerate(gates):
         left = x0 + SOURCE_DRAIN + index * pitch
         xc = left + length / 2
-        block.rect("poly", left, PAD_HIGH, left + length, width + ENDCAP)
         pad = max(length, PAD_WIDTH)
-        block.rect("poly", xc - pad / 2, PAD_LOW, xc + pad / 2, PAD_HIGH)
-        yc = (PAD_LOW + PAD_HIGH) / 2
+        if top_gates(segment):
+            low, high = width - PAD_HIGH, width - PAD_LOW
+            block.rect("poly", left, -ENDCAP, left + length, low)
+            channel = "upper"
+            block.rect("npc", xc - 0.2, low - 0.01, xc + 0.2, high + 0.01)
+        else:
+            low, high = PAD_LOW, PAD_HIGH
+            block.rect("poly", left, high, left + length, width + ENDCAP)
+            channel = "lower"
+        block.rect("poly", xc - pad / 2, low, xc + pad / 2, high)
+        yc = (low + high) / 2
         block.square("licon", xc, yc, CONTACT)
-        block.rect("li", xc - CONTACT / 2, PAD_LOW, xc + CONTACT / 2, PAD_HIGH)
+        block.rect("li", xc - CONTACT / 2, low, xc + CONTACT / 2, high)
         block.square("mcon", xc, yc, CONTACT)
-        block.terminals.append((row, "gate", net, xc, yc + CONTACT / 2 + 0.06))
+        block.terminals.append([row, channel, net, xc, yc - 0.145, yc + 0.145])
     return x1
+
+
+def top_gates(segment):
+    return segment["l"] >= 1
+
+
+def extent(segments):
+    low = PAD_LOW if any(not top_gates(s) for s in segments) else -ENDCAP
+    high = max(s["w"] - PAD_LOW if top_gates(s) else s["w"] + ENDCAP for s in segments)
+    return low, high
 
 
 def draw_ring(block, x0, y0, x1, y1, net, row):
@@ -129,14 +150,14 @@ def draw_ring(block, x0, y0, x1, y1, net, row):
     mcon_y = contact_column(y0 + 0.1, y1 - 0.1, 0.36)
     for y in mcon_y:
         block.square("mcon", xc, y, CONTACT)
-    block.terminals.append((row, "sd", net, xc, min(mcon_y) - CONTACT / 2 - 0.06))
+    block.terminals.append([row, "upper", net, xc, min(mcon_y) - 0.145, max(mcon_y) + 0.145])
+    return sides
 
 
-def draw_row(block, index, y, segments, kind):
+def draw_group(block, index, x, segments, kind, low, high):
     rail = "vss" if kind == "n" else "vreg"
-    start = len(block.cell.polygons)
-    terminals_start = len(block.terminals)
-    x = 0.0
+    x_start = x
+    first_terminal = len(block.terminals)
     for segment in segments:
         x = draw_segment(block, index, x, segment) + SEGMENT_GAP
     x_end = x - SEGMENT_GAP
@@ -144,35 +165,42 @@ def draw_row(block, index, y, segments, kind):
 
     # implants and threshold adjust over the devices
     device_implant, ring_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
-    block.rect(device_implant, -0.15, -0.15, x_end + 0.15, height + 0.15)
+    block.rect(device_implant, x_start - 0.15, -0.15, x_end + 0.15, height + 0.15)
     if kind == "p":
-        block.rect("lvtn", -0.2, -0.2, x_end + 0.2, height + 0.2)
+        block.rect("lvtn", x_start - 0.2, -0.2, x_end + 0.2, height + 0.2)
 
-    # poly contact nitride cut, one band for the row
-    gate_x = [t[3] for t in block.terminals[terminals_start:] if t[1] == "gate"]
-    block.rect("npc", min(gate_x) - 0.2, PAD_LOW - 0.01, max(gate_x) + 0.2, PAD_HIGH + 0.01)
+    # poly contact nitride cut, one band for the short gates
+    gate_x = [t[3] for t in block.terminals[first_terminal:] if t[1] == "lower"]
+    if gate_x:
+        block.rect("npc", min(gate_x) - 0.2, PAD_LOW - 0.01, max(gate_x) + 0.2, PAD_HIGH + 0.01)
 
     # guard ring
-    rx0, ry0 = -RING_GAP - RING, PAD_LOW - RING_GAP - RING
-    rx1, ry1 = x_end + RING_GAP + RING, height + ENDCAP + RING_GAP + RING
-    draw_ring(block, rx0, ry0, rx1, ry1, rail, index)
-    for x0, y0, x1, y1 in (
-        (rx0, ry0, rx1, ry0 + RING),
-        (rx0, ry1 - RING, rx1, ry1),
-        (rx0, ry0, rx0 + RING, ry1),
-        (rx1 - RING, ry0, rx1, ry1),
-    ):
+    ring = (x_start - RING_GAP - RING, low - RING_GAP - RING, x_end + RING_GAP + RING, high + RING_GAP + RING)
+    for x0, y0, x1, y1 in draw_ring(block, *ring, rail, index):
         block.rect(ring_implant, x0 - 0.13, y0 - 0.13, x1 + 0.13, y1 + 0.13)
+    return ring
+
+
+def draw_row(block, index, y, groups, kind):
+    start = len(block.cell.polygons)
+    terminals_start = len(block.terminals)
+    low, high = extent([s for group in groups for s in group])
+    x = RING_GAP + RING
+    rings = []
+    for group in groups:
+        rings.append(draw_group(block, index, x, group, kind, low, high))
+        x = rings[-1][2] + GROUP_GAP + RING_GAP + RING
+    ring = (rings[0][0], rings[0][1], rings[-1][2], rings[0][3])
     if kind == "p":
-        block.rect("nwell", rx0 - 0.2, ry0 - 0.2, rx1 + 0.2, ry1 + 0.2)
+        block.rect("nwell", ring[0] - 0.2, ring[1] - 0.2, ring[2] + 0.2, ring[3] + 0.2)
 
     # move the row into place
     for polygon in block.cell.polygons[start:]:
         polygon.translate(0, y)
-    for position in range(terminals_start, len(block.terminals)):
-        row, role, net, tx, ty = block.terminals[position]
-        block.terminals[position] = (row, role, net, tx, snap(ty + y))
-    return {"index": index, "y": y, "ring": (rx0, ry0 + y, rx1, ry1 + y), "kind": kind}
+    for terminal in block.terminals[terminals_start:]:
+        terminal[4] = snap(terminal[4] + y)
+        terminal[5] = snap(terminal[5] + y)
+    return {"index": index, "y": y, "ring": (ring[0], ring[1] + y, ring[2], ring[3] + y), "kind": kind}
 
 
 def segment(kind, w, l, diffusions, gates):
@@ -250,55 +278,60 @@ def rows_of_block():
         segment(p, 10, 10, "vreg vreg", "vrep"),
     ]
     return (
-        [(n, analog_nmos)]
-        + [(n, row) for row in sink]
-        + [(n, switches)]
-        + [(p, row) for row in source]
-        + [(p, analog_pmos), (p, capacitors)]
+        [(n, [analog_nmos, switches])]
+        + [(n, [row]) for row in sink]
+        + [(p, [row]) for row in source]
+        + [(p, [analog_pmos + capacitors])]
     )
-
-
-def channel_nets(block, index, role):
-    nets = []
-    for row, kind, net, _, _ in block.terminals:
-        if row == index and kind == role and net not in nets:
-            nets.append(net)
-    return nets
 
 
 def build(path):
     block = Block()
     rows = rows_of_block()
 
-    # rows stacked with a gate channel below and a source-drain channel above each ring
+    # rows stacked, each with a channel of short-gate tracks below its ring and a channel over
+    # the devices and above the ring for everything else
     y = 0.0
     placed = []
     tracks = {}
-    for index, (kind, segments) in enumerate(rows):
-        gate_nets = sorted({net for s in segments for net in s["g"]})
-        sd_nets = sorted({net for s in segments for net in s["d"]} | {"vss" if kind == "n" else "vreg"})
-        gate_depth = CHANNEL_EDGE + (len(gate_nets) - 1) * TRACK_PITCH + TRACK / 2
-        ring_low = PAD_LOW - RING_GAP - RING
-        info = draw_row(block, index, y + gate_depth - ring_low, segments, kind)
+    previous = None
+    for index, (kind, groups) in enumerate(rows):
+        segments = [s for group in groups for s in group]
+        lower_nets = sorted({net for s in segments if not top_gates(s) for net in s["g"]})
+        upper_nets = sorted(
+            {net for s in segments for net in s["d"]}
+            | {net for s in segments if top_gates(s) for net in s["g"]}
+            | {"vss" if kind == "n" else "vreg"}
+        )
+        low, _ = extent(segments)
+        ring_low = low - RING_GAP - RING
+        lower_depth = CHANNEL_EDGE + (len(lower_nets) - 1) * TRACK_PITCH + TRACK / 2 if lower_nets else 0
+        base = y
+        if previous is not None:
+            base = max(y, previous["ring"][3] + ROW_GAP - lower_depth)
+        info = draw_row(block, index, base + lower_depth - ring_low, groups, kind)
         ring_bottom, ring_top = info["ring"][1], info["ring"][3]
-        for order, net in enumerate(gate_nets):
-            tracks[(index, "gate", net)] = snap(ring_bottom - CHANNEL_EDGE - order * TRACK_PITCH)
-        for order, net in enumerate(sd_nets):
-            tracks[(index, "sd", net)] = snap(ring_top + CHANNEL_EDGE + order * TRACK_PITCH)
-        sd_height = CHANNEL_EDGE + (len(sd_nets) - 1) * TRACK_PITCH + TRACK / 2
-        y = ring_top + max(sd_height + 0.3, ROW_GAP)
+        for order, net in enumerate(lower_nets):
+            tracks[(index, "lower", net)] = snap(ring_bottom - CHANNEL_EDGE - order * TRACK_PITCH)
+        origin = info["y"]
+        for order, net in enumerate(upper_nets):
+            tracks[(index, "upper", net)] = snap(origin + UPPER_START + order * TRACK_PITCH)
+        last = max(tracks[(index, "upper", net)] for net in upper_nets)
+        y = max(last + 0.35, ring_top)
+        if previous is not None and previous["kind"] == kind == "p":
+            # one well for neighbouring pmos rows, so that nwell.2a never applies between them
+            block.rect("nwell", min(previous["ring"][0], info["ring"][0]) - 0.2, previous["ring"][3],
+                       max(previous["ring"][2], info["ring"][2]) + 0.2, ring_bottom)
+        previous = info
         placed.append(info)
 
     # met1 stubs from every terminal to its track, via1 on the track
     spans = {}
-    for row, role, net, x, ty in block.terminals:
-        track_y = tracks[(row, role, net)]
-        if role == "sd":
-            block.rect("met1", x - STUB / 2, ty, x + STUB / 2, track_y + 0.075 + 0.085)
-        else:
-            block.rect("met1", x - STUB / 2, track_y - 0.075 - 0.085, x + STUB / 2, ty)
+    for row, channel, net, x, low, high in block.terminals:
+        track_y = tracks[(row, channel, net)]
+        block.rect("met1", x - STUB / 2, min(low, track_y - 0.16), x + STUB / 2, max(high, track_y + 0.16))
         block.square("via", x, track_y, 0.15)
-        spans.setdefault((row, role, net), []).append(x)
+        spans.setdefault((row, channel, net), []).append(x)
 
     # met3 trunks for nets on more than one track, spread over the block width
     net_tracks = {}
