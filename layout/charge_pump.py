@@ -236,15 +236,15 @@ def mirror_rows(kind, width, gate, units, split):
     assert position == len(pairs) and len(singles) == 3
 
     # odd fingers: two share a source, the third sits beside a shorted dummy
-    rows[1].append(segment(kind, width, 2, f"{singles[0]} {rail} {singles[1]}", f"{gate} {gate}"))
-    rows[2].insert(0, segment(kind, width, 2, f"{rail} {rail} {singles[2]}", f"{rail} {gate}"))
+    rows[0].append(segment(kind, width, 2, f"{singles[0]} {rail} {singles[1]}", f"{gate} {gate}"))
+    rows[-1].insert(0, segment(kind, width, 2, f"{rail} {rail} {singles[2]}", f"{rail} {gate}"))
     return rows
 
 
 def rows_of_block():
     n, p = "n", "p"
-    sink = mirror_rows(n, 0.84, "ngate", [("ngate", 8), ("nsum", 23), ("nseg0", 2), ("nseg1", 5), ("nrep", 7)], [6, 5, 5, 5])
-    source = mirror_rows(p, 1, "pgate", [("pgate", 8), ("psum", 23), ("pseg0", 2), ("pseg1", 5), ("prep", 7)], [6, 5, 5, 5])
+    sink = mirror_rows(n, 0.84, "ngate", [("ngate", 8), ("nsum", 23), ("nseg0", 2), ("nseg1", 5), ("nrep", 7)], [7, 7, 7])
+    source = mirror_rows(p, 1, "pgate", [("pgate", 8), ("psum", 23), ("pseg0", 2), ("pseg1", 5), ("prep", 7)], [7, 7, 7])
 
     analog_nmos = [
         segment(n, 2, 1, "nturn vss", "nbias"),
