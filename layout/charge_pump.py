@@ -25,7 +25,7 @@ TEXT = {"met2": (69, 5), "met3": (70, 5)}
 
 GRID = 0.005
 
-# device geometry, rules as in the SkyWater SKY130 periphery rules (sky130_fd_pr documentation)
+# rule values from the SKY130 PDK documentation, section Periphery Rules, and the sky130A Magic technology file
 CONTACT = 0.17  # licon.1, ct.1
 SOURCE_DRAIN = 0.34  # licon.11 0.055 to the gate on both sides of a contact, poly.7 0.25
 ENDCAP = 0.13  # poly.8
@@ -55,7 +55,6 @@ class Block:
     def __init__(self):
         self.cell = gdstk.Cell("charge_pump")
         self.terminals = []
-        self.rows = []
 
     def rect(self, layer, x0, y0, x1, y1):
         number, datatype = LAYERS[layer]
@@ -200,15 +199,15 @@ def draw_row(block, index, y, groups, kind):
     for terminal in block.terminals[terminals_start:]:
         terminal[4] = snap(terminal[4] + y)
         terminal[5] = snap(terminal[5] + y)
-    return {"index": index, "y": y, "ring": (ring[0], ring[1] + y, ring[2], ring[3] + y), "kind": kind}
+    return {"y": y, "ring": (ring[0], ring[1] + y, ring[2], ring[3] + y), "kind": kind}
 
 
-def segment(kind, w, l, diffusions, gates):
-    return {"kind": kind, "w": w, "l": l, "d": diffusions.split(), "g": gates.split()}
+def strip(w, l, diffusions, gates):
+    return {"w": w, "l": l, "d": diffusions.split(), "g": gates.split()}
 
 
 def spread(counts):
-    # each drain's pairs at evenly spaced positions along the sequence, so every weight shares the centroid
+    # each drain's pairs at evenly spaced positions along the sequence, so that the weights share one centroid
     entries = []
     for drain, count in counts:
         for index in range(count):
@@ -232,12 +231,12 @@ def mirror_rows(kind, width, gate, units, split):
             diffusions += [drain, rail]
         gates.append(rail)
         diffusions.append(rail)
-        rows.append([segment(kind, width, 2, " ".join(diffusions), " ".join(gates))])
+        rows.append([strip(width, 2, " ".join(diffusions), " ".join(gates))])
     assert position == len(pairs) and len(singles) == 3
 
     # odd fingers: two share a source, the third sits beside a shorted dummy
-    rows[0].append(segment(kind, width, 2, f"{singles[0]} {rail} {singles[1]}", f"{gate} {gate}"))
-    rows[-1].insert(0, segment(kind, width, 2, f"{rail} {rail} {singles[2]}", f"{rail} {gate}"))
+    rows[0].append(strip(width, 2, f"{singles[0]} {rail} {singles[1]}", f"{gate} {gate}"))
+    rows[-1].insert(0, strip(width, 2, f"{rail} {rail} {singles[2]}", f"{rail} {gate}"))
     return rows
 
 
@@ -247,35 +246,35 @@ def rows_of_block():
     source = mirror_rows(p, 1, "pgate", [("pgate", 8), ("psum", 23), ("pseg0", 2), ("pseg1", 5), ("prep", 7)], [7, 7, 7])
 
     analog_nmos = [
-        segment(n, 2, 1, "nturn vss", "nbias"),
-        segment(n, 2, 1, "aleft vss aright", "aleft aright"),
-        segment(n, 4, 1, "pgate vss", "aleft"),
-        segment(n, 4, 1, "bleft vss vrep", "bleft bleft"),
-        segment(n, 5, 10, "vss vss", "ngate"),
+        strip(2, 1, "nturn vss", "nbias"),
+        strip(2, 1, "aleft vss aright", "aleft aright"),
+        strip(4, 1, "pgate vss", "aleft"),
+        strip(4, 1, "bleft vss vrep", "bleft bleft"),
+        strip(5, 10, "vss vss", "ngate"),
     ]
     switches = [
-        segment(n, 0.5, 0.15, "enb vss band0b", "en band0"),
-        segment(n, 0.5, 0.15, "band1b vss ngate", "band1 enb"),
-        segment(n, 1, 0.15, "pturn nturn", "en"),
-        segment(n, 1, 0.15, "nseg0 nsum nseg1", "band0b band1b"),
-        segment(n, 1.6, 0.15, "vctrl nsum vrep", "up upb"),
-        segment(n, 0.8, 0.15, "vctrl vctrl vctrl", "upb dnb"),
-        segment(n, 1.6, 0.15, "vctrl psum vrep", "dn dnb"),
-        segment(n, 0.84, 0.15, "prep match nrep", "en en"),
+        strip(0.5, 0.15, "enb vss band0b", "en band0"),
+        strip(0.5, 0.15, "band1b vss ngate", "band1 enb"),
+        strip(1, 0.15, "pturn nturn", "en"),
+        strip(1, 0.15, "nseg0 nsum nseg1", "band0b band1b"),
+        strip(1.6, 0.15, "vctrl nsum vrep", "up upb"),
+        strip(0.8, 0.15, "vctrl vctrl vctrl", "upb dnb"),
+        strip(1.6, 0.15, "vctrl psum vrep", "dn dnb"),
+        strip(0.84, 0.15, "prep match nrep", "en en"),
     ]
     analog_pmos = [
-        segment(p, 4, 1, "pturn vreg atail", "pturn pbias"),
-        segment(p, 4.32, 1, "vreg ngate", "pturn"),
-        segment(p, 8, 1, "vreg btail vreg", "pbias pbias"),
-        segment(p, 4, 0.5, "aleft atail aright", "match vctrl"),
-        segment(p, 8, 0.5, "bleft btail vrep", "vctrl vrep"),
-        segment(p, 1, 0.35, "enb vreg band0b", "en band0"),
-        segment(p, 1, 0.35, "band1b vreg pgate", "band1 en"),
-        segment(p, 1, 0.35, "pseg0 psum pseg1", "band0 band1"),
+        strip(4, 1, "pturn vreg atail", "pturn pbias"),
+        strip(4.32, 1, "vreg ngate", "pturn"),
+        strip(8, 1, "vreg btail vreg", "pbias pbias"),
+        strip(4, 0.5, "aleft atail aright", "match vctrl"),
+        strip(8, 0.5, "bleft btail vrep", "vctrl vrep"),
+        strip(1, 0.35, "enb vreg band0b", "en band0"),
+        strip(1, 0.35, "band1b vreg pgate", "band1 en"),
+        strip(1, 0.35, "pseg0 psum pseg1", "band0 band1"),
     ]
     capacitors = [
-        segment(p, 15, 10, "vreg vreg", "match"),
-        segment(p, 10, 10, "vreg vreg", "vrep"),
+        strip(15, 10, "vreg vreg", "match"),
+        strip(10, 10, "vreg vreg", "vrep"),
     ]
     return (
         [(n, [analog_nmos, switches])]
@@ -379,7 +378,6 @@ def build(path):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(block.cell)
     library.write_gds(path)
-    return block
 
 
 if __name__ == "__main__":
