@@ -4,7 +4,7 @@ Drawn charge pump: design failures
 Tap contacts at the guard ring corners
 --------------------------------------
 
-The first DRC run of the drawn pump (`signoff run signoff/pump.toml --only drc`, on the layout that commit 7835378 then fixed) failed Magic's licon.7 (tap overlap of a tap contact, 0.12 um in one direction) at the four corners of every guard ring, eight errors for the p-tap rings and eight for the n-tap rings. The contacts nearest each corner of the top and bottom sides had 0.10 um of tap on every side. The KLayout deck did not flag them. Those contacts now start 0.12 um from the ring's corner.
+The first DRC run of the drawn pump (`signoff run signoff/pump.toml --only drc`, on a draft before commit 7835378) failed Magic's licon.7 (tap overlap of a tap contact, 0.12 um in one direction) at the four corners of every guard ring, eight errors for the p-tap rings and eight for the n-tap rings. The contacts nearest each corner of the top and bottom sides had 0.10 um of tap on every side. The KLayout deck did not flag them. Those contacts now start 0.12 um from the ring's corner.
 
 Metal1 between neighbouring rows
 --------------------------------
