@@ -3,7 +3,6 @@
 * enable
 xmp_enb enb en vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter, en at 1.8 v keeps it off
 xmn_enb enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
-cwire_enb enb vss 2f $ estimated wire load
 
 * reference divider, 5/14 of vreg
 xr_top1 vreg top1 vss sky130_fd_pr__res_high_po_0p69 l=41.3 $ 20 k unit, 5 ua divider
@@ -21,8 +20,6 @@ xr_bot3 bot2 bot3 vss sky130_fd_pr__res_high_po_0p69 l=41.3 $ 20 k unit
 xr_bot4 bot3 bot4 vss sky130_fd_pr__res_high_po_0p69 l=41.3 $ 20 k unit
 xr_bot5 bot4 foot vss sky130_fd_pr__res_high_po_0p69 l=41.3 $ 20 k unit
 xmn_foot foot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 150 ohm, under 0.2% of the lower leg
-cwire_tap tap vss 2f $ estimated wire load
-cwire_foot foot vss 1f $ estimated wire load
 
 * forcing device and rb
 xmp_ref pbias pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pbias diode, 10 ua, interface size, gm/id 6.5 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
@@ -31,8 +28,6 @@ xr_b1 force rb1 vss sky130_fd_pr__res_high_po_1p41 l=53 $ rb 4 x 12.5 k, filter 
 xr_b2 rb1 rb2 vss sky130_fd_pr__res_high_po_1p41 l=53 $ rb unit
 xr_b3 rb2 rb3 vss sky130_fd_pr__res_high_po_1p41 l=53 $ rb unit
 xr_b4 rb3 vss vss sky130_fd_pr__res_high_po_1p41 l=53 $ rb unit
-cwire_force force vss 2f $ estimated wire load
-cwire_pbias pbias vss 5f $ estimated wire load
 
 * ota, pmos input with mirrored output
 xmp_tail tail pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8.9 ua tail from pbias, gm/id 6.2 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
@@ -45,16 +40,10 @@ xmp_turn turn turn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58
 xmp_out drive turn vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sources the right branch current, gm/id 6.3 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
 xmn_out drive left vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks the left branch current, gm/id 13.3 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmn_comp vss drive vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pf mos cap, dominant pole on drive
-cwire_tail tail vss 1f $ estimated wire load
-cwire_left left vss 1f $ estimated wire load
-cwire_right right vss 1f $ estimated wire load
-cwire_turn turn vss 1f $ estimated wire load
-cwire_drive drive vss 2f $ estimated wire load
 
 * nbias diode
 xmp_copy nbias pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua copy of pbias, gm/id 6.5 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
 xmn_ref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nbias diode, 10 ua, interface size, gm/id 9.5 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
-cwire_nbias nbias vss 5f $ estimated wire load
 
 * bias decoupling
 xmp_pdec vreg pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pf, holds pbias against pump switch kicks
@@ -66,7 +55,6 @@ xmp_start start enb vreg vreg sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as
 xmn_sense start nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overpowers the pull-up once nbias is up
 xmn_stoff start enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds start-up off while disabled
 xmn_kick pbias start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ few ua kick into pbias
-cwire_start start vss 1f $ estimated wire load
 
 * shutdown clamps
 xmp_poff pbias en vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pbias to vreg while disabled
