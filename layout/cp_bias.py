@@ -40,6 +40,7 @@ TAP = 0.41  # ring tap, licon with 0.12 of tap on both sides
 RING_SIDE = 0.5
 RING_BOTTOM = 0.5
 RING_TOP = 0.85
+STAGGER = 0.65
 IMPLANT = 0.125
 
 # routing
@@ -78,15 +79,23 @@ class Drawing:
 
     def check(self):
         for layer, space in SPACING.items():
-            boxes = [(box, net) for name, box, net in self.shapes if name == layer]
-            for index, (first, first_net) in enumerate(boxes):
-                for second, second_net in boxes[index + 1:]:
-                    if first_net == second_net:
+            by_net = {}
+            for name, box, net in self.shapes:
+                if name == layer:
+                    by_net.setdefault(net, []).append(gdstk.rectangle(box[:2], box[2:]))
+            pieces = []
+            for net, rectangles in by_net.items():
+                for polygon in gdstk.boolean(rectangles, [], "or"):
+                    pieces.append((net, polygon, polygon.bounding_box()))
+            for index, (first_net, first, first_box) in enumerate(pieces):
+                for second_net, second, second_box in pieces[index + 1:]:
+                    gap_x = max(first_box[0][0] - second_box[1][0], second_box[0][0] - first_box[1][0])
+                    gap_y = max(first_box[0][1] - second_box[1][1], second_box[0][1] - first_box[1][1])
+                    if gap_x >= space - 1e-6 or gap_y >= space - 1e-6:
                         continue
-                    gap_x = max(first[0] - second[2], second[0] - first[2])
-                    gap_y = max(first[1] - second[3], second[1] - first[3])
-                    if gap_x < space - 1e-6 and gap_y < space - 1e-6:
-                        raise RuntimeError(f"{layer} of {first_net} {first} too close to {second_net} {second}")
+                    grown = gdstk.offset(first, space - 1e-3, join="round")
+                    if gdstk.boolean(grown, second, "and"):
+                        raise RuntimeError(f"{layer} of {first_net} near {first_box} too close to {second_net} near {second_box}")
 
     def write(self, path):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -113,6 +122,8 @@ class Island:
         self.length = length
         self.lvt = lvt
         self.size = STRIP * len(strips) + length * len(gates)
+        # short gates sit too close for side by side pads, so every second pad is raised
+        self.stagger = STAGGER if len(gates) > 1 and length < 0.35 else 0.0
 
 
 def dummy(rail, width, length):
@@ -130,7 +141,8 @@ class Band:
         row = sum(island.size for island in islands)
         row += sum(self.gaps.get(index, ISLAND_GAP) for index in range(len(islands) - 1))
         self.width = 2 * (TAP + RING_SIDE) + row
-        self.height = 2 * TAP + RING_BOTTOM + RING_TOP + self.height_inner
+        self.top_clear = RING_TOP + max(island.stagger for island in islands)
+        self.height = 2 * TAP + RING_BOTTOM + self.top_clear + self.height_inner
         self.down = []
         self.up = []
 
@@ -187,8 +199,8 @@ class Band:
                 break
             gate = island.gates[index]
             centre = x + length / 2
-            pad = y0 + width + PAD_RISE + CUT / 2
-            half = max(length / 2, CUT / 2 + 0.08)
+            pad = y0 + width + PAD_RISE + CUT / 2 + (island.stagger if index % 2 else 0.0)
+            half = max(length / 2, CUT / 2 + 0.05)
             drawing.rect("poly", x, y0 - 0.13, x + length, pad)
             drawing.rect("poly", centre - half, pad - CUT / 2 - 0.08, centre + half, pad + CUT / 2 + 0.08)
             drawing.cut("licon", centre, pad, CUT)
@@ -435,10 +447,19 @@ def build():
         for net, x, y_pin, direction in stubs:
             side = "u" if direction < 0 else "l"
             y_track = track_y[index][net, side]
-            end = y_track - direction * CUT / 2
+            end = y_track + direction * CUT / 2
             drawing.rect("li", x - CUT / 2, y_pin, x + CUT / 2, end, net)
-            drawing.cut("mcon", x, y_track)
             reach.setdefault((index, y_track, net), []).append(x)
+
+    # one mcon per stub, neighbours closer than the mcon spacing share one
+    for (index, y_track, net), xs in reach.items():
+        last = None
+        for x in sorted(xs):
+            if last is not None and x - last < 0.36:
+                drawing.rect("li", last, y_track - CUT / 2, x, y_track + CUT / 2, net)
+                continue
+            drawing.cut("mcon", x, y_track)
+            last = x
 
     # tap leaves the top heads on met1 to its column
     (first, box), (second, _) = array.heads["tap"]
