@@ -48,6 +48,7 @@ TRACK = 0.26
 TRACK_PITCH = 0.46
 CHANNEL_MARGIN = 0.4
 COLUMN_PITCH = 0.46
+TIER_GAP = 0.7
 
 # poly resistors: the contact slot and head follow the cut rules of the
 # kit's Magic technology file (xpc slots 0.19 by 2.0 with a 0.08 border)
@@ -212,6 +213,33 @@ class Band:
             drawing.rect("lvtn", x0 - 0.18, y0 - 0.31, x0 + island.size + 0.18, y0 + width + PAD_RISE + CUT + 0.26)
 
 
+class Tier:
+    """Bands side by side, bottoms aligned, sharing the channels above and below."""
+
+    def __init__(self, *bands):
+        self.bands = bands
+        self.height = max(band.height for band in bands)
+        self.width = sum(band.width for band in bands) + TIER_GAP * (len(bands) - 1)
+
+    @property
+    def down(self):
+        return [pin for band in self.bands for pin in band.down]
+
+    @property
+    def up(self):
+        return [pin for band in self.bands for pin in band.up]
+
+    def reset(self):
+        for band in self.bands:
+            band.down, band.up = [], []
+
+    def place(self, drawing, x0, y0):
+        x = x0
+        for band in self.bands:
+            band.place(drawing, x, y0)
+            x += band.width + TIER_GAP
+
+
 class Resistors:
     """Straight high-resistance poly strips in one implant window, joined end to end."""
 
@@ -323,17 +351,14 @@ def bands():
         Island(["enb", "vreg", "pbias"], ["en", "en"], 1, 0.35),
         dummy("vreg", 1, 0.35),
     ]
-    p_cap = [
-        Island(["vreg", "vreg"], ["pbias"], 10, 10),
-        Island(["vreg", "start"], ["enb"], 0.42, 20),
-    ]
+    p_cap = [Island(["vreg", "vreg"], ["pbias"], 10, 10)]
+    p_start = [Island(["vreg", "start"], ["enb"], 0.42, 20)]
     return [
-        Band("n_cap", "n", "vss", n_cap, gaps={1: 0.8}),
-        Band("n_mirror", "n", "vss", n_mirror),
-        Band("n_switch", "n", "vss", n_switch),
-        Band("p_mirror", "p", "vreg", p_mirror),
-        Band("p_pair", "p", "vreg", p_pair),
-        Band("p_cap", "p", "vreg", p_cap),
+        Tier(Band("n_cap", "n", "vss", n_cap, gaps={1: 0.8})),
+        Tier(Band("n_mirror", "n", "vss", n_mirror), Band("n_switch", "n", "vss", n_switch)),
+        Tier(Band("p_mirror", "p", "vreg", p_mirror), Band("p_pair", "p", "vreg", p_pair)),
+        Tier(Band("p_cap", "p", "vreg", p_cap)),
+        Tier(Band("p_start", "p", "vreg", p_start)),
     ]
 
 
@@ -358,8 +383,8 @@ def resistors():
 def channels(stack, array):
     """Track order per channel, nets of the band above on top so that li stubs never meet."""
     scratch = Drawing()
-    for band in stack:
-        band.place(scratch, 0, 0)
+    for tier in stack:
+        tier.place(scratch, 0, 0)
     array.place(scratch, 0, 0)
     orders = []
     for index in range(len(stack) + 1):
@@ -384,8 +409,8 @@ def channels(stack, array):
         else:
             order = [(net, "u") for net in top + shared] + [(net, "l") for net in shared + bottom]
         orders.append(order)
-    for band in stack:
-        band.down, band.up = [], []
+    for tier in stack:
+        tier.reset()
     array.down = []
     return orders
 
@@ -430,9 +455,9 @@ def build():
     array.place(drawing, 0, base)
 
     # nwell over the pmos bands
-    pmos = [band for band in stack if band.kind == "p"]
-    drawing.rect("nwell", stack_x - 0.3, pmos[0].y0 - 0.3,
-                 stack_x + max(band.width for band in pmos) + 0.3, pmos[-1].y0 + pmos[-1].height + 0.3)
+    pmos = [band for tier in stack for band in tier.bands if band.kind == "p"]
+    drawing.rect("nwell", min(band.x0 for band in pmos) - 0.3, min(band.y0 for band in pmos) - 0.3,
+                 max(band.x0 + band.width for band in pmos) + 0.3, max(band.y0 + band.height for band in pmos) + 0.3)
 
     # li stubs into the channels
     reach = {}
