@@ -30,8 +30,10 @@ GRID = 0.005
 # periphery rules (li.3, m1.2, m2.2) with a margin
 SPACING = {"li": 0.17, "met1": 0.14, "met2": 0.14}
 
-# device geometry
-STRIP = 0.29  # source or drain with one licon column, licon.11 and poly.7
+# device geometry, from the SkyWater SKY130 PDK periphery rules: licon 0.17 (licon.1),
+# licon to gate 0.055 (licon.11), diffusion past gate 0.25 (poly.7), poly endcap 0.13 (poly.8),
+# poly around licon 0.05 and 0.08 (licon.8, licon.8a), npc around licon 0.1 (licon.15)
+STRIP = 0.29
 CUT = 0.17
 CUT_PITCH = 0.34
 ISLAND_GAP = 0.34
@@ -50,8 +52,9 @@ CHANNEL_MARGIN = 0.4
 COLUMN_PITCH = 0.46
 TIER_GAP = 0.7
 
-# poly resistors: the contact slot and head follow the cut rules of the
-# kit's Magic technology file (xpc slots 0.19 by 2.0 with a 0.08 border)
+# poly resistor heads follow the xpc rules of the Magic technology file for sky130A:
+# one 0.19 by 2.0 um slot per 0.52 um of width with a 0.08 um border, the head
+# reaching 2.16 um past the body, and l taken as the length of the poly.res marker
 HEAD = 2.08
 SLOT_WIDTH = 0.19
 SLOT_LENGTH = 2.0
@@ -111,8 +114,8 @@ class Drawing:
         return cell
 
 
+# one diffusion with vertical gates, its strips and gates named by net
 class Island:
-    """One diffusion with vertical gates, strips and gates named by net."""
 
     def __init__(self, strips, gates, width, length, lvt=False):
         if len(strips) != len(gates) + 1:
@@ -213,8 +216,8 @@ class Band:
             drawing.rect("lvtn", x0 - 0.18, y0 - 0.31, x0 + island.size + 0.18, y0 + width + PAD_RISE + CUT + 0.26)
 
 
+# bands side by side that share the channels above and below
 class Tier:
-    """Bands side by side, bottoms aligned, sharing the channels above and below."""
 
     def __init__(self, *bands):
         self.bands = bands
@@ -240,8 +243,8 @@ class Tier:
             x += band.width + TIER_GAP
 
 
+# straight high-resistance poly strips in one implant window, joined head to head
 class Resistors:
-    """Straight high-resistance poly strips in one implant window, joined end to end."""
 
     def __init__(self, strips):
         self.strips = strips
@@ -281,8 +284,9 @@ class Resistors:
         for net, items in self.heads.items():
             if len(items) == 1:
                 centre, box = items[0]
-                if box[1] < bottom + HEAD:
-                    self.down.append((net, centre, box[1]))
+                if box[1] > bottom + HEAD:
+                    raise ValueError(f"{net} ends on a top head, which has no route")
+                self.down.append((net, centre, box[1]))
                 continue
             (first, box), (second, other) = items
             if abs(box[1] - other[1]) > 1e-6:
@@ -381,7 +385,7 @@ def resistors():
 
 
 def channels(stack, array):
-    """Track order per channel, nets of the band above on top so that li stubs never meet."""
+    # nets of the tier above take the upper tracks, so that li stubs from above and below never meet
     scratch = Drawing()
     for tier in stack:
         tier.place(scratch, 0, 0)
