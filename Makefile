@@ -2,7 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all loop test pytest signoff gds tables behavioural plots lock model-params logic lint crossings divider clean
+PYTHON_KLAYOUT ?= $(PYTHON_EXE)
+
+.PHONY: all loop test pytest signoff gds layout-plots tables behavioural plots lock model-params logic lint crossings divider clean
 
 all: test
 
@@ -41,6 +43,12 @@ gds: $(GDS)
 build/gds/%.gds: layout/%.py $(STAMP)
 	mkdir -p build/gds
 	$(PYTHON) $< $@
+
+# pictures of the drawn blocks, with the interpreter that has the klayout module
+layout-plots: gds
+	for gds in $(GDS); do \
+		$(PYTHON_KLAYOUT) tools/plot_layout.py $$gds doc/plots/layout_$$(basename $$gds .gds).png || exit $$?; \
+	done
 
 tables: $(STAMP)
 	$(PYTHON) tools/sizing_tables.py
