@@ -26,10 +26,14 @@ test: pytest lint signoff
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
+# two jobs, as on the 2-core machine that CI's CPU budget is set for; with eight jobs on this
+# 8-core machine every ngspice run took 1.3 to 1.4 times the CPU time it takes alone
+SIGNOFF_JOBS ?= 2
+
 signoff: lock gds
 	@for config in $(SIGNOFF_CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit $$?; \
+		echo "== signoff run -j $(SIGNOFF_JOBS) $$config"; \
+		signoff run -j $(SIGNOFF_JOBS) $$config || exit $$?; \
 	done
 
 lock:
