@@ -86,6 +86,12 @@ The time step of the cycles bench at ff is set by the solver's error control on 
 the 33 ps ceiling saved only about 17% there. The supply bench keeps both ripple periods, because its
 clk_out figure is the spread over four supply edges and one period read 29.7 ps against 40.8 ps.
 
+CPU time depends on how many runs share the machine. The first 150 ns of the tt loop deck took 65.9 s
+of CPU alone, the same with one other run beside it, and 82.8 to 92.4 s in each of eight copies run
+together on this machine's eight cores. CI therefore runs signoff with two jobs (`SIGNOFF_JOBS` in the
+Makefile), as on the 2-core machine that the budget is set for, and its CPU total is read under that
+load. A developer can set more jobs for a faster run, at the price of an inflated CPU total.
+
 The whole of CI, every bench, fault and configuration with pytest and the lint, took 164.9 minutes of
 CPU (38 minutes on 8 cores) in the CI run of commit 23bb81a, as .ci/run prints at its end, against
 237.9 minutes in the CI run of commit 6859ef7. That is still over the plan's 150 CPU-minutes. The

@@ -47,3 +47,19 @@ on amp the operating point of that sample still failed, so the cause was not the
 gmin stepping, and samples 11 and 16 gave 52.313% and 50.471% against 52.296% and 50.451% without it
 (development runs of the sample decks of that CI run, schematic). The divider's dynamic nodes, which
 float in DC, are the likely cause, and the buffer bench now sets rshunt.
+
+Device bypass and gear integration in the closed loop
+-----------------------------------------------------
+
+Two solver settings were tried on the first 150 ns of the tt loop deck (the loop bench's deck of the CI
+run of commit 23bb81a, schematic, 33 ps ceiling, run alone with ngspice). A run at a 16.7 ps ceiling
+served as the reference. The plain deck took 65.9 s and ended with clk_out's edges 63 ps from the
+reference and vctrl within 1.0 mV of it.
+
+`.options bypass=1` took 47 s, with its edges 48 ps from the reference but vctrl 2.0 mV away. It
+moved a tuning run's frequency by 0.2% at 20 ps steps, against 0.09% between 20 ps and 5 ps steps.
+The loop bench at tt with bypass in the loop deck alone held its phase error drifting at -2.40, -2.46
+and -2.42 ps a cycle at the checks at 0.952, 1.052 and 1.152 us, where the plain deck fell from -3.37
+to -1.55 ps a cycle and stopped, so the loop never met the drift test. Bypass is not used.
+
+`method=gear` took 97 s against 65.9 s and is not used either.

@@ -1,0 +1,57 @@
+Drawn blocks
+============
+
+The charge pump and cp_bias are the drawn blocks of hatchring, because the pump's matching sets the
+loop's static phase error and reference spur. Each is drawn by one gdstk script in layout/
+(layout/charge_pump.py, layout/cp_bias.py) on the kit's layers, and `make gds` writes
+build/gds/charge_pump.gds and build/gds/cp_bias.gds. CI builds both from source before signoff runs.
+Every device has the schematic's width, length, finger count and kind, every port is labelled on metal
+in the top cell, and the substrate is tied to vss alone, with every n-well on vreg.
+
+.. image:: plots/layout_charge_pump.png
+   :width: 45%
+
+.. image:: plots/layout_cp_bias.png
+   :width: 45%
+
+The pictures come from `make layout-plots` (tools/plot_layout.py, KLayout's Python module, the kit's
+layer colours).
+
+Charge pump
+-----------
+
+The sink and source mirrors are built from one unit finger each (0.84 um and 1 um wide at L 2), 45
+fingers a side: the bias diode, the base of 23 units, the band segments of 2 and 5 units and the replica
+of 7. Each side is laid out in three rows, and the third row repeats the first in reverse, so every
+device's fingers share a common centroid. Every row ends in shorted dummy fingers, and the odd single
+fingers sit at the outer row ends. The steering switches and their half-size dummies are placed side by
+side, the two amplifiers' input pairs share their source, and every group has its own guard ring (p-tap
+rings on vss around the NMOS groups, n-tap rings on vreg around the PMOS groups), so the switches sit in
+a ring apart from the mirrors. Metal1 stubs reach metal2 tracks in the channels, and metal3 trunks join
+the tracks.
+
+cp_bias
+-------
+
+The NMOS mirrors are placed in one row (dummy, left and right, turn and out, the nbias diode, dummy),
+with both mirrors common-centroid on one axis. The PMOS copies of pbias share a row with dummies at both
+ends, and the OTA's input pair sits side by side on a shared tail between dummies. The 14 strips of the
+reference divider (res_high_po_0p69, L 41.3 um) and the four strips of rb (res_high_po_1p41, L 53 um)
+are straight and lie in one resistor window inside a p-tap ring on vss, joined head to head on li. No
+dummy strips are drawn beside the resistor array.
+
+Checks
+------
+
+signoff/pump.toml checks both cells: zero DRC errors in the kit's KLayout deck and in Magic's full
+rules, an LVS match in netgen after Magic's extraction (sizes within 1%), and a capacitance-only
+extraction, which every bench of the loop then simulates (signoff/hatchring.toml gives both cells their
+layout key). Antenna and density rules are not run. The planted fault tests/faults/pump_contact_open.patch
+removes the poly contact on the gate of xmn_ncopy, the only device on nbias, and lvs must fail on it.
+
+RESULTS_TABLE
+
+Extracted against schematic in the loop
+---------------------------------------
+
+LOOP_TABLE
