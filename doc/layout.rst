@@ -49,7 +49,39 @@ extraction, which every bench of the loop then simulates (signoff/hatchring.toml
 layout key). Antenna and density rules are not run. The planted fault tests/faults/pump_contact_open.patch
 removes the poly contact on the gate of xmn_ncopy, the only device on nbias, and lvs must fail on it.
 
-RESULTS_TABLE
+.. list-table:: Drawn blocks (`signoff run -j 1 signoff/pump.toml` at commit 9fb0b12, extracted layout)
+   :header-rows: 1
+
+   * - Figure
+     - charge_pump
+     - cp_bias
+   * - size
+     - 45.24 x 60.09 um
+     - 63.66 x 62.64 um
+   * - area
+     - 2718.5 um2
+     - 3987.7 um2
+   * - wiring capacitance (capacitance only)
+     - 542.7 fF
+     - 267.7 fF
+   * - devices matched by LVS
+     - 48, 12 ports
+     - 44, 5 ports
+   * - DRC, KLayout deck and Magic's full rules
+     - no violation
+     - no violation
+
+Most of the pump's wiring capacitance lies between vreg and vss (167 fF, read from the extracted
+netlist of `signoff extract signoff/pump.toml charge_pump` on the same geometry). Of the signal nets, ngate carries 76 fF, pgate 72 fF, psum 42 fF, nsum 33 fF,
+vrep 34 fF and vctrl 19 fF.
+
+The pump's matching row holds on the extracted pair at every corner. The worst of 16 mismatch samples
+is 5.11% at tt, 5.04% at ss and 5.07% at ff (limit 10%), against 4.62%, 4.36% and 4.87% on the
+schematic (pump bench at commit 0e5fc30). The rise comes from how the kit draws mismatch, not from the
+drawing: the extracted netlist holds every finger as its own device, each with its own mismatch draw,
+and a schematic with every multi-finger device split into single fingers gave the same rise at tt
+(6.19% against 6.31% for the extracted pump with the schematic cp_bias, in development runs of the pump
+bench at tt). The contact fault was caught by lvs in the same run.
 
 Extracted against schematic in the loop
 ---------------------------------------
