@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
-.PHONY: all loop test pytest signoff gds layout-plots tables behavioural plots lock model-params logic lint crossings divider clean
+.PHONY: all loop test pytest signoff gds layout-plots tables behavioural plots lock model-params logic lint crossings divider area power clean
 
 all: test
 
@@ -109,6 +109,14 @@ divider: $(STAMP)
 	$(CROSSING_SIM) crossings/hatchring_crossings.toml divider --corner ss_cold --at vdd=1.66 \
 		--out build/divider/ss_cold_1v66 || status=1; \
 	exit $$status
+
+# area of every block from its devices, with the halo calibrated on the drawn blocks, into doc/area.csv
+area:
+	$(PYTHON) tools/area_estimate.py
+
+# power of every block near lock at tt on the schematic, outside CI
+power:
+	signoff sim -j 1 signoff/power/hatchring_power.toml power --corner tt --out build/power
 
 # logic: Icarus reset test and the cocotb cases around the loop model
 logic: $(STAMP)

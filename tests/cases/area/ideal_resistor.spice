@@ -1,0 +1,3 @@
+.subckt block a b vss
+r1 a b 1k
+.ends block
