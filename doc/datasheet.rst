@@ -1,0 +1,657 @@
+hatchring datasheet
+===================
+
+hatchring is a clock-multiplier PLL for SKY130 that multiplies a 50 MHz crystal reference by N = 10 to
+14 and delivers 500 to 700 MHz, 600 MHz at N = 12, to the 150 fF clock input of an 8-bit 150 MS/s
+pipelined ADC. The oscillator is a four-stage ring of differential delay cells with symmetric loads,
+whose tail current is set by a replica-bias amplifier, so the swing tracks the control voltage. The
+ring, the replica bias and the charge pump run from the block's own regulator, referenced to the chip's
+1.2 V bandgap, and the loop-filter capacitors return to that regulated rail. The PFD, divider, output
+buffer and logic run from the 1.8 V supply. The loop is type II with a crossover of about 2 MHz, and a
+2-bit band code switches weighted segments in every delay cell, in the replica and in the pump. The
+logic starts the regulator, calibrates the band with vctrl held at a tap, and watches lock.
+
+Block diagram
+-------------
+
+::
+
+    vbg 1.2 V -> regulator -> vreg 1.40 V -+-> cp_bias -> charge_pump <- up/dn <- pfd <- ref 50 MHz
+                     | pgood               |                 | vctrl            ^
+                     v                     |     loop_filter (R, C1, C2 to vreg) | div
+    logic <- ref: sequencer, band search,  |                 | vctrl            |
+           lock detection, registers       +-> replica_bias -+ vbn              |
+      band[1:0], n[3:0], cal, en --------> +-> ring: 4 x delay_cell -> d2s_buffer -> clk_out (150 fF)
+                                                                          +-> tspc_divider
+
+Pins
+----
+
+The analog part is the subcircuit pll (spice/pll.spice) and the logic is the module hatchring_logic
+(rtl/hatchring_logic.sv). The control lines between them are listed in both tables. Every logic level
+is a 1.8 V CMOS level on vdd.
+
+.. list-table:: Analog part (pll)
+   :header-rows: 1
+   :widths: 18 10 14 58
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - vdd
+     - supply
+     - 1.8 V
+     - supply of the regulator, PFD, divider and output buffer
+   * - vss
+     - supply
+     - ground
+     - ground and substrate
+   * - vbg
+     - in
+     - analog, 1.2 V
+     - the chip's bandgap voltage, filtered inside the regulator and drawing no DC current
+   * - ref
+     - in
+     - vdd
+     - 50 MHz reference into the PFD
+   * - clk_out
+     - out
+     - vdd
+     - output clock, 500 to 700 MHz, for a 150 fF load
+   * - reg_en
+     - in
+     - vdd
+     - enables the regulator and cp_bias
+   * - pump_en
+     - in
+     - vdd
+     - enables the charge pump
+   * - cal, calb
+     - in
+     - vdd
+     - calibration gate that holds vctrl at 5/13 of vreg, and its complement
+   * - band0, band1
+     - in
+     - vdd
+     - band code of the ring, the replica bias and the pump
+   * - n0 to n3
+     - in
+     - vdd
+     - divider modulus, 10 to 14
+   * - rstb
+     - in
+     - vdd
+     - divider reset, active low
+   * - pgood
+     - out
+     - vdd
+     - high while vreg is above the power-good threshold, low while reg_en is low
+
+.. list-table:: Logic (hatchring_logic)
+   :header-rows: 1
+   :widths: 18 10 14 58
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - ref_clk
+     - in
+     - vdd
+     - the 50 MHz reference, the same net as ref
+   * - rst_n
+     - in
+     - ref_clk
+     - asynchronous reset, active low, released on the second ref_clk edge
+   * - bandgap_ready
+     - in
+     - asynchronous
+     - the chip's bandgap has reached its final voltage
+   * - pgood
+     - in
+     - asynchronous
+     - from the regulator
+   * - div
+     - in
+     - div
+     - divider output, counted in its own clock domain
+   * - address[1:0]
+     - in
+     - ref_clk
+     - register address
+   * - write_data[7:0]
+     - in
+     - ref_clk
+     - register write data
+   * - write_strobe
+     - in
+     - ref_clk
+     - write enable, sampled on the rising edge of ref_clk
+   * - read_data[7:0]
+     - out
+     - ref_clk
+     - register read data, combinational from address
+   * - reg_en, pump_en
+     - out
+     - ref_clk
+     - regulator and pump enables
+   * - cal, calb
+     - out
+     - ref_clk
+     - calibration gate and its complement, each from its own flop
+   * - band[1:0]
+     - out
+     - ref_clk
+     - band code (band0, band1)
+   * - n[3:0]
+     - out
+     - ref_clk
+     - divider modulus (n0 to n3)
+   * - rstb
+     - out
+     - ref_clk
+     - divider reset, active low
+
+Registers
+---------
+
+Writes are sampled on the rising edge of ref_clk while write_strobe is high. After reset the logic is
+idle with cal asserted and n at 12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 10 10 58
+
+   * - Address
+     - Bits
+     - Access
+     - Reset
+     - Function
+   * - 0
+     - 0
+     - read/write
+     - 0
+     - enable, starts the start-up sequence when set and returns every output to idle when cleared
+   * - 0
+     - 1
+     - read/write
+     - 0
+     - auto_relock, recalibrates after a loss of lock
+   * - 0
+     - 2
+     - read/write
+     - 0
+     - force_band, uses the band register instead of the band search
+   * - 0
+     - 3
+     - write
+     - 0
+     - relock, a write with bits 0 and 3 set recalibrates; reads 0
+   * - 1
+     - 3:0
+     - read/write
+     - 12
+     - divider modulus N; a write outside 10 to 14 is ignored and sets bad_n
+   * - 2
+     - 1:0
+     - read/write
+     - 0
+     - a write sets the forced band, a read returns the band in use
+   * - 3
+     - 0
+     - read
+     - 0
+     - bandgap_ready, synchronised
+   * - 3
+     - 1
+     - read
+     - 0
+     - pgood, synchronised
+   * - 3
+     - 2
+     - read
+     - 0
+     - cal_done, calibration has released the loop
+   * - 3
+     - 3
+     - read
+     - 0
+     - cal_fail, no band came within 9 counts of 64
+   * - 3
+     - 4
+     - read
+     - 0
+     - reg_fail, pgood did not rise within 256 cycles of reg_en, or fell later
+   * - 3
+     - 5
+     - read
+     - 0
+     - locked, four lock windows in step
+   * - 3
+     - 6
+     - read, cleared by a write
+     - 0
+     - lost_lock, sticky, set by every loss of lock
+   * - 3
+     - 7
+     - read, cleared by a write
+     - 0
+     - bad_n, sticky, set by an ignored divide write
+
+Unused bits read 0. While enable is set, a valid write to the divide register, any write to the band
+register and a change of force_band each start calibration again. The sequence and the band search are
+described in the logic reference page.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Parameter
+     - Range
+     - Note
+   * - Supply vdd
+     - 1.71 to 1.89 V
+     - 1.8 V ±5%
+   * - Temperature
+     - -20 to 85 °C
+     -
+   * - Bandgap input vbg
+     - 1.2 V
+     - the chip's bandgap
+   * - Reference
+     - 50 MHz
+     - crystal
+   * - Modulus N
+     - 10 to 14
+     - 500 to 700 MHz, 600 MHz at N = 12
+   * - Output load
+     - 150 fF
+     - the ADC's clock input
+   * - Loop bandwidth and phase margin
+     - 2 MHz, at least 55°
+     - at 600 MHz
+
+The three corners of sign-off are tt (1.8 V, 27 °C, typical passives), ss (1.71 V, 85 °C, high
+resistance and capacitance) and ff (1.89 V, -20 °C, low resistance and capacitance).
+
+Results
+-------
+
+Each limit is the specification's. The figures come from the CI run of commit 23bb81a (`bash .ci/run`
+on a clean clone, `signoff run` on signoff/hatchring.toml and signoff/pump.toml), before the pump and
+cp_bias were drawn. Frequencies are in MHz, times in the unit of the limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 9 9 9 17 20
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Bench
+     - Run and source
+   * - lowest frequency, lowest band
+     - at most 500 MHz
+     - 316
+     - 285
+     - 378
+     - vco
+     - CI 23bb81a, schematic
+   * - highest frequency, highest band
+     - at least 700 MHz
+     - 1055
+     - 885
+     - 1296
+     - vco
+     - CI 23bb81a, schematic
+   * - overlap of adjacent bands
+     - at least 5%
+     - 85
+     - 74
+     - 91
+     - vco
+     - CI 23bb81a, schematic
+   * - divider errors at the ring's fastest
+     - 0
+     - 0
+     - 0
+     - 0
+     - vco (fastest 1691, 1371 and 2124 MHz)
+     - CI 23bb81a, schematic
+   * - lock, at tt and at every corner
+     - locked
+     - locked
+     - locked
+     - locked
+     - loop (band 1, 2 and 0; stopped at 1.152, 1.052 and 1.372 us)
+     - CI 23bb81a, schematic
+   * - divide count error, ten cycles from lock
+     - 0
+     - 0
+     - 0
+     - 0
+     - cycles
+     - CI 23bb81a, schematic
+   * - correction sign, early against late
+     - 1
+     - 1 (3.89 mV)
+     - 1 (4.44 mV)
+     - 1 (3.35 mV)
+     - cycles (mean vctrl difference)
+     - CI 23bb81a, schematic
+   * - reference spur at 600 MHz
+     - at most -35 dBc
+     - -59.5
+     - -63.2
+     - -59.2
+     - loop
+     - CI 23bb81a, schematic
+   * - static phase error
+     - at most 150 ps
+     - 75.6
+     - 32.9
+     - 40.7
+     - loop (window drift -1.55, 0.83 and -1.37 ps a cycle)
+     - CI 23bb81a, schematic
+   * - total power, regulator included
+     - at most 15 mW at tt
+     - 3.87
+     - 3.88
+     - 3.80
+     - loop
+     - CI 23bb81a, schematic
+   * - settling, model against transistors
+     - at most 20%
+     - 0 (180 against 180 ns)
+     - 20.0 (240 against 300 ns)
+     - 25.9, missed (400 against 540 ns)
+     - loop
+     - CI 23bb81a, model against schematic
+   * - phase margin with the PFD's sampling delay
+     - at least 55 deg
+     - 55.6
+     - 57.4
+     - 55.4
+     - model (band 2, 3 and 0)
+     - CI 23bb81a, model fitted to the schematic
+   * - bandwidth (crossover) at 600 MHz
+     - 1.8 to 2.2 MHz at tt
+     - 1.94
+     - 1.55
+     - 2.39
+     - model
+     - CI 23bb81a, model fitted to the schematic
+   * - lock time from a preset band
+     - at most 20 us
+     - 1.56
+     - 1.74
+     - 1.12
+     - model
+     - CI 23bb81a, model fitted to the schematic
+   * - integrated random jitter, 10 kHz to 25 MHz
+     - at most 12 ps at tt (stretch 9)
+     - 9.24, an estimate (stretch missed)
+     -
+     -
+     - model (noise budget)
+     - CI 23bb81a, model estimate from schematic sensitivities and device noise
+   * - supply-induced period jitter at the ring
+     - at most 5 ps pp at ss
+     -
+     - 2.86
+     -
+     - supply
+     - CI 23bb81a, schematic
+   * - duty cycle into 150 fF, 16 mismatch samples
+     - 50 ± 3% at ss
+     -
+     - 50.30 to 52.31
+     -
+     - buffer
+     - CI 23bb81a, schematic
+   * - period jitter at clk_out (stretch)
+     - at most 5 ps pp at ss
+     -
+     - 40.0, missed
+     -
+     - supply
+     - CI 23bb81a, schematic
+   * - regulator PSRR at 1 MHz (stretch)
+     - at most -40 dB
+     - -28.1, missed
+     - -30.2, missed
+     - -27.5, missed
+     - regulator
+     - CI 23bb81a, schematic
+   * - logic bench failures, cases, unknown outputs after reset
+     - 0, at least 5, 0
+     - 0 failures, 20 cases, 0 unknown
+     -
+     -
+     - logic
+     - CI 23bb81a, RTL around the model
+   * - pump mismatch over 16 samples
+     - at most 10%
+     - 4.62
+     - 4.36
+     - 4.87
+     - pump
+     - CI 23bb81a, schematic; the row waits for the drawn pump
+   * - calibration against the vco arrangement
+     - at most 2% (the project's own row)
+     - 0.064
+     - 0.053
+     - 0.073
+     - calibration
+     - CI 23bb81a, schematic
+
+**DRAFT: the integrator refreshes every figure in this table from the final CI run.**
+
+The random jitter is an estimate from the ring's impulse sensitivity and the .noise of every block
+(noise budget reference page), because ngspice has no periodic noise analysis. Rows marked missed are
+stretch rows, except the settling comparison at ff, which stands on the pending list.
+
+Plots
+-----
+
+.. figure:: plots/tuning.png
+   :width: 100%
+
+   Tuning curves of the four bands over the control window at ss, tt and ff (schematic, vco and
+   calibration benches of the CI run of commit 23bb81a). The grey band is 500 to 700 MHz.
+
+.. figure:: plots/lock_transient.png
+   :width: 80%
+
+   Lock transient at tt from the preset band with a 2 ns reference phase error, transistors against the
+   model (schematic, loop bench of the CI run of commit 23bb81a).
+
+.. figure:: plots/phase_noise.png
+   :width: 80%
+
+   Output phase noise at 600 MHz by source at tt, an estimate from the noise budget (model bench of the
+   CI run of commit 23bb81a).
+
+.. figure:: plots/layout_charge_pump.png
+   :width: 45%
+
+   Charge pump layout (`make layout-plots` at commit 9fb0b12).
+
+.. figure:: plots/layout_cp_bias.png
+   :width: 45%
+
+   cp_bias layout (`make layout-plots` at commit 9fb0b12).
+
+Power by block
+--------------
+
+The figures below come from the schematic, in `make power` at commit cd66174, which runs
+`signoff sim -j 1 signoff/power/hatchring_power.toml power --corner tt` on benches/power.sp (368 s of
+CPU). The deck runs the oscillator path at tt on a clean 1.8 V supply with the band and vctrl preset of
+tt (band 1, 0.524 V), so the ring runs at 598.1 MHz. A 0 V source sits in the supply pin of every
+block. The PFD and the charge pump run as in lock, with both PFD inputs driven by the 50 MHz reference,
+so each cycle gives only the reset-width pulses, and the divider drives a kit inverter in place of the
+PFD's div receiver. Every current is averaged over 84 ring periods (seven divider periods) from
+167.1 ns, when vreg has settled at 1.4135 V. vctrl moved by -0.16 mV over that window.
+
+A block on vreg is charged its vreg current times the 1.8 V supply, because the regulator's pass device
+drops the rest. The regulator's own share is its vdd current less the current it delivers on vreg, and
+covers its bias, error amplifier, feedback divider, 120 uA bleed and pgood comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16
+
+   * - Block
+     - Supply
+     - Current (mA)
+     - Power (mW)
+   * - regulator, own share
+     - vdd
+     - 0.255
+     - 0.459
+   * - cp_bias
+     - vreg
+     - 0.043
+     - 0.077
+   * - charge_pump
+     - vreg
+     - 0.114
+     - 0.205
+   * - loop_filter (cal low, as in lock)
+     - vreg
+     - 0.000
+     - 0.000
+   * - replica_bias
+     - vreg
+     - 0.212
+     - 0.382
+   * - ring (four delay cells)
+     - vreg
+     - 1.077
+     - 1.939
+   * - d2s_buffer with 150 fF
+     - vdd
+     - 0.355
+     - 0.639
+   * - tspc_divider at N = 12
+     - vdd
+     - 0.070
+     - 0.126
+   * - pfd
+     - vdd
+     - 0.017
+     - 0.030
+   * - total
+     - vdd
+     - 2.143
+     - 3.857
+
+The total is 0.013 mW (0.3%) under the 3.87 mW of the loop bench at tt in the CI run of commit
+23bb81a. The two runs differ in several ways, none of which was measured on its own. In the loop bench
+the divider drives the PFD's own receiver and the PFD sees the static phase error of 75.6 ps, its
+window lies near 1.15 us with vctrl where the loop holds it, and its total includes the two kit buffers
+that drive the static lines. The pump and cp_bias schematics of that commit also carried estimated wire
+loads that were removed once the blocks were drawn.
+
+The calibration divider of the loop filter draws only while cal is asserted. An operating point of the
+same deck with cal high gives it 0.037 mW, which is not part of the locked total.
+
+Area
+----
+
+The charge pump and cp_bias are drawn, and their areas come from signoff's LVS of the extracted layout
+(`signoff run signoff/pump.toml --only lvs` at commit 9fb0b12). Every other block is a schematic, so its
+area is an estimate from its devices, made by `make area` (tools/area_estimate.py), which writes
+doc/area.csv. Each transistor's diffusion rectangle (finger width by the gates and source/drain strips
+of its fingers, the strip length taken from AD over W) and each poly resistor's body is grown by a halo
+on every side. MIM capacitors count their plate area, the second MIM layer being stacked over the first,
+and the PFD's kit cells count their LEF size. The halo, 1.511 um, is the one that makes the estimates of
+the two drawn blocks add up to their measured total. The MIM capacitance in the table uses the kit's
+typical density of 2.0 fF/um2 and 0.19 fF/um of perimeter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 12 14 20 20
+
+   * - Block
+     - Placed
+     - Devices
+     - MIM (pF)
+     - Estimate (um2)
+     - Measured (um2)
+   * - regulator
+     - 1
+     - 122
+     - 17.4
+     - 86123
+     -
+   * - cp_bias
+     - 1
+     - 44
+     -
+     - 4434
+     - 3987.7
+   * - charge_pump
+     - 1
+     - 48
+     -
+     - 2272
+     - 2718.5
+   * - loop_filter
+     - 1
+     - 20
+     - 150.1
+     - 38881
+     -
+   * - replica_bias
+     - 1
+     - 38
+     -
+     - 1123
+     -
+   * - delay_cell
+     - 4
+     - 33
+     -
+     - 1047
+     -
+   * - d2s_buffer
+     - 1
+     - 15
+     - 0.3
+     - 740
+     -
+   * - tspc_divider
+     - 1
+     - 92
+     -
+     - 1428
+     -
+   * - pfd
+     - 1
+     - 28
+     -
+     - 387
+     -
+   * - total
+     -
+     -
+     -
+     - 139577
+     -
+
+The total counts the drawn blocks at their measured area and the delay cell four times, and comes to
+about 0.14 mm2. It is an estimate of the blocks alone. Routing between the blocks, the logic (whose
+OpenROAD flow is not built yet) and the pads are not included. The regulator's 400 pF MOS decoupling
+capacitor takes about 60700 um2 of the estimate and the loop filter's 145 pF C1, stacked on both MIM
+layers, about 36000 um2. The halo fits cp_bias 11% high and the charge pump 16% low, which is the
+uncertainty to expect for the analog blocks. The divider and the PFD's own inverters are small devices
+that a layout would pack more densely than the guard-ringed mirrors of the drawn blocks, so their
+estimates are high.

@@ -59,6 +59,8 @@ The figures below come from the schematic, with the model's rows from the model 
 | pump mismatch over 16 samples | at most 10% | 4.62 | 4.36 | 4.87 | pump (schematic; the row itself waits for the drawn pump) |
 | calibration against the vco arrangement | at most 2% (the project's own row) | 0.064 | 0.053 | 0.073 | calibration |
 
+The datasheet (doc/datasheet.rst) gathers the pins, registers, operating conditions, results, power by block and area.
+
 The jitter-power figure of merit at tt is -214.7 dB with 3.93 mW, the whole loop's power from an earlier loop bench run at tt, as the model bench prints it. The three faults were caught: crossed UP/DN turned correction_sign_typical to 0, the halved pump mirror moved the bandwidth out of its window, and the farthest-band search failed the logic bench. The whole CI run took 164.9 CPU-minutes, 38 minutes on 8 cores, still over the plan's budget of 150 (doc/cpu_time.rst).
 
 The loop bench starts each corner from its preset band (hatchring/presets.py: band 1 at tt, 2 at ss, 0 at ff) at that band's measured lock point, with a 2 ns reference phase error, and compares the settling of the transistors with the model's from the same start. With the calibration tap at 5/13 of vreg, calibration keeps band 2 at tt and band 3 at ss for 600 MHz, which the model bench's rows use. Both bands reach 600 MHz inside the control window. doc/plots/lock_transient.png shows the loop at tt against the model, doc/plots/tuning.png the tuning curves and doc/plots/phase_noise.png the phase noise by source. The logic bench runs the RTL around the model in 20 cases, and the charge pump's matching is held in its own configuration, signoff/pump.toml. The divider is described in doc/divider.rst, the crossings beyond the three corners in doc/crossings.rst, the review findings and what covers them in doc/design_review.rst, and the CPU time of each bench in doc/cpu_time.rst.
