@@ -29,7 +29,8 @@ Pins
 
 The analog part is the subcircuit pll (spice/pll.spice) and the logic is the module hatchring_logic
 (rtl/hatchring_logic.sv). The control lines between them are listed in both tables. Every logic level
-is a 1.8 V CMOS level on vdd.
+is a 1.8 V CMOS level on vdd. The divider output div, which the logic counts, is an inner net of pll and
+not yet one of its pins.
 
 .. list-table:: Analog part (pll)
    :header-rows: 1
@@ -102,8 +103,8 @@ is a 1.8 V CMOS level on vdd.
      - the 50 MHz reference, the same net as ref
    * - rst_n
      - in
-     - ref_clk
-     - asynchronous reset, active low, released on the second ref_clk edge
+     - asynchronous
+     - reset, active low, released on the second ref_clk edge after it rises
    * - bandgap_ready
      - in
      - asynchronous
