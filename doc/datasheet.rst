@@ -493,7 +493,7 @@ Power by block
 --------------
 
 The figures below come from the schematic, in `make power` at commit cd66174, which runs
-`signoff sim -j 1 signoff/power/hatchring_power.toml power --corner tt` on benches/power.sp (368 s of
+`signoff sim -j 1 signoff/power/hatchring_power.toml power --corner tt` on benches/power.sp (364 s of
 CPU). The deck runs the oscillator path at tt on a clean 1.8 V supply with the band and vctrl preset of
 tt (band 1, 0.524 V), so the ring runs at 598.1 MHz. A 0 V source sits in the supply pin of every
 block. The PFD and the charge pump run as in lock, with both PFD inputs driven by the 50 MHz reference,
@@ -568,7 +568,7 @@ Area
 ----
 
 The charge pump and cp_bias are drawn, and their areas come from signoff's LVS of the extracted layout
-(`signoff run signoff/pump.toml --only lvs` at commit 9fb0b12). Every other block is a schematic, so its
+(`signoff run signoff/pump.toml --only lvs` at commit 9fb0b12), the bounding box of each top cell. Every other block is a schematic, so its
 area is an estimate from its devices, made by `make area` (tools/area_estimate.py), which writes
 doc/area.csv. Each transistor's diffusion rectangle (finger width by the gates and source/drain strips
 of its fingers, the strip length taken from AD over W) and each poly resistor's body is grown by a halo
