@@ -527,8 +527,8 @@ covers its bias, error amplifier, feedback divider, 120 uA bleed and pgood compa
      - 0.205
    * - loop_filter (cal low, as in lock)
      - vreg
-     - 0.000
-     - 0.000
+     - 0.0000012
+     - 0.0000021
    * - replica_bias
      - vreg
      - 0.212
