@@ -653,6 +653,8 @@ about 0.14 mm2. It is an estimate of the blocks alone. Routing between the block
 OpenROAD flow is not built yet) and the pads are not included. The regulator's 400 pF MOS decoupling
 capacitor takes about 60700 um2 of the estimate and the loop filter's 145 pF C1, stacked on both MIM
 layers, about 36000 um2. The halo fits cp_bias 11% high and the charge pump 16% low, which is the
-uncertainty to expect for the analog blocks. The divider and the PFD's own inverters are small devices
-that a layout would pack more densely than the guard-ringed mirrors of the drawn blocks, so their
-estimates are high.
+uncertainty to expect for the analog blocks. The halo makes the grown transistors and resistors 3.65
+times their bare area in the charge pump and 4.03 times in cp_bias, but only 1.23 times in the
+regulator, whose large devices have little edge for their area. The divider and the PFD's own
+inverters are minimum-size devices, grown 19 to 20 times, which a layout would pack more densely than
+the guard-ringed mirrors of the drawn blocks, so their estimates are high.

@@ -84,6 +84,7 @@ def test_estimate_counts_placements_and_uses_measured_area():
     by_name = {row["block"]: row for row in rows}
     assert by_name["block"]["placed"] == 2
     assert by_name["block"]["estimate_um2"] == pytest.approx(280.4336)
+    assert by_name["block"]["overhead"] == pytest.approx((15.6 + 32.28 + 28.8) / (3.8 + 6.9 + 6.4))
     # a listed block inside another is counted in its parent's area alone
     assert by_name["unit"]["placed"] == 0
     assert area_estimate.total_um2(rows) == pytest.approx(2 * 280.4336)
