@@ -262,8 +262,8 @@ def test_printed_value():
         noise.printed(log, "ring_current")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_failing_deck_fails(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
     deck = "broken deck\n.include nowhere.spice\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
     with pytest.raises(NoiseError):
         noise.run_deck(tmp_path, "broken", deck)
