@@ -43,8 +43,8 @@ STEP_CEILING = {"tt": 33e-12, "ss": 33e-12, "ff": 16.7e-12}
 # figures that a row of the specification reads, besides locked
 REQUIRED = ("phase_error_ps", "spur_dbc", "settle_ns")
 
-# power assumed by the figure of merit, the loop bench's total at tt (run of commit 46d8742)
-LOOP_POWER_W = 3.93e-3
+# power assumed by the figure of merit, the loop bench's total at tt (CI run of commit 23bb81a)
+LOOP_POWER_W = 3.87e-3
 
 DECK = """hatchring closed loop at {corner}
 .include "{header}"
@@ -334,7 +334,7 @@ def jitter_estimate(setting, p, band, lin):
     for line in noise.summary(budget):
         print(line)
     print(f"figure of merit power: {LOOP_POWER_W * 1e3:.3g} mW, the whole loop from the 1.8 V supply "
-          "(loop bench at tt, transistors, run of commit 46d8742)")
+          "(loop bench at tt, transistors, CI run of commit 23bb81a)")
     print(f"noise budget written to {setting.folder / noise.RESULT_FILE}")
     print(f"jitter_rms_ps = {budget['jitter_rms_ps']:.6g}")
 
