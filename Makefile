@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
-.PHONY: all loop test pytest signoff gds layout-plots tables behavioural plots lock model-params logic lint crossings divider clean
+.PHONY: all loop test pytest signoff gds layout-plots tables behavioural plots lock model-params logic flow lint crossings divider clean
 
 all: test
 
@@ -113,6 +113,10 @@ divider: $(STAMP)
 # logic: Icarus reset test and the cocotb cases around the loop model
 logic: $(STAMP)
 	$(PYTHON) benches/logic.py
+
+# logic through the stock OpenROAD flow into build/flow, with the figures of the flow bench
+flow:
+	$(PYTHON) benches/flow.py
 
 lint:
 	verilator --lint-only -Wall --top-module hatchring_logic rtl/*.sv

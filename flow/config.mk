@@ -1,0 +1,44 @@
+export DESIGN_NAME = hatchring_logic
+export DESIGN_NICKNAME = hatchring_logic
+export PLATFORM = sky130hd
+export NUM_CORES = 2
+
+HATCHRING_ROOT := $(realpath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+# sources
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(sort $(wildcard $(HATCHRING_ROOT)/rtl/*.sv))
+export SDC_FILE = $(HATCHRING_ROOT)/flow/constraint.sdc
+
+# the sdc is in ns, which the stock scan of -period would take for ps
+export ABC_CLOCK_PERIOD_IN_PS = 20000
+
+# corners
+LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# floorplan
+export CORE_UTILIZATION = 35
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 4
+export PLACE_DENSITY = 0.55
+
+# timing repair
+export SETUP_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT = 100
+
+# the port budgets count from the built tree, so the sdc is read again
+# after cts and the repair runs then
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(HATCHRING_ROOT)/flow/post_cts.tcl
+export HATCHRING_SDC = $(SDC_FILE)
+
+# reports
+export POST_FINAL_REPORT_TCL = $(HATCHRING_ROOT)/flow/corner_slack.tcl
+
+# no ir drop analysis, which none of the flow's figures needs
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
