@@ -1,0 +1,217 @@
+Logic flow
+==========
+
+The logic (hatchring_logic, rtl/) is placed and routed with the stock OpenROAD-flow-scripts flow on
+the sky130hd platform. flow/run.sh calls the flow's make in $FLOW_HOME with flow/config.mk, writes
+every file under build/flow (or the folder given as its argument) and removes the results of an earlier
+run first, because make would otherwise keep stages built from an older configuration. The run stops
+at the flow's final report, so the GDS merge and the flow's own LVS are not run.
+
+``make flow`` runs benches/flow.py, which runs flow/run.sh into build/flow and prints the figures. The
+same script is the command bench named flow in the signoff configuration, where it works in the run's
+own folder. It exits non-zero when the flow stops or when a report it reads is missing or unreadable.
+
+Synthesis and floorplan
+-----------------------
+
+Yosys reads rtl/\*.sv through read_slang (SYNTH_HDL_FRONTEND = slang), which the flow supports as
+installed, so no conversion step is needed. ABC_CLOCK_PERIOD_IN_PS is set to 20000 because the flow
+otherwise takes the SDC's -period, which is in ns, for picoseconds.
+
+.. list-table:: Floorplan
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Setting
+     - Value
+   * - core utilisation
+     - 35% (CORE_UTILIZATION), aspect ratio 1
+   * - core margin
+     - 4 um
+   * - placement density
+     - 0.55
+   * - die
+     - 160.3 um square
+   * - pins
+     - the flow's I/O placer on met2 and met3
+   * - power grid, taps, routing layers
+     - the platform's defaults (met1 to met5)
+   * - threads
+     - 2 (NUM_CORES)
+
+Corners
+-------
+
+sky130_fd_sc_hd has no Liberty at the specification's ss and ff points, so the flow times the logic at
+the nearest views that lie outside them. Both corners are loaded in every step (CORNERS = slow fast), and
+the repair works on both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - Corner
+     - Liberty
+     - Covers
+   * - slow
+     - sky130_fd_sc_hd__ss_100C_1v60
+     - ss, 1.71 V, 85 C
+   * - fast
+     - sky130_fd_sc_hd__ff_n40C_1v95
+     - ff, 1.89 V, -20 C
+
+Note that the routed netlist is extracted with the platform's one OpenRCX rule set, so both corners
+see the same nominal wire parasitics and not maximum RC at slow and minimum RC at fast.
+
+Constraints
+-----------
+
+flow/constraint.sdc holds the constraints. The reference (ref_clk) is a 20 ns clock. In lock, div runs
+at the reference rate with its rising edge close to ref's, so it is declared as a second 20 ns clock in
+phase with ref, and the Gray count is timed from div into the falling-edge sampler of count_sync. A
+2 ns inter-clock uncertainty from div to ref covers the phase error while the loop settles. During
+calibration div is asynchronous to ref and the Gray code carries the count across. It can then run at
+up to 1296 MHz over N = 10 (fastest band at ff, vco bench), a 7.7 ns period, so the div domain has a
+6 ns max delay.
+
+Input and output delays count from the mean clock arrival at the registers. The SDC uses
+at_mean_arrival from the signoff installation, which adds a reference pin once the tree is built.
+SKIP_CTS_REPAIR_TIMING is set, and flow/post_cts.tcl sets clock_tree_built, reads the SDC again and
+then runs the timing repair and detailed placement.
+
+.. list-table:: Port budgets (ns, from the mean clock arrival of ref)
+   :header-rows: 1
+   :widths: 34 12 12 42
+
+   * - Ports
+     - Max
+     - Min
+     - Reason
+   * - address, write_data, write_strobe
+     - 6.0
+     - 0.5
+     - register interface, launched on ref by the host
+   * - read_data
+     - 6.0
+     - 0.0
+     - combinational from address, taken by the host on the next ref edge
+   * - reg_en, pump_en, cal, calb, band, n, rstb
+     - 10.0
+     - 0.0
+     - lines into the analog blocks, static in operation and switched only under cal with the pump off
+   * - rst_n, bandgap_ready, pgood
+     - 20.0
+     - none
+     - asynchronous into two-flop synchronisers: a one-period bound and no hold check
+
+up and dn run from the PFD to the charge pump and never enter the logic. Inputs are driven by
+sky130_fd_sc_hd__buf_4, outputs carry 10 fF and the maximum transition is 1.5 ns. The setup uncertainty
+is 0.2 ns and the hold uncertainty 0.05 ns. A derate of 5% applies early (0.95) and late (1.05) to
+every cell and net delay. The repair works to 0.1 ns of setup and hold margin.
+
+Figures
+-------
+
+The bench reads these from the flow's own reports of the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Figure
+     - Source
+     - Meaning
+   * - setup_slack_ns, hold_slack_ns
+     - reports/.../6_corner_slack.rpt, written by flow/corner_slack.tcl in the final report step
+     - worst of the slow and fast corners, after OpenRCX extraction
+   * - derate_pct
+     - results/.../6_1_fill.sdc, the constraints of the final report
+     - smallest design-wide early or late derate on cells and nets
+   * - route_violations
+     - logs/.../5_2_route.json (detailedroute__route__drc_errors)
+     - violations left after detailed routing
+   * - cell_count, area_um2
+     - report_cell_usage in logs/.../6_report.log
+     - logic cells and their area, tap and fill cells left out
+
+Results
+-------
+
+The figures below come from the routed layout of the logic with the flow's OpenRCX parasitics, not from
+signoff's extraction. They were printed by ``signoff sim signoff/hatchring.toml flow`` on commit
+d781be2 (no corner applies).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - slow
+     - fast
+     - Bench
+   * - setup slack
+     - 0.7367 ns
+     - 4.2897 ns
+     - 0.7367 ns
+   * - hold slack
+     - 0.3452 ns
+     - 0.1251 ns
+     - 0.1251 ns
+   * - derate
+     -
+     -
+     - 5%
+   * - route violations
+     -
+     -
+     - 0
+   * - logic cells
+     -
+     -
+     - 737, 9008.6 um^2
+
+The die is 25698 um^2 and the standard cells, taps included, fill 41% of the core. The worst setup
+path is the 10-bit increment of div_counter against the 6 ns bound of the div domain. In the ref domain
+the worst path (2.50 ns of slack at slow) runs from the synchronised Gray count through its conversion
+to binary and the ripple-carry difference into the base register of lock_detect, about 17 ns of the
+20 ns period. The worst hold check is the removal of the synchronised reset at that register, at fast.
+
+Run time
+--------
+
+The run took 750.4 s of CPU (user and system) and 480.3 s of wall time on two threads, on a machine
+shared with other simulations. The steps' own logs add up to 718.8 s, and make and the flow's Python
+helpers take the rest. Pin access, which the stock scripts run in both global and detailed
+routing, took 230 s and 222 s of CPU, 60% of the whole.
+
+.. list-table:: CPU seconds of each step (same run)
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Step
+     - CPU
+     - Wall
+   * - synthesis
+     - 8.8
+     - 9.2
+   * - floorplan
+     - 10.6
+     - 11.0
+   * - placement
+     - 24.4
+     - 22.6
+   * - clock tree and repair
+     - 10.8
+     - 10.6
+   * - global route
+     - 243.6
+     - 137.1
+   * - detailed route
+     - 404.9
+     - 238.1
+   * - fill and final report
+     - 15.7
+     - 15.3
+
+IR drop analysis is switched off (PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES empty), because none of the
+figures needs it.
