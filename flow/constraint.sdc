@@ -11,7 +11,7 @@ set_clock_uncertainty -hold 0.05 [all_clocks]
 set_clock_uncertainty -from [get_clocks div] -to [get_clocks ref] 2.0
 
 # during calibration div counts the ring at its fastest over N = 10
-# (1296 MHz at ff, 7.7 ns), so the counter must close 20% inside that
+# (1296 MHz at ff, 7.7 ns), so the counter must close 22% inside that
 set_max_delay 6.0 -from [get_clocks div] -to [get_clocks div]
 
 # on-chip variation
