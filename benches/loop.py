@@ -54,7 +54,7 @@ DECK = """hatchring closed loop at {corner}
 {kit_cells}
 .options klu
 
-vsupply vdd 0 {vdd}
+vsupply vdd 0 {supply}
 vbandgap vbg_pin 0 {vbg}
 rbandgap vbg_pin vbg 1k
 
@@ -77,6 +77,9 @@ cadc clk_out 0 150f
 .end
 """
 
+# the supply bench's 50 mV, 5 MHz square wave with 1 ns edges, for the supply sweep's locked-loop run
+RIPPLE = "pulse({vdd} {low} 60n 1n 1n 99n 200n)"
+
 # the run is driven through ngspice's pipe mode, paused at each check and resumed while it drifts
 RECORD = "wrdata loop.txt v(ref) v(xpll.div) v(xpll.vctrl) v(clk_out) i(vsupply)"
 SETUP = ("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15")
@@ -96,14 +99,15 @@ def kit_cell(name, netlist):
     return "\n".join(lines[first:last + 1])
 
 
-def write_deck(setting, band, vctrl, phase_error):
+def write_deck(setting, band, vctrl, phase_error, ripple=False):
     code = [(DIVIDE >> bit) & 1 for bit in range(4)]
     vdd = setting.vdd
+    supply = RIPPLE.format(vdd=vdd, low=f"{vdd - 0.05:.4f}") if ripple else vdd
     ref_delay = first_div_edge(setting.corner, RELEASE) + phase_error
     line = ("low", "high")
     text = DECK.format(
         corner=setting.corner, header=setting.header, netlist=setting.netlist, root=ROOT,
-        kit_cells=kit_cell("sky130_fd_sc_hd__buf_2", setting.netlist), vdd=vdd, vbg=setting.vbg, ref_delay=f"{ref_delay:.4e}", ref_high=f"{T_REF / 2 - 375e-12:.4e}",
+        kit_cells=kit_cell("sky130_fd_sc_hd__buf_2", setting.netlist), vdd=vdd, supply=supply, vbg=setting.vbg, ref_delay=f"{ref_delay:.4e}", ref_high=f"{T_REF / 2 - 375e-12:.4e}",
         t_ref=f"{T_REF:.4e}", band0=line[band & 1], band1=line[band >> 1],
         **{f"n{bit}": line[value] for bit, value in enumerate(code)},
         release=f"{RELEASE:.4e}", release_end=f"{RELEASE + 100e-12:.4e}",
@@ -417,7 +421,7 @@ def loop_mode(setting, options):
     else:
         checks = check_times(first_check(p, band, vctrl, -options.phase_error, first_ref, drift))
 
-    deck = write_deck(setting, band, vctrl, options.phase_error)
+    deck = write_deck(setting, band, vctrl, options.phase_error, options.ripple)
     stop, table, settled, cpu = transistor_run(deck, checks, setting.vdd, step)
     result = transistor_figures(table, setting.vdd, stop, step)
     if not settled and result["locked"]:
@@ -488,6 +492,7 @@ def main():
     parser.add_argument("--stop", type=float, default=None, help="fixed transistor run length, checked once")
     parser.add_argument("--step", type=float, default=None, help="step ceiling; set by the corner if absent")
     parser.add_argument("--phase-error", type=float, default=PHASE_STEP)
+    parser.add_argument("--ripple", action="store_true", help="the supply bench's square-wave ripple on vdd")
     options = parser.parse_args()
     setting = blocks.setting_from_environment()
     try:
