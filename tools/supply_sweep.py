@@ -1,0 +1,450 @@
+#!/usr/bin/env python3
+"""Supply rejection of the ring and clk_out over ripple frequency at ss, and the locked loop under ripple."""
+
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from hatchring import measure, waveform  # noqa: E402
+from hatchring.measure import MeasureError  # noqa: E402
+
+CONFIG = "tools/supply_sweep.toml"
+CORNER = "ss"
+BUILD = ROOT / "build" / "supply_sweep"
+RESULTS = ROOT / "doc" / "supply_sweep.csv"
+SUPPLY_DECK = ROOT / "benches" / "supply.sp"
+
+# lines of the supply bench that a point's deck replaces; a change there stops the sweep
+SQUARE_SOURCE = "vsupply vdd 0 pulse({vdd} {vdd-0.05} 60n 1n 1n 99n 200n)"
+SQUARE_COMMENT = "* 50 mV square wave at 5 MHz with 1 ns edges, from vdd down to vdd - 50 mV"
+SUPPLY_TRAN = "tran 8p 470n 0 8p"
+SUPPLY_MEAS = "from=80n to=470n"
+INCLUDES = {".include ../spice/ring.spice": ROOT / "spice" / "ring.spice",
+            ".include presets.spice": ROOT / "benches" / "presets.spice"}
+
+# as in the supply bench: ripple from 60 ns, figures from 80 ns, 8 ps steps, 470 ns for the square wave
+RIPPLE_START = 60e-9
+SETTLED = 80e-9
+STEP = 8e-12
+SQUARE_STOP = 470e-9
+RIPPLE_PP = 0.05
+
+# the steady pair runs 36 ring periods after the start, which give the mean period to about 0.01 ps
+STEADY_STOP = 140e-9
+
+# the locked loop at ss on its 33 ps step ceiling, read over the last five ripple periods
+LOOP_STOP = 2e-6
+LOOP_WINDOW = 1e-6
+LOOP_STEP = 33e-12
+F_REF = 50e6
+F_OUT = 600e6
+
+FIELDS = ("point", "ripple", "frequency_mhz", "method", "window_ns", "vreg_ripple_mv", "ring_jitter_pp_ps",
+          "out_jitter_pp_ps", "phase_error_pp_ps", "phase_error_mean_ps", "out_time_error_pp_ps",
+          "periodicity", "extracted", "cpu_s", "status", "runs")
+
+
+@dataclass(frozen=True)
+class Point:
+    name: str
+    ripple: str
+    frequency_hz: float
+    method: str
+    periods: int = 1
+
+
+SWEEP = (
+    Point("sine_100khz", "sine", 1e5, "quasi-static"),
+    Point("sine_300khz", "sine", 3e5, "quasi-static"),
+    Point("sine_1mhz", "sine", 1e6, "transient", 1),
+    Point("sine_3mhz", "sine", 3e6, "transient", 1),
+    Point("square_5mhz", "square", 5e6, "supply bench"),
+    Point("sine_10mhz", "sine", 1e7, "transient", 1),
+    Point("sine_30mhz", "sine", 3e7, "transient", 2),
+    Point("sine_100mhz", "sine", 1e8, "transient", 3),
+)
+
+
+@dataclass(frozen=True)
+class Run:
+    name: str
+    command: tuple
+    folder: Path
+    record: str
+    stop: float
+
+
+# decks and runs
+
+def point_deck(text, source, stop, title):
+    """The supply bench's deck with another supply source and stop time, and absolute includes."""
+    lines = text.splitlines()
+    for old in (SQUARE_SOURCE, SQUARE_COMMENT, SUPPLY_TRAN, *INCLUDES):
+        if lines.count(old) != 1:
+            raise SystemExit(f"{SUPPLY_DECK} no longer holds the line {old!r} once, so the sweep cannot vary it")
+    if sum(SUPPLY_MEAS in line for line in lines) != 1:
+        raise SystemExit(f"{SUPPLY_DECK} no longer measures vreg {SUPPLY_MEAS}")
+    stop_text = f"{stop * 1e9:.6g}n"
+    changed = [f"{lines[0]}, {title}"]
+    for line in lines[1:]:
+        if line == SQUARE_COMMENT:
+            continue
+        if line == SQUARE_SOURCE:
+            line = source
+        elif line == SUPPLY_TRAN:
+            line = f"tran 8p {stop_text} 0 8p"
+        elif line in INCLUDES:
+            line = f".include {INCLUDES[line]}"
+        line = line.replace(SUPPLY_MEAS, f"from=80n to={stop_text}")
+        changed.append(line)
+    return "\n".join(changed) + "\n"
+
+
+def sine_stop(point):
+    return SETTLED + point.periods / point.frequency_hz
+
+
+def signoff_command(config, bench, name, extra=()):
+    return ("signoff", "sim", "-j", "1", config, bench, "--corner", CORNER, *extra, "--out", str(BUILD / name))
+
+
+def sweep_runs(points):
+    """The simulations that the points need, each once, with their decks written."""
+    text = SUPPLY_DECK.read_text()
+    decks = BUILD / "decks"
+    decks.mkdir(parents=True, exist_ok=True)
+    runs = {}
+
+    def deck_run(name, source, stop, title):
+        (decks / f"{name}.sp").write_text(point_deck(text, source, stop, title))
+        runs[name] = Run(name, signoff_command(CONFIG, "supply_point", name, ("-D", f"point={name}")),
+                         BUILD / name / "spec" / "supply_point" / CORNER, "supply.txt", stop)
+
+    for point in points:
+        if point.method == "supply bench":
+            runs[point.name] = Run(point.name, signoff_command("signoff/hatchring.toml", "supply", point.name),
+                                   BUILD / point.name / "spec" / "supply" / CORNER, "supply.txt", SQUARE_STOP)
+        elif point.method == "quasi-static":
+            deck_run("steady_high", "vsupply vdd 0 {vdd}", STEADY_STOP, "steady supply at vdd")
+            deck_run("steady_low", f"vsupply vdd 0 {{vdd-{RIPPLE_PP}}}", STEADY_STOP, "steady supply 50 mV low")
+        else:
+            source = f"vsupply vdd 0 sin({{vdd-{RIPPLE_PP / 2}}} {RIPPLE_PP / 2} {point.frequency_hz:.6g} 60n 0 90)"
+            deck_run(point.name, source, sine_stop(point), f"{point.frequency_hz / 1e6:g} MHz sine from its peak")
+    return runs
+
+
+def loop_run():
+    name = "loop_ripple"
+    return Run(name, signoff_command(CONFIG, "loop_ripple", name), BUILD / name / "spec" / "loop_ripple" / CORNER,
+               "loop.txt", LOOP_STOP)
+
+
+def execute(run):
+    """Run one signoff simulation; returns its exit status and the CPU seconds of it and its children."""
+    log = BUILD / f"{run.name}.out"
+    with open(log, "w") as output:
+        output.write(" ".join(run.command) + "\n")
+        output.flush()
+        process = subprocess.Popen(run.command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def extracted_cells(folder):
+    """Cells that the run simulated from their extracted layout, from signoff's cells file."""
+    try:
+        text = (folder / "cells.spice").read_text()
+    except OSError:
+        return "unknown"
+    names = re.findall(r"^\* (\S+), extracted by ", text, flags=re.MULTILINE)
+    return " ".join(names) or "none"
+
+
+# measurements
+
+def window(edges, start, stop, least, name):
+    """Edges from start to stop, refusing a window with fewer than least of them."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if len(inside) < least:
+        raise MeasureError(f"{len(inside)} {name} edges from {start * 1e9:g} to {stop * 1e9:g} ns, "
+                           f"at least {least} are needed")
+    return inside
+
+
+def supply_edges(table, vdd, stop):
+    """Ring crossings (p3 - n3r rising through 0) and clk_out rising through vdd/2, as the supply bench reads them."""
+    time = measure.require_record(table.time, stop, STEP)
+    ring = measure.crossings(time, table["v(p3)"] - table["v(n3r)"], 0.0, "rise")
+    out = measure.crossings(time, table["v(clk_out)"], vdd / 2, "rise")
+    return time, ring, out
+
+
+def transient_figures(table, vdd, start, stop, whole_periods):
+    """vreg ripple and both period jitters over the window; periodicity is the vreg change over it."""
+    time, ring, out = supply_edges(table, vdd, stop)
+    ring = window(ring, start, stop, 10, "ring")
+    out = window(out, start, stop, 10, "clk_out")
+    measure.regular_periods(ring)
+    measure.regular_periods(out)
+    inside = (time >= start - STEP / 2) & (time <= stop + STEP / 2)
+    vreg = table["v(vreg)"][inside]
+    figures = {"vreg_ripple_mv": (vreg.max() - vreg.min()) * 1e3,
+               "ring_jitter_pp_ps": measure.period_jitter_pp(ring) * 1e12,
+               "out_jitter_pp_ps": measure.period_jitter_pp(out) * 1e12}
+    if whole_periods:
+        at = np.interp([start, stop], time, table["v(vreg)"])
+        figures["periodicity"] = f"vreg {abs(at[1] - at[0]) * 1e3:.3f} mV apart at the window's ends"
+    return figures
+
+
+def buffer_delay(ring, out):
+    """Mean delay from each ring crossing to the clk_out edge that follows it within one period."""
+    ring = measure.increasing(ring, "ring", 3)
+    out = measure.increasing(out, "clk_out", 2)
+    period = float(np.median(np.diff(ring)))
+    index = np.searchsorted(ring, out, "right") - 1
+    keep = index >= 0
+    if not np.any(keep):
+        raise MeasureError("no clk_out edge follows a ring crossing")
+    delay = out[keep] - ring[index[keep]]
+    if np.any(delay >= period):
+        raise MeasureError("a clk_out edge lies a whole period or more after its ring crossing")
+    return float(delay.mean())
+
+
+def steady_figures(table, vdd, start, stop):
+    """Mean vreg, mean ring period and mean buffer delay of a run on a steady supply."""
+    time, ring, out = supply_edges(table, vdd, stop)
+    ring = window(ring, start, stop, 10, "ring")
+    out = window(out, start, stop, 10, "clk_out")
+    measure.regular_periods(ring)
+    measure.regular_periods(out)
+    inside = (time >= start) & (time <= stop)
+    return {"vreg_v": float(np.mean(table["v(vreg)"][inside])),
+            "period_s": float((ring[-1] - ring[0]) / (len(ring) - 1)),
+            "delay_s": buffer_delay(ring, out)}
+
+
+def quasi_static_figures(high, low, frequency_hz):
+    """Peak-to-peak figures of a 50 mV sine slow enough for the ring and buffer to follow it at once.
+
+    The ring's period follows the supply level, and clk_out's period adds the change of the buffer's
+    delay over one period; the two are in quadrature, so clk_out's spread is their root sum of squares.
+    """
+    for name, steady in (("high", high), ("low", low)):
+        for key in ("vreg_v", "period_s", "delay_s"):
+            if not math.isfinite(steady.get(key, float("nan"))):
+                raise MeasureError(f"steady {name} run has no finite {key}")
+    period_change = high["period_s"] - low["period_s"]
+    delay_change = (high["delay_s"] - low["delay_s"]) * 2 * math.pi * frequency_hz * high["period_s"]
+    return {"vreg_ripple_mv": abs(high["vreg_v"] - low["vreg_v"]) * 1e3,
+            "ring_jitter_pp_ps": abs(period_change) * 1e12,
+            "out_jitter_pp_ps": math.hypot(period_change, delay_change) * 1e12}
+
+
+def time_error_pp(edges, frequency_hz):
+    """Peak-to-peak deviation of edges from an ideal grid at frequency_hz whose phase is fitted (least squares)."""
+    edges = measure.increasing(edges, "edges", 3)
+    measure.regular_periods(edges)
+    if not (math.isfinite(frequency_hz) and frequency_hz > 0):
+        raise MeasureError(f"frequency must be positive, not {frequency_hz!r}")
+    span = (edges[-1] - edges[0]) * frequency_hz
+    if abs(span - (len(edges) - 1)) > 0.5:
+        raise MeasureError(f"{len(edges)} edges span {span:.2f} periods of {frequency_hz:.6g} Hz")
+    deviation = edges - np.arange(len(edges)) / frequency_hz
+    deviation -= deviation.mean()
+    return float(deviation.max() - deviation.min())
+
+
+def loop_ripple_figures(table, vdd, start, stop, ripple_period=1 / 5e6):
+    """Phase error at the PFD, clk_out period jitter and time error of the locked loop over the window.
+
+    periodicity compares the mean phase error of the window's first and last ripple periods, which
+    must agree once the loop has settled into the ripple's cycle.
+    """
+    time = measure.require_record(table.time, stop, LOOP_STEP)
+    ref, div, out = (measure.crossings(time, table[name], vdd / 2, "rise")
+                     for name in ("v(ref)", "v(xpll.div)", "v(clk_out)"))
+    ref = window(ref, start, stop, 10, "ref")
+    div = window(div, ref[0] - 0.5 / F_REF, ref[-1] + 0.5 / F_REF, 10, "div")
+    pairs = measure.pair_edges(ref, div)
+    if len(pairs) < len(ref) - 1:
+        raise MeasureError(f"{len(pairs)} div edges pair with {len(ref)} ref edges")
+    ref_times = np.array([r for r, _ in pairs])
+    errors = np.array([d - r for r, d in pairs])
+    out = window(out, start, stop, 10, "clk_out")
+    first = errors[ref_times < start + ripple_period]
+    last = errors[ref_times >= stop - ripple_period]
+    if len(first) < 2 or len(last) < 2:
+        raise MeasureError("the window holds less than two ripple periods of phase errors")
+    return {"phase_error_pp_ps": float(errors.max() - errors.min()) * 1e12,
+            "phase_error_mean_ps": float(errors.mean()) * 1e12,
+            "out_jitter_pp_ps": measure.period_jitter_pp(out) * 1e12,
+            "out_time_error_pp_ps": time_error_pp(out, F_OUT) * 1e12,
+            "periodicity": f"mean phase error {abs(last.mean() - first.mean()) * 1e12:.2f} ps apart "
+                           "in the first and last ripple periods"}
+
+
+# results
+
+def failure(error):
+    return f"failed: {error}".replace("\n", " ")
+
+
+def read_record(run, status):
+    path = run.folder / run.record
+    if not path.exists():
+        raise MeasureError(f"{path} was not written (signoff sim exited {status})")
+    return waveform.read(path)
+
+
+def point_row(point, runs, outcome, vdd):
+    """One result row; a run or measurement that fails leaves the figures empty and the reason in status."""
+    names = ("steady_high", "steady_low") if point.method == "quasi-static" else (point.name,)
+    row = {"point": point.name, "ripple": point.ripple, "frequency_mhz": f"{point.frequency_hz / 1e6:g}",
+           "method": point.method, "runs": " ".join(names),
+           "cpu_s": f"{sum(outcome[name][1] for name in names if name in outcome):.0f}",
+           "extracted": extracted_cells(runs[names[0]].folder)}
+    try:
+        if point.method == "quasi-static":
+            steady = [steady_figures(read_record(runs[name], outcome[name][0]), vdd, SETTLED, STEADY_STOP)
+                      for name in names]
+            figures = quasi_static_figures(*steady, point.frequency_hz)
+            row["window_ns"] = f"{SETTLED * 1e9:g} to {STEADY_STOP * 1e9:g}, each steady run"
+            figures["periodicity"] = (f"ring period {steady[0]['period_s'] * 1e12:.3f} and "
+                                      f"{steady[1]['period_s'] * 1e12:.3f} ps, buffer delay "
+                                      f"{steady[0]['delay_s'] * 1e12:.2f} and {steady[1]['delay_s'] * 1e12:.2f} ps")
+        else:
+            run = runs[point.name]
+            figures = transient_figures(read_record(run, outcome[point.name][0]), vdd, SETTLED, run.stop,
+                                        point.ripple == "sine")
+            row["window_ns"] = f"{SETTLED * 1e9:g} to {run.stop * 1e9:.6g}"
+        for name, value in figures.items():
+            row[name] = value if isinstance(value, str) else f"{value:.3f}"
+        failed = [name for name in names if outcome[name][0] != 0]
+        row["status"] = f"signoff sim exited {outcome[failed[0]][0]}" if failed else "ok"
+    except (MeasureError, waveform.WaveformError) as error:
+        row["status"] = failure(error)
+    return row
+
+
+def loop_row(run, outcome, vdd):
+    status, cpu = outcome
+    row = {"point": "locked_loop", "ripple": "square", "frequency_mhz": "5", "method": "closed loop",
+           "runs": run.name, "cpu_s": f"{cpu:.0f}", "extracted": extracted_cells(run.folder),
+           "window_ns": f"{(LOOP_STOP - LOOP_WINDOW) * 1e9:g} to {LOOP_STOP * 1e9:g}"}
+    try:
+        figures = loop_ripple_figures(read_record(run, status), vdd, LOOP_STOP - LOOP_WINDOW, LOOP_STOP)
+        for name, value in figures.items():
+            row[name] = value if isinstance(value, str) else f"{value:.3f}"
+        row["status"] = "ok" if status == 0 else f"figures read; loop bench exited {status} (lock tests, see its log)"
+    except (MeasureError, waveform.WaveformError) as error:
+        row["status"] = failure(error)
+    return row
+
+
+def write_results(path, rows, commit):
+    with open(path, "w", newline="") as output:
+        output.write(f"# generated by tools/supply_sweep.py (make supply-sweep) from the runs of commit {commit}; "
+                     "do not edit\n")
+        writer = csv.DictWriter(output, fieldnames=FIELDS, restval="")
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def read_results(path):
+    """Rows of a results file, refusing one without its generated line or with unknown columns."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error})") from None
+    if not lines or not lines[0].startswith("# generated by tools/supply_sweep.py"):
+        raise MeasureError(f"{path}: first line does not say it is generated by tools/supply_sweep.py")
+    reader = csv.DictReader(lines[1:])
+    if tuple(reader.fieldnames or ()) != FIELDS:
+        raise MeasureError(f"{path}: columns {reader.fieldnames} are not {list(FIELDS)}")
+    rows = list(reader)
+    if any(None in row or any(value is None for value in row.values()) for row in rows):
+        raise MeasureError(f"{path}: a row has more or fewer fields than the header")
+    return rows
+
+
+def commit_name():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "benches", "spice", "hatchring", "tools"], cwd=ROOT,
+                           capture_output=True, text=True)
+    name = head.stdout.strip() or "unknown"
+    return f"{name} with local changes" if dirty.stdout.strip() else name
+
+
+def ss_vdd():
+    text = (ROOT / "signoff" / "hatchring.limits.toml").read_text()
+    found = re.search(r'name = "ss"\s*\nprocess = "ss"\s*\nvdd = ([0-9.]+)', text)
+    if not found:
+        raise SystemExit("signoff/hatchring.limits.toml holds no ss corner with its vdd")
+    return float(found.group(1))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=2, help="simulations at once, each on one thread")
+    parser.add_argument("--only", nargs="+", choices=[point.name for point in SWEEP] + ["locked_loop"],
+                        help="these points alone")
+    parser.add_argument("--reuse", action="store_true", help="read the records already in build/supply_sweep")
+    parser.add_argument("--results", type=Path, default=RESULTS)
+    options = parser.parse_args()
+
+    wanted = set(options.only or [point.name for point in SWEEP] + ["locked_loop"])
+    points = [point for point in SWEEP if point.name in wanted]
+    runs = sweep_runs(points)
+    if "locked_loop" in wanted:
+        runs["loop_ripple"] = loop_run()
+    commit = commit_name()
+
+    # longest runs first, so that the short ones fill in around them
+    order = sorted(runs.values(), key=lambda run: -run.stop * (4 if run.name == "loop_ripple" else 1))
+    ledger = BUILD / "runs.json"
+    outcome = json.loads(ledger.read_text()) if ledger.exists() else {}
+    if options.reuse:
+        missing = [run.name for run in order if run.name not in outcome]
+        if missing:
+            sys.exit(f"supply sweep: {', '.join(missing)} never ran, so there is nothing to reuse")
+    else:
+        started = clock.time()
+        with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+            for run, result in zip(order, pool.map(execute, order)):
+                outcome[run.name] = result
+                ledger.write_text(json.dumps(outcome, indent=1) + "\n")
+                print(f"{run.name}: exit {result[0]}, {result[1]:.0f} s CPU", flush=True)
+        print(f"sweep wall time {clock.time() - started:.0f} s")
+    outcome = {run.name: tuple(outcome[run.name]) for run in order}
+
+    vdd = ss_vdd()
+    rows = [point_row(point, runs, outcome, vdd) for point in points]
+    if "loop_ripple" in runs:
+        rows.append(loop_row(runs["loop_ripple"], outcome["loop_ripple"], vdd))
+    write_results(options.results, rows, commit)
+    for row in rows:
+        print(", ".join(f"{name} {row.get(name, '')}" for name in FIELDS if row.get(name, "") != ""))
+    print(f"cpu_total_s = {sum(cpu for _, cpu in outcome.values()):.0f}")
+    failed = [row["point"] for row in rows if row["status"].startswith("failed")]
+    if failed:
+        sys.exit(f"supply sweep: {', '.join(failed)} failed")
+
+
+if __name__ == "__main__":
+    main()
