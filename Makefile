@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
-.PHONY: all loop test pytest signoff gds layout-plots tables behavioural plots lock model-params logic lint crossings divider clean
+.PHONY: all loop test pytest signoff gds layout-plots tables behavioural plots lock model-params logic lint crossings divider supply-sweep clean
 
 all: test
 
@@ -108,6 +108,12 @@ divider: $(STAMP)
 	done; \
 	$(CROSSING_SIM) crossings/hatchring_crossings.toml divider --corner ss_cold --at vdd=1.66 \
 		--out build/divider/ss_cold_1v66 || status=1; \
+	exit $$status
+
+# supply ripple swept over frequency at ss, and the locked loop under the specified ripple, outside CI
+supply-sweep: $(STAMP) gds
+	@$(PYTHON) tools/supply_sweep.py; status=$$?; \
+	$(PYTHON) tools/plot_supply_rejection.py doc/supply_sweep.csv doc/plots/supply_rejection.png || exit $$?; \
 	exit $$status
 
 # logic: Icarus reset test and the cocotb cases around the loop model

@@ -263,3 +263,12 @@ def test_loop_deck_has_the_ripple_only_when_asked(tmp_path):
                                  folder=folder)
         deck = loop.write_deck(setting, 2, 0.519, 2e-9, ripple=ripple).read_text()
         assert [line for line in deck.splitlines() if line.startswith("vsupply")] == [expected]
+
+
+def test_loop_outcome_needs_the_closing_cpu_line(tmp_path):
+    run = sweep.Run("loop_ripple", (), tmp_path, "loop.txt", 2e-6)
+    assert sweep.bench_outcome(run) is None
+    (tmp_path / "command.log").write_text("locked = 1\ncpu_blocks_s = 179.5\ncpu_s = 1747.7\n")
+    assert sweep.bench_outcome(run) == (0, 1747.7)
+    (tmp_path / "command.log").write_text("cpu_s = 12.0\nloop bench failed at ss: no div edge\n")
+    assert sweep.bench_outcome(run) is None

@@ -42,8 +42,11 @@ STEP = 8e-12
 SQUARE_STOP = 470e-9
 RIPPLE_PP = 0.05
 
-# the steady pair runs 36 ring periods after the start, which give the mean period to about 0.01 ps
-STEADY_STOP = 140e-9
+# the ring's start from its initial condition lifts vreg by about 2 mV until about 130 ns, so the sine
+# points and the steady pair are read from 200 ns; the steady pair's 24 ring periods give the mean
+# period to about 0.02 ps
+SINE_SETTLED = 200e-9
+STEADY_STOP = 240e-9
 
 # the locked loop at ss on its 33 ps step ceiling, read over the last five ripple periods
 LOOP_STOP = 2e-6
@@ -114,7 +117,7 @@ def point_deck(text, source, stop, title):
 
 
 def sine_stop(point):
-    return SETTLED + point.periods / point.frequency_hz
+    return SINE_SETTLED + point.periods / point.frequency_hz
 
 
 def signoff_command(config, bench, name, extra=()):
@@ -162,6 +165,19 @@ def execute(run):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def bench_outcome(run):
+    """Exit status and CPU seconds of a loop run made outside this script, from the bench's own log.
+
+    The loop bench prints its total cpu_s only as the last line of a run that ends well.
+    """
+    try:
+        text = (run.folder / "command.log").read_text()
+    except OSError:
+        return None
+    found = re.search(r"^cpu_s = ([0-9.]+)\s*\Z", text, flags=re.MULTILINE)
+    return (0, float(found.group(1))) if found else None
 
 
 def extracted_cells(folder):
@@ -321,18 +337,19 @@ def point_row(point, runs, outcome, vdd):
            "extracted": extracted_cells(runs[names[0]].folder)}
     try:
         if point.method == "quasi-static":
-            steady = [steady_figures(read_record(runs[name], outcome[name][0]), vdd, SETTLED, STEADY_STOP)
+            steady = [steady_figures(read_record(runs[name], outcome[name][0]), vdd, SINE_SETTLED, STEADY_STOP)
                       for name in names]
             figures = quasi_static_figures(*steady, point.frequency_hz)
-            row["window_ns"] = f"{SETTLED * 1e9:g} to {STEADY_STOP * 1e9:g}, each steady run"
+            row["window_ns"] = f"{SINE_SETTLED * 1e9:g} to {STEADY_STOP * 1e9:g}, each steady run"
             figures["periodicity"] = (f"ring period {steady[0]['period_s'] * 1e12:.3f} and "
                                       f"{steady[1]['period_s'] * 1e12:.3f} ps, buffer delay "
                                       f"{steady[0]['delay_s'] * 1e12:.2f} and {steady[1]['delay_s'] * 1e12:.2f} ps")
         else:
             run = runs[point.name]
-            figures = transient_figures(read_record(run, outcome[point.name][0]), vdd, SETTLED, run.stop,
+            start = SINE_SETTLED if point.ripple == "sine" else SETTLED
+            figures = transient_figures(read_record(run, outcome[point.name][0]), vdd, start, run.stop,
                                         point.ripple == "sine")
-            row["window_ns"] = f"{SETTLED * 1e9:g} to {run.stop * 1e9:.6g}"
+            row["window_ns"] = f"{start * 1e9:g} to {run.stop * 1e9:.6g}"
         for name, value in figures.items():
             row[name] = value if isinstance(value, str) else f"{value:.3f}"
         failed = [name for name in names if outcome[name][0] != 0]
@@ -420,6 +437,9 @@ def main():
     ledger = BUILD / "runs.json"
     outcome = json.loads(ledger.read_text()) if ledger.exists() else {}
     if options.reuse:
+        for run in order:
+            if run.name not in outcome and run.name == "loop_ripple" and bench_outcome(run):
+                outcome[run.name] = bench_outcome(run)
         missing = [run.name for run in order if run.name not in outcome]
         if missing:
             sys.exit(f"supply sweep: {', '.join(missing)} never ran, so there is nothing to reuse")
@@ -428,7 +448,11 @@ def main():
         with ThreadPoolExecutor(max_workers=options.jobs) as pool:
             for run, result in zip(order, pool.map(execute, order)):
                 outcome[run.name] = result
-                ledger.write_text(json.dumps(outcome, indent=1) + "\n")
+
+                # another sweep over other points may have written its own runs meanwhile
+                saved = json.loads(ledger.read_text()) if ledger.exists() else {}
+                saved[run.name] = result
+                ledger.write_text(json.dumps(saved, indent=1) + "\n")
                 print(f"{run.name}: exit {result[0]}, {result[1]:.0f} s CPU", flush=True)
         print(f"sweep wall time {clock.time() - started:.0f} s")
     outcome = {run.name: tuple(outcome[run.name]) for run in order}
