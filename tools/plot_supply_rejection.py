@@ -9,6 +9,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import FuncFormatter  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from supply_sweep import RESULTS, read_results  # noqa: E402
@@ -29,7 +30,7 @@ def sweep_rows(rows):
 
 
 def draw(rows, output):
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.6), dpi=100)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.6), dpi=90)
     series = ((top, "vreg_ripple_mv", "vreg", "tab:green"),
               (bottom, "ring_jitter_pp_ps", "ring (p3/n3r)", "tab:blue"),
               (bottom, "out_jitter_pp_ps", "clk_out", "tab:red"))
@@ -59,13 +60,18 @@ def draw(rows, output):
             axes.set_yscale("log")
         axes.grid(True, which="both", alpha=0.3)
         axes.legend(fontsize=7)
+    plain = FuncFormatter(lambda value, _: f"{value:g}")
+    for axes in (top, bottom):
+        axes.yaxis.set_major_formatter(plain)
+        axes.yaxis.set_minor_formatter(FuncFormatter(lambda value, _: f"{value:g}" if f"{value:.0e}"[0] in "25" else ""))
     top.set_xscale("log")
+    bottom.xaxis.set_major_formatter(plain)
     top.set_ylabel("vreg ripple (mV pp)")
     bottom.set_ylabel("period jitter (ps pp)")
     bottom.set_xlabel("ripple frequency (MHz), 50 mV pp on vdd, ss")
     extracted = sorted({name for row in rows for name in row["extracted"].split() if name not in ("none", "unknown")})
     netlist = f"{', '.join(extracted)} extracted, the rest schematic" if extracted else "schematic"
-    top.set_title(f"Supply rejection at ss ({netlist}); hollow circles are quasi-static", fontsize=9)
+    top.set_title(f"Supply rejection at ss, {netlist}\nhollow circles are quasi-static", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
