@@ -26,7 +26,7 @@ with ``signoff sim -j 1 tools/supply_sweep.toml supply_point --corner ss -D poin
 square point is the supply bench itself, ``signoff sim -j 1 signoff/hatchring.toml supply --corner
 ss``. Every run uses 8 ps steps, as the supply bench does.
 
-The figures are read over a window of whole ripple periods, and are those of the supply bench:
+The figures are those of the supply bench, read over a window that opens after the start:
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,7 @@ a sine of 50 mV pp at frequency f, the vreg ripple is the difference of the two 
 ring's spread is the difference ΔT of the two periods. clk_out adds the buffer's delay change Δd over
 one period T, which is in quadrature with the ring's term, so its spread is
 sqrt(ΔT² + (2π f T Δd)²). Note that the steady runs give the regulator's rejection at DC. Its loop
-crosses unity near 1.5 MHz at ss (regulator page, stability), so its loop gain at 300 kHz is only
+crosses unity near 1.5 MHz at ss (Regulator, section Stability), so its loop gain at 300 kHz is only
 about five, and the vreg ripple there is expected to lie between the quasi-static figure and the
 1 MHz figure.
 
@@ -61,7 +61,8 @@ Results
 -------
 
 The sweep's points below ran at ss, cp_bias extracted and the rest schematic. The sine points and the
-steady pair are runs of ``make supply-sweep`` (tools/supply_sweep.py) at commit 2db6de5, and the
+steady pair are runs of tools/supply_sweep.py, the script of ``make supply-sweep``, at commit
+2db6de5, and the
 square point is ``signoff sim -j 1 signoff/hatchring.toml supply --corner ss`` at commit 4dd4ae1,
 whose supply bench is unchanged since. The last column is the change of vreg between the ends of the
 window. Every point ran, and none failed.
@@ -184,8 +185,10 @@ recovering at the loop's bandwidth, and stays between −1.4 ps and 136.3 ps ove
 own figures for its last 30 reference cycles were locked = 1, a settling time of 380 ns and a mean
 phase error of 65.6 ps. The clk_out periods lie 16.1 ps long to 14.3 ps short of 1666.67 ps, the
 extremes at the supply edges. Between the edges they sit about 2 ps long or short while the loop
-corrects the phase, and part of their scatter of 1.5 ps (median) comes from the 33 ps step ceiling,
-which the sweep's 8 ps steps do not share.
+corrects the phase. Their median deviation of 1.5 ps includes the interpolation error of the 33 ps
+step ceiling, and no run at a finer step separates the two. The design review (F12) reported 139 ps pp
+of phase error and 37.5 ps pp of clk_out period from a 3.2 us run with clean band lines. Here the
+logic lines come from kit buffers on the rippled vdd, as in every loop bench run.
 
 Reading the sweep
 -----------------
@@ -205,7 +208,7 @@ error.
 
 Note that the steady pair's ring periods differ by 1.64 ps, while the 1 MHz sine, with more vreg
 ripple, spreads the ring's periods by only 0.88 ps. The ring's vreg sensitivity at ss in the model
-parameters (152.7 MHz/V, about 0.42 ps/mV) accounts for 0.15 ps of the pair's difference. Most of
+parameters (hatchring/model_params.json, 152.7 MHz/V, about 0.42 ps/mV) accounts for 0.15 ps of the pair's difference. Most of
 that difference therefore comes through a path from vdd that is slower than 1 us and that these runs
 do not identify, and the 100 kHz and 300 kHz figures are the limit at DC rather than a bound at those
 frequencies.
