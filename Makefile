@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
-.PHONY: all loop test pytest signoff gds layout-plots tables behavioural plots lock model-params logic flow lint crossings divider area power clean
+.PHONY: all loop test pytest signoff gds layout-plots tables behavioural plots lock model-params logic flow lint crossings divider area power supply-sweep clean
 
 all: test
 
@@ -117,6 +117,12 @@ area:
 # power of every block near lock at tt on the schematic, outside CI
 power:
 	signoff sim -j 1 signoff/power/hatchring_power.toml power --corner tt --out build/power
+
+# supply ripple swept over frequency at ss, and the locked loop under the specified ripple, outside CI
+supply-sweep: $(STAMP) gds
+	@$(PYTHON) tools/supply_sweep.py; status=$$?; \
+	$(PYTHON) tools/plot_supply_rejection.py doc/supply_sweep.csv doc/plots/supply_rejection.png || exit $$?; \
+	exit $$status
 
 # logic: Icarus reset test and the cocotb cases around the loop model
 logic: $(STAMP)
