@@ -86,4 +86,76 @@ bench at tt). The contact fault was caught by lvs in the same run.
 Extracted against schematic in the loop
 ---------------------------------------
 
-LOOP_TABLE
+Every loop figure was run on the schematic of both cells (which has no wire loads) and on their
+extracted layout, with the same benches. The schematic runs are `signoff sim signoff/hatchring.toml
+loop --corner C --schematic` and `... model --corner tt --schematic` at commit 9fb0b12. The extracted
+runs are the same commands without --schematic, at tt at commit 9fb0b12 and at ss and ff at commit
+8c5c868, whose circuits and benches are those of 9fb0b12 (it changes only the power that the figure of
+merit assumes).
+
+.. list-table:: Loop bench, schematic / extracted pump and cp_bias (band 1, 2 and 0)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - static phase error (ps)
+     - 74.2 / 88.9
+     - 28.2 / 61.5
+     - 38.1 / 59.1
+   * - reference spur (dBc)
+     - -59.0 / -60.5
+     - -62.9 / -61.6
+     - -59.2 / -59.9
+   * - settling to 100 ps, transistors (ns)
+     - 180 / 180
+     - 300 / 320
+     - 540 / 560
+   * - settling, model (ns)
+     - 180 / 180
+     - 240 / 240
+     - 380 / 400
+   * - model agreement (%)
+     - 0.0 / 0.0
+     - 20.0 / 25.0
+     - 29.6 / 28.6
+   * - window drift (ps a cycle)
+     - -1.49 / -1.69
+     - 0.76 / 0.82
+     - -1.36 / -1.33
+   * - power (mW)
+     - 3.87 / 3.87
+     - 3.88 / 3.88
+     - 3.80 / 3.80
+   * - run stopped at (us)
+     - 1.152 / 1.252
+     - 1.052 / 1.052
+     - 1.372 / 1.392
+
+.. list-table:: Model bench at tt, schematic / extracted (band 2)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - bandwidth
+     - 1.944 / 1.949 MHz
+   * - phase margin
+     - 55.64 / 55.59 deg
+   * - lock time
+     - 1.56 / 1.56 us
+   * - random jitter (estimate)
+     - 9.24 / 9.24 ps
+
+At ff the extracted model bench (same command, commit 8c5c868) gives 55.37 deg of phase margin and a
+2.40 MHz crossover.
+
+The extracted pump raises the static phase error at every corner, by 15 ps at tt and by 33 ps at ss,
+while the spur, the power and the crossover move by less than 1.5 dB, 0.1% and 0.3%. The extraction
+adds 33 to 42 fF at nsum and psum, the sources of the steering switches, and the charge that those
+nodes exchange with vctrl at every switching event is not in the model, which takes the pump's DC
+currents. The transistors' settling grows by one reference cycle (20 ns) at ss and ff, so model
+agreement is missed at ss as well as at ff on the extracted pump (25.0% and 28.6%). No row that the
+schematic meets is lost: the phase error stays under its 150 ps and the phase margin over its 55 deg.
+The tt loop ran 0.1 us longer on the extracted pump, because its window drifted by -2.32 ps a cycle at
+1.152 us.
