@@ -155,7 +155,8 @@ while the spur, the power and the crossover move by less than 1.5 dB, 0.1% and 0
 adds 33 to 42 fF at nsum and psum, the sources of the steering switches, and the charge that those
 nodes exchange with vctrl at every switching event is not in the model, which takes the pump's DC
 currents. The transistors' settling grows by one reference cycle (20 ns) at ss and ff, so model
-agreement is missed at ss as well as at ff on the extracted pump (25.0% and 28.6%). No row that the
-schematic meets is lost: the phase error stays under its 150 ps and the phase margin over its 55 deg.
+agreement is missed at ss as well as at ff on the extracted pump (25.0% and 28.6%). Apart from model
+agreement at ss, no figure that the schematic meets is lost: the phase error stays under its 150 ps
+and the phase margin over its 55 deg.
 The tt loop ran 0.1 us longer on the extracted pump, because its window drifted by -2.32 ps a cycle at
 1.152 us.
