@@ -14,7 +14,7 @@ hatchring is a 600 MHz clock-multiplier PLL for a SKY130 mixed-signal chip, desi
 
 ## Blocks
 
-Each leaf block is one hand-written SPICE subcircuit in spice/, on the kit's devices, resistors and MIM capacitors, with junction areas and estimated wire loads. spice/ring.spice and spice/pll.spice are the levels above, which the benches include. The logic is synthesisable SystemVerilog in rtl/ (doc/logic.rst).
+Each leaf block is one hand-written SPICE subcircuit in spice/, on the kit's devices, resistors and MIM capacitors, with junction areas and estimated wire loads. spice/ring.spice and spice/pll.spice are the levels above, which the benches include. The charge pump and cp_bias are also drawn, each by one gdstk script in layout/, and every bench simulates their extracted layout (doc/layout.rst). The logic is synthesisable SystemVerilog in rtl/ (doc/logic.rst), placed and routed by the kit's stock OpenROAD flow (doc/flow.rst).
 
 | Block | Supply | Ports | Devices |
 |---|---|---|---|
@@ -74,7 +74,9 @@ The project needs these on the machine:
 - `signoff`, the sign-off command, which runs every bench at each corner and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. While parts of the specification are still open the run ends in SIGNOFF OPEN.
 - ngspice 45, and the SKY130 kit (sky130A) under PDK_ROOT.
 - Icarus Verilog, Verilator and Yosys with read_slang, for the logic bench and its lint.
-- Python 3.11. The packages in requirements.txt (numpy, pytest, matplotlib, cocotb) are installed by the make targets themselves.
+- OpenROAD with OpenROAD-flow-scripts, whose flow folder FLOW_HOME names, for the logic's flow.
+- Magic, netgen and KLayout, which signoff uses for the drawn blocks' DRC, LVS and extraction, and a Python with KLayout's module (PYTHON_EXE) for the layout pictures.
+- Python 3.11. The packages in requirements.txt (numpy, pytest, matplotlib, cocotb, gdstk) are installed by the make targets themselves.
 
 ## Commands
 
@@ -86,7 +88,7 @@ Run the tests: pytest, the logic lint, then `signoff run` on every configuration
 
     make test
 
-Other targets: `make logic` runs the logic bench alone, `make lint` lints the RTL, `make model-params` regenerates hatchring/model_params.json (the model parameters of tt, ss and ff that the logic bench uses) from the model bench's block measurements, `make crossings` runs each block's shortest bench at the four crossings outside CI, `make divider` sweeps the divider's clock at the corners and crossings, `make tables` regenerates the sizing tables, `make behavioural` runs the behavioural loop, and `make plots` runs the vco bench at the three corners and draws the tuning curves (run the calibration bench at the same corners first, since the plot takes the bands at the calibration tap from it).
+Other targets: `make logic` runs the logic bench alone, `make lint` lints the RTL, `make model-params` regenerates hatchring/model_params.json (the model parameters of tt, ss and ff that the logic bench uses) from the model bench's block measurements, `make crossings` runs each block's shortest bench at the four crossings outside CI, `make divider` sweeps the divider's clock at the corners and crossings, `make gds` draws the charge pump and cp_bias into build/gds, `make layout-plots` draws their pictures, `make flow` runs the logic's OpenROAD flow, `make supply-sweep` sweeps the supply ripple over frequency at ss (doc/supply_rejection.rst), `make area` estimates every block's area and `make power` measures the power of every block at tt (both in the datasheet), `make tables` regenerates the sizing tables, `make behavioural` runs the behavioural loop, and `make plots` runs the vco bench at the three corners and draws the tuning curves (run the calibration bench at the same corners first, since the plot takes the bands at the calibration tap from it).
 
 ## Layout of the repository
 
@@ -94,6 +96,8 @@ Other targets: `make logic` runs the logic bench alone, `make lint` lints the RT
 |---|---|
 | spice/ | block netlists and the ring and pll levels |
 | rtl/ | sequencer, band search, lock detection and register block in SystemVerilog |
+| layout/ | gdstk scripts of the drawn charge pump and cp_bias |
+| flow/ | the logic's OpenROAD flow configuration, constraints and run script |
 | benches/ | ngspice decks, the model and loop bench, the logic bench and the scripts that measure their waveforms |
 | hatchring/ | measurement library, loop figures, phase-domain model, noise budget, corner presets and the generated model parameters |
 | tools/ | sizing-table generator, model-parameter and preset writers, plot scripts |
