@@ -156,8 +156,10 @@ what covers it now.
    * - F3
      - clk_out carries 30 to 40 ps pp of supply jitter through the buffer on the raw 1.8 V.
      - serious, stretch row
-     - Not fixed here. It belongs with the supply sweep and a filtered feed for the 1.8 V blocks.
-     - supply bench, out_jitter_pp_ps (stretch row, open)
+     - Not fixed yet. The supply sweep measures it at every ripple frequency (clk_out 0.8 to 17.1 ps
+       pp for sine ripple from 1 MHz to 100 MHz, 40.0 ps under the specified square wave, ss), and a
+       filtered feed for the 1.8 V blocks is the fix still to build.
+     - supply bench, out_jitter_pp_ps (stretch row, open); make supply-sweep (sweep at commit 2db6de5)
    * - F4
      - At ss, -20 C and 1.66 V the ring's fastest point lies within a few percent of the divider's
        counting limit.
@@ -215,8 +217,10 @@ what covers it now.
    * - F12
      - Supply ripple reaches clk_out through the 1.8 V blocks in closed loop.
      - serious, for the ADC
-     - Not fixed here. It belongs with the supply sweep.
-     - supply sweep, not built yet
+     - Not fixed yet. The locked loop at ss under the specified ripple swings the phase error at the
+       PFD by 137.7 ps pp and clk_out's period by 30.5 ps pp, with 104.5 ps pp of time error against
+       an ideal 600 MHz grid. The fix is the filtered feed of F3.
+     - make supply-sweep, its locked-loop run (loop bench with --ripple at ss, commit 4dd4ae1)
    * - A1
      - The running lock count reached the comparison two edges late and declared a locked loop lost.
      - serious
