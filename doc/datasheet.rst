@@ -489,6 +489,13 @@ Plots
 
    cp_bias layout (`make layout-plots` at commit 9fb0b12).
 
+.. figure:: plots/supply_rejection.png
+   :width: 80%
+
+   vreg ripple and the period jitter of the ring and of clk_out at ss against the frequency of a 50 mV
+   ripple on vdd (schematic with the extracted cp_bias, `make supply-sweep` at commit 2db6de5; the
+   supply rejection reference page gives the method).
+
 Power by block
 --------------
 
@@ -649,8 +656,10 @@ typical density of 2.0 fF/um2 and 0.19 fF/um of perimeter.
      -
 
 The total counts the drawn blocks at their measured area and the delay cell four times, and comes to
-about 0.14 mm2. It is an estimate of the blocks alone. Routing between the blocks, the logic (whose
-OpenROAD flow is not built yet) and the pads are not included. The regulator's 400 pF MOS decoupling
+about 0.14 mm2. It is an estimate of the blocks alone. Routing between the blocks and the pads are not
+included. The logic, placed and routed by the stock OpenROAD flow, holds 737 standard cells of
+9009 um2 on a die of 160.3 um square at 35% core utilisation (about 25700 um2, flow bench at commit
+d781be2, logic flow reference page), which brings the whole to about 0.17 mm2. The regulator's 400 pF MOS decoupling
 capacitor takes about 60700 um2 of the estimate and the loop filter's 145 pF C1, stacked on both MIM
 layers, about 36000 um2. The halo fits cp_bias 11% high and the charge pump 16% low, which is the
 uncertainty to expect for the analog blocks. The halo makes the grown transistors and resistors 3.65
