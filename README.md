@@ -32,7 +32,7 @@ The loop is type II with a crossover of about 2 MHz at 600 MHz. The phase-domain
 
 ## Results
 
-The figures below come from the schematic, with the model's rows from the model fitted to block simulations of the schematic, in the CI run of commit 23bb81a (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/hatchring.toml and signoff/pump.toml). No layout is drawn yet.
+The figures below come from the CI run of commit 58e1443 (`bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on signoff/hatchring.toml and signoff/pump.toml). The charge pump and cp_bias are simulated from their extracted layout (capacitance only) in every bench, and every other block from its schematic. The model's rows come from the model fitted to block simulations of that same netlist.
 
 | Specification row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -40,32 +40,33 @@ The figures below come from the schematic, with the model's rows from the model 
 | highest frequency, highest band | at least 700 MHz | 1055 | 885 | 1296 | vco |
 | overlap of adjacent bands | at least 5% | 85 | 74 | 91 | vco |
 | divider errors at the ring's fastest | 0 | 0 | 0 | 0 | vco (fastest 1691, 1371 and 2124 MHz) |
-| lock, at tt and at every corner | locked | locked | locked | locked | loop (band 1, 2 and 0; stopped at 1.152, 1.052 and 1.372 us) |
+| lock, at tt and at every corner | locked | locked | locked | locked | loop (band 1, 2 and 0; stopped at 1.252, 1.052 and 1.392 us) |
 | divide count error, ten cycles from lock | 0 | 0 | 0 | 0 | cycles |
-| correction sign, early against late | 1 | 1 (3.89 mV) | 1 (4.44 mV) | 1 (3.35 mV) | cycles (mean vctrl difference) |
-| reference spur at 600 MHz | at most -35 dBc | -59.5 | -63.2 | -59.2 | loop |
-| static phase error | at most 150 ps | 75.6 | 32.9 | 40.7 | loop (window drift -1.55, 0.83 and -1.37 ps a cycle) |
+| correction sign, early against late | 1 | 1 (3.89 mV) | 1 (4.41 mV) | 1 (3.36 mV) | cycles (mean vctrl difference) |
+| reference spur at 600 MHz | at most -35 dBc | -60.5 | -61.6 | -59.9 | loop |
+| static phase error | at most 150 ps | 88.9 | 61.5 | 59.1 | loop (window drift -1.69, 0.82 and -1.33 ps a cycle) |
 | total power, regulator included | at most 15 mW at tt | 3.87 | 3.88 | 3.80 | loop |
-| settling, model against transistors | at most 20% | 0 (180 against 180 ns) | 20.0 (240 against 300 ns) | 25.9, missed (400 against 540 ns) | loop |
-| phase margin with the PFD's sampling delay | at least 55 deg | 55.6 | 57.4 | 55.4 | model (band 2, 3 and 0) |
-| bandwidth (crossover) at 600 MHz | 1.8 to 2.2 MHz at tt | 1.94 | 1.55 | 2.39 | model |
+| settling, model against transistors | at most 20% | 0 (180 against 180 ns) | 25.0, missed (240 against 320 ns) | 28.6, missed (400 against 560 ns) | loop |
+| phase margin with the PFD's sampling delay | at least 55 deg | 55.6 | 57.3 | 55.4 | model (band 2, 3 and 0) |
+| bandwidth (crossover) at 600 MHz | 1.8 to 2.2 MHz at tt | 1.95 | 1.55 | 2.40 | model |
 | lock time from a preset band | at most 20 us | 1.56 | 1.74 | 1.12 | model |
 | integrated random jitter, 10 kHz to 25 MHz | at most 12 ps at tt (stretch 9) | 9.24, an estimate (stretch missed) | | | model (noise budget) |
 | supply-induced period jitter at the ring | at most 5 ps pp at ss | | 2.86 | | supply |
-| duty cycle into 150 fF, 16 mismatch samples | 50 ± 3% at ss | | 50.30 to 52.31 | | buffer |
+| duty cycle into 150 fF, 16 mismatch samples | 50 ± 3% at ss | | 49.80 to 52.43 | | buffer |
 | period jitter at clk_out (stretch) | at most 5 ps pp at ss | | 40.0, missed | | supply |
 | regulator PSRR at 1 MHz (stretch) | at most -40 dB | -28.1, missed | -30.2, missed | -27.5, missed | regulator |
 | logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0 failures, 20 cases, 0 unknown | | | logic |
-| pump mismatch over 16 samples | at most 10% | 4.62 | 4.36 | 4.87 | pump (schematic; the row itself waits for the drawn pump) |
-| calibration against the vco arrangement | at most 2% (the project's own row) | 0.064 | 0.053 | 0.073 | calibration |
+| setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 0.737 and 0.125 ns | | | flow (0 routing violations) |
+| pump mismatch over 16 samples, extracted pump and cp_bias | at most 10% | 5.11 | 5.04 | 5.07 | pump |
+| calibration against the vco arrangement | at most 2% (the project's own row) | 0.059 | 0.066 | 0.068 | calibration |
 
 The datasheet (doc/datasheet.rst) gathers the pins, registers, operating conditions, results, power by block and area.
 
-The jitter-power figure of merit at tt is -214.7 dB with 3.93 mW, the whole loop's power from an earlier loop bench run at tt, as the model bench prints it. The three faults were caught: crossed UP/DN turned correction_sign_typical to 0, the halved pump mirror moved the bandwidth out of its window, and the farthest-band search failed the logic bench. The whole CI run took 164.9 CPU-minutes, 38 minutes on 8 cores, still over the plan's budget of 150 (doc/cpu_time.rst).
+The charge pump measures 2718.5 um2 and cp_bias 3987.7 um2, with 542.7 fF and 267.7 fF of wiring capacitance, and both pass DRC in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS (signoff/pump.toml, SIGNOFF PASS in the same run). Against the schematic of the same circuits the extracted pump raises the static phase error by 15 to 33 ps and loses the model agreement at ss (doc/layout.rst). The routed logic holds 737 standard cells of 9009 um2 (doc/flow.rst). The jitter-power figure of merit at tt is -214.8 dB with 3.87 mW, the whole loop's power, as the model bench prints it. The four faults were caught: crossed UP/DN turned correction_sign_typical to 0, the halved pump mirror (in the schematic and the layout alike) moved the bandwidth to 1.11 MHz, the farthest-band search failed the logic bench, and the opened contact in the drawn pump failed lvs. The whole CI run took 160.7 CPU-minutes with two signoff jobs, 80 minutes on 8 cores, still over the plan's budget of 150 (doc/cpu_time.rst).
 
-The loop bench starts each corner from its preset band (hatchring/presets.py: band 1 at tt, 2 at ss, 0 at ff) at that band's measured lock point, with a 2 ns reference phase error, and compares the settling of the transistors with the model's from the same start. With the calibration tap at 5/13 of vreg, calibration keeps band 2 at tt and band 3 at ss for 600 MHz, which the model bench's rows use. Both bands reach 600 MHz inside the control window. doc/plots/lock_transient.png shows the loop at tt against the model, doc/plots/tuning.png the tuning curves and doc/plots/phase_noise.png the phase noise by source. The logic bench runs the RTL around the model in 20 cases, and the charge pump's matching is held in its own configuration, signoff/pump.toml. The divider is described in doc/divider.rst, the crossings beyond the three corners in doc/crossings.rst, the review findings and what covers them in doc/design_review.rst, and the CPU time of each bench in doc/cpu_time.rst.
+The loop bench starts each corner from its preset band (hatchring/presets.py: band 1 at tt, 2 at ss, 0 at ff) at that band's measured lock point, with a 2 ns reference phase error, and compares the settling of the transistors with the model's from the same start. With the calibration tap at 5/13 of vreg, calibration keeps band 2 at tt and band 3 at ss for 600 MHz, which the model bench's rows use. Both bands reach 600 MHz inside the control window. doc/plots/lock_transient.png shows the loop at tt against the model, doc/plots/tuning.png the tuning curves, doc/plots/phase_noise.png the phase noise by source, doc/plots/supply_rejection.png the supply sweep and doc/plots/layout_*.png the drawn blocks. The logic bench runs the RTL around the model in 20 cases. The divider is described in doc/divider.rst, the crossings beyond the three corners in doc/crossings.rst, the supply sweep in doc/supply_rejection.rst, the review findings and what covers them in doc/design_review.rst, and the CPU time of each bench in doc/cpu_time.rst.
 
-No layout is drawn yet, so no figure comes from an extracted layout. signoff/pending lists every row and part that is not met or not built, with its reason. The main open items are the settling comparison at ff, the band placement at the two 1.71 V crossings, CI's CPU time, the logic's OpenROAD flow, the drawn pump, the supply sweep and the datasheet.
+signoff/pending lists every row and part that is not met or not built, with its reason. The main open items are the settling comparison at ss and ff, the band placement at the two 1.71 V crossings, CI's CPU time, the filtered feed for the 1.8 V blocks that clk_out's jitter under ripple needs, and the d2s buffer's idle current.
 
 ## Tools
 
