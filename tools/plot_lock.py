@@ -40,7 +40,7 @@ def main(source, target, corner="tt", run=""):
     upper.plot(time * 1e6, table["v(xpll.vctrl)"], linewidth=0.8, label="transistors")
     upper.plot(record[:, 0] * 1e6, record[:, 2], linewidth=0.8, label="model")
     upper.set_ylabel("vctrl (V)")
-    title = f"loop bench at {corner}, 2 ns phase step, schematic against model"
+    title = f"loop bench at {corner}, 2 ns phase step, transistors (extracted pump) against model"
     upper.set_title(f"{title}\n{run}" if run else title, fontsize=9)
     upper.legend(fontsize=8)
     lower.plot(paired * 1e6, errors * 1e12, ".-", markersize=3, linewidth=0.8, label="transistors")
