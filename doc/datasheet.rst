@@ -282,9 +282,10 @@ resistance and capacitance) and ff (1.89 V, -20 °C, low resistance and capacita
 Results
 -------
 
-Each limit is the specification's. The figures come from the CI run of commit 23bb81a (`bash .ci/run`
-on a clean clone, `signoff run` on signoff/hatchring.toml and signoff/pump.toml), before the pump and
-cp_bias were drawn. Frequencies are in MHz, times in the unit of the limit.
+Each limit is the specification's. The figures come from the CI run of commit 58e1443 (`bash .ci/run`
+on a clean clone, `signoff run` on signoff/hatchring.toml and signoff/pump.toml). The charge pump and
+cp_bias are simulated from their extracted layout (capacitance only) wherever a bench holds them, and
+every other block from its schematic. Frequencies are in MHz, times in the unit of the limit.
 
 .. list-table::
    :header-rows: 1
@@ -303,160 +304,166 @@ cp_bias were drawn. Frequencies are in MHz, times in the unit of the limit.
      - 285
      - 378
      - vco
-     - CI 23bb81a, schematic
+     - CI 58e1443, schematic
    * - highest frequency, highest band
      - at least 700 MHz
      - 1055
      - 885
      - 1296
      - vco
-     - CI 23bb81a, schematic
+     - CI 58e1443, schematic
    * - overlap of adjacent bands
      - at least 5%
      - 85
      - 74
      - 91
      - vco
-     - CI 23bb81a, schematic
+     - CI 58e1443, schematic
    * - divider errors at the ring's fastest
      - 0
      - 0
      - 0
      - 0
      - vco (fastest 1691, 1371 and 2124 MHz)
-     - CI 23bb81a, schematic
+     - CI 58e1443, schematic
    * - lock, at tt and at every corner
      - locked
      - locked
      - locked
      - locked
-     - loop (band 1, 2 and 0; stopped at 1.152, 1.052 and 1.372 us)
-     - CI 23bb81a, schematic
+     - loop (band 1, 2 and 0; stopped at 1.252, 1.052 and 1.392 us)
+     - CI 58e1443, extracted pump
    * - divide count error, ten cycles from lock
      - 0
      - 0
      - 0
      - 0
      - cycles
-     - CI 23bb81a, schematic
+     - CI 58e1443, extracted pump
    * - correction sign, early against late
      - 1
      - 1 (3.89 mV)
-     - 1 (4.44 mV)
-     - 1 (3.35 mV)
+     - 1 (4.41 mV)
+     - 1 (3.36 mV)
      - cycles (mean vctrl difference)
-     - CI 23bb81a, schematic
+     - CI 58e1443, extracted pump
    * - reference spur at 600 MHz
      - at most -35 dBc
-     - -59.5
-     - -63.2
-     - -59.2
+     - -60.5
+     - -61.6
+     - -59.9
      - loop
-     - CI 23bb81a, schematic
+     - CI 58e1443, extracted pump
    * - static phase error
      - at most 150 ps
-     - 75.6
-     - 32.9
-     - 40.7
-     - loop (window drift -1.55, 0.83 and -1.37 ps a cycle)
-     - CI 23bb81a, schematic
+     - 88.9
+     - 61.5
+     - 59.1
+     - loop (window drift -1.69, 0.82 and -1.33 ps a cycle)
+     - CI 58e1443, extracted pump
    * - total power, regulator included
      - at most 15 mW at tt
      - 3.87
      - 3.88
      - 3.80
      - loop
-     - CI 23bb81a, schematic
+     - CI 58e1443, extracted pump
    * - settling, model against transistors
      - at most 20%
      - 0 (180 against 180 ns)
-     - 20.0 (240 against 300 ns)
-     - 25.9, missed (400 against 540 ns)
+     - 25.0, missed (240 against 320 ns)
+     - 28.6, missed (400 against 560 ns)
      - loop
-     - CI 23bb81a, model against schematic
+     - CI 58e1443, model against the extracted pump
    * - phase margin with the PFD's sampling delay
      - at least 55 deg
      - 55.6
-     - 57.4
+     - 57.3
      - 55.4
      - model (band 2, 3 and 0)
-     - CI 23bb81a, model fitted to the schematic
+     - CI 58e1443, model fitted to the extracted pump
    * - bandwidth (crossover) at 600 MHz
      - 1.8 to 2.2 MHz at tt
-     - 1.94
+     - 1.95
      - 1.55
-     - 2.39
+     - 2.40
      - model
-     - CI 23bb81a, model fitted to the schematic
+     - CI 58e1443, model fitted to the extracted pump
    * - lock time from a preset band
      - at most 20 us
      - 1.56
      - 1.74
      - 1.12
      - model
-     - CI 23bb81a, model fitted to the schematic
+     - CI 58e1443, model fitted to the extracted pump
    * - integrated random jitter, 10 kHz to 25 MHz
      - at most 12 ps at tt (stretch 9)
      - 9.24, an estimate (stretch missed)
      -
      -
      - model (noise budget)
-     - CI 23bb81a, model estimate from schematic sensitivities and device noise
+     - CI 58e1443, model estimate from sensitivities and device noise
    * - supply-induced period jitter at the ring
      - at most 5 ps pp at ss
      -
      - 2.86
      -
      - supply
-     - CI 23bb81a, schematic
+     - CI 58e1443, extracted cp_bias
    * - duty cycle into 150 fF, 16 mismatch samples
      - 50 ± 3% at ss
      -
-     - 50.30 to 52.31
+     - 49.80 to 52.43
      -
      - buffer
-     - CI 23bb81a, schematic
+     - CI 58e1443, extracted cp_bias
    * - period jitter at clk_out (stretch)
      - at most 5 ps pp at ss
      -
      - 40.0, missed
      -
      - supply
-     - CI 23bb81a, schematic
+     - CI 58e1443, extracted cp_bias
    * - regulator PSRR at 1 MHz (stretch)
      - at most -40 dB
      - -28.1, missed
      - -30.2, missed
      - -27.5, missed
      - regulator
-     - CI 23bb81a, schematic
+     - CI 58e1443, schematic
    * - logic bench failures, cases, unknown outputs after reset
      - 0, at least 5, 0
      - 0 failures, 20 cases, 0 unknown
      -
      -
      - logic
-     - CI 23bb81a, RTL around the model
+     - CI 58e1443, RTL around the model
+   * - setup and hold slack of the routed logic, slow and fast corners, 5% derate
+     - at least 0 ns
+     - 0.737 and 0.125 ns
+     -
+     -
+     - flow (0 routing violations)
+     - CI 58e1443, routed logic with the flow's own parasitics
    * - pump mismatch over 16 samples
      - at most 10%
-     - 4.62
-     - 4.36
-     - 4.87
+     - 5.11
+     - 5.04
+     - 5.07
      - pump
-     - CI 23bb81a, schematic; the row waits for the drawn pump
+     - CI 58e1443, extracted pump and cp_bias
    * - calibration against the vco arrangement
      - at most 2% (the project's own row)
-     - 0.064
-     - 0.053
-     - 0.073
+     - 0.059
+     - 0.066
+     - 0.068
      - calibration
-     - CI 23bb81a, schematic
+     - CI 58e1443, extracted pump
 
-**DRAFT: the integrator refreshes every figure in this table from the final CI run.**
 
 The random jitter is an estimate from the ring's impulse sensitivity and the .noise of every block
 (noise budget reference page), because ngspice has no periodic noise analysis. Rows marked missed are
-stretch rows, except the settling comparison at ff, which stands on the pending list.
+stretch rows, except the settling comparison at ss and ff, which stands on the pending list.
 
 Plots
 -----
@@ -465,19 +472,19 @@ Plots
    :width: 100%
 
    Tuning curves of the four bands over the control window at ss, tt and ff (schematic, vco and
-   calibration benches of the CI run of commit 23bb81a). The grey band is 500 to 700 MHz.
+   calibration benches of the CI run of commit 58e1443). The grey band is 500 to 700 MHz.
 
 .. figure:: plots/lock_transient.png
    :width: 80%
 
    Lock transient at tt from the preset band with a 2 ns reference phase error, transistors against the
-   model (schematic, loop bench of the CI run of commit 23bb81a).
+   model (extracted pump, loop bench of the CI run of commit 58e1443).
 
 .. figure:: plots/phase_noise.png
    :width: 80%
 
    Output phase noise at 600 MHz by source at tt, an estimate from the noise budget (model bench of the
-   CI run of commit 23bb81a).
+   CI run of commit 58e1443).
 
 .. figure:: plots/layout_charge_pump.png
    :width: 45%
