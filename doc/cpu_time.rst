@@ -26,24 +26,28 @@ low and the spur 1 dB high in every window, loop bench failure notes).
      - Run
    * - loop (blocks, then the transistor loop to its settled check)
      - tt
-     - 881 s (blocks 199 s, loop 682 s, stopped at 1.152 us)
-     - CI run of commit 23bb81a
+     - 844 s (blocks 180 s, loop 664 s, stopped at 1.252 us)
+     - CI run of commit 58e1443, two jobs, extracted pump
    * - loop
      - ss
-     - 760 s (blocks 188 s, loop 572 s, stopped at 1.052 us)
+     - 661 s (blocks 145 s, loop 516 s, stopped at 1.052 us)
      - same run
    * - loop
      - ff
-     - 1516 s (blocks 200 s, loop 1316 s, stopped at 1.372 us)
+     - 1533 s (blocks 151 s, loop 1382 s, stopped at 1.392 us)
      - same run
-   * - model (block measurements and model)
+   * - model (block measurements and model, the noise budget not counted)
      - tt, ss, ff
-     - 425 s, 422 s, 473 s
+     - 385 s, 365 s, 348 s
      - same run
    * - noise budget, inside the model bench at tt
      - tt
      - 194 s
-     - same run
+     - CI run of commit 23bb81a, eight jobs
+   * - flow (the logic through OpenROAD on two threads)
+     - none
+     - 626 s
+     - CI run of commit 58e1443
    * - cycles (two runs of 228 ns at 33 ps)
      - tt, ss, ff
      - 198 s, 234 s, 391 s
@@ -92,11 +96,12 @@ together on this machine's eight cores. CI therefore runs signoff with two jobs 
 Makefile), as on the 2-core machine that the budget is set for, and its CPU total is read under that
 load. A developer can set more jobs for a faster run, at the price of an inflated CPU total.
 
-The whole of CI, every bench, fault and configuration with pytest and the lint, took 164.9 minutes of
-CPU (38 minutes on 8 cores) in the CI run of commit 23bb81a, as .ci/run prints at its end, against
-237.9 minutes in the CI run of commit 6859ef7. That is still over the plan's 150 CPU-minutes. The
-loop bench is over its 15 minutes at ff, where the 16.7 ps step ceiling doubles the step count, and
-the model bench runs four times, once at each corner and once more under the halved-mirror fault.
-Both are on the pending list. The deck benches' times in the table come from development runs on a
-machine shared with other simulations, where the same deck varied by up to 60% in CPU time, so they
-are approximate.
+The whole of CI, every bench, fault and configuration with pytest and the lint, took 160.7 minutes of
+CPU (80 minutes on 8 cores with two signoff jobs) in the CI run of commit 58e1443, as .ci/run prints at
+its end. The same content less the flow and the drawn pump took 164.9 minutes with eight jobs in the
+CI run of commit 23bb81a, so the cuts of that round and the two-job measure together made room for the
+logic's flow (626 s) and the pump configuration on the extracted netlist, but not more. The total is
+still over the plan's 150 CPU-minutes, and the loop bench is over its 15 minutes at ff, where the
+16.7 ps step ceiling doubles the step count. Both are on the pending list. The deck benches' times in
+the table come from development runs on a machine shared with other simulations, so they are
+approximate.
