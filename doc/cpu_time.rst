@@ -99,8 +99,8 @@ load. A developer can set more jobs for a faster run, at the price of an inflate
 The whole of CI, every bench, fault and configuration with pytest and the lint, took 160.7 minutes of
 CPU (80 minutes on 8 cores with two signoff jobs) in the CI run of commit 58e1443, as .ci/run prints at
 its end. The same content less the flow and the drawn pump took 164.9 minutes with eight jobs in the
-CI run of commit 23bb81a, so the cuts of that round and the two-job measure together made room for the
-logic's flow (626 s) and the pump configuration on the extracted netlist, but not more. The total is
+CI run of commit 23bb81a, so the two-job measure made room for the logic's flow (626 s), the pump
+configuration on the extracted netlist and the extracted pump's longer loop runs, but not for more. The total is
 still over the plan's 150 CPU-minutes, and the loop bench is over its 15 minutes at ff, where the
 16.7 ps step ceiling doubles the step count. Both are on the pending list. The deck benches' times in
 the table come from development runs on a machine shared with other simulations, so they are

@@ -149,6 +149,7 @@ merit assumes).
 
 At ff the extracted model bench (same command, commit 8c5c868) gives 55.37 deg of phase margin and a
 2.40 MHz crossover.
+The CI run of commit 58e1443 gave the same extracted figures at every corner, to the printed digit.
 
 The extracted pump raises the static phase error at every corner, by 15 ps at tt and by 33 ps at ss,
 while the spur, the power and the crossover move by less than 1.5 dB, 0.1% and 0.3%. The extraction
