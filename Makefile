@@ -17,7 +17,7 @@ $(STAMP): requirements.txt
 # closed loop on transistors at the typical corner, with its lock-transient plot
 # signoff sim exits non-zero while any row of the bench is unmet, which must not stop the plot;
 # a bench that produced nothing still fails in the plot step
-loop: $(STAMP)
+loop: $(STAMP) gds
 	signoff sim signoff/hatchring.toml loop --corner tt --out build/loop || echo "signoff sim exited $$?: a row of the loop bench is open, see above"
 	$(PYTHON) tools/plot_lock.py build/loop/spec/loop/tt doc/plots/lock_transient.png
 
@@ -62,12 +62,12 @@ behavioural: $(STAMP)
 	cd build/behavioural && ngspice -b ../../benches/loop_behavioural.sp > loop.log
 	$(PYTHON) tools/plot_behavioural.py build/behavioural/loop.txt
 
-plots: $(STAMP)
+plots: $(STAMP) gds
 	signoff sim signoff/hatchring.toml vco --corner tt,ss,ff
 	$(PYTHON) tools/plot_tuning.py
 
 # model parameters of tt, ss and ff from the model bench's block measurements
-model-params: $(STAMP)
+model-params: $(STAMP) gds
 	$(PYTHON) tools/write_model_params.py
 
 # each block's shortest bench once at every crossing, one simulation at a time, outside CI
@@ -76,7 +76,7 @@ CROSSING_BENCHES := regulator vco calibration cycles buffer
 SUPPLY_CROSSINGS := ss_cold ff_hot_low
 CROSSING_SIM := signoff sim -j 1 --samples 0
 
-crossings: $(STAMP)
+crossings: $(STAMP) gds
 	@status=0; \
 	for corner in $(CROSSINGS); do \
 		for bench in $(CROSSING_BENCHES); do \
@@ -100,7 +100,7 @@ crossings: $(STAMP)
 # outside CI, one simulation at a time
 DIVIDER_CORNERS := tt ss ff ss_cold ff_hot_low
 
-divider: $(STAMP)
+divider: $(STAMP) gds
 	@status=0; \
 	for corner in $(DIVIDER_CORNERS); do \
 		$(CROSSING_SIM) crossings/hatchring_crossings.toml divider --corner $$corner \
