@@ -1,0 +1,22 @@
+* filtered 1.8 V branch for the d2s buffer and divider
+* rlen and fingers are set per attempt from the bench while the values are being chosen
+.subckt clock_feed vdd vdd_clk vss rlen=2 fingers=33
+
+* series resistor, two wide units in parallel
+* wide poly keeps the end resistance low and the current density far below the kit's limit
+xrfeed1 vdd vdd_clk vss sky130_fd_pr__res_high_po_5p73 l={rlen} $ about 185 ohm at l 2 and ss, 68 ohm of it the heads
+xrfeed2 vdd vdd_clk vss sky130_fd_pr__res_high_po_5p73 l={rlen} $ second unit halves the drop
+cwire_feed vdd_clk vss 20f $ estimated wire load
+
+* mos capacitor, eight blocks of 20 x 10 um fingers
+* l 10 keeps the channel's series resistance near 150 ohm a finger, well inside a 600 MHz half period
+xcfeed1 vss vdd_clk vss vss sky130_fd_pr__nfet_01v8 w={20*fingers} l=10 nf={fingers} ad={5.8*fingers} as={5.8*fingers} pd={40.58*fingers} ps={40.58*fingers} $ 7.5 fF/um2 at ss, 50 pF at 33 fingers
+xcfeed2 vss vdd_clk vss vss sky130_fd_pr__nfet_01v8 w={20*fingers} l=10 nf={fingers} ad={5.8*fingers} as={5.8*fingers} pd={40.58*fingers} ps={40.58*fingers} $ as xcfeed1
+xcfeed3 vss vdd_clk vss vss sky130_fd_pr__nfet_01v8 w={20*fingers} l=10 nf={fingers} ad={5.8*fingers} as={5.8*fingers} pd={40.58*fingers} ps={40.58*fingers} $ as xcfeed1
+xcfeed4 vss vdd_clk vss vss sky130_fd_pr__nfet_01v8 w={20*fingers} l=10 nf={fingers} ad={5.8*fingers} as={5.8*fingers} pd={40.58*fingers} ps={40.58*fingers} $ as xcfeed1
+xcfeed5 vss vdd_clk vss vss sky130_fd_pr__nfet_01v8 w={20*fingers} l=10 nf={fingers} ad={5.8*fingers} as={5.8*fingers} pd={40.58*fingers} ps={40.58*fingers} $ as xcfeed1
+xcfeed6 vss vdd_clk vss vss sky130_fd_pr__nfet_01v8 w={20*fingers} l=10 nf={fingers} ad={5.8*fingers} as={5.8*fingers} pd={40.58*fingers} ps={40.58*fingers} $ as xcfeed1
+xcfeed7 vss vdd_clk vss vss sky130_fd_pr__nfet_01v8 w={20*fingers} l=10 nf={fingers} ad={5.8*fingers} as={5.8*fingers} pd={40.58*fingers} ps={40.58*fingers} $ as xcfeed1
+xcfeed8 vss vdd_clk vss vss sky130_fd_pr__nfet_01v8 w={20*fingers} l=10 nf={fingers} ad={5.8*fingers} as={5.8*fingers} pd={40.58*fingers} ps={40.58*fingers} $ as xcfeed1
+
+.ends clock_feed
