@@ -3,9 +3,7 @@ hatchring supply-induced jitter with the d2s buffer and divider on a filtered br
 .include ../spice/clock_feed.spice
 .include presets.spice
 
-* filter values of the attempt, overridden with --at
-.param feed_rlen = 2
-.param feed_fingers = 33
+* feed_rlen and feed_fingers come from --at, because a .param here would replace the value given there
 
 * 50 mV square wave at 5 MHz with 1 ns edges, from vdd down to vdd - 50 mV
 vsupply vdd 0 pulse({vdd} {vdd-0.05} 60n 1n 1n 99n 200n)
