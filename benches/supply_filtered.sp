@@ -1,4 +1,4 @@
-hatchring supply-induced jitter with the d2s buffer's front end and the divider on a filtered branch
+hatchring supply-induced jitter with the d2s buffer and divider on a filtered branch
 .include ../spice/ring.spice
 .include ../spice/clock_feed.spice
 .include presets.spice
@@ -37,8 +37,7 @@ xclock_feed vdd vdd_clk 0 clock_feed rlen={feed_rlen} fingers={feed_fingers}
 * oscillator with its output buffer and divider as load
 xreplica_bias vreg vctrl band0 band1 nbias vbn 0 replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0r p1 n1r p2 n2r p3 n3r 0 ring
-* the buffer's output stage stays on vdd
-xd2s_buffer vdd_clk vdd p3 n3r clk_out 0 d2s_buffer_split
+xd2s_buffer vdd_clk p3 n3r clk_out 0 d2s_buffer
 xtspc_divider vdd_clk clk_out n0 n1 n2 n3 rstb div 0 tspc_divider
 cadc clk_out 0 150f
 
