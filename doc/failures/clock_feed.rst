@@ -178,6 +178,33 @@ stage drives 150 fF at 600 MHz and its delay moves with its own supply as much a
 does. The output stage therefore belongs on vdd_clk, and the split was taken out of the files again
 at commit 604df8e.
 
+Other corners
+-------------
+
+Attempt 1's values were also run at tt (1.8 V, 27 °C) with ``signoff sim -j 1 tools/feed.toml
+supply_filtered --corner tt --at feed_rlen=2 --at feed_fingers=33 --out build/feed/tt`` at commit
+604df8e, whose deck equals that of commit 012ca26. The stretch row is judged at ss only.
+
+.. list-table:: Attempt 1 at tt, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - vdd_clk mean and minimum
+     - 1.7381 V and 1.7164 V
+   * - drop from vdd
+     - 37.5 mV
+   * - vdd_clk ripple
+     - 43.0 mV pp
+   * - vreg ripple
+     - 8.842 mV pp
+   * - ring jitter
+     - 2.777 ps pp
+   * - clk_out jitter
+     - 3.922 ps pp
+   * - CPU
+     - 525 s
+
 Supply margin at the drop
 -------------------------
 
