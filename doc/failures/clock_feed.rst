@@ -185,6 +185,12 @@ Attempt 1's values were also run at tt (1.8 V, 27 °C) with ``signoff sim -j 1 t
 supply_filtered --corner tt --at feed_rlen=2 --at feed_fingers=33 --out build/feed/tt`` at commit
 604df8e, whose deck equals that of commit 012ca26. The stretch row is judged at ss only.
 
+The same values at ff, with ``--corner ff --out build/feed/ff`` from the same commit, did not finish.
+ngspice's operating point failed gmin and source stepping and fell back to a transient operating
+point, and after 22 min of CPU the run had written nothing more and was stopped. Whether the plain
+supply bench meets the same fallback at ff was not checked, so the ff figures of the feed are still
+missing.
+
 .. list-table:: Attempt 1 at tt, schematic
    :header-rows: 1
 
