@@ -157,8 +157,9 @@ what covers it now.
      - clk_out carries 30 to 40 ps pp of supply jitter through the buffer on the raw 1.8 V.
      - serious, stretch row
      - Not fixed yet. The supply sweep measures it at every ripple frequency (clk_out 0.8 to 17.1 ps
-       pp for sine ripple from 1 MHz to 100 MHz, 40.0 ps under the specified square wave, ss), and a
-       filtered feed for the 1.8 V blocks is the fix still to build.
+       pp for sine ripple from 1 MHz to 100 MHz, 40.0 ps under the specified square wave, ss). A
+       filtered feed of the whole buffer and the divider (108 ohm, 413 pF) gave 4.46 ps at ss in a
+       development run, and is not adopted yet (clock feed failure notes).
      - supply bench, out_jitter_pp_ps (stretch row, open); make supply-sweep (sweep at commit 2db6de5)
    * - F4
      - At ss, -20 C and 1.66 V the ring's fastest point lies within a few percent of the divider's
