@@ -89,6 +89,8 @@ Run the tests: pytest, the logic lint, then `signoff run` on every configuration
 
     make test
 
+signoff runs with two jobs, as on the 2-core machine that CI's CPU budget is set for. `make test SIGNOFF_JOBS=8` finishes sooner on eight cores, with a CPU total inflated by the shared machine (doc/cpu_time.rst).
+
 Other targets: `make logic` runs the logic bench alone, `make lint` lints the RTL, `make model-params` regenerates hatchring/model_params.json (the model parameters of tt, ss and ff that the logic bench uses) from the model bench's block measurements, `make crossings` runs each block's shortest bench at the four crossings outside CI, `make divider` sweeps the divider's clock at the corners and crossings, `make gds` draws the charge pump and cp_bias into build/gds, `make layout-plots` draws their pictures, `make flow` runs the logic's OpenROAD flow, `make supply-sweep` sweeps the supply ripple over frequency at ss (doc/supply_rejection.rst), `make area` estimates every block's area and `make power` measures the power of every block at tt (both in the datasheet), `make tables` regenerates the sizing tables, `make behavioural` runs the behavioural loop, and `make plots` runs the vco bench at the three corners and draws the tuning curves (run the calibration bench at the same corners first, since the plot takes the bands at the calibration tap from it).
 
 ## Layout of the repository
