@@ -18,8 +18,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from hatchring import measure, waveform  # noqa: E402
 from hatchring.measure import MeasureError  # noqa: E402
+import supply_post  # noqa: E402
 
 CONFIG = "tools/supply_sweep.toml"
 CORNER = "ss"
@@ -35,11 +37,11 @@ SUPPLY_MEAS = "from=80n to=470n"
 INCLUDES = {".include ../spice/ring.spice": ROOT / "spice" / "ring.spice",
             ".include presets.spice": ROOT / "benches" / "presets.spice"}
 
-# as in the supply bench: ripple from 60 ns, figures from 80 ns, 8 ps steps, 470 ns for the square wave
+# the supply bench's window and step; its ripple starts at 60 ns
 RIPPLE_START = 60e-9
-SETTLED = 80e-9
-STEP = 8e-12
-SQUARE_STOP = 470e-9
+SETTLED = supply_post.START
+STEP = supply_post.STEP
+SQUARE_STOP = supply_post.STOP
 RIPPLE_PP = 0.05
 
 # the ring's start from its initial condition lifts vreg by about 2 mV until about 130 ns, so the sine
