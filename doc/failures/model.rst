@@ -137,3 +137,16 @@ the divider was replaced, the slow tail at tt was gone: the transistors settled 
 the model, and the run stopped at its first check (1.152 us). At ff the transistors still settle
 later than the model (540 against 400 ns), and the row stays missed there.
 
+
+Model agreement at ss on the extracted pump
+-------------------------------------------
+
+With the charge pump and cp_bias simulated from their extracted layout, the transistors at ss settle
+in 320 ns against the model's 240 ns (25.0%), where the schematic of the same circuits settled in
+300 ns (20.0%, met). At ff the figure is 28.6% against 29.6% on the schematic. The runs are the loop
+bench with and without --schematic at commits 9fb0b12 and 8c5c868 and the CI run of commit 58e1443.
+The extraction puts 33 to 42 fF on nsum and psum, the sources of the steering switches, and the
+static phase error rises from 28 to 62 ps at ss. The model takes the pump's DC currents, so the
+charge that those nodes exchange with vctrl at each switching event is not in it. No fix is taken
+yet: a model term for that charge, fitted from a transient of the pump at each corner, is the next
+attempt, and the row stays on the pending list.
