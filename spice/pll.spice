@@ -9,6 +9,7 @@ xcp_bias vreg reg_en nbias pbias vss cp_bias
 xpfd vdd ref div up upb dn dnb vss pfd
 xcharge_pump vreg up upb dn dnb pump_en band0 band1 nbias pbias vctrl vss charge_pump
 xloop_filter vreg vctrl vcal cal calb vss loop_filter
+xcal_tap vreg cal nbias vcal vss cal_tap
 
 * oscillator
 xreplica_bias vreg vctrl band0 band1 nbias vbn vss replica_bias
@@ -27,6 +28,7 @@ cwire_vctrl vctrl vss 20f $ estimated wire load
 cwire_vbn vbn vss 20f $ estimated wire load
 cwire_nbias nbias vss 15f $ estimated wire load
 cwire_pbias pbias vreg 15f $ estimated wire load
+cwire_vcal vcal vss 10f $ estimated wire load
 cwire_div div vss 10f $ estimated wire load
 cwire_clk_out clk_out vss 10f $ estimated wire load
 .ends pll
