@@ -38,6 +38,10 @@ vcontrol vctrl 0 0.5
 .options klu
 
 .control
+* the control window as built: its two ends, the only place they are set
+* mismatch_window_pct sweeps from window_low to window_high in 50 mV steps
+set window_low = 0.30
+set window_high = 0.85
 set num_threads=1
 option noopiter
 
@@ -52,6 +56,11 @@ let worst = vector(4)
 let sink = vector(4)
 let source = vector(4)
 let points = vector(4)
+let window_worst = vector(4)
+let window_points = vector(4)
+let window_low = $window_low
+let window_high = $window_high
+let window_count = 1 + floor((window_high - window_low)/0.05 + 0.5)
 
 * up held sinks from vctrl, dn held sources into it
 foreach band 0 1 2 3
@@ -80,6 +89,34 @@ foreach band 0 1 2 3
   let {$summary}.sink[$band] = {$upplot}.iup[3]
   let {$summary}.source[$band] = idn[3]
   let {$summary}.points[$band] = length({$upplot}.iup) + length(idn)
+
+  * the same spread over the window as built
+  alter vup_in dc = high
+  alter vupb_in dc = 0
+  alter vdn_in dc = 0
+  alter vdnb_in dc = high
+  dc vcontrol $window_low $window_high 0.05
+  let iup = -i(vcontrol)
+  set upplot = $curplot
+
+  alter vup_in dc = 0
+  alter vupb_in dc = high
+  alter vdn_in dc = high
+  alter vdnb_in dc = 0
+  dc vcontrol $window_low $window_high 0.05
+  let idn = i(vcontrol)
+
+  let spread = 200*abs({$upplot}.iup - idn)/({$upplot}.iup + idn)
+  let up_count = length({$upplot}.iup)
+  let {$summary}.window_points[$band] = up_count + length(idn)
+  if up_count = length(idn)
+    let {$summary}.window_worst[$band] = vecmax(spread)
+    * the spread at each point of the window, for the record (no figure)
+    let spread_pct = spread
+    let vctrl_v = {$upplot}.v(vctrl)
+    echo window band $band vctrl_v $&vctrl_v
+    echo window band $band spread_pct $&spread_pct
+  end
 end
 
 * figures, band currents at vctrl 0.5 V (sweep point 3)
@@ -97,6 +134,16 @@ if vecmin(points) = 14
   end
 else
   echo pump bench: a sweep holds fewer than 7 points so no figure is printed
+end
+if vecmin(window_points) = 2*window_count
+  let mismatch_window_pct = vecmax(window_worst)
+  print mismatch_window_pct
+  foreach band 0 1 2 3
+    let mismatch_window_band{$band}_pct = window_worst[$band]
+    print mismatch_window_band{$band}_pct
+  end
+else
+  echo pump bench: a window sweep is cut short so no window figure is printed
 end
 .endc
 .end
