@@ -1,4 +1,4 @@
-"""Block measurements that fit the loop model at one corner: tuning, pump, filter, PFD reset and regulator."""
+"""Block measurements that fit the loop model at one corner: tuning, pump, filter, calibration path, PFD reset and regulator."""
 
 import math
 import os
@@ -18,6 +18,13 @@ TUNING_POINTS = (0.35, 0.425, 0.50, 0.575, 0.65)
 # each point of a sweep costs about 1 s, since the ring's balanced point needs gmin stepping; the
 # currents are linear enough that 50 mV spacing moves the interpolated values by under 0.02%
 PUMP_SWEEP = (0.30, 0.70, 0.05)
+
+# calibration path: vctrl swept from 0 to vreg in equal steps of about 40 mV, each point about 1.7 s
+CAL_STEPS = 35
+
+# the buffer's current limits are read where vctrl lies at least this far from vcal
+CAL_FAR_V = 0.2
+CAL_RAIL_V = 0.03
 
 # tuning runs: the ring is kicked at 1 ns, and its period still creeps up for tens of ns while vbn and
 # vreg settle, so it is read from the last half of the periods after 12 ns
@@ -319,17 +326,19 @@ vband0 band0 0 {{b0}}
 vband1 band1 0 {{b1}}
 xpump vreg up upb dn dnb pump_en band0 band1 nbias pbias vctrl 0 charge_pump
 xfilter vreg vctrl vcal cal calb 0 loop_filter
+xcal_tap vreg cal nbias vcal 0 cal_tap
+cwire_vcal vcal 0 10f $ estimated wire load
 xreplica vreg vctrl band0 band1 nbias vbn 0 replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
 vctrl vctrl 0 dc 0.5 ac 1
 """
 
 
-def pump_and_filter(runner, bands=(0, 1, 2, 3), calibration=True):
-    """Pump currents with up or dn held on over the window, the cal path, and the filter seen from vctrl."""
+def pump_and_filter(runner, bands=(0, 1, 2, 3)):
+    """Pump currents with up or dn held on over the window, and the filter seen from vctrl."""
     setting = runner.setting
     start, stop, step = PUMP_SWEEP
-    lines = [_preamble(setting, "pump, calibration path and filter") + _KLU,
+    lines = [_preamble(setting, "pump and filter") + _KLU,
              _PUMP.format(vdd=setting.vdd, vbg=setting.vbg), ".control", "set num_threads=1", _WRITE]
     for band in bands:
         b0, b1 = _bits(band, setting.vdd)
@@ -339,9 +348,6 @@ def pump_and_filter(runner, bands=(0, 1, 2, 3), calibration=True):
                       f"wrdata pump_b{band}_{direction}.txt i(vctrl)", "destroy all"]
     lines += ["alterparam u = 0", "alterparam d = 0", "alterparam b0 = 0", "alterparam b1 = 0", "reset"]
     lines += _ADMITTANCE.format(name="loaded_ac").splitlines()
-    if calibration:
-        lines += ["alterparam en = 0", "alterparam c = 1", "reset", f"dc vctrl {start} {stop + step / 2:.4g} {step}",
-                  "wrdata calibration.txt i(vctrl)", "destroy all"]
     lines += [".endc", ".end", ""]
     runner.run("pump", "\n".join(lines))
 
@@ -357,9 +363,19 @@ def pump_and_filter(runner, bands=(0, 1, 2, 3), calibration=True):
             store[band] = pump_curve(folder / f"pump_b{band}_{direction}.txt", direction)
     result = {"pump_up_a": up, "pump_down_a": down}
     result.update(filter_fit(folder / "filter_ac.txt", folder / "loaded_ac.txt"))
-    if calibration:
-        result.update(calibration_fit(folder / "calibration.txt"))
     return result
+
+
+def calibration_path(runner, vreg):
+    """DC sweep of vctrl from 0 to vreg with cal asserted and the pump off, through the tap's buffer and gate."""
+    setting = runner.setting
+    step = vreg / CAL_STEPS
+    lines = [_preamble(setting, "calibration path") + _KLU, _PUMP.format(vdd=setting.vdd, vbg=setting.vbg),
+             ".control", "set num_threads=1", _WRITE, "alterparam en = 0", "alterparam c = 1", "reset",
+             f"dc vctrl 0 {vreg + step / 2:.6g} {step:.6g}", "wrdata calibration.txt i(vctrl) v(vreg)",
+             ".endc", ".end", ""]
+    runner.run("calibration", "\n".join(lines))
+    return calibration_fit(setting.folder / "calibration.txt", vreg)
 
 
 _ADMITTANCE = """ac dec 10 1k 1g
@@ -382,6 +398,8 @@ vcal cal 0 0
 vcalb calb 0 {vdd}
 xpump vreg up upb dn dnb vdd 0 0 nbias pbias vctrl 0 charge_pump
 xfilter vreg vctrl vcal cal calb 0 loop_filter
+xcal_tap vreg cal nbias vcal 0 cal_tap
+cwire_vcal vcal 0 10f $ estimated wire load
 vctrl vctrl 0 dc 0.5 ac 1
 """
 
@@ -453,22 +471,63 @@ def filter_fit(path, loaded_path):
     return values
 
 
-def calibration_fit(path):
-    """vcal where the gate carries no current, and the resistance of tap and gate there."""
-    table = waveform.read(path, ["i(vctrl)"])
+def calibration_fit(path, vreg):
+    """vcal, the resistance of buffer and gate there, and the buffer's sink and source limits."""
+    table = waveform.read(path, ["i(vctrl)", "v(vreg)"])
     volts, current = table.scale, -table["i(vctrl)"]
-    _check_sweep(volts, "calibration path")
+    if len(volts) != CAL_STEPS + 1 or abs(volts[0]) > 1e-6 or abs(volts[-1] - vreg) > 1e-4:
+        raise BlockError(f"{path}: sweep holds {len(volts)} points from {volts[0]:g} to {volts[-1]:g} V, "
+                         f"not {CAL_STEPS + 1} from 0 to {vreg:.4g} V")
 
     # current leaves the bench source into the tap while vctrl lies above vcal
     crossing = measure.crossings(volts, current, 0.0, "rise")
-    if len(crossing) != 1:
-        raise BlockError(f"{path}: calibration current crosses zero {len(crossing)} times")
+    if len(crossing) != 1 or np.any(np.diff(current) < 0):
+        raise BlockError(f"{path}: calibration current is not monotonic with one zero ({len(crossing)} zeros)")
     vcal = float(crossing[0])
+
+    # the ring's DC current moves vreg along the sweep, by up to 0.1 V at ff and 85 C, so vreg is held at vcal only
+    rail = float(np.interp(vcal, volts, table["v(vreg)"]))
+    if abs(rail - vreg) > CAL_RAIL_V:
+        raise BlockError(f"{path}: vreg is {rail:.4f} V at vcal against {vreg:.4f} V in the tuning runs")
     slope = np.gradient(current, volts)
     conductance = float(np.interp(vcal, volts, slope))
     if not conductance > 0:
         raise BlockError(f"{path}: calibration path has no positive conductance at vcal")
-    return {"vcal_v": vcal, "cal_resistance_ohm": 1 / conductance}
+
+    above, below = volts >= vcal + CAL_FAR_V, volts <= vcal - CAL_FAR_V
+    if not (np.any(above) and np.any(below)):
+        raise BlockError(f"{path}: vcal at {vcal:.3f} V leaves no point {CAL_FAR_V:g} V from it on both sides")
+    sink, source = float(np.max(current[above])), float(-np.min(current[below]))
+
+    # a buffer that does not limit would leave the linear term in charge, which the model cannot tell apart
+    for name, limit, distance in (("sink", sink, volts[-1] - vcal), ("source", source, vcal - volts[0])):
+        if not 0 < limit < 0.9 * conductance * distance:
+            raise BlockError(f"{path}: {name} current of {limit * 1e6:.3g} uA does not limit the gate's "
+                             f"{conductance * distance * 1e6:.3g} uA")
+    return {"vcal_v": vcal, "cal_resistance_ohm": 1 / conductance, "cal_sink_a": sink, "cal_source_a": source,
+            "cal_sweep": [[round(float(v), 6), float(i)] for v, i in zip(volts, current)]}
+
+
+def swept_settling_time(sweep, p, tolerance_v, step=0.5e-9, limit=200e-6):
+    """Settling from vreg to within tolerance_v of vcal with the swept gate current in place of the limited line.
+
+    The sweep gives the current out of vctrl against vctrl; the filter is stepped with forward Euler.
+    """
+    volts, current = np.array(sweep, dtype=float).T
+    vctrl = vzero = p.vreg_v
+    settled_at, now = None, 0.0
+    while now < limit:
+        into_zero = (vctrl - vzero) / p.r_ohm
+        vctrl -= step * (float(np.interp(vctrl, volts, current)) + into_zero) / p.c2_f
+        vzero += step * into_zero / p.c1_f
+        now += step
+        if abs(vctrl - p.vcal_v) > tolerance_v:
+            settled_at = None
+        elif settled_at is None:
+            settled_at = now
+        if settled_at is not None and now > 2 * settled_at:
+            return settled_at
+    raise BlockError(f"vctrl on the swept calibration current does not settle within {limit * 1e6:g} us")
 
 
 # pfd reset
@@ -554,6 +613,8 @@ vcal cal 0 0
 vcalb calb 0 {vdd}
 xpump vreg up upb dn dnb vdd band0 band1 nbias pbias vctrl 0 charge_pump
 xfilter vreg vctrl vcal cal calb 0 loop_filter
+xcal_tap vreg cal nbias vcal 0 cal_tap
+cwire_vcal vcal 0 10f $ estimated wire load
 xreplica vreg vctrl band0 band1 nbias vbn 0 replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
 * vctrl is set for the operating point only, and floats on the filter at every AC frequency

@@ -288,7 +288,9 @@ def partial_parameters(data):
 
     return model.Parameters(
         f_ref_hz=data["f_ref_hz"], vreg_v=data["vreg_v"], vcal_v=data.get("vcal_v", float("nan")),
-        cal_resistance_ohm=data.get("cal_resistance_ohm", float("nan")), tuning=curves(data["tuning"]),
+        cal_resistance_ohm=data.get("cal_resistance_ohm", float("nan")),
+        cal_sink_a=data.get("cal_sink_a", float("nan")), cal_source_a=data.get("cal_source_a", float("nan")),
+        tuning=curves(data["tuning"]),
         pump_up_a=curves(data["pump_up_a"]), pump_down_a=curves(data["pump_down_a"]), r_ohm=data["r_ohm"],
         c1_f=data["c1_f"], c2_f=data["c2_f"], reset_s=data["reset_s"], vreg_sensitivity_hz_per_v=0.0,
         ripple_transfer=np.empty((0, 3)))
@@ -298,10 +300,11 @@ def measure_blocks(runner):
     """Every block at this corner, then the model's parameters as plain data."""
     curves, vreg = blocks.tuning(runner)
     pump = blocks.pump_and_filter(runner)
+    calibration = blocks.calibration_path(runner, vreg)
     reset = blocks.reset_width(runner)
     data = {
-        "f_ref_hz": F_REF, "vreg_v": vreg, "vcal_v": pump["vcal_v"],
-        "cal_resistance_ohm": pump["cal_resistance_ohm"],
+        "f_ref_hz": F_REF, "vreg_v": vreg,
+        **{key: calibration[key] for key in ("vcal_v", "cal_resistance_ohm", "cal_sink_a", "cal_source_a")},
         "tuning": {str(band): curve for band, curve in curves.items()},
         "pump_up_a": {str(band): curve for band, curve in pump["pump_up_a"].items()},
         "pump_down_a": {str(band): curve for band, curve in pump["pump_down_a"].items()},
@@ -320,7 +323,7 @@ def measure_blocks(runner):
     if not blocks.isfinite_tree(data):
         raise blocks.BlockError("a block measurement is not finite")
     extra = {"gate_load_f": pump["gate_load_f"], "filter_fit_error": pump["filter_fit_error"],
-             "ring_power_w": nominal["power_w"]}
+             "ring_power_w": nominal["power_w"], "cal_sweep": calibration["cal_sweep"]}
     return data, extra
 
 
@@ -368,6 +371,13 @@ def model_mode(setting):
     print(f"c2_pf = {p.c2_f * 1e12:.6g}")
     print(f"vcal_v = {p.vcal_v:.6g}")
     print(f"cal_resistance_kohm = {p.cal_resistance_ohm / 1e3:.6g}")
+    print(f"cal_sink_ua = {p.cal_sink_a * 1e6:.6g}")
+    print(f"cal_source_ua = {p.cal_source_a * 1e6:.6g}")
+
+    # vctrl from vreg to within 2 mV of vcal, on the limited line and on the swept current itself
+    print(f"cal_settle_us = {model.calibration_settling_time(p) * 1e6:.6g}")
+    swept = blocks.swept_settling_time(extra["cal_sweep"], p, model.CAL_SETTLED_V)
+    print(f"cal_settle_swept_us = {swept * 1e6:.6g}")
     print(f"vreg_v = {p.vreg_v:.6g}")
     print(f"vreg_sensitivity_mhz_per_v = {p.vreg_sensitivity_hz_per_v / 1e6:.6g}")
     print(f"vbn_share = {p.vbn_share:.6g}")
@@ -397,7 +407,7 @@ def loop_mode(setting, options):
     runner = blocks.Runner(setting)
     band = PRESETS[setting.corner]["band"]
     curves, vreg = blocks.tuning(runner, bands=(band,), points=LOOP_TUNING_POINTS)
-    pump = blocks.pump_and_filter(runner, bands=(band,), calibration=False)
+    pump = blocks.pump_and_filter(runner, bands=(band,))
     reset = blocks.reset_width(runner)
 
     # only the preset band is measured, so the parameters skip the checks of a full corner

@@ -16,6 +16,10 @@ LOCK_TOLERANCE = 100e-12
 # integration step of the oscillator phase between events
 PHASE_STEP = 50e-12
 
+# calibration settles when vctrl stays within this of vcal
+CAL_SETTLED_V = 2e-3
+CAL_GRID = 1e-9
+
 
 class ModelError(ValueError):
     """Parameters or controls that the model cannot use."""
@@ -67,6 +71,8 @@ class Parameters:
     vreg_v: float
     vcal_v: float
     cal_resistance_ohm: float
+    cal_sink_a: float
+    cal_source_a: float
     tuning: dict
     pump_up_a: dict
     pump_down_a: dict
@@ -100,6 +106,8 @@ class Parameters:
             vreg_v=_number(data, "vreg_v"),
             vcal_v=_number(data, "vcal_v"),
             cal_resistance_ohm=_number(data, "cal_resistance_ohm"),
+            cal_sink_a=_number(data, "cal_sink_a"),
+            cal_source_a=_number(data, "cal_source_a"),
             tuning=_curve(data, "tuning", 2),
             pump_up_a=_curve(data, "pump_up_a", 1),
             pump_down_a=_curve(data, "pump_down_a", 1),
@@ -134,7 +142,8 @@ class Parameters:
 
         return {
             "f_ref_hz": self.f_ref_hz, "vreg_v": self.vreg_v, "vcal_v": self.vcal_v,
-            "cal_resistance_ohm": self.cal_resistance_ohm,
+            "cal_resistance_ohm": self.cal_resistance_ohm, "cal_sink_a": self.cal_sink_a,
+            "cal_source_a": self.cal_source_a,
             "tuning": table(self.tuning), "pump_up_a": table(self.pump_up_a), "pump_down_a": table(self.pump_down_a),
             "r_ohm": self.r_ohm, "c1_f": self.c1_f, "c2_f": self.c2_f, "reset_s": self.reset_s,
             "vreg_sensitivity_hz_per_v": self.vreg_sensitivity_hz_per_v,
@@ -351,6 +360,89 @@ def _filter_matrix(p, current, cal):
     return a, b
 
 
+def _cal_mode(p, vctrl):
+    """-1 while the buffer sinks its limit, 1 while it sources its limit, 0 on the linear part."""
+    linear = (p.vcal_v - np.asarray(vctrl, dtype=float)) / p.cal_resistance_ohm
+    return np.where(linear < -p.cal_sink_a, -1, np.where(linear > p.cal_source_a, 1, 0))
+
+
+def _cal_drive(p, mode):
+    """Pump-like current and whether the linear gate applies, for a mode of the calibration buffer."""
+    if mode < 0:
+        return -p.cal_sink_a, False
+    if mode > 0:
+        return p.cal_source_a, False
+    return 0.0, True
+
+
+def _cal_switch(p, state, offsets):
+    """First offset at which vctrl leaves the buffer's present mode, or None; the state there lies past the edge."""
+    mode = int(_cal_mode(p, state[0]))
+    current, linear = _cal_drive(p, mode)
+    levels = _relax(p, state, current, linear, offsets)[:, 0]
+    changed = np.flatnonzero(_cal_mode(p, levels) != mode)
+    if len(changed) == 0:
+        return None
+    index = int(changed[0])
+    low, high = (float(offsets[index - 1]) if index else 0.0), float(offsets[index])
+    while high - low > 1e-15 * max(1.0, high / 1e-6):
+        middle = 0.5 * (low + high)
+        if int(_cal_mode(p, _relax(p, state, current, linear, middle)[0, 0])) != mode:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def calibration_path(p, start_v, times):
+    """vctrl at each time from both capacitors at start_v, cal asserted and the pump off."""
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or len(times) == 0 or times[0] < 0 or np.any(np.diff(times) < 0):
+        raise ModelError("calibration times must be ascending from 0")
+    level = float(np.clip(start_v, 0.0, p.vreg_v))
+    state, now = np.array([level, level]), 0.0
+    levels = np.empty_like(times)
+    done = 0
+    while done < len(times):
+        offsets = times[done:] - now
+        switch = _cal_switch(p, state, offsets)
+        current, linear = _cal_drive(p, int(_cal_mode(p, state[0])))
+        if switch is None:
+            levels[done:] = _relax(p, state, current, linear, offsets)[:, 0]
+            break
+        inside = done + int(np.searchsorted(offsets, switch, side="left"))
+        if inside > done:
+            levels[done:inside] = _relax(p, state, current, linear, offsets[:inside - done])[:, 0]
+        state = np.clip(_relax(p, state, current, linear, switch)[0], 0.0, p.vreg_v)
+        now += switch
+        done = inside
+    return np.clip(levels, 0.0, p.vreg_v)
+
+
+def calibration_settling_time(p, start_v=None, tolerance_v=CAL_SETTLED_V):
+    """Time for vctrl to come from start_v (vreg if absent) to within tolerance_v of vcal and stay there."""
+    start = p.vreg_v if start_v is None else float(start_v)
+    if not tolerance_v > 0:
+        raise ModelError(f"settling tolerance must be positive, not {tolerance_v!r}")
+    if abs(start - p.vcal_v) <= tolerance_v:
+        return 0.0
+
+    # the slew at the smaller limit, then thirty time constants of the slow pole
+    capacitance = p.c1_f + p.c2_f
+    slew = capacitance * abs(start - p.vcal_v) / min(p.cal_sink_a, p.cal_source_a)
+    horizon = 2 * slew + 30 * (p.r_ohm + p.cal_resistance_ohm) * capacitance
+    times = np.arange(0.0, horizon + CAL_GRID, CAL_GRID)
+    away = np.abs(calibration_path(p, start, times) - p.vcal_v) > tolerance_v
+    if away[-1]:
+        raise ModelError(f"vctrl is still {tolerance_v * 1e3:g} mV or more from vcal after {horizon * 1e6:.3g} us")
+    last = int(np.flatnonzero(away)[-1])
+
+    # the crossing inside the last grid step, on a grid a thousand times finer
+    fine = np.linspace(times[last], times[last + 1], 1001)
+    away = np.abs(calibration_path(p, start, np.concatenate([[0.0], fine]))[1:] - p.vcal_v) > tolerance_v
+    return float(fine[np.flatnonzero(away)[-1] + 1])
+
+
 _EIGEN = {}
 
 
@@ -483,6 +575,14 @@ class Loop:
         if duration <= 0:
             return end
         current, cal = self._current(), self.cal
+
+        # the buffer limits the gate current, so the segment ends where vctrl leaves the present mode
+        if cal:
+            grid = np.linspace(0.0, duration, max(8, int(math.ceil(duration / PHASE_STEP))) + 1)
+            switch = _cal_switch(self.p, self._state, grid)
+            current, cal = _cal_drive(self.p, int(_cal_mode(self.p, self._state[0])))
+            if switch is not None and switch < duration:
+                duration, end = switch, self._now + switch
         steps = max(8, int(math.ceil(duration / PHASE_STEP)))
         offsets = np.linspace(0.0, duration, steps + 1)
         states = _relax(self.p, self._state, current, cal, offsets)

@@ -49,7 +49,8 @@ def test_reset_log():
 
 def test_every_declared_case_is_named():
     names = logic.declared_cases()
-    assert len(names) == len(set(names)) == 20
+    assert len(names) == len(set(names)) == 27
+    assert "cold_ss_cold_n10" in names and "cold_ff_hot_low_n14" in names and "cal_from_vreg_ss_cold" in names
     assert names[:2] == ["cold_tt_n10", "cold_tt_n12"] and "cal_impossible" in names
 
 
@@ -58,7 +59,8 @@ def parameters(at_vcal):
     curve = {str(band): [[0.0, f], [1.4, f]] for band, f in enumerate(at_vcal)}
     pump = {str(band): [[0.5, 33e-6]] for band in range(4)}
     return model.Parameters.from_dict({
-        "f_ref_hz": 50e6, "vreg_v": 1.4, "vcal_v": 0.5, "cal_resistance_ohm": 17e3, "tuning": curve,
+        "f_ref_hz": 50e6, "vreg_v": 1.4, "vcal_v": 0.5, "cal_resistance_ohm": 17e3, "cal_sink_a": 33e-6,
+        "cal_source_a": 49e-6, "tuning": curve,
         "pump_up_a": pump, "pump_down_a": pump, "r_ohm": 3e3, "c1_f": 145e-12, "c2_f": 4.8e-12,
         "reset_s": 3e-10, "vreg_sensitivity_hz_per_v": 1.2e8, "ripple_transfer": [[1e3, 0.1, 0], [1e8, 0.1, 0]]})
 

@@ -35,6 +35,7 @@ def corner(icp=ICP, kvco=KVCO, mismatch=0.0, reset=300e-12):
         down[str(band)] = [[v, icp * (1 + mismatch)] for v in volts]
     return {
         "f_ref_hz": F_REF, "vreg_v": 1.409, "vcal_v": 0.50, "cal_resistance_ohm": 17000.0,
+        "cal_sink_a": 33e-6, "cal_source_a": 49e-6,
         "tuning": tuning, "pump_up_a": up, "pump_down_a": down,
         "r_ohm": R, "c1_f": C1, "c2_f": C2, "reset_s": reset,
         "vreg_sensitivity_hz_per_v": 1.2e8,
@@ -191,7 +192,9 @@ def test_pump_off_holds_vctrl():
 
 
 def test_calibration_relaxes_with_its_two_time_constants():
+    # limits far beyond the gate's current leave the linear path alone
     data = corner()
+    data.update(cal_sink_a=1.0, cal_source_a=1.0)
     p = model.Parameters.from_dict(data)
     start = p.vreg_v
     loop = model.Loop(p, 1, N, start, pump_enabled=False, cal=True)
@@ -210,6 +213,62 @@ def test_calibration_relaxes_with_its_two_time_constants():
         assert loop.vctrl == pytest.approx(expected, abs=1e-4 * drop)
     # the slow time constant is the tap, gate and R into C1 + C2
     assert -1 / slow == pytest.approx((data["cal_resistance_ohm"] + R) * (C1 + C2), rel=0.02)
+
+
+def slewing(sink=60e-6, source=60e-6, r_ohm=1.0, cal_resistance_ohm=1.0):
+    """A corner whose calibration path is a pure slew: both resistances negligible."""
+    data = corner()
+    data.update(cal_sink_a=sink, cal_source_a=source, r_ohm=r_ohm, cal_resistance_ohm=cal_resistance_ohm)
+    return model.Parameters.from_dict(data)
+
+
+def test_calibration_from_vreg_is_a_pure_slew():
+    p = slewing()
+    expected = (C1 + C2) * (p.vreg_v - p.vcal_v - model.CAL_SETTLED_V) / 60e-6
+    assert model.calibration_settling_time(p) == pytest.approx(expected, rel=1e-3)
+    assert 2.0e-6 < expected < 2.3e-6
+
+
+def test_calibration_time_follows_the_limit_that_drives_it():
+    fast = model.calibration_settling_time(slewing())
+    assert model.calibration_settling_time(slewing(sink=30e-6)) == pytest.approx(2 * fast, rel=1e-3)
+    assert model.calibration_settling_time(slewing(source=30e-6)) == pytest.approx(fast, rel=1e-3)
+
+    # from the bottom rail the source limit drives it
+    p = slewing(source=30e-6)
+    upward = (C1 + C2) * (p.vcal_v - model.CAL_SETTLED_V) / 30e-6
+    assert model.calibration_settling_time(p, start_v=0.0) == pytest.approx(upward, rel=1e-3)
+
+
+def test_calibration_slew_then_linear_tail():
+    # R and the gate give a linear region of 33 uA x 7 kohm about vcal, entered with C1 lagging by I R
+    data = corner()
+    data.update(cal_resistance_ohm=7e3)
+    p = model.Parameters.from_dict(data)
+    tau = (R + 7e3) * (C1 + C2)
+    slew = (C1 + C2) * (p.vreg_v - p.vcal_v - 33e-6 * 7e3) / 33e-6
+    settled = model.calibration_settling_time(p)
+    assert slew + 3 * tau < settled < slew + 6 * tau
+    times = np.linspace(0.0, 2 * settled, 400)
+    levels = model.calibration_path(p, p.vreg_v, times)
+    assert np.all(np.diff(levels) <= 1e-12)
+    assert abs(levels[-1] - p.vcal_v) < 1e-4
+
+    # the stepped loop follows the same path
+    loop = model.Loop(p, 1, N, p.vreg_v, pump_enabled=False, cal=True)
+    for _ in range(int(settled * F_REF)):
+        loop.advance()
+    assert loop.vctrl == pytest.approx(model.calibration_path(p, p.vreg_v, [loop.time])[0], abs=1e-9)
+
+    # while it slews, the charge leaves at the limit and vctrl leads vzero by C1's share of it across R
+    share = C1 / (C1 + C2)
+    early = model.calibration_path(p, p.vreg_v, [1e-6])[0]
+    assert early == pytest.approx(p.vreg_v - 33e-6 * (1e-6 / (C1 + C2) + R * share ** 2), abs=1e-5)
+
+
+def test_calibration_that_never_settles_fails():
+    with pytest.raises(ModelError):
+        model.calibration_settling_time(slewing(), tolerance_v=0.0)
 
 
 def dip_response(kvco, share, rise, lag, step, duration):
@@ -285,7 +344,8 @@ def test_settling_time_refuses_a_record_that_never_settles():
 # parameters
 
 @pytest.mark.parametrize("key", ["r_ohm", "c1_f", "c2_f", "tuning", "pump_up_a", "reset_s", "ripple_transfer",
-                                 "vreg_sensitivity_hz_per_v", "cal_resistance_ohm"])
+                                 "vreg_sensitivity_hz_per_v", "cal_resistance_ohm", "cal_sink_a",
+                                 "cal_source_a"])
 def test_missing_parameter_fails(key):
     data = corner()
     del data[key]
@@ -294,7 +354,9 @@ def test_missing_parameter_fails(key):
 
 
 @pytest.mark.parametrize("key, value", [("r_ohm", -3e3), ("c1_f", 0.0), ("c2_f", "4.8p"), ("reset_s", float("nan")),
-                                        ("vcal_v", 2.0), ("reset_s", 15e-9), ("f_ref_hz", True)])
+                                        ("vcal_v", 2.0), ("reset_s", 15e-9), ("f_ref_hz", True),
+                                        ("cal_sink_a", 0.0), ("cal_sink_a", "60u"), ("cal_source_a", -60e-6),
+                                        ("cal_source_a", float("inf"))])
 def test_wrong_parameter_fails(key, value):
     data = corner()
     data[key] = value
@@ -432,15 +494,47 @@ def sweep(path, current):
     return write_table(path, ["v-sweep", "i(vctrl)"], [volts, current(volts)])
 
 
-def test_calibration_tap_and_resistance(tmp_path):
-    # the bench source's current is negative while it drives current into the tap
-    path = sweep(tmp_path / "cal.txt", lambda v: -(v - 0.508) / 18e3)
-    values = blocks.calibration_fit(path)
-    assert values["vcal_v"] == pytest.approx(0.508, abs=1e-9)
-    assert values["cal_resistance_ohm"] == pytest.approx(18e3, rel=1e-6)
-    backwards = sweep(tmp_path / "backwards.txt", lambda v: (v - 0.508) / 18e3)
+def calibration_sweep(path, current, vreg=1.41, rail=None):
+    volts = np.linspace(0.0, vreg, blocks.CAL_STEPS + 1)
+    return write_table(path, ["v-sweep", "i(vctrl)", "v(vreg)"],
+                       [volts, current(volts), np.full_like(volts, vreg if rail is None else rail)])
+
+
+def buffer_current(v, vcal=0.58, resistance=7e3, sink=33e-6, source=49e-6):
+    """Current into vctrl from the bench source: the gate's line, limited by the buffer."""
+    return -np.clip((v - vcal) / resistance, -source, sink)
+
+
+def test_calibration_tap_resistance_and_limits(tmp_path):
+    values = blocks.calibration_fit(calibration_sweep(tmp_path / "cal.txt", buffer_current), 1.41)
+    assert values["vcal_v"] == pytest.approx(0.58, abs=1e-9)
+    assert values["cal_resistance_ohm"] == pytest.approx(7e3, rel=1e-6)
+    assert values["cal_sink_a"] == pytest.approx(33e-6, rel=1e-9)
+    assert values["cal_source_a"] == pytest.approx(49e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("current, vreg, rail", [
+    (lambda v: -buffer_current(v), 1.41, None),
+    (lambda v: buffer_current(v, resistance=1e5), 1.41, None),
+    (lambda v: buffer_current(v, vcal=1.3), 1.41, None),
+    (buffer_current, 1.2, None),
+    (buffer_current, 1.41, 1.3),
+])
+def test_calibration_sweep_that_cannot_be_used_fails(tmp_path, current, vreg, rail):
+    # backwards, no limit, vcal near the rail, cut short, vreg not that of the tuning runs
+    path = calibration_sweep(tmp_path / "cal.txt", current, vreg, rail)
     with pytest.raises(blocks.BlockError):
-        blocks.calibration_fit(backwards)
+        blocks.calibration_fit(path, 1.41)
+
+
+def test_swept_settling_matches_the_model_on_a_limited_line():
+    data = corner()
+    data.update(cal_resistance_ohm=7e3, vcal_v=0.58)
+    p = model.Parameters.from_dict(data)
+    volts = np.linspace(0.0, p.vreg_v, 141)
+    sweep = np.column_stack([volts, -buffer_current(volts)])
+    swept = blocks.swept_settling_time(sweep, p, model.CAL_SETTLED_V)
+    assert swept == pytest.approx(model.calibration_settling_time(p), rel=0.01)
 
 
 def test_pump_direction_and_magnitude(tmp_path):
