@@ -66,9 +66,12 @@ plots: $(STAMP) gds
 	signoff sim signoff/hatchring.toml vco --corner tt,ss,ff
 	$(PYTHON) tools/plot_tuning.py
 
-# model parameters of tt, ss and ff from the model bench's block measurements
+# model parameters of tt, ss, ff and the two 1.71 V crossings from the model bench's block measurements,
+# two model benches at a time
+MODEL_PARAMS_JOBS ?= 2
+
 model-params: $(STAMP) gds
-	$(PYTHON) tools/write_model_params.py
+	$(PYTHON) tools/write_model_params.py --jobs $(MODEL_PARAMS_JOBS)
 
 # each block's shortest bench once at every crossing, one simulation at a time, outside CI
 CROSSINGS := ss_cold ff_hot_low tt_passives_high tt_passives_low

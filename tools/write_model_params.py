@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Run the model bench's block measurements at tt, ss and ff and write hatchring/model_params.json."""
+"""Run the model bench's block measurements at the corners and crossings and write hatchring/model_params.json."""
 
 import argparse
 import json
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,17 +14,23 @@ sys.path.insert(0, str(ROOT))
 
 from hatchring import model  # noqa: E402
 
-CONFIG = "signoff/hatchring.toml"
+# the three corners of CI, and the two 1.71 V crossings that the crossings configuration defines
+CONFIGS = {
+    "tt": "signoff/hatchring.toml", "ss": "signoff/hatchring.toml", "ff": "signoff/hatchring.toml",
+    "ss_cold": "crossings/hatchring_crossings.toml", "ff_hot_low": "crossings/hatchring_crossings.toml",
+}
 RUNS = ROOT / "build/model_params"
-GENERATED = "tools/write_model_params.py (make model-params), do not edit"
+GENERATED = ("tools/write_model_params.py (make model-params), from the model bench on the schematic at tt, ss and ff "
+             "(signoff/hatchring.toml) and at ss_cold and ff_hot_low (crossings/hatchring_crossings.toml); "
+             "do not edit")
 
 
 def measure_corner(corner):
     started = time.time()
     out = RUNS / corner
     # signoff sim exits non-zero while any row of the bench is pending, so the bench's own output decides
-    done = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(out)], cwd=ROOT,
-                          capture_output=True, text=True)
+    done = subprocess.run(["signoff", "sim", "-j", "1", CONFIGS[corner], "model", "--corner", corner, "--out",
+                           str(out)], cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(done.stdout)
     sources = [path for path in out.glob(f"**/{corner}/model_params.json") if path.stat().st_mtime >= started]
     if len(sources) != 1:
@@ -36,10 +43,16 @@ def measure_corner(corner):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corners", default="tt,ss,ff")
+    parser.add_argument("--corners", default=",".join(CONFIGS))
+    parser.add_argument("--jobs", type=int, default=2, help="model benches run at once, one core each")
     parser.add_argument("--output", default=str(ROOT / "hatchring/model_params.json"))
     options = parser.parse_args()
-    corners = {corner: measure_corner(corner) for corner in options.corners.split(",")}
+    names = options.corners.split(",")
+    unknown = [name for name in names if name not in CONFIGS]
+    if unknown:
+        raise SystemExit(f"no configuration holds {', '.join(unknown)}")
+    with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
+        corners = dict(zip(names, pool.map(measure_corner, names)))
     document = {"generated": GENERATED, "corners": corners}
     Path(options.output).write_text(json.dumps(document, indent=1) + "\n")
 
