@@ -165,7 +165,7 @@ def draw_group(block, index, x, segments, kind, low, high):
     # implants and threshold adjust over the devices
     device_implant, ring_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
     block.rect(device_implant, x_start - 0.15, -0.15, x_end + 0.15, height + 0.15)
-    if kind == "p":
+    if kind == "p" or any(segment.get("lvt") for segment in segments):
         block.rect("lvtn", x_start - 0.2, -0.2, x_end + 0.2, height + 0.2)
 
     # poly contact nitride cut, one band for the short gates
@@ -202,8 +202,9 @@ def draw_row(block, index, y, groups, kind):
     return {"y": y, "ring": (ring[0], ring[1] + y, ring[2], ring[3] + y), "kind": kind}
 
 
-def strip(w, l, diffusions, gates):
-    return {"w": w, "l": l, "d": diffusions.split(), "g": gates.split()}
+def strip(w, l, diffusions, gates, lvt=False):
+    # lvt marks an nfet_01v8_lvt; a group with one gets lvtn over all of its devices
+    return {"w": w, "l": l, "d": diffusions.split(), "g": gates.split(), "lvt": lvt}
 
 
 def spread(counts):
@@ -257,16 +258,20 @@ def rows_of_block():
         strip(0.5, 0.15, "band1b vss ngate", "band1 enb"),
         strip(1, 0.15, "pturn nturn", "en"),
         strip(1, 0.15, "nseg0 nsum nseg1", "band0b band1b"),
-        strip(1.6, 0.15, "vctrl nsum vrep", "up upb"),
-        strip(0.8, 0.15, "vctrl vctrl vctrl", "upb dnb"),
-        strip(1.6, 0.15, "vctrl psum vrep", "dn dnb"),
-        strip(0.84, 0.15, "prep match nrep", "en en"),
+    ]
+    # steering and replica switches, nfet_01v8_lvt in a ring of their own
+    lvt_switches = [
+        strip(3.2, 0.15, "vctrl nsum vrep", "up upb", lvt=True),
+        strip(1.6, 0.15, "vctrl vctrl vctrl", "upb dnb", lvt=True),
+        strip(3.2, 0.15, "vctrl psum vrep", "dn dnb", lvt=True),
+        strip(0.84, 0.15, "prep match nrep", "en en", lvt=True),
     ]
     analog_pmos = [
-        strip(4, 1, "pturn vreg atail", "pturn pbias"),
+        strip(4, 1, "pturn vreg", "pturn"),
+        strip(5, 1, "vreg atail", "pbias"),
         strip(4.32, 1, "vreg ngate", "pturn"),
         strip(8, 1, "vreg btail vreg", "pbias pbias"),
-        strip(4, 0.5, "aleft atail aright", "match vctrl"),
+        strip(8, 0.5, "aleft atail aright", "match vctrl"),
         strip(8, 0.5, "bleft btail vrep", "vctrl vrep"),
         strip(1, 0.35, "enb vreg band0b", "en band0"),
         strip(1, 0.35, "band1b vreg pgate", "band1 en"),
@@ -277,7 +282,7 @@ def rows_of_block():
         strip(10, 10, "vreg vreg", "vrep"),
     ]
     return (
-        [(n, [analog_nmos, switches])]
+        [(n, [analog_nmos, switches, lvt_switches])]
         + [(n, [row]) for row in sink]
         + [(p, [row]) for row in source]
         + [(p, [analog_pmos + capacitors])]

@@ -36,24 +36,29 @@ xmp_sel1 pseg1 band1 psum vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as
 * steering switches and dummies
 * off-going current goes to vrep, held at vctrl, so nsum and psum never leave the vctrl level
 * both directions use the same nmos switch, so they turn on at the same gate level and their injection cancels in lock
-xmn_up vctrl up nsum vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ about 0.85 k on, 29 mv at 34 ua
-xmn_upoff vrep upb nsum vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ matched to xmn_up
-xmn_updummy vctrl upb vctrl vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ half of xmn_up, cancels its channel charge
-xmn_dn vctrl dn psum vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ same as xmn_up
-xmn_dnoff vrep dnb psum vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ matched to xmn_dn
-xmn_dndummy vctrl dnb vctrl vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ half of xmn_dn, cancels its channel charge
+* lvt and 3.2 um wide: the source-side switch sits at vctrl with its body at vss, and at vctrl 0.85 v at ss (gate at 1.71 v)
+* an nfet_01v8 there has a threshold of 0.86 v and no gate drive left, the lvt device 0.70 v
+xmn_up vctrl up nsum vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 75 mv across it at vctrl 0.85 v at ss, 30 ua
+xmn_upoff vrep upb nsum vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched to xmn_up
+xmn_updummy vctrl upb vctrl vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ half of xmn_up, cancels its channel charge
+xmn_dn vctrl dn psum vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ same as xmn_up
+xmn_dnoff vrep dnb psum vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ matched to xmn_dn
+xmn_dndummy vctrl dnb vctrl vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ half of xmn_dn, cancels its channel charge
 
 * replica branch for source and sink matching
 xmp_rep prep pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=7 l=2 nf=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 7 units, 8.7 ua, about a third of the base source, gm/id 6.1 simulated, l 2 for matching
-xmn_repsource match en prep vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice xmn_dn scaled to 8.75 of 33 ua, so the replica node still reaches vctrl at 0.65 v at ss
-xmn_repsink match en nrep vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matched to xmn_repsource
+xmn_repsource match en prep vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ lvt like xmn_dn, at about its current per width (8.7 ua against 33 ua in 3.2 um)
+xmn_repsink match en nrep vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matched to xmn_repsource
 xmn_rep nrep ngate vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=2 nf=7 ad=1.705 as=1.705 pd=12.34 ps=12.34 $ 7 units, 8.7 ua, about a third of the base sink, gm/id 11.5 simulated, l 2 for matching
 xmp_mdec vreg match vreg vreg sky130_fd_pr__pfet_01v8_lvt w=15 l=10 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ about 1.2 pf, dominant pole of the matching loop, under 1% overshoot with the gate load on pgate
 
 * matching amplifier, moves pgate until the replica node equals vctrl
-xmp_atail atail pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8.7 ua tail from pbias, gm/id 6.2 simulated, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
-xmp_ainp aleft match atail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tables/gmid_pfet_01v8_lvt_l0p5.csv, gm/id 10.4 at 4.9 ua, lvt for the 0.35 to 0.65 v window
-xmp_ainn aright vctrl atail vreg sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmp_ainp, tables/gmid_pfet_01v8_lvt_l0p5.csv gm/id 11.2 at 3.8 ua
+* the left branch carries what the pgate diode needs (4.9 ua) whatever the tail gives, so the tail current that
+* the rising vctrl takes away comes off the right branch and becomes input offset: the tail is sized for balance
+* near the top of the window and the pair is wide, to leave the tail more headroom there
+xmp_atail atail pbias vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10.9 ua tail from pbias with headroom, about 9.8 ua at vctrl 0.85 v, l 1, longer than the 0.5 of tables/gmid_pfet_01v8_lvt_l0p5.csv
+xmp_ainp aleft match atail vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tables/gmid_pfet_01v8_lvt_l0p5.csv, gm/id about 14 at 4.9 ua, lvt and wide for the 0.30 to 0.85 v window
+xmp_ainn aright vctrl atail vreg sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xmp_ainp
 xmn_aleft aleft aleft vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4.9 ua diode, gm/id 12.6 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmn_aright aright aright vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.8 ua diode, balances the pair, gm/id 13.8 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
 xmn_acopy pgate aleft vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 9.8 ua into the pgate diode, twice xmn_aleft, gm/id 12.8 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
