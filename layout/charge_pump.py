@@ -203,7 +203,6 @@ def draw_row(block, index, y, groups, kind):
 
 
 def strip(w, l, diffusions, gates, lvt=False):
-    # lvt marks an nfet_01v8_lvt; a group with one gets lvtn over all of its devices
     return {"w": w, "l": l, "d": diffusions.split(), "g": gates.split(), "lvt": lvt}
 
 
@@ -259,7 +258,7 @@ def rows_of_block():
         strip(1, 0.15, "pturn nturn", "en"),
         strip(1, 0.15, "nseg0 nsum nseg1", "band0b band1b"),
     ]
-    # steering and replica switches, nfet_01v8_lvt in a ring of their own
+    # steering and replica switches, nfet_01v8_lvt in a ring of their own (lvt=True: lvtn over the whole group)
     lvt_switches = [
         strip(3.2, 0.15, "vctrl nsum vrep", "up upb", lvt=True),
         strip(1.6, 0.15, "vctrl vctrl vctrl", "upb dnb", lvt=True),
