@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
-.PHONY: all loop test pytest signoff gds layout-plots tables behavioural plots lock model-params logic flow lint crossings divider area power supply-sweep clean
+.PHONY: all loop test pytest signoff gds layout-plots tables behavioural plots tuning lock model-params logic flow lint crossings divider area power supply-sweep clean
 
 all: test
 
@@ -26,9 +26,9 @@ test: pytest lint signoff
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-# two jobs, as on the 2-core machine that CI's CPU budget is set for; with eight jobs on this
-# 8-core machine every ngspice run took 1.3 to 1.4 times the CPU time it takes alone
-SIGNOFF_JOBS ?= 2
+# one job a core; on eight cores every ngspice run takes 1.3 to 1.4 times the CPU time it takes
+# alone, so the CPU total printed by CI is inflated against the 2-core machine of the budget
+SIGNOFF_JOBS ?= $(shell nproc)
 
 signoff: lock gds
 	@for config in $(SIGNOFF_CONFIGS); do \
@@ -62,9 +62,26 @@ behavioural: $(STAMP)
 	cd build/behavioural && ngspice -b ../../benches/loop_behavioural.sp > loop.log
 	$(PYTHON) tools/plot_behavioural.py build/behavioural/loop.txt
 
-plots: $(STAMP) gds
-	signoff sim signoff/hatchring.toml vco --corner tt,ss,ff
+plots: tuning
 	$(PYTHON) tools/plot_tuning.py
+
+# tuning curves and vcal at the corners and crossings, and at the other end of the temperature range
+# for each process, outside CI, one simulation a core
+TUNING_RUNS := tt ss ff ss_cold ff_hot_low
+tuning: $(STAMP) gds
+	@status=0; \
+	for corner in $(TUNING_RUNS); do \
+		$(CROSSING_SIM) crossings/hatchring_crossings.toml tuning --corner $$corner \
+			--out build/tuning/$$corner > build/tuning_$$corner.log 2>&1 & \
+	done; \
+	$(CROSSING_SIM) crossings/hatchring_crossings.toml tuning --corner tt --at temp=-20 \
+		--out build/tuning/tt_cold > build/tuning_tt_cold.log 2>&1 & \
+	$(CROSSING_SIM) crossings/hatchring_crossings.toml tuning --corner tt --at temp=85 \
+		--out build/tuning/tt_hot > build/tuning_tt_hot.log 2>&1 & \
+	$(CROSSING_SIM) crossings/hatchring_crossings.toml tuning --corner ff --at temp=85 \
+		--out build/tuning/ff_hot > build/tuning_ff_hot.log 2>&1 & \
+	for job in $$(jobs -p); do wait $$job || status=1; done; \
+	exit $$status
 
 # model parameters of tt, ss, ff and the two 1.71 V crossings from the model bench's block measurements,
 # two model benches at a time

@@ -1,4 +1,4 @@
-hatchring band frequencies at the calibration tap against vctrl forced to the tap's 0.544 V
+hatchring band frequencies at the calibration tap, against vctrl forced to the same voltage
 .include ../spice/ring.spice
 .include ../spice/pll.spice
 
@@ -25,7 +25,7 @@ cadc clk_out 0 150f
 * vco bench arrangement with vctrl forced to vcal, its divider at N = 10 as in the vco bench
 xregulator vdd vbg high vreg pgood_vco 0 regulator
 xbias vreg high nbias pbias 0 cp_bias
-vforce vctrl 0 0.544
+vforce vctrl 0 0.5
 xreplica vreg vctrl band0 band1 nbias vbn 0 replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
 xbuffer vdd p3 n3 clk 0 d2s_buffer
@@ -34,22 +34,26 @@ cwire_clk clk 0 10f $ estimated wire load
 xdivider vdd clk low high low high rstb div 0 tspc_divider
 cdiv div 0 10f
 
-* the tap settles in microseconds, so vctrl and the filter's zero node start at vcal
-* both rings start from an unbalanced first stage
-.ic v(xpll.vctrl)=0.544 v(xpll.xloop_filter.zero)=0.544 v(xpll.p0)=1.3 v(xpll.n0r)=0.7 v(p0)=1.3 v(n0)=0.7
-.save v(xpll.p3) v(xpll.n3r) v(p3) v(n3) v(xpll.vctrl)
+* vctrl and the filter's zero node start at vcal from the operating point, since the tap drives them
+* through the gate; both rings start from an unbalanced first stage
+.ic v(xpll.p0)=1.3 v(xpll.n0r)=0.7 v(p0)=1.3 v(n0)=0.7
+.save v(xpll.p3) v(xpll.n3r) v(p3) v(n3) v(xpll.vctrl) v(xpll.vcal)
 .options klu
 
 .control
 set num_threads=1
 option method=trap
 
+* each band's operating point gives vcal, where the vco arrangement is then held
 * each band's step ceiling gives 50 steps a cycle at its frequency at ff (560, 687, 785 and 877 MHz),
 * and its stop time holds four rising edges after 12 ns down to 222, 250, 286 and 333 MHz
 
 alterparam b0 = 0
 alterparam b1 = 0
 reset
+op
+let vcal_op = v(xpll.vcal)
+alter vforce dc = vcal_op
 tran 35p 30n 0 35p
 meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
 meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
@@ -62,6 +66,9 @@ let f_vco = 3/(td-tc)/1e6
 alterparam b0 = 1
 alterparam b1 = 0
 reset
+op
+let vcal_op = v(xpll.vcal)
+alter vforce dc = vcal_op
 tran 29p 28n 0 29p
 meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
 meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
@@ -74,6 +81,9 @@ let f_vco = 3/(td-tc)/1e6
 alterparam b0 = 0
 alterparam b1 = 1
 reset
+op
+let vcal_op = v(xpll.vcal)
+alter vforce dc = vcal_op
 tran 25p 26n 0 25p
 meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
 meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
@@ -86,6 +96,9 @@ let f_vco = 3/(td-tc)/1e6
 alterparam b0 = 1
 alterparam b1 = 1
 reset
+op
+let vcal_op = v(xpll.vcal)
+alter vforce dc = vcal_op
 tran 22p 24n 0 22p
 meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
 meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
@@ -122,7 +135,28 @@ end
 if error_b3 > band_error_pct
   let band_error_pct = error_b3
 end
-print band_error_pct
+
+* nearest band to each target from 500 to 700 MHz, as the band search keeps it
+let target_error_pct = 0
+foreach target 500 550 600 650 700
+  let nearest = 100*abs(f_cal_b0_mhz/$target - 1)
+  let error = 100*abs(f_cal_b1_mhz/$target - 1)
+  if error < nearest
+    let nearest = error
+  end
+  let error = 100*abs(f_cal_b2_mhz/$target - 1)
+  if error < nearest
+    let nearest = error
+  end
+  let error = 100*abs(f_cal_b3_mhz/$target - 1)
+  if error < nearest
+    let nearest = error
+  end
+  if nearest > target_error_pct
+    let target_error_pct = nearest
+  end
+end
+print band_error_pct target_error_pct
 print f_cal_b0_mhz f_vco_b0_mhz f_cal_b1_mhz f_vco_b1_mhz f_cal_b2_mhz f_vco_b2_mhz f_cal_b3_mhz f_vco_b3_mhz
 print vctrl_b0_v vctrl_b1_v vctrl_b2_v vctrl_b3_v
 .endc

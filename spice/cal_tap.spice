@@ -8,9 +8,9 @@ xmp_off pb cal vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 cwire_pb pb vss 2f $ estimated wire load
 
 * load replica
-* one load unit of the delay cell at a fixed share of the reference current, so vreg - vcal is the
+* a load device of the delay cell at a fixed share of the reference current, so vreg - vcal is the
 * source-gate voltage at which a calibrated ring's loads carry that current density whatever |vtp| is
-xmp_load rg rg vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ one load unit, same w and l as the delay cell's
+xmp_load rg rg vreg vreg sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ the loads' length, 14 ua/um, which centres the four bands on 500 to 700 mhz between ss and ff
 xmn_sink1 rs nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua copy of the nbias diode
 xmn_sink2 rs nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua copy
 xmn_sink3 rs nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua copy
