@@ -277,7 +277,7 @@ def rows_of_block():
         strip(1, 0.35, "pseg0 psum pseg1", "band0 band1"),
     ]
     capacitors = [
-        strip(15, 10, "vreg vreg", "match"),
+        strip(22, 10, "vreg vreg", "match"),
         strip(10, 10, "vreg vreg", "vrep"),
     ]
     return (

@@ -50,7 +50,7 @@ xmp_rep prep pgate vreg vreg sky130_fd_pr__pfet_01v8_lvt w=7 l=2 nf=7 ad=2.03 as
 xmn_repsource match en prep vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ lvt like xmn_dn, at about its current per width (8.7 ua against 33 ua in 3.2 um)
 xmn_repsink match en nrep vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matched to xmn_repsource
 xmn_rep nrep ngate vss vss sky130_fd_pr__nfet_01v8 w=5.88 l=2 nf=7 ad=1.705 as=1.705 pd=12.34 ps=12.34 $ 7 units, 8.7 ua, about a third of the base sink, gm/id 11.5 simulated, l 2 for matching
-xmp_mdec vreg match vreg vreg sky130_fd_pr__pfet_01v8_lvt w=15 l=10 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ about 1.2 pf, dominant pole of the matching loop, under 1% overshoot with the gate load on pgate
+xmp_mdec vreg match vreg vreg sky130_fd_pr__pfet_01v8_lvt w=22 l=10 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ about 1.75 pf, dominant pole of the matching loop, under 1% overshoot with the wider pair and the gate load on pgate
 
 * matching amplifier, moves pgate until the replica node equals vctrl
 * the left branch carries what the pgate diode needs (4.9 ua) whatever the tail gives, so the tail current that
