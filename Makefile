@@ -86,9 +86,10 @@ tuning: $(STAMP) gds
 # model parameters of tt, ss, ff and the two 1.71 V crossings from the model bench's block measurements,
 # two model benches at a time
 MODEL_PARAMS_JOBS ?= 2
+MODEL_PARAMS_RUNS ?= build/model_params
 
 model-params: $(STAMP) gds
-	$(PYTHON) tools/write_model_params.py --jobs $(MODEL_PARAMS_JOBS)
+	$(PYTHON) tools/write_model_params.py --jobs $(MODEL_PARAMS_JOBS) --runs $(MODEL_PARAMS_RUNS)
 
 # each block's shortest bench once at every crossing, one simulation at a time, outside CI
 CROSSINGS := ss_cold ff_hot_low tt_passives_high tt_passives_low

@@ -19,15 +19,14 @@ CONFIGS = {
     "tt": "signoff/hatchring.toml", "ss": "signoff/hatchring.toml", "ff": "signoff/hatchring.toml",
     "ss_cold": "crossings/hatchring_crossings.toml", "ff_hot_low": "crossings/hatchring_crossings.toml",
 }
-RUNS = ROOT / "build/model_params"
 GENERATED = ("tools/write_model_params.py (make model-params), from the model bench on the schematic at tt, ss and ff "
              "(signoff/hatchring.toml) and at ss_cold and ff_hot_low (crossings/hatchring_crossings.toml); "
              "do not edit")
 
 
-def measure_corner(corner):
+def measure_corner(corner, runs):
     started = time.time()
-    out = RUNS / corner
+    out = runs / corner
     # signoff sim exits non-zero while any row of the bench is pending, so the bench's own output decides
     done = subprocess.run(["signoff", "sim", "-j", "1", CONFIGS[corner], "model", "--corner", corner, "--out",
                            str(out)], cwd=ROOT, capture_output=True, text=True)
@@ -46,13 +45,14 @@ def main():
     parser.add_argument("--corners", default=",".join(CONFIGS))
     parser.add_argument("--jobs", type=int, default=2, help="model benches run at once, one core each")
     parser.add_argument("--output", default=str(ROOT / "hatchring/model_params.json"))
+    parser.add_argument("--runs", default=str(ROOT / "build/model_params"), help="folder of the model bench runs")
     options = parser.parse_args()
     names = options.corners.split(",")
     unknown = [name for name in names if name not in CONFIGS]
     if unknown:
         raise SystemExit(f"no configuration holds {', '.join(unknown)}")
     with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
-        corners = dict(zip(names, pool.map(measure_corner, names)))
+        corners = dict(zip(names, pool.map(lambda corner: measure_corner(corner, (ROOT / options.runs)), names)))
     document = {"generated": GENERATED, "corners": corners}
     Path(options.output).write_text(json.dumps(document, indent=1) + "\n")
 
