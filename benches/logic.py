@@ -69,10 +69,12 @@ def cocotb_cases(build, parameters):
                      build_args=["-g2012"], always=True, log_file=build / "build.log")
     except (subprocess.CalledProcessError, SystemExit) as error:
         raise BenchError(f"the RTL does not build for cocotb ({error}); see {build / 'build.log'}") from None
+    # the runner lays the caller's environment over extra_env, so a relative LOGIC_MODEL_PARAMS would win there
+    settings = {"LOGIC_RESULTS": str(records), "LOGIC_MODEL_PARAMS": str(parameters)}
+    os.environ.update(settings)
     try:
         runner.test(hdl_toplevel=TOP, test_module="logic_cases", build_dir=build / "sim", test_dir=build,
-                    results_xml=str(results), seed=1, log_file=build / "cases.log",
-                    extra_env={"LOGIC_RESULTS": str(records), "LOGIC_MODEL_PARAMS": str(parameters)})
+                    results_xml=str(results), seed=1, log_file=build / "cases.log", extra_env=settings)
     except (subprocess.CalledProcessError, SystemExit) as error:
         raise BenchError(f"the cocotb run stopped ({error}); see {build / 'cases.log'}") from None
     if not results.is_file():
@@ -144,7 +146,7 @@ def main():
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
-    parameters = Path(os.environ.get("LOGIC_MODEL_PARAMS", ROOT / "hatchring" / "model_params.json"))
+    parameters = Path(os.environ.get("LOGIC_MODEL_PARAMS", ROOT / "hatchring" / "model_params.json")).resolve()
     if not parameters.is_file():
         raise BenchError(f"no model parameters at {parameters}")
     build = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()

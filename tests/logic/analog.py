@@ -1,8 +1,8 @@
 """Analog side of the logic bench: the loop model, the divider, a regulator and the register bus."""
 
 import json
-import math
 import os
+import re
 from pathlib import Path
 
 from cocotb.triggers import ReadOnly, Timer
@@ -21,8 +21,9 @@ TOLERANCE = 0.15 * WINDOW
 # cycles from reg_en to pgood in the bench's regulator
 REGULATOR_DELAY = 20
 
-# vctrl must have settled to within five time constants of its largest step (vreg to vcal)
-SETTLED_FRACTION = math.exp(-5)
+# the wait in SETTLE, from the top level's parameter
+SETTLE_CYCLES = int(re.search(r"parameter int SETTLE_CYCLES\s*=\s*(\d+)",
+                              (ROOT / "rtl" / "hatchring_logic.sv").read_text()).group(1))
 
 CONTROL, DIVIDE, BAND, STATUS = range(4)
 STATUS_BITS = ("bandgap_ready", "pgood", "cal_done", "cal_fail", "reg_fail", "locked", "lost_lock", "bad_n")
@@ -88,6 +89,7 @@ class Bench:
         self.regulator_cycles = 0
         self.pgood = 0
         self.dropped_edges = 0
+        self.cal_started = None
 
     # checks
 
@@ -171,14 +173,18 @@ class Bench:
         pgood = int(self.regulator_cycles > REGULATOR_DELAY)
         running = bool(self.regulator_cycles)
 
+        # the tap's buffer runs from vreg on cp_bias's current, so it drives vctrl only once pgood is up
         divide = outputs["n"] if 10 <= outputs["n"] <= 14 else 12
+        cal = bool(outputs["cal"] and pgood)
         if self.loop is None:
             # the filter capacitors return to vreg, so vctrl starts at the rail
             self.loop = model.Loop(self.p, outputs["band"], divide, self.p.vreg_v,
-                                   pump_enabled=bool(outputs["pump_en"]), cal=bool(outputs["cal"]))
+                                   pump_enabled=bool(outputs["pump_en"]), cal=cal)
         else:
-            self.loop.set_controls(band=outputs["band"], divide=divide,
-                                   pump_enabled=bool(outputs["pump_en"]), cal=bool(outputs["cal"]))
+            self.loop.set_controls(band=outputs["band"], divide=divide, pump_enabled=bool(outputs["pump_en"]),
+                                   cal=cal)
+        if cal and self.cal_started is None:
+            self.cal_started = self.cycle
         start = self.loop.time
         edges = self.loop.advance()
 
@@ -273,11 +279,10 @@ class Bench:
                            f"{name} changed from {previous[name]} to {outputs[name]} with the pump running")
         if outputs["cal"] and outputs["rstb"] and not previous["rstb"] and self.loop is not None:
             error = abs(self.loop.vctrl - self.p.vcal_v)
-            limit = SETTLED_FRACTION * (self.p.vreg_v - self.p.vcal_v)
             self.figures["worst_vctrl_at_count_mv"] = max(self.figures.get("worst_vctrl_at_count_mv", 0.0),
                                                           round(error * 1e3, 3))
-            self.check(error <= limit, f"band count starts with vctrl {self.loop.vctrl:.4f} V, "
-                                       f"{error * 1e3:.1f} mV from vcal")
+            self.check(error <= model.CAL_SETTLED_V, f"band count starts with vctrl {self.loop.vctrl:.4f} V, "
+                                                     f"{error * 1e3:.1f} mV from vcal")
 
     # running
 

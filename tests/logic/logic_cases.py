@@ -2,15 +2,14 @@
 
 import cocotb
 
-from analog import (BAND, CONTROL, DIVIDE, STATUS, TOLERANCE, WINDOW, Bench, band_counts, capped, load,
-                    nearest_band, reaches, scaled)
+from analog import (BAND, CONTROL, DIVIDE, SETTLE_CYCLES, STATUS, TOLERANCE, WINDOW, Bench, band_counts, capped,
+                    load, nearest_band, reaches, scaled)
 from hatchring import model
 
 ENABLE, AUTO_RELOCK, FORCE_BAND, RELOCK = 1, 2, 4, 8
 
-# settle 2048, four bands of 16 + 64, then up to 1500 cycles to acquire and show four windows
-START_CYCLES = 4000
-SETTLE_CYCLES = 2048
+# the settling wait, four bands of 16 + 64, then up to 1500 cycles to acquire and show four windows
+START_CYCLES = SETTLE_CYCLES + 4 * (16 + 64) + 1500
 HOLD_CYCLES = 300
 PGOOD_TIMEOUT = 256
 
@@ -88,10 +87,10 @@ async def cold_start(dut, corner, divide):
     bench = Bench(dut, f"cold_{corner}_n{divide}", p)
     distance = abs(band_counts(p, divide)[nearest_band(p, divide)] - WINDOW)
     bench.check(distance <= TOLERANCE, f"the model has no band within 15% at N = {divide} ({distance:.1f} counts)")
-    tau = (p.cal_resistance_ohm + p.r_ohm) * (p.c1_f + p.c2_f)
-    constants = SETTLE_CYCLES / p.f_ref_hz / tau
-    bench.figures["settle_time_constants"] = round(constants, 1)
-    bench.check(constants >= 5, f"the settling wait is {constants:.1f} time constants")
+    settling = model.calibration_settling_time(p)
+    bench.figures["settle_us"] = round(settling * 1e6, 2)
+    bench.check(SETTLE_CYCLES / p.f_ref_hz >= settling,
+                f"the settling wait of {SETTLE_CYCLES} cycles is shorter than the {settling * 1e6:.2f} us from vreg")
     if await lock_from_start(bench, divide):
         expect_band(bench, divide)
         bench.check(bench.status["cal_fail"] == 0, "cal_fail set")
@@ -107,9 +106,40 @@ def cold_case(corner, divide):
     return cocotb.test(case)
 
 
-for _corner in ("tt", "ss", "ff"):
+for _corner in ("tt", "ss", "ff", "ss_cold", "ff_hot_low"):
     for _divide in (10, 12, 14):
         globals()[f"cold_{_corner}_n{_divide}"] = cold_case(_corner, _divide)
+
+
+@cocotb.test()
+async def cal_from_vreg_ss_cold(dut):
+    """vctrl from vreg at the slowest crossing: the buffer's slew, then the first band count at vcal."""
+    p = load("ss_cold")
+    bench = Bench(dut, "cal_from_vreg_ss_cold", p)
+    settling = model.calibration_settling_time(p)
+    bench.figures["settle_us"] = round(settling * 1e6, 2)
+    await bench.reset()
+    bench.write(CONTROL, ENABLE)
+    started = await bench.run(100, lambda: bench.cal_started is not None)
+    if bench.check(started is not None, "the calibration path never started"):
+        start = bench.loop.time - 1 / p.f_ref_hz
+
+        # halfway through the model's settling time vctrl must still be on its way down the slew
+        await bench.run(int(0.5 * settling * p.f_ref_hz))
+        expected = model.calibration_path(p, p.vreg_v, [bench.loop.time - start])[0]
+        bench.figures["vctrl_halfway_v"] = round(bench.loop.vctrl, 4)
+        bench.check(abs(bench.loop.vctrl - expected) < 1e-3 and bench.loop.vctrl > p.vcal_v + 0.01,
+                    f"vctrl {bench.loop.vctrl:.4f} V halfway, the slew-limited path gives {expected:.4f} V")
+
+        counting = await bench.run(SETTLE_CYCLES + 100, lambda: bench.outputs["rstb"] and bench.outputs["cal"])
+        if bench.check(counting is not None, "the band search never started"):
+            bench.figures["vctrl_at_first_count_mv"] = round((bench.loop.vctrl - p.vcal_v) * 1e3, 3)
+            released = await bench.wait_for("cal_done", 4 * (16 + 64) + 20)
+            if bench.check(released is not None, "calibration never ended"):
+                expect_band(bench, 12)
+                best = nearest_band(p, 12)
+                bench.check(bench.outputs["band"] == best, f"kept band {bench.outputs['band']}, nearest is {best}")
+    bench.finish()
 
 
 @cocotb.test()
