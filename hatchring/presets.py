@@ -1,4 +1,4 @@
-"""Band and vctrl near lock at 600 MHz for each corner, from the vco and calibration benches."""
+"""Band and vctrl near lock at 600 MHz for each corner and crossing, from the vco and calibration benches."""
 
 CORNERS = {"tt": 1.80, "ss": 1.71, "ff": 1.89}
 
@@ -6,6 +6,8 @@ PRESETS = {
     "tt": {"band": 1, "vctrl": 0.524},
     "ss": {"band": 2, "vctrl": 0.519},
     "ff": {"band": 0, "vctrl": 0.523},
+    "ss_cold": {"band": 3, "vctrl": 0.435},
+    "ff_hot_low": {"band": 0, "vctrl": 0.665},
 }
 
 # the divider is held in reset while the ring starts from its kick
@@ -13,7 +15,7 @@ RELEASE = 10e-9
 
 # delay from the release of rstb to the first rising edge of div, which the
 # divider gives on release whatever the phase of its clock
-FIRST_DIV_EDGE = {"tt": 0.15e-9, "ss": 0.15e-9, "ff": 0.15e-9}
+FIRST_DIV_EDGE = {"tt": 0.15e-9, "ss": 0.15e-9, "ff": 0.15e-9, "ss_cold": 0.15e-9, "ff_hot_low": 0.15e-9}
 
 
 def first_div_edge(corner, release=RELEASE):
