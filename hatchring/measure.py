@@ -227,3 +227,14 @@ def average_power(time, current, voltage):
         voltage = np.full_like(current, float(voltage))
     time, voltage = trace(time, voltage, "voltage")
     return float(np.trapezoid(voltage * current, time) / (time[-1] - time[0]))
+
+
+def window_counts(edges, starts, length):
+    """Edges in each window [start, start + length), as a counter clocked by the edges would read them."""
+    edges = _vector(edges, "edges", 0)
+    starts = increasing(starts, "starts")
+    if not (math.isfinite(length) and length > 0):
+        raise MeasureError(f"window length {length!r} must be finite and positive")
+    if np.any(np.diff(starts) < length):
+        raise MeasureError("windows overlap")
+    return [int(np.count_nonzero((edges >= start) & (edges < start + length))) for start in starts]

@@ -446,3 +446,22 @@ def test_buffer_post_fails_on_missing_record(tmp_path):
     done = run_buffer_post(tmp_path)
     assert done.returncode != 0
     assert "buffer.txt" in done.stderr
+
+
+def test_window_counts_read_each_window_alone():
+    edges = np.arange(0.0, 10.0, 0.5)
+    assert measure.window_counts(edges, [0.0, 4.0, 8.0], 2.0) == [4, 4, 4]
+    assert measure.window_counts(edges[::2], [0.0, 4.0], 2.0) == [2, 2]
+
+
+def test_window_counts_exclude_the_window_end():
+    assert measure.window_counts([1.0, 2.0, 3.0], [1.0], 2.0) == [2]
+
+
+def test_window_counts_refuse_overlap_and_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.window_counts([1.0], [0.0, 1.0], 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.window_counts([1.0, float("nan")], [0.0], 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.window_counts([1.0], [0.0], 0.0)

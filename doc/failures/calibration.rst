@@ -1,0 +1,77 @@
+Calibration: design failures
+============================
+
+Fixed tap against the loads' threshold
+--------------------------------------
+
+With vcal at a fixed 5/13 of vreg (0.544 V), the four bands at the tap ran at 215 to 384 MHz at
+ss_cold and at 741 to 1023 MHz at ff_hot_low (calibration bench at both crossings, commit 0aea4aa),
+so the band search set cal_fail at both. At a fixed vctrl the loads' current follows
+(vreg - vctrl - |VTp|)^2, and |VTp| of the LVT PMOS moves by about 0.12 V either way between those
+crossings, which gave band 0 a spread of 3.4 at the tap.
+
+vcal now comes from a diode-connected load replica carrying 40 uA from cp_bias, followed by a
+unity-gain buffer (cal_tap), so a calibrated ring carries a load current density set by the
+reference whatever |VTp| is.
+
+Spread left by the tracking tap
+-------------------------------
+
+A band within 14% of every target from 500 to 700 MHz at every corner needs the span of the bands
+at the tap, f3/f0, to reach 1.056 times the spread of the tap's frequency over the corners (band 3
+at the slowest corner at least 602 MHz, band 0 at the fastest at most 570 MHz). The table gives the
+three replica sizes tried, each from the calibration bench at all five corners (schematic, extracted
+pump and cp_bias, commit 2fb5c2b with the replica width changed). The figure is target_error_pct.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica (40 uA)
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - ff_hot_low
+     - band 0 spread
+   * - w 3.5 um (one load unit)
+     - 6.1%
+     - 19.9%
+     - 10.8%
+     - 26.2%
+     - 9.9%
+     - 1.83
+   * - w 3.0 um
+     - 10.1%
+     - 13.1%
+     - 9.7%
+     - 19.0%
+     - 19.1%
+     - 1.77
+   * - w 2.9 um (kept)
+     - 8.2%
+     - 11.6%
+     - 10.7%
+     - 17.4%
+     - 21.2%
+     - 1.76
+
+The replica's width only moves every band together. Band 0 at the tap spreads by 1.76 over the five
+corners (344 MHz at ss_cold, 606 MHz at ff_hot_low), while the bands span 1.58 to 1.68 at each
+corner, against the 1.86 that 14% would need. Two terms make up the spread. The reference current
+is 0.5 V over the high-resistance poly Rb, whose sheet resistance moves by +13.8% and -14.8% at the
+kit's resistor corners, so the tap's current differs by 1.36 between resistors high and low (nbias
+8.3 uA at ss and ss_cold against 11.3 uA at ff and ff_hot_low). At one process and resistor corner
+the hot ring is faster at the tap by 10 to 15% (ff_hot_low against ff, ss against ss_cold), because
+the swing vreg - vcal follows |VTp|.
+
+Two wider changes were tried in a development deck with the unit widths of the loads, tails and
+segments scaled as parameters (not kept). With every unit at 0.6 of its width and the replica at
+60 uA, the target error was 33.1% at ss_cold and 18.2% at ff_hot_low; at 80 uA it was 25.7% and
+27.5%. Narrower units were meant to reduce the loads' share of the output capacitance, but the band span at
+tt stayed at 1.51 to 1.57 against 1.58 at full width, because the tails and switches scale with
+them. A 2-bit binary-weighted code with its first step under 1.326
+(the step at which the error between two bands reaches 14%) spans at most 1.98 with no self-loading
+at all, so the crossings need either a reference current that does not follow the resistor corner or
+a band code with more steps. calibration_target is therefore met at tt, ss and ff and stays open at
+both crossings, where the loop still locks in the nearest band because the window holds the lock
+point (see the crossings reference page).
