@@ -134,3 +134,38 @@ tap tt runs in band 2, 0.9% above the bandwidth row's 1.8 MHz. The weights are n
 units, chosen from those crossovers, which gave 1.99, 1.95, 1.94 and 1.92 MHz at tt and a worst
 pump mismatch of 4.62, 4.36 and 4.87% over 16 samples at tt, ss and ff (commit 0e5fc30, model and
 pump bench).
+
+Source compliance over the wider window
+---------------------------------------
+
+With the control window widened to 0.30 to 0.85 V (vcal now tracks the loads' threshold), the pump as
+it stood at commit c5f3a23 missed the locked row pump_mismatch_window: the worst of 16 samples was
+62.5% at tt and 148.6% at ss, and 6.56% at ff, where it held (`signoff sim -j 1 signoff/pump.toml
+pump --corner C --samples 16`, extracted pump and cp_bias, bench at commit c5f3a23). The row held
+from 0.30 to 0.75 V at tt and to 0.70 V at ss. The low end was not the limit: at 0.30 V the worst
+sample was under 4.6% at every corner.
+
+The cause was the source side's compliance, in two places. The source-side steering switch
+(xmn_dn, nfet_01v8, 1.6 um) sits at vctrl with its body at vss and its gate at vdd. At ss (85 C,
+1.71 V) with vctrl at 0.85 V its threshold is 0.86 V, so it has no gate drive left. With dn held on
+at ss and no mismatch, psum rose 0.43 V above vctrl at 0.75 V and 0.52 V at 0.85 V, the main source
+went into triode, and the replica source, whose own switch runs at half the current per width, no
+longer stood for it: Idn fell from 30.3 uA to 25.8 uA at 0.75 V and to 7.1 uA at 0.85 V against an
+Iup of 30.7 uA. Second, the matching amplifier's tail lost headroom as vctrl rose, and because its
+left branch carries a fixed current for the pgate diode, the lost tail current became input offset:
+match sat 44 mV below vctrl at 0.65 V and 124 mV below at 0.85 V at ss.
+
+Trials on the schematic at ss without mismatch, band 1, in a deck that is not part of the project
+(largest spread at 0.85 V): the switches as nfet_01v8_lvt at 1.6 um gave 15.5% (0.31 V across the
+switch), at 3.2 um 2.1% (75 mV), at 4.8 um 1.9%. With the 3.2 um lvt switches, an 8 um input pair and
+a 5 um tail the spread was 1.2% at 0.85 V and 0.4% at 0.30 V, with match 64 mV below vctrl at 0.85 V;
+a 6 um tail balanced the pair better at the top but raised the spread at the low end (1.6% at 0.25 V).
+
+The fix: all eight steering, dummy and replica switches are nfet_01v8_lvt, the steering switches 3.2
+um and their dummies 1.6 um, the replica switches stay 0.84 um (now at about the steering switches'
+current per width), the input pair of the matching amplifier is 8 um and its tail 5 um. The wider
+pair raised the overshoot of match after a 10 mV step of vctrl from 0.7% to 4.4% and the settling to
+0.2 mV from 60 to 72 ns at tt (transient of the pump bench's circuit, band 2, pulses of 500 ps every
+20 ns, deck not part of the project), so the capacitor on match went from 1.2 to 1.75 pF, which gives
+0.5% and 63 ns. The row now holds over the whole window at tt, ss and ff (doc/pump.rst, Matching over
+the wider window), and Icp at 0.5 V moved by under 0.5% in every band.
