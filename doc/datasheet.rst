@@ -71,7 +71,7 @@ not yet one of its pins.
    * - cal, calb
      - in
      - vdd
-     - calibration gate that holds vctrl at 5/13 of vreg, and its complement
+     - calibration gate that holds vctrl at vcal, from the load replica of cal_tap, and its complement
    * - band0, band1
      - in
      - vdd
@@ -278,6 +278,53 @@ Operating conditions
 
 The three corners of sign-off are tt (1.8 V, 27 °C, typical passives), ss (1.71 V, 85 °C, high
 resistance and capacitance) and ff (1.89 V, -20 °C, low resistance and capacitance).
+
+Every N from 10 to 14 is reached inside the control window (0.30 to 0.80 V) at the three corners and
+at the two crossings where the ring is slowest and fastest for a given vctrl, ss_cold (ss, 1.71 V,
+-20 °C, passives high) and ff_hot_low (ff, 1.71 V, 85 °C, passives low): the vco bench's range rows
+hold at all five. Calibration keeps a band within its 14% tolerance for every N at tt, ss and ff. At
+the two crossings it does so for all but one N, and for that N it sets cal_fail, keeps the nearest
+band and releases the loop, which then pulls vctrl away from vcal to the lock point.
+
+.. list-table:: Band kept at calibration and its error against N x 50 MHz (calibration bench, schematic with the extracted pump)
+   :header-rows: 1
+
+   * - N
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - ff_hot_low
+   * - 10
+     - 0, 8.2%
+     - 1, 3.4%
+     - 0, 10.7%
+     - 2, 1.6%
+     - 0, 21.2% (cal_fail)
+   * - 11
+     - 1, 2.8%
+     - 2, 0.6%
+     - 0, 0.6%
+     - 3, 5.1%
+     - 0, 10.2%
+   * - 12
+     - 1, 5.7%
+     - 3, 3.1%
+     - 0, 7.8%
+     - 3, 3.6%
+     - 0, 1.0%
+   * - 13
+     - 2, 0.3%
+     - 3, 4.8%
+     - 1, 4.9%
+     - 3, 11.0%
+     - 0, 6.8%
+   * - 14
+     - 3, 3.7%
+     - 3, 11.6%
+     - 1, 2.6%
+     - 3, 17.4% (cal_fail)
+     - 1, 2.7%
 
 Results
 -------

@@ -273,3 +273,59 @@ what covers it now.
        loads' threshold, or a wider band span, is the next step.
      - logic bench at tt, ss and ff (cold_ff_n10, cold_ss_n14); calibration bench at tt and ff; vco
        and calibration benches at the crossings (open)
+
+Review of the operating range
+-----------------------------
+
+The landed design was read again against the specification's whole operating range, and the plan's
+new section on the operating range and calibration was read by arithmetic. The rows below give the
+findings on the range and the calibration path, their fixes and what covers them now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At ff, 85 °C and 1.71 V band 0 ran no lower than 619 MHz inside the 0.35 to 0.65 V window, so
+       N = 10 to 12 could not lock there, and with vcal at a fixed 0.544 V the bands ran at 215 to
+       384 MHz at ss_cold and 741 to 1023 MHz at ff_hot_low, so calibration set cal_fail at both
+       crossings.
+     - fatal
+     - vcal comes from a buffered load replica (cal_tap), the control window is 0.30 to 0.80 V, and
+       the pump was widened to match over it. The range rows now hold at both crossings (band 0 at
+       0.80 V runs at 452 MHz at ff_hot_low, band 3 at 0.30 V at 858 MHz at ss_cold). The bands at
+       the tap still spread by 1.76 over the five corners against the 1.58 to 1.68 they span, so
+       calibration_target holds at tt, ss and ff (8.2, 11.6 and 10.7%) and stays open at ss_cold
+       (17.4%, N = 14) and ff_hot_low (21.2%, N = 10), where the nearest band is kept with cal_fail
+       set and the lock point still lies inside the window.
+     - signoff/crossings.toml (vco and calibration benches at ss_cold and ff_hot_low), calibration
+       bench at tt, ss and ff, pump bench (pump_mismatch_window)
+   * - G5
+     - The datasheet claimed the whole operating range while 500 to 619 MHz was out of reach at
+       ff_hot_low and calibration failed at both crossings.
+     - moderate
+     - The datasheet and the README state, for each N, where calibration keeps a band within its
+       tolerance and where it sets cal_fail, from the calibration bench at all five corners.
+     - datasheet (Operating conditions), README
+   * - V1
+     - A diode-connected replica alone sinks only its bias current, so vctrl, which starts at vreg
+       because C1 and C2 return to vreg, would take 34 to 64 us to settle at ss -20 °C against the
+       sequencer's 41 us wait.
+     - serious
+     - The replica drives vcal through a unity-gain buffer with a 60 uA tail, which sinks and sources
+       that current. The sequencer's wait comes from the large-signal case at ss_cold, the model's
+       calibration path is slew-limited, and the logic bench starts a case from vctrl at vreg.
+     - model bench (calibration fit), logic bench, calibration run on transistors at ss_cold (crossings
+       reference page)
+   * - V4
+     - The vco and calibration benches at two more corners add about 14 CPU-minutes to CI, which was
+       already over its budget.
+     - serious against the budget
+     - The crossing configuration runs the vco bench without its start-up runs, which moved to a bench
+       of their own at the three corners, and signoff runs one job a core.
+     - CPU time page
