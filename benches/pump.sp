@@ -61,8 +61,10 @@ let window_points = vector(4)
 let window_low = $window_low
 let window_high = $window_high
 let window_count = 1 + floor((window_high - window_low)/0.05 + 0.5)
+set window_count = "$&window_count"
 
-* up held sinks from vctrl, dn held sources into it
+* up held sinks from vctrl, dn held sources into it, over the window as built; the first row's
+* 0.35 to 0.65 V are sweep points 1 to 7 of the same sweep, and 0.5 V is point 4
 foreach band 0 1 2 3
   let level = high*low_bit[$band]
   alter vband0_in dc = level
@@ -73,28 +75,6 @@ foreach band 0 1 2 3
   alter vupb_in dc = 0
   alter vdn_in dc = 0
   alter vdnb_in dc = high
-  dc vcontrol 0.35 0.65 0.05
-  let iup = -i(vcontrol)
-  set upplot = $curplot
-
-  alter vup_in dc = 0
-  alter vupb_in dc = high
-  alter vdn_in dc = high
-  alter vdnb_in dc = 0
-  dc vcontrol 0.35 0.65 0.05
-  let idn = i(vcontrol)
-
-  let spread = 200*abs({$upplot}.iup - idn)/({$upplot}.iup + idn)
-  let {$summary}.worst[$band] = vecmax(spread)
-  let {$summary}.sink[$band] = {$upplot}.iup[3]
-  let {$summary}.source[$band] = idn[3]
-  let {$summary}.points[$band] = length({$upplot}.iup) + length(idn)
-
-  * the same spread over the window as built
-  alter vup_in dc = high
-  alter vupb_in dc = 0
-  alter vdn_in dc = 0
-  alter vdnb_in dc = high
   dc vcontrol $window_low $window_high 0.05
   let iup = -i(vcontrol)
   set upplot = $curplot
@@ -106,11 +86,18 @@ foreach band 0 1 2 3
   dc vcontrol $window_low $window_high 0.05
   let idn = i(vcontrol)
 
-  let spread = 200*abs({$upplot}.iup - idn)/({$upplot}.iup + idn)
   let up_count = length({$upplot}.iup)
   let {$summary}.window_points[$band] = up_count + length(idn)
   if up_count = length(idn)
+    let spread = 200*abs({$upplot}.iup - idn)/({$upplot}.iup + idn)
     let {$summary}.window_worst[$band] = vecmax(spread)
+    if up_count = $window_count
+      let middle = spread[1,7]
+      let {$summary}.worst[$band] = vecmax(middle)
+      let {$summary}.sink[$band] = {$upplot}.iup[4]
+      let {$summary}.source[$band] = idn[4]
+      let {$summary}.points[$band] = 14
+    end
     * the spread at each point of the window, for the record (no figure)
     let spread_pct = spread
     let vctrl_v = {$upplot}.v(vctrl)
@@ -119,7 +106,7 @@ foreach band 0 1 2 3
   end
 end
 
-* figures, band currents at vctrl 0.5 V (sweep point 3)
+* figures, band currents at vctrl 0.5 V
 * a sweep cut short prints no figure, so the row fails instead of judging part of the window
 setplot {$summary}
 if vecmin(points) = 14
