@@ -21,7 +21,8 @@ Each leaf block is one hand-written SPICE subcircuit in spice/, on the kit's dev
 | regulator | vdd | vdd vbg en vreg pgood vss | two-stage error amplifier with current-buffer Miller compensation, low-noise cascode current sources, RC filter on the bandgap input, LVT PMOS pass device, 400 pF MOS decoupling, pgood comparator with hysteresis on its own tap (doc/regulator.rst) |
 | cp_bias | vreg | vreg en nbias pbias vss | PMOS-input OTA forcing a 0.5 V tap of vreg across a poly resistor, enabled with the regulator |
 | charge_pump | vreg | vreg up upb dn dnb en band0 band1 nbias pbias vctrl vss | current steering with half-size dummies, source matched to sink by a replica loop, band-switched segments of large unit devices (doc/pump.rst) |
-| loop_filter | vreg | vreg vctrl vcal cal calb vss | R 3 kOhm, C1 145 pF and C2 4.3 pF of MIM to vreg, calibration gate to a tap at 5/13 of vreg (0.544 V) |
+| loop_filter | vreg | vreg vctrl vcal cal calb vss | R 3 kOhm, C1 145 pF and C2 4.3 pF of MIM to vreg, calibration gate from vctrl to vcal |
+| cal_tap | vreg | vreg cal nbias vcal vss | diode-connected load replica (the loads' LVT PMOS and length) at 40 uA from nbias, unity-gain buffer with a 60 uA tail that sinks and sources, on only while cal is asserted |
 | replica_bias | vreg | vreg vctrl band0 band1 nbias vbn vss | half-cell replica, LVT-PMOS-input amplifier with its tail from nbias, clamp on vbn, band lines re-driven on vreg |
 | delay_cell | vreg | vreg inp inn outp outn vctrl vbn band0 band1 vss | LVT NMOS pair, symmetric LVT PMOS loads, band segments of weight 1 and 2 switched in the vreg domain (supply switches on the loads, gate switches on the tails) |
 | d2s_buffer | vdd | vdd inp inn out vss | NMOS pair with mirror load, AC coupling into a self-biased inverter, inverter chain |
@@ -106,6 +107,6 @@ Other targets: `make logic` runs the logic bench alone, `make lint` lints the RT
 | tools/ | sizing-table generator, model-parameter and preset writers, plot scripts |
 | tables/ | generated gm/ID and delay tables |
 | signoff/ | signoff configurations, the locked limits and the pending list |
-| crossings/ | configurations of the crossing corners, for runs outside CI |
+| crossings/ | configurations of the crossing corners and the long runs made outside CI |
 | tests/ | pytest tests, the logic testbenches in tests/logic/, inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design review, reference pages of the blocks, the model, the noise budget, the logic and the crossings, design failures, plots and CPU times |
