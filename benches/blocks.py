@@ -32,6 +32,10 @@ TUNING_STOP = 32e-9
 TUNING_START = 12e-9
 TUNING_STEP = 20e-12
 
+# a ring under about 200 MHz (band 0 above 0.55 V at ss_cold) gives too few periods by 32 ns, so those
+# points run again to 112 ns, which holds four periods down to 40 MHz
+SLOW_TUNING_STOP = 112e-9
+
 # vbn lag: vctrl steps at 40 ns and a held run is subtracted, since the held ring still creeps for
 # hundreds of ns after its kick; the held run also gives the start-up drift of the loop. Both runs lie
 # at the lock point near 600 MHz, so they take the loop's 50 steps a cycle rather than the tuning step.
@@ -161,13 +165,19 @@ def _oscillator_deck(setting, title, runs, riding, source=None, stop=TUNING_STOP
     return "\n".join(lines)
 
 
-def ring_run(folder, name, vdd):
+def ring_edges(folder, name):
+    """Rising edges of the ring after TUNING_START."""
+    table = waveform.read(folder / f"{name}.txt", ["v(p3)", "v(n3)"])
+    rising = measure.crossings(table.time, table["v(p3)"] - table["v(n3)"], 0.0, "rise")
+    return rising[rising >= TUNING_START]
+
+
+def ring_run(folder, name, vdd, stop=TUNING_STOP):
     table = waveform.read(folder / f"{name}.txt", ["v(p3)", "v(n3)", "v(vreg)", "v(vctrl)", "i(vsupply)"])
     time = table.time
-    if time[-1] < 0.99 * TUNING_STOP:
+    if time[-1] < 0.99 * stop:
         raise BlockError(f"{name}: run stopped at {time[-1]:.4g} s")
-    rising = measure.crossings(time, table["v(p3)"] - table["v(n3)"], 0.0, "rise")
-    rising = rising[rising >= TUNING_START]
+    rising = ring_edges(folder, name)
     if len(rising) < 5:
         raise BlockError(f"{name}: {len(rising) - 1} ring periods after {TUNING_START * 1e9:g} ns, at least 4 are needed")
     spans = np.diff(rising)
@@ -192,11 +202,17 @@ def tuning(runner, bands=(0, 1, 2, 3), points=TUNING_POINTS):
         for index, vctrl in enumerate(points):
             runs.append((f"tuning_b{band}_{index}", {"vc": vctrl, "b0": b0, "b1": b1}))
     runner.run("tuning", _oscillator_deck(setting, "ring tuning", runs, riding=False))
+    slow = [(name, values) for name, values in runs if len(ring_edges(setting.folder, name)) < 5]
+    if slow:
+        runner.run("tuning_slow", _oscillator_deck(setting, "slow ring tuning", slow, riding=False,
+                                                   stop=SLOW_TUNING_STOP))
+    stops = {name: SLOW_TUNING_STOP for name, _ in slow}
     curves, vreg = {}, []
     for band in bands:
         curve = []
         for index, vctrl in enumerate(points):
-            result = ring_run(setting.folder, f"tuning_b{band}_{index}", setting.vdd)
+            name = f"tuning_b{band}_{index}"
+            result = ring_run(setting.folder, name, setting.vdd, stops.get(name, TUNING_STOP))
             curve.append([float(vctrl), result["f_hz"]])
             vreg.append(result["vreg_v"])
         if any(later[1] >= earlier[1] for earlier, later in zip(curve, curve[1:])):

@@ -457,6 +457,15 @@ def test_ring_record_that_stops_early_or_barely_runs_fails(tmp_path):
         blocks.ring_run(tmp_path, "garbled", 1.8)
 
 
+def test_slow_ring_is_read_from_its_longer_run(tmp_path):
+    ring_table(tmp_path / "short.txt", 150e6)
+    assert len(blocks.ring_edges(tmp_path, "short")) < 5
+    ring_table(tmp_path / "long.txt", 150e6, stop=blocks.SLOW_TUNING_STOP)
+    assert blocks.ring_run(tmp_path, "long", 1.8, blocks.SLOW_TUNING_STOP)["f_hz"] == pytest.approx(150e6, rel=1e-5)
+    with pytest.raises(blocks.BlockError):
+        blocks.ring_run(tmp_path, "short", 1.8, blocks.SLOW_TUNING_STOP)
+
+
 def admittance_table(path, r, c1, c2, gates=0.0):
     f = np.logspace(3, 9, 61)
     omega = 2 * np.pi * f
