@@ -27,12 +27,23 @@ LEAST_STEP = 1e-3
 
 
 def count_error(div_edges, clock_edges, divide=DIVIDE):
-    """Largest difference from divide of the clock edges in each divider cycle after the first."""
+    """Largest difference from divide of the clock cycles in each divider cycle after the first.
+
+    The cycles are read on the clock's phase, interpolated between its edges, rather than by counting
+    the clock edges between two divider edges. While the loop pulls the ring's frequency, the
+    divider's delay can cross a clock edge, and a count of edges then reads a correct cycle as one off.
+    """
     div = measure.increasing(div_edges, "div_edges", 1)
-    clock = measure.increasing(clock_edges, "clock_edges", 1)
+    clock = measure.increasing(clock_edges, "clock_edges", 2)
+
+    # a divider edge with no clock edge after it has no phase to read
+    div = div[div < clock[-1]]
     if len(div) < LEAST_DIV_EDGES:
-        raise measure.MeasureError(f"{len(div)} divider edges, at least {LEAST_DIV_EDGES} are needed")
-    counts = np.searchsorted(clock, div[2:]) - np.searchsorted(clock, div[1:-1])
+        raise measure.MeasureError(f"{len(div)} divider edges inside the clock record, at least {LEAST_DIV_EDGES} are needed")
+    if not clock[0] < div[1]:
+        raise measure.MeasureError("the clock record starts after the first counted divider cycle")
+    phase = np.interp(div[1:], clock, np.arange(len(clock), dtype=float))
+    counts = np.rint(np.diff(phase)).astype(int)
     return int(np.max(np.abs(counts - divide)))
 
 

@@ -24,6 +24,9 @@ def edges(divide=12, cycles=11, first_count=13):
     clock = [div[0] + np.arange(first_count) * T_REF / first_count]
     for start in div[1:-1]:
         clock.append(start + 0.3e-9 + np.arange(divide) * T_REF / divide)
+
+    # the record runs on past the last divider edge
+    clock.append(div[-1] + 0.3e-9 + np.arange(3) * T_REF / divide)
     return div, np.concatenate(clock)
 
 
@@ -65,6 +68,25 @@ def test_one_cycle_off_by_one(where, change):
         index = np.searchsorted(clock, div[where]) + 4
         clock = np.insert(clock, index, (clock[index - 1] + clock[index]) / 2)
     assert cycles_post.count_error(div, clock) == 1
+
+
+def test_divider_delay_drifting_across_a_clock_edge_is_not_a_count_error():
+    # the clock speeds up from 600 to 700 MHz while the divider's edge follows every twelfth clock
+    # edge by a fixed 1.6 ns, so the divider edge moves from before to after the next clock edge
+    periods = np.linspace(1 / 600e6, 1 / 700e6, 200)
+    clock = FIRST_DIV - 2e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    div = clock[12::12][:13] + 1.6e-9
+    crossing = np.searchsorted(clock, div[2:]) - np.searchsorted(clock, div[1:-1])
+    assert set(crossing) == {12, 13}
+    assert cycles_post.count_error(div, clock) == 0
+
+
+def test_clock_record_must_span_the_counted_cycles():
+    div, clock = edges()
+    with pytest.raises(MeasureError, match="inside the clock record"):
+        cycles_post.count_error(div, clock[clock < div[-2]])
+    with pytest.raises(MeasureError, match="starts after"):
+        cycles_post.count_error(div, clock[clock > div[1] + 1e-9])
 
 
 def test_short_record_is_refused():

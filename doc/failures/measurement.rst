@@ -91,3 +91,16 @@ voided both figures (CI run of commit 6859ef7). A record that ends early is stil
 whole record with too few divider edges now gives the vctrl step and the sign, and leaves count_error
 unmeasured with its reason printed, so the divide_count row fails as unmeasured while the sign row
 shows the fault.
+
+Divider cycle read one long while the ring was pulled
+-----------------------------------------------------
+
+The cycles bench at ss_cold with N = 14 (make crossings, commit c3f11a3) printed count_error = 1 in
+both the early and the late run, in the fourth divider cycle. The ring starts at its 600 MHz preset
+and the loop pulls it towards 700 MHz, so its period fell from 1.55 to 1.43 ns over the run, while
+the divider's edge follows its clock edge by about 1.5 ns. The count of clock edges between two
+divider edges moved by one as that delay crossed a clock period, although every divider cycle lasted
+14 clock periods. count_error now reads each divider cycle on the clock's phase, interpolated between
+its edges, and the same records give 0 at both crossings for N = 10 and 14. A test drives a clock from
+600 to 700 MHz with a divider edge 1.6 ns after every twelfth clock edge, where the edge count gives 12
+and 13 and the phase gives 12.
