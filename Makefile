@@ -64,24 +64,24 @@ behavioural: $(STAMP)
 
 plots: tuning
 	$(PYTHON) tools/plot_tuning.py
+	$(PYTHON) tools/temperature_drift.py
 
 # tuning curves and vcal at the corners and crossings, and at the other end of the temperature range
-# for each process, outside CI, one simulation a core
-TUNING_RUNS := tt ss ff ss_cold ff_hot_low
+# for each process, outside CI, three simulations at a time. ss_cold is the ss corner at -20 C, so it
+# serves as ss's cold end. The runs go on after one fails, and the target fails at the end.
+TUNING_JOBS ?= 3
+TUNING_RUNS := tt ss ff ss_cold ff_hot_low tt_cold tt_hot ff_hot
+TUNING_AT_tt_cold := tt --at temp=-20
+TUNING_AT_tt_hot := tt --at temp=85
+TUNING_AT_ff_hot := ff --at temp=85
+
 tuning: $(STAMP) gds
-	@status=0; \
-	for corner in $(TUNING_RUNS); do \
-		$(CROSSING_SIM) crossings/hatchring_crossings.toml tuning --corner $$corner \
-			--out build/tuning/$$corner > build/tuning_$$corner.log 2>&1 & \
-	done; \
-	$(CROSSING_SIM) crossings/hatchring_crossings.toml tuning --corner tt --at temp=-20 \
-		--out build/tuning/tt_cold > build/tuning_tt_cold.log 2>&1 & \
-	$(CROSSING_SIM) crossings/hatchring_crossings.toml tuning --corner tt --at temp=85 \
-		--out build/tuning/tt_hot > build/tuning_tt_hot.log 2>&1 & \
-	$(CROSSING_SIM) crossings/hatchring_crossings.toml tuning --corner ff --at temp=85 \
-		--out build/tuning/ff_hot > build/tuning_ff_hot.log 2>&1 & \
-	for job in $$(jobs -p); do wait $$job || status=1; done; \
-	exit $$status
+	mkdir -p build/tuning
+	$(MAKE) -k -j $(TUNING_JOBS) $(TUNING_RUNS:%=tuning-%)
+
+tuning-%:
+	$(CROSSING_SIM) crossings/hatchring_crossings.toml tuning --corner $(or $(TUNING_AT_$*),$*) \
+		--out build/tuning/$* > build/tuning/$*.log 2>&1 || { echo "tuning at $* failed, see build/tuning/$*.log"; exit 1; }
 
 # model parameters of tt, ss, ff and the two 1.71 V crossings from the model bench's block measurements,
 # two model benches at a time
