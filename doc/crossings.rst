@@ -525,3 +525,191 @@ Divider at the crossings
    no error, and every modulus counted to 1933 MHz there in the divider's development bench, 1.32
    times the fastest point. At ss_cold (1.71 V) the ratio is 1.45 and at ff_hot_low 1.83 (commit
    c015c46, schematic).
+
+Tuning curves and the calibration tap
+-------------------------------------
+
+The tuning bench holds vctrl at every point from 0.30 to 0.85 V in 50 mV steps, in every band, with
+the regulator, cp_bias, the calibration tap, the replica bias and the output buffer in place, and reads
+the ring's frequency and vcal at each point. A point below about 90 MHz gives too few periods in the
+record and is left out, which at ss_cold removes every point above 0.65 V in bands 0 to 2. The tap
+reads lower as the ring draws more current from vreg (0.537 to 0.549 V over the sweep at tt, 0.629 to
+0.672 V at ff_hot_low), so the vcal of a band is taken where the tap's reading equals the vctrl it was
+read at, which is the state that calibration holds. The table gives that vcal for band 3 and band 0
+(it rises from band 3 to band 0) and each band's frequency there.
+
+The runs are of the schematic with cp_bias from its extracted layout, at commit 8b2269f, each with
+``signoff sim -j 1 --samples 0 crossings/hatchring_crossings.toml tuning`` and the options given.
+``make tuning`` runs all eight, three at a time, into build/tuning. The ss corner is at 1.71 V with
+passives high, so ss_cold is that corner at -20 °C, and a run with ``--corner ss --at temp=-20`` gave
+a table identical to ss_cold's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Options
+     - Process, vdd, temperature, passives
+     - vcal
+     - Band 0
+     - Band 1
+     - Band 2
+     - Band 3
+   * - tt
+     - ``--corner tt``
+     - tt, 1.80 V, 27 °C, typical
+     - 0.541 to 0.545 V
+     - 459.1 MHz
+     - 565.8 MHz
+     - 648.0 MHz
+     - 725.6 MHz
+   * - ss
+     - ``--corner ss``
+     - ss, 1.71 V, 85 °C, high
+     - 0.548 to 0.553 V
+     - 392.9 MHz
+     - 483.2 MHz
+     - 554.0 MHz
+     - 619.5 MHz
+   * - ff
+     - ``--corner ff``
+     - ff, 1.89 V, -20 °C, low
+     - 0.543 to 0.547 V
+     - 553.7 MHz
+     - 682.3 MHz
+     - 780.1 MHz
+     - 873.1 MHz
+   * - ss_cold
+     - ``--corner ss_cold``
+     - ss, 1.71 V, -20 °C, high
+     - 0.444 to 0.447 V
+     - 344.4 MHz
+     - 434.5 MHz
+     - 507.8 MHz
+     - 577.1 MHz
+   * - ff_hot_low
+     - ``--corner ff_hot_low``
+     - ff, 1.71 V, 85 °C, low
+     - 0.639 to 0.656 V
+     - 608.5 MHz
+     - 721.1 MHz
+     - 806.7 MHz
+     - 885.4 MHz
+   * - tt_cold
+     - ``--corner tt --at temp=-20``
+     - tt, 1.80 V, -20 °C, typical
+     - 0.499 to 0.503 V
+     - 436.2 MHz
+     - 544.8 MHz
+     - 629.6 MHz
+     - 710.9 MHz
+   * - tt_hot
+     - ``--corner tt --at temp=85``
+     - tt, 1.80 V, 85 °C, typical
+     - 0.598 to 0.605 V
+     - 485.4 MHz
+     - 588.5 MHz
+     - 667.5 MHz
+     - 740.5 MHz
+   * - ff_hot
+     - ``--corner ff --at temp=85``
+     - ff, 1.89 V, 85 °C, low
+     - 0.642 to 0.662 V
+     - 612.4 MHz
+     - 724.5 MHz
+     - 809.9 MHz
+     - 888.4 MHz
+
+The tuning plot (doc/plots/tuning.png, drawn by tools/plot_tuning.py in ``make plots``) shows every
+band of the first five runs with vcal, the targets from 500 to 700 MHz and the ends of the control
+window.
+
+Temperature drift after calibration
+-----------------------------------
+
+A chip calibrates once at start-up, and the loop then holds lock while the die warms or cools. For
+each process the band kept at one end of the temperature range must still reach N × 50 MHz inside
+the control window (0.30 to 0.80 V) at the other end. tools/temperature_drift.py takes the band that
+calibration keeps at one temperature (the one whose frequency at that temperature's vcal is nearest
+the target), finds the vctrl at which the same band reaches the target at the other temperature,
+interpolated linearly on its tuning curve, and gives the distance from it to the nearer end of the
+window. Supply and passives are those of the process's corner at both ends.
+
+The ends are the tuning runs above: tt_cold and tt_hot for tt, ss_cold and ss for ss, ff and ff_hot
+for ff (schematic with cp_bias extracted, commit 8b2269f). The table gives the margin in mV with the
+band kept in parentheses. doc/temperature_drift.csv holds the same rows with the kept band's vcal and
+frequency and the vctrl reached.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Calibrated at
+     - Running at
+     - N = 10
+     - N = 11
+     - N = 12
+     - N = 13
+     - N = 14
+   * - tt
+     - -20 °C
+     - 85 °C
+     - 131 (1)
+     - 169 (1)
+     - 154 (2)
+     - 188 (2)
+     - 175 (3)
+   * - tt
+     - 85 °C
+     - -20 °C
+     - 165 (0)
+     - 198 (1)
+     - 171 (1)
+     - 190 (2)
+     - 166 (2)
+   * - ss
+     - -20 °C
+     - 85 °C
+     - 212 (2)
+     - 205 (3)
+     - 239 (3)
+     - 226 (3)
+     - 190 (3)
+   * - ss
+     - 85 °C
+     - -20 °C
+     - 106 (1)
+     - 122 (2)
+     - 132 (3)
+     - 107 (3)
+     - 81 (3)
+   * - ff
+     - -20 °C
+     - 85 °C
+     - 39 (0)
+     - 84 (0)
+     - 128 (0)
+     - 89 (1)
+     - 128 (1)
+   * - ff
+     - 85 °C
+     - -20 °C
+     - 223 (0)
+     - 249 (0)
+     - 221 (0)
+     - 194 (0)
+     - 236 (1)
+
+Every target stays inside the window. Warming moves the lock point up towards 0.80 V, because the
+loads' threshold falls and they conduct more at a given vctrl, and cooling moves it down. The smallest
+margin is at ff calibrated cold and running hot at N = 10, where band 0 reaches 500 MHz at 0.761 V.
+At ff and 85 °C band 0 runs at 612 MHz at vcal, 22% above 500 MHz, so a calibration there at N = 10
+is outside the band search's tolerance and sets cal_fail; the row for that direction assumes that
+band 0 is kept all the same.
+
+Where a margin is negative, the band kept does not reach the target inside the window, where the
+pump's matching is held. Once the ring can no longer follow, the divider count drifts away from the
+reference count, and the lock detector sets lost_lock and clears locked (Logic, Lock detection). With auto_relock set, the
+sequencer recalibrates at the new temperature and relocks in the band that is nearest there, and the
+clock is off its frequency until then. Without auto_relock the loop stays out of lock until a relock
+is written.
