@@ -91,30 +91,39 @@ MODEL_PARAMS_RUNS ?= build/model_params
 model-params: $(STAMP) gds
 	$(PYTHON) tools/write_model_params.py --jobs $(MODEL_PARAMS_JOBS) --runs $(MODEL_PARAMS_RUNS)
 
-# each block's shortest bench once at every crossing, one simulation at a time, outside CI
+# each block's shortest bench once at every crossing, the closed loop and the cycles at both ends of N
+# at the 1.71 V crossings, and the calibration run on transistors at ss_cold, one simulation at a time,
+# outside CI; each run's CPU time goes beside its folder
 CROSSINGS := ss_cold ff_hot_low tt_passives_high tt_passives_low
 CROSSING_BENCHES := regulator vco calibration cycles buffer
 SUPPLY_CROSSINGS := ss_cold ff_hot_low
 CROSSING_SIM := signoff sim -j 1 --samples 0
+CROSSING_TIME = /usr/bin/time -f "cpu_s = %U user + %S system, %e s wall" -o build/crossings/$(1).time
 
 crossings: $(STAMP) gds
-	@status=0; \
+	@mkdir -p build/crossings; status=0; \
 	for corner in $(CROSSINGS); do \
 		for bench in $(CROSSING_BENCHES); do \
-			$(CROSSING_SIM) crossings/hatchring_crossings.toml $$bench --corner $$corner \
-				--out build/crossings/$${bench}_$$corner || status=1; \
+			$(call CROSSING_TIME,$${bench}_$$corner) $(CROSSING_SIM) crossings/hatchring_crossings.toml $$bench \
+				--corner $$corner --out build/crossings/$${bench}_$$corner || status=1; \
 		done; \
-		$(CROSSING_SIM) crossings/pump_crossings.toml pump --corner $$corner \
+		$(call CROSSING_TIME,pump_$$corner) $(CROSSING_SIM) crossings/pump_crossings.toml pump --corner $$corner \
 			--out build/crossings/pump_$$corner || status=1; \
 	done; \
-	for divide in 10 14; do \
-		$(CROSSING_SIM) crossings/hatchring_crossings.toml cycles --corner tt --at divide=$$divide \
-			--out build/crossings/cycles_tt_divide$$divide || status=1; \
+	for corner in tt $(SUPPLY_CROSSINGS); do \
+		for divide in 10 14; do \
+			$(call CROSSING_TIME,cycles_$${corner}_divide$$divide) $(CROSSING_SIM) crossings/hatchring_crossings.toml \
+				cycles --corner $$corner --at divide=$$divide --out build/crossings/cycles_$${corner}_divide$$divide || status=1; \
+		done; \
 	done; \
 	for corner in $(SUPPLY_CROSSINGS); do \
-		$(CROSSING_SIM) crossings/hatchring_crossings.toml supply --corner $$corner \
+		$(call CROSSING_TIME,supply_$$corner) $(CROSSING_SIM) crossings/hatchring_crossings.toml supply --corner $$corner \
 			--out build/crossings/supply_$$corner || status=1; \
+		$(call CROSSING_TIME,loop_$$corner) $(CROSSING_SIM) crossings/hatchring_crossings.toml loop --corner $$corner \
+			--out build/crossings/loop_$$corner || status=1; \
 	done; \
+	$(call CROSSING_TIME,calibration_run_ss_cold) $(CROSSING_SIM) crossings/hatchring_crossings.toml calibration_run \
+		--corner ss_cold --out build/crossings/calibration_run_ss_cold || status=1; \
 	exit $$status
 
 # the divider's development bench: every modulus against a swept clock at the corners and crossings,
