@@ -13,7 +13,7 @@ from hatchring import measure, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 
-WINDOW = (0.35, 0.65)
+WINDOW = (0.30, 0.80)
 TUNING_POINTS = (0.35, 0.425, 0.50, 0.575, 0.65)
 # each point of a sweep costs about 1 s, since the ring's balanced point needs gmin stepping; the
 # currents are linear enough that 50 mV spacing moves the interpolated values by under 0.02%
