@@ -27,7 +27,7 @@ resistor corners. UP discharges vctrl and DN charges it, because the ring speeds
      - from cp_bias
      - 10 uA references
    * - vctrl
-     - 0.30 to 0.85 V (the window as built, 0.35 to 0.65 V at first)
+     - 0.30 to 0.85 V (the control window of 0.30 to 0.80 V and 50 mV above it; 0.35 to 0.65 V at first)
      - output to the loop filter
 
 Design
@@ -62,7 +62,7 @@ Replica matching loop
    The replica switches are 0.84 um wide, nfet_01v8_lvt like the steering switches, and carry about
    the same current per width (8.7 uA against 33 uA in 3.2 um). At 0.42 um (nfet_01v8) the source
    switch ran out of gate drive at vctrl 0.65 V at ss in some mismatch samples, and match then stayed
-   up to 50 mV below vctrl (doc/failures/pump.rst).
+   up to 50 mV below vctrl (pump failure notes).
 
 Band segments
    Every sink and source device is built from one unit finger (0.84 um by 2 um for nfet_01v8, 1 um by
@@ -102,9 +102,11 @@ Testbench
 ---------
 
 The pump bench (benches/pump.sp, configuration signoff/pump.toml) holds vctrl with a source and sweeps
-it from 0.35 to 0.65 V in 50 mV steps, once with up held on and dn off and once with dn held on and up
-off, in every band, and then the same over the control window as built, whose two ends (window_low
-and window_high, now 0.30 and 0.85 V) are set once at the top of the deck's control block. The logic lines are driven through kit buffers (sky130_fd_sc_hd__buf_2) on vdd.
+it in 50 mV steps from 0.30 to 0.85 V, the control window of 0.30 to 0.80 V and 50 mV above it,
+once with up held on and dn off and once with dn held on and up off, in every band. The two ends
+(window_low and window_high) are set once at the top of the deck's control block. mismatch_pct reads
+the points from 0.35 to 0.65 V of the same sweeps. The logic lines are driven through kit buffers
+(sky130_fd_sc_hd__buf_2) on vdd.
 vreg comes from a 1.409 V source, the regulator's level in the typical closed-loop run, because the
 configuration holds the pump and its bias alone and a DC sweep needs only the rail's level.
 
@@ -126,8 +128,8 @@ each of tt, ss and ff.
 Matching over the wider window
 ------------------------------
 
-vcal tracks the loads' threshold, so the control window as built widens from 0.35 to 0.65 V to about
-0.30 to 0.85 V, and the locked row pump_mismatch_window holds the spread to 10% over it (16 samples at
+vcal tracks the loads' threshold, so the control window widens from 0.35 to 0.65 V to 0.30 to
+0.80 V; the pump is swept to 0.85 V, and the locked row pump_mismatch_window holds the spread to 10% over it (16 samples at
 tt, ss and ff). All figures below are from the extracted charge pump and cp_bias (Magic, capacitance
 only). Before: pump at commit c5f3a23, `signoff sim -j 1 signoff/pump.toml pump --corner C --samples
 16`. After: pump at commit 79a549b, `signoff run -j 3 signoff/pump.toml` (SIGNOFF PASS: drc, lvs, pex,
@@ -159,7 +161,7 @@ the three pump rows and the pump_contact_open fault).
 
 Before the change the spread broke at the high end, through source compliance: the source-side
 steering switch (nfet_01v8 at vctrl, body at vss, gate at vdd) ran out of gate drive and put the
-main source into triode, while the replica source stayed in saturation (doc/failures/pump.rst). The
+main source into triode, while the replica source stayed in saturation (pump failure notes). The
 worst sample at each point of the window, before, in band 0 (%):
 
 .. list-table::
