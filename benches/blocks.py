@@ -180,10 +180,12 @@ def ring_run(folder, name, vdd, stop=TUNING_STOP):
     rising = ring_edges(folder, name)
     if len(rising) < 5:
         raise BlockError(f"{name}: {len(rising) - 1} ring periods after {TUNING_START * 1e9:g} ns, at least 4 are needed")
-    spans = np.diff(rising)
+    last = rising[len(rising) // 2 - 1:] if len(rising) >= 6 else rising
+
+    # a long run spans 100 ns of the start-up creep, so only the periods that it reads must be steady
+    spans = np.diff(last if stop > TUNING_STOP else rising)
     if spans.max() > 1.02 * spans.min():
         raise BlockError(f"{name}: ring period still moving ({spans.min():.4g} to {spans.max():.4g} s)")
-    last = rising[len(rising) // 2 - 1:] if len(rising) >= 6 else rising
     inside = time >= TUNING_START
     return {
         "f_hz": (len(last) - 1) / (last[-1] - last[0]),

@@ -163,7 +163,8 @@ def load_parameters(path, corner):
     try:
         corner_data = document["corners"][corner]
     except (KeyError, TypeError):
-        raise ModelError(f"{path}: no corner {corner!r}") from None
+        reason = document.get("failed", {}).get(corner) if isinstance(document, dict) else None
+        raise ModelError(f"{path}: no corner {corner!r}" + (f" ({reason})" if reason else "")) from None
     return Parameters.from_dict(corner_data)
 
 

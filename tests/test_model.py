@@ -414,6 +414,10 @@ def test_load_parameters(tmp_path):
         model.load_parameters(path, "ss")
     with pytest.raises(ModelError):
         model.load_parameters(tmp_path / "missing.json", "tt")
+    path.write_text(json.dumps({"generated": "test", "corners": {"tt": corner()},
+                                "failed": {"ff_hot_low": "model bench failed at ff_hot_low: filter fit"}}))
+    with pytest.raises(ModelError, match="filter fit"):
+        model.load_parameters(path, "ff_hot_low")
     path.write_text("{not json")
     with pytest.raises(ModelError):
         model.load_parameters(path, "tt")

@@ -34,10 +34,13 @@ def measure_corner(corner, runs):
     sources = [path for path in out.glob(f"**/{corner}/model_params.json") if path.stat().st_mtime >= started]
     if len(sources) != 1:
         sys.stderr.write(done.stderr)
-        raise SystemExit(f"the model bench wrote no parameters at {corner} (signoff sim exit {done.returncode})")
+        failure = next((line for line in done.stdout.splitlines() if "model bench failed" in line), "")
+        if failure:
+            return None, failure[failure.index("model bench failed"):]
+        return None, f"no parameters written (signoff sim exit {done.returncode})"
     data = json.loads(sources[0].read_text())
     model.Parameters.from_dict(data)
-    return data
+    return data, None
 
 
 def main():
@@ -52,9 +55,16 @@ def main():
     if unknown:
         raise SystemExit(f"no configuration holds {', '.join(unknown)}")
     with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
-        corners = dict(zip(names, pool.map(lambda corner: measure_corner(corner, (ROOT / options.runs)), names)))
-    document = {"generated": GENERATED, "corners": corners}
+        results = dict(zip(names, pool.map(lambda corner: measure_corner(corner, ROOT / options.runs), names)))
+
+    # the corners that were measured are written, and a corner whose bench failed is named with its reason
+    document = {"generated": GENERATED, "corners": {name: data for name, (data, _) in results.items() if data}}
+    failed = {name: reason for name, (_, reason) in results.items() if reason}
+    if failed:
+        document["failed"] = failed
     Path(options.output).write_text(json.dumps(document, indent=1) + "\n")
+    if failed:
+        raise SystemExit("the model bench failed at " + "; ".join(f"{name}: {reason}" for name, reason in failed.items()))
 
 
 if __name__ == "__main__":
