@@ -38,7 +38,7 @@ STOP_LIMIT = 3e-6
 
 # ff's div and clk_out edges take 78 to 89 ps, which 33 ps covers with only two or three steps, so
 # the periods scatter by about 6 ps from cycle to cycle; 16.7 ps gives the same periods as 8.3 ps
-STEP_CEILING = {"tt": 33e-12, "ss": 33e-12, "ff": 16.7e-12}
+STEP_CEILING = {"tt": 33e-12, "ss": 33e-12, "ff": 16.7e-12, "ss_cold": 33e-12, "ff_hot_low": 25e-12}
 
 # figures that a row of the specification reads, besides locked
 REQUIRED = ("phase_error_ps", "spur_dbc", "settle_ns")
