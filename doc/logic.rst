@@ -246,7 +246,7 @@ Start-up sequence
      - 1
      - 0
      - 0
-     - 2048 cycles pass
+     - 1536 cycles pass
    * - BAND_SETTLE
      - 1
      - 1
@@ -276,11 +276,16 @@ cal is asserted from reset, so vctrl is already tied to vcal when the regulator 
 both follow the bandgap, so pgood can be high on a low bandgap. The regulator is therefore enabled only
 after bandgap_ready, and pgood is then taken through two flip-flops.
 
-The settling wait must cover five time constants of (tap + gate + R)(C1 + C2) at ss, because vctrl
-starts near vreg and is counted against vcal. With about 17 kOhm of tap and gate, 3 kOhm of R and
-about 150 pF, the time constant is 3.0 us. The wait of 2048 cycles (40.96 us) covers five time constants
-up to 8.2 us, 2.7 times the typical value, which leaves room for the resistor and capacitor corners. The
-bench checks the residue directly at the start of every count (see below).
+The settling wait comes from the large-signal case. vctrl starts at vreg, because C1 and C2 return
+to vreg, and the tap's buffer first slews it down at its sink current before the gate's resistance
+takes over (Loop model, Stepped loop). At ss_cold (ss, 1.71 V, −20 °C, capacitors high)
+the model puts vctrl within 2 mV of vcal 11.45 us after the buffer starts, and 12.19 us on the swept
+buffer current. At ss the same figures are 12.90 and 13.64 us, the slowest of the corners measured
+(model bench in ``make model-params`` at commit 14323d1, on the schematic with the charge pump
+and cp_bias extracted). The wait of 1536 cycles
+(30.72 us) is twice the slowest of them, rounded up to a multiple of 256 cycles, so it leaves a
+factor of 2.5 over ss_cold. The logic bench checks at every corner that the wait covers the model's
+settling time, and checks the residue at the start of every count (see below).
 
 If pgood falls in any state from SETTLE on, reg_fail is set and the sequencer goes to REG_FAIL, which
 turns the regulator off. A relock write or clearing enable is needed to start again.
@@ -334,8 +339,11 @@ The cases are cocotb tests on Icarus around the loop model. At every rising edge
 reference period and drives div's rising edges at the returned times, with a falling edge half a div
 period later. div is held low while rstb is low or the regulator is off. pgood rises 20 cycles after
 reg_en unless a case holds it low. Every limit is a count of reference cycles. The parameters are those
-of hatchring/model_params.json at each named corner, or of the file named by LOGIC_MODEL_PARAMS. When
-LOGIC_TRACE names a file, the outputs, status and model state of every cycle are appended to it.
+of hatchring/model_params.json at each named corner (tt, ss and ff, and the crossings ss_cold and
+ff_hot_low), or of the file named by LOGIC_MODEL_PARAMS. The model starts every case with vctrl at
+vreg, and its calibration path, slewed by the tap's buffer, acts only while pgood is high, because the
+buffer runs from vreg on cp_bias's current. When LOGIC_TRACE names a file, the outputs, status and
+model state of every cycle are appended to it.
 
 These rules are checked at every cycle of every case:
 
@@ -343,7 +351,7 @@ These rules are checked at every cycle of every case:
 * reg_en is never set while bandgap_ready is low.
 * No band count runs without pgood.
 * band and n change only after a cycle with cal set and the pump off.
-* At the start of each band count vctrl is within exp(-5) of the step from vreg to vcal.
+* At the start of each band count vctrl is within 2 mV of vcal.
 * No output is unknown.
 
 A case expects the band whose count at vcal, f(band, vcal) / (N f_ref) times 64, is nearest 64, or a
@@ -357,10 +365,14 @@ model's phase error at the end must be within 200 ps.
 
    * - Case
      - Checks
-   * - cold_tt_n10 to cold_ff_n14
-     - cold start at tt, ss and ff with N = 10, 12 and 14: the settling wait is at least five time
-       constants of the corner, the model has a band within 15%, the kept band is its nearest, cal_fail is
-       clear, locked within 4000 cycles, then the hold
+   * - cold_tt_n10 to cold_ff_hot_low_n14
+     - cold start at tt, ss, ff, ss_cold and ff_hot_low with N = 10, 12 and 14: the settling wait is at
+       least the model's large-signal settling time at the corner, the model has a band within 15%, the
+       kept band is its nearest, cal_fail is clear, locked within 3356 cycles, then the hold
+   * - cal_from_vreg_ss_cold
+     - vctrl from vreg with the slew-limited calibration path at ss_cold and N = 12: halfway through the
+       model's settling time vctrl is within 1 mV of the model's path and still 10 mV or more above
+       vcal, and the kept band is exactly the model's nearest band
    * - cal_impossible
      - every tuning curve scaled so that band 3 at vctrl 0 runs 20% below 600 MHz: cal_fail set, the
        nearest band kept, locked never set in 1500 cycles
@@ -403,18 +415,22 @@ band_search, so the band farthest from 64 is kept. It must fail the logic bench.
 Results
 -------
 
-The figures below come from the model, not the schematic. They were printed by
-``python3 benches/logic.py`` on commit d82c1bb, with the loop model and the parameters that
-``make model-params`` wrote from the model bench's block measurements at tt, ss and ff of the same
-commit (calibration tap at 5/13 of vreg, pump weights 30, 28, 25 and 23 units). The run printed
-failures = 0, cases = 20 and unknown_outputs = 0.
+The figures below come from the model, not the schematic. They were printed by ``make logic`` on
+commit c25bf8b, with the loop model and the parameters that ``make model-params`` wrote at commit
+14323d1 from the model bench's block measurements at tt, ss, ff and ss_cold (calibration tap on the
+load replica with its buffer). The run printed failures = 5, cases = 27 and unknown_outputs = 0.
 
-Cycles to locked count from the enable write, so they hold the 2048-cycle settling wait, the four
-band counts and at least the four lock windows. The settling wait was 13.0 time constants of the
-calibration path at tt, 9.7 at ss and 17.7 at ff, and vctrl was never more than 0.039 mV from vcal at
-the start of a count.
+Four cases are missed. At ss_cold the nearest band at N = 14 is band 3 at 51.7 counts, 12.3 counts
+(19%) slow, so cal_fail is set, although the loop still locks in that band from vcal. The model
+bench stops at ff_hot_low (Loop model, Calibration path), so the three cold starts there have no
+parameters and stop before their checks.
 
-.. list-table:: Results of the logic bench (model, parameters of tt, ss and ff)
+Cycles to locked count from the enable write, so they hold the 1536-cycle settling wait, the four
+band counts and at least the four lock windows. vctrl was within 0.001 mV of vcal at the start of
+every count. In cal_from_vreg_ss_cold vctrl was at 0.507 V halfway through the model's 11.45 us,
+on the slew-limited path.
+
+.. list-table:: Results of the logic bench (model, parameters of tt, ss, ff and ss_cold)
    :header-rows: 1
    :widths: 18 8 8 22 10 34
 
@@ -427,124 +443,167 @@ the start of a count.
    * - cold_tt_n10
      - pass
      - 0
-     - 58.5, 71.6, 81.8, 91.2
-     - 2654
-     - phase error -1.2 ps after the hold
+     - 58.7, 71.8, 81.9, 91.4
+     - 2142
+     - settling 9.17 us, phase error 0.2 ps after the hold
    * - cold_tt_n12
      - pass
      - 1
-     - 48.8, 59.7, 68.2, 76.0
-     - 2653
-     - phase error -1.2 ps after the hold
+     - 48.9, 59.8, 68.3, 76.1
+     - 2141
+     - settling 9.17 us, phase error 0.3 ps after the hold
    * - cold_tt_n14
      - pass
      - 3
-     - 41.8, 51.2, 58.4, 65.1
-     - 2654
-     - phase error -1.0 ps after the hold
+     - 41.9, 51.3, 58.5, 65.3
+     - 2142
+     - settling 9.17 us, phase error 0.6 ps after the hold
    * - cold_ss_n10
      - pass
      - 1
-     - 51.1, 62.2, 70.9, 78.8
-     - 2654
-     - phase error -2.3 ps after the hold
+     - 50.2, 61.3, 69.9, 77.8
+     - 2142
+     - settling 12.9 us, phase error 0.5 ps after the hold
    * - cold_ss_n12
      - pass
      - 3
-     - 42.6, 51.8, 59.1, 65.7
-     - 2653
-     - phase error -2.3 ps after the hold
+     - 41.9, 51.1, 58.3, 64.8
+     - 2141
+     - settling 12.9 us, phase error 1.0 ps after the hold
    * - cold_ss_n14
      - pass
      - 3
-     - 36.5, 44.4, 50.7, 56.3
-     - 2654
-     - phase error -1.6 ps after the hold
+     - 35.9, 43.8, 49.9, 55.6
+     - 2142
+     - settling 12.9 us, phase error 1.5 ps after the hold
    * - cold_ff_n10
      - pass
      - 0
-     - 71.1, 87.0, 99.3, 110.7
-     - 2654
-     - phase error -0.9 ps after the hold
+     - 70.8, 86.6, 98.9, 110.3
+     - 2142
+     - settling 6.55 us, phase error -0.0 ps after the hold
    * - cold_ff_n12
      - pass
      - 0
-     - 59.3, 72.5, 82.7, 92.3
-     - 2653
-     - phase error -0.7 ps after the hold
+     - 59.0, 72.2, 82.4, 91.9
+     - 2141
+     - settling 6.55 us, phase error 0.1 ps after the hold
    * - cold_ff_n14
      - pass
      - 1
-     - 50.8, 62.2, 70.9, 79.1
-     - 2654
-     - phase error -0.5 ps after the hold
+     - 50.5, 61.9, 70.6, 78.8
+     - 2142
+     - settling 6.55 us, phase error 0.1 ps after the hold
+   * - cold_ss_cold_n10
+     - pass
+     - 2
+     - 43.9, 54.9, 64.0, 72.4
+     - 2142
+     - settling 11.45 us, phase error 0.8 ps after the hold
+   * - cold_ss_cold_n12
+     - pass
+     - 3
+     - 36.6, 45.7, 53.3, 60.3
+     - 2141
+     - settling 11.45 us, phase error 1.6 ps after the hold
+   * - cold_ss_cold_n14
+     - miss
+     - 3
+     - 31.4, 39.2, 45.7, 51.7
+     - 2142
+     - the model has no band within 15% at N = 14 (12.3 counts); cal_fail set, settling 11.45 us, phase error 2.1 ps after the hold
+   * - cold_ff_hot_low_n10
+     - miss
+     -
+     -
+     -
+     - stopped before its checks were counted: the parameter file holds no ff_hot_low
+   * - cold_ff_hot_low_n12
+     - miss
+     -
+     -
+     -
+     - stopped before its checks were counted: the parameter file holds no ff_hot_low
+   * - cold_ff_hot_low_n14
+     - miss
+     -
+     -
+     -
+     - stopped before its checks were counted: the parameter file holds no ff_hot_low
+   * - cal_from_vreg_ss_cold
+     - pass
+     - 3
+     - 36.6, 45.7, 53.3, 60.3
+     -
+     - settling 11.45 us, vctrl 0.5069 V halfway
    * - cal_impossible
      - pass
      - 3
      - 14.4, 17.6, 20.1, 22.4
-     - 
-     - cal_fail set, never locked in 1500 cycles
+     -
+     -
    * - bandgap_late
      - pass
-     - 2
-     - 48.8, 59.7, 68.2, 76.0
-     - 
-     - reg_en followed bandgap_ready
+     - 1
+     - 48.9, 59.8, 68.3, 76.1
+     -
+     - phase error 0.3 ps after the hold
    * - band_short_n14
      - pass
      - 1
-     - 48.8, 59.7, 68.2, 73.9
-     - 
-     - lost_lock 77 cycles after the band reached its top, 77 after the last realignment, never locked; relocked at N = 12 from vctrl at 0.383 V
+     - 48.9, 59.8, 68.3, 73.9
+     -
+     - phase error 0.3 ps after the hold
    * - relock_auto
      - pass
      - 1
-     - 48.8, 59.7, 68.2, 76.0
-     - 2653
-     - relocked 2626 cycles after the loss
+     - 48.9, 59.8, 68.3, 76.1
+     - 2141
+     - phase error 0.3 ps after the hold
    * - write_n_locked
      - pass
      - 0
-     - 58.5, 71.6, 81.8, 91.2
-     - 2653
-     - relocked at N = 10, 2622 cycles after the write
+     - 58.7, 71.8, 81.9, 91.4
+     - 2141
+     - phase error 0.2 ps after the hold
    * - force_band_locked
      - pass
      - 1
-     - 48.8, 59.7, 68.2, 76.0
-     - 2653
-     - forced band 0 locked, then band 1 again
+     - 48.9, 59.8, 68.3, 76.1
+     - 2141
+     - phase error 0.3 ps after the hold
    * - slow_start
      - pass
-     - 0
-     - 
-     - 2344
-     - band 0 forced at N = 13, starting at 0.704 of the target, no loss in 600 cycles
+     -
+     -
+     - 1827
+     - phase error 0.4 ps after the hold
    * - bad_n_write
      - pass
-     - 
-     - 
-     - 2653
-     - bad_n set, n stayed 12, no recalibration
+     -
+     -
+     - 2141
+     - phase error 0.3 ps after the hold
    * - regulator_never_good
      - pass
-     - 
-     - 
-     - 
-     - reg_fail 256 cycles after reg_en
+     -
+     -
+     -
+     -
    * - pgood_lost
      - pass
      - 1
-     - 48.8, 59.7, 68.2, 76.0
-     - 2653
-     - relocked 2650 cycles after the relock write
+     - 48.9, 59.8, 68.3, 76.1
+     - 2141
+     - phase error 0.3 ps after the hold
    * - reset_mid_cal
      - pass
-     - 1
-     - 48.8, 59.7, 68.2, 76.0
-     - 
-     - locked after the reset and a new enable
+     - 2
+     - 48.9, 59.8, 68.3, 76.1
+     -
+     - phase error 0.4 ps after the hold
 
-The fault run applied tests/faults/band_search_farthest.patch to a clone of the same commit and ran
-benches/logic.py with the same model files. It printed failures = 50, with the farthest band kept in
-the cold starts (cold_tt_n10 kept band 3 at 91.2 counts against band 0 at 58.5).
+The fault run applied tests/faults/band_search_farthest.patch to a clone of the same commit with the
+same model files and ran benches/logic.py. It printed failures = 64 against 5, with the farthest band
+kept in every cold start that has parameters (cold_tt_n10 kept band 3 at 91.4 counts against band 0
+at 58.7).

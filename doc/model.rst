@@ -61,9 +61,23 @@ The transistor ring starts from its kick, and its frequency at a held vctrl stil
 3 MHz over the first 300 ns, while the tuning runs read it between 12 and 32 ns. The drift is held
 at its last value after 300 ns.
 
-In calibration the pump is off and vctrl relaxes to v\ :sub:`cal` through the tap and gate
-resistance, with the zero node following through R. The slow time constant is close to
-(R\ :sub:`cal` + R)(C1 + C2), 3.2 µs at tt. With the pump off and cal low, vctrl holds.
+In calibration the pump is off and the tap's unity-gain buffer pulls vctrl to v\ :sub:`cal` through
+the gate. The current into vctrl is the linear term g\ :sub:`cal` (v\ :sub:`cal` − v\ :sub:`ctrl`),
+with g\ :sub:`cal` = 1/R\ :sub:`cal`, limited to the buffer's measured sink current I\ :sub:`sink`
+and source current I\ :sub:`source`. While the limit holds, the filter sees a constant current and
+is solved exactly as with the pump on. The segment ends where vctrl reaches the linear part, found
+by bisection on the exact solution, and the gate's conductance takes over from there. The slow time
+constant of the linear part is close to (R\ :sub:`cal` + R)(C1 + C2). With the pump off and cal
+low, vctrl holds.
+
+vctrl starts at vreg, because C1 and C2 return to vreg, so calibration begins with a slew. While the
+buffer sinks its limit, C1's share of the current flows through R and vctrl runs ahead of the zero
+node by about I\ :sub:`sink` R. The linear part is therefore entered with the zero node well above
+v\ :sub:`cal`, and its tail lasts several slow time constants. The large-signal settling time
+(hatchring.model.calibration_settling_time) is the time from both capacitor voltages at vreg until
+vctrl stays within 2 mV of v\ :sub:`cal`. The swept current bends over gradually between the linear
+part and the limit, so the limited line overstates it there. As a check, the model bench also steps
+the filter on the swept current itself with forward Euler in 0.5 ns steps (cal_settle_swept_us).
 
 Lock time is the time from loop enable, in the band calibration picks (the band whose frequency at
 v\ :sub:`cal` is nearest 600 MHz) with vctrl at v\ :sub:`cal`, until the phase error at the PFD stays
@@ -132,7 +146,9 @@ signoff gives, one ngspice run after another.
      - V, Hz
      - ring frequency of each band at 0.35, 0.425, 0.50, 0.575 and 0.65 V, with regulator, cp_bias,
        replica bias and buffer load, vctrl forced, each point from its own operating point with a kick,
-       read from the last half of the periods between 12 and 32 ns
+       read from the last half of the periods between 12 and 32 ns. A point with fewer than four
+       periods after 12 ns (under about 200 MHz) runs again to 112 ns, and the last half of its periods
+       must agree within 2%
    * - vreg_v
      - V
      - mean regulated rail in the tuning runs
@@ -147,8 +163,14 @@ signoff gives, one ngspice run after another.
        gate load of the ring and replica bias, read between 200 MHz and 1 GHz
    * - vcal_v, cal_resistance_ohm
      - V, ohm
-     - DC sweep of vctrl with cal asserted and the pump off: the zero-current voltage and the inverse
-       slope there
+     - DC sweep of vctrl from 0 to vreg in 35 steps with cal asserted, the pump off, cal_tap on
+       cp_bias's nbias and the ring at its balanced point: the zero-current voltage and the inverse
+       slope there. vreg at v\ :sub:`cal` must lie within 30 mV of the tuning runs' vreg
+   * - cal_sink_a, cal_source_a
+     - A
+     - largest current out of vctrl with vctrl at least 0.2 V above v\ :sub:`cal`, and into it with
+       vctrl at least 0.2 V below, in the same sweep. The sweep must be monotonic, and each limit
+       must lie below 90% of the linear term at the end of the sweep
    * - reset_s
      - s
      - width of up and dn at vdd/2 for simultaneous ref and div edges, PFD loaded by the pump; a 1 ns
@@ -288,6 +310,63 @@ continued linearly beyond the measured window there.
 
 Note that I\ :sub:`cp`\ ·R is 117 mV at ff, 104 mV at tt and 91 mV at ss, so the pump current does
 not fully track the filter resistor over the resistor corners.
+
+Calibration path
+----------------
+
+The figures below come from the model and from the calibration sweep of the schematic, with the
+charge pump and cp_bias extracted and cal_tap in place of the fixed divider. They were printed by the model bench in `make model-params` at commit
+14323d1 (signoff/hatchring.toml at tt, ss and ff, crossings/hatchring_crossings.toml at ss_cold).
+The v\ :sub:`cal` and R\ :sub:`cal` columns of the table above belong to the fixed divider and are
+superseded by these. The settling time runs from vctrl and the zero node at vreg to vctrl within
+2 mV of v\ :sub:`cal`.
+
+.. list-table:: Calibration path (sweep of the schematic, settling from the model)
+   :header-rows: 1
+
+   * - Corner
+     - v\ :sub:`cal`
+     - R\ :sub:`cal`
+     - I\ :sub:`sink`
+     - I\ :sub:`source`
+     - Settling, limited line
+     - Settling, swept current
+   * - tt
+     - 0.546 V
+     - 6.85 kohm
+     - 36.4 µA
+     - 48.7 µA
+     - 9.17 µs
+     - 9.55 µs
+   * - ss
+     - 0.554 V
+     - 9.08 kohm
+     - 31.8 µA
+     - 40.8 µA
+     - 12.90 µs
+     - 13.64 µs
+   * - ff
+     - 0.548 V
+     - 5.34 kohm
+     - 42.8 µA
+     - 59.3 µA
+     - 6.55 µs
+     - 6.75 µs
+   * - ss_cold
+     - 0.449 V
+     - 6.82 kohm
+     - 30.7 µA
+     - 41.2 µA
+     - 11.45 µs
+     - 12.19 µs
+
+The buffer sinks 31 to 43 µA with vctrl at vreg, less than its 60 µA tail, and the swept current
+still rises slowly towards vreg, so the limited line is 4 to 6% fast against the swept current. At
+ff_hot_low the model bench stops before the calibration sweep, because the filter's admittance misses
+the R, C1 and C2 fit by 8.0% (6.4% with the pump removed from the deck). That crossing has no
+parameters, and the logic bench's cases there fail as listed misses. An earlier run of
+`signoff sim signoff/hatchring.toml model --corner tt` at commit bb2815c, before the load replica
+was narrowed from 3.5 to 2.9 µm, gave 0.583 V, 7.17 kohm, 33.0 and 48.7 µA, and 9.48 and 9.92 µs.
 
 Model against transistors
 -------------------------
