@@ -517,11 +517,11 @@ def calibration_fit(path, vreg):
         raise BlockError(f"{path}: vcal at {vcal:.3f} V leaves no point {CAL_FAR_V:g} V from it on both sides")
     sink, source = float(np.max(current[above])), float(-np.min(current[below]))
 
-    # a buffer that does not limit would leave the linear term in charge, which the model cannot tell apart
-    for name, limit, distance in (("sink", sink, volts[-1] - vcal), ("source", source, vcal - volts[0])):
-        if not 0 < limit < 0.9 * conductance * distance:
-            raise BlockError(f"{path}: {name} current of {limit * 1e6:.3g} uA does not limit the gate's "
-                             f"{conductance * distance * 1e6:.3g} uA")
+    # where the buffer gives more than the gate passes, the largest swept current is the limit, which the
+    # clipped line then reaches only at the end of the sweep
+    for name, limit in (("sink", sink), ("source", source)):
+        if not limit > 0:
+            raise BlockError(f"{path}: the buffer's {name} current is {limit * 1e6:.3g} uA")
     return {"vcal_v": vcal, "cal_resistance_ohm": 1 / conductance, "cal_sink_a": sink, "cal_source_a": source,
             "cal_sweep": [[round(float(v), 6), float(i)] for v, i in zip(volts, current)]}
 

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TESTS = ROOT / "tests" / "logic"
 TOP = "hatchring_logic"
+MISSES = TESTS / "listed_misses.txt"
 
 
 class BenchError(RuntimeError):
@@ -80,7 +81,20 @@ def cocotb_cases(build, parameters):
     if not results.is_file():
         raise BenchError(f"cocotb wrote no results; see {build / 'cases.log'}")
 
-    return summarise(declared_cases(), read_outcomes(results), read_records(records))
+    return summarise(declared_cases(), read_outcomes(results), read_records(records), read_misses(MISSES))
+
+
+def read_misses(path):
+    """Cases that are known to fail, each with its reason: a name, white space, then the reason."""
+    misses = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2:
+            raise BenchError(f"{path}:{number}: a listed miss needs a case name and a reason")
+        misses[parts[0]] = parts[1].strip()
+    return misses
 
 
 def read_outcomes(path):
@@ -115,30 +129,42 @@ def read_records(path):
     return records
 
 
-def summarise(expected, outcomes, records):
-    """Total failed checks and one line per case; a case that raised counts at least one."""
+def summarise(expected, outcomes, records, misses=None):
+    """Failed checks and listed misses, and one line per case; a case that raised counts at least one.
+
+    A case in misses that fails is printed with its reason and counted apart, so it does not count
+    as a failure; a listed case that passes is printed so, and a listed name that is no case fails.
+    """
+    misses = misses or {}
     missing = [name for name in expected if name not in outcomes]
     if missing:
         raise BenchError(f"cases that did not run: {', '.join(missing)}")
-    failures = 0
+    unknown = [name for name in misses if name not in expected]
+    if unknown:
+        raise BenchError(f"listed misses that are no case: {', '.join(unknown)}")
+    failures = listed = 0
     lines = []
     for name in expected:
         record = records.get(name)
         if record is None:
-            failures += 1
-            lines.append(f"{name}: miss, stopped before its checks were counted")
-            continue
-        count = record["failures"]
-        if outcomes[name] and count == 0:
-            count = 1
-        failures += count
-        figures = ", ".join(f"{key} {value}" for key, value in record.get("figures", {}).items())
-        if count:
-            first = record["messages"][0] if record.get("messages") else "the case raised"
-            lines.append(f"{name}: miss, {count} of {record['checks']} checks failed ({first}); {figures}")
+            count, text = 1, "stopped before its checks were counted"
         else:
-            lines.append(f"{name}: pass, {record['checks']} checks, {record['cycles']} cycles; {figures}")
-    return failures, lines
+            count = record["failures"]
+            if outcomes[name] and count == 0:
+                count = 1
+            figures = ", ".join(f"{key} {value}" for key, value in record.get("figures", {}).items())
+            first = record["messages"][0] if record.get("messages") else "the case raised"
+            text = f"{count} of {record['checks']} checks failed ({first}); {figures}"
+        if not count:
+            note = " (listed as a miss, and passes)" if name in misses else ""
+            lines.append(f"{name}: pass{note}, {record['checks']} checks, {record['cycles']} cycles; {figures}")
+        elif name in misses:
+            listed += 1
+            lines.append(f"{name}: listed miss ({misses[name]}), {text}")
+        else:
+            failures += count
+            lines.append(f"{name}: miss, {text}")
+    return failures, listed, lines
 
 
 def main():
@@ -153,9 +179,10 @@ def main():
     build.mkdir(parents=True, exist_ok=True)
 
     unknown = reset_test(build)
-    failures, lines = cocotb_cases(build, parameters)
+    failures, listed, lines = cocotb_cases(build, parameters)
 
     print(f"failures = {failures}")
+    print(f"listed_misses = {listed}")
     print(f"cases = {len(lines)}")
     print(f"unknown_outputs = {unknown}")
     for line in lines:

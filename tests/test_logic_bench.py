@@ -17,13 +17,34 @@ EXPECTED = ["cold_tt_n12", "bad_n_write", "reset_mid_cal", "relock_auto"]
 def test_failures_counted_per_check_and_per_stopped_case():
     outcomes = logic.read_outcomes(CASES / "logic_results.xml")
     records = logic.read_records(CASES / "logic_records.jsonl")
-    failures, lines = logic.summarise(EXPECTED, outcomes, records)
+    failures, listed, lines = logic.summarise(EXPECTED, outcomes, records)
+    assert listed == 0
     # two checks of bad_n_write, reset_mid_cal with no record, relock_auto raised after clean checks
     assert failures == 4
     assert lines[0].startswith("cold_tt_n12: pass")
     assert lines[1].startswith("bad_n_write: miss, 2 of 40")
     assert lines[2].startswith("reset_mid_cal: miss, stopped")
     assert lines[3].startswith("relock_auto: miss, 1 of 300")
+
+
+def test_listed_misses_are_counted_apart_with_their_reason():
+    outcomes = logic.read_outcomes(CASES / "logic_results.xml")
+    records = logic.read_records(CASES / "logic_records.jsonl")
+    misses = logic.read_misses(CASES / "logic_misses.txt")
+    failures, listed, lines = logic.summarise(EXPECTED, outcomes, records, misses)
+    # bad_n_write and cold_tt_n12 are listed; cold_tt_n12 passes, bad_n_write's two checks move apart
+    assert (failures, listed) == (2, 1)
+    assert lines[0].startswith("cold_tt_n12: pass (listed as a miss, and passes)")
+    assert lines[1].startswith("bad_n_write: listed miss (a reason given in the list), 2 of 40")
+    assert lines[2].startswith("reset_mid_cal: miss, stopped")
+
+
+def test_listed_miss_that_is_no_case_fails():
+    outcomes = logic.read_outcomes(CASES / "logic_results.xml")
+    with pytest.raises(logic.BenchError, match="no_such_case"):
+        logic.summarise(EXPECTED, outcomes, {}, {"no_such_case": "a reason"})
+    with pytest.raises(logic.BenchError, match="a case name and a reason"):
+        logic.read_misses(CASES / "logic_misses_garbled.txt")
 
 
 def test_case_that_did_not_run_fails_the_bench():

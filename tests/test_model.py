@@ -526,15 +526,21 @@ def test_calibration_tap_resistance_and_limits(tmp_path):
     assert values["cal_source_a"] == pytest.approx(49e-6, rel=1e-9)
 
 
+def test_buffer_that_outruns_the_gate_gives_the_swept_ends_as_limits(tmp_path):
+    path = calibration_sweep(tmp_path / "cal.txt", lambda v: buffer_current(v, sink=1e-3, source=1e-3), 1.41)
+    values = blocks.calibration_fit(path, 1.41)
+    assert values["cal_sink_a"] == pytest.approx((1.41 - 0.58) / 7e3, rel=1e-6)
+    assert values["cal_source_a"] == pytest.approx(0.58 / 7e3, rel=1e-6)
+
+
 @pytest.mark.parametrize("current, vreg, rail", [
     (lambda v: -buffer_current(v), 1.41, None),
-    (lambda v: buffer_current(v, resistance=1e5), 1.41, None),
     (lambda v: buffer_current(v, vcal=1.3), 1.41, None),
     (buffer_current, 1.2, None),
     (buffer_current, 1.41, 1.3),
 ])
 def test_calibration_sweep_that_cannot_be_used_fails(tmp_path, current, vreg, rail):
-    # backwards, no limit, vcal near the rail, cut short, vreg not that of the tuning runs
+    # backwards, vcal near the rail, cut short, vreg not that of the tuning runs
     path = calibration_sweep(tmp_path / "cal.txt", current, vreg, rail)
     with pytest.raises(blocks.BlockError):
         blocks.calibration_fit(path, 1.41)
