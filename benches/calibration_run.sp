@@ -4,7 +4,7 @@ hatchring calibration on transistors from vctrl at vreg, with the band search's 
 
 * the sequencer's timing in reference cycles of 20 ns: the settling wait from cal, then for each band
 * 16 cycles of settling after the switch and a 64-cycle count window
-.param settle_cycles=512 band_cycles=16 window_cycles=64
+.param settle_cycles=1024 band_cycles=16 window_cycles=64
 .param cycle=20n
 .param t1={(settle_cycles + band_cycles + window_cycles)*cycle}
 .param t2={t1 + (band_cycles + window_cycles)*cycle}
@@ -38,9 +38,9 @@ cadc clk_out 0 150f
 set num_threads=1
 option method=trap
 
-* 33 ps gives 50 steps a cycle up to 600 MHz, the fastest band at the slow crossing
-* the stop time is the deck's stop parameter at 512 settling cycles, which ngspice's tran line cannot read
-tran 33p 16.64u 0 33p
+* 40 ps gives 50 steps a cycle up to 500 MHz, which covers bands 0 to 2 at the slow crossing and
+* leaves 43 in band 3; the stop time is the deck's stop parameter, which the tran line cannot read
+tran 40p 26.88u 0 40p
 set wr_singlescale
 set wr_vecnames
 wrdata calibration_run.txt v(xpll.div) v(xpll.vctrl) v(xpll.vcal)

@@ -12,14 +12,14 @@ from hatchring import measure, waveform  # noqa: E402
 
 # the deck's timing, in reference cycles of 20 ns
 CYCLE = 20e-9
-SETTLE_CYCLES = 512
+SETTLE_CYCLES = 1024
 BAND_CYCLES = 16
 WINDOW_CYCLES = 64
 TOLERANCE = 9
 
 # must match the deck's tran line
-STOP = 16.64e-6
-STEP = 33e-12
+STOP = 26.88e-6
+STEP = 40e-12
 
 
 def window_starts():

@@ -1,7 +1,7 @@
 module hatchring_logic #(
     parameter int PGOOD_TIMEOUT      = 256,
     // twice the slowest settling of vctrl from vreg to within 2 mV of vcal
-    parameter int SETTLE_CYCLES      = 1536,
+    parameter int SETTLE_CYCLES      = 1024,
     parameter int BAND_SETTLE_CYCLES = 16
 ) (
     input  logic       ref_clk,

@@ -1,7 +1,7 @@
 module sequencer #(
     parameter int WIDTH              = 10,
     parameter int PGOOD_TIMEOUT      = 256,
-    parameter int SETTLE_CYCLES      = 1536,
+    parameter int SETTLE_CYCLES      = 1024,
     parameter int BAND_SETTLE_CYCLES = 16,
     parameter int WINDOW_CYCLES      = 64,
     parameter int RELEASE_CYCLES     = 2

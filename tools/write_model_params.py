@@ -36,7 +36,8 @@ def measure_corner(corner, runs):
         sys.stderr.write(done.stderr)
         failure = next((line for line in done.stdout.splitlines() if "model bench failed" in line), "")
         if failure:
-            return None, failure[failure.index("model bench failed"):]
+            # paths are kept relative to the project, since the file is committed
+            return None, failure[failure.index("model bench failed"):].replace(f"{ROOT}/", "")
         return None, f"no parameters written (signoff sim exit {done.returncode})"
     data = json.loads(sources[0].read_text())
     model.Parameters.from_dict(data)
