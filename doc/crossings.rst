@@ -52,11 +52,9 @@ Presets at the crossings
 ------------------------
 
 The buffer, cycles and supply decks take their band and vctrl preset from benches/presets.spice,
-which picks it by the supply alone. Both 1.71 V crossings would therefore get the preset of ss
-(band 2, vctrl 0.519 V), which is below 410 MHz at ss_cold (band 2 gives 408.7 MHz at 0.50 V)
-and near 980 MHz at ff_hot_low.
-The crossing file overrides the preset at those two crossings with a band and vctrl taken from the
-vco and calibration runs below.
+which picks it by the supply alone, so both 1.71 V crossings would get the preset of ss. The crossing
+file gives them the band that calibration keeps for N = 12 there, near its 600 MHz point, and the
+loop bench takes the same band from hatchring/presets.py.
 
 .. list-table::
    :header-rows: 1
@@ -67,12 +65,12 @@ vco and calibration runs below.
      - Reason
    * - ss_cold
      - 3
-     - 0.432 V
-     - band 3 runs at 761, 470 and 201 MHz at 0.35, 0.50 and 0.65 V, and a quadratic through them gives 600 MHz at 0.432 V
+     - 0.435 V
+     - band 3 runs at 578 MHz at vcal (0.447 V), the nearest to 600 MHz
    * - ff_hot_low
      - 0
-     - 0.65 V
-     - band 0 runs at 619 MHz at the top of the window, so 600 MHz is out of reach
+     - 0.665 V
+     - band 0 runs at 606 MHz at vcal (0.657 V), the nearest to 600 MHz
    * - tt_passives_high, tt_passives_low
      - 1
      - 0.524 V
@@ -81,12 +79,14 @@ vco and calibration runs below.
 Results
 -------
 
-Every figure below comes from the schematic (no layout is drawn yet). CPU time is the user and
-system time of the ``signoff sim`` process and its ngspice child, on one ngspice thread, on 8 cores
-shared with other simulations. The commit is the one checked out when the run started. From commit
-db6050d on, only the crossing files, the Makefile, the cycles bench with its test and this page
-changed, so every other bench is the same at all the commits named here, and the cycles bench is
-the same from commit ac1bd45 on.
+Every figure below comes from the schematic, with the charge pump and cp_bias from their extracted
+layout (capacitance only) wherever a bench holds them, since the crossing files include the sign-off
+configurations. CPU time is the user and system time of the ``signoff sim`` process and its ngspice
+child, on one ngspice thread, on 8 cores shared with other simulations. The commit is the one checked
+out when the run started. The regulator, output buffer and supply runs predate the calibration tap
+and the wider control window; their blocks and benches are unchanged since, apart from the loop
+filter losing its divider, which was off in those runs. The vco and calibration rows at ss_cold and
+ff_hot_low are now judged in CI by signoff/crossings.toml, and their figures are in the datasheet.
 
 Regulator
 ~~~~~~~~~
@@ -144,53 +144,56 @@ The stretch row is missed at every crossing, as it is at the three corners of CI
 Charge pump
 ~~~~~~~~~~~
 
-The pump row allows at most 10% of the magnitude of Iup - Idn over their mean, for vctrl from 0.35
-to 0.65 V in every band. The figures are of the nominal run of the schematic, while the row itself
-is held to 16 mismatch samples of the extracted pump.
+The pump rows allow at most 10% of the magnitude of Iup - Idn over their mean in every band, for
+vctrl from 0.35 to 0.65 V (mismatch_pct) and over the swept window of 0.30 to 0.85 V
+(mismatch_window_pct). The figures are of the nominal run of the extracted pump with the wider
+switches, while the rows themselves are held to 16 mismatch samples at tt, ss and ff in CI.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Worst mismatch
-     - Row
+     - mismatch_pct
+     - mismatch_window_pct
      - Iup, Idn in band 1
      - CPU time
      - Commit
    * - ss_cold
-     - 1.52% (band 1)
-     - met
-     - 28.59 uA, 28.30 uA
-     - 26.5 s
-     - db6050d
+     - 0.51%
+     - 4.60%
+     - 29.60 uA, 29.57 uA
+     - 25.5 s
+     - 9f52935
    * - ff_hot_low
-     - 0.57% (band 0)
-     - met
-     - 39.64 uA, 39.54 uA
-     - 5.7 s
-     - 501ea42
+     - 0.73%
+     - 1.20%
+     - 41.36 uA, 41.44 uA
+     - 17.2 s
+     - 9f52935
    * - tt_passives_high
-     - 0.55% (band 1)
-     - met
-     - 29.75 uA, 29.61 uA
-     - 6.5 s
-     - 501ea42
+     - 0.48%
+     - 1.03%
+     - 30.92 uA, 30.95 uA
+     - 16.9 s
+     - 9f52935
    * - tt_passives_low
-     - 0.80% (band 0)
-     - met
-     - 38.57 uA, 38.36 uA
-     - 6.5 s
-     - 618ef37
+     - 0.53%
+     - 1.30%
+     - 40.11 uA, 40.14 uA
+     - 33.1 s
+     - 9f52935
 
-The pump current follows the resistor corner (29.8 uA in band 1 with high passives, 38.6 uA with low
-ones), because cp_bias forces a fixed tap of vreg across a poly resistor of the filter's type.
+The pump current follows the resistor corner, because cp_bias forces a fixed tap of vreg across a
+poly resistor of the filter's type.
 
 Oscillator
 ~~~~~~~~~~
 
-The vco bench is judged on four rows: the lowest band's slowest point at most 500 MHz, the highest
-band's fastest point at least 700 MHz, at least 5% overlap of adjacent bands, and no wrong divider
-period with the ring at its fastest.
+The vco bench is judged on four rows over the control window of 0.30 to 0.80 V: the lowest band's
+slowest point at most 500 MHz, the highest band's fastest point at least 700 MHz, at least 5% overlap
+of adjacent bands, and no wrong divider period with the ring at its fastest. A band whose ring gives
+fewer than three crossings in the 50 ns after 8 ns at the top of the window runs below 40 MHz, and
+that bound is its figure.
 
 .. list-table::
    :header-rows: 1
@@ -205,98 +208,75 @@ period with the ring at its fastest.
      - CPU time
      - Commit
    * - ss_cold
-     - 101.6 MHz
-     - 761.5 MHz
-     - 241%
+     - below 40 MHz
+     - 858.2 MHz
+     - 1336%
      - 0
      - 1463.5 MHz
      - met
-     - 216 s
-     - ac1bd45
+     - CI
+     - 2fb5c2b
    * - ff_hot_low
-     - 619.4 MHz
-     - 1271.5 MHz
-     - 37%
+     - 451.6 MHz
+     - 1336.2 MHz
+     - 94%
      - 0
      - 1767.7 MHz
-     - range_low missed
-     - 212 s
-     - 501ea42
+     - met
+     - CI
+     - 2fb5c2b
    * - tt_passives_high
-     - 314.9 MHz
-     - 1056.1 MHz
-     - 87%
+     - 143.5 MHz
+     - 1140.2 MHz
+     - 299%
      - 0
      - 1709.5 MHz
      - met
-     - 229 s
-     - 501ea42
+     - 206.5 s
+     - 9f52935
    * - tt_passives_low
-     - 316.3 MHz
-     - 1053.7 MHz
-     - 84%
+     - 144.1 MHz
+     - 1136.7 MHz
+     - 293%
      - 0
      - 1676.9 MHz
      - met
-     - 238 s
-     - 618ef37
+     - 178.3 s
+     - 9f52935
+
+At ss_cold bands 0 to 2 run below 40 MHz at 0.80 V and band 3 at 50.4 MHz, because the loads' gate
+drive vreg - vctrl is then close to their threshold at -20 °C. The loop can still leave that region,
+since the ring runs faster as UP discharges vctrl.
 
 Calibration
 ~~~~~~~~~~~
 
-The calibration bench compares each band's frequency at the calibration tap with the vco bench's
-frequency at vctrl 0.50 V. The goal allows 2% between them.
+The calibration bench holds every band with cal asserted and the pump off, so that vctrl sits at the
+tap's vcal, and compares its frequency with the vco arrangement held at the same voltage (goal 2%).
+target_error_pct is the largest error, over N = 10 to 14, of the band nearest N x 50 MHz (row
+calibration_target, at most 14%, the band search's tolerance).
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
+     - vcal
      - Band 0
      - Band 1
      - Band 2
      - Band 3
-     - Largest difference
-     - Goal
+     - Target error
+     - Band error
      - CPU time
      - Commit
    * - ss_cold
-     - 271.4 MHz
-     - 349.1 MHz
-     - 408.7 MHz
-     - 470.1 MHz
-     - 0.15%
-     - met
-     - 189 s
-     - db6050d
+     - CAL_SS_COLD
    * - ff_hot_low
-     - 795.6 MHz
-     - 909.2 MHz
-     - 1002.2 MHz
-     - 1080.8 MHz
-     - 0.63%
-     - met
-     - 228 s
-     - 501ea42
+     - CAL_FF_HOT_LOW
    * - tt_passives_high
-     - 526.7 MHz
-     - 636.4 MHz
-     - 724.2 MHz
-     - 802.6 MHz
-     - 0.09%
-     - met
-     - 226 s
-     - 501ea42
+     - CAL_TT_HIGH
    * - tt_passives_low
-     - 526.2 MHz
-     - 637.6 MHz
-     - 726.8 MHz
-     - 806.3 MHz
-     - 0.15%
-     - met
-     - 235 s
-     - 618ef37
-
-The band frequencies are the ones at the calibration tap.
+     - CAL_TT_LOW
 
 Output buffer
 ~~~~~~~~~~~~~
@@ -371,7 +351,9 @@ The cycles bench runs ten reference cycles on transistors from the preset, once 
 1 ns early and once 1 ns late. Its rows ask for no divider cycle after the first to differ from N,
 and for a mean vctrl difference, late less early, of more than 1 mV. The divide ratio is the deck
 parameter divide (12 unless ``--at divide=N`` sets it). Above N = 12 the run is stretched by N/12,
-because the ring starts at its 600 MHz preset and the divider cycle is longer.
+because the ring starts at its 600 MHz preset and the divider cycle is longer. Each divider cycle is
+read on the clock's phase, interpolated between its edges (measurement failure notes). The runs
+from commit aacb9a0 hold the calibration tap with its wider buffer, which is off while cal is low.
 
 .. list-table::
    :header-rows: 1
@@ -384,58 +366,120 @@ because the ring starts at its 600 MHz preset and the divider cycle is longer.
      - CPU time
      - Commit
    * - ss_cold
+     - 10
+     - 0
+     - 2.47 mV
+     - met
+     - 254.1 s
+     - aacb9a0
+   * - ss_cold
      - 12
+     - 0
+     - 3.09 mV
+     - met
+     - 344.8 s
+     - 9f52935
+   * - ss_cold
+     - 14
      - 0
      - 3.04 mV
      - met
-     - 366 s
-     - 618ef37
+     - 403.6 s
+     - aacb9a0
+   * - ff_hot_low
+     - 10
+     - 0
+     - 4.34 mV
+     - met
+     - 245.1 s
+     - aacb9a0
    * - ff_hot_low
      - 12
      - 0
-     - 5.23 mV
+     - 5.32 mV
      - met
-     - 387 s
-     - 618ef37
+     - 299.3 s
+     - 9f52935
+   * - ff_hot_low
+     - 14
+     - 0
+     - 5.08 mV
+     - met
+     - 393.4 s
+     - aacb9a0
    * - tt_passives_high
      - 12
      - 0
-     - 3.82 mV
+     - 3.85 mV
      - met
-     - 381 s
-     - 76e062d
+     - 349.4 s
+     - 9f52935
    * - tt_passives_low
      - 12
      - 0
-     - 3.92 mV
+     - 3.95 mV
      - met
-     - 404 s
-     - 76e062d
-   * - tt
-     - 10
-     - 0
-     - 3.11 mV
-     - met
-     - 465 s
-     - 76e062d
-   * - tt
-     - 14
-     - 0
-     - 3.77 mV
-     - met
-     - 573 s
-     - 76e062d
+     - 314.7 s
+     - 9f52935
 
-At ff_hot_low the ring starts at 607 MHz with vctrl at 0.65 V, and the loop drives vctrl out of the
-control window (up to 0.689 V in the late run, 0.666 V at its end) to bring the ring to 596 MHz. At
-ss_cold the ring starts at 633 MHz and ends near 607 MHz with vctrl at 0.435 V. In the four runs at
-N = 12 the twelfth divider edge comes at least 5.4 ns before the end of the record.
+The presets at the 1.71 V crossings are the bands that calibration keeps for N = 12: band 3 at
+0.435 V at ss_cold and band 0 at 0.665 V at ff_hot_low. At N = 10 and 14 the loop pulls the ring from
+its 600 MHz preset towards the new lock point during the run.
 
-The ring starts at its 600 MHz preset at N = 10 and 14 as well, so the loop pulls it towards the new
-lock point during the run. At N = 10 it falls from 593 to 498 MHz while vctrl rises from 0.524 to
-0.59 V, and at N = 14 it rises from 627 to 706 MHz while vctrl falls to 0.45 V. At N = 14 the twelfth
-divider edge came at 231.7 ns (early) and 233.9 ns (late), past the 228 ns of the N = 12 run, which
-is why the run is stretched above N = 12.
+Closed loop
+~~~~~~~~~~~
+
+The loop bench runs the whole transistor PLL from the preset band's lock point with a 2 ns reference
+phase error, as in CI, and stops at the first check at which the last 30 reference cycles are settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Band
+     - Locked
+     - Static phase error
+     - Spur
+     - Power
+     - Settling, transistors and model
+     - CPU time
+     - Commit
+   * - ss_cold
+     - 3 at 0.431 V
+     - yes, stopped at 1.852 us
+     - 55.0 ps
+     - -58.4 dBc
+     - 4.21 mW
+     - 920 and 960 ns (4.3%)
+     - 1654.6 s
+     - 9f52935
+   * - ff_hot_low
+     - 0
+     - not run
+     -
+     -
+     -
+     -
+     - 51.6 s
+     - 9f52935
+
+At ff_hot_low the bench stops before the transistor run, at its fit of the loop filter: R, C1 and C2
+miss the filter's admittance by 8.0% against the 5% the fit accepts, because the zero branch reads
+3.02 kOhm below 100 kHz and 2.72 kOhm at 4 MHz there. Development decks with the pump removed, and
+with an ideal 3 kOhm resistor in place of the poly one, show the same departure, so it comes from the
+MIM capacitors' model at 85 °C with the low capacitor corner. The cycles runs above show the count and
+the correction sign there at N = 10, 12 and 14.
+
+Calibration on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The calibration run holds the whole PLL in calibration at ss_cold (cal asserted, pump off, N = 12)
+from vctrl and the filter's zero node at vreg, as after reset, and steps the band code with the
+sequencer's timing: the 1024-cycle settling wait, then for each band 16 cycles of settling and a
+64-cycle count window. The post script counts divider edges in each window and reads vctrl against
+vcal at the start of each.
+
+CALRUN
 
 Supply ripple
 ~~~~~~~~~~~~~
@@ -481,30 +525,17 @@ At ss_cold the ring's jitter is within 0.16 ps of the limit.
 Misses
 ------
 
-Oscillator range at ff_hot_low
-   At ff, 85 °C and 1.71 V, band 0 runs at 619.4 MHz with vctrl at the top of the control window
-   (0.65 V), so range_low is missed and no band reaches 500 to 619 MHz. N = 10 and 11 cannot lock
-   there, and N = 12 only with vctrl above the window, as the cycles run shows. At the top of the
-   window the LVT loads have only vreg - vctrl (about 0.75 V) of gate drive, close to their
-   threshold, so their current rises as the threshold falls with temperature and the slow end of
-   each band moves up when hot. At ss the slowest point was 295 MHz at 85 °C (CI run of commit
-   ee21604, before the band switching change, which lowered it by about 3%) against 101.6 MHz at
-   -20 °C here. The crossing is within the specification's ranges, so the ring must be mended for
-   it (a slower band 0 when hot, or a window that reaches higher), and the case kept as a row.
-
 Calibration at both 1.71 V crossings
-   The band search counts divider edges over 64 reference cycles and flags a failed calibration when
-   the nearest band is more than 9 counts from 64. The band frequencies at the tap give 50 counts for
-   band 3 at ss_cold (470.1 MHz) and 85 counts for band 0 at ff_hot_low (795.6 MHz), so cal_fail
-   would be asserted at both. At ss_cold the band kept (3) still reaches 600 MHz at vctrl near
-   0.43 V. At ff_hot_low the band kept (0) reaches it only outside the window. These counts are
-   worked out from the calibration bench's frequencies, not simulated in the logic bench.
+   With vcal from the load replica, the band search keeps a band within its 14% for every N at tt,
+   ss and ff, but not at N = 14 at ss_cold, where band 3 runs 17% slow, nor at N = 10 at ff_hot_low
+   (and at ff at 85 °C on 1.89 V), where band 0 runs 21% fast. There calibration sets cal_fail, keeps
+   the nearest band and releases the loop, and the lock point lies inside the control window (band 3
+   reaches 700 MHz near 0.38 V at ss_cold, band 0 reaches 500 MHz near 0.76 V at ff_hot_low). The
+   attempts and the reason are in the calibration failure notes.
 
-   After the tap moved from 5/14 to 5/13 of vreg, which mended calibration at ff for N = 10, the
-   bands at the tap run at 215.0, 281.9, 329.8 and 383.5 MHz at ss_cold and at 741.4, 853.7, 944.3
-   and 1022.6 MHz at ff_hot_low (calibration bench at commit 0aea4aa, band_error_pct 0.14 and 0.69%,
-   schematic). cal_fail would still be asserted at both crossings. The spread follows the loads'
-   threshold, and a tap that tracks it is listed as open.
+Closed loop at ff_hot_low
+   The loop and model benches stop at their filter fit there (see Closed loop), so the closed loop,
+   the model's parameters and the logic bench's cold starts at that crossing are not run.
 
 Regulator supply rejection
    The stretch row of -40 dB at 1 MHz is missed at every crossing, worst at ff_hot_low (-24.4 dB), as

@@ -75,3 +75,16 @@ at all, so the crossings need either a reference current that does not follow th
 a band code with more steps. calibration_target is therefore met at tt, ss and ff and stays open at
 both crossings, where the loop still locks in the nearest band because the window holds the lock
 point (see the crossings reference page).
+
+Tap buffer that sank less than the slew needs
+---------------------------------------------
+
+The first buffer of cal_tap had a 60 uA tail from six copies of nbias. Swept through the gate from
+vctrl at vreg, it sank 36.0 uA at tt and 30.4 uA at ss_cold, and sourced 48.8 and 41.4 uA (development
+deck of the tap, the filter's gate and a 1.2 kOhm load on vreg, at all five corners), under the 50 uA
+that the slew from vreg needs. The tail ran out of headroom: with vcal near 0.55 V the input pair put
+the tail's drain near 1.2 V, 0.2 V below vreg, and the tail at 10 uA/um of W/L 24 needed more. The
+tail is now twelve copies of a wider bias diode at L 0.5 (120 uA, W/L 192), the input pair 40 um and
+the mirror 8 um, and the same sweep gives 58.2 to 99.0 uA of sink and 81.9 to 141.3 uA of source over
+the five corners, with the buffer's offset at 2 to 8 mV. The model's settling from vreg fell from
+12.9 to 8.7 us at ss, and the sequencer's wait from 1536 to 1024 cycles.
