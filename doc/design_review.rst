@@ -317,9 +317,11 @@ findings on the range and the calibration path, their fixes and what covers them
        because C1 and C2 return to vreg, would take 34 to 64 us to settle at ss -20 °C against the
        sequencer's 41 us wait.
      - serious
-     - The replica drives vcal through a unity-gain buffer with a 60 uA tail, which sinks and sources
-       that current. The sequencer's wait comes from the large-signal case at ss_cold, the model's
-       calibration path is slew-limited, and the logic bench starts a case from vctrl at vreg.
+     - The replica drives vcal through a unity-gain buffer with a 120 uA tail, which sinks at least
+       58 uA and sources at least 82 uA at every corner and crossing. The model's calibration path is
+       slew-limited, its settling from vreg is at most 9.4 us (ss, from the swept current), and the
+       sequencer waits 1024 cycles (20.5 us). The logic bench starts a case from vctrl at vreg at
+       ss_cold.
      - model bench (calibration fit), logic bench, calibration run on transistors at ss_cold (crossings
        reference page)
    * - V4
