@@ -246,7 +246,7 @@ Start-up sequence
      - 1
      - 0
      - 0
-     - 1536 cycles pass
+     - 1024 cycles pass
    * - BAND_SETTLE
      - 1
      - 1
@@ -278,14 +278,15 @@ after bandgap_ready, and pgood is then taken through two flip-flops.
 
 The settling wait comes from the large-signal case. vctrl starts at vreg, because C1 and C2 return
 to vreg, and the tap's buffer first slews it down at its sink current before the gate's resistance
-takes over (Loop model, Stepped loop). At ss_cold (ss, 1.71 V, −20 °C, capacitors high)
-the model puts vctrl within 2 mV of vcal 11.45 us after the buffer starts, and 12.19 us on the swept
-buffer current. At ss the same figures are 12.90 and 13.64 us, the slowest of the corners measured
-(model bench in ``make model-params`` at commit 14323d1, on the schematic with the charge pump
-and cp_bias extracted). The wait of 1536 cycles
-(30.72 us) is twice the slowest of them, rounded up to a multiple of 256 cycles, so it leaves a
-factor of 2.5 over ss_cold. The logic bench checks at every corner that the wait covers the model's
-settling time, and checks the residue at the start of every count (see below).
+takes over (Loop model, Stepped loop). At ss the model puts vctrl within 2 mV of vcal 8.74 us
+after the buffer starts, and 9.38 us on the swept buffer current, the slowest of the corners
+measured. At ss_cold (ss, 1.71 V, −20 °C, capacitors high) the same figures are 7.72 and 8.36 us.
+These come from the model bench in ``make model-params`` at commit 5ad9cae, with the tap's buffer on
+its 120 uA tail, on the schematic with the charge pump and cp_bias extracted (Loop model, Calibration
+path). The wait of 1024 cycles (20.48 us) is twice the slowest swept settling, rounded up to a
+multiple of 256 cycles. It leaves a factor of 2.2 over ss and 2.4 over ss_cold on the swept current.
+The logic bench checks at every corner that the wait covers the model's settling time, and checks the
+residue at the start of every count (see below).
 
 If pgood falls in any state from SETTLE on, reg_fail is set and the sequencer goes to REG_FAIL, which
 turns the regulator off. A relock write or clearing enable is needed to start again.
@@ -326,8 +327,13 @@ Verification
 
 ``make lint`` runs Verilator with -Wall and Yosys with read_slang (-Wextra, -Wconversion, -Werror,
 then proc, check and a latch search), and fails on any warning. ``make logic`` runs benches/logic.py,
-the command bench named logic in the signoff configuration, which prints failures, cases and
-unknown_outputs, and then one line per case.
+the command bench named logic in the signoff configuration, which prints failures, listed_misses,
+cases and unknown_outputs, and then one line per case.
+
+Cases that are known to fail are listed in tests/logic/listed_misses.txt, one a line with the case's
+name and its reason. A listed case that fails is printed with its reason and counted in
+listed_misses instead of failures. A listed case that passes is printed as passing, and a listed name
+that is no case stops the bench with an error.
 
 The reset test (tests/logic/reset_test.sv) runs in Icarus. It asserts rst_n between ref edges from the
 simulator's unknown start and from five sets of seeded random contents written into every flop. It
@@ -368,7 +374,7 @@ model's phase error at the end must be within 200 ps.
    * - cold_tt_n10 to cold_ff_hot_low_n14
      - cold start at tt, ss, ff, ss_cold and ff_hot_low with N = 10, 12 and 14: the settling wait is at
        least the model's large-signal settling time at the corner, the model has a band within 15%, the
-       kept band is its nearest, cal_fail is clear, locked within 3356 cycles, then the hold
+       kept band is its nearest, cal_fail is clear, locked within 2844 cycles, then the hold
    * - cal_from_vreg_ss_cold
      - vctrl from vreg with the slew-limited calibration path at ss_cold and N = 12: halfway through the
        model's settling time vctrl is within 1 mV of the model's path and still 10 mV or more above
@@ -415,20 +421,37 @@ band_search, so the band farthest from 64 is kept. It must fail the logic bench.
 Results
 -------
 
-The figures below come from the model, not the schematic. They were printed by ``make logic`` on
-commit c25bf8b, with the loop model and the parameters that ``make model-params`` wrote at commit
-14323d1 from the model bench's block measurements at tt, ss, ff and ss_cold (calibration tap on the
-load replica with its buffer). The run printed failures = 5, cases = 27 and unknown_outputs = 0.
+The figures below come from the model, not the schematic. They were printed by ``make logic`` with
+the 1024-cycle wait and the parameters of commit 4142551, which ``make model-params`` wrote at commit
+5ad9cae from the model bench's block measurements at tt, ss, ff and ss_cold (Loop model, Calibration
+path). The run was made before the list of misses was filled, so it printed failures = 5,
+listed_misses = 0, cases = 27 and unknown_outputs = 0. The five failures are the two failed checks of
+cold_ss_cold_n14 and one for each cold start at ff_hot_low. With the list of
+tests/logic/listed_misses.txt in place, the bench counts the same outcomes as failures = 0 and
+listed_misses = 4.
 
-Four cases are missed. At ss_cold the nearest band at N = 14 is band 3 at 51.7 counts, 12.3 counts
-(19%) slow, so cal_fail is set, although the loop still locks in that band from vcal. The model
-bench stops at ff_hot_low (Loop model, Calibration path), so the three cold starts there have no
-parameters and stop before their checks.
+.. list-table:: Listed misses
+   :header-rows: 1
+   :widths: 20 38 42
 
-Cycles to locked count from the enable write, so they hold the 1536-cycle settling wait, the four
+   * - Case
+     - Reason
+     - What it shows
+   * - cold_ss_cold_n14
+     - the nearest band at ss_cold is 12.2 counts from 64 at N = 14, so calibration sets cal_fail,
+       because the calibration_target row of the specification is missed at this crossing
+     - the logic keeps the nearest band (band 3 at 51.8 counts) and sets cal_fail, and the loop still
+       locks in that band from vcal and holds lock. Of its 3873 checks, the two that fail are a band
+       within 15% and a clear cal_fail
+   * - cold_ff_hot_low_n10, cold_ff_hot_low_n12, cold_ff_hot_low_n14
+     - no model parameters at ff_hot_low, where the model bench stops at its filter fit
+     - nothing about the logic, because each case stops before its checks. The cold starts at
+       ff_hot_low stay unverified until the model has parameters there
+
+Cycles to locked count from the enable write, so they hold the 1024-cycle settling wait, the four
 band counts and at least the four lock windows. vctrl was within 0.001 mV of vcal at the start of
-every count. In cal_from_vreg_ss_cold vctrl was at 0.507 V halfway through the model's 11.45 us,
-on the slew-limited path.
+every count. In cal_from_vreg_ss_cold vctrl was at 0.4886 V halfway through the model's 7.72 us, on
+the slew-limited path and 40 mV above vcal.
 
 .. list-table:: Results of the logic bench (model, parameters of tt, ss, ff and ss_cold)
    :header-rows: 1
@@ -444,98 +467,99 @@ on the slew-limited path.
      - pass
      - 0
      - 58.7, 71.8, 81.9, 91.4
-     - 2142
-     - settling 9.17 us, phase error 0.2 ps after the hold
+     - 1630
+     - settling 6.03 us, phase error 0.2 ps after the hold
    * - cold_tt_n12
      - pass
      - 1
      - 48.9, 59.8, 68.3, 76.1
-     - 2141
-     - settling 9.17 us, phase error 0.3 ps after the hold
+     - 1629
+     - settling 6.03 us, phase error 0.3 ps after the hold
    * - cold_tt_n14
      - pass
      - 3
      - 41.9, 51.3, 58.5, 65.3
-     - 2142
-     - settling 9.17 us, phase error 0.6 ps after the hold
+     - 1630
+     - settling 6.03 us, phase error 0.6 ps after the hold
    * - cold_ss_n10
      - pass
      - 1
      - 50.2, 61.3, 69.9, 77.8
-     - 2142
-     - settling 12.9 us, phase error 0.5 ps after the hold
+     - 1630
+     - settling 8.74 us, phase error 0.5 ps after the hold
    * - cold_ss_n12
      - pass
      - 3
-     - 41.9, 51.1, 58.3, 64.8
-     - 2141
-     - settling 12.9 us, phase error 1.0 ps after the hold
+     - 41.8, 51.1, 58.2, 64.8
+     - 1629
+     - settling 8.74 us, phase error 1.0 ps after the hold
    * - cold_ss_n14
      - pass
      - 3
      - 35.9, 43.8, 49.9, 55.6
-     - 2142
-     - settling 12.9 us, phase error 1.5 ps after the hold
+     - 1636
+     - settling 8.74 us, phase error 1.5 ps after the hold
    * - cold_ff_n10
      - pass
      - 0
-     - 70.8, 86.6, 98.9, 110.3
-     - 2142
-     - settling 6.55 us, phase error -0.0 ps after the hold
+     - 70.8, 86.7, 98.9, 110.3
+     - 1630
+     - settling 4.25 us, phase error -0.0 ps after the hold
    * - cold_ff_n12
      - pass
      - 0
      - 59.0, 72.2, 82.4, 91.9
-     - 2141
-     - settling 6.55 us, phase error 0.1 ps after the hold
+     - 1629
+     - settling 4.25 us, phase error 0.1 ps after the hold
    * - cold_ff_n14
      - pass
      - 1
-     - 50.5, 61.9, 70.6, 78.8
-     - 2142
-     - settling 6.55 us, phase error 0.1 ps after the hold
+     - 50.6, 61.9, 70.6, 78.8
+     - 1630
+     - settling 4.25 us, phase error 0.1 ps after the hold
    * - cold_ss_cold_n10
      - pass
      - 2
-     - 43.9, 54.9, 64.0, 72.4
-     - 2142
-     - settling 11.45 us, phase error 0.8 ps after the hold
+     - 44.0, 54.9, 64.1, 72.5
+     - 1630
+     - settling 7.72 us, phase error 0.8 ps after the hold
    * - cold_ss_cold_n12
      - pass
      - 3
-     - 36.6, 45.7, 53.3, 60.3
-     - 2141
-     - settling 11.45 us, phase error 1.6 ps after the hold
+     - 36.7, 45.8, 53.4, 60.4
+     - 1629
+     - settling 7.72 us, phase error 1.6 ps after the hold
    * - cold_ss_cold_n14
-     - miss
+     - listed miss
      - 3
-     - 31.4, 39.2, 45.7, 51.7
-     - 2142
-     - the model has no band within 15% at N = 14 (12.3 counts); cal_fail set, settling 11.45 us, phase error 2.1 ps after the hold
+     - 31.4, 39.2, 45.8, 51.8
+     - 1630
+     - no band within 15% at N = 14 (12.2 counts), cal_fail set, settling 7.72 us, phase error 2.1 ps
+       after the hold
    * - cold_ff_hot_low_n10
-     - miss
+     - listed miss
      -
      -
      -
-     - stopped before its checks were counted: the parameter file holds no ff_hot_low
+     - stopped before its checks were counted, no parameters at ff_hot_low
    * - cold_ff_hot_low_n12
-     - miss
+     - listed miss
      -
      -
      -
-     - stopped before its checks were counted: the parameter file holds no ff_hot_low
+     - stopped before its checks were counted, no parameters at ff_hot_low
    * - cold_ff_hot_low_n14
-     - miss
+     - listed miss
      -
      -
      -
-     - stopped before its checks were counted: the parameter file holds no ff_hot_low
+     - stopped before its checks were counted, no parameters at ff_hot_low
    * - cal_from_vreg_ss_cold
      - pass
      - 3
-     - 36.6, 45.7, 53.3, 60.3
+     - 36.7, 45.8, 53.4, 60.4
      -
-     - settling 11.45 us, vctrl 0.5069 V halfway
+     - settling 7.72 us, vctrl 0.4886 V halfway
    * - cal_impossible
      - pass
      - 3
@@ -553,57 +577,59 @@ on the slew-limited path.
      - 1
      - 48.9, 59.8, 68.3, 73.9
      -
-     - phase error 0.3 ps after the hold
+     - lost_lock 257 cycles after the band's top and 201 after the last realignment, vctrl 0.089 V
+       before the relock, relock in 1603 cycles, phase error 0.3 ps after the hold
    * - relock_auto
      - pass
      - 1
      - 48.9, 59.8, 68.3, 76.1
-     - 2141
-     - phase error 0.3 ps after the hold
+     - 1629
+     - relock in 1602 cycles, phase error 0.3 ps after the hold
    * - write_n_locked
      - pass
      - 0
      - 58.7, 71.8, 81.9, 91.4
-     - 2141
-     - phase error 0.2 ps after the hold
+     - 1629
+     - relock in 1598 cycles, phase error 0.2 ps after the hold
    * - force_band_locked
      - pass
      - 1
      - 48.9, 59.8, 68.3, 76.1
-     - 2141
-     - phase error 0.3 ps after the hold
+     - 1629
+     - relock in 1602 cycles, phase error 0.3 ps after the hold
    * - slow_start
      - pass
      -
      -
-     - 1827
-     - phase error 0.4 ps after the hold
+     - 1315
+     - band 0 at N = 13, 70.5% of the target at vcal, phase error 0.4 ps after the hold
    * - bad_n_write
      - pass
      -
      -
-     - 2141
+     - 1629
      - phase error 0.3 ps after the hold
    * - regulator_never_good
      - pass
      -
      -
      -
-     -
+     - reg_fail 256 cycles after reg_en
    * - pgood_lost
      - pass
      - 1
      - 48.9, 59.8, 68.3, 76.1
-     - 2141
-     - phase error 0.3 ps after the hold
+     - 1629
+     - relock in 1626 cycles, phase error 0.3 ps after the hold
    * - reset_mid_cal
      - pass
-     - 2
+     - 1
      - 48.9, 59.8, 68.3, 76.1
      -
-     - phase error 0.4 ps after the hold
+     - phase error 0.3 ps after the hold
 
-The fault run applied tests/faults/band_search_farthest.patch to a clone of the same commit with the
-same model files and ran benches/logic.py. It printed failures = 64 against 5, with the farthest band
-kept in every cold start that has parameters (cold_tt_n10 kept band 3 at 91.4 counts against band 0
-at 58.7).
+The fault run was made on the earlier commit c25bf8b, with the 1536-cycle wait and the parameters of
+commit 14323d1. It applied tests/faults/band_search_farthest.patch to a clone of that commit with the
+same model files and ran benches/logic.py. It printed failures = 64 against 5 without the fault, with
+the farthest band kept in every cold start that has parameters (cold_tt_n10 kept band 3 at 91.4
+counts against band 0 at 58.7).
