@@ -86,7 +86,9 @@ child, on one ngspice thread, on 8 cores shared with other simulations. The comm
 out when the run started. The regulator, output buffer and supply runs predate the calibration tap
 and the wider control window; their blocks and benches are unchanged since, apart from the loop
 filter losing its divider, which was off in those runs. The vco and calibration rows at ss_cold and
-ff_hot_low are now judged in CI by signoff/crossings.toml, and their figures are in the datasheet.
+ff_hot_low are now judged in CI by signoff/crossings.toml. A CPU time of CI in the tables below
+marks a figure of the clean-clone run of .ci/run at commit f621e5a, which prints no CPU time per
+bench.
 
 Regulator
 ~~~~~~~~~
@@ -215,7 +217,7 @@ that bound is its figure.
      - 1463.5 MHz
      - met
      - CI
-     - 2fb5c2b
+     - f621e5a
    * - ff_hot_low
      - 451.6 MHz
      - 1336.2 MHz
@@ -224,7 +226,7 @@ that bound is its figure.
      - 1767.7 MHz
      - met
      - CI
-     - 2fb5c2b
+     - f621e5a
    * - tt_passives_high
      - 143.5 MHz
      - 1140.2 MHz
@@ -270,13 +272,45 @@ calibration_target, at most 14%, the band search's tolerance).
      - CPU time
      - Commit
    * - ss_cold
-     - CAL_SS_COLD
+     - 0.444 to 0.447 V
+     - 344.3 MHz
+     - 434.6 MHz
+     - 508.5 MHz
+     - 578.5 MHz
+     - 17.35% (N = 14)
+     - 0.37%
+     - CI
+     - f621e5a
    * - ff_hot_low
-     - CAL_FF_HOT_LOW
+     - 0.644 to 0.656 V
+     - 603.9 MHz
+     - 717.2 MHz
+     - 803.2 MHz
+     - 882.1 MHz
+     - 20.79% (N = 10)
+     - 1.68%
+     - CI
+     - f621e5a
    * - tt_passives_high
-     - CAL_TT_HIGH
+     - 0.569 to 0.572 V
+     - 421.2 MHz
+     - 523.2 MHz
+     - 600.7 MHz
+     - 675.4 MHz
+     - 4.88%
+     - 0.31%
+     - 178.7 s
+     - f621e5a
    * - tt_passives_low
-     - CAL_TT_LOW
+     - 0.509 to 0.513 V
+     - 506.4 MHz
+     - 618.1 MHz
+     - 706.9 MHz
+     - 787.3 MHz
+     - 7.93%
+     - 0.20%
+     - 192.8 s
+     - f621e5a
 
 Output buffer
 ~~~~~~~~~~~~~

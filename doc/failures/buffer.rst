@@ -1,0 +1,13 @@
+Output buffer: design failures
+==============================
+
+Duty cycle off centre by 1.3%
+-----------------------------
+
+The buffer bench at ss with 16 mismatch samples gave 49.70 to 53.50% in the clean-clone run of
+.ci/run at commit f621e5a, one sample above the 53% of the specification's duty row, where the run of
+commit 58e1443 had given 49.80 to 52.43%. The buffer had not changed. The bench's other blocks had
+(the loop filter lost its divider), which moved the fixed-seed mismatch draws onto other devices, and
+the samples' mean sat at 51.3% with a spread of 0.9%, so one draw 2.4 spreads high crossed the limit.
+The output stage's pull-up went from 23 to 17 um, which delays clk_out's rising edge by about 20 ps,
+and the same 16 samples give 48.29 to 52.08% (signoff sim of the buffer bench at ss).
