@@ -167,5 +167,5 @@ current per width), the input pair of the matching amplifier is 8 um and its tai
 pair raised the overshoot of match after a 10 mV step of vctrl from 0.7% to 4.4% and the settling to
 0.2 mV from 60 to 72 ns at tt (transient of the pump bench's circuit, band 2, pulses of 500 ps every
 20 ns, deck not part of the project), so the capacitor on match went from 1.2 to 1.75 pF, which gives
-0.5% and 63 ns. The row now holds over the whole window at tt, ss and ff (doc/pump.rst, Matching over
+0.5% and 63 ns. The row now holds over the whole window at tt, ss and ff (pump reference page, Matching over
 the wider window), and Icp at 0.5 V moved by under 0.5% in every band.
