@@ -652,61 +652,67 @@ typical density of 2.0 fF/um2 and 0.19 fF/um of perimeter.
      - 1
      - 122
      - 17.4
-     - 86123
+     - 86587
      -
    * - cp_bias
      - 1
      - 44
      -
-     - 4434
+     - 4545
      - 3987.7
    * - charge_pump
      - 1
      - 48
      -
-     - 2272
-     - 2718.5
+     - 2500
+     - 3056.6
    * - loop_filter
      - 1
-     - 20
+     - 6
      - 150.1
-     - 38881
+     - 38230
+     -
+   * - cal_tap
+     - 1
+     - 15
+     -
+     - 708
      -
    * - replica_bias
      - 1
      - 38
      -
-     - 1123
+     - 1161
      -
    * - delay_cell
      - 4
      - 33
      -
-     - 1047
+     - 1081
      -
    * - d2s_buffer
      - 1
      - 15
      - 0.3
-     - 740
+     - 737
      -
    * - tspc_divider
      - 1
      - 92
      -
-     - 1428
+     - 1494
      -
    * - pfd
      - 1
-     - 28
+     - 20
      -
-     - 387
+     - 401
      -
    * - total
      -
      -
      -
-     - 139577
+     - 140684
      -
 
 The total counts the drawn blocks at their measured area and the delay cell four times, and comes to
@@ -715,9 +721,9 @@ included. The logic, placed and routed by the stock OpenROAD flow, holds 737 sta
 9009 um2 on a die of 160.3 um square at 35% core utilisation (about 25700 um2, flow bench at commit
 d781be2, logic flow reference page), which brings the whole to about 0.17 mm2. The regulator's 400 pF MOS decoupling
 capacitor takes about 60700 um2 of the estimate and the loop filter's 145 pF C1, stacked on both MIM
-layers, about 36000 um2. The halo fits cp_bias 11% high and the charge pump 16% low, which is the
-uncertainty to expect for the analog blocks. The halo makes the grown transistors and resistors 3.65
-times their bare area in the charge pump and 4.03 times in cp_bias, but only 1.23 times in the
+layers, about 36000 um2. The halo fits cp_bias 14% high and the charge pump 18% low, which is the
+uncertainty to expect for the analog blocks. The halo makes the grown transistors and resistors 3.51
+times their bare area in the charge pump and 4.13 times in cp_bias, but only 1.24 times in the
 regulator, whose large devices have little edge for their area. The divider and the PFD's own
 inverters are minimum-size devices, grown 19 to 20 times, which a layout would pack more densely than
 the guard-ringed mirrors of the drawn blocks, so their estimates are high.

@@ -49,20 +49,20 @@ extraction, which every bench of the loop then simulates (signoff/hatchring.toml
 layout key). Antenna and density rules are not run. The planted fault tests/faults/pump_contact_open.patch
 removes the poly contact on the gate of xmn_ncopy, the only device on nbias, and lvs must fail on it.
 
-.. list-table:: Drawn blocks (`signoff run -j 1 signoff/pump.toml` at commit 9fb0b12, extracted layout)
+.. list-table:: Drawn blocks (`signoff run -j 2 signoff/pump.toml` at commit 56324a3, extracted layout)
    :header-rows: 1
 
    * - Figure
      - charge_pump
      - cp_bias
    * - size
-     - 45.24 x 60.09 um
+     - 45.56 x 67.09 um
      - 63.66 x 62.64 um
    * - area
-     - 2718.5 um2
+     - 3056.6 um2
      - 3987.7 um2
    * - wiring capacitance (capacitance only)
-     - 542.7 fF
+     - 589.9 fF
      - 267.7 fF
    * - devices matched by LVS
      - 48, 12 ports

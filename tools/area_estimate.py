@@ -13,8 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 # cell areas from signoff's LVS of the extracted layout, `signoff run signoff/pump.toml --only lvs`
-# at commit 9fb0b12
-DRAWN_UM2 = {"charge_pump": 2718.5, "cp_bias": 3987.7}
+# at commit 79a549b (signoff run of signoff/pump.toml)
+DRAWN_UM2 = {"charge_pump": 3056.6, "cp_bias": 3987.7}
 
 MOS_MODELS = {
     "sky130_fd_pr__nfet_01v8",
