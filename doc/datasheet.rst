@@ -518,8 +518,9 @@ Plots
 .. figure:: plots/tuning.png
    :width: 100%
 
-   Tuning curves of the four bands over the control window at ss, tt and ff (schematic, vco and
-   calibration benches of the CI run of commit 58e1443). The grey band is 500 to 700 MHz.
+   Tuning curves of the four bands over the control window at tt, ss, ff and the two 1.71 V crossings,
+   with vcal, the targets from 500 to 700 MHz and the window's ends (schematic with cp_bias extracted,
+   tuning bench at commit 8b2269f, `make tuning` and `make plots`).
 
 .. figure:: plots/lock_transient.png
    :width: 80%
@@ -536,7 +537,7 @@ Plots
 .. figure:: plots/layout_charge_pump.png
    :width: 45%
 
-   Charge pump layout (`make layout-plots` at commit 9fb0b12).
+   Charge pump layout (`make layout-plots` at commit 56324a3, the pump with the wider switches).
 
 .. figure:: plots/layout_cp_bias.png
    :width: 45%
