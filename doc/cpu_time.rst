@@ -92,16 +92,20 @@ clk_out figure is the spread over four supply edges and one period read 29.7 ps 
 
 CPU time depends on how many runs share the machine. The first 150 ns of the tt loop deck took 65.9 s
 of CPU alone, the same with one other run beside it, and 82.8 to 92.4 s in each of eight copies run
-together on this machine's eight cores. CI therefore runs signoff with two jobs (`SIGNOFF_JOBS` in the
-Makefile), as on the 2-core machine that the budget is set for, and its CPU total is read under that
-load. A developer can set more jobs for a faster run, at the price of an inflated CPU total.
+together on this machine's eight cores. signoff runs one job a core (`SIGNOFF_JOBS` defaults to
+`nproc` in the Makefile), so that CI takes about 50 minutes on eight cores and stays within its
+120 minutes on two, and the CPU total that .ci/run prints on eight cores is inflated by that load
+against the 2-core machine the budget is set for.
 
-The whole of CI, every bench, fault and configuration with pytest and the lint, took 160.7 minutes of
-CPU (80 minutes on 8 cores with two signoff jobs) in the CI run of commit 58e1443, as .ci/run prints at
-its end. The same content less the flow and the drawn pump took 164.9 minutes with eight jobs in the
-CI run of commit 23bb81a, so the two-job measure made room for the logic's flow (626 s), the pump
-configuration on the extracted netlist and the extracted pump's longer loop runs, but not for more. The total is
-still over the plan's 150 CPU-minutes, and the loop bench is over its 15 minutes at ff, where the
-16.7 ps step ceiling doubles the step count. Both are on the pending list. The deck benches' times in
-the table come from development runs on a machine shared with other simulations, so they are
-approximate.
+The vco and calibration benches at ss_cold and ff_hot_low (signoff/crossings.toml) take the window
+ends, the fastest point and the calibration arrangement. The four start-up runs that used to close
+the vco bench moved to a bench of their own at the three corners, so the crossings do not repeat them.
+The pump bench reads both of its matching figures from one pair of sweeps over the window.
+
+The whole of CI, every bench, fault and configuration with pytest and the lint, took 209.6 minutes of
+CPU and 51 minutes of wall time on 8 cores with eight signoff jobs in the clean-clone run of .ci/run at
+commit 6c0e4e3, as .ci/run prints at its end. The CI run of commit 58e1443 took 160.7 minutes with two
+jobs. The total is over the plan's 150 CPU-minutes, and the loop bench is over its 15 minutes at tt
+and ff (1160, 954 and 1630 s at tt, ss and ff, inflated by the eight jobs). Both are on the pending list. The
+deck benches' times in the table come from development runs on a machine shared with other
+simulations, so they are approximate.

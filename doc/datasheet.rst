@@ -286,7 +286,7 @@ hold at all five. Calibration keeps a band within its 14% tolerance for every N 
 the two crossings it does so for all but one N, and for that N it sets cal_fail, keeps the nearest
 band and releases the loop, which then pulls vctrl away from vcal to the lock point.
 
-.. list-table:: Band kept at calibration and its error against N x 50 MHz (calibration bench, schematic with the extracted pump)
+.. list-table:: Band kept at calibration and its error against N x 50 MHz (calibration bench of the clean-clone run at commit 6c0e4e3, schematic with the extracted pump)
    :header-rows: 1
 
    * - N
@@ -296,41 +296,42 @@ band and releases the loop, which then pulls vctrl away from vcal to the lock po
      - ss_cold
      - ff_hot_low
    * - 10
-     - 0, 8.2%
-     - 1, 3.4%
-     - 0, 10.7%
-     - 2, 1.6%
-     - 0, 21.2% (cal_fail)
+     - 0, 8.3%
+     - 1, 3.5%
+     - 0, 10.6%
+     - 2, 1.7%
+     - 0, 20.8% (cal_fail)
    * - 11
      - 1, 2.8%
-     - 2, 0.6%
-     - 0, 0.6%
-     - 3, 5.1%
-     - 0, 10.2%
+     - 2, 0.5%
+     - 0, 0.5%
+     - 3, 5.2%
+     - 0, 9.8%
    * - 12
-     - 1, 5.7%
-     - 3, 3.1%
+     - 1, 5.8%
+     - 3, 3.0%
      - 0, 7.8%
      - 3, 3.6%
-     - 0, 1.0%
+     - 0, 0.7%
    * - 13
      - 2, 0.3%
-     - 3, 4.8%
+     - 3, 4.9%
      - 1, 4.9%
      - 3, 11.0%
-     - 0, 6.8%
+     - 0, 7.1%
    * - 14
-     - 3, 3.7%
-     - 3, 11.6%
+     - 3, 3.6%
+     - 3, 11.7%
      - 1, 2.6%
      - 3, 17.4% (cal_fail)
-     - 1, 2.7%
+     - 1, 2.5%
 
 Results
 -------
 
-Each limit is the specification's. The figures come from the CI run of commit 58e1443 (`bash .ci/run`
-on a clean clone, `signoff run` on signoff/hatchring.toml and signoff/pump.toml). The charge pump and
+Each limit is the specification's. The figures come from the clean-clone run of .ci/run at commit
+6c0e4e3 (`bash .ci/run` with an empty HOME, `signoff run` on signoff/crossings.toml,
+signoff/hatchring.toml and signoff/pump.toml). The charge pump and
 cp_bias are simulated from their extracted layout (capacitance only) wherever a bench holds them, and
 every other block from its schematic. Frequencies are in MHz, times in the unit of the limit.
 
@@ -345,168 +346,188 @@ every other block from its schematic. Frequencies are in MHz, times in the unit 
      - ff
      - Bench
      - Run and source
-   * - lowest frequency, lowest band
+   * - lowest frequency, lowest band, window 0.30 to 0.80 V
      - at most 500 MHz
-     - 316
-     - 285
-     - 378
+     - 144
+     - 140
+     - 168
      - vco
-     - CI 58e1443, schematic
+     - CI 6c0e4e3, schematic
    * - highest frequency, highest band
      - at least 700 MHz
-     - 1055
-     - 885
-     - 1296
+     - 1138
+     - 951
+     - 1402
      - vco
-     - CI 58e1443, schematic
+     - CI 6c0e4e3, schematic
    * - overlap of adjacent bands
      - at least 5%
-     - 85
-     - 74
-     - 91
+     - 296
+     - 244
+     - 316
      - vco
-     - CI 58e1443, schematic
+     - CI 6c0e4e3, schematic
    * - divider errors at the ring's fastest
      - 0
      - 0
      - 0
      - 0
-     - vco (fastest 1691, 1371 and 2124 MHz)
-     - CI 58e1443, schematic
+     - vco
+     - CI 6c0e4e3, schematic
+   * - nearest band to N x 50 MHz at calibration, N = 10 to 14
+     - at most 14%
+     - 8.3
+     - 11.7
+     - 10.6
+     - calibration
+     - CI 6c0e4e3, schematic
    * - lock, at tt and at every corner
      - locked
      - locked
      - locked
      - locked
      - loop (band 1, 2 and 0; stopped at 1.252, 1.052 and 1.392 us)
-     - CI 58e1443, extracted pump
+     - CI 6c0e4e3, schematic
    * - divide count error, ten cycles from lock
      - 0
      - 0
      - 0
      - 0
      - cycles
-     - CI 58e1443, extracted pump
+     - CI 6c0e4e3, schematic
    * - correction sign, early against late
      - 1
-     - 1 (3.89 mV)
-     - 1 (4.41 mV)
-     - 1 (3.36 mV)
+     - 1 (3.88 mV)
+     - 1 (4.40 mV)
+     - 1 (3.37 mV)
      - cycles (mean vctrl difference)
-     - CI 58e1443, extracted pump
+     - CI 6c0e4e3, schematic
    * - reference spur at 600 MHz
      - at most -35 dBc
-     - -60.5
-     - -61.6
-     - -59.9
+     - -64.1
+     - -63.9
+     - -59.7
      - loop
-     - CI 58e1443, extracted pump
+     - CI 6c0e4e3, schematic
    * - static phase error
      - at most 150 ps
-     - 88.9
-     - 61.5
-     - 59.1
-     - loop (window drift -1.69, 0.82 and -1.33 ps a cycle)
-     - CI 58e1443, extracted pump
+     - 76.6
+     - 53.6
+     - 45.1
+     - loop (window drift -1.54, 0.97 and -1.39 ps a cycle)
+     - CI 6c0e4e3, schematic
    * - total power, regulator included
      - at most 15 mW at tt
-     - 3.87
-     - 3.88
-     - 3.80
+     - 3.86
+     - 3.86
+     - 3.78
      - loop
-     - CI 58e1443, extracted pump
+     - CI 6c0e4e3, schematic
    * - settling, model against transistors
      - at most 20%
-     - 0 (180 against 180 ns)
-     - 25.0, missed (240 against 320 ns)
-     - 28.6, missed (400 against 560 ns)
+     - 0.0 (180 against 180 ns)
+     - 25.0 (240 against 320 ns)
+     - 28.6 (400 against 560 ns)
      - loop
-     - CI 58e1443, model against the extracted pump
+     - CI 6c0e4e3, schematic
    * - phase margin with the PFD's sampling delay
      - at least 55 deg
-     - 55.6
-     - 57.3
-     - 55.4
-     - model (band 2, 3 and 0)
-     - CI 58e1443, model fitted to the extracted pump
+     - 56.2
+     - 57.2
+     - 55.3
+     - model (band 1, 3 and 0)
+     - CI 6c0e4e3, model
    * - bandwidth (crossover) at 600 MHz
      - 1.8 to 2.2 MHz at tt
-     - 1.95
+     - 1.98
      - 1.55
      - 2.40
      - model
-     - CI 58e1443, model fitted to the extracted pump
+     - CI 6c0e4e3, model
    * - lock time from a preset band
      - at most 20 us
      - 1.56
-     - 1.74
-     - 1.12
+     - 1.38
+     - 1.14
      - model
-     - CI 58e1443, model fitted to the extracted pump
+     - CI 6c0e4e3, model
    * - integrated random jitter, 10 kHz to 25 MHz
      - at most 12 ps at tt (stretch 9)
-     - 9.24, an estimate (stretch missed)
+     - 6.95, an estimate
      -
      -
      - model (noise budget)
-     - CI 58e1443, model estimate from sensitivities and device noise
+     - CI 6c0e4e3, model
    * - supply-induced period jitter at the ring
      - at most 5 ps pp at ss
      -
      - 2.86
      -
      - supply
-     - CI 58e1443, extracted cp_bias
+     - CI 6c0e4e3, schematic
    * - duty cycle into 150 fF, 16 mismatch samples
      - 50 ± 3% at ss
      -
-     - 49.80 to 52.43
+     - 48.29 to 52.08
      -
      - buffer
-     - CI 58e1443, extracted cp_bias
+     - CI 6c0e4e3, schematic
    * - period jitter at clk_out (stretch)
      - at most 5 ps pp at ss
      -
-     - 40.0, missed
+     - 42.3, missed
      -
      - supply
-     - CI 58e1443, extracted cp_bias
+     - CI 6c0e4e3, schematic
    * - regulator PSRR at 1 MHz (stretch)
      - at most -40 dB
      - -28.1, missed
      - -30.2, missed
      - -27.5, missed
      - regulator
-     - CI 58e1443, schematic
+     - CI 6c0e4e3, schematic
    * - logic bench failures, cases, unknown outputs after reset
      - 0, at least 5, 0
-     - 0 failures, 20 cases, 0 unknown
+     - 0 failures, 27 cases, 0 unknown
      -
      -
-     - logic
-     - CI 58e1443, RTL around the model
+     - logic (4 listed misses at the crossings)
+     - CI 6c0e4e3, RTL and flow
    * - setup and hold slack of the routed logic, slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.737 and 0.125 ns
+     - 0.743 and 0.105 ns
      -
      -
      - flow (0 routing violations)
-     - CI 58e1443, routed logic with the flow's own parasitics
-   * - pump mismatch over 16 samples
+     - CI 6c0e4e3, RTL and flow
+   * - pump mismatch over 16 samples, 0.35 to 0.65 V, extracted pump and cp_bias
      - at most 10%
-     - 5.11
-     - 5.04
-     - 5.07
+     - 5.41
+     - 5.27
+     - 5.51
      - pump
-     - CI 58e1443, extracted pump and cp_bias
+     - CI 6c0e4e3, extracted layout
+   * - pump mismatch over 16 samples, 0.30 to 0.85 V
+     - at most 10%
+     - 5.53
+     - 5.44
+     - 5.61
+     - pump
+     - CI 6c0e4e3, extracted layout
    * - calibration against the vco arrangement
      - at most 2% (the project's own row)
-     - 0.059
-     - 0.066
-     - 0.068
+     - 0.24
+     - 0.28
+     - 0.25
      - calibration
-     - CI 58e1443, extracted pump
-
+     - CI 6c0e4e3, schematic
+   * - every band starts from vctrl at vreg, no kick
+     - at most 40 ns (the project's own row)
+     - 31.4
+     - 36.0
+     - 24.3
+     - startup
+     - CI 6c0e4e3, schematic
 
 The random jitter is an estimate from the ring's impulse sensitivity and the .noise of every block
 (noise budget reference page), because ngspice has no periodic noise analysis. Rows marked missed are
@@ -526,13 +547,13 @@ Plots
    :width: 80%
 
    Lock transient at tt from the preset band with a 2 ns reference phase error, transistors against the
-   model (extracted pump, loop bench of the CI run of commit 58e1443).
+   model (extracted pump, loop bench of the clean-clone run of .ci/run at commit 6c0e4e3).
 
 .. figure:: plots/phase_noise.png
    :width: 80%
 
-   Output phase noise at 600 MHz by source at tt, an estimate from the noise budget (model bench of the
-   CI run of commit 58e1443).
+   Output phase noise at 600 MHz by source at tt in band 1, the band calibration keeps, an estimate from
+   the noise budget (model bench of the clean-clone run of .ci/run at commit 6c0e4e3).
 
 .. figure:: plots/layout_charge_pump.png
    :width: 45%
