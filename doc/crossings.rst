@@ -513,7 +513,12 @@ sequencer's timing: the 1024-cycle settling wait, then for each band 16 cycles o
 64-cycle count window. The post script counts divider edges in each window and reads vctrl against
 vcal at the start of each.
 
-CALRUN
+The run at ss_cold (``make crossings``, commit 4142551, 26.88 us of the whole PLL at a 40 ps step
+ceiling) did not finish within the bench's 120 minutes on a machine shared with other simulations, so
+it gives no counts yet. The counts that the band search reads there come from the model instead: the
+logic bench's case cal_from_vreg_ss_cold starts from vctrl at vreg with the slew-limited calibration
+path and reads 36.7, 45.8, 53.4 and 60.4 counts in bands 0 to 3, keeping band 3 (logic reference
+page).
 
 Supply ripple
 ~~~~~~~~~~~~~
