@@ -68,7 +68,7 @@ The datasheet (doc/datasheet.rst) gathers the pins, registers, operating conditi
 
 At the two 1.71 V crossings (signoff/crossings.toml, same run) the range rows are met: band 0 at 0.80 V runs below 40 MHz at ss_cold and at 451.6 MHz at ff_hot_low, band 3 at 0.30 V at 858 and 1336 MHz, adjacent bands overlap by 1336% and 94%, and the divider counts the ring's fastest point (1463.5 and 1767.7 MHz) with no error. Every N from 10 to 14 is therefore reached inside the control window over 1.71 to 1.89 V, -20 to 85 °C and every process corner. Calibration keeps a band within its 14% for every N at tt, ss and ff, and at the crossings for all but N = 14 at ss_cold (17.4%) and N = 10 at ff_hot_low (20.8%, and at ff and 85 °C on 1.89 V as well). There it sets cal_fail, keeps the nearest band and releases the loop, and the lock point lies inside the window (datasheet, Operating conditions). calibration_target at the crossings stays on the pending list as out of reach with a 2-bit binary band code (calibration failure notes). The closed loop at ss_cold locked with 55.0 ps of static phase error, -58.4 dBc of spur and 4.3% of model agreement (make crossings, commit 9f52935); at ff_hot_low it was not run (crossings reference page).
 
-The charge pump measures 3056.6 um2 and cp_bias 3987.7 um2, with 589.9 fF and 267.7 fF of wiring capacitance, and both pass DRC in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS (signoff/pump.toml, SIGNOFF PASS in the same run). The routed logic holds 737 standard cells of 9009 um2 (doc/flow.rst). The four faults were caught: crossed UP/DN turned correction_sign_typical to 0, the halved pump mirror (in the schematic and the layout alike) moved the bandwidth out of its limits, the farthest-band search failed the logic bench, and the opened contact in the drawn pump failed lvs. The whole CI run took 209.6 CPU-minutes with eight signoff jobs, 51 minutes on 8 cores, over the plan's budget of 150 for the 2-core machine (doc/cpu_time.rst).
+The charge pump measures 3056.6 um2 and cp_bias 3987.7 um2, with 589.9 fF and 267.7 fF of wiring capacitance, and both pass DRC in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS (signoff/pump.toml, SIGNOFF PASS in the same run). The routed logic holds 737 standard cells of 9009 um2 (doc/flow.rst). The four faults were caught: crossed UP/DN turned correction_sign_typical to 0, the halved pump mirror (in the schematic and the layout alike) moved the bandwidth to 1.12 MHz, the farthest-band search failed 59 checks of the logic bench, and the opened contact in the drawn pump failed lvs. The whole CI run took 209.6 CPU-minutes with eight signoff jobs, 51 minutes on 8 cores, over the plan's budget of 150 for the 2-core machine (doc/cpu_time.rst).
 
 The loop bench starts each corner from its preset band (hatchring/presets.py: band 1 at tt, 2 at ss, 0 at ff) at that band's measured lock point, with a 2 ns reference phase error, and compares the settling of the transistors with the model's from the same start. Calibration holds vctrl at vcal from the load replica of cal_tap and keeps band 1 at tt, band 3 at ss and band 0 at ff for 600 MHz, which the model bench's rows use. doc/plots/lock_transient.png shows the loop at tt against the model, doc/plots/tuning.png the tuning curves with vcal at the three corners and the two 1.71 V crossings, doc/plots/phase_noise.png the phase noise by source, doc/plots/supply_rejection.png the supply sweep and doc/plots/layout_*.png the drawn blocks. The logic bench runs the RTL around the model in 27 cases, and lists the four that fail for known reasons of the analog part (the calibration at ss_cold for N = 14 and the missing model parameters at ff_hot_low) apart from its failures. The divider is described in doc/divider.rst, the crossings beyond the three corners and the temperature drift after calibration in doc/crossings.rst, the supply sweep in doc/supply_rejection.rst, the review findings and what covers them in doc/design_review.rst, and the CPU time of each bench in doc/cpu_time.rst.
 
