@@ -63,8 +63,16 @@ let window_high = $window_high
 let window_count = 1 + floor((window_high - window_low)/0.05 + 0.5)
 set window_count = "$&window_count"
 
-* up held sinks from vctrl, dn held sources into it, over the window as built; the first row's
-* 0.35 to 0.65 V are sweep points 1 to 7 of the same sweep, and 0.5 V is point 4
+* sweep points of the first row's 0.35 to 0.65 V and of 0.5 V, from the window's low end
+let first_point = floor((0.35 - window_low)/0.05 + 0.5)
+let last_point = first_point + 6
+let middle_point = floor((0.5 - window_low)/0.05 + 0.5)
+set first_point = "$&first_point"
+set last_point = "$&last_point"
+set middle_point = "$&middle_point"
+
+* up held sinks from vctrl, dn held sources into it, over the window as built; the first row reads
+* its 0.35 to 0.65 V from the same sweep
 foreach band 0 1 2 3
   let level = high*low_bit[$band]
   alter vband0_in dc = level
@@ -92,10 +100,10 @@ foreach band 0 1 2 3
     let spread = 200*abs({$upplot}.iup - idn)/({$upplot}.iup + idn)
     let {$summary}.window_worst[$band] = vecmax(spread)
     if up_count = $window_count
-      let middle = spread[1,7]
+      let middle = spread[$first_point,$last_point]
       let {$summary}.worst[$band] = vecmax(middle)
-      let {$summary}.sink[$band] = {$upplot}.iup[4]
-      let {$summary}.source[$band] = idn[4]
+      let {$summary}.sink[$band] = {$upplot}.iup[$middle_point]
+      let {$summary}.source[$band] = idn[$middle_point]
       let {$summary}.points[$band] = 14
     end
     * the spread at each point of the window, for the record (no figure)
