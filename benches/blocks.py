@@ -165,11 +165,14 @@ def _oscillator_deck(setting, title, runs, riding, source=None, stop=TUNING_STOP
     return "\n".join(lines)
 
 
-def ring_edges(folder, name):
-    """Rising edges of the ring after TUNING_START."""
-    table = waveform.read(folder / f"{name}.txt", ["v(p3)", "v(n3)"])
+def _ring_rising(table):
     rising = measure.crossings(table.time, table["v(p3)"] - table["v(n3)"], 0.0, "rise")
     return rising[rising >= TUNING_START]
+
+
+def ring_edges(folder, name):
+    """Rising edges of the ring after TUNING_START."""
+    return _ring_rising(waveform.read(folder / f"{name}.txt", ["v(p3)", "v(n3)"]))
 
 
 def ring_run(folder, name, vdd, stop=TUNING_STOP):
@@ -177,7 +180,7 @@ def ring_run(folder, name, vdd, stop=TUNING_STOP):
     time = table.time
     if time[-1] < 0.99 * stop:
         raise BlockError(f"{name}: run stopped at {time[-1]:.4g} s")
-    rising = ring_edges(folder, name)
+    rising = _ring_rising(table)
     if len(rising) < 5:
         raise BlockError(f"{name}: {len(rising) - 1} ring periods after {TUNING_START * 1e9:g} ns, at least 4 are needed")
     last = rising[len(rising) // 2 - 1:] if len(rising) >= 6 else rising
