@@ -150,3 +150,17 @@ static phase error rises from 28 to 62 ps at ss. The model takes the pump's DC c
 charge that those nodes exchange with vctrl at each switching event is not in it. No fix is taken
 yet: a model term for that charge, fitted from a transient of the pump at each corner, is the next
 attempt, and the row stays on the pending list.
+
+Filter fit at ff_hot_low
+------------------------
+
+The model bench and the loop bench stop at ff_hot_low (ff, 1.71 V, 85 °C, passives low) in their fit
+of the loop filter: R, C1 and C2 miss the admittance into vctrl by 8.0% against the 5% the fit
+accepts (make model-params and make crossings, commits 14323d1 to 4142551). The zero branch reads
+3.02 kOhm below 100 kHz and 2.72 kOhm at 4 MHz there, while it is flat to 600 kHz at tt, ss and ff.
+Development decks of the filter alone, with the pump and the calibration tap removed, without the
+calibration gate, and with an ideal 3 kOhm resistor in place of the poly one, all show the same
+departure, so it comes from the MIM capacitors' model at 85 °C with the low capacitor corner. No fix
+is in place: the single-resistor filter of the model does not describe the filter there, and the
+closed loop, the model's parameters and the logic bench's cold starts at that crossing stay open on
+the pending list.
