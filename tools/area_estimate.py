@@ -23,6 +23,7 @@ MOS_MODELS = {
     "sky130_fd_pr__pfet_01v8_lvt",
 }
 RESISTOR = re.compile(r"sky130_fd_pr__res_(?:x?high|generic)_po_(\d+)p(\d+)$")
+DIFFUSION_RESISTORS = {"sky130_fd_pr__res_generic_nd"}
 MIM_LAYERS = {"sky130_fd_pr__cap_mim_m3_1": "m3", "sky130_fd_pr__cap_mim_m3_2": "m4"}
 KIT_CELL_PREFIX = "sky130_fd_sc_hd__"
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -194,6 +195,9 @@ def devices(name, subcircuits, lef_sizes, stack=()):
             body = RESISTOR.match(model)
             (length,) = need("l")
             width = parameters.get("w", float(f"{body.group(1)}.{body.group(2)}"))
+            found.append(Device("resistor", where, width, length, count=count))
+        elif model in DIFFUSION_RESISTORS:
+            width, length = need("w", "l")
             found.append(Device("resistor", where, width, length, count=count))
         elif model in MIM_LAYERS:
             width, length = need("w", "l")
