@@ -422,6 +422,12 @@ xfilter vreg vctrl vcal cal calb 0 loop_filter
 xcal_tap vreg cal nbias vcal 0 cal_tap
 cwire_vcal vcal 0 10f $ estimated wire load
 vctrl vctrl 0 dc 0.5 ac 1
+* replica bias and ring on a held control line of their own draw their tail currents from vreg, as the
+* running ring does, without adding their gates to vctrl; unloaded, the regulator leaves regulation at
+* ff and 85 C and its output impedance enters the zero branch
+vhold hold 0 0.5
+xreplica vreg hold 0 0 nbias vbn 0 replica_bias
+xring vreg hold vbn 0 0 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
 """
 
 

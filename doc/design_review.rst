@@ -298,11 +298,12 @@ findings on the range and the calibration path, their fixes and what covers them
      - fatal
      - vcal comes from a buffered load replica (cal_tap), the control window is 0.30 to 0.80 V, and
        the pump was widened to match over it. The range rows now hold at both crossings (band 0 at
-       0.80 V runs at 452 MHz at ff_hot_low, band 3 at 0.30 V at 858 MHz at ss_cold). The bands at
-       the tap still spread by 1.76 over the five corners against the 1.58 to 1.68 they span, so
-       calibration_target holds at tt, ss and ff (8.2, 11.6 and 10.7%) and stays open at ss_cold
-       (17.4%, N = 14) and ff_hot_low (21.2%, N = 10), where the nearest band is kept with cal_fail
-       set and the lock point still lies inside the window.
+       0.80 V runs at 452 MHz at ff_hot_low, band 3 at 0.30 V at 858 MHz at ss_cold). With the
+       replica's current from nbias the bands at the tap still spread by 1.76 over the five corners,
+       since nbias follows the high-resistance poly's corner; the replica now takes 37 uA from 0.2 V
+       over an n+ diffusion resistor of its own, the spread is 1.49, and calibration_target holds at
+       all five corners (8.5, 11.9, 9.4, 11.0 and 12.1% at tt, ss, ff, ss_cold and ff_hot_low,
+       signoff sim of the calibration bench at commit f239b2e).
      - signoff/crossings.toml (vco and calibration benches at ss_cold and ff_hot_low), calibration
        bench at tt, ss and ff, pump bench (pump_mismatch_window)
    * - G5

@@ -400,11 +400,9 @@ The same runs give the band that calibration keeps and the loop from v\ :sub:`ca
      - 55.7°
      - 1.92 µs
 
-There are no parameters at ff_hot_low, because the model bench stops at the filter fit there, before
-the calibration sweep. The loop filter's admittance departs from the R, C1 and C2 fit by 8.0% against
-the 5% the fit accepts, also with the pump removed and with an ideal resistor in place of the zero
-resistor, so the departure comes from the MIM capacitors' model at 85 °C with the low capacitor
-corner (Crossings, Closed loop).
+The parameters at ff_hot_low come from the model bench since its filter deck loads vreg with the ring
+and replica bias (model failure notes, Filter fit at ff_hot_low); before that the unloaded regulator
+left regulation there and its output impedance spoilt the fit.
 
 Model against transistors
 -------------------------

@@ -72,9 +72,67 @@ tt stayed at 1.51 to 1.57 against 1.58 at full width, because the tails and swit
 them. A 2-bit binary-weighted code with its first step under 1.326
 (the step at which the error between two bands reaches 14%) spans at most 1.98 with no self-loading
 at all, so the crossings need either a reference current that does not follow the resistor corner or
-a band code with more steps. calibration_target is therefore met at tt, ss and ff and stays open at
-both crossings, where the loop still locks in the nearest band because the window holds the lock
-point (see the crossings reference page).
+a band code with more steps. The first of these is what the next section builds.
+
+Tap current from a resistor of its own
+--------------------------------------
+
+The tap now takes its 37 uA from 0.2 V (one seventh of vreg) over an n+ diffusion resistor inside
+cal_tap, instead of four copies of nbias. n+ diffusion moves by 7% either way at the kit's resistor
+corners against 14% for the high-resistance poly, and its temperature coefficient of +1.4e-3 per
+kelvin lowers the current at 85 C, where the ring at a given current density is fastest. The figures
+are target_error_pct and each band's frequency at the tap from the calibration bench at each corner
+(schematic, extracted pump and cp_bias), on the working tree of commit f239b2e with the resistor's
+length as given; ff_hot_high is ff at 85 C on 1.89 V and ss_cold_high ss at -20 C on 1.89 V, from a
+development configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor (4 units, w 2 um)
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - ff_hot_low
+     - band 0 spread
+   * - l 20.8 um (40 uA)
+     - 7.8%
+     - 8.0%
+     - 14.9%
+     - 6.5%
+     - 17.2%
+     - 1.46
+   * - l 22 um
+     - 7.0%
+     - 10.8%
+     - 10.5%
+     - 9.7%
+     - 13.6%
+     - 1.48
+   * - l 22.5 um (kept)
+     - 8.5%
+     - 11.9%
+     - 9.4%
+     - 11.0%
+     - 12.1%
+     - 1.49
+
+With the resistor at 22.5 um, band 0 at the fastest corner runs at 560.7 MHz (ff_hot_low) against the
+570 MHz that 14% allows at N = 10, and band 3 at the slowest at 616.9 MHz (ss) against the 602 MHz
+that N = 14 needs, so both ends keep about 2% of the band search's tolerance. ff_hot_high gave 12.5%
+and ss_cold_high 11.0%. The length was chosen by the frequency's dependence on the resistor seen
+between the first two rows (f goes as R to the power -0.69).
+
+Two forcing stages failed first. A five-transistor amplifier with its output on the gate of an LVT
+forcing device could not reach that gate: with inputs near 0.2 V its tail sat near 0.76 V, the
+output's device on the feedback side ran at 59 mV source-drain, and the forcing node settled 24 mV
+and then (with a wider input pair) 56 mV under vref (op of a development deck of the tap at tt). A
+native forcing device moved its gate down to 0.1 to 0.24 V, under the range of the amplifier's
+output, and the forcing node then sat 20 to 60 mV over vref. The amplifier now has a mirrored output
+stage, as cp_bias has, which reaches the LVT device's gate at 0.76 to 0.83 V, and the forcing node
+lies within 6 mV of vref at the five corners. With cal rising, vcal comes within 1% of its final
+value in about 130 ns with no overshoot at ss_cold (transient of the tap with a 1 pF load).
 
 Tap buffer that sank less than the slew needs
 ---------------------------------------------

@@ -160,7 +160,16 @@ accepts (make model-params and make crossings, commits 14323d1 to 4142551). The 
 3.02 kOhm below 100 kHz and 2.72 kOhm at 4 MHz there, while it is flat to 600 kHz at tt, ss and ff.
 Development decks of the filter alone, with the pump and the calibration tap removed, without the
 calibration gate, and with an ideal 3 kOhm resistor in place of the poly one, all show the same
-departure, so it comes from the MIM capacitors' model at 85 °C with the low capacitor corner. No fix
-is in place: the single-resistor filter of the model does not describe the filter there, and the
-closed loop, the model's parameters and the logic bench's cold starts at that crossing stay open on
-the pending list.
+departure. The earlier reading of this note, that it came from the MIM capacitors' model at 85 °C,
+was wrong: the MIM model is a capacitor with its plate and via resistance and nothing else, and every
+one of those decks, like the model bench's, held the regulator with no load. Unloaded at ff and 85 °C,
+the regulator leaves regulation (vreg 1.55 V against 1.42 V loaded, operating point of a development
+deck of regulator, cp_bias and tap), so its output impedance, in series with C1 and C2, which return
+to vreg, entered the zero branch.
+
+The filter deck of the model bench now loads vreg with the replica bias and ring on a held control
+line of their own, which draw their tail currents from vreg as the running ring does and add no gate
+to vctrl. The fit then misses by 1.3% at ff_hot_low (R 2.69 kOhm, C1 128.6 pF, C2 4.36 pF with the
+gates) and by 1.4% at tt, where it missed by 2.8% before; R at tt moved from 3.08 to 3.03 kOhm
+(signoff sim of the model bench at commit f239b2e with the loaded filter deck, and the clean-clone
+run of .ci/run at commit 6c0e4e3 before it).
