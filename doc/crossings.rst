@@ -66,11 +66,11 @@ loop bench takes the same band from hatchring/presets.py.
    * - ss_cold
      - 3
      - 0.435 V
-     - band 3 runs at 578 MHz at vcal (0.447 V), the nearest to 600 MHz
+     - band 3 runs at 623 MHz at vcal (0.422 V), the nearest to 600 MHz
    * - ff_hot_low
      - 0
      - 0.665 V
-     - band 0 runs at 606 MHz at vcal (0.657 V), the nearest to 600 MHz
+     - band 0 runs at 561 MHz at vcal (0.692 V), the nearest to 600 MHz
    * - tt_passives_high, tt_passives_low
      - 1
      - 0.524 V
@@ -256,7 +256,10 @@ Calibration
 The calibration bench holds every band with cal asserted and the pump off, so that vctrl sits at the
 tap's vcal, and compares its frequency with the vco arrangement held at the same voltage (goal 2%).
 target_error_pct is the largest error, over N = 10 to 14, of the band nearest N x 50 MHz (row
-calibration_target, at most 14%, the band search's tolerance).
+calibration_target, at most 14%, the band search's tolerance). The ss_cold and ff_hot_low rows come
+from ``signoff sim signoff/crossings.toml calibration`` with the tap's own diffusion resistor; the
+tt_passives rows predate it (tap current from nbias). At ff_hot_low the PLL's ring runs 2.1% slower
+than the vco arrangement's at the same vctrl, over the 2% goal, which has no row at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -272,25 +275,25 @@ calibration_target, at most 14%, the band search's tolerance).
      - CPU time
      - Commit
    * - ss_cold
-     - 0.444 to 0.447 V
-     - 344.3 MHz
-     - 434.6 MHz
-     - 508.5 MHz
-     - 578.5 MHz
-     - 17.35% (N = 14)
-     - 0.37%
-     - CI
-     - f621e5a
+     - 0.422 to 0.425 V
+     - 376.9 MHz
+     - 471.3 MHz
+     - 550.6 MHz
+     - 622.9 MHz
+     - 11.01% (N = 14)
+     - 0.40%
+     - 179.5 s
+     - f239b2e
    * - ff_hot_low
-     - 0.644 to 0.656 V
-     - 603.9 MHz
-     - 717.2 MHz
-     - 803.2 MHz
-     - 882.1 MHz
-     - 20.79% (N = 10)
-     - 1.68%
-     - CI
-     - f621e5a
+     - 0.678 to 0.692 V
+     - 560.7 MHz
+     - 671.1 MHz
+     - 753.3 MHz
+     - 830.3 MHz
+     - 12.14% (N = 10)
+     - 2.13%
+     - 194.3 s
+     - f239b2e
    * - tt_passives_high
      - 0.569 to 0.572 V
      - 421.2 MHz
@@ -564,14 +567,6 @@ At ss_cold the ring's jitter is within 0.16 ps of the limit.
 Misses
 ------
 
-Calibration at both 1.71 V crossings
-   With vcal from the load replica, the band search keeps a band within its 14% for every N at tt,
-   ss and ff, but not at N = 14 at ss_cold, where band 3 runs 17% slow, nor at N = 10 at ff_hot_low
-   (and at ff at 85 °C on 1.89 V), where band 0 runs 21% fast. There calibration sets cal_fail, keeps
-   the nearest band and releases the loop, and the lock point lies inside the control window (band 3
-   reaches 700 MHz near 0.38 V at ss_cold, band 0 reaches 500 MHz near 0.76 V at ff_hot_low). The
-   attempts and the reason are in the calibration failure notes.
-
 Closed loop at ff_hot_low
    The loop and model benches stop at their filter fit there (see Closed loop), so the closed loop,
    the model's parameters and the logic bench's cold starts at that crossing are not run.
@@ -603,12 +598,12 @@ The tuning bench holds vctrl at every point from 0.30 to 0.85 V in 50 mV steps, 
 the regulator, cp_bias, the calibration tap, the replica bias and the output buffer in place, and reads
 the ring's frequency and vcal at each point. A point below about 90 MHz gives too few periods in the
 record and is left out, which at ss_cold removes every point above 0.65 V in bands 0 to 2. The tap
-reads lower as the ring draws more current from vreg (0.537 to 0.549 V over the sweep at tt, 0.629 to
-0.672 V at ff_hot_low), so the vcal of a band is taken where the tap's reading equals the vctrl it was
+reads lower as the ring draws more current from vreg (0.537 to 0.549 V over the sweep at tt, 0.662 to
+0.704 V at ff_hot_low), so the vcal of a band is taken where the tap's reading equals the vctrl it was
 read at, which is the state that calibration holds. The table gives that vcal for band 3 and band 0
 (it rises from band 3 to band 0) and each band's frequency there.
 
-The runs are of the schematic with cp_bias from its extracted layout, at commit 8b2269f, each with
+The runs are of the schematic with cp_bias from its extracted layout, at commit 3aabb3c, each with
 ``signoff sim -j 1 --samples 0 crossings/hatchring_crossings.toml tuning`` and the options given.
 ``make tuning`` runs all eight, three at a time, into build/tuning. The ss corner is at 1.71 V with
 passives high, so ss_cold is that corner at -20 °C, and a run with ``--corner ss --at temp=-20`` gave
@@ -628,67 +623,67 @@ a table identical to ss_cold's.
    * - tt
      - ``--corner tt``
      - tt, 1.80 V, 27 °C, typical
-     - 0.541 to 0.545 V
-     - 459.1 MHz
-     - 565.8 MHz
-     - 648.0 MHz
-     - 725.6 MHz
+     - 0.541 to 0.546 V
+     - 457.9 MHz
+     - 564.5 MHz
+     - 646.7 MHz
+     - 724.2 MHz
    * - ss
      - ``--corner ss``
      - ss, 1.71 V, 85 °C, high
-     - 0.548 to 0.553 V
-     - 392.9 MHz
-     - 483.2 MHz
-     - 554.0 MHz
-     - 619.5 MHz
+     - 0.549 to 0.554 V
+     - 391.4 MHz
+     - 481.5 MHz
+     - 552.2 MHz
+     - 617.7 MHz
    * - ff
      - ``--corner ff``
      - ff, 1.89 V, -20 °C, low
-     - 0.543 to 0.547 V
-     - 553.7 MHz
-     - 682.3 MHz
-     - 780.1 MHz
-     - 873.1 MHz
+     - 0.548 to 0.552 V
+     - 544.1 MHz
+     - 671.7 MHz
+     - 768.5 MHz
+     - 860.9 MHz
    * - ss_cold
      - ``--corner ss_cold``
      - ss, 1.71 V, -20 °C, high
-     - 0.444 to 0.447 V
-     - 344.4 MHz
-     - 434.5 MHz
-     - 507.8 MHz
-     - 577.1 MHz
+     - 0.421 to 0.425 V
+     - 377.6 MHz
+     - 471.5 MHz
+     - 549.8 MHz
+     - 621.6 MHz
    * - ff_hot_low
      - ``--corner ff_hot_low``
      - ff, 1.71 V, 85 °C, low
-     - 0.639 to 0.656 V
-     - 608.5 MHz
-     - 721.1 MHz
-     - 806.7 MHz
-     - 885.4 MHz
+     - 0.675 to 0.691 V
+     - 563.0 MHz
+     - 673.0 MHz
+     - 754.8 MHz
+     - 831.8 MHz
    * - tt_cold
      - ``--corner tt --at temp=-20``
      - tt, 1.80 V, -20 °C, typical
-     - 0.499 to 0.503 V
-     - 436.2 MHz
-     - 544.8 MHz
-     - 629.6 MHz
-     - 710.9 MHz
+     - 0.488 to 0.492 V
+     - 454.1 MHz
+     - 564.6 MHz
+     - 651.9 MHz
+     - 734.1 MHz
    * - tt_hot
      - ``--corner tt --at temp=85``
      - tt, 1.80 V, 85 °C, typical
-     - 0.598 to 0.605 V
-     - 485.4 MHz
-     - 588.5 MHz
-     - 667.5 MHz
-     - 740.5 MHz
+     - 0.613 to 0.621 V
+     - 465.8 MHz
+     - 567.4 MHz
+     - 644.3 MHz
+     - 716.6 MHz
    * - ff_hot
      - ``--corner ff --at temp=85``
      - ff, 1.89 V, 85 °C, low
-     - 0.642 to 0.662 V
-     - 612.4 MHz
-     - 724.5 MHz
-     - 809.9 MHz
-     - 888.4 MHz
+     - 0.679 to 0.698 V
+     - 565.4 MHz
+     - 675.0 MHz
+     - 756.6 MHz
+     - 833.5 MHz
 
 The tuning plot (doc/plots/tuning.png, drawn by tools/plot_tuning.py in ``make plots``) shows every
 band of the first five runs with vcal, the targets from 500 to 700 MHz and the ends of the control
@@ -706,7 +701,7 @@ interpolated linearly on its tuning curve, and gives the distance from it to the
 window. Supply and passives are those of the process's corner at both ends.
 
 The ends are the tuning runs above: tt_cold and tt_hot for tt, ss_cold and ss for ss, ff and ff_hot
-for ff (schematic with cp_bias extracted, commit 8b2269f). The table gives the margin in mV with the
+for ff (schematic with cp_bias extracted, commit 3aabb3c). The table gives the margin in mV with the
 band kept in parentheses. doc/temperature_drift.csv holds the same rows with the kept band's vcal and
 frequency and the vctrl reached.
 
@@ -724,24 +719,24 @@ frequency and the vctrl reached.
    * - tt
      - -20 °C
      - 85 °C
-     - 131 (1)
-     - 169 (1)
-     - 154 (2)
-     - 188 (2)
-     - 175 (3)
+     - 208 (0)
+     - 170 (1)
+     - 207 (1)
+     - 189 (2)
+     - 176 (3)
    * - tt
      - 85 °C
      - -20 °C
-     - 165 (0)
+     - 164 (0)
      - 198 (1)
      - 171 (1)
      - 190 (2)
-     - 166 (2)
+     - 204 (3)
    * - ss
      - -20 °C
      - 85 °C
-     - 212 (2)
-     - 205 (3)
+     - 237 (1)
+     - 248 (2)
      - 239 (3)
      - 226 (3)
      - 190 (3)
@@ -756,26 +751,25 @@ frequency and the vctrl reached.
    * - ff
      - -20 °C
      - 85 °C
-     - 39 (0)
-     - 84 (0)
-     - 128 (0)
-     - 89 (1)
-     - 128 (1)
+     - 44 (0)
+     - 88 (0)
+     - 132 (0)
+     - 92 (1)
+     - 131 (1)
    * - ff
      - 85 °C
      - -20 °C
      - 223 (0)
-     - 249 (0)
+     - 248 (0)
      - 221 (0)
-     - 194 (0)
+     - 239 (1)
      - 236 (1)
 
 Every target stays inside the window. Warming moves the lock point up towards 0.80 V, because the
 loads' threshold falls and they conduct more at a given vctrl, and cooling moves it down. The smallest
-margin is at ff calibrated cold and running hot at N = 10, where band 0 reaches 500 MHz at 0.761 V.
-At ff and 85 °C band 0 runs at 612 MHz at vcal, 22% above 500 MHz, so a calibration there at N = 10
-is outside the band search's tolerance and sets cal_fail; the row for that direction assumes that
-band 0 is kept all the same.
+margin is at ff calibrated cold and running hot at N = 10, where band 0 reaches 500 MHz at 0.756 V
+(44 mV under the window's top). At ff and 85 °C band 0 runs at 565 MHz at vcal, 13% above 500 MHz,
+inside the band search's tolerance.
 
 Where a margin is negative, the band kept does not reach the target inside the window, where the
 pump's matching is held. Once the ring can no longer follow, the divider count drifts away from the

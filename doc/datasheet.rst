@@ -244,6 +244,14 @@ Unused bits read 0. While enable is set, a valid write to the divide register, a
 register and a change of force_band each start calibration again. The sequence and the band search are
 described in the logic reference page.
 
+During calibration the gate in the loop filter holds vctrl at vcal, which cal_tap sets from a
+diode-connected copy of the delay cell's load. The copy carries 37 uA from 0.2 V over an n+ diffusion
+resistor, so a calibrated ring's loads run at one current density whatever the PMOS threshold is, and
+the resistor's small corner spread and positive temperature coefficient hold the bands' frequencies at
+vcal within a factor of 1.49 over the corners and crossings. A unity-gain buffer drives vcal with at
+least 58 uA of sink and 82 uA of source, so vctrl slews from vreg to vcal within the sequencer's wait.
+The tap is off while cal is low.
+
 Operating conditions
 --------------------
 
@@ -282,9 +290,10 @@ resistance and capacitance) and ff (1.89 V, -20 °C, low resistance and capacita
 Every N from 10 to 14 is reached inside the control window (0.30 to 0.80 V) at the three corners and
 at the two crossings where the ring is slowest and fastest for a given vctrl, ss_cold (ss, 1.71 V,
 -20 °C, passives high) and ff_hot_low (ff, 1.71 V, 85 °C, passives low): the vco bench's range rows
-hold at all five. Calibration keeps a band within its 14% tolerance for every N at tt, ss and ff. At
-the two crossings it does so for all but one N, and for that N it sets cal_fail, keeps the nearest
-band and releases the loop, which then pulls vctrl away from vcal to the lock point.
+hold at all five. Calibration keeps a band within its 14% tolerance for every N at all five, so
+cal_fail stays low over the whole operating range; ff at 85 °C on 1.89 V (12.5%) and ss at -20 °C on
+1.89 V (11.0%) were also run (signoff sim of the calibration bench at commit f239b2e, development
+corners).
 
 .. list-table:: Band kept at calibration and its error against N x 50 MHz (calibration bench of the clean-clone run at commit 6c0e4e3, schematic with the extracted pump)
    :header-rows: 1
@@ -644,8 +653,8 @@ window lies near 1.15 us with vctrl where the loop holds it, and its total inclu
 that drive the static lines. The pump and cp_bias schematics of that commit also carried estimated wire
 loads that were removed once the blocks were drawn.
 
-The calibration divider of the loop filter draws only while cal is asserted. An operating point of the
-same deck with cal high gives it 0.037 mW, which is not part of the locked total.
+The calibration tap (its divider, reference current, load replica and buffer) draws only while cal is
+asserted, so it is not part of the locked total.
 
 Area
 ----
@@ -696,9 +705,9 @@ typical density of 2.0 fF/um2 and 0.19 fF/um of perimeter.
      -
    * - cal_tap
      - 1
-     - 15
+     - 37
      -
-     - 708
+     - 3046
      -
    * - replica_bias
      - 1
@@ -734,7 +743,7 @@ typical density of 2.0 fF/um2 and 0.19 fF/um of perimeter.
      -
      -
      -
-     - 140684
+     - 143023
      -
 
 The total counts the drawn blocks at their measured area and the delay cell four times, and comes to

@@ -421,39 +421,19 @@ band_search, so the band farthest from 64 is kept. It must fail the logic bench.
 Results
 -------
 
-The figures below come from the model, not the schematic. They were printed by ``make logic`` with
-the 1024-cycle wait and the parameters of commit 4142551, which ``make model-params`` wrote at commit
-5ad9cae from the model bench's block measurements at tt, ss, ff and ss_cold (Loop model, Calibration
-path). The run was made before the list of misses was filled, so it printed failures = 5,
-listed_misses = 0, cases = 27 and unknown_outputs = 0. The five failures are the two failed checks of
-cold_ss_cold_n14 and one for each cold start at ff_hot_low. With the list of
-tests/logic/listed_misses.txt in place, the bench counts the same outcomes as failures = 0 and
-listed_misses = 4.
-
-.. list-table:: Listed misses
-   :header-rows: 1
-   :widths: 20 38 42
-
-   * - Case
-     - Reason
-     - What it shows
-   * - cold_ss_cold_n14
-     - the nearest band at ss_cold is 12.2 counts from 64 at N = 14, so calibration sets cal_fail,
-       because the calibration_target row of the specification is missed at this crossing
-     - the logic keeps the nearest band (band 3 at 51.8 counts) and sets cal_fail, and the loop still
-       locks in that band from vcal and holds lock. Of its 3873 checks, the two that fail are a band
-       within 15% and a clear cal_fail
-   * - cold_ff_hot_low_n10, cold_ff_hot_low_n12, cold_ff_hot_low_n14
-     - no model parameters at ff_hot_low, where the model bench stops at its filter fit
-     - nothing about the logic, because each case stops before its checks. The cold starts at
-       ff_hot_low stay unverified until the model has parameters there
+The figures below come from the model, not the schematic. They were printed by ``make logic`` at
+commit 3aabb3c with the 1024-cycle wait and the parameters that ``make model-params`` wrote at that
+commit from the model bench's block measurements at tt, ss, ff, ss_cold and ff_hot_low (Loop model,
+Calibration path): failures = 0, listed_misses = 0, cases = 27 and unknown_outputs = 0. No case is
+listed as a miss. The four that were (the cold start at ss_cold for N = 14, where calibration set
+cal_fail, and the cold starts at ff_hot_low, which had no parameters) pass since the calibration tap
+takes its current from a resistor of its own and the model bench's filter fit holds at ff_hot_low.
 
 Cycles to locked count from the enable write, so they hold the 1024-cycle settling wait, the four
 band counts and at least the four lock windows. vctrl was within 0.001 mV of vcal at the start of
-every count. In cal_from_vreg_ss_cold vctrl was at 0.4886 V halfway through the model's 7.72 us, on
-the slew-limited path and 40 mV above vcal.
+every count.
 
-.. list-table:: Results of the logic bench (model, parameters of tt, ss, ff and ss_cold)
+.. list-table:: Results of the logic bench (model, parameters of tt, ss, ff, ss_cold and ff_hot_low)
    :header-rows: 1
    :widths: 18 8 8 22 10 34
 
@@ -466,100 +446,99 @@ the slew-limited path and 40 mV above vcal.
    * - cold_tt_n10
      - pass
      - 0
-     - 58.7, 71.8, 81.9, 91.4
+     - 58.6, 71.7, 81.9, 91.3
      - 1630
-     - settling 6.03 us, phase error 0.2 ps after the hold
+     - settling 6.01 us, phase error 0.2 ps after the hold
    * - cold_tt_n12
      - pass
      - 1
-     - 48.9, 59.8, 68.3, 76.1
+     - 48.8, 59.7, 68.2, 76.1
      - 1629
-     - settling 6.03 us, phase error 0.3 ps after the hold
+     - settling 6.01 us, phase error 0.3 ps after the hold
    * - cold_tt_n14
      - pass
      - 3
-     - 41.9, 51.3, 58.5, 65.3
+     - 41.9, 51.2, 58.5, 65.2
      - 1630
-     - settling 6.03 us, phase error 0.6 ps after the hold
+     - settling 6.01 us, phase error 0.6 ps after the hold
    * - cold_ss_n10
      - pass
      - 1
-     - 50.2, 61.3, 69.9, 77.8
+     - 50.1, 61.2, 69.8, 77.6
      - 1630
-     - settling 8.74 us, phase error 0.5 ps after the hold
+     - settling 8.7 us, phase error 0.5 ps after the hold
    * - cold_ss_n12
      - pass
      - 3
-     - 41.8, 51.1, 58.2, 64.8
+     - 41.8, 51.0, 58.1, 64.7
      - 1629
-     - settling 8.74 us, phase error 1.0 ps after the hold
+     - settling 8.7 us, phase error 1.0 ps after the hold
    * - cold_ss_n14
      - pass
      - 3
-     - 35.9, 43.8, 49.9, 55.6
-     - 1636
-     - settling 8.74 us, phase error 1.5 ps after the hold
+     - 35.8, 43.7, 49.8, 55.5
+     - 1630
+     - settling 8.7 us, phase error 1.5 ps after the hold
    * - cold_ff_n10
      - pass
      - 0
-     - 70.8, 86.7, 98.9, 110.3
+     - 69.6, 85.4, 97.5, 108.9
      - 1630
-     - settling 4.25 us, phase error -0.0 ps after the hold
+     - settling 4.24 us, phase error -0.0 ps after the hold
    * - cold_ff_n12
      - pass
      - 0
-     - 59.0, 72.2, 82.4, 91.9
+     - 58.0, 71.2, 81.2, 90.7
      - 1629
-     - settling 4.25 us, phase error 0.1 ps after the hold
+     - settling 4.24 us, phase error 0.1 ps after the hold
    * - cold_ff_n14
      - pass
      - 1
-     - 50.6, 61.9, 70.6, 78.8
+     - 49.7, 61.0, 69.6, 77.8
      - 1630
-     - settling 4.25 us, phase error 0.1 ps after the hold
+     - settling 4.24 us, phase error 0.1 ps after the hold
    * - cold_ss_cold_n10
      - pass
-     - 2
-     - 44.0, 54.9, 64.1, 72.5
+     - 1
+     - 48.0, 59.5, 69.4, 78.1
      - 1630
-     - settling 7.72 us, phase error 0.8 ps after the hold
+     - settling 7.56 us, phase error -0.1 ps after the hold
    * - cold_ss_cold_n12
      - pass
      - 3
-     - 36.7, 45.8, 53.4, 60.4
+     - 40.0, 49.6, 57.8, 65.1
      - 1629
-     - settling 7.72 us, phase error 1.6 ps after the hold
+     - settling 7.56 us, phase error 1.6 ps after the hold
    * - cold_ss_cold_n14
-     - listed miss
+     - pass
      - 3
-     - 31.4, 39.2, 45.8, 51.8
+     - 34.3, 42.5, 49.6, 55.8
      - 1630
-     - no band within 15% at N = 14 (12.2 counts), cal_fail set, settling 7.72 us, phase error 2.1 ps
-       after the hold
+     - settling 7.56 us, phase error 2.1 ps after the hold
    * - cold_ff_hot_low_n10
-     - listed miss
-     -
-     -
-     -
-     - stopped before its checks were counted, no parameters at ff_hot_low
+     - pass
+     - 0
+     - 73.3, 85.8, 95.2, 104.1
+     - 1630
+     - settling 5.54 us, phase error -0.3 ps after the hold
    * - cold_ff_hot_low_n12
-     - listed miss
-     -
-     -
-     -
-     - stopped before its checks were counted, no parameters at ff_hot_low
+     - pass
+     - 0
+     - 61.0, 71.5, 79.4, 86.8
+     - 1629
+     - settling 5.54 us, phase error 0.0 ps after the hold
    * - cold_ff_hot_low_n14
-     - listed miss
-     -
-     -
-     -
-     - stopped before its checks were counted, no parameters at ff_hot_low
+     - pass
+     - 1
+     - 52.3, 61.3, 68.0, 74.4
+     - 1630
+     - settling 5.54 us, phase error 0.1 ps after the hold
    * - cal_from_vreg_ss_cold
      - pass
      - 3
-     - 36.7, 45.8, 53.4, 60.4
+     - 40.0, 49.6, 57.8, 65.1
      -
-     - settling 7.72 us, vctrl 0.4886 V halfway
+     - settling 7.56 us, vctrl 0.4664 V halfway
    * - cal_impossible
      - pass
      - 3
@@ -569,40 +548,39 @@ the slew-limited path and 40 mV above vcal.
    * - bandgap_late
      - pass
      - 1
-     - 48.9, 59.8, 68.3, 76.1
+     - 48.8, 59.7, 68.2, 76.1
      -
      - phase error 0.3 ps after the hold
    * - band_short_n14
      - pass
      - 1
-     - 48.9, 59.8, 68.3, 73.9
+     - 48.8, 59.7, 68.2, 73.9
      -
-     - lost_lock 257 cycles after the band's top and 201 after the last realignment, vctrl 0.089 V
-       before the relock, relock in 1603 cycles, phase error 0.3 ps after the hold
+     - lost_lock 132 cycles after the band's top and 132 after the last realignment, vctrl 0.288 V before the relock, relock in 1603 cycles, phase error 0.3 ps after the hold
    * - relock_auto
      - pass
      - 1
-     - 48.9, 59.8, 68.3, 76.1
+     - 48.8, 59.7, 68.2, 76.1
      - 1629
      - relock in 1602 cycles, phase error 0.3 ps after the hold
    * - write_n_locked
      - pass
      - 0
-     - 58.7, 71.8, 81.9, 91.4
+     - 58.6, 71.7, 81.9, 91.3
      - 1629
      - relock in 1598 cycles, phase error 0.2 ps after the hold
    * - force_band_locked
      - pass
      - 1
-     - 48.9, 59.8, 68.3, 76.1
+     - 48.8, 59.7, 68.2, 76.1
      - 1629
      - relock in 1602 cycles, phase error 0.3 ps after the hold
    * - slow_start
      - pass
      -
      -
-     - 1315
-     - band 0 at N = 13, 70.5% of the target at vcal, phase error 0.4 ps after the hold
+     - 1321
+     - band 0 at N = 13, 70.4% of the target at vcal, phase error 0.4 ps after the hold
    * - bad_n_write
      - pass
      -
@@ -618,13 +596,13 @@ the slew-limited path and 40 mV above vcal.
    * - pgood_lost
      - pass
      - 1
-     - 48.9, 59.8, 68.3, 76.1
+     - 48.8, 59.7, 68.2, 76.1
      - 1629
      - relock in 1626 cycles, phase error 0.3 ps after the hold
    * - reset_mid_cal
      - pass
      - 1
-     - 48.9, 59.8, 68.3, 76.1
+     - 48.8, 59.7, 68.2, 76.1
      -
      - phase error 0.3 ps after the hold
 
