@@ -257,8 +257,8 @@ The calibration bench holds every band with cal asserted and the pump off, so th
 tap's vcal, and compares its frequency with the vco arrangement held at the same voltage (goal 2%).
 target_error_pct is the largest error, over N = 10 to 14, of the band nearest N x 50 MHz (row
 calibration_target, at most 14%, the band search's tolerance). The ss_cold and ff_hot_low rows come
-from ``signoff sim signoff/crossings.toml calibration`` with the tap's own diffusion resistor; the
-tt_passives rows predate it (tap current from nbias). At ff_hot_low the PLL's ring runs 2.1% slower
+from ``signoff sim signoff/crossings.toml calibration`` and the tt_passives rows from ``make
+crossings``'s command for that bench alone, all with the tap's own diffusion resistor. At ff_hot_low the PLL's ring runs 2.1% slower
 than the vco arrangement's at the same vctrl, over the 2% goal, which has no row at the crossings.
 
 .. list-table::
@@ -295,25 +295,25 @@ than the vco arrangement's at the same vctrl, over the 2% goal, which has no row
      - 194.3 s
      - f239b2e
    * - tt_passives_high
-     - 0.569 to 0.572 V
-     - 421.2 MHz
-     - 523.2 MHz
-     - 600.7 MHz
-     - 675.4 MHz
-     - 4.88%
-     - 0.31%
-     - 178.7 s
-     - f621e5a
+     - 0.564 to 0.567 V
+     - 427.9 MHz
+     - 530.7 MHz
+     - 609.2 MHz
+     - 684.4 MHz
+     - 6.15%
+     - 0.34%
+     - 145.9 s
+     - d1e6018
    * - tt_passives_low
-     - 0.509 to 0.513 V
-     - 506.4 MHz
-     - 618.1 MHz
-     - 706.9 MHz
-     - 787.3 MHz
-     - 7.93%
-     - 0.20%
-     - 192.8 s
-     - f621e5a
+     - 0.519 to 0.523 V
+     - 491.9 MHz
+     - 602.4 MHz
+     - 689.6 MHz
+     - 769.4 MHz
+     - 9.52%
+     - 0.25%
+     - 139.8 s
+     - d1e6018
 
 Output buffer
 ~~~~~~~~~~~~~
@@ -491,21 +491,20 @@ phase error, as in CI, and stops at the first check at which the last 30 referen
      - 1654.6 s
      - 9f52935
    * - ff_hot_low
-     - 0
-     - not run
-     -
-     -
-     -
-     -
-     - 51.6 s
-     - 9f52935
+     - 0 at 0.665 V
+     - yes, stopped at 1.612 us
+     - 44.6 ps
+     - -61.5 dBc
+     - 3.30 mW
+     - 800 and 640 ns (20%)
+     - 1369.3 s
+     - 3aabb3c
 
-At ff_hot_low the bench stops before the transistor run, at its fit of the loop filter: R, C1 and C2
-miss the filter's admittance by 8.0% against the 5% the fit accepts, because the zero branch reads
-3.02 kOhm below 100 kHz and 2.72 kOhm at 4 MHz there. Development decks with the pump removed, and
-with an ideal 3 kOhm resistor in place of the poly one, show the same departure, so it comes from the
-MIM capacitors' model at 85 °C with the low capacitor corner. The cycles runs above show the count and
-the correction sign there at N = 10, 12 and 14.
+At ff_hot_low the window drifted by -1.50 ps a cycle and the held ring's start-up drift ended at
+0.23 MHz. The model agreement of 20% lies at the limit that the specification sets at tt, ss and ff.
+The run became possible once the model bench's filter deck loaded vreg with the ring (model failure
+notes, Filter fit at ff_hot_low). The cycles runs above show the count and the correction sign there
+at N = 10, 12 and 14.
 
 Calibration on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -566,10 +565,6 @@ At ss_cold the ring's jitter is within 0.16 ps of the limit.
 
 Misses
 ------
-
-Closed loop at ff_hot_low
-   The loop and model benches stop at their filter fit there (see Closed loop), so the closed loop,
-   the model's parameters and the logic bench's cold starts at that crossing are not run.
 
 Regulator supply rejection
    The stretch row of -40 dB at 1 MHz is missed at every crossing, worst at ff_hot_low (-24.4 dB), as

@@ -310,9 +310,12 @@ findings on the range and the calibration path, their fixes and what covers them
      - The datasheet claimed the whole operating range while 500 to 619 MHz was out of reach at
        ff_hot_low and calibration failed at both crossings.
      - moderate
-     - The datasheet and the README state, for each N, where calibration keeps a band within its
-       tolerance and where it sets cal_fail, from the calibration bench at all five corners.
-     - datasheet (Operating conditions), README
+     - The datasheet and the README state, for each N, the band calibration keeps and its error at
+       all five corners. Since the tap takes its current from its own diffusion resistor, every N is
+       reached and calibrated within the band search's tolerance over the whole operating range, and
+       both say so, naming the run.
+     - datasheet (Operating conditions), README, calibration bench at tt, ss, ff, ss_cold and
+       ff_hot_low
    * - V1
      - A diode-connected replica alone sinks only its bias current, so vctrl, which starts at vreg
        because C1 and C2 return to vreg, would take 34 to 64 us to settle at ss -20 °C against the
