@@ -317,9 +317,10 @@ Calibration path
 
 The figures below come from the model and from the calibration sweep of the schematic, with the
 charge pump and cp_bias extracted and cal_tap in place of the fixed divider. They were printed by the
-model bench in `make model-params` at commit 5ad9cae, with the tap's buffer on its 120 µA tail
-(signoff/hatchring.toml at tt, ss and ff, crossings/hatchring_crossings.toml at ss_cold), and these
-are the parameters of commit 4142551. The v\ :sub:`cal` and R\ :sub:`cal` columns of the table above
+model bench in `make model-params` at commit 3aabb3c, with the tap's reference from its own diffusion
+resistor and the buffer on its 120 µA tail (signoff/hatchring.toml at tt, ss and ff,
+crossings/hatchring_crossings.toml at ss_cold and ff_hot_low), and these are the parameters of
+commit d1e6018. The v\ :sub:`cal` and R\ :sub:`cal` columns of the table above
 belong to the fixed divider and are superseded by these. The settling time runs from vctrl and the
 zero node at vreg to vctrl within 2 mV of v\ :sub:`cal`.
 
@@ -334,36 +335,43 @@ zero node at vreg to vctrl within 2 mV of v\ :sub:`cal`.
      - Settling, limited line
      - Settling, swept current
    * - tt
-     - 0.546 V
-     - 4.16 kohm
-     - 76.5 µA
-     - 107.1 µA
-     - 6.03 µs
-     - 6.33 µs
-   * - ss
-     - 0.554 V
-     - 5.77 kohm
-     - 68.7 µA
-     - 92.8 µA
-     - 8.74 µs
-     - 9.38 µs
-   * - ff
      - 0.547 V
-     - 3.17 kohm
-     - 87.9 µA
+     - 4.17 kohm
+     - 76.3 µA
+     - 107.1 µA
+     - 6.01 µs
+     - 6.31 µs
+   * - ss
+     - 0.555 V
+     - 5.78 kohm
+     - 68.5 µA
+     - 92.8 µA
+     - 8.70 µs
+     - 9.35 µs
+   * - ff
+     - 0.553 V
+     - 3.18 kohm
+     - 86.8 µA
      - 126.3 µA
-     - 4.25 µs
+     - 4.24 µs
      - 4.38 µs
    * - ss_cold
-     - 0.448 V
-     - 4.39 kohm
-     - 58.6 µA
-     - 81.6 µA
-     - 7.72 µs
-     - 8.36 µs
+     - 0.426 V
+     - 4.26 kohm
+     - 61.2 µA
+     - 81.4 µA
+     - 7.56 µs
+     - 8.05 µs
+   * - ff_hot_low
+     - 0.690 V
+     - 5.02 kohm
+     - 98.1 µA
+     - 139.1 µA
+     - 5.54 µs
+     - 5.96 µs
 
-The buffer's tail is 120 µA so that it gives at least 50 µA either way. It sinks 58.6 to 87.9 µA with
-vctrl at vreg and sources 81.6 to 126.3 µA with vctrl at 0 V, where the earlier 60 µA tail sank only
+The buffer's tail is 120 µA so that it gives at least 50 µA either way. It sinks 61.2 to 98.1 µA with
+vctrl at vreg and sources 81.4 to 139.1 µA with vctrl at 0 V, where the earlier 60 µA tail sank only
 31 to 43 µA (same bench at commit 14323d1). The swept current still rises slowly towards both ends,
 so the limited line is 3 to 8% fast against the swept current. At ss the buffer outruns the gate on
 the source side. It sources 92.8 µA at 0 V, 97% of the gate's linear term there, and the fit takes
@@ -380,25 +388,35 @@ The same runs give the band that calibration keeps and the loop from v\ :sub:`ca
      - Phase margin
      - Lock time
    * - tt
-     - 1
-     - 1.98 MHz
-     - 56.3°
-     - 1.56 µs
+     - 2
+     - 1.93 MHz
+     - 55.6°
+     - 1.54 µs
    * - ss
      - 3
-     - 1.56 MHz
+     - 1.53 MHz
      - 57.3°
-     - 1.38 µs
+     - 1.28 µs
    * - ff
      - 0
-     - 2.40 MHz
+     - 2.38 MHz
      - 55.3°
-     - 1.14 µs
+     - 1.16 µs
    * - ss_cold
      - 3
-     - 1.93 MHz
-     - 55.7°
-     - 1.92 µs
+     - 1.90 MHz
+     - 56.0°
+     - 1.34 µs
+   * - ff_hot_low
+     - 0
+     - 1.65 MHz
+     - 59.9°
+     - 1.00 µs
+
+At tt, 600 MHz lies almost midway between bands 1 and 2 (560.0 and 639.5 MHz at v\ :sub:`cal` in the
+model, 6.7% and 6.6% away), so the model keeps band 2 there by a small margin, where the calibration
+bench on the schematic (564.3 and 647.0 MHz) and the logic bench's band search keep band 1. Phase
+margin over the four bands at tt spans 55.4 to 55.7°.
 
 The parameters at ff_hot_low come from the model bench since its filter deck loads vreg with the ring
 and replica bias (model failure notes, Filter fit at ff_hot_low); before that the unloaded regulator
