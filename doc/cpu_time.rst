@@ -98,7 +98,11 @@ together on this machine's eight cores. signoff runs one job a core (`SIGNOFF_JO
 against the 2-core machine the budget is set for.
 
 The vco and calibration benches at ss_cold and ff_hot_low (signoff/crossings.toml) take the window
-ends, the fastest point and the calibration arrangement. The four start-up runs that used to close
+ends, the fastest point and the calibration arrangement. The crossings' calibration deck
+(benches/calibration_tap.sp) holds only the PLL in calibration, since their one row reads the bands
+at the tap, while the deck of the three corners also holds the vco arrangement for the band error.
+At ss_cold it took 61.8 s of CPU against 179.5 s for the deck with both arrangements, with the same
+bands (signoff sim at commit 3e78914 and f239b2e). The four start-up runs that used to close
 the vco bench moved to a bench of their own at the three corners, so the crossings do not repeat them.
 The pump bench reads both of its matching figures from one pair of sweeps over the window.
 
