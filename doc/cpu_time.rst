@@ -106,10 +106,16 @@ bands (signoff sim at commit 3e78914 and f239b2e). The four start-up runs that u
 the vco bench moved to a bench of their own at the three corners, so the crossings do not repeat them.
 The pump bench reads both of its matching figures from one pair of sweeps over the window.
 
-The whole of CI, every bench, fault and configuration with pytest and the lint, took 209.6 minutes of
-CPU and 51 minutes of wall time on 8 cores with eight signoff jobs in the clean-clone run of .ci/run at
-commit 6c0e4e3, as .ci/run prints at its end. The CI run of commit 58e1443 took 160.7 minutes with two
-jobs. The total is over the plan's 150 CPU-minutes, and the loop bench is over its 15 minutes at tt
-and ff (1160, 954 and 1630 s at tt, ss and ff, inflated by the eight jobs). Both are on the pending list. The
+The whole of CI, every bench, fault and configuration with pytest and the lint, took 81.1 minutes of
+CPU (user 4806 s, system 58 s) and 19 minutes of wall time on 8 cores with eight signoff jobs in the
+clean-clone run of .ci/run at commit 88919a5, as .ci/run prints at its end. The loop bench took
+403.6, 328.8 and 612.3 s at tt, ss and ff there (the transistor loop 306.0, 236.8 and 519.4 s of it,
+stopped at 1.252, 1.052 and 1.392 us) and the model bench 209.0, 205.4 and 228.1 s.
+
+The clean-clone run at commit 6c0e4e3 took 209.6 CPU-minutes and 51 minutes on the same 8 cores with
+eight jobs, and its tt loop took 1160 s for the same 1.252 us, 2.9 times as much. Whether that
+machine was slower or more loaded is not known; the CI run of commit 58e1443 took 160.7 minutes with
+two jobs. The plan's 150 CPU-minutes on the 2-core machine and the loop's 15 minutes a corner are met
+in the run of 88919a5 but not shown to hold on that machine, so both stay on the pending list. The
 deck benches' times in the table come from development runs on a machine shared with other
 simulations, so they are approximate.

@@ -260,6 +260,9 @@ calibration_target, at most 14%, the band search's tolerance). The ss_cold and f
 from ``signoff sim signoff/crossings.toml calibration`` and the tt_passives rows from ``make
 crossings``'s command for that bench alone, all with the tap's own diffusion resistor. At ff_hot_low the PLL's ring runs 2.1% slower
 than the vco arrangement's at the same vctrl, over the 2% goal, which has no row at the crossings.
+The clean-clone run of .ci/run at commit 88919a5, whose crossings' deck holds the PLL alone, read the
+same bands at both crossings to within 0.2 MHz (target error 11.01% at ss_cold and 12.14% at
+ff_hot_low).
 
 .. list-table::
    :header-rows: 1

@@ -295,7 +295,7 @@ cal_fail stays low over the whole operating range; ff at 85 °C on 1.89 V (12.5%
 1.89 V (11.0%) were also run (signoff sim of the calibration bench at commit f239b2e, development
 corners).
 
-.. list-table:: Band kept at calibration and its error against N x 50 MHz (calibration bench of the clean-clone run at commit 6c0e4e3, schematic with the extracted pump)
+.. list-table:: Band kept at calibration and its error against N x 50 MHz (calibration bench of the clean-clone run of .ci/run at commit 88919a5, schematic with the extracted pump; the crossings from signoff/crossings.toml in the same run)
    :header-rows: 1
 
    * - N
@@ -305,41 +305,44 @@ corners).
      - ss_cold
      - ff_hot_low
    * - 10
-     - 0, 8.3%
-     - 1, 3.5%
-     - 0, 10.6%
-     - 2, 1.7%
-     - 0, 20.8% (cal_fail)
+     - 0, 8.5%
+     - 1, 3.7%
+     - 0, 8.7%
+     - 1, 5.7%
+     - 0, 12.1%
    * - 11
-     - 1, 2.8%
-     - 2, 0.5%
-     - 0, 0.5%
-     - 3, 5.2%
-     - 0, 9.8%
-   * - 12
-     - 1, 5.8%
-     - 3, 3.0%
-     - 0, 7.8%
-     - 3, 3.6%
-     - 0, 0.7%
-   * - 13
-     - 2, 0.3%
-     - 3, 4.9%
-     - 1, 4.9%
-     - 3, 11.0%
-     - 0, 7.1%
-   * - 14
-     - 3, 3.6%
-     - 3, 11.7%
      - 1, 2.6%
-     - 3, 17.4% (cal_fail)
-     - 1, 2.5%
+     - 2, 0.3%
+     - 0, 1.2%
+     - 2, 0.1%
+     - 0, 1.9%
+   * - 12
+     - 1, 5.9%
+     - 3, 2.8%
+     - 0, 9.4%
+     - 3, 3.8%
+     - 0, 6.6%
+   * - 13
+     - 2, 0.5%
+     - 3, 5.1%
+     - 1, 3.3%
+     - 3, 4.2%
+     - 1, 3.2%
+   * - 14
+     - 3, 3.5%
+     - 3, 11.9%
+     - 1, 4.1%
+     - 3, 11.0%
+     - 1, 4.1%
+
+The bands at the tap run at 457.7, 564.3, 647.0 and 724.6 MHz at tt, 391.4 to 616.9 MHz at ss, 543.7
+to 862.5 MHz at ff, 376.9 to 622.9 MHz at ss_cold and 560.7 to 830.5 MHz at ff_hot_low (same run).
 
 Results
 -------
 
 Each limit is the specification's. The figures come from the clean-clone run of .ci/run at commit
-6c0e4e3 (`bash .ci/run` with an empty HOME, `signoff run` on signoff/crossings.toml,
+88919a5 (`bash .ci/run` with an empty HOME, `signoff run` on signoff/crossings.toml,
 signoff/hatchring.toml and signoff/pump.toml). The charge pump and
 cp_bias are simulated from their extracted layout (capacitance only) wherever a bench holds them, and
 every other block from its schematic. Frequencies are in MHz, times in the unit of the limit.
@@ -361,186 +364,190 @@ every other block from its schematic. Frequencies are in MHz, times in the unit 
      - 140
      - 168
      - vco
-     - CI 6c0e4e3, schematic
+     - CI 88919a5, schematic
    * - highest frequency, highest band
      - at least 700 MHz
      - 1138
      - 951
      - 1402
      - vco
-     - CI 6c0e4e3, schematic
+     - CI 88919a5, schematic
    * - overlap of adjacent bands
      - at least 5%
      - 296
      - 244
      - 316
      - vco
-     - CI 6c0e4e3, schematic
+     - CI 88919a5, schematic
    * - divider errors at the ring's fastest
      - 0
      - 0
      - 0
      - 0
      - vco
-     - CI 6c0e4e3, schematic
+     - CI 88919a5, schematic
    * - nearest band to N x 50 MHz at calibration, N = 10 to 14
      - at most 14%
-     - 8.3
-     - 11.7
-     - 10.6
+     - 8.5
+     - 11.9
+     - 9.4
      - calibration
-     - CI 6c0e4e3, schematic
+     - CI 88919a5, schematic
    * - lock, at tt and at every corner
      - locked
      - locked
      - locked
      - locked
      - loop (band 1, 2 and 0; stopped at 1.252, 1.052 and 1.392 us)
-     - CI 6c0e4e3, schematic
+     - CI 88919a5, schematic
    * - divide count error, ten cycles from lock
      - 0
      - 0
      - 0
      - 0
      - cycles
-     - CI 6c0e4e3, schematic
+     - CI 88919a5, schematic
    * - correction sign, early against late
      - 1
      - 1 (3.88 mV)
      - 1 (4.40 mV)
-     - 1 (3.37 mV)
+     - 1 (3.36 mV)
      - cycles (mean vctrl difference)
-     - CI 6c0e4e3, schematic
+     - CI 88919a5, schematic
    * - reference spur at 600 MHz
      - at most -35 dBc
-     - -64.1
-     - -63.9
+     - -62.2
+     - -64.4
      - -59.7
      - loop
-     - CI 6c0e4e3, schematic
+     - CI 88919a5, schematic
    * - static phase error
      - at most 150 ps
-     - 76.6
-     - 53.6
+     - 76.7
+     - 53.8
      - 45.1
      - loop (window drift -1.54, 0.97 and -1.39 ps a cycle)
-     - CI 6c0e4e3, schematic
+     - CI 88919a5, schematic
    * - total power, regulator included
      - at most 15 mW at tt
      - 3.86
      - 3.86
      - 3.78
      - loop
-     - CI 6c0e4e3, schematic
+     - CI 88919a5, schematic
    * - settling, model against transistors
      - at most 20%
      - 0.0 (180 against 180 ns)
-     - 25.0 (240 against 320 ns)
-     - 28.6 (400 against 560 ns)
+     - 25.0 (240 against 320 ns), missed
+     - 25.0 (420 against 560 ns), missed
      - loop
-     - CI 6c0e4e3, schematic
+     - CI 88919a5, schematic
    * - phase margin with the PFD's sampling delay
      - at least 55 deg
-     - 56.2
-     - 57.2
+     - 55.6
+     - 57.3
      - 55.3
-     - model (band 1, 3 and 0)
-     - CI 6c0e4e3, model
+     - model (band 2, 3 and 0)
+     - CI 88919a5, model
    * - bandwidth (crossover) at 600 MHz
      - 1.8 to 2.2 MHz at tt
-     - 1.98
-     - 1.55
-     - 2.40
+     - 1.93
+     - 1.53
+     - 2.38
      - model
-     - CI 6c0e4e3, model
+     - CI 88919a5, model
    * - lock time from a preset band
      - at most 20 us
-     - 1.56
-     - 1.38
-     - 1.14
+     - 1.54
+     - 1.28
+     - 1.16
      - model
-     - CI 6c0e4e3, model
+     - CI 88919a5, model
    * - integrated random jitter, 10 kHz to 25 MHz
      - at most 12 ps at tt (stretch 9)
-     - 6.95, an estimate
+     - 9.30, an estimate (stretch missed)
      -
      -
-     - model (noise budget)
-     - CI 6c0e4e3, model
+     - model (noise budget, band 2)
+     - CI 88919a5, model
    * - supply-induced period jitter at the ring
      - at most 5 ps pp at ss
      -
      - 2.86
      -
      - supply
-     - CI 6c0e4e3, schematic
+     - CI 88919a5, schematic
    * - duty cycle into 150 fF, 16 mismatch samples
      - 50 ± 3% at ss
      -
      - 48.29 to 52.08
      -
      - buffer
-     - CI 6c0e4e3, schematic
+     - CI 88919a5, schematic
    * - period jitter at clk_out (stretch)
      - at most 5 ps pp at ss
      -
      - 42.3, missed
      -
      - supply
-     - CI 6c0e4e3, schematic
+     - CI 88919a5, schematic
    * - regulator PSRR at 1 MHz (stretch)
      - at most -40 dB
      - -28.1, missed
      - -30.2, missed
      - -27.5, missed
      - regulator
-     - CI 6c0e4e3, schematic
+     - CI 88919a5, schematic
    * - logic bench failures, cases, unknown outputs after reset
      - 0, at least 5, 0
      - 0 failures, 27 cases, 0 unknown
      -
      -
-     - logic (4 listed misses at the crossings)
-     - CI 6c0e4e3, RTL and flow
+     - logic (no listed misses)
+     - CI 88919a5, RTL and flow
    * - setup and hold slack of the routed logic, slow and fast corners, 5% derate
      - at least 0 ns
      - 0.743 and 0.105 ns
      -
      -
      - flow (0 routing violations)
-     - CI 6c0e4e3, RTL and flow
+     - CI 88919a5, RTL and flow
    * - pump mismatch over 16 samples, 0.35 to 0.65 V, extracted pump and cp_bias
      - at most 10%
      - 5.41
      - 5.27
      - 5.51
      - pump
-     - CI 6c0e4e3, extracted layout
+     - CI 88919a5, extracted layout
    * - pump mismatch over 16 samples, 0.30 to 0.85 V
      - at most 10%
      - 5.53
      - 5.44
      - 5.61
      - pump
-     - CI 6c0e4e3, extracted layout
+     - CI 88919a5, extracted layout
    * - calibration against the vco arrangement
      - at most 2% (the project's own row)
-     - 0.24
      - 0.28
-     - 0.25
+     - 0.33
+     - 0.30
      - calibration
-     - CI 6c0e4e3, schematic
+     - CI 88919a5, schematic
    * - every band starts from vctrl at vreg, no kick
      - at most 40 ns (the project's own row)
      - 31.4
      - 36.0
      - 24.3
      - startup
-     - CI 6c0e4e3, schematic
+     - CI 88919a5, schematic
 
 The random jitter is an estimate from the ring's impulse sensitivity and the .noise of every block
 (noise budget reference page), because ngspice has no periodic noise analysis. Rows marked missed are
-stretch rows, except the settling comparison at ss and ff, which stands on the pending list.
+stretch rows, except the settling comparison at ss and ff, which stands on the pending list. At tt the
+model bench finds bands 1 and 2 at the tap nearly equally far from 600 MHz (560.0 and 639.5 MHz)
+and reads its rows in band 2, while the calibration bench keeps band 1 (564.3 against 647.0 MHz);
+the phase margin is 55.4 to 55.7° in every band at tt, and the jitter estimate is 9.30 ps in band 2
+and 7.0 ps in band 1 (noise budget reference page).
 
 Plots
 -----
@@ -550,7 +557,7 @@ Plots
 
    Tuning curves of the four bands over the control window at tt, ss, ff and the two 1.71 V crossings,
    with vcal, the targets from 500 to 700 MHz and the window's ends (schematic with cp_bias extracted,
-   tuning bench at commit 8b2269f, `make tuning` and `make plots`).
+   tuning bench at commit 3aabb3c, `make tuning` and `make plots`).
 
 .. figure:: plots/lock_transient.png
    :width: 80%
@@ -665,7 +672,7 @@ area is an estimate from its devices, made by `make area` (tools/area_estimate.p
 doc/area.csv. Each transistor's diffusion rectangle (finger width by the gates and source/drain strips
 of its fingers, the strip length taken from AD over W) and each poly resistor's body is grown by a halo
 on every side. MIM capacitors count their plate area, the second MIM layer being stacked over the first,
-and the PFD's kit cells count their LEF size. The halo, 1.511 um, is the one that makes the estimates of
+and the PFD's kit cells count their LEF size. The halo, 1.556 um, is the one that makes the estimates of
 the two drawn blocks add up to their measured total. The MIM capacitance in the table uses the kit's
 typical density of 2.0 fF/um2 and 0.19 fF/um of perimeter.
 

@@ -22,7 +22,7 @@ Each leaf block is one hand-written SPICE subcircuit in spice/, on the kit's dev
 | cp_bias | vreg | vreg en nbias pbias vss | PMOS-input OTA forcing a 0.5 V tap of vreg across a poly resistor, enabled with the regulator |
 | charge_pump | vreg | vreg up upb dn dnb en band0 band1 nbias pbias vctrl vss | current steering with half-size dummies, source matched to sink by a replica loop, band-switched segments of large unit devices (doc/pump.rst) |
 | loop_filter | vreg | vreg vctrl vcal cal calb vss | R 3 kOhm, C1 145 pF and C2 4.3 pF of MIM to vreg, calibration gate from vctrl to vcal |
-| cal_tap | vreg | vreg cal nbias vcal vss | diode-connected load replica (the loads' LVT PMOS and length) at 40 uA from nbias, unity-gain buffer with a 60 uA tail that sinks and sources, on only while cal is asserted |
+| cal_tap | vreg | vreg cal nbias vcal vss | diode-connected load replica (the loads' LVT PMOS and length) at 37 uA, set by 0.2 V over an n+ diffusion resistor of its own, unity-gain buffer with a 120 uA tail that sinks and sources, on only while cal is asserted |
 | replica_bias | vreg | vreg vctrl band0 band1 nbias vbn vss | half-cell replica, LVT-PMOS-input amplifier with its tail from nbias, clamp on vbn, band lines re-driven on vreg |
 | delay_cell | vreg | vreg inp inn outp outn vctrl vbn band0 band1 vss | LVT NMOS pair, symmetric LVT PMOS loads, band segments of weight 1 and 2 switched in the vreg domain (supply switches on the loads, gate switches on the tails) |
 | d2s_buffer | vdd | vdd inp inn out vss | NMOS pair with mirror load, AC coupling into a self-biased inverter, inverter chain |
@@ -33,7 +33,7 @@ The loop is type II with a crossover of about 2 MHz at 600 MHz. The phase-domain
 
 ## Results
 
-The figures below come from the clean-clone run of .ci/run at commit 6c0e4e3 (`bash .ci/run` with CI=true and an empty HOME, which runs `signoff run` on signoff/crossings.toml, signoff/hatchring.toml and signoff/pump.toml with one job a core on 8 cores). The charge pump and cp_bias are simulated from their extracted layout (capacitance only) in every bench, and every other block from its schematic. The model's rows come from the model fitted to block simulations of that same netlist.
+The figures below come from the clean-clone run of .ci/run at commit 88919a5 (`bash .ci/run` with CI=true and an empty HOME, which runs `signoff run` on signoff/crossings.toml, signoff/hatchring.toml and signoff/pump.toml with one job a core on 8 cores). The charge pump and cp_bias are simulated from their extracted layout (capacitance only) in every bench, and every other block from its schematic. The model's rows come from the model fitted to block simulations of that same netlist.
 
 | Specification row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -41,38 +41,38 @@ The figures below come from the clean-clone run of .ci/run at commit 6c0e4e3 (`b
 | highest frequency, highest band | at least 700 MHz | 1138 | 951 | 1402 | vco |
 | overlap of adjacent bands | at least 5% | 296 | 244 | 316 | vco |
 | divider errors at the ring's fastest | 0 | 0 | 0 | 0 | vco |
-| nearest band to N x 50 MHz at calibration, N = 10 to 14 | at most 14% | 8.3 | 11.7 | 10.6 | calibration |
+| nearest band to N x 50 MHz at calibration, N = 10 to 14 | at most 14% | 8.5 | 11.9 | 9.4 | calibration |
 | lock, at tt and at every corner | locked | locked | locked | locked | loop (band 1, 2 and 0; stopped at 1.252, 1.052 and 1.392 us) |
 | divide count error, ten cycles from lock | 0 | 0 | 0 | 0 | cycles |
 | correction sign, early against late | 1 | 1 (3.88 mV) | 1 (4.40 mV) | 1 (3.37 mV) | cycles (mean vctrl difference) |
-| reference spur at 600 MHz | at most -35 dBc | -64.1 | -63.9 | -59.7 | loop |
-| static phase error | at most 150 ps | 76.6 | 53.6 | 45.1 | loop (window drift -1.54, 0.97 and -1.39 ps a cycle) |
+| reference spur at 600 MHz | at most -35 dBc | -62.2 | -64.4 | -59.7 | loop |
+| static phase error | at most 150 ps | 76.7 | 53.8 | 45.1 | loop (window drift -1.54, 0.97 and -1.39 ps a cycle) |
 | total power, regulator included | at most 15 mW at tt | 3.86 | 3.86 | 3.78 | loop |
-| settling, model against transistors | at most 20% | 0.0 (180 against 180 ns) | 25.0 (240 against 320 ns) | 28.6 (400 against 560 ns) | loop |
-| phase margin with the PFD's sampling delay | at least 55 deg | 56.2 | 57.2 | 55.3 | model (band 1, 3 and 0) |
-| bandwidth (crossover) at 600 MHz | 1.8 to 2.2 MHz at tt | 1.98 | 1.55 | 2.40 | model |
-| lock time from a preset band | at most 20 us | 1.56 | 1.38 | 1.14 | model |
-| integrated random jitter, 10 kHz to 25 MHz | at most 12 ps at tt (stretch 9) | 6.95, an estimate |  |  | model (noise budget) |
+| settling, model against transistors | at most 20% | 0.0 (180 against 180 ns) | 25.0 (240 against 320 ns), missed | 25.0 (420 against 560 ns), missed | loop |
+| phase margin with the PFD's sampling delay | at least 55 deg | 55.6 | 57.3 | 55.3 | model (band 2, 3 and 0) |
+| bandwidth (crossover) at 600 MHz | 1.8 to 2.2 MHz at tt | 1.93 | 1.53 | 2.38 | model |
+| lock time from a preset band | at most 20 us | 1.54 | 1.28 | 1.16 | model |
+| integrated random jitter, 10 kHz to 25 MHz | at most 12 ps at tt (stretch 9) | 9.30, an estimate (stretch missed) |  |  | model (noise budget, band 2) |
 | supply-induced period jitter at the ring | at most 5 ps pp at ss |  | 2.86 |  | supply |
 | duty cycle into 150 fF, 16 mismatch samples | 50 ± 3% at ss |  | 48.29 to 52.08 |  | buffer |
 | period jitter at clk_out (stretch) | at most 5 ps pp at ss |  | 42.3, missed |  | supply |
 | regulator PSRR at 1 MHz (stretch) | at most -40 dB | -28.1, missed | -30.2, missed | -27.5, missed | regulator |
-| logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0 failures, 27 cases, 0 unknown |  |  | logic (4 listed misses at the crossings) |
+| logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0 failures, 27 cases, 0 unknown |  |  | logic (no listed misses) |
 | setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 0.743 and 0.105 ns |  |  | flow (0 routing violations) |
 | pump mismatch over 16 samples, 0.35 to 0.65 V, extracted pump and cp_bias | at most 10% | 5.41 | 5.27 | 5.51 | pump |
 | pump mismatch over 16 samples, 0.30 to 0.85 V | at most 10% | 5.53 | 5.44 | 5.61 | pump |
-| calibration against the vco arrangement | at most 2% (the project's own row) | 0.24 | 0.28 | 0.25 | calibration |
+| calibration against the vco arrangement | at most 2% (the project's own row) | 0.28 | 0.33 | 0.30 | calibration |
 | every band starts from vctrl at vreg, no kick | at most 40 ns (the project's own row) | 31.4 | 36.0 | 24.3 | startup |
 
 The datasheet (doc/datasheet.rst) gathers the pins, registers, operating conditions, results, power by block and area.
 
-At the two 1.71 V crossings (signoff/crossings.toml, same run) the range rows are met: band 0 at 0.80 V runs below 40 MHz at ss_cold and at 451.6 MHz at ff_hot_low, band 3 at 0.30 V at 858 and 1336 MHz, adjacent bands overlap by 1336% and 94%, and the divider counts the ring's fastest point (1463.5 and 1767.7 MHz) with no error. Every N from 10 to 14 is therefore reached inside the control window over 1.71 to 1.89 V, -20 to 85 °C and every process corner. Calibration keeps a band within its 14% for every N at tt, ss and ff, and at the crossings for all but N = 14 at ss_cold (17.4%) and N = 10 at ff_hot_low (20.8%, and at ff and 85 °C on 1.89 V as well). There it sets cal_fail, keeps the nearest band and releases the loop, and the lock point lies inside the window (datasheet, Operating conditions). calibration_target at the crossings stays on the pending list as out of reach with a 2-bit binary band code (calibration failure notes). The closed loop at ss_cold locked with 55.0 ps of static phase error, -58.4 dBc of spur and 4.3% of model agreement (make crossings, commit 9f52935); at ff_hot_low it was not run (crossings reference page).
+At the two 1.71 V crossings (signoff/crossings.toml, same run, SIGNOFF PASS) the range rows are met: band 0 at 0.80 V runs below 40 MHz at ss_cold and at 451.6 MHz at ff_hot_low, band 3 at 0.30 V at 858 and 1336 MHz, adjacent bands overlap by 1336% and 94%, and the divider counts the ring's fastest point with no error. Every N from 10 to 14 is therefore reached inside the control window over 1.71 to 1.89 V, -20 to 85 °C and every process corner. Calibration keeps a band within its 14% for every N at all five: the largest error is 11.0% at ss_cold and 12.1% at ff_hot_low (N = 14 and N = 10), so cal_fail stays low over the whole operating range; ff at 85 °C on 1.89 V (12.5%) and ss at -20 °C on 1.89 V (11.0%) were also run (signoff sim of the calibration bench at commit f239b2e). The closed loop locked at both crossings from the band that calibration keeps for N = 12: at ss_cold with 55.0 ps of static phase error and -58.4 dBc of spur (make crossings, commit 9f52935), at ff_hot_low with 44.6 ps and -61.5 dBc (crossing configuration's loop bench, commit 3aabb3c). The band kept at -20 °C still reaches every target inside the window at 85 °C and the reverse at ss, tt and ff, with at least 44 mV to spare (doc/crossings.rst).
 
-The charge pump measures 3056.6 um2 and cp_bias 3987.7 um2, with 589.9 fF and 267.7 fF of wiring capacitance, and both pass DRC in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS (signoff/pump.toml, SIGNOFF PASS in the same run). The routed logic holds 737 standard cells of 9009 um2 (doc/flow.rst). The four faults were caught: crossed UP/DN turned correction_sign_typical to 0, the halved pump mirror (in the schematic and the layout alike) moved the bandwidth to 1.12 MHz, the farthest-band search failed 59 checks of the logic bench, and the opened contact in the drawn pump failed lvs. The whole CI run took 209.6 CPU-minutes with eight signoff jobs, 51 minutes on 8 cores, over the plan's budget of 150 for the 2-core machine (doc/cpu_time.rst).
+The charge pump measures 3056.6 um2 and cp_bias 3987.7 um2, with 589.9 fF and 267.7 fF of wiring capacitance, and both pass DRC in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS (signoff/pump.toml, SIGNOFF PASS in the same run). The routed logic holds 737 standard cells of 9009 um2 (doc/flow.rst). The four faults were caught: crossed UP/DN turned correction_sign_typical to 0, the halved pump mirror (in the schematic and the layout alike) moved the bandwidth to 1.09 MHz, the farthest-band search failed 70 checks of the logic bench, and the opened contact in the drawn pump failed lvs. The whole CI run took 81.1 CPU-minutes with eight signoff jobs, 19 minutes on 8 cores. In the run at commit 6c0e4e3 the same tt loop took 1160 s of CPU against 403.6 s and CI took 209.6 CPU-minutes; whether that machine was slower or more loaded is not known, so the plan's 150 CPU-minutes on the 2-core machine is not shown to hold there and stays on the pending list (doc/cpu_time.rst).
 
-The loop bench starts each corner from its preset band (hatchring/presets.py: band 1 at tt, 2 at ss, 0 at ff) at that band's measured lock point, with a 2 ns reference phase error, and compares the settling of the transistors with the model's from the same start. Calibration holds vctrl at vcal from the load replica of cal_tap and keeps band 1 at tt, band 3 at ss and band 0 at ff for 600 MHz, which the model bench's rows use. doc/plots/lock_transient.png shows the loop at tt against the model, doc/plots/tuning.png the tuning curves with vcal at the three corners and the two 1.71 V crossings, doc/plots/phase_noise.png the phase noise by source, doc/plots/supply_rejection.png the supply sweep and doc/plots/layout_*.png the drawn blocks. The logic bench runs the RTL around the model in 27 cases, and lists the four that fail for known reasons of the analog part (the calibration at ss_cold for N = 14 and the missing model parameters at ff_hot_low) apart from its failures. The divider is described in doc/divider.rst, the crossings beyond the three corners and the temperature drift after calibration in doc/crossings.rst, the supply sweep in doc/supply_rejection.rst, the review findings and what covers them in doc/design_review.rst, and the CPU time of each bench in doc/cpu_time.rst.
+The loop bench starts each corner from its preset band (hatchring/presets.py: band 1 at tt, 2 at ss, 0 at ff) at that band's measured lock point, with a 2 ns reference phase error, and compares the settling of the transistors with the model's from the same start. Calibration holds vctrl at vcal from the load replica of cal_tap and keeps band 1 at tt (564 against 647 MHz in band 2), band 3 at ss and band 0 at ff for 600 MHz in the calibration bench. The model bench finds the tt bands at the tap nearly equally far from 600 MHz (560.0 and 639.5 MHz) and keeps band 2, where its rows are read; the phase margin is 55.4 to 55.7° in every band at tt. doc/plots/lock_transient.png shows the loop at tt against the model, doc/plots/tuning.png the tuning curves with vcal at the three corners and the two 1.71 V crossings, doc/plots/phase_noise.png the phase noise by source, doc/plots/supply_rejection.png the supply sweep and doc/plots/layout_*.png the drawn blocks. The logic bench runs the RTL around the model in 27 cases, cold starts at N = 10, 12 and 14 with the model parameters of both 1.71 V crossings among them, and all of them pass. The divider is described in doc/divider.rst, the crossings beyond the three corners and the temperature drift after calibration in doc/crossings.rst, the supply sweep in doc/supply_rejection.rst, the review findings and what covers them in doc/design_review.rst, and the CPU time of each bench in doc/cpu_time.rst.
 
-signoff/pending lists every row and part that is not met or not built, with its reason. The main open items are calibration_target at the two 1.71 V crossings, which a 2-bit binary band code cannot reach with this tap, the closed loop at ff_hot_low, the settling comparison at ss and ff, CI's CPU time, the filtered feed for the 1.8 V blocks that clk_out's jitter under ripple needs, and the d2s buffer's idle current.
+signoff/pending lists every row and part that is not met or not built, with its reason. The main open items are the settling comparison at ss and ff (the loop bench still starts from preset voltages, whose start-up tail the settling is judged on), the loop's and CI's CPU time on the 2-core machine, the calibration run on transistors from vctrl at vreg, the filtered feed for the 1.8 V blocks that clk_out's jitter under ripple needs, the stretch rows of random jitter and regulator PSRR, and the d2s buffer's idle current.
 
 ## Tools
 
