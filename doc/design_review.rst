@@ -322,8 +322,9 @@ findings on the range and the calibration path, their fixes and what covers them
        sequencer's 41 us wait.
      - serious
      - The replica drives vcal through a unity-gain buffer with a 120 uA tail, which sinks at least
-       58 uA and sources at least 82 uA at every corner and crossing. The model's calibration path is
-       slew-limited, its settling from vreg is at most 9.4 us (ss, from the swept current), and the
+       61 uA and sources at least 81 uA at every corner and crossing (model parameters of commit
+       3aabb3c). The model's calibration path is slew-limited, its settling from vreg is at most
+       9.3 us (ss, from the swept current, clean-clone run of .ci/run at commit 88919a5), and the
        sequencer waits 1024 cycles (20.5 us). The logic bench starts a case from vctrl at vreg at
        ss_cold.
      - model bench (calibration fit), logic bench, calibration run on transistors at ss_cold (crossings
