@@ -518,12 +518,41 @@ sequencer's timing: the 1024-cycle settling wait, then for each band 16 cycles o
 64-cycle count window. The post script counts divider edges in each window and reads vctrl against
 vcal at the start of each.
 
-The run at ss_cold (``make crossings``, commit 4142551, 26.88 us of the whole PLL at a 40 ps step
-ceiling) did not finish within the bench's 120 minutes on a machine shared with other simulations, so
-it gives no counts yet. The counts that the band search reads there come from the model instead: the
-logic bench's case cal_from_vreg_ss_cold starts from vctrl at vreg with the slew-limited calibration
-path and reads 36.7, 45.8, 53.4 and 60.4 counts in bands 0 to 3, keeping band 3 (logic reference
-page).
+The run at ss_cold (``signoff sim -j 1 --samples 0 crossings/hatchring_crossings.toml calibration_run
+--corner ss_cold``, the command of ``make crossings``, at commit 88919a5; 26.88 us of the whole PLL at
+a 40 ps step ceiling) took 4813 s of CPU. vctrl fell from vreg (1.41 V) to within 2 mV of vcal at
+6.82 us, where the model's slew-limited calibration path with the parameters of ss_cold gives 7.56 us,
+so the sequencer's 1024-cycle wait (20.48 us) leaves three times the time needed. The table gives the
+divider's counts in each band's 64-cycle window and vctrl against vcal at the window's start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Count (target 64)
+     - vctrl - vcal
+     - Band at the tap, calibration bench
+   * - 0
+     - 41
+     - -0.054 mV
+     - 376.9 MHz, 40.2 counts
+   * - 1
+     - 50
+     - -0.043 mV
+     - 471.3 MHz, 50.3 counts
+   * - 2
+     - 59
+     - -0.066 mV
+     - 550.6 MHz, 58.7 counts
+   * - 3
+     - 66
+     - 0.030 mV
+     - 622.9 MHz, 66.4 counts
+
+The search keeps band 3, two counts from the target and inside its tolerance of 9, so cal_fail stays
+low. The counts agree to within one with the bands that the calibration bench reads at the tap with
+vctrl already there (crossing configuration, same commit), so the settling wait and the 16-cycle band
+settling leave nothing of the slow start in the windows. vcal sits at 0.426 V through the band steps.
 
 Supply ripple
 ~~~~~~~~~~~~~
