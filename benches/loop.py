@@ -293,7 +293,8 @@ def partial_parameters(data):
         tuning=curves(data["tuning"]),
         pump_up_a=curves(data["pump_up_a"]), pump_down_a=curves(data["pump_down_a"]), r_ohm=data["r_ohm"],
         c1_f=data["c1_f"], c2_f=data["c2_f"], reset_s=data["reset_s"], vreg_sensitivity_hz_per_v=0.0,
-        ripple_transfer=np.empty((0, 3)))
+        ripple_transfer=np.empty((0, 3)),
+        vcal_band_v=tuple(data["vcal_band_v"]) if "vcal_band_v" in data else None)
 
 
 def measure_blocks(runner):
@@ -301,6 +302,7 @@ def measure_blocks(runner):
     curves, vreg = blocks.tuning(runner)
     pump = blocks.pump_and_filter(runner)
     calibration = blocks.calibration_path(runner, vreg)
+    vcal_bands = blocks.calibration_bands(runner, calibration["vcal_v"])
     reset = blocks.reset_width(runner)
     data = {
         "f_ref_hz": F_REF, "vreg_v": vreg,
@@ -309,6 +311,7 @@ def measure_blocks(runner):
         "pump_up_a": {str(band): curve for band, curve in pump["pump_up_a"].items()},
         "pump_down_a": {str(band): curve for band, curve in pump["pump_down_a"].items()},
         "r_ohm": pump["r_ohm"], "c1_f": pump["c1_f"], "c2_f": pump["c2_f"], "reset_s": reset["reset_s"],
+        "vcal_band_v": vcal_bands,
     }
 
     # the lock point of the preset band places the vreg runs
@@ -370,6 +373,9 @@ def model_mode(setting):
     print(f"c1_pf = {p.c1_f * 1e12:.6g}")
     print(f"c2_pf = {p.c2_f * 1e12:.6g}")
     print(f"vcal_v = {p.vcal_v:.6g}")
+    for other in range(4):
+        print(f"vcal_band{other}_v = {model.band_vcal(p, other):.6g}")
+        print(f"f_cal_band{other}_mhz = {model.frequency(p, other, model.band_vcal(p, other)) / 1e6:.6g}")
     print(f"cal_resistance_kohm = {p.cal_resistance_ohm / 1e3:.6g}")
     print(f"cal_sink_ua = {p.cal_sink_a * 1e6:.6g}")
     print(f"cal_source_ua = {p.cal_source_a * 1e6:.6g}")

@@ -3,7 +3,7 @@
 import cmath
 import json
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -85,6 +85,8 @@ class Parameters:
     vbn_share: float = 0.0
     vbn_lag_s: float = 0.0
     vbn_rise_s: float = 0.0
+    # the tap's reading with each band's ring on vreg; without it every band takes vcal_v
+    vcal_band_v: tuple = None
 
     @classmethod
     def from_dict(cls, data):
@@ -130,6 +132,13 @@ class Parameters:
             if not 0 <= parameters.vbn_rise_s <= parameters.vbn_lag_s < longest:
                 raise ModelError(f"vbn_rise_s {parameters.vbn_rise_s!r} and vbn_lag_s {parameters.vbn_lag_s!r} "
                                  f"must be ordered and within {longest:g} s")
+        if "vcal_band_v" in data:
+            readings = data["vcal_band_v"]
+            if not isinstance(readings, (list, tuple)) or len(readings) != 4:
+                raise ModelError("vcal_band_v needs one reading for each of the four bands")
+            parameters.vcal_band_v = tuple(_number({"vcal_band_v": value}, "vcal_band_v") for value in readings)
+            if max(parameters.vcal_band_v) >= parameters.vreg_v:
+                raise ModelError(f"vcal_band_v {parameters.vcal_band_v} must lie below vreg_v {parameters.vreg_v}")
         if parameters.vcal_v >= parameters.vreg_v:
             raise ModelError(f"vcal_v {parameters.vcal_v} must lie below vreg_v {parameters.vreg_v}")
         if parameters.reset_s >= 0.5 / parameters.f_ref_hz:
@@ -149,6 +158,7 @@ class Parameters:
             "vreg_sensitivity_hz_per_v": self.vreg_sensitivity_hz_per_v,
             "ripple_transfer": [[float(value) for value in row] for row in self.ripple_transfer],
             "vbn_share": self.vbn_share, "vbn_lag_s": self.vbn_lag_s, "vbn_rise_s": self.vbn_rise_s,
+            **({} if self.vcal_band_v is None else {"vcal_band_v": list(self.vcal_band_v)}),
         }
 
 
@@ -395,8 +405,13 @@ def _cal_switch(p, state, offsets):
     return high
 
 
-def calibration_path(p, start_v, times):
-    """vctrl at each time from both capacitors at start_v, cal asserted and the pump off."""
+def calibration_path(p, start_v, times, band=None):
+    """vctrl at each time from both capacitors at start_v, cal asserted and the pump off.
+
+    With a band, the gate pulls vctrl to that band's tap reading, else to vcal_v.
+    """
+    if band is not None:
+        p = replace(p, vcal_v=band_vcal(p, band))
     times = np.asarray(times, dtype=float)
     if times.ndim != 1 or len(times) == 0 or times[0] < 0 or np.any(np.diff(times) < 0):
         raise ModelError("calibration times must be ascending from 0")
@@ -474,6 +489,8 @@ class Loop:
     def __init__(self, p, band, divide, vctrl, pump_enabled=True, cal=False, phase_error_s=0.0, ripple=(),
                  drift=None, first_count=None):
         self.p = p
+        # in calibration the gate pulls vctrl to the tap's reading with the present band's ring on vreg
+        self._taps = [p if p.vcal_band_v is None else replace(p, vcal_v=band_vcal(p, index)) for index in range(4)]
         self.band = _band(band)
         self.divide = _divide(divide)
         self.pump_enabled = bool(pump_enabled)
@@ -576,17 +593,18 @@ class Loop:
         if duration <= 0:
             return end
         current, cal = self._current(), self.cal
+        tap = self._taps[self.band]
 
         # the buffer limits the gate current, so the segment ends where vctrl leaves the present mode
         if cal:
             grid = np.linspace(0.0, duration, max(8, int(math.ceil(duration / PHASE_STEP))) + 1)
-            switch = _cal_switch(self.p, self._state, grid)
-            current, cal = _cal_drive(self.p, int(_cal_mode(self.p, self._state[0])))
+            switch = _cal_switch(tap, self._state, grid)
+            current, cal = _cal_drive(tap, int(_cal_mode(tap, self._state[0])))
             if switch is not None and switch < duration:
                 duration, end = switch, self._now + switch
         steps = max(8, int(math.ceil(duration / PHASE_STEP)))
         offsets = np.linspace(0.0, duration, steps + 1)
-        states = _relax(self.p, self._state, current, cal, offsets)
+        states = _relax(tap, self._state, current, cal, offsets)
         vctrl = np.clip(states[:, 0], 0.0, self.p.vreg_v)
         rising = self._follow(vctrl, offsets, self._rising, self.p.vbn_rise_s)
         lagging = self._follow(vctrl, offsets, self._lagging, self.p.vbn_lag_s)
@@ -612,7 +630,7 @@ class Loop:
             reached = self._now + offset
             self._rising = float(np.interp(offset, offsets, rising))
             self._lagging = float(np.interp(offset, offsets, lagging))
-            self._state = _relax(self.p, self._state, current, cal, offset)[0]
+            self._state = _relax(tap, self._state, current, cal, offset)[0]
             self._cycles_left = 0.0
         self._state = np.clip(self._state, 0.0, self.p.vreg_v)
         self._now = reached
@@ -704,9 +722,14 @@ def settling_time(times, errors, tolerance_s=LOCK_TOLERANCE):
     return settled - float(times[0])
 
 
+def band_vcal(p, band):
+    """The tap's reading with the band's ring on vreg, which draws more tail current in the higher bands."""
+    return p.vcal_v if p.vcal_band_v is None else p.vcal_band_v[band]
+
+
 def lock_time(p, band, divide=12, stop_s=40e-6):
-    """Time from loop enable, preset band and vctrl at vcal, until |phase error| stays within 100 ps."""
-    times, errors, _ = simulate(p, band, divide, p.vcal_v, 0.0, stop_s)
+    """Time from loop enable, preset band and vctrl at the band's vcal, until |phase error| stays within 100 ps."""
+    times, errors, _ = simulate(p, band, divide, band_vcal(p, band), 0.0, stop_s)
     # a record that settles in its last microsecond has not shown that it stays
     if times[-1] - (settling_time(times, errors) + times[0]) < 1e-6:
         raise ModelError(f"band {band} does not lock within {stop_s * 1e6:g} us")
@@ -714,6 +737,6 @@ def lock_time(p, band, divide=12, stop_s=40e-6):
 
 
 def preset_band(p, target_hz=None):
-    """Band whose frequency at vcal is nearest the target, as calibration picks it."""
+    """Band whose frequency at its own vcal is nearest the target, as calibration picks it."""
     target = p.f_ref_hz * 12 if target_hz is None else target_hz
-    return min(range(4), key=lambda band: abs(frequency(p, band, p.vcal_v) - target))
+    return min(range(4), key=lambda band: abs(frequency(p, band, band_vcal(p, band)) - target))

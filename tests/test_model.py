@@ -651,3 +651,59 @@ def test_first_count_refuses_short_or_uneven_records():
         loop.first_count(div[:2], clock)
     with pytest.raises(blocks.measure.MeasureError):
         loop.first_count(div, np.delete(clock, 5))
+
+
+# the tap's reading in each band
+
+def with_band_taps(readings):
+    data = corner()
+    data["vcal_band_v"] = list(readings)
+    return model.Parameters.from_dict(data)
+
+
+def test_band_choice_takes_each_bands_own_tap_reading():
+    # with one vcal of 0.50 V band 1 is nearest 600 MHz; at its own reading of 0.57 V it runs 75 MHz
+    # slow, while band 2 at 0.64 V runs 60 MHz slow
+    p = with_band_taps([0.50, 0.57, 0.64, 0.50])
+    assert model.preset_band(model.Parameters.from_dict(corner())) == 1
+    distance = {band: abs(model.frequency(p, band, p.vcal_band_v[band]) - 600e6) for band in range(4)}
+    assert model.preset_band(p) == min(distance, key=distance.get) == 2
+    assert model.band_vcal(p, 2) == 0.64
+    assert model.band_vcal(model.Parameters.from_dict(corner()), 2) == 0.50
+
+
+def test_band_tap_readings_survive_the_dictionary_and_are_checked():
+    p = with_band_taps([0.501, 0.499, 0.498, 0.497])
+    assert model.Parameters.from_dict(p.to_dict()).vcal_band_v == (0.501, 0.499, 0.498, 0.497)
+    assert "vcal_band_v" not in model.Parameters.from_dict(corner()).to_dict()
+    for readings in ([0.5, 0.5, 0.5], [0.5, 0.5, 0.5, 1.5], [0.5, 0.5, "0.5", 0.5], 0.5):
+        data = corner()
+        data["vcal_band_v"] = readings
+        with pytest.raises(ModelError):
+            model.Parameters.from_dict(data)
+
+
+def test_calibration_pulls_vctrl_to_the_present_bands_reading():
+    data = corner()
+    data.update(cal_sink_a=1.0, cal_source_a=1.0, vcal_band_v=[0.50, 0.49, 0.48, 0.47])
+    p = model.Parameters.from_dict(data)
+    loop = model.Loop(p, 2, N, 0.50, pump_enabled=False, cal=True)
+    for _ in range(3000):
+        loop.advance()
+    assert loop.vctrl == pytest.approx(0.48, abs=1e-5)
+    path = model.calibration_path(p, p.vreg_v, [60e-6], band=3)
+    assert path[0] == pytest.approx(0.47, abs=1e-5)
+
+
+def tap_sweep(path, zero, start=0.50, stop=0.55):
+    volts = np.arange(start, stop + blocks.CAL_BAND_STEP / 2, blocks.CAL_BAND_STEP)
+    return write_table(path, ["v-sweep", "i(vctrl)"], [volts, -(volts - zero) / 7e3])
+
+
+def test_tap_reading_inside_its_sweep(tmp_path):
+    assert blocks.tap_reading(tap_sweep(tmp_path / "tap.txt", 0.5237), 0.50, 0.55) == pytest.approx(0.5237, abs=1e-9)
+    # the reading outside the sweep, or a sweep cut short, is refused
+    with pytest.raises(blocks.BlockError):
+        blocks.tap_reading(tap_sweep(tmp_path / "outside.txt", 0.58), 0.50, 0.55)
+    with pytest.raises(blocks.BlockError):
+        blocks.tap_reading(tap_sweep(tmp_path / "short.txt", 0.52, stop=0.53), 0.50, 0.55)

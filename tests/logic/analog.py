@@ -34,8 +34,8 @@ def load(corner):
 
 
 def band_counts(p, divide):
-    """div edges in one 64-cycle window for each band with vctrl at vcal."""
-    return [model.frequency(p, band, p.vcal_v) / divide / p.f_ref_hz * WINDOW for band in range(4)]
+    """div edges in one 64-cycle window for each band with vctrl at that band's vcal."""
+    return [model.frequency(p, band, model.band_vcal(p, band)) / divide / p.f_ref_hz * WINDOW for band in range(4)]
 
 
 def nearest_band(p, divide):
@@ -278,11 +278,16 @@ class Bench:
                 self.check(previous["cal"] and not previous["pump_en"],
                            f"{name} changed from {previous[name]} to {outputs[name]} with the pump running")
         if outputs["cal"] and outputs["rstb"] and not previous["rstb"] and self.loop is not None:
-            error = abs(self.loop.vctrl - self.p.vcal_v)
+            # the settling wait ends here: vctrl must lie at the tap of the band held through the wait;
+            # the search's first band, switched on at this edge, moves the tap by a few mV, which its
+            # band-settling cycles and window take up, and that step is reported apart
+            error = abs(self.loop.vctrl - model.band_vcal(self.p, previous["band"]))
+            step = abs(self.loop.vctrl - model.band_vcal(self.p, outputs["band"]))
             self.figures["worst_vctrl_at_count_mv"] = max(self.figures.get("worst_vctrl_at_count_mv", 0.0),
                                                           round(error * 1e3, 3))
-            self.check(error <= model.CAL_SETTLED_V, f"band count starts with vctrl {self.loop.vctrl:.4f} V, "
-                                                     f"{error * 1e3:.1f} mV from vcal")
+            self.figures["worst_tap_step_mv"] = max(self.figures.get("worst_tap_step_mv", 0.0), round(step * 1e3, 3))
+            self.check(error <= model.CAL_SETTLED_V, f"settling wait ends with vctrl {self.loop.vctrl:.4f} V, "
+                                                     f"{error * 1e3:.1f} mV from the tap of band {previous['band']}")
 
     # running
 

@@ -126,14 +126,15 @@ async def cal_from_vreg_ss_cold(dut):
 
         # halfway through the model's settling time vctrl must still be on its way down the slew
         await bench.run(int(0.5 * settling * p.f_ref_hz))
-        expected = model.calibration_path(p, p.vreg_v, [bench.loop.time - start])[0]
+        expected = model.calibration_path(p, p.vreg_v, [bench.loop.time - start], band=bench.outputs["band"])[0]
         bench.figures["vctrl_halfway_v"] = round(bench.loop.vctrl, 4)
         bench.check(abs(bench.loop.vctrl - expected) < 1e-3 and bench.loop.vctrl > p.vcal_v + 0.01,
                     f"vctrl {bench.loop.vctrl:.4f} V halfway, the slew-limited path gives {expected:.4f} V")
 
         counting = await bench.run(SETTLE_CYCLES + 100, lambda: bench.outputs["rstb"] and bench.outputs["cal"])
         if bench.check(counting is not None, "the band search never started"):
-            bench.figures["vctrl_at_first_count_mv"] = round((bench.loop.vctrl - p.vcal_v) * 1e3, 3)
+            tap = model.band_vcal(p, bench.outputs["band"])
+            bench.figures["vctrl_at_first_count_mv"] = round((bench.loop.vctrl - tap) * 1e3, 3)
             released = await bench.wait_for("cal_done", 4 * (16 + 64) + 20)
             if bench.check(released is not None, "calibration never ended"):
                 expect_band(bench, 12)
@@ -299,7 +300,7 @@ async def slow_start(dut):
         target = divide * p.f_ref_hz
         for band in range(4):
             if reaches(p, band, target / 0.95):
-                ratio = model.frequency(p, band, p.vcal_v) / target
+                ratio = model.frequency(p, band, model.band_vcal(p, band)) / target
                 choices.append((abs(ratio - 0.7), ratio, band, divide))
     bench = Bench(dut, "slow_start", p)
     if bench.check(choices, "no band can start slow and still lock"):
