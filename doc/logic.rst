@@ -278,13 +278,14 @@ after bandgap_ready, and pgood is then taken through two flip-flops.
 
 The settling wait comes from the large-signal case. vctrl starts at vreg, because C1 and C2 return
 to vreg, and the tap's buffer first slews it down at its sink current before the gate's resistance
-takes over (Loop model, Stepped loop). At ss the model puts vctrl within 2 mV of vcal 8.74 us
-after the buffer starts, and 9.38 us on the swept buffer current, the slowest of the corners
-measured. At ss_cold (ss, 1.71 V, −20 °C, capacitors high) the same figures are 7.72 and 8.36 us.
-These come from the model bench in ``make model-params`` at commit 5ad9cae, with the tap's buffer on
-its 120 uA tail, on the schematic with the charge pump and cp_bias extracted (Loop model, Calibration
-path). The wait of 1024 cycles (20.48 us) is twice the slowest swept settling, rounded up to a
-multiple of 256 cycles. It leaves a factor of 2.2 over ss and 2.4 over ss_cold on the swept current.
+takes over (Loop model, Stepped loop). At ss the model puts vctrl within 2 mV of vcal 8.70 us
+after the buffer starts, and 9.35 us on the swept buffer current, the slowest of the corners
+measured. At ss_cold (ss, 1.71 V, −20 °C, capacitors high) the same figures are 7.56 and 8.06 us.
+These come from the model bench in ``make model-params`` with the code of commit b2c341b, on the
+schematic with the charge pump and cp_bias extracted (Loop model, Calibration path). The whole PLL on
+transistors at ss_cold came within 2 mV of vcal at 6.82 us (calibration run, crossings reference
+page). The wait of 1024 cycles (20.48 us) is twice the slowest swept settling, rounded up to a
+multiple of 256 cycles. It leaves a factor of 2.2 over ss and 2.5 over ss_cold on the swept current.
 The logic bench checks at every corner that the wait covers the model's settling time, and checks the
 residue at the start of every count (see below).
 
@@ -357,10 +358,19 @@ These rules are checked at every cycle of every case:
 * reg_en is never set while bandgap_ready is low.
 * No band count runs without pgood.
 * band and n change only after a cycle with cal set and the pump off.
-* At the start of each band count vctrl is within 2 mV of vcal.
+* When the settling wait ends, vctrl is within 2 mV of the tap's reading in the band held through
+  the wait.
 * No output is unknown.
 
-A case expects the band whose count at vcal, f(band, vcal) / (N f_ref) times 64, is nearest 64, or a
+The tap reads a little lower in the higher bands, whose ring and replica draw more tail current from
+vreg (0.5464 to 0.5437 V over bands 0 to 3 at tt, 0.6896 to 0.6755 V at ff_hot_low), and the model
+takes each band's own reading (Loop model, Calibration path). When the search steps to the next band,
+vctrl therefore starts its band settling up to that step away from the new reading, and its 16 cycles
+take up only part of it; the bench reports the step at the first count (tap step), which reaches
+2.7 mV in band_short_n14, where the wait held band 3. At the tuning slope of about 1.7 GHz/V that is
+about 0.5 of a count, against the search's tolerance of 9.
+
+A case expects the band whose count at its own vcal, f(band, vcal(band)) / (N f_ref) times 64, is nearest 64, or a
 band within one count of it, because two such bands can go either way on the edge count. A hold after
 lock runs 300 cycles (600 in slow_start), in which locked must stay set, lost_lock must not rise and the
 model's phase error at the end must be within 200 ps.
@@ -422,16 +432,17 @@ Results
 -------
 
 The figures below come from the model, not the schematic. They were printed by ``make logic`` at
-commit 3aabb3c with the 1024-cycle wait and the parameters that ``make model-params`` wrote at that
-commit from the model bench's block measurements at tt, ss, ff, ss_cold and ff_hot_low (Loop model,
-Calibration path): failures = 0, listed_misses = 0, cases = 27 and unknown_outputs = 0. No case is
-listed as a miss. The four that were (the cold start at ss_cold for N = 14, where calibration set
-cal_fail, and the cold starts at ff_hot_low, which had no parameters) pass since the calibration tap
-takes its current from a resistor of its own and the model bench's filter fit holds at ff_hot_low.
+commit b2c341b with the 1024-cycle wait and the parameters that ``make model-params`` wrote with the
+code of that commit from the model bench's block measurements at tt, ss, ff, ss_cold and ff_hot_low
+(Loop model, Calibration path): failures = 0, listed_misses = 0, cases = 27 and unknown_outputs = 0.
+No case is listed as a miss. The four that were once (the cold start at ss_cold for N = 14, where
+calibration set cal_fail, and the cold starts at ff_hot_low, which had no parameters) pass since the
+calibration tap takes its current from a resistor of its own and the model bench's filter fit holds
+at ff_hot_low.
 
 Cycles to locked count from the enable write, so they hold the 1024-cycle settling wait, the four
-band counts and at least the four lock windows. vctrl was within 0.001 mV of vcal at the start of
-every count.
+band counts and at least the four lock windows. vctrl was within 0.001 mV of the tap's reading when
+every settling wait ended.
 
 .. list-table:: Results of the logic bench (model, parameters of tt, ss, ff, ss_cold and ff_hot_low)
    :header-rows: 1
@@ -440,147 +451,147 @@ every count.
    * - Case
      - Result
      - Band kept
-     - Counts at vcal, bands 0 to 3
+     - Counts at each band's vcal, bands 0 to 3
      - Cycles to locked
      - Notes
    * - cold_tt_n10
      - pass
      - 0
-     - 58.6, 71.7, 81.9, 91.3
+     - 58.7, 72.0, 82.4, 92.0
      - 1630
      - settling 6.01 us, phase error 0.2 ps after the hold
    * - cold_tt_n12
      - pass
      - 1
-     - 48.8, 59.7, 68.2, 76.1
+     - 48.9, 60.0, 68.6, 76.6
      - 1629
      - settling 6.01 us, phase error 0.3 ps after the hold
    * - cold_tt_n14
      - pass
      - 3
-     - 41.9, 51.2, 58.5, 65.2
+     - 41.9, 51.4, 58.8, 65.7
      - 1630
      - settling 6.01 us, phase error 0.6 ps after the hold
    * - cold_ss_n10
      - pass
      - 1
-     - 50.1, 61.2, 69.8, 77.6
+     - 50.2, 61.4, 70.2, 78.3
      - 1630
      - settling 8.7 us, phase error 0.5 ps after the hold
    * - cold_ss_n12
      - pass
      - 3
-     - 41.8, 51.0, 58.1, 64.7
+     - 41.8, 51.2, 58.5, 65.3
      - 1629
      - settling 8.7 us, phase error 1.0 ps after the hold
    * - cold_ss_n14
      - pass
      - 3
-     - 35.8, 43.7, 49.8, 55.5
+     - 35.8, 43.9, 50.2, 55.9
      - 1630
      - settling 8.7 us, phase error 1.5 ps after the hold
    * - cold_ff_n10
      - pass
      - 0
-     - 69.6, 85.4, 97.5, 108.9
+     - 69.7, 85.7, 98.0, 109.6
      - 1630
      - settling 4.24 us, phase error -0.0 ps after the hold
    * - cold_ff_n12
      - pass
      - 0
-     - 58.0, 71.2, 81.2, 90.7
+     - 58.1, 71.4, 81.7, 91.3
      - 1629
      - settling 4.24 us, phase error 0.1 ps after the hold
    * - cold_ff_n14
      - pass
      - 1
-     - 49.7, 61.0, 69.6, 77.8
+     - 49.8, 61.2, 70.0, 78.3
      - 1630
      - settling 4.24 us, phase error 0.1 ps after the hold
    * - cold_ss_cold_n10
      - pass
      - 1
-     - 48.0, 59.5, 69.4, 78.1
+     - 48.1, 59.7, 69.8, 78.7
      - 1630
      - settling 7.56 us, phase error -0.1 ps after the hold
    * - cold_ss_cold_n12
      - pass
      - 3
-     - 40.0, 49.6, 57.8, 65.1
+     - 40.0, 49.8, 58.2, 65.6
      - 1629
      - settling 7.56 us, phase error 1.6 ps after the hold
    * - cold_ss_cold_n14
      - pass
      - 3
-     - 34.3, 42.5, 49.6, 55.8
+     - 34.3, 42.7, 49.9, 56.2
      - 1630
      - settling 7.56 us, phase error 2.1 ps after the hold
    * - cold_ff_hot_low_n10
      - pass
      - 0
-     - 73.3, 85.8, 95.2, 104.1
+     - 73.3, 86.9, 97.2, 106.7
      - 1630
      - settling 5.54 us, phase error -0.3 ps after the hold
    * - cold_ff_hot_low_n12
      - pass
      - 0
-     - 61.0, 71.5, 79.4, 86.8
+     - 61.1, 72.4, 81.0, 89.0
      - 1629
      - settling 5.54 us, phase error 0.0 ps after the hold
    * - cold_ff_hot_low_n14
      - pass
      - 1
-     - 52.3, 61.3, 68.0, 74.4
+     - 52.3, 62.1, 69.4, 76.2
      - 1630
      - settling 5.54 us, phase error 0.1 ps after the hold
    * - cal_from_vreg_ss_cold
      - pass
      - 3
-     - 40.0, 49.6, 57.8, 65.1
+     - 40.0, 49.8, 58.2, 65.6
      -
-     - settling 7.56 us, vctrl 0.4664 V halfway
+     - settling 7.56 us, vctrl 0.4661 V halfway
    * - cal_impossible
      - pass
      - 3
-     - 14.4, 17.6, 20.1, 22.4
+     - 14.4, 17.6, 20.2, 22.6
      -
      -
    * - bandgap_late
      - pass
      - 1
-     - 48.8, 59.7, 68.2, 76.1
+     - 48.9, 60.0, 68.6, 76.6
      -
      - phase error 0.3 ps after the hold
    * - band_short_n14
      - pass
      - 1
-     - 48.8, 59.7, 68.2, 73.9
+     - 48.9, 60.0, 68.6, 73.9
      -
-     - lost_lock 132 cycles after the band's top and 132 after the last realignment, vctrl 0.288 V before the relock, relock in 1603 cycles, phase error 0.3 ps after the hold
+     - lost_lock 258 cycles after the band's top and 201 after the last realignment, vctrl 0.081 V before the relock, relock in 1603 cycles, tap step 2.701 mV at the first count, phase error 0.3 ps after the hold
    * - relock_auto
      - pass
      - 1
-     - 48.8, 59.7, 68.2, 76.1
+     - 48.9, 60.0, 68.6, 76.6
      - 1629
-     - relock in 1602 cycles, phase error 0.3 ps after the hold
+     - relock in 1602 cycles, tap step 1.152 mV at the first count, phase error 0.3 ps after the hold
    * - write_n_locked
      - pass
      - 0
-     - 58.6, 71.7, 81.9, 91.3
+     - 58.7, 72.0, 82.4, 92.0
      - 1629
-     - relock in 1598 cycles, phase error 0.2 ps after the hold
+     - relock in 1598 cycles, tap step 1.152 mV at the first count, phase error 0.2 ps after the hold
    * - force_band_locked
      - pass
      - 1
-     - 48.8, 59.7, 68.2, 76.1
+     - 48.9, 60.0, 68.6, 76.6
      - 1629
-     - relock in 1602 cycles, phase error 0.3 ps after the hold
+     - relock in 1602 cycles, tap step 1.152 mV at the first count, phase error 0.3 ps after the hold
    * - slow_start
      - pass
      -
      -
-     - 1321
-     - band 0 at N = 13, 70.4% of the target at vcal, phase error 0.4 ps after the hold
+     - 1320
+     - band 0 at N = 13, 70.5% of the target at vcal, phase error 0.4 ps after the hold
    * - bad_n_write
      - pass
      -
@@ -596,13 +607,13 @@ every count.
    * - pgood_lost
      - pass
      - 1
-     - 48.8, 59.7, 68.2, 76.1
+     - 48.9, 60.0, 68.6, 76.6
      - 1629
-     - relock in 1626 cycles, phase error 0.3 ps after the hold
+     - relock in 1626 cycles, tap step 1.152 mV at the first count, phase error 0.3 ps after the hold
    * - reset_mid_cal
      - pass
      - 1
-     - 48.8, 59.7, 68.2, 76.1
+     - 48.9, 60.0, 68.6, 76.6
      -
      - phase error 0.3 ps after the hold
 

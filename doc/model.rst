@@ -166,6 +166,11 @@ signoff gives, one ngspice run after another.
      - DC sweep of vctrl from 0 to vreg in 35 steps with cal asserted, the pump off, cal_tap on
        cp_bias's nbias and the ring at its balanced point: the zero-current voltage and the inverse
        slope there. vreg at v\ :sub:`cal` must lie within 30 mV of the tuning runs' vreg
+   * - vcal_band_v
+     - V
+     - the same gate's zero-current voltage with each band's lines set, from a sweep of vctrl 25 mV
+       either side of v\ :sub:`cal` in 5 mV steps; the ring and replica of the higher bands load vreg
+       more, so the tap reads lower there
    * - cal_sink_a, cal_source_a
      - A
      - largest current out of vctrl with vctrl at least 0.2 V above v\ :sub:`cal`, and into it with
@@ -320,7 +325,7 @@ charge pump and cp_bias extracted and cal_tap in place of the fixed divider. The
 model bench in `make model-params` at commit 3aabb3c, with the tap's reference from its own diffusion
 resistor and the buffer on its 120 µA tail (signoff/hatchring.toml at tt, ss and ff,
 crossings/hatchring_crossings.toml at ss_cold and ff_hot_low), and these are the parameters of
-commit d1e6018. The v\ :sub:`cal` and R\ :sub:`cal` columns of the table above
+commit d1e6018; the parameters written with the code of commit b2c341b give the same figures. The v\ :sub:`cal` and R\ :sub:`cal` columns of the table above
 belong to the fixed divider and are superseded by these. The settling time runs from vctrl and the
 zero node at vreg to vctrl within 2 mV of v\ :sub:`cal`.
 
@@ -377,46 +382,66 @@ so the limited line is 3 to 8% fast against the swept current. At ss the buffer 
 the source side. It sources 92.8 µA at 0 V, 97% of the gate's linear term there, and the fit takes
 that largest swept current as the limit.
 
-The same runs give the band that calibration keeps and the loop from v\ :sub:`cal` in that band.
+The ring and the replica of each band draw their tail currents from vreg, so the tap, which hangs
+from vreg, reads a little lower in the higher bands. The model bench therefore also reads the tap in
+each band, from a sweep of vctrl 25 mV either side of the first reading in 5 mV steps with that
+band's lines set (vcal_band_v), and calibration keeps the band whose frequency at its own reading is
+nearest 600 MHz. The loop's lock time starts from that reading, and in calibration the gate pulls
+vctrl to the reading of the band in use. The readings come from ``make model-params`` with the code
+of commit b2c341b; the band frequencies are the model's tuning curves at each reading.
 
-.. list-table:: Band kept and loop from v\ :sub:`cal` (model, same runs)
+.. list-table:: Tap reading and band frequency by band, band kept and loop from its v\ :sub:`cal` (model, same runs)
    :header-rows: 1
 
    * - Corner
-     - Band
+     - v\ :sub:`cal`, bands 0 to 3
+     - Frequency there, bands 0 to 3
+     - Band kept
      - f\ :sub:`c`
      - Phase margin
      - Lock time
    * - tt
-     - 2
-     - 1.93 MHz
-     - 55.6°
-     - 1.54 µs
+     - 0.5464, 0.5452, 0.5444, 0.5437 V
+     - 458.2, 562.3, 643.4, 718.5 MHz
+     - 1
+     - 1.95 MHz
+     - 56.3°
+     - 1.52 µs
    * - ss
+     - 0.5544, 0.5530, 0.5521, 0.5512 V
+     - 391.8, 479.9, 548.8, 611.7 MHz
      - 3
      - 1.53 MHz
      - 57.3°
-     - 1.28 µs
+     - 1.56 µs
    * - ff
+     - 0.5524, 0.5513, 0.5507, 0.5500 V
+     - 544.3, 669.4, 765.7, 856.2 MHz
      - 0
      - 2.38 MHz
      - 55.3°
      - 1.16 µs
    * - ss_cold
+     - 0.4261, 0.4252, 0.4246, 0.4240 V
+     - 375.5, 466.7, 545.5, 615.1 MHz
      - 3
      - 1.90 MHz
      - 56.0°
-     - 1.34 µs
+     - 1.50 µs
    * - ff_hot_low
+     - 0.6896, 0.6829, 0.6788, 0.6755 V
+     - 572.5, 679.1, 759.1, 834.0 MHz
      - 0
      - 1.65 MHz
      - 59.9°
      - 1.00 µs
 
-At tt, 600 MHz lies almost midway between bands 1 and 2 (560.0 and 639.5 MHz at v\ :sub:`cal` in the
-model, 6.7% and 6.6% away), so the model keeps band 2 there by a small margin, where the calibration
-bench on the schematic (564.3 and 647.0 MHz) and the logic bench's band search keep band 1. Phase
-margin over the four bands at tt spans 55.4 to 55.7°.
+At tt, 600 MHz lies between bands 1 and 2. With one v\ :sub:`cal` of 0.5467 V for every band, the
+model read them at 560.0 and 639.5 MHz, 6.7% and 6.6% away, and kept band 2 by a small margin, while
+the calibration bench on the schematic (564.3 and 647.0 MHz, the PLL's tap at 0.5445 and 0.5439 V)
+kept band 1. At each band's own reading the model gives 562.3 and 643.4 MHz and keeps band 1 as well.
+Phase margin over the four bands at tt spans 56.2 to 56.5°. The lock times at ss and ss_cold rose from
+1.28 and 1.34 µs, since the loop now starts from band 3's reading, 3.6 and 2.4 mV below the first.
 
 The parameters at ff_hot_low come from the model bench since its filter deck loads vreg with the ring
 and replica bias (model failure notes, Filter fit at ff_hot_low); before that the unloaded regulator
