@@ -106,16 +106,16 @@ bands (signoff sim at commit 3e78914 and f239b2e). The four start-up runs that u
 the vco bench moved to a bench of their own at the three corners, so the crossings do not repeat them.
 The pump bench reads both of its matching figures from one pair of sweeps over the window.
 
-The whole of CI, every bench, fault and configuration with pytest and the lint, took 81.1 minutes of
-CPU (user 4806 s, system 58 s) and 19 minutes of wall time on 8 cores with eight signoff jobs in the
-clean-clone run of .ci/run at commit 88919a5, as .ci/run prints at its end. The loop bench took
-403.6, 328.8 and 612.3 s at tt, ss and ff there (the transistor loop 306.0, 236.8 and 519.4 s of it,
-stopped at 1.252, 1.052 and 1.392 us) and the model bench 209.0, 205.4 and 228.1 s.
+The whole of CI, every bench, fault and configuration with pytest and the lint, took 84.7 minutes of
+CPU (user 5020 s, system 60 s) and 19 minutes of wall time on 8 cores with eight signoff jobs in the
+clean-clone run of .ci/run at commit d2f04c6, as .ci/run prints at its end. The loop bench took
+432.0, 339.5 and 635.3 s at tt, ss and ff there (stopped at 1.252, 1.052 and 1.392 us) and the model
+bench 241.7, 225.3 and 255.7 s, with the tap read in each band. The run at commit 88919a5 took 81.1
+CPU-minutes.
 
 The clean-clone run at commit 6c0e4e3 took 209.6 CPU-minutes and 51 minutes on the same 8 cores with
-eight jobs, and its tt loop took 1160 s for the same 1.252 us, 2.9 times as much. Whether that
+eight jobs, and its tt loop took 1160 s for the same 1.252 us, 2.7 times as much. Whether that
 machine was slower or more loaded is not known; the CI run of commit 58e1443 took 160.7 minutes with
-two jobs. The run of 88919a5 meets the plan's 150 CPU-minutes and the loop's 15 minutes a corner; on
-a machine like that of 6c0e4e3's run it would not. The
-deck benches' times in the table come from development runs on a machine shared with other
-simulations, so they are approximate.
+two jobs. The run of d2f04c6 meets the plan's 150 CPU-minutes and the loop's 15 minutes a corner; on
+a machine like that of 6c0e4e3's run it would not. The deck benches' times in the table come from
+development runs on a machine shared with other simulations, so they are approximate.

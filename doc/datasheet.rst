@@ -295,7 +295,7 @@ cal_fail stays low over the whole operating range; ff at 85 °C on 1.89 V (12.5%
 1.89 V (11.0%) were also run (signoff sim of the calibration bench at commit f239b2e, development
 corners).
 
-.. list-table:: Band kept at calibration and its error against N x 50 MHz (calibration bench of the clean-clone run of .ci/run at commit 88919a5, schematic with the extracted pump; the crossings from signoff/crossings.toml in the same run)
+.. list-table:: Band kept at calibration and its error against N x 50 MHz (calibration bench of the clean-clone run of .ci/run at commit d2f04c6, schematic with the extracted pump; the crossings from signoff/crossings.toml in the same run)
    :header-rows: 1
 
    * - N
@@ -342,7 +342,7 @@ Results
 -------
 
 Each limit is the specification's. The figures come from the clean-clone run of .ci/run at commit
-88919a5 (`bash .ci/run` with an empty HOME, `signoff run` on signoff/crossings.toml,
+d2f04c6 (`bash .ci/run` with an empty HOME, `signoff run` on signoff/crossings.toml,
 signoff/hatchring.toml and signoff/pump.toml). The charge pump and
 cp_bias are simulated from their extracted layout (capacitance only) wherever a bench holds them, and
 every other block from its schematic. Frequencies are in MHz, times in the unit of the limit.
@@ -364,190 +364,189 @@ every other block from its schematic. Frequencies are in MHz, times in the unit 
      - 140
      - 168
      - vco
-     - CI 88919a5, schematic
+     - CI d2f04c6, schematic
    * - highest frequency, highest band
      - at least 700 MHz
      - 1138
      - 951
      - 1402
      - vco
-     - CI 88919a5, schematic
+     - CI d2f04c6, schematic
    * - overlap of adjacent bands
      - at least 5%
      - 296
      - 244
      - 316
      - vco
-     - CI 88919a5, schematic
+     - CI d2f04c6, schematic
    * - divider errors at the ring's fastest
      - 0
      - 0
      - 0
      - 0
      - vco
-     - CI 88919a5, schematic
+     - CI d2f04c6, schematic
    * - nearest band to N x 50 MHz at calibration, N = 10 to 14
      - at most 14%
      - 8.5
      - 11.9
      - 9.4
      - calibration
-     - CI 88919a5, schematic
+     - CI d2f04c6, schematic
    * - lock, at tt and at every corner
      - locked
      - locked
      - locked
      - locked
      - loop (band 1, 2 and 0; stopped at 1.252, 1.052 and 1.392 us)
-     - CI 88919a5, schematic
+     - CI d2f04c6, schematic
    * - divide count error, ten cycles from lock
      - 0
      - 0
      - 0
      - 0
      - cycles
-     - CI 88919a5, schematic
+     - CI d2f04c6, schematic
    * - correction sign, early against late
      - 1
      - 1 (3.88 mV)
      - 1 (4.40 mV)
      - 1 (3.36 mV)
      - cycles (mean vctrl difference)
-     - CI 88919a5, schematic
+     - CI d2f04c6, schematic
    * - reference spur at 600 MHz
      - at most -35 dBc
      - -62.2
      - -64.4
      - -59.7
      - loop
-     - CI 88919a5, schematic
+     - CI d2f04c6, schematic
    * - static phase error
      - at most 150 ps
      - 76.7
      - 53.8
      - 45.1
      - loop (window drift -1.54, 0.97 and -1.39 ps a cycle)
-     - CI 88919a5, schematic
+     - CI d2f04c6, schematic
    * - total power, regulator included
      - at most 15 mW at tt
      - 3.86
      - 3.86
      - 3.78
      - loop
-     - CI 88919a5, schematic
+     - CI d2f04c6, schematic
    * - settling, model against transistors
      - at most 20%
      - 0.0 (180 against 180 ns)
      - 25.0 (240 against 320 ns), missed
      - 25.0 (420 against 560 ns), missed
      - loop
-     - CI 88919a5, schematic
+     - CI d2f04c6, schematic
    * - phase margin with the PFD's sampling delay
      - at least 55 deg
-     - 55.6
+     - 56.3
      - 57.3
      - 55.3
-     - model (band 2, 3 and 0)
-     - CI 88919a5, model
+     - model (band 1, 3 and 0)
+     - CI d2f04c6, model
    * - bandwidth (crossover) at 600 MHz
      - 1.8 to 2.2 MHz at tt
-     - 1.93
+     - 1.95
      - 1.53
      - 2.38
      - model
-     - CI 88919a5, model
+     - CI d2f04c6, model
    * - lock time from a preset band
      - at most 20 us
-     - 1.54
-     - 1.28
+     - 1.52
+     - 1.56
      - 1.16
      - model
-     - CI 88919a5, model
+     - CI d2f04c6, model
    * - integrated random jitter, 10 kHz to 25 MHz
      - at most 12 ps at tt (stretch 9)
-     - 9.30, an estimate (stretch missed)
+     - 6.98, an estimate
      -
      -
-     - model (noise budget, band 2)
-     - CI 88919a5, model
+     - model (noise budget, band 1)
+     - CI d2f04c6, model
    * - supply-induced period jitter at the ring
      - at most 5 ps pp at ss
      -
      - 2.86
      -
      - supply
-     - CI 88919a5, schematic
+     - CI d2f04c6, schematic
    * - duty cycle into 150 fF, 16 mismatch samples
      - 50 ± 3% at ss
      -
      - 48.29 to 52.08
      -
      - buffer
-     - CI 88919a5, schematic
+     - CI d2f04c6, schematic
    * - period jitter at clk_out (stretch)
      - at most 5 ps pp at ss
      -
      - 42.3, missed
      -
      - supply
-     - CI 88919a5, schematic
+     - CI d2f04c6, schematic
    * - regulator PSRR at 1 MHz (stretch)
      - at most -40 dB
      - -28.1, missed
      - -30.2, missed
      - -27.5, missed
      - regulator
-     - CI 88919a5, schematic
+     - CI d2f04c6, schematic
    * - logic bench failures, cases, unknown outputs after reset
      - 0, at least 5, 0
      - 0 failures, 27 cases, 0 unknown
      -
      -
      - logic (no listed misses)
-     - CI 88919a5, RTL and flow
+     - CI d2f04c6, RTL and flow
    * - setup and hold slack of the routed logic, slow and fast corners, 5% derate
      - at least 0 ns
      - 0.743 and 0.105 ns
      -
      -
      - flow (0 routing violations)
-     - CI 88919a5, RTL and flow
+     - CI d2f04c6, RTL and flow
    * - pump mismatch over 16 samples, 0.35 to 0.65 V, extracted pump and cp_bias
      - at most 10%
      - 5.41
      - 5.27
      - 5.51
      - pump
-     - CI 88919a5, extracted layout
+     - CI d2f04c6, extracted layout
    * - pump mismatch over 16 samples, 0.30 to 0.85 V
      - at most 10%
      - 5.53
      - 5.44
      - 5.61
      - pump
-     - CI 88919a5, extracted layout
+     - CI d2f04c6, extracted layout
    * - calibration against the vco arrangement
      - at most 2% (the project's own row)
      - 0.28
      - 0.33
      - 0.30
      - calibration
-     - CI 88919a5, schematic
+     - CI d2f04c6, schematic
    * - every band starts from vctrl at vreg, no kick
      - at most 40 ns (the project's own row)
      - 31.4
      - 36.0
      - 24.3
      - startup
-     - CI 88919a5, schematic
+     - CI d2f04c6, schematic
 
 The random jitter is an estimate from the ring's impulse sensitivity and the .noise of every block
 (noise budget reference page), because ngspice has no periodic noise analysis. Rows marked missed are
 stretch rows, except the settling comparison at ss and ff, which stands on the pending list. At tt the
-model bench finds bands 1 and 2 at the tap nearly equally far from 600 MHz (560.0 and 639.5 MHz)
-and reads its rows in band 2, while the calibration bench keeps band 1 (564.3 against 647.0 MHz);
-the phase margin is 55.4 to 55.7° in every band at tt, and the jitter estimate is 9.30 ps in band 2
-and 7.0 ps in band 1 (noise budget reference page).
+model bench reads the tap in each band, since the higher bands' rings load vreg, and keeps
+band 1 as the calibration bench does (562.3 against 643.4 MHz at each band's own reading); the
+phase margin is 56.2 to 56.5° in every band at tt.
 
 Plots
 -----
@@ -563,13 +562,13 @@ Plots
    :width: 80%
 
    Lock transient at tt from the preset band with a 2 ns reference phase error, transistors against the
-   model (extracted pump, loop bench of the clean-clone run of .ci/run at commit 6c0e4e3).
+   model (extracted pump, loop bench of the clean-clone run of .ci/run at commit d2f04c6).
 
 .. figure:: plots/phase_noise.png
    :width: 80%
 
    Output phase noise at 600 MHz by source at tt in band 1, the band calibration keeps, an estimate from
-   the noise budget (model bench of the clean-clone run of .ci/run at commit 6c0e4e3).
+   the noise budget (model bench of the clean-clone run of .ci/run at commit d2f04c6).
 
 .. figure:: plots/layout_charge_pump.png
    :width: 45%

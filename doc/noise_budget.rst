@@ -26,19 +26,19 @@ Sources
      - Enters the loop as
      - Transfer
    * - ring devices
-     - 5.19
+     - .noise of one delay_cell at eight points of the cycle, every terminal held at its value in the unkicked run, noise current into outp, into outn and into both
      - free-running phase noise after Hajimiri and Lee (A general theory of phase noise in electrical oscillators, IEEE Journal of Solid-State Circuits 33(2), 1998): the white part in power across the cycle and the flicker part in amplitude, with the correlation of the two outputs, four cells added in power
      - vco
    * - replica amplifier
-     - 6.48
+     - .noise on vbn of replica_bias and cp_bias with the ring as load
      - frequency modulation through the ring's gain from vbn, measured by steps of 5 mV either side of vbn
      - vco
    * - pump and cp_bias
-     - 2.37
+     - .noise current into vctrl held at the lock point, both directions on
      - that current times the fraction of the reference period in which the pump conducts (reset width times 50 MHz)
      - pump
    * - filter resistor
-     - 2.84
+     - .noise of the filter resistor of loop_filter alone (4kTR)
      - voltage in series with R
      - resistor
    * - regulator
@@ -76,7 +76,7 @@ Assumptions
 Results at tt
 -------------
 
-The figures below are estimates from the model bench at tt in the CI run of commit 23bb81a, on the schematic with the model's own transfers (band 2, which calibration keeps at tt with the tap at 5/13 of vreg, vctrl 0.569 V, crossover 1.94 MHz, 55.6° of phase margin with the ring's vbn dip). The first budget, made before the regulator's noise was lowered and with a closed-form loop in place of the model, gave 13.1 ps, over the limit (Noise budget failures).
+The figures below are estimates from the model bench at tt in the clean-clone run of .ci/run at commit d2f04c6, on the schematic with the extracted pump and the model's own transfers (band 1, which calibration keeps at tt at the tap's own reading, vctrl 0.521 V, crossover 1.95 MHz, 56.3° of phase margin with the ring's vbn dip). The first budget, made before the regulator's noise was lowered and with a closed-form loop in place of the model, gave 13.1 ps, over the limit (Noise budget failures).
 
 .. list-table::
    :header-rows: 1
@@ -86,27 +86,27 @@ The figures below are estimates from the model bench at tt in the CI run of comm
      - Budget (ps rms)
      - First budget (ps rms)
    * - ring devices
-     - 5.19
+     - 4.84
      - 3
      - 4.8
    * - replica amplifier
-     - 6.48
+     - 3.08
      - 1
      - 8.5
    * - pump and cp_bias
-     - 2.37
+     - 2.46
      - 1
      - 2.8
    * - filter resistor
-     - 2.84
+     - 2.58
      - 3.5
      - 2.7
    * - regulator devices
-     - 1.52
+     - 1.65
      - 2 (with the bandgap)
      - 5.8
    * - bandgap pin (assumed)
-     - 0.46
+     - 0.50
      -
      - 5.2
    * - reference (assumed)
@@ -122,11 +122,11 @@ The figures below are estimates from the model bench at tt in the CI run of comm
      -
      - 0.23
    * - total, added in power
-     - 9.24
+     - 6.98
      - 5.5
      - 13.1
 
-The estimate meets the specification's 12 ps limit and misses the 9 ps stretch. In band 1, at vctrl 0.521 V, the same budget gave 7.0 ps (CI run of commit 6859ef7), with 3.13 ps from the replica amplifier against 6.48 ps here, because the ring's gain through vbn is larger in band 2 at its lock point. The jitter-power figure of merit is -214.7 dB with 3.93 mW, the whole loop's power from an earlier loop bench run at tt (commit 46d8742), as the model bench prints it. The impulse sensitivity has an rms of 0.363 and a mean of 0.053, and the ring's free-running phase noise is -97.7 dBc/Hz at 1 MHz, all from the same run. The first budget, a stand-alone run of commit 2ce4808 (python3 -m hatchring.noise with a closed-form loop), also gave these figures:
+The estimate meets the specification's 12 ps limit and its 9 ps stretch. In band 2, at vctrl 0.569 V, the same budget gave 9.30 ps (clean-clone run of .ci/run at commit 88919a5, when the model kept band 2 at one tap reading for every band, model failure notes), with 6.48 ps from the replica amplifier against 3.08 ps here (9.24 ps in all in the CI run of commit 23bb81a), because the ring's gain through vbn is larger in band 2 at its lock point. The jitter-power figure of merit is -217.2 dB with 3.87 mW, the whole loop's power from an earlier loop bench run at tt (CI run of commit 23bb81a), as the model bench prints it. The impulse sensitivity has an rms of 0.354 and a mean of 0.074, and the ring's free-running phase noise is -98.3 dBc/Hz at 1 MHz, all from the run of d2f04c6. The first budget, a stand-alone run of commit 2ce4808 (python3 -m hatchring.noise with a closed-form loop), also gave these figures:
 
 .. list-table::
    :header-rows: 1
@@ -152,4 +152,4 @@ The estimate meets the specification's 12 ps limit and misses the 9 ps stretch. 
 
 .. figure:: plots/phase_noise.png
 
-   Output phase noise by source at tt, estimated in the model bench of the CI run of commit 23bb81a. tools/plot_phase_noise.py draws it from the noise_budget.json that ``jitter_budget`` writes into its run folder.
+   Output phase noise by source at tt in band 1, estimated in the model bench of the clean-clone run of .ci/run at commit d2f04c6. tools/plot_phase_noise.py draws it from the noise_budget.json that ``jitter_budget`` writes into its run folder.

@@ -173,3 +173,21 @@ to vctrl. The fit then misses by 1.3% at ff_hot_low (R 2.69 kOhm, C1 128.6 pF, C
 gates) and by 1.4% at tt, where it missed by 2.8% before; R at tt moved from 3.08 to 3.03 kOhm
 (signoff sim of the model bench at commit f239b2e with the loaded filter deck, and the clean-clone
 run of .ci/run at commit 6c0e4e3 before it).
+
+Band kept at one tap reading
+----------------------------
+
+With the tap taking its current from a resistor of its own, the model bench kept band 2 at tt, where
+the calibration bench on transistors keeps band 1, and read its rows there: the noise budget gave
+9.30 ps, over the specification's 9 ps stretch, where band 1 had given 6.95 ps (clean-clone runs of
+.ci/run at commits 88919a5 and 6c0e4e3). The model read every band at one v\ :sub:`cal` of 0.5467 V,
+from a sweep with band 0's lines, and put bands 1 and 2 at 560.0 and 639.5 MHz, 0.5 MHz nearer band 2.
+In the PLL the tap reads 0.5445 and 0.5439 V in those bands (calibration bench, same run), because
+the ring and replica of the higher bands draw more tail current from vreg and the tap hangs from vreg;
+at those readings the bands run at 564.3 and 647.0 MHz, and band 1 is nearer by 11 MHz.
+
+The model bench now reads the tap in each band from a narrow sweep with that band's lines set
+(0.5464, 0.5452, 0.5444 and 0.5437 V at tt, within 0.8 mV of the PLL's readings), calibration keeps
+the band nearest at its own reading, and the loop model pulls vctrl to the present band's reading in
+calibration. It keeps band 1 at tt, where the noise budget gives 6.98 ps, and the same bands as
+before at the other four (``make model-params`` with the code of commit b2c341b).

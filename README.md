@@ -33,7 +33,7 @@ The loop is type II with a crossover of about 2 MHz at 600 MHz. The phase-domain
 
 ## Results
 
-The figures below come from the clean-clone run of .ci/run at commit 88919a5 (`bash .ci/run` with CI=true and an empty HOME, which runs `signoff run` on signoff/crossings.toml, signoff/hatchring.toml and signoff/pump.toml with one job a core on 8 cores). The charge pump and cp_bias are simulated from their extracted layout (capacitance only) in every bench, and every other block from its schematic. The model's rows come from the model fitted to block simulations of that same netlist.
+The figures below come from the clean-clone run of .ci/run at commit d2f04c6 (`bash .ci/run` with CI=true and an empty HOME, which runs `signoff run` on signoff/crossings.toml, signoff/hatchring.toml and signoff/pump.toml with one job a core on 8 cores). The charge pump and cp_bias are simulated from their extracted layout (capacitance only) in every bench, and every other block from its schematic. The model's rows come from the model fitted to block simulations of that same netlist.
 
 | Specification row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -49,10 +49,10 @@ The figures below come from the clean-clone run of .ci/run at commit 88919a5 (`b
 | static phase error | at most 150 ps | 76.7 | 53.8 | 45.1 | loop (window drift -1.54, 0.97 and -1.39 ps a cycle) |
 | total power, regulator included | at most 15 mW at tt | 3.86 | 3.86 | 3.78 | loop |
 | settling, model against transistors | at most 20% | 0.0 (180 against 180 ns) | 25.0 (240 against 320 ns), missed | 25.0 (420 against 560 ns), missed | loop |
-| phase margin with the PFD's sampling delay | at least 55 deg | 55.6 | 57.3 | 55.3 | model (band 2, 3 and 0) |
-| bandwidth (crossover) at 600 MHz | 1.8 to 2.2 MHz at tt | 1.93 | 1.53 | 2.38 | model |
-| lock time from a preset band | at most 20 us | 1.54 | 1.28 | 1.16 | model |
-| integrated random jitter, 10 kHz to 25 MHz | at most 12 ps at tt (stretch 9) | 9.30, an estimate (stretch missed) |  |  | model (noise budget, band 2) |
+| phase margin with the PFD's sampling delay | at least 55 deg | 56.3 | 57.3 | 55.3 | model (band 1, 3 and 0) |
+| bandwidth (crossover) at 600 MHz | 1.8 to 2.2 MHz at tt | 1.95 | 1.53 | 2.38 | model |
+| lock time from a preset band | at most 20 us | 1.52 | 1.56 | 1.16 | model |
+| integrated random jitter, 10 kHz to 25 MHz | at most 12 ps at tt (stretch 9) | 6.98, an estimate |  |  | model (noise budget, band 1) |
 | supply-induced period jitter at the ring | at most 5 ps pp at ss |  | 2.86 |  | supply |
 | duty cycle into 150 fF, 16 mismatch samples | 50 ± 3% at ss |  | 48.29 to 52.08 |  | buffer |
 | period jitter at clk_out (stretch) | at most 5 ps pp at ss |  | 42.3, missed |  | supply |
@@ -68,11 +68,11 @@ The datasheet (doc/datasheet.rst) gathers the pins, registers, operating conditi
 
 At the two 1.71 V crossings (signoff/crossings.toml, same run, SIGNOFF PASS) the range rows are met: band 0 at 0.80 V runs below 40 MHz at ss_cold and at 451.6 MHz at ff_hot_low, band 3 at 0.30 V at 858 and 1336 MHz, adjacent bands overlap by 1336% and 94%, and the divider counts the ring's fastest point with no error. Every N from 10 to 14 is therefore reached inside the control window over 1.71 to 1.89 V, -20 to 85 °C and every process corner. Calibration keeps a band within its 14% for every N at all five: the largest error is 11.0% at ss_cold and 12.1% at ff_hot_low (N = 14 and N = 10), so cal_fail stays low over the whole operating range; ff at 85 °C on 1.89 V (12.5%) and ss at -20 °C on 1.89 V (11.0%) were also run (signoff sim of the calibration bench at commit f239b2e). The closed loop locked at both crossings from the band that calibration keeps for N = 12: at ss_cold with 55.0 ps of static phase error and -58.4 dBc of spur (make crossings, commit 9f52935), at ff_hot_low with 44.6 ps and -61.5 dBc (crossing configuration's loop bench, commit 3aabb3c). The whole PLL calibrated on transistors at ss_cold from vctrl at vreg: vctrl came within 2 mV of vcal at 6.82 us of the 20.48 us wait, and the band search read 41, 50, 59 and 66 counts against 64 and kept band 3 (calibration run, commit 88919a5). The band kept at -20 °C still reaches every target inside the window at 85 °C and the reverse at ss, tt and ff, with at least 44 mV to spare (doc/crossings.rst).
 
-The charge pump measures 3056.6 um2 and cp_bias 3987.7 um2, with 589.9 fF and 267.7 fF of wiring capacitance, and both pass DRC in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS (signoff/pump.toml, SIGNOFF PASS in the same run). The routed logic holds 737 standard cells of 9009 um2 (doc/flow.rst). The four faults were caught: crossed UP/DN turned correction_sign_typical to 0, the halved pump mirror (in the schematic and the layout alike) moved the bandwidth to 1.09 MHz, the farthest-band search failed 70 checks of the logic bench, and the opened contact in the drawn pump failed lvs. The whole CI run took 81.1 CPU-minutes with eight signoff jobs, 19 minutes on 8 cores. That is within the plan's 150 CPU-minutes, and the loop bench within its 15 minutes a corner (403.6, 328.8 and 612.3 s at tt, ss and ff). In the run at commit 6c0e4e3 the same tt loop took 1160 s and CI 209.6 CPU-minutes; whether that machine was slower or more loaded is not known (doc/cpu_time.rst).
+The charge pump measures 3056.6 um2 and cp_bias 3987.7 um2, with 589.9 fF and 267.7 fF of wiring capacitance, and both pass DRC in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS (signoff/pump.toml, SIGNOFF PASS in the same run). The routed logic holds 737 standard cells of 9009 um2 (doc/flow.rst). The four faults were caught: crossed UP/DN turned correction_sign_typical to 0, the halved pump mirror (in the schematic and the layout alike) moved the bandwidth to 1.10 MHz, the farthest-band search failed 68 checks of the logic bench, and the opened contact in the drawn pump failed lvs. The whole CI run took 84.7 CPU-minutes with eight signoff jobs, 19 minutes on 8 cores. That is within the plan's 150 CPU-minutes, and the loop bench within its 15 minutes a corner (432.0, 339.5 and 635.3 s at tt, ss and ff). In the run at commit 6c0e4e3 the same tt loop took 1160 s and CI 209.6 CPU-minutes; whether that machine was slower or more loaded is not known (doc/cpu_time.rst).
 
-The loop bench starts each corner from its preset band (hatchring/presets.py: band 1 at tt, 2 at ss, 0 at ff) at that band's measured lock point, with a 2 ns reference phase error, and compares the settling of the transistors with the model's from the same start. Calibration holds vctrl at vcal from the load replica of cal_tap and keeps band 1 at tt (564 against 647 MHz in band 2), band 3 at ss and band 0 at ff for 600 MHz in the calibration bench. The model bench finds the tt bands at the tap nearly equally far from 600 MHz (560.0 and 639.5 MHz) and keeps band 2, where its rows are read; the phase margin is 55.4 to 55.7° in every band at tt. doc/plots/lock_transient.png shows the loop at tt against the model, doc/plots/tuning.png the tuning curves with vcal at the three corners and the two 1.71 V crossings, doc/plots/phase_noise.png the phase noise by source, doc/plots/supply_rejection.png the supply sweep and doc/plots/layout_*.png the drawn blocks. The logic bench runs the RTL around the model in 27 cases, cold starts at N = 10, 12 and 14 with the model parameters of both 1.71 V crossings among them, and all of them pass. The divider is described in doc/divider.rst, the crossings beyond the three corners and the temperature drift after calibration in doc/crossings.rst, the supply sweep in doc/supply_rejection.rst, the review findings and what covers them in doc/design_review.rst, and the CPU time of each bench in doc/cpu_time.rst.
+The loop bench starts each corner from its preset band (hatchring/presets.py: band 1 at tt, 2 at ss, 0 at ff) at that band's measured lock point, with a 2 ns reference phase error, and compares the settling of the transistors with the model's from the same start. Calibration holds vctrl at vcal from the load replica of cal_tap and keeps band 1 at tt (564 against 647 MHz in band 2), band 3 at ss and band 0 at ff for 600 MHz in the calibration bench. The model bench reads the tap in each band, since the higher bands' rings load vreg and the tap reads up to 2.7 mV lower there at tt, and keeps the same bands, where its rows are read; the phase margin is 56.2 to 56.5° in every band at tt. doc/plots/lock_transient.png shows the loop at tt against the model, doc/plots/tuning.png the tuning curves with vcal at the three corners and the two 1.71 V crossings, doc/plots/phase_noise.png the phase noise by source, doc/plots/supply_rejection.png the supply sweep and doc/plots/layout_*.png the drawn blocks. The logic bench runs the RTL around the model in 27 cases, cold starts at N = 10, 12 and 14 with the model parameters of both 1.71 V crossings among them, and all of them pass. The divider is described in doc/divider.rst, the crossings beyond the three corners and the temperature drift after calibration in doc/crossings.rst, the supply sweep in doc/supply_rejection.rst, the review findings and what covers them in doc/design_review.rst, and the CPU time of each bench in doc/cpu_time.rst.
 
-signoff/pending lists every row and part that is not met or not built, with its reason. The main open items are the settling comparison at ss and ff (the loop bench still starts from preset voltages, whose start-up tail the settling is judged on), the filtered feed for the 1.8 V blocks that clk_out's jitter under ripple needs, the stretch rows of random jitter and regulator PSRR, and the d2s buffer's idle current.
+signoff/pending lists every row and part that is not met or not built, with its reason. The main open items are the settling comparison at ss and ff (the loop bench still starts from preset voltages, whose start-up tail the settling is judged on), the filtered feed for the 1.8 V blocks that clk_out's jitter under ripple needs, the stretch row of regulator PSRR, and the d2s buffer's idle current.
 
 ## Tools
 
