@@ -428,10 +428,14 @@ def tap_reading(path, start, stop):
     if len(volts) != count or abs(volts[0] - start) > 1e-6 or abs(volts[-1] - stop) > 1e-6:
         raise BlockError(f"{path}: sweep holds {len(volts)} points from {volts[0]:g} to {volts[-1]:g} V, "
                          f"not {count} from {start:.4g} to {stop:.4g} V")
+    return _zero_current(path, volts, current)
+
+
+def _zero_current(path, volts, current):
+    """The swept vctrl at which the tap's buffer and gate pass no current, on a rising, single-zero sweep."""
     crossing = measure.crossings(volts, current, 0.0, "rise")
     if len(crossing) != 1 or np.any(np.diff(current) < 0):
-        raise BlockError(f"{path}: tap current is not monotonic with one zero inside the sweep "
-                         f"({len(crossing)} zeros)")
+        raise BlockError(f"{path}: calibration current is not monotonic with one zero ({len(crossing)} zeros)")
     return float(crossing[0])
 
 
@@ -543,10 +547,7 @@ def calibration_fit(path, vreg):
                          f"not {CAL_STEPS + 1} from 0 to {vreg:.4g} V")
 
     # current leaves the bench source into the tap while vctrl lies above vcal
-    crossing = measure.crossings(volts, current, 0.0, "rise")
-    if len(crossing) != 1 or np.any(np.diff(current) < 0):
-        raise BlockError(f"{path}: calibration current is not monotonic with one zero ({len(crossing)} zeros)")
-    vcal = float(crossing[0])
+    vcal = _zero_current(path, volts, current)
 
     # the ring's DC current moves vreg along the sweep, by up to 0.1 V at ff and 85 C, so vreg is held at vcal only
     rail = float(np.interp(vcal, volts, table["v(vreg)"]))

@@ -375,7 +375,7 @@ def model_mode(setting):
     print(f"vcal_v = {p.vcal_v:.6g}")
     for other in range(4):
         print(f"vcal_band{other}_v = {model.band_vcal(p, other):.6g}")
-        print(f"f_cal_band{other}_mhz = {model.frequency(p, other, model.band_vcal(p, other)) / 1e6:.6g}")
+        print(f"f_cal_band{other}_mhz = {model.tap_frequency(p, other) / 1e6:.6g}")
     print(f"cal_resistance_kohm = {p.cal_resistance_ohm / 1e3:.6g}")
     print(f"cal_sink_ua = {p.cal_sink_a * 1e6:.6g}")
     print(f"cal_source_ua = {p.cal_source_a * 1e6:.6g}")

@@ -727,6 +727,11 @@ def band_vcal(p, band):
     return p.vcal_v if p.vcal_band_v is None else p.vcal_band_v[band]
 
 
+def tap_frequency(p, band):
+    """The band's frequency with vctrl at its own tap reading, as calibration counts it."""
+    return frequency(p, band, band_vcal(p, band))
+
+
 def lock_time(p, band, divide=12, stop_s=40e-6):
     """Time from loop enable, preset band and vctrl at the band's vcal, until |phase error| stays within 100 ps."""
     times, errors, _ = simulate(p, band, divide, band_vcal(p, band), 0.0, stop_s)
@@ -739,4 +744,4 @@ def lock_time(p, band, divide=12, stop_s=40e-6):
 def preset_band(p, target_hz=None):
     """Band whose frequency at its own vcal is nearest the target, as calibration picks it."""
     target = p.f_ref_hz * 12 if target_hz is None else target_hz
-    return min(range(4), key=lambda band: abs(frequency(p, band, band_vcal(p, band)) - target))
+    return min(range(4), key=lambda band: abs(tap_frequency(p, band) - target))

@@ -35,7 +35,7 @@ def load(corner):
 
 def band_counts(p, divide):
     """div edges in one 64-cycle window for each band with vctrl at that band's vcal."""
-    return [model.frequency(p, band, model.band_vcal(p, band)) / divide / p.f_ref_hz * WINDOW for band in range(4)]
+    return [model.tap_frequency(p, band) / divide / p.f_ref_hz * WINDOW for band in range(4)]
 
 
 def nearest_band(p, divide):

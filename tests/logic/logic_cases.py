@@ -300,7 +300,7 @@ async def slow_start(dut):
         target = divide * p.f_ref_hz
         for band in range(4):
             if reaches(p, band, target / 0.95):
-                ratio = model.frequency(p, band, model.band_vcal(p, band)) / target
+                ratio = model.tap_frequency(p, band) / target
                 choices.append((abs(ratio - 0.7), ratio, band, divide))
     bench = Bench(dut, "slow_start", p)
     if bench.check(choices, "no band can start slow and still lock"):
