@@ -66,7 +66,7 @@ The figures below come from the clean-clone run of .ci/run at commit d2f04c6 (`b
 
 The datasheet (doc/datasheet.rst) gathers the pins, registers, operating conditions, results, power by block and area.
 
-At the two 1.71 V crossings (signoff/crossings.toml, same run, SIGNOFF PASS) the range rows are met: band 0 at 0.80 V runs below 40 MHz at ss_cold and at 451.6 MHz at ff_hot_low, band 3 at 0.30 V at 858 and 1336 MHz, adjacent bands overlap by 1336% and 94%, and the divider counts the ring's fastest point with no error. Every N from 10 to 14 is therefore reached inside the control window over 1.71 to 1.89 V, -20 to 85 °C and every process corner. Calibration keeps a band within its 14% for every N at all five: the largest error is 11.0% at ss_cold and 12.1% at ff_hot_low (N = 14 and N = 10), so cal_fail stays low over the whole operating range; ff at 85 °C on 1.89 V (12.5%) and ss at -20 °C on 1.89 V (11.0%) were also run (signoff sim of the calibration bench at commit f239b2e). The closed loop locked at both crossings from the band that calibration keeps for N = 12: at ss_cold with 55.0 ps of static phase error and -58.4 dBc of spur (make crossings, commit 9f52935), at ff_hot_low with 44.6 ps and -61.5 dBc (crossing configuration's loop bench, commit 3aabb3c). The whole PLL calibrated on transistors at ss_cold from vctrl at vreg: vctrl came within 2 mV of vcal at 6.82 us of the 20.48 us wait, and the band search read 41, 50, 59 and 66 counts against 64 and kept band 3 (calibration run, commit 88919a5). The band kept at -20 °C still reaches every target inside the window at 85 °C and the reverse at ss, tt and ff, with at least 44 mV to spare (doc/crossings.rst).
+At the two 1.71 V crossings (signoff/crossings.toml, same run, SIGNOFF PASS) the range rows are met: band 0 at 0.80 V runs below 40 MHz at ss_cold and at 451.6 MHz at ff_hot_low, band 3 at 0.30 V at 858 and 1336 MHz, adjacent bands overlap by 1336% and 94%, and the divider counts the ring's fastest point with no error. Every N from 10 to 14 is therefore reached inside the control window over 1.71 to 1.89 V, -20 to 85 °C and every process corner. Calibration keeps a band within its 14% for every N at all five: the largest error is 11.0% at ss_cold and 12.1% at ff_hot_low (N = 14 and N = 10), so cal_fail stays low over the whole operating range; ff at 85 °C on 1.89 V (12.5%) and ss at -20 °C on 1.89 V (11.0%) were also run (signoff sim of the calibration bench at commit f239b2e). The closed loop locked at both crossings from the band that calibration keeps for N = 12: at ss_cold with 55.0 ps of static phase error and -58.4 dBc of spur (make crossings, commit 9f52935), at ff_hot_low with 44.6 ps and -61.5 dBc (crossing configuration's loop bench, commit 3aabb3c), both on the schematic with the extracted pump. The whole PLL calibrated on transistors at ss_cold from vctrl at vreg: vctrl came within 2 mV of vcal at 6.82 us of the 20.48 us wait, and the band search read 41, 50, 59 and 66 counts against 64 and kept band 3 (calibration run on the schematic with the extracted pump, commit 88919a5). The band kept at -20 °C still reaches every target inside the window at 85 °C and the reverse at ss, tt and ff, with at least 44 mV to spare (doc/crossings.rst).
 
 The charge pump measures 3056.6 um2 and cp_bias 3987.7 um2, with 589.9 fF and 267.7 fF of wiring capacitance, and both pass DRC in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS (signoff/pump.toml, SIGNOFF PASS in the same run). The routed logic holds 737 standard cells of 9009 um2 (doc/flow.rst). The four faults were caught: crossed UP/DN turned correction_sign_typical to 0, the halved pump mirror (in the schematic and the layout alike) moved the bandwidth to 1.10 MHz, the farthest-band search failed 68 checks of the logic bench, and the opened contact in the drawn pump failed lvs. The whole CI run took 84.7 CPU-minutes with eight signoff jobs, 19 minutes on 8 cores. That is within the plan's 150 CPU-minutes, and the loop bench within its 15 minutes a corner (432.0, 339.5 and 635.3 s at tt, ss and ff). In the run at commit 6c0e4e3 the same tt loop took 1160 s and CI 209.6 CPU-minutes; whether that machine was slower or more loaded is not known (doc/cpu_time.rst).
 
