@@ -52,6 +52,18 @@ LAG_STEP_V = 0.02
 LAG_GRID = np.geomspace(1e-9, 100e-9, 40)
 MAX_SHARE = 10
 
+# running state: the held run writes every node of regulator, cp_bias and replica bias, averaged over
+# its last whole ring periods since vreg and vbn ripple at the ring frequency, and the ring's nodes at
+# its last time point, so that a run started from them finds the ring already swinging
+STATE_PERIODS = 20
+BIAS_NETS = ("vreg", "pgood", "nbias", "pbias", "vbn")
+BIAS_BLOCKS = {"regulator": ("xregulator", "xregulator"), "cp_bias": ("xbias", "xcp_bias"),
+               "replica_bias": ("xreplica", "xreplica_bias")}
+RING_NETS = {"p0": "p0", "n0": "n0r", "p1": "p1", "n1": "n1r", "p2": "p2", "n2": "n2r", "p3": "p3", "n3": "n3r"}
+
+# ngspice cuts long command lines, so wrdata takes the bias nodes a few at a time
+WRITE_GROUP = 8
+
 # vbg is moved by this much either way to move vreg through the regulator
 VBG_STEP = 0.03
 
@@ -145,27 +157,43 @@ vband0 band0 0 {{b0}}
 vband1 band1 0 {{b1}}
 xreplica vreg vctrl band0 band1 nbias vbn 0 replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
-* the balanced operating point is metastable in a noiseless run, so a short kick starts the ring
-ikick 0 p0 pulse(0 50u 1n 50p 50p 200p 1)
-xbuffer vdd p3 n3 clk 0 d2s_buffer
+{kick}xbuffer vdd p3 n3 clk 0 d2s_buffer
 cout clk 0 150f
 cwire_clk clk 0 10f $ estimated wire load
 .save v(p3) v(n3) v(vreg) v(vctrl) i(vsupply)
 """
 
+_KICK = """* the balanced operating point is metastable in a noiseless run, so a short kick starts the ring
+ikick 0 p0 pulse(0 50u 1n 50p 50p 200p 1)
+"""
 
-def _oscillator_deck(setting, title, runs, riding, source=None, stop=TUNING_STOP, step=TUNING_STEP):
-    """One ngspice process; each run restarts from its own operating point and writes its own table."""
+
+def _oscillator_deck(setting, title, runs, riding, source=None, stop=TUNING_STOP, step=TUNING_STEP, state=None,
+                     nodes=()):
+    """One ngspice process; each run restarts from its own operating point and writes its own table.
+
+    state holds .ic voltages by node name, which replace the kick, and nodes the voltages that the
+    first run also writes to NAME_state_K.txt, a few to a file.
+    """
     if source is None:
         source = "vctrl vreg vctrl {offset}" if riding else "vctrl vctrl 0 {vc}"
+    kick = "" if state else _KICK
     lines = [_preamble(setting, title) + _KLU,
-             _OSCILLATOR.format(vdd=setting.vdd, vbg=setting.vbg, control_source=source),
-             ".control", "set num_threads=1", "option method=trap", _WRITE]
-    for name, values in runs:
+             _OSCILLATOR.format(vdd=setting.vdd, vbg=setting.vbg, control_source=source, kick=kick)]
+    lines += [f".ic v({node})={volts:.6f}" for node, volts in (state or {}).items()]
+    groups = [nodes[index:index + WRITE_GROUP] for index in range(0, len(nodes), WRITE_GROUP)]
+    if groups:
+        lines.append(".save " + " ".join(f"v({node})" for node in nodes))
+    lines += [".control", "set num_threads=1", "option method=trap", _WRITE]
+    for number, (name, values) in enumerate(runs):
         for key, value in values.items():
             lines.append(f"alterparam {key} = {value:.6g}")
         lines += ["reset", f"tran {step:.3g} {stop:.3g} 0 {step:.3g}",
-                  f"wrdata {name}.txt v(p3) v(n3) v(vreg) v(vctrl) i(vsupply)", "destroy all"]
+                  f"wrdata {name}.txt v(p3) v(n3) v(vreg) v(vctrl) i(vsupply)"]
+        if number == 0:
+            lines += [f"wrdata {name}_state_{index}.txt " + " ".join(f"v({node})" for node in group)
+                      for index, group in enumerate(groups)]
+        lines.append("destroy all")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -249,32 +277,143 @@ def vreg_sensitivity(runner, band, vctrl, vreg):
     return slope, results[1]
 
 
-def vbn_lag(runner, band, vctrl):
-    """Share of the ring's frequency step that lags a vctrl step, and its time constant."""
+def vbn_lag(runner, band, vctrl, state=False):
+    """Share of the ring's frequency step that lags a vctrl step, and its time constant.
+
+    With state, the result also holds the bias blocks' running state at the end of the held run,
+    keyed by the node's path inside pll.
+    """
     setting = runner.setting
     b0, b1 = _bits(band, setting.vdd)
     source = (f"vctrl vctrl 0 pwl(0 {{vc}} {LAG_STEP_TIME:.4g} {{vc}} {LAG_STEP_TIME + 100e-12:.4g} "
               f"{{vc+vstep}})")
     runs = [("lag_held", {"vc": vctrl, "vstep": 0.0, "b0": b0, "b1": b1}),
             ("lag_step", {"vc": vctrl - LAG_STEP_V / 2, "vstep": LAG_STEP_V, "b0": b0, "b1": b1})]
+    averaged, instant = state_nodes(Path(setting.netlist).read_text()) if state else ([], [])
     runner.run("lag", _oscillator_deck(setting, "ring after a vctrl step", runs, riding=False, source=source,
-                                       stop=LAG_STOP, step=LAG_STEP))
+                                       stop=LAG_STOP, step=LAG_STEP,
+                                       nodes=[name for name, _ in averaged + instant]))
     folder = setting.folder
     held = ring_frequencies(folder / "lag_held.txt", LAG_STOP)
     stepped = ring_frequencies(folder / "lag_step.txt", LAG_STOP)
     result = lag_fit(held, stepped, LAG_STEP_TIME)
     result["drift"] = startup_drift(held)
+    result["read_hz"] = tuning_read(held)
+    if state:
+        result["state"] = running_state(folder, "lag_held", averaged, instant, LAG_STOP)
     return result
 
 
-def startup_drift(held):
-    """Held ring's frequency against time from its kick, less what a tuning run reads at the same vctrl."""
+def subckt_nodes(text, name):
+    """Nodes inside a subcircuit of a netlist, its ports and nested subcircuits' nodes left out."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    try:
+        start = next(index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name])
+    except StopIteration:
+        raise BlockError(f"the netlist holds no subcircuit {name}") from None
+    ports = set(lines[start].split()[2:])
+    nodes = []
+    for line in lines[start + 1:]:
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith(".ends"):
+            return nodes
+        if not words or words[0][0] in "*.":
+            continue
+        kind = words[0][0].lower()
+        if kind == "x":
+            terminals = [word for word in words[1:] if "=" not in word][:-1]
+        elif kind in "rcl":
+            terminals = words[1:3]
+        elif kind == "m":
+            terminals = words[1:5]
+        else:
+            raise BlockError(f"{name}: no node list known for {words[0]}")
+        nodes += [node for node in terminals if node not in ports and node != "0" and node not in nodes]
+    raise BlockError(f"subcircuit {name} has no .ends")
+
+
+def state_nodes(netlist_text):
+    """Nodes of the running state as pairs of their name in the oscillator deck and their path inside
+    pll: the bias blocks' nodes, read as averages, and the ring's, read at an instant."""
+    averaged = [(net, net) for net in BIAS_NETS]
+    for cell, (oscillator, pll) in BIAS_BLOCKS.items():
+        averaged += [(f"{oscillator}.{node}", f"{pll}.{node}") for node in subckt_nodes(netlist_text, cell)]
+    instant = list(RING_NETS.items())
+    for stage in range(4):
+        instant += [(f"xring.xstage{stage}.{node}",) * 2 for node in subckt_nodes(netlist_text, "delay_cell")]
+    return averaged, instant
+
+
+def running_state(folder, name, averaged, instant, stop):
+    """Bias nodes averaged over the last STATE_PERIODS whole ring periods of a run, ring nodes at its end,
+    keyed by their path inside pll."""
+    rising = ring_edges(folder, name)
+    if len(rising) < STATE_PERIODS + 1 or rising[-1] < 0.9 * stop:
+        raise BlockError(f"{name}: {len(rising)} ring edges give no {STATE_PERIODS} periods at the end")
+    start, end = rising[-STATE_PERIODS - 1], rising[-1]
+    means, last = {}, {}
+    index = 0
+    while (path := folder / f"{name}_state_{index}.txt").exists():
+        table = waveform.read(path)
+        time = table.time
+        inside = (time > start) & (time < end)
+        grid = np.concatenate([[start], time[inside], [end]])
+        for column in table.vectors:
+            values = np.interp(grid, time, table[column])
+            means[column] = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (end - start))
+            last[column] = float(table[column][-1])
+        index += 1
+    state = {}
+    for pairs, values in ((averaged, means), (instant, last)):
+        for node, path in pairs:
+            if f"v({node})" not in values:
+                raise BlockError(f"{name}: no record of v({node})")
+            state[path] = values[f"v({node})"]
+    return state
+
+
+def held_drift(runner, band, vctrl, state, stop, read_hz):
+    """Held ring started from the running state: its frequency against time less read_hz, its largest
+    move over the run and its offset from read_hz."""
+    setting = runner.setting
+    b0, b1 = _bits(band, setting.vdd)
+    averaged, instant = state_nodes(Path(setting.netlist).read_text())
+    names = {path: node for node, path in averaged + instant}
+    missing = sorted(set(names) - set(state))
+    if missing:
+        raise BlockError(f"the running state holds no {', '.join(missing[:5])}")
+    runner.run("held", _oscillator_deck(setting, "held ring from its running state",
+                                        [("held", {"vc": vctrl, "b0": b0, "b1": b1})], riding=False,
+                                        stop=stop, step=LAG_STEP,
+                                        state={names[path]: volts for path, volts in state.items()}))
+    times, rates = ring_frequencies(setting.folder / "held.txt", stop)
+    drift = np.array(startup_drift((times, rates), read_hz, start=0.0))
+    levels = drift[:, 1] + read_hz
+    return {"drift": drift.tolist(), "drift_pct": float(100 * np.ptp(levels) / np.mean(levels)),
+            "drift_end_hz": float(levels[-1] - levels[0]), "offset_hz": float(np.mean(levels) - read_hz)}
+
+
+def tuning_read(held):
+    """Frequency that a tuning run reads from a held ring's periods."""
     times, rates = held
     rising = np.concatenate([[times[0] - 0.5 / rates[0]], times + 0.5 / rates])
     inside = rising[(rising >= TUNING_START) & (rising <= TUNING_STOP)]
     last = inside[len(inside) // 2 - 1:]
-    read = (len(last) - 1) / (last[-1] - last[0])
-    grid = np.arange(TUNING_START, times[-1], DRIFT_SPACING)
+    return (len(last) - 1) / (last[-1] - last[0])
+
+
+def startup_drift(held, read=None, start=TUNING_START):
+    """Held ring's frequency on DRIFT_SPACING averages from start, less read, by default what a tuning run
+    reads."""
+    times, rates = held
+    if read is None:
+        read = tuning_read(held)
+    grid = np.arange(start, times[-1], DRIFT_SPACING)
     averaged = [float(np.mean(rates[(times >= start) & (times < start + DRIFT_SPACING)]) - read)
                 for start in grid]
     return [[float(start + DRIFT_SPACING / 2), value] for start, value in zip(grid, averaged)]

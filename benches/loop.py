@@ -40,6 +40,9 @@ STOP_LIMIT = 3e-6
 # the periods scatter by about 6 ps from cycle to cycle; 16.7 ps gives the same periods as 8.3 ps
 STEP_CEILING = {"tt": 33e-12, "ss": 33e-12, "ff": 16.7e-12, "ss_cold": 33e-12, "ff_hot_low": 25e-12}
 
+# 5 ns averages of the lag run's held ring that give its running frequency
+STATE_WINDOWS = 4
+
 # figures that a row of the specification reads, besides locked
 REQUIRED = ("phase_error_ps", "spur_dbc", "settle_ns")
 
@@ -73,6 +76,7 @@ cadc clk_out 0 150f
 .ic v(xpll.vctrl)={vctrl} v(xpll.p0)=1.3 v(xpll.n0r)=0.7
 * the PFD's slave latches start cleared, since the operating point can leave either flip-flop set
 .ic v(xpll.xpfd.xffup.a_1108_47#)=0 v(xpll.xpfd.xffdn.a_1108_47#)=0
+{state}
 .save v(ref) v(xpll.div) v(xpll.vctrl) v(clk_out) i(vsupply)
 .end
 """
@@ -99,7 +103,8 @@ def kit_cell(name, netlist):
     return "\n".join(lines[first:last + 1])
 
 
-def write_deck(setting, band, vctrl, phase_error, ripple=False):
+def write_deck(setting, band, vctrl, phase_error, ripple=False, state=None):
+    """The loop deck; state holds node voltages by their path inside pll, set with .ic."""
     code = [(DIVIDE >> bit) & 1 for bit in range(4)]
     vdd = setting.vdd
     supply = RIPPLE.format(vdd=vdd, low=f"{vdd - 0.05:.4f}") if ripple else vdd
@@ -111,10 +116,18 @@ def write_deck(setting, band, vctrl, phase_error, ripple=False):
         t_ref=f"{T_REF:.4e}", band0=line[band & 1], band1=line[band >> 1],
         **{f"n{bit}": line[value] for bit, value in enumerate(code)},
         release=f"{RELEASE:.4e}", release_end=f"{RELEASE + 100e-12:.4e}",
-        vctrl=f"{vctrl:.4f}")
+        vctrl=f"{vctrl:.4f}", state=state_lines(state or {}))
     deck = setting.folder / "loop.sp"
     deck.write_text(text)
     return deck
+
+
+def state_lines(state):
+    if not state:
+        return ""
+    lines = ["* regulator, cp_bias and replica bias start from their state in a held, running ring"]
+    lines += [f".ic v(xpll.{path})={volts:.6f}" for path, volts in state.items()]
+    return "\n".join(lines)
 
 
 class SpiceError(RuntimeError):
@@ -424,26 +437,33 @@ def loop_mode(setting, options):
     vctrl = model.lock_voltage(p, band, TARGET_HZ)
     if not blocks.WINDOW[0] <= vctrl <= blocks.WINDOW[1]:
         raise blocks.BlockError(f"band {band} locks at {vctrl:.3f} V, outside the control window")
-    lag = blocks.vbn_lag(runner, band, vctrl)
+    lag = blocks.vbn_lag(runner, band, vctrl, state=True)
     p.vbn_share, p.vbn_lag_s, p.vbn_rise_s = lag["vbn_share"], lag["vbn_lag_s"], lag["vbn_rise_s"]
 
-    # the model sees the held ring's start-up drift on the deck's own time axis
+    # the tuning runs read the ring before vreg and vbn reach their running state, so the running ring
+    # lies above the model's curve; until the held run from that state is measured, the first check
+    # takes the end of the lag run's held ring as a fixed offset
     first_ref = first_div_edge(setting.corner, RELEASE) + options.phase_error
-    drift_times, drift_hz = np.array(lag["drift"]).T
-    drift = (drift_times - first_ref, drift_hz)
+    offset = float(np.mean(np.array(lag["drift"])[-STATE_WINDOWS:, 1]))
     step = options.step or STEP_CEILING[setting.corner]
     if options.stop:
         checks = [options.stop]
     else:
-        checks = check_times(first_check(p, band, vctrl, -options.phase_error, first_ref, drift))
+        fixed = ([-first_ref, STOP_LIMIT], [offset, offset])
+        checks = check_times(first_check(p, band, vctrl, -options.phase_error, first_ref, fixed))
 
-    deck = write_deck(setting, band, vctrl, options.phase_error, options.ripple)
+    deck = write_deck(setting, band, vctrl, options.phase_error, options.ripple, state=lag["state"])
     stop, table, settled, cpu = transistor_run(deck, checks, setting.vdd, step)
     result = transistor_figures(table, setting.vdd, stop, step)
     if not settled and result["locked"]:
         result["locked"] = 0
         result["lock_failures"].append(f"phase error not settled {SETTLE_LEAD * 1e6:g} us ahead of the window "
                                        f"by {stop * 1e6:g} us")
+
+    # the same blocks from the same state with vctrl held, over the loop run's length, on its time axis
+    held = blocks.held_drift(runner, band, vctrl, lag["state"], stop, lag["read_hz"])
+    drift_times, drift_hz = np.array(held["drift"]).T
+    drift = (drift_times - first_ref, drift_hz)
 
     print("figures below come from the transistor loop (schematic) unless named model")
     print(f"preset_band = {band}")
@@ -454,12 +474,11 @@ def loop_mode(setting, options):
     print(f"vbn_share = {p.vbn_share:.6g}")
     print(f"vbn_lag_ns = {p.vbn_lag_s * 1e9:.6g}")
     print(f"vbn_rise_ns = {p.vbn_rise_s * 1e9:.6g}")
-    print(f"drift_end_mhz = {drift_hz[-1] / 1e6:.6g}")
+    print(f"running_offset_mhz = {held['offset_hz'] / 1e6:.6g}")
+    print(f"drift_pct = {held['drift_pct']:.6g}")
+    print(f"drift_end_mhz = {held['drift_end_hz'] / 1e6:.6g}")
 
-    # a window that still drifts gives no static phase error
-    drifting = result["drift_ps_per_cycle"] is None or abs(result["drift_ps_per_cycle"]) > loop_figures.DRIFT_LIMIT * 1e12
-    if drifting:
-        result["phase_error_ps"] = result["phase_error_signed_ps"] = None
+    result = loop_figures.static_phase_error(result)
     for name, value in result.items():
         if name == "lock_failures":
             continue

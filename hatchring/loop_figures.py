@@ -6,7 +6,9 @@ from hatchring import measure
 from hatchring.measure import MeasureError
 
 SETTLE_TOLERANCE = 100e-12
-DRIFT_LIMIT = 2e-12
+
+# the loop starts from the blocks' running state, so a settled window drifts by well under a picosecond
+DRIFT_LIMIT = 0.5e-12
 
 # the reference is a bench source, so its periods only vary by the solver's step
 REF_TOLERANCE = 0.05
@@ -141,3 +143,11 @@ def loop_figures(ref_edges, div_edges, clock_edges, stop_s, divide=12, f_ref_hz=
         "window_stop_s": float(window_ref[-1]),
         "lock_failures": failures,
     }
+
+
+def static_phase_error(figures):
+    """The figures with the phase error withheld, as not measured, while the window drifts beyond DRIFT_LIMIT."""
+    drift = figures["drift_ps_per_cycle"]
+    if drift is None or abs(drift) > DRIFT_LIMIT * 1e12:
+        return {**figures, "phase_error_ps": None, "phase_error_signed_ps": None}
+    return figures

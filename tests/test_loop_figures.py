@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hatchring.loop_figures import loop_figures, pair_with_slips, table_edges
+from hatchring.loop_figures import DRIFT_LIMIT, loop_figures, pair_with_slips, static_phase_error, table_edges
 from hatchring.measure import MeasureError
 from hatchring.waveform import Waveform
 
@@ -61,7 +61,7 @@ def test_settling_is_measured_from_first_ref_edge():
 
 # drift and late excursions
 
-@pytest.mark.parametrize("slope", [6e-12, -6e-12])
+@pytest.mark.parametrize("slope", [6e-12, -6e-12, 1.5e-12, -0.6e-12])
 def test_drifting_loop_is_not_locked(slope):
     k = np.arange(len(REF))
     figures = loop_figures(*record(slope * (k - 133)), STOP)
@@ -71,11 +71,37 @@ def test_drifting_loop_is_not_locked(slope):
     assert any("drift" in failure for failure in figures["lock_failures"])
 
 
-def test_drift_within_limit_is_locked():
+@pytest.mark.parametrize("slope", [0.4e-12, -0.4e-12])
+def test_drift_within_limit_is_locked(slope):
     k = np.arange(len(REF))
-    figures = loop_figures(*record(30e-12 + 1.5e-12 * (k - 133)), STOP)
-    assert figures["drift_ps_per_cycle"] == pytest.approx(1.5, rel=1e-6)
+    figures = loop_figures(*record(30e-12 + slope * (k - 133)), STOP)
+    assert figures["drift_ps_per_cycle"] == pytest.approx(slope * 1e12, rel=1e-6)
     assert figures["locked"] == 1
+
+
+def test_drift_limit_is_half_a_picosecond():
+    assert DRIFT_LIMIT == pytest.approx(0.5e-12)
+
+
+# static phase error
+
+@pytest.mark.parametrize("slope", [0.0, 0.4e-12, -0.4e-12])
+def test_static_phase_error_of_a_settled_window(slope):
+    k = np.arange(len(REF))
+    figures = static_phase_error(loop_figures(*record(settled(-45e-12) + slope * (k - 133)), STOP))
+    assert figures["phase_error_signed_ps"] == pytest.approx(-45, abs=0.01)
+    assert figures["phase_error_ps"] == pytest.approx(45, abs=0.01)
+
+
+@pytest.mark.parametrize("slope", [0.6e-12, -0.6e-12, 1.7e-12])
+def test_static_phase_error_withheld_while_drifting(slope):
+    k = np.arange(len(REF))
+    measured = loop_figures(*record(settled(-45e-12) + slope * (k - 133)), STOP)
+    figures = static_phase_error(measured)
+    assert figures["phase_error_ps"] is None
+    assert figures["phase_error_signed_ps"] is None
+    assert figures["drift_ps_per_cycle"] == pytest.approx(slope * 1e12, rel=1e-3)
+    assert measured["phase_error_ps"] is not None
 
 
 @pytest.mark.parametrize("excursion", [300e-12, -300e-12])

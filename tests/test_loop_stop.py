@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
+from hatchring import loop_figures  # noqa: E402
 from hatchring.measure import MeasureError  # noqa: E402
 from hatchring.waveform import Waveform  # noqa: E402
 
@@ -97,16 +98,17 @@ def test_lock_inside_lead_does_not_stop():
 def test_drifting_record_resumes_until_drift_ends():
     advance, seen = served(DRIFTING)
     stop, _, settled = loop.run_until_settled(advance, loop.check_times(1.0e-6), VDD, STEP)
-    # the ramp ends at ref edge 100, and the window's fit falls under 2 ps a cycle from the 2.3 us check
+    # the ramp ends at ref edge 100, and the window's fit falls under 0.5 ps a cycle from the 2.5 us check
+    limit = loop_figures.DRIFT_LIMIT * 1e12
     assert settled
-    assert stop == pytest.approx(2.3e-6)
+    assert stop == pytest.approx(2.5e-6)
 
-    # the check before the stop still drifts by over 2 ps a cycle
+    # the check before the stop still drifts by over the limit
     _, earlier = loop.settled_record(table(DRIFTING, seen[-2]), VDD, seen[-2], STEP)
     assert earlier["locked"] == 0
-    assert abs(earlier["drift_ps_per_cycle"]) > 2
+    assert abs(earlier["drift_ps_per_cycle"]) > limit
     _, last = loop.settled_record(table(DRIFTING, stop), VDD, stop, STEP)
-    assert abs(last["drift_ps_per_cycle"]) <= 2
+    assert abs(last["drift_ps_per_cycle"]) <= limit
 
 
 def test_record_that_never_settles_runs_to_limit():
