@@ -73,7 +73,7 @@ vrstb rstb 0 pwl(0 0 {release} 0 {release_end} {vdd})
 xpll vdd vbg ref clk_out high high low high {band0} {band1} {n0} {n1} {n2} {n3} rstb pgood 0 pll
 cadc clk_out 0 150f
 
-.ic v(xpll.vctrl)={vctrl} v(xpll.p0)=1.3 v(xpll.n0r)=0.7
+.ic v(xpll.vctrl)={vctrl}
 * the PFD's slave latches start cleared, since the operating point can leave either flip-flop set
 .ic v(xpll.xpfd.xffup.a_1108_47#)=0 v(xpll.xpfd.xffdn.a_1108_47#)=0
 {state}
@@ -124,8 +124,8 @@ def write_deck(setting, band, vctrl, phase_error, ripple=False, state=None):
 
 def state_lines(state):
     if not state:
-        return ""
-    lines = ["* regulator, cp_bias and replica bias start from their state in a held, running ring"]
+        return ".ic v(xpll.p0)=1.3 v(xpll.n0r)=0.7"
+    lines = ["* regulator, cp_bias, replica bias and ring start from their state in a held, running ring"]
     lines += [f".ic v(xpll.{path})={volts:.6f}" for path, volts in state.items()]
     return "\n".join(lines)
 
