@@ -56,7 +56,7 @@ MAX_SHARE = 10
 # its last whole ring periods since vreg and vbn ripple at the ring frequency, and the ring's nodes at
 # its last time point, so that a run started from them finds the ring already swinging
 STATE_PERIODS = 20
-BIAS_NETS = ("vreg", "pgood", "nbias", "pbias", "vbn")
+BIAS_NETS = ("vreg", "nbias", "pbias", "vbn")
 BIAS_BLOCKS = {"regulator": ("xregulator", "xregulator"), "cp_bias": ("xbias", "xcp_bias"),
                "replica_bias": ("xreplica", "xreplica_bias")}
 RING_NETS = {"p0": "p0", "n0": "n0r", "p1": "p1", "n1": "n1r", "p2": "p2", "n2": "n2r", "p3": "p3", "n3": "n3r"}
@@ -100,7 +100,7 @@ def spice_errors(lines):
     """Lines of an ngspice log that void its run."""
     return [line.strip() for line in lines
             if line.lower().startswith(("error", "fatal")) or "aborted" in line or "Timestep too small" in line
-            or "singular matrix" in line.lower()]
+            or "singular matrix" in line.lower() or "IC on non-existent node" in line]
 
 
 class Runner:

@@ -89,3 +89,9 @@ def test_loop_deck_starts_from_the_state(tmp_path):
     assert ".ic v(xpll.p0)=0.610000" in deck
     assert "v(xpll.p0)=1.3" not in deck
     assert "v(xpll.p0)=1.3 v(xpll.n0r)=0.7" in loop.write_deck(setting, 1, 0.52, 2e-9).read_text()
+
+
+def test_ic_on_a_missing_node_voids_the_run():
+    log = ["Circuit: hatchring closed loop at tt", "Warning : IC on non-existent node - xpll.pgood, ignored"]
+    assert blocks.spice_errors(log) == [log[1]]
+    assert blocks.spice_errors(log[:1]) == []
