@@ -260,7 +260,9 @@ def first_count(div, clock):
     """Ring cycles from the first div edge to the second, from the clock edges around them.
 
     The first div edge follows the release of rstb at any phase of the clock, so it need not lie a
-    whole count after a clock edge. It is placed against the second interval's clock edges.
+    whole count after a clock edge, and the first interval holds one clock edge less when the release
+    falls between a clock edge and the delay of a counted div edge after it. It is placed against the
+    second interval's clock edges.
     """
     div = measure.increasing(div, "div_edges", 3)
     clock = measure.increasing(clock, "clock_edges", 3)
@@ -269,10 +271,11 @@ def first_count(div, clock):
         inside = clock[(clock >= start) & (clock < stop)]
         if len(inside) < 2:
             raise measure.MeasureError(f"{len(inside)} clock edges between div edges at {start:.6g} s")
-        spans.append((inside[0] - start, stop - inside[-1], inside[1] - inside[0], len(inside)))
-    (lead, _, period, count), (normal_lead, _, normal_period, normal_count) = spans
-    if count != normal_count:
-        raise measure.MeasureError(f"{count} clock edges in the first div period against {normal_count}")
+        spans.append((inside[0] - start, inside[1] - inside[0], len(inside), np.max(np.diff(inside))))
+    (lead, period, count, gap), (normal_lead, normal_period, normal_count, _) = spans
+    if count not in (normal_count - 1, normal_count) or gap > 1.5 * normal_period:
+        raise measure.MeasureError(f"{count} clock edges in the first div period against {normal_count}, "
+                                   f"longest clock period {gap * 1e12:.4g} ps")
     return count - (normal_lead / normal_period - lead / period)
 
 

@@ -638,8 +638,9 @@ def divider_edges(lead_fraction, period=1 / 600e6, delay=250e-12):
     return loop, np.concatenate([[release], counted]), clock
 
 
-@pytest.mark.parametrize("lead_fraction", [0.3, 0.7])
+@pytest.mark.parametrize("lead_fraction", [0.3, 0.7, 0.1, 0.05])
 def test_first_count_places_the_release_edge(lead_fraction):
+    # below 0.15 the release falls after the first clock edge, and the first interval holds 11 edges
     # the release edge lies (1 - lead_fraction) periods after where a counted edge would be
     loop, div, clock = divider_edges(lead_fraction)
     assert loop.first_count(div, clock) == pytest.approx(11 + lead_fraction, abs=1e-9)
@@ -651,6 +652,11 @@ def test_first_count_refuses_short_or_uneven_records():
         loop.first_count(div[:2], clock)
     with pytest.raises(blocks.measure.MeasureError):
         loop.first_count(div, np.delete(clock, 5))
+    loop, div, clock = divider_edges(0.1)
+    with pytest.raises(blocks.measure.MeasureError):
+        loop.first_count(div, np.delete(clock, 5))
+    with pytest.raises(blocks.measure.MeasureError):
+        loop.first_count(div, np.delete(clock, [5, 17]))
 
 
 # the tap's reading in each band
