@@ -10,12 +10,15 @@ closed loop (1.26 times faster on 150 ns of the tt loop) and gains little on the
 
 The loop bench measures the preset band's tuning, pump currents, filter, reset width and the ring's
 response to a vctrl step, then runs the whole transistor PLL from its measured lock point with a 2 ns
-phase error. ngspice runs in pipe mode, and the record is checked with the lock tests every 0.1 us
-from the model's settling time plus the 30-cycle window. The run stops at the first check at which
-every lock test passes on the last 30 reference cycles and the settling time lies at least 0.1 us
-before the window, or at 3 us. The step ceiling is 33 ps at tt and ss and 16.7 ps at ff, where the
-edges of div and clk_out are 78 to 89 ps long (a 25 ps run at ff read the phase error 1.6 to 1.8 ps
-low and the spur 1 dB high in every window, loop bench failure notes).
+phase error, with the bias blocks and the ring started from their running state. ngspice runs in
+pipe mode, and the record is checked with the lock tests every 0.1 us from the model's settling time
+plus the 30-cycle window. The run stops at the first check at which every lock test passes on the
+last 30 reference cycles (the window drift at most 0.5 ps a cycle) and the settling time lies at
+least 0.1 us before the window, or at 3 us. The same blocks with vctrl held then run again from the
+running state for the loop run's length, to show that the state holds (the held run below). The step
+ceiling is 33 ps at tt and ss and 16.7 ps at ff, where the edges of div and clk_out are 78 to 89 ps
+long (a 25 ps run at ff read the phase error 1.6 to 1.8 ps low and the spur 1 dB high in every
+window, loop bench failure notes).
 
 .. list-table::
    :header-rows: 1

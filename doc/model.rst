@@ -56,10 +56,11 @@ where v\ :sub:`r` and v\ :sub:`l` follow vctrl through first-order lags of τ\ :
 K\ :sub:`vco` Δv (1 − a(e\ :sup:`−t/τl` − e\ :sup:`−t/τr`)). With a = 0 the ring follows vctrl at
 once.
 
-The loop bench also adds the ring's start-up drift to the model's frequency, on the deck's time axis.
-The transistor ring starts from its kick, and its frequency at a held vctrl still rises by about
-3 MHz over the first 300 ns, while the tuning runs read it between 12 and 32 ns. The drift is held
-at its last value after 300 ns.
+The tuning runs start each ring from its balanced operating point and read it between 12 and 32 ns,
+while vreg still sags and the replica amplifier still moves vbn, so a ring that has run for a while
+lies about 3 MHz above the tuning curve at tt. The loop bench therefore adds the frequency of a held
+ring started from its running state, less what a tuning run reads, to the model's frequency on the
+deck's time axis. That term is a nearly constant offset, held at its ends outside the record.
 
 In calibration the pump is off and the tap's unity-gain buffer pulls vctrl to v\ :sub:`cal` through
 the gate. The current into vctrl is the linear term g\ :sub:`cal` (v\ :sub:`cal` − v\ :sub:`ctrl`),
@@ -193,8 +194,8 @@ signoff gives, one ngspice run after another.
      - a, τ\ :sub:`r` and τ\ :sub:`l` of the dip. The preset band's ring runs at its lock point with
        vctrl forced, and vctrl steps by 20 mV at 40 ns. The held run's frequency is subtracted period
        by period, and the difference over the 260 ns after the step is fitted by least squares, with
-       both time constants searched on a grid from 1 to 100 ns. The held run also gives the
-       start-up drift
+       both time constants searched on a grid from 1 to 100 ns. In the loop bench the held run
+       also gives the running state that the transistor loop starts from
 
 Results
 -------
@@ -453,6 +454,18 @@ Model against transistors
 The loop bench (`python3 benches/loop.py --mode loop`) measures the preset band's tuning at 0.40, 0.50
 and 0.60 V, its pump currents, the filter, the reset width and the ring's response to a vctrl step,
 and starts the transistor loop at the lock voltage of that tuning with a 2 ns reference phase error.
+On the chip the ring runs through calibration before the pump is enabled, so the bench starts the
+loop where the blocks stand while the ring oscillates, not at the balanced operating point. At the end
+of the held run of the vctrl step measurement, every node of the regulator, cp_bias and replica bias
+(vreg, vbn, nbias, pbias and their internal nodes) is averaged over the last 20 ring periods, since
+they ripple at the ring frequency, and the ring's own nodes are taken at the last time point. These
+voltages are set with .ic on the matching nodes inside pll, so the ring swings from the first time
+step and needs no kick. The pump and the filter find their operating point around that state. The
+same blocks with vctrl held are then run again from the same state for the length of the loop run,
+and the bench prints the largest move of that ring's 5 ns frequency averages (drift_pct, which must
+stay under 0.1%), its change from start to end (drift_end_mhz) and its offset from the tuning read
+(running_offset_mhz).
+
 The static logic lines (reg_en, pump_en, cal, calb, band0, band1 and n0 to n3) are driven by one kit
 buffer (sky130_fd_sc_hd__buf_2) held high and one held low, both on vdd. rstb stays a bench source.
 The step ceiling is 33 ps at tt and ss and 16.7 ps at ff, whose div and clk_out edges take 78 to
@@ -465,12 +478,12 @@ keeps a longer tail than the model's.
 
 The figures of the transistor run come from hatchring.loop_figures on the rising edges of ref, div and
 clk_out. Lock is judged over the last 30 reference cycles, and the power is averaged over the same
-window. The static phase error is given only when the window drifts by at most 2 ps a cycle. The bench
+window. Lock and the static phase error both need the window to drift by at most 0.5 ps a cycle. The bench
 fails when a figure that a row of the specification reads cannot be measured, and an unlocked loop
 prints locked = 0.
 
-The model then runs from the same vctrl and the same first phase error, with the start-up drift of
-the held ring and with the divider's first count read from the transistor run. The first div edge
+The model then runs from the same vctrl and the same first phase error, with the held ring's offset
+from the tuning read and with the divider's first count read from the transistor run. The first div edge
 follows the release of rstb at any phase of the clock, so the first div period holds between 11 and 12
 ring cycles (11.31 at tt). The model's edges pass through the same loop figures, with twelve clock
 edges spread evenly over each div period. Both settling times are therefore the time from the first

@@ -191,3 +191,69 @@ The model bench now reads the tap in each band from a narrow sweep with that ban
 the band nearest at its own reading, and the loop model pulls vctrl to the present band's reading in
 calibration. It keeps band 1 at tt, where the noise budget gives 6.98 ps, and the same bands as
 before at the other four (``make model-params`` with the code of commit b2c341b).
+
+Settling compared on the start-up tail
+--------------------------------------
+
+The loop bench started the transistor loop from ngspice's operating point, where the ring sits at its
+balanced, non-oscillating point and the regulator, cp_bias, replica bias and pump bias are set for
+it. Once the ring ran, vreg sagged by a few mV and the replica amplifier moved vbn over about a
+microsecond, so a held ring's frequency rose by 3.18 MHz (0.53%) at tt and the loop tracked this as
+a slow frequency step. In the loop bench at tt at commit 3aabb3c (schematic with the extracted pump
+and cp_bias) the window drifted by −3.41 ps a cycle at the first check (0.952 µs) and by −1.54 ps at
+the stop (1.252 µs). The transistors' phase error fell from 162 ps at 0.37 µs to 63 ps at 1.21 µs,
+while the model's stayed within 12 ps of zero, so the settling comparison was decided on that tail.
+On the chip the ring runs through calibration before the pump is enabled, and no such tail exists.
+
+The bench now starts the loop from the blocks' running state, taken from the held run of the vctrl
+step measurement, as described under Model against transistors in Loop model. A held ring started
+from that state moves by 0.061% at tt and 0.033% at ss over the length of the loop run. It still
+lies 3.28 MHz (tt) and 3.60 MHz (ss) above the tuning read at the same vctrl, because the tuning runs
+read the ring while it creeps, so the model's drift term keeps that offset and nothing else. With the
+tail gone, lock and the static phase error need a window drift of at most 0.5 ps a cycle instead of
+2 ps.
+
+.. list-table:: Loop bench before and after the start from the running state (transistors on the
+   schematic with the extracted pump and cp_bias, against the model)
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - Stop
+     - Static phase error
+     - Window drift
+     - Spur
+     - Settling, transistors and model
+     - Agreement
+   * - tt
+     - before, commit 3aabb3c
+     - 1.252 µs
+     - 76.7 ps
+     - −1.54 ps a cycle
+     - −62.2 dBc
+     - 180 and 180 ns
+     - 0%
+   * - tt
+     - after, commit a31eff2
+     - 1.252 µs
+     - 64.9 ps
+     - −0.41 ps a cycle
+     - −70.3 dBc
+     - 200 and 200 ns
+     - 0%
+   * - ss
+     - before, CI run of commit 6c0e4e3
+     - 1.052 µs
+     - 53.6 ps
+     - 0.97 ps a cycle
+     - −63.9 dBc
+     - 320 and 240 ns
+     - 25.0%
+   * - ss
+     - after, commit 18185d7
+     - 1.272 µs
+     - 55.5 ps
+     - 0.50 ps a cycle
+     - −65.8 dBc
+     - 340 and 280 ns
+     - 17.6%
