@@ -498,6 +498,8 @@ xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
 vctrl vctrl 0 dc 0.5 ac 1
 """
 
+_CONTROL_SOURCE = "vctrl vctrl 0 dc 0.5 ac 1\n"
+
 
 def pump_and_filter(runner, bands=(0, 1, 2, 3)):
     """Pump currents with up or dn held on over the window, and the filter seen from vctrl."""
@@ -557,6 +559,53 @@ def calibration_bands(runner, vcal):
     lines += [".endc", ".end", ""]
     runner.run("calibration_bands", "\n".join(lines))
     return [tap_reading(setting.folder / f"calibration_b{band}.txt", start, stop) for band in range(4)]
+
+
+def tap_operating_points(runner):
+    """The tap's reading in each band, as the operating point of vctrl with the pump off and cal asserted.
+
+    vctrl then hangs from the tap's buffer and gate alone, so its operating point is the voltage at which
+    they pass no current, the zero of the calibration sweep, from one operating point a band.
+    """
+    setting = runner.setting
+    circuit = _PUMP.format(vdd=setting.vdd, vbg=setting.vbg)
+    if _CONTROL_SOURCE not in circuit:
+        raise BlockError("the pump deck holds no vctrl source to leave out")
+    lines = [_preamble(setting, "calibration tap by operating point") + _KLU,
+             circuit.replace(_CONTROL_SOURCE, "* vctrl is driven by the tap alone\n"),
+             ".control", "set num_threads=1", "alterparam en = 0", "alterparam c = 1"]
+    for band in range(4):
+        b0, b1 = _bits(band, setting.vdd)
+        lines += [f"alterparam b0 = {b0}", f"alterparam b1 = {b1}", "reset", "op",
+                  f"let tap{band} = v(vctrl)", f"echo tap_band{band}_v = $&tap{band}", "destroy all"]
+    lines += [".endc", ".end", ""]
+    log = runner.run("tap_op", "\n".join(lines))
+    return [_echoed(log, f"tap_band{band}_v") for band in range(4)]
+
+
+def _echoed(log, name):
+    """The one value that a deck echoed as 'name = value'."""
+    values = [line.split("=", 1)[1].strip() for line in log.splitlines() if line.startswith(f"{name} =")]
+    if len(values) != 1:
+        raise BlockError(f"the log holds {len(values)} lines '{name} = ...', not one")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise BlockError(f"{name} = {values[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BlockError(f"{name} = {value} is not finite")
+    return value
+
+
+def tap_frequencies(runner, taps):
+    """Each band's ring at its own tap reading, read as the tuning runs read it."""
+    setting = runner.setting
+    runs = []
+    for band, vctrl in enumerate(taps):
+        b0, b1 = _bits(band, setting.vdd)
+        runs.append((f"tap_b{band}", {"vc": vctrl, "b0": b0, "b1": b1}))
+    runner.run("tap_ring", _oscillator_deck(setting, "ring at each band's tap reading", runs, riding=False))
+    return [ring_run(setting.folder, name, setting.vdd)["f_hz"] for name, _ in runs]
 
 
 def tap_reading(path, start, stop):

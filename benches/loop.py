@@ -18,12 +18,15 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
 from hatchring import loop_figures, measure, model, waveform  # noqa: E402
-from hatchring.presets import PRESETS, RELEASE, first_div_edge  # noqa: E402
+from hatchring.presets import RELEASE, first_div_edge  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
 DIVIDE = 12
 TARGET_HZ = F_REF * DIVIDE
+
+# moduli that the divider takes
+MODULI = (10, 11, 12, 13, 14)
 WINDOW_CYCLES = 30
 PHASE_STEP = 2e-9
 
@@ -103,9 +106,11 @@ def kit_cell(name, netlist):
     return "\n".join(lines[first:last + 1])
 
 
-def write_deck(setting, band, vctrl, phase_error, ripple=False, state=None):
-    """The loop deck; state holds node voltages by their path inside pll, set with .ic."""
-    code = [(DIVIDE >> bit) & 1 for bit in range(4)]
+def write_deck(setting, band, vctrl, phase_error, ripple=False, state=None, divide=DIVIDE):
+    """The loop deck at modulus divide; state holds node voltages by their path inside pll, set with .ic."""
+    if divide not in MODULI:
+        raise blocks.BlockError(f"modulus {divide} lies outside {MODULI[0]} to {MODULI[-1]}")
+    code = [(divide >> bit) & 1 for bit in range(4)]
     vdd = setting.vdd
     supply = RIPPLE.format(vdd=vdd, low=f"{vdd - 0.05:.4f}") if ripple else vdd
     ref_delay = first_div_edge(setting.corner, RELEASE) + phase_error
@@ -184,9 +189,9 @@ def check_times(first, limit=STOP_LIMIT, spacing=CHECK_SPACING):
     return times
 
 
-def settled_edges(ref, div, clock, check_s):
+def settled_edges(ref, div, clock, check_s, divide=DIVIDE):
     """Loop figures at a check, and whether every lock test passes with settling SETTLE_LEAD ahead of the window."""
-    result = loop_figures.loop_figures(ref, div, clock, check_s, divide=DIVIDE, f_ref_hz=F_REF,
+    result = loop_figures.loop_figures(ref, div, clock, check_s, divide=divide, f_ref_hz=F_REF,
                                        window_cycles=WINDOW_CYCLES)
     if not result["locked"]:
         return False, result
@@ -195,16 +200,16 @@ def settled_edges(ref, div, clock, check_s):
     return settled_at <= result["window_start_s"] - SETTLE_LEAD + 1e-12, result
 
 
-def settled_record(table, vdd, check_s, step):
+def settled_record(table, vdd, check_s, step, divide=DIVIDE):
     ref, div, clock = loop_figures.table_edges(table, vdd, check_s, step)
-    return settled_edges(ref, div, clock, check_s)
+    return settled_edges(ref, div, clock, check_s, divide)
 
 
-def run_until_settled(advance, checks, vdd, step, report=print):
+def run_until_settled(advance, checks, vdd, step, report=print, divide=DIVIDE):
     """Advance the run to each check in turn; return the stop, its record and whether it settled there."""
     for check in checks:
         table = advance(check)
-        settled, result = settled_record(table, vdd, check, step)
+        settled, result = settled_record(table, vdd, check, step, divide)
         reasons = result["lock_failures"]
         if not settled and not reasons:
             reasons = [f"settles under {SETTLE_LEAD * 1e6:g} us ahead of the window"]
@@ -214,7 +219,7 @@ def run_until_settled(advance, checks, vdd, step, report=print):
     return checks[-1], table, False
 
 
-def transistor_run(deck, checks, vdd, step):
+def transistor_run(deck, checks, vdd, step, divide=DIVIDE):
     """Run the deck in pipe mode up to the first settled check; returns stop, record, settled and CPU seconds."""
     session = Session(deck, deck.parent / "loop.log")
     started = []
@@ -229,16 +234,16 @@ def transistor_run(deck, checks, vdd, step):
         return waveform.read(deck.parent / "loop.txt")
 
     try:
-        stop, table, settled = run_until_settled(advance, checks, vdd, step)
+        stop, table, settled = run_until_settled(advance, checks, vdd, step, divide=divide)
     finally:
         cpu = session.close()
     return stop, table, settled, cpu
 
 
-def transistor_figures(table, vdd, stop, step):
+def transistor_figures(table, vdd, stop, step, divide=DIVIDE):
     """Loop figures of the transistor run, with the supply power over the lock window."""
     ref, div, clock = loop_figures.table_edges(table, vdd, stop, step)
-    result = loop_figures.loop_figures(ref, div, clock, stop, divide=DIVIDE, f_ref_hz=F_REF,
+    result = loop_figures.loop_figures(ref, div, clock, stop, divide=divide, f_ref_hz=F_REF,
                                        window_cycles=WINDOW_CYCLES)
     time = table.time
     inside = (time >= result["window_start_s"]) & (time <= result["window_stop_s"])
@@ -246,13 +251,13 @@ def transistor_figures(table, vdd, stop, step):
     return result
 
 
-def model_figures(times, errors, first_ref, stop):
+def model_figures(times, errors, first_ref, stop, divide=DIVIDE):
     """The model's record through the same loop figures, with the clock spread evenly between div edges."""
     ref = first_ref + np.asarray(times)
     div = ref + np.asarray(errors)
-    fractions = np.arange(DIVIDE) / DIVIDE
+    fractions = np.arange(divide) / divide
     clock = (div[:-1, None] + np.diff(div)[:, None] * fractions[None, :]).ravel()
-    return loop_figures.loop_figures(ref, div, clock, stop, divide=DIVIDE, f_ref_hz=F_REF,
+    return loop_figures.loop_figures(ref, div, clock, stop, divide=divide, f_ref_hz=F_REF,
                                      window_cycles=WINDOW_CYCLES)
 
 
@@ -272,20 +277,20 @@ def first_count(div, clock):
         if len(inside) < 2:
             raise measure.MeasureError(f"{len(inside)} clock edges between div edges at {start:.6g} s")
         spans.append((inside[0] - start, inside[1] - inside[0], len(inside), np.max(np.diff(inside))))
-    (lead, period, count, gap), (normal_lead, normal_period, normal_count, _) = spans
-    if count not in (normal_count - 1, normal_count) or gap > 1.5 * normal_period:
+    (lead, period, count, gap), (normal_lead, normal_period, normal_count, normal_gap) = spans
+    if count not in (normal_count - 1, normal_count) or max(gap, normal_gap) > 1.5 * min(period, normal_period):
         raise measure.MeasureError(f"{count} clock edges in the first div period against {normal_count}, "
-                                   f"longest clock period {gap * 1e12:.4g} ps")
+                                   f"longest clock period {max(gap, normal_gap) * 1e12:.4g} ps")
     return count - (normal_lead / normal_period - lead / period)
 
 
-def first_check(p, band, vctrl, phase_error, first_ref, drift):
+def first_check(p, band, vctrl, phase_error, first_ref, drift, divide=DIVIDE):
     """The model's settling time plus the window, the earliest check at which the transistors may stop."""
 
     # the first count is only known after the run, so the model assumes half a cycle short, the mean
-    times, errors, _ = model.simulate(p, band, DIVIDE, vctrl, phase_error, STOP_LIMIT - first_ref, drift=drift,
-                                      first_count=DIVIDE - 0.5)
-    result = model_figures(times, errors, first_ref, STOP_LIMIT)
+    times, errors, _ = model.simulate(p, band, divide, vctrl, phase_error, STOP_LIMIT - first_ref, drift=drift,
+                                      first_count=divide - 0.5)
+    result = model_figures(times, errors, first_ref, STOP_LIMIT, divide)
     settle = 0.0 if result["settle_ns"] is None else result["settle_ns"] * 1e-9
     return round(first_ref + settle + WINDOW_CYCLES * T_REF, 9)
 
@@ -425,19 +430,34 @@ def model_mode(setting):
 
 # loop mode
 
+def calibration_band(runner, divide):
+    """The band that calibration keeps at this corner, from the counts of each band's ring at its own tap
+    reading; prints the readings and counts."""
+    taps = blocks.tap_operating_points(runner)
+    frequencies = blocks.tap_frequencies(runner, taps)
+    counts = model.calibration_counts(frequencies, divide, F_REF)
+    for band, (tap, frequency, count) in enumerate(zip(taps, frequencies, counts)):
+        print(f"tap_band{band}_v = {tap:.6g}")
+        print(f"f_tap_band{band}_mhz = {frequency / 1e6:.6g}")
+        print(f"count_band{band} = {count:.4g}")
+    return model.kept_band(counts)
+
+
 def loop_mode(setting, options):
     runner = blocks.Runner(setting)
-    band = PRESETS[setting.corner]["band"]
+    divide = options.divide
+    target = F_REF * divide
+    band = calibration_band(runner, divide)
     curves, vreg = blocks.tuning(runner, bands=(band,), points=LOOP_TUNING_POINTS)
     pump = blocks.pump_and_filter(runner, bands=(band,))
     reset = blocks.reset_width(runner)
 
-    # only the preset band is measured, so the parameters skip the checks of a full corner
+    # only the band kept is measured, so the parameters skip the checks of a full corner
     p = partial_parameters({
         "f_ref_hz": F_REF, "vreg_v": vreg, "tuning": curves, "pump_up_a": pump["pump_up_a"],
         "pump_down_a": pump["pump_down_a"], "r_ohm": pump["r_ohm"], "c1_f": pump["c1_f"], "c2_f": pump["c2_f"],
         "reset_s": reset["reset_s"]})
-    vctrl = model.lock_voltage(p, band, TARGET_HZ)
+    vctrl = model.lock_voltage(p, band, target)
     if not blocks.WINDOW[0] <= vctrl <= blocks.WINDOW[1]:
         raise blocks.BlockError(f"band {band} locks at {vctrl:.3f} V, outside the control window")
     lag = blocks.vbn_lag(runner, band, vctrl, state=True)
@@ -453,11 +473,11 @@ def loop_mode(setting, options):
         checks = [options.stop]
     else:
         fixed = ([-first_ref, STOP_LIMIT], [offset, offset])
-        checks = check_times(first_check(p, band, vctrl, -options.phase_error, first_ref, fixed))
+        checks = check_times(first_check(p, band, vctrl, -options.phase_error, first_ref, fixed, divide))
 
-    deck = write_deck(setting, band, vctrl, options.phase_error, options.ripple, state=lag["state"])
-    stop, table, settled, cpu = transistor_run(deck, checks, setting.vdd, step)
-    result = transistor_figures(table, setting.vdd, stop, step)
+    deck = write_deck(setting, band, vctrl, options.phase_error, options.ripple, state=lag["state"], divide=divide)
+    stop, table, settled, cpu = transistor_run(deck, checks, setting.vdd, step, divide)
+    result = transistor_figures(table, setting.vdd, stop, step, divide)
     if not settled and result["locked"]:
         result["locked"] = 0
         result["lock_failures"].append(f"phase error not settled {SETTLE_LEAD * 1e6:g} us ahead of the window "
@@ -469,8 +489,9 @@ def loop_mode(setting, options):
     drift = (drift_times - first_ref, drift_hz)
 
     print("figures below come from the transistor loop (schematic) unless named model")
-    print(f"preset_band = {band}")
-    print(f"preset_vctrl_v = {vctrl:.6g}")
+    print(f"divide = {divide}")
+    print(f"band = {band}")
+    print(f"lock_vctrl_v = {vctrl:.6g}")
     print(f"step_ceiling_ps = {step * 1e12:.3g}")
     print(f"first_check_us = {checks[0] * 1e6:.6g}")
     print(f"stop_us = {stop * 1e6:.6g}")
@@ -502,10 +523,10 @@ def loop_mode(setting, options):
     ref_edges, div_edges, clock_edges = loop_figures.table_edges(table, setting.vdd, stop, step)
     count = first_count(div_edges, clock_edges)
     print(f"first_count = {count:.4g}")
-    times, errors, levels = model.simulate(p, band, DIVIDE, vctrl, start_error * 1e-12, stop - first_ref, drift=drift,
+    times, errors, levels = model.simulate(p, band, divide, vctrl, start_error * 1e-12, stop - first_ref, drift=drift,
                                            first_count=count)
     write_record(setting.folder / "model_lock.txt", times + first_ref, errors, levels)
-    modelled = model_figures(times, errors, first_ref, stop)
+    modelled = model_figures(times, errors, first_ref, stop, divide)
     missing = [name for name in REQUIRED if result[name] is None]
     if modelled["settle_ns"] is None:
         missing.append("model settle_ns")
@@ -531,6 +552,7 @@ def main():
     parser.add_argument("--step", type=float, default=None, help="step ceiling; set by the corner if absent")
     parser.add_argument("--phase-error", type=float, default=PHASE_STEP)
     parser.add_argument("--ripple", action="store_true", help="the supply bench's square-wave ripple on vdd")
+    parser.add_argument("--divide", type=int, choices=MODULI, default=DIVIDE, help="the modulus N")
     options = parser.parse_args()
     setting = blocks.setting_from_environment()
     try:

@@ -13,6 +13,9 @@ from hatchring import measure
 BANDS = ("0", "1", "2", "3")
 LOCK_TOLERANCE = 100e-12
 
+# the band search counts div edges over this many reference cycles and aims at as many
+CAL_WINDOW_CYCLES = 64
+
 # integration step of the oscillator phase between events
 PHASE_STEP = 50e-12
 
@@ -739,6 +742,20 @@ def lock_time(p, band, divide=12, stop_s=40e-6):
     if times[-1] - (settling_time(times, errors) + times[0]) < 1e-6:
         raise ModelError(f"band {band} does not lock within {stop_s * 1e6:g} us")
     return settling_time(times, errors)
+
+
+def calibration_counts(frequencies_hz, divide, f_ref_hz, window_cycles=CAL_WINDOW_CYCLES):
+    """div edges that each band's ring gives over the count window of window_cycles reference cycles."""
+    return [window_cycles * f / (divide * f_ref_hz) for f in frequencies_hz]
+
+
+def kept_band(counts, target=CAL_WINDOW_CYCLES):
+    """The band that the band search keeps: band 0 first, a later band only when strictly nearer the target."""
+    best = 0
+    for band, count in enumerate(counts):
+        if abs(count - target) < abs(counts[best] - target):
+            best = band
+    return best
 
 
 def preset_band(p, target_hz=None):
