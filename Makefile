@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
-.PHONY: all loop test pytest signoff gds layout-plots tables behavioural plots tuning lock model-params logic flow lint crossings divider area power supply-sweep clean
+.PHONY: all loop loop-tt loop-ss loop-ff loop-divide11 test pytest signoff gds layout-plots tables behavioural plots tuning lock model-params logic flow lint crossings divider area power supply-sweep clean
 
 all: test
 
@@ -14,12 +14,23 @@ $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
 	mkdir -p build && touch $@
 
-# closed loop on transistors at the typical corner, with its lock-transient plot
+# closed loop on transistors at tt, ss and ff, one folder a corner (make -j3 loop runs them side by side),
+# then the lock-transient plot of all three
 # signoff sim exits non-zero while any row of the bench is unmet, which must not stop the plot;
 # a bench that produced nothing still fails in the plot step
-loop: $(STAMP) gds
-	signoff sim signoff/hatchring.toml loop --corner tt --out build/loop || echo "signoff sim exited $$?: a row of the loop bench is open, see above"
-	$(PYTHON) tools/plot_lock.py build/loop/spec/loop/tt doc/plots/lock_transient.png
+LOOP_CORNERS := tt ss ff
+LOOP_RUN ?= loop bench, schematic with the extracted pump and cp_bias
+
+loop: $(addprefix loop-,$(LOOP_CORNERS))
+	$(PYTHON) tools/plot_lock.py doc/plots/lock_transient.png "$(LOOP_RUN)" \
+		$(foreach corner,$(LOOP_CORNERS),build/loop/$(corner)/spec/loop/$(corner):$(corner))
+
+# one run at N = 11 at tt, where the divider's first period after release holds N - 1 edges
+loop-divide11: $(STAMP) gds
+	signoff sim signoff/hatchring.toml loop --corner tt --at divide=11 --out build/loop/tt_divide11
+
+loop-%: $(STAMP) gds
+	signoff sim signoff/hatchring.toml loop --corner $* --out build/loop/$* || echo "signoff sim exited $$?: a row of the loop bench is open, see above"
 
 test: pytest lint signoff
 

@@ -545,6 +545,14 @@ def loop_mode(setting, options):
     print(f"cpu_s = {cpu + sum(runner.cpu_s.values()):.1f}")
 
 
+def modulus_from_environment():
+    text = os.environ.get("SIGNOFF_DIVIDE", str(DIVIDE))
+    try:
+        return int(float(text))
+    except ValueError:
+        raise SystemExit(f"SIGNOFF_DIVIDE = {text!r} is not a modulus") from None
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--mode", choices=("model", "loop"), default="loop")
@@ -552,7 +560,8 @@ def main():
     parser.add_argument("--step", type=float, default=None, help="step ceiling; set by the corner if absent")
     parser.add_argument("--phase-error", type=float, default=PHASE_STEP)
     parser.add_argument("--ripple", action="store_true", help="the supply bench's square-wave ripple on vdd")
-    parser.add_argument("--divide", type=int, choices=MODULI, default=DIVIDE, help="the modulus N")
+    parser.add_argument("--divide", type=int, choices=MODULI, default=modulus_from_environment(),
+                        help="the modulus N; signoff sim --at divide=N sets it too")
     options = parser.parse_args()
     setting = blocks.setting_from_environment()
     try:
