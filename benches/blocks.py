@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hatchring import measure, waveform
+from hatchring import measure, model, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -41,16 +41,25 @@ TUNING_STEP = 20e-12
 # points run again to 112 ns, which holds four periods down to 40 MHz
 SLOW_TUNING_STOP = 112e-9
 
-# vbn lag: vctrl steps at 40 ns and a held run is subtracted, since the held ring still creeps for
-# hundreds of ns after its kick; the held run also gives the start-up drift of the loop. Both runs lie
-# at the lock point near 600 MHz, so they take the loop's 50 steps a cycle rather than the tuning step.
-LAG_STEP_TIME = 40e-9
+# the held ring from its kick gives the running state and the start-up drift; it lies at the lock
+# point near 600 MHz, so it takes the loop's 50 steps a cycle rather than the tuning step
 LAG_STOP = 300e-9
 LAG_STEP = 33e-12
 DRIFT_SPACING = 5e-9
-LAG_STEP_V = 0.02
-LAG_GRID = np.geomspace(1e-9, 100e-9, 40)
-MAX_SHARE = 10
+
+# the vbn term is fitted in the loop's own arrangement: from the running state, vctrl on the loop filter,
+# whose capacitors return to vreg, and ten PFD pulses with div 300 ps ahead. A vctrl step forced against
+# ground shows the ring dipping by a fifth for some 100 ns, which vctrl riding on vreg mostly cancels.
+PULSE_FIRST = 20e-9
+PULSE_SPACING = 20e-9
+PULSE_START = 60e-9
+PULSE_COUNT = 10
+PULSE_LEAD = 300e-12
+PULSE_EDGE = 375e-12
+PULSE_STOP = 400e-9
+PULSE_BASE = 20e-9
+PULSE_SAMPLE = 5e-9
+PULSE_GRID = np.geomspace(1e-9, 300e-9, 46)
 
 # running state: the held run writes every node of regulator, cp_bias and replica bias, averaged over
 # its last whole ring periods since vreg and vbn ripple at the ring frequency, and the ring's nodes at
@@ -168,15 +177,25 @@ ikick 0 p0 pulse(0 50u 1n 50p 50p 200p 1)
 """
 
 
+# the idle, enabled pump draws its bias from vreg as in the pll; without it a loop started from a held
+# ring's state sees vreg sag by about 3 mV at ss over its first 20 ns. The loop filter stays out, since
+# with vctrl forced its capacitors would hold vreg to a source, where in the pll they ride with it.
+_LOOP_LOADS = """vidle_low idle_low 0 0
+vidle_high idle_high 0 {vdd}
+xpump vreg idle_low idle_high idle_low idle_high idle_high band0 band1 nbias pbias vctrl 0 charge_pump"""
+
+
 def _oscillator_deck(setting, title, runs, riding, source=None, stop=TUNING_STOP, step=TUNING_STEP, state=None,
-                     nodes=()):
+                     nodes=(), loaded=False):
     """One ngspice process; each run restarts from its own operating point and writes its own table.
 
     state holds .ic voltages by node name, which replace the kick, and nodes the voltages that the
-    first run also writes to NAME_state_K.txt, a few to a file.
+    first run also writes to NAME_state_K.txt, a few to a file. loaded adds the idle pump's load on vreg.
     """
     if source is None:
         source = "vctrl vreg vctrl {offset}" if riding else "vctrl vctrl 0 {vc}"
+    if loaded:
+        source += "\n" + _LOOP_LOADS.format(vdd=setting.vdd)
     kick = "" if state else _KICK
     lines = [_preamble(setting, title) + _KLU,
              _OSCILLATOR.format(vdd=setting.vdd, vbg=setting.vbg, control_source=source, kick=kick)]
@@ -277,31 +296,97 @@ def vreg_sensitivity(runner, band, vctrl, vreg):
     return slope, results[1]
 
 
-def vbn_lag(runner, band, vctrl, state=False):
-    """Share of the ring's frequency step that lags a vctrl step, and its time constant.
+def vbn_lag(runner, band, vctrl, p, state=False):
+    """The model's vbn term fitted to the ring's response to PFD pulses in the loop's own arrangement.
 
-    With state, the result also holds the bias blocks' running state at the end of the held run,
-    keyed by the node's path inside pll.
+    A held ring from its kick gives the running state, the start-up drift and the tuning read; the
+    pulse run starts from that state. With state, the result also holds the running state, keyed by
+    the node's path inside pll.
     """
     setting = runner.setting
     b0, b1 = _bits(band, setting.vdd)
-    source = (f"vctrl vctrl 0 pwl(0 {{vc}} {LAG_STEP_TIME:.4g} {{vc}} {LAG_STEP_TIME + 100e-12:.4g} "
-              f"{{vc+vstep}})")
-    runs = [("lag_held", {"vc": vctrl, "vstep": 0.0, "b0": b0, "b1": b1}),
-            ("lag_step", {"vc": vctrl - LAG_STEP_V / 2, "vstep": LAG_STEP_V, "b0": b0, "b1": b1})]
-    averaged, instant = state_nodes(Path(setting.netlist).read_text()) if state else ([], [])
-    runner.run("lag", _oscillator_deck(setting, "ring after a vctrl step", runs, riding=False, source=source,
-                                       stop=LAG_STOP, step=LAG_STEP,
-                                       nodes=[name for name, _ in averaged + instant]))
+    averaged, instant = state_nodes(Path(setting.netlist).read_text())
+    runner.run("lag", _oscillator_deck(setting, "held ring from its kick", [("lag_held", {"vc": vctrl, "b0": b0, "b1": b1})],
+                                       riding=False, stop=LAG_STOP, step=LAG_STEP,
+                                       nodes=[name for name, _ in averaged + instant], loaded=True))
     folder = setting.folder
     held = ring_frequencies(folder / "lag_held.txt", LAG_STOP)
-    stepped = ring_frequencies(folder / "lag_step.txt", LAG_STOP)
-    result = lag_fit(held, stepped, LAG_STEP_TIME)
+    running = running_state(folder, "lag_held", averaged, instant, LAG_STOP)
+    edges, leads, times, cycles = ring_pulses(runner, band, vctrl, running)
+    result = model.fit_ring_lag(p, band, vctrl, edges, leads, times, cycles, PULSE_GRID)
     result["drift"] = startup_drift(held)
     result["read_hz"] = tuning_read(held)
     if state:
-        result["state"] = running_state(folder, "lag_held", averaged, instant, LAG_STOP)
+        result["state"] = running
     return result
+
+
+_LOOP_ARRANGEMENT = """* pump and loop filter as in the pll, driven by the PFD, vctrl on the filter alone
+vpump_en pump_en 0 {vdd}
+vcal cal 0 0
+vcalb calb 0 {vdd}
+vreference ref_source 0 {ref}
+rreference ref_source ref 50
+vdivider div_source 0 {div}
+rdivider div_source div 50
+xpfd vdd ref div up upb dn dnb 0 pfd
+xpump vreg up upb dn dnb pump_en band0 band1 nbias pbias vctrl 0 charge_pump
+xfilter vreg vctrl vcal cal calb 0 loop_filter
+xcal_tap vreg cal nbias vcal 0 cal_tap
+cwire_vcal vcal 0 10f $ estimated wire load
+cwire_up up 0 10f $ estimated wire load
+cwire_upb upb 0 10f $ estimated wire load
+cwire_dn dn 0 10f $ estimated wire load
+cwire_dnb dnb 0 10f $ estimated wire load
+.ic v(vctrl)={vctrl:.6f} v(xfilter.zero)={vctrl:.6f}"""
+
+
+def pulse_edges():
+    """Reference edges of the pulse run, and the lead of div at each."""
+    edges = PULSE_FIRST + PULSE_SPACING * np.arange(int(round((PULSE_STOP - PULSE_FIRST) / PULSE_SPACING)))
+    leads = np.where((edges >= PULSE_START) & (edges < PULSE_START + PULSE_COUNT * PULSE_SPACING), PULSE_LEAD, 0.0)
+    return edges, leads
+
+
+def _edge_wave(edges, vdd):
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge - PULSE_EDGE / 2:.5e} 0", f"{edge + PULSE_EDGE / 2:.5e} {vdd}",
+                   f"{edge + PULSE_SPACING / 2 - PULSE_EDGE / 2:.5e} {vdd}",
+                   f"{edge + PULSE_SPACING / 2 + PULSE_EDGE / 2:.5e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def ring_pulses(runner, band, vctrl, state):
+    """Ring cycles gained after PFD pulses into the loop filter, with the blocks started from their running
+    state, less the line through the cycles before the first pulse; returns times and cycles."""
+    setting = runner.setting
+    b0, b1 = _bits(band, setting.vdd)
+    averaged, instant = state_nodes(Path(setting.netlist).read_text())
+    names = {path: node for node, path in averaged + instant}
+    edges, leads = pulse_edges()
+    source = _LOOP_ARRANGEMENT.format(vdd=setting.vdd, vctrl=vctrl, ref=_edge_wave(edges, setting.vdd),
+                                      div=_edge_wave(edges - leads, setting.vdd))
+    runner.run("pulses", _oscillator_deck(setting, "ring after PFD pulses into the loop filter",
+                                          [("pulses", {"b0": b0, "b1": b1})], riding=False, source=source,
+                                          stop=PULSE_STOP, step=LAG_STEP,
+                                          state={names[path]: volts for path, volts in state.items()
+                                                 if path != "vctrl"}))
+    times, cycles = pulse_response(ring_edges(setting.folder, "pulses"))
+    return edges, leads, times, cycles
+
+
+def pulse_response(rising):
+    """Ring cycles gained from the first pulse on, against the line through the cycles before it."""
+    if len(rising) < 20 or rising[-1] < 0.95 * PULSE_STOP:
+        raise BlockError(f"pulses: {len(rising)} ring edges, ending at {rising[-1] if len(rising) else 0:.4g} s")
+    ahead = (rising >= PULSE_BASE) & (rising < PULSE_START - PULSE_LEAD - 1e-9)
+    if np.count_nonzero(ahead) < 10:
+        raise BlockError(f"pulses: {np.count_nonzero(ahead)} ring edges before the first pulse, at least 10 are needed")
+    slope, offset = np.polyfit(rising[ahead], np.flatnonzero(ahead).astype(float), 1)
+    times = np.arange(PULSE_START, rising[-1] - 1e-9, PULSE_SAMPLE)
+    cycles = np.interp(times, rising, np.arange(len(rising), dtype=float)) - (offset + slope * times)
+    return times, cycles
 
 
 def subckt_nodes(text, name):
@@ -390,7 +475,7 @@ def held_drift(runner, band, vctrl, state, stop, read_hz):
     runner.run("held", _oscillator_deck(setting, "held ring from its running state",
                                         [("held", {"vc": vctrl, "b0": b0, "b1": b1})], riding=False,
                                         stop=stop, step=LAG_STEP,
-                                        state={names[path]: volts for path, volts in state.items()}))
+                                        state={names[path]: volts for path, volts in state.items()}, loaded=True))
     times, rates = ring_frequencies(setting.folder / "held.txt", stop)
     drift = np.array(startup_drift((times, rates), read_hz, start=0.0))
     levels = drift[:, 1] + read_hz
@@ -429,46 +514,6 @@ def ring_frequencies(path, stop):
     if len(rising) < 20:
         raise BlockError(f"{path.name}: {len(rising)} ring edges, at least 20 are needed")
     return 0.5 * (rising[1:] + rising[:-1]), 1 / np.diff(rising)
-
-
-def lag_fit(held, stepped, step_time):
-    """Share and time constants of the dip after a vctrl step, less the held run.
-
-    The difference from the held run, before the step at its mean and after it, is fitted to
-    final - share (final - before) (exp(-t / lag) - exp(-t / rise)).
-    """
-    held_times, held_rates = held
-    times, rates = stepped
-    difference = rates - np.interp(times, held_times, held_rates)
-    ahead = (times >= TUNING_START) & (times < step_time - 1e-9)
-    if np.count_nonzero(ahead) < 5:
-        raise BlockError(f"{np.count_nonzero(ahead)} ring periods before the vctrl step, at least 5 are needed")
-    before = float(np.mean(difference[ahead]))
-    after = (times > step_time + 1e-9) & (times <= held_times[-1])
-    if np.count_nonzero(after) < 20:
-        raise BlockError(f"{np.count_nonzero(after)} ring periods after the vctrl step, at least 20 are needed")
-    elapsed = times[after] - step_time
-    difference = difference[after]
-    best = None
-    for lag in LAG_GRID:
-        for rise in np.concatenate([[0.0], LAG_GRID[LAG_GRID < lag]]):
-            shape = np.exp(-elapsed / lag) - (np.exp(-elapsed / rise) if rise > 0 else 0.0)
-            basis = np.column_stack([np.ones_like(elapsed), -shape])
-            coefficients, *_ = np.linalg.lstsq(basis, difference, rcond=None)
-            residual = float(np.sum((basis @ coefficients - difference) ** 2))
-            if best is None or residual < best[0]:
-                best = (residual, lag, rise, coefficients)
-    residual, lag, rise, (final, lagging) = best
-    step = final - before
-    if not abs(step) > 0.1e6:
-        raise BlockError("the ring's frequency did not move with the vctrl step")
-    share = lagging / step
-    if not 0 <= share <= MAX_SHARE:
-        raise BlockError(f"vbn share of {share:.3g} from the vctrl step lies outside [0, {MAX_SHARE}]")
-    if lag >= 0.5 * elapsed[-1]:
-        raise BlockError(f"lag of {lag * 1e9:.3g} ns is too long for the {elapsed[-1] * 1e9:.3g} ns after the step")
-    return {"vbn_share": float(share), "vbn_lag_s": float(lag), "vbn_rise_s": float(rise), "lag_step_hz": float(step),
-            "lag_fit_rms_hz": math.sqrt(residual / len(elapsed))}
 
 
 # pump, calibration path and filter

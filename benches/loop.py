@@ -342,11 +342,12 @@ def measure_blocks(runner):
     sensitivity, nominal = blocks.vreg_sensitivity(runner, band, vctrl, vreg)
     data["vreg_sensitivity_hz_per_v"] = sensitivity
     data["ripple_transfer"] = blocks.ripple_transfer(runner, band, vctrl)
-    lag = blocks.vbn_lag(runner, band, vctrl)
+    lag = blocks.vbn_lag(runner, band, vctrl, p)
     data.update({key: lag[key] for key in ("vbn_share", "vbn_lag_s", "vbn_rise_s")})
     if not blocks.isfinite_tree(data):
         raise blocks.BlockError("a block measurement is not finite")
     extra = {"gate_load_f": pump["gate_load_f"], "filter_fit_error": pump["filter_fit_error"],
+             "lag_fit_rms_cycles": lag["lag_fit_rms_cycles"], "lag_unfitted_rms_cycles": lag["lag_unfitted_rms_cycles"],
              "ring_power_w": nominal["power_w"], "cal_sweep": calibration["cal_sweep"]}
     return data, extra
 
@@ -410,6 +411,8 @@ def model_mode(setting):
     print(f"vbn_share = {p.vbn_share:.6g}")
     print(f"vbn_lag_ns = {p.vbn_lag_s * 1e9:.6g}")
     print(f"vbn_rise_ns = {p.vbn_rise_s * 1e9:.6g}")
+    print(f"pulse_fit_rms_ps = {extra['lag_fit_rms_cycles'] / TARGET_HZ * 1e12:.4g}")
+    print(f"pulse_unfitted_rms_ps = {extra['lag_unfitted_rms_cycles'] / TARGET_HZ * 1e12:.4g}")
 
     # every band at 600 MHz, as calibration could pick any of them
     for other in range(4):
@@ -460,7 +463,7 @@ def loop_mode(setting, options):
     vctrl = model.lock_voltage(p, band, target)
     if not blocks.WINDOW[0] <= vctrl <= blocks.WINDOW[1]:
         raise blocks.BlockError(f"band {band} locks at {vctrl:.3f} V, outside the control window")
-    lag = blocks.vbn_lag(runner, band, vctrl, state=True)
+    lag = blocks.vbn_lag(runner, band, vctrl, p, state=True)
     p.vbn_share, p.vbn_lag_s, p.vbn_rise_s = lag["vbn_share"], lag["vbn_lag_s"], lag["vbn_rise_s"]
 
     # the tuning runs read the ring before vreg and vbn reach their running state, so the running ring
@@ -498,6 +501,8 @@ def loop_mode(setting, options):
     print(f"vbn_share = {p.vbn_share:.6g}")
     print(f"vbn_lag_ns = {p.vbn_lag_s * 1e9:.6g}")
     print(f"vbn_rise_ns = {p.vbn_rise_s * 1e9:.6g}")
+    print(f"pulse_fit_rms_ps = {lag['lag_fit_rms_cycles'] / target * 1e12:.4g}")
+    print(f"pulse_unfitted_rms_ps = {lag['lag_unfitted_rms_cycles'] / target * 1e12:.4g}")
     print(f"running_offset_mhz = {held['offset_hz'] / 1e6:.6g}")
     print(f"drift_pct = {held['drift_pct']:.6g}")
     print(f"drift_end_mhz = {held['drift_end_hz'] / 1e6:.6g}")

@@ -16,6 +16,9 @@ LOCK_TOLERANCE = 100e-12
 # the band search counts div edges over this many reference cycles and aims at as many
 CAL_WINDOW_CYCLES = 64
 
+# the vbn term is a dip (positive share) or, where vreg moves with the ring's current, a rise
+MAX_VBN_SHARE = 10
+
 # integration step of the oscillator phase between events
 PHASE_STEP = 50e-12
 
@@ -129,8 +132,8 @@ class Parameters:
         if any(key in data for key in keys):
             for key in keys:
                 setattr(parameters, key, _number(data, key, positive=False))
-            if parameters.vbn_share < 0:
-                raise ModelError(f"vbn_share must not be negative, not {parameters.vbn_share!r}")
+            if not abs(parameters.vbn_share) <= MAX_VBN_SHARE:
+                raise ModelError(f"vbn_share {parameters.vbn_share!r} lies outside +/-{MAX_VBN_SHARE}")
             longest = 50 / parameters.f_ref_hz
             if not 0 <= parameters.vbn_rise_s <= parameters.vbn_lag_s < longest:
                 raise ModelError(f"vbn_rise_s {parameters.vbn_rise_s!r} and vbn_lag_s {parameters.vbn_lag_s!r} "
@@ -742,6 +745,65 @@ def lock_time(p, band, divide=12, stop_s=40e-6):
     if times[-1] - (settling_time(times, errors) + times[0]) < 1e-6:
         raise ModelError(f"band {band} does not lock within {stop_s * 1e6:g} us")
     return settling_time(times, errors)
+
+
+def pulse_cycles(p, band, vctrl, edges, leads, times, step=10e-12):
+    """Ring cycles gained, at times, when div leads ref by leads[k] at the ref edges edges[k], with the
+    filter starting from vctrl and no vbn term; also the vbn term's own cycles for a share of one,
+    by (lag, rise) on demand through the returned function."""
+    grid = np.arange(0.0, float(np.max(times)) + step, step)
+    current = np.zeros_like(grid)
+    up, down = pump_currents(p, band, vctrl)
+    for edge, lead in zip(edges, leads):
+        ends = edge + p.reset_s
+        current += np.where((grid >= edge - max(lead, 0.0)) & (grid < ends), down, 0.0)
+        current -= np.where((grid >= edge - min(lead, 0.0)) & (grid < ends), up, 0.0)
+    state = np.array([vctrl, vctrl])
+    levels = np.empty_like(grid)
+    for index, value in enumerate(current):
+        levels[index] = state[0]
+        state = _relax(p, state, value, False, step)[0]
+    gain = (frequency(p, band, vctrl + 1e-3) - frequency(p, band, vctrl - 1e-3)) / 2e-3
+    direct = np.interp(times, grid, np.cumsum(gain * (levels - vctrl)) * step)
+
+    def lagged(lag):
+        if lag == 0:
+            return levels
+        decay = math.exp(-step / lag)
+        out = np.empty_like(levels)
+        follow = vctrl
+        for index, value in enumerate(levels):
+            follow = decay * follow + (1 - decay) * value
+            out[index] = follow
+        return out
+
+    cache = {}
+
+    def term(lag, rise):
+        for value in (lag, rise):
+            if value not in cache:
+                cache[value] = lagged(value)
+        return np.interp(times, grid, np.cumsum(-gain * (cache[rise] - cache[lag])) * step)
+
+    return direct, term
+
+
+def fit_ring_lag(p, band, vctrl, edges, leads, times, cycles, grid):
+    """Share, lag and rise of the vbn term that best give the measured cycles after the PFD pulses."""
+    direct, term = pulse_cycles(p, band, vctrl, edges, leads, times)
+    cycles = np.asarray(cycles, dtype=float)
+    best = None
+    for lag in grid:
+        for rise in np.concatenate([[0.0], grid[grid < lag]]):
+            shape = term(lag, rise)
+            share = float(np.dot(shape, cycles - direct) / np.dot(shape, shape))
+            residual = float(np.sum((direct + share * shape - cycles) ** 2))
+            if best is None or residual < best[0]:
+                best = (residual, float(lag), float(rise), share)
+    residual, lag, rise, share = best
+    unfitted = float(np.sqrt(np.mean((direct - cycles) ** 2)))
+    return {"vbn_share": share, "vbn_lag_s": lag, "vbn_rise_s": rise,
+            "lag_fit_rms_cycles": math.sqrt(residual / len(cycles)), "lag_unfitted_rms_cycles": unfitted}
 
 
 def calibration_counts(frequencies_hz, divide, f_ref_hz, window_cycles=CAL_WINDOW_CYCLES):

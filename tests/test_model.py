@@ -383,7 +383,7 @@ def test_wrong_tables_fail():
         model.Parameters.from_dict(data)
 
 
-@pytest.mark.parametrize("values", [{"vbn_share": -0.1, "vbn_lag_s": 40e-9, "vbn_rise_s": 0.0},
+@pytest.mark.parametrize("values", [{"vbn_share": -10.5, "vbn_lag_s": 40e-9, "vbn_rise_s": 0.0},
                                     {"vbn_share": 1.0, "vbn_lag_s": 10e-9, "vbn_rise_s": 40e-9},
                                     {"vbn_share": 1.0, "vbn_lag_s": 2e-6, "vbn_rise_s": 0.0},
                                     {"vbn_share": 1.0}])
@@ -581,35 +581,74 @@ def test_pulse_width_needs_exactly_one_pulse():
         blocks.pulse_width(time, np.zeros_like(time), 0.9, 1e-9, 5e-9)
 
 
-def stepped_ring(share, rise, lag, final=-30e6, step_time=40e-9, stop=160e-9):
-    period = 1 / 600e6
-    times = np.arange(2e-9, stop, period)
-    held = 600e6 + 3e6 * (1 - np.exp(-times / 100e-9))
-    elapsed = np.maximum(times - step_time, 0.0)
-    dip = np.exp(-elapsed / lag) - (np.exp(-elapsed / rise) if rise > 0 else 0.0)
-    stepped = held + np.where(times > step_time, final - share * 2 * final * dip, -final)
-    return (times, held), (times, stepped)
+def pulsed(p, share, lag, rise):
+    """Cycles that the model's own ring gains after the pulse run's PFD pulses, with a vbn term."""
+    edges, leads = blocks.pulse_edges()
+    times = np.arange(blocks.PULSE_START, blocks.PULSE_STOP, blocks.PULSE_SAMPLE)
+    direct, term = model.pulse_cycles(p, 1, 0.5, edges, leads, times)
+    return edges, leads, times, direct + share * term(lag, rise)
 
 
-@pytest.mark.parametrize("share, rise_index, lag_index", [(2.0, 15, 25), (0.4, None, 20)])
-def test_lag_fit_recovers_the_dip(share, rise_index, lag_index):
-    lag = blocks.LAG_GRID[lag_index]
-    rise = 0.0 if rise_index is None else blocks.LAG_GRID[rise_index]
-    held, stepped = stepped_ring(share, rise, lag)
-    result = blocks.lag_fit(held, stepped, 40e-9)
+@pytest.mark.parametrize("share, rise_index, lag_index", [(2.0, 15, 30), (0.4, None, 20), (-1.5, 40, 44)])
+def test_pulse_fit_recovers_the_vbn_term(share, rise_index, lag_index):
+    p = model.Parameters.from_dict(corner())
+    lag = blocks.PULSE_GRID[lag_index]
+    rise = 0.0 if rise_index is None else blocks.PULSE_GRID[rise_index]
+    edges, leads, times, cycles = pulsed(p, share, lag, rise)
+    result = model.fit_ring_lag(p, 1, 0.5, edges, leads, times, cycles, blocks.PULSE_GRID)
     assert result["vbn_share"] == pytest.approx(share, rel=1e-6)
     assert result["vbn_lag_s"] == pytest.approx(lag, rel=1e-9)
     assert result["vbn_rise_s"] == pytest.approx(rise, rel=1e-9)
-    assert result["lag_step_hz"] == pytest.approx(-60e6, rel=1e-6)
+    assert result["lag_fit_rms_cycles"] < 1e-9
 
 
-def test_lag_fit_refuses_a_ring_that_does_not_move_or_too_few_periods():
-    held, stepped = stepped_ring(0.5, 0.0, 20e-9, final=0.0)
+def test_pulse_run_slows_the_ring_by_the_charge_on_the_filter():
+    # ten dn pulses of 300 ps add their charge to c1 and c2, and the ring then runs slower by kvco times
+    # that voltage; the cycles lost grow by that rate after the last pulse
+    p = model.Parameters.from_dict(corner())
+    edges, leads, times, cycles = pulsed(p, 0.0, 0.0, 0.0)
+    up, down = model.pump_currents(p, 1, 0.5)
+    charge = np.sum(leads) * down + np.count_nonzero(edges < times[-1]) * (down - up) * p.reset_s
+    kvco = (model.frequency(p, 1, 0.501) - model.frequency(p, 1, 0.499)) / 2e-3
+    rate = np.polyfit(times[-10:], cycles[-10:], 1)[0]
+    assert rate == pytest.approx(kvco * charge / (p.c1_f + p.c2_f), rel=0.02)
+    assert cycles[0] == pytest.approx(0.0, abs=1e-3)
+
+
+def ring_with_pulses(lost, frequency=600e6, stop=blocks.PULSE_STOP):
+    """Rising ring edges at a fixed frequency, losing cycles by lost(t) from the first pulse on."""
+    edges, time = [], 2e-9
+    while time < stop:
+        edges.append(time)
+        time += 1 / (frequency * (1 + lost(time)))
+    return np.array(edges)
+
+
+def test_pulse_response_reads_cycles_against_the_line_before_the_pulses():
+    slowing = 0.01
+
+    def lost(time):
+        return -slowing if time > blocks.PULSE_START else 0.0
+
+    times, cycles = blocks.pulse_response(ring_with_pulses(lost))
+    expected = -slowing * 600e6 * (times - blocks.PULSE_START)
+    assert np.max(np.abs(cycles - expected)) < 0.02
+    assert times[0] == blocks.PULSE_START
+
+
+def test_pulse_response_refuses_short_records():
     with pytest.raises(blocks.BlockError):
-        blocks.lag_fit(held, stepped, 40e-9)
-    held, stepped = stepped_ring(0.5, 0.0, 20e-9, stop=50e-9)
+        blocks.pulse_response(ring_with_pulses(lambda time: 0.0, stop=300e-9))
+    edges = ring_with_pulses(lambda time: 0.0)
     with pytest.raises(blocks.BlockError):
-        blocks.lag_fit(held, stepped, 40e-9)
+        blocks.pulse_response(edges[(edges < 30e-9) | (edges > 55e-9)])
+
+
+def test_pulse_edges_lead_in_ten_cycles_only():
+    edges, leads = blocks.pulse_edges()
+    assert np.count_nonzero(leads) == 10
+    assert np.all(leads[(edges >= 60e-9) & (edges < 260e-9)] == 300e-12)
+    assert edges[0] == pytest.approx(20e-9) and edges[-1] < blocks.PULSE_STOP
 
 
 def test_startup_drift_is_read_against_the_tuning_window():
