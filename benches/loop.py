@@ -33,9 +33,9 @@ PHASE_STEP = 2e-9
 # the loop mode measures the preset band at three points around the expected lock point
 LOOP_TUNING_POINTS = (0.40, 0.50, 0.60)
 
-# the transistor run is checked every 0.1 us from the model's settling time plus the window, and stops at
+# the transistor run is checked every 50 ns from the model's settling time plus the window, and stops at
 # the first check that passes every lock test with the phase error settled 0.1 us ahead of the window
-CHECK_SPACING = 0.1e-6
+CHECK_SPACING = 0.05e-6
 SETTLE_LEAD = 0.1e-6
 STOP_LIMIT = 3e-6
 

@@ -60,7 +60,7 @@ RINGING = 300e-12 * np.sin(k / 3)
 # check times
 
 def test_check_times_run_from_first_to_limit():
-    times = loop.check_times(1.234e-6)
+    times = loop.check_times(1.234e-6, spacing=0.1e-6)
     assert times[0] == pytest.approx(1.234e-6)
     assert np.allclose(np.diff(times[:-1]), 0.1e-6)
     assert times[-2] == pytest.approx(2.934e-6)
@@ -70,14 +70,19 @@ def test_check_times_run_from_first_to_limit():
 
 def test_check_times_past_limit_hold_limit_alone():
     assert loop.check_times(3.4e-6) == [3e-6]
-    assert loop.check_times(2.9e-6) == pytest.approx([2.9e-6, 3e-6])
+    assert loop.check_times(2.9e-6, spacing=0.1e-6) == pytest.approx([2.9e-6, 3e-6])
+
+
+def test_checks_come_every_50_ns():
+    times = loop.check_times(2.8e-6)
+    assert times == pytest.approx([2.8e-6, 2.85e-6, 2.9e-6, 2.95e-6, 3e-6])
 
 
 # stop rule
 
 def test_settled_record_stops_at_first_check_with_lead():
     advance, seen = served(STEPPED)
-    stop, record, settled = loop.run_until_settled(advance, loop.check_times(1.0e-6), VDD, STEP)
+    stop, record, settled = loop.run_until_settled(advance, loop.check_times(1.0e-6, spacing=0.1e-6), VDD, STEP)
 
     # settled from ref edge 30, so the window must open at edge 35 or later, first at the 1.4 us check
     assert settled
@@ -97,7 +102,7 @@ def test_lock_inside_lead_does_not_stop():
 
 def test_drifting_record_resumes_until_drift_ends():
     advance, seen = served(DRIFTING)
-    stop, _, settled = loop.run_until_settled(advance, loop.check_times(1.0e-6), VDD, STEP)
+    stop, _, settled = loop.run_until_settled(advance, loop.check_times(1.0e-6, spacing=0.1e-6), VDD, STEP)
     # the ramp ends at ref edge 100, and the window's fit falls under 0.5 ps a cycle from the 2.5 us check
     limit = loop_figures.DRIFT_LIMIT * 1e12
     assert settled
@@ -113,7 +118,7 @@ def test_drifting_record_resumes_until_drift_ends():
 
 def test_record_that_never_settles_runs_to_limit():
     advance, seen = served(RINGING)
-    stop, _, settled = loop.run_until_settled(advance, loop.check_times(2.5e-6), VDD, STEP)
+    stop, _, settled = loop.run_until_settled(advance, loop.check_times(2.5e-6, spacing=0.1e-6), VDD, STEP)
     assert not settled
     assert stop == 3e-6
     assert seen == pytest.approx([2.5e-6, 2.6e-6, 2.7e-6, 2.8e-6, 2.9e-6, 3e-6])

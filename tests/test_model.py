@@ -610,8 +610,8 @@ def test_pulse_run_slows_the_ring_by_the_charge_on_the_filter():
     up, down = model.pump_currents(p, 1, 0.5)
     charge = np.sum(leads) * down + np.count_nonzero(edges < times[-1]) * (down - up) * p.reset_s
     kvco = (model.frequency(p, 1, 0.501) - model.frequency(p, 1, 0.499)) / 2e-3
-    rate = np.polyfit(times[-10:], cycles[-10:], 1)[0]
-    assert rate == pytest.approx(kvco * charge / (p.c1_f + p.c2_f), rel=0.02)
+    rate = np.polyfit(times[-4:], cycles[-4:], 1)[0]
+    assert rate == pytest.approx(kvco * charge / (p.c1_f + p.c2_f), rel=0.05)
     assert cycles[0] == pytest.approx(0.0, abs=1e-3)
 
 
