@@ -8,17 +8,26 @@ for frequency and counts, 200 for jitter, and a stop at the last edge that a fig
 (`.options klu`) is set in every transient and DC deck, never where .noise runs. It pays on the
 closed loop (1.26 times faster on 150 ns of the tt loop) and gains little on the smaller decks.
 
-The loop bench measures the preset band's tuning, pump currents, filter, reset width and the ring's
-response to a vctrl step, then runs the whole transistor PLL from its measured lock point with a 2 ns
-phase error, with the bias blocks and the ring started from their running state. ngspice runs in
-pipe mode, and the record is checked with the lock tests every 0.1 us from the model's settling time
+The loop bench finds the band that calibration keeps (one operating point a band and four short ring
+runs), measures that band's tuning, pump currents, filter and reset width, runs a held ring from its
+kick for the running state and a ring from that state after ten PFD pulses for the vbn term, then
+runs the whole transistor PLL from its measured lock point with a 2 ns phase error. ngspice runs in
+pipe mode, and the record is checked with the lock tests every 50 ns from the model's settling time
 plus the 30-cycle window. The run stops at the first check at which every lock test passes on the
 last 30 reference cycles (the window drift at most 0.5 ps a cycle) and the settling time lies at
 least 0.1 us before the window, or at 3 us. The same blocks with vctrl held then run again from the
-running state for the loop run's length, to show that the state holds (the held run below). The step
+running state for the loop run's length, to show that the state holds (the held run). The held runs
+carry the idle pump's load on vreg, which costs about half as much again as the ring alone. The step
 ceiling is 33 ps at tt and ss and 16.7 ps at ff, where the edges of div and clk_out are 78 to 89 ps
 long (a 25 ps run at ff read the phase error 1.6 to 1.8 ps low and the spur 1 dB high in every
-window, loop bench failure notes).
+window, loop bench failure notes). A 50 ps ceiling on the held ring read it 0.15% slow at ff, so the
+held runs keep 33 ps.
+
+The loop bench at commit 1cf2923 (checks every 0.1 us) took 817 s at tt (loop 438 s to 1.732 us,
+held run 202 s, pulse run 76 s), 620 s at ss (loop 301 s to 1.472 us) and 1011 s at ff (loop 627 s
+to 1.672 us, held run 206 s). The tail of the 2 ns step decays with the filter zero's time constant,
+about 0.5 us, and the loop runs until its window drifts by 0.5 ps a cycle, so it runs 0.2 to 0.5 us
+longer than before the start from the running state. ff is over the 15 minutes a corner.
 
 .. list-table::
    :header-rows: 1

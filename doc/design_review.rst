@@ -279,7 +279,7 @@ Review of the operating range
 
 The landed design was read again against the specification's whole operating range, and the plan's
 new section on the operating range and calibration was read by arithmetic. The rows below give the
-findings on the range and the calibration path, their fixes and what covers them now.
+findings on the range, the calibration path and the loop bench, their fixes and what covers them now.
 
 .. list-table::
    :header-rows: 1
@@ -306,6 +306,32 @@ findings on the range and the calibration path, their fixes and what covers them
        signoff sim of the calibration bench at commit f239b2e).
      - signoff/crossings.toml (vco and calibration benches at ss_cold and ff_hot_low), calibration
        bench at tt, ss and ff, pump bench (pump_mismatch_window)
+   * - G3
+     - The transistor loop started from ngspice's operating point with the ring balanced, so vreg sagged
+       and the replica amplifier moved vbn for about a microsecond after the ring started (a held
+       ring's frequency rose by 0.53% at tt). The window still drifted by −1.69 ps a cycle at tt, and
+       the settling comparison was decided on that tail (25% at ss and ff).
+     - serious, verification
+     - The loop starts from the state of a held, running ring: every node of the regulator, cp_bias
+       and replica bias averaged over 20 ring periods and the ring's nodes, set with .ic. The held run
+       carries the idle pump's load on vreg, without which vreg still sagged by 3 mV. A held ring from
+       the same state over the loop's length moves by at most 0.084% (drift_pct, under 0.1%), and lock
+       and the static phase error need a window drift of at most 0.5 ps a cycle. The vbn term is now
+       fitted to PFD pulses in the PLL's arrangement, where vctrl rides on vreg and the dip of a forced
+       step mostly vanishes (model failure notes). Settling agreed to 8.8, 10.0 and 16.7% at tt, ss and
+       ff (loop bench at commit 1cf2923).
+     - loop bench at tt, ss and ff (drift_pct, drift_ps_per_cycle, settle_error_pct);
+       tests/test_running_state.py, tests/test_loop_stop.py, the pulse-fit tests in tests/test_model.py
+   * - G4
+     - At N = 11 and 13 the loop locked at tt, but the bench exited on "10 clock edges in the first div
+       period against 11": the divider's first period after release holds N − 1 clock edges when the
+       release falls just after a clock edge, and the model's start assumed N.
+     - serious, verification
+     - The first count is taken as the divider gives it, between N − 1 and N cycles, and a missing
+       clock edge in either of the first two div periods is still refused. The loop bench takes the
+       modulus from signoff's --at divide=N.
+     - tests/test_moduli_and_band.py (first count, lock judgement and deck at N = 10 to 14); make
+       loop-divide11 (loop at N = 11 at tt: first count 10.5, locked, commit 75ad340)
    * - G5
      - The datasheet claimed the whole operating range while 500 to 619 MHz was out of reach at
        ff_hot_low and calibration failed at both crossings.
@@ -316,6 +342,17 @@ findings on the range and the calibration path, their fixes and what covers them
        both say so, naming the run.
      - datasheet (Operating conditions), README, calibration bench at tt, ss, ff, ss_cold and
        ff_hot_low
+   * - G6
+     - The loop bench ran in preset bands (1 at tt, 2 at ss), while calibration keeps band 3 at ss for
+       600 MHz, so the signed-off loop did not run where the chip runs.
+     - serious, verification
+     - The loop bench finds the band itself as the band search does: the tap's reading in each band
+       as the operating point of vctrl with cal asserted, each band's ring at its own reading, and the
+       div edges over the 64-cycle window compared with 64, band 0 first and a later band only when
+       strictly nearer. It prints the readings, counts and the band kept: band 1 at tt (count 59.97),
+       band 3 at ss (65.34) and band 0 at ff (57.97), as the calibration bench keeps them.
+     - loop bench at every corner (band, count_band0 to count_band3);
+       tests/test_moduli_and_band.py (counts and the band search's rule)
    * - V1
      - A diode-connected replica alone sinks only its bias current, so vctrl, which starts at vreg
        because C1 and C2 return to vreg, would take 34 to 64 us to settle at ss -20 °C against the

@@ -42,10 +42,12 @@ S\ :sub:`vreg` δv\ :sub:`reg`\ (t) to the frequency. The divider gives a rising
 cycles, found from the frequency integrated with the trapezoidal rule on a 50 ps grid between events.
 A new modulus is loaded at the next div edge.
 
-The ring does not follow vctrl with a fixed gain. After a step of vctrl its frequency moves at once
-by the full static amount, then gives part of it back and recovers over about 100 ns, as the replica
-amplifier moves vbn and the regulator answers the ring's change of current. The model holds this dip
-by running the ring at the tuning curve of an effective control voltage
+The ring does not follow vctrl with a fixed gain. With vctrl forced against ground and stepped, its
+frequency moves at once by the full static amount, then gives about a fifth of it back and recovers
+over about 100 ns, as the replica amplifier moves vbn and the regulator answers the ring's change of
+current. In the PLL, C1 and C2 return to vreg, so vctrl rides on vreg, and the ring's response to the
+pump's charge shows almost none of that dip. The model holds what is left by running the ring at the
+tuning curve of an effective control voltage
 
 .. math::
 
@@ -54,7 +56,8 @@ by running the ring at the tuning curve of an effective control voltage
 where v\ :sub:`r` and v\ :sub:`l` follow vctrl through first-order lags of τ\ :sub:`r` and
 τ\ :sub:`l` (τ\ :sub:`r` ≤ τ\ :sub:`l`). A step of vctrl then moves the frequency by
 K\ :sub:`vco` Δv (1 − a(e\ :sup:`−t/τl` − e\ :sup:`−t/τr`)). With a = 0 the ring follows vctrl at
-once.
+once, and a negative a stands for a rise rather than a dip. a, τ\ :sub:`r` and τ\ :sub:`l` are
+fitted to the ring's response to PFD pulses in the PLL's own arrangement (parameter table below).
 
 The tuning runs start each ring from its balanced operating point and read it between 12 and 32 ns,
 while vreg still sags and the replica amplifier still moves vbn, so a ring that has run for a while
@@ -191,11 +194,15 @@ signoff gives, one ngspice run after another.
      - AC transfer from vdd to vreg with the loop's load on vreg and vctrl floating on the filter
    * - vbn_share, vbn_rise_s, vbn_lag_s
      - 1, s, s
-     - a, τ\ :sub:`r` and τ\ :sub:`l` of the dip. The preset band's ring runs at its lock point with
-       vctrl forced, and vctrl steps by 20 mV at 40 ns. The held run's frequency is subtracted period
-       by period, and the difference over the 260 ns after the step is fitted by least squares, with
-       both time constants searched on a grid from 1 to 100 ns. In the loop bench the held run
-       also gives the running state that the transistor loop starts from
+     - a, τ\ :sub:`r` and τ\ :sub:`l` of the vbn term. A held ring at the band's lock point, with the
+       idle pump's load on vreg, runs 300 ns from its kick, and its state at the end (below) starts a
+       second run in the PLL's arrangement: vctrl on the loop filter, the pump driven by the PFD from a
+       reference and a divider source with 375 ps edges through 50 ohm, and div 300 ps ahead of ref
+       in ten cycles from 60 ns. The ring's cycles against the line through its cycles before the
+       first pulse are fitted, every 5 ns from 60 to 320 ns, to the cycles that the model's own pump,
+       filter and tuning give after the same pulses, with both time constants searched on a grid from
+       1 to 300 ns and a found by least squares. The bench prints the fit's rms error and that of the
+       model with a = 0 (pulse_fit_rms_ps and pulse_unfitted_rms_ps, in ps at 600 MHz)
 
 Results
 -------
@@ -451,117 +458,103 @@ left regulation there and its output impedance spoilt the fit.
 Model against transistors
 -------------------------
 
-The loop bench (`python3 benches/loop.py --mode loop`) measures the preset band's tuning at 0.40, 0.50
-and 0.60 V, its pump currents, the filter, the reset width and the ring's response to a vctrl step,
-and starts the transistor loop at the lock voltage of that tuning with a 2 ns reference phase error.
-On the chip the ring runs through calibration before the pump is enabled, so the bench starts the
-loop where the blocks stand while the ring oscillates, not at the balanced operating point. At the end
-of the held run of the vctrl step measurement, every node of the regulator, cp_bias and replica bias
-(vreg, vbn, nbias, pbias and their internal nodes) is averaged over the last 20 ring periods, since
-they ripple at the ring frequency, and the ring's own nodes are taken at the last time point. These
-voltages are set with .ic on the matching nodes inside pll, so the ring swings from the first time
-step and needs no kick. The pump and the filter find their operating point around that state. The
-same blocks with vctrl held are then run again from the same state for the length of the loop run,
-and the bench prints the largest move of that ring's 5 ns frequency averages (drift_pct, which must
-stay under 0.1%), its change from start to end (drift_end_mhz) and its offset from the tuning read
-(running_offset_mhz).
+The loop bench (`python3 benches/loop.py --mode loop`) runs the transistor PLL in the band that
+calibration keeps at its corner, and compares its settling with the model's from the same start.
+
+It first finds that band as the band search does. The tap's reading in each band is the operating
+point of vctrl with the pump off and cal asserted, each band's ring runs at its own reading, and the
+div edges that each would give over the 64-cycle count window are compared with 64: band 0 is taken
+first and a later band only when strictly nearer, as in band_search. The bench prints the readings,
+frequencies and counts, and the band it keeps (band). At N = 12 it keeps band 1 at tt, band 3 at ss and
+band 0 at ff, as the calibration bench does. It then measures that band's tuning at 0.40, 0.50 and
+0.60 V, its pump currents, the filter, the reset width and the vbn term (parameter table), and starts
+the loop at the lock voltage of that tuning with a 2 ns reference phase error.
+
+On the chip the ring runs through calibration before the pump is enabled, so the loop starts where
+the blocks stand while the ring oscillates. At the end of the 300 ns held run of the vbn measurement,
+every node of the regulator, cp_bias and replica bias (vreg, vbn, nbias, pbias and their internal
+nodes) is averaged over the last 20 ring periods, since they ripple at the ring frequency, and the
+ring's own nodes are taken at the last time point. These voltages are set with .ic on the matching
+nodes inside pll, so the ring swings from the first time step and needs no kick. The held run carries
+the idle pump's load on vreg, because the pump's bias comes from vreg, and without it vreg sagged by
+3 mV over the loop's first 20 ns at ss. The same blocks with vctrl held are then run again from that
+state for the length of the loop run, and the bench prints the largest move of that ring's 5 ns
+frequency averages (drift_pct, which must stay under 0.1%), its change from start to end
+(drift_end_mhz) and its offset from the tuning read (running_offset_mhz). The offset is added to the
+model's frequency on the deck's time axis.
 
 The static logic lines (reg_en, pump_en, cal, calb, band0, band1 and n0 to n3) are driven by one kit
-buffer (sky130_fd_sc_hd__buf_2) held high and one held low, both on vdd. rstb stays a bench source.
-The step ceiling is 33 ps at tt and ss and 16.7 ps at ff, whose div and clk_out edges take 78 to
-89 ps.
+buffer (sky130_fd_sc_hd__buf_2) held high and one held low, both on vdd. rstb stays a bench source. The
+modulus is 12 unless signoff's `--at divide=N` sets another from 10 to 14. The step ceiling is 33 ps at
+tt and ss and 16.7 ps at ff, whose div and clk_out edges take 78 to 89 ps.
 
-The model chooses the run length before the transistor run. The run ends 0.4 µs after the shortest
-length, from 1.2 µs in steps of 0.1 µs, at which the model's last 30 cycles are settled at least
-0.2 µs and drift by at most 1 ps a cycle. The margin is needed because the transistors' phase error
-keeps a longer tail than the model's.
-
-The figures of the transistor run come from hatchring.loop_figures on the rising edges of ref, div and
-clk_out. Lock is judged over the last 30 reference cycles, and the power is averaged over the same
-window. Lock and the static phase error both need the window to drift by at most 0.5 ps a cycle. The bench
-fails when a figure that a row of the specification reads cannot be measured, and an unlocked loop
-prints locked = 0.
+ngspice runs in pipe mode, and the record is checked every 50 ns from the model's settling time plus
+the 30-cycle window. The run stops at the first check at which every lock test passes on the last 30
+reference cycles, the window drifts by at most 0.5 ps a cycle, and the settling time lies at least
+0.1 µs before the window, or at 3 µs. The figures come from hatchring.loop_figures on the rising edges
+of ref, div and clk_out, and the power is averaged over the window. The bench fails when a figure that
+a row of the specification reads cannot be measured, and an unlocked loop prints locked = 0.
 
 The model then runs from the same vctrl and the same first phase error, with the held ring's offset
-from the tuning read and with the divider's first count read from the transistor run. The first div edge
-follows the release of rstb at any phase of the clock, so the first div period holds between 11 and 12
-ring cycles (11.31 at tt). The model's edges pass through the same loop figures, with twelve clock
-edges spread evenly over each div period. Both settling times are therefore the time from the first
-ref edge until the phase error stays within 100 ps of its mean over the last 30 cycles.
+and with the divider's first count read from the transistor run. The first div edge follows the
+release of rstb at any phase of the clock, so the first div period holds between N − 1 and N ring
+cycles (11.21 at tt in the run below). The model's edges pass through the same loop figures, with N
+clock edges spread evenly over each div period. Both settling times are the time from the first ref
+edge until the phase error stays within 100 ps of its mean over the last 30 cycles.
 
-.. list-table:: Loop bench, transistors on the schematic, runs of
-   `signoff sim signoff/hatchring.toml loop --corner X`
+.. list-table:: Loop bench at commit 1cf2923, transistors on the schematic with the extracted pump
+   and cp_bias (`signoff sim signoff/hatchring.toml loop --corner X`, checks every 0.1 µs)
    :header-rows: 1
 
    * - Corner
-     - Commit
-     - Run length
-     - Locked
+     - Band
+     - Stop
      - Static phase error
-     - Drift
-     - Reference spur
-     - Power
-     - CPU (blocks and loop)
+     - Window drift
+     - Spur
+     - Held drift
+     - Settling, transistors and model
+     - Agreement
+     - CPU
    * - tt
-     - 46d8742
-     - 1.6 µs
      - 1
-     - 61.3 ps
-     - −1.32 ps/cycle
-     - −62.1 dBc
-     - 3.93 mW
-     - 216 s and 806 s
+     - 1.732 µs
+     - 64.6 ps
+     - −0.42 ps a cycle
+     - −74.4 dBc
+     - 0.063%
+     - 680 and 620 ns
+     - 8.8%
+     - 817 s
    * - ss
-     - 46d8742
-     - 1.6 µs
-     - 1
-     - 71.4 ps
-     - −1.00 ps/cycle
-     - −64.7 dBc
-     - 3.93 mW
-     - 224 s and 948 s
+     - 3
+     - 1.472 µs
+     - 42.0 ps
+     - 0.47 ps a cycle
+     - −73.3 dBc
+     - 0.084%
+     - 400 and 360 ns
+     - 10.0%
+     - 620 s
    * - ff
-     - 46d8742
-     - 1.8 µs
-     - 1
-     - 25.5 ps
-     - −0.36 ps/cycle
-     - −72.8 dBc
-     - 3.87 mW
-     - 219 s and 1633 s
+     - 0
+     - 1.672 µs
+     - 32.4 ps
+     - −0.47 ps a cycle
+     - −70.8 dBc
+     - 0.079%
+     - 600 and 500 ns
+     - 16.7%
+     - 1011 s
 
-.. list-table:: Settling after the 2 ns phase step, same runs
-   :header-rows: 1
-
-   * - Corner
-     - Transistors (schematic)
-     - Model
-     - Difference
-   * - tt
-     - 640 ns
-     - 420 ns
-     - 34.4%
-   * - ss
-     - 280 ns
-     - 260 ns
-     - 7.1%
-   * - ff
-     - 660 ns
-     - 520 ns
-     - 21.2%
-
-The row holds at ss but not at tt or ff. At tt and ff the transistors' phase error
-overshoots further than the model's and returns more slowly. At tt it peaks at 296 ps, 320 ns after
-the first ref edge, against the model's 200 ps, and 890 ns after that edge it is still 100 ps against
-the model's 21 ps. The transistors' tail ends at a static phase error of 61 ps at tt and 26 ps at ff,
-against 6 ps and 2 ps in the model. The failure notes of the model bench list every attempt with its
-figures.
+The failure notes of the model bench give the runs before these, and why the settling comparison
+missed at ss and ff until the vbn term was fitted in the PLL's arrangement.
 
 .. figure:: plots/lock_transient.png
 
-   vctrl and the phase error at the PFD after the 2 ns phase step at tt, transistors (schematic)
-   against the model, from the loop bench in the CI run of commit 23bb81a (band 1, tools/plot_lock.py
-   on its run folder).
+   vctrl and the phase error at the PFD after the 2 ns phase step at tt, ss and ff, transistors
+   (schematic with the extracted pump and cp_bias) against the model, from the loop bench in the run
+   named in its title (tools/plot_lock.py on the run folders).
 
 Random jitter is estimated by the noise budget from these transfers. It is not a result of this model
 alone. The model bench at tt passes the model's transfers, vreg and the reset width to the budget. In

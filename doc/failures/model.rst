@@ -201,59 +201,109 @@ it. Once the ring ran, vreg sagged by a few mV and the replica amplifier moved v
 microsecond, so a held ring's frequency rose by 3.18 MHz (0.53%) at tt and the loop tracked this as
 a slow frequency step. In the loop bench at tt at commit 3aabb3c (schematic with the extracted pump
 and cp_bias) the window drifted by −3.41 ps a cycle at the first check (0.952 µs) and by −1.54 ps at
-the stop (1.252 µs). The transistors' phase error fell from 162 ps at 0.37 µs to 63 ps at 1.21 µs,
-while the model's stayed within 12 ps of zero, so the settling comparison was decided on that tail.
-On the chip the ring runs through calibration before the pump is enabled, and no such tail exists.
+the stop (1.252 µs), and the settling comparison was decided on that tail. On the chip the ring runs
+through calibration before the pump is enabled, and no such tail exists. The attempts below each ran
+`signoff sim signoff/hatchring.toml loop --corner X` (transistors on the schematic with the extracted
+pump and cp_bias).
 
-The bench now starts the loop from the blocks' running state, taken from the held run of the vctrl
-step measurement, as described under Model against transistors in Loop model. A held ring started
-from that state moves by 0.061% at tt and 0.033% at ss over the length of the loop run. It still
-lies 3.28 MHz (tt) and 3.60 MHz (ss) above the tuning read at the same vctrl, because the tuning runs
-read the ring while it creeps, so the model's drift term keeps that offset and nothing else. With the
-tail gone, lock and the static phase error need a window drift of at most 0.5 ps a cycle instead of
-2 ps.
+1. Start from a held ring's state (commit 3b85ab8, preset bands). The bias blocks and the ring start
+   from the state at the end of a held run, and lock needs a window drift of at most 0.5 ps a cycle
+   instead of 2 ps. At tt the window drift fell to −0.41 ps a cycle and agreement held at 0%; ss in
+   band 2 agreed to 17.6%, and ff stopped on the divider's first period (G4 in the review table).
+2. The band calibration keeps (commit 75ad340). ss moved to band 3, where the transistors settled in
+   460 ns and the model in 300 ns (34.8%); tt and ff agreed to 0% and 13.3%.
+3. The vbn dip fitted with its final step held to the tuning curve's (offline on the records of
+   attempt 2 at ss). The fit moved to a = 0.46, τ\ :sub:`r` = 19 ns, τ\ :sub:`l` = 62 ns, and the model
+   still settled in 300 ns.
+4. The held runs with the pump, the loop filter and the calibration tap on vreg (development copy of
+   the bench at ss). A loop deck that saved vreg showed it sagging by 3 mV over the first 20 ns from
+   the old state, since the idle, enabled pump draws its bias from vreg and the held run had none of
+   it; vctrl, returned to vreg through C1 and C2, followed. With the loads the transistors settled in
+   400 ns against the model's 300 ns (25%). Runs of the held deck with one load at a time showed that
+   the pump alone sets vreg (0.64 mV lower, the ring 1.4 MHz slower at ss); the filter only held vreg to
+   the vctrl source through its 168 pF, which the PLL does not do, so the held runs keep the pump alone.
+5. The vbn term fitted in the PLL's arrangement (commit 1cf2923). With the consistent state, the
+   ring's cycles after ten PFD pulses into the loop filter agreed with the model without any vbn term
+   to 2% at ss, while the forced step had fitted a = 4.13: the dip that a step of vctrl against ground
+   shows is cancelled when vctrl rides on vreg. The fit gives a between 0.06 and 0.08 at the three
+   corners, with an rms error of 1.4 to 2.0 ps against 26 to 38 ps for the model with a = 0, and the
+   settling agreed to 8.8% at tt, 10.0% at ss and 16.7% at ff.
 
-.. list-table:: Loop bench before and after the start from the running state (transistors on the
-   schematic with the extracted pump and cp_bias, against the model)
+.. list-table:: Loop bench before and after (transistors, schematic with the extracted pump and cp_bias)
    :header-rows: 1
 
    * - Corner
      - Run
+     - Band
      - Stop
      - Static phase error
      - Window drift
      - Spur
      - Settling, transistors and model
      - Agreement
+     - CPU
    * - tt
-     - before, commit 3aabb3c
+     - before, CI run of commit 1f9b79e
+     - 1
      - 1.252 µs
      - 76.7 ps
      - −1.54 ps a cycle
      - −62.2 dBc
      - 180 and 180 ns
      - 0%
+     - 403 s
    * - tt
-     - after, commit a31eff2
-     - 1.252 µs
-     - 64.9 ps
-     - −0.41 ps a cycle
-     - −70.3 dBc
-     - 200 and 200 ns
-     - 0%
+     - after, commit 1cf2923
+     - 1
+     - 1.732 µs
+     - 64.6 ps
+     - −0.42 ps a cycle
+     - −74.4 dBc
+     - 680 and 620 ns
+     - 8.8%
+     - 817 s
    * - ss
-     - before, CI run of commit 6c0e4e3
+     - before, CI run of commit 1f9b79e
+     - 2
      - 1.052 µs
-     - 53.6 ps
+     - 53.8 ps
      - 0.97 ps a cycle
-     - −63.9 dBc
+     - −64.4 dBc
      - 320 and 240 ns
      - 25.0%
+     - 329 s
    * - ss
-     - after, commit 18185d7
-     - 1.272 µs
-     - 55.5 ps
-     - 0.50 ps a cycle
-     - −65.8 dBc
-     - 340 and 280 ns
-     - 17.6%
+     - after, commit 1cf2923
+     - 3
+     - 1.472 µs
+     - 42.0 ps
+     - 0.47 ps a cycle
+     - −73.3 dBc
+     - 400 and 360 ns
+     - 10.0%
+     - 620 s
+   * - ff
+     - before, CI run of commit 1f9b79e
+     - 0
+     - 1.392 µs
+     - 45.1 ps
+     - −1.39 ps a cycle
+     - −59.7 dBc
+     - 560 and 420 ns
+     - 25.0%
+     - 573 s
+   * - ff
+     - after, commit 1cf2923
+     - 0
+     - 1.672 µs
+     - 32.4 ps
+     - −0.47 ps a cycle
+     - −70.8 dBc
+     - 600 and 500 ns
+     - 16.7%
+     - 1011 s
+
+The transistors now settle more slowly at tt (680 against 180 ns) because the old start's vreg sag
+happened to pull the loop in, and the phase step's tail decays with the zero's time constant
+(R C1, about 0.5 µs), which the model shares. The loop runs longer to reach a window drift of 0.5 ps
+a cycle, so the bench's CPU time rose.
