@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
-.PHONY: all loop test pytest signoff gds layout-plots tables behavioural plots tuning lock model-params logic flow lint crossings divider area power supply-sweep clean
+.PHONY: all loop test pytest signoff gds layout-plots tables behavioural plots tuning lock model-params logic flow lint crossings divider area power supply-sweep phase-error clean
 
 all: test
 
@@ -152,6 +152,25 @@ power:
 supply-sweep: $(STAMP) gds
 	@$(PYTHON) tools/supply_sweep.py; status=$$?; \
 	$(PYTHON) tools/plot_supply_rejection.py doc/supply_sweep.csv doc/plots/supply_rejection.png || exit $$?; \
+	exit $$status
+
+# static phase error split into its causes by charge balance at tt, ss and ff, the pump's mismatch
+# in the sample deck's order for each seed of the pump bench, and the closed loop on one such sample
+# at ss; outside CI, one simulation at a time, each run's CPU time beside its folder
+PHASE_ERROR_CORNERS := tt ss ff
+PHASE_ERROR_SIM := signoff sim -j 1 --samples 0 tools/phase_error.toml
+PHASE_ERROR_TIME = /usr/bin/time -f "cpu_s = %U user + %S system, %e s wall" -o build/phase_error/$(1).time
+
+phase-error: $(STAMP) gds
+	@mkdir -p build/phase_error; status=0; \
+	for corner in $(PHASE_ERROR_CORNERS); do \
+		$(call PHASE_ERROR_TIME,$$corner) $(PHASE_ERROR_SIM) phase_error_causes --corner $$corner \
+			--out build/phase_error/$$corner || status=1; \
+	done; \
+	$(call PHASE_ERROR_TIME,check_ss) $(PHASE_ERROR_SIM) pump_sample_check --corner ss \
+		--out build/phase_error/check_ss || status=1; \
+	$(call PHASE_ERROR_TIME,sample_ss) $(PHASE_ERROR_SIM) loop_pump_sample --corner ss \
+		--out build/phase_error/sample_ss || status=1; \
 	exit $$status
 
 # logic: Icarus reset test and the cocotb cases around the loop model
