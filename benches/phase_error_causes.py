@@ -349,6 +349,20 @@ def check_deck(setting, header):
     return "\n".join([kept[0], *includes, *kept[1:]]) + "\n"
 
 
+def first_instance(lines):
+    """Index of the first subcircuit instance at top level, outside every .subckt definition."""
+    depth = 0
+    for index, line in enumerate(lines):
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        elif depth == 0 and word.startswith("x"):
+            return index
+    raise blocks.BlockError("the loop deck holds no instance at top level")
+
+
 def sample_deck(deck, header):
     """The loop deck rewritten onto the sample header and pll_sample, with xpll ahead of every other instance."""
     lines = deck.read_text().splitlines()
@@ -357,8 +371,7 @@ def sample_deck(deck, header):
     lines[index] = '.include "pll_sample.spice"'
     instance = next(index for index, line in enumerate(lines) if line.startswith("xpll ") and line.endswith(" pll"))
     xpll = lines.pop(instance)[:-len(" pll")] + " pll_sample"
-    first = next(index for index, line in enumerate(lines) if line.lower().startswith("x"))
-    lines.insert(first, xpll)
+    lines.insert(first_instance(lines), xpll)
     deck.write_text("\n".join(lines) + "\n")
 
 

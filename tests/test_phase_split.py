@@ -88,3 +88,23 @@ def test_current_rising_through_zero_raises():
 def test_rising_slope_is_refused_by_split():
     with pytest.raises(MeasureError):
         phase_split.split(60e-12, 20e-12, 1.0, LEAK_A, UP_A, DOWN_A, RESET, PERIOD)
+
+
+def test_sample_deck_places_xpll_first_at_top_level(tmp_path):
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import phase_error_causes
+
+    deck = tmp_path / "loop.sp"
+    deck.write_text("\n".join([
+        "title", '.include "header.spice"', '.include "/x/spice/pll.spice"',
+        ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X", "X0 X A VGND VNB nfet", ".ends",
+        "vsupply vdd 0 1.8", "xtie_high vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_2",
+        "xpll vdd vbg ref clk_out high rstb pgood 0 pll", ".end"]))
+    phase_error_causes.sample_deck(deck, tmp_path / "sample.spice")
+    lines = deck.read_text().splitlines()
+    assert lines[1] == f'.include "{tmp_path / "sample.spice"}"'
+    assert lines[2] == '.include "pll_sample.spice"'
+    assert lines.index("xpll vdd vbg ref clk_out high rstb pgood 0 pll_sample") == 7
+    assert lines[8].startswith("xtie_high")
