@@ -446,7 +446,8 @@ def calibration_band(runner, divide):
     return model.kept_band(counts)
 
 
-def loop_mode(setting, options):
+def loop_mode(setting, options, write=None):
+    """The transistor loop against the model; write, if given, writes the loop deck in place of write_deck."""
     runner = blocks.Runner(setting)
     divide = options.divide
     target = F_REF * divide
@@ -478,7 +479,8 @@ def loop_mode(setting, options):
         fixed = ([-first_ref, STOP_LIMIT], [offset, offset])
         checks = check_times(first_check(p, band, vctrl, -options.phase_error, first_ref, fixed, divide))
 
-    deck = write_deck(setting, band, vctrl, options.phase_error, options.ripple, state=lag["state"], divide=divide)
+    deck = (write or write_deck)(setting, band, vctrl, options.phase_error, options.ripple, state=lag["state"],
+                                 divide=divide)
     stop, table, settled, cpu = transistor_run(deck, checks, setting.vdd, step, divide)
     result = transistor_figures(table, setting.vdd, stop, step, divide)
     if not settled and result["locked"]:

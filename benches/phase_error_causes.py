@@ -410,16 +410,13 @@ def sample_mode(setting, options):
     (setting.folder / "pll_sample.spice").write_text(sample_pll(False, without))
 
     # the loop bench's own flow, with its deck moved onto the sample
-    written = loop.write_deck
-
     def write_sample(*args, **keywords):
-        deck = written(*args, **keywords)
+        deck = loop.write_deck(*args, **keywords)
         sample_deck(deck, header)
         return deck
 
-    loop.write_deck = write_sample
     loop.loop_mode(setting, argparse.Namespace(divide=options.divide, phase_error=loop.PHASE_STEP, stop=None,
-                                               step=None, ripple=False))
+                                               step=None, ripple=False), write=write_sample)
 
 
 def main():

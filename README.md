@@ -87,9 +87,9 @@ The project needs these on the machine:
 
 ## Commands
 
-Run the closed loop at the typical corner, print its figures and write the lock-transient plot (doc/plots/lock_transient.png):
+Run the closed loop at tt, ss and ff side by side, print its figures and write the lock-transient plot of the three (doc/plots/lock_transient.png):
 
-    make loop
+    make -j3 loop
 
 Run the tests: pytest, the logic lint, then `signoff run` on every configuration in signoff/:
 
@@ -97,7 +97,7 @@ Run the tests: pytest, the logic lint, then `signoff run` on every configuration
 
 signoff runs one job a core (`nproc`). On eight cores every ngspice run takes 1.3 to 1.4 times the CPU time it takes alone, so the CPU total that CI prints there is higher than on the 2-core machine that CI's CPU budget is set for (doc/cpu_time.rst). `make test SIGNOFF_JOBS=2` runs as on that machine.
 
-Other targets: `make logic` runs the logic bench alone, `make lint` lints the RTL, `make model-params` regenerates hatchring/model_params.json (the model parameters of tt, ss, ff and the two 1.71 V crossings that the logic bench uses) from the model bench's block measurements, `make crossings` runs each block's shortest bench at the four crossings, the closed loop and the cycles at N = 10 and 14 at the two 1.71 V crossings and the calibration run on transistors at ss_cold, outside CI, `make divider` sweeps the divider's clock at the corners and crossings, `make gds` draws the charge pump and cp_bias into build/gds, `make layout-plots` draws their pictures, `make flow` runs the logic's OpenROAD flow, `make supply-sweep` sweeps the supply ripple over frequency at ss (doc/supply_rejection.rst), `make area` estimates every block's area and `make power` measures the power of every block at tt (both in the datasheet), `make tables` regenerates the sizing tables, `make behavioural` runs the behavioural loop, `make tuning` sweeps every band over the window with vcal at the corners, the crossings and the other end of the temperature range, and `make plots` draws the tuning curves from those runs and writes the temperature drift after calibration (doc/temperature_drift.csv).
+Other targets: `make loop-divide11` runs the closed loop at N = 11 at tt, `make phase-error` splits the static phase error into its causes at tt, ss and ff and runs the loop at ss with the pump bench's worst mismatch sample (doc/static_phase_error.rst), `make logic` runs the logic bench alone, `make lint` lints the RTL, `make model-params` regenerates hatchring/model_params.json (the model parameters of tt, ss, ff and the two 1.71 V crossings that the logic bench uses) from the model bench's block measurements, `make crossings` runs each block's shortest bench at the four crossings, the closed loop and the cycles at N = 10 and 14 at the two 1.71 V crossings and the calibration run on transistors at ss_cold, outside CI, `make divider` sweeps the divider's clock at the corners and crossings, `make gds` draws the charge pump and cp_bias into build/gds, `make layout-plots` draws their pictures, `make flow` runs the logic's OpenROAD flow, `make supply-sweep` sweeps the supply ripple over frequency at ss (doc/supply_rejection.rst), `make area` estimates every block's area and `make power` measures the power of every block at tt (both in the datasheet), `make tables` regenerates the sizing tables, `make behavioural` runs the behavioural loop, `make tuning` sweeps every band over the window with vcal at the corners, the crossings and the other end of the temperature range, and `make plots` draws the tuning curves from those runs and writes the temperature drift after calibration (doc/temperature_drift.csv).
 
 ## Layout of the repository
 
