@@ -23,11 +23,12 @@ long (a 25 ps run at ff read the phase error 1.6 to 1.8 ps low and the spur 1 dB
 window, loop bench failure notes). A 50 ps ceiling on the held ring read it 0.15% slow at ff, so the
 held runs keep 33 ps.
 
-The loop bench at commit 1cf2923 (checks every 0.1 us) took 817 s at tt (loop 438 s to 1.732 us,
-held run 202 s, pulse run 76 s), 620 s at ss (loop 301 s to 1.472 us) and 1011 s at ff (loop 627 s
-to 1.672 us, held run 206 s). The tail of the 2 ns step decays with the filter zero's time constant,
-about 0.5 us, and the loop runs until its window drifts by 0.5 ps a cycle, so it runs 0.2 to 0.5 us
-longer than before the start from the running state. ff is over the 15 minutes a corner.
+In the clean-clone run of .ci/run at commit 6f94f0d the loop bench took 774.7 s at tt (loop 433.0 s
+to 1.712 us, held run 189.4 s, pulse run 49.8 s), 635.8 s at ss (loop 336.9 s to 1.422 us) and
+961.3 s at ff (loop 608.1 s to 1.672 us, held run 198.2 s). The tail of the 2 ns step decays with the
+filter zero's time constant, about 0.5 us, and the loop runs until its window drifts by 0.5 ps a
+cycle, so it runs 0.3 to 0.5 us longer than before the start from the running state. ff is 61 s over
+the 15 minutes a corner, and stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -38,19 +39,19 @@ longer than before the start from the running state. ff is over the 15 minutes a
      - Run
    * - loop (blocks, then the transistor loop to its settled check)
      - tt
-     - 844 s (blocks 180 s, loop 664 s, stopped at 1.252 us)
-     - CI run of commit 58e1443, two jobs, extracted pump
+     - 774.7 s (blocks 341.7 s, loop 433.0 s, stopped at 1.712 us)
+     - CI run of commit 6f94f0d, eight jobs, extracted pump
    * - loop
      - ss
-     - 661 s (blocks 145 s, loop 516 s, stopped at 1.052 us)
+     - 635.8 s (blocks 298.8 s, loop 336.9 s, stopped at 1.422 us)
      - same run
    * - loop
      - ff
-     - 1533 s (blocks 151 s, loop 1382 s, stopped at 1.392 us)
+     - 961.3 s (blocks 353.2 s, loop 608.1 s, stopped at 1.672 us)
      - same run
    * - model (block measurements and model, the noise budget not counted)
      - tt, ss, ff
-     - 385 s, 365 s, 348 s
+     - 272.9 s, 267.1 s, 304.4 s
      - same run
    * - noise budget, inside the model bench at tt
      - tt
@@ -118,16 +119,15 @@ bands (signoff sim at commit 3e78914 and f239b2e). The four start-up runs that u
 the vco bench moved to a bench of their own at the three corners, so the crossings do not repeat them.
 The pump bench reads both of its matching figures from one pair of sweeps over the window.
 
-The whole of CI, every bench, fault and configuration with pytest and the lint, took 84.7 minutes of
-CPU (user 5020 s, system 60 s) and 19 minutes of wall time on 8 cores with eight signoff jobs in the
-clean-clone run of .ci/run at commit d2f04c6, as .ci/run prints at its end. The loop bench took
-432.0, 339.5 and 635.3 s at tt, ss and ff there (stopped at 1.252, 1.052 and 1.392 us) and the model
-bench 241.7, 225.3 and 255.7 s, with the tap read in each band. The run at commit 88919a5 took 81.1
-CPU-minutes.
+The whole of CI, every bench, fault and configuration with pytest and the lint, took 103.5 minutes of
+CPU (user 6147 s, system 63 s) and 27 minutes of wall time on 8 cores with eight signoff jobs in the
+clean-clone run of .ci/run at commit 6f94f0d, as .ci/run prints at its end. The run at commit d2f04c6,
+before the loop started from the running state and the vbn term took its pulse run, took 84.7
+CPU-minutes, with the loop bench at 432.0, 339.5 and 635.3 s at tt, ss and ff.
 
 The clean-clone run at commit 6c0e4e3 took 209.6 CPU-minutes and 51 minutes on the same 8 cores with
 eight jobs, and its tt loop took 1160 s for the same 1.252 us, 2.7 times as much. Whether that
 machine was slower or more loaded is not known; the CI run of commit 58e1443 took 160.7 minutes with
-two jobs. The run of d2f04c6 meets the plan's 150 CPU-minutes and the loop's 15 minutes a corner; on
-a machine like that of 6c0e4e3's run it would not. The deck benches' times in the table come from
+two jobs. The run of 6f94f0d meets the plan's 150 CPU-minutes, and the loop's 15 minutes a corner at tt and ss
+but not at ff; on a machine like that of 6c0e4e3's run it would not. The deck benches' times in the table come from
 development runs on a machine shared with other simulations, so they are approximate.

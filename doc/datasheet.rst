@@ -342,7 +342,7 @@ Results
 -------
 
 Each limit is the specification's. The figures come from the clean-clone run of .ci/run at commit
-d2f04c6 (`bash .ci/run` with an empty HOME, `signoff run` on signoff/crossings.toml,
+6f94f0d (`bash .ci/run` with an empty HOME, `signoff run` on signoff/crossings.toml,
 signoff/hatchring.toml and signoff/pump.toml). The charge pump and
 cp_bias are simulated from their extracted layout (capacitance only) wherever a bench holds them, and
 every other block from its schematic. Frequencies are in MHz, times in the unit of the limit.
@@ -364,189 +364,191 @@ every other block from its schematic. Frequencies are in MHz, times in the unit 
      - 140
      - 168
      - vco
-     - CI d2f04c6, schematic
+     - CI 6f94f0d, schematic
    * - highest frequency, highest band
      - at least 700 MHz
      - 1138
      - 951
      - 1402
      - vco
-     - CI d2f04c6, schematic
+     - CI 6f94f0d, schematic
    * - overlap of adjacent bands
      - at least 5%
      - 296
      - 244
      - 316
      - vco
-     - CI d2f04c6, schematic
+     - CI 6f94f0d, schematic
    * - divider errors at the ring's fastest
      - 0
      - 0
      - 0
      - 0
      - vco
-     - CI d2f04c6, schematic
+     - CI 6f94f0d, schematic
    * - nearest band to N x 50 MHz at calibration, N = 10 to 14
      - at most 14%
      - 8.5
      - 11.9
      - 9.4
      - calibration
-     - CI d2f04c6, schematic
+     - CI 6f94f0d, schematic
    * - lock, at tt and at every corner
      - locked
      - locked
      - locked
      - locked
-     - loop (band 1, 2 and 0; stopped at 1.252, 1.052 and 1.392 us)
-     - CI d2f04c6, schematic
+     - loop (band 1, 3 and 0, the bands calibration keeps; stopped at 1.712, 1.422 and 1.672 us)
+     - CI 6f94f0d, schematic
    * - divide count error, ten cycles from lock
      - 0
      - 0
      - 0
      - 0
      - cycles
-     - CI d2f04c6, schematic
+     - CI 6f94f0d, schematic
    * - correction sign, early against late
      - 1
      - 1 (3.88 mV)
      - 1 (4.40 mV)
      - 1 (3.36 mV)
      - cycles (mean vctrl difference)
-     - CI d2f04c6, schematic
+     - CI 6f94f0d, schematic
    * - reference spur at 600 MHz
      - at most -35 dBc
-     - -62.2
-     - -64.4
-     - -59.7
+     - -79.3
+     - -72.6
+     - -70.8
      - loop
-     - CI d2f04c6, schematic
+     - CI 6f94f0d, schematic
    * - static phase error
      - at most 150 ps
-     - 76.7
-     - 53.8
-     - 45.1
-     - loop (window drift -1.54, 0.97 and -1.39 ps a cycle)
-     - CI d2f04c6, schematic
+     - 65.4
+     - 40.6
+     - 32.4
+     - loop (window drift -0.43, 0.49 and -0.47 ps a cycle)
+     - CI 6f94f0d, schematic
    * - total power, regulator included
      - at most 15 mW at tt
      - 3.86
-     - 3.86
+     - 3.99
      - 3.78
      - loop
-     - CI d2f04c6, schematic
+     - CI 6f94f0d, schematic
    * - settling, model against transistors
      - at most 20%
-     - 0.0 (180 against 180 ns)
-     - 25.0 (240 against 320 ns), missed
-     - 25.0 (420 against 560 ns), missed
+     - 8.8 (620 against 680 ns)
+     - 10.0 (360 against 400 ns)
+     - 16.7 (500 against 600 ns)
      - loop
-     - CI d2f04c6, schematic
+     - CI 6f94f0d, schematic
    * - phase margin with the PFD's sampling delay
      - at least 55 deg
-     - 56.3
-     - 57.3
-     - 55.3
+     - 62.6
+     - 62.3
+     - 62.0
      - model (band 1, 3 and 0)
-     - CI d2f04c6, model
+     - CI 6f94f0d, model
    * - bandwidth (crossover) at 600 MHz
      - 1.8 to 2.2 MHz at tt
-     - 1.95
-     - 1.53
-     - 2.38
+     - 1.96
+     - 1.64
+     - 2.47
      - model
-     - CI d2f04c6, model
+     - CI 6f94f0d, model
    * - lock time from a preset band
      - at most 20 us
-     - 1.52
+     - 1.44
      - 1.56
-     - 1.16
+     - 1.06
      - model
-     - CI d2f04c6, model
+     - CI 6f94f0d, model
    * - integrated random jitter, 10 kHz to 25 MHz
      - at most 12 ps at tt (stretch 9)
-     - 6.98, an estimate
+     - 6.88, an estimate
      -
      -
      - model (noise budget, band 1)
-     - CI d2f04c6, model
+     - CI 6f94f0d, model
    * - supply-induced period jitter at the ring
      - at most 5 ps pp at ss
      -
      - 2.86
      -
      - supply
-     - CI d2f04c6, schematic
+     - CI 6f94f0d, schematic
    * - duty cycle into 150 fF, 16 mismatch samples
      - 50 ± 3% at ss
      -
      - 48.29 to 52.08
      -
      - buffer
-     - CI d2f04c6, schematic
+     - CI 6f94f0d, schematic
    * - period jitter at clk_out (stretch)
      - at most 5 ps pp at ss
      -
      - 42.3, missed
      -
      - supply
-     - CI d2f04c6, schematic
+     - CI 6f94f0d, schematic
    * - regulator PSRR at 1 MHz (stretch)
      - at most -40 dB
      - -28.1, missed
      - -30.2, missed
      - -27.5, missed
      - regulator
-     - CI d2f04c6, schematic
+     - CI 6f94f0d, schematic
    * - logic bench failures, cases, unknown outputs after reset
      - 0, at least 5, 0
      - 0 failures, 27 cases, 0 unknown
      -
      -
-     - logic (no listed misses)
-     - CI d2f04c6, RTL and flow
+     - logic (one listed miss, cold_ff_hot_low_n10)
+     - CI 6f94f0d, RTL and flow
    * - setup and hold slack of the routed logic, slow and fast corners, 5% derate
      - at least 0 ns
      - 0.743 and 0.105 ns
      -
      -
      - flow (0 routing violations)
-     - CI d2f04c6, RTL and flow
+     - CI 6f94f0d, RTL and flow
    * - pump mismatch over 16 samples, 0.35 to 0.65 V, extracted pump and cp_bias
      - at most 10%
      - 5.41
      - 5.27
      - 5.51
      - pump
-     - CI d2f04c6, extracted layout
+     - CI 6f94f0d, extracted layout
    * - pump mismatch over 16 samples, 0.30 to 0.85 V
      - at most 10%
      - 5.53
      - 5.44
      - 5.61
      - pump
-     - CI d2f04c6, extracted layout
+     - CI 6f94f0d, extracted layout
    * - calibration against the vco arrangement
      - at most 2% (the project's own row)
      - 0.28
      - 0.33
      - 0.30
      - calibration
-     - CI d2f04c6, schematic
+     - CI 6f94f0d, schematic
    * - every band starts from vctrl at vreg, no kick
      - at most 40 ns (the project's own row)
      - 31.4
      - 36.0
      - 24.3
      - startup
-     - CI d2f04c6, schematic
+     - CI 6f94f0d, schematic
 
 The random jitter is an estimate from the ring's impulse sensitivity and the .noise of every block
 (noise budget reference page), because ngspice has no periodic noise analysis. Rows marked missed are
-stretch rows, except the settling comparison at ss and ff, which stands on the pending list. At tt the
-model bench reads the tap in each band, since the higher bands' rings load vreg, and keeps
-band 1 as the calibration bench does (562.3 against 643.4 MHz at each band's own reading); the
-phase margin is 56.2 to 56.5° in every band at tt.
+stretch rows. At tt the model bench reads the tap in each band, since the higher bands' rings load
+vreg, and keeps band 1 as the calibration bench does (562.3 against 643.4 MHz at each band's own
+reading); the phase margin is 62.5 to 62.6° in every band at tt. The loop bench finds the band the
+same way from the band search's counts and runs in it at every corner. The phase margin rose from
+56.3° when the model's vbn term was fitted to a vctrl step forced against ground; fitted to PFD pulses
+in the PLL's own arrangement, where vctrl rides on vreg, it is almost nil (model reference page).
 
 Plots
 -----
@@ -561,14 +563,15 @@ Plots
 .. figure:: plots/lock_transient.png
    :width: 80%
 
-   Lock transient at tt from the preset band with a 2 ns reference phase error, transistors against the
-   model (extracted pump, loop bench of the clean-clone run of .ci/run at commit d2f04c6).
+   Lock transient at tt, ss and ff in the band calibration keeps, from the running state with a 2 ns
+   reference phase error, transistors against the model (schematic with the extracted pump and cp_bias,
+   loop bench of the clean-clone run of .ci/run at commit 6f94f0d).
 
 .. figure:: plots/phase_noise.png
    :width: 80%
 
    Output phase noise at 600 MHz by source at tt in band 1, the band calibration keeps, an estimate from
-   the noise budget (model bench of the clean-clone run of .ci/run at commit d2f04c6).
+   the noise budget (model bench of the clean-clone run of .ci/run at commit 6f94f0d).
 
 .. figure:: plots/layout_charge_pump.png
    :width: 45%

@@ -331,7 +331,9 @@ findings on the range, the calibration path and the loop bench, their fixes and 
        clock edge in either of the first two div periods is still refused. The loop bench takes the
        modulus from signoff's --at divide=N.
      - tests/test_moduli_and_band.py (first count, lock judgement and deck at N = 10 to 14); make
-       loop-divide11 (loop at N = 11 at tt: first count 10.5, locked, commit 75ad340)
+       loop-divide11 (loop at N = 11 at tt, commit 1cf2923: first count 10.72, locked in band 1 with
+       38.6 ps of static phase error, −59.6 dBc of spur and a window drift of −0.36 ps a cycle, settling
+       600 against the model's 480 ns)
    * - G5
      - The datasheet claimed the whole operating range while 500 to 619 MHz was out of reach at
        ff_hot_low and calibration failed at both crossings.

@@ -432,13 +432,18 @@ Results
 -------
 
 The figures below come from the model, not the schematic. They were printed by ``make logic`` at
-commit b2c341b with the 1024-cycle wait and the parameters that ``make model-params`` wrote with the
+commit 7de8cdc with the 1024-cycle wait and the parameters that ``make model-params`` wrote with the
 code of that commit from the model bench's block measurements at tt, ss, ff, ss_cold and ff_hot_low
-(Loop model, Calibration path): failures = 0, listed_misses = 0, cases = 27 and unknown_outputs = 0.
-No case is listed as a miss. The four that were once (the cold start at ss_cold for N = 14, where
-calibration set cal_fail, and the cold starts at ff_hot_low, which had no parameters) pass since the
-calibration tap takes its current from a resistor of its own and the model bench's filter fit holds
-at ff_hot_low.
+(Loop model, Calibration path), the vbn term fitted to PFD pulses in the PLL's arrangement:
+failures = 0, listed_misses = 1, cases = 27 and unknown_outputs = 0.
+
+One case is listed as a miss. In the cold start at ff_hot_low for N = 10 band 0 counts 73.3 against 64
+in the model, at the band search's tolerance of 9, so the window's whole count is 73 or 74 by its
+phase. With the parameters of the forced-step vbn dip it read 73 and passed; with the pulse-fitted
+term it reads 74 and calibration sets cal_fail. The model reads band 0 at its tap of 0.690 V on the
+tuning curve continued past its last measured point at 0.65 V, while the calibration bench on
+transistors puts N = 10 at 12.1% there (71.7 counts). The case stays in tests/logic/listed_misses.txt
+until the model bench measures the tuning over the whole window of 0.30 to 0.80 V.
 
 Cycles to locked count from the enable write, so they hold the 1024-cycle settling wait, the four
 band counts and at least the four lock windows. vctrl was within 0.001 mV of the tap's reading when
@@ -527,7 +532,7 @@ every settling wait ended.
      - 1630
      - settling 7.56 us, phase error 2.1 ps after the hold
    * - cold_ff_hot_low_n10
-     - pass
+     - listed miss, cal_fail
      - 0
      - 73.3, 86.9, 97.2, 106.7
      - 1630

@@ -547,6 +547,14 @@ edge until the phase error stays within 100 ps of its mean over the last 30 cycl
      - 16.7%
      - 1011 s
 
+In the clean-clone run of .ci/run at commit 6f94f0d, with checks every 50 ns, the same bench
+stopped at 1.712, 1.422 and 1.672 µs and agreed to 8.8, 10.0 and 16.7% (680 against 620 ns, 400
+against 360 ns and 600 against 500 ns). The rows hold, but the shapes still differ. At tt and ff the
+transistors' phase error overshoots to 322 and 365 ps against the model's 200 and 209 ps, and vctrl
+settles 0.8 and 1.2 mV lower than the model's, so the ring in the loop runs about 1.3 and 2.2 MHz
+slower at a given vctrl than the held ring whose offset the model takes. At ss both settle to the
+same vctrl. That gap was not traced further.
+
 The failure notes of the model bench give the runs before these, and why the settling comparison
 missed at ss and ff until the vbn term was fitted in the PLL's arrangement.
 

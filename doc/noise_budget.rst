@@ -76,7 +76,7 @@ Assumptions
 Results at tt
 -------------
 
-The figures below are estimates from the model bench at tt in the clean-clone run of .ci/run at commit d2f04c6, on the schematic with the extracted pump and the model's own transfers (band 1, which calibration keeps at tt at the tap's own reading, vctrl 0.521 V, crossover 1.95 MHz, 56.3° of phase margin with the ring's vbn dip). The first budget, made before the regulator's noise was lowered and with a closed-form loop in place of the model, gave 13.1 ps, over the limit (Noise budget failures).
+The figures below are estimates from the model bench at tt in the clean-clone run of .ci/run at commit 6f94f0d, on the schematic with the extracted pump and the model's own transfers (band 1, which calibration keeps at tt at the tap's own reading, vctrl 0.521 V, crossover 1.96 MHz, 62.6° of phase margin with the vbn term fitted to PFD pulses in the PLL's arrangement). With the forced-step vbn dip (clean-clone run at commit d2f04c6) the crossover was 1.95 MHz, the phase margin 56.3° and the total 6.98 ps. The first budget, made before the regulator's noise was lowered and with a closed-form loop in place of the model, gave 13.1 ps, over the limit (Noise budget failures).
 
 .. list-table::
    :header-rows: 1
@@ -86,15 +86,15 @@ The figures below are estimates from the model bench at tt in the clean-clone ru
      - Budget (ps rms)
      - First budget (ps rms)
    * - ring devices
-     - 4.84
+     - 4.71
      - 3
      - 4.8
    * - replica amplifier
-     - 3.08
+     - 3.02
      - 1
      - 8.5
    * - pump and cp_bias
-     - 2.46
+     - 2.52
      - 1
      - 2.8
    * - filter resistor
@@ -102,7 +102,7 @@ The figures below are estimates from the model bench at tt in the clean-clone ru
      - 3.5
      - 2.7
    * - regulator devices
-     - 1.65
+     - 1.60
      - 2 (with the bandgap)
      - 5.8
    * - bandgap pin (assumed)
@@ -122,11 +122,11 @@ The figures below are estimates from the model bench at tt in the clean-clone ru
      -
      - 0.23
    * - total, added in power
-     - 6.98
+     - 6.88
      - 5.5
      - 13.1
 
-The estimate meets the specification's 12 ps limit and its 9 ps stretch. In band 2, at vctrl 0.569 V, the same budget gave 9.30 ps (clean-clone run of .ci/run at commit 88919a5, when the model kept band 2 at one tap reading for every band, model failure notes), with 6.48 ps from the replica amplifier against 3.08 ps here (9.24 ps in all in the CI run of commit 23bb81a), because the ring's gain through vbn is larger in band 2 at its lock point. The jitter-power figure of merit is -217.2 dB with 3.87 mW, the whole loop's power from an earlier loop bench run at tt (CI run of commit 23bb81a), as the model bench prints it. The impulse sensitivity has an rms of 0.354 and a mean of 0.074, and the ring's free-running phase noise is -98.3 dBc/Hz at 1 MHz, all from the run of d2f04c6. The first budget, a stand-alone run of commit 2ce4808 (python3 -m hatchring.noise with a closed-form loop), also gave these figures:
+The estimate meets the specification's 12 ps limit and its 9 ps stretch. In band 2, at vctrl 0.569 V, the same budget gave 9.30 ps (clean-clone run of .ci/run at commit 88919a5, when the model kept band 2 at one tap reading for every band, model failure notes), with 6.48 ps from the replica amplifier against 3.02 ps here (9.24 ps in all in the CI run of commit 23bb81a), because the ring's gain through vbn is larger in band 2 at its lock point. The jitter-power figure of merit is -217.4 dB with 3.87 mW, the whole loop's power from an earlier loop bench run at tt (CI run of commit 23bb81a), as the model bench prints it. The impulse sensitivity has an rms of 0.354 and a mean of 0.074, and the ring's free-running phase noise is -98.3 dBc/Hz at 1 MHz, all from the run of 6f94f0d. The first budget, a stand-alone run of commit 2ce4808 (python3 -m hatchring.noise with a closed-form loop), also gave these figures:
 
 .. list-table::
    :header-rows: 1
@@ -152,4 +152,4 @@ The estimate meets the specification's 12 ps limit and its 9 ps stretch. In band
 
 .. figure:: plots/phase_noise.png
 
-   Output phase noise by source at tt in band 1, estimated in the model bench of the clean-clone run of .ci/run at commit d2f04c6. tools/plot_phase_noise.py draws it from the noise_budget.json that ``jitter_budget`` writes into its run folder.
+   Output phase noise by source at tt in band 1, estimated in the model bench of the clean-clone run of .ci/run at commit 6f94f0d. tools/plot_phase_noise.py draws it from the noise_budget.json that ``jitter_budget`` writes into its run folder.
