@@ -19,7 +19,7 @@ $(STAMP): requirements.txt
 # signoff sim exits non-zero while any row of the bench is unmet, which must not stop the plot;
 # a bench that produced nothing still fails in the plot step
 LOOP_CORNERS := tt ss ff
-LOOP_RUN ?= loop bench, schematic with the extracted pump and cp_bias
+LOOP_RUN ?= make loop at commit $(shell git rev-parse --short HEAD 2>/dev/null), schematic with the extracted pump and cp_bias
 
 loop: $(addprefix loop-,$(LOOP_CORNERS))
 	$(PYTHON) tools/plot_lock.py doc/plots/lock_transient.png "$(LOOP_RUN)" \
@@ -29,7 +29,7 @@ loop: $(addprefix loop-,$(LOOP_CORNERS))
 loop-divide11: $(STAMP) gds
 	signoff sim signoff/hatchring.toml loop --corner tt --at divide=11 --out build/loop/tt_divide11
 
-loop-%: $(STAMP) gds
+$(addprefix loop-,$(LOOP_CORNERS)): loop-%: $(STAMP) gds
 	signoff sim signoff/hatchring.toml loop --corner $* --out build/loop/$* || echo "signoff sim exited $$?: a row of the loop bench is open, see above"
 
 test: pytest lint signoff
