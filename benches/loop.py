@@ -446,11 +446,8 @@ def calibration_band(runner, divide):
     return model.kept_band(counts)
 
 
-def loop_mode(setting, options, write=None):
-    """The transistor loop against the model; write, if given, writes the loop deck in place of write_deck."""
-    runner = blocks.Runner(setting)
-    divide = options.divide
-    target = F_REF * divide
+def lock_point(runner, divide):
+    """The band that calibration keeps, the parameters of that band alone and its lock voltage."""
     band = calibration_band(runner, divide)
     curves, vreg = blocks.tuning(runner, bands=(band,), points=LOOP_TUNING_POINTS)
     pump = blocks.pump_and_filter(runner, bands=(band,))
@@ -461,9 +458,18 @@ def loop_mode(setting, options, write=None):
         "f_ref_hz": F_REF, "vreg_v": vreg, "tuning": curves, "pump_up_a": pump["pump_up_a"],
         "pump_down_a": pump["pump_down_a"], "r_ohm": pump["r_ohm"], "c1_f": pump["c1_f"], "c2_f": pump["c2_f"],
         "reset_s": reset["reset_s"]})
-    vctrl = model.lock_voltage(p, band, target)
+    vctrl = model.lock_voltage(p, band, F_REF * divide)
     if not blocks.WINDOW[0] <= vctrl <= blocks.WINDOW[1]:
         raise blocks.BlockError(f"band {band} locks at {vctrl:.3f} V, outside the control window")
+    return band, p, vctrl
+
+
+def loop_mode(setting, options, write=None):
+    """The transistor loop against the model; write, if given, writes the loop deck in place of write_deck."""
+    runner = blocks.Runner(setting)
+    divide = options.divide
+    target = F_REF * divide
+    band, p, vctrl = lock_point(runner, divide)
     lag = blocks.vbn_lag(runner, band, vctrl, p, state=True)
     p.vbn_share, p.vbn_lag_s, p.vbn_rise_s = lag["vbn_share"], lag["vbn_lag_s"], lag["vbn_rise_s"]
 

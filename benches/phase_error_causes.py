@@ -135,19 +135,9 @@ cwire_ref ref 0 10f $ as on div"""
 def lock_point(runner, divide):
     """Band that calibration keeps and the lock voltage in it, measured as the loop bench measures them;
     also the pump's held currents and the PFD's reset width."""
-    band = loop.calibration_band(runner, divide)
-    curves, vreg = blocks.tuning(runner, bands=(band,), points=loop.LOOP_TUNING_POINTS)
-    pump = blocks.pump_and_filter(runner, bands=(band,))
-    reset = blocks.reset_width(runner)
-    p = loop.partial_parameters({
-        "f_ref_hz": loop.F_REF, "vreg_v": vreg, "tuning": curves, "pump_up_a": pump["pump_up_a"],
-        "pump_down_a": pump["pump_down_a"], "r_ohm": pump["r_ohm"], "c1_f": pump["c1_f"], "c2_f": pump["c2_f"],
-        "reset_s": reset["reset_s"]})
-    vctrl = model.lock_voltage(p, band, loop.F_REF * divide)
-    if not blocks.WINDOW[0] <= vctrl <= blocks.WINDOW[1]:
-        raise blocks.BlockError(f"band {band} locks at {vctrl:.3f} V, outside the control window")
+    band, p, vctrl = loop.lock_point(runner, divide)
     up, down = model.pump_currents(p, band, vctrl)
-    return band, vctrl, up, down, reset["reset_s"]
+    return band, vctrl, up, down, p.reset_s
 
 
 def balance_deck(setting, name, band, vctrl, divide, twin=False, first_div=None, idle=False, whole=False):
