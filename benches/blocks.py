@@ -362,16 +362,12 @@ def ring_pulses(runner, band, vctrl, state):
     state, less the line through the cycles before the first pulse; returns times and cycles."""
     setting = runner.setting
     b0, b1 = _bits(band, setting.vdd)
-    averaged, instant = state_nodes(Path(setting.netlist).read_text())
-    names = {path: node for node, path in averaged + instant}
     edges, leads = pulse_edges()
     source = _LOOP_ARRANGEMENT.format(vdd=setting.vdd, vctrl=vctrl, ref=_edge_wave(edges, setting.vdd),
                                       div=_edge_wave(edges - leads, setting.vdd))
     runner.run("pulses", _oscillator_deck(setting, "ring after PFD pulses into the loop filter",
                                           [("pulses", {"b0": b0, "b1": b1})], riding=False, source=source,
-                                          stop=PULSE_STOP, step=LAG_STEP,
-                                          state={names[path]: volts for path, volts in state.items()
-                                                 if path != "vctrl"}))
+                                          stop=PULSE_STOP, step=LAG_STEP, state=_deck_state(setting, state)))
     times, cycles = pulse_response(ring_edges(setting.folder, "pulses"))
     return edges, leads, times, cycles
 
@@ -462,20 +458,24 @@ def running_state(folder, name, averaged, instant, stop):
     return state
 
 
-def held_drift(runner, band, vctrl, state, stop, read_hz):
-    """Held ring started from the running state: its frequency against time less read_hz, its largest
-    move over the run and its offset from read_hz."""
-    setting = runner.setting
-    b0, b1 = _bits(band, setting.vdd)
+def _deck_state(setting, state):
+    """The running state, keyed by path inside pll, keyed instead by node name in the oscillator deck."""
     averaged, instant = state_nodes(Path(setting.netlist).read_text())
     names = {path: node for node, path in averaged + instant}
     missing = sorted(set(names) - set(state))
     if missing:
         raise BlockError(f"the running state holds no {', '.join(missing[:5])}")
+    return {names[path]: volts for path, volts in state.items()}
+
+
+def held_drift(runner, band, vctrl, state, stop, read_hz):
+    """Held ring started from the running state: its frequency against time less read_hz, its largest
+    move over the run and its offset from read_hz."""
+    setting = runner.setting
+    b0, b1 = _bits(band, setting.vdd)
     runner.run("held", _oscillator_deck(setting, "held ring from its running state",
                                         [("held", {"vc": vctrl, "b0": b0, "b1": b1})], riding=False,
-                                        stop=stop, step=LAG_STEP,
-                                        state={names[path]: volts for path, volts in state.items()}, loaded=True))
+                                        stop=stop, step=LAG_STEP, state=_deck_state(setting, state), loaded=True))
     times, rates = ring_frequencies(setting.folder / "held.txt", stop)
     drift = np.array(startup_drift((times, rates), read_hz, start=0.0))
     levels = drift[:, 1] + read_hz
