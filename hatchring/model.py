@@ -823,4 +823,4 @@ def kept_band(counts, target=CAL_WINDOW_CYCLES):
 def preset_band(p, target_hz=None):
     """Band whose frequency at its own vcal is nearest the target, as calibration picks it."""
     target = p.f_ref_hz * 12 if target_hz is None else target_hz
-    return min(range(4), key=lambda band: abs(tap_frequency(p, band) - target))
+    return kept_band([tap_frequency(p, band) for band in range(4)], target)
