@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
-.PHONY: all loop loop-tt loop-ss loop-ff loop-divide11 test pytest signoff gds layout-plots tables behavioural plots tuning lock model-params logic flow lint crossings divider area power supply-sweep phase-error clean
+.PHONY: all loop loop-tt loop-ss loop-ff loop-divide11 test pytest signoff gauge cpu-report gds layout-plots tables behavioural plots tuning lock model-params logic flow lint crossings divider area power supply-sweep phase-error clean
 
 all: test
 
@@ -49,6 +49,13 @@ signoff: lock gds
 
 lock:
 	signoff lock
+
+# machine speed from the fixed gauge deck, and the CPU of every bench of the last signoff runs
+gauge:
+	sh tools/gauge.sh
+
+cpu-report:
+	$(PYTHON) tools/cpu_report.py
 
 # drawn blocks, one gdstk script each
 GDS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))

@@ -55,5 +55,8 @@ option method=trap
 * spread from cycle to cycle
 tran 2p 68n 0 20p
 wrdata buffer.txt v(clk_out) v(xd2s_buffer.amp) v(xd2s_buffer.acin)
+
+* cpu time of the run
+shell sh $ROOT/tools/spice_cpu.sh
 .endc
 .end

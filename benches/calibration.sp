@@ -143,5 +143,8 @@ end
 print band_error_pct target_error_pct
 print f_cal_b0_mhz f_vco_b0_mhz f_cal_b1_mhz f_vco_b1_mhz f_cal_b2_mhz f_vco_b2_mhz f_cal_b3_mhz f_vco_b3_mhz
 print vctrl_b0_v vctrl_b1_v vctrl_b2_v vctrl_b3_v
+
+* cpu time of the run
+shell sh $ROOT/tools/spice_cpu.sh
 .endc
 .end

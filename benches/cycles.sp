@@ -72,5 +72,8 @@ alterparam shift=1n
 reset
 tran 33p $&stop_time 0 33p
 wrdata late.txt v(ref) v(xpll.div) v(clk_out) v(xpll.vctrl)
+
+* cpu time of the run
+shell sh $ROOT/tools/spice_cpu.sh
 .endc
 .end

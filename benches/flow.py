@@ -13,6 +13,9 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from hatchring import cpu  # noqa: E402
 RUN = ROOT / "flow" / "run.sh"
 STAGES = Path("sky130hd") / "hatchring_logic" / "base"
 CORNERS = ("slow", "fast")
@@ -189,6 +192,7 @@ def main():
     print(f"flow run in {work}: {cpu:.1f} s of CPU (user and sys), {wall:.1f} s of wall time")
     for name, value in values.items():
         print(f"{name} = {value}")
+    print(f"cpu_s = {cpu.process_seconds():.1f}")
     return 0
 
 

@@ -11,6 +11,9 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from hatchring import cpu  # noqa: E402
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TESTS = ROOT / "tests" / "logic"
 TOP = "hatchring_logic"
@@ -195,3 +198,5 @@ if __name__ == "__main__":
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(f"cpu_s = {cpu.process_seconds():.1f}", flush=True)

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
-from hatchring import loop_figures, measure, model, waveform  # noqa: E402
+from hatchring import cpu, loop_figures, measure, model, waveform  # noqa: E402
 from hatchring.presets import RELEASE, first_div_edge  # noqa: E402
 
 F_REF = 50e6
@@ -428,7 +428,7 @@ def model_mode(setting):
     jitter_estimate(setting, p, band, lin)
     for name, seconds in runner.cpu_s.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
-    print(f"cpu_s = {sum(runner.cpu_s.values()):.1f}")
+    print(f"cpu_blocks_s = {sum(runner.cpu_s.values()):.1f}")
 
 
 # loop mode
@@ -555,7 +555,6 @@ def loop_mode(setting, options, write=None):
     for name, seconds in runner.cpu_s.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_blocks_s = {sum(runner.cpu_s.values()):.1f}")
-    print(f"cpu_s = {cpu + sum(runner.cpu_s.values()):.1f}")
 
 
 def modulus_from_environment():
@@ -584,6 +583,8 @@ def main():
             loop_mode(setting, options)
     except (blocks.BlockError, model.ModelError, measure.MeasureError, waveform.WaveformError, SpiceError) as error:
         sys.exit(f"{options.mode} bench failed at {setting.corner}: {error}")
+    finally:
+        print(f"cpu_s = {cpu.process_seconds():.1f}", flush=True)
 
 
 if __name__ == "__main__":

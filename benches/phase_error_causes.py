@@ -320,7 +320,7 @@ def sample_pll(check, without=()):
 
 def check_deck(setting, header):
     """The pump bench's deck with its buffers, bias and pump inside pll_check."""
-    text = (ROOT / "benches" / "pump.sp").read_text()
+    text = (ROOT / "benches" / "pump.sp").read_text().replace("$ROOT", str(ROOT))
     lines = text.splitlines()
     kept = []
     placed = False

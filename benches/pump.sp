@@ -140,5 +140,8 @@ if vecmin(window_points) = 2*window_count
 else
   echo pump bench: a window sweep is cut short so no window figure is printed
 end
+
+* cpu time of the run
+shell sh $ROOT/tools/spice_cpu.sh
 .endc
 .end

@@ -34,5 +34,8 @@ tran 10n 42u
 let good = v(pgood)/v(vdd)
 meas tran pgood_fall_v find v(vreg) when good=0.5 fall=1 td=1u
 meas tran pgood_rise_v find v(vreg) when good=0.5 rise=1 td=22u
+
+* cpu time of the run
+shell sh $ROOT/tools/spice_cpu.sh
 .endc
 .end

@@ -79,5 +79,8 @@ if start_b3_ns > start_max_ns
   let start_max_ns = start_b3_ns
 end
 print start_max_ns start_b0_ns start_b1_ns start_b2_ns start_b3_ns
+
+* cpu time of the run
+shell sh $ROOT/tools/spice_cpu.sh
 .endc
 .end

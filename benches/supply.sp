@@ -50,5 +50,8 @@ wrdata supply.txt v(p3) v(n3r) v(clk_out) v(vreg) v(vctrl)
 meas tran vreg_ripple_v pp v(vreg) from=80n to=470n
 let vreg_ripple_mv = vreg_ripple_v*1e3
 print vreg_ripple_mv
+
+* cpu time of the run
+shell sh $ROOT/tools/spice_cpu.sh
 .endc
 .end

@@ -216,5 +216,8 @@ let divider_errors = tran9.errors
 let f_fastest_mhz = 1e-6/tran9.tring
 print fmin_mhz fmax_mhz overlap_pct divider_errors f_fastest_mhz
 print f_b0_v030_mhz f_b0_v080_mhz f_b1_v030_mhz f_b1_v080_mhz f_b2_v030_mhz f_b2_v080_mhz f_b3_v030_mhz f_b3_v080_mhz
+
+* cpu time of the run
+shell sh $ROOT/tools/spice_cpu.sh
 .endc
 .end
