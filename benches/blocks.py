@@ -22,11 +22,6 @@ PUMP_SWEEP = (0.30, 0.70, 0.05)
 # calibration path: vctrl swept from 0 to vreg in equal steps of about 40 mV, each point about 1.7 s
 CAL_STEPS = 35
 
-# each band's tap reading comes from a sweep this far either side of band 0's, in 5 mV steps; the
-# bands' tail currents move it by about 3 mV at tt
-CAL_BAND_SPAN = 0.025
-CAL_BAND_STEP = 0.005
-
 # the buffer's current limits are read where vctrl lies at least this far from vcal
 CAL_FAR_V = 0.2
 CAL_RAIL_V = 0.03
@@ -590,22 +585,6 @@ def calibration_path(runner, vreg):
     return calibration_fit(setting.folder / "calibration.txt", vreg)
 
 
-def calibration_bands(runner, vcal):
-    """The tap's reading in each band, whose ring and replica load vreg with their tail currents."""
-    setting = runner.setting
-    start, stop = vcal - CAL_BAND_SPAN, vcal + CAL_BAND_SPAN
-    lines = [_preamble(setting, "calibration tap by band") + _KLU, _PUMP.format(vdd=setting.vdd, vbg=setting.vbg),
-             ".control", "set num_threads=1", _WRITE, "alterparam en = 0", "alterparam c = 1"]
-    for band in range(4):
-        b0, b1 = _bits(band, setting.vdd)
-        lines += [f"alterparam b0 = {b0}", f"alterparam b1 = {b1}", "reset",
-                  f"dc vctrl {start:.6g} {stop + CAL_BAND_STEP / 2:.6g} {CAL_BAND_STEP:g}",
-                  f"wrdata calibration_b{band}.txt i(vctrl)", "destroy all"]
-    lines += [".endc", ".end", ""]
-    runner.run("calibration_bands", "\n".join(lines))
-    return [tap_reading(setting.folder / f"calibration_b{band}.txt", start, stop) for band in range(4)]
-
-
 def tap_operating_points(runner):
     """The tap's reading in each band, as the operating point of vctrl with the pump off and cal asserted.
 
@@ -651,17 +630,6 @@ def tap_frequencies(runner, taps):
         runs.append((f"tap_b{band}", {"vc": vctrl, "b0": b0, "b1": b1}))
     runner.run("tap_ring", _oscillator_deck(setting, "ring at each band's tap reading", runs, riding=False))
     return [ring_run(setting.folder, name, setting.vdd)["f_hz"] for name, _ in runs]
-
-
-def tap_reading(path, start, stop):
-    """vctrl at which the tap's buffer and gate pass no current, inside the sweep from start to stop."""
-    table = waveform.read(path, ["i(vctrl)"])
-    volts, current = table.scale, -table["i(vctrl)"]
-    count = int(round((stop - start) / CAL_BAND_STEP)) + 1
-    if len(volts) != count or abs(volts[0] - start) > 1e-6 or abs(volts[-1] - stop) > 1e-6:
-        raise BlockError(f"{path}: sweep holds {len(volts)} points from {volts[0]:g} to {volts[-1]:g} V, "
-                         f"not {count} from {start:.4g} to {stop:.4g} V")
-    return _zero_current(path, volts, current)
 
 
 def _zero_current(path, volts, current):

@@ -184,12 +184,12 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     work.mkdir(parents=True, exist_ok=True)
     try:
-        cpu, wall = run_flow(work)
+        flow_cpu, wall = run_flow(work)
         values = figures(work)
     except BenchError as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
-    print(f"flow run in {work}: {cpu:.1f} s of CPU (user and sys), {wall:.1f} s of wall time")
+    print(f"flow run in {work}: {flow_cpu:.1f} s of CPU (user and sys), {wall:.1f} s of wall time")
     for name, value in values.items():
         print(f"{name} = {value}")
     print(f"cpu_s = {cpu.process_seconds():.1f}")

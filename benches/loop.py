@@ -46,6 +46,10 @@ STEP_CEILING = {"tt": 33e-12, "ss": 33e-12, "ff": 16.7e-12, "ss_cold": 33e-12, "
 # 5 ns averages of the lag run's held ring that give its running frequency
 STATE_WINDOWS = 4
 
+# the held ring from the running state moves by under 0.01 MHz after its first 400 ns at every
+# corner, so the held run stops at 600 ns and the model holds its last average from there on
+HELD_STOP = 0.6e-6
+
 # figures that a row of the specification reads, besides locked
 REQUIRED = ("phase_error_ps", "spur_dbc", "settle_ns")
 
@@ -323,7 +327,7 @@ def measure_blocks(runner):
     curves, vreg = blocks.tuning(runner)
     pump = blocks.pump_and_filter(runner)
     calibration = blocks.calibration_path(runner, vreg)
-    vcal_bands = blocks.calibration_bands(runner, calibration["vcal_v"])
+    vcal_bands = blocks.tap_operating_points(runner)
     reset = blocks.reset_width(runner)
     data = {
         "f_ref_hz": F_REF, "vreg_v": vreg,
@@ -494,8 +498,9 @@ def loop_mode(setting, options, write=None):
         result["lock_failures"].append(f"phase error not settled {SETTLE_LEAD * 1e6:g} us ahead of the window "
                                        f"by {stop * 1e6:g} us")
 
-    # the same blocks from the same state with vctrl held, over the loop run's length, on its time axis
-    held = blocks.held_drift(runner, band, vctrl, lag["state"], stop, lag["read_hz"])
+    # the same blocks from the same state with vctrl held, on the loop run's time axis
+    held_stop = min(stop, HELD_STOP)
+    held = blocks.held_drift(runner, band, vctrl, lag["state"], held_stop, lag["read_hz"])
     drift_times, drift_hz = np.array(held["drift"]).T
     drift = (drift_times - first_ref, drift_hz)
 
@@ -504,6 +509,7 @@ def loop_mode(setting, options, write=None):
     print(f"band = {band}")
     print(f"lock_vctrl_v = {vctrl:.6g}")
     print(f"step_ceiling_ps = {step * 1e12:.3g}")
+    print(f"phase_step_ns = {options.phase_error * 1e9:.6g}")
     print(f"first_check_us = {checks[0] * 1e6:.6g}")
     print(f"stop_us = {stop * 1e6:.6g}")
     print(f"vbn_share = {p.vbn_share:.6g}")
@@ -511,6 +517,7 @@ def loop_mode(setting, options, write=None):
     print(f"vbn_rise_ns = {p.vbn_rise_s * 1e9:.6g}")
     print(f"pulse_fit_rms_ps = {lag['lag_fit_rms_cycles'] / target * 1e12:.4g}")
     print(f"pulse_unfitted_rms_ps = {lag['lag_unfitted_rms_cycles'] / target * 1e12:.4g}")
+    print(f"held_stop_us = {held_stop * 1e6:.6g}")
     print(f"running_offset_mhz = {held['offset_hz'] / 1e6:.6g}")
     print(f"drift_pct = {held['drift_pct']:.6g}")
     print(f"drift_end_mhz = {held['drift_end_hz'] / 1e6:.6g}")

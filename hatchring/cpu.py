@@ -6,6 +6,9 @@ from pathlib import Path
 
 CPU_LINE = re.compile(r"^cpu_s\s*=\s*(\S+)\s*$")
 
+# signoff keeps a deck's output in run.log and a command's in command.log
+LOGS = ("run.log", "command.log")
+
 
 class CpuReportError(RuntimeError):
     """A run folder has no CPU figure, or one that is not a number."""
@@ -55,7 +58,7 @@ def collect(signoff_folder):
     for config_folder in sorted(Path(signoff_folder).iterdir()):
         if not config_folder.is_dir():
             continue
-        for log in sorted(config_folder.rglob("run.log")):
+        for log in sorted(path for name in LOGS for path in config_folder.rglob(name)):
             bench = bench_of(log, config_folder)
             if bench is None:
                 continue

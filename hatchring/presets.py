@@ -1,11 +1,12 @@
-"""Band and vctrl near lock at 600 MHz for each corner and crossing, from the vco and calibration benches."""
+"""Band and vctrl near lock at 600 MHz for each corner and crossing, in the band that calibration keeps."""
 
 CORNERS = {"tt": 1.80, "ss": 1.71, "ff": 1.89}
 
+# the corners' lock voltages are the loop bench's, in the bands it keeps (clean-clone run of commit 588ab15)
 PRESETS = {
-    "tt": {"band": 1, "vctrl": 0.524},
-    "ss": {"band": 2, "vctrl": 0.519},
-    "ff": {"band": 0, "vctrl": 0.523},
+    "tt": {"band": 1, "vctrl": 0.521},
+    "ss": {"band": 3, "vctrl": 0.559},
+    "ff": {"band": 0, "vctrl": 0.521},
     "ss_cold": {"band": 3, "vctrl": 0.435},
     "ff_hot_low": {"band": 0, "vctrl": 0.665},
 }

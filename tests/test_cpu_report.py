@@ -9,8 +9,8 @@ from hatchring import cpu
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def write_run(folder, *parts, text):
-    log = Path(folder, *parts, "run.log")
+def write_run(folder, *parts, text, name="run.log"):
+    log = Path(folder, *parts, name)
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text(text)
     return log
@@ -30,7 +30,7 @@ def test_missing_or_garbled_figure_fails(tmp_path, text):
 
 def sample_tree(root, loop_s, vco_s):
     config = root / "hatchring"
-    write_run(config, "spec", "loop", "tt", text=f"cpu_s = {loop_s}\n")
+    write_run(config, "spec", "loop", "tt", text=f"cpu_loop_s = 1\ncpu_s = {loop_s}\n", name="command.log")
     write_run(config, "spec", "vco", "tt", text=f"cpu_s = {vco_s}\n")
     write_run(config, "spec", "vco", "ss", text=f"cpu_s = {vco_s}\n")
     write_run(config, "faults", "updn_crossed", "run", "spec", "cycles", "tt", text="cpu_s = 200\n")

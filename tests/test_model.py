@@ -740,15 +740,3 @@ def test_calibration_pulls_vctrl_to_the_present_bands_reading():
     assert path[0] == pytest.approx(0.47, abs=1e-5)
 
 
-def tap_sweep(path, zero, start=0.50, stop=0.55):
-    volts = np.arange(start, stop + blocks.CAL_BAND_STEP / 2, blocks.CAL_BAND_STEP)
-    return write_table(path, ["v-sweep", "i(vctrl)"], [volts, -(volts - zero) / 7e3])
-
-
-def test_tap_reading_inside_its_sweep(tmp_path):
-    assert blocks.tap_reading(tap_sweep(tmp_path / "tap.txt", 0.5237), 0.50, 0.55) == pytest.approx(0.5237, abs=1e-9)
-    # the reading outside the sweep, or a sweep cut short, is refused
-    with pytest.raises(blocks.BlockError):
-        blocks.tap_reading(tap_sweep(tmp_path / "outside.txt", 0.58), 0.50, 0.55)
-    with pytest.raises(blocks.BlockError):
-        blocks.tap_reading(tap_sweep(tmp_path / "short.txt", 0.52, stop=0.53), 0.50, 0.55)
