@@ -63,3 +63,12 @@ and -2.42 ps a cycle at the checks at 0.952, 1.052 and 1.152 us, where the plain
 to -1.55 ps a cycle and stopped, so the loop never met the drift test. Bypass is not used.
 
 `method=gear` took 97 s against 65.9 s and is not used either.
+
+CPU report of the first gauged run
+----------------------------------
+
+The first clean-clone run with the CPU report (commit 588ab15) failed the flow's four rows, because
+flow.py's local CPU figure took the name of the CPU module, and the report listed no command bench,
+because signoff keeps a command's output in command.log rather than run.log. The flow bench's local
+figure was renamed and the report reads both logs. That run's figures of every other bench are the
+baseline of the CPU time page.

@@ -108,3 +108,43 @@ now differ by 19.4% instead of 21.2%, which meets the specification's 20% only b
 record moves both settling times, not because the model improved. The 16.7 ps record of the CI run
 read over the same window gives the same figures within 0.12 ps and 0.01 dB, although the time points
 differ from 1 ns on, since the run's end time is now the 3 us limit.
+
+A 1 ns phase step
+-----------------
+
+The 2 ns step's slow tail decays with a time constant of about 0.26 us in the window's drift, so half
+the step would reach the 0.5 ps a cycle limit about 0.18 us sooner. Two runs tried it, each with the
+held run cut to 600 ns (loop bench at tt, ss and ff, signoff sim of the code of commit ef18dd0 with the step and
+the settling band changed, schematic with the extracted pump, six runs side by side).
+
+.. list-table:: Loop bench with a 1 ns step, against the 2 ns step of the same code
+   :header-rows: 1
+
+   * - Corner
+     - 2 ns, 100 ps band
+     - 1 ns, 50 ps band
+     - 1 ns, 100 ps band
+   * - tt stop, settling (transistors, model), agreement
+     - 1.712 us, 680 and 620 ns, 8.8%
+     - 1.541 us, 680 and 560 ns, 17.6%
+     - 1.551 us, 500 and 220 ns, 56%
+   * - ss stop, settling, agreement
+     - 1.422 us, 400 and 360 ns, 10.0%
+     - 1.961 us, 920 and 940 ns, 2.2%
+     - 2.021 us, 680 and 660 ns, 2.9%
+   * - ff stop, settling, agreement
+     - 1.672 us, 600 and 500 ns, 16.7%
+     - not finished
+     - 1.561 us, 460 and 140 ns, 69.6%
+   * - CPU at tt, ss, ff
+     - 574.8, 450.3, 747.0 s
+     - 502.7, 569.0 s, ff stopped
+     - 513.8, 570.7, 719.3 s
+
+The settling band scaled with the step (5%) would read the same settling time in a linear loop, but
+the running state's own start, the held ring's rise of 0.1 to 0.2 MHz over its first 200 ns, moves the
+phase by tens of picoseconds whatever the step. With 1 ns that disturbance is no longer small against
+the band, so at ss the phase error settled only at 920 ns and the run went on to 1.961 us. With the
+100 ps band kept, the band is 10% of the step and the model settles far sooner than the transistors
+(56% and 69.6% apart at tt and ff), so the settling comparison no longer reads the same response.
+The loop keeps the 2 ns step and the 100 ps band.
