@@ -148,3 +148,42 @@ the band, so at ss the phase error settled only at 920 ns and the run went on to
 100 ps band kept, the band is 10% of the step and the model settles far sooner than the transistors
 (56% and 69.6% apart at tt and ff), so the settling comparison no longer reads the same response.
 The loop keeps the 2 ns step and the 100 ps band.
+
+Truncation control in place of the 16.7 ps ceiling at ff
+--------------------------------------------------------
+
+The ff loop takes its steps at the 16.7 ps ceiling all the way, although only the div and clk_out
+edges need them. Two runs let the solver's truncation error control pick the steps at the edges
+instead, with a 33 ps ceiling and a tighter trtol in the loop deck alone (loop bench at ff, signoff
+sim of the code of commit a1f1f7d with those two changes, schematic with the extracted pump).
+
+.. list-table:: Loop bench at ff, 33 ps ceiling with trtol, against the 16.7 ps ceiling
+   :header-rows: 1
+
+   * - Run
+     - Stop
+     - Phase error
+     - Spur
+     - Settling (transistors, model)
+     - Loop CPU
+   * - 16.7 ps, trtol 7 (clean-clone run of commit ef18dd0)
+     - 1.672 us
+     - 32.4 ps
+     - -70.8 dBc
+     - 600 and 500 ns
+     - 585.8 s
+   * - 33 ps, trtol 3
+     - 1.572 us
+     - 37.7 ps
+     - -68.1 dBc
+     - 600 and 500 ns
+     - 448.9 s
+   * - 33 ps, trtol 1
+     - 1.722 us
+     - 28.0 ps
+     - -64.9 dBc
+     - 600 and 500 ns
+     - 707.7 s
+
+Neither reproduces the 16.7 ps record: the phase error moves by 5.4 and -4.4 ps and the spur by up
+to 6 dB, in opposite directions, and trtol 1 costs more than the fixed ceiling. ff keeps 16.7 ps.
