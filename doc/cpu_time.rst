@@ -8,6 +8,177 @@ for frequency and counts, 200 for jitter, and a stop at the last edge that a fig
 (`.options klu`) is set in every transient and DC deck, never where .noise runs. It pays on the
 closed loop (1.26 times faster on 150 ns of the tt loop) and gains little on the smaller decks.
 
+Gauge and budget
+----------------
+
+Machines differ in speed, so CI's CPU is also stated in units of a gauge. tools/gauge/gauge.sp is a
+fixed four-stage differential ring of kit devices at tt, run for 1 us at a 20 ps ceiling. It holds
+none of the project's cells, so it does not change when they do. .ci/run times it three times alone
+before anything else and takes the least, then prints the CPU of every bench and fault of the signoff
+runs, largest first, in seconds and in gauge units, and the whole run's CPU in minutes and in gauge
+units (tools/cpu_report.py). Every deck prints its own ngspice CPU as cpu_s through
+tools/spice_cpu.sh, and every command bench its process's CPU with its children's. signoff itself
+reports only the wall time of each check. On this project's 8-core machine the gauge reads 10.97 to
+11.34 s.
+
+The whole of CI is budgeted at 80 CPU-minutes on the machine of the clean-clone run of commit
+6f94f0d, about 216 on a machine 2.7 times slower and so 108 minutes on its 2 cores, and the longest
+bench at 11 CPU-minutes there. That machine had no gauge. The same benches, with the same figures,
+took 0.88 of that run's CPU here, so its gauge would have read about 12.8 s. The budget is therefore
+375 gauge units for the whole of CI and 52 gauge units for the longest bench.
+
+The budget is held on CI's CPU with two signoff jobs, as CI runs on a 2-core machine. With one job a
+core on eight cores every ngspice run takes 1.2 to 1.4 times the CPU it takes alone (the first 150 ns
+of the tt loop deck took 65.9 s alone, the same with one other run beside it, and 82.8 to 92.4 s in
+each of eight copies run together), and the loop runs of one bench vary by up to 23% between two such
+runs. The gauge runs alone, so the 8-job figures overstate a run in gauge units. `make test
+SIGNOFF_JOBS=2` runs as on the 2-core machine.
+
+Clean-clone runs
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Jobs
+     - Gauge
+     - CPU
+     - Gauge units
+     - Wall
+     - Longest bench
+   * - commit 588ab15, before the changes below (the flow's rows failed on the CPU report, and the
+       pump configuration did not run)
+     - 8
+     - 11.34 s
+     - 83.0 minutes
+     - 439
+     - 22.8 minutes
+     - loop at ff, 896.0 s (79.0 units)
+   * - commit ef18dd0
+     - 8
+     - 10.97 s
+     - 85.0 minutes
+     - 465
+     - 21.7 minutes
+     - loop at ff, 799.3 s (72.9 units)
+   * - commit RUN2COMMIT
+     - 2
+     - RUN2GAUGE s
+     - RUN2CPU minutes
+     - RUN2UNITS
+     - RUN2WALL minutes
+     - RUN2LONGEST
+   * - commit 6f94f0d (no gauge yet)
+     - 8
+     - none
+     - 103.5 minutes
+     - none
+     - 27 minutes
+     - loop at ff, 961.3 s
+   * - commit c29403a (no gauge yet)
+     - 8
+     - none
+     - 94.7 minutes
+     - none
+     - 25 minutes
+     - not recorded
+   * - commit 6c0e4e3 (no gauge yet), on a machine of unknown speed
+     - 8
+     - none
+     - 209.6 minutes
+     - none
+     - 51 minutes
+     - loop at tt, 1160 s
+
+RUN2TEXT
+
+CPU by bench
+------------
+
+.. list-table:: CPU of each bench and fault, clean-clone runs at eight jobs
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Commit 588ab15
+     - Commit ef18dd0
+   * - loop (tt, ss, ff)
+     - 3
+     - 2086.2 s (673.0, 517.2, 896.0)
+     - 1897.9 s (596.7, 501.9, 799.3)
+   * - model (tt, ss, ff)
+     - 3
+     - 826.6 s (321.6, 236.0, 269.0)
+     - 798.6 s (310.6, 229.7, 258.3)
+   * - fault pump_mirror_halved (model at tt)
+     - 1
+     - 322.7 s
+     - 304.6 s
+   * - cycles
+     - 3
+     - 285.1 s
+     - 288.3 s
+   * - pump (pump configuration, 16 samples at each corner)
+     - 48
+     - not run
+     - 260.1 s
+   * - flow
+     - 1
+     - 221.2 s (the flow alone)
+     - 233.7 s
+   * - buffer (16 samples at ss, and tt, ss, ff)
+     - 19
+     - 195.8 s
+     - 213.0 s
+   * - vco
+     - 3
+     - 176.6 s
+     - 179.7 s
+   * - calibration
+     - 3
+     - 168.6 s
+     - 173.6 s
+   * - supply
+     - 1
+     - 146.3 s
+     - 159.6 s
+   * - crossings vco (ss_cold, ff_hot_low)
+     - 2
+     - 112.5 s
+     - 115.8 s
+   * - fault updn_crossed (cycles at tt)
+     - 1
+     - 90.1 s
+     - 105.1 s
+   * - logic
+     - 1
+     - 83.7 s
+     - 88.5 s
+   * - fault band_search_farthest (logic)
+     - 1
+     - 82.9 s
+     - 86.0 s
+   * - crossings calibration
+     - 2
+     - 52.5 s
+     - 53.5 s
+   * - startup
+     - 3
+     - 35.7 s
+     - 38.1 s
+   * - regulator
+     - 3
+     - 4.2 s
+     - 4.6 s
+
+The buffer bench's nominal runs at tt and ff serve only the quadrature rows, which are not built
+yet and stand on the pending list. The deck benches' own figures are far below those of earlier
+development runs, which were made on a machine shared with other simulations.
+
+The loop bench
+--------------
+
 The loop bench finds the band that calibration keeps (one operating point a band and four short ring
 runs), measures that band's tuning, pump currents, filter and reset width, runs a held ring from its
 kick for the running state and a ring from that state after ten PFD pulses for the vbn term, then
@@ -15,119 +186,93 @@ runs the whole transistor PLL from its measured lock point with a 2 ns phase err
 pipe mode, and the record is checked with the lock tests every 50 ns from the model's settling time
 plus the 30-cycle window. The run stops at the first check at which every lock test passes on the
 last 30 reference cycles (the window drift at most 0.5 ps a cycle) and the settling time lies at
-least 0.1 us before the window, or at 3 us. The same blocks with vctrl held then run again from the
-running state for the loop run's length, to show that the state holds (the held run). The held runs
-carry the idle pump's load on vreg, which costs about half as much again as the ring alone. The step
+least 0.1 us before the window, or at 3 us. The same blocks with vctrl held then run from the running
+state for 600 ns (the held run), to show that the state holds and to give the model the running
+ring's offset from its tuning read. The held runs carry the idle pump's load on vreg. The step
 ceiling is 33 ps at tt and ss and 16.7 ps at ff, where the edges of div and clk_out are 78 to 89 ps
-long (a 25 ps run at ff read the phase error 1.6 to 1.8 ps low and the spur 1 dB high in every
-window, loop bench failure notes). A 50 ps ceiling on the held ring read it 0.15% slow at ff, so the
-held runs keep 33 ps.
+long (loop bench failure notes).
 
-In the clean-clone run of .ci/run at commit 6f94f0d the loop bench took 774.7 s at tt (loop 433.0 s
-to 1.712 us, held run 189.4 s, pulse run 49.8 s), 635.8 s at ss (loop 336.9 s to 1.422 us) and
-961.3 s at ff (loop 608.1 s to 1.672 us, held run 198.2 s). The tail of the 2 ns step decays with the
-filter zero's time constant, about 0.5 us, and the loop runs until its window drifts by 0.5 ps a
-cycle, so it runs 0.3 to 0.5 us longer than before the start from the running state. ff is 61 s over
-the 15 minutes a corner, and stands on the pending list.
+.. list-table:: Loop bench by part, clean-clone run of commit ef18dd0, eight jobs
+   :header-rows: 1
+
+   * - Corner
+     - Stop
+     - Transistor loop
+     - Held run
+     - Pulse and lag runs
+     - Other block runs
+     - Whole bench
+   * - tt
+     - 1.712 us
+     - 393.8 s
+     - 64.8 s
+     - 80.5 s
+     - 51.9 s
+     - 596.7 s
+   * - ss
+     - 1.422 us
+     - 310.5 s
+     - 60.3 s
+     - 75.4 s
+     - 51.2 s
+     - 501.9 s
+   * - ff
+     - 1.672 us
+     - 585.8 s
+     - 68.9 s
+     - 82.1 s
+     - 54.5 s
+     - 799.3 s
+
+The tail of the 2 ns step decays with the filter zero, about 0.26 us in the window's drift, so the
+window reaches 0.5 ps a cycle about 1 us after the settling time. The ff loop stays over the
+longest bench's 52 gauge units and stands on the pending list. A 1 ns step and truncation control in
+place of the ff ceiling were tried and moved the figures (loop bench failure notes).
+
+Changes and their cost
+----------------------
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Corner
-     - CPU time
-     - Run
-   * - loop (blocks, then the transistor loop to its settled check)
-     - tt
-     - 774.7 s (blocks 341.7 s, loop 433.0 s, stopped at 1.712 us)
-     - CI run of commit 6f94f0d, eight jobs, extracted pump
-   * - loop
-     - ss
-     - 635.8 s (blocks 298.8 s, loop 336.9 s, stopped at 1.422 us)
-     - same run
-   * - loop
-     - ff
-     - 961.3 s (blocks 353.2 s, loop 608.1 s, stopped at 1.672 us)
-     - same run
-   * - model (block measurements and model, the noise budget not counted)
-     - tt, ss, ff
-     - 272.9 s, 267.1 s, 304.4 s
-     - same run
-   * - noise budget, inside the model bench at tt
-     - tt
-     - 194 s
-     - CI run of commit 23bb81a, eight jobs
-   * - flow (the logic through OpenROAD on two threads)
-     - none
-     - 626 s
-     - CI run of commit 58e1443
-   * - cycles (two runs of 228 ns at 33 ps)
-     - tt, ss, ff
-     - 198 s, 234 s, 391 s
-     - signoff sim of the cycles bench at commits d36dee5 and 6c0f499
-   * - vco (window ends, fastest point, four start-up runs)
-     - tt
-     - 245 s
-     - signoff sim of the vco bench at commit 4c5f2c7
-   * - calibration (four bands, both arrangements)
-     - tt, ss, ff
-     - 140 s, 167 s, 191 s
-     - signoff sim of the calibration bench at commits 4c5f2c7 and 66dcb61
-   * - supply (470 ns at 8 ps steps)
-     - ss
-     - 664 s
-     - signoff sim of the supply bench at commit 6c0f499
-   * - buffer (68 ns at 20 ps, 16 samples)
-     - ss
-     - 727 s in all
-     - signoff sim -j 2 of the buffer bench at commit 6c0f499
-   * - pump (DC sweeps, 16 samples)
-     - tt
-     - 72 s
-     - signoff sim -j 1 of the pump bench at commit 6c0f499
-   * - logic (reset test and 20 cases)
-     - none
-     - about 147 s
-     - python3 benches/logic.py, development run
-   * - regulator
-     - tt
-     - 6 s
-     - signoff sim of the regulator bench at commit 6c0f499
+   * - Change
+     - CPU before and after
+     - Figures
+   * - The held run stops at 600 ns instead of at the loop's stop. Over the whole loop the held
+       ring's 100 ns averages move by under 0.01 MHz after its first 400 ns at every corner (run of
+       588ab15), and the model holds the held run's last 5 ns average from 600 ns on.
+     - held run 188.2, 136.7 and 167.1 s at tt, ss and ff (run of 588ab15), 64.8, 60.3 and 68.9 s
+       (run of ef18dd0)
+     - phase error, spur, settling and agreement unchanged in every printed digit at all three
+       corners; drift_pct 0.0635, 0.0836 and 0.0792% over the whole loop, 0.0621, 0.0829 and 0.0786%
+       over 600 ns; running offset 3.201, 4.409 and 1.931 MHz, then 3.188, 4.376 and 1.938 MHz
+   * - The model bench reads each band's tap from one operating point of vctrl with cal asserted,
+       as the loop bench does, instead of a DC sweep of 11 points a band.
+     - 24.2, 20.7 and 26.0 s at tt, ss and ff (run of 588ab15), 3.5 s at tt (signoff sim of the
+       model bench, commit ef18dd0)
+     - tap readings at tt the same to the four digits of the model page; phase margin, bandwidth and
+       lock time at every corner and the jitter estimate the same in every printed digit (runs of
+       588ab15 and ef18dd0)
+   * - Deck benches run the band that calibration keeps, band 3 at 0.559 V at ss instead of band 2
+       at 0.519 V, and the loop bench's lock voltages at tt and ff (0.521 V instead of 0.524 and
+       0.523 V).
+     - supply 146.3 to 159.6 s, buffer 195.8 to 213.0 s, cycles 285.1 to 288.3 s
+     - ring jitter at ss 3.12 ps (was 2.86), clk_out jitter 37.0 ps (was 42.3), duty cycle 48.44 to
+       52.15% (was 48.29 to 52.08), cycles' vctrl difference 3.86, 4.14 and 3.38 mV (was 3.88, 4.40
+       and 3.37)
 
 The faults rerun their rows. The crossed UP/DN fault is judged by correction_sign_typical, a row of
-the project's own at tt, so it costs one cycles run (227 s at tt with the fault, commit d36dee5)
-instead of three. The halved pump mirror reruns the model bench at tt, and the farthest-band search
-reruns the logic bench.
+the project's own at tt, so it costs one cycles run instead of three. The halved pump mirror reruns the
+model bench at tt, and the farthest-band search reruns the logic bench.
 
 The time step of the cycles bench at ff is set by the solver's error control on the fast edges, so
 the 33 ps ceiling saved only about 17% there. The supply bench keeps both ripple periods, because its
 clk_out figure is the spread over four supply edges and one period read 29.7 ps against 40.8 ps.
 
-CPU time depends on how many runs share the machine. The first 150 ns of the tt loop deck took 65.9 s
-of CPU alone, the same with one other run beside it, and 82.8 to 92.4 s in each of eight copies run
-together on this machine's eight cores. signoff runs one job a core (`SIGNOFF_JOBS` defaults to
-`nproc` in the Makefile), so that CI takes about 50 minutes on eight cores and stays within its
-120 minutes on two, and the CPU total that .ci/run prints on eight cores is inflated by that load
-against the 2-core machine the budget is set for.
-
 The vco and calibration benches at ss_cold and ff_hot_low (signoff/crossings.toml) take the window
 ends, the fastest point and the calibration arrangement. The crossings' calibration deck
 (benches/calibration_tap.sp) holds only the PLL in calibration, since their one row reads the bands
 at the tap, while the deck of the three corners also holds the vco arrangement for the band error.
-At ss_cold it took 61.8 s of CPU against 179.5 s for the deck with both arrangements, with the same
-bands (signoff sim at commit 3e78914 and f239b2e). The four start-up runs that used to close
-the vco bench moved to a bench of their own at the three corners, so the crossings do not repeat them.
-The pump bench reads both of its matching figures from one pair of sweeps over the window.
-
-The whole of CI, every bench, fault and configuration with pytest and the lint, took 103.5 minutes of
-CPU (user 6147 s, system 63 s) and 27 minutes of wall time on 8 cores with eight signoff jobs in the
-clean-clone run of .ci/run at commit 6f94f0d, as .ci/run prints at its end. The run at commit d2f04c6,
-before the loop started from the running state and the vbn term took its pulse run, took 84.7
-CPU-minutes, with the loop bench at 432.0, 339.5 and 635.3 s at tt, ss and ff.
-
-The clean-clone run at commit 6c0e4e3 took 209.6 CPU-minutes and 51 minutes on the same 8 cores with
-eight jobs, and its tt loop took 1160 s for the same 1.252 us, 2.7 times as much. Whether that
-machine was slower or more loaded is not known; the CI run of commit 58e1443 took 160.7 minutes with
-two jobs. The run of 6f94f0d meets the plan's 150 CPU-minutes, and the loop's 15 minutes a corner at tt and ss
-but not at ff; on a machine like that of 6c0e4e3's run it would not. The deck benches' times in the table come from
-development runs on a machine shared with other simulations, so they are approximate.
+The four start-up runs that used to close the vco bench moved to a bench of their own at the three
+corners, so the crossings do not repeat them. The pump bench reads both of its matching figures from
+one pair of sweeps over the window.

@@ -343,7 +343,9 @@ Results
 
 Each limit is the specification's. The figures come from the clean-clone run of .ci/run at commit
 6f94f0d (`bash .ci/run` with an empty HOME, `signoff run` on signoff/crossings.toml,
-signoff/hatchring.toml and signoff/pump.toml). The charge pump and
+signoff/hatchring.toml and signoff/pump.toml). The four rows that moved when the deck benches took
+the band that calibration keeps come from the run of commit ef18dd0, which gave every other figure of
+the table again in every printed digit. The charge pump and
 cp_bias are simulated from their extracted layout (capacitance only) wherever a bench holds them, and
 every other block from its schematic. Frequencies are in MHz, times in the unit of the limit.
 
@@ -409,11 +411,11 @@ every other block from its schematic. Frequencies are in MHz, times in the unit 
      - CI 6f94f0d, schematic
    * - correction sign, early against late
      - 1
-     - 1 (3.88 mV)
-     - 1 (4.40 mV)
-     - 1 (3.36 mV)
+     - 1 (3.86 mV)
+     - 1 (4.14 mV)
+     - 1 (3.38 mV)
      - cycles (mean vctrl difference)
-     - CI 6f94f0d, schematic
+     - CI ef18dd0, schematic
    * - reference spur at 600 MHz
      - at most -35 dBc
      - -79.3
@@ -473,24 +475,24 @@ every other block from its schematic. Frequencies are in MHz, times in the unit 
    * - supply-induced period jitter at the ring
      - at most 5 ps pp at ss
      -
-     - 2.86
+     - 3.12
      -
-     - supply
-     - CI 6f94f0d, schematic
+     - supply (band 3 at 0.559 V)
+     - CI ef18dd0, schematic
    * - duty cycle into 150 fF, 16 mismatch samples
      - 50 ± 3% at ss
      -
-     - 48.29 to 52.08
+     - 48.44 to 52.15
      -
-     - buffer
-     - CI 6f94f0d, schematic
+     - buffer (band 3 at 0.559 V)
+     - CI ef18dd0, schematic
    * - period jitter at clk_out (stretch)
      - at most 5 ps pp at ss
      -
-     - 42.3, missed
+     - 37.0, missed
      -
-     - supply
-     - CI 6f94f0d, schematic
+     - supply (band 3 at 0.559 V)
+     - CI ef18dd0, schematic
    * - regulator PSRR at 1 MHz (stretch)
      - at most -40 dB
      - -28.1, missed

@@ -375,3 +375,15 @@ findings on the range, the calibration path and the loop bench, their fixes and 
      - The crossing configuration runs the vco bench without its start-up runs, which moved to a bench
        of their own at the three corners, and signoff runs one job a core.
      - CPU time page
+   * - R8
+     - The supply and buffer benches took band 2 at 0.519 V at ss, the preset picked by the supply,
+       while calibration keeps band 3 at ss for 600 MHz and the loop bench runs there, so the supply
+       and duty-cycle rows were read in a band the chip does not use at ss.
+     - serious, verification
+     - Every deck bench takes the band that calibration keeps at its corner and the loop bench's lock
+       voltage there: band 1 at 0.521 V at tt, band 3 at 0.559 V at ss and band 0 at 0.521 V at ff.
+       At ss the ring's supply jitter reads 3.12 ps against 2.86 ps in band 2, clk_out's 37.0 ps
+       against 42.3 ps, and the duty cycle 48.44 to 52.15% (clean-clone run of .ci/run at commit
+       ef18dd0).
+     - supply, buffer and cycles benches at every corner (supply_jitter, duty_cycle, divide_count,
+       correction_sign)

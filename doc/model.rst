@@ -172,9 +172,9 @@ signoff gives, one ngspice run after another.
        slope there. vreg at v\ :sub:`cal` must lie within 30 mV of the tuning runs' vreg
    * - vcal_band_v
      - V
-     - the same gate's zero-current voltage with each band's lines set, from a sweep of vctrl 25 mV
-       either side of v\ :sub:`cal` in 5 mV steps; the ring and replica of the higher bands load vreg
-       more, so the tap reads lower there
+     - the same gate's zero-current voltage with each band's lines set, the operating point of vctrl
+       with cal asserted and the pump off; the ring and replica of the higher bands load vreg more, so
+       the tap reads lower there
    * - cal_sink_a, cal_source_a
      - A
      - largest current out of vctrl with vctrl at least 0.2 V above v\ :sub:`cal`, and into it with
@@ -392,11 +392,13 @@ that largest swept current as the limit.
 
 The ring and the replica of each band draw their tail currents from vreg, so the tap, which hangs
 from vreg, reads a little lower in the higher bands. The model bench therefore also reads the tap in
-each band, from a sweep of vctrl 25 mV either side of the first reading in 5 mV steps with that
-band's lines set (vcal_band_v), and calibration keeps the band whose frequency at its own reading is
+each band, as the operating point of vctrl with cal asserted, the pump off and that band's lines
+set (vcal_band_v), and calibration keeps the band whose frequency at its own reading is
 nearest 600 MHz. The loop's lock time starts from that reading, and in calibration the gate pulls
 vctrl to the reading of the band in use. The readings come from ``make model-params`` with the code
-of commit b2c341b; the band frequencies are the model's tuning curves at each reading.
+of commit b2c341b, when each reading came from a sweep of vctrl 25 mV either side in 5 mV steps; the
+operating point gives the same readings to the four digits below. The band frequencies are the
+model's tuning curves at each reading.
 
 .. list-table:: Tap reading and band frequency by band, band kept and loop from its v\ :sub:`cal` (model, same runs)
    :header-rows: 1

@@ -33,7 +33,7 @@ The loop is type II with a crossover of about 2 MHz at 600 MHz. The phase-domain
 
 ## Results
 
-The figures below come from the clean-clone run of .ci/run at commit 6f94f0d (`bash .ci/run` with CI=true and an empty HOME, which runs `signoff run` on signoff/crossings.toml, signoff/hatchring.toml and signoff/pump.toml with one job a core on 8 cores). The charge pump and cp_bias are simulated from their extracted layout (capacitance only) in every bench, and every other block from its schematic. The model's rows come from the model fitted to block simulations of that same netlist.
+The figures below come from the clean-clone run of .ci/run at commit ef18dd0 (`bash .ci/run` with CI=true and an empty HOME, which runs `signoff run` on signoff/crossings.toml, signoff/hatchring.toml and signoff/pump.toml with one job a core on 8 cores). The charge pump and cp_bias are simulated from their extracted layout (capacitance only) in every bench, and every other block from its schematic. The model's rows come from the model fitted to block simulations of that same netlist.
 
 | Specification row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -44,7 +44,7 @@ The figures below come from the clean-clone run of .ci/run at commit 6f94f0d (`b
 | nearest band to N x 50 MHz at calibration, N = 10 to 14 | at most 14% | 8.5 | 11.9 | 9.4 | calibration |
 | lock, at tt and at every corner | locked | locked | locked | locked | loop (band 1, 3 and 0, the bands calibration keeps; stopped at 1.712, 1.422 and 1.672 us) |
 | divide count error, ten cycles from lock | 0 | 0 | 0 | 0 | cycles |
-| correction sign, early against late | 1 | 1 (3.88 mV) | 1 (4.40 mV) | 1 (3.37 mV) | cycles (mean vctrl difference) |
+| correction sign, early against late | 1 | 1 (3.86 mV) | 1 (4.14 mV) | 1 (3.38 mV) | cycles (mean vctrl difference) |
 | reference spur at 600 MHz | at most -35 dBc | -79.3 | -72.6 | -70.8 | loop |
 | static phase error | at most 150 ps | 65.4 | 40.6 | 32.4 | loop (window drift -0.43, 0.49 and -0.47 ps a cycle) |
 | total power, regulator included | at most 15 mW at tt | 3.86 | 3.99 | 3.78 | loop |
@@ -53,9 +53,9 @@ The figures below come from the clean-clone run of .ci/run at commit 6f94f0d (`b
 | bandwidth (crossover) at 600 MHz | 1.8 to 2.2 MHz at tt | 1.96 | 1.64 | 2.47 | model |
 | lock time from a preset band | at most 20 us | 1.44 | 1.56 | 1.06 | model |
 | integrated random jitter, 10 kHz to 25 MHz | at most 12 ps at tt (stretch 9) | 6.88, an estimate |  |  | model (noise budget, band 1) |
-| supply-induced period jitter at the ring | at most 5 ps pp at ss |  | 2.86 |  | supply |
-| duty cycle into 150 fF, 16 mismatch samples | 50 ± 3% at ss |  | 48.29 to 52.08 |  | buffer |
-| period jitter at clk_out (stretch) | at most 5 ps pp at ss |  | 42.3, missed |  | supply |
+| supply-induced period jitter at the ring | at most 5 ps pp at ss |  | 3.12 |  | supply (band 3 at 0.559 V) |
+| duty cycle into 150 fF, 16 mismatch samples | 50 ± 3% at ss |  | 48.44 to 52.15 |  | buffer (band 3 at 0.559 V) |
+| period jitter at clk_out (stretch) | at most 5 ps pp at ss |  | 37.0, missed |  | supply (band 3 at 0.559 V) |
 | regulator PSRR at 1 MHz (stretch) | at most -40 dB | -28.1, missed | -30.2, missed | -27.5, missed | regulator |
 | logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0 failures, 27 cases, 0 unknown |  |  | logic (one listed miss, cold_ff_hot_low_n10) |
 | setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 0.743 and 0.105 ns |  |  | flow (0 routing violations) |
@@ -64,15 +64,7 @@ The figures below come from the clean-clone run of .ci/run at commit 6f94f0d (`b
 | calibration against the vco arrangement | at most 2% (the project's own row) | 0.28 | 0.33 | 0.30 | calibration |
 | every band starts from vctrl at vreg, no kick | at most 40 ns (the project's own row) | 31.4 | 36.0 | 24.3 | startup |
 
-The datasheet (doc/datasheet.rst) gathers the pins, registers, operating conditions, results, power by block and area.
-
-At the two 1.71 V crossings (signoff/crossings.toml, same run, SIGNOFF PASS) the range rows are met: band 0 at 0.80 V runs below 40 MHz at ss_cold and at 451.6 MHz at ff_hot_low, band 3 at 0.30 V at 858 and 1336 MHz, adjacent bands overlap by 1336% and 94%, and the divider counts the ring's fastest point with no error. Every N from 10 to 14 is therefore reached inside the control window over 1.71 to 1.89 V, -20 to 85 °C and every process corner. Calibration keeps a band within its 14% for every N at all five: the largest error is 11.0% at ss_cold and 12.1% at ff_hot_low (N = 14 and N = 10), so cal_fail stays low over the whole operating range; ff at 85 °C on 1.89 V (12.5%) and ss at -20 °C on 1.89 V (11.0%) were also run (signoff sim of the calibration bench at commit f239b2e). The closed loop locked at both crossings from the band that calibration keeps for N = 12: at ss_cold with 55.0 ps of static phase error and -58.4 dBc of spur (make crossings, commit 9f52935), at ff_hot_low with 44.6 ps and -61.5 dBc (crossing configuration's loop bench, commit 3aabb3c), both on the schematic with the extracted pump. The whole PLL calibrated on transistors at ss_cold from vctrl at vreg: vctrl came within 2 mV of vcal at 6.82 us of the 20.48 us wait, and the band search read 41, 50, 59 and 66 counts against 64 and kept band 3 (calibration run on the schematic with the extracted pump, commit 88919a5). The band kept at -20 °C still reaches every target inside the window at 85 °C and the reverse at ss, tt and ff, with at least 44 mV to spare (doc/crossings.rst).
-
-The charge pump measures 3056.6 um2 and cp_bias 3987.7 um2, with 589.9 fF and 267.7 fF of wiring capacitance, and both pass DRC in the kit's KLayout deck and in Magic's full rules and match their schematics in LVS (signoff/pump.toml, SIGNOFF PASS in the same run). The routed logic holds 737 standard cells of 9009 um2 (doc/flow.rst). The four faults were caught: crossed UP/DN turned correction_sign_typical to 0, the halved pump mirror (in the schematic and the layout alike) moved the bandwidth to 1.03 MHz, the farthest-band search failed 67 checks of the logic bench, and the opened contact in the drawn pump failed lvs. The whole CI run took 103.5 CPU-minutes with eight signoff jobs, 27 minutes on 8 cores. That is within the plan's 150 CPU-minutes. The loop bench took 774.7, 635.8 and 961.3 s at tt, ss and ff, so ff is 61 s over its 15 minutes a corner (signoff/pending). In the run at commit 6c0e4e3 the same tt loop took 1160 s and CI 209.6 CPU-minutes; whether that machine was slower or more loaded is not known (doc/cpu_time.rst).
-
-Calibration holds vctrl at vcal from the load replica of cal_tap and keeps band 1 at tt (564 against 647 MHz in band 2), band 3 at ss and band 0 at ff for 600 MHz in the calibration bench. The loop bench finds the band the same way, from each band's count at its own tap reading (59.97, 65.34 and 57.97 counts against 64 in the bands it keeps at tt, ss and ff), and runs the transistor PLL there from the state that the regulator, cp_bias, replica bias and ring hold while the ring oscillates, as on the chip after calibration. A held ring from that state moves by at most 0.084% over the loop's run. The loop starts at its lock point with a 2 ns reference phase error and runs until its window drifts by at most 0.5 ps a cycle, and the bench compares its settling with the model's from the same start. The model's vbn term is fitted to the ring's response to PFD pulses in the PLL's own arrangement, where vctrl rides on vreg through C1 and C2 and the dip of a vctrl step forced against ground mostly vanishes; with the forced step the settling missed by 25% at ss and ff (model failure notes). At N = 11 at tt the loop locked with 38.6 ps of static phase error, the divider's first period holding 10.72 cycles (make loop-divide11, commit 1cf2923). The static phase error splits into the receivers' slew-dependent delay (35.9, 42.2 and 23.8 ps at tt, ss and ff), pump mismatch (under 1 ps) and leakage (under 0.01 ps), with a remainder from switching charge (doc/static_phase_error.rst). The model bench reads the tap in each band, since the higher bands' rings load vreg and the tap reads up to 2.7 mV lower there at tt, and keeps the same bands, where its rows are read; the phase margin is 62.5 to 62.6° in every band at tt. doc/plots/lock_transient.png shows the loop at tt, ss and ff against the model, doc/plots/tuning.png the tuning curves with vcal at the three corners and the two 1.71 V crossings, doc/plots/phase_noise.png the phase noise by source, doc/plots/supply_rejection.png the supply sweep and doc/plots/layout_*.png the drawn blocks. The logic bench runs the RTL around the model in 27 cases, cold starts at N = 10, 12 and 14 with the model parameters of both 1.71 V crossings among them. All pass but the cold start at ff_hot_low for N = 10, a listed miss whose band-0 count of 73.3 sits at the band search's tolerance in the model, which reads that band past its last tuning point (doc/logic.rst). The divider is described in doc/divider.rst, the crossings beyond the three corners and the temperature drift after calibration in doc/crossings.rst, the supply sweep in doc/supply_rejection.rst, the review findings and what covers them in doc/design_review.rst, and the CPU time of each bench in doc/cpu_time.rst.
-
-signoff/pending lists every row and part that is not met or not built, with its reason. The main open items are the filtered feed for the 1.8 V blocks that clk_out's jitter under ripple needs, the stretch row of regulator PSRR, the d2s buffer's idle current and the loop bench's CPU time at ff.
+The calibration and loop figures behind the table, the two 1.71 V crossings, the drawn blocks, the faults and the open items are described in doc/results.rst. The datasheet (doc/datasheet.rst) gathers the pins, registers, operating conditions, results, power by block and area. signoff/pending lists every row and part that is not met or not built, with its reason.
 
 ## Tools
 
