@@ -18,7 +18,7 @@ before anything else and takes the least, then prints the CPU of every bench and
 runs, largest first, in seconds and in gauge units, and the whole run's CPU in minutes and in gauge
 units (tools/cpu_report.py). Every deck prints its own ngspice CPU as cpu_s through
 tools/spice_cpu.sh, and every command bench its process's CPU with its children's. signoff itself
-reports only the wall time of each check. On this project's 8-core machine the gauge reads 10.97 to
+reports only the wall time of each check. On this project's 8-core machine the gauge reads 10.38 to
 11.34 s.
 
 The whole of CI is budgeted at 80 CPU-minutes on the machine of the clean-clone run of commit
@@ -27,12 +27,11 @@ bench at 11 CPU-minutes there. That machine had no gauge. The same benches, with
 took 0.88 of that run's CPU here, so its gauge would have read about 12.8 s. The budget is therefore
 375 gauge units for the whole of CI and 52 gauge units for the longest bench.
 
-The budget is held on CI's CPU with two signoff jobs, as CI runs on a 2-core machine. With one job a
-core on eight cores every ngspice run takes 1.2 to 1.4 times the CPU it takes alone (the first 150 ns
-of the tt loop deck took 65.9 s alone, the same with one other run beside it, and 82.8 to 92.4 s in
-each of eight copies run together), and the loop runs of one bench vary by up to 23% between two such
-runs. The gauge runs alone, so the 8-job figures overstate a run in gauge units. `make test
-SIGNOFF_JOBS=2` runs as on the 2-core machine.
+signoff runs one job a core. Eight copies of the first 150 ns of the tt loop deck run together on
+eight cores took 82.8 to 92.4 s each against 65.9 s alone, but over the whole of CI the mix of benches
+costs little more with eight jobs than with two: 85.0 against 83.6 CPU-minutes in the two clean-clone
+runs below, whose benches took the same figures. The loop run of one bench at one corner varied by up
+to 23% between clean-clone runs of the same code, so a single bench's figure is good to about a fifth.
 
 Clean-clone runs
 ----------------
@@ -62,13 +61,13 @@ Clean-clone runs
      - 465
      - 21.7 minutes
      - loop at ff, 799.3 s (72.9 units)
-   * - commit RUN2COMMIT
+   * - commit a1f1f7d (the code of ef18dd0), `SIGNOFF_JOBS=2`
      - 2
-     - RUN2GAUGE s
-     - RUN2CPU minutes
-     - RUN2UNITS
-     - RUN2WALL minutes
-     - RUN2LONGEST
+     - 10.38 s
+     - 83.6 minutes
+     - 483
+     - 41.9 minutes
+     - loop at ff, 760.9 s (73.3 units)
    * - commit 6f94f0d (no gauge yet)
      - 8
      - none
@@ -91,7 +90,14 @@ Clean-clone runs
      - 51 minutes
      - loop at tt, 1160 s
 
-RUN2TEXT
+The budget is not met yet. The last runs take 465 and 483 gauge units against 375, and the loop
+bench at ff takes 73 units against 52, with tt at 52 to 54 (signoff/pending, ci_cpu and loop_cpu_ff).
+With two jobs the run took 41.9 minutes of wall time here. The slower machine ran the tt loop bench of
+commit c29403a in 2081 s of CPU, and the same bench with its whole-length held run would take about
+664 s here with two jobs (541.7 s with the 600 ns held run, plus the 122 s that the cut saved), so
+that machine is about 3.1 times slower and CI there would take about 130 minutes on two cores, over
+its 120. About a quarter of CI's CPU has still to be found, most of it in the loop and model benches,
+which are about 60% of it.
 
 CPU by bench
 ------------
