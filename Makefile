@@ -37,8 +37,7 @@ test: pytest lint signoff
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-# one job a core; on eight cores every ngspice run takes 1.3 to 1.4 times the CPU time it takes
-# alone, so the CPU total printed by CI is inflated against the 2-core machine of the budget
+# one job a core; SIGNOFF_JOBS=2 runs as on a 2-core machine
 SIGNOFF_JOBS ?= $(shell nproc)
 
 signoff: lock gds
