@@ -61,6 +61,13 @@ Clean-clone runs
      - 465
      - 21.7 minutes
      - loop at ff, 799.3 s (72.9 units)
+   * - commit e94ed06 (the code of ef18dd0)
+     - 8
+     - 10.64 s
+     - 83.3 minutes
+     - 470
+     - 20.7 minutes
+     - loop at ff, 734.6 s (69.0 units)
    * - commit a1f1f7d (the code of ef18dd0), `SIGNOFF_JOBS=2`
      - 2
      - 10.38 s
@@ -90,7 +97,7 @@ Clean-clone runs
      - 51 minutes
      - loop at tt, 1160 s
 
-The budget is not met yet. The last runs take 465 and 483 gauge units against 375, and the loop
+The budget is not met yet. The last runs take 465 to 483 gauge units against 375, and the loop
 bench at ff takes 73 units against 52, with tt at 52 to 54 (signoff/pending, ci_cpu and loop_cpu_ff).
 With two jobs the run took 41.9 minutes of wall time here. The slower machine ran the tt loop bench of
 commit c29403a in 2081 s of CPU, and the same bench with its whole-length held run would take about
