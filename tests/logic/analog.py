@@ -1,10 +1,12 @@
 """Analog side of the logic bench: the loop model, the divider, a regulator and the register bus."""
 
+import copy
 import json
 import os
 import re
 from pathlib import Path
 
+import numpy as np
 from cocotb.triggers import ReadOnly, Timer
 
 from hatchring import model
@@ -26,7 +28,20 @@ SETTLE_CYCLES = int(re.search(r"parameter int SETTLE_CYCLES\s*=\s*(\d+)",
                               (ROOT / "rtl" / "hatchring_logic.sv").read_text()).group(1))
 
 CONTROL, DIVIDE, BAND, STATUS = range(4)
+OUTPUTS = ("reg_en", "pump_en", "cal", "calb", "rstb", "band", "n")
+BUS = ("pgood", "bandgap_ready", "address", "write_data", "write_strobe")
 STATUS_BITS = ("bandgap_ready", "pgood", "cal_done", "cal_fail", "reg_fail", "locked", "lost_lock", "bad_n")
+
+
+TIMERS = {}
+
+
+def delay(ps):
+    """A Timer of ps picoseconds, one for each length, since a trigger can be awaited again."""
+    timer = TIMERS.get(ps)
+    if timer is None:
+        timer = TIMERS[ps] = Timer(ps, "ps")
+    return timer
 
 
 def load(corner):
@@ -65,16 +80,53 @@ def scaled(p, factor):
     return model.Parameters.from_dict(data)
 
 
+class Period:
+    """The model after one reference period, and the periods that have followed it so far."""
+
+    __slots__ = ("loop", "edges", "half", "following")
+
+    def __init__(self, loop, edges):
+        self.loop = loop
+        self.edges = edges
+        self.half = None
+        self.following = {}
+
+
+# model runs by parameters and first controls, shared by every case of the simulation
+RUNS = {}
+
+
+def snapshot(loop):
+    """A copy of the loop that can be read, or resumed apart from the original."""
+    copied = copy.copy(loop)
+    for name, value in vars(loop).items():
+        if isinstance(value, (list, np.ndarray)):
+            setattr(copied, name, value.copy())
+
+    # advance returns the edges from the list's length onwards, so the copy starts a list of its own
+    copied.div_edges = []
+    return copied
+
+
+def parameter_key(p):
+    return json.dumps(p.to_dict(), sort_keys=True)
+
+
 class Bench:
     """Drives ref, div, pgood and the bus around the RTL, one reference period at a time."""
 
     def __init__(self, dut, name, p, bandgap_ready=True, pgood_held_low=False):
         self.dut = dut
+        self.outputs_of = {name: getattr(dut, name) for name in OUTPUTS}
+        self.bus_of = {name: getattr(dut, name) for name in BUS}
+        self.driven = {}
         self.name = name
         self.p = p
         self.bandgap_ready = bandgap_ready
         self.pgood_held_low = pgood_held_low
         self.loop = None
+        self.period = None
+        self.live = None
         self.cycle = 0
         self.checks = 0
         self.failures = []
@@ -139,14 +191,16 @@ class Bench:
             await Timer(PERIOD_PS // 2, "ps")
             dut.ref_clk.value = 0
         self.loop = None
+        self.period = None
+        self.live = None
+        self.driven = {}
         self.pending_falls = []
         await Timer(PERIOD_PS // 2, "ps")
 
     def read_outputs(self):
-        dut = self.dut
         values = {}
-        for name in ("reg_en", "pump_en", "cal", "calb", "rstb", "band", "n"):
-            value = getattr(dut, name).value
+        for name, handle in self.outputs_of.items():
+            value = handle.value
             if not value.is_resolvable:
                 self.check(False, f"{name} is unknown ({value})")
                 values[name] = 0
@@ -176,23 +230,17 @@ class Bench:
         # the tap's buffer runs from vreg on cp_bias's current, so it drives vctrl only once pgood is up
         divide = outputs["n"] if 10 <= outputs["n"] <= 14 else 12
         cal = bool(outputs["cal"] and pgood)
-        if self.loop is None:
-            # the filter capacitors return to vreg, so vctrl starts at the rail
-            self.loop = model.Loop(self.p, outputs["band"], divide, self.p.vreg_v,
-                                   pump_enabled=bool(outputs["pump_en"]), cal=cal)
-        else:
-            self.loop.set_controls(band=outputs["band"], divide=divide, pump_enabled=bool(outputs["pump_en"]),
-                                   cal=cal)
         if cal and self.cal_started is None:
             self.cal_started = self.cycle
-        start = self.loop.time
-        edges = self.loop.advance()
+        start, edges = self.advance_loop((outputs["band"], divide, bool(outputs["pump_en"]), cal))
 
         # div rising edges of this period, held low while the divider is in reset
         events = [(offset, value) for offset, value in self.pending_falls]
         self.pending_falls = []
         if running and outputs["rstb"]:
-            half = 0.5 * divide / max(model.frequency(self.p, outputs["band"], self.loop.vctrl), 1.0)
+            if self.period.half is None:
+                self.period.half = 0.5 * divide / max(model.frequency(self.p, outputs["band"], self.loop.vctrl), 1.0)
+            half = self.period.half
             for edge in edges:
                 rise = min(max(1, round((edge - start) * 1e12)), PERIOD_PS - 1)
                 if self.dropped_edges:
@@ -213,7 +261,7 @@ class Bench:
         for offset, value in events:
             offset = max(offset, 1)
             if offset > now:
-                await Timer(offset - now, "ps")
+                await delay(offset - now)
                 now = offset
             if value == "ref_low":
                 dut.ref_clk.value = 0
@@ -221,22 +269,50 @@ class Bench:
             else:
                 dut.div.value = value
         if now < PERIOD_PS // 2 + 10:
-            await Timer(PERIOD_PS // 2 + 10 - now, "ps")
+            await delay(PERIOD_PS // 2 + 10 - now)
             now = PERIOD_PS // 2 + 10
         await ReadOnly()
         self.read_bus()
-        await Timer(PERIOD_PS - now, "ps")
+        await delay(PERIOD_PS - now)
         self.cycle += 1
         if TRACE:
             with open(TRACE, "a") as handle:
                 handle.write(f"{self.name} {self.cycle} {outputs} {self.status} vctrl {self.loop.vctrl:.4f} "
                              f"error {self.loop.phase_error_s * 1e12:.0f} ps edges {len(edges)}\n")
 
+    def advance_loop(self, controls):
+        """One period of the model; the start time and the div edges.
+
+        The model is a function of its parameters and the controls of each period, so a case
+        whose controls have so far matched an earlier case's takes that case's periods.
+        """
+        band, divide, pump_enabled, cal = controls
+        if self.period is None:
+            key = (parameter_key(self.p), controls)
+            if key not in RUNS:
+                # the filter capacitors return to vreg, so vctrl starts at the rail
+                RUNS[key] = Period(model.Loop(self.p, band, divide, self.p.vreg_v, pump_enabled=pump_enabled,
+                                              cal=cal), None)
+            self.period = RUNS[key]
+            self.live = None
+            controls = None
+        start = self.period.loop.time
+        following = self.period.following.get(controls)
+        if following is None:
+            if self.live is None:
+                self.live = snapshot(self.period.loop)
+            if controls is not None:
+                self.live.set_controls(band=band, divide=divide, pump_enabled=pump_enabled, cal=cal)
+            edges = self.live.advance()
+            following = self.period.following[controls] = Period(snapshot(self.live), edges)
+        else:
+            self.live = None
+        self.period = following
+        self.loop = following.loop
+        return start, following.edges
+
     def drive_bus(self, pgood):
-        dut = self.dut
-        dut.pgood.value = pgood
         self.pgood = pgood
-        dut.bandgap_ready.value = int(self.bandgap_ready)
         self.reading = None
         strobe, data = 0, 0
         if self.writes:
@@ -246,9 +322,14 @@ class Bench:
             address = self.reading = self.reads.pop(0)
         else:
             address = self.reading = STATUS
-        dut.address.value = address
-        dut.write_data.value = data
-        dut.write_strobe.value = strobe
+        values = {"pgood": pgood, "bandgap_ready": int(self.bandgap_ready), "address": address,
+                  "write_data": data, "write_strobe": strobe}
+
+        # only the bench drives these inputs, so a write of the value already held is left out
+        for name, value in values.items():
+            if self.driven.get(name) != value:
+                self.bus_of[name].value = value
+                self.driven[name] = value
 
     def read_bus(self):
         if self.reading is None:
