@@ -47,8 +47,8 @@ STEP_CEILING = {"tt": 33e-12, "ss": 33e-12, "ff": 16.7e-12, "ss_cold": 33e-12, "
 STATE_WINDOWS = 4
 
 # the held ring from the running state moves by under 0.01 MHz after its first 400 ns at every
-# corner, so the held run stops at 600 ns and the model holds its last average from there on
-HELD_STOP = 0.6e-6
+# corner, so the held run stops there and the model holds its last average from there on
+HELD_STOP = 0.4e-6
 
 # figures that a row of the specification reads, besides locked
 REQUIRED = ("phase_error_ps", "spur_dbc", "settle_ns")

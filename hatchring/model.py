@@ -653,8 +653,11 @@ class Loop:
             return lagging
         decay = np.exp(-np.diff(offsets) / lag)
         middle = 0.5 * (vctrl[1:] + vctrl[:-1])
-        for index in range(len(decay)):
-            lagging[index + 1] = decay[index] * lagging[index] + (1 - decay[index]) * middle[index]
+        # plain floats, since stepping numpy scalars one by one is several times slower
+        level = float(lagging[0])
+        for index, (weight, value) in enumerate(zip(decay.tolist(), middle.tolist()), 1):
+            level = weight * level + (1 - weight) * value
+            lagging[index] = level
         return lagging
 
     def _run(self, end):
