@@ -672,7 +672,11 @@ xpfd vdd ref div up upb dn dnb 0 pfd
 set num_threads=1
 {WRITE}
 * receiver at its switching point
+* every sweep point takes about 40 Newton iterations, so each sweep pauses at the first point past
+* the switching point. The points up to it, and so the crossing, are those of the whole sweep.
+stop when v(xpfd.refn) < v(ref)
 dc vref 0.4 1.4 2m
+delete all
 meas dc trip_ref when v(xpfd.refn)=v(ref)
 print trip_ref
 alterparam vin_ref = $&trip_ref
@@ -684,7 +688,9 @@ wrdata receiver_noise.txt onoise_spectrum
 * divider output stage at its switching point
 alterparam vin_ref = 0
 reset
+stop when v(div) < v(stagein)
 dc vstage 0.4 1.4 2m
+delete all
 meas dc trip_stage when v(div)=v(stagein)
 print trip_stage
 alterparam vin_stage = $&trip_stage
@@ -704,10 +710,13 @@ def edge_slew_deck(header, netlist, settings):
     period = 1 / settings["f_out"]
     t_ref = 1 / settings["f_ref"]
     edge = 80e-12
+    first_ref = 2e-9
+    # the last slew read is at the second reference edge, about 0.25 ns after it starts to rise
+    stop = first_ref + t_ref + 1e-9
     return PREAMBLE.format(title="hatchring divider and pfd edges", header=header, netlist=netlist,
                            root=ROOT) + f"""
 vsupply vdd 0 {vdd}
-vreference ref_source 0 pulse(0 {vdd} 2n 375p 375p {t_ref / 2 - 375e-12:.4e} {t_ref:.4e})
+vreference ref_source 0 pulse(0 {vdd} {first_ref * 1e9:g}n 375p 375p {t_ref / 2 - 375e-12:.4e} {t_ref:.4e})
 rreference ref_source ref 50
 * clock edges about those of the output buffer
 vclock clk 0 pulse(0 {vdd} 0.5n {edge:.3e} {edge:.3e} {period / 2 - edge:.4e} {period:.4e})
@@ -728,7 +737,7 @@ cwire_dnb dnb 0 10f
 set num_threads=1
 option method=trap
 {WRITE}
-tran 5p 24n 0 5p
+tran 5p {stop:.4e} 0 5p
 wrdata edges.txt v(xpfd.refn) v(div) v(xpfd.divn)
 .endc
 .end
@@ -909,7 +918,15 @@ def jitter_budget(folder, header, netlist, band, vctrl_v, transfers, frequencies
             whites[channel].append(white)
             flickers[channel].append(np.maximum(flicker, 1e-40))
 
+    # flicker parts at the budget frequencies, once
+    flicker_table = {channel: np.array([loglog(cell_frequencies, row, frequencies) for row in flickers[channel]])
+                     for channel in CHANNELS}
+    column_of = {float(frequency): index for index, frequency in enumerate(frequencies)}
+
     def flicker_at(frequency):
+        column = column_of.get(float(frequency))
+        if column is not None:
+            return [flicker_table[channel][:, column] for channel in CHANNELS]
         return [np.array([loglog(cell_frequencies, row, [frequency])[0] for row in flickers[channel]])
                 for channel in CHANNELS]
 
