@@ -1,7 +1,9 @@
 export DESIGN_NAME = hatchring_logic
 export DESIGN_NICKNAME = hatchring_logic
 export PLATFORM = sky130hd
-export NUM_CORES = 2
+# one thread, because the threaded steps spend more cpu than one thread
+# does for the same result
+export NUM_CORES = 1
 
 HATCHRING_ROOT := $(realpath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
@@ -35,6 +37,13 @@ export TNS_END_PERCENT = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(HATCHRING_ROOT)/flow/post_cts.tcl
 export HATCHRING_SDC = $(SDC_FILE)
+
+# routing
+# global route has already run pin access on this placement and stored the
+# access points in its odb, so detailed routing reuses them rather than
+# repeating the longest step of the flow. DETAILED_ROUTE_ARGS replaces the
+# stock arguments, so those are given again here.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 # reports
 export POST_FINAL_REPORT_TCL = $(HATCHRING_ROOT)/flow/corner_slack.tcl
