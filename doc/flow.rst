@@ -37,7 +37,9 @@ otherwise takes the SDC's -period, which is in ns, for picoseconds.
    * - power grid, taps, routing layers
      - the platform's defaults (met1 to met5)
    * - threads
-     - 2 (NUM_CORES)
+     - 1 (NUM_CORES)
+   * - detailed routing
+     - the stock arguments with -no_pin_access (DETAILED_ROUTE_ARGS)
 
 Corners
 -------
@@ -179,39 +181,35 @@ to binary and the ripple-carry difference into the base register of lock_detect,
 Run time
 --------
 
-The run took 750.4 s of CPU (user and system) and 480.3 s of wall time on two threads, on a machine
-shared with other simulations. The steps' own logs add up to 718.8 s, and make and the flow's Python
-helpers take the rest. Pin access, which the stock scripts run in both global and detailed
-routing, took 230 s and 222 s of CPU, 60% of the whole.
+The flow runs on one thread, and detailed routing reuses the pin access points that global routing
+stored in its database instead of computing them again. On the same placement the routed DEF, the
+final netlist, the slack report and the DRC report came out byte for byte the same as with the stock
+arguments on two threads (signoff sim of the flow bench, six runs alternating the two settings on a
+shared 8-core machine, commit 6fbb716 with and without the change). The global-route repair moves no
+cell on this design. If a later change makes it move one, the stored access points are stale and the
+route can be longer, but its violations are still counted by route_violations.
 
-.. list-table:: CPU seconds of each step (same run)
+.. list-table:: CPU seconds of each step, flow bench run with the settings above (commit 6fbb716 with the change)
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 60 40
 
    * - Step
      - CPU
-     - Wall
-   * - synthesis
-     - 8.8
-     - 9.2
-   * - floorplan
-     - 10.6
-     - 11.0
-   * - placement
-     - 24.4
-     - 22.6
-   * - clock tree and repair
-     - 10.8
-     - 10.6
-   * - global route
-     - 243.6
-     - 137.1
+   * - synthesis, floorplan, placement and clock tree
+     - 16.2
+   * - global route (pin access is about 66 s of it)
+     - 68.4
    * - detailed route
-     - 404.9
-     - 238.1
+     - 55.8
    * - fill and final report
-     - 15.7
-     - 15.3
+     - 6.1
+   * - make and the flow's Python helpers
+     - 17.2
+   * - whole bench
+     - 163.7
+
+The two-thread runs with the stock routing arguments took 234.0 to 275.8 s, with pin access run again
+in detailed routing (about 70 s) and the threaded steps at 115 to 150% of one core for the same result.
 
 IR drop analysis is switched off (PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES empty), because none of the
 figures needs it.

@@ -24,4 +24,5 @@ Routing without generated vias
 Pin access took about 3 CPU-minutes in global and again in detailed routing. A trial with
 DISABLE_VIA_GEN = 1 did not shorten it (3 min 25 s of CPU in detailed routing) and left one
 violation after the first stubborn-tile iteration where the stock setting had none. Via generation
-stays on, and the time is accepted.
+stays on. Detailed routing now reuses the access points that global routing stored, so pin access
+runs once (flow page, Run time).
