@@ -187,3 +187,48 @@ sim of the code of commit a1f1f7d with those two changes, schematic with the ext
 
 Neither reproduces the 16.7 ps record: the phase error moves by 5.4 and -4.4 ps and the spur by up
 to 6 dB, in opposite directions, and trtol 1 costs more than the fixed ceiling. ff keeps 16.7 ps.
+
+Coarser ceilings at ff
+----------------------
+
+The ff loop was run again with a plain ceiling of 25 ps and of 33 ps (trtol 7), each stopped at the
+1.672 us of the 16.7 ps run, from the same running state and lock point (loop.py --step and --stop at
+ff, code of commit 6fbb716, one run beside three other benches on the 8-core machine, so the CPU
+figures are loaded ones).
+
+.. list-table:: Loop bench at ff, stopped at 1.672 us, against the 16.7 ps ceiling
+   :header-rows: 1
+
+   * - Ceiling
+     - Locked
+     - Phase error
+     - Window drift
+     - Spur
+     - Window spread
+     - Loop CPU
+   * - 16.7 ps (signoff sim, same code)
+     - yes
+     - 32.4 ps
+     - -0.47 ps a cycle
+     - -70.8 dBc
+     - 15.9 ps
+     - 652.7 s
+   * - 25 ps
+     - yes
+     - 30.7 ps
+     - -0.42 ps a cycle
+     - -67.2 dBc
+     - 17.8 ps
+     - 508.6 s
+   * - 33 ps
+     - no
+     - not measured
+     - -1.21 ps a cycle
+     - -54.2 dBc
+     - 34.9 ps
+     - 480.9 s
+
+At 33 ps the ff loop does not hold lock by the stop at all, and at 25 ps the phase error moves by
+1.7 ps and the spur by 3.6 dB, so the ff record depends on the ceiling down to 16.7 ps. The CPU
+does not fall in proportion to the ceiling either (22% for 33% fewer steps), because the solver's
+own error control cuts the step around the fast edges. ff keeps 16.7 ps.
