@@ -13,5 +13,5 @@ xbuf_high vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
 xbuf_low 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 
 * pll in calibration, cal asserted and the pump off, divider at N = 12
-xpll vdd vbg low clk_out high low high low band0 band1 low low high high rstb pgood 0 pll
+xpll vdd vdd vbg low clk_out high low high low band0 band1 low low high high rstb pgood 0 pll
 cadc clk_out 0 150f

@@ -50,7 +50,7 @@ xn3 n3_level 0 0 vdd vdd n3 sky130_fd_sc_hd__buf_1 $ smallest kit buffer, drives
 vrstb rstb 0 pwl(0 0 {release} 0 {release+100p} {vdd})
 
 * reg_en, pump_en and calb high, cal low
-xpll vdd vbg ref clk_out high high low high band0 band1 n0 n1 n2 n3 rstb pgood 0 pll
+xpll vdd vdd vbg ref clk_out high high low high band0 band1 n0 n1 n2 n3 rstb pgood 0 pll
 cadc clk_out 0 150f
 
 .ic v(xpll.vctrl)={preset_vctrl} v(xpll.p0)=1.3 v(xpll.n0r)=0.7

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
-from hatchring import cpu, loop_figures, measure, model, waveform  # noqa: E402
+from hatchring import cpu, loop_figures, measure, model, ripple, waveform  # noqa: E402
 from hatchring.presets import RELEASE, first_div_edge  # noqa: E402
 
 F_REF = 50e6
@@ -65,7 +65,7 @@ DECK = """hatchring closed loop at {corner}
 .options klu
 
 vsupply vdd 0 {supply}
-vbandgap vbg_pin 0 {vbg}
+{clock_lines}vbandgap vbg_pin 0 {vbg}
 rbandgap vbg_pin vbg 1k
 
 * reference, 300 ps 10-90% edges through 50 ohm
@@ -75,24 +75,36 @@ rreference ref_source ref 50
 * static logic lines from kit buffers on vdd
 xtie_high vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_2 $ kit buffer as the logic drives the lines
 xtie_low 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2 $ kit buffer as the logic drives the lines
-vrstb rstb 0 pwl(0 0 {release} 0 {release_end} {vdd})
+{clock_ties}vrstb rstb 0 pwl(0 0 {release} 0 {release_end} {vdd})
 
-xpll vdd vbg ref clk_out high high low high {band0} {band1} {n0} {n1} {n2} {n3} rstb pgood 0 pll
+xpll vdd {clock_supply} vbg ref clk_out high high low high {band0} {band1} {n0} {n1} {n2} {n3} rstb pgood 0 pll
 cadc clk_out 0 150f
 
 .ic v(xpll.vctrl)={vctrl}
 * the PFD's slave latches start cleared, since the operating point can leave either flip-flop set
 .ic v(xpll.xpfd.xffup.a_1108_47#)=0 v(xpll.xpfd.xffdn.a_1108_47#)=0
 {state}
-.save v(ref) v(xpll.div) v(xpll.vctrl) v(clk_out) i(vsupply)
+.save v(ref) v(xpll.div) v(xpll.vctrl) v(clk_out) i(vsupply){clock_current}
 .end
 """
 
-# the supply bench's 50 mV, 5 MHz square wave with 1 ns edges, for the supply sweep's locked-loop run
+# the supply bench's 50 mV, 5 MHz square wave with 1 ns edges, for the supply sweep's locked-loop runs:
+# on the whole supply, on the regulator's input alone, or on the clock path's pin and its logic lines alone
 RIPPLE = "pulse({vdd} {low} 60n 1n 1n 99n 200n)"
+RIPPLE_MODES = ("supply", "regulator", "clock")
+
+# a ripple run is checked at the end of each ripple period and stops once the last four repeat
+RIPPLE_STOP_LIMIT = 5e-6
+
+_CLOCK_SUPPLY = "vclock_supply vdd_clock 0 {source}\n"
+_CLOCK_TIES = """* the divider's modulus lines from kit buffers on the clock path's pin
+xtie_clock_high vdd_clock 0 0 vdd_clock vdd_clock clock_high sky130_fd_sc_hd__buf_2 $ kit buffer as the logic drives the lines
+xtie_clock_low 0 0 0 vdd_clock vdd_clock clock_low sky130_fd_sc_hd__buf_2 $ kit buffer as the logic drives the lines
+"""
 
 # the run is driven through ngspice's pipe mode, paused at each check and resumed while it drifts
 RECORD = "wrdata loop.txt v(ref) v(xpll.div) v(xpll.vctrl) v(clk_out) i(vsupply)"
+CLOCK_CURRENT = " i(vclock_supply)"
 SETUP = ("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15")
 
 
@@ -110,20 +122,32 @@ def kit_cell(name, netlist):
     return "\n".join(lines[first:last + 1])
 
 
-def write_deck(setting, band, vctrl, phase_error, ripple=False, state=None, divide=DIVIDE):
-    """The loop deck at modulus divide; state holds node voltages by their path inside pll, set with .ic."""
+def write_deck(setting, band, vctrl, phase_error, ripple=None, state=None, divide=DIVIDE):
+    """The loop deck at modulus divide; state holds node voltages by their path inside pll, set with .ic.
+
+    ripple names where the square wave goes (RIPPLE_MODES; True is the whole supply), or None.
+    """
     if divide not in MODULI:
         raise blocks.BlockError(f"modulus {divide} lies outside {MODULI[0]} to {MODULI[-1]}")
+    ripple = "supply" if ripple is True else ripple or None
+    if ripple is not None and ripple not in RIPPLE_MODES:
+        raise blocks.BlockError(f"ripple {ripple!r} is none of {', '.join(RIPPLE_MODES)}")
     code = [(divide >> bit) & 1 for bit in range(4)]
     vdd = setting.vdd
-    supply = RIPPLE.format(vdd=vdd, low=f"{vdd - 0.05:.4f}") if ripple else vdd
+    square = RIPPLE.format(vdd=vdd, low=f"{vdd - 0.05:.4f}")
+    supply = square if ripple in ("supply", "regulator") else vdd
+    split = ripple in ("regulator", "clock")
+    clock_lines = _CLOCK_SUPPLY.format(source=square if ripple == "clock" else vdd) if split else ""
     ref_delay = first_div_edge(setting.corner, RELEASE) + phase_error
     line = ("low", "high")
+    modulus_line = ("clock_low", "clock_high") if split else line
     text = DECK.format(
         corner=setting.corner, header=setting.header, netlist=setting.netlist, root=ROOT,
         kit_cells=kit_cell("sky130_fd_sc_hd__buf_2", setting.netlist), vdd=vdd, supply=supply, vbg=setting.vbg, ref_delay=f"{ref_delay:.4e}", ref_high=f"{T_REF / 2 - 375e-12:.4e}",
         t_ref=f"{T_REF:.4e}", band0=line[band & 1], band1=line[band >> 1],
-        **{f"n{bit}": line[value] for bit, value in enumerate(code)},
+        clock_supply="vdd_clock" if split else "vdd", clock_lines=clock_lines,
+        clock_ties=_CLOCK_TIES if split else "", clock_current=CLOCK_CURRENT if split else "",
+        **{f"n{bit}": modulus_line[value] for bit, value in enumerate(code)},
         release=f"{RELEASE:.4e}", release_end=f"{RELEASE + 100e-12:.4e}",
         vctrl=f"{vctrl:.4f}", state=state_lines(state or {}))
     deck = setting.folder / "loop.sp"
@@ -209,21 +233,45 @@ def settled_record(table, vdd, check_s, step, divide=DIVIDE):
     return settled_edges(ref, div, clock, check_s, divide)
 
 
-def run_until_settled(advance, checks, vdd, step, report=print, divide=DIVIDE):
+def lock_judge(table, vdd, check, step, divide=DIVIDE):
+    """Whether the record settles at the check, and the reasons where it does not."""
+    settled, result = settled_record(table, vdd, check, step, divide)
+    reasons = result["lock_failures"]
+    if not settled and not reasons:
+        reasons = [f"settles under {SETTLE_LEAD * 1e6:g} us ahead of the window"]
+    return settled, reasons
+
+
+def ripple_record_figures(table, vdd, stop, step, divide=DIVIDE):
+    """Ripple figures over the last ripple.WINDOW_PERIODS ripple periods before stop."""
+    ref, div, clock = loop_figures.table_edges(table, vdd, stop, step)
+    start = stop - ripple.WINDOW_PERIODS * ripple.RIPPLE_PERIOD
+    return ripple.loop_ripple_figures(ref, div, clock, start, stop, F_REF * divide)
+
+
+def ripple_judge(table, vdd, check, step, divide=DIVIDE):
+    """Whether the last ripple periods repeat at the check, and the reason where they do not."""
+    try:
+        figures = ripple_record_figures(table, vdd, check, step, divide)
+    except measure.MeasureError as error:
+        return False, [str(error)]
+    if figures["periodicity_ps"] > ripple.PERIODIC_LIMIT * 1e12:
+        return False, [f"first and last ripple periods {figures['periodicity_ps']:.3g} ps apart"]
+    return True, []
+
+
+def run_until_settled(advance, checks, vdd, step, report=print, divide=DIVIDE, judge=lock_judge):
     """Advance the run to each check in turn; return the stop, its record and whether it settled there."""
     for check in checks:
         table = advance(check)
-        settled, result = settled_record(table, vdd, check, step, divide)
-        reasons = result["lock_failures"]
-        if not settled and not reasons:
-            reasons = [f"settles under {SETTLE_LEAD * 1e6:g} us ahead of the window"]
+        settled, reasons = judge(table, vdd, check, step, divide)
         report(f"check at {check * 1e6:.4g} us: {'; '.join(reasons) or 'settled'}")
         if settled:
             return check, table, True
     return checks[-1], table, False
 
 
-def transistor_run(deck, checks, vdd, step, divide=DIVIDE):
+def transistor_run(deck, checks, vdd, step, divide=DIVIDE, judge=lock_judge, record=RECORD):
     """Run the deck in pipe mode up to the first settled check; returns stop, record, settled and CPU seconds."""
     session = Session(deck, deck.parent / "loop.log")
     started = []
@@ -234,11 +282,11 @@ def transistor_run(deck, checks, vdd, step, divide=DIVIDE):
             lines.append(f"stop when time > {check:.6e}")
         lines.append(f"tran 20p {checks[-1]:.6e} 0 {step:.4e}" if not started else "resume")
         started.append(check)
-        session.command(*lines, RECORD)
+        session.command(*lines, record)
         return waveform.read(deck.parent / "loop.txt")
 
     try:
-        stop, table, settled = run_until_settled(advance, checks, vdd, step, divide=divide)
+        stop, table, settled = run_until_settled(advance, checks, vdd, step, divide=divide, judge=judge)
     finally:
         cpu = session.close()
     return stop, table, settled, cpu
@@ -251,7 +299,10 @@ def transistor_figures(table, vdd, stop, step, divide=DIVIDE):
                                        window_cycles=WINDOW_CYCLES)
     time = table.time
     inside = (time >= result["window_start_s"]) & (time <= result["window_stop_s"])
-    result["power_mw"] = measure.average_power(time[inside], -table["i(vsupply)"][inside], vdd) * 1e3
+    current = -table["i(vsupply)"]
+    if "i(vclock_supply)" in table:
+        current = current - table["i(vclock_supply)"]
+    result["power_mw"] = measure.average_power(time[inside], current[inside], vdd) * 1e3
     return result
 
 
@@ -437,6 +488,18 @@ def model_mode(setting):
 
 # loop mode
 
+def ripple_report(table, vdd, stop, step, divide, where, repeated):
+    """Prints the ripple figures over the last ripple periods of the run."""
+    figures = ripple_record_figures(table, vdd, stop, step, divide)
+    start = stop - ripple.WINDOW_PERIODS * ripple.RIPPLE_PERIOD
+    print(f"ripple on {where}, read from {start * 1e6:.4g} to {stop * 1e6:.4g} us "
+          f"({'repeating' if repeated else 'not yet repeating'})")
+    print(f"ripple_repeats = {int(repeated)}")
+    for name in ("out_time_error_pp_ps", "out_jitter_pp_ps", "phase_error_pp_ps", "phase_error_mean_ps",
+                 "periodicity_ps"):
+        print(f"{name} = {figures[name]:.6g}")
+
+
 def calibration_band(runner, divide):
     """The band that calibration keeps at this corner, from the counts of each band's ring at its own tap
     reading; prints the readings and counts."""
@@ -483,15 +546,20 @@ def loop_mode(setting, options, write=None):
     first_ref = first_div_edge(setting.corner, RELEASE) + options.phase_error
     offset = float(np.mean(np.array(lag["drift"])[-STATE_WINDOWS:, 1]))
     step = options.step or STEP_CEILING[setting.corner]
+    judge = ripple_judge if options.ripple else lock_judge
     if options.stop:
         checks = [options.stop]
     else:
         fixed = ([-first_ref, STOP_LIMIT], [offset, offset])
-        checks = check_times(first_check(p, band, vctrl, -options.phase_error, first_ref, fixed, divide))
+        first = first_check(p, band, vctrl, -options.phase_error, first_ref, fixed, divide)
+        checks = ripple.ripple_checks(first, RIPPLE_STOP_LIMIT) if options.ripple else check_times(first)
 
     deck = (write or write_deck)(setting, band, vctrl, options.phase_error, options.ripple, state=lag["state"],
                                  divide=divide)
-    stop, table, settled, cpu = transistor_run(deck, checks, setting.vdd, step, divide)
+    record = RECORD + (CLOCK_CURRENT if options.ripple in ("regulator", "clock") else "")
+    stop, table, settled, cpu = transistor_run(deck, checks, setting.vdd, step, divide, judge, record)
+    if options.ripple:
+        ripple_report(table, setting.vdd, stop, step, divide, options.ripple, settled)
     result = transistor_figures(table, setting.vdd, stop, step, divide)
     if not settled and result["locked"]:
         result["locked"] = 0
@@ -578,7 +646,8 @@ def main():
     parser.add_argument("--stop", type=float, default=None, help="fixed transistor run length, checked once")
     parser.add_argument("--step", type=float, default=None, help="step ceiling; set by the corner if absent")
     parser.add_argument("--phase-error", type=float, default=PHASE_STEP)
-    parser.add_argument("--ripple", action="store_true", help="the supply bench's square-wave ripple on vdd")
+    parser.add_argument("--ripple", choices=RIPPLE_MODES, default=None,
+                        help="the supply bench's square wave on the whole supply, the regulator's input or the clock path")
     parser.add_argument("--divide", type=int, choices=MODULI, default=modulus_from_environment(),
                         help="the modulus N; signoff sim --at divide=N sets it too")
     options = parser.parse_args()

@@ -1,12 +1,13 @@
 * hatchring top level, the analog blocks wired as in the plan
-.subckt pll vdd vbg ref clk_out reg_en pump_en cal calb band0 band1 n0 n1 n2 n3 rstb pgood vss
+* the clock path (buffer, divider, PFD) has a supply pin of its own, tied to vdd on the chip
+.subckt pll vdd vdd_clock vbg ref clk_out reg_en pump_en cal calb band0 band1 n0 n1 n2 n3 rstb pgood vss
 
 * regulated supply and bias
 xregulator vdd vbg reg_en vreg pgood vss regulator
 xcp_bias vreg reg_en nbias pbias vss cp_bias
 
 * phase detector, pump and filter
-xpfd vdd ref div up upb dn dnb vss pfd
+xpfd vdd_clock ref div up upb dn dnb vss pfd
 xcharge_pump vreg up upb dn dnb pump_en band0 band1 nbias pbias vctrl vss charge_pump
 xloop_filter vreg vctrl vcal cal calb vss loop_filter
 xcal_tap vreg cal nbias vcal vss cal_tap
@@ -16,8 +17,8 @@ xreplica_bias vreg vctrl band0 band1 nbias vbn vss replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0r p1 n1r p2 n2r p3 n3r vss ring
 
 * output and feedback
-xd2s_buffer vdd p3 n3r clk_out vss d2s_buffer
-xtspc_divider vdd clk_out n0 n1 n2 n3 rstb div vss tspc_divider
+xd2s_buffer vdd_clock p3 n3r clk_out vss d2s_buffer
+xtspc_divider vdd_clock clk_out n0 n1 n2 n3 rstb div vss tspc_divider
 
 * estimated wire loads between blocks
 cwire_up up vss 10f $ estimated wire load

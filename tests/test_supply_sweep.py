@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import loop  # noqa: E402
 import supply_sweep as sweep  # noqa: E402
-from hatchring import waveform  # noqa: E402
+from hatchring import ripple, waveform  # noqa: E402
 from hatchring.measure import MeasureError  # noqa: E402
 from hatchring.waveform import Waveform  # noqa: E402
 
@@ -201,16 +201,16 @@ def test_time_error_of_a_grid_with_a_known_sine():
     count = np.arange(600)
     deviation = 10e-12 * np.cos(2 * math.pi * count / 120)
     edges = 1e-6 + count / 600e6 + deviation
-    assert sweep.time_error_pp(edges, 600e6) == pytest.approx(20e-12, abs=1e-16)
+    assert ripple.time_error_pp(edges, 600e6) == pytest.approx(20e-12, abs=1e-16)
 
 
 def test_time_error_refuses_another_frequency_and_a_lost_edge():
     edges = np.arange(120) / 590e6
     with pytest.raises(MeasureError, match="periods of 6e"):
-        sweep.time_error_pp(edges, 600e6)
+        ripple.time_error_pp(edges, 600e6)
     grid = np.arange(120) / 600e6
     with pytest.raises(MeasureError, match="lost or extra edge"):
-        sweep.time_error_pp(np.delete(grid, 50), 600e6)
+        ripple.time_error_pp(np.delete(grid, 50), 600e6)
 
 
 # decks and results

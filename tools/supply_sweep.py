@@ -19,7 +19,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from hatchring import measure, waveform  # noqa: E402
+from hatchring import measure, ripple, waveform  # noqa: E402
+from hatchring.ripple import window  # noqa: E402
 from hatchring.measure import MeasureError  # noqa: E402
 import supply_post  # noqa: E402
 
@@ -194,15 +195,6 @@ def extracted_cells(folder):
 
 # measurements
 
-def window(edges, start, stop, least, name):
-    """Edges from start to stop, refusing a window with fewer than least of them."""
-    inside = edges[(edges >= start) & (edges <= stop)]
-    if len(inside) < least:
-        raise MeasureError(f"{len(inside)} {name} edges from {start * 1e9:g} to {stop * 1e9:g} ns, "
-                           f"at least {least} are needed")
-    return inside
-
-
 def supply_edges(table, vdd, stop):
     """Ring crossings (p3 - n3r rising through 0) and clk_out rising through vdd/2, as the supply bench reads them."""
     time = measure.require_record(table.time, stop, STEP)
@@ -274,47 +266,15 @@ def quasi_static_figures(high, low, frequency_hz):
             "out_jitter_pp_ps": math.hypot(period_change, delay_change) * 1e12}
 
 
-def time_error_pp(edges, frequency_hz):
-    """Peak-to-peak deviation of edges from an ideal grid at frequency_hz whose phase is fitted (least squares)."""
-    edges = measure.increasing(edges, "edges", 3)
-    measure.regular_periods(edges)
-    if not (math.isfinite(frequency_hz) and frequency_hz > 0):
-        raise MeasureError(f"frequency must be positive, not {frequency_hz!r}")
-    span = (edges[-1] - edges[0]) * frequency_hz
-    if abs(span - (len(edges) - 1)) > 0.5:
-        raise MeasureError(f"{len(edges)} edges span {span:.2f} periods of {frequency_hz:.6g} Hz")
-    deviation = edges - np.arange(len(edges)) / frequency_hz
-    deviation -= deviation.mean()
-    return float(deviation.max() - deviation.min())
-
-
-def loop_ripple_figures(table, vdd, start, stop, ripple_period=1 / 5e6):
-    """Phase error at the PFD, clk_out period jitter and time error of the locked loop over the window.
-
-    periodicity compares the mean phase error of the window's first and last ripple periods, which
-    must agree once the loop has settled into the ripple's cycle.
-    """
+def loop_ripple_figures(table, vdd, start, stop):
+    """The locked loop's ripple figures over the window, from a loop bench record."""
     time = measure.require_record(table.time, stop, LOOP_STEP)
     ref, div, out = (measure.crossings(time, table[name], vdd / 2, "rise")
                      for name in ("v(ref)", "v(xpll.div)", "v(clk_out)"))
-    ref = window(ref, start, stop, 10, "ref")
-    div = window(div, ref[0] - 0.5 / F_REF, ref[-1] + 0.5 / F_REF, 10, "div")
-    pairs = measure.pair_edges(ref, div)
-    if len(pairs) < len(ref) - 1:
-        raise MeasureError(f"{len(pairs)} div edges pair with {len(ref)} ref edges")
-    ref_times = np.array([r for r, _ in pairs])
-    errors = np.array([d - r for r, d in pairs])
-    out = window(out, start, stop, 10, "clk_out")
-    first = errors[ref_times < start + ripple_period]
-    last = errors[ref_times >= stop - ripple_period]
-    if len(first) < 2 or len(last) < 2:
-        raise MeasureError("the window holds less than two ripple periods of phase errors")
-    return {"phase_error_pp_ps": float(errors.max() - errors.min()) * 1e12,
-            "phase_error_mean_ps": float(errors.mean()) * 1e12,
-            "out_jitter_pp_ps": measure.period_jitter_pp(out) * 1e12,
-            "out_time_error_pp_ps": time_error_pp(out, F_OUT) * 1e12,
-            "periodicity": f"mean phase error {abs(last.mean() - first.mean()) * 1e12:.2f} ps apart "
-                           "in the first and last ripple periods"}
+    figures = ripple.loop_ripple_figures(ref, div, out, start, stop, F_OUT)
+    figures["periodicity"] = (f"mean phase error {figures.pop('periodicity_ps'):.2f} ps apart "
+                              "in the first and last ripple periods")
+    return figures
 
 
 # results
