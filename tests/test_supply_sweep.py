@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import loop  # noqa: E402
 import supply_sweep as sweep  # noqa: E402
-from hatchring import ripple, waveform  # noqa: E402
+from hatchring import loop_figures, ripple, waveform  # noqa: E402
 from hatchring.measure import MeasureError  # noqa: E402
 from hatchring.waveform import Waveform  # noqa: E402
 
@@ -169,6 +169,12 @@ def loop_table(errors, out_offsets, stop=2e-6):
     return record(columns, stop)
 
 
+def table_figures(table, stop=2e-6):
+    """The ripple figures over 1 to 2 us of a loop record, read as the loop bench reads them."""
+    ref, div, out = loop_figures.table_edges(table, VDD, stop, 33e-12)
+    return ripple.loop_ripple_figures(ref, div, out, 1e-6, stop, 600e6)
+
+
 def halves(count, per_period, first, second):
     """first for the first half of each ripple period of per_period edges, second for the rest."""
     return np.where((np.arange(count) % per_period) < per_period // 2, first, second)
@@ -178,23 +184,23 @@ def halves(count, per_period, first, second):
 def test_loop_figures_known_answers(order):
     errors = halves(100, 10, *order)
     offsets = halves(1200, 120, 12e-12, -12e-12)
-    figures = sweep.loop_ripple_figures(loop_table(errors, offsets), VDD, 1e-6, 2e-6)
+    figures = table_figures(loop_table(errors, offsets))
     assert figures["phase_error_pp_ps"] == pytest.approx(50.0, abs=0.01)
     assert figures["phase_error_mean_ps"] == pytest.approx(15.0, abs=0.01)
     assert figures["out_jitter_pp_ps"] == pytest.approx(48.0, abs=0.01)
     assert figures["out_time_error_pp_ps"] == pytest.approx(24.0, abs=0.01)
-    assert figures["periodicity"].startswith("mean phase error 0.00 ps")
+    assert figures["periodicity_ps"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_loop_phase_error_sign_follows_the_lag():
-    figures = sweep.loop_ripple_figures(loop_table(np.full(100, -30e-12), np.zeros(1200)), VDD, 1e-6, 2e-6)
+    figures = table_figures(loop_table(np.full(100, -30e-12), np.zeros(1200)))
     assert figures["phase_error_mean_ps"] == pytest.approx(-30.0, abs=0.01)
 
 
 def test_loop_figures_refuse_a_short_record():
     table = loop_table(np.zeros(100), np.zeros(1200), stop=1.5e-6)
     with pytest.raises(MeasureError, match="before the stop time"):
-        sweep.loop_ripple_figures(table, VDD, 1e-6, 2e-6)
+        table_figures(table)
 
 
 def test_time_error_of_a_grid_with_a_known_sine():
@@ -272,3 +278,30 @@ def test_loop_outcome_needs_the_closing_cpu_line(tmp_path):
     assert sweep.bench_outcome(run) == (0, 1747.7)
     (tmp_path / "command.log").write_text("cpu_s = 12.0\nloop bench failed at ss: no div edge\n")
     assert sweep.bench_outcome(run) is None
+
+
+PRINTED = """ripple on clock, read from 1.86 to 2.66 us (repeating)
+ripple_repeats = 1
+out_time_error_pp_ps = 41.5
+out_jitter_pp_ps = 12.25
+phase_error_pp_ps = 60.1
+phase_error_mean_ps = 38.2
+periodicity_ps = 1.5
+"""
+
+
+def test_printed_loop_figures_are_read():
+    figures = sweep.printed_loop_figures(PRINTED)
+    assert figures["out_time_error_pp_ps"] == 41.5
+    assert figures["phase_error_pp_ps"] == 60.1
+    assert figures["ripple_repeats"] == 1
+    assert figures["window_ns"] == "1860 to 2660"
+
+
+@pytest.mark.parametrize("garbled", [PRINTED.replace("periodicity_ps = 1.5\n", ""),
+                                     PRINTED + "out_jitter_pp_ps = 3\n",
+                                     PRINTED.replace("ripple on clock", "ripple at clock"),
+                                     PRINTED.replace("= 60.1", "= sixty")])
+def test_printed_loop_figures_refuse_a_garbled_log(garbled):
+    with pytest.raises(MeasureError):
+        sweep.printed_loop_figures(garbled)

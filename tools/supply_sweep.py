@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from hatchring import measure, ripple, waveform  # noqa: E402
+from hatchring import measure, waveform  # noqa: E402
 from hatchring.ripple import window  # noqa: E402
 from hatchring.measure import MeasureError  # noqa: E402
 import supply_post  # noqa: E402
@@ -51,10 +51,15 @@ RIPPLE_PP = 0.05
 SINE_SETTLED = 200e-9
 STEADY_STOP = 240e-9
 
-# the locked loop at ss on its 33 ps step ceiling, read over the last five ripple periods
-LOOP_STOP = 2e-6
-LOOP_WINDOW = 1e-6
+# the locked loop with the square wave on the whole supply, the regulator's input or the clock path, at ss
+# and ff, each run by the loop bench until its last four ripple periods repeat; the sweep reads the
+# figures that the bench prints
+LOOP_BENCHES = {"supply": "loop_ripple", "regulator": "loop_ripple_regulator", "clock": "loop_ripple_clock"}
+LOOP_CORNERS = ("ss", "ff")
+LOOP_STOP = 5e-6
 LOOP_STEP = 33e-12
+LOOP_FIGURES = ("out_time_error_pp_ps", "out_jitter_pp_ps", "phase_error_pp_ps", "phase_error_mean_ps",
+                "periodicity_ps", "ripple_repeats")
 F_REF = 50e6
 F_OUT = 600e6
 
@@ -123,8 +128,8 @@ def sine_stop(point):
     return SINE_SETTLED + point.periods / point.frequency_hz
 
 
-def signoff_command(config, bench, name, extra=()):
-    return ("signoff", "sim", "-j", "1", config, bench, "--corner", CORNER, *extra, "--out", str(BUILD / name))
+def signoff_command(config, bench, name, extra=(), corner=CORNER):
+    return ("signoff", "sim", "-j", "1", config, bench, "--corner", corner, *extra, "--out", str(BUILD / name))
 
 
 def sweep_runs(points):
@@ -152,9 +157,14 @@ def sweep_runs(points):
     return runs
 
 
-def loop_run():
-    name = "loop_ripple"
-    return Run(name, signoff_command(CONFIG, "loop_ripple", name), BUILD / name / "spec" / "loop_ripple" / CORNER,
+def loop_name(where, corner):
+    return f"locked_loop_{where}_{corner}"
+
+
+def loop_run(where, corner):
+    bench = LOOP_BENCHES[where]
+    name = loop_name(where, corner)
+    return Run(name, signoff_command(CONFIG, bench, name, corner=corner), BUILD / name / "spec" / bench / corner,
                "loop.txt", LOOP_STOP)
 
 
@@ -266,14 +276,21 @@ def quasi_static_figures(high, low, frequency_hz):
             "out_jitter_pp_ps": math.hypot(period_change, delay_change) * 1e12}
 
 
-def loop_ripple_figures(table, vdd, start, stop):
-    """The locked loop's ripple figures over the window, from a loop bench record."""
-    time = measure.require_record(table.time, stop, LOOP_STEP)
-    ref, div, out = (measure.crossings(time, table[name], vdd / 2, "rise")
-                     for name in ("v(ref)", "v(xpll.div)", "v(clk_out)"))
-    figures = ripple.loop_ripple_figures(ref, div, out, start, stop, F_OUT)
-    figures["periodicity"] = (f"mean phase error {figures.pop('periodicity_ps'):.2f} ps apart "
-                              "in the first and last ripple periods")
+def printed_loop_figures(text):
+    """The ripple figures and window that the loop bench printed, refusing a log that lacks one."""
+    figures = {}
+    for name in LOOP_FIGURES:
+        found = re.findall(rf"^{name} = (\S+)$", text, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise MeasureError(f"the loop bench printed {name} {len(found)} times")
+        try:
+            figures[name] = float(found[0])
+        except ValueError:
+            raise MeasureError(f"the loop bench printed {name} = {found[0]}, not a number") from None
+    window = re.findall(r"^ripple on \w+, read from (\S+) to (\S+) us", text, flags=re.MULTILINE)
+    if len(window) != 1:
+        raise MeasureError("the loop bench printed no ripple window")
+    figures["window_ns"] = f"{float(window[0][0]) * 1e3:g} to {float(window[0][1]) * 1e3:g}"
     return figures
 
 
@@ -321,17 +338,20 @@ def point_row(point, runs, outcome, vdd):
     return row
 
 
-def loop_row(run, outcome, vdd):
+def loop_row(where, corner, run, outcome):
     status, cpu = outcome
-    row = {"point": "locked_loop", "ripple": "square", "frequency_mhz": "5", "method": "closed loop",
-           "runs": run.name, "cpu_s": f"{cpu:.0f}", "extracted": extracted_cells(run.folder),
-           "window_ns": f"{(LOOP_STOP - LOOP_WINDOW) * 1e9:g} to {LOOP_STOP * 1e9:g}"}
+    row = {"point": run.name, "ripple": f"square on {where}", "frequency_mhz": "5", "method": f"closed loop at {corner}",
+           "runs": run.name, "cpu_s": f"{cpu:.0f}", "extracted": extracted_cells(run.folder)}
     try:
-        figures = loop_ripple_figures(read_record(run, status), vdd, LOOP_STOP - LOOP_WINDOW, LOOP_STOP)
+        figures = printed_loop_figures((run.folder / "command.log").read_text())
+        row["window_ns"] = figures.pop("window_ns")
+        repeats = figures.pop("ripple_repeats")
+        row["periodicity"] = (f"mean phase error {figures.pop('periodicity_ps'):.2f} ps apart in the first and "
+                              f"last ripple periods{'' if repeats else ', not yet repeating'}")
         for name, value in figures.items():
-            row[name] = value if isinstance(value, str) else f"{value:.3f}"
+            row[name] = f"{value:.3f}"
         row["status"] = "ok" if status == 0 else f"figures read; loop bench exited {status} (lock tests, see its log)"
-    except (MeasureError, waveform.WaveformError) as error:
+    except (OSError, MeasureError) as error:
         row["status"] = failure(error)
     return row
 
@@ -381,26 +401,27 @@ def ss_vdd():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=2, help="simulations at once, each on one thread")
-    parser.add_argument("--only", nargs="+", choices=[point.name for point in SWEEP] + ["locked_loop"],
+    parser.add_argument("--only", nargs="+", choices=[point.name for point in SWEEP] + [loop_name(where, corner) for corner in LOOP_CORNERS for where in LOOP_BENCHES],
                         help="these points alone")
     parser.add_argument("--reuse", action="store_true", help="read the records already in build/supply_sweep")
     parser.add_argument("--results", type=Path, default=RESULTS)
     options = parser.parse_args()
 
-    wanted = set(options.only or [point.name for point in SWEEP] + ["locked_loop"])
+    wanted = set(options.only or [point.name for point in SWEEP] + [loop_name(where, corner) for corner in LOOP_CORNERS for where in LOOP_BENCHES])
     points = [point for point in SWEEP if point.name in wanted]
     runs = sweep_runs(points)
-    if "locked_loop" in wanted:
-        runs["loop_ripple"] = loop_run()
+    loops = [(where, corner) for corner in LOOP_CORNERS for where in LOOP_BENCHES if loop_name(where, corner) in wanted]
+    for where, corner in loops:
+        runs[loop_name(where, corner)] = loop_run(where, corner)
     commit = commit_name()
 
     # longest runs first, so that the short ones fill in around them
-    order = sorted(runs.values(), key=lambda run: -run.stop * (4 if run.name == "loop_ripple" else 1))
+    order = sorted(runs.values(), key=lambda run: -run.stop * (4 if run.name.startswith("locked_loop") else 1))
     ledger = BUILD / "runs.json"
     outcome = json.loads(ledger.read_text()) if ledger.exists() else {}
     if options.reuse:
         for run in order:
-            if run.name not in outcome and run.name == "loop_ripple" and bench_outcome(run):
+            if run.name not in outcome and run.name.startswith("locked_loop") and bench_outcome(run):
                 outcome[run.name] = bench_outcome(run)
         missing = [run.name for run in order if run.name not in outcome]
         if missing:
@@ -421,8 +442,9 @@ def main():
 
     vdd = ss_vdd()
     rows = [point_row(point, runs, outcome, vdd) for point in points]
-    if "loop_ripple" in runs:
-        rows.append(loop_row(runs["loop_ripple"], outcome["loop_ripple"], vdd))
+    for where, corner in loops:
+        name = loop_name(where, corner)
+        rows.append(loop_row(where, corner, runs[name], outcome[name]))
     write_results(options.results, rows, commit)
     for row in rows:
         print(", ".join(f"{name} {row.get(name, '')}" for name in FIELDS if row.get(name, "") != ""))
