@@ -161,7 +161,7 @@ vband0 band0 0 {{b0}}
 vband1 band1 0 {{b1}}
 xreplica vreg vctrl band0 band1 nbias vbn 0 replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
-{kick}xbuffer vdd p3 n3 clk 0 d2s_buffer
+{kick}xbuffer vdd p3 n3 clk vdd 0 d2s_buffer
 cout clk 0 150f
 cwire_clk clk 0 10f $ estimated wire load
 .save v(p3) v(n3) v(vreg) v(vctrl) i(vsupply)
@@ -921,3 +921,86 @@ def isfinite_tree(value):
     if isinstance(value, float):
         return math.isfinite(value)
     return True
+
+
+# delays of the clock path against its own supply
+
+_CLOCK_PATH = """
+.param vclk={vdd}
+vsupply vdd 0 {vdd}
+vclock_supply vclock 0 {{vclk}}
+vbandgap vbg_pin 0 {vbg}
+rbandgap vbg_pin vbg 1k
+xregulator vdd vbg vdd vreg pgood 0 regulator
+xbias vreg vdd nbias pbias 0 cp_bias
+vctrl vreg vctrl {offset}
+vband0 band0 0 {b0}
+vband1 band1 0 {b1}
+xreplica vreg vctrl band0 band1 nbias vbn 0 replica_bias
+xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
+ikick 0 p0 pulse(0 50u 1n 50p 50p 200p 1)
+xbuffer vclock p3 n3 clk vclock 0 d2s_buffer
+cout clk 0 150f
+cwire_clk clk 0 10f $ estimated wire load
+xdivider vclock clk 0 0 vclock vclock vclock div 0 tspc_divider
+cwire_div div 0 10f $ estimated wire load
+.save v(p3) v(n3) v(clk) v(div)
+.options rshunt=1e9
+"""
+
+# the ring runs on the regulator at its lock point while only the buffer and divider supply moves, and
+# the divider's first edges after the ring starts are left out
+CLOCK_PATH_STOP = 72e-9
+CLOCK_PATH_START = 30e-9
+CLOCK_PATH_STEP = 0.05
+
+
+def clock_path_delays(runner, band, vctrl, vreg):
+    """Buffer delay (ring crossing to clk rising) and divider delay (clk rising to div rising) against
+    the clock path's supply, in seconds per volt, with the delays at vdd."""
+    setting = runner.setting
+    b0, b1 = _bits(band, setting.vdd)
+    lines = [_preamble(setting, "clock path delays against its supply") + _KLU,
+             _CLOCK_PATH.format(vdd=setting.vdd, vbg=setting.vbg, offset=f"{vreg - vctrl:.6f}", b0=b0, b1=b1),
+             ".control", "set num_threads=1", "option method=trap", _WRITE]
+    levels = (setting.vdd, setting.vdd - CLOCK_PATH_STEP)
+    for index, level in enumerate(levels):
+        lines += [f"alterparam vclk = {level:.6g}", "reset",
+                  f"tran {LAG_STEP:.3g} {CLOCK_PATH_STOP:.3g} 0 {LAG_STEP:.3g}",
+                  f"wrdata clock_path_{index}.txt v(p3) v(n3) v(clk) v(div)", "destroy all"]
+    lines += [".endc", ".end", ""]
+    runner.run("clock_path", "\n".join(lines))
+    delays = []
+    for index, level in enumerate(levels):
+        table = waveform.read(setting.folder / f"clock_path_{index}.txt", ["v(p3)", "v(n3)", "v(clk)", "v(div)"])
+        time = measure.require_record(table.time, CLOCK_PATH_STOP, LAG_STEP)
+        ring = measure.crossings(time, table["v(p3)"] - table["v(n3)"], 0.0, "rise")
+        clock = measure.crossings(time, table["v(clk)"], level / 2, "rise")
+        div = measure.crossings(time, table["v(div)"], level / 2, "rise")
+        delays.append(path_delays(ring, clock, div, CLOCK_PATH_START))
+    (buffer_high, divider_high), (buffer_low, divider_low) = delays
+    return {"buffer_s_per_v": (buffer_high - buffer_low) / CLOCK_PATH_STEP,
+            "divider_s_per_v": (divider_high - divider_low) / CLOCK_PATH_STEP,
+            "buffer_s": buffer_high, "divider_s": divider_high}
+
+
+def path_delays(ring, clock, div, start):
+    """Mean delay from each ring crossing after start to the next clk edge, and from each div edge
+    after start back to the clk edge before it."""
+    ring, clock, div = (np.asarray(edges) for edges in (ring, clock, div))
+    ring = ring[ring >= start]
+    div = div[div >= start]
+    if len(ring) < 10 or len(div) < 1:
+        raise BlockError(f"clock path: {len(ring)} ring and {len(div)} div edges after {start * 1e9:g} ns")
+    after = np.searchsorted(clock, ring)
+    if after[-1] >= len(clock):
+        ring, after = ring[after < len(clock)], after[after < len(clock)]
+    buffer = clock[after] - ring
+    period = float(np.median(np.diff(ring)))
+    if np.any(buffer > 0.75 * period):
+        raise BlockError(f"clock path: a clk edge lags its ring crossing by {buffer.max() * 1e12:.0f} ps")
+    before = np.searchsorted(clock, div) - 1
+    if before[0] < 0:
+        raise BlockError("clock path: a div edge comes before any clk edge")
+    divider = div - clock[before]
+    return float(np.mean(buffer)), float(np.mean(divider))

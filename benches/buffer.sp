@@ -28,7 +28,9 @@ xring vreg vctrl vbn band0 band1 p0 n0r p1 n1r p2 n2r p3 n3r 0 ring
 .ic v(vctrl)={preset_vctrl} v(p0)=1.4 v(n0r)=0.5
 
 * buffer with the output load and the divider at n = 12, out of reset
-xd2s_buffer vdd p3 n3r clk_out 0 d2s_buffer
+vbuffer_supply vdd vdd_buffer 0
+venable enable 0 {vdd}
+xd2s_buffer vdd_buffer p3 n3r clk_out enable 0 d2s_buffer
 cadc clk_out 0 150f
 cwire_clk_out clk_out 0 10f $ estimated wire load
 xtspc_divider vdd clk_out low low high high high div 0 tspc_divider
@@ -39,7 +41,7 @@ cwire_div div 0 10f $ estimated wire load
 * 34 mV, which lands inside the 0 to 28 mV it holds when settled. acin is not forced too, because with
 * both nodes forced one ss mismatch sample found no operating point.
 .ic v(xd2s_buffer.amp)={vdd/2-0.012}
-.save v(clk_out) v(xd2s_buffer.amp) v(xd2s_buffer.acin)
+.save v(clk_out) v(xd2s_buffer.amp) v(xd2s_buffer.acin) i(vbuffer_supply)
 * the divider's dynamic nodes float in DC, and with some mismatch draws the operating point found no
 * solution, so every node gets 1 Gohm to ground, which moved the duty cycle by about 0.02%
 .options klu rshunt=1e9
@@ -57,6 +59,15 @@ tran 2p 68n 0 20p
 wrdata buffer.txt v(clk_out) v(xd2s_buffer.amp) v(xd2s_buffer.acin)
 
 * cpu time of the run
+* the buffer's own current, enabled and disabled, with the ring at its balanced operating point
+op
+let buffer_enabled_ua = i(vbuffer_supply)*1e6
+print buffer_enabled_ua
+alter venable dc=0
+op
+let buffer_disabled_ua = i(vbuffer_supply)*1e6
+print buffer_disabled_ua
+
 shell sh $ROOT/tools/spice_cpu.sh
 .endc
 .end

@@ -30,7 +30,7 @@ vclockn inn 0 sin(1.0 0.25 {fclk} 0 0 180)
 
 * one output buffer, load and divider for each modulus, each divider on its own supply
 vsupply10 vdd10 0 {vdd}
-xbuffer10 vdd inp inn clk10 0 d2s_buffer
+xbuffer10 vdd inp inn clk10 vdd 0 d2s_buffer
 cout10 clk10 0 150f
 cwire_clk10 clk10 0 10f $ estimated wire load
 xdivider10 vdd10 clk10 low high low high rstb div10 0 tspc_divider
@@ -38,7 +38,7 @@ cwire_div10 div10 0 10f $ estimated wire load
 xreceiver10 div10 0 0 vdd vdd divn10 sky130_fd_sc_hd__inv_1
 
 vsupply11 vdd11 0 {vdd}
-xbuffer11 vdd inp inn clk11 0 d2s_buffer
+xbuffer11 vdd inp inn clk11 vdd 0 d2s_buffer
 cout11 clk11 0 150f
 cwire_clk11 clk11 0 10f $ estimated wire load
 xdivider11 vdd11 clk11 high high low high rstb div11 0 tspc_divider
@@ -46,7 +46,7 @@ cwire_div11 div11 0 10f $ estimated wire load
 xreceiver11 div11 0 0 vdd vdd divn11 sky130_fd_sc_hd__inv_1
 
 vsupply12 vdd12 0 {vdd}
-xbuffer12 vdd inp inn clk12 0 d2s_buffer
+xbuffer12 vdd inp inn clk12 vdd 0 d2s_buffer
 cout12 clk12 0 150f
 cwire_clk12 clk12 0 10f $ estimated wire load
 xdivider12 vdd12 clk12 low low high high rstb div12 0 tspc_divider
@@ -54,7 +54,7 @@ cwire_div12 div12 0 10f $ estimated wire load
 xreceiver12 div12 0 0 vdd vdd divn12 sky130_fd_sc_hd__inv_1
 
 vsupply13 vdd13 0 {vdd}
-xbuffer13 vdd inp inn clk13 0 d2s_buffer
+xbuffer13 vdd inp inn clk13 vdd 0 d2s_buffer
 cout13 clk13 0 150f
 cwire_clk13 clk13 0 10f $ estimated wire load
 xdivider13 vdd13 clk13 high low high high rstb div13 0 tspc_divider
@@ -62,7 +62,7 @@ cwire_div13 div13 0 10f $ estimated wire load
 xreceiver13 div13 0 0 vdd vdd divn13 sky130_fd_sc_hd__inv_1
 
 vsupply14 vdd14 0 {vdd}
-xbuffer14 vdd inp inn clk14 0 d2s_buffer
+xbuffer14 vdd inp inn clk14 vdd 0 d2s_buffer
 cout14 clk14 0 150f
 cwire_clk14 clk14 0 10f $ estimated wire load
 xdivider14 vdd14 clk14 low high high high rstb div14 0 tspc_divider

@@ -8,6 +8,7 @@ import os
 import resource
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -52,6 +53,12 @@ HELD_STOP = 0.4e-6
 
 # figures that a row of the specification reads, besides locked
 REQUIRED = ("phase_error_ps", "spur_dbc", "settle_ns")
+
+# clk_out's time error under the specification's square wave, from the model at ss, read over the last four
+# ripple periods of a 4 us locked run
+CLOCK_ERROR_CORNERS = ("ss",)
+CLOCK_ERROR_STOP = 4.06e-6
+CLOCK_ERROR_WINDOW = 0.8e-6
 
 # power assumed by the figure of merit, the loop bench's total at tt (CI run of commit 23bb81a)
 LOOP_POWER_W = 3.87e-3
@@ -426,6 +433,33 @@ def jitter_estimate(setting, p, band, lin):
     print(f"jitter_rms_ps = {budget['jitter_rms_ps']:.6g}")
 
 
+def clock_error_estimate(runner, p, band, lin):
+    """clk_out's time error under the square wave, in all and by term, from the measured clock path delays."""
+    delays = blocks.clock_path_delays(runner, band, lin.vctrl_lock_v, p.vreg_v)
+    print(f"buffer_delay_ps = {delays['buffer_s'] * 1e12:.6g}")
+    print(f"divider_delay_ps = {delays['divider_s'] * 1e12:.6g}")
+    print(f"buffer_ps_per_mv = {delays['buffer_s_per_v'] * 1e9:.6g}")
+    print(f"divider_ps_per_mv = {delays['divider_s_per_v'] * 1e9:.6g}")
+    ripple_tones = model.square_ripple()
+    divider, buffer = delays["divider_s_per_v"], delays["buffer_s_per_v"]
+
+    # the ring through the regulator alone, the clock path alone as in the split runs, and then all of it
+    terms = {"ring": replace(p, divider_delay_s_per_v=0.0, buffer_delay_s_per_v=0.0),
+             "clock": replace(p, vreg_sensitivity_hz_per_v=0.0, divider_delay_s_per_v=divider,
+                              buffer_delay_s_per_v=buffer),
+             "all": replace(p, divider_delay_s_per_v=divider, buffer_delay_s_per_v=buffer)}
+    for name, parameters in terms.items():
+        figures = model.clock_time_error(parameters, band, DIVIDE, lin.vctrl_lock_v, ripple_tones, CLOCK_ERROR_STOP,
+                                         CLOCK_ERROR_WINDOW)
+        if name == "all":
+            print(f"clk_time_error_pp_ps = {figures['clk_time_error_pp_s'] * 1e12:.6g}")
+            print(f"pfd_phase_error_pp_ps = {figures['pfd_phase_error_pp_s'] * 1e12:.6g}")
+        else:
+            print(f"clk_time_error_{name}_pp_ps = {figures['clk_time_error_pp_s'] * 1e12:.6g}")
+    print("clk_out time error: model under the specification's 50 mV, 5 MHz square wave, the ring through the "
+          "regulator's transfer, divider and buffer delays from the clock path run at this corner")
+
+
 def model_mode(setting):
     runner = blocks.Runner(setting)
     data, extra = measure_blocks(runner)
@@ -481,6 +515,8 @@ def model_mode(setting):
         print(f"vctrl_band{other}_v = {each.vctrl_lock_v:.6g}")
 
     jitter_estimate(setting, p, band, lin)
+    if setting.corner in CLOCK_ERROR_CORNERS:
+        clock_error_estimate(runner, p, band, lin)
     for name, seconds in runner.cpu_s.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_blocks_s = {sum(runner.cpu_s.values()):.1f}")

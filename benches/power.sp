@@ -50,7 +50,7 @@ xreplica_bias vreg_replica_bias vctrl band0 band1 nbias vbn 0 replica_bias
 xring vreg_ring vctrl vbn band0 band1 p0 n0r p1 n1r p2 n2r p3 n3r 0 ring
 
 * buffer into 150 fF and the divider at n = 12, whose output sees a pfd receiver
-xd2s_buffer vdd_d2s_buffer p3 n3r clk_out 0 d2s_buffer
+xd2s_buffer vdd_d2s_buffer p3 n3r clk_out vdd_d2s_buffer 0 d2s_buffer
 cadc clk_out 0 150f
 xtspc_divider vdd_tspc_divider clk_out low low high high high div 0 tspc_divider
 xdiv_load div 0 0 vdd vdd div_load sky130_fd_sc_hd__inv_1 $ the pfd's div receiver

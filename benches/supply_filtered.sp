@@ -37,7 +37,7 @@ xclock_feed vdd vdd_clk 0 clock_feed rlen={feed_rlen} fingers={feed_fingers}
 * oscillator with its output buffer and divider as load
 xreplica_bias vreg vctrl band0 band1 nbias vbn 0 replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0r p1 n1r p2 n2r p3 n3r 0 ring
-xd2s_buffer vdd_clk p3 n3r clk_out 0 d2s_buffer
+xd2s_buffer vdd_clk p3 n3r clk_out vdd_clk 0 d2s_buffer
 xtspc_divider vdd_clk clk_out n0 n1 n2 n3 rstb div 0 tspc_divider
 cadc clk_out 0 150f
 

@@ -93,6 +93,9 @@ class Parameters:
     vbn_rise_s: float = 0.0
     # the tap's reading with each band's ring on vreg; without it every band takes vcal_v
     vcal_band_v: tuple = None
+    # delay of the divider (clk to div) and of the buffer (ring to clk_out) against the clock path's supply
+    divider_delay_s_per_v: float = 0.0
+    buffer_delay_s_per_v: float = 0.0
 
     @classmethod
     def from_dict(cls, data):
@@ -138,6 +141,9 @@ class Parameters:
             if not 0 <= parameters.vbn_rise_s <= parameters.vbn_lag_s < longest:
                 raise ModelError(f"vbn_rise_s {parameters.vbn_rise_s!r} and vbn_lag_s {parameters.vbn_lag_s!r} "
                                  f"must be ordered and within {longest:g} s")
+        for key in ("divider_delay_s_per_v", "buffer_delay_s_per_v"):
+            if key in data:
+                setattr(parameters, key, _number(data, key, positive=False))
         if "vcal_band_v" in data:
             readings = data["vcal_band_v"]
             if not isinstance(readings, (list, tuple)) or len(readings) != 4:
@@ -165,6 +171,8 @@ class Parameters:
             "ripple_transfer": [[float(value) for value in row] for row in self.ripple_transfer],
             "vbn_share": self.vbn_share, "vbn_lag_s": self.vbn_lag_s, "vbn_rise_s": self.vbn_rise_s,
             **({} if self.vcal_band_v is None else {"vcal_band_v": list(self.vcal_band_v)}),
+            **{key: getattr(self, key) for key in ("divider_delay_s_per_v", "buffer_delay_s_per_v")
+               if getattr(self, key) != 0.0},
         }
 
 
@@ -555,6 +563,13 @@ class Loop:
             total += amplitude * np.sin(2 * np.pi * f * times + phase)
         return total
 
+    def supply_ripple(self, times):
+        """The ripple on the supply itself, which the clock path sees directly."""
+        total = np.zeros_like(np.asarray(times, dtype=float))
+        for f, amplitude, phase in self._ripple:
+            total += amplitude * np.sin(2 * np.pi * f * np.asarray(times, dtype=float) + math.radians(phase))
+        return total
+
     def set_controls(self, band=None, divide=None, pump_enabled=None, cal=None):
         if band is not None:
             self.band = _band(band)
@@ -674,8 +689,13 @@ class Loop:
         """Simulate one reference period and return the div rising edges in it."""
         start, end = self.time, self.time + self.period
         count = len(self.div_edges)
-        self._run(end)
-        self._ref_edge(end)
+
+        # the PFD sees div later by the divider's extra delay, as if ref came that much earlier
+        arrival = end
+        if self._ripple and self.p.divider_delay_s_per_v:
+            arrival = end - self.p.divider_delay_s_per_v * float(self.supply_ripple(end))
+        self._run(arrival)
+        self._ref_edge(arrival)
         self.time = end
         new = self.div_edges[count:]
         if new:
@@ -720,6 +740,36 @@ def simulate(p, band, divide, vctrl, phase_error_s, stop_s, ripple=(), drift=Non
     errors = _pair(times, loop.div_edges)
     errors[0] = phase_error_s
     return times, errors, np.array(levels)
+
+
+def square_ripple(peak_to_peak_v=0.05, f_hz=5e6, delay_s=60e-9, harmonics=9):
+    """Tones (f_hz, amplitude_v, phase_deg) of a square wave that steps down by peak_to_peak_v at delay_s."""
+    tones = []
+    for order in range(1, harmonics + 1, 2):
+        phase = math.degrees(-2 * math.pi * order * f_hz * delay_s) + 180.0
+        tones.append((order * f_hz, 2 * peak_to_peak_v / (math.pi * order), phase))
+    return tones
+
+
+def clock_time_error(p, band, divide, vctrl, ripple, stop_s, window_s):
+    """clk_out's time error against an ideal grid and the phase error at the PFD, peak to peak over the
+    last window_s of a locked loop under ripple, sampled at the ring edges that end each division."""
+    loop = Loop(p, band, divide, lock_voltage(p, band, divide * p.f_ref_hz) if vctrl is None else vctrl,
+                ripple=ripple)
+    count = int(math.floor(stop_s * p.f_ref_hz + 1e-9))
+    for _ in range(count):
+        loop.advance()
+    ring = np.asarray(loop.div_edges, dtype=float)
+    ring = ring[(ring >= stop_s - window_s) & (ring < stop_s)]
+    if len(ring) < 4:
+        raise ModelError(f"{len(ring)} div edges in the last {window_s * 1e9:g} ns")
+    clock = ring + p.buffer_delay_s_per_v * loop.supply_ripple(ring)
+    grid = ring[0] + np.arange(len(ring)) / p.f_ref_hz
+    if np.max(np.abs(ring - grid)) > 0.25 / p.f_ref_hz:
+        raise ModelError("the loop slips inside the window")
+    deviation = clock - grid
+    pfd = ring + p.divider_delay_s_per_v * loop.supply_ripple(ring) - np.round((ring - ring[0]) * p.f_ref_hz) / p.f_ref_hz
+    return {"clk_time_error_pp_s": float(np.ptp(deviation)), "pfd_phase_error_pp_s": float(np.ptp(pfd))}
 
 
 def settling_time(times, errors, tolerance_s=LOCK_TOLERANCE):

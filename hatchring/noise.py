@@ -418,7 +418,7 @@ def ring_deck(header, netlist, settings, kicks=None, output="ring.txt", probe=Fa
         f"vband0 band0 0 {band0}",
         f"vband1 band1 0 {band1}",
         "xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring",
-        "xbuffer vdd p3 n3 clk 0 d2s_buffer",
+        "xbuffer vdd p3 n3 clk vdd 0 d2s_buffer",
         "cload clk 0 150f",
         "* the balanced point is metastable in a noiseless run",
         "istart 0 p0 pulse(0 50u 1n 50p 50p 200p 1)",
@@ -556,7 +556,7 @@ def buffer_deck(header, netlist, settings):
 vsupply vdd 0 {settings['vdd']}
 vinp inp 0 dc {settings['common_mode']:.6f} ac 1
 vinn inn 0 {settings['common_mode']:.6f}
-xbuffer vdd inp inn clk 0 d2s_buffer
+xbuffer vdd inp inn clk vdd 0 d2s_buffer
 cload clk 0 150f
 .control
 set num_threads=1

@@ -17,7 +17,7 @@ xreplica_bias vreg vctrl band0 band1 nbias vbn vss replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0r p1 n1r p2 n2r p3 n3r vss ring
 
 * output and feedback
-xd2s_buffer vdd_clock p3 n3r clk_out vss d2s_buffer
+xd2s_buffer vdd_clock p3 n3r clk_out reg_en vss d2s_buffer
 xtspc_divider vdd_clock clk_out n0 n1 n2 n3 rstb div vss tspc_divider
 
 * estimated wire loads between blocks

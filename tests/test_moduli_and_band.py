@@ -93,7 +93,7 @@ def test_loop_deck_sets_the_modulus_lines(tmp_path, divide):
     (tmp_path / "cells.spice").write_text(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n")
     deck = loop.write_deck(setting, 1, 0.52, 2e-9, divide=divide).read_text()
     line = next(text for text in deck.splitlines() if text.startswith("xpll "))
-    lines = line.split()[9:15]
+    lines = line.split()[10:16]
     assert lines[:2] == ["high", "low"]
     assert lines[2:] == ["high" if (divide >> bit) & 1 else "low" for bit in range(4)]
 

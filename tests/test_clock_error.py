@@ -1,0 +1,71 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import blocks  # noqa: E402
+from hatchring import model  # noqa: E402
+
+PARAMETERS = ROOT / "hatchring" / "model_params.json"
+
+
+def test_square_tones_rebuild_the_square_wave():
+    tones = model.square_ripple(harmonics=199)
+    times = np.array([100e-9, 200e-9, 300e-9])
+    wave = sum(a * np.sin(2 * np.pi * f * times + math.radians(phase)) for f, a, phase in tones)
+
+    # low from 60 to 160 ns, high from 160 to 260 ns, about the mean
+    assert wave == pytest.approx([-0.025, 0.025, -0.025], abs=1e-3)
+
+
+def test_clock_error_grows_with_each_delay_term():
+    p = model.load_parameters(PARAMETERS, "ss")
+    band = model.preset_band(p, 600e6)
+    tones = model.square_ripple()
+    ring = model.clock_time_error(p, band, 12, None, tones, 4.06e-6, 0.8e-6)
+    assert ring["clk_time_error_pp_s"] == pytest.approx(ring["pfd_phase_error_pp_s"], rel=1e-6)
+
+    # a buffer delay alone moves clk_out by its own 50 mV step on top of the ring, and the PFD not at all
+    p.buffer_delay_s_per_v = -0.4e-9
+    buffered = model.clock_time_error(p, band, 12, None, tones, 4.06e-6, 0.8e-6)
+    assert buffered["pfd_phase_error_pp_s"] == pytest.approx(ring["pfd_phase_error_pp_s"], rel=1e-9)
+    assert buffered["clk_time_error_pp_s"] > ring["clk_time_error_pp_s"] + 10e-12
+
+    # inside the bandwidth the loop moves the ring against the divider's delay, so clk_out carries it
+    p.buffer_delay_s_per_v, p.divider_delay_s_per_v = 0.0, -0.8e-9
+    divided = model.clock_time_error(p, band, 12, None, tones, 4.06e-6, 0.8e-6)
+    assert divided["clk_time_error_pp_s"] > ring["clk_time_error_pp_s"] + 5e-12
+
+
+def test_clock_error_without_ripple_is_flat():
+    p = model.load_parameters(PARAMETERS, "ss")
+    band = model.preset_band(p, 600e6)
+    flat = model.clock_time_error(p, band, 12, None, (), 4.06e-6, 0.8e-6)
+    assert flat["clk_time_error_pp_s"] < 1e-12
+
+
+def test_path_delays_known_answer():
+    ring = 1e-9 + np.arange(60) / 600e6
+    clock = ring + 400e-12
+    div = clock[12::12] + 1.5e-9
+    buffer, divider = blocks.path_delays(ring, clock, div, 30e-9)
+    assert buffer == pytest.approx(400e-12, abs=1e-15)
+
+    # a div edge is placed against the clk edge just before it
+    assert divider == pytest.approx(1.5e-9, abs=1e-15)
+    _, wrapped = blocks.path_delays(ring, clock, div + 1 / 600e6, 30e-9)
+    assert wrapped == pytest.approx(1.5e-9, abs=1e-15)
+
+
+def test_path_delays_refuse_a_missing_clock():
+    ring = 1e-9 + np.arange(60) / 600e6
+    with pytest.raises(blocks.BlockError, match="lags"):
+        blocks.path_delays(ring, ring[::2] + 400e-12, ring[20::12], 30e-9)
+    with pytest.raises(blocks.BlockError, match="div edges"):
+        blocks.path_delays(ring, ring + 400e-12, np.array([]), 30e-9)
