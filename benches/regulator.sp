@@ -17,6 +17,9 @@ set num_threads=1
 ac lin 1 1meg 1meg
 let psrr_1mhz_db = db(v(vreg))
 print psrr_1mhz_db
+ac lin 1 5meg 5meg
+let psrr_5mhz_db = db(v(vreg))
+print psrr_5mhz_db
 
 * dropout, ripple low phase and 6 mA
 op

@@ -57,16 +57,19 @@ cwire_y1 y1 vss 1f $ estimated wire load
 cwire_pg pg vss 10f $ estimated wire load
 
 * compensation
-xcc vreg x2 sky130_fd_pr__cap_mim_m3_1 w=44 l=100 $ 8.8 pF, keeps the no-load phase margin with the larger input pair
-xcff vdd x2 sky130_fd_pr__cap_mim_m3_1 w=30 l=100 $ 6 pF supply feedforward, best worst case over corners
+xcc vreg x2 sky130_fd_pr__cap_mim_m3_1 w=44 l=120 $ 10.6 pF, keeps the no-load phase margin with the larger input pair and 800 pF on vreg
+xcff vdd x2 sky130_fd_pr__cap_mim_m3_1 w=30 l=80 $ 4.8 pF supply feedforward, tuned with xcbleed for the 5 mhz ripple at ss, ff close behind
 
 * pass device
 xmpass vreg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8000 l=0.5 nf=400 ad=2320 as=2320 pd=16000.58 ps=16000.58 $ tables/gmid_pfet_01v8_lvt_l0p5.csv, gm/id 15.5 at 1.37 ma (tt), 6 mA in saturation at 0.26 V drop, ss
 xmoff pg en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the pass gate at vdd while disabled
-xmbleed vreg nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ about 120 ua minimum load keeps the pass gm up, gm/id 14.2 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
+xrbleed nbias nbleed vss sky130_fd_pr__res_high_po_0p35 l=330 $ about 400 kohm, with xcbleed a 100 khz high pass from vdd to the bleed gate
+xcbleed vdd nbleed sky130_fd_pr__cap_mim_m3_1 w=20 l=100 $ 4 pF, puts 0.9 of the supply ripple on the bleed gate, so the bleed gm cancels most of the pass device's 1.6 mS of output conductance
+xmbleed vreg nbleed vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ about 120 ua minimum load keeps the pass gm up, gm/id 14.2 simulated, l 1, longer than the 0.5 of tables/gmid_nfet_01v8_l0p5.csv
+cwire_nbleed nbleed vss 2f $ estimated wire load
 
 * decoupling
-xcdec vss vreg vss vss sky130_fd_pr__nfet_01v8 w=5120 l=10 nf=256 ad=1484.8 as=1484.8 pd=10240.58 ps=10240.58 $ mos capacitor, about 400 pF at 7.8 fF/um2
+xcdec vss vreg vss vss sky130_fd_pr__nfet_01v8 w=10240 l=10 nf=512 ad=2969.6 as=2969.6 pd=20480.58 ps=20480.58 $ mos capacitor, about 800 pF at 7.8 fF/um2, halves the direct supply coupling through the pass drain and the miller capacitor
 
 * divider, 70 units with taps 66, 65 and 60 units above vss
 xra1 vreg ra1 vss sky130_fd_pr__res_high_po_0p35 l=4 $ divider unit
