@@ -67,7 +67,7 @@ Adopted fix
 
 The bleed transistor (xmbleed, about 120 uA, gm about 1.7 mS) is turned into a supply canceller. Its gate is fed from nbias through 400 kohm of high-resistance poly and coupled to vdd through a 4 pF MIM capacitor, a high pass near 100 kHz that puts 0.9 of the ripple on the gate. When vdd rises the bleed draws about as much more current as the pass device's output conductance lets through, and its DC bias and current are unchanged. The decoupling is doubled to about 800 pF of MOS capacitor, xcc goes from 8.8 to 10.6 pF and xcff from 6 to 4.8 pF.
 
-The figures below are schematic runs of ``signoff sim signoff/hatchring.toml BENCH --corner C`` before and after the change. psrr_5mhz_db is a new line of the regulator bench, and its before figures come from the same deck with the old regulator netlist.
+The figures below are schematic runs of ``signoff sim signoff/hatchring.toml BENCH --corner C`` before and after the change. psrr_5mhz_db is a new line of the regulator bench. Its before figures, and the supply bench's before figures at tt, come from the deck that signoff wrote for the new schematic with the old regulator netlist in its place.
 
 .. list-table::
    :header-rows: 1
@@ -77,15 +77,15 @@ The figures below are schematic runs of ``signoff sim signoff/hatchring.toml BEN
      - ss
      - ff
    * - supply vreg_ripple_mv
-     - not run
+     - 8.84, 2.56
      - 6.99, 2.39
      - 10.55, 4.78
    * - supply jitter_pp_ps
-     - not run
+     - 2.78, 0.92
      - 3.12, 1.00
      - 1.90, 0.95
    * - supply out_jitter_pp_ps
-     - not run
+     - 31.70, 30.25
      - 36.97, 33.17
      - 25.31, 24.95
    * - regulator psrr_1mhz_db
@@ -145,9 +145,9 @@ The margins of the loop with the change are below (no load, 0.5, 1.5 and 6 mA).
      - 86.5° at 1.28 MHz
      - 81.0° at 2.47 MHz
 
-With vbg settled and 1.5 mA of load, pgood now rises 1.52, 1.83 and 1.20 us after en at tt, ss and ff (1.16, 1.41 and 0.93 us before), because xmpass must charge twice the decoupling, and the start-up overshoot of vreg falls from 1.480 to 1.447 V at ss. With vbg ramped over the microsecond before en, pgood rises after 2.95 us at ss, as before. The area estimate of tools/area_estimate.py grows from 86600 to 150900 um2, almost all of it the added MOS capacitor.
+With vbg settled and 1.5 mA of load, pgood now rises 1.52, 1.83 and 1.20 us after en at tt, ss and ff (1.16, 1.41 and 0.93 us before) with twice the decoupling to charge, and the start-up overshoot of vreg falls from 1.480 to 1.447 V at ss. With vbg ramped over the microsecond before en, pgood rises after 2.95 us at ss, as before. The area estimate of tools/area_estimate.py grows from 86600 to 150900 um2, almost all of it the added MOS capacitor.
 
 Open
 ----
 
-The ss ripple fell by 9.3 dB and the ff ripple by 6.9 dB, short of the 15 dB asked for. psrr_1mhz_db is 2.1 dB worse at ss, and psrr_5mhz_db gains only 1.6 dB there. The regulator bench loads vreg with 3.5 mA, while the cancellation was tuned with the ring's 1.6 mA. The remainder is the direct path (about 0.5 mV per edge with 800 pF) and the corner spread of the feedforward. A faster current buffer or a loop that crosses unity well above 5 MHz would be needed for the rest.
+The ripple fell by 10.8 dB at tt, 9.3 dB at ss and 6.9 dB at ff, short of the 15 dB that the 1 mV goal needs. psrr_1mhz_db is 2.1 dB worse at ss, and psrr_5mhz_db gains only 1.6 dB there. The regulator bench loads vreg with 3.5 mA, while the cancellation was tuned with the ring's 1.6 mA. The remainder is the direct path (about 0.5 mV per edge with 800 pF) and the corner spread of the feedforward. A faster current buffer or a loop that crosses unity well above 5 MHz would be needed for the rest.
