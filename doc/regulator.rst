@@ -35,13 +35,16 @@ Error amplifier
    The input pair (xm1 on the divider's fb tap, xm2 on the filtered vbg) carries about 14.5 uA. Its drains are the sources of two cascodes (xmc1, xmc2), and xmx1 and xmx2 add 44 uA each there, which raises the cascodes' gm so that the current buffer stays fast at ss. The cascodes feed a PMOS mirror to vdd, whose output is the pass gate pg. xmx1 and xmx2 are long devices at high overdrive because their noise current enters the signal path directly.
 
 Compensation
-   The Miller capacitor (8.8 pF) runs from vreg to x2, the low-impedance source of xmc2. A 6 pF capacitor from vdd to x2 feeds the supply forward to the pass gate. vcas carries 7.5 pF, one third to vdd and two thirds to vss. That filters the noise of the bias string above about 130 kHz and keeps vcas at a third of the supply ripple, which the feedforward capacitor is tuned for.
+   The Miller capacitor (10.6 pF) runs from vreg to x2, the low-impedance source of xmc2. A 4.8 pF capacitor from vdd to x2 feeds the supply forward to the pass gate. vcas carries 7.5 pF, one third to vdd and two thirds to vss. That filters the noise of the bias string above about 130 kHz and keeps vcas at a third of the supply ripple, which the feedforward capacitor is tuned for.
 
 Bandgap filter
    xm2 takes vbg through about 100 kohm of high-resistance poly and a 15 pF MOS capacitor, a pole near 100 kHz. The comparator takes vbg directly.
 
 Output
-   The pass device is 8000 um wide at L 0.5 um and stays in saturation at 6 mA with 0.26 V of drop at ss. About 400 pF of MOS capacitance decouples vreg, and xmbleed draws about 120 uA as a minimum load.
+   The pass device is 8000 um wide at L 0.5 um and stays in saturation at 6 mA with 0.26 V of drop at ss. About 800 pF of MOS capacitance decouples vreg.
+
+Ripple canceller
+   At 5 MHz the loop gain is below one, so the supply ripple reaches vreg through the pass device's output conductance (about 1.6 mS at every corner). xmbleed, the 120 uA minimum load, takes its gate from nbias through 400 kohm of poly and from vdd through a 4 pF MIM capacitor, so about 0.9 of the ripple reaches its gate and its extra current cancels most of what the pass device lets through. The cancellation is set for the ring's 1.6 mA, and its DC current is unchanged.
 
 Power good
    The divider has 70 units of high-resistance poly, with fb 60 units above vss and the comparator taps at 65 and 66 units. While pgood is high the comparator watches the upper tap, so pgood rises at vreg of about 1.29 V and falls at about 1.27 V. gout is held low while en is low, so pgood cannot pulse high when the regulator is enabled.
@@ -49,7 +52,7 @@ Power good
 Bench results
 -------------
 
-The figures below come from the schematic in ``signoff sim signoff/hatchring.toml regulator --corner C`` at commit e966354. The supply rejection is the stretch row of the specification (at most −40 dB at 1 MHz).
+The figures below come from the schematic in ``signoff sim signoff/hatchring.toml regulator --corner C`` at commit 8babedc (the regulator of commit 746f118). The supply rejection at 1 MHz is the stretch row of the specification (at most −40 dB). The bench loads vreg with 3.5 mA, more than the ring's 1.6 mA for which the canceller is set, so its ss figure is no better than before (−30.4 dB at commit e966354, with −28.1 and −27.4 dB at tt and ff).
 
 .. list-table::
    :header-rows: 1
@@ -59,9 +62,13 @@ The figures below come from the schematic in ``signoff sim signoff/hatchring.tom
      - ss
      - ff
    * - psrr_1mhz_db
+     - −49.8
      - −28.1
-     - −30.4
-     - −27.4
+     - −37.0
+   * - psrr_5mhz_db
+     - −31.3
+     - −24.3
+     - −29.0
    * - vreg_low_v (vdd 50 mV low, 6 mA)
      - 1.4053
      - 1.4047
@@ -71,18 +78,18 @@ The figures below come from the schematic in ``signoff sim signoff/hatchring.tom
      - 255.3
      - 434.1
    * - pgood_rise_v
+     - 1.2904
+     - 1.2906
      - 1.2903
-     - 1.2905
-     - 1.2900
    * - pgood_fall_v
-     - 1.2690
-     - 1.2690
-     - 1.2688
+     - 1.2684
+     - 1.2692
+     - 1.2680
 
 Stability
 ---------
 
-No signoff bench measures the regulator's loop. The margins below come from an ngspice .ac run of commit e966354 in which the gate of xm1 is taken off fb, fed through 1 kF from an AC source and tied to fb through 1 MH, so that the loop is closed at DC and open at every frequency of interest. The loop gain is −v(fb)/v(gate), and the load is a current source on vreg. The loop's own blocks draw about 1.5 mA and the ring up to 6 mA.
+No signoff bench measures the regulator's loop. The margins below come from an ngspice .ac run of the regulator of commit 746f118 in which the gate of xm1 is taken off fb, fed through 1 kF from an AC source and tied to fb through 1 MH, so that the loop is closed at DC and open at every frequency of interest. The loop gain is −v(fb)/v(gate), and the load is a current source on vreg. The loop's own blocks draw about 1.5 mA and the ring up to 6 mA.
 
 .. list-table::
    :header-rows: 1
@@ -92,26 +99,26 @@ No signoff bench measures the regulator's loop. The margins below come from an n
      - ss
      - ff
    * - none (bleed only)
-     - 50.7° at 1.15 MHz
-     - 60.1° at 0.82 MHz
-     - 45.0° at 1.49 MHz
+     - 51.0°
+     - 61.6°
+     - 45.3°
    * - 0.5 mA
-     - 67.9° at 1.90 MHz
-     - 73.7° at 1.41 MHz
-     - 61.2° at 2.49 MHz
+     - 62.1°
+     - 68.4°
+     - 55.6°
    * - 1.5 mA
-     - 79.3° at 2.08 MHz
-     - 82.9° at 1.51 MHz
-     - 74.6° at 2.84 MHz
+     - 74.5°
+     - 79.0°
+     - 68.9°
    * - 6 mA
-     - 86.7° at 2.13 MHz
-     - 88.4° at 1.52 MHz
-     - 84.4° at 2.95 MHz
+     - 84.2°
+     - 86.5°
+     - 81.0°
 
 Start-up
 --------
 
-The sequencer enables the regulator after bandgap_ready and waits at most 256 reference cycles (5.12 us) for pgood. The bandgap filter's 1.5 us time constant and the charging of vcas set the start. In transient runs of commit e966354 with 1.5 mA of load, pgood rises at the times below after en.
+The sequencer enables the regulator after bandgap_ready and waits at most 256 reference cycles (5.12 us) for pgood. The bandgap filter's 1.5 us time constant, the charging of vcas and of the 800 pF on vreg set the start. In transient runs of the regulator of commit 746f118 with 1.5 mA of load, pgood rises at the times below after en.
 
 .. list-table::
    :header-rows: 1
@@ -121,13 +128,13 @@ The sequencer enables the regulator after bandgap_ready and waits at most 256 re
      - ss
      - ff
    * - vbg settled 4 us before en
-     - 1.16 us
-     - 1.41 us
-     - 0.93 us
+     - 1.52 us
+     - 1.83 us
+     - 1.20 us
    * - vbg ramped from 0 over the 1 us before en
-     - 2.54 us
-     - 2.94 us
-     - 2.15 us
+     - not rerun
+     - 2.95 us
+     - not rerun
 
 Noise
 -----
