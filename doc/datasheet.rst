@@ -9,7 +9,10 @@ ring, the replica bias and the charge pump run from the block's own regulator, r
 1.2 V bandgap, and the loop-filter capacitors return to that regulated rail. The PFD, divider, output
 buffer and logic run from the 1.8 V supply. The loop is type II with a crossover of about 2 MHz, and a
 2-bit band code switches weighted segments in every delay cell, in the replica and in the pump. The
-logic starts the regulator, calibrates the band with vctrl held at a tap, and watches lock.
+logic starts the regulator, calibrates the band with vctrl held at a tap, and watches lock. The
+output buffer is enabled with the regulator (reg_en). While it is disabled, clk_out is held high and
+the buffer draws 0.084 uA at ss, against 74 to 144 uA enabled with the ring at its balanced point
+(buffer bench, 16 mismatch samples at ss).
 
 Block diagram
 -------------
@@ -43,7 +46,12 @@ not yet one of its pins.
    * - vdd
      - supply
      - 1.8 V
-     - supply of the regulator, PFD, divider and output buffer
+     - supply of the regulator and the logic
+   * - vdd_clock
+     - supply
+     - 1.8 V
+     - supply of the PFD, divider and output buffer, tied to vdd on the chip; a pin of its own so that
+       supply ripple on either can be simulated apart
    * - vss
      - supply
      - ground
@@ -692,9 +700,9 @@ typical density of 2.0 fF/um2 and 0.19 fF/um of perimeter.
      - Measured (um2)
    * - regulator
      - 1
-     - 122
-     - 17.4
-     - 86587
+     - 124
+     - 22.0
+     - 150901
      -
    * - cp_bias
      - 1
@@ -734,9 +742,9 @@ typical density of 2.0 fF/um2 and 0.19 fF/um of perimeter.
      -
    * - d2s_buffer
      - 1
-     - 15
+     - 20
      - 0.3
-     - 737
+     - 835
      -
    * - tspc_divider
      - 1
@@ -754,15 +762,15 @@ typical density of 2.0 fF/um2 and 0.19 fF/um of perimeter.
      -
      -
      -
-     - 143023
+     - 207435
      -
 
 The total counts the drawn blocks at their measured area and the delay cell four times, and comes to
-about 0.14 mm2. It is an estimate of the blocks alone. Routing between the blocks and the pads are not
+about 0.21 mm2. It is an estimate of the blocks alone. Routing between the blocks and the pads are not
 included. The logic, placed and routed by the stock OpenROAD flow, holds 737 standard cells of
 9009 um2 on a die of 160.3 um square at 35% core utilisation (about 25700 um2, flow bench at commit
-d781be2, logic flow reference page), which brings the whole to about 0.17 mm2. The regulator's 400 pF MOS decoupling
-capacitor takes about 60700 um2 of the estimate and the loop filter's 145 pF C1, stacked on both MIM
+d781be2, logic flow reference page), which brings the whole to about 0.23 mm2. The regulator's 800 pF MOS decoupling
+capacitor, doubled to cut the 5 MHz ripple on vreg, takes about 121000 um2 of the estimate and the loop filter's 145 pF C1, stacked on both MIM
 layers, about 36000 um2. The halo fits cp_bias 14% high and the charge pump 18% low, which is the
 uncertainty to expect for the analog blocks. The halo makes the grown transistors and resistors 3.51
 times their bare area in the charge pump and 4.13 times in cp_bias, but only 1.24 times in the

@@ -89,6 +89,6 @@ Open items
 
 signoff/pending lists every row and part that is not met or not built, with its reason. The main open
 items are clk_out's jitter under supply ripple (the stretch row), the stretch row of regulator PSRR,
-the d2s buffer's idle current, CI's CPU time, which is about a quarter over its budget with the loop
+clk_out's time error under supply ripple (the clock-path rows), CI's CPU time, which is about a quarter over its budget with the loop
 bench at ff the longest (CPU time page), and the rows of the bandwidth settings, the quadrature
 outputs and the drawn ring, which are not built yet.

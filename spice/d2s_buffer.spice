@@ -17,8 +17,9 @@ cwire_tailsw tailsw vss 1f $ estimated wire load
 xccouple amp acin sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.29 pF, high-pass corner far below 450 MHz
 xrfb acout acin vss sky130_fd_pr__res_high_po_0p35 l=60 $ about 56 kohm bias feedback
 xm1p acout acin head vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ self-biased, p/n ratio for equal edges
-xm1n acout acin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ self-biased, p/n ratio for equal edges
+xm1n acout acin foot vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ self-biased, p/n ratio for equal edges
 xhead head enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable, four times xm1p so it barely moves the threshold
+xfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable, four times xm1n like the header, so the threshold stays centred
 xidle acout enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds acout and, through the feedback resistor, acin low while disabled
 cwire_acin acin vss 1f $ estimated wire load
 cwire_acout acout vss 1f $ estimated wire load
@@ -27,6 +28,7 @@ cwire_acout acout vss 1f $ estimated wire load
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 cwire_head head vss 1f $ estimated wire load
+cwire_foot foot vss 1f $ estimated wire load
 cwire_enb enb vss 1f $ estimated wire load
 
 * output chain, fanout about three
