@@ -11,8 +11,10 @@ buffer and logic run from the 1.8 V supply. The loop is type II with a crossover
 2-bit band code switches weighted segments in every delay cell, in the replica and in the pump. The
 logic starts the regulator, calibrates the band with vctrl held at a tap, and watches lock. The
 output buffer is enabled with the regulator (reg_en). While it is disabled, clk_out is held high and
-the buffer draws 0.084 uA at ss, against 74 to 144 uA enabled with the ring at its balanced point
-(buffer bench, 16 mismatch samples at ss).
+the buffer draws 0.083 to 0.085 uA at ss, against 79 to 305 uA enabled with the ring held at its
+balanced point, where the self-biased stages sit at their threshold (buffer bench, 16 mismatch
+samples at ss, signoff sim at commit e7d1cb0). The duty cycle over the same samples is 49.28 to
+51.71%.
 
 Block diagram
 -------------
