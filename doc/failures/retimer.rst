@@ -1,0 +1,27 @@
+Retimer: design failures
+========================
+
+Inner node names lost in the bench's loop
+-----------------------------------------
+
+The first run of the retimer bench at tt (signoff sim of tools/retimer.toml, commit caed8a7 with
+the new files) voided itself with 120 errors. The loop over the three retimer copies probed
+v(xretimer_$inst.x), and ngspice read inst.x as the name of the variable, so every setup measure
+asked for v(xretimer_). The bench now writes the name as xretimer_{$inst}.x.
+
+Ring period at 600 MHz measured past the end of the record
+----------------------------------------------------------
+
+The same run took the ring period at the 600 MHz preset over 100 periods from 10 ns, which ends at
+177 ns in a 140 ns record, so the measure failed and every figure of that run was lost. The period
+is now taken over 60 ring periods (110 ns).
+
+Dynamic nodes with a stopped clock
+----------------------------------
+
+This is a hazard rather than a failure seen in a run. The flip-flop has no reset because every
+rising clk sets its state from d, and div is held low in the divider's reset, so q is low one clk
+edge after the ring starts. With clk stopped low, qb floats, and after a long stop it can leak low
+and raise q. The pfd then sees one div edge that no ring edge made, which the loop takes as one
+phase error at start. A reset was not added for that, because the ring runs whenever the pfd is in
+use.
