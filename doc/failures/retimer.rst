@@ -16,6 +16,17 @@ The same run took the ring period at the 600 MHz preset over 100 periods from 10
 177 ns in a 140 ns record, so the measure failed and every figure of that run was lost. The period
 is now taken over 60 ring periods (110 ns).
 
+Clock swing above the quiet supply
+----------------------------------
+
+The first complete set of runs (commit e44b1eb, all five corners) clocked every retimer copy from
+the output buffer on vdd, so at vdd less 0.35 V clk swung 0.35 V above the flip-flop's supply. That
+overdrives the clock nmos and reads the clk-to-q delay low. At the fastest point at ss_cold the
+copy clocked from vdd gives 181.7 ps and one clocked at the quiet supply's swing 226.9 ps, in the
+same run. The bench now adds a fourth copy at vdd less 0.35 V whose
+clk comes through two kit inverters on the quiet supply, as from a buffer whose output stage is on
+the quiet branch, and its setup and hold slacks are part of the minimum.
+
 Dynamic nodes with a stopped clock
 ----------------------------------
 
