@@ -306,6 +306,40 @@ findings on the range, the calibration path and the loop bench, their fixes and 
        signoff sim of the calibration bench at commit f239b2e).
      - signoff/crossings.toml (vco and calibration benches at ss_cold and ff_hot_low), calibration
        bench at tt, ss and ff, pump bench (pump_mismatch_window)
+   * - G2
+     - With the specified 50 mV, 5 MHz square wave on vdd the locked loop at ss moved the phase error
+       at the PFD by 137.7 ps pp and clk_out's time error against an ideal 600 MHz grid by 104.5 ps pp
+       (supply rejection page, commit 4dd4ae1), while the ring's period jitter read 2.86 ps. On a
+       40 MHz input that costs the ADC 8 to 11 dB of SNR.
+     - serious, for the ADC
+     - The clock path (PFD, divider, buffer) has a supply pin of its own, so split runs measure each
+       term. At ss the whole ripple gives 101.5 ps pp, the ripple on the regulator's input alone
+       59.6 ps pp and on the clock path alone 50.9 ps pp (loop bench ripple runs, code of commit
+       220a1f9). The regulator now cancels its pass device's output conductance and carries 800 pF,
+       which cuts vreg's 5 MHz ripple from 6.99 to 2.39 mV pp at ss. The retiming flip-flop for div
+       and the quiet branch for the buffer, the retimer and the PFD are designed as blocks with
+       benches of their own but are not in the PLL yet (signoff/pending).
+     - loop bench ripple runs at ss and ff (make supply-sweep); model bench clk_time_error_pp_ps at ss
+       (clock_time_error, stretch row of the project's own configuration)
+   * - V2
+     - The clock-path plan left out the ring's own pushing: 6.9 mV pp of vreg ripple at ss times the
+       ring's vreg sensitivity integrates to about 45 ps pp, and at 2.5 times the crossover the loop
+       passes it.
+     - serious
+     - The ring term is budgeted and measured on its own: the ripple on the regulator's input alone
+       gives 59.6 ps pp of time error at ss on transistors and 58.5 ps pp in the model. The regulator's
+       ripple canceller and doubled decoupling lower vreg's 5 MHz ripple by 9.3 dB at ss, 10.8 dB at tt
+       and 6.9 dB at ff (regulator rejection failure notes), short of the 15 dB that 1 mV pp needs.
+     - model bench (clk_time_error_ring_pp_ps), loop bench ripple run on the regulator at ss and ff,
+       supply bench (vreg ripple), regulator bench (psrr_1mhz_db, psrr_5mhz_db)
+   * - V3
+     - A passive RC branch quiet enough for 10 ps pp needs 1.8 to 3.7 nF within the divider's drop
+       budget, two to four times the whole IP.
+     - serious
+     - The quiet branch is a capacitance multiplier (a native nfet_03v3_nvt follower whose gate sits on
+       a poly and MOS RC from vdd) that feeds the buffer, the retimer and the PFD, while the divider
+       stays on vdd. It is designed as a block with its own bench and is not in the PLL yet.
+     - clock supply bench (outside CI); signoff/pending
    * - G3
      - The transistor loop started from ngspice's operating point with the ring balanced, so vreg sagged
        and the replica amplifier moved vbn for about a microsecond after the ring started (a held
