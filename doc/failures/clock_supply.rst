@@ -48,8 +48,8 @@ edge-sampled figure beside it.
 Start-up
 --------
 
-With the 4 us gate filter vquiet takes 26 us at tt and 29 us at ss from the start of a 1 us vdd ramp
-to come within
-10 mV of its final value, which is longer than the 20 us lock-time budget. The filter's time constant
-is set by the 5 MHz triangle on the gate, so a faster start needs the resistor bypassed while the loop
-is held in reset. That needs an enable port, which has not been added.
+With the 4 us gate filter vquiet takes 26 us at tt and 29 us at ss from the start of a 1 us vdd
+ramp to come within 10 mV of its final value (ring stopped), which is longer than the 20 us
+lock-time budget. The filter's time constant is set by the 5 MHz triangle on the gate, so a faster
+start needs the resistor bypassed while the loop is held in reset. That needs an enable port, which
+has not been added.
