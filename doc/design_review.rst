@@ -338,8 +338,12 @@ findings on the range, the calibration path and the loop bench, their fixes and 
      - serious
      - The quiet branch is a capacitance multiplier (a native nfet_03v3_nvt follower whose gate sits on
        a poly and MOS RC from vdd) that feeds the buffer, the retimer and the PFD, while the divider
-       stays on vdd. It is designed as a block with its own bench and is not in the PLL yet.
-     - clock supply bench (outside CI); signoff/pending
+       stays on vdd. Built as spice/clock_supply.spice with three native followers in series and a 4 us
+       gate filter, it leaves 2.3 to 2.4 mV pp of 5 MHz ripple and moves the buffer's delay by 0.95 to
+       1.86 ps over the square wave, against about 18 ps on vdd, but it drops 240 to 287 mV and takes
+       21 to 29 us to start (clock supply bench at tt, ss and ff, commit 89579cb), so it is not in the
+       PLL yet.
+     - clock supply bench (tools/clock_supply.toml, outside CI); signoff/pending
    * - G3
      - The transistor loop started from ngspice's operating point with the ring balanced, so vreg sagged
        and the replica amplifier moved vbn for about a microsecond after the ring started (a held
