@@ -4,7 +4,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
-.PHONY: all loop loop-tt loop-ss loop-ff loop-divide11 test pytest signoff gauge cpu-report gds layout-plots tables behavioural plots tuning lock model-params logic flow lint crossings divider area power supply-sweep phase-error clean
+.PHONY: all loop loop-tt loop-ss loop-ff loop-divide11 test pytest signoff gauge cpu-report gds layout-plots tables behavioural plots tuning lock model-params logic flow lint crossings divider area power supply-sweep phase-error retimer clock-supply clean
 
 all: test
 
@@ -170,6 +170,22 @@ supply-sweep: $(STAMP) gds
 	@$(PYTHON) tools/supply_sweep.py; status=$$?; \
 	$(PYTHON) tools/plot_supply_rejection.py doc/supply_sweep.csv doc/plots/supply_rejection.png || exit $$?; \
 	exit $$status
+
+# the retiming flip-flop at the corners and crossings, and the quiet clock supply at the corners, outside CI;
+# neither block is in the pll yet
+RETIMER_CORNERS := tt ss ff ss_cold ff_hot_low
+CLOCK_SUPPLY_CORNERS := tt ss ff
+
+retimer: $(STAMP) gds
+	@status=0; for corner in $(RETIMER_CORNERS); do \
+		signoff sim -j 1 tools/retimer.toml retimer --corner $$corner --out build/retimer/$$corner || status=1; \
+	done; exit $$status
+
+clock-supply: $(STAMP) gds
+	@status=0; for corner in $(CLOCK_SUPPLY_CORNERS); do \
+		signoff sim -j 1 --samples 0 tools/clock_supply.toml clock_supply --corner $$corner \
+			--out build/clock_supply/$$corner || status=1; \
+	done; exit $$status
 
 # static phase error split into its causes by charge balance at tt, ss and ff, the pump's mismatch
 # in the sample deck's order for each seed of the pump bench, and the closed loop on one such sample
