@@ -151,44 +151,126 @@ the same run (2.8567 and 40.014 ps).
 Locked loop under ripple
 ------------------------
 
-The loop bench takes ``--ripple``, which puts the supply bench's square wave (1.71 V down to 1.66 V,
-5 MHz, 1 ns edges, from 60 ns) on the loop deck's vdd. Without it the deck is unchanged, byte for
-byte. The run is ``signoff sim -j 1 tools/supply_sweep.toml loop_ripple --corner ss``, whose bench is
-``python3 benches/loop.py --mode loop --ripple --stop 2e-6``, at commit 4dd4ae1. It measures the
-blocks at ss as the loop bench does, then runs the transistor PLL from its lock point with the bench's
-2 ns phase error to 2 us on the 33 ps step ceiling of ss, with cp_bias and the charge pump extracted
-and the rest schematic. The sweep script reads the last five ripple periods (1 us to 2 us, 50
-reference cycles, 600 clk_out periods) from the record. The phase error is the div edge less its ref
-edge at the PFD inputs, both at 0.855 V rising, positive when div lags. The time error is the
-deviation of the clk_out edges from an ideal 600 MHz grid whose phase is fitted over the window.
+The ADC samples on clk_out, so the figure that matters to it is clk_out's time error against an
+ideal 600 MHz grid, not its period jitter. The loop bench takes ``--ripple supply``, ``--ripple
+regulator`` or ``--ripple clock``, which put the supply bench's square wave (vdd down by 50 mV, 5 MHz,
+1 ns edges, from 60 ns) on the whole supply, on the regulator's input alone (with the band, enable
+and reference lines) or on the clock path alone. The clock path is the PFD, the divider and the
+output buffer, which have a supply pin of their own at the top level (vdd_clock), and the divider's
+modulus lines, which then come from kit buffers on that pin. The three split the time error into
+the ring's pushing through vreg and the delays of the divider, PFD and buffer. Without ``--ripple``
+the deck ties vdd_clock to vdd and is otherwise unchanged.
 
-.. list-table:: Locked loop at ss with the specified ripple (run of commit 4dd4ae1)
+A ripple run measures the blocks as the loop bench does and runs the transistor PLL from its lock
+point with the bench's 2 ns phase error. It is checked at the end of every ripple period from the
+model's settling time plus the 30-cycle window, and stops once the mean phase error of the first and
+last of the last four ripple periods agree within 5 ps, or at 5 us. The figures are read over those
+four periods (800 ns, 40 reference cycles, 480 clk_out periods). The phase error is the div edge less
+its ref edge at the PFD inputs, at vdd/2 rising, positive when div lags. The time error is the
+deviation of the clk_out edges from an ideal 600 MHz grid whose phase is fitted over the window.
+``make supply-sweep`` runs the three at ss and ff (tools/supply_sweep.toml, benches loop_ripple,
+loop_ripple_regulator and loop_ripple_clock). cp_bias and the charge pump are extracted and the rest
+schematic.
+
+.. list-table:: Locked loop at ss under the square wave, peak to peak over four ripple periods
    :header-rows: 1
 
-   * - Figure
-     - Value
-   * - phase error at the PFD, peak-to-peak
-     - 137.7 ps
-   * - phase error at the PFD, mean
-     - 66.9 ps
-   * - clk_out period jitter, peak-to-peak
+   * - Ripple on
+     - Regulator
+     - clk_out time error
+     - clk_out period jitter
+     - Phase error at the PFD
+     - Window
+     - CPU
+   * - whole supply
+     - before
+     - 101.5 ps
+     - 32.1 ps
+     - 131.2 ps
+     - 1.46 to 2.26 us
+     - 668 s
+   * - regulator's input
+     - before
+     - 59.6 ps
+     - 7.0 ps
+     - 56.3 ps
+     - 1.46 to 2.26 us
+     - 682 s
+   * - clock path
+     - before
+     - 50.9 ps
      - 30.5 ps
-   * - clk_out time error, peak-to-peak
-     - 104.5 ps
-   * - mean phase error, first against last ripple period
-     - 3.95 ps apart
-   * - CPU
-     - 1748 s (blocks 179.5 s, loop 1568.2 s)
+     - 85.8 ps
+     - 1.26 to 2.06 us
+     - 629 s
+   * - whole supply
+     - after
+     - 36.7 ps
+     - 31.2 ps
+     - 71.7 ps
+     - 0.86 to 1.66 us
+     - 520 s
+   * - regulator's input
+     - after
+     - 30.5 ps
+     - 5.4 ps
+     - 26.1 ps
+     - 0.86 to 1.66 us
+     - 535 s
+   * - clock path
+     - after
+     - 51.2 ps
+     - 30.8 ps
+     - 86.4 ps
+     - 0.46 to 1.26 us
+     - 438 s
 
-The phase error repeats every ripple period from about 0.5 us, jumping at each supply edge and
-recovering at the loop's bandwidth, and stays between −1.4 ps and 136.3 ps over the window. The bench's
-own figures for its last 30 reference cycles were locked = 1, a settling time of 380 ns and a mean
-phase error of 65.6 ps. The clk_out periods lie 16.1 ps long to 14.3 ps short of 1666.67 ps, the
-extremes at the supply edges. Between the edges they sit about 2 ps long or short while the loop
-corrects the phase. Their median deviation of 1.5 ps includes the interpolation error of the 33 ps
-step ceiling, and no run at a finer step separates the two. The design review (F12) reported 139 ps pp
-of phase error and 37.5 ps pp of clk_out period from a 3.2 us run with clean band lines. Here the
-logic lines come from kit buffers on the rippled vdd, as in every loop bench run.
+"Before" is the code of commit 220a1f9 (signoff sim of the three benches at ss). "After" is the
+regulator with its ripple canceller and 800 pF on vreg, with the output buffer's enable, at the code of
+commit e7d1cb0. In every run the last four ripple periods repeated within 2.0 to 4.6 ps. The CPU is
+each bench's whole run on the 8-core machine with other simulations beside it. After the change the
+whole is less than the clock path's term alone, so over part of each ripple period the ring's pushing
+moves clk_out against the clock path's delays.
+
+The clock path alone gives about 51 ps pp with either regulator, since its delays follow vdd
+directly. The divider's delay from a clk edge to div moves by 0.77 ps/mV and the buffer's by
+0.33 ps/mV at ss (model bench, clock path run), so a 50 mV step moves div by about 38 ps and clk_out by
+about 17 ps. The phase error at the PFD swings more than that, 86 ps pp, and the model's clock term
+(below) is about 42% low, so a path from vdd_clock that the model does not hold adds to it (the PFD's
+output swing into the pump's switches is a likely one, not measured yet). The retiming flip-flop and
+the quiet branch of the clock path's section of the plan are designed as blocks (retimer bench, clock
+supply bench) and are not in the PLL yet (signoff/pending).
+
+.. list-table:: clk_out time error at ss under the square wave in the model, peak to peak
+   :header-rows: 1
+
+   * - Term
+     - Regulator before (code of commit 1737bad)
+     - Regulator after (code of commit d8729c1)
+   * - ring through vreg alone
+     - 58.5 ps (transistors 59.6 ps)
+     - 17.3 ps (transistors 30.5 ps)
+   * - clock path alone
+     - not printed then
+     - 29.9 ps (transistors 51.2 ps)
+   * - all (clk_time_error_pp_ps)
+     - 87.8 ps (transistors 101.5 ps)
+     - 23.4 ps (transistors 36.7 ps)
+   * - phase error at the PFD
+     - 107.5 ps (transistors 131.2 ps)
+     - 47.4 ps (transistors 71.7 ps)
+
+The model bench prints these at ss from the block runs it makes there (signoff sim of the model
+bench). With the old regulator the model agreed with the transistors within 14% on the whole and 2% on
+the ring's term. With the new one it reads 36% low on the whole and 43% low on the ring's term: the
+regulator's small-signal transfer, which the model takes, no longer holds the ripple that the square
+wave's 1 ns edges leave on vreg once the canceller has removed most of the rest, and the regulator-side
+run also carries the ripple on the band and enable lines. The clock_time_error row of the project's
+own configuration (at most 10 ps pp, stretch) is open on the pending list.
+
+On a 40 MHz input, SNR from time error alone is −20 log(2π f σ). Between a triangle and a square of
+the same peak-to-peak value, 36.7 ps pp is 10.6 to 18.4 ps rms, which limits the SNR to 46.7 to
+51.5 dB against the ADC's own 49.9 dB, where the 101.5 ps pp before gave 37.9 to 42.7 dB.
 
 Reading the sweep
 -----------------
