@@ -200,7 +200,7 @@ pipe mode, and the record is checked with the lock tests every 50 ns from the mo
 plus the 30-cycle window. The run stops at the first check at which every lock test passes on the
 last 30 reference cycles (the window drift at most 0.5 ps a cycle) and the settling time lies at
 least 0.1 us before the window, or at 3 us. The same blocks with vctrl held then run from the running
-state for 600 ns (the held run), to show that the state holds and to give the model the running
+state for 400 ns (the held run), to show that the state holds and to give the model the running
 ring's offset from its tuning read. The held runs carry the idle pump's load on vreg. The step
 ceiling is 33 ps at tt and ss and 16.7 ps at ff, where the edges of div and clk_out are 78 to 89 ps
 long (loop bench failure notes).
@@ -273,6 +273,34 @@ Changes and their cost
      - ring jitter at ss 3.12 ps (was 2.86), clk_out jitter 37.0 ps (was 42.3), duty cycle 48.44 to
        52.15% (was 48.29 to 52.08), cycles' vctrl difference 3.86, 4.14 and 3.38 mV (was 3.88, 4.40
        and 3.37)
+   * - The held run stops at 400 ns instead of 600 ns. The model, rerun on the records of the loop
+       bench at tt, ss and ff (commit 6fbb716) with the held ring cut at 200 to 600 ns, settles at
+       the same reference edge at every corner from 400 ns on, while 300 ns moves tt by one cycle.
+     - held run 66.7, 61.1 and 79.2 s at tt, ss and ff (signoff sim of the loop bench, commit 6fbb716),
+       43.6, 42.9 and 46.8 s (signoff sim, code of commit d8729c1)
+     - settling of the model 620, 360 and 500 ns at both lengths; drift_pct and running_offset_mhz
+       are read over the shorter run
+   * - The model's vbn lag steps on plain floats instead of numpy scalars, and the logic bench's
+       cases share the model's periods while their controls match, write the bus only when a value
+       changes and keep their handles and timers.
+     - logic bench 93.7 to 77.7 s and its fault 97.1 to 78.2 s, side by side on the same load
+       (signoff sim, commit 6fbb716 and the change); about 20 s more from the floats
+     - every case, record of cases.jsonl and printed figure the same; the model's settling and phase
+       error the same to every digit on the loop records above
+   * - The noise estimate's switching-point sweeps stop at the first point past the crossing, and the
+       edge-slew run ends at 23 ns, after its last read at 22.25 ns.
+     - edge_noise 7.42 to 3.55 s and edge_slew 6.26 to 6.05 s, three runs each alternating
+     - every figure of the estimate the same in every printed digit (jitter 6.88006 ps at tt)
+   * - The logic's flow runs on one thread, and detailed routing reuses the pin access that global
+       routing stored (logic flow reference page).
+     - flow bench 234.0 to 275.8 s on two threads, 163.7 to 184.0 s on one (six runs alternating)
+     - routed DEF, netlist, slack and DRC reports the same byte for byte; setup and hold slack
+       0.7425 and 0.1052 ns, 0 routing violations
+
+The regulator's ripple canceller (regulator page) also moved the loop bench's stops, to 1.972,
+1.052 and 1.712 us at tt, ss and ff from 1.712, 1.422 and 1.672 us, with 499.8, 246.0 and 642.2 s in
+the transistor loop (signoff sim, code of commit d8729c1, beside other simulations). A 25 ps and a
+33 ps ceiling at ff were tried again and moved the ff record (loop bench failure notes).
 
 The faults rerun their rows. The crossed UP/DN fault is judged by correction_sign_typical, a row of
 the project's own at tt, so it costs one cycles run instead of three. The halved pump mirror reruns the

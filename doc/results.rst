@@ -18,9 +18,9 @@ state that the regulator, cp_bias, replica bias and ring hold while the ring osc
 after calibration. Every deck bench (cycles, supply, buffer) runs in the same band at that band's
 600 MHz control voltage: 0.521 V in band 1 at tt, 0.559 V in band 3 at ss and 0.521 V in band 0 at ff.
 
-A held ring from the running state moves by at most 0.083% over its 600 ns run, and by under
-0.01 MHz after its first 400 ns at every corner (held runs over the loop's whole length in the
-clean-clone run of commit 588ab15). The loop starts at its lock point with a 2 ns reference phase
+A held ring from the running state moves by under 0.01 MHz after its first 400 ns at every corner
+(held runs over the loop's whole length in the clean-clone run of commit 588ab15), so the held run
+stops at 400 ns. The loop starts at its lock point with a 2 ns reference phase
 error and runs until its window drifts by at most 0.5 ps a cycle, and the bench compares its settling
 with the model's from the same start. The model's vbn term is fitted to the ring's response to PFD
 pulses in the PLL's own arrangement, where vctrl rides on vreg through C1 and C2 and the dip of a vctrl
