@@ -225,12 +225,66 @@ schematic.
      - 0.46 to 1.26 us
      - 438 s
 
-"Before" is the code of commit 220a1f9 (signoff sim of the three benches at ss). "After" is the
+.. list-table:: Locked loop at ff under the square wave, peak to peak over four ripple periods
+   :header-rows: 1
+
+   * - Ripple on
+     - Regulator
+     - clk_out time error
+     - clk_out period jitter
+     - Phase error at the PFD
+     - Window
+     - CPU
+   * - whole supply
+     - before
+     - 71.6 ps
+     - 25.7 ps
+     - 84.1 ps
+     - 1.26 to 2.06 us
+     - 977 s
+   * - regulator's input
+     - before
+     - 42.7 ps
+     - 3.7 ps
+     - 42.9 ps
+     - 1.26 to 2.06 us
+     - 982 s
+   * - clock path
+     - before
+     - 38.4 ps
+     - 26.0 ps
+     - 51.0 ps
+     - 1.26 to 2.06 us
+     - 998 s
+   * - whole supply
+     - after
+     - 55.3 ps
+     - 25.5 ps
+     - 70.7 ps
+     - 1.26 to 2.06 us
+     - 940 s
+   * - regulator's input
+     - after
+     - 25.3 ps
+     - 2.4 ps
+     - 24.5 ps
+     - 1.26 to 2.06 us
+     - 940 s
+   * - clock path
+     - after
+     - 38.9 ps
+     - 25.6 ps
+     - 52.8 ps
+     - 1.26 to 2.06 us
+     - 937 s
+
+"Before" is the code of commit 220a1f9 at ss and of commit 1737bad at ff, which hold the same circuit
+(signoff sim of the three benches). "After" is the
 regulator with its ripple canceller and 800 pF on vreg, with the output buffer's enable, at the code of
-commit e7d1cb0. In every run the last four ripple periods repeated within 2.0 to 4.6 ps. The CPU is
-each bench's whole run on the 8-core machine with other simulations beside it. After the change the
-whole is less than the clock path's term alone, so over part of each ripple period the ring's pushing
-moves clk_out against the clock path's delays.
+commit e7d1cb0. In every run the last four ripple periods repeated within 2.0 to 4.9 ps. The CPU is
+each bench's whole run on the 8-core machine with other simulations beside it. At ss after the change
+the whole is less than the clock path's term alone, so over part of each ripple period the ring's
+pushing moves clk_out against the clock path's delays there.
 
 The clock path alone gives about 51 ps pp with either regulator, since its delays follow vdd
 directly. The divider's delay from a clk edge to div moves by 0.77 ps/mV and the buffer's by
@@ -270,7 +324,8 @@ own configuration (at most 10 ps pp, stretch) is open on the pending list.
 
 On a 40 MHz input, SNR from time error alone is −20 log(2π f σ). Between a triangle and a square of
 the same peak-to-peak value, 36.7 ps pp is 10.6 to 18.4 ps rms, which limits the SNR to 46.7 to
-51.5 dB against the ADC's own 49.9 dB, where the 101.5 ps pp before gave 37.9 to 42.7 dB.
+51.5 dB against the ADC's own 49.9 dB, where the 101.5 ps pp before gave 37.9 to 42.7 dB. At ff the
+55.3 ps pp after the change gives 43.2 to 47.9 dB, and the 71.6 ps pp before gave 40.9 to 45.7 dB.
 
 Reading the sweep
 -----------------
