@@ -75,6 +75,13 @@ Clean-clone runs
      - 483
      - 41.9 minutes
      - loop at ff, 760.9 s (73.3 units)
+   * - commit b9fca55, after the changes below and the regulator's ripple canceller
+     - 8
+     - 11.58 s
+     - 86.8 minutes
+     - 450
+     - 27.5 minutes
+     - loop at ff, 778.5 s (67.2 units)
    * - commit 6f94f0d (no gauge yet)
      - 8
      - none
@@ -97,8 +104,11 @@ Clean-clone runs
      - 51 minutes
      - loop at tt, 1160 s
 
-The budget is not met yet. The last runs take 465 to 483 gauge units against 375, and the loop
-bench at ff takes 73 units against 52, with tt at 52 to 54 (signoff/pending, ci_cpu and loop_cpu_ff).
+The budget is not met yet. The last run takes 450 gauge units against 375, and the loop bench at ff
+takes 67 units against 52, with tt at 63 (signoff/pending, ci_cpu and loop_cpu_ff). The changes
+below saved about 5 minutes by their own figures, while the regulator's ripple canceller lengthened
+the tt loop to 2.302 us and the model bench gained the clock path's run at ss. That run had the
+machine to itself.
 With two jobs the run took 41.9 minutes of wall time here. The slower machine ran the tt loop bench of
 commit c29403a in 2081 s of CPU, and the same bench with its whole-length held run would take about
 664 s here with two jobs (541.7 s with the 600 ns held run, plus the 122 s that the cut saved), so
@@ -116,74 +126,92 @@ CPU by bench
      - Runs
      - Commit 588ab15
      - Commit ef18dd0
+     - Commit b9fca55
    * - loop (tt, ss, ff)
      - 3
      - 2086.2 s (673.0, 517.2, 896.0)
      - 1897.9 s (596.7, 501.9, 799.3)
+     - 1929.2 s (730.3, 420.4, 778.5)
    * - model (tt, ss, ff)
      - 3
      - 826.6 s (321.6, 236.0, 269.0)
      - 798.6 s (310.6, 229.7, 258.3)
+     - 855.2 s
    * - fault pump_mirror_halved (model at tt)
      - 1
      - 322.7 s
      - 304.6 s
+     - 314.0 s
    * - cycles
      - 3
      - 285.1 s
      - 288.3 s
+     - 308.8 s
    * - pump (pump configuration, 16 samples at each corner)
      - 48
      - not run
      - 260.1 s
+     - 282.8 s
    * - flow
      - 1
      - 221.2 s (the flow alone)
      - 233.7 s
+     - 160.5 s
    * - buffer (16 samples at ss, and tt, ss, ff)
      - 19
      - 195.8 s
      - 213.0 s
+     - 251.5 s
    * - vco
      - 3
      - 176.6 s
      - 179.7 s
+     - 188.1 s
    * - calibration
      - 3
      - 168.6 s
      - 173.6 s
+     - 190.5 s
    * - supply
      - 1
      - 146.3 s
      - 159.6 s
+     - 179.2 s
    * - crossings vco (ss_cold, ff_hot_low)
      - 2
      - 112.5 s
      - 115.8 s
+     - 121.6 s
    * - fault updn_crossed (cycles at tt)
      - 1
      - 90.1 s
      - 105.1 s
+     - 95.9 s
    * - logic
      - 1
      - 83.7 s
      - 88.5 s
+     - 64.3 s
    * - fault band_search_farthest (logic)
      - 1
      - 82.9 s
      - 86.0 s
+     - 59.2 s
    * - crossings calibration
      - 2
      - 52.5 s
      - 53.5 s
+     - 56.2 s
    * - startup
      - 3
      - 35.7 s
      - 38.1 s
+     - 39.4 s
    * - regulator
      - 3
      - 4.2 s
      - 4.6 s
+     - 4.8 s
 
 The buffer bench's nominal runs at tt and ff serve only the quadrature rows, which are not built
 yet and stand on the pending list. The deck benches' own figures are far below those of earlier

@@ -355,7 +355,9 @@ Each limit is the specification's. The figures come from the clean-clone run of 
 6f94f0d (`bash .ci/run` with an empty HOME, `signoff run` on signoff/crossings.toml,
 signoff/hatchring.toml and signoff/pump.toml). The four rows that moved when the deck benches took
 the band that calibration keeps come from the run of commit ef18dd0, which gave every other figure of
-the table again in every printed digit. The charge pump and
+the table again in every printed digit. The regulator's ripple canceller and the buffer's enable
+came later and moved some of these figures; the README's results table holds them from the
+clean-clone run of commit b9fca55. The charge pump and
 cp_bias are simulated from their extracted layout (capacitance only) wherever a bench holds them, and
 every other block from its schematic. Frequencies are in MHz, times in the unit of the limit.
 

@@ -5,7 +5,10 @@ The README's results table gives every row of the specification at tt, ss and ff
 what lies behind those figures, the crossings beyond the three corners and the drawn blocks. Unless
 another run is named, a figure comes from the clean-clone run of .ci/run at commit ef18dd0, in which
 the charge pump and cp_bias are simulated from their extracted layout (capacitance only) and every
-other block from its schematic.
+other block from its schematic. That run came before the regulator's ripple canceller and its
+800 pF on vreg, which moved the loop's figures (static phase error 45.6, 61.4 and 32.5 ps, settling
+agreement 18.9, 12.5 and 13.8% at tt, ss and ff); the README's table holds the clean-clone run of
+commit b9fca55 with those changes.
 
 Calibration and the closed loop
 -------------------------------

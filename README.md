@@ -33,36 +33,38 @@ The loop is type II with a crossover of about 2 MHz at 600 MHz. The phase-domain
 
 ## Results
 
-The figures below come from the clean-clone run of .ci/run at commit ef18dd0 (`bash .ci/run` with CI=true and an empty HOME, which runs `signoff run` on signoff/crossings.toml, signoff/hatchring.toml and signoff/pump.toml with one job a core on 8 cores). The charge pump and cp_bias are simulated from their extracted layout (capacitance only) in every bench, and every other block from its schematic. The model's rows come from the model fitted to block simulations of that same netlist.
+The figures below come from the clean-clone run of .ci/run at commit b9fca55 (`bash .ci/run` with CI=true and an empty HOME, which runs `signoff run` on signoff/crossings.toml, signoff/hatchring.toml and signoff/pump.toml with one job a core on 8 cores). The charge pump and cp_bias are simulated from their extracted layout (capacitance only) in every bench, and every other block from its schematic. The model's rows come from the model fitted to block simulations of that same netlist.
 
 | Specification row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | lowest frequency, lowest band, window 0.30 to 0.80 V | at most 500 MHz | 144 | 140 | 168 | vco |
-| highest frequency, highest band | at least 700 MHz | 1138 | 951 | 1402 | vco |
-| overlap of adjacent bands | at least 5% | 296 | 244 | 316 | vco |
+| highest frequency, highest band | at least 700 MHz | 1141 | 954 | 1406 | vco |
+| overlap of adjacent bands | at least 5% | 295 | 244 | 315 | vco |
 | divider errors at the ring's fastest | 0 | 0 | 0 | 0 | vco |
 | nearest band to N x 50 MHz at calibration, N = 10 to 14 | at most 14% | 8.5 | 11.9 | 9.4 | calibration |
-| lock, at tt and at every corner | locked | locked | locked | locked | loop (band 1, 3 and 0, the bands calibration keeps; stopped at 1.712, 1.422 and 1.672 us) |
+| lock, at tt and at every corner | locked | locked | locked | locked | loop (band 1, 3 and 0, the bands calibration keeps; stopped at 2.302, 1.152 and 1.662 us) |
 | divide count error, ten cycles from lock | 0 | 0 | 0 | 0 | cycles |
-| correction sign, early against late | 1 | 1 (3.86 mV) | 1 (4.14 mV) | 1 (3.38 mV) | cycles (mean vctrl difference) |
-| reference spur at 600 MHz | at most -35 dBc | -79.3 | -72.6 | -70.8 | loop |
-| static phase error | at most 150 ps | 65.4 | 40.6 | 32.4 | loop (window drift -0.43, 0.49 and -0.47 ps a cycle) |
+| correction sign, early against late | 1 | 1 (3.90 mV) | 1 (4.16 mV) | 1 (3.39 mV) | cycles (mean vctrl difference) |
+| reference spur at 600 MHz | at most -35 dBc | -76.5 | -60.7 | -70.3 | loop |
+| static phase error | at most 150 ps | 45.6 | 61.4 | 32.5 | loop (window drift -0.43, -0.04 and -0.49 ps a cycle) |
 | total power, regulator included | at most 15 mW at tt | 3.86 | 3.99 | 3.78 | loop |
-| settling, model against transistors | at most 20% | 8.8 (620 against 680 ns) | 10.0 (360 against 400 ns) | 16.7 (500 against 600 ns) | loop |
-| phase margin with the PFD's sampling delay | at least 55 deg | 62.6 | 62.3 | 62.0 | model (band 1, 3 and 0) |
-| bandwidth (crossover) at 600 MHz | 1.8 to 2.2 MHz at tt | 1.96 | 1.64 | 2.47 | model |
-| lock time from a preset band | at most 20 us | 1.44 | 1.56 | 1.06 | model |
-| integrated random jitter, 10 kHz to 25 MHz | at most 12 ps at tt (stretch 9) | 6.88, an estimate |  |  | model (noise budget, band 1) |
-| supply-induced period jitter at the ring | at most 5 ps pp at ss |  | 3.12 |  | supply (band 3 at 0.559 V) |
-| duty cycle into 150 fF, 16 mismatch samples | 50 ± 3% at ss |  | 48.44 to 52.15 |  | buffer (band 3 at 0.559 V) |
-| period jitter at clk_out (stretch) | at most 5 ps pp at ss |  | 37.0, missed |  | supply (band 3 at 0.559 V) |
-| regulator PSRR at 1 MHz (stretch) | at most -40 dB | -28.1, missed | -30.2, missed | -27.5, missed | regulator |
+| settling, model against transistors | at most 20% | 18.9 (600 against 740 ns) | 12.5 (280 against 320 ns) | 13.8 (500 against 580 ns) | loop |
+| phase margin with the PFD's sampling delay | at least 55 deg | 62.1 | 62.1 | 61.1 | model (band 1, 3 and 0) |
+| bandwidth (crossover) at 600 MHz | 1.8 to 2.2 MHz at tt | 2.03 | 1.57 | 2.43 | model |
+| lock time from a preset band | at most 20 us | 1.46 | 1.62 | 1.06 | model |
+| integrated random jitter, 10 kHz to 25 MHz | at most 12 ps at tt (stretch 9) | 6.84, an estimate |  |  | model (noise budget, band 1) |
+| supply-induced period jitter at the ring | at most 5 ps pp at ss |  | 0.99 |  | supply (band 3 at 0.559 V) |
+| duty cycle into 150 fF, 16 mismatch samples | 50 ± 3% at ss |  | 49.28 to 51.71 |  | buffer (band 3 at 0.559 V) |
+| period jitter at clk_out (stretch) | at most 5 ps pp at ss |  | 34.3, missed |  | supply (band 3 at 0.559 V) |
+| clk_out time error under the 50 mV, 5 MHz square wave (stretch, the project's own row) | at most 10 ps pp at ss |  | 24.5, missed |  | model (ring, divider and buffer terms from block runs) |
+| the same on transistors, locked loop, and the SNR it allows on a 40 MHz input | goal 10 ps pp |  | 36.7 (46.7 to 51.5 dB) | 55.3 (43.2 to 47.9 dB) | loop ripple runs, make supply-sweep, code of commit e7d1cb0 (doc/supply_rejection.rst) |
+| regulator PSRR at 1 MHz (stretch) | at most -40 dB | -49.8 | -28.1, missed | -37.0, missed | regulator |
 | logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0 failures, 27 cases, 0 unknown |  |  | logic (one listed miss, cold_ff_hot_low_n10) |
 | setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 0.743 and 0.105 ns |  |  | flow (0 routing violations) |
 | pump mismatch over 16 samples, 0.35 to 0.65 V, extracted pump and cp_bias | at most 10% | 5.41 | 5.27 | 5.51 | pump |
 | pump mismatch over 16 samples, 0.30 to 0.85 V | at most 10% | 5.53 | 5.44 | 5.61 | pump |
-| calibration against the vco arrangement | at most 2% (the project's own row) | 0.28 | 0.33 | 0.30 | calibration |
-| every band starts from vctrl at vreg, no kick | at most 40 ns (the project's own row) | 31.4 | 36.0 | 24.3 | startup |
+| calibration against the vco arrangement | at most 2% (the project's own row) | 0.27 | 0.31 | 0.29 | calibration |
+| every band starts from vctrl at vreg, no kick | at most 40 ns (the project's own row) | 31.1 | 36.3 | 24.3 | startup |
 
 The calibration and loop figures behind the table, the two 1.71 V crossings, the drawn blocks, the faults and the open items are described in doc/results.rst. The datasheet (doc/datasheet.rst) gathers the pins, registers, operating conditions, results, power by block and area. signoff/pending lists every row and part that is not met or not built, with its reason.
 
@@ -87,7 +89,7 @@ Run the tests: pytest, the logic lint, then `signoff run` on every configuration
 
     make test
 
-signoff runs one job a core (`nproc`), and `make test SIGNOFF_JOBS=2` runs as on a 2-core machine. CI first times a fixed gauge deck alone (tools/gauge/gauge.sp, `make gauge`), and ends by printing the CPU of every bench and fault, largest first, and the whole run's CPU in minutes and in units of the gauge (`make cpu-report` prints the same for the last signoff runs). The budget is 375 gauge units for the whole of CI and 52 for the longest bench, which is 80 and 11 CPU-minutes on the machine of the clean-clone run of commit 6f94f0d. It is not met yet: the clean-clone run at commit ef18dd0 took 85.0 CPU-minutes, 465 gauge units, with eight jobs on eight cores (21.7 minutes), and the run of the same code at commit a1f1f7d took 83.6 CPU-minutes, 483 gauge units, and 41.9 minutes with two jobs. The loop bench at ff is the longest at 73 units (doc/cpu_time.rst, signoff/pending).
+signoff runs one job a core (`nproc`), and `make test SIGNOFF_JOBS=2` runs as on a 2-core machine. CI first times a fixed gauge deck alone (tools/gauge/gauge.sp, `make gauge`), and ends by printing the CPU of every bench and fault, largest first, and the whole run's CPU in minutes and in units of the gauge (`make cpu-report` prints the same for the last signoff runs). The budget is 375 gauge units for the whole of CI and 52 for the longest bench, which is 80 and 11 CPU-minutes on the machine of the clean-clone run of commit 6f94f0d. It is not met yet: the clean-clone run at commit b9fca55 took 86.8 CPU-minutes, 450 gauge units (gauge 11.58 s), with eight jobs on eight cores (27.5 minutes), and an earlier run with two jobs took 41.9 minutes. The loop bench at ff is the longest at 67 units (doc/cpu_time.rst, signoff/pending).
 
 Other targets: `make loop-divide11` runs the closed loop at N = 11 at tt, `make phase-error` splits the static phase error into its causes at tt, ss and ff and runs the loop at ss with the pump bench's worst mismatch sample (doc/static_phase_error.rst), `make logic` runs the logic bench alone, `make lint` lints the RTL, `make model-params` regenerates hatchring/model_params.json (the model parameters of tt, ss, ff and the two 1.71 V crossings that the logic bench uses) from the model bench's block measurements, `make crossings` runs each block's shortest bench at the four crossings, the closed loop and the cycles at N = 10 and 14 at the two 1.71 V crossings and the calibration run on transistors at ss_cold, outside CI, `make divider` sweeps the divider's clock at the corners and crossings, `make gds` draws the charge pump and cp_bias into build/gds, `make layout-plots` draws their pictures, `make flow` runs the logic's OpenROAD flow, `make supply-sweep` sweeps the supply ripple over frequency at ss and runs the locked loop with the ripple on the whole supply, the regulator alone and the clock path alone at ss and ff (doc/supply_rejection.rst), `make retimer` and `make clock-supply` run the benches of the retiming flip-flop and the quiet clock supply, which are not in the PLL yet, `make area` estimates every block's area and `make power` measures the power of every block at tt (both in the datasheet), `make tables` regenerates the sizing tables, `make behavioural` runs the behavioural loop, `make tuning` sweeps every band over the window with vcal at the corners, the crossings and the other end of the temperature range, and `make plots` draws the tuning curves from those runs and writes the temperature drift after calibration (doc/temperature_drift.csv).
 
