@@ -357,7 +357,7 @@ tail, so their vreg figures can be high by up to that much.
 Files
 -----
 
-``make supply-sweep`` runs every point and the closed loop, two simulations at a time, writes
+``make supply-sweep`` runs every point and the six locked-loop runs, two simulations at a time, writes
 doc/supply_sweep.csv and draws doc/plots/supply_rejection.png with tools/plot_supply_rejection.py.
 A point whose run or measurement fails stays in the results with the reason in its status, and the
 script then exits non-zero. ``--only`` reruns some points, and ``--reuse`` reads the records already
