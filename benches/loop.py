@@ -100,6 +100,9 @@ cadc clk_out 0 150f
 RIPPLE = "pulse({vdd} {low} 60n 1n 1n 99n 200n)"
 RIPPLE_MODES = ("supply", "regulator", "clock")
 
+# the modes that give the clock path a supply source of its own
+SPLIT_MODES = ("regulator", "clock")
+
 # a ripple run is checked at the end of each ripple period and stops once the last four repeat
 RIPPLE_STOP_LIMIT = 5e-6
 
@@ -143,7 +146,7 @@ def write_deck(setting, band, vctrl, phase_error, ripple=None, state=None, divid
     vdd = setting.vdd
     square = RIPPLE.format(vdd=vdd, low=f"{vdd - 0.05:.4f}")
     supply = square if ripple in ("supply", "regulator") else vdd
-    split = ripple in ("regulator", "clock")
+    split = ripple in SPLIT_MODES
     clock_lines = _CLOCK_SUPPLY.format(source=square if ripple == "clock" else vdd) if split else ""
     ref_delay = first_div_edge(setting.corner, RELEASE) + phase_error
     line = ("low", "high")
@@ -592,7 +595,7 @@ def loop_mode(setting, options, write=None):
 
     deck = (write or write_deck)(setting, band, vctrl, options.phase_error, options.ripple, state=lag["state"],
                                  divide=divide)
-    record = RECORD + (CLOCK_CURRENT if options.ripple in ("regulator", "clock") else "")
+    record = RECORD + (CLOCK_CURRENT if options.ripple in SPLIT_MODES else "")
     stop, table, settled, cpu = transistor_run(deck, checks, setting.vdd, step, divide, judge, record)
     if options.ripple:
         ripple_report(table, setting.vdd, stop, step, divide, options.ripple, settled)

@@ -497,6 +497,15 @@ def _relax(p, state, current, cal, durations):
     return state + (phi * drive) @ vectors.T
 
 
+def _tone_sum(tones, times):
+    """Sum of (f_hz, amplitude, phase_rad) sines at times."""
+    times = np.asarray(times, dtype=float)
+    total = np.zeros_like(times)
+    for f, amplitude, phase in tones:
+        total += amplitude * np.sin(2 * np.pi * f * times + phase)
+    return total
+
+
 class Loop:
     """The loop from one reference edge to the next: PFD, pump, filter, oscillator and divider."""
 
@@ -514,6 +523,7 @@ class Loop:
             raise ModelError(f"phase error {phase_error_s} must lie within half a reference period")
         self._ripple = [(float(f), float(a), float(phase)) for f, a, phase in ripple]
         self._ripple_vreg = [self._through_regulator(*tone) for tone in self._ripple]
+        self._ripple_vdd = [(f, a, math.radians(phase)) for f, a, phase in self._ripple]
         self._drift = None
         if drift is not None:
             drift_times, drift_hz = (np.asarray(column, dtype=float) for column in drift)
@@ -558,17 +568,11 @@ class Loop:
         return f, amplitude * magnitude, math.radians(phase_deg) + shift
 
     def _vreg_ripple(self, times):
-        total = np.zeros_like(times)
-        for f, amplitude, phase in self._ripple_vreg:
-            total += amplitude * np.sin(2 * np.pi * f * times + phase)
-        return total
+        return _tone_sum(self._ripple_vreg, times)
 
     def supply_ripple(self, times):
         """The ripple on the supply itself, which the clock path sees directly."""
-        total = np.zeros_like(np.asarray(times, dtype=float))
-        for f, amplitude, phase in self._ripple:
-            total += amplitude * np.sin(2 * np.pi * f * np.asarray(times, dtype=float) + math.radians(phase))
-        return total
+        return _tone_sum(self._ripple_vdd, times)
 
     def set_controls(self, band=None, divide=None, pump_enabled=None, cal=None):
         if band is not None:
@@ -763,13 +767,13 @@ def clock_time_error(p, band, divide, vctrl, ripple, stop_s, window_s):
     ring = ring[(ring >= stop_s - window_s) & (ring < stop_s)]
     if len(ring) < 4:
         raise ModelError(f"{len(ring)} div edges in the last {window_s * 1e9:g} ns")
-    clock = ring + p.buffer_delay_s_per_v * loop.supply_ripple(ring)
     grid = ring[0] + np.arange(len(ring)) / p.f_ref_hz
     if np.max(np.abs(ring - grid)) > 0.25 / p.f_ref_hz:
         raise ModelError("the loop slips inside the window")
-    deviation = clock - grid
-    pfd = ring + p.divider_delay_s_per_v * loop.supply_ripple(ring) - np.round((ring - ring[0]) * p.f_ref_hz) / p.f_ref_hz
-    return {"clk_time_error_pp_s": float(np.ptp(deviation)), "pfd_phase_error_pp_s": float(np.ptp(pfd))}
+    supply = loop.supply_ripple(ring)
+    clock = ring + p.buffer_delay_s_per_v * supply - grid
+    pfd = ring + p.divider_delay_s_per_v * supply - grid
+    return {"clk_time_error_pp_s": float(np.ptp(clock)), "pfd_phase_error_pp_s": float(np.ptp(pfd))}
 
 
 def settling_time(times, errors, tolerance_s=LOCK_TOLERANCE):

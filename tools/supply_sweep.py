@@ -57,11 +57,8 @@ STEADY_STOP = 240e-9
 LOOP_BENCHES = {"supply": "loop_ripple", "regulator": "loop_ripple_regulator", "clock": "loop_ripple_clock"}
 LOOP_CORNERS = ("ss", "ff")
 LOOP_STOP = 5e-6
-LOOP_STEP = 33e-12
 LOOP_FIGURES = ("out_time_error_pp_ps", "out_jitter_pp_ps", "phase_error_pp_ps", "phase_error_mean_ps",
                 "periodicity_ps", "ripple_repeats")
-F_REF = 50e6
-F_OUT = 600e6
 
 FIELDS = ("point", "ripple", "frequency_mhz", "method", "window_ns", "vreg_ripple_mv", "ring_jitter_pp_ps",
           "out_jitter_pp_ps", "phase_error_pp_ps", "phase_error_mean_ps", "out_time_error_pp_ps",
@@ -159,6 +156,10 @@ def sweep_runs(points):
 
 def loop_name(where, corner):
     return f"locked_loop_{where}_{corner}"
+
+
+def loop_names():
+    return [(where, corner) for corner in LOOP_CORNERS for where in LOOP_BENCHES]
 
 
 def loop_run(where, corner):
@@ -401,16 +402,16 @@ def ss_vdd():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=2, help="simulations at once, each on one thread")
-    parser.add_argument("--only", nargs="+", choices=[point.name for point in SWEEP] + [loop_name(where, corner) for corner in LOOP_CORNERS for where in LOOP_BENCHES],
+    parser.add_argument("--only", nargs="+", choices=[point.name for point in SWEEP] + [loop_name(*pair) for pair in loop_names()],
                         help="these points alone")
     parser.add_argument("--reuse", action="store_true", help="read the records already in build/supply_sweep")
     parser.add_argument("--results", type=Path, default=RESULTS)
     options = parser.parse_args()
 
-    wanted = set(options.only or [point.name for point in SWEEP] + [loop_name(where, corner) for corner in LOOP_CORNERS for where in LOOP_BENCHES])
+    wanted = set(options.only or [point.name for point in SWEEP] + [loop_name(*pair) for pair in loop_names()])
     points = [point for point in SWEEP if point.name in wanted]
     runs = sweep_runs(points)
-    loops = [(where, corner) for corner in LOOP_CORNERS for where in LOOP_BENCHES if loop_name(where, corner) in wanted]
+    loops = [pair for pair in loop_names() if loop_name(*pair) in wanted]
     for where, corner in loops:
         runs[loop_name(where, corner)] = loop_run(where, corner)
     commit = commit_name()
