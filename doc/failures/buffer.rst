@@ -11,3 +11,22 @@ commit 58e1443 had given 49.80 to 52.43%. The buffer had not changed. The bench'
 the samples' mean sat at 51.3% with a spread of 0.9%, so one draw 2.4 spreads high crossed the limit.
 The output stage's pull-up went from 23 to 17 um, which delays clk_out's rising edge by about 20 ps,
 and the same 16 samples give 48.29 to 52.08% (signoff sim of the buffer bench at ss).
+
+Enable header moved the duty cycle
+----------------------------------
+
+The first enable put a PMOS header (w 4 um) in series with the self-biased inverter's PMOS only, with
+a tail switch on the input pair and a hold-down on acout. The header's drop lowered the inverter's
+pull-up against its pull-down, so its self-biased threshold and the duty cycle moved up: 49.49 to
+52.75% over the 16 mismatch samples at ss, against 48.44 to 52.15% before and 53% allowed (signoff sim
+of the buffer bench at ss, code of commit 86d82ef). A matching NMOS foot (w 2 um, four times xm1n as
+the header is four times xm1p) now sits under the pull-down, and the samples read 49.28 to 51.71%
+(signoff sim at commit e7d1cb0, and the clean-clone run of commit b9fca55).
+
+Stale fault patch after the top level's new pin
+-----------------------------------------------
+
+The clean-clone run of .ci/run at commit 68d1826 failed because the crossed UP/DN fault's patch held
+the PFD line of the top level as it was before the clock path's supply pin, so patch refused it and
+the fault could not run. The patch was made again from the present top level, and
+tests/test_fault_patches.py now checks that every fault patch applies to the tree.
