@@ -22,11 +22,3 @@ pull-up against its pull-down, so its self-biased threshold and the duty cycle m
 of the buffer bench at ss, code of commit 86d82ef). A matching NMOS foot (w 2 um, four times xm1n as
 the header is four times xm1p) now sits under the pull-down, and the samples read 49.28 to 51.71%
 (signoff sim at commit e7d1cb0, and the clean-clone run of commit b9fca55).
-
-Stale fault patch after the top level's new pin
------------------------------------------------
-
-The clean-clone run of .ci/run at commit 68d1826 failed because the crossed UP/DN fault's patch held
-the PFD line of the top level as it was before the clock path's supply pin, so patch refused it and
-the fault could not run. The patch was made again from the present top level, and
-tests/test_fault_patches.py now checks that every fault patch applies to the tree.
