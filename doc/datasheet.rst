@@ -579,7 +579,7 @@ Plots
 
    Lock transient at tt, ss and ff in the band calibration keeps, from the running state with a 2 ns
    reference phase error, transistors against the model (schematic with the extracted pump and cp_bias,
-   loop bench of the clean-clone run of .ci/run at commit 6f94f0d).
+   `make -j3 loop` on a clean clone of commit 0cb1085).
 
 .. figure:: plots/phase_noise.png
    :width: 80%
