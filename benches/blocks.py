@@ -942,7 +942,9 @@ ikick 0 p0 pulse(0 50u 1n 50p 50p 200p 1)
 xbuffer vclock p3 n3 clk vclock 0 d2s_buffer
 cout clk 0 150f
 cwire_clk clk 0 10f $ estimated wire load
-xdivider vclock clk 0 0 vclock vclock vclock div 0 tspc_divider
+xdivider vclock clk 0 0 vclock vclock vclock div_count 0 tspc_divider
+cwire_div_count div_count 0 5f $ estimated wire load
+xretimer vclock clk div_count div 0 retimer
 cwire_div div 0 10f $ estimated wire load
 .save v(p3) v(n3) v(clk) v(div)
 .options rshunt=1e9
@@ -956,8 +958,8 @@ CLOCK_PATH_STEP = 0.05
 
 
 def clock_path_delays(runner, band, vctrl, vreg):
-    """Buffer delay (ring crossing to clk rising) and divider delay (clk rising to div rising) against
-    the clock path's supply, in seconds per volt, with the delays at vdd."""
+    """Buffer delay (ring crossing to clk rising) and divider delay (clk rising to the retimed div rising)
+    against the clock path's supply, in seconds per volt, with the delays at vdd."""
     setting = runner.setting
     b0, b1 = _bits(band, setting.vdd)
     lines = [_preamble(setting, "clock path delays against its supply") + _KLU,

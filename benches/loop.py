@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import blocks  # noqa: E402
 from hatchring import cpu, loop_figures, measure, model, ripple, waveform  # noqa: E402
-from hatchring.presets import RELEASE, first_div_edge  # noqa: E402
+from hatchring.presets import RELEASE  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -75,7 +75,7 @@ vsupply vdd 0 {supply}
 {clock_lines}vbandgap vbg_pin 0 {vbg}
 rbandgap vbg_pin vbg 1k
 
-* reference, 300 ps 10-90% edges through 50 ohm
+* reference, 300 ps 10-90% edges through 50 ohm, parked until the run places it after div's first edge
 vreference ref_source 0 pulse(0 {vdd} {ref_delay} 375p 375p {ref_high} {t_ref})
 rreference ref_source ref 50
 
@@ -106,6 +106,14 @@ SPLIT_MODES = ("regulator", "clock")
 # a ripple run is checked at the end of each ripple period and stops once the last four repeat
 RIPPLE_STOP_LIMIT = 5e-6
 
+# div is retimed on clk_out, so its first edge after the release falls on a clock edge whose phase
+# depends on the ring's state. The run pauses every ARM_SPACING after the release until div has
+# risen, and only then places the reference edge phase_error after it; until then the reference is
+# parked beyond the run.
+ARM_SPACING = 0.5e-9
+ARM_LIMIT = RELEASE + 5e-9
+REFERENCE_PARKED = 1.0
+
 _CLOCK_SUPPLY = "vclock_supply vdd_clock 0 {source}\n"
 _CLOCK_TIES = """* the divider's modulus lines from kit buffers on the clock path's pin
 xtie_clock_high vdd_clock 0 0 vdd_clock vdd_clock clock_high sky130_fd_sc_hd__buf_2 $ kit buffer as the logic drives the lines
@@ -132,7 +140,7 @@ def kit_cell(name, netlist):
     return "\n".join(lines[first:last + 1])
 
 
-def write_deck(setting, band, vctrl, phase_error, ripple=None, state=None, divide=DIVIDE):
+def write_deck(setting, band, vctrl, ripple=None, state=None, divide=DIVIDE):
     """The loop deck at modulus divide; state holds node voltages by their path inside pll, set with .ic.
 
     ripple names where the square wave goes (RIPPLE_MODES; True is the whole supply), or None.
@@ -148,12 +156,11 @@ def write_deck(setting, band, vctrl, phase_error, ripple=None, state=None, divid
     supply = square if ripple in ("supply", "regulator") else vdd
     split = ripple in SPLIT_MODES
     clock_lines = _CLOCK_SUPPLY.format(source=square if ripple == "clock" else vdd) if split else ""
-    ref_delay = first_div_edge(setting.corner, RELEASE) + phase_error
     line = ("low", "high")
     modulus_line = ("clock_low", "clock_high") if split else line
     text = DECK.format(
         corner=setting.corner, header=setting.header, netlist=setting.netlist, root=ROOT,
-        kit_cells=kit_cell("sky130_fd_sc_hd__buf_2", setting.netlist), vdd=vdd, supply=supply, vbg=setting.vbg, ref_delay=f"{ref_delay:.4e}", ref_high=f"{T_REF / 2 - 375e-12:.4e}",
+        kit_cells=kit_cell("sky130_fd_sc_hd__buf_2", setting.netlist), vdd=vdd, supply=supply, vbg=setting.vbg, ref_delay=f"{REFERENCE_PARKED:g}", ref_high=f"{T_REF / 2 - 375e-12:.4e}",
         t_ref=f"{T_REF:.4e}", band0=line[band & 1], band1=line[band >> 1],
         clock_supply="vdd_clock" if split else "vdd", clock_lines=clock_lines,
         clock_ties=_CLOCK_TIES if split else "", clock_current=CLOCK_CURRENT if split else "",
@@ -281,25 +288,57 @@ def run_until_settled(advance, checks, vdd, step, report=print, divide=DIVIDE, j
     return checks[-1], table, False
 
 
-def transistor_run(deck, checks, vdd, step, divide=DIVIDE, judge=lock_judge, record=RECORD):
-    """Run the deck in pipe mode up to the first settled check; returns stop, record, settled and CPU seconds."""
+def first_div_rise(table, vdd):
+    """The first rising edge of div after the release of rstb, or None."""
+    rising = measure.crossings(table.time, table["v(xpll.div)"], vdd / 2, "rise")
+    rising = rising[rising > RELEASE]
+    return float(rising[0]) if len(rising) else None
+
+
+def reference_source(vdd, delay):
+    return f"pulse = [ 0 {vdd:g} {delay:.6e} 375p 375p {T_REF / 2 - 375e-12:.4e} {T_REF:.4e} ]"
+
+
+def transistor_run(deck, schedule, vdd, step, phase_error, divide=DIVIDE, judge=lock_judge, record=RECORD):
+    """Run the deck in pipe mode, place the reference phase_error after div's first edge, then run up to
+    the first settled check of schedule(first_ref); returns stop, record, settled, first_ref, the checks
+    and CPU seconds."""
+    if phase_error <= ARM_SPACING:
+        raise blocks.BlockError(f"a phase step of {phase_error * 1e9:g} ns leaves no time to place the reference")
     session = Session(deck, deck.parent / "loop.log")
+    final = schedule(RELEASE + phase_error)[-1]
     started = []
 
-    def advance(check):
+    def run_to(time, *written):
         lines = list(SETUP) if not started else ["delete all"]
-        if check < checks[-1]:
-            lines.append(f"stop when time > {check:.6e}")
-        lines.append(f"tran 20p {checks[-1]:.6e} 0 {step:.4e}" if not started else "resume")
-        started.append(check)
-        session.command(*lines, record)
-        return waveform.read(deck.parent / "loop.txt")
+        if time < final:
+            lines.append(f"stop when time > {time:.6e}")
+        lines.append(f"tran 20p {final:.6e} 0 {step:.4e}" if not started else "resume")
+        started.append(time)
+        session.command(*lines, *written)
 
     try:
+        pause, first_div = RELEASE, None
+        while first_div is None:
+            pause = round(pause + ARM_SPACING, 12)
+            if pause > ARM_LIMIT:
+                raise blocks.BlockError(f"div did not rise within {(ARM_LIMIT - RELEASE) * 1e9:g} ns of the release")
+            run_to(pause, "wrdata arm.txt v(xpll.div)")
+            first_div = first_div_rise(waveform.read(deck.parent / "arm.txt"), vdd)
+        first_ref = first_div + phase_error
+        session.command(f"alter vreference {reference_source(vdd, first_ref)}")
+        checks = schedule(first_ref)
+        if checks[-1] != final:
+            raise blocks.BlockError(f"the checks end at {checks[-1]:.6g} s, not at the run's end {final:.6g} s")
+
+        def advance(check):
+            run_to(check, record)
+            return waveform.read(deck.parent / "loop.txt")
+
         stop, table, settled = run_until_settled(advance, checks, vdd, step, divide=divide, judge=judge)
     finally:
         cpu = session.close()
-    return stop, table, settled, cpu
+    return stop, table, settled, first_ref, checks, cpu
 
 
 def transistor_figures(table, vdd, stop, step, divide=DIVIDE):
@@ -329,10 +368,9 @@ def model_figures(times, errors, first_ref, stop, divide=DIVIDE):
 def first_count(div, clock):
     """Ring cycles from the first div edge to the second, from the clock edges around them.
 
-    The first div edge follows the release of rstb at any phase of the clock, so it need not lie a
-    whole count after a clock edge, and the first interval holds one clock edge less when the release
-    falls between a clock edge and the delay of a counted div edge after it. It is placed against the
-    second interval's clock edges.
+    The first div edge is the retimed edge of the divider's release, not of a count, so the first
+    interval can hold one clock edge less than the others. It is placed against the second
+    interval's clock edges.
     """
     div = measure.increasing(div, "div_edges", 3)
     clock = measure.increasing(clock, "clock_edges", 3)
@@ -582,21 +620,21 @@ def loop_mode(setting, options, write=None):
     # the tuning runs read the ring before vreg and vbn reach their running state, so the running ring
     # lies above the model's curve; until the held run from that state is measured, the first check
     # takes the end of the lag run's held ring as a fixed offset
-    first_ref = first_div_edge(setting.corner, RELEASE) + options.phase_error
     offset = float(np.mean(np.array(lag["drift"])[-STATE_WINDOWS:, 1]))
     step = options.step or STEP_CEILING[setting.corner]
     judge = ripple_judge if options.ripple else lock_judge
-    if options.stop:
-        checks = [options.stop]
-    else:
+
+    def schedule(first_ref):
+        if options.stop:
+            return [options.stop]
         fixed = ([-first_ref, STOP_LIMIT], [offset, offset])
         first = first_check(p, band, vctrl, -options.phase_error, first_ref, fixed, divide)
-        checks = ripple.ripple_checks(first, RIPPLE_STOP_LIMIT) if options.ripple else check_times(first)
+        return ripple.ripple_checks(first, RIPPLE_STOP_LIMIT) if options.ripple else check_times(first)
 
-    deck = (write or write_deck)(setting, band, vctrl, options.phase_error, options.ripple, state=lag["state"],
-                                 divide=divide)
+    deck = (write or write_deck)(setting, band, vctrl, options.ripple, state=lag["state"], divide=divide)
     record = RECORD + (CLOCK_CURRENT if options.ripple in SPLIT_MODES else "")
-    stop, table, settled, cpu = transistor_run(deck, checks, setting.vdd, step, divide, judge, record)
+    stop, table, settled, first_ref, checks, cpu = transistor_run(deck, schedule, setting.vdd, step,
+                                                                  options.phase_error, divide, judge, record)
     if options.ripple:
         ripple_report(table, setting.vdd, stop, step, divide, options.ripple, settled)
     result = transistor_figures(table, setting.vdd, stop, step, divide)
@@ -617,6 +655,7 @@ def loop_mode(setting, options, write=None):
     print(f"lock_vctrl_v = {vctrl:.6g}")
     print(f"step_ceiling_ps = {step * 1e12:.3g}")
     print(f"phase_step_ns = {options.phase_error * 1e9:.6g}")
+    print(f"first_div_ns = {(first_ref - options.phase_error) * 1e9:.6g}")
     print(f"first_check_us = {checks[0] * 1e6:.6g}")
     print(f"stop_us = {stop * 1e6:.6g}")
     print(f"vbn_share = {p.vbn_share:.6g}")

@@ -14,9 +14,11 @@ PRESETS = {
 # the divider is held in reset while the ring starts from its kick
 RELEASE = 10e-9
 
-# delay from the release of rstb to the first rising edge of div, which the
-# divider gives on release whatever the phase of its clock
-FIRST_DIV_EDGE = {"tt": 0.15e-9, "ss": 0.15e-9, "ff": 0.15e-9, "ss_cold": 0.15e-9, "ff_hot_low": 0.15e-9}
+# delay from the release of rstb to the first rising edge of div in the cycles bench, whose ring starts
+# from its kick. div is retimed on clk_out, so the edge waits for the clock edge after the divider's own,
+# and at ss that is the second clock pulse (cycles bench at tt, ss and ff, div retimed, before these
+# values). The crossings run no cycles bench, and their supply picks ss's value.
+FIRST_DIV_EDGE = {"tt": 0.524e-9, "ss": 2.318e-9, "ff": 0.261e-9}
 
 
 def first_div_edge(corner, release=RELEASE):
@@ -42,5 +44,5 @@ def spice_params():
         f".param preset_band0 = {pick({name: band & 1 for name, band in bands.items()})}",
         f".param preset_band1 = {pick({name: band >> 1 for name, band in bands.items()})}",
         f".param preset_vctrl = {pick({name: preset['vctrl'] for name, preset in PRESETS.items()})}",
-        f".param first_div = {pick({name: f'{first_div_edge(name):.4e}' for name in PRESETS})}",
+        f".param first_div = {pick({name: f'{first_div_edge(name):.4e}' for name in FIRST_DIV_EDGE})}",
     ]

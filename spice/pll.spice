@@ -18,7 +18,8 @@ xring vreg vctrl vbn band0 band1 p0 n0r p1 n1r p2 n2r p3 n3r vss ring
 
 * output and feedback
 xd2s_buffer vdd_clock p3 n3r clk_out reg_en vss d2s_buffer
-xtspc_divider vdd_clock clk_out n0 n1 n2 n3 rstb div vss tspc_divider
+xtspc_divider vdd_clock clk_out n0 n1 n2 n3 rstb div_count vss tspc_divider
+xretimer vdd_clock clk_out div_count div vss retimer
 
 * estimated wire loads between blocks
 cwire_up up vss 10f $ estimated wire load
@@ -30,6 +31,7 @@ cwire_vbn vbn vss 20f $ estimated wire load
 cwire_nbias nbias vss 15f $ estimated wire load
 cwire_pbias pbias vreg 15f $ estimated wire load
 cwire_vcal vcal vss 10f $ estimated wire load
+cwire_div_count div_count vss 5f $ estimated wire load
 cwire_div div vss 10f $ estimated wire load
 cwire_clk_out clk_out vss 10f $ estimated wire load
 .ends pll

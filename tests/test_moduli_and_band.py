@@ -91,7 +91,7 @@ def test_lock_is_judged_at_every_modulus(divide):
 def test_loop_deck_sets_the_modulus_lines(tmp_path, divide):
     setting = blocks.Setting("tt", 1.8, 1.2, "header.spice", str(tmp_path / "cells.spice"), tmp_path)
     (tmp_path / "cells.spice").write_text(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n")
-    deck = loop.write_deck(setting, 1, 0.52, 2e-9, divide=divide).read_text()
+    deck = loop.write_deck(setting, 1, 0.52, divide=divide).read_text()
     line = next(text for text in deck.splitlines() if text.startswith("xpll "))
     lines = line.split()[10:16]
     assert lines[:2] == ["high", "low"]
@@ -102,7 +102,7 @@ def test_loop_deck_sets_the_modulus_lines(tmp_path, divide):
 def test_loop_deck_refuses_a_modulus_outside_the_range(tmp_path, divide):
     setting = blocks.Setting("tt", 1.8, 1.2, "header.spice", str(tmp_path / "cells.spice"), tmp_path)
     with pytest.raises(blocks.BlockError):
-        loop.write_deck(setting, 1, 0.52, 2e-9, divide=divide)
+        loop.write_deck(setting, 1, 0.52, divide=divide)
 
 
 def test_model_takes_a_first_count_of_one_edge_less_at_every_modulus():

@@ -56,7 +56,7 @@ def deck(tmp_path, where):
     folder = tmp_path / str(where)
     folder.mkdir()
     setting = blocks.Setting(corner="ss", vdd=1.71, vbg=1.2, header="header.spice", netlist=str(netlist), folder=folder)
-    return loop.write_deck(setting, 3, 0.559, 2e-9, ripple=where).read_text().splitlines()
+    return loop.write_deck(setting, 3, 0.559, ripple=where).read_text().splitlines()
 
 
 def test_clock_ripple_stays_off_the_regulator(tmp_path):

@@ -80,7 +80,7 @@ def test_loop_deck_starts_from_the_state(tmp_path):
     setting = blocks.Setting("tt", 1.8, 1.2, "header.spice", str(tmp_path / "cells.spice"), tmp_path)
     (tmp_path / "cells.spice").write_text(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n")
     state = {"vreg": 1.4137, "xcp_bias.drive": 1.1, "p0": 0.61, "n0r": 1.19}
-    deck = loop.write_deck(setting, 1, 0.52, 2e-9, state=state).read_text()
+    deck = loop.write_deck(setting, 1, 0.52, state=state).read_text()
     assert ".ic v(xpll.vreg)=1.413700" in deck
     assert ".ic v(xpll.xcp_bias.drive)=1.100000" in deck
     assert ".ic v(xpll.vctrl)=0.5200" in deck
@@ -88,7 +88,7 @@ def test_loop_deck_starts_from_the_state(tmp_path):
     # the ring starts swinging from the state, with no kick
     assert ".ic v(xpll.p0)=0.610000" in deck
     assert "v(xpll.p0)=1.3" not in deck
-    assert "v(xpll.p0)=1.3 v(xpll.n0r)=0.7" in loop.write_deck(setting, 1, 0.52, 2e-9).read_text()
+    assert "v(xpll.p0)=1.3 v(xpll.n0r)=0.7" in loop.write_deck(setting, 1, 0.52).read_text()
 
 
 def test_ic_on_a_missing_node_voids_the_run():

@@ -267,7 +267,7 @@ def test_loop_deck_has_the_ripple_only_when_asked(tmp_path):
         folder.mkdir()
         setting = blocks.Setting(corner="ss", vdd=1.71, vbg=1.2, header="header.spice", netlist=str(netlist),
                                  folder=folder)
-        deck = loop.write_deck(setting, 2, 0.519, 2e-9, ripple=ripple).read_text()
+        deck = loop.write_deck(setting, 2, 0.519, ripple=ripple).read_text()
         assert [line for line in deck.splitlines() if line.startswith("vsupply")] == [expected]
 
 
