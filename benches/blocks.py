@@ -161,7 +161,8 @@ vband0 band0 0 {{b0}}
 vband1 band1 0 {{b1}}
 xreplica vreg vctrl band0 band1 nbias vbn 0 replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
-{kick}xbuffer vdd p3 n3 clk vdd 0 d2s_buffer
+{kick}xclock_supply vdd vdd vquiet 0 clock_supply
+xbuffer vquiet p3 n3 clk vdd 0 d2s_buffer
 cout clk 0 150f
 cwire_clk clk 0 10f $ estimated wire load
 .save v(p3) v(n3) v(vreg) v(vctrl) i(vsupply)
@@ -324,7 +325,7 @@ vreference ref_source 0 {ref}
 rreference ref_source ref 50
 vdivider div_source 0 {div}
 rdivider div_source div 50
-xpfd vdd ref div up upb dn dnb 0 pfd
+xpfd vquiet ref div up upb dn dnb 0 pfd
 xpump vreg up upb dn dnb pump_en band0 band1 nbias pbias vctrl 0 charge_pump
 xfilter vreg vctrl vcal cal calb 0 loop_filter
 xcal_tap vreg cal nbias vcal 0 cal_tap
@@ -811,7 +812,8 @@ vreference ref_source 0 pwl(0 0 3n 0 3.375n {vdd} 6n {vdd} 6.375n 0 13n 0 13.375
 rreference ref_source ref 50
 vdivider div_source 0 pwl(0 0 3n 0 3.375n {vdd} 6n {vdd} 6.375n 0 14n 0 14.375n {vdd} 18n {vdd} 18.375n 0 24n 0 24.375n {vdd} 28n {vdd} 28.375n 0)
 rdivider div_source div 50
-xpfd vdd ref div up upb dn dnb 0 pfd
+xclock_supply vdd vdd vquiet 0 clock_supply
+xpfd vquiet ref div up upb dn dnb 0 pfd
 xpump vreg up upb dn dnb vdd band0 band1 nbias pbias vctrl 0 charge_pump
 cwire_up up 0 10f $ estimated wire load
 cwire_upb upb 0 10f $ estimated wire load
@@ -939,27 +941,46 @@ vband1 band1 0 {b1}
 xreplica vreg vctrl band0 band1 nbias vbn 0 replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
 ikick 0 p0 pulse(0 50u 1n 50p 50p 200p 1)
-xbuffer vclock p3 n3 clk vclock 0 d2s_buffer
+vbranch vclock branch 0
+xclock_supply branch vclock vquiet 0 clock_supply
+xbuffer vquiet p3 n3 clk vclock 0 d2s_buffer
 cout clk 0 150f
 cwire_clk clk 0 10f $ estimated wire load
 xdivider vclock clk 0 0 vclock vclock vclock div_count 0 tspc_divider
 cwire_div_count div_count 0 5f $ estimated wire load
-xretimer vclock clk div_count div 0 retimer
+xretimer vquiet clk div_count div 0 retimer
 cwire_div div 0 10f $ estimated wire load
-.save v(p3) v(n3) v(clk) v(div)
+.save v(p3) v(n3) v(clk) v(div) v(vquiet) i(vbranch)
 .options rshunt=1e9
 """
 
-# the ring runs on the regulator at its lock point while only the buffer and divider supply moves, and
-# the divider's first edges after the ring starts are left out
+# the ring runs on the regulator at its lock point while only the clock path's supply moves, and the
+# divider's first edges after the ring starts are left out
 CLOCK_PATH_STOP = 72e-9
 CLOCK_PATH_START = 30e-9
 CLOCK_PATH_STEP = 0.05
 
+# the quiet branch from its supply pin, loaded by the clock path's mean current
+_CLOCK_SUPPLY_TRANSFER = """
+vsupply vdd 0 dc {vdd} ac 1
+xclock_supply vdd vdd vquiet 0 clock_supply
+iload vquiet 0 {load:.6g}
+.control
+set num_threads=1
+{write}
+ac dec 10 1k 100meg
+let magnitude = mag(v(vquiet))
+let phase = 180/pi*cph(v(vquiet))
+wrdata clock_supply.txt magnitude phase
+.endc
+.end
+"""
+
 
 def clock_path_delays(runner, band, vctrl, vreg):
-    """Buffer delay (ring crossing to clk rising) and divider delay (clk rising to the retimed div rising)
-    against the clock path's supply, in seconds per volt, with the delays at vdd."""
+    """Buffer delay (ring crossing to clk rising) and retimed divider delay (clk rising to div rising) in
+    seconds per volt of the quiet branch, with the delays at vdd, and the branch's mean current and
+    transfer from the clock path's supply pin."""
     setting = runner.setting
     b0, b1 = _bits(band, setting.vdd)
     lines = [_preamble(setting, "clock path delays against its supply") + _KLU,
@@ -969,21 +990,40 @@ def clock_path_delays(runner, band, vctrl, vreg):
     for index, level in enumerate(levels):
         lines += [f"alterparam vclk = {level:.6g}", "reset",
                   f"tran {LAG_STEP:.3g} {CLOCK_PATH_STOP:.3g} 0 {LAG_STEP:.3g}",
-                  f"wrdata clock_path_{index}.txt v(p3) v(n3) v(clk) v(div)", "destroy all"]
+                  f"wrdata clock_path_{index}.txt v(p3) v(n3) v(clk) v(div) v(vquiet) i(vbranch)", "destroy all"]
     lines += [".endc", ".end", ""]
     runner.run("clock_path", "\n".join(lines))
-    delays = []
-    for index, level in enumerate(levels):
-        table = waveform.read(setting.folder / f"clock_path_{index}.txt", ["v(p3)", "v(n3)", "v(clk)", "v(div)"])
+    delays, quiet, current = [], [], []
+    for index in range(len(levels)):
+        table = waveform.read(setting.folder / f"clock_path_{index}.txt",
+                              ["v(p3)", "v(n3)", "v(clk)", "v(div)", "v(vquiet)", "i(vbranch)"])
         time = measure.require_record(table.time, CLOCK_PATH_STOP, LAG_STEP)
+        inside = time >= CLOCK_PATH_START
+        level = measure.time_average(time[inside], table["v(vquiet)"][inside])
         ring = measure.crossings(time, table["v(p3)"] - table["v(n3)"], 0.0, "rise")
         clock = measure.crossings(time, table["v(clk)"], level / 2, "rise")
         div = measure.crossings(time, table["v(div)"], level / 2, "rise")
         delays.append(path_delays(ring, clock, div, CLOCK_PATH_START))
+        quiet.append(level)
+        current.append(measure.time_average(time[inside], table["i(vbranch)"][inside]))
     (buffer_high, divider_high), (buffer_low, divider_low) = delays
-    return {"buffer_s_per_v": (buffer_high - buffer_low) / CLOCK_PATH_STEP,
-            "divider_s_per_v": (divider_high - divider_low) / CLOCK_PATH_STEP,
-            "buffer_s": buffer_high, "divider_s": divider_high}
+    moved = quiet[0] - quiet[1]
+    if moved < 0.5 * CLOCK_PATH_STEP:
+        raise BlockError(f"the quiet branch moved {moved * 1e3:.3g} mV for a {CLOCK_PATH_STEP * 1e3:g} mV step")
+    load = current[0]
+    if not load > 0:
+        raise BlockError(f"the quiet branch gives {load * 1e3:.4g} mA")
+    runner.run("clock_supply", _preamble(setting, "quiet branch transfer")
+               + _CLOCK_SUPPLY_TRANSFER.format(vdd=setting.vdd, load=load, write=_WRITE))
+    table = waveform.read(setting.folder / "clock_supply.txt", ["magnitude", "phase"])
+    f = table.scale
+    if len(f) < 40 or f[0] > 1.01e3 or f[-1] < 0.99e8 or np.any(table["magnitude"] <= 0):
+        raise BlockError(f"clock_supply.txt holds {len(f)} points from {f[0]:g} to {f[-1]:g} Hz")
+    return {"buffer_s_per_v": (buffer_high - buffer_low) / moved,
+            "divider_s_per_v": (divider_high - divider_low) / moved,
+            "buffer_s": buffer_high, "divider_s": divider_high, "vquiet_v": quiet[0],
+            "branch_a": load, "dc_transfer": moved / CLOCK_PATH_STEP,
+            "transfer": [[float(x), float(m), float(ph)] for x, m, ph in zip(f, table["magnitude"], table["phase"])]}
 
 
 def path_delays(ring, clock, div, start):

@@ -12,12 +12,13 @@ xbias vreg high nbias pbias 0 cp_bias
 vforce vctrl 0 0.5
 xreplica vreg vctrl band0 band1 nbias vbn 0 replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
-xbuffer vdd p3 n3 clk vdd 0 d2s_buffer
+xclock_supply vdd high vquiet 0 clock_supply
+xbuffer vquiet p3 n3 clk high 0 d2s_buffer
 cout clk 0 150f
 cwire_clk clk 0 10f $ estimated wire load
 xdivider vdd clk low high low high rstb div_count 0 tspc_divider
 cwire_div_count div_count 0 5f $ estimated wire load
-xretimer vdd clk div_count div 0 retimer
+xretimer vquiet clk div_count div 0 retimer
 cdiv div 0 10f
 
 * vctrl and the filter's zero node start at vcal from the operating point, since the tap drives them

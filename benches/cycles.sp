@@ -6,16 +6,17 @@ hatchring ten reference cycles on transistors from lock
 * the reference leads (shift -1 ns) or lags (+1 ns) the lock phase
 .param shift=-1n
 
-* the ring runs at its period from the first nanosecond and clk_out has every pulse from 2.4 ns,
-* so the divider is released at 2 ns. first_div in presets.spice assumes a 10 ns release, so only
-* its delay after the release is used. cycles_post.py holds the same release and stop times.
-.param release=2n
+* the ring runs at its period from the first nanosecond, but clk_out, on the quiet branch, has every
+* pulse only from 6 ns at ss, and the divider loads its reset state from the clock. It is therefore
+* released at 8 ns. first_div in presets.spice assumes a 10 ns release, so only its delay after the
+* release is used. cycles_post.py holds the same release and stop times.
+.param release=8n
 .param div_delay={first_div-10n}
 
 * divide ratio, set by --at divide=N. the ring starts at its 600 MHz preset whatever N is, so above
 * N = 12 the run is stretched by N/12 to still hold twelve divider edges. cycles_post.py does the same.
 .param divide=12
-.param stop_time={228n*max(divide, 12)/12}
+.param stop_time={234n*max(divide, 12)/12}
 .csparam stop_time={stop_time}
 .param bit0={divide-2*floor(divide/2)}
 .param bit1={floor(divide/2)-2*floor(divide/4)}
@@ -60,7 +61,7 @@ cadc clk_out 0 150f
 .save v(ref) v(xpll.div) v(clk_out) v(xpll.vctrl)
 .options klu
 
-* the twelfth divider edge came as late as 223.8 ns at N = 12 (ff, late run)
+* the twelfth divider edge came as late as 231.1 ns at N = 12 (ss, late run)
 * 33 ps is 50 steps a cycle at 600 MHz, enough for a count and the sign of the vctrl step
 .control
 set wr_singlescale

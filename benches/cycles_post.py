@@ -13,8 +13,8 @@ from hatchring import measure, waveform  # noqa: E402
 DIVIDE = 12
 
 # must match the deck's release, stop_time and tran line
-RELEASE = 2e-9
-STOP = 228e-9
+RELEASE = 8e-9
+STOP = 234e-9
 STEP = 33e-12
 
 # the first divider cycle follows the reset release, so ten counted cycles take twelve edges

@@ -481,6 +481,12 @@ def clock_error_estimate(runner, p, band, lin):
     print(f"divider_delay_ps = {delays['divider_s'] * 1e12:.6g}")
     print(f"buffer_ps_per_mv = {delays['buffer_s_per_v'] * 1e9:.6g}")
     print(f"divider_ps_per_mv = {delays['divider_s_per_v'] * 1e9:.6g}")
+    print(f"vquiet_v = {delays['vquiet_v']:.6g}")
+    print(f"clock_supply_ma = {delays['branch_a'] * 1e3:.6g}")
+    print(f"clock_supply_dc_transfer = {delays['dc_transfer']:.6g}")
+    transfer = np.array(delays["transfer"])
+    print(f"clock_supply_5mhz_db = {20 * math.log10(np.interp(math.log(5e6), np.log(transfer[:, 0]), transfer[:, 1])):.4g}")
+    p = replace(p, clock_supply_transfer=transfer)
     ripple_tones = model.square_ripple()
     divider, buffer = delays["divider_s_per_v"], delays["buffer_s_per_v"]
 
@@ -498,7 +504,8 @@ def clock_error_estimate(runner, p, band, lin):
         else:
             print(f"clk_time_error_{name}_pp_ps = {figures['clk_time_error_pp_s'] * 1e12:.6g}")
     print("clk_out time error: model under the specification's 50 mV, 5 MHz square wave, the ring through the "
-          "regulator's transfer, divider and buffer delays from the clock path run at this corner")
+          "regulator's transfer, the retimed divider's and the buffer's delays on the quiet branch through its "
+          "transfer, from the clock path runs at this corner")
 
 
 def model_mode(setting):

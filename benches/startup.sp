@@ -25,7 +25,8 @@ xreplica vreg vctrl band0 band1 nbias vbn 0 replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
 
 * buffer and output load
-xbuffer vdd p3 n3 clk vdd 0 d2s_buffer
+xclock_supply vdd vdd vquiet 0 clock_supply
+xbuffer vquiet p3 n3 clk vdd 0 d2s_buffer
 cout clk 0 150f
 cwire_clk clk 0 10f $ estimated wire load
 

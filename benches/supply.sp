@@ -28,10 +28,11 @@ xcp_bias vreg en nbias pbias 0 cp_bias
 * filter holding vctrl, pump idle
 xloop_filter vreg vctrl vcal cal calb 0 loop_filter
 
-* oscillator with its output buffer and divider as load
+* oscillator with its output buffer on the quiet branch and the divider as load
 xreplica_bias vreg vctrl band0 band1 nbias vbn 0 replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0r p1 n1r p2 n2r p3 n3r 0 ring
-xd2s_buffer vdd p3 n3r clk_out vdd 0 d2s_buffer
+xclock_supply vdd vdd vquiet 0 clock_supply
+xd2s_buffer vquiet p3 n3r clk_out vdd 0 d2s_buffer
 xtspc_divider vdd clk_out n0 n1 n2 n3 rstb div 0 tspc_divider
 cadc clk_out 0 150f
 

@@ -220,6 +220,12 @@ def require_record(time, stop, step):
     return time
 
 
+def time_average(time, value):
+    """Time average over the window (trapezoidal)."""
+    time, value = trace(time, value, "value")
+    return float(np.trapezoid(value, time) / (time[-1] - time[0]))
+
+
 def average_power(time, current, voltage):
     """Time average of voltage times current over the window (trapezoidal)."""
     time, current = trace(time, current, "current")

@@ -93,25 +93,19 @@ class Parameters:
     vbn_rise_s: float = 0.0
     # the tap's reading with each band's ring on vreg; without it every band takes vcal_v
     vcal_band_v: tuple = None
-    # delay of the divider (clk to div) and of the buffer (ring to clk_out) against the clock path's supply
+    # delay of the retimed div (clk to div) and of the buffer (ring to clk_out) against the clock path's
+    # supply, and that supply's transfer from vdd where the path runs on a branch of its own
     divider_delay_s_per_v: float = 0.0
     buffer_delay_s_per_v: float = 0.0
+    clock_supply_transfer: np.ndarray = field(default=None, repr=False)
 
     @classmethod
     def from_dict(cls, data):
         if not isinstance(data, dict):
             raise ModelError("parameters must be a mapping")
-        ripple = data.get("ripple_transfer")
-        if ripple is None:
+        if data.get("ripple_transfer") is None:
             raise ModelError("parameter ripple_transfer is missing")
-        try:
-            ripple = np.asarray(ripple, dtype=float)
-        except (TypeError, ValueError):
-            raise ModelError("ripple_transfer is not a table of numbers") from None
-        if ripple.ndim != 2 or ripple.shape[1] != 3 or len(ripple) < 2 or not np.all(np.isfinite(ripple)):
-            raise ModelError("ripple_transfer needs [f_hz, magnitude, phase_deg] rows")
-        if np.any(np.diff(ripple[:, 0]) <= 0) or ripple[0, 0] <= 0:
-            raise ModelError("ripple_transfer must have positive frequencies ascending")
+        ripple = _transfer(data, "ripple_transfer")
         parameters = cls(
             f_ref_hz=_number(data, "f_ref_hz"),
             vreg_v=_number(data, "vreg_v"),
@@ -144,6 +138,8 @@ class Parameters:
         for key in ("divider_delay_s_per_v", "buffer_delay_s_per_v"):
             if key in data:
                 setattr(parameters, key, _number(data, key, positive=False))
+        if data.get("clock_supply_transfer") is not None:
+            parameters.clock_supply_transfer = _transfer(data, "clock_supply_transfer")
         if "vcal_band_v" in data:
             readings = data["vcal_band_v"]
             if not isinstance(readings, (list, tuple)) or len(readings) != 4:
@@ -173,6 +169,8 @@ class Parameters:
             **({} if self.vcal_band_v is None else {"vcal_band_v": list(self.vcal_band_v)}),
             **{key: getattr(self, key) for key in ("divider_delay_s_per_v", "buffer_delay_s_per_v")
                if getattr(self, key) != 0.0},
+            **({} if self.clock_supply_transfer is None else
+               {"clock_supply_transfer": [[float(value) for value in row] for row in self.clock_supply_transfer]}),
         }
 
 
@@ -497,6 +495,28 @@ def _relax(p, state, current, cal, durations):
     return state + (phi * drive) @ vectors.T
 
 
+def _transfer(data, key):
+    """A [f_hz, magnitude, phase_deg] table with frequencies ascending."""
+    try:
+        table = np.asarray(data[key], dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{key} is not a table of numbers") from None
+    if table.ndim != 2 or table.shape[1] != 3 or len(table) < 2 or not np.all(np.isfinite(table)):
+        raise ModelError(f"{key} needs [f_hz, magnitude, phase_deg] rows")
+    if np.any(np.diff(table[:, 0]) <= 0) or table[0, 0] <= 0:
+        raise ModelError(f"{key} must have positive frequencies ascending")
+    return table
+
+
+def _through(table, name, f, amplitude, phase_deg):
+    """A tone (f_hz, amplitude, phase_deg) through a measured transfer, with its phase in radians."""
+    if not table[0, 0] <= f <= table[-1, 0]:
+        raise ModelError(f"ripple at {f:g} Hz lies outside {name}'s measured transfer")
+    magnitude = float(np.interp(math.log(f), np.log(table[:, 0]), table[:, 1]))
+    shift = float(np.interp(math.log(f), np.log(table[:, 0]), np.unwrap(np.radians(table[:, 2]))))
+    return f, amplitude * magnitude, math.radians(phase_deg) + shift
+
+
 def _tone_sum(tones, times):
     """Sum of (f_hz, amplitude, phase_rad) sines at times."""
     times = np.asarray(times, dtype=float)
@@ -522,8 +542,11 @@ class Loop:
         if not abs(phase_error_s) < self.period / 2:
             raise ModelError(f"phase error {phase_error_s} must lie within half a reference period")
         self._ripple = [(float(f), float(a), float(phase)) for f, a, phase in ripple]
-        self._ripple_vreg = [self._through_regulator(*tone) for tone in self._ripple]
-        self._ripple_vdd = [(f, a, math.radians(phase)) for f, a, phase in self._ripple]
+        self._ripple_vreg = [_through(p.ripple_transfer, "the regulator", *tone) for tone in self._ripple]
+        if p.clock_supply_transfer is None:
+            self._ripple_clock = [(f, a, math.radians(phase)) for f, a, phase in self._ripple]
+        else:
+            self._ripple_clock = [_through(p.clock_supply_transfer, "the clock supply", *tone) for tone in self._ripple]
         self._drift = None
         if drift is not None:
             drift_times, drift_hz = (np.asarray(column, dtype=float) for column in drift)
@@ -559,20 +582,12 @@ class Loop:
     def vctrl(self):
         return float(self._state[0])
 
-    def _through_regulator(self, f, amplitude, phase_deg):
-        table = self.p.ripple_transfer
-        if not table[0, 0] <= f <= table[-1, 0]:
-            raise ModelError(f"ripple at {f:g} Hz lies outside the regulator's measured transfer")
-        magnitude = float(np.interp(math.log(f), np.log(table[:, 0]), table[:, 1]))
-        shift = float(np.interp(math.log(f), np.log(table[:, 0]), np.unwrap(np.radians(table[:, 2]))))
-        return f, amplitude * magnitude, math.radians(phase_deg) + shift
-
     def _vreg_ripple(self, times):
         return _tone_sum(self._ripple_vreg, times)
 
     def supply_ripple(self, times):
-        """The ripple on the supply itself, which the clock path sees directly."""
-        return _tone_sum(self._ripple_vdd, times)
+        """The ripple that the clock path sees: the supply itself, or its own branch's output."""
+        return _tone_sum(self._ripple_clock, times)
 
     def set_controls(self, band=None, divide=None, pump_enabled=None, cal=None):
         if band is not None:

@@ -15,10 +15,10 @@ PRESETS = {
 RELEASE = 10e-9
 
 # delay from the release of rstb to the first rising edge of div in the cycles bench, whose ring starts
-# from its kick. div is retimed on clk_out, so the edge waits for the clock edge after the divider's own,
-# and at ss that is the second clock pulse (cycles bench at tt, ss and ff, div retimed, before these
-# values). The crossings run no cycles bench, and their supply picks ss's value.
-FIRST_DIV_EDGE = {"tt": 0.524e-9, "ss": 2.318e-9, "ff": 0.261e-9}
+# from its kick. div is retimed on clk_out, so the edge waits for the clock edge after the divider's own
+# (cycles bench at tt, ss and ff with the quiet branch, before these values). The crossings run no
+# cycles bench, and their supply picks ss's value.
+FIRST_DIV_EDGE = {"tt": 1.053e-9, "ss": 1.309e-9, "ff": 0.869e-9}
 
 
 def first_div_edge(corner, release=RELEASE):

@@ -1,10 +1,14 @@
-.subckt clock_supply vdd vquiet vss
+.subckt clock_supply vdd en vquiet vss
 
 * gate filter from vdd
 xrgate vdd gate vss sky130_fd_pr__res_xhigh_po_0p35 l=18 $ about 100 kohm, with the gate capacitor a time constant near 4 us so the 5 MHz triangle on the gate stays under 1 mV pp
 xcgate1 vss gate vss vss sky130_fd_pr__nfet_01v8 w=250 l=10 nf=25 ad=72.5 as=72.5 pd=530 ps=530 $ about 20 pF, a large gate capacitor keeps the follower's own gate-drain coupling of vdd steps near 0.6 mV
 xcgate2 vss gate vss vss sky130_fd_pr__nfet_01v8 w=250 l=10 nf=25 ad=72.5 as=72.5 pd=530 ps=530 $ as xcgate1
 cwire_gate gate vss 5f $ estimated wire load
+
+* filter bypass while disabled
+* en low holds the gate at vdd, so vquiet is up when en rises and the filter has nothing to settle
+xbypass gate en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 4 kohm on, long to keep its leakage far above the 100 kohm filter resistor when off
 
 * native follower, three in series
 * the stack acts as one device of three times the length, because a single nvt at its longest bin

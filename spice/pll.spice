@@ -1,13 +1,17 @@
 * hatchring top level, the analog blocks wired as in the plan
-* the clock path (buffer, divider, PFD) has a supply pin of its own, tied to vdd on the chip
+* the clock path has a supply pin of its own, tied to vdd on the chip; the buffer, the retimer and the
+* PFD run on a quiet branch from it, and the divider, whose delay the retimer removes, on the pin itself
 .subckt pll vdd vdd_clock vbg ref clk_out reg_en pump_en cal calb band0 band1 n0 n1 n2 n3 rstb pgood vss
 
 * regulated supply and bias
 xregulator vdd vbg reg_en vreg pgood vss regulator
 xcp_bias vreg reg_en nbias pbias vss cp_bias
 
+* quiet branch of the clock path
+xclock_supply vdd_clock reg_en vquiet vss clock_supply
+
 * phase detector, pump and filter
-xpfd vdd_clock ref div up upb dn dnb vss pfd
+xpfd vquiet ref div up upb dn dnb vss pfd
 xcharge_pump vreg up upb dn dnb pump_en band0 band1 nbias pbias vctrl vss charge_pump
 xloop_filter vreg vctrl vcal cal calb vss loop_filter
 xcal_tap vreg cal nbias vcal vss cal_tap
@@ -17,9 +21,9 @@ xreplica_bias vreg vctrl band0 band1 nbias vbn vss replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0r p1 n1r p2 n2r p3 n3r vss ring
 
 * output and feedback
-xd2s_buffer vdd_clock p3 n3r clk_out reg_en vss d2s_buffer
+xd2s_buffer vquiet p3 n3r clk_out reg_en vss d2s_buffer
 xtspc_divider vdd_clock clk_out n0 n1 n2 n3 rstb div_count vss tspc_divider
-xretimer vdd_clock clk_out div_count div vss retimer
+xretimer vquiet clk_out div_count div vss retimer
 
 * estimated wire loads between blocks
 cwire_up up vss 10f $ estimated wire load

@@ -43,6 +43,33 @@ def test_clock_error_grows_with_each_delay_term():
     assert divided["clk_time_error_pp_s"] > ring["clk_time_error_pp_s"] + 5e-12
 
 
+def test_quiet_branch_scales_the_clock_path_term():
+    p = model.load_parameters(PARAMETERS, "ss")
+    band = model.preset_band(p, 600e6)
+    tones = model.square_ripple()
+    p.buffer_delay_s_per_v = -0.4e-9
+    direct = model.clock_time_error(p, band, 12, None, tones, 4.06e-6, 0.8e-6)
+    p.vreg_sensitivity_hz_per_v = 0.0
+    alone = model.clock_time_error(p, band, 12, None, tones, 4.06e-6, 0.8e-6)
+
+    # a branch that passes a tenth of the supply at every frequency leaves a tenth of the buffer's term
+    p.clock_supply_transfer = np.array([[1e3, 0.1, 0.0], [1e9, 0.1, 0.0]])
+    quiet = model.clock_time_error(p, band, 12, None, tones, 4.06e-6, 0.8e-6)
+    assert quiet["clk_time_error_pp_s"] == pytest.approx(0.1 * alone["clk_time_error_pp_s"], rel=0.02)
+    assert direct["clk_time_error_pp_s"] > alone["clk_time_error_pp_s"]
+
+    # the table goes through the parameter file and back
+    again = model.Parameters.from_dict(p.to_dict())
+    assert np.array_equal(again.clock_supply_transfer, p.clock_supply_transfer)
+
+
+def test_quiet_branch_transfer_must_cover_the_tones():
+    p = model.load_parameters(PARAMETERS, "ss")
+    p.clock_supply_transfer = np.array([[1e3, 0.1, 0.0], [1e6, 0.1, 0.0]])
+    with pytest.raises(model.ModelError, match="clock supply"):
+        model.Loop(p, 3, 12, 0.56, ripple=model.square_ripple())
+
+
 def test_clock_error_without_ripple_is_flat():
     p = model.load_parameters(PARAMETERS, "ss")
     band = model.preset_band(p, 600e6)

@@ -116,7 +116,7 @@ def test_garbled_divide_ratio_is_refused(text):
 def test_stop_time_stretches_above_twelve_only():
     assert cycles_post.stop_time(10) == cycles_post.STOP
     assert cycles_post.stop_time(12) == cycles_post.STOP
-    assert cycles_post.stop_time(14) == pytest.approx(266e-9)
+    assert cycles_post.stop_time(14) == pytest.approx(273e-9)
 
 
 # correction sign

@@ -21,6 +21,7 @@ MOS_MODELS = {
     "sky130_fd_pr__nfet_01v8_lvt",
     "sky130_fd_pr__pfet_01v8",
     "sky130_fd_pr__pfet_01v8_lvt",
+    "sky130_fd_pr__nfet_03v3_nvt",
 }
 RESISTOR = re.compile(r"sky130_fd_pr__res_(?:x?high|generic)_po_(\d+)p(\d+)$")
 DIFFUSION_RESISTORS = {"sky130_fd_pr__res_generic_nd"}
