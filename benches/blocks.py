@@ -887,32 +887,41 @@ xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
 * vctrl is set for the operating point only, and floats on the filter at every AC frequency
 vhold hold 0 {vctrl}
 lhold hold vctrl 1e6
-.control
+"""
+
+# supply to a node, 1 kHz to 100 MHz
+_TRANSFER = """.control
 set num_threads=1
 {write}
 ac dec 10 1k 100meg
-let magnitude = mag(v(vreg))
-let phase = 180/pi*cph(v(vreg))
-wrdata ripple.txt magnitude phase
+let magnitude = mag(v({node}))
+let phase = 180/pi*cph(v({node}))
+wrdata {name}.txt magnitude phase
 .endc
 .end
 """
+
+
+def supply_transfer(runner, name, title, circuit, node):
+    """[f_hz, magnitude, phase_deg] rows from vdd's AC source to node in the circuit."""
+    setting = runner.setting
+    runner.run(name, _preamble(setting, title) + circuit + _TRANSFER.format(write=_WRITE, node=node, name=name))
+    table = waveform.read(setting.folder / f"{name}.txt", ["magnitude", "phase"])
+    f = table.scale
+    if len(f) < 40 or f[0] > 1.01e3 or f[-1] < 0.99e8:
+        raise BlockError(f"{name}.txt holds {len(f)} points from {f[0]:g} to {f[-1]:g} Hz")
+    magnitude = table["magnitude"]
+    if np.any(magnitude <= 0) or np.any(magnitude > 2):
+        raise BlockError(f"{title} out of range")
+    return [[float(x), float(m), float(ph)] for x, m, ph in zip(f, magnitude, table["phase"])]
 
 
 def ripple_transfer(runner, band, vctrl):
     """vdd to vreg, with the loop's own load on vreg and vctrl riding on the filter."""
     setting = runner.setting
     b0, b1 = _bits(band, setting.vdd)
-    runner.run("ripple", _preamble(setting, "regulator supply transfer")
-               + _RIPPLE.format(vdd=setting.vdd, vbg=setting.vbg, b0=b0, b1=b1, vctrl=f"{vctrl:.4f}", write=_WRITE))
-    table = waveform.read(setting.folder / "ripple.txt", ["magnitude", "phase"])
-    f = table.scale
-    if len(f) < 40 or f[0] > 1.01e3 or f[-1] < 0.99e8:
-        raise BlockError(f"ripple.txt holds {len(f)} points from {f[0]:g} to {f[-1]:g} Hz")
-    magnitude = table["magnitude"]
-    if np.any(magnitude <= 0) or np.any(magnitude > 2):
-        raise BlockError("regulator transfer out of range")
-    return [[float(x), float(m), float(ph)] for x, m, ph in zip(f, magnitude, table["phase"])]
+    circuit = _RIPPLE.format(vdd=setting.vdd, vbg=setting.vbg, b0=b0, b1=b1, vctrl=f"{vctrl:.4f}")
+    return supply_transfer(runner, "ripple", "regulator supply transfer", circuit, "vreg")
 
 
 def isfinite_tree(value):
@@ -965,15 +974,6 @@ _CLOCK_SUPPLY_TRANSFER = """
 vsupply vdd 0 dc {vdd} ac 1
 xclock_supply vdd vdd vquiet 0 clock_supply
 iload vquiet 0 {load:.6g}
-.control
-set num_threads=1
-{write}
-ac dec 10 1k 100meg
-let magnitude = mag(v(vquiet))
-let phase = 180/pi*cph(v(vquiet))
-wrdata clock_supply.txt magnitude phase
-.endc
-.end
 """
 
 
@@ -1013,17 +1013,12 @@ def clock_path_delays(runner, band, vctrl, vreg):
     load = current[0]
     if not load > 0:
         raise BlockError(f"the quiet branch gives {load * 1e3:.4g} mA")
-    runner.run("clock_supply", _preamble(setting, "quiet branch transfer")
-               + _CLOCK_SUPPLY_TRANSFER.format(vdd=setting.vdd, load=load, write=_WRITE))
-    table = waveform.read(setting.folder / "clock_supply.txt", ["magnitude", "phase"])
-    f = table.scale
-    if len(f) < 40 or f[0] > 1.01e3 or f[-1] < 0.99e8 or np.any(table["magnitude"] <= 0):
-        raise BlockError(f"clock_supply.txt holds {len(f)} points from {f[0]:g} to {f[-1]:g} Hz")
+    transfer = supply_transfer(runner, "clock_supply", "quiet branch transfer",
+                               _CLOCK_SUPPLY_TRANSFER.format(vdd=setting.vdd, load=load), "vquiet")
     return {"buffer_s_per_v": (buffer_high - buffer_low) / moved,
             "divider_s_per_v": (divider_high - divider_low) / moved,
             "buffer_s": buffer_high, "divider_s": divider_high, "vquiet_v": quiet[0],
-            "branch_a": load, "dc_transfer": moved / CLOCK_PATH_STEP,
-            "transfer": [[float(x), float(m), float(ph)] for x, m, ph in zip(f, table["magnitude"], table["phase"])]}
+            "branch_a": load, "dc_transfer": moved / CLOCK_PATH_STEP, "transfer": transfer}
 
 
 def path_delays(ring, clock, div, start):
