@@ -6,8 +6,10 @@ hatchring is a clock-multiplier PLL for SKY130 that multiplies a 50 MHz crystal 
 pipelined ADC. The oscillator is a four-stage ring of differential delay cells with symmetric loads,
 whose tail current is set by a replica-bias amplifier, so the swing tracks the control voltage. The
 ring, the replica bias and the charge pump run from the block's own regulator, referenced to the chip's
-1.2 V bandgap, and the loop-filter capacitors return to that regulated rail. The PFD, divider, output
-buffer and logic run from the 1.8 V supply. The loop is type II with a crossover of about 2 MHz, and a
+1.2 V bandgap, and the loop-filter capacitors return to that regulated rail. The divider and the logic
+run from the 1.8 V supply. The output buffer, the flip-flop that retimes div on clk_out and the PFD run
+from a quiet branch of the clock path's supply, a capacitance multiplier that passes about 4% of a
+5 MHz ripple, so clk_out swings from 0 to the branch's 1.46 V at ss rather than to vdd. The loop is type II with a crossover of about 2 MHz, and a
 2-bit band code switches weighted segments in every delay cell, in the replica and in the pump. The
 logic starts the regulator, calibrates the band with vctrl held at a tap, and watches lock. The
 output buffer is enabled with the regulator (reg_en). While it is disabled, clk_out is held high and
@@ -25,9 +27,10 @@ Block diagram
                      | pgood               |                 | vctrl            ^
                      v                     |     loop_filter (R, C1, C2 to vreg) | div
     logic <- ref: sequencer, band search,  |                 | vctrl            |
-           lock detection, registers       +-> replica_bias -+ vbn              |
+           lock detection, registers       +-> replica_bias -+ vbn           retimer <- tspc_divider
       band[1:0], n[3:0], cal, en --------> +-> ring: 4 x delay_cell -> d2s_buffer -> clk_out (150 fF)
-                                                                          +-> tspc_divider
+
+    vdd_clock -> clock_supply -> vquiet (d2s_buffer, retimer, pfd); tspc_divider on vdd_clock
 
 Pins
 ----
@@ -52,8 +55,9 @@ not yet one of its pins.
    * - vdd_clock
      - supply
      - 1.8 V
-     - supply of the PFD, divider and output buffer, tied to vdd on the chip; a pin of its own so that
-       supply ripple on either can be simulated apart
+     - supply of the clock path, tied to vdd on the chip; a pin of its own so that supply ripple on
+       either can be simulated apart. It feeds the divider and the quiet branch (clock_supply), which
+       feeds the output buffer, the retimer and the PFD
    * - vss
      - supply
      - ground
@@ -69,11 +73,11 @@ not yet one of its pins.
    * - clk_out
      - out
      - vdd
-     - output clock, 500 to 700 MHz, for a 150 fF load
+     - output clock, 500 to 700 MHz, for a 150 fF load, swinging from 0 to the quiet branch's level
    * - reg_en
      - in
      - vdd
-     - enables the regulator and cp_bias
+     - enables the regulator, cp_bias, the output buffer and the quiet branch's gate filter
    * - pump_en
      - in
      - vdd
@@ -746,15 +750,27 @@ typical density of 2.0 fF/um2 and 0.19 fF/um of perimeter.
      -
    * - d2s_buffer
      - 1
-     - 20
+     - 21
      - 0.3
-     - 835
+     - 855
      -
    * - tspc_divider
      - 1
      - 92
      -
      - 1494
+     -
+   * - retimer
+     - 1
+     - 11
+     -
+     - 186
+     -
+   * - clock_supply
+     - 1
+     - 10
+     -
+     - 22220
      -
    * - pfd
      - 1
@@ -766,16 +782,17 @@ typical density of 2.0 fF/um2 and 0.19 fF/um of perimeter.
      -
      -
      -
-     - 207435
+     - 229860
      -
 
 The total counts the drawn blocks at their measured area and the delay cell four times, and comes to
-about 0.21 mm2. It is an estimate of the blocks alone. Routing between the blocks and the pads are not
+about 0.23 mm2. It is an estimate of the blocks alone. Routing between the blocks and the pads are not
 included. The logic, placed and routed by the stock OpenROAD flow, holds 737 standard cells of
 9009 um2 on a die of 160.3 um square at 35% core utilisation (about 25700 um2, flow bench at commit
-d781be2, logic flow reference page), which brings the whole to about 0.23 mm2. The regulator's 800 pF MOS decoupling
+d781be2, logic flow reference page), which brings the whole to about 0.26 mm2. The regulator's 800 pF MOS decoupling
 capacitor, doubled to cut the 5 MHz ripple on vreg, takes about 121000 um2 of the estimate and the loop filter's 145 pF C1, stacked on both MIM
-layers, about 36000 um2. The halo fits cp_bias 14% high and the charge pump 18% low, which is the
+layers, about 36000 um2. The quiet branch's three native followers and its 100 pF of MOS gate and
+decoupling capacitance take about 22200 um2. The halo fits cp_bias 14% high and the charge pump 18% low, which is the
 uncertainty to expect for the analog blocks. The halo makes the grown transistors and resistors 3.51
 times their bare area in the charge pump and 4.13 times in cp_bias, but only 1.24 times in the
 regulator, whose large devices have little edge for their area. The divider and the PFD's own

@@ -19,7 +19,8 @@ counter it replaces, and runs on the 1.8 V supply.
      - 1.8 V supply and ground
    * - clk
      - input
-     - full-swing clock from the output buffer, counted on its falling edges
+     - clock from the output buffer, counted on its falling edges; it swings to the quiet branch's
+       level, 0.25 to 0.29 V below the divider's own supply
    * - n0 to n3
      - input
      - modulus n, static, 10 to 14 (n3 is not used)
@@ -28,7 +29,7 @@ counter it replaces, and runs on the 1.8 V supply.
      - reset, active low
    * - div
      - output
-     - high for one counter state (2 or 3 clock cycles), into the PFD's div receiver
+     - high for one counter state (2 or 3 clock cycles), into the retiming flip-flop
 
 Prescaler
 ---------
@@ -120,6 +121,18 @@ old counter took 107 ps in the same bench). The next rising edge follows the n-t
 after the release, so the first period holds n clock edges as it did with the old counter, and every
 later period is exactly n cycles. A one-divider probe at tt, 2.9 GHz and n = 13 counted 13 falling
 clock edges in the first period as in the next two.
+
+Retiming
+--------
+
+div is retimed by a true single-phase flip-flop (spice/retimer.spice) clocked on the rising edge of
+clk_out, and the flip-flop's output is the PFD's div. The divider changes div after a falling clock
+edge, so the flip-flop has half a clock period of setup. The edge that reaches the PFD then follows
+clk_out by one flip-flop's delay (198 ps at ss, moving 0.39 ps per mV of the quiet branch), where it
+followed it by the divider's 1.5 ns (0.80 ps per mV of vdd) before (model bench at ss, clock path
+runs, signoff sim of the code of commit 5ac1345 and the clean-clone run of .ci/run at commit b9fca55). The flip-flop runs on the quiet branch with the output buffer and the PFD. It has no reset,
+since div is low in the divider's reset and the first rising clk_out loads it. The first div edge
+after the release therefore comes on the clock edge that follows the divider's own.
 
 Sizes
 -----

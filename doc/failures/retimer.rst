@@ -36,3 +36,25 @@ edge after the ring starts. With clk stopped low, qb floats, and after a long st
 and raise q. The pfd then sees one div edge that no ring edge made, which the loop takes as one
 phase error at start. A reset was not added for that, because the ring runs whenever the pfd is in
 use.
+
+The first div edge moved with the retimer in the loop
+-----------------------------------------------------
+
+The loop bench placed the reference 2 ns after a first div edge that it took 0.15 ns after the
+release, where the divider gives it whatever the phase of its clock. Retimed, that edge waits for the
+next rising clk_out edge and then the flip-flop's delay, so it came 1.68 ns after the release at tt
+(loop bench at tt, commit c59f148), and a fixed reference would have started the loop with any step
+from 2 to about 3.8 ns. The bench now pauses every 0.5 ns after the release until div has risen and
+then moves the reference source's first edge to 2 ns after it, with ngspice's alter of the pulse in
+the paused run. The cycles bench, a plain deck, takes the retimed edge of each corner from its
+presets.
+
+The divider released before its clock ran
+-----------------------------------------
+
+With the buffer on the quiet branch, clk_out's first full pulse came at 5.98 ns at ss and 2.43 ns at
+ff in the cycles bench, whose ring starts from a kick (cycles bench at ss and ff, commit 5ac1345
+before its release moved). The divider loads its reset state from the clock, and at ff it was
+released at 2 ns with no clock yet, so its first edge never came and div first rose 17 ns later.
+The count and the correction sign still passed, because the bench reads both from the later edges.
+The divider is now released at 8 ns, with the run 6 ns longer.
