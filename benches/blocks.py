@@ -151,7 +151,7 @@ def _bits(band, vdd):
 
 _OSCILLATOR = """
 .param vc=0.5 vstep=0 offset=0.9 b0=0 b1=0 vbgp={vbg}
-vsupply vdd 0 {vdd}
+vsupply vdd 0 {supply}
 vbandgap vbg_pin 0 {{vbgp}}
 rbandgap vbg_pin vbg 1k
 xregulator vdd vbg vdd vreg pgood 0 regulator
@@ -182,11 +182,12 @@ xpump vreg idle_low idle_high idle_low idle_high idle_high band0 band1 nbias pbi
 
 
 def _oscillator_deck(setting, title, runs, riding, source=None, stop=TUNING_STOP, step=TUNING_STEP, state=None,
-                     nodes=(), loaded=False):
+                     nodes=(), loaded=False, supply=None):
     """One ngspice process; each run restarts from its own operating point and writes its own table.
 
     state holds .ic voltages by node name, which replace the kick, and nodes the voltages that the
-    first run also writes to NAME_state_K.txt, a few to a file. loaded adds the idle pump's load on vreg.
+    first run also writes to NAME_state_K.txt, a few to a file. loaded adds the idle pump's load on vreg,
+    and supply replaces the steady vdd with a source of its own.
     """
     if source is None:
         source = "vctrl vreg vctrl {offset}" if riding else "vctrl vctrl 0 {vc}"
@@ -194,7 +195,8 @@ def _oscillator_deck(setting, title, runs, riding, source=None, stop=TUNING_STOP
         source += "\n" + _LOOP_LOADS.format(vdd=setting.vdd)
     kick = "" if state else _KICK
     lines = [_preamble(setting, title) + _KLU,
-             _OSCILLATOR.format(vdd=setting.vdd, vbg=setting.vbg, control_source=source, kick=kick)]
+             _OSCILLATOR.format(supply=supply or setting.vdd, vdd=setting.vdd, vbg=setting.vbg, control_source=source,
+                                kick=kick)]
     lines += [f".ic v({node})={volts:.6f}" for node, volts in (state or {}).items()]
     groups = [nodes[index:index + WRITE_GROUP] for index in range(0, len(nodes), WRITE_GROUP)]
     if groups:
@@ -922,6 +924,53 @@ def ripple_transfer(runner, band, vctrl):
     b0, b1 = _bits(band, setting.vdd)
     circuit = _RIPPLE.format(vdd=setting.vdd, vbg=setting.vbg, b0=b0, b1=b1, vctrl=f"{vctrl:.4f}")
     return supply_transfer(runner, "ripple", "regulator supply transfer", circuit, "vreg")
+
+
+# the regulator's transfer at the square wave's tones with the ring running: the AC transfer is taken at
+# the balanced operating point, where the ring draws its current without switching, and at ss it reads
+# the 5 MHz ripple on vreg about a third low. The run starts from the running state with vctrl riding on
+# vreg as on the filter, and vreg is averaged over each ring period and fitted with the square's odd
+# harmonics and a straight line, since the canceller's slow nodes still drift after the first edge.
+RIPPLE_SQUARE = "pulse({vdd} {low} 60n 1n 1n 99n 200n)"
+RIPPLE_RUN_STOP = 480e-9
+RIPPLE_FIT = (80e-9, 460e-9)
+
+
+def running_ripple_transfer(runner, band, vctrl, vreg, state):
+    """[f_hz, magnitude, phase_deg] rows from vdd to vreg at the square wave's tones, the ring running."""
+    setting = runner.setting
+    b0, b1 = _bits(band, setting.vdd)
+    square = RIPPLE_SQUARE.format(vdd=setting.vdd, low=f"{setting.vdd - 0.05:.4f}")
+    runner.run("ripple_running", _oscillator_deck(
+        setting, "regulator under the square wave with the ring running",
+        [("ripple_running", {"offset": vreg - vctrl, "b0": b0, "b1": b1})], riding=True, stop=RIPPLE_RUN_STOP,
+        step=LAG_STEP, state=_deck_state(setting, state), loaded=True, supply=square))
+    table = waveform.read(setting.folder / "ripple_running.txt", ["v(p3)", "v(n3)", "v(vreg)"])
+    time = measure.require_record(table.time, RIPPLE_RUN_STOP, LAG_STEP)
+    rising = measure.crossings(time, table["v(p3)"] - table["v(n3)"], 0.0, "rise")
+    rising = rising[(rising >= RIPPLE_FIT[0]) & (rising <= RIPPLE_FIT[1])]
+    if len(rising) < 100:
+        raise BlockError(f"ripple_running: {len(rising)} ring edges in the fit window")
+    middles = 0.5 * (rising[1:] + rising[:-1])
+    levels = np.array([measure.time_average(time[(time >= start) & (time <= stop)],
+                                            table["v(vreg)"][(time >= start) & (time <= stop)])
+                       for start, stop in zip(rising[:-1], rising[1:])])
+    return tone_transfer(middles, levels, model.square_ripple()), float(np.ptp(levels))
+
+
+def tone_transfer(times, values, tones):
+    """Transfer rows [f_hz, magnitude, phase_deg] from (f_hz, amplitude, phase_deg) input tones to values at
+    times, fitted with the tones' sines and cosines, a constant and a straight line."""
+    times = np.asarray(times, dtype=float)
+    columns = [np.ones_like(times), times - times[0]]
+    for f, _, _ in tones:
+        columns += [np.sin(2 * math.pi * f * times), np.cos(2 * math.pi * f * times)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), np.asarray(values, dtype=float), rcond=None)
+    rows = []
+    for index, (f, amplitude, phase) in enumerate(tones):
+        sine, cosine = fit[2 + 2 * index: 4 + 2 * index]
+        rows.append([f, math.hypot(sine, cosine) / amplitude, math.degrees(math.atan2(cosine, sine)) - phase])
+    return rows
 
 
 def isfinite_tree(value):

@@ -445,13 +445,13 @@ def measure_blocks(runner):
     sensitivity, nominal = blocks.vreg_sensitivity(runner, band, vctrl, vreg)
     data["vreg_sensitivity_hz_per_v"] = sensitivity
     data["ripple_transfer"] = blocks.ripple_transfer(runner, band, vctrl)
-    lag = blocks.vbn_lag(runner, band, vctrl, p)
+    lag = blocks.vbn_lag(runner, band, vctrl, p, state=True)
     data.update({key: lag[key] for key in ("vbn_share", "vbn_lag_s", "vbn_rise_s")})
     if not blocks.isfinite_tree(data):
         raise blocks.BlockError("a block measurement is not finite")
     extra = {"gate_load_f": pump["gate_load_f"], "filter_fit_error": pump["filter_fit_error"],
              "lag_fit_rms_cycles": lag["lag_fit_rms_cycles"], "lag_unfitted_rms_cycles": lag["lag_unfitted_rms_cycles"],
-             "ring_power_w": nominal["power_w"], "cal_sweep": calibration["cal_sweep"]}
+             "ring_power_w": nominal["power_w"], "cal_sweep": calibration["cal_sweep"], "state": lag["state"]}
     return data, extra
 
 
@@ -474,7 +474,7 @@ def jitter_estimate(setting, p, band, lin):
     print(f"jitter_rms_ps = {budget['jitter_rms_ps']:.6g}")
 
 
-def clock_error_estimate(runner, p, band, lin):
+def clock_error_estimate(runner, p, band, lin, state):
     """clk_out's time error under the square wave, in all and by term, from the measured clock path delays."""
     delays = blocks.clock_path_delays(runner, band, lin.vctrl_lock_v, p.vreg_v)
     print(f"buffer_delay_ps = {delays['buffer_s'] * 1e12:.6g}")
@@ -486,7 +486,12 @@ def clock_error_estimate(runner, p, band, lin):
     print(f"clock_supply_dc_transfer = {delays['dc_transfer']:.6g}")
     transfer = np.array(delays["transfer"])
     print(f"clock_supply_5mhz_db = {20 * math.log10(np.interp(math.log(5e6), np.log(transfer[:, 0]), transfer[:, 1])):.4g}")
-    p = replace(p, clock_supply_transfer=transfer)
+    running, vreg_pp = blocks.running_ripple_transfer(runner, band, lin.vctrl_lock_v, p.vreg_v, state)
+    alternating = np.interp(math.log(5e6), np.log(p.ripple_transfer[:, 0]), p.ripple_transfer[:, 1])
+    print(f"vreg_ripple_running_pp_mv = {vreg_pp * 1e3:.4g}")
+    print(f"regulator_5mhz_running_db = {20 * math.log10(running[0][1]):.4g}")
+    print(f"regulator_5mhz_ac_db = {20 * math.log10(alternating):.4g}")
+    p = replace(p, ripple_transfer=np.array(running), clock_supply_transfer=transfer)
     ripple_tones = model.square_ripple()
     divider, buffer = delays["divider_s_per_v"], delays["buffer_s_per_v"]
 
@@ -504,8 +509,8 @@ def clock_error_estimate(runner, p, band, lin):
         else:
             print(f"clk_time_error_{name}_pp_ps = {figures['clk_time_error_pp_s'] * 1e12:.6g}")
     print("clk_out time error: model under the specification's 50 mV, 5 MHz square wave, the ring through the "
-          "regulator's transfer, the retimed divider's and the buffer's delays on the quiet branch through its "
-          "transfer, from the clock path runs at this corner")
+          "regulator's transfer at the square's tones with the ring running, the retimed divider's and the "
+          "buffer's delays on the quiet branch through its transfer, from the clock path runs at this corner")
 
 
 def model_mode(setting):
@@ -564,7 +569,7 @@ def model_mode(setting):
 
     jitter_estimate(setting, p, band, lin)
     if setting.corner in CLOCK_ERROR_CORNERS:
-        clock_error_estimate(runner, p, band, lin)
+        clock_error_estimate(runner, p, band, lin, extra["state"])
     for name, seconds in runner.cpu_s.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"cpu_blocks_s = {sum(runner.cpu_s.values()):.1f}")

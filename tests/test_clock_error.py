@@ -77,6 +77,21 @@ def test_clock_error_without_ripple_is_flat():
     assert flat["clk_time_error_pp_s"] < 1e-12
 
 
+def test_tone_transfer_known_answer():
+    tones = model.square_ripple()
+    times = np.arange(80e-9, 460e-9, 1 / 600e6)
+
+    # a known gain and lag at each tone, on a drifting level
+    gains = {f: 0.04 / (1 + index) for index, (f, _, _) in enumerate(tones)}
+    lags = {f: -20.0 - 10 * index for index, (f, _, _) in enumerate(tones)}
+    values = 1.4 + 2e3 * (times - times[0]) * 1e-3
+    for f, amplitude, phase in tones:
+        values = values + amplitude * gains[f] * np.sin(2 * np.pi * f * times + math.radians(phase + lags[f]))
+    for f, magnitude, shift in blocks.tone_transfer(times, values, tones):
+        assert magnitude == pytest.approx(gains[f], rel=1e-6)
+        assert (shift - lags[f] + 180) % 360 - 180 == pytest.approx(0, abs=1e-4)
+
+
 def test_path_delays_known_answer():
     ring = 1e-9 + np.arange(60) / 600e6
     clock = ring + 400e-12
