@@ -131,7 +131,7 @@ not yet one of its pins.
      - in
      - div
      - divider output, counted in its own clock domain
-   * - address[1:0]
+   * - address[2:0]
      - in
      - ref_clk
      - register address
@@ -163,10 +163,22 @@ not yet one of its pins.
      - out
      - ref_clk
      - divider modulus (n0 to n3)
+   * - bw[1:0]
+     - out
+     - ref_clk
+     - loop bandwidth setting for the charge pump (bw0, bw1)
+   * - filter_switch[2:0]
+     - out
+     - ref_clk
+     - switches across the loop filter's resistor segments, 1 closes; all closed while cal is high
    * - rstb
      - out
      - ref_clk
      - divider reset, active low
+
+Every logic output except read_data comes from a flip-flop. bw and filter_switch have no pins on pll
+yet, because the pump and the loop filter that take them have no bandwidth setting so far. The logic
+reference page gives the filter's switch code for each setting.
 
 Registers
 ---------
@@ -253,9 +265,20 @@ idle with cal asserted and n at 12.
      - read, cleared by a write
      - 0
      - bad_n, sticky, set by an ignored divide write
+   * - 4
+     - 1:0
+     - read/write
+     - 2
+     - bw, loop bandwidth setting from 0 (narrowest) to 3 (widest)
+   * - 4
+     - 7:2
+     - read
+     - 0
+     - kept for quad_en and quad_trim, which are not built yet; writes are ignored
 
-Unused bits read 0. While enable is set, a valid write to the divide register, any write to the band
-register and a change of force_band each start calibration again. The sequence and the band search are
+Unused bits read 0, and so do addresses 5 to 7. While enable is set, a valid write to the divide
+register, any write to the band register and a change of force_band each start calibration again. A
+write to the mode register never does, whether the loop is locked or calibrating. The sequence and the band search are
 described in the logic reference page.
 
 During calibration the gate in the loop filter holds vctrl at vcal, which cal_tap sets from a

@@ -73,8 +73,14 @@ at the reference rate with its rising edge close to ref's, so it is declared as 
 phase with ref, and the Gray count is timed from div into the falling-edge sampler of count_sync. A
 2 ns inter-clock uncertainty from div to ref covers the phase error while the loop settles. During
 calibration div is asynchronous to ref and the Gray code carries the count across. It can then run at
-up to 1296 MHz over N = 10 (fastest band at ff, vco bench), a 7.7 ns period, so the div domain has a
-6 ns max delay.
+the ring's fastest point over the smallest N, 2123.5 MHz at ff (top band, vctrl at 0 V, divider page)
+over N = 10, so the div domain has a max delay of that period, 4.71 ns. The div clock itself stays at
+20 ns because clock tree synthesis takes only one clock on the div net (flow failure notes).
+
+div_counter splits its 10-bit increment into groups of four bits. Each upper group steps on a flop
+that is set on the edge where every bit below it turns to one, so no carry crosses a group boundary
+within a div period. The counts it gives are the same on every edge as those of a plain increment
+(an Icarus comparison of the two over 3700 div edges, three wraps of the count included).
 
 Input and output delays count from the mean clock arrival at the registers. The SDC uses
 at_mean_arrival from the signoff installation, which adds a reference pin once the tree is built.
@@ -97,10 +103,10 @@ then runs the timing repair and detailed placement.
      - 6.0
      - 0.0
      - combinational from address, taken by the host on the next ref edge
-   * - reg_en, pump_en, cal, calb, band, n, rstb
+   * - reg_en, pump_en, cal, calb, band, n, bw, filter_switch, rstb
      - 10.0
      - 0.0
-     - lines into the analog blocks, static in operation and switched only under cal with the pump off
+     - lines into the analog blocks, which nothing clocks on the analog side
    * - rst_n, bandgap_ready, pgood
      - 20.0
      - none

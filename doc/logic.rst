@@ -20,11 +20,13 @@ after rst_n rises. Register writes must wait for that edge.
    * - bit_sync
      - two-flop synchroniser for bandgap_ready and pgood
    * - div_counter
-     - 10-bit count of div rising edges, held in Gray code in its own flops
+     - 10-bit count of div rising edges, held in Gray code in its own flops, with the increment cut into
+       groups of four bits
    * - count_sync
      - Gray count into the ref domain (falling then rising edge of ref) and back to binary
    * - sequencer
-     - start-up, band search and release state machine, and the analog control outputs
+     - start-up, band search and release state machine, and the analog control outputs, the bw and
+       filter_switch lines included
    * - band_search
      - distance of each band's count from 64 and the nearest band so far
    * - lock_detect
@@ -65,7 +67,7 @@ Ports
      - divider output, asynchronous to ref during calibration
    * - address
      - in
-     - 2
+     - 3
      - register address
    * - write_data
      - in
@@ -99,12 +101,22 @@ Ports
      - out
      - 4
      - divider modulus (n0 to n3)
+   * - bw
+     - out
+     - 2
+     - loop bandwidth setting for the charge pump (bw0, bw1)
+   * - filter_switch
+     - out
+     - 3
+     - switches across the loop filter's resistor segments, 1 closes (filter_switch0 to filter_switch2)
    * - rstb
      - out
      - 1
      - divider reset, active low
 
-Every output comes straight from a flop. After reset cal is 1, n is 12 and every other output is 0.
+Every output except read_data comes straight from a flop, so no analog line can glitch. read_data is
+combinational from address and the registers. After reset cal is 1, n is 12, bw is 2, every
+filter_switch line is 1 and every other output is 0.
 
 Registers
 ---------
@@ -203,10 +215,22 @@ Registers
      - bad_n
      - 0
      - sticky, set by an ignored divide write
+   * - 4
+     - mode
+     - 1:0
+     - bw
+     - 2
+     - loop bandwidth setting, 0 the narrowest and 3 the widest
+   * -
+     -
+     - 7:2
+     -
+     - 0
+     - read 0 and ignore writes; kept for quad_en and quad_trim, which are not built yet
 
-The status register is read only. Any write to it clears lost_lock and bad_n. While enable is set, a
-valid write to divide, any write to band, a change of force_band and a write of relock each start
-calibration again. A change of force_band is treated as a change of band because it changes the band
+The status register is read only. Any write to it clears lost_lock and bad_n. Addresses 5 to 7 read 0
+and ignore writes. While enable is set, a valid write to divide, any write to band, a change of
+force_band and a write of relock each start calibration again. A write to mode never does. A change of force_band is treated as a change of band because it changes the band
 in use. band and n reach the outputs only after cal has been held for at least one cycle, so the ring
 and pump segments never switch while the pump runs.
 
@@ -240,7 +264,7 @@ Start-up sequence
      - 1
      - 0
      - 0
-     - enable is cleared, or a relock is written
+     - enable is cleared, or a write that restarts calibration is taken
    * - SETTLE
      - 1
      - 1
@@ -290,7 +314,10 @@ The logic bench checks at every corner that the wait covers the model's settling
 residue at the start of every count (see below).
 
 If pgood falls in any state from SETTLE on, reg_fail is set and the sequencer goes to REG_FAIL, which
-turns the regulator off. A relock write or clearing enable is needed to start again.
+turns the regulator off. REG_FAIL is left for IDLE when enable is cleared, or when enable is set and a
+write arrives that would restart calibration: relock, a valid divide, any band write or a change of
+force_band. With enable and bandgap_ready set, the sequence then starts again at once, and reg_fail is
+cleared as WAIT_PGOOD is entered.
 
 Calibration
 -----------
@@ -323,6 +350,62 @@ keeps a pull-in from a band that starts far from lock from being called a loss. 
 clears locked and, with auto_relock, restarts calibration from SETTLE. Without auto_relock the detector
 realigns and can set locked again, while lost_lock stays set.
 
+Loop bandwidth
+--------------
+
+The bw field of the mode register sets the loop bandwidth. The charge pump scales Icp and the loop
+filter shorts segments of its resistor R. R is a fixed 2.1 kOhm segment in series with segments of
+1.8, 1.2 and 0.9 kOhm, and filter_switch0, 1 and 2 close the switches across them, in that order.
+
+The logic decodes the filter's switch lines itself, with cal folded in, and sends the pump the binary
+setting on bw[1:0]. Each filter_switch line is then its own flop and moves only when its own switch
+changes. Decoded on the analog side from bw and cal, a write from 1 to 2, which moves both bits, could
+pass through 0 or 3 for the skew between the lines and open and close a switch with the loop locked.
+The analog side re-drives every line on vreg, as it does the band lines.
+
+.. list-table:: Filter switches and R
+   :header-rows: 1
+   :widths: 10 10 20 15 45
+
+   * - cal
+     - bw
+     - filter_switch[2:0]
+     - R
+     - Icp against bw 2
+   * - 1
+     - any
+     - 111
+     - 2.1 kOhm
+     - pump off
+   * - 0
+     - 0
+     - 000
+     - 6.0 kOhm
+     - 1/4
+   * - 0
+     - 1
+     - 001
+     - 4.2 kOhm
+     - 1/2
+   * - 0
+     - 2
+     - 011
+     - 3.0 kOhm
+     - 1
+   * - 0
+     - 3
+     - 111
+     - 2.1 kOhm
+     - 2
+
+A mode write is taken on the ref edge that samples it, and bw and filter_switch follow together on
+the next edge. filter_switch goes to 111 on the edge that asserts cal and to the setting's code on
+the edge that releases cal and enables the pump. vctrl therefore settles onto vcal through the
+smallest R in every setting, and the settling wait does not depend on bw. For the same reason a bw
+write never starts calibration. In lock it changes the pump current and R with cal low, and locked
+stays set. During calibration it reaches bw at once and the filter switches at release, and the
+sequence keeps its timing and its band.
+
 Verification
 ------------
 
@@ -338,7 +421,7 @@ that is no case stops the bench with an error.
 
 The reset test (tests/logic/reset_test.sv) runs in Icarus. It asserts rst_n between ref edges from the
 simulator's unknown start and from five sets of seeded random contents written into every flop. It
-counts unknown output bits, read_data at all four addresses included, at once, after three edges in
+counts unknown output bits, read_data at all eight addresses included, at once, after three edges in
 reset and ten edges after release.
 
 The cases are cocotb tests on Icarus around the loop model. At every rising edge of ref the adapter
@@ -358,6 +441,7 @@ These rules are checked at every cycle of every case:
 * reg_en is never set while bandgap_ready is low.
 * No band count runs without pgood.
 * band and n change only after a cycle with cal set and the pump off.
+* filter_switch is 111 while cal is set, and the code of the bw setting otherwise.
 * When the settling wait ends, vctrl is within 2 mV of the tap's reading in the band held through
   the wait.
 * No output is unknown.
@@ -424,6 +508,26 @@ model's phase error at the end must be within 200 ps.
    * - reset_mid_cal
      - rst_n asserted during the count of band 1: reset outputs at once, no restart without enable, then
        a full cold start
+   * - mode_reset_value
+     - mode reads 2 after reset and addresses 5 to 7 read 0; bw 0, 1, 3 and 2 written in idle with the
+       kept bits set: each reads back without them, bw follows, every filter switch stays closed and the
+       sequencer stays idle
+   * - bw_write_locked
+     - bw 3, 1, 0 and 2 written while locked at tt and N = 12: bw and filter_switch follow within three
+       cycles, cal, pump_en, locked and lost_lock do not move, no restart is raised, then the hold
+   * - bw_cal_every_setting
+     - cold start in bw 2, then bw 0, 1 and 3 each written while locked and followed by a relock: every
+       filter switch closes on the edge that asserts cal, and the setting's switches open on the edge that
+       releases it; then the relock and the hold
+   * - bw_write_during_cal
+     - bw 3 written 100 cycles into the settling wait and bw 1 during the count of band 1: bw follows,
+       the switches stay closed until the release and then take bw 1's code, no restart is raised, the
+       wait lasts 1027 cycles from the bench's pgood (1024 and three of synchronisation), the search
+       320 and the release 2 as without the writes, and the band kept, cal_fail and lock are those of a
+       cold start
+
+In the four mode cases the model has no bw yet, so the setting is followed only as far as the logic's
+outputs and the loop's response to it is not judged.
 
 The planted fault tests/faults/band_search_farthest.patch inverts the distance comparison in
 band_search, so the band farthest from 64 is kept. It must fail the logic bench.

@@ -6,13 +6,16 @@ create_clock -name ref -period 20.0 [get_ports ref_clk]
 # in lock div runs at the reference rate with its rising edge within 2 ns of
 # ref's, so the gray count is timed into the falling-edge sampler against ref
 create_clock -name div -period 20.0 [get_ports div]
+
+# During calibration div can run at the ring's fastest point (2123.5 MHz at
+# ff, top band, vctrl at 0 V) over N = 10, so the div domain is bounded by
+# that period. A second clock on the div port would say the same, but clock
+# tree synthesis refuses two clocks on one net.
+set_max_delay [expr {10 / 2.1235}] -from [get_clocks div] -to [get_clocks div]
+
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 set_clock_uncertainty -from [get_clocks div] -to [get_clocks ref] 2.0
-
-# during calibration div counts the ring at its fastest over N = 10
-# (1296 MHz at ff, 7.7 ns), so the counter must close 22% inside that
-set_max_delay 6.0 -from [get_clocks div] -to [get_clocks div]
 
 # on-chip variation
 set_timing_derate -early 0.95
@@ -27,12 +30,12 @@ source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival ref]
 
 # port budgets
-# the band, n, enable, cal and rstb lines into the analog blocks are static
-# in operation and only move under cal with the pump off, so they get half a
-# period; up and dn run from the pfd to the pump and never pass through here
+# the lines into the analog blocks get half a period, since nothing clocks
+# them on the analog side; up and dn run from the pfd to the pump and never
+# pass through here
 set host_inputs [get_ports {address[*] write_data[*] write_strobe}]
 set async_inputs [get_ports {rst_n bandgap_ready pgood}]
-set analog_outputs [get_ports {reg_en pump_en cal calb band[*] n[*] rstb}]
+set analog_outputs [get_ports {reg_en pump_en cal calb band[*] n[*] bw[*] filter_switch[*] rstb}]
 
 set_input_delay {*}$outside -max 6.0 $host_inputs
 set_input_delay {*}$outside -min 0.5 $host_inputs

@@ -9,7 +9,7 @@ module hatchring_logic #(
     input  logic       bandgap_ready,
     input  logic       pgood,
     input  logic       div,
-    input  logic [1:0] address,
+    input  logic [2:0] address,
     input  logic [7:0] write_data,
     input  logic       write_strobe,
     output logic [7:0] read_data,
@@ -19,6 +19,8 @@ module hatchring_logic #(
     output logic       calb,
     output logic [1:0] band,
     output logic [3:0] n,
+    output logic [1:0] bw,
+    output logic [2:0] filter_switch,
     output logic       rstb
 );
 
@@ -34,6 +36,7 @@ module hatchring_logic #(
     logic             force_band;
     logic [1:0]       band_forced;
     logic [3:0]       divide;
+    logic [1:0]       bw_setting;
     logic             restart;
     logic             locked;
     logic             loss;
@@ -95,6 +98,7 @@ module hatchring_logic #(
         .force_band(force_band),
         .band_forced(band_forced),
         .divide(divide),
+        .bw(bw_setting),
         .restart(restart)
     );
 
@@ -111,6 +115,7 @@ module hatchring_logic #(
         .force_band(force_band),
         .band_forced(band_forced),
         .divide(divide),
+        .bw_setting(bw_setting),
         .restart(restart),
         .bandgap_ready(bandgap_ready_sync),
         .pgood(pgood_sync),
@@ -123,6 +128,8 @@ module hatchring_logic #(
         .rstb(rstb),
         .band(band),
         .n(n),
+        .bw(bw),
+        .filter_switch(filter_switch),
         .cal_done(cal_done),
         .cal_fail(cal_fail),
         .reg_fail(reg_fail)

@@ -13,6 +13,7 @@ module sequencer #(
     input  logic             force_band,
     input  logic [1:0]       band_forced,
     input  logic [3:0]       divide,
+    input  logic [1:0]       bw_setting,
     input  logic             restart,
     input  logic             bandgap_ready,
     input  logic             pgood,
@@ -25,6 +26,8 @@ module sequencer #(
     output logic             rstb,
     output logic [1:0]       band,
     output logic [3:0]       n,
+    output logic [1:0]       bw,
+    output logic [2:0]       filter_switch,
     output logic             cal_done,
     output logic             cal_fail,
     output logic             reg_fail
@@ -54,6 +57,7 @@ module sequencer #(
     logic             band_open;
     logic             running;
     logic             divide_open;
+    logic [2:0]       switches_in_bw;
 
     assign count       = div_count - window_start;
     assign running     = state == SETTLE || state == BAND_SETTLE || state == COUNT || state == RELEASE
@@ -142,6 +146,9 @@ module sequencer #(
         if (!enable) state_next = IDLE;
     end
 
+    // filter switches closed in each bw setting, largest bw closing most
+    assign switches_in_bw = {bw_setting == 2'd3, bw_setting[1], |bw_setting};
+
     // band and n move only while cal has been held for a cycle, so the ring
     // and pump segments never switch with the pump running
     assign band_open   = state == IDLE || state == WAIT_PGOOD || state == REG_FAIL
@@ -150,20 +157,22 @@ module sequencer #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state        <= IDLE;
-            timer        <= '0;
-            search_band  <= '0;
-            window_start <= '0;
-            reg_en       <= 1'b0;
-            cal          <= 1'b1;
-            calb         <= 1'b0;
-            pump_en      <= 1'b0;
-            rstb         <= 1'b0;
-            band         <= 2'd0;
-            n            <= 4'd12;
-            cal_done     <= 1'b0;
-            cal_fail     <= 1'b0;
-            reg_fail     <= 1'b0;
+            state         <= IDLE;
+            timer         <= '0;
+            search_band   <= '0;
+            window_start  <= '0;
+            reg_en        <= 1'b0;
+            cal           <= 1'b1;
+            calb          <= 1'b0;
+            pump_en       <= 1'b0;
+            rstb          <= 1'b0;
+            band          <= 2'd0;
+            n             <= 4'd12;
+            bw            <= 2'd2;
+            filter_switch <= 3'b111;
+            cal_done      <= 1'b0;
+            cal_fail      <= 1'b0;
+            reg_fail      <= 1'b0;
         end else begin
             state       <= state_next;
             timer       <= timer_next;
@@ -181,6 +190,11 @@ module sequencer #(
             else if (band_open && state_next != TRACK)            band <= band_in_use;
 
             if (divide_open) n <= divide;
+
+            // bw reaches the pump and the filter at any time, and cal closes
+            // every filter switch on the edge that asserts it
+            bw            <= bw_setting;
+            filter_switch <= state_next == TRACK ? switches_in_bw : 3'b111;
 
             cal_done <= state_next == TRACK;
 

@@ -70,9 +70,19 @@ def test_reset_log():
 
 def test_every_declared_case_is_named():
     names = logic.declared_cases()
-    assert len(names) == len(set(names)) == 27
+    assert len(names) == len(set(names)) == 31
     assert "cold_ss_cold_n10" in names and "cold_ff_hot_low_n14" in names and "cal_from_vreg_ss_cold" in names
     assert names[:2] == ["cold_tt_n10", "cold_tt_n12"] and "cal_impossible" in names
+    assert names[-4:] == ["mode_reset_value", "bw_write_locked", "bw_cal_every_setting", "bw_write_during_cal"]
+
+
+def test_filter_switches_close_with_bw():
+    # each setting closes the switches of the one below it and one more
+    assert analog.FILTER_SWITCHES[0] == 0
+    for bw in range(1, 4):
+        closed = analog.FILTER_SWITCHES[bw]
+        assert closed & analog.FILTER_SWITCHES[bw - 1] == analog.FILTER_SWITCHES[bw - 1]
+        assert bin(closed).count("1") == bw
 
 
 def parameters(at_vcal):

@@ -15,8 +15,22 @@ Divide counter over its calibration bound
 With a 5 ns bound on the div domain, the 10-bit increment of div_counter reached binary[9] 0.11 ns
 late at the slow corner before the post-CTS repair (first trial run of flow/run.sh, placed netlist
 with placement parasitics). The repair resized three cells and left 0.15 ns. The
-bound now is 6 ns, still 22% inside the 7.7 ns period of the fastest divided ring (1296 MHz at ff, vco
-bench, over N = 10), so the repair no longer has to squeeze it.
+bound was then set to 6 ns, 22% inside the 7.7 ns period of the divided ring at 1296 MHz, the fastest
+band at ff as the vco bench read it then. The ring's fastest point at ff was later measured at
+2123.5 MHz (divider page), and the bound is now that period over N = 10 (next section).
+
+Second clock on div refused by clock tree synthesis
+---------------------------------------------------
+
+To time the div domain at the ring's fastest point, a second clock (4.71 ns, high for two of the ten
+ring cycles, as the divider gives div at N = 10) was first added on the div port beside the 20 ns
+clock of lock, physically exclusive with it. Clock tree synthesis stopped with CTS-0114 (clock
+div_fast overlaps a previous clock), because it builds one tree for each clock and both sit on the same
+net. The div clock stays at 20 ns for the crossing into the ref domain, and the div domain takes a max
+delay of 4.71 ns. The pulse width that the second clock would have checked was read once with OpenSTA
+on the routed netlist and its parasitics, with div declared alone at 4.71 ns and 0.94 ns high: the
+div_counter flops have 0.55 ns of slack on their 0.43 ns minimum high pulse at slow, and the div
+domain's setup slack comes out the same as under the max delay (1.70 ns).
 
 Routing without generated vias
 ------------------------------

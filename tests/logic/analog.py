@@ -27,10 +27,13 @@ REGULATOR_DELAY = 20
 SETTLE_CYCLES = int(re.search(r"parameter int SETTLE_CYCLES\s*=\s*(\d+)",
                               (ROOT / "rtl" / "hatchring_logic.sv").read_text()).group(1))
 
-CONTROL, DIVIDE, BAND, STATUS = range(4)
-OUTPUTS = ("reg_en", "pump_en", "cal", "calb", "rstb", "band", "n")
+CONTROL, DIVIDE, BAND, STATUS, MODE = range(5)
+OUTPUTS = ("reg_en", "pump_en", "cal", "calb", "rstb", "band", "n", "bw", "filter_switch")
 BUS = ("pgood", "bandgap_ready", "address", "write_data", "write_strobe")
 STATUS_BITS = ("bandgap_ready", "pgood", "cal_done", "cal_fail", "reg_fail", "locked", "lost_lock", "bad_n")
+
+# filter switches closed in each bw setting outside calibration; cal closes all three
+FILTER_SWITCHES = (0b000, 0b001, 0b011, 0b111)
 
 
 TIMERS = {}
@@ -352,6 +355,10 @@ class Bench:
             self.check(False, "regulator enabled before bandgap_ready")
         if outputs["rstb"] and outputs["cal"] and not self.pgood:
             self.check(False, "band count without pgood")
+        switches = 0b111 if outputs["cal"] else FILTER_SWITCHES[outputs["bw"]]
+        if outputs["filter_switch"] != switches:
+            self.check(False, f"filter_switch is {outputs['filter_switch']:03b} with cal {outputs['cal']} "
+                              f"and bw {outputs['bw']}, not {switches:03b}")
         if not previous:
             return
         for name in ("band", "n"):

@@ -2,8 +2,8 @@
 
 import cocotb
 
-from analog import (BAND, CONTROL, DIVIDE, SETTLE_CYCLES, STATUS, TOLERANCE, WINDOW, Bench, band_counts, capped,
-                    load, nearest_band, reaches, scaled)
+from analog import (BAND, CONTROL, DIVIDE, FILTER_SWITCHES, MODE, SETTLE_CYCLES, STATUS, TOLERANCE, WINDOW, Bench,
+                    band_counts, capped, load, nearest_band, reaches, scaled)
 from hatchring import model
 
 ENABLE, AUTO_RELOCK, FORCE_BAND, RELOCK = 1, 2, 4, 8
@@ -12,6 +12,15 @@ ENABLE, AUTO_RELOCK, FORCE_BAND, RELOCK = 1, 2, 4, 8
 START_CYCLES = SETTLE_CYCLES + 4 * (16 + 64) + 1500
 HOLD_CYCLES = 300
 PGOOD_TIMEOUT = 256
+BW_RESET = 2
+
+# four bands of 16 + 64 cycles, then two in RELEASE
+SEARCH_CYCLES = 4 * (16 + 64)
+RELEASE_CYCLES = 2
+
+# pgood reaches the sequencer through the bench's drive on the falling edge and two flops,
+# and SETTLE starts on the edge after
+PGOOD_TO_SETTLE = 3
 
 # phase error at the PFD that a locked model loop must be within at the end of a hold
 LOCKED_PHASE_S = 200e-12
@@ -394,4 +403,150 @@ async def reset_mid_cal(dut):
         if bench.check(cycles is not None, "not locked after the reset"):
             expect_band(bench, 12)
             await hold_lock(bench)
+    bench.finish()
+
+
+# loop bandwidth setting
+
+async def bw_follows(bench, bw, watch=lambda: False):
+    """The bw lines take a written setting within three cycles, and the mode register reads it back.
+
+    watch is called after every cycle, for the case's own records.
+    """
+    changed = await bench.run(3, lambda: watch() or bench.outputs["bw"] == bw)
+    bench.check(changed is not None, f"bw lines at {bench.outputs['bw']} three cycles after bw {bw} was written")
+    bench.read_values.pop(MODE, None)
+    bench.read(MODE)
+    await bench.run(3, watch)
+    value = bench.read_values.get(MODE)
+    bench.check(value == bw, f"mode reads {value} after bw {bw} was written")
+
+
+@cocotb.test()
+async def mode_reset_value(dut):
+    """The mode register after reset, and each setting written in idle, where cal keeps every filter switch closed."""
+    p = load("tt")
+    bench = Bench(dut, "mode_reset_value", p)
+    await bench.reset()
+    for address in (MODE, 5, 6, 7):
+        bench.read(address)
+    await bench.run(6)
+    bench.check(bench.read_values.get(MODE) == BW_RESET, f"mode reads {bench.read_values.get(MODE)} after reset")
+    for address in (5, 6, 7):
+        bench.check(bench.read_values.get(address) == 0, f"address {address} reads {bench.read_values.get(address)}")
+    bench.check(bench.outputs["bw"] == BW_RESET, f"bw lines at {bench.outputs['bw']} after reset")
+    bench.check(bench.outputs["filter_switch"] == 0b111, "a filter switch is open after reset")
+
+    # the bits kept for quad_en and quad_trim are written as ones and must read 0
+    for bw in (0, 1, 3, BW_RESET):
+        bench.write(MODE, 0xFC | bw)
+        await bw_follows(bench, bw)
+        bench.check(bench.outputs["filter_switch"] == 0b111, f"a filter switch is open in idle with bw {bw}")
+    bench.check(bench.outputs["reg_en"] == 0, "a mode write started the sequencer")
+    bench.finish()
+
+
+@cocotb.test()
+async def bw_write_locked(dut):
+    """Each bw setting written while locked at tt and N = 12: no calibration, locked stays set, the lines follow.
+
+    The model has no bw yet, so the setting is followed only as far as the logic's outputs and the loop's
+    response to it is not judged here.
+    """
+    p = load("tt")
+    bench = Bench(dut, "bw_write_locked", p)
+    if await lock_from_start(bench, 12):
+        disturbed = []
+
+        def watch():
+            if (bench.outputs["cal"] or not bench.outputs["pump_en"] or not bench.status["locked"]
+                    or bench.status["lost_lock"] or int(dut.control.restart.value)):
+                disturbed.append(bench.cycle)
+            return False
+
+        for bw in (3, 1, 0, BW_RESET):
+            bench.write(MODE, bw)
+            await bw_follows(bench, bw, watch)
+            await bench.run(20, watch)
+            bench.check(bench.outputs["filter_switch"] == FILTER_SWITCHES[bw],
+                        f"filter_switch {bench.outputs['filter_switch']:03b} in bw {bw}")
+        bench.check(not disturbed, f"a bw write restarted calibration, or cal, pump_en, locked or lost_lock "
+                                   f"moved, first at cycle {disturbed[:1]}")
+        await hold_lock(bench)
+    bench.finish()
+
+
+@cocotb.test()
+async def bw_cal_every_setting(dut):
+    """Calibration from reset in bw 2, then entered from lock and released in bw 0, 1 and 3: every filter switch
+    closes on the edge that asserts cal, and the setting's switches open on the edge that releases it (tt,
+    N = 12, the model without bw)."""
+    p = load("tt")
+    bench = Bench(dut, "bw_cal_every_setting", p)
+    if await lock_from_start(bench, 12):
+        bench.check(bench.outputs["filter_switch"] == FILTER_SWITCHES[BW_RESET], "bw 2 not in use after the cold start")
+        for bw in (0, 1, 3):
+            bench.write(MODE, bw)
+            await bw_follows(bench, bw)
+            bench.write(CONTROL, ENABLE | RELOCK)
+            entered = await bench.run(4, lambda: bench.outputs["cal"] == 1)
+            if not bench.check(entered is not None, f"relock in bw {bw} did not assert cal"):
+                break
+            bench.check(bench.outputs["filter_switch"] == 0b111, f"a filter switch open as cal rose in bw {bw}")
+            released = await bench.wait_for("cal_done", START_CYCLES)
+            if not bench.check(released is not None, f"calibration in bw {bw} never ended"):
+                break
+            bench.check(bench.outputs["filter_switch"] == FILTER_SWITCHES[bw],
+                        f"filter_switch {bench.outputs['filter_switch']:03b} after release in bw {bw}")
+        else:
+            await relock(bench, 12)
+    bench.finish()
+
+
+@cocotb.test()
+async def bw_write_during_cal(dut):
+    """bw written in the settling wait and again during the band search at tt and N = 12: the lines follow,
+    every filter switch stays closed, and the calibration keeps its timing and band (the model without bw)."""
+    p = load("tt")
+    bench = Bench(dut, "bw_write_during_cal", p)
+    await bench.reset()
+    trace = {"restart": 0, "lines": []}
+
+    def watch():
+        trace["restart"] |= int(dut.control.restart.value)
+        trace["lines"].append((bench.pgood, bench.outputs["rstb"], bench.outputs["cal"]))
+        return False
+
+    bench.write(CONTROL, ENABLE)
+    settling = await bench.run(400, lambda: watch() or bench.pgood)
+    if bench.check(settling is not None, "pgood never rose"):
+        await bench.run(100, watch)
+        bench.write(MODE, 3)
+        await bw_follows(bench, 3, watch)
+        searching = await bench.run(SETTLE_CYCLES, lambda: watch() or (bench.outputs["rstb"]
+                                                                       and bench.outputs["band"] == 1))
+        if bench.check(searching is not None, "band search never reached band 1"):
+            bench.write(MODE, 1)
+            await bw_follows(bench, 1, watch)
+            released = await bench.run(SEARCH_CYCLES, lambda: watch() or bench.outputs["cal"] == 0)
+            if bench.check(released is not None, "calibration never ended"):
+                bench.check(bench.outputs["filter_switch"] == FILTER_SWITCHES[1],
+                            f"filter_switch {bench.outputs['filter_switch']:03b} after release in bw 1")
+                bench.check(trace["restart"] == 0, "a bw write restarted calibration")
+
+                # from pgood, the settling wait, then one unbroken band search and the release
+                lines = trace["lines"]
+                pgood = next(index for index, (good, _, _) in enumerate(lines) if good)
+                count = next(index for index, (_, rstb, _) in enumerate(lines) if rstb)
+                searched = next(index for index in range(count, len(lines)) if not lines[index][1])
+                release = len(lines) - 1
+                timing = (count - pgood, searched - count, release - searched)
+                bench.figures.update(settle_cycles=timing[0], search_cycles=timing[1], release_cycles=timing[2])
+                bench.check(timing == (SETTLE_CYCLES + PGOOD_TO_SETTLE, SEARCH_CYCLES, RELEASE_CYCLES),
+                            f"settle, search and release took {timing[0]}, {timing[1]} and {timing[2]} cycles")
+                locked = await bench.wait_for("locked", START_CYCLES)
+                if bench.check(locked is not None, "not locked after the calibration"):
+                    expect_band(bench, 12)
+                    bench.check(bench.status["cal_fail"] == 0, "cal_fail set")
+                    await hold_lock(bench)
     bench.finish()

@@ -9,7 +9,7 @@ module reset_test;
     logic       bandgap_ready = 1'b1;
     logic       pgood = 1'b1;
     logic       div = 1'b0;
-    logic [1:0] address = 2'd0;
+    logic [2:0] address = 3'd0;
     logic [7:0] write_data = 8'd0;
     logic       write_strobe = 1'b0;
     logic [7:0] read_data;
@@ -19,6 +19,8 @@ module reset_test;
     logic       calb;
     logic [1:0] band;
     logic [3:0] n;
+    logic [1:0] bw;
+    logic [2:0] filter_switch;
     logic       rstb;
 
     int unknown_outputs = 0;
@@ -29,18 +31,18 @@ module reset_test;
     always #10 ref_clk = ~ref_clk;
 
     task automatic check_outputs(input int trial, input string label);
-        logic [10:0] pins;
+        logic [15:0] pins;
         int found = 0;
-        pins = {reg_en, pump_en, cal, calb, band, n, rstb};
+        pins = {reg_en, pump_en, cal, calb, band, n, bw, filter_switch, rstb};
         for (int i = 0; i < $bits(pins); i++)
             if (pins[i] !== 1'b0 && pins[i] !== 1'b1) found++;
-        for (int a = 0; a < 4; a++) begin
-            address = 2'(a);
+        for (int a = 0; a < 8; a++) begin
+            address = 3'(a);
             #0.1;
             for (int i = 0; i < 8; i++)
                 if (read_data[i] !== 1'b0 && read_data[i] !== 1'b1) found++;
         end
-        address = 2'd0;
+        address = 3'd0;
         if (found != 0) $display("trial %0d, %s: %0d unknown output bits", trial, label, found);
         unknown_outputs += found;
     endtask
@@ -54,6 +56,8 @@ module reset_test;
         dut.pgood_input.out = 1'($urandom);
         dut.div_edges.binary = 10'($urandom);
         dut.div_edges.gray = 10'($urandom);
+        dut.div_edges.group[1].upper.carry = 1'($urandom);
+        dut.div_edges.group[2].upper.carry = 1'($urandom);
         dut.div_crossing.sampled = 10'($urandom);
         dut.div_crossing.synced = 10'($urandom);
         dut.control.enable = 1'($urandom);
@@ -61,6 +65,7 @@ module reset_test;
         dut.control.force_band = 1'($urandom);
         dut.control.band_forced = 2'($urandom);
         dut.control.divide = 4'($urandom);
+        dut.control.bw = 2'($urandom);
         dut.control.restart = 1'($urandom);
         dut.control.lost_lock = 1'($urandom);
         dut.control.bad_n = 1'($urandom);
@@ -75,6 +80,8 @@ module reset_test;
         dut.start_up.rstb = 1'($urandom);
         dut.start_up.band = 2'($urandom);
         dut.start_up.n = 4'($urandom);
+        dut.start_up.bw = 2'($urandom);
+        dut.start_up.filter_switch = 3'($urandom);
         dut.start_up.cal_done = 1'($urandom);
         dut.start_up.cal_fail = 1'($urandom);
         dut.start_up.reg_fail = 1'($urandom);
