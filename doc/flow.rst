@@ -146,8 +146,8 @@ Results
 -------
 
 The figures below come from the routed layout of the logic with the flow's OpenRCX parasitics, not from
-signoff's extraction. They were printed by ``signoff sim signoff/hatchring.toml flow`` on commit
-d781be2 (no corner applies).
+signoff's extraction. They were printed by ``signoff sim -j 1 signoff/hatchring.toml flow`` on the code
+of commit 86f6a9a (no corner applies).
 
 .. list-table::
    :header-rows: 1
@@ -158,13 +158,13 @@ d781be2 (no corner applies).
      - fast
      - Bench
    * - setup slack
-     - 0.7367 ns
-     - 4.2897 ns
-     - 0.7367 ns
+     - 1.6886 ns
+     - 3.6833 ns
+     - 1.6886 ns
    * - hold slack
-     - 0.3452 ns
-     - 0.1251 ns
-     - 0.1251 ns
+     - 0.2648 ns
+     - 0.0829 ns
+     - 0.0829 ns
    * - derate
      -
      -
@@ -176,13 +176,20 @@ d781be2 (no corner applies).
    * - logic cells
      -
      -
-     - 737, 9008.6 um^2
+     - 779, 9431.5 um^2
 
-The die is 25698 um^2 and the standard cells, taps included, fill 41% of the core. The worst setup
-path is the 10-bit increment of div_counter against the 6 ns bound of the div domain. In the ref domain
-the worst path (2.50 ns of slack at slow) runs from the synchronised Gray count through its conversion
-to binary and the ripple-carry difference into the base register of lock_detect, about 17 ns of the
-20 ns period. The worst hold check is the removal of the synchronised reset at that register, at fast.
+The die is 162.9 um square (26548 um^2) and the standard cells, taps included, fill 42% of the core.
+The worst setup path (1.69 ns of slack at slow) runs in the ref domain from the synchronised Gray count
+through its conversion to binary, the window count and the distance from 64 into best_distance of
+band_search, about 18 ns of the 20 ns period. In the div domain the worst path (1.70 ns at slow) runs
+from binary[4] through the second group's increment into gray[5]. The worst hold check is the removal
+of the synchronised reset at ref_count of lock_detect, at fast.
+
+With the earlier div_counter, whose carry ripples through all ten bits, the same constraints were met
+with 0.26 ns of setup slack in the div domain, after the repair had upsized the half adders of the
+chain, with 817 cells and 9680.5 um^2 (flow bench on commit 86f6a9a with the earlier div_counter).
+Before the mode register and the new bound, commit 1ba0cb2 gave 0.7425 ns of setup slack, 0.1052 ns
+of hold slack and 746 cells of 9130 um^2 (flow bench).
 
 Run time
 --------
@@ -216,6 +223,9 @@ route can be longer, but its violations are still counted by route_violations.
 
 The two-thread runs with the stock routing arguments took 234.0 to 275.8 s, with pin access run again
 in detailed routing (about 70 s) and the threaded steps at 115 to 150% of one core for the same result.
+
+The whole bench took 194.0 s of CPU on commit 86f6a9a and 184.0 s on commit 1ba0cb2, single runs of
+the flow bench on a shared machine.
 
 IR drop analysis is switched off (PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES empty), because none of the
 figures needs it.

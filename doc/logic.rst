@@ -541,6 +541,12 @@ code of that commit from the model bench's block measurements at tt, ss, ff, ss_
 (Loop model, Calibration path), the vbn term fitted to PFD pulses in the PLL's arrangement:
 failures = 0, listed_misses = 1, cases = 27 and unknown_outputs = 0.
 
+The mode register (commit 86f6a9a) left the printed line of each of those 27 cases the same, its checks
+and cycles included, and added the four mode cases. ``signoff sim -j 1 signoff/hatchring.toml logic``
+on that commit printed failures = 0, listed_misses = 1, cases = 31 and unknown_outputs = 0. It ran
+72501 reference cycles against 62258 and took 78.3 s of CPU against 64.8 s for commit 1ba0cb2, in two
+runs one after the other on a shared 8-core machine.
+
 One case is listed as a miss. In the cold start at ff_hot_low for N = 10 band 0 counts 73.3 against 64
 in the model, at the band search's tolerance of 9, so the window's whole count is 73 or 74 by its
 phase. With the parameters of the forced-step vbn dip it read 73 and passed; with the pulse-fitted
@@ -725,9 +731,36 @@ every settling wait ended.
      - 48.9, 60.0, 68.6, 76.6
      -
      - phase error 0.3 ps after the hold
+   * - mode_reset_value
+     - pass
+     -
+     -
+     -
+     - 30 cycles
+   * - bw_write_locked
+     - pass
+     -
+     -
+     - 1629
+     - phase error 0.3 ps after the hold
+   * - bw_cal_every_setting
+     - pass
+     - 1
+     - 48.9, 60.0, 68.6, 76.6
+     - 1629
+     - locked 257 cycles after the last release, tap step 1.152 mV at the first count, phase error 0.3 ps
+       after the hold
+   * - bw_write_during_cal
+     - pass
+     - 1
+     - 48.9, 60.0, 68.6, 76.6
+     -
+     - settling wait 1027 cycles from pgood, search 320, release 2, phase error 0.3 ps after the hold
 
-The fault run was made on the earlier commit c25bf8b, with the 1536-cycle wait and the parameters of
-commit 14323d1. It applied tests/faults/band_search_farthest.patch to a clone of that commit with the
+Applied to a copy of commit 86f6a9a, the fault still fails the bench with failures = 72. The
+farthest band is kept in every cold start, the listed cold_ff_hot_low_n10 included, and in
+bw_cal_every_setting and bw_write_during_cal. The first fault run was made on the earlier commit
+c25bf8b, with the 1536-cycle wait and the parameters of commit 14323d1. It applied tests/faults/band_search_farthest.patch to a clone of that commit with the
 same model files and ran benches/logic.py. It printed failures = 64 against 5 without the fault, with
 the farthest band kept in every cold start that has parameters (cold_tt_n10 kept band 3 at 91.4
 counts against band 0 at 58.7).
