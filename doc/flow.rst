@@ -73,8 +73,14 @@ at the reference rate with its rising edge close to ref's, so it is declared as 
 phase with ref, and the Gray count is timed from div into the falling-edge sampler of count_sync. A
 2 ns inter-clock uncertainty from div to ref covers the phase error while the loop settles. During
 calibration div is asynchronous to ref and the Gray code carries the count across. It can then run at
-up to 1296 MHz over N = 10 (fastest band at ff, vco bench), a 7.7 ns period, so the div domain has a
-6 ns max delay.
+the ring's fastest point over the smallest N, 2123.5 MHz at ff (top band, vctrl at 0 V, divider page)
+over N = 10, so the div domain has a max delay of that period, 4.71 ns. The div clock itself stays at
+20 ns because clock tree synthesis takes only one clock on the div net (flow failure notes).
+
+div_counter splits its 10-bit increment into groups of four bits. Each upper group steps on a flop
+that is set on the edge where every bit below it turns to one, so no carry crosses a group boundary
+within a div period. The counts it gives are the same on every edge as those of a plain increment
+(an Icarus comparison of the two over 3700 div edges, three wraps of the count included).
 
 Input and output delays count from the mean clock arrival at the registers. The SDC uses
 at_mean_arrival from the signoff installation, which adds a reference pin once the tree is built.
@@ -97,10 +103,10 @@ then runs the timing repair and detailed placement.
      - 6.0
      - 0.0
      - combinational from address, taken by the host on the next ref edge
-   * - reg_en, pump_en, cal, calb, band, n, rstb
+   * - reg_en, pump_en, cal, calb, band, n, bw, filter_switch, rstb
      - 10.0
      - 0.0
-     - lines into the analog blocks, static in operation and switched only under cal with the pump off
+     - lines into the analog blocks, which nothing clocks on the analog side
    * - rst_n, bandgap_ready, pgood
      - 20.0
      - none
@@ -140,8 +146,8 @@ Results
 -------
 
 The figures below come from the routed layout of the logic with the flow's OpenRCX parasitics, not from
-signoff's extraction. They were printed by ``signoff sim signoff/hatchring.toml flow`` on commit
-d781be2 (no corner applies).
+signoff's extraction. They were printed by ``signoff sim -j 1 signoff/hatchring.toml flow`` on the code
+of commit 86f6a9a (no corner applies).
 
 .. list-table::
    :header-rows: 1
@@ -152,13 +158,13 @@ d781be2 (no corner applies).
      - fast
      - Bench
    * - setup slack
-     - 0.7367 ns
-     - 4.2897 ns
-     - 0.7367 ns
+     - 1.6886 ns
+     - 3.6833 ns
+     - 1.6886 ns
    * - hold slack
-     - 0.3452 ns
-     - 0.1251 ns
-     - 0.1251 ns
+     - 0.2648 ns
+     - 0.0829 ns
+     - 0.0829 ns
    * - derate
      -
      -
@@ -170,13 +176,20 @@ d781be2 (no corner applies).
    * - logic cells
      -
      -
-     - 737, 9008.6 um^2
+     - 779, 9431.5 um^2
 
-The die is 25698 um^2 and the standard cells, taps included, fill 41% of the core. The worst setup
-path is the 10-bit increment of div_counter against the 6 ns bound of the div domain. In the ref domain
-the worst path (2.50 ns of slack at slow) runs from the synchronised Gray count through its conversion
-to binary and the ripple-carry difference into the base register of lock_detect, about 17 ns of the
-20 ns period. The worst hold check is the removal of the synchronised reset at that register, at fast.
+The die is 162.9 um square (26548 um^2) and the standard cells, taps included, fill 42% of the core.
+The worst setup path (1.69 ns of slack at slow) runs in the ref domain from the synchronised Gray count
+through its conversion to binary, the window count and the distance from 64 into best_distance of
+band_search, about 18 ns of the 20 ns period. In the div domain the worst path (1.70 ns at slow) runs
+from binary[4] through the second group's increment into gray[5]. The worst hold check is the removal
+of the synchronised reset at ref_count of lock_detect, at fast.
+
+With the earlier div_counter, whose carry ripples through all ten bits, the same constraints were met
+with 0.26 ns of setup slack in the div domain, after the repair had upsized the half adders of the
+chain, with 817 cells and 9680.5 um^2 (flow bench on commit 86f6a9a with the earlier div_counter).
+Before the mode register and the new bound, commit 1ba0cb2 gave 0.7425 ns of setup slack, 0.1052 ns
+of hold slack and 746 cells of 9130 um^2 (flow bench).
 
 Run time
 --------
@@ -210,6 +223,9 @@ route can be longer, but its violations are still counted by route_violations.
 
 The two-thread runs with the stock routing arguments took 234.0 to 275.8 s, with pin access run again
 in detailed routing (about 70 s) and the threaded steps at 115 to 150% of one core for the same result.
+
+The whole bench took 194.0 s of CPU on commit 86f6a9a and 184.0 s on commit 1ba0cb2, single runs of
+the flow bench on a shared machine.
 
 IR drop analysis is switched off (PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES empty), because none of the
 figures needs it.
