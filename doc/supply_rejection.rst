@@ -176,7 +176,7 @@ schematic.
    :header-rows: 1
 
    * - Ripple on
-     - Regulator
+     - Design
      - clk_out time error
      - clk_out period jitter
      - Phase error at the PFD
@@ -224,12 +224,33 @@ schematic.
      - 86.4 ps
      - 0.46 to 1.26 us
      - 438 s
+   * - whole supply
+     - retimed, quiet branch
+     - 32.9 ps
+     - 4.7 ps
+     - 32.2 ps
+     - 0.86 to 1.66 us
+     - 658 s
+   * - regulator's input
+     - retimed, quiet branch
+     - 29.5 ps
+     - 4.8 ps
+     - 25.8 ps
+     - 0.86 to 1.66 us
+     - 698 s
+   * - clock path
+     - retimed, quiet branch
+     - 13.4 ps
+     - 4.4 ps
+     - 12.1 ps
+     - 0.46 to 1.26 us
+     - 617 s
 
 .. list-table:: Locked loop at ff under the square wave, peak to peak over four ripple periods
    :header-rows: 1
 
    * - Ripple on
-     - Regulator
+     - Design
      - clk_out time error
      - clk_out period jitter
      - Phase error at the PFD
@@ -277,23 +298,44 @@ schematic.
      - 52.8 ps
      - 1.26 to 2.06 us
      - 937 s
+   * - whole supply
+     - retimed, quiet branch
+     - 27.7 ps
+     - 3.7 ps
+     - 25.8 ps
+     - 1.26 to 2.06 us
+     - 1171 s
+   * - regulator's input
+     - retimed, quiet branch
+     - 27.1 ps
+     - 3.8 ps
+     - 25.6 ps
+     - 1.26 to 2.06 us
+     - 1200 s
+   * - clock path
+     - retimed, quiet branch
+     - 10.4 ps
+     - 3.0 ps
+     - 8.3 ps
+     - 1.26 to 2.06 us
+     - 1301 s
 
 "Before" is the code of commit 220a1f9 at ss and of commit 1737bad at ff, which hold the same circuit
 (signoff sim of the three benches). "After" is the
 regulator with its ripple canceller and 800 pF on vreg, with the output buffer's enable, at the code of
-commit e7d1cb0. In every run the last four ripple periods repeated within 2.0 to 4.9 ps. The CPU is
-each bench's whole run on the 8-core machine with other simulations beside it. At ss after the change
-the whole is less than the clock path's term alone, so over part of each ripple period the ring's
-pushing moves clk_out against the clock path's delays there.
+commit e7d1cb0. "Retimed, quiet branch" adds the flip-flop that retimes div on clk_out and the quiet
+branch that feeds the output buffer, the flip-flop and the PFD, at the code of commit b877b18. In every
+run the last four ripple periods repeated within 1.9 to 4.9 ps. The CPU is each bench's whole run on
+the 8-core machine with other simulations beside it. Every figure is from the schematic with the
+extracted pump and cp_bias.
 
-The clock path alone gives about 51 ps pp with either regulator, since its delays follow vdd
-directly. The divider's delay from a clk edge to div moves by 0.77 ps/mV and the buffer's by
-0.33 ps/mV at ss (model bench, clock path run), so a 50 mV step moves div by about 38 ps and clk_out by
-about 17 ps. The phase error at the PFD swings more than that, 86 ps pp, and the model's clock term
-(below) is about 42% low, so a path from vdd_clock that the model does not hold adds to it (the PFD's
-output swing into the pump's switches is a likely one, not measured yet). The retiming flip-flop and
-the quiet branch of the clock path's section of the plan are designed as blocks (retimer bench, clock
-supply bench) and are not in the PLL yet (signoff/pending).
+With div retimed and the clock path's edges on the quiet branch, the clock path alone gives 13.4 ps pp
+at ss and 10.4 ps at ff, against 51.2 and 38.9 ps. clk_out's period jitter falls from about 31 ps pp to
+under 5 ps in every run, since the buffer's delay no longer follows vdd. The ring's pushing through vreg
+is now most of the time error, 29.5 ps pp at ss and 27.1 ps at ff. The clock path's 13.4 ps at ss is
+partly the loop still settling from its 2 ns step, because its run stops at the first whole ripple
+period that repeats: fitted against a grid with a slow quadratic drift, clk_out's time error in that
+window spans 9.7 ps, and over each single ripple period 5 to 13 ps.
 
 .. list-table:: clk_out time error at ss under the square wave in the model, peak to peak
    :header-rows: 1
@@ -323,9 +365,11 @@ run also carries the ripple on the band and enable lines. The clock_time_error r
 own configuration (at most 10 ps pp, stretch) is open on the pending list.
 
 On a 40 MHz input, SNR from time error alone is −20 log(2π f σ). Between a triangle and a square of
-the same peak-to-peak value, 36.7 ps pp is 10.6 to 18.4 ps rms, which limits the SNR to 46.7 to
-51.5 dB against the ADC's own 49.9 dB, where the 101.5 ps pp before gave 37.9 to 42.7 dB. At ff the
-55.3 ps pp after the change gives 43.2 to 47.9 dB, and the 71.6 ps pp before gave 40.9 to 45.7 dB.
+the same peak-to-peak value, the 32.9 ps pp at ss with div retimed and the quiet branch is 9.5 to
+16.5 ps rms, which limits the SNR to 47.7 to 52.4 dB against the ADC's own 49.9 dB. The 36.7 ps pp
+with the new regulator alone gave 46.7 to 51.5 dB, and the 101.5 ps pp before it 37.9 to 42.7 dB. At ff
+the 27.7 ps pp gives 49.2 to 53.9 dB, against 43.2 to 47.9 dB for 55.3 ps pp and 40.9 to 45.7 dB for
+71.6 ps pp.
 
 Reading the sweep
 -----------------
