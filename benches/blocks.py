@@ -165,6 +165,8 @@ xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
 xbuffer vquiet p3 n3 clk vdd 0 d2s_buffer
 cout clk 0 150f
 cwire_clk clk 0 10f $ estimated wire load
+xdivider_buffer vdd p2 n2 clk_div vdd 0 d2s_buffer
+cclk_div clk_div 0 15f $ the divider's and the retimer's clock inputs with their wire
 .save v(p3) v(n3) v(vreg) v(vctrl) i(vsupply)
 """
 
@@ -986,7 +988,7 @@ def isfinite_tree(value):
 # delays of the clock path against its own supply
 
 _CLOCK_PATH = """
-.param vclk={vdd}
+.param vclk={vdd} vq={vdd}
 vsupply vdd 0 {vdd}
 vclock_supply vclock 0 {{vclk}}
 vbandgap vbg_pin 0 {vbg}
@@ -999,24 +1001,30 @@ vband1 band1 0 {b1}
 xreplica vreg vctrl band0 band1 nbias vbn 0 replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
 ikick 0 p0 pulse(0 50u 1n 50p 50p 200p 1)
-vbranch vclock branch 0
-xclock_supply branch vclock vquiet 0 clock_supply
+{quiet}
 xbuffer vquiet p3 n3 clk vclock 0 d2s_buffer
 cout clk 0 150f
 cwire_clk clk 0 10f $ estimated wire load
-xdivider vclock clk 0 0 vclock vclock vclock div_count 0 tspc_divider
+xdivider_buffer vclock p2 n2 clk_div vclock 0 d2s_buffer
+cwire_clk_div clk_div 0 10f $ estimated wire load
+xdivider vclock clk_div 0 0 vclock vclock vclock div_count 0 tspc_divider
 cwire_div_count div_count 0 5f $ estimated wire load
-xretimer vquiet clk div_count div 0 retimer
+xretimer vquiet clk_div div_count div 0 retimer
 cwire_div div 0 10f $ estimated wire load
-.save v(p3) v(n3) v(clk) v(div) v(vquiet) i(vbranch)
 .options rshunt=1e9
 """
 
-# the ring runs on the regulator at its lock point while only the clock path's supply moves, and the
-# divider's first edges after the ring starts are left out
+_BRANCH = """vbranch vclock branch 0
+xclock_supply branch vclock vquiet 0 clock_supply"""
+_QUIET_SOURCE = "vquiet_supply vquiet 0 {vq}"
+
+# the ring runs on the regulator at its lock point while only the clock path's supplies move, and the
+# divider's first edges after the ring starts are left out. The branch's own run gives its level and
+# current, and a source at that level then moves the branch and the pin one at a time.
 CLOCK_PATH_STOP = 72e-9
 CLOCK_PATH_START = 30e-9
 CLOCK_PATH_STEP = 0.05
+CLOCK_PATH_RUNS = {"nominal": (0.0, 0.0), "quiet": (0.0, -CLOCK_PATH_STEP), "pin": (-CLOCK_PATH_STEP, 0.0)}
 
 # the quiet branch from its supply pin, loaded by the clock path's mean current
 _CLOCK_SUPPLY_TRANSFER = """
@@ -1026,67 +1034,73 @@ iload vquiet 0 {load:.6g}
 """
 
 
-def clock_path_delays(runner, band, vctrl, vreg):
-    """Buffer delay (ring crossing to clk rising) and retimed divider delay (clk rising to div rising) in
-    seconds per volt of the quiet branch, with the delays at vdd, and the branch's mean current and
-    transfer from the clock path's supply pin."""
-    setting = runner.setting
+def _clock_path_deck(setting, band, vctrl, vreg, quiet, runs):
     b0, b1 = _bits(band, setting.vdd)
-    lines = [_preamble(setting, "clock path delays against its supply") + _KLU,
-             _CLOCK_PATH.format(vdd=setting.vdd, vbg=setting.vbg, offset=f"{vreg - vctrl:.6f}", b0=b0, b1=b1),
+    lines = [_preamble(setting, "clock path delays against its supplies") + _KLU,
+             _CLOCK_PATH.format(vdd=setting.vdd, vbg=setting.vbg, offset=f"{vreg - vctrl:.6f}", b0=b0, b1=b1,
+                                quiet=quiet),
              ".control", "set num_threads=1", "option method=trap", _WRITE]
-    levels = (setting.vdd, setting.vdd - CLOCK_PATH_STEP)
-    for index, level in enumerate(levels):
-        lines += [f"alterparam vclk = {level:.6g}", "reset",
+    for name, (pin, level) in runs.items():
+        lines += [f"alterparam vclk = {pin:.6g}", f"alterparam vq = {level:.6g}", "reset",
                   f"tran {LAG_STEP:.3g} {CLOCK_PATH_STOP:.3g} 0 {LAG_STEP:.3g}",
-                  f"wrdata clock_path_{index}.txt v(p3) v(n3) v(clk) v(div) v(vquiet) i(vbranch)", "destroy all"]
-    lines += [".endc", ".end", ""]
-    runner.run("clock_path", "\n".join(lines))
-    delays, quiet, current = [], [], []
-    for index in range(len(levels)):
-        table = waveform.read(setting.folder / f"clock_path_{index}.txt",
-                              ["v(p3)", "v(n3)", "v(clk)", "v(div)", "v(vquiet)", "i(vbranch)"])
-        time = measure.require_record(table.time, CLOCK_PATH_STOP, LAG_STEP)
-        inside = time >= CLOCK_PATH_START
-        level = measure.time_average(time[inside], table["v(vquiet)"][inside])
-        ring = measure.crossings(time, table["v(p3)"] - table["v(n3)"], 0.0, "rise")
-        clock = measure.crossings(time, table["v(clk)"], level / 2, "rise")
-        div = measure.crossings(time, table["v(div)"], level / 2, "rise")
-        delays.append(path_delays(ring, clock, div, CLOCK_PATH_START))
-        quiet.append(level)
-        current.append(measure.time_average(time[inside], table["i(vbranch)"][inside]))
-    (buffer_high, divider_high), (buffer_low, divider_low) = delays
-    moved = quiet[0] - quiet[1]
-    if moved < 0.5 * CLOCK_PATH_STEP:
-        raise BlockError(f"the quiet branch moved {moved * 1e3:.3g} mV for a {CLOCK_PATH_STEP * 1e3:g} mV step")
-    load = current[0]
+                  f"wrdata clock_path_{name}.txt v(p3) v(n3) v(clk) v(div) v(vquiet)"
+                  + (" i(vbranch)" if quiet == _BRANCH else ""), "destroy all"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def _clock_path_record(folder, name, threshold=None):
+    table = waveform.read(folder / f"clock_path_{name}.txt", ["v(p3)", "v(n3)", "v(clk)", "v(div)", "v(vquiet)"])
+    time = measure.require_record(table.time, CLOCK_PATH_STOP, LAG_STEP)
+    inside = time >= CLOCK_PATH_START
+    level = measure.time_average(time[inside], table["v(vquiet)"][inside])
+    half = (threshold or level) / 2
+    ring = measure.crossings(time, table["v(p3)"] - table["v(n3)"], 0.0, "rise")
+    clock = measure.crossings(time, table["v(clk)"], half, "rise")
+    div = measure.crossings(time, table["v(div)"], half, "rise")
+    current = measure.time_average(time[inside], table["i(vbranch)"][inside]) if "i(vbranch)" in table else None
+    return path_delays(ring, clock, div, CLOCK_PATH_START), level, current
+
+
+def clock_path_delays(runner, band, vctrl, vreg):
+    """Delays from the ring to clk_out and to the retimed div with the quiet branch, their change in
+    seconds per volt of the branch and of the clock path's pin, and the branch's level, current and
+    transfer from the pin."""
+    setting = runner.setting
+    runner.run("clock_path_branch", _clock_path_deck(setting, band, vctrl, vreg, _BRANCH,
+                                                     {"branch": (setting.vdd, setting.vdd)}))
+    (buffer_s, divider_s, period), level, load = _clock_path_record(setting.folder, "branch")
     if not load > 0:
         raise BlockError(f"the quiet branch gives {load * 1e3:.4g} mA")
+    runs = {name: (setting.vdd + pin, level + quiet) for name, (pin, quiet) in CLOCK_PATH_RUNS.items()}
+    runner.run("clock_path", _clock_path_deck(setting, band, vctrl, vreg, _QUIET_SOURCE, runs))
+    delays = {name: _clock_path_record(setting.folder, name, level)[0] for name in runs}
+
+    def moved(name, index):
+        change = delays["nominal"][index] - delays[name][index]
+        return ((change + period / 2) % period - period / 2) / CLOCK_PATH_STEP
+
     transfer = supply_transfer(runner, "clock_supply", "quiet branch transfer",
                                _CLOCK_SUPPLY_TRANSFER.format(vdd=setting.vdd, load=load), "vquiet")
-    return {"buffer_s_per_v": (buffer_high - buffer_low) / moved,
-            "divider_s_per_v": (divider_high - divider_low) / moved,
-            "buffer_s": buffer_high, "divider_s": divider_high, "vquiet_v": quiet[0],
-            "branch_a": load, "dc_transfer": moved / CLOCK_PATH_STEP, "transfer": transfer}
+    return {"buffer_s": buffer_s, "divider_s": divider_s, "vquiet_v": level, "branch_a": load,
+            "buffer_s_per_v": moved("quiet", 0), "buffer_pin_s_per_v": moved("pin", 0),
+            "retimer_s_per_v": moved("quiet", 1), "divider_s_per_v": moved("pin", 1), "transfer": transfer}
 
 
 def path_delays(ring, clock, div, start):
-    """Mean delay from each ring crossing after start to the next clk edge, and from each div edge
-    after start back to the clk edge before it."""
-    ring, clock, div = (np.asarray(edges) for edges in (ring, clock, div))
+    """Mean delay from each ring crossing after start to the next clk edge, and from the ring crossing
+    before each div edge to that edge, with the ring's period."""
+    ring, clock, div = (np.asarray(edges, dtype=float) for edges in (ring, clock, div))
     ring = ring[ring >= start]
     div = div[div >= start]
     if len(ring) < 10 or len(div) < 1:
         raise BlockError(f"clock path: {len(ring)} ring and {len(div)} div edges after {start * 1e9:g} ns")
-    after = np.searchsorted(clock, ring)
-    if after[-1] >= len(clock):
-        ring, after = ring[after < len(clock)], after[after < len(clock)]
-    buffer = clock[after] - ring
     period = float(np.median(np.diff(ring)))
+    after = np.searchsorted(clock, ring)
+    ring_kept, after = ring[after < len(clock)], after[after < len(clock)]
+    buffer = clock[after] - ring_kept
     if np.any(buffer > 0.75 * period):
         raise BlockError(f"clock path: a clk edge lags its ring crossing by {buffer.max() * 1e12:.0f} ps")
-    before = np.searchsorted(clock, div) - 1
+    before = np.searchsorted(ring, div) - 1
     if before[0] < 0:
-        raise BlockError("clock path: a div edge comes before any clk edge")
-    divider = div - clock[before]
-    return float(np.mean(buffer)), float(np.mean(divider))
+        raise BlockError("clock path: a div edge comes before any ring crossing")
+    return float(np.mean(buffer)), float(np.mean(div - ring[before])), period

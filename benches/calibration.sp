@@ -16,9 +16,11 @@ xclock_supply vdd high vquiet 0 clock_supply
 xbuffer vquiet p3 n3 clk high 0 d2s_buffer
 cout clk 0 150f
 cwire_clk clk 0 10f $ estimated wire load
-xdivider vdd clk low high low high rstb div_count 0 tspc_divider
+xdivider_buffer vdd p2 n2 clk_div high 0 d2s_buffer
+cwire_clk_div clk_div 0 10f $ estimated wire load
+xdivider vdd clk_div low high low high rstb div_count 0 tspc_divider
 cwire_div_count div_count 0 5f $ estimated wire load
-xretimer vquiet clk div_count div 0 retimer
+xretimer vquiet clk_div div_count div 0 retimer
 cdiv div 0 10f
 
 * vctrl and the filter's zero node start at vcal from the operating point, since the tap drives them

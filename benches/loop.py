@@ -478,12 +478,13 @@ def clock_error_estimate(runner, p, band, lin, state):
     """clk_out's time error under the square wave, in all and by term, from the measured clock path delays."""
     delays = blocks.clock_path_delays(runner, band, lin.vctrl_lock_v, p.vreg_v)
     print(f"buffer_delay_ps = {delays['buffer_s'] * 1e12:.6g}")
-    print(f"divider_delay_ps = {delays['divider_s'] * 1e12:.6g}")
+    print(f"div_path_delay_ps = {delays['divider_s'] * 1e12:.6g}")
     print(f"buffer_ps_per_mv = {delays['buffer_s_per_v'] * 1e9:.6g}")
+    print(f"buffer_pin_ps_per_mv = {delays['buffer_pin_s_per_v'] * 1e9:.6g}")
+    print(f"retimer_ps_per_mv = {delays['retimer_s_per_v'] * 1e9:.6g}")
     print(f"divider_ps_per_mv = {delays['divider_s_per_v'] * 1e9:.6g}")
     print(f"vquiet_v = {delays['vquiet_v']:.6g}")
     print(f"clock_supply_ma = {delays['branch_a'] * 1e3:.6g}")
-    print(f"clock_supply_dc_transfer = {delays['dc_transfer']:.6g}")
     transfer = np.array(delays["transfer"])
     print(f"clock_supply_5mhz_db = {20 * math.log10(np.interp(math.log(5e6), np.log(transfer[:, 0]), transfer[:, 1])):.4g}")
     running, vreg_pp = blocks.running_ripple_transfer(runner, band, lin.vctrl_lock_v, p.vreg_v, state)
@@ -492,25 +493,23 @@ def clock_error_estimate(runner, p, band, lin, state):
     print(f"regulator_5mhz_running_db = {20 * math.log10(running[0][1]):.4g}")
     print(f"regulator_5mhz_ac_db = {20 * math.log10(alternating):.4g}")
     p = replace(p, ripple_transfer=np.array(running), clock_supply_transfer=transfer)
-    ripple_tones = model.square_ripple()
-    divider, buffer = delays["divider_s_per_v"], delays["buffer_s_per_v"]
+    clock = {"divider_delay_s_per_v": delays["divider_s_per_v"], "retimer_delay_s_per_v": delays["retimer_s_per_v"],
+             "buffer_delay_s_per_v": delays["buffer_s_per_v"]}
 
     # the ring through the regulator alone, the clock path alone as in the split runs, and then all of it
-    terms = {"ring": replace(p, divider_delay_s_per_v=0.0, buffer_delay_s_per_v=0.0),
-             "clock": replace(p, vreg_sensitivity_hz_per_v=0.0, divider_delay_s_per_v=divider,
-                              buffer_delay_s_per_v=buffer),
-             "all": replace(p, divider_delay_s_per_v=divider, buffer_delay_s_per_v=buffer)}
+    terms = {"ring": p, "clock": replace(p, vreg_sensitivity_hz_per_v=0.0, **clock), "all": replace(p, **clock)}
     for name, parameters in terms.items():
-        figures = model.clock_time_error(parameters, band, DIVIDE, lin.vctrl_lock_v, ripple_tones, CLOCK_ERROR_STOP,
-                                         CLOCK_ERROR_WINDOW)
+        figures = model.clock_time_error(parameters, band, DIVIDE, lin.vctrl_lock_v, model.square_ripple(),
+                                         CLOCK_ERROR_STOP, CLOCK_ERROR_WINDOW)
         if name == "all":
             print(f"clk_time_error_pp_ps = {figures['clk_time_error_pp_s'] * 1e12:.6g}")
             print(f"pfd_phase_error_pp_ps = {figures['pfd_phase_error_pp_s'] * 1e12:.6g}")
         else:
             print(f"clk_time_error_{name}_pp_ps = {figures['clk_time_error_pp_s'] * 1e12:.6g}")
     print("clk_out time error: model under the specification's 50 mV, 5 MHz square wave, the ring through the "
-          "regulator's transfer at the square's tones with the ring running, the retimed divider's and the "
-          "buffer's delays on the quiet branch through its transfer, from the clock path runs at this corner")
+          "regulator's transfer at the square's tones with the ring running, and the delays to clk_out and div "
+          "against the clock path's pin and its quiet branch, through the branch's transfer, from the clock "
+          "path runs at this corner")
 
 
 def model_mode(setting):

@@ -24,11 +24,13 @@ vctrl vctrl 0 pwl(0 {vstart} 2n {vstart} 5n {vc})
 xreplica vreg vctrl band0 band1 nbias vbn 0 replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
 
-* buffer and output load
+* buffers and their loads
 xclock_supply vdd vdd vquiet 0 clock_supply
 xbuffer vquiet p3 n3 clk vdd 0 d2s_buffer
 cout clk 0 150f
 cwire_clk clk 0 10f $ estimated wire load
+xdivider_buffer vdd p2 n2 clk_div vdd 0 d2s_buffer
+cclk_div clk_div 0 15f $ the divider's and the retimer's clock inputs with their wire
 
 .options klu
 .control

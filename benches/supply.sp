@@ -28,13 +28,15 @@ xcp_bias vreg en nbias pbias 0 cp_bias
 * filter holding vctrl, pump idle
 xloop_filter vreg vctrl vcal cal calb 0 loop_filter
 
-* oscillator with its output buffer on the quiet branch and the divider as load
+* oscillator with its output buffer on the quiet branch, and the divider on its own buffer as load
 xreplica_bias vreg vctrl band0 band1 nbias vbn 0 replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0r p1 n1r p2 n2r p3 n3r 0 ring
 xclock_supply vdd vdd vquiet 0 clock_supply
 xd2s_buffer vquiet p3 n3r clk_out vdd 0 d2s_buffer
-xtspc_divider vdd clk_out n0 n1 n2 n3 rstb div 0 tspc_divider
 cadc clk_out 0 150f
+xdivider_buffer vdd p2 n2r clk_div vdd 0 d2s_buffer
+xtspc_divider vdd clk_div n0 n1 n2 n3 rstb div_count 0 tspc_divider
+xretimer vquiet clk_div div_count div 0 retimer
 
 .ic v(vctrl)={preset_vctrl} v(p0)=1.4 v(n0r)=0.5
 .save v(p3) v(n3r) v(clk_out) v(vreg) v(vctrl)

@@ -30,6 +30,8 @@ xclock_supply vdd vdd vquiet 0 clock_supply
 xbuffer vquiet p3 n3 clk vdd 0 d2s_buffer
 cout clk 0 150f
 cwire_clk clk 0 10f $ estimated wire load
+xdivider_buffer vdd p2 n2 clk_div vdd 0 d2s_buffer
+cclk_div clk_div 0 15f $ the divider's and the retimer's clock inputs with their wire
 
 .options klu
 .control

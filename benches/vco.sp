@@ -30,14 +30,17 @@ xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
 * starts each tuning point at a known time
 ikick 0 p0 pulse(0 {kick} 1n 50p 50p 200p 1)
 
-* quiet branch, buffer, output load, divider at N = 10 and its retiming flip-flop
+* quiet branch, output buffer and load, the divider's own buffer, the divider at N = 10 and its
+* retiming flip-flop
 xclock_supply vdd high vquiet 0 clock_supply
 xbuffer vquiet p3 n3 clk high 0 d2s_buffer
 cout clk 0 150f
 cwire_clk clk 0 10f $ estimated wire load
-xdivider vdd clk low high low high rstb div_count 0 tspc_divider
+xdivider_buffer vdd p2 n2 clk_div high 0 d2s_buffer
+cwire_clk_div clk_div 0 10f $ estimated wire load
+xdivider vdd clk_div low high low high rstb div_count 0 tspc_divider
 cwire_div_count div_count 0 5f $ estimated wire load
-xretimer vquiet clk div_count div 0 retimer
+xretimer vquiet clk_div div_count div 0 retimer
 cdiv div 0 10f
 
 .options klu

@@ -7,9 +7,10 @@ pipelined ADC. The oscillator is a four-stage ring of differential delay cells w
 whose tail current is set by a replica-bias amplifier, so the swing tracks the control voltage. The
 ring, the replica bias and the charge pump run from the block's own regulator, referenced to the chip's
 1.2 V bandgap, and the loop-filter capacitors return to that regulated rail. The divider and the logic
-run from the 1.8 V supply. The output buffer, the flip-flop that retimes div on clk_out and the PFD run
-from a quiet branch of the clock path's supply, a capacitance multiplier that passes about 4% of a
-5 MHz ripple, so clk_out swings from 0 to the branch's 1.46 V at ss rather than to vdd. The loop is type II with a crossover of about 2 MHz, and a
+run from the 1.8 V supply, the divider on a buffer of its own. The output buffer, the flip-flop that
+retimes div and the PFD run from a quiet branch of the clock path's supply, a capacitance multiplier
+that passes about 4% of a 5 MHz ripple, so clk_out swings from 0 to the branch's 1.46 V at ss rather
+than to vdd. The loop is type II with a crossover of about 2 MHz, and a
 2-bit band code switches weighted segments in every delay cell, in the replica and in the pump. The
 logic starts the regulator, calibrates the band with vctrl held at a tap, and watches lock. The
 output buffer is enabled with the regulator (reg_en). While it is disabled, clk_out is held high and
@@ -28,9 +29,11 @@ Block diagram
                      v                     |     loop_filter (R, C1, C2 to vreg) | div
     logic <- ref: sequencer, band search,  |                 | vctrl            |
            lock detection, registers       +-> replica_bias -+ vbn           retimer <- tspc_divider
-      band[1:0], n[3:0], cal, en --------> +-> ring: 4 x delay_cell -> d2s_buffer -> clk_out (150 fF)
+      band[1:0], n[3:0], cal, en --------> +-> ring: 4 x delay_cell                   ^
+                                                  stage 3 -> d2s_buffer -> clk_out    | clk_div
+                                                  stage 2 -> d2s_buffer --------------+
 
-    vdd_clock -> clock_supply -> vquiet (d2s_buffer, retimer, pfd); tspc_divider on vdd_clock
+    vdd_clock -> clock_supply -> vquiet (clk_out's buffer, retimer, pfd); the divider and its buffer on vdd_clock
 
 Pins
 ----
@@ -57,7 +60,7 @@ not yet one of its pins.
      - 1.8 V
      - supply of the clock path, tied to vdd on the chip; a pin of its own so that supply ripple on
        either can be simulated apart. It feeds the divider and the quiet branch (clock_supply), which
-       feeds the output buffer, the retimer and the PFD
+       feeds clk_out's buffer, the retimer and the PFD
    * - vss
      - supply
      - ground

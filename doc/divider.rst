@@ -19,8 +19,7 @@ counter it replaces, and runs on the 1.8 V supply.
      - 1.8 V supply and ground
    * - clk
      - input
-     - clock from the output buffer, counted on its falling edges; it swings to the quiet branch's
-       level, 0.25 to 0.29 V below the divider's own supply
+     - full-swing clock from the divider's own buffer, counted on its falling edges
    * - n0 to n3
      - input
      - modulus n, static, 10 to 14 (n3 is not used)
@@ -125,12 +124,17 @@ clock edges in the first period as in the next two.
 Retiming
 --------
 
-div is retimed by a true single-phase flip-flop (spice/retimer.spice) clocked on the rising edge of
-clk_out, and the flip-flop's output is the PFD's div. The divider changes div after a falling clock
-edge, so the flip-flop has half a clock period of setup. The edge that reaches the PFD then follows
-clk_out by one flip-flop's delay (198 ps at ss, moving 0.39 ps per mV of the quiet branch), where it
-followed it by the divider's 1.5 ns (0.80 ps per mV of vdd) before (model bench at ss, clock path
-runs, signoff sim of the code of commit 5ac1345 and the clean-clone run of .ci/run at commit b9fca55). The flip-flop runs on the quiet branch with the output buffer and the PFD. It has no reset,
+The divider has a d2s buffer of its own on the clock path's 1.8 V pin, fed from ring stage 2, while
+clk_out's buffer feeds only the ADC. clk_out's buffer runs on the quiet branch, whose drop leaves a
+buffer no margin at the ring's fastest point at ss and -20 C (1463 MHz): there its input pair leaves
+saturation and clk_out stops, which would stop div and hold the loop at the rail.
+
+div is retimed by a true single-phase flip-flop (spice/retimer.spice) clocked on the rising edge of the
+divider's clock, and the flip-flop's output is the PFD's div. The divider changes div after a falling
+clock edge, so the flip-flop has half a clock period of setup. The edge that reaches the PFD then
+follows the clock by one flip-flop's delay, on the quiet branch with the PFD, where it followed it by
+the divider's 1.5 ns (0.80 ps per mV of vdd) before (model bench at ss, clock path run, clean-clone
+run of .ci/run at commit b9fca55). The flip-flop runs on the quiet branch with the output buffer and the PFD. It has no reset,
 since div is low in the divider's reset and the first rising clk_out loads it. The first div edge
 after the release therefore comes on the clock edge that follows the divider's own.
 

@@ -93,9 +93,10 @@ class Parameters:
     vbn_rise_s: float = 0.0
     # the tap's reading with each band's ring on vreg; without it every band takes vcal_v
     vcal_band_v: tuple = None
-    # delay of the retimed div (clk to div) and of the buffer (ring to clk_out) against the clock path's
-    # supply, and that supply's transfer from vdd where the path runs on a branch of its own
+    # delays from the ring to div and to clk_out against the clock path's supply pin and against its
+    # quiet branch, and the branch's transfer from the pin; without a transfer the branch is the pin
     divider_delay_s_per_v: float = 0.0
+    retimer_delay_s_per_v: float = 0.0
     buffer_delay_s_per_v: float = 0.0
     clock_supply_transfer: np.ndarray = field(default=None, repr=False)
 
@@ -135,7 +136,7 @@ class Parameters:
             if not 0 <= parameters.vbn_rise_s <= parameters.vbn_lag_s < longest:
                 raise ModelError(f"vbn_rise_s {parameters.vbn_rise_s!r} and vbn_lag_s {parameters.vbn_lag_s!r} "
                                  f"must be ordered and within {longest:g} s")
-        for key in ("divider_delay_s_per_v", "buffer_delay_s_per_v"):
+        for key in DELAY_KEYS:
             if key in data:
                 setattr(parameters, key, _number(data, key, positive=False))
         if data.get("clock_supply_transfer") is not None:
@@ -167,8 +168,7 @@ class Parameters:
             "ripple_transfer": [[float(value) for value in row] for row in self.ripple_transfer],
             "vbn_share": self.vbn_share, "vbn_lag_s": self.vbn_lag_s, "vbn_rise_s": self.vbn_rise_s,
             **({} if self.vcal_band_v is None else {"vcal_band_v": list(self.vcal_band_v)}),
-            **{key: getattr(self, key) for key in ("divider_delay_s_per_v", "buffer_delay_s_per_v")
-               if getattr(self, key) != 0.0},
+            **{key: getattr(self, key) for key in DELAY_KEYS if getattr(self, key) != 0.0},
             **({} if self.clock_supply_transfer is None else
                {"clock_supply_transfer": [[float(value) for value in row] for row in self.clock_supply_transfer]}),
         }
@@ -495,6 +495,9 @@ def _relax(p, state, current, cal, durations):
     return state + (phi * drive) @ vectors.T
 
 
+DELAY_KEYS = ("divider_delay_s_per_v", "retimer_delay_s_per_v", "buffer_delay_s_per_v")
+
+
 def _transfer(data, key):
     """A [f_hz, magnitude, phase_deg] table with frequencies ascending."""
     try:
@@ -543,10 +546,11 @@ class Loop:
             raise ModelError(f"phase error {phase_error_s} must lie within half a reference period")
         self._ripple = [(float(f), float(a), float(phase)) for f, a, phase in ripple]
         self._ripple_vreg = [_through(p.ripple_transfer, "the regulator", *tone) for tone in self._ripple]
+        self._ripple_pin = [(f, a, math.radians(phase)) for f, a, phase in self._ripple]
         if p.clock_supply_transfer is None:
-            self._ripple_clock = [(f, a, math.radians(phase)) for f, a, phase in self._ripple]
+            self._ripple_quiet = self._ripple_pin
         else:
-            self._ripple_clock = [_through(p.clock_supply_transfer, "the clock supply", *tone) for tone in self._ripple]
+            self._ripple_quiet = [_through(p.clock_supply_transfer, "the clock supply", *tone) for tone in self._ripple]
         self._drift = None
         if drift is not None:
             drift_times, drift_hz = (np.asarray(column, dtype=float) for column in drift)
@@ -585,9 +589,18 @@ class Loop:
     def _vreg_ripple(self, times):
         return _tone_sum(self._ripple_vreg, times)
 
-    def supply_ripple(self, times):
-        """The ripple that the clock path sees: the supply itself, or its own branch's output."""
-        return _tone_sum(self._ripple_clock, times)
+    def pin_ripple(self, times):
+        """The ripple on the clock path's supply pin, which is the supply itself."""
+        return _tone_sum(self._ripple_pin, times)
+
+    def quiet_ripple(self, times):
+        """The ripple on the clock path's quiet branch."""
+        return _tone_sum(self._ripple_quiet, times)
+
+    def div_delay(self, times):
+        """Extra delay of div from the ring under the ripple."""
+        return (self.p.divider_delay_s_per_v * self.pin_ripple(times)
+                + self.p.retimer_delay_s_per_v * self.quiet_ripple(times))
 
     def set_controls(self, band=None, divide=None, pump_enabled=None, cal=None):
         if band is not None:
@@ -711,8 +724,8 @@ class Loop:
 
         # the PFD sees div later by the divider's extra delay, as if ref came that much earlier
         arrival = end
-        if self._ripple and self.p.divider_delay_s_per_v:
-            arrival = end - self.p.divider_delay_s_per_v * float(self.supply_ripple(end))
+        if self._ripple and (self.p.divider_delay_s_per_v or self.p.retimer_delay_s_per_v):
+            arrival = end - float(self.div_delay(end))
         self._run(arrival)
         self._ref_edge(arrival)
         self.time = end
@@ -785,9 +798,8 @@ def clock_time_error(p, band, divide, vctrl, ripple, stop_s, window_s):
     grid = ring[0] + np.arange(len(ring)) / p.f_ref_hz
     if np.max(np.abs(ring - grid)) > 0.25 / p.f_ref_hz:
         raise ModelError("the loop slips inside the window")
-    supply = loop.supply_ripple(ring)
-    clock = ring + p.buffer_delay_s_per_v * supply - grid
-    pfd = ring + p.divider_delay_s_per_v * supply - grid
+    clock = ring + p.buffer_delay_s_per_v * loop.quiet_ripple(ring) - grid
+    pfd = ring + loop.div_delay(ring) - grid
     return {"clk_time_error_pp_s": float(np.ptp(clock)), "pfd_phase_error_pp_s": float(np.ptp(pfd))}
 
 

@@ -418,8 +418,11 @@ def ring_deck(header, netlist, settings, kicks=None, output="ring.txt", probe=Fa
         f"vband0 band0 0 {band0}",
         f"vband1 band1 0 {band1}",
         "xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring",
-        "xbuffer vdd p3 n3 clk vdd 0 d2s_buffer",
+        "xclock_supply vdd vdd vquiet 0 clock_supply",
+        "xbuffer vquiet p3 n3 clk vdd 0 d2s_buffer",
         "cload clk 0 150f",
+        "xdivider_buffer vdd p2 n2 clk_div vdd 0 d2s_buffer",
+        "cclk_div clk_div 0 15f",
         "* the balanced point is metastable in a noiseless run",
         "istart 0 p0 pulse(0 50u 1n 50p 50p 200p 1)",
     ]

@@ -1,6 +1,7 @@
 * hatchring top level, the analog blocks wired as in the plan
-* the clock path has a supply pin of its own, tied to vdd on the chip; the buffer, the retimer and the
-* PFD run on a quiet branch from it, and the divider, whose delay the retimer removes, on the pin itself
+* the clock path has a supply pin of its own, tied to vdd on the chip. clk_out's buffer, the retimer and
+* the PFD run on a quiet branch from it. The divider and its own buffer run on the pin itself, since the
+* branch's drop leaves a buffer no margin at the ring's fastest point at ss and -20 C
 .subckt pll vdd vdd_clock vbg ref clk_out reg_en pump_en cal calb band0 band1 n0 n1 n2 n3 rstb pgood vss
 
 * regulated supply and bias
@@ -21,9 +22,11 @@ xreplica_bias vreg vctrl band0 band1 nbias vbn vss replica_bias
 xring vreg vctrl vbn band0 band1 p0 n0r p1 n1r p2 n2r p3 n3r vss ring
 
 * output and feedback
+* the divider's buffer loads stage 2, so no ring stage carries two buffer inputs
 xd2s_buffer vquiet p3 n3r clk_out reg_en vss d2s_buffer
-xtspc_divider vdd_clock clk_out n0 n1 n2 n3 rstb div_count vss tspc_divider
-xretimer vquiet clk_out div_count div vss retimer
+xdivider_buffer vdd_clock p2 n2r clk_div reg_en vss d2s_buffer
+xtspc_divider vdd_clock clk_div n0 n1 n2 n3 rstb div_count vss tspc_divider
+xretimer vquiet clk_div div_count div vss retimer
 
 * estimated wire loads between blocks
 cwire_up up vss 10f $ estimated wire load
@@ -38,4 +41,5 @@ cwire_vcal vcal vss 10f $ estimated wire load
 cwire_div_count div_count vss 5f $ estimated wire load
 cwire_div div vss 10f $ estimated wire load
 cwire_clk_out clk_out vss 10f $ estimated wire load
+cwire_clk_div clk_div vss 10f $ estimated wire load
 .ends pll

@@ -63,6 +63,21 @@ def test_quiet_branch_scales_the_clock_path_term():
     assert np.array_equal(again.clock_supply_transfer, p.clock_supply_transfer)
 
 
+def test_branch_scales_the_retimer_and_not_the_pin():
+    p = model.load_parameters(PARAMETERS, "ss")
+    band = model.preset_band(p, 600e6)
+    tones = model.square_ripple()
+    p.vreg_sensitivity_hz_per_v = 0.0
+    p.clock_supply_transfer = np.array([[1e3, 0.1, 0.0], [1e9, 0.1, 0.0]])
+
+    # the same delay on the pin moves the PFD ten times as much as on the branch
+    p.divider_delay_s_per_v = -0.8e-9
+    pin = model.clock_time_error(p, band, 12, None, tones, 4.06e-6, 0.8e-6)
+    p.divider_delay_s_per_v, p.retimer_delay_s_per_v = 0.0, -0.8e-9
+    quiet = model.clock_time_error(p, band, 12, None, tones, 4.06e-6, 0.8e-6)
+    assert quiet["pfd_phase_error_pp_s"] == pytest.approx(0.1 * pin["pfd_phase_error_pp_s"], rel=0.02)
+
+
 def test_quiet_branch_transfer_must_cover_the_tones():
     p = model.load_parameters(PARAMETERS, "ss")
     p.clock_supply_transfer = np.array([[1e3, 0.1, 0.0], [1e6, 0.1, 0.0]])
@@ -95,14 +110,15 @@ def test_tone_transfer_known_answer():
 def test_path_delays_known_answer():
     ring = 1e-9 + np.arange(60) / 600e6
     clock = ring + 400e-12
-    div = clock[12::12] + 1.5e-9
-    buffer, divider = blocks.path_delays(ring, clock, div, 30e-9)
+    div = ring[12::12] + 0.7e-9
+    buffer, divider, period = blocks.path_delays(ring, clock, div, 30e-9)
     assert buffer == pytest.approx(400e-12, abs=1e-15)
+    assert period == pytest.approx(1 / 600e6, rel=1e-9)
 
-    # a div edge is placed against the clk edge just before it
-    assert divider == pytest.approx(1.5e-9, abs=1e-15)
-    _, wrapped = blocks.path_delays(ring, clock, div + 1 / 600e6, 30e-9)
-    assert wrapped == pytest.approx(1.5e-9, abs=1e-15)
+    # a div edge is placed against the ring crossing just before it
+    assert divider == pytest.approx(0.7e-9, abs=1e-15)
+    _, wrapped, _ = blocks.path_delays(ring, clock, div + 1 / 600e6, 30e-9)
+    assert wrapped == pytest.approx(0.7e-9, abs=1e-15)
 
 
 def test_path_delays_refuse_a_missing_clock():
