@@ -40,9 +40,15 @@ points and continued along the end segments outside them, never below 0 Hz. When
 given as tones on vdd, each tone passes through the regulator's measured transfer to vreg and adds
 S\ :sub:`vreg` δv\ :sub:`reg`\ (t) to the frequency. The divider gives a rising div edge every N ring
 cycles, found from the frequency integrated with the trapezoidal rule on a 50 ps grid between events.
-A new modulus is loaded at the next div edge. The clock path sees the ripple on vdd itself: the PFD
-receives div later by D\ :sub:`div` δv\ :sub:`dd`\ (t), which the model applies as a ref edge that much
-earlier, and clk_out follows the ring by D\ :sub:`buf` δv\ :sub:`dd`\ (t). clk_out's time error is
+A new modulus is loaded at the next div edge. The clock path sees the ripple on its supply pin
+(δv\ :sub:`dd`) and, through the quiet branch's measured transfer, on the branch (δv\ :sub:`q`). The PFD
+receives div later by D\ :sub:`div` δv\ :sub:`dd`\ (t) + D\ :sub:`ret` δv\ :sub:`q`\ (t), which the model
+applies as a ref edge that much earlier, and clk_out follows the ring by D\ :sub:`buf` δv\ :sub:`q`\ (t).
+For this figure the regulator's transfer is taken at the square wave's tones from a run of the
+regulator, the bias blocks and the ring under the square wave, started from the running state with
+vctrl riding on vreg. vreg is averaged over each ring period and fitted with the tones, a constant and
+a straight line. The AC table, taken at the balanced operating point where the ring does not switch,
+read the 5 MHz ripple on vreg 35% low at ss (1.54 against 2.39 mV pp in the supply bench's record). clk_out's time error is
 read at the ring edges that end each division, against an ideal grid, over the last four ripple
 periods of a 4 us locked run. The specification's square wave (50 mV, 5 MHz, falling at 60 ns) is
 given as its odd harmonics up to the ninth.
@@ -197,11 +203,17 @@ signoff gives, one ngspice run after another.
    * - ripple_transfer
      - Hz, 1, degrees
      - AC transfer from vdd to vreg with the loop's load on vreg and vctrl floating on the filter
-   * - divider_delay_s_per_v, buffer_delay_s_per_v
+   * - divider_delay_s_per_v, retimer_delay_s_per_v, buffer_delay_s_per_v
      - s/V
-     - D\ :sub:`div` and D\ :sub:`buf`: delay from a clk rising edge to the div edge after it, and
-       from the ring's crossing to clk_out, with the buffer and divider on a supply of their own at
-       vdd and 50 mV below and the ring at the lock point on the regulator (model bench at ss only)
+     - D\ :sub:`div`, D\ :sub:`ret` and D\ :sub:`buf`: delay from the ring's crossing to div against the
+       clock path's pin and against the quiet branch, and from the ring's crossing to clk_out against
+       the branch. The ring runs at the lock point on the regulator, the branch's own run gives its
+       level and current, and a source at that level then moves the branch and the pin by 50 mV one
+       at a time (model bench at ss only)
+   * - clock_supply_transfer
+     - Hz, 1, degrees
+     - AC transfer from the clock path's pin to the quiet branch, loaded by the clock path's mean
+       current (model bench at ss only)
    * - vbn_share, vbn_rise_s, vbn_lag_s
      - 1, s, s
      - a, τ\ :sub:`r` and τ\ :sub:`l` of the vbn term. A held ring at the band's lock point, with the
