@@ -316,9 +316,12 @@ findings on the range, the calibration path and the loop bench, their fixes and 
        term. At ss the whole ripple gives 101.5 ps pp, the ripple on the regulator's input alone
        59.6 ps pp and on the clock path alone 50.9 ps pp (loop bench ripple runs, code of commit
        220a1f9). The regulator now cancels its pass device's output conductance and carries 800 pF,
-       which cuts vreg's 5 MHz ripple from 6.99 to 2.39 mV pp at ss. The retiming flip-flop for div
-       and the quiet branch for the buffer, the retimer and the PFD are designed as blocks with
-       benches of their own but are not in the PLL yet (signoff/pending).
+       which cuts vreg's 5 MHz ripple from 6.99 to 2.39 mV pp at ss. div is now retimed on the
+       divider's clock, and clk_out's buffer, the retimer and the PFD run on a quiet branch. With
+       both, the whole ripple gives 32.9 ps pp at ss and 27.7 ps pp at ff, the clock path alone 13.4
+       and 10.4 ps pp, and clk_out's period jitter under 5 ps (loop bench ripple runs, code of commit
+       b877b18). The ring's pushing is the rest (V2), and clock_time_error stays open on the pending
+       list.
      - loop bench ripple runs at ss and ff (make supply-sweep); model bench clk_time_error_pp_ps at ss
        (clock_time_error, stretch row of the project's own configuration)
    * - V2
@@ -330,6 +333,9 @@ findings on the range, the calibration path and the loop bench, their fixes and 
        gives 59.6 ps pp of time error at ss on transistors and 58.5 ps pp in the model. The regulator's
        ripple canceller and doubled decoupling lower vreg's 5 MHz ripple by 9.3 dB at ss, 10.8 dB at tt
        and 6.9 dB at ff (regulator rejection failure notes), short of the 15 dB that 1 mV pp needs.
+       With the clock path quiet the ring's term is most of what is left, 29.5 ps pp at ss on
+       transistors (code of commit b877b18); the model reads it 26.7 ps since it takes the regulator's
+       transfer with the ring running (model bench at ss, commit e858e68).
      - model bench (clk_time_error_ring_pp_ps), loop bench ripple run on the regulator at ss and ff,
        supply bench (vreg ripple), regulator bench (psrr_1mhz_db, psrr_5mhz_db)
    * - V3
@@ -340,10 +346,13 @@ findings on the range, the calibration path and the loop bench, their fixes and 
        a poly and MOS RC from vdd) that feeds the buffer, the retimer and the PFD, while the divider
        stays on vdd. Built as spice/clock_supply.spice with three native followers in series and a 4 us
        gate filter, it leaves 2.3 to 2.4 mV pp of 5 MHz ripple and moves the buffer's delay by 0.95 to
-       1.86 ps over the square wave, against about 18 ps on vdd, but it drops 240 to 287 mV and takes
-       21 to 29 us to start (clock supply bench at tt, ss and ff, commit 89579cb), so it is not in the
-       PLL yet.
-     - clock supply bench (tools/clock_supply.toml, outside CI); signoff/pending
+       1.86 ps over the square wave, against about 18 ps on vdd, but it drops 240 to 287 mV. An
+       enable now holds its gate at vdd while the PLL is off, so it starts with the PLL. It is in the
+       PLL for clk_out's buffer, the retimer and the PFD. The divider keeps a buffer of its own on the
+       pin, because on the branch at ss and -20 C clk_out's buffer stops at the ring's fastest point
+       (1463 MHz), where its input pair leaves saturation.
+     - supply bench (supply_jitter_out), vco bench (divider_at_fmax at every corner and crossing),
+       buffer bench (duty_cycle), clock supply bench (tools/clock_supply.toml, outside CI)
    * - G3
      - The transistor loop started from ngspice's operating point with the ring balanced, so vreg sagged
        and the replica amplifier moved vbn for about a microsecond after the ring started (a held

@@ -566,8 +566,9 @@ class Loop:
         self._reset_end = None
         self._next_count = self.divide
         if first_count is not None:
-            if not self.divide - 1 <= first_count <= self.divide + 1:
-                raise ModelError(f"first_count {first_count!r} must lie within one cycle of the modulus")
+            # a retimed first div edge comes one clock early, give or take the period's drift
+            if not self.divide - 1.5 <= first_count <= self.divide + 1.5:
+                raise ModelError(f"first_count {first_count!r} must lie within one and a half cycles of the modulus")
             self._next_count = float(first_count)
         self.div_edges = []
 

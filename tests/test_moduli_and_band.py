@@ -108,10 +108,10 @@ def test_loop_deck_refuses_a_modulus_outside_the_range(tmp_path, divide):
 def test_model_takes_a_first_count_of_one_edge_less_at_every_modulus():
     for divide in loop.MODULI:
         p = model.Parameters.from_dict(corner_data())
-        loop_model = model.Loop(p, 1, divide, 0.5, first_count=divide - 0.9)
-        assert loop_model is not None
-        with pytest.raises(model.ModelError):
-            model.Loop(p, 1, divide, 0.5, first_count=divide - 1.5)
+        for count in (divide - 0.9, divide - 1.01):
+            assert model.Loop(p, 1, divide, 0.5, first_count=count) is not None
+        with pytest.raises(model.ModelError, match="first_count"):
+            model.Loop(p, 1, divide, 0.5, first_count=divide - 1.6)
 
 
 def corner_data():
