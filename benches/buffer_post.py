@@ -17,23 +17,31 @@ SETTLE = 45e-9
 LEAST_PERIODS = 12
 
 
-def duty(time, clock, vdd, settle=SETTLE, least_periods=LEAST_PERIODS):
-    """Duty cycle in percent and frequency in MHz over the whole periods after settle."""
+def duty(time, clock, high, settle=SETTLE, least_periods=LEAST_PERIODS):
+    """Duty cycle in percent at half of high, and frequency in MHz, over the whole periods after settle."""
     after = time >= settle
     time, clock = time[after], clock[after]
-    duty_pct = measure.duty_cycle(time, clock, vdd / 2, least_periods)
-    rising = measure.crossings(time, clock, vdd / 2, "rise")
+    duty_pct = measure.duty_cycle(time, clock, high / 2, least_periods)
+    rising = measure.crossings(time, clock, high / 2, "rise")
     return duty_pct, 1e-6 / measure.periods(rising).mean()
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    table = waveform.read(folder / "buffer.txt", vectors=["v(clk_out)"])
+    table = waveform.read(folder / "buffer.txt", vectors=["v(clk_out)", "v(vquiet)"])
     time = measure.require_record(table.time, STOP, STEP)
-    duty_pct, freq_mhz = duty(time, table["v(clk_out)"], vdd)
+    clock = table["v(clk_out)"]
+
+    # clk_out swings to the quiet branch, so its duty cycle is read at half of that level
+    after = time >= SETTLE
+    vquiet = measure.time_average(time[after], table["v(vquiet)"][after])
+    duty_pct, freq_mhz = duty(time, clock, vquiet)
+    duty_vdd_half_pct = duty(time, clock, vdd)[0]
     print(f"duty_pct = {duty_pct:.4f}")
     print(f"freq_mhz = {freq_mhz:.3f}")
+    print(f"vquiet_v = {vquiet:.4f}")
+    print(f"duty_vdd_half_pct = {duty_vdd_half_pct:.4f}")
 
 
 if __name__ == "__main__":

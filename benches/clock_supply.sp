@@ -1,15 +1,17 @@
-hatchring quiet clock supply under supply ripple, at the ring's fastest point and from power-up
+hatchring quiet clock supply under supply ripple, at the ring's fastest point and from its enable
 .include ../spice/clock_supply.spice
+.include ../spice/retimer.spice
 
-* runs: ripple (5 MHz square wave at 600 MHz), fast (vdd - 50 mV held, 1.3 GHz), start (vdd ramp, clock stopped)
+* runs: ripple (5 MHz square wave at 600 MHz), fast (vdd - 50 mV held, 1.3 GHz), held (gate at vdd), start (en rising)
 .param vhigh={vdd} vlow={vdd-0.05} vdelay=60n vrise=1n vwidth=99n vperiod=200n
 .param fclk=600meg amplitude=0.37 gate_start={vdd-0.025} hold_level=1 release=200n
+.param en_start={vdd} en_at=40n
 .csparam supply={vdd}
 
 * supply and branch current
 vsupply vdd 0 pulse({vhigh} {vlow} {vdelay} {vrise} {vrise} {vwidth} {vperiod})
 vbranch vdd vdd_branch 0
-xclock_supply vdd_branch vquiet 0 clock_supply
+xclock_supply vdd_branch en vquiet 0 clock_supply
 
 * the gate is held at the mean of the rippled vdd until the loads have pulled vquiet down, because
 * settling from vdd through the filter takes about 20 us
@@ -26,19 +28,21 @@ rclockn clockn inn 3k
 cwire_inp inp 0 5f $ estimated wire load
 cwire_inn inn 0 5f $ estimated wire load
 
-* logic lines from kit buffers on vdd
+* logic lines from kit buffers on vdd, en as from the sequencer's reg_en
 xtie_high vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_1 $ smallest kit buffer, drives gates only
 xtie_low 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_1 $ smallest kit buffer, drives gates only
+ven_in en_in 0 pwl(0 {en_start} {en_at} {en_start} {en_at+100p} {vdd})
+xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_1 $ smallest kit buffer, drives gates only
 
 * buffer on vquiet, with the adc and the divider at n = 12 on vdd
-xd2s_buffer vquiet inp inn clk_out 0 d2s_buffer
+xd2s_buffer vquiet inp inn clk_out en 0 d2s_buffer
 cadc clk_out 0 150f
 cwire_clk_out clk_out 0 10f $ estimated wire load
 xtspc_divider vdd clk_out low low high high high div 0 tspc_divider
 cwire_div div 0 10f $ estimated wire load
 
 * retiming flip-flop on vquiet
-xretime clk_out div 0 0 vquiet vquiet divq sky130_fd_sc_hd__dfxtp_1
+xretimer vquiet clk_out div divq 0 retimer
 cwire_divq divq 0 5f $ estimated wire load
 
 * reference at 50 MHz from a kit buffer on vdd, near divq's phase
@@ -74,6 +78,7 @@ meas tran clk_low min v(clk_out) from=260n to=660n
 meas tran vquiet_pp pp v(vquiet) from=260n to=660n
 meas tran gate_first avg v(xclock_supply.gate) from=260n to=460n
 meas tran gate_second avg v(xclock_supply.gate) from=460n to=660n
+meas tran gate_pp pp v(xclock_supply.gate) from=260n to=660n
 let level = 0.5*vquiet_mean
 
 * delay and vquiet at every rising input edge in the window
@@ -143,6 +148,7 @@ let ripple_5mhz_mv = (window_max - window_min)*1e3
 let ripple_at_edges_mv = (sample_max - sample_min)*1e3
 let vquiet_pp_mv = vquiet_pp*1e3
 let gate_drift_mv = (gate_second - gate_first)*1e3
+let gate_ripple_mv = gate_pp*1e3
 let delay_ps = 0.5*(low_sum/low_count + high_sum/high_count)*1e12
 let delay_change_ps = (low_sum/low_count - high_sum/high_count)*1e12
 let delay_pp_ps = (delay_max - delay_min)*1e12
@@ -150,7 +156,7 @@ let delay_per_mv_ps = delay_change_ps/50
 let clk_high_v = clk_high
 let clk_low_v = clk_low
 let branch_ma = branch_a*1e3
-print edges vquiet_dc_v drop_mv ripple_5mhz_mv ripple_at_edges_mv vquiet_pp_mv gate_drift_mv
+print edges vquiet_dc_v drop_mv ripple_5mhz_mv ripple_at_edges_mv vquiet_pp_mv gate_drift_mv gate_ripple_mv
 print delay_ps delay_change_ps delay_pp_ps delay_per_mv_ps
 print clk_high_v clk_low_v branch_ma
 
@@ -174,23 +180,55 @@ let fast_swing_pct = 100*(fast_high - fast_low)/fast_mean
 let fast_div_ratio = 0.5*(div_last - div_first)*1.3e9
 print fast_vquiet_v fast_clk_high_v fast_clk_low_v fast_swing_pct fast_div_ratio
 
-* power-up, vdd ramped in 1 us with the ring stopped
-alterparam vhigh=0
+* settled level with vdd constant, where the gate's own level is vdd, held there by the switch
+alterparam vhigh=$&supply
 alterparam vlow=$&supply
-alterparam vdelay=0
-alterparam vrise=1u
-alterparam vwidth=1
-alterparam vperiod=2
-alterparam hold_level=0
-alterparam amplitude=0
+alterparam gate_start=$&supply
+alterparam fclk=600meg
+alterparam release=1
 reset
-tran 10n 40u 0 20n
-meas tran start_final find v(vquiet) at=40u
-let start_level = start_final - 0.01
-meas tran start_at when v(vquiet)=$&start_level rise=1
-let start_us = start_at*1e6
-let start_final_v = start_final
-print start_us start_final_v
+tran 5p 300n 0 20p
+meas tran held_mean avg v(vquiet) from=100n to=300n
+meas tran held_a avg i(vbranch) from=100n to=300n
+let final_vquiet_v = held_mean
+let branch_enabled_ua = held_a*1e6
+print final_vquiet_v branch_enabled_ua
+set final = "$&held_mean"
+
+* start from en rising at 40 ns with vdd settled and the ring running, which is a larger load step than
+* the ring's own start later in the sequence
+* the 20 ns windows are those of the ripple figure, and vquiet falls into the band from its disabled
+* level, then dips below it while the load step drags the gate down through the followers'
+* gate-source capacitance
+alterparam hold_level=0
+alterparam en_start=0
+reset
+tran 10p 6.04u 0 20p
+meas tran disabled_a avg i(vbranch) from=20n to=40n
+meas tran disabled_level avg v(vquiet) from=20n to=40n
+let settled_at = 40n
+let dip = 0
+let start = 40n
+while start < 6.02u
+  let stop = start + 20n
+  meas tran window_mean avg v(vquiet) from=$&start to=$&stop
+  if abs(window_mean - $final) > 0.01
+    let settled_at = stop
+  end
+  if $final - window_mean > dip
+    let dip = $final - window_mean
+  end
+  let start = stop
+end
+let start_us = (settled_at - 40n)*1e6
+if settled_at > 6.03u
+  echo "vquiet is not within 10 mV of its settled level by the end of the start run"
+  let start_us = 1e3
+end
+let start_dip_mv = dip*1e3
+let disabled_vquiet_v = disabled_level
+let branch_disabled_ua = disabled_a*1e6
+print start_us start_dip_mv disabled_vquiet_v branch_disabled_ua
 
 * cpu time of the run
 shell sh $ROOT/tools/spice_cpu.sh

@@ -7,8 +7,8 @@ xcgate2 vss gate vss vss sky130_fd_pr__nfet_01v8 w=250 l=10 nf=25 ad=72.5 as=72.
 cwire_gate gate vss 5f $ estimated wire load
 
 * filter bypass while disabled
-* en low holds the gate at vdd, so vquiet is up when en rises and the filter has nothing to settle
-xbypass gate en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 4 kohm on, long to keep its leakage far above the 100 kohm filter resistor when off
+* en low holds the gate at vdd, its settled level, so vquiet is already up when en rises
+xbypass gate en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 5 kohm on, near 0.3 us with the gate capacitance, and long so its leakage when off adds no measurable ripple
 
 * native follower, three in series
 * the stack acts as one device of three times the length, because a single nvt at its longest bin

@@ -34,7 +34,7 @@ cwire_enb enb vss 1f $ estimated wire load
 * output chain, fanout about three
 xm2p s2 acout vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ fanout three, widened to center the duty cycle with the ring as source
 xm2n s2 acout vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ fanout three
-xm3p s3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ fanout three
+xm3p s3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ fanout three, widened so s3 rises sooner, which centres the duty cycle on the quiet branch at ss
 xm3n s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ fanout three, widened to center the duty cycle with the ring as source
 xm4p out s3 vdd vdd sky130_fd_pr__pfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ drives 150 fF, sized to centre the duty cycle over the mismatch samples at ss
 xm4n out s3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drives 150 fF and the divider clock, the wn 4 row of tables/inverter_delay.csv falls in 89 ps

@@ -419,9 +419,9 @@ def run_buffer_post(folder):
     return subprocess.run([sys.executable, str(BUFFER)], env=environment, capture_output=True, text=True)
 
 
-def write_clock(path, time, clock):
-    rows = "\n".join(f"{t:.15e} {v:.15e}" for t, v in zip(time, clock))
-    path.write_text("time v(clk_out)\n" + rows + "\n")
+def write_clock(path, time, clock, vquiet=1.71):
+    rows = "\n".join(f"{t:.15e} {v:.15e} {vquiet:.15e}" for t, v in zip(time, clock))
+    path.write_text("time v(clk_out) v(vquiet)\n" + rows + "\n")
 
 
 def test_buffer_post_prints_duty(tmp_path):
@@ -430,6 +430,29 @@ def test_buffer_post_prints_duty(tmp_path):
     assert done.returncode == 0, done.stderr
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(printed["duty_pct"]) == pytest.approx(100 * 0.85 / 1.6667, abs=0.01)
+
+
+def test_buffer_post_reads_duty_at_half_the_quiet_supply(tmp_path):
+    time, clock = settling_clock(buffer_post.STOP, edge=200e-12)
+    write_clock(tmp_path / "buffer.txt", time, clock * 1.46 / 1.71, vquiet=1.46)
+    done = run_buffer_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(printed["vquiet_v"]) == pytest.approx(1.46, abs=1e-4)
+    assert float(printed["duty_pct"]) == pytest.approx(100 * 0.85 / 1.6667, abs=0.01)
+
+    # vdd / 2 lies above the middle of the swing, so the high time reads shorter
+    assert float(printed["duty_vdd_half_pct"]) < float(printed["duty_pct"]) - 1
+
+
+def test_buffer_post_fails_without_vquiet(tmp_path):
+    time, clock = settling_clock(buffer_post.STOP)
+    rows = "\n".join(f"{t:.15e} {v:.15e}" for t, v in zip(time, clock))
+    (tmp_path / "buffer.txt").write_text("time v(clk_out)\n" + rows + "\n")
+    done = run_buffer_post(tmp_path)
+    assert done.returncode != 0
+    assert "v(vquiet)" in done.stderr
+    assert "duty_pct" not in done.stdout
 
 
 def test_buffer_post_fails_on_short_record(tmp_path):

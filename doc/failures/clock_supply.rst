@@ -48,8 +48,25 @@ edge-sampled figure beside it.
 Start-up
 --------
 
-With the 4 us gate filter vquiet takes 26 us at tt and 29 us at ss from the start of a 1 us vdd
+With the 4 us gate filter vquiet took 26 us at tt and 29 us at ss from the start of a 1 us vdd
 ramp to come within 10 mV of its final value (ring stopped), which is longer than the 20 us
-lock-time budget. The filter's time constant is set by the 5 MHz triangle on the gate, so a faster
-start needs the resistor bypassed while the loop is held in reset. That needs an enable port, which
-has not been added.
+lock-time budget. The branch now has an enable: while en is low, a pfet across the filter holds the
+gate at vdd, which is also its settled level, so vquiet is up when en rises. From en rising with the
+ring running, vquiet comes within 10 mV of its settled level in 5.34 us at tt and 5.82 us at ss, after
+a dip of 24.6 and 23.6 mV while the load step drags the gate down through the followers'
+gate-source capacitance (clock supply bench at tt and ss, with the enable). The branch then draws
+325 and 308 uA, and 0.65 uA with en low.
+
+A buffer on the branch stops at the ring's fastest point
+--------------------------------------------------------
+
+With the whole clock path on the branch, the vco bench's divider at the ring's fastest point gave no
+div edge at ss_cold (signoff sim of the crossings' vco bench, commit b877b18). The branch sits at
+about 1.45 V there, 0.26 V below vdd, and at 1463 MHz clk_out stayed between 1.44 and 1.46 V: the
+buffer's input pair, loaded by a pmos mirror from the branch, leaves saturation. With the input
+stage moved to vdd the later stages still swung only part of the way, and doubling their widths gave
+a clock from 0.45 to 1.44 V, which the divider on vdd did not count. The divider therefore takes a
+buffer of its own on the clock path's pin, fed from ring stage 2, and clocks the retimer, while
+clk_out's buffer on the branch drives only the ADC; at the 600 MHz operating point at ss_cold
+clk_out still swings from 0 to 1.44 V. The fast run and the loads of the clock supply bench are still
+those of the arrangement before, with the divider clocked from clk_out.
