@@ -13,11 +13,17 @@ that passes about 4% of a 5 MHz ripple, so clk_out swings from 0 to the branch's
 than to vdd. The loop is type II with a crossover of about 2 MHz, and a
 2-bit band code switches weighted segments in every delay cell, in the replica and in the pump. The
 logic starts the regulator, calibrates the band with vctrl held at a tap, and watches lock. The
-output buffer is enabled with the regulator (reg_en). While it is disabled, clk_out is held high and
-the buffer draws 0.083 to 0.085 uA at ss, against 79 to 305 uA enabled with the ring held at its
-balanced point, where the self-biased stages sit at their threshold (buffer bench, 16 mismatch
-samples at ss, signoff sim at commit e7d1cb0). The duty cycle over the same samples is 49.28 to
-51.71%.
+output buffer and its quiet branch are enabled with the regulator (reg_en). While they are disabled,
+clk_out is held high and the buffer with its branch draws 0.113 to 0.114 uA at ss, against 59 to 94 uA
+enabled with the ring held at its balanced point, where the self-biased stages sit at their threshold
+(buffer bench, 16 mismatch samples at ss, signoff sim of the code of commit 91ae7a9). The duty cycle
+over the same samples, read at half of clk_out's high level, is 48.61 to 52.14%.
+
+clk_out swings from 0 to the quiet branch's level, 1.53 V at tt, 1.47 V at ss and 1.60 V at ff (buffer
+bench, same code), so an ADC on 1.8 V must take its clock through a receiver that switches within
+that swing. The branch takes about 22200 um2 and, with the ring running, draws 0.31 to 0.33 mA at tt
+and ss (clock supply bench, outside CI). When reg_en rises its gate is already at its settled level,
+and vquiet comes within 10 mV of it in 5.3 to 5.8 us, after a dip of about 24 mV.
 
 Block diagram
 -------------
@@ -775,10 +781,10 @@ typical density of 2.0 fF/um2 and 0.19 fF/um of perimeter.
      - 1081
      -
    * - d2s_buffer
-     - 1
+     - 2
      - 21
      - 0.3
-     - 855
+     - 862
      -
    * - tspc_divider
      - 1
@@ -808,7 +814,7 @@ typical density of 2.0 fF/um2 and 0.19 fF/um of perimeter.
      -
      -
      -
-     - 229860
+     - 230730
      -
 
 The total counts the drawn blocks at their measured area and the delay cell four times, and comes to

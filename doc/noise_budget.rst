@@ -70,7 +70,7 @@ Assumptions
 - The sensitivity of outn is that of p0 half a cycle later, by the symmetry of the cell.
 - The bias points are quasi-static: each one is an operating point at the terminal voltages of that instant, so capacitive currents do not shape the device noise.
 - The TSPC stages have no static switching point, so the divider's edge noise is that of its output inverter, counted three times for the clocked stage, the NAND and the inverter between clk and div.
-- The edge decks still hold the divider and the PFD on an ideal 1.8 V source, as before div was retimed and the PFD and the output buffer moved to the quiet branch. The retimer's two stages between clk and div are smaller than the three counted, and the branch's own noise (its 100 kΩ gate resistor behind 4 µs and the followers) is not simulated. By arithmetic, the resistor's 41 nV/√Hz over the 40 kHz filter gives about 10 µV rms on the branch, which moves the buffer's delay by about 0.01 ps at its 0.8 ps/mV on the branch at ss.
+- The edge decks and the output buffer's noise deck still hold the divider, the PFD and the buffer on an ideal 1.8 V source, as before div was retimed and the PFD and clk_out's buffer moved to the quiet branch; the ring's deck carries both buffers as its load. The retimer's two stages between clk and div are fewer than the three counted, and the branch's own noise (its 100 kΩ gate resistor behind 4 µs and the followers) is not simulated. By arithmetic, the resistor's 41 nV/√Hz over the 40 kHz filter gives about 10 µV rms on the branch, which moves the buffer's delay by about 0.01 ps at its 0.8 ps/mV on the branch at ss.
 - The pump adds noise only while both directions conduct for the reset width in each reference period.
 - The output buffer's edge noise is taken at its self-biased inverter, which follows the input pair. The inverters after it are faster and are not counted.
 
