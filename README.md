@@ -1,15 +1,18 @@
 # hatchring
 
-hatchring is a 600 MHz clock-multiplier PLL for a SKY130 mixed-signal chip, designed at transistor level. It multiplies a 50 MHz crystal reference by N = 10 to 14 (500 to 700 MHz) and clocks an 8-bit 150 MS/s pipelined ADC. The oscillator is a four-stage ring of differential delay cells with symmetric loads, whose tail current is set by a replica-bias amplifier so that the swing tracks the control voltage. The ring, the replica bias and the charge pump run from the block's own regulator, referenced to the chip's 1.2 V bandgap, and the loop-filter capacitors return to that regulated rail, so supply noise reaches the clock edge only through the regulator's rejection and the ring's residual sensitivity. The PFD, divider, output buffer and logic run from the 1.8 V supply. The logic starts the regulator, calibrates the band code with vctrl held at a tap, and watches lock.
+hatchring is a 600 MHz clock-multiplier PLL for a SKY130 mixed-signal chip, designed at transistor level. It multiplies a 50 MHz crystal reference by N = 10 to 14 (500 to 700 MHz) and clocks an 8-bit 150 MS/s pipelined ADC. The oscillator is a four-stage ring of differential delay cells with symmetric loads, whose tail current is set by a replica-bias amplifier so that the swing tracks the control voltage. The ring, the replica bias and the charge pump run from the block's own regulator, referenced to the chip's 1.2 V bandgap, and the loop-filter capacitors return to that regulated rail, so supply noise reaches the clock edge only through the regulator's rejection and the ring's residual sensitivity. The divider, on a buffer of its own, and the logic run from the 1.8 V supply, while clk_out's buffer, the flip-flop that retimes div and the PFD run from a quiet branch of it, a capacitance multiplier that passes about 4% of a 5 MHz ripple. The logic starts the regulator, calibrates the band code with vctrl held at a tap, and watches lock.
 
 ```
  vbg 1.2 V -> regulator -> vreg 1.40 V -+-> cp_bias -> charge_pump <- up/dn <- pfd <- ref 50 MHz
                   | pgood               |                 | vctrl            ^
                   v                     |     loop_filter (R, C1, C2 to vreg) | div
  logic <- ref: sequencer, band search,  |                 | vctrl            |
-        lock detection, registers       +-> replica_bias -+ vbn              |
-   band[1:0], n[3:0], cal, en --------> +-> ring: 4 x delay_cell -> d2s_buffer -> clk_out (150 fF)
-                                                                       +-> tspc_divider
+        lock detection, registers       +-> replica_bias -+ vbn           retimer <- tspc_divider
+   band[1:0], n[3:0], cal, en --------> +-> ring: 4 x delay_cell                   ^
+                                               stage 3 -> d2s_buffer -> clk_out    | clk_div
+                                               stage 2 -> d2s_buffer --------------+
+
+ vdd -> clock_supply -> vquiet (clk_out's buffer, retimer, pfd)
 ```
 
 ## Blocks
@@ -18,16 +21,18 @@ Each leaf block is one hand-written SPICE subcircuit in spice/, on the kit's dev
 
 | Block | Supply | Ports | Devices |
 |---|---|---|---|
-| regulator | vdd | vdd vbg en vreg pgood vss | two-stage error amplifier with current-buffer Miller compensation, low-noise cascode current sources, RC filter on the bandgap input, LVT PMOS pass device, 400 pF MOS decoupling, pgood comparator with hysteresis on its own tap (doc/regulator.rst) |
+| regulator | vdd | vdd vbg en vreg pgood vss | two-stage error amplifier with current-buffer Miller compensation, low-noise cascode current sources, RC filter on the bandgap input, LVT PMOS pass device, 800 pF MOS decoupling, a ripple canceller on its bleed, pgood comparator with hysteresis on its own tap (doc/regulator.rst) |
 | cp_bias | vreg | vreg en nbias pbias vss | PMOS-input OTA forcing a 0.5 V tap of vreg across a poly resistor, enabled with the regulator |
 | charge_pump | vreg | vreg up upb dn dnb en band0 band1 nbias pbias vctrl vss | current steering with half-size dummies, source matched to sink by a replica loop, band-switched segments of large unit devices (doc/pump.rst) |
 | loop_filter | vreg | vreg vctrl vcal cal calb vss | R 3 kOhm, C1 145 pF and C2 4.3 pF of MIM to vreg, calibration gate from vctrl to vcal |
 | cal_tap | vreg | vreg cal nbias vcal vss | diode-connected load replica (the loads' LVT PMOS and length) at 37 uA, set by 0.2 V over an n+ diffusion resistor of its own, unity-gain buffer with a 120 uA tail that sinks and sources, on only while cal is asserted |
 | replica_bias | vreg | vreg vctrl band0 band1 nbias vbn vss | half-cell replica, LVT-PMOS-input amplifier with its tail from nbias, clamp on vbn, band lines re-driven on vreg |
 | delay_cell | vreg | vreg inp inn outp outn vctrl vbn band0 band1 vss | LVT NMOS pair, symmetric LVT PMOS loads, band segments of weight 1 and 2 switched in the vreg domain (supply switches on the loads, gate switches on the tails) |
-| d2s_buffer | vdd | vdd inp inn out vss | NMOS pair with mirror load, AC coupling into a self-biased inverter, inverter chain |
+| d2s_buffer | vquiet (clk_out), vdd (the divider's) | vdd inp inn out en vss | NMOS pair with mirror load, AC coupling into a self-biased inverter, inverter chain, enable; two placed, clk_out's on ring stage 3 and the divider's on stage 2 |
 | tspc_divider | vdd | vdd clk n0 n1 n2 n3 rstb div vss | divide-by-2/3 TSPC prescaler and a five-state counter, N = 10 to 14 (doc/divider.rst) |
-| pfd | vdd | vdd ref div up upb dn dnb vss | identical receivers, kit reset flip-flops, NAND2 and kit delay in the reset path |
+| retimer | vquiet | vdd clk d q vss | TSPC flip-flop that retimes div on the divider's clock |
+| clock_supply | vdd | vdd en vquiet vss | capacitance multiplier for the clock path: three native followers in series on a 4 us poly and MOS gate filter, bypassed while en is low, 60 pF of decoupling |
+| pfd | vquiet | vdd ref div up upb dn dnb vss | identical receivers, kit reset flip-flops, NAND2 and kit delay in the reset path |
 
 The loop is type II with a crossover of about 2 MHz at 600 MHz. The phase-domain model (hatchring/model.py, doc/model.rst) is fitted at each corner to block simulations of the schematic and gives the crossover, phase margin, lock time and the closed-loop transfer of every noise source. The noise budget (hatchring/noise.py, doc/noise_budget.rst) estimates the random jitter from the ring's impulse sensitivity and from .noise of every block.
 
