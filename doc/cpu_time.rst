@@ -82,6 +82,14 @@ Clean-clone runs
      - 450
      - 27.5 minutes
      - loop at ff, 778.5 s (67.2 units)
+   * - commit 91ae7a9, div retimed, the quiet branch and the divider's own buffer, with other
+       simulations beside it on the machine
+     - 8
+     - 12.33 s
+     - 118.2 minutes
+     - 575
+     - 30 minutes
+     - loop at tt, 1123.0 s (91.1 units)
    * - commit 6f94f0d (no gauge yet)
      - 8
      - none
@@ -104,7 +112,13 @@ Clean-clone runs
      - 51 minutes
      - loop at tt, 1160 s
 
-The budget is not met yet. The last run takes 450 gauge units against 375, and the loop bench at ff
+The run of commit 91ae7a9 shared the machine with up to four other simulations, so its CPU is high
+by an unknown share. Its loop bench took 2717 s, against 1929 s at commit b9fca55, and its cycles
+bench 581 s, against 309 s, with the divider released 6 ns later and the second buffer, the retimer
+and the quiet branch in every deck. The model bench at ss gained the clock path's runs on the branch
+and the regulator's run under the square wave (about 106 s).
+
+The budget is not met yet. The run of commit b9fca55 takes 450 gauge units against 375, and the loop bench at ff
 takes 67 units against 52, with tt at 63 (signoff/pending, ci_cpu and loop_cpu_ff). The changes
 below saved about 5 minutes by their own figures, while the regulator's ripple canceller lengthened
 the tt loop to 2.302 us and the model bench gained the clock path's run at ss. That run had the

@@ -6,9 +6,11 @@ what lies behind those figures, the crossings beyond the three corners and the d
 another run is named, a figure comes from the clean-clone run of .ci/run at commit ef18dd0, in which
 the charge pump and cp_bias are simulated from their extracted layout (capacitance only) and every
 other block from its schematic. That run came before the regulator's ripple canceller and its
-800 pF on vreg, which moved the loop's figures (static phase error 45.6, 61.4 and 32.5 ps, settling
-agreement 18.9, 12.5 and 13.8% at tt, ss and ff); the README's table holds the clean-clone run of
-commit b9fca55 with those changes.
+800 pF on vreg, and before div was retimed, clk_out's buffer, the retimer and the PFD moved to the
+quiet branch and the divider took a buffer of its own on ring stage 2. Those moved the loop's figures
+(static phase error 43.8, 53.9 and 35.0 ps, settling agreement 10.0, 14.3 and 13.8% at tt, ss and ff),
+and at tt calibration now keeps band 2; the README's table holds the clean-clone run of commit
+91ae7a9 with those changes.
 
 Calibration and the closed loop
 -------------------------------
@@ -39,7 +41,7 @@ The model bench reads the tap in each band, since the higher bands' rings load v
 up to 2.7 mV lower there at tt, and keeps the same bands, where its rows are read. The phase margin is
 62.5 to 62.6° in every band at tt.
 
-The logic bench runs the RTL around the model in 27 cases, cold starts at N = 10, 12 and 14 with the
+The logic bench runs the RTL around the model in 31 cases, cold starts at N = 10, 12 and 14 with the
 model parameters of both 1.71 V crossings among them. All pass but the cold start at ff_hot_low for
 N = 10, a listed miss whose band-0 count of 73.3 sits at the band search's tolerance in the model,
 which reads that band past its last tuning point (logic page).

@@ -38,38 +38,38 @@ The loop is type II with a crossover of about 2 MHz at 600 MHz. The phase-domain
 
 ## Results
 
-The figures below come from the clean-clone run of .ci/run at commit b9fca55 (`bash .ci/run` with CI=true and an empty HOME, which runs `signoff run` on signoff/crossings.toml, signoff/hatchring.toml and signoff/pump.toml with one job a core on 8 cores). The charge pump and cp_bias are simulated from their extracted layout (capacitance only) in every bench, and every other block from its schematic. The model's rows come from the model fitted to block simulations of that same netlist.
+The figures below come from the clean-clone run of .ci/run at commit 91ae7a9 (`bash .ci/run` with CI=true and an empty HOME, which runs `signoff run` on signoff/crossings.toml, signoff/hatchring.toml and signoff/pump.toml with one job a core on 8 cores). The charge pump and cp_bias are simulated from their extracted layout (capacitance only) in every bench, and every other block from its schematic. The model's rows come from the model fitted to block simulations of that same netlist.
 
 | Specification row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| lowest frequency, lowest band, window 0.30 to 0.80 V | at most 500 MHz | 144 | 140 | 168 | vco |
-| highest frequency, highest band | at least 700 MHz | 1141 | 954 | 1406 | vco |
-| overlap of adjacent bands | at least 5% | 295 | 244 | 315 | vco |
-| divider errors at the ring's fastest | 0 | 0 | 0 | 0 | vco |
-| nearest band to N x 50 MHz at calibration, N = 10 to 14 | at most 14% | 8.5 | 11.9 | 9.4 | calibration |
-| lock, at tt and at every corner | locked | locked | locked | locked | loop (band 1, 3 and 0, the bands calibration keeps; stopped at 2.302, 1.152 and 1.662 us) |
+| lowest frequency, lowest band, window 0.30 to 0.80 V | at most 500 MHz | 142 | 138 | 166 | vco |
+| highest frequency, highest band | at least 700 MHz | 1133 | 947 | 1396 | vco |
+| overlap of adjacent bands | at least 5% | 297 | 246 | 318 | vco |
+| divider errors at the ring's fastest | 0 | 0 | 0 | 0 | vco (div retimed, the divider on its own buffer) |
+| nearest band to N x 50 MHz at calibration, N = 10 to 14 | at most 14% | 9.4 | 12.6 | 10.5 | calibration |
+| lock, at tt and at every corner | locked | locked | locked | locked | loop (band 2, 3 and 0, the bands calibration keeps; stopped at 2.023, 1.482 and 1.692 us) |
 | divide count error, ten cycles from lock | 0 | 0 | 0 | 0 | cycles |
-| correction sign, early against late | 1 | 1 (3.90 mV) | 1 (4.16 mV) | 1 (3.39 mV) | cycles (mean vctrl difference) |
-| reference spur at 600 MHz | at most -35 dBc | -76.5 | -60.7 | -70.3 | loop |
-| static phase error | at most 150 ps | 45.6 | 61.4 | 32.5 | loop (window drift -0.43, -0.04 and -0.49 ps a cycle) |
-| total power, regulator included | at most 15 mW at tt | 3.86 | 3.99 | 3.78 | loop |
-| settling, model against transistors | at most 20% | 18.9 (600 against 740 ns) | 12.5 (280 against 320 ns) | 13.8 (500 against 580 ns) | loop |
-| phase margin with the PFD's sampling delay | at least 55 deg | 62.1 | 62.1 | 61.1 | model (band 1, 3 and 0) |
-| bandwidth (crossover) at 600 MHz | 1.8 to 2.2 MHz at tt | 2.03 | 1.57 | 2.43 | model |
-| lock time from a preset band | at most 20 us | 1.46 | 1.62 | 1.06 | model |
-| integrated random jitter, 10 kHz to 25 MHz | at most 12 ps at tt (stretch 9) | 6.84, an estimate |  |  | model (noise budget, band 1) |
-| supply-induced period jitter at the ring | at most 5 ps pp at ss |  | 0.99 |  | supply (band 3 at 0.559 V) |
-| duty cycle into 150 fF, 16 mismatch samples | 50 ± 3% at ss |  | 49.28 to 51.71 |  | buffer (band 3 at 0.559 V) |
-| period jitter at clk_out (stretch) | at most 5 ps pp at ss |  | 34.3, missed |  | supply (band 3 at 0.559 V) |
-| clk_out time error under the 50 mV, 5 MHz square wave (stretch, the project's own row) | at most 10 ps pp at ss |  | 24.5, missed |  | model (ring, divider and buffer terms from block runs) |
-| the same on transistors, locked loop, and the SNR it allows on a 40 MHz input | goal 10 ps pp |  | 36.7 (46.7 to 51.5 dB) | 55.3 (43.2 to 47.9 dB) | loop ripple runs, make supply-sweep, code of commit e7d1cb0 (doc/supply_rejection.rst) |
+| correction sign, early against late | 1 | 1 (3.93 mV) | 1 (4.19 mV) | 1 (3.43 mV) | cycles (mean vctrl difference) |
+| reference spur at 600 MHz | at most -35 dBc | -57.0 | -54.2 | -59.5 | loop |
+| static phase error | at most 150 ps | 43.8 | 53.9 | 35.0 | loop (window drift -0.43, -0.47 and -0.43 ps a cycle) |
+| total power, regulator included | at most 15 mW at tt | 4.25 | 4.25 | 4.09 | loop |
+| settling, model against transistors | at most 20% | 10.0 (720 against 800 ns) | 14.3 (240 against 280 ns) | 13.8 (500 against 580 ns) | loop |
+| phase margin with the PFD's sampling delay | at least 55 deg | 60.5 | 63.5 | 59.8 | model (band 2, 3 and 0) |
+| bandwidth (crossover) at 600 MHz | 1.8 to 2.2 MHz at tt | 2.08 | 1.65 | 2.62 | model |
+| lock time from a preset band | at most 20 us | 1.54 | 1.42 | 1.20 | model |
+| integrated random jitter, 10 kHz to 25 MHz | at most 12 ps at tt (stretch 9) | 8.99, an estimate |  |  | model (noise budget, band 2) |
+| supply-induced period jitter at the ring | at most 5 ps pp at ss |  | 0.97 |  | supply (band 3 at 0.559 V) |
+| duty cycle into 150 fF, 16 mismatch samples | 50 ± 3% at ss |  | 48.61 to 52.14 |  | buffer (band 3 at 0.559 V, read at half of clk_out's level on the quiet branch) |
+| period jitter at clk_out (stretch) | at most 5 ps pp at ss |  | 2.12 |  | supply (band 3 at 0.559 V, buffer on the quiet branch) |
+| clk_out time error under the 50 mV, 5 MHz square wave (stretch, the project's own row) | at most 10 ps pp at ss |  | 22.3, missed |  | model (ring, divider and buffer terms from block runs) |
+| the same on transistors, locked loop, and the SNR it allows on a 40 MHz input | goal 10 ps pp |  | 32.9 (47.7 to 52.4 dB) | 27.7 (49.2 to 53.9 dB) | loop ripple runs, make supply-sweep, code of commit b877b18, with the divider still clocked from clk_out (doc/supply_rejection.rst) |
 | regulator PSRR at 1 MHz (stretch) | at most -40 dB | -49.8 | -28.1, missed | -37.0, missed | regulator |
-| logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0 failures, 27 cases, 0 unknown |  |  | logic (one listed miss, cold_ff_hot_low_n10) |
-| setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 0.743 and 0.105 ns |  |  | flow (0 routing violations) |
+| logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0 failures, 31 cases, 0 unknown |  |  | logic (one listed miss, cold_ff_hot_low_n10) |
+| setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 1.689 and 0.083 ns |  |  | flow (0 routing violations) |
 | pump mismatch over 16 samples, 0.35 to 0.65 V, extracted pump and cp_bias | at most 10% | 5.41 | 5.27 | 5.51 | pump |
 | pump mismatch over 16 samples, 0.30 to 0.85 V | at most 10% | 5.53 | 5.44 | 5.61 | pump |
-| calibration against the vco arrangement | at most 2% (the project's own row) | 0.27 | 0.31 | 0.29 | calibration |
-| every band starts from vctrl at vreg, no kick | at most 40 ns (the project's own row) | 31.1 | 36.3 | 24.3 | startup |
+| calibration against the vco arrangement | at most 2% (the project's own row) | 0.25 | 0.29 | 0.28 | calibration |
+| every band starts from vctrl at vreg, no kick | at most 40 ns (the project's own row) | 30.0 | 35.8 | 24.2 | startup |
 
 The calibration and loop figures behind the table, the two 1.71 V crossings, the drawn blocks, the faults and the open items are described in doc/results.rst. The datasheet (doc/datasheet.rst) gathers the pins, registers, operating conditions, results, power by block and area. signoff/pending lists every row and part that is not met or not built, with its reason.
 
