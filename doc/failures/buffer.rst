@@ -22,3 +22,13 @@ pull-up against its pull-down, so its self-biased threshold and the duty cycle m
 of the buffer bench at ss, code of commit 86d82ef). A matching NMOS foot (w 2 um, four times xm1n as
 the header is four times xm1p) now sits under the pull-down, and the samples read 49.28 to 51.71%
 (signoff sim at commit e7d1cb0, and the clean-clone run of commit b9fca55).
+
+Duty cycle on the quiet branch
+------------------------------
+
+With the buffer moved to the quiet branch, 3 of the 16 mismatch samples at ss read over 53% at half of
+clk_out's level (49.79 to 53.35%, buffer bench at ss with the divider still clocked from clk_out). The
+third stage's pmos was widened from 7 to 9 um so that s3 rises sooner, and with the divider on its
+own buffer the samples read 48.61 to 52.14% (clean-clone run of .ci/run at commit 91ae7a9). At half of
+vdd the same samples read about 1.5% lower, which an ADC whose clock receiver switches at half of
+1.8 V would see.
