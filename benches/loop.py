@@ -95,9 +95,9 @@ cadc clk_out 0 150f
 .end
 """
 
-# the supply bench's 50 mV, 5 MHz square wave with 1 ns edges, for the supply sweep's locked-loop runs:
-# on the whole supply, on the regulator's input alone, or on the clock path's pin and its logic lines alone
-RIPPLE = "pulse({vdd} {low} 60n 1n 1n 99n 200n)"
+# the supply bench's 50 mV, 5 MHz square wave with 1 ns edges (blocks.RIPPLE_SQUARE), for the supply
+# sweep's locked-loop runs: on the whole supply, on the regulator's input alone, or on the clock path's pin
+# and its logic lines alone
 RIPPLE_MODES = ("supply", "regulator", "clock")
 
 # the modes that give the clock path a supply source of its own
@@ -152,7 +152,7 @@ def write_deck(setting, band, vctrl, ripple=None, state=None, divide=DIVIDE):
         raise blocks.BlockError(f"ripple {ripple!r} is none of {', '.join(RIPPLE_MODES)}")
     code = [(divide >> bit) & 1 for bit in range(4)]
     vdd = setting.vdd
-    square = RIPPLE.format(vdd=vdd, low=f"{vdd - 0.05:.4f}")
+    square = blocks.RIPPLE_SQUARE.format(vdd=vdd, low=f"{vdd - 0.05:.4f}")
     supply = square if ripple in ("supply", "regulator") else vdd
     split = ripple in SPLIT_MODES
     clock_lines = _CLOCK_SUPPLY.format(source=square if ripple == "clock" else vdd) if split else ""
