@@ -57,3 +57,14 @@ latches settle into, and any change elsewhere in the netlist can move it. The cy
 now start both slave latches of the PFD cleared with an initial condition. The cycles bench at ss
 then gave count_error 0 and vctrl_step_mv 4.44 (correct_sign 1), in a development run of
 `signoff sim signoff/hatchring.toml cycles --corner ss`.
+
+The retimed first count outside the model's bound
+-------------------------------------------------
+
+With div retimed and the divider on its own buffer, the loop bench at tt measured 10.99 ring cycles
+from the first div edge to the second at N = 12 (signoff sim of the loop bench at tt, commit
+e858e68), since the retimed first edge comes on the clock edge after the divider's own, one cycle
+early less the period's drift. The model refused any first count more than one cycle from N, so the
+bench stopped after its transistor run with no model comparison. The model now takes a first count
+within one and a half cycles of N, and the same run at the next commit gave a settling agreement of
+10% at tt.
