@@ -66,5 +66,5 @@ from the first div edge to the second at N = 12 (signoff sim of the loop bench a
 e858e68), since the retimed first edge comes on the clock edge after the divider's own, one cycle
 early less the period's drift. The model refused any first count more than one cycle from N, so the
 bench stopped after its transistor run with no model comparison. The model now takes a first count
-within one and a half cycles of N, and the same run at the next commit gave a settling agreement of
+within one and a half cycles of N, and the same bench at commit 660db54 gave a settling agreement of
 10% at tt.
