@@ -2,11 +2,11 @@
 
 CORNERS = {"tt": 1.80, "ss": 1.71, "ff": 1.89}
 
-# the corners' lock voltages are the loop bench's, in the bands it keeps (clean-clone run of commit 588ab15)
+# the corners' lock voltages are the loop bench's, in the bands it keeps (clean-clone run of .ci/run at commit 5a077bb)
 PRESETS = {
-    "tt": {"band": 1, "vctrl": 0.521},
-    "ss": {"band": 3, "vctrl": 0.559},
-    "ff": {"band": 0, "vctrl": 0.521},
+    "tt": {"band": 2, "vctrl": 0.567},
+    "ss": {"band": 3, "vctrl": 0.556},
+    "ff": {"band": 0, "vctrl": 0.518},
     "ss_cold": {"band": 3, "vctrl": 0.435},
     "ff_hot_low": {"band": 0, "vctrl": 0.665},
 }
@@ -15,10 +15,10 @@ PRESETS = {
 RELEASE = 10e-9
 
 # delay from the release of rstb to the first rising edge of div in the cycles bench, whose ring starts
-# from its kick. div is retimed on clk_out, so the edge waits for the clock edge after the divider's own
-# (cycles bench at tt, ss and ff with the quiet branch, before these values). The crossings run no
-# cycles bench, and their supply picks ss's value.
-FIRST_DIV_EDGE = {"tt": 1.053e-9, "ss": 1.309e-9, "ff": 0.869e-9}
+# from its kick. div is retimed, so the edge waits for the divider clock's edge after the divider's own
+# (cycles bench at tt, ss and ff with the divider on its own buffer and the presets above). The
+# crossings run no cycles bench, and their supply picks ss's value.
+FIRST_DIV_EDGE = {"tt": 0.669e-9, "ss": 0.826e-9, "ff": 0.507e-9}
 
 
 def first_div_edge(corner, release=RELEASE):
