@@ -96,7 +96,7 @@ Run the tests: pytest, the logic lint, then `signoff run` on every configuration
 
 signoff runs one job a core (`nproc`), and `make test SIGNOFF_JOBS=2` runs as on a 2-core machine. CI first times a fixed gauge deck alone (tools/gauge/gauge.sp, `make gauge`), and ends by printing the CPU of every bench and fault, largest first, and the whole run's CPU in minutes and in units of the gauge (`make cpu-report` prints the same for the last signoff runs). The budget is 375 gauge units for the whole of CI and 52 for the longest bench, which is 80 and 11 CPU-minutes on the machine of the clean-clone run of commit 6f94f0d. It is not met yet: the clean-clone run at commit b9fca55 took 86.8 CPU-minutes, 450 gauge units (gauge 11.58 s), with eight jobs on eight cores (27.5 minutes), and an earlier run with two jobs took 41.9 minutes. The loop bench at ff is the longest at 67 units (doc/cpu_time.rst, signoff/pending).
 
-Other targets: `make loop-divide11` runs the closed loop at N = 11 at tt, `make phase-error` splits the static phase error into its causes at tt, ss and ff and runs the loop at ss with the pump bench's worst mismatch sample (doc/static_phase_error.rst), `make logic` runs the logic bench alone, `make lint` lints the RTL, `make model-params` regenerates hatchring/model_params.json (the model parameters of tt, ss, ff and the two 1.71 V crossings that the logic bench uses) from the model bench's block measurements, `make crossings` runs each block's shortest bench at the four crossings, the closed loop and the cycles at N = 10 and 14 at the two 1.71 V crossings and the calibration run on transistors at ss_cold, outside CI, `make divider` sweeps the divider's clock at the corners and crossings, `make gds` draws the charge pump and cp_bias into build/gds, `make layout-plots` draws their pictures, `make flow` runs the logic's OpenROAD flow, `make supply-sweep` sweeps the supply ripple over frequency at ss and runs the locked loop with the ripple on the whole supply, the regulator alone and the clock path alone at ss and ff (doc/supply_rejection.rst), `make retimer` and `make clock-supply` run the benches of the retiming flip-flop and the quiet clock supply, which are not in the PLL yet, `make area` estimates every block's area and `make power` measures the power of every block at tt (both in the datasheet), `make tables` regenerates the sizing tables, `make behavioural` runs the behavioural loop, `make tuning` sweeps every band over the window with vcal at the corners, the crossings and the other end of the temperature range, and `make plots` draws the tuning curves from those runs and writes the temperature drift after calibration (doc/temperature_drift.csv).
+Other targets: `make loop-divide11` runs the closed loop at N = 11 at tt, `make phase-error` splits the static phase error into its causes at tt, ss and ff and runs the loop at ss with the pump bench's worst mismatch sample (doc/static_phase_error.rst), `make logic` runs the logic bench alone, `make lint` lints the RTL, `make model-params` regenerates hatchring/model_params.json (the model parameters of tt, ss, ff and the two 1.71 V crossings that the logic bench uses) from the model bench's block measurements, `make crossings` runs each block's shortest bench at the four crossings, the closed loop and the cycles at N = 10 and 14 at the two 1.71 V crossings and the calibration run on transistors at ss_cold, outside CI, `make divider` sweeps the divider's clock at the corners and crossings, `make gds` draws the charge pump and cp_bias into build/gds, `make layout-plots` draws their pictures, `make flow` runs the logic's OpenROAD flow, `make supply-sweep` sweeps the supply ripple over frequency at ss and runs the locked loop with the ripple on the whole supply, the regulator alone and the clock path alone at ss and ff (doc/supply_rejection.rst), `make retimer` and `make clock-supply` run the benches of the retiming flip-flop and the quiet clock supply on their own (their decks still clock the divider from clk_out, as before the divider had a buffer of its own), `make area` estimates every block's area and `make power` measures the power of every block at tt (both in the datasheet), `make tables` regenerates the sizing tables, `make behavioural` runs the behavioural loop, `make tuning` sweeps every band over the window with vcal at the corners, the crossings and the other end of the temperature range, and `make plots` draws the tuning curves from those runs and writes the temperature drift after calibration (doc/temperature_drift.csv).
 
 ## Layout of the repository
 
