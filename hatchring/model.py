@@ -398,11 +398,15 @@ def _cal_drive(p, mode):
     return 0.0, True
 
 
-def _cal_switch(p, state, offsets):
-    """First offset at which vctrl leaves the buffer's present mode, or None; the state there lies past the edge."""
+def _cal_switch(p, state, offsets, levels=None):
+    """First offset at which vctrl leaves the buffer's present mode, or None; the state there lies past the edge.
+
+    levels, when given, are vctrl at the offsets in the present mode, as _relax gives them.
+    """
     mode = int(_cal_mode(p, state[0]))
     current, linear = _cal_drive(p, mode)
-    levels = _relax(p, state, current, linear, offsets)[:, 0]
+    if levels is None:
+        levels = _relax(p, state, current, linear, offsets)[:, 0]
     changed = np.flatnonzero(_cal_mode(p, levels) != mode)
     if len(changed) == 0:
         return None
@@ -650,18 +654,25 @@ class Loop:
         tap = self._taps[self.band]
 
         # the buffer limits the gate current, so the segment ends where vctrl leaves the present mode
-        if cal:
-            grid = np.linspace(0.0, duration, max(8, int(math.ceil(duration / PHASE_STEP))) + 1)
-            switch = _cal_switch(tap, self._state, grid)
-            current, cal = _cal_drive(tap, int(_cal_mode(tap, self._state[0])))
-            if switch is not None and switch < duration:
-                duration, end = switch, self._now + switch
         steps = max(8, int(math.ceil(duration / PHASE_STEP)))
         offsets = np.linspace(0.0, duration, steps + 1)
-        states = _relax(tap, self._state, current, cal, offsets)
+        states = None
+        if cal:
+            current, cal = _cal_drive(tap, int(_cal_mode(tap, self._state[0])))
+            states = _relax(tap, self._state, current, cal, offsets)
+            switch = _cal_switch(tap, self._state, offsets, states[:, 0])
+            if switch is not None and switch < duration:
+                duration, end = switch, self._now + switch
+                steps = max(8, int(math.ceil(duration / PHASE_STEP)))
+                offsets = np.linspace(0.0, duration, steps + 1)
+                states = None
+        if states is None:
+            states = _relax(tap, self._state, current, cal, offsets)
         vctrl = np.clip(states[:, 0], 0.0, self.p.vreg_v)
-        rising = self._follow(vctrl, offsets, self._rising, self.p.vbn_rise_s)
-        lagging = self._follow(vctrl, offsets, self._lagging, self.p.vbn_lag_s)
+        spans = np.diff(offsets)
+        middle = 0.5 * (vctrl[1:] + vctrl[:-1])
+        rising = self._follow(vctrl, spans, middle, self._rising, self.p.vbn_rise_s)
+        lagging = self._follow(vctrl, spans, middle, self._lagging, self.p.vbn_lag_s)
         effective = vctrl - self.p.vbn_share * (rising - lagging)
         rate = frequency(self.p, self.band, effective)
         if self._drift is not None:
@@ -669,7 +680,7 @@ class Loop:
         if self._ripple_vreg:
             rate = rate + self.p.vreg_sensitivity_hz_per_v * self._vreg_ripple(self._now + offsets)
         rate = np.maximum(rate, 0.0)
-        cycles = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(offsets))])
+        cycles = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * spans)])
 
         if cycles[-1] < self._cycles_left:
             self._cycles_left -= cycles[-1]
@@ -692,20 +703,20 @@ class Loop:
             self._div_edge(reached)
         return reached
 
-    def _follow(self, vctrl, offsets, start, lag):
-        """vctrl through a first-order lag, stepped on the segment's grid."""
+    def _follow(self, vctrl, spans, middle, start, lag):
+        """vctrl through a first-order lag, stepped on the segment's grid (its spans and midpoints)."""
         lagging = np.empty_like(vctrl)
         lagging[0] = start
         if self.p.vbn_share == 0 or lag == 0:
             lagging[:] = vctrl
             return lagging
-        decay = np.exp(-np.diff(offsets) / lag)
-        middle = 0.5 * (vctrl[1:] + vctrl[:-1])
-        # plain floats, since stepping numpy scalars one by one is several times slower
-        level = float(lagging[0])
-        for index, (weight, value) in enumerate(zip(decay.tolist(), middle.tolist()), 1):
-            level = weight * level + (1 - weight) * value
-            lagging[index] = level
+        decay = np.exp(-spans / lag)
+        drive = (1 - decay) * middle
+
+        # plain floats, since stepping numpy scalars one by one is several times slower; the drive is
+        # (1 - weight) * value rounded once, so each step equals the plain recurrence to the last bit
+        level = float(start)
+        lagging[1:] = [level := weight * level + push for weight, push in zip(decay.tolist(), drive.tolist())]
         return lagging
 
     def _run(self, end):

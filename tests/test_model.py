@@ -173,6 +173,23 @@ def test_advance_returns_div_edges_and_keeps_time():
     assert loop.phase_error_s == pytest.approx(edges[0])
 
 
+def test_vbn_lag_steps_match_the_plain_recurrence():
+    data = corner()
+    data.update(vbn_share=0.1, vbn_rise_s=16e-9, vbn_lag_s=300e-9)
+    loop = model.Loop(model.Parameters.from_dict(data), 1, N, VLOCK)
+    rng = np.random.default_rng(3)
+    offsets = np.linspace(0.0, 7.3e-9, 147)
+    vctrl = VLOCK + np.cumsum(rng.normal(0.0, 1e-3, len(offsets)))
+    spans, middle = np.diff(offsets), 0.5 * (vctrl[1:] + vctrl[:-1])
+    for lag in (16e-9, 300e-9):
+        expected = [0.61]
+        for span, value in zip(spans.tolist(), middle.tolist()):
+            weight = math.exp(-span / lag)
+            expected.append(weight * expected[-1] + (1 - weight) * value)
+        followed = loop._follow(vctrl, spans, middle, 0.61, lag)
+        assert followed.tolist() == pytest.approx(expected, rel=1e-15, abs=0.0)
+
+
 def test_divide_change_moves_lock_frequency():
     p = model.Parameters.from_dict(corner())
     loop = model.Loop(p, 1, N, VLOCK)
