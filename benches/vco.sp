@@ -30,6 +30,10 @@ xring vreg vctrl vbn band0 band1 p0 n0 p1 n1 p2 n2 p3 n3 0 ring
 * starts each tuning point at a known time
 ikick 0 p0 pulse(0 {kick} 1n 50p 50p 200p 1)
 
+* simulated time as a voltage, 1 V a nanosecond, for the pauses at which a run can end; a stop on
+* time itself would put a breakpoint there and change the steps
+vtimer timer 0 pwl(0 0 1u 1000)
+
 * quiet branch, output buffer and load, the divider's own buffer, the divider at N = 10 and its
 * retiming flip-flop
 xclock_supply vdd high vquiet 0 clock_supply
@@ -53,105 +57,76 @@ option method=trap
 * the low end takes 50 steps a cycle at the fastest corner; the high end holds two periods after
 * 8 ns down to 40 MHz, and a band whose ring gives fewer crossings there is printed at that bound
 * (the slow process runs near its loads' threshold at -20 C)
+* each run pauses every 0.5 ns from 9 ns and ends at the first pause after the last edge it reads,
+* with every time point before it as in a run to the stop time; an edge is counted only once both
+* of its points lie past td, so meas always finds it
 
-alterparam b0 = 0
-alterparam b1 = 0
-alterparam vc = 0.30
-alterparam vstart = 0.30
-reset
-tran 15p 17n 0 15p
-meas tran ta when v(p3)=v(n3) rise=1 td=8n
-meas tran tb when v(p3)=v(n3) rise=3 td=8n
-let f = 2/(tb-ta)/1e6
+foreach code 0 1 2 3
+  alterparam b0 = 0
+  alterparam b1 = 0
+  if $code = 1
+    alterparam b0 = 1
+  end
+  if $code = 2
+    alterparam b1 = 1
+  end
+  if $code = 3
+    alterparam b0 = 1
+    alterparam b1 = 1
+  end
 
-alterparam b0 = 0
-alterparam b1 = 0
-alterparam vc = 0.80
-alterparam vstart = 0.80
-reset
-tran 33p 58n 0 33p
-let slow_a = 0
-let slow_b = 0
-meas tran slow_a when v(p3)=v(n3) rise=1 td=8n
-meas tran slow_b when v(p3)=v(n3) rise=3 td=8n
-let f = 40
-if slow_b > slow_a
-  let f = 2/(slow_b-slow_a)/1e6
-end
+  * low end
+  alterparam vc = 0.30
+  alterparam vstart = 0.30
+  reset
+  stop when v(timer) > 9
+  tran 15p 17n 0 15p
+  let check = 9
+  while check < 17
+    let swing = v(p3) - v(n3)
+    let points = length(swing)
+    let rises = mean((swing[1,points-1] gt 0) and (swing[0,points-2] le 0) and (time[0,points-2] gt 8n))*(points-1)
+    if rises > 2.5
+      break
+    end
+    let check = check + 0.5
+    delete all
+    stop when v(timer) > $&check
+    resume
+  end
+  delete all
+  meas tran ta when v(p3)=v(n3) rise=1 td=8n
+  meas tran tb when v(p3)=v(n3) rise=3 td=8n
+  let f = 2/(tb-ta)/1e6
 
-alterparam b0 = 1
-alterparam b1 = 0
-alterparam vc = 0.30
-alterparam vstart = 0.30
-reset
-tran 15p 17n 0 15p
-meas tran ta when v(p3)=v(n3) rise=1 td=8n
-meas tran tb when v(p3)=v(n3) rise=3 td=8n
-let f = 2/(tb-ta)/1e6
-
-alterparam b0 = 1
-alterparam b1 = 0
-alterparam vc = 0.80
-alterparam vstart = 0.80
-reset
-tran 33p 58n 0 33p
-let slow_a = 0
-let slow_b = 0
-meas tran slow_a when v(p3)=v(n3) rise=1 td=8n
-meas tran slow_b when v(p3)=v(n3) rise=3 td=8n
-let f = 40
-if slow_b > slow_a
-  let f = 2/(slow_b-slow_a)/1e6
-end
-
-alterparam b0 = 0
-alterparam b1 = 1
-alterparam vc = 0.30
-alterparam vstart = 0.30
-reset
-tran 15p 17n 0 15p
-meas tran ta when v(p3)=v(n3) rise=1 td=8n
-meas tran tb when v(p3)=v(n3) rise=3 td=8n
-let f = 2/(tb-ta)/1e6
-
-alterparam b0 = 0
-alterparam b1 = 1
-alterparam vc = 0.80
-alterparam vstart = 0.80
-reset
-tran 33p 58n 0 33p
-let slow_a = 0
-let slow_b = 0
-meas tran slow_a when v(p3)=v(n3) rise=1 td=8n
-meas tran slow_b when v(p3)=v(n3) rise=3 td=8n
-let f = 40
-if slow_b > slow_a
-  let f = 2/(slow_b-slow_a)/1e6
-end
-
-alterparam b0 = 1
-alterparam b1 = 1
-alterparam vc = 0.30
-alterparam vstart = 0.30
-reset
-tran 15p 17n 0 15p
-meas tran ta when v(p3)=v(n3) rise=1 td=8n
-meas tran tb when v(p3)=v(n3) rise=3 td=8n
-let f = 2/(tb-ta)/1e6
-
-alterparam b0 = 1
-alterparam b1 = 1
-alterparam vc = 0.80
-alterparam vstart = 0.80
-reset
-tran 33p 58n 0 33p
-let slow_a = 0
-let slow_b = 0
-meas tran slow_a when v(p3)=v(n3) rise=1 td=8n
-meas tran slow_b when v(p3)=v(n3) rise=3 td=8n
-let f = 40
-if slow_b > slow_a
-  let f = 2/(slow_b-slow_a)/1e6
+  * high end
+  alterparam vc = 0.80
+  alterparam vstart = 0.80
+  reset
+  stop when v(timer) > 9
+  tran 33p 58n 0 33p
+  let check = 9
+  while check < 58
+    let swing = v(p3) - v(n3)
+    let points = length(swing)
+    let rises = mean((swing[1,points-1] gt 0) and (swing[0,points-2] le 0) and (time[0,points-2] gt 8n))*(points-1)
+    if rises > 2.5
+      break
+    end
+    let check = check + 0.5
+    delete all
+    stop when v(timer) > $&check
+    resume
+  end
+  delete all
+  let slow_a = 0
+  let slow_b = 0
+  meas tran slow_a when v(p3)=v(n3) rise=1 td=8n
+  meas tran slow_b when v(p3)=v(n3) rise=3 td=8n
+  let f = 40
+  if slow_b > slow_a
+    let f = 2/(slow_b-slow_a)/1e6
+  end
 end
 
 * divider at the fastest point, top band with vctrl at 0 V, plot tran9
@@ -160,7 +135,22 @@ alterparam b1 = 1
 alterparam vc = 0
 alterparam vstart = 0
 reset
+stop when v(timer) > 11
 tran 10p 72n 0 10p
+let check = 11
+while check < 72
+  let swing = v(div) - 0.9
+  let points = length(swing)
+  let rises = mean((swing[1,points-1] gt 0) and (swing[0,points-2] le 0) and (time[0,points-2] gt 10n))*(points-1)
+  if rises > 8.5
+    break
+  end
+  let check = check + 0.5
+  delete all
+  stop when v(timer) > $&check
+  resume
+end
+delete all
 meas tran tr0 when v(p3)=v(n3) rise=1 td=10n
 meas tran tr1 when v(p3)=v(n3) rise=61 td=10n
 let tring = (tr1-tr0)/60
