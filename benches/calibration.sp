@@ -23,10 +23,14 @@ cwire_div_count div_count 0 5f $ estimated wire load
 xretimer vquiet clk_div div_count div 0 retimer
 cdiv div 0 10f
 
+* simulated time as a voltage, 1 V a nanosecond, for the pauses at which a run can end; a stop on
+* time itself would put a breakpoint there and change the steps
+vtimer timer 0 pwl(0 0 1u 1000)
+
 * vctrl and the filter's zero node start at vcal from the operating point, since the tap drives them
 * through the gate; both rings start from an unbalanced first stage
 .ic v(xpll.p0)=1.3 v(xpll.n0r)=0.7 v(p0)=1.3 v(n0)=0.7
-.save v(xpll.p3) v(xpll.n3r) v(p3) v(n3) v(xpll.vctrl) v(xpll.vcal)
+.save v(xpll.p3) v(xpll.n3r) v(p3) v(n3) v(xpll.vctrl) v(xpll.vcal) v(timer)
 .options klu
 
 .control
@@ -36,66 +40,61 @@ option method=trap
 * each band's operating point gives vcal, where the vco arrangement is then held
 * each band's step ceiling gives 50 steps a cycle at its frequency at ff (560, 687, 785 and 877 MHz),
 * and its stop time holds four rising edges after 12 ns down to 222, 250, 286 and 333 MHz
-
-alterparam b0 = 0
-alterparam b1 = 0
-reset
-op
-let vcal_op = v(xpll.vcal)
-alter vforce dc = vcal_op
-tran 35p 30n 0 35p
-meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
-meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
-meas tran tc when v(p3)=v(n3) rise=1 td=12n
-meas tran td when v(p3)=v(n3) rise=4 td=12n
-meas tran vctrl_end find v(xpll.vctrl) at=30n
-let f_cal = 3/(tb-ta)/1e6
-let f_vco = 3/(td-tc)/1e6
-
-alterparam b0 = 1
-alterparam b1 = 0
-reset
-op
-let vcal_op = v(xpll.vcal)
-alter vforce dc = vcal_op
-tran 29p 28n 0 29p
-meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
-meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
-meas tran tc when v(p3)=v(n3) rise=1 td=12n
-meas tran td when v(p3)=v(n3) rise=4 td=12n
-meas tran vctrl_end find v(xpll.vctrl) at=28n
-let f_cal = 3/(tb-ta)/1e6
-let f_vco = 3/(td-tc)/1e6
-
-alterparam b0 = 0
-alterparam b1 = 1
-reset
-op
-let vcal_op = v(xpll.vcal)
-alter vforce dc = vcal_op
-tran 25p 26n 0 25p
-meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
-meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
-meas tran tc when v(p3)=v(n3) rise=1 td=12n
-meas tran td when v(p3)=v(n3) rise=4 td=12n
-meas tran vctrl_end find v(xpll.vctrl) at=26n
-let f_cal = 3/(tb-ta)/1e6
-let f_vco = 3/(td-tc)/1e6
-
-alterparam b0 = 1
-alterparam b1 = 1
-reset
-op
-let vcal_op = v(xpll.vcal)
-alter vforce dc = vcal_op
-tran 22p 24n 0 22p
-meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
-meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
-meas tran tc when v(p3)=v(n3) rise=1 td=12n
-meas tran td when v(p3)=v(n3) rise=4 td=12n
-meas tran vctrl_end find v(xpll.vctrl) at=24n
-let f_cal = 3/(tb-ta)/1e6
-let f_vco = 3/(td-tc)/1e6
+* each run pauses every 0.5 ns from 13 ns and ends at the first pause after both rings' fourth edge,
+* where vctrl is read; where the error control rather than the ceiling sets the step (ss and ff),
+* a pause moves the later edges by up to about 10 fs
+compose ceiling values 35p 29p 25p 22p
+compose stop values 30n 28n 26n 24n
+let band = 0
+foreach code 0 1 2 3
+  alterparam b0 = 0
+  alterparam b1 = 0
+  if $code = 1
+    alterparam b0 = 1
+  end
+  if $code = 2
+    alterparam b1 = 1
+  end
+  if $code = 3
+    alterparam b0 = 1
+    alterparam b1 = 1
+  end
+  reset
+  op
+  let vcal_op = v(xpll.vcal)
+  alter vforce dc = vcal_op
+  let step = const.ceiling[const.band]
+  let end = const.stop[const.band]
+  stop when v(timer) > 13
+  tran $&step $&end 0 $&step
+  let end_ns = const.stop[const.band]*1e9
+  let check = 13
+  while check < end_ns
+    let swing = v(xpll.p3) - v(xpll.n3r)
+    let points = length(swing)
+    let rises_cal = mean((swing[1,points-1] gt 0) and (swing[0,points-2] le 0) and (time[0,points-2] gt 12n))*(points-1)
+    let swing = v(p3) - v(n3)
+    let rises_vco = mean((swing[1,points-1] gt 0) and (swing[0,points-2] le 0) and (time[0,points-2] gt 12n))*(points-1)
+    if rises_cal > 3.5 and rises_vco > 3.5
+      break
+    end
+    let check = check + 0.5
+    delete all
+    stop when v(timer) > $&check
+    resume
+  end
+  delete all
+  meas tran ta when v(xpll.p3)=v(xpll.n3r) rise=1 td=12n
+  meas tran tb when v(xpll.p3)=v(xpll.n3r) rise=4 td=12n
+  meas tran tc when v(p3)=v(n3) rise=1 td=12n
+  meas tran td when v(p3)=v(n3) rise=4 td=12n
+  let points = length(time)
+  let vctrl_end = v(xpll.vctrl)[points-1]
+  let f_cal = 3/(tb-ta)/1e6
+  let f_vco = 3/(td-tc)/1e6
+  setplot const
+  let band = band + 1
+end
 
 setplot const
 let f_cal_b0_mhz = tran1.f_cal
