@@ -55,7 +55,9 @@ vgate_tie vdd_buffer xclock_supply.gate 0
 .save v(clk_out) v(xd2s_buffer.amp) v(xd2s_buffer.acin) v(vquiet) i(vbuffer_supply)
 * the divider's dynamic nodes float in DC, and with some mismatch draws the operating point found no
 * solution, so every node gets 1 Gohm to ground, which moved the duty cycle by about 0.02%
-.options klu rshunt=1e9
+* plain Newton iterations seldom find these operating points, and gmin stepping starts again from
+* zero whatever they left, so they are skipped
+.options klu rshunt=1e9 noopiter
 
 .control
 set num_threads=1

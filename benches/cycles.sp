@@ -14,9 +14,10 @@ hatchring ten reference cycles on transistors from lock
 .param div_delay={first_div-10n}
 
 * divide ratio, set by --at divide=N. the ring starts at its 600 MHz preset whatever N is, so above
-* N = 12 the run is stretched by N/12 to still hold twelve divider edges. cycles_post.py does the same.
+* N = 12 each further count adds 19.5 ns to the run to still hold twelve divider edges.
+* cycles_post.py does the same.
 .param divide=12
-.param stop_time={234n*max(divide, 12)/12}
+.param stop_time={232.5n+19.5n*(max(divide, 12)-12)}
 .csparam stop_time={stop_time}
 .param bit0={divide-2*floor(divide/2)}
 .param bit1={floor(divide/2)-2*floor(divide/4)}
@@ -59,9 +60,14 @@ cadc clk_out 0 150f
 * dn left set there swallows the early run's first ref edge, so both slave latches start cleared
 .ic v(xpll.xpfd.xffup.a_1108_47#)=0 v(xpll.xpfd.xffdn.a_1108_47#)=0
 .save v(ref) v(xpll.div) v(clk_out) v(xpll.vctrl)
-.options klu
 
-* the twelfth divider edge came as late as 231.1 ns at N = 12 (ss, late run)
+* plain Newton iterations do not find this operating point, and gmin stepping starts again from
+* zero whatever they left, so they are skipped
+.options klu noopiter
+
+* the twelfth divider edge came as late as 230.0 ns at N = 12 (tt, late run), with the clock's next
+* edge 0.25 ns after it. the run ends 0.5 ns after the vctrl average, which keeps the average clear
+* of the shortened last step.
 * 33 ps is 50 steps a cycle at 600 MHz, enough for a count and the sign of the vctrl step
 .control
 set wr_singlescale

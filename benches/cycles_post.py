@@ -14,8 +14,12 @@ DIVIDE = 12
 
 # must match the deck's release, stop_time and tran line
 RELEASE = 8e-9
-STOP = 234e-9
+STOP = 232.5e-9
+STRETCH = 19.5e-9
 STEP = 33e-12
+
+# vctrl is averaged up to this long before the stop
+TAIL = 0.5e-9
 
 # the first divider cycle follows the reset release, so ten counted cycles take twelve edges
 LEAST_DIV_EDGES = 12
@@ -76,7 +80,7 @@ def divide_ratio(environment):
 
 
 def stop_time(divide):
-    return STOP * max(divide, DIVIDE) / DIVIDE
+    return STOP + STRETCH * (max(divide, DIVIDE) - DIVIDE)
 
 
 def correct_sign(step):
@@ -90,7 +94,7 @@ def figures(early, late, vdd, divide=DIVIDE):
     for table in (early, late):
         measure.require_record(table.time, stop, STEP)
     step = vctrl_step(early.time, early["v(xpll.vctrl)"], late.time, late["v(xpll.vctrl)"],
-                      RELEASE, stop - 2e-9)
+                      RELEASE, stop - TAIL)
     result = {"count_error": None, "count_problem": None, "vctrl_step_mv": step * 1e3,
               "correct_sign": correct_sign(step)}
     worst = 0

@@ -40,7 +40,10 @@ xretimer vquiet clk_div div_count div 0 retimer
 
 .ic v(vctrl)={preset_vctrl} v(p0)=1.4 v(n0r)=0.5
 .save v(p3) v(n3r) v(clk_out) v(vreg) v(vctrl)
-.options klu
+
+* plain Newton iterations do not find this operating point, and gmin stepping starts again from
+* zero whatever they left, so they are skipped
+.options klu noopiter
 
 * 200 steps a cycle at 600 MHz, and the run ends 10 ns after the last ripple edge, when the
 * ring's period has settled. supply_post.py holds the same stop time.

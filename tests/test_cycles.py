@@ -116,13 +116,13 @@ def test_garbled_divide_ratio_is_refused(text):
 def test_stop_time_stretches_above_twelve_only():
     assert cycles_post.stop_time(10) == cycles_post.STOP
     assert cycles_post.stop_time(12) == cycles_post.STOP
-    assert cycles_post.stop_time(14) == pytest.approx(273e-9)
+    assert cycles_post.stop_time(14) == pytest.approx(271.5e-9)
 
 
 # correction sign
 
 TIME = np.arange(0, cycles_post.STOP + 1e-15, 20e-12)
-START, STOP = cycles_post.RELEASE, cycles_post.STOP - 2e-9
+START, STOP = cycles_post.RELEASE, cycles_post.STOP - cycles_post.TAIL
 
 
 def test_known_vctrl_step():
@@ -230,6 +230,17 @@ def test_script_at_fourteen_needs_the_longer_record(tmp_path):
     done = run_script(tmp_path, "14")
     assert done.returncode != 0
     assert "before the stop time" in done.stderr
+
+
+@pytest.mark.parametrize("divide", [12, 13, 14])
+def test_script_reads_a_record_that_ends_on_the_printed_stop(tmp_path, divide):
+    # wrdata prints the stop time to 16 digits, which can fall a hair below the one computed here
+    stop = float(f"{cycles_post.stop_time(divide) * (1 - 1e-15):.15e}")
+    write_record(tmp_path / "early.txt", stop, 0.540, divide=divide)
+    write_record(tmp_path / "late.txt", stop, 0.545, divide=divide)
+    done = run_script(tmp_path, str(divide))
+    assert done.returncode == 0, done.stderr
+    assert "vctrl_step_mv = 5.0000" in done.stdout
 
 
 def test_script_fails_on_garbled_divide_ratio(tmp_path):
