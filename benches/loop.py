@@ -406,7 +406,7 @@ def write_record(path, times, errors, levels):
 # block measurements
 
 def partial_parameters(data):
-    """Parameters of the bands measured so far, with no supply path, for runs that need no ripple."""
+    """Parameters of the blocks and bands measured so far, with no supply path, for runs that need no ripple."""
     def curves(table):
         return {int(band): tuple(np.array(points, dtype=float).T) for band, points in table.items()}
 
@@ -415,32 +415,39 @@ def partial_parameters(data):
         cal_resistance_ohm=data.get("cal_resistance_ohm", float("nan")),
         cal_sink_a=data.get("cal_sink_a", float("nan")), cal_source_a=data.get("cal_source_a", float("nan")),
         tuning=curves(data["tuning"]),
-        pump_up_a=curves(data["pump_up_a"]), pump_down_a=curves(data["pump_down_a"]), r_ohm=data["r_ohm"],
-        c1_f=data["c1_f"], c2_f=data["c2_f"], reset_s=data["reset_s"], vreg_sensitivity_hz_per_v=0.0,
-        ripple_transfer=np.empty((0, 3)),
+        pump_up_a=curves(data.get("pump_up_a", {})), pump_down_a=curves(data.get("pump_down_a", {})),
+        r_ohm=data.get("r_ohm", float("nan")), c1_f=data.get("c1_f", float("nan")),
+        c2_f=data.get("c2_f", float("nan")), reset_s=data.get("reset_s", float("nan")),
+        vreg_sensitivity_hz_per_v=0.0, ripple_transfer=np.empty((0, 3)),
         vcal_band_v=tuple(data["vcal_band_v"]) if "vcal_band_v" in data else None)
 
 
-def measure_blocks(runner):
-    """Every block at this corner, then the model's parameters as plain data."""
+def measure_blocks(runner, every_band=False):
+    """Every block at this corner, then the model's parameters as plain data. The pump is swept in the
+    preset band alone unless every_band is set."""
+
+    # every band's ring, since vreg is the mean over all tuning runs and the preset band is picked from them
     curves, vreg = blocks.tuning(runner)
-    pump = blocks.pump_and_filter(runner)
     calibration = blocks.calibration_path(runner, vreg)
     vcal_bands = blocks.tap_operating_points(runner)
-    reset = blocks.reset_width(runner)
     data = {
         "f_ref_hz": F_REF, "vreg_v": vreg,
         **{key: calibration[key] for key in ("vcal_v", "cal_resistance_ohm", "cal_sink_a", "cal_source_a")},
         "tuning": {str(band): curve for band, curve in curves.items()},
-        "pump_up_a": {str(band): curve for band, curve in pump["pump_up_a"].items()},
-        "pump_down_a": {str(band): curve for band, curve in pump["pump_down_a"].items()},
-        "r_ohm": pump["r_ohm"], "c1_f": pump["c1_f"], "c2_f": pump["c2_f"], "reset_s": reset["reset_s"],
         "vcal_band_v": vcal_bands,
     }
+    band = model.preset_band(partial_parameters(data), TARGET_HZ)
+
+    pump = blocks.pump_and_filter(runner, bands=tuple(curves) if every_band else (band,))
+    reset = blocks.reset_width(runner)
+    data.update({
+        "pump_up_a": {str(swept): curve for swept, curve in pump["pump_up_a"].items()},
+        "pump_down_a": {str(swept): curve for swept, curve in pump["pump_down_a"].items()},
+        "r_ohm": pump["r_ohm"], "c1_f": pump["c1_f"], "c2_f": pump["c2_f"], "reset_s": reset["reset_s"],
+    })
 
     # the lock point of the preset band places the vreg runs
     p = partial_parameters(data)
-    band = model.preset_band(p, TARGET_HZ)
     vctrl = model.lock_voltage(p, band, TARGET_HZ)
     sensitivity, nominal = blocks.vreg_sensitivity(runner, band, vctrl, vreg)
     data["vreg_sensitivity_hz_per_v"] = sensitivity
@@ -512,9 +519,9 @@ def clock_error_estimate(runner, p, band, lin, state):
           "path runs at this corner")
 
 
-def model_mode(setting):
+def model_mode(setting, every_band=False):
     runner = blocks.Runner(setting)
-    data, extra = measure_blocks(runner)
+    data, extra = measure_blocks(runner, every_band)
     (setting.folder / "model_params.json").write_text(json.dumps(data, indent=1) + "\n")
     p = model.Parameters.from_dict(data)
     band = model.preset_band(p, TARGET_HZ)
@@ -555,16 +562,19 @@ def model_mode(setting):
     print(f"pulse_fit_rms_ps = {extra['lag_fit_rms_cycles'] / TARGET_HZ * 1e12:.4g}")
     print(f"pulse_unfitted_rms_ps = {extra['lag_unfitted_rms_cycles'] / TARGET_HZ * 1e12:.4g}")
 
-    # every band at 600 MHz, as calibration could pick any of them
+    # every band at 600 MHz, as calibration could pick any of them; the loop of a band whose pump was not
+    # swept is left out
     for other in range(4):
         try:
-            each = model.linearise(p, other, DIVIDE)
+            vctrl = model.lock_voltage(p, other, TARGET_HZ)
+            each = model.linearise(p, other, DIVIDE) if other in p.pump_up_a else None
         except model.ModelError as error:
             print(f"band {other} at 600 MHz: {error}")
             continue
-        print(f"fc_band{other}_mhz = {each.fc_hz / 1e6:.6g}")
-        print(f"phase_margin_band{other}_deg = {each.phase_margin_deg:.6g}")
-        print(f"vctrl_band{other}_v = {each.vctrl_lock_v:.6g}")
+        if each is not None:
+            print(f"fc_band{other}_mhz = {each.fc_hz / 1e6:.6g}")
+            print(f"phase_margin_band{other}_deg = {each.phase_margin_deg:.6g}")
+        print(f"vctrl_band{other}_v = {vctrl:.6g}")
 
     jitter_estimate(setting, p, band, lin)
     if setting.corner in CLOCK_ERROR_CORNERS:
@@ -732,6 +742,8 @@ def modulus_from_environment():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--mode", choices=("model", "loop"), default="loop")
+    parser.add_argument("--bands", choices=("preset", "all"), default="preset",
+                        help="the model mode's pump sweeps in the preset band alone or in every band")
     parser.add_argument("--stop", type=float, default=None, help="fixed transistor run length, checked once")
     parser.add_argument("--step", type=float, default=None, help="step ceiling; set by the corner if absent")
     parser.add_argument("--phase-error", type=float, default=PHASE_STEP)
@@ -743,7 +755,7 @@ def main():
     setting = blocks.setting_from_environment()
     try:
         if options.mode == "model":
-            model_mode(setting)
+            model_mode(setting, every_band=options.bands == "all")
         else:
             loop_mode(setting, options)
     except (blocks.BlockError, model.ModelError, measure.MeasureError, waveform.WaveformError, SpiceError) as error:

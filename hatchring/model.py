@@ -47,14 +47,19 @@ def _number(data, key, positive=True):
     return value
 
 
-def _curve(data, key, minimum_points):
+def _curve(data, key, minimum_points, every_band=True):
+    """Tables of a parameter by band; every_band=False takes any bands that were measured."""
     if key not in data:
         raise ModelError(f"parameter {key} is missing")
     table = data[key]
-    if not isinstance(table, dict) or sorted(table) != list(BANDS):
+    if not isinstance(table, dict) or not table:
+        raise ModelError(f"parameter {key} must hold tables by band")
+    if every_band and sorted(table) != list(BANDS):
         raise ModelError(f"parameter {key} must hold bands {', '.join(BANDS)}")
+    if not set(table) <= set(BANDS):
+        raise ModelError(f"parameter {key} holds bands other than {', '.join(BANDS)}")
     curves = {}
-    for band in BANDS:
+    for band in sorted(table):
         try:
             points = np.asarray(table[band], dtype=float)
         except (TypeError, ValueError):
@@ -115,8 +120,8 @@ class Parameters:
             cal_sink_a=_number(data, "cal_sink_a"),
             cal_source_a=_number(data, "cal_source_a"),
             tuning=_curve(data, "tuning", 2),
-            pump_up_a=_curve(data, "pump_up_a", 1),
-            pump_down_a=_curve(data, "pump_down_a", 1),
+            pump_up_a=_curve(data, "pump_up_a", 1, every_band=False),
+            pump_down_a=_curve(data, "pump_down_a", 1, every_band=False),
             r_ohm=_number(data, "r_ohm"),
             c1_f=_number(data, "c1_f"),
             c2_f=_number(data, "c2_f"),
@@ -148,6 +153,8 @@ class Parameters:
             parameters.vcal_band_v = tuple(_number({"vcal_band_v": value}, "vcal_band_v") for value in readings)
             if max(parameters.vcal_band_v) >= parameters.vreg_v:
                 raise ModelError(f"vcal_band_v {parameters.vcal_band_v} must lie below vreg_v {parameters.vreg_v}")
+        if sorted(parameters.pump_up_a) != sorted(parameters.pump_down_a):
+            raise ModelError("pump_up_a and pump_down_a must hold the same bands")
         if parameters.vcal_v >= parameters.vreg_v:
             raise ModelError(f"vcal_v {parameters.vcal_v} must lie below vreg_v {parameters.vreg_v}")
         if parameters.reset_s >= 0.5 / parameters.f_ref_hz:
@@ -156,7 +163,7 @@ class Parameters:
 
     def to_dict(self):
         def table(curves):
-            return {str(band): [[float(v), float(y)] for v, y in zip(*curves[band])] for band in range(4)}
+            return {str(band): [[float(v), float(y)] for v, y in zip(*curves[band])] for band in sorted(curves)}
 
         return {
             "f_ref_hz": self.f_ref_hz, "vreg_v": self.vreg_v, "vcal_v": self.vcal_v,
@@ -229,6 +236,8 @@ def pump_currents(p, band, vctrl):
     """Magnitudes of the current with up asserted (discharging vctrl) and with dn asserted (charging it)."""
     clamped = float(np.clip(vctrl, 0.0, p.vreg_v))
     band = _band(band)
+    if band not in p.pump_up_a:
+        raise ModelError(f"band {band}'s pump currents were not measured")
     up = float(_interpolate(p.pump_up_a[band], clamped))
     down = float(_interpolate(p.pump_down_a[band], clamped))
     return max(up, 0.0), max(down, 0.0)

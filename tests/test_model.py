@@ -740,3 +740,61 @@ def test_calibration_pulls_vctrl_to_the_present_bands_reading():
     assert path[0] == pytest.approx(0.47, abs=1e-5)
 
 
+
+
+# pump swept in some bands only
+
+def test_pump_tables_of_some_bands_are_taken_and_kept():
+    data = corner()
+    for key in ("pump_up_a", "pump_down_a"):
+        data[key] = {"2": data[key]["2"]}
+    p = model.Parameters.from_dict(data)
+    assert sorted(p.pump_up_a) == [2]
+    assert model.pump_currents(p, 2, VLOCK) == pytest.approx((ICP, ICP))
+    assert model.linearise(p, 2, N).icp_a == pytest.approx(ICP)
+    with pytest.raises(ModelError, match="not measured"):
+        model.pump_currents(p, 1, VLOCK)
+    with pytest.raises(ModelError):
+        model.linearise(p, 1, N)
+    assert sorted(model.Parameters.from_dict(p.to_dict()).pump_down_a) == [2]
+    assert model.preset_band(p) == 1
+
+
+@pytest.mark.parametrize("up, down", [({}, {}), ({"2": [[0.5, ICP]]}, {"1": [[0.5, ICP]]}),
+                                      ({"4": [[0.5, ICP]]}, {"4": [[0.5, ICP]]})])
+def test_pump_tables_need_the_same_known_bands(up, down):
+    data = corner()
+    data.update(pump_up_a=up, pump_down_a=down)
+    with pytest.raises(ModelError):
+        model.Parameters.from_dict(data)
+
+
+def test_model_bench_sweeps_the_pump_in_the_preset_band(monkeypatch):
+    import loop
+
+    data = corner()
+    curves = {int(band): table for band, table in data["tuning"].items()}
+    swept = []
+
+    def pump_and_filter(runner, bands):
+        swept.append(bands)
+        table = {band: data["pump_up_a"][str(band)] for band in bands}
+        return {"pump_up_a": table, "pump_down_a": table, "r_ohm": R, "c1_f": C1, "c2_f": C2,
+                "gate_load_f": 0.5e-12, "filter_fit_error": 0.01}
+
+    lag = {"vbn_share": 0.0, "vbn_lag_s": 1e-9, "vbn_rise_s": 0.0, "lag_fit_rms_cycles": 0.01,
+           "lag_unfitted_rms_cycles": 0.02, "state": {}}
+    monkeypatch.setattr(blocks, "tuning", lambda runner: (curves, 1.409))
+    monkeypatch.setattr(blocks, "calibration_path", lambda runner, vreg: {
+        "vcal_v": 0.5, "cal_resistance_ohm": 17e3, "cal_sink_a": 33e-6, "cal_source_a": 49e-6, "cal_sweep": []})
+    monkeypatch.setattr(blocks, "tap_operating_points", lambda runner: [0.50, 0.57, 0.64, 0.50])
+    monkeypatch.setattr(blocks, "pump_and_filter", pump_and_filter)
+    monkeypatch.setattr(blocks, "reset_width", lambda runner: {"reset_s": 300e-12})
+    monkeypatch.setattr(blocks, "vreg_sensitivity", lambda *args: (1.2e8, {"power_w": 1e-3}))
+    monkeypatch.setattr(blocks, "ripple_transfer", lambda *args: data["ripple_transfer"])
+    monkeypatch.setattr(blocks, "vbn_lag", lambda *args, **options: lag)
+    preset, _ = loop.measure_blocks(None)
+    every, _ = loop.measure_blocks(None, every_band=True)
+    assert swept == [(2,), (0, 1, 2, 3)]
+    assert sorted(preset["pump_up_a"]) == ["2"] and sorted(every["pump_down_a"]) == ["0", "1", "2", "3"]
+    assert model.preset_band(model.Parameters.from_dict(preset)) == 2

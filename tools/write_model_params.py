@@ -27,9 +27,10 @@ GENERATED = ("tools/write_model_params.py (make model-params), from the model be
 def measure_corner(corner, runs):
     started = time.time()
     out = runs / corner
-    # signoff sim exits non-zero while any row of the bench is pending, so the bench's own output decides
-    done = subprocess.run(["signoff", "sim", "-j", "1", CONFIGS[corner], "model", "--corner", corner, "--out",
-                           str(out)], cwd=ROOT, capture_output=True, text=True)
+    # the logic bench runs the model in any band, so every band's pump is swept; signoff sim exits non-zero
+    # while any row of the bench is pending, so the bench's own output decides
+    done = subprocess.run(["signoff", "sim", "-j", "1", "-D", "model_bands=all", CONFIGS[corner], "model",
+                           "--corner", corner, "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(done.stdout)
     sources = [path for path in out.glob(f"**/{corner}/model_params.json") if path.stat().st_mtime >= started]
     if len(sources) != 1:
