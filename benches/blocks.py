@@ -1036,15 +1036,15 @@ iload vquiet 0 {load:.6g}
 
 def _clock_path_deck(setting, band, vctrl, vreg, quiet, runs):
     b0, b1 = _bits(band, setting.vdd)
+    vectors = "v(p3) v(n3) v(clk) v(div) v(vquiet)" + (" i(vbranch)" if quiet == _BRANCH else "")
     lines = [_preamble(setting, "clock path delays against its supplies") + _KLU,
              _CLOCK_PATH.format(vdd=setting.vdd, vbg=setting.vbg, offset=f"{vreg - vctrl:.6f}", b0=b0, b1=b1,
                                 quiet=quiet),
-             ".control", "set num_threads=1", "option method=trap", _WRITE]
+             f".save {vectors}", ".control", "set num_threads=1", "option method=trap", _WRITE]
     for name, (pin, level) in runs.items():
         lines += [f"alterparam vclk = {pin:.6g}", f"alterparam vq = {level:.6g}", "reset",
                   f"tran {LAG_STEP:.3g} {CLOCK_PATH_STOP:.3g} 0 {LAG_STEP:.3g}",
-                  f"wrdata clock_path_{name}.txt v(p3) v(n3) v(clk) v(div) v(vquiet)"
-                  + (" i(vbranch)" if quiet == _BRANCH else ""), "destroy all"]
+                  f"wrdata clock_path_{name}.txt {vectors}", "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 

@@ -127,3 +127,12 @@ def test_path_delays_refuse_a_missing_clock():
         blocks.path_delays(ring, ring[::2] + 400e-12, ring[20::12], 30e-9)
     with pytest.raises(blocks.BlockError, match="div edges"):
         blocks.path_delays(ring, ring + 400e-12, np.array([]), 30e-9)
+
+
+@pytest.mark.parametrize("quiet, extra", [(blocks._BRANCH, " i(vbranch)"), (blocks._QUIET_SOURCE, "")])
+def test_clock_path_deck_keeps_the_vectors_it_writes(tmp_path, quiet, extra):
+    setting = blocks.Setting("ss", 1.71, 1.2, "header.spice", "netlist.spice", tmp_path)
+    deck = blocks._clock_path_deck(setting, 3, 0.557, 1.41, quiet, {"nominal": (1.71, 1.46)})
+    vectors = "v(p3) v(n3) v(clk) v(div) v(vquiet)" + extra
+    assert f".save {vectors}\n.control" in deck
+    assert f"wrdata clock_path_nominal.txt {vectors}\n" in deck
