@@ -169,8 +169,9 @@ signoff gives, one ngspice run after another.
      - mean regulated rail in the tuning runs
    * - pump_up_a, pump_down_a
      - V, A
-     - DC sweep of vctrl from 0.30 to 0.70 V per band, with up (sinking, discharges vctrl) or dn
-       (sourcing, charges vctrl) held on
+     - DC sweep of vctrl from 0.30 to 0.70 V, with up (sinking, discharges vctrl) or dn
+       (sourcing, charges vctrl) held on. The model bench sweeps the preset band alone, and
+       `make model-params` sweeps every band (signoff sim -D model_bands=all)
    * - r_ohm, c1_f, c2_f
      - ohm, F
      - AC admittance of pump and loop_filter seen from vctrl, fitted to
