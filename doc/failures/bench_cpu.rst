@@ -72,3 +72,47 @@ flow.py's local CPU figure took the name of the CPU module, and the report liste
 because signoff keeps a command's output in command.log rather than run.log. The flow bench's local
 figure was renamed and the report reads both logs. That run's figures of every other bench are the
 baseline of the CPU time page.
+
+One run forked into the early and late cycles runs
+--------------------------------------------------
+
+The early and late cycles runs are the same circuit up to the reference's first edge, so a run paused
+there and restored twice would save about 17 ns of each pair. ngspice 45 crashed (segmentation fault)
+on `snload` after `remcirc`, and a pause by itself already changes the run: `stop when time > 7n` with
+a `resume` moved the waveform from 7.015 ns on, with vctrl up to 12 uV apart by 30 ns at tt (cycles deck
+of commit c730fde, schematic). Replacing the second run's `alterparam` and `reset` by an `alter` of the
+reference source was slower, because the second operating point then starts from the end of the first
+run (10.14 against 11.03 s on a 10 ns pair). Both runs keep their own operating point.
+
+Shorter settling in the buffer and supply benches
+-------------------------------------------------
+
+Read from the buffer bench's records at ss (commit c730fde, schematic, 16 samples and the nominal run),
+a 40 ns settling time with a 63 ns stop moved the duty cycle up by as much as 0.051 (worst sample 52.1645%
+against 52.1535%), and 33 ns with a 56 ns stop by 0.154. A 45 ns settling time with a 62 or 64 ns stop
+leaves fewer than twelve periods. The bench keeps 45 ns and 68 ns.
+
+Starting the supply bench's square wave 20 ns earlier (ripple from 40 ns, reads from 60 ns, stop at
+450 ns) moved jitter_pp_ps from 0.9969 to 1.3079 ps and out_jitter_pp_ps from 2.4630 to 2.5493 ps at ss,
+because the ring's period and vctrl are still creeping at 60 ns (1651.80 to 1651.89 ps between 55 and
+60 ns). The bench keeps its 80 ns settling time.
+
+Solver settings in the buffer, cycles and pump decks
+----------------------------------------------------
+
+The cycles runs reject about 11% of their time points, every one for truncation error, so a higher
+Newton limit a time point (`itl4=20`) gave the same counts. In the buffer deck at ss, `gminfactor=100`
+took 14907 iterations and `gminfactor=1000` 14285, against 14309 with `noopiter`, and `gminsteps=0`
+fell back to a transient operating point that ran for over 10 minutes before it was stopped. In the pump
+deck (tt, sample 1, extracted), `gminfactor=100`, `itl2=25` and the sparse solver in place of KLU each
+took as many iterations or more and moved the ninth or tenth printed digit of a mismatch figure. The
+pump's DC sweeps cost about 91 Newton iterations a point at tt and 159 at ff, because every point is
+solved from scratch by dynamic gmin stepping, and an `op` loop gives the same result at the same count.
+None of these is used.
+
+KLU in the noise decks
+----------------------
+
+The ring probe deck of the jitter estimate took 12.3 s with KLU against 11.9 s without it (tt,
+schematic, commit c730fde), so the noise decks keep the default solver, which their .noise runs need
+anyway.
