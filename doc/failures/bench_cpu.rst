@@ -114,5 +114,4 @@ KLU in the noise decks
 ----------------------
 
 The ring probe deck of the jitter estimate took 12.3 s with KLU against 11.9 s without it (tt,
-schematic, commit c730fde), so the noise decks keep the default solver, which their .noise runs need
-anyway.
+schematic, commit c730fde), so the noise decks keep the default solver.
