@@ -121,7 +121,7 @@ xtie_clock_low 0 0 0 vdd_clock vdd_clock clock_low sky130_fd_sc_hd__buf_2 $ kit 
 """
 
 # the run is driven through ngspice's pipe mode, paused at each check and resumed while it drifts
-RECORD = "wrdata loop.txt v(ref) v(xpll.div) v(xpll.vctrl) v(clk_out) i(vsupply)"
+RECORD = ("v(ref)", "v(xpll.div)", "v(xpll.vctrl)", "v(clk_out)", "i(vsupply)")
 CLOCK_CURRENT = " i(vclock_supply)"
 SETUP = ("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15")
 
@@ -223,6 +223,51 @@ class Session:
         self.process.wait()
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+class Record:
+    """The run's vectors, fetched from the pipe session a part at a time and kept whole in NAME.txt.
+
+    Each check has ngspice write only the rows since the last check, from a plot of its own whose scale
+    is that slice of time. Writing and parsing the whole record again at every check (9 MB by 2 us at
+    tt) cost about 0.3 s a check.
+    """
+
+    def __init__(self, folder, vectors, name="loop"):
+        self.path = Path(folder) / f"{name}.txt"
+        self.part = Path(folder) / f"{name}_part.txt"
+        self.names = ("time", *vectors)
+        self.rows = 0
+        self.parts = []
+
+    def commands(self):
+        """ngspice lines that write the rows from the first one not yet fetched to the last."""
+        rows = f"[{self.rows},{{$record_plot}}.record_last]"
+        lines = ["set record_plot = $curplot", "let record_last = length(time) - 1", "setplot new",
+                 "set part_plot = $curplot", f"let time = {{$record_plot}}.time{rows}", "setscale time"]
+        lines += [f"let column{index} = {{$record_plot}}.{vector}{rows}"
+                  for index, vector in enumerate(self.names[1:], start=1)]
+        columns = " ".join(f"column{index}" for index in range(1, len(self.names)))
+        return lines + [f"wrdata {self.part.name} {columns}", "setplot $record_plot", "destroy $part_plot"]
+
+    def fetch(self):
+        """Join the part that the last commands wrote; returns the whole record so far."""
+        text = self.part.read_text()
+        part = waveform.parse(text, self.part)
+        if len(part.names) != len(self.names):
+            raise waveform.WaveformError(f"{self.part}: {len(part.names)} columns, not {len(self.names)}")
+        data = np.column_stack([part[name] for name in part.names])
+        if self.parts and data[0, 0] <= self.parts[-1][-1, 0]:
+            raise waveform.WaveformError(f"{self.part}: starts at {data[0, 0]!r}, not after "
+                                         f"{self.parts[-1][-1, 0]!r}")
+        rows = text.lstrip().partition("\n")[2]
+        with open(self.path, "w" if not self.parts else "a") as record:
+            if not self.parts:
+                record.write(" ".join(self.names) + "\n")
+            record.write(rows if rows.endswith("\n") else rows + "\n")
+        self.parts.append(data)
+        self.rows += len(data)
+        return waveform.Waveform(self.names, np.concatenate(self.parts), self.path)
 
 
 def check_times(first, limit=STOP_LIMIT, spacing=CHECK_SPACING):
@@ -331,9 +376,11 @@ def transistor_run(deck, schedule, vdd, step, phase_error, divide=DIVIDE, judge=
         if checks[-1] != final:
             raise blocks.BlockError(f"the checks end at {checks[-1]:.6g} s, not at the run's end {final:.6g} s")
 
+        fetched = Record(deck.parent, record)
+
         def advance(check):
-            run_to(check, record)
-            return waveform.read(deck.parent / "loop.txt")
+            run_to(check, *fetched.commands())
+            return fetched.fetch()
 
         stop, table, settled = run_until_settled(advance, checks, vdd, step, divide=divide, judge=judge)
     finally:
@@ -643,7 +690,7 @@ def loop_mode(setting, options, write=None):
         return ripple.ripple_checks(first, RIPPLE_STOP_LIMIT) if options.ripple else check_times(first)
 
     deck = (write or write_deck)(setting, band, vctrl, options.ripple, state=lag["state"], divide=divide)
-    record = RECORD + (CLOCK_CURRENT if options.ripple in SPLIT_MODES else "")
+    record = RECORD + ((CLOCK_CURRENT.strip(),) if options.ripple in SPLIT_MODES else ())
     stop, table, settled, first_ref, checks, cpu = transistor_run(deck, schedule, setting.vdd, step,
                                                                   options.phase_error, divide, judge, record)
     if options.ripple:

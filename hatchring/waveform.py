@@ -69,14 +69,19 @@ def read(path, vectors=()):
         raise WaveformError(f"{path}: no such waveform file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise WaveformError(f"{path}: cannot be read ({error})") from None
+    return parse(text, path, vectors)
 
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1)]
-    lines = [(number, fields) for number, fields in lines if fields]
-    if not lines:
+
+def parse(text, source="<memory>", vectors=()):
+    """A Waveform from the text of a wrdata file; source names it in errors."""
+    path = source
+    header, _, body = text.lstrip().partition("\n")
+    names = header.split()
+    if not names:
         raise WaveformError(f"{path}: empty waveform file")
+    header_line = text[:len(text) - len(text.lstrip())].count("\n") + 1
 
     # header
-    header_line, names = lines[0]
     if all(_is_number(name) for name in names):
         raise WaveformError(f"{path}: first line holds numbers, not vector names (set wr_vecnames)")
     if len(names) < 2:
@@ -85,16 +90,53 @@ def read(path, vectors=()):
     if repeated:
         # wrdata repeats the scale before every vector unless wr_singlescale is set
         raise WaveformError(f"{path}: header repeats {', '.join(repeated)} (set wr_singlescale)")
-    if len(lines) < 2:
+    if not body.strip():
         raise WaveformError(f"{path}: header but no data rows")
 
-    # rows
-    rows = []
-    for number, fields in lines[1:]:
+    # rows, in one pass where every row is whole and numeric, else row by row for the error
+    fields = body.split()
+    data = None
+    if len(fields) % len(names) == 0:
+        try:
+            data = np.array(fields, dtype=float).reshape(-1, len(names))
+        except ValueError:
+            data = None
+    if data is None or not np.all(np.isfinite(data)) or len(data) != _row_count(body):
+        _refuse_rows(path, names, body, header_line)
+        raise WaveformError(f"{path}: rows cannot be read")
+
+    # wrdata prints 8 digits by default, which can merge close time steps, so decks set numdgt=15
+    scale = data[:, 0]
+    steps = np.diff(scale)
+    if np.any(steps <= 0):
+        index = int(np.argmax(steps <= 0)) + 1
+        number = header_line + _row_lines(body)[index][0]
+        raise WaveformError(
+            f"{path}:{number}: {names[0]} does not increase strictly "
+            f"({scale[index - 1]!r} then {scale[index]!r})")
+
+    waveform = Waveform(names, data, path)
+    for name in vectors:
+        waveform[name]
+    return waveform
+
+
+def _row_lines(body):
+    """Non-blank lines of the rows, with their offset from the header line."""
+    return [(offset, line.split()) for offset, line in enumerate(body.splitlines(), start=1) if line.strip()]
+
+
+def _row_count(body):
+    return sum(1 for line in body.splitlines() if line.strip())
+
+
+def _refuse_rows(path, names, body, header_line):
+    """Raise on the first row that is short, long, not a number or not finite."""
+    for offset, fields in _row_lines(body):
+        number = header_line + offset
         if len(fields) != len(names):
             raise WaveformError(
                 f"{path}:{number}: {len(fields)} columns under a header of {len(names)} names")
-        row = []
         for name, field in zip(names, fields):
             try:
                 value = float(field)
@@ -102,20 +144,3 @@ def read(path, vectors=()):
                 raise WaveformError(f"{path}:{number}: {name} is not a number ({field!r})") from None
             if not math.isfinite(value):
                 raise WaveformError(f"{path}:{number}: {name} is not finite ({field!r})")
-            row.append(value)
-        rows.append(row)
-    data = np.array(rows, dtype=float)
-
-    # wrdata prints 8 digits by default, which can merge close time steps, so decks set numdgt=15
-    scale = data[:, 0]
-    steps = np.diff(scale)
-    if np.any(steps <= 0):
-        index = int(np.argmax(steps <= 0)) + 1
-        raise WaveformError(
-            f"{path}:{lines[index + 1][0]}: {names[0]} does not increase strictly "
-            f"({scale[index - 1]!r} then {scale[index]!r})")
-
-    waveform = Waveform(names, data, path)
-    for name in vectors:
-        waveform[name]
-    return waveform

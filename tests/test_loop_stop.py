@@ -8,9 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
-from hatchring import loop_figures  # noqa: E402
+from hatchring import loop_figures, waveform  # noqa: E402
 from hatchring.measure import MeasureError  # noqa: E402
-from hatchring.waveform import Waveform  # noqa: E402
+from hatchring.waveform import Waveform, WaveformError  # noqa: E402
 
 VDD = 1.8
 STEP = 33e-12
@@ -157,6 +157,39 @@ def test_session_pauses_and_resumes(tmp_path):
     assert whole[-1, 0] == pytest.approx(1e-7)
     assert np.array_equal(whole[:len(first)], first)
     assert cpu >= 0
+
+
+def test_record_parts_join_into_the_whole_record(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(DECK)
+    session = loop.Session(deck, tmp_path / "rc.log")
+    record = loop.Record(tmp_path, ("v(a)", "v(b)", "i(vsource)"))
+    try:
+        session.command(*loop.SETUP, "stop when time > 3e-8", "tran 0.1n 100n 0 0.1n", *record.commands())
+        first = record.fetch()
+        for stop in (5.5e-8, None):
+            pause = [f"stop when time > {stop:.6e}"] if stop else []
+            session.command("delete all", *pause, "resume", *record.commands())
+            table = record.fetch()
+        session.command("wrdata whole.txt v(a) v(b) i(vsource)")
+    finally:
+        session.close()
+    whole = waveform.read(tmp_path / "whole.txt")
+    kept = waveform.read(tmp_path / "loop.txt")
+    assert 3e-8 < first.time[-1] < 3.1e-8
+    assert len(record.parts) == 3
+    for name, column in zip(table.names, whole.names):
+        assert np.array_equal(table[name], whole[column])
+        assert np.array_equal(kept[name], whole[column])
+
+
+def test_record_refuses_a_part_that_goes_back(tmp_path):
+    record = loop.Record(tmp_path, ("v(b)",))
+    (tmp_path / "loop_part.txt").write_text("time column1\n0 0\n1e-9 0.5\n")
+    record.fetch()
+    (tmp_path / "loop_part.txt").write_text("time column1\n1e-9 0.5\n2e-9 0.7\n")
+    with pytest.raises(WaveformError, match="not after"):
+        record.fetch()
 
 
 def test_session_raises_on_error(tmp_path):
