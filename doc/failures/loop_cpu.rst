@@ -232,3 +232,17 @@ At 33 ps the ff loop does not hold lock by the stop at all, and at 25 ps the pha
 1.7 ps and the spur by 3.6 dB, so the ff record depends on the ceiling down to 16.7 ps. The CPU
 does not fall in proportion to the ceiling either (22% for 33% fewer steps), because the solver's
 own error control cuts the step around the fast edges. ff keeps 16.7 ps.
+
+Shorter or coarser block runs of the loop bench
+-----------------------------------------------
+
+The loop bench's own block runs were tried shorter and at coarser steps at tt, against the records of
+the code of commit c730fde (schematic, extracted pump), whose figures equal the clean-clone run of
+commit 5a077bb. The held run cut from its record, which has the same steps up to the cut, gave
+running_offset_mhz 2.25156, 2.24383 and 2.21612 at 350, 300 and 200 ns against 2.25696 at 400 ns. The
+held run at a 50 ps ceiling took 46.0 s against 54 to 60 s and moved drift_pct from 0.0997 to 0.1587%
+and the running offset to 1.48436 MHz. The lag run at 50 ps saved about 1.5 s but moved the ring's
+nodes at 300 ns by up to 591 mV, because the ring's phase there changes, so the loop would start from
+another state. The pulse run cut to 300 and 280 ns moved vbn_share from 0.0648 to 0.0590 and 0.0544 and
+vbn_lag from 50.9 to 57.7 and 65.5 ns. The PFD's reset run stopped with "Timestep too small" at a 10 ps
+ceiling. Every block run keeps its length and ceiling.
