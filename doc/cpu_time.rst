@@ -338,6 +338,41 @@ Changes and their cost
      - flow bench 234.0 to 275.8 s on two threads, 163.7 to 184.0 s on one (six runs alternating)
      - routed DEF, netlist, slack and DRC reports the same byte for byte; setup and hold slack
        0.7425 and 0.1052 ns, 0 routing violations
+   * - The vco, startup and both calibration decks pause every 0.5 ns of simulated time and end at the
+       first pause after the last edge that their measures read, with the old stops as the limit. The
+       pauses come from a 1 V/ns source, since a stop on time itself puts a breakpoint there and moves
+       the steps.
+     - vco 70.0, 73.3, 94.2 s to 50.7, 55.3, 56.3 s at tt, ss, ff and 77.6, 75.1 s to 75.5, 44.0 s at
+       ss_cold, ff_hot_low; startup 15.2, 13.4, 22.5 s to 8.2, 8.8, 8.9 s; calibration 64.2, 57.5,
+       121.1 s to 49.4, 48.5, 100.4 s; the crossings' calibration 33.2, 32.3 s to 25.2, 22.6 s (before and
+       after side by side, code of commit c730fde and the change, loaded machine)
+     - every vco and startup figure the same in every printed digit; calibration_target and band_error
+       the same to five digits but at ss_cold (11.7431 to 11.7436%), where a pause moves later edges by
+       about 10 fs; the printed vctrl_bN_v, which no row reads, is now read at the pause and moves by up
+       to 0.9 mV
+   * - The model bench sweeps the pump in the preset band alone; `make model-params` still sweeps every
+       band (-D model_bands=all). The clock path decks save only the vectors they write.
+     - pump deck 38.2, 34.3, 42.9 s to 11.1, 10.1, 10.3 s at tt, ss, ff (signoff sim, code of commit
+       c730fde and the change); clock path deck about 1.5 s less
+     - every figure that a row reads the same in every printed digit at tt, ss and ff; fc_bandN and
+       phase_margin_bandN are printed only for the swept band; model_params.json of `make
+       model-params` the same at tt
+   * - The loop model steps its vbn lags on a drive computed once and reuses the calibration segment's
+       filter solution, each step rounding as before.
+     - logic bench 69.5 to 58.5 s and its fault 70.9 to 60.1 s (before and after side by side)
+     - every case line and figure the same, fault 72 failures as before
+   * - The loop bench fetches only the rows written since the last check from its pipe session, and
+       waveform tables are parsed in one numpy step.
+     - the loop bench's own Python 8.2, 5.4, 8.3 s to 2.6, 2.7, 3.3 s at tt, ss, ff; parsing every
+       table of the baseline's signoff folder 7.65 to 4.33 s
+     - loop record and every printed figure the same to the digit at tt, ss and ff
+   * - The cycles, buffer and supply decks skip plain Newton in their operating points (`noopiter`),
+       which never converged there, and the cycles runs end at 232.5 ns instead of 234 ns, after the
+       twelfth divider edge at 229.98 ns at the latest.
+     - Newton iterations of the cycles run at tt 81525 to 80817, of the buffer's nominal run at ss 14612
+       to 14309
+     - every printed figure the same, except the buffer's sample 6 operating-point currents at about
+       1e-9 relative
 
 The regulator's ripple canceller (regulator page) also moved the loop bench's stops, to 1.972,
 1.052 and 1.712 us at tt, ss and ff from 1.712, 1.422 and 1.672 us, with 499.8, 246.0 and 642.2 s in
