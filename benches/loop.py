@@ -419,26 +419,32 @@ def partial_parameters(data):
         r_ohm=data.get("r_ohm", float("nan")), c1_f=data.get("c1_f", float("nan")),
         c2_f=data.get("c2_f", float("nan")), reset_s=data.get("reset_s", float("nan")),
         vreg_sensitivity_hz_per_v=0.0, ripple_transfer=np.empty((0, 3)),
-        vcal_band_v=tuple(data["vcal_band_v"]) if "vcal_band_v" in data else None)
+        vcal_band_v=tuple(data["vcal_band_v"]) if "vcal_band_v" in data else None,
+        f_tap_band_hz=tuple(data["f_tap_band_hz"]) if "f_tap_band_hz" in data else None)
 
 
 def measure_blocks(runner, every_band=False):
-    """Every block at this corner, then the model's parameters as plain data. The pump is swept in the
-    preset band alone unless every_band is set."""
+    """Every block at this corner, then the model's parameters as plain data. The ring is tuned and the
+    pump swept in the band that calibration keeps, or in every band if every_band is set."""
+    if every_band:
+        # the logic bench runs the model in any band; vreg stays the mean over every band's tuning runs
+        # and the preset band comes from the curves, so hatchring/model_params.json keeps its values
+        curves, vreg = blocks.tuning(runner)
+        calibration = blocks.calibration_path(runner, vreg)
+        data = {"f_ref_hz": F_REF, "vreg_v": vreg, "tuning": {str(band): curve for band, curve in curves.items()},
+                "vcal_band_v": blocks.tap_operating_points(runner)}
+        band = model.preset_band(partial_parameters(data), TARGET_HZ)
+    else:
+        # as in the loop bench, vreg is read with the ring in the band that it runs in
+        taps, frequencies, counts = calibration_readings(runner, DIVIDE)
+        band = model.kept_band(counts)
+        curves, vreg = blocks.tuning(runner, bands=(band,))
+        calibration = blocks.calibration_path(runner, vreg)
+        data = {"f_ref_hz": F_REF, "vreg_v": vreg, "tuning": {str(band): curves[band]},
+                "vcal_band_v": taps, "f_tap_band_hz": frequencies}
+    data.update({key: calibration[key] for key in ("vcal_v", "cal_resistance_ohm", "cal_sink_a", "cal_source_a")})
 
-    # every band's ring, since vreg is the mean over all tuning runs and the preset band is picked from them
-    curves, vreg = blocks.tuning(runner)
-    calibration = blocks.calibration_path(runner, vreg)
-    vcal_bands = blocks.tap_operating_points(runner)
-    data = {
-        "f_ref_hz": F_REF, "vreg_v": vreg,
-        **{key: calibration[key] for key in ("vcal_v", "cal_resistance_ohm", "cal_sink_a", "cal_source_a")},
-        "tuning": {str(band): curve for band, curve in curves.items()},
-        "vcal_band_v": vcal_bands,
-    }
-    band = model.preset_band(partial_parameters(data), TARGET_HZ)
-
-    pump = blocks.pump_and_filter(runner, bands=tuple(curves) if every_band else (band,))
+    pump = blocks.pump_and_filter(runner, bands=tuple(curves))
     reset = blocks.reset_width(runner)
     data.update({
         "pump_up_a": {str(swept): curve for swept, curve in pump["pump_up_a"].items()},
@@ -543,9 +549,14 @@ def model_mode(setting, every_band=False):
     print(f"c1_pf = {p.c1_f * 1e12:.6g}")
     print(f"c2_pf = {p.c2_f * 1e12:.6g}")
     print(f"vcal_v = {p.vcal_v:.6g}")
+    counts = model.calibration_counts(p.f_tap_band_hz, DIVIDE, F_REF) if p.f_tap_band_hz else None
     for other in range(4):
         print(f"vcal_band{other}_v = {model.band_vcal(p, other):.6g}")
-        print(f"f_cal_band{other}_mhz = {model.tap_frequency(p, other) / 1e6:.6g}")
+        if other in p.tuning:
+            print(f"f_cal_band{other}_mhz = {model.frequency(p, other, model.band_vcal(p, other)) / 1e6:.6g}")
+        if counts:
+            print(f"f_tap_band{other}_mhz = {p.f_tap_band_hz[other] / 1e6:.6g}")
+            print(f"count_band{other} = {counts[other]:.4g}")
     print(f"cal_resistance_kohm = {p.cal_resistance_ohm / 1e3:.6g}")
     print(f"cal_sink_ua = {p.cal_sink_a * 1e6:.6g}")
     print(f"cal_source_ua = {p.cal_source_a * 1e6:.6g}")
@@ -562,9 +573,8 @@ def model_mode(setting, every_band=False):
     print(f"pulse_fit_rms_ps = {extra['lag_fit_rms_cycles'] / TARGET_HZ * 1e12:.4g}")
     print(f"pulse_unfitted_rms_ps = {extra['lag_unfitted_rms_cycles'] / TARGET_HZ * 1e12:.4g}")
 
-    # every band at 600 MHz, as calibration could pick any of them; the loop of a band whose pump was not
-    # swept is left out
-    for other in range(4):
+    # each tuned band at 600 MHz; the loop of a band whose pump was not swept is left out
+    for other in sorted(p.tuning):
         try:
             vctrl = model.lock_voltage(p, other, TARGET_HZ)
             each = model.linearise(p, other, DIVIDE) if other in p.pump_up_a else None
@@ -598,12 +608,17 @@ def ripple_report(table, vdd, stop, step, divide, where, repeated):
         print(f"{name} = {figures[name]:.6g}")
 
 
+def calibration_readings(runner, divide):
+    """Each band's tap reading, the band's ring frequency there and the count that calibration takes of it."""
+    taps = blocks.tap_operating_points(runner)
+    frequencies = blocks.tap_frequencies(runner, taps)
+    return taps, frequencies, model.calibration_counts(frequencies, divide, F_REF)
+
+
 def calibration_band(runner, divide):
     """The band that calibration keeps at this corner, from the counts of each band's ring at its own tap
     reading; prints the readings and counts."""
-    taps = blocks.tap_operating_points(runner)
-    frequencies = blocks.tap_frequencies(runner, taps)
-    counts = model.calibration_counts(frequencies, divide, F_REF)
+    taps, frequencies, counts = calibration_readings(runner, divide)
     for band, (tap, frequency, count) in enumerate(zip(taps, frequencies, counts)):
         print(f"tap_band{band}_v = {tap:.6g}")
         print(f"f_tap_band{band}_mhz = {frequency / 1e6:.6g}")

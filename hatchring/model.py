@@ -98,6 +98,8 @@ class Parameters:
     vbn_rise_s: float = 0.0
     # the tap's reading with each band's ring on vreg; without it every band takes vcal_v
     vcal_band_v: tuple = None
+    # each band's ring run at its own tap reading; without it the tuning curves give the frequency there
+    f_tap_band_hz: tuple = None
     # delays from the ring to div and to clk_out against the clock path's supply pin and against its
     # quiet branch, and the branch's transfer from the pin; without a transfer the branch is the pin
     divider_delay_s_per_v: float = 0.0
@@ -119,7 +121,7 @@ class Parameters:
             cal_resistance_ohm=_number(data, "cal_resistance_ohm"),
             cal_sink_a=_number(data, "cal_sink_a"),
             cal_source_a=_number(data, "cal_source_a"),
-            tuning=_curve(data, "tuning", 2),
+            tuning=_curve(data, "tuning", 2, every_band=False),
             pump_up_a=_curve(data, "pump_up_a", 1, every_band=False),
             pump_down_a=_curve(data, "pump_down_a", 1, every_band=False),
             r_ohm=_number(data, "r_ohm"),
@@ -153,8 +155,22 @@ class Parameters:
             parameters.vcal_band_v = tuple(_number({"vcal_band_v": value}, "vcal_band_v") for value in readings)
             if max(parameters.vcal_band_v) >= parameters.vreg_v:
                 raise ModelError(f"vcal_band_v {parameters.vcal_band_v} must lie below vreg_v {parameters.vreg_v}")
+        if "f_tap_band_hz" in data:
+            readings = data["f_tap_band_hz"]
+            if not isinstance(readings, (list, tuple)) or len(readings) != 4:
+                raise ModelError("f_tap_band_hz needs one frequency for each of the four bands")
+            parameters.f_tap_band_hz = tuple(_number({"f_tap_band_hz": value}, "f_tap_band_hz") for value in readings)
+
+        # a set that holds the tuning of some bands needs every band's tap frequency for the band pick
+        unmeasured = [band for band in range(4) if band not in parameters.tuning]
+        if unmeasured and parameters.f_tap_band_hz is None:
+            raise ModelError(f"parameter tuning lacks bands {', '.join(map(str, unmeasured))}, "
+                             "so f_tap_band_hz must give every band's tap frequency")
         if sorted(parameters.pump_up_a) != sorted(parameters.pump_down_a):
             raise ModelError("pump_up_a and pump_down_a must hold the same bands")
+        untuned = sorted(set(parameters.pump_up_a) - set(parameters.tuning))
+        if untuned:
+            raise ModelError(f"the pump was swept in bands {', '.join(map(str, untuned))}, whose tuning is missing")
         if parameters.vcal_v >= parameters.vreg_v:
             raise ModelError(f"vcal_v {parameters.vcal_v} must lie below vreg_v {parameters.vreg_v}")
         if parameters.reset_s >= 0.5 / parameters.f_ref_hz:
@@ -175,6 +191,7 @@ class Parameters:
             "ripple_transfer": [[float(value) for value in row] for row in self.ripple_transfer],
             "vbn_share": self.vbn_share, "vbn_lag_s": self.vbn_lag_s, "vbn_rise_s": self.vbn_rise_s,
             **({} if self.vcal_band_v is None else {"vcal_band_v": list(self.vcal_band_v)}),
+            **({} if self.f_tap_band_hz is None else {"f_tap_band_hz": list(self.f_tap_band_hz)}),
             **{key: getattr(self, key) for key in DELAY_KEYS if getattr(self, key) != 0.0},
             **({} if self.clock_supply_transfer is None else
                {"clock_supply_transfer": [[float(value) for value in row] for row in self.clock_supply_transfer]}),
@@ -227,8 +244,11 @@ def _interpolate(curve, vctrl):
 
 def frequency(p, band, vctrl):
     """Ring frequency in Hz of the band at vctrl, clamped to [0, vreg]."""
+    band = _band(band)
+    if band not in p.tuning:
+        raise ModelError(f"band {band}'s tuning was not measured")
     clamped = np.clip(vctrl, 0.0, p.vreg_v)
-    result = np.maximum(_interpolate(p.tuning[_band(band)], clamped), 0.0)
+    result = np.maximum(_interpolate(p.tuning[band], clamped), 0.0)
     return float(result) if np.ndim(result) == 0 else result
 
 
@@ -839,7 +859,12 @@ def band_vcal(p, band):
 
 
 def tap_frequency(p, band):
-    """The band's frequency with vctrl at its own tap reading, as calibration counts it."""
+    """The band's frequency with vctrl at its own tap reading, as calibration counts it.
+
+    The ring run at the reading is taken where the set holds one, else the band's tuning curve there.
+    """
+    if p.f_tap_band_hz is not None:
+        return p.f_tap_band_hz[_band(band)]
     return frequency(p, band, band_vcal(p, band))
 
 

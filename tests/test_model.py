@@ -786,32 +786,126 @@ def test_pump_tables_need_the_same_known_bands(up, down):
         model.Parameters.from_dict(data)
 
 
-def test_model_bench_sweeps_the_pump_in_the_preset_band(monkeypatch):
+# parameters of the band that calibration keeps
+
+# each band's ring at its tap reading [0.50, 0.57, 0.64, 0.50], a little off the corner's straight lines
+TAP_FREQUENCIES = [512e6, 526e6, 541e6, 868e6]
+
+
+def kept_band_only(band=2):
+    data = corner()
+    for key in ("tuning", "pump_up_a", "pump_down_a"):
+        data[key] = {str(band): data[key][str(band)]}
+    data.update(vcal_band_v=[0.50, 0.57, 0.64, 0.50], f_tap_band_hz=list(TAP_FREQUENCIES))
+    return data
+
+
+def test_one_band_set_runs_its_band_and_refuses_the_others():
+    p = model.Parameters.from_dict(kept_band_only())
+    assert sorted(p.tuning) == [2]
+    assert model.Parameters.from_dict(p.to_dict()).to_dict() == p.to_dict()
+    assert model.linearise(p, 2, N).vctrl_lock_v == pytest.approx(VLOCK + 0.08)
+    assert model.lock_time(p, 2, N) > 0
+    for call in (lambda: model.frequency(p, 1, 0.5), lambda: model.lock_voltage(p, 3, 600e6),
+                 lambda: model.linearise(p, 0, N)):
+        with pytest.raises(ModelError, match="not measured"):
+            call()
+    loop = model.Loop(p, 2, N, 0.64, pump_enabled=False, cal=True)
+    loop.set_controls(band=1)
+    with pytest.raises(ModelError, match="not measured"):
+        loop.advance()
+
+
+def test_one_band_set_needs_every_tap_frequency():
+    data = kept_band_only()
+    del data["f_tap_band_hz"]
+    with pytest.raises(ModelError, match="f_tap_band_hz"):
+        model.Parameters.from_dict(data)
+    for readings in (TAP_FREQUENCIES[:3], TAP_FREQUENCIES[:3] + [-1.0], 541e6):
+        data["f_tap_band_hz"] = readings
+        with pytest.raises(ModelError):
+            model.Parameters.from_dict(data)
+    data = kept_band_only()
+    data["pump_up_a"] = data["pump_down_a"] = {"1": corner()["pump_up_a"]["1"]}
+    with pytest.raises(ModelError, match="tuning is missing"):
+        model.Parameters.from_dict(data)
+
+
+def test_band_pick_takes_the_measured_tap_frequencies():
+    p = model.Parameters.from_dict(kept_band_only())
+    assert [model.tap_frequency(p, band) for band in range(4)] == TAP_FREQUENCIES
+    counts = model.calibration_counts(TAP_FREQUENCIES, N, F_REF)
+    assert model.preset_band(p) == model.kept_band(counts) == 2
+
+    # measured frequencies outrank the curves, which alone would give band 2 as well
+    every = corner()
+    every.update(vcal_band_v=[0.50, 0.57, 0.64, 0.50], f_tap_band_hz=[590e6, 526e6, 541e6, 868e6])
+    assert model.preset_band(model.Parameters.from_dict(every)) == 0
+    del every["f_tap_band_hz"]
+    assert model.preset_band(model.Parameters.from_dict(every)) == 2
+
+
+def bench_blocks(monkeypatch):
+    """The model bench's block runs replaced by the corner's tables; returns the calls they saw."""
     import loop
 
     data = corner()
     curves = {int(band): table for band, table in data["tuning"].items()}
-    swept = []
+    calls = {"tuning": [], "pump": [], "cal_vreg": []}
+
+    def tuning(runner, bands=(0, 1, 2, 3)):
+        calls["tuning"].append(tuple(bands))
+        vreg = 1.409 if len(bands) == 4 else 1.400 + 0.001 * bands[0]
+        return {band: curves[band] for band in bands}, vreg
+
+    def calibration_path(runner, vreg):
+        calls["cal_vreg"].append(vreg)
+        return {"vcal_v": 0.5, "cal_resistance_ohm": 17e3, "cal_sink_a": 33e-6, "cal_source_a": 49e-6,
+                "cal_sweep": []}
 
     def pump_and_filter(runner, bands):
-        swept.append(bands)
+        calls["pump"].append(bands)
         table = {band: data["pump_up_a"][str(band)] for band in bands}
         return {"pump_up_a": table, "pump_down_a": table, "r_ohm": R, "c1_f": C1, "c2_f": C2,
                 "gate_load_f": 0.5e-12, "filter_fit_error": 0.01}
 
     lag = {"vbn_share": 0.0, "vbn_lag_s": 1e-9, "vbn_rise_s": 0.0, "lag_fit_rms_cycles": 0.01,
            "lag_unfitted_rms_cycles": 0.02, "state": {}}
-    monkeypatch.setattr(blocks, "tuning", lambda runner: (curves, 1.409))
-    monkeypatch.setattr(blocks, "calibration_path", lambda runner, vreg: {
-        "vcal_v": 0.5, "cal_resistance_ohm": 17e3, "cal_sink_a": 33e-6, "cal_source_a": 49e-6, "cal_sweep": []})
+    monkeypatch.setattr(blocks, "tuning", tuning)
+    monkeypatch.setattr(blocks, "calibration_path", calibration_path)
     monkeypatch.setattr(blocks, "tap_operating_points", lambda runner: [0.50, 0.57, 0.64, 0.50])
+    monkeypatch.setattr(blocks, "tap_frequencies", lambda runner, taps: list(TAP_FREQUENCIES))
     monkeypatch.setattr(blocks, "pump_and_filter", pump_and_filter)
     monkeypatch.setattr(blocks, "reset_width", lambda runner: {"reset_s": 300e-12})
     monkeypatch.setattr(blocks, "vreg_sensitivity", lambda *args: (1.2e8, {"power_w": 1e-3}))
     monkeypatch.setattr(blocks, "ripple_transfer", lambda *args: data["ripple_transfer"])
     monkeypatch.setattr(blocks, "vbn_lag", lambda *args, **options: lag)
+    return loop, calls
+
+
+def test_model_bench_measures_the_kept_band_alone(monkeypatch):
+    loop, calls = bench_blocks(monkeypatch)
     preset, _ = loop.measure_blocks(None)
     every, _ = loop.measure_blocks(None, every_band=True)
-    assert swept == [(2,), (0, 1, 2, 3)]
-    assert sorted(preset["pump_up_a"]) == ["2"] and sorted(every["pump_down_a"]) == ["0", "1", "2", "3"]
+    assert calls["tuning"] == [(2,), (0, 1, 2, 3)]
+    assert calls["pump"] == [(2,), (0, 1, 2, 3)]
+    assert calls["cal_vreg"] == [1.402, 1.409]
+    assert sorted(preset["tuning"]) == sorted(preset["pump_up_a"]) == ["2"]
+    assert preset["vreg_v"] == 1.402 and preset["f_tap_band_hz"] == TAP_FREQUENCIES
+    assert sorted(every["pump_down_a"]) == ["0", "1", "2", "3"] and every["vreg_v"] == 1.409
+    assert "f_tap_band_hz" not in every
     assert model.preset_band(model.Parameters.from_dict(preset)) == 2
+    assert model.preset_band(model.Parameters.from_dict(every)) == 2
+
+
+def test_model_bench_prints_the_bands_it_measured(monkeypatch, tmp_path, capsys):
+    loop, _ = bench_blocks(monkeypatch)
+    monkeypatch.setattr(blocks, "swept_settling_time", lambda *args: 1e-6)
+    setting = blocks.Setting(corner="ff", folder=tmp_path, header=None, netlist=None, vdd=1.8, vbg=1.2)
+    loop.model_mode(setting)
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert lines["preset_band"] == "2"
+    assert [name for name in lines if name.startswith(("f_cal_band", "fc_band", "vctrl_band"))] == [
+        "f_cal_band2_mhz", "fc_band2_mhz", "vctrl_band2_v"]
+    assert [lines[f"count_band{band}"] for band in range(4)] == ["54.61", "56.11", "57.71", "92.59"]
+    assert lines["f_tap_band3_mhz"] == "868" and lines["vcal_band1_v"] == "0.57"
