@@ -431,18 +431,21 @@ def measure_blocks(runner, every_band=False):
         # and the preset band comes from the curves, so hatchring/model_params.json keeps its values
         curves, vreg = blocks.tuning(runner)
         calibration = blocks.calibration_path(runner, vreg)
-        data = {"f_ref_hz": F_REF, "vreg_v": vreg, "tuning": {str(band): curve for band, curve in curves.items()},
-                "vcal_band_v": blocks.tap_operating_points(runner)}
-        band = model.preset_band(partial_parameters(data), TARGET_HZ)
+        taps = blocks.tap_operating_points(runner)
+        measured = {}
     else:
         # as in the loop bench, vreg is read with the ring in the band that it runs in
         taps, frequencies, counts = calibration_readings(runner, DIVIDE)
-        band = model.kept_band(counts)
-        curves, vreg = blocks.tuning(runner, bands=(band,))
+        curves, vreg = blocks.tuning(runner, bands=(model.kept_band(counts),))
         calibration = blocks.calibration_path(runner, vreg)
-        data = {"f_ref_hz": F_REF, "vreg_v": vreg, "tuning": {str(band): curves[band]},
-                "vcal_band_v": taps, "f_tap_band_hz": frequencies}
-    data.update({key: calibration[key] for key in ("vcal_v", "cal_resistance_ohm", "cal_sink_a", "cal_source_a")})
+        measured = {"f_tap_band_hz": frequencies}
+    data = {
+        "f_ref_hz": F_REF, "vreg_v": vreg,
+        **{key: calibration[key] for key in ("vcal_v", "cal_resistance_ohm", "cal_sink_a", "cal_source_a")},
+        "tuning": {str(band): curve for band, curve in curves.items()},
+        "vcal_band_v": taps, **measured,
+    }
+    band = model.preset_band(partial_parameters(data), TARGET_HZ)
 
     pump = blocks.pump_and_filter(runner, bands=tuple(curves))
     reset = blocks.reset_width(runner)
