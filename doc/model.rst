@@ -159,14 +159,21 @@ signoff gives, one ngspice run after another.
      - Measurement
    * - tuning
      - V, Hz
-     - ring frequency of each band at 0.35, 0.425, 0.50, 0.575 and 0.65 V, with regulator, cp_bias,
+     - ring frequency at 0.35, 0.425, 0.50, 0.575 and 0.65 V in the band that calibration keeps (in
+       every band under `make model-params`), with regulator, cp_bias,
        replica bias and buffer load, vctrl forced, each point from its own operating point with a kick,
        read from the last half of the periods between 12 and 32 ns. A point with fewer than four
        periods after 12 ns (under about 200 MHz) runs again to 112 ns, and the last half of its periods
        must agree within 2%
    * - vreg_v
      - V
-     - mean regulated rail in the tuning runs
+     - mean regulated rail in the tuning runs, those of the kept band in CI, so the regulator carries
+       the ring of the band it runs in; under `make model-params` the mean over every band's runs
+   * - f_tap_band_hz
+     - Hz
+     - ring frequency of each band with vctrl forced to that band's tap reading, from the last half of
+       the periods between 12 and 32 ns, as the loop bench reads it; calibration keeps the band whose
+       count of these is nearest the target
    * - pump_up_a, pump_down_a
      - V, A
      - DC sweep of vctrl from 0.30 to 0.70 V, with up (sinking, discharges vctrl) or dn
@@ -420,8 +427,10 @@ set (vcal_band_v), and calibration keeps the band whose frequency at its own rea
 nearest 600 MHz. The loop's lock time starts from that reading, and in calibration the gate pulls
 vctrl to the reading of the band in use. The readings come from ``make model-params`` with the code
 of commit b2c341b, when each reading came from a sweep of vctrl 25 mV either side in 5 mV steps; the
-operating point gives the same readings to the four digits below. The band frequencies are the
-model's tuning curves at each reading.
+operating point gives the same readings to the four digits below. The band frequencies below are the
+model's tuning curves at each reading. The model bench in CI measures them directly instead, with each
+band's ring run at its own reading (f_tap_band_hz), and keeps the band from their counts as the loop
+bench does, so it tunes that band alone.
 
 .. list-table:: Tap reading and band frequency by band, band kept and loop from its v\ :sub:`cal` (model, same runs)
    :header-rows: 1
