@@ -19,7 +19,7 @@ runs, largest first, in seconds and in gauge units, and the whole run's CPU in m
 units (tools/cpu_report.py). Every deck prints its own ngspice CPU as cpu_s through
 tools/spice_cpu.sh, and every command bench its process's CPU with its children's. signoff itself
 reports only the wall time of each check. On this project's 8-core machine the gauge reads 10.38 to
-11.34 s.
+11.58 s when the machine is otherwise idle, and 11.81 and 12.33 s with other simulations beside it.
 
 The whole of CI is budgeted at 80 CPU-minutes on the machine of the clean-clone run of commit
 6f94f0d, about 216 on a machine 2.7 times slower and so 108 minutes on its 2 cores, and the longest
@@ -90,6 +90,28 @@ Clean-clone runs
      - 575
      - 30 minutes
      - loop at tt, 1123.0 s (91.1 units)
+   * - commit 5a077bb, the code of 91ae7a9 with the new locked limits, before the changes of
+       this page's last table
+     - 8
+     - 10.47 s
+     - 101.3 minutes
+     - 580
+     - 25.8 minutes
+     - loop at ff, 956.3 s (91.3 units)
+   * - commit 7adc4b6, most of those changes, with the gauge timed beside another simulation
+     - 8
+     - 11.81 s
+     - 90.0 minutes
+     - 457, low by that share
+     - 24.3 minutes
+     - loop at ff, 871.2 s
+   * - commit ac78f56, after those changes, `SIGNOFF_JOBS=2`
+     - 2
+     - 10.44 s
+     - 83.5 minutes
+     - 480
+     - 42.5 minutes
+     - loop at ff, 855.5 s (81.9 units)
    * - commit 6f94f0d (no gauge yet)
      - 8
      - none
@@ -113,119 +135,119 @@ Clean-clone runs
      - loop at tt, 1160 s
 
 The run of commit 91ae7a9 shared the machine with up to four other simulations, so its CPU is high
-by an unknown share. Its loop bench took 2717 s, against 1929 s at commit b9fca55, and its cycles
-bench 581 s, against 309 s, with the divider released 6 ns later and the second buffer, the retimer
-and the quiet branch in every deck. The model bench at ss gained the clock path's runs on the branch
-and the regulator's run under the square wave (about 106 s).
+by an unknown share. The run of commit 5a077bb, the same benches on an idle machine, took 101.3
+CPU-minutes, of which the loop bench took 2226 s and the model bench with its fault 1444 s.
 
-The budget is not met yet. The run of commit b9fca55 takes 450 gauge units against 375, and the loop bench at ff
-takes 67 units against 52, with tt at 63 (signoff/pending, ci_cpu and loop_cpu_ff). The changes
-below saved about 5 minutes by their own figures, while the regulator's ripple canceller lengthened
-the tt loop to 2.302 us and the model bench gained the clock path's run at ss. That run had the
-machine to itself.
-With two jobs the run took 41.9 minutes of wall time here. The slower machine ran the tt loop bench of
-commit c29403a in 2081 s of CPU, and the same bench with its whole-length held run would take about
-664 s here with two jobs (541.7 s with the 600 ns held run, plus the 122 s that the cut saved), so
-that machine is about 3.1 times slower and CI there would take about 130 minutes on two cores, over
-its 120. About a quarter of CI's CPU has still to be found, most of it in the loop and model benches,
-which are about 60% of it.
+The budget is not met. The run of commit ac78f56 takes 480 gauge units against 375, and the loop
+bench at ff 82 units against 52 (signoff/pending, ci_cpu and loop_cpu_ff). Its 42.5 minutes of wall
+time with two jobs scale to about 115 minutes on a machine 2.7 times slower and 132 minutes on one
+3.1 times slower, so CI would not finish in 120 minutes on two cores of the slowest machine seen.
+Most of what remains is set by the loop itself. The three transistor loops take 1347 s (129 units),
+and each runs until the tail of the 2 ns step (below) leaves the window drifting by at most 0.5 ps a
+cycle, at a step ceiling that the edges need (loop bench
+failure notes). The cycles bench and its fault take 456 s, for two 232.5 ns runs a corner that the
+ten counted cycles need. The block runs that the loop and model benches each make at every corner
+take about 1480 s, and every shorter or coarser form of them tried so far moved the figures that the
+loop's comparison reads (loop CPU and bench CPU failure notes). Meeting the budget would take
+removing a bench, a corner or a sample, a coarser step or a looser lock test, none of which the
+figures or the specification allow.
 
 CPU by bench
 ------------
 
-.. list-table:: CPU of each bench and fault, clean-clone runs at eight jobs
+.. list-table:: CPU of each bench and fault, clean-clone runs
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Commit 588ab15
-     - Commit ef18dd0
-     - Commit b9fca55
+     - Commit b9fca55, eight jobs
+     - Commit 5a077bb, eight jobs
+     - Commit ac78f56, two jobs
    * - loop (tt, ss, ff)
      - 3
-     - 2086.2 s (673.0, 517.2, 896.0)
-     - 1897.9 s (596.7, 501.9, 799.3)
      - 1929.2 s (730.3, 420.4, 778.5)
+     - 2225.9 s (727.6, 542.0, 956.3)
+     - 2010.5 s (656.8, 498.2, 855.5)
    * - model (tt, ss, ff)
      - 3
-     - 826.6 s (321.6, 236.0, 269.0)
-     - 798.6 s (310.6, 229.7, 258.3)
      - 855.2 s
+     - 1079.6 s (364.4, 357.4, 357.8)
+     - 782.2 s (268.8, 265.8, 247.6)
    * - fault pump_mirror_halved (model at tt)
      - 1
-     - 322.7 s
-     - 304.6 s
      - 314.0 s
+     - 364.8 s
+     - 269.3 s
    * - cycles
      - 3
-     - 285.1 s
-     - 288.3 s
      - 308.8 s
+     - 393.2 s
+     - 352.4 s
    * - pump (pump configuration, 16 samples at each corner)
      - 48
-     - not run
-     - 260.1 s
      - 282.8 s
-   * - flow
-     - 1
-     - 221.2 s (the flow alone)
-     - 233.7 s
-     - 160.5 s
+     - 269.1 s
+     - 253.3 s
    * - buffer (16 samples at ss, and tt, ss, ff)
      - 19
-     - 195.8 s
-     - 213.0 s
      - 251.5 s
-   * - vco
-     - 3
-     - 176.6 s
-     - 179.7 s
-     - 188.1 s
+     - 261.2 s
+     - 231.6 s
    * - calibration
      - 3
-     - 168.6 s
-     - 173.6 s
      - 190.5 s
+     - 277.3 s
+     - 174.6 s
    * - supply
      - 1
-     - 146.3 s
-     - 159.6 s
      - 179.2 s
-   * - crossings vco (ss_cold, ff_hot_low)
-     - 2
-     - 112.5 s
-     - 115.8 s
-     - 121.6 s
+     - 186.8 s
+     - 171.1 s
+   * - flow
+     - 1
+     - 160.5 s
+     - 167.5 s
+     - 147.1 s
+   * - vco
+     - 3
+     - 188.1 s
+     - 229.8 s
+     - 142.8 s
    * - fault updn_crossed (cycles at tt)
      - 1
-     - 90.1 s
-     - 105.1 s
      - 95.9 s
+     - 121.4 s
+     - 104.1 s
+   * - crossings vco (ss_cold, ff_hot_low)
+     - 2
+     - 121.6 s
+     - 133.0 s
+     - 99.9 s
    * - logic
      - 1
-     - 83.7 s
-     - 88.5 s
      - 64.3 s
+     - 66.3 s
+     - 52.3 s
    * - fault band_search_farthest (logic)
      - 1
-     - 82.9 s
-     - 86.0 s
      - 59.2 s
+     - 67.9 s
+     - 50.2 s
    * - crossings calibration
      - 2
-     - 52.5 s
-     - 53.5 s
      - 56.2 s
+     - 61.0 s
+     - 42.9 s
    * - startup
      - 3
-     - 35.7 s
-     - 38.1 s
      - 39.4 s
+     - 59.6 s
+     - 24.0 s
    * - regulator
      - 3
-     - 4.2 s
-     - 4.6 s
      - 4.8 s
+     - 4.3 s
+     - 4.1 s
 
 The buffer bench's nominal runs at tt and ff serve only the quadrature rows, which are not built
 yet and stand on the pending list. The deck benches' own figures are far below those of earlier
@@ -239,7 +261,7 @@ runs), measures that band's tuning, pump currents, filter and reset width, runs 
 kick for the running state and a ring from that state after ten PFD pulses for the vbn term, then
 runs the whole transistor PLL from its measured lock point with a 2 ns phase error. ngspice runs in
 pipe mode, and the record is checked with the lock tests every 50 ns from the model's settling time
-plus the 30-cycle window. The run stops at the first check at which every lock test passes on the
+plus the 30-cycle window, each check fetching only the rows written since the one before. The run stops at the first check at which every lock test passes on the
 last 30 reference cycles (the window drift at most 0.5 ps a cycle) and the settling time lies at
 least 0.1 us before the window, or at 3 us. The same blocks with vctrl held then run from the running
 state for 400 ns (the held run), to show that the state holds and to give the model the running
@@ -247,7 +269,7 @@ ring's offset from its tuning read. The held runs carry the idle pump's load on 
 ceiling is 33 ps at tt and ss and 16.7 ps at ff, where the edges of div and clk_out are 78 to 89 ps
 long (loop bench failure notes).
 
-.. list-table:: Loop bench by part, clean-clone run of commit ef18dd0, eight jobs
+.. list-table:: Loop bench by part, clean-clone run of commit ac78f56, two jobs
    :header-rows: 1
 
    * - Corner
@@ -258,26 +280,26 @@ long (loop bench failure notes).
      - Other block runs
      - Whole bench
    * - tt
-     - 1.712 us
-     - 393.8 s
-     - 64.8 s
-     - 80.5 s
-     - 51.9 s
-     - 596.7 s
+     - 2.023 us
+     - 454.6 s
+     - 49.6 s
+     - 92.5 s
+     - 57.3 s
+     - 656.8 s
    * - ss
-     - 1.422 us
-     - 310.5 s
-     - 60.3 s
-     - 75.4 s
-     - 51.2 s
-     - 501.9 s
+     - 1.482 us
+     - 308.0 s
+     - 46.7 s
+     - 86.9 s
+     - 54.0 s
+     - 498.2 s
    * - ff
-     - 1.672 us
-     - 585.8 s
-     - 68.9 s
-     - 82.1 s
-     - 54.5 s
-     - 799.3 s
+     - 1.692 us
+     - 584.2 s
+     - 72.8 s
+     - 132.8 s
+     - 62.7 s
+     - 855.5 s
 
 The tail of the 2 ns step decays with the filter zero, about 0.26 us in the window's drift, so the
 window reaches 0.5 ps a cycle about 1 us after the settling time. The ff loop stays over the
@@ -373,6 +395,24 @@ Changes and their cost
        to 14309
      - every printed figure the same, except the buffer's sample 6 operating-point currents at about
        1e-9 relative
+   * - The model bench keeps its band as the loop bench does, from the counts of each band's ring at
+       its own tap reading, and tunes that band alone, so vreg_v is read with the ring in the band it
+       runs in, as in the loop bench; `make model-params` still tunes every band and keeps the mean
+       over all of them.
+     - tuning and tap ring runs 85.7, 79.1, 100.6 s to 36.6, 33.1, 43.6 s at tt, ss, ff (signoff sim,
+       code of commit 7ae7592 and the change)
+     - preset band, phase margin, bandwidth, lock time, Kvco, Icp and lock voltage the same in every
+       printed digit; vreg_v moves by -0.9, -3.1 and +2.7 mV, and with it clk_time_error_pp_ps at ss from
+       22.2965 to 21.4163 ps (ring term 26.8319 to 25.5676 ps) and jitter_rms_ps at tt from 8.98608 to
+       8.98271 ps; the planted fault's bandwidth at tt stays 1.17451 MHz
+   * - The deck benches' tt preset is band 2 at 0.567 V, the band that calibration keeps there, with ss
+       and ff at the loop bench's lock voltages (0.556 and 0.518 V), and the cycles bench's first
+       divider edge is the one with the divider on its own buffer.
+     - cycles 117.1 s to 122.1 s at tt (signoff sim beside other runs)
+     - at ss supply_jitter 0.9969 ps (was 0.97), supply_jitter_out 2.463 ps (was 2.12), duty cycle
+       48.60 to 52.15% (was 48.61 to 52.14); cycles' vctrl difference 3.54, 4.18 and 3.37 mV at tt, ss
+       and ff (was 3.93, 4.19 and 3.43), with the reference now 1 ns either side of the first divider
+       edge where it had been -0.46 and +1.54 ns from it
 
 The regulator's ripple canceller (regulator page) also moved the loop bench's stops, to 1.972,
 1.052 and 1.712 us at tt, ss and ff from 1.712, 1.422 and 1.672 us, with 499.8, 246.0 and 642.2 s in

@@ -38,7 +38,7 @@ The loop is type II with a crossover of about 2 MHz at 600 MHz. The phase-domain
 
 ## Results
 
-The figures below come from the clean-clone run of .ci/run at commit 91ae7a9 (`bash .ci/run` with CI=true and an empty HOME, which runs `signoff run` on signoff/crossings.toml, signoff/hatchring.toml and signoff/pump.toml with one job a core on 8 cores). The charge pump and cp_bias are simulated from their extracted layout (capacitance only) in every bench, and every other block from its schematic. The model's rows come from the model fitted to block simulations of that same netlist.
+The figures below come from the clean-clone run of .ci/run at commit ac78f56 (`bash .ci/run` with CI=true, SIGNOFF_JOBS=2 and an empty HOME, which runs `signoff run` on signoff/crossings.toml, signoff/hatchring.toml and signoff/pump.toml with two jobs on the 8-core machine). The charge pump and cp_bias are simulated from their extracted layout (capacitance only) in every bench, and every other block from its schematic. The model's rows come from the model fitted to block simulations of that same netlist.
 
 | Specification row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ The figures below come from the clean-clone run of .ci/run at commit 91ae7a9 (`b
 | nearest band to N x 50 MHz at calibration, N = 10 to 14 | at most 14% | 9.4 | 12.6 | 10.5 | calibration |
 | lock, at tt and at every corner | locked | locked | locked | locked | loop (band 2, 3 and 0, the bands calibration keeps; stopped at 2.023, 1.482 and 1.692 us) |
 | divide count error, ten cycles from lock | 0 | 0 | 0 | 0 | cycles |
-| correction sign, early against late | 1 | 1 (3.93 mV) | 1 (4.19 mV) | 1 (3.43 mV) | cycles (mean vctrl difference) |
+| correction sign, early against late | 1 | 1 (3.54 mV) | 1 (4.18 mV) | 1 (3.37 mV) | cycles (mean vctrl difference, bands 2, 3 and 0) |
 | reference spur at 600 MHz | at most -35 dBc | -57.0 | -54.2 | -59.5 | loop |
 | static phase error | at most 150 ps | 43.8 | 53.9 | 35.0 | loop (window drift -0.43, -0.47 and -0.43 ps a cycle) |
 | total power, regulator included | at most 15 mW at tt | 4.25 | 4.25 | 4.09 | loop |
@@ -57,11 +57,11 @@ The figures below come from the clean-clone run of .ci/run at commit 91ae7a9 (`b
 | phase margin with the PFD's sampling delay | at least 55 deg | 60.5 | 63.5 | 59.8 | model (band 2, 3 and 0) |
 | bandwidth (crossover) at 600 MHz | 1.8 to 2.2 MHz at tt | 2.08 | 1.65 | 2.62 | model |
 | lock time from a preset band | at most 20 us | 1.54 | 1.42 | 1.20 | model |
-| integrated random jitter, 10 kHz to 25 MHz | at most 12 ps at tt (stretch 9) | 8.99, an estimate |  |  | model (noise budget, band 2) |
-| supply-induced period jitter at the ring | at most 5 ps pp at ss |  | 0.97 |  | supply (band 3 at 0.559 V) |
-| duty cycle into 150 fF, 16 mismatch samples | 50 ± 3% at ss |  | 48.61 to 52.14 |  | buffer (band 3 at 0.559 V, read at half of clk_out's level on the quiet branch) |
-| period jitter at clk_out (stretch) | at most 5 ps pp at ss |  | 2.12 |  | supply (band 3 at 0.559 V, buffer on the quiet branch) |
-| clk_out time error under the 50 mV, 5 MHz square wave (stretch, the project's own row) | at most 10 ps pp at ss |  | 22.3, missed |  | model (ring, divider and buffer terms from block runs) |
+| integrated random jitter, 10 kHz to 25 MHz | at most 12 ps at tt (stretch 9) | 8.98, an estimate |  |  | model (noise budget, band 2) |
+| supply-induced period jitter at the ring | at most 5 ps pp at ss |  | 1.00 |  | supply (band 3 at 0.556 V) |
+| duty cycle into 150 fF, 16 mismatch samples | 50 ± 3% at ss |  | 48.60 to 52.15 |  | buffer (band 3 at 0.556 V, read at half of clk_out's level on the quiet branch, not yet at the ADC's receiver) |
+| period jitter at clk_out (stretch) | at most 5 ps pp at ss |  | 2.46 |  | supply (band 3 at 0.556 V, buffer on the quiet branch) |
+| clk_out time error under the 50 mV, 5 MHz square wave (stretch, the project's own row) | at most 10 ps pp at ss |  | 21.4, missed |  | model (ring, divider and buffer terms from block runs) |
 | the same on transistors, locked loop, and the SNR it allows on a 40 MHz input | goal 10 ps pp |  | 32.9 (47.7 to 52.4 dB) | 27.7 (49.2 to 53.9 dB) | loop ripple runs, make supply-sweep, code of commit b877b18, with the divider still clocked from clk_out (doc/supply_rejection.rst) |
 | regulator PSRR at 1 MHz (stretch) | at most -40 dB | -49.8 | -28.1, missed | -37.0, missed | regulator |
 | logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0 failures, 31 cases, 0 unknown |  |  | logic (one listed miss, cold_ff_hot_low_n10) |
@@ -94,7 +94,7 @@ Run the tests: pytest, the logic lint, then `signoff run` on every configuration
 
     make test
 
-signoff runs one job a core (`nproc`), and `make test SIGNOFF_JOBS=2` runs as on a 2-core machine. CI first times a fixed gauge deck alone (tools/gauge/gauge.sp, `make gauge`), and ends by printing the CPU of every bench and fault, largest first, and the whole run's CPU in minutes and in units of the gauge (`make cpu-report` prints the same for the last signoff runs). The budget is 375 gauge units for the whole of CI and 52 for the longest bench, which is 80 and 11 CPU-minutes on the machine of the clean-clone run of commit 6f94f0d. It is not met yet: the clean-clone run at commit b9fca55 took 86.8 CPU-minutes, 450 gauge units (gauge 11.58 s), with eight jobs on eight cores (27.5 minutes), and an earlier run with two jobs took 41.9 minutes. The loop bench at ff is the longest at 67 units (doc/cpu_time.rst, signoff/pending).
+signoff runs one job a core (`nproc`), and `make test SIGNOFF_JOBS=2` runs as on a 2-core machine. CI first times a fixed gauge deck alone (tools/gauge/gauge.sp, `make gauge`), and ends by printing the CPU of every bench and fault, largest first, and the whole run's CPU in minutes and in units of the gauge (`make cpu-report` prints the same for the last signoff runs). The budget is 375 gauge units for the whole of CI and 52 for the longest bench, which is 80 and 11 CPU-minutes on the machine of the clean-clone run of commit 6f94f0d. It is not met: the clean-clone run at commit ac78f56 with two jobs took 83.5 CPU-minutes, 480 gauge units (gauge 10.44 s), and 42.5 minutes of wall time, which scales to about 115 to 132 minutes on two cores of a machine 2.7 to 3.1 times slower. The three transistor loops alone take 129 units, and the loop bench at ff is the longest at 82 units (doc/cpu_time.rst, signoff/pending).
 
 Other targets: `make loop-divide11` runs the closed loop at N = 11 at tt, `make phase-error` splits the static phase error into its causes at tt, ss and ff and runs the loop at ss with the pump bench's worst mismatch sample (doc/static_phase_error.rst), `make logic` runs the logic bench alone, `make lint` lints the RTL, `make model-params` regenerates hatchring/model_params.json (the model parameters of tt, ss, ff and the two 1.71 V crossings that the logic bench uses) from the model bench's block measurements, `make crossings` runs each block's shortest bench at the four crossings, the closed loop and the cycles at N = 10 and 14 at the two 1.71 V crossings and the calibration run on transistors at ss_cold, outside CI, `make divider` sweeps the divider's clock at the corners and crossings, `make gds` draws the charge pump and cp_bias into build/gds, `make layout-plots` draws their pictures, `make flow` runs the logic's OpenROAD flow, `make supply-sweep` sweeps the supply ripple over frequency at ss and runs the locked loop with the ripple on the whole supply, the regulator alone and the clock path alone at ss and ff (doc/supply_rejection.rst), `make retimer` and `make clock-supply` run the benches of the retiming flip-flop and the quiet clock supply on their own (their decks still clock the divider from clk_out, as before the divider had a buffer of its own), `make area` estimates every block's area and `make power` measures the power of every block at tt (both in the datasheet), `make tables` regenerates the sizing tables, `make behavioural` runs the behavioural loop, `make tuning` sweeps every band over the window with vcal at the corners, the crossings and the other end of the temperature range, and `make plots` draws the tuning curves from those runs and writes the temperature drift after calibration (doc/temperature_drift.csv).
 
