@@ -428,9 +428,8 @@ findings on the range, the calibration path and the loop bench, their fixes and 
        and duty-cycle rows were read in a band the chip does not use at ss.
      - serious, verification
      - Every deck bench takes the band that calibration keeps at its corner and the loop bench's lock
-       voltage there: band 1 at 0.521 V at tt, band 3 at 0.559 V at ss and band 0 at 0.521 V at ff.
-       At ss the ring's supply jitter reads 3.12 ps against 2.86 ps in band 2, clk_out's 37.0 ps
-       against 42.3 ps, and the duty cycle 48.44 to 52.15% (clean-clone run of .ci/run at commit
-       ef18dd0).
+       voltage there: band 2 at 0.567 V at tt, band 3 at 0.556 V at ss and band 0 at 0.518 V at ff.
+       At ss the ring's supply jitter reads 1.00 ps, clk_out's 2.46 ps and the duty cycle 48.60 to
+       52.15% (clean-clone run of .ci/run at commit ac78f56, schematic).
      - supply, buffer and cycles benches at every corner (supply_jitter, duty_cycle, divide_count,
        correction_sign)

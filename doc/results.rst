@@ -15,13 +15,16 @@ and at tt calibration now keeps band 2; the README's table holds the clean-clone
 Calibration and the closed loop
 -------------------------------
 
-Calibration holds vctrl at vcal from the load replica of cal_tap and keeps band 1 at tt (564 against
-647 MHz in band 2), band 3 at ss and band 0 at ff for 600 MHz in the calibration bench. The loop bench
-finds the band the same way, from each band's count at its own tap reading (59.97, 65.34 and 57.97
-counts against 64 in the bands it keeps at tt, ss and ff), and runs the transistor PLL there from the
+Calibration holds vctrl at vcal from the load replica of cal_tap and keeps band 2 at tt (641.1 against
+558.9 MHz in band 1, nearly as far from 600 MHz), band 3 at ss and band 0 at ff for 600 MHz in the
+calibration bench. The loop bench finds the band the same way, from each band's count at its own tap
+reading (68.15, 64.98 and 57.36 counts against 64 in the bands it keeps at tt, ss and ff, with 59.49 in
+band 1 at tt), and runs the transistor PLL there from the
 state that the regulator, cp_bias, replica bias and ring hold while the ring oscillates, as on the chip
 after calibration. Every deck bench (cycles, supply, buffer) runs in the same band at that band's
-600 MHz control voltage: 0.521 V in band 1 at tt, 0.559 V in band 3 at ss and 0.521 V in band 0 at ff.
+600 MHz control voltage: 0.567 V in band 2 at tt, 0.556 V in band 3 at ss and 0.518 V in band 0 at ff
+(the loop bench's lock voltages in the clean-clone run of .ci/run at commit 5a077bb). The band
+frequencies and counts are those of the clean-clone run at commit ac78f56 (schematic).
 
 A held ring from the running state moves by under 0.01 MHz after its first 400 ns at every corner
 (held runs over the loop's whole length in the clean-clone run of commit 588ab15), so the held run
