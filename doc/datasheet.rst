@@ -523,24 +523,24 @@ every other block from its schematic. Frequencies are in MHz, times in the unit 
    * - supply-induced period jitter at the ring
      - at most 5 ps pp at ss
      -
-     - 3.12
+     - 1.00
      -
-     - supply (band 3 at 0.559 V)
-     - CI ef18dd0, schematic
+     - supply (band 3 at 0.556 V)
+     - CI ac78f56, schematic
    * - duty cycle into 150 fF, 16 mismatch samples
      - 50 ± 3% at ss
      -
-     - 48.44 to 52.15
+     - 48.60 to 52.15
      -
-     - buffer (band 3 at 0.559 V)
-     - CI ef18dd0, schematic
+     - buffer (band 3 at 0.556 V, read at half of clk_out's level)
+     - CI ac78f56, schematic
    * - period jitter at clk_out (stretch)
      - at most 5 ps pp at ss
      -
-     - 37.0, missed
+     - 2.46
      -
-     - supply (band 3 at 0.559 V)
-     - CI ef18dd0, schematic
+     - supply (band 3 at 0.556 V, buffer on the quiet branch)
+     - CI ac78f56, schematic
    * - regulator PSRR at 1 MHz (stretch)
      - at most -40 dB
      - -28.1, missed
