@@ -146,8 +146,8 @@ Most of what remains is set by the loop itself. The three transistor loops take 
 and each runs until the tail of the 2 ns step (below) leaves the window drifting by at most 0.5 ps a
 cycle, at a step ceiling that the edges need (loop bench
 failure notes). The cycles bench and its fault take 456 s, for two 232.5 ns runs a corner that the
-ten counted cycles need. The block runs that the loop and model benches each make at every corner
-take about 1480 s, and every shorter or coarser form of them tried so far moved the figures that the
+ten counted cycles need. The loop bench's block runs and the model bench with its fault take 1707 s
+(164 units), and every shorter or coarser form of them tried so far moved the figures that the
 loop's comparison reads (loop CPU and bench CPU failure notes). Meeting the budget would take
 removing a bench, a corner or a sample, a coarser step or a looser lock test, none of which the
 figures or the specification allow.
