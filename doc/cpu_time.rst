@@ -144,11 +144,10 @@ time with two jobs scale to about 115 minutes on a machine 2.7 times slower and 
 3.1 times slower, so CI would not finish in 120 minutes on two cores of the slowest machine seen.
 Most of what remains is set by the loop itself. The three transistor loops take 1347 s (129 units),
 and each runs until the tail of the 2 ns step (below) leaves the window drifting by at most 0.5 ps a
-cycle, at a step ceiling that the edges need (loop bench
-failure notes). The cycles bench and its fault take 456 s, for two 232.5 ns runs a corner that the
+cycle, at a step ceiling that the edges need (loop bench failure notes). The cycles bench and its fault take 456 s, for two 232.5 ns runs a corner that the
 ten counted cycles need. The loop bench's block runs and the model bench with its fault take 1707 s
-(164 units), and every shorter or coarser form of them tried so far moved the figures that the
-loop's comparison reads (loop CPU and bench CPU failure notes). Meeting the budget would take
+(164 units), and the shorter or coarser forms of them tried beyond the changes below moved the
+figures that the loop's comparison reads (loop CPU and bench CPU failure notes). Meeting the budget would take
 removing a bench, a corner or a sample, a coarser step or a looser lock test, none of which the
 figures or the specification allow.
 
