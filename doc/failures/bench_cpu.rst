@@ -108,7 +108,9 @@ deck (tt, sample 1, extracted), `gminfactor=100`, `itl2=25` and the sparse solve
 took as many iterations or more and moved the ninth or tenth printed digit of a mismatch figure. The
 pump's DC sweeps cost about 91 Newton iterations a point at tt and 159 at ff, because every point is
 solved from scratch by dynamic gmin stepping, and an `op` loop gives the same result at the same count.
-None of these is used.
+`rshunt=1e9` in the pump deck, with and without `noopiter`, still stepped gmin at every point, took
+5.3 and 6.3 s against 4.0 s, and moved the window spread by up to 1% of itself (1.40249 to 1.4118% in
+band 0 at 0.30 V). None of these is used.
 
 KLU in the noise decks
 ----------------------
