@@ -615,7 +615,7 @@ Plots
 
    Lock transient at tt, ss and ff in the band calibration keeps, from the running state with a 2 ns
    reference phase error, transistors against the model (schematic with the extracted pump and cp_bias,
-   `make -j3 loop` on a clean clone of commit 0cb1085).
+   `make -j3 loop` on a clean clone of commit d235a6f).
 
 .. figure:: plots/phase_noise.png
    :width: 80%
