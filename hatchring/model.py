@@ -47,15 +47,13 @@ def _number(data, key, positive=True):
     return value
 
 
-def _curve(data, key, minimum_points, every_band=True):
-    """Tables of a parameter by band; every_band=False takes any bands that were measured."""
+def _curve(data, key, minimum_points):
+    """Tables of a parameter by band, for the bands that were measured."""
     if key not in data:
         raise ModelError(f"parameter {key} is missing")
     table = data[key]
     if not isinstance(table, dict) or not table:
         raise ModelError(f"parameter {key} must hold tables by band")
-    if every_band and sorted(table) != list(BANDS):
-        raise ModelError(f"parameter {key} must hold bands {', '.join(BANDS)}")
     if not set(table) <= set(BANDS):
         raise ModelError(f"parameter {key} holds bands other than {', '.join(BANDS)}")
     curves = {}
@@ -121,9 +119,9 @@ class Parameters:
             cal_resistance_ohm=_number(data, "cal_resistance_ohm"),
             cal_sink_a=_number(data, "cal_sink_a"),
             cal_source_a=_number(data, "cal_source_a"),
-            tuning=_curve(data, "tuning", 2, every_band=False),
-            pump_up_a=_curve(data, "pump_up_a", 1, every_band=False),
-            pump_down_a=_curve(data, "pump_down_a", 1, every_band=False),
+            tuning=_curve(data, "tuning", 2),
+            pump_up_a=_curve(data, "pump_up_a", 1),
+            pump_down_a=_curve(data, "pump_down_a", 1),
             r_ohm=_number(data, "r_ohm"),
             c1_f=_number(data, "c1_f"),
             c2_f=_number(data, "c2_f"),
