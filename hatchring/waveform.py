@@ -72,9 +72,8 @@ def read(path, vectors=()):
     return parse(text, path, vectors)
 
 
-def parse(text, source="<memory>", vectors=()):
-    """A Waveform from the text of a wrdata file; source names it in errors."""
-    path = source
+def parse(text, path="<memory>", vectors=()):
+    """A Waveform from the text of a wrdata file; path names it in errors."""
     header, _, body = text.lstrip().partition("\n")
     names = header.split()
     if not names:
