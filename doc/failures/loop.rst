@@ -68,3 +68,14 @@ early less the period's drift. The model refused any first count more than one c
 bench stopped after its transistor run with no model comparison. The model now takes a first count
 within one and a half cycles of N, and the same bench at commit 660db54 gave a settling agreement of
 10% at tt.
+
+Cycles reference placed from a stale divider edge
+-------------------------------------------------
+
+The cycles bench places its reference 1 ns before or after the first divider edge from the delay in
+hatchring/presets.py, which had been measured before the divider took a buffer of its own. div then
+came 0.35 to 0.45 ns earlier, so the early and late runs put the reference 0.46 ns ahead and 1.54 ns
+behind it (cycles bench records of the clean-clone run of commit 5a077bb, schematic). The delays were
+measured again in cycles runs with the new presets (0.669, 0.826 and 0.507 ns after the release at tt,
+ss and ff) and the runs are symmetric again, with vctrl differences of 3.54, 4.18 and 3.37 mV and
+every count right (clean-clone run of commit ac78f56).
