@@ -78,5 +78,5 @@ came 0.35 to 0.45 ns earlier, so the early and late runs put the reference 0.46 
 behind it (cycles bench records of the clean-clone run of commit 5a077bb, schematic). The delays were
 measured again in cycles runs with the new presets (0.669, 0.826 and 0.507 ns after the release at tt,
 ss and ff), and the two references now cross 0.81 ns ahead of and 1.19 ns behind the first divider
-edge at tt, 1 ns either side of the same point, with vctrl differences of 3.54, 4.18 and 3.37 mV and
+edge at tt, 1 ns either side of the same point (signoff sim of the cycles bench, commit c730fde), with vctrl differences of 3.54, 4.18 and 3.37 mV and
 every count right (clean-clone run of commit ac78f56).
