@@ -433,3 +433,9 @@ findings on the range, the calibration path and the loop bench, their fixes and 
        52.15% (clean-clone run of .ci/run at commit ac78f56, schematic).
      - supply, buffer and cycles benches at every corner (supply_jitter, duty_cycle, divide_count,
        correction_sign)
+   * - D1
+     - The results table gave 1 MHz regulator rejection as met at tt, with vreg loaded by 3.5 mA,
+       over twice the IP's own load.
+     - serious
+     - The tt cell reads missed at the IP's own load.
+     - results table, regulator page

@@ -44,7 +44,7 @@ Output
    The pass device is 8000 um wide at L 0.5 um and stays in saturation at 6 mA with 0.26 V of drop at ss. About 800 pF of MOS capacitance decouples vreg.
 
 Ripple canceller
-   At 5 MHz the loop gain is below one, so the supply ripple reaches vreg through the pass device's output conductance (about 1.6 mS at every corner). xmbleed, the 120 uA minimum load, takes its gate from nbias through 400 kohm of poly and from vdd through a 4 pF MIM capacitor, so about 0.9 of the ripple reaches its gate and its extra current cancels most of what the pass device lets through. The cancellation is set for the ring's 1.6 mA, and its DC current is unchanged.
+   At 5 MHz the loop gain is below one, so the supply ripple reaches vreg through the pass device's output conductance (about 1.6 mS at every corner). xmbleed, the 120 uA minimum load, takes its gate from nbias through 400 kohm of poly and from vdd through a 4 pF MIM capacitor, so about 0.9 of the ripple reaches its gate and its extra current cancels most of what the pass device lets through. The cancellation depends on the load current and is deepest at loads above the IP's own, so at the IP's own load the stretch row is missed at tt, ss and ff. xmbleed's DC current is unchanged.
 
 Power good
    The divider has 70 units of high-resistance poly, with fb 60 units above vss and the comparator taps at 65 and 66 units. While pgood is high the comparator watches the upper tap, so pgood rises at vreg of about 1.29 V and falls at about 1.27 V. gout is held low while en is low, so pgood cannot pulse high when the regulator is enabled.
@@ -52,7 +52,7 @@ Power good
 Bench results
 -------------
 
-The figures below come from the schematic in ``signoff sim signoff/hatchring.toml regulator --corner C`` at commit 8babedc (the regulator of commit 746f118). The supply rejection at 1 MHz is the stretch row of the specification (at most −40 dB). The bench loads vreg with 3.5 mA, more than the ring's 1.6 mA for which the canceller is set, so its ss figure is no better than before (−30.4 dB at commit e966354, with −28.1 and −27.4 dB at tt and ff).
+The figures below come from the schematic in ``signoff sim signoff/hatchring.toml regulator --corner C`` at commit 8babedc (the regulator of commit 746f118). The supply rejection at 1 MHz is the stretch row of the specification (at most −40 dB). The bench loads vreg with 3.5 mA, more than twice the IP's own load, so its tt figure overstates the rejection in use.
 
 .. list-table::
    :header-rows: 1

@@ -63,7 +63,7 @@ The figures below come from the clean-clone run of .ci/run at commit ac78f56 (`b
 | period jitter at clk_out (stretch) | at most 5 ps pp at ss |  | 2.46 |  | supply (band 3 at 0.556 V, buffer on the quiet branch) |
 | clk_out time error under the 50 mV, 5 MHz square wave (stretch, the project's own row) | at most 10 ps pp at ss |  | 21.4, missed |  | model (ring, divider and buffer terms from block runs) |
 | the same on transistors, locked loop, and the SNR it allows on a 40 MHz input | goal 10 ps pp |  | 32.9 (47.7 to 52.4 dB) | 27.7 (49.2 to 53.9 dB) | loop ripple runs, make supply-sweep, code of commit b877b18, with the divider still clocked from clk_out (doc/supply_rejection.rst) |
-| regulator PSRR at 1 MHz (stretch) | at most -40 dB | -49.8 | -28.1, missed | -37.0, missed | regulator |
+| regulator PSRR at 1 MHz (stretch) | at most -40 dB | missed at the IP's own vreg load (about 1.45 mA); -49.8 with the bench's 3.5 mA | -28.1, missed | -37.0, missed | regulator (vreg loaded with 3.5 mA) |
 | logic bench failures, cases, unknown outputs after reset | 0, at least 5, 0 | 0 failures, 31 cases, 0 unknown |  |  | logic (one listed miss, cold_ff_hot_low_n10) |
 | setup and hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 1.689 and 0.083 ns |  |  | flow (0 routing violations) |
 | pump mismatch over 16 samples, 0.35 to 0.65 V, extracted pump and cp_bias | at most 10% | 5.41 | 5.27 | 5.51 | pump |
